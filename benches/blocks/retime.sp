@@ -1,0 +1,269 @@
+retime bench: setup, hold and clock-to-q of retime_flop, setup, hold and d-to-q of retime_latch
+
+* edge times of the data sources, set by the searches below
+.param tsf=200p thf=340p tsl=300p thl=420p t2=280p tf2=360p
+
+* 6.25 GHz bench phase through its clock_buffer; the eight elements and 7 fF of mux inputs load it
+vck src 0 pulse(0 {vdd} 100p 10p 10p 70p 160p)
+rck src ckin 50
+vbuf vbuf 0 {vdd}
+xck ckin ck vbuf 0 clock_buffer
+cck ck 0 7f
+
+* flop setup: d moves to the new value at tsf, before the second rising edge (t2)
+vfsr fsr 0 pwl(0 0 {tsf-5p} 0 {tsf+5p} {vdd})
+vfsf fsf 0 pwl(0 {vdd} {tsf-5p} {vdd} {tsf+5p} 0)
+rfsr fsr dfsr 50
+rfsf fsf dfsf 50
+xfsr dfsr ck qfsr vbuf 0 retime_flop
+xfsf dfsf ck qfsf vbuf 0 retime_flop
+
+* flop hold: d holds the value for the second edge and leaves it at thf
+vfhr fhr 0 pwl(0 0 {t2-85p} 0 {t2-75p} {vdd} {thf-5p} {vdd} {thf+5p} 0)
+vfhf fhf 0 pwl(0 {vdd} {t2-85p} {vdd} {t2-75p} 0 {thf-5p} 0 {thf+5p} {vdd})
+rfhr fhr dfhr 50
+rfhf fhf dfhf 50
+xfhr dfhr ck qfhr vbuf 0 retime_flop
+xfhf dfhf ck qfhf vbuf 0 retime_flop
+
+* load of each flop: three muxes, a NAND and an inverter input each (2-3 fins), and wire
+cfsr qfsr 0 2f
+cfsf qfsf 0 2f
+cfhr qfhr 0 2f
+cfhf qfhf 0 2f
+
+* latch setup: d moves at tsl, before the second falling edge (tf2)
+vlsr lsr 0 pwl(0 0 {tsl-5p} 0 {tsl+5p} {vdd})
+vlsf lsf 0 pwl(0 {vdd} {tsl-5p} {vdd} {tsl+5p} 0)
+rlsr lsr dlsr 50
+rlsf lsf dlsf 50
+xlsr dlsr ck qlsr vbuf 0 retime_latch
+xlsf dlsf ck qlsf vbuf 0 retime_latch
+
+* latch hold: d takes the value while the latch is open and leaves it at thl
+vlhr lhr 0 pwl(0 0 {t2+5p} 0 {t2+15p} {vdd} {thl-5p} {vdd} {thl+5p} 0)
+vlhf lhf 0 pwl(0 {vdd} {t2+5p} {vdd} {t2+15p} 0 {thl-5p} 0 {thl+5p} {vdd})
+rlhr lhr dlhr 50
+rlhf lhf dlhf 50
+xlhr dlhr ck qlhr vbuf 0 retime_latch
+xlhf dlhf ck qlhf vbuf 0 retime_latch
+
+* load of each latch: the retime_flop that follows it
+xlsr_next qlsr ck nlsr vbuf 0 retime_flop
+xlsf_next qlsf ck nlsf vbuf 0 retime_flop
+xlhr_next qlhr ck nlhr vbuf 0 retime_flop
+xlhf_next qlhf ck nlhf vbuf 0 retime_flop
+cnlsr nlsr 0 2f
+cnlsf nlsf 0 2f
+cnlhr nlhr 0 2f
+cnlhf nlhf 0 2f
+
+.tran 1p 440p
+
+.control
+* each run opens a new plot, so every figure that must outlive a run is kept in a variable
+run
+let vsupply = v(vbuf)[0]
+let x = vsupply/2
+set mid = "$&x"
+let x = 0.1*vsupply
+set lowband = "$&x"
+let x = 0.9*vsupply
+set highband = "$&x"
+
+* clock edges at the pins, then nominal delays with every margin wide
+meas tran t2 when v(ck)=$mid rise=2
+meas tran tf2 when v(ck)=$mid fall=2
+
+set t2 = "$&t2"
+set tf2 = "$&tf2"
+let x = t2 - 60e-12
+set fh_from = "$&x"
+let x = tf2 - 50e-12
+set lh_from = "$&x"
+let x = t2 + 150e-12
+set tend = "$&x"
+alterparam t2 = $t2
+alterparam tf2 = $tf2
+let x = $t2 - 60e-12
+alterparam tsf = $&x
+let x = $t2 + 60e-12
+alterparam thf = $&x
+let x = $tf2 - 60e-12
+alterparam tsl = $&x
+let x = $tf2 + 60e-12
+alterparam thl = $&x
+reset
+run
+let tq = 1
+meas tran tq when v(qfsr)=$mid td=$t2 cross=1
+let x = tq - $t2
+set cq_setup_rise = "$&x"
+let tq = 1
+meas tran tq when v(qfsf)=$mid td=$t2 cross=1
+let x = tq - $t2
+set cq_setup_fall = "$&x"
+let tq = 1
+meas tran tq when v(qfhr)=$mid td=$t2 cross=1
+let x = tq - $t2
+set cq_hold_rise = "$&x"
+let tq = 1
+meas tran tq when v(qfhf)=$mid td=$t2 cross=1
+let x = tq - $t2
+set cq_hold_fall = "$&x"
+let tdat = 1
+meas tran tdat when v(dlsr)=$mid cross=1
+let tq = 1
+meas tran tq when v(qlsr)=$mid cross=1
+let x = tq - tdat
+set dq_rise = "$&x"
+let tdat = 1
+meas tran tdat when v(dlsf)=$mid cross=1
+let tq = 1
+meas tran tq when v(qlsf)=$mid cross=1
+let x = tq - tdat
+set dq_fall = "$&x"
+
+* four searches share each run; a search that never passes leaves its 1 s start value
+set fs_pass = 60e-12
+set fs_fail = -30e-12
+set fh_pass = 60e-12
+set fh_fail = -40e-12
+set ls_pass = 60e-12
+set ls_fail = -30e-12
+set lh_pass = 60e-12
+set lh_fail = -40e-12
+set fs_rise = 1
+set fs_fall = 1
+set fh_rise = 1
+set fh_fall = 1
+set ls_rise = 1
+set ls_fall = 1
+set lh_rise = 1
+set lh_fall = 1
+repeat 9
+  let fs = ($fs_pass + $fs_fail)/2
+  let fh = ($fh_pass + $fh_fail)/2
+  let ls = ($ls_pass + $ls_fail)/2
+  let lh = ($lh_pass + $lh_fail)/2
+  set fs = "$&fs"
+  set fh = "$&fh"
+  set ls = "$&ls"
+  set lh = "$&lh"
+  let x = $t2 - fs
+  alterparam tsf = $&x
+  let x = $t2 + fh
+  alterparam thf = $&x
+  let x = $tf2 - ls
+  alterparam tsl = $&x
+  let x = $tf2 + lh
+  alterparam thl = $&x
+  reset
+  run
+
+* flop setup: d leads the edge by fs; q must take the new value with clock-to-q at most 10% over nominal
+  let tq = 1
+  meas tran tq when v(qfsr)=$mid td=$t2 cross=1
+  let ok = (tq - $t2) le 1.1*$cq_setup_rise
+  let tq = 1
+  meas tran tq when v(qfsf)=$mid td=$t2 cross=1
+  let ok = ok and ((tq - $t2) le 1.1*$cq_setup_fall)
+  meas tran vend find v(qfsr) at=$tend
+  let ok = ok and (vend gt $mid)
+  meas tran vend find v(qfsf) at=$tend
+  let ok = ok and (vend lt $mid)
+  if ok
+    set fs_pass = "$fs"
+    meas tran tdat when v(dfsr)=$mid cross=1
+    let x = $t2 - tdat
+    set fs_rise = "$&x"
+    meas tran tdat when v(dfsf)=$mid cross=1
+    let x = $t2 - tdat
+    set fs_fall = "$&x"
+  else
+    set fs_fail = "$fs"
+  end
+
+* flop hold: d leaves the captured value fh after the edge; clock-to-q at most 10% over nominal and no second crossing
+  let tq = 1
+  meas tran tq when v(qfhr)=$mid td=$t2 cross=1
+  let ok = (tq - $t2) le 1.1*$cq_hold_rise
+  let tq = 1
+  meas tran tq when v(qfhf)=$mid td=$t2 cross=1
+  let ok = ok and ((tq - $t2) le 1.1*$cq_hold_fall)
+  let tq = 1
+  meas tran tq when v(qfhr)=$mid td=$t2 cross=2
+  let ok = ok and (tq eq 1)
+  let tq = 1
+  meas tran tq when v(qfhf)=$mid td=$t2 cross=2
+  let ok = ok and (tq eq 1)
+  if ok
+    set fh_pass = "$fh"
+    meas tran tdat when v(dfhr)=$mid td=$fh_from cross=1
+    let x = tdat - $t2
+    set fh_rise = "$&x"
+    meas tran tdat when v(dfhf)=$mid td=$fh_from cross=1
+    let x = tdat - $t2
+    set fh_fall = "$&x"
+  else
+    set fh_fail = "$fh"
+  end
+
+* latch setup: d leads the closing edge by ls; d-to-q at most 10% over nominal and the value kept
+  meas tran tdr when v(dlsr)=$mid cross=1
+  meas tran tdf when v(dlsf)=$mid cross=1
+  let tq = 1
+  meas tran tq when v(qlsr)=$mid cross=1
+  let ok = (tq - tdr) le 1.1*$dq_rise
+  let tq = 1
+  meas tran tq when v(qlsf)=$mid cross=1
+  let ok = ok and ((tq - tdf) le 1.1*$dq_fall)
+  meas tran vend find v(qlsr) at=$tend
+  let ok = ok and (vend gt $mid)
+  meas tran vend find v(qlsf) at=$tend
+  let ok = ok and (vend lt $mid)
+  if ok
+    set ls_pass = "$ls"
+    let x = $tf2 - tdr
+    set ls_rise = "$&x"
+    let x = $tf2 - tdf
+    set ls_fall = "$&x"
+  else
+    set ls_fail = "$ls"
+  end
+
+* latch hold: d leaves the held value lh after the closing edge; q must not cross mid before the latch
+* opens again and must end within 10% of its rail. The next flop's pass gate kicks q by about 20% at
+* the same edge whatever d does, so a 10% band over the whole window would fail every lag.
+  meas tran vworst min v(qlhr) from=$tf2 to=$tend
+  let ok = vworst gt $mid
+  meas tran vworst max v(qlhf) from=$tf2 to=$tend
+  let ok = ok and (vworst lt $mid)
+  meas tran vend find v(qlhr) at=$tend
+  let ok = ok and (vend gt $highband)
+  meas tran vend find v(qlhf) at=$tend
+  let ok = ok and (vend lt $lowband)
+  if ok
+    set lh_pass = "$lh"
+    meas tran tdat when v(dlhr)=$mid td=$lh_from cross=1
+    let x = tdat - $tf2
+    set lh_rise = "$&x"
+    meas tran tdat when v(dlhf)=$mid td=$lh_from cross=1
+    let x = tdat - $tf2
+    set lh_fall = "$&x"
+  else
+    set lh_fail = "$lh"
+  end
+end
+
+* worst of the two data polarities
+let flop_setup_ps = max($fs_rise, $fs_fall)*1e12
+let flop_hold_ps = max($fh_rise, $fh_fall)*1e12
+let flop_clk_to_q_ps = max($cq_setup_rise, $cq_setup_fall)*1e12
+let latch_setup_ps = max($ls_rise, $ls_fall)*1e12
+let latch_hold_ps = max($lh_rise, $lh_fall)*1e12
+let latch_d_to_q_ps = max($dq_rise, $dq_fall)*1e12
+print flop_setup_ps flop_hold_ps flop_clk_to_q_ps latch_setup_ps latch_hold_ps latch_d_to_q_ps
+quit
+.endc
+.end

@@ -1,0 +1,203 @@
+#!/usr/bin/env python3
+"""Lane bench: PRBS7 from the logic through the transistor lane, pads and channel."""
+
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT / "tools"))
+
+from tura import energy  # noqa: E402
+
+UI = 40e-12
+PHASE_PERIOD = 4 * UI
+PHASE_EDGE = 10e-12
+RESET_RELEASE = 2.6e-9
+WARMUP = 6.0e-9
+COMPARED_BITS = 260
+
+# Until calibration and the preset search exist, the bench sets these itself.
+ZPU_CODE = 40
+ZPD_CODE = 40
+PRE_CELLS = 1
+POST_CELLS = 2
+CELLS = 16
+
+MODE_HIGH_Z, MODE_PRE, MODE_MAIN, MODE_POST = 0, 1, 2, 3
+
+PARENTS = ["spice/clock_divider.sp", "spice/latch_tree.sp", "spice/tx_lane.sp",
+           "spice/channel.sp", "benches/lane/logic_cosim.inc"]
+COSIM_LIBRARY = ROOT / "build/cosim/tura_lane_cosim.so"
+DONE_MARK = "lane_run_complete"
+
+
+def fail(message):
+    print(f"lane: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def cell_modes():
+    modes = [MODE_PRE] * PRE_CELLS + [MODE_POST] * POST_CELLS
+    modes += [MODE_MAIN] * (CELLS - len(modes))
+    return modes
+
+
+def static_controls():
+    """Mode and trim pins, each tied high or low through 1 kohm."""
+    levels = {}
+    for cell, mode in enumerate(cell_modes()):
+        levels[f"mode{2 * cell}"] = mode & 1
+        levels[f"mode{2 * cell + 1}"] = mode >> 1
+    for bit in range(7):
+        levels[f"zpu{bit}"] = (ZPU_CODE >> bit) & 1
+        levels[f"zpd{bit}"] = (ZPD_CODE >> bit) & 1
+    lines = ["vctl_high ctl_high 0 {vdd}"]
+    for name, level in levels.items():
+        lines.append(f"rctl_{name} {name} {'ctl_high' if level else '0'} 1k")
+    return levels, lines
+
+
+def phase_sources():
+    lines = []
+    for index, phase in enumerate((0, 90, 180, 270)):
+        delay = 20e-12 + index * UI
+        width = PHASE_PERIOD / 2 - PHASE_EDGE
+        lines.append(f"vck{phase} ck{phase}_source 0 pulse(0 {{vdd}} {delay:.4g} "
+                     f"{PHASE_EDGE:.4g} {PHASE_EDGE:.4g} {width:.4g} {PHASE_PERIOD:.4g})")
+        lines.append(f"rck{phase} ck{phase}_source ck{phase} 50")
+    return lines
+
+
+def write_deck(run, header, netlist, stop):
+    data = " ".join(f"d{i}" for i in range(16))
+    mode = " ".join(f"mode{i}" for i in range(32))
+    zpu = " ".join(f"zpu{i}" for i in range(7))
+    zpd = " ".join(f"zpd{i}" for i in range(7))
+    _, control_lines = static_controls()
+    deck = [f"* TURA lane, PRBS7 through pads and channel, {os.environ.get('SIGNOFF_CORNER', '?')}",
+            f".include {header}",
+            f".include {netlist}"]
+    deck += [f".include {ROOT / part}" for part in PARENTS]
+    deck += ["",
+             "* supplies",
+             "vtx vdd_tx 0 {vdd}",
+             "vbench vdd_bench 0 {vdd}",
+             "",
+             "* bench phases, 6.25 GHz, 50 ohm source"]
+    deck += phase_sources()
+    deck += ["",
+             "* reset, then the logic",
+             f"vreset reset_source 0 pwl(0 {{vdd}} {RESET_RELEASE:.4g} {{vdd}} "
+             f"{RESET_RELEASE + 20e-12:.4g} 0)",
+             "rreset reset_source reset 1k",
+             f"xlogic reset c1 cw {data} vdd_bench 0 logic_cosim",
+             "",
+             "* lane",
+             f"xlane {data} ck0 ck90 ck180 ck270 {mode} {zpu} {zpd} c1 cw padp padn vdd_tx 0 tx_lane",
+             "",
+             "* trim codes and preset"]
+    deck += control_lines
+    deck += ["",
+             "* channel and bench receiver",
+             "xchannel padp padn farp farn 0 channel",
+             "rterm farp farn 100",
+             "",
+             ".save v(farp) v(farn) v(xlane.pre) v(xlane.preb) v(xlane.main) v(xlane.mainb)"
+             " v(xlane.post) v(xlane.postb) i(vtx)",
+             f".tran 1p {stop:.6g} 0 1p",
+             "",
+             ".control",
+             "set num_threads=1",
+             "run",
+             "let far = v(farp) - v(farn)",
+             "let tap_pre = v(xlane.pre) - v(xlane.preb)",
+             "let tap_main = v(xlane.main) - v(xlane.mainb)",
+             "let tap_post = v(xlane.post) - v(xlane.postb)",
+             "let supply = -i(vtx)",
+             "wrdata far.txt far",
+             "wrdata taps.txt tap_pre tap_main tap_post",
+             "wrdata supply.txt supply",
+             f"echo {DONE_MARK}",
+             "quit",
+             ".endc",
+             ".end"]
+    (run / "lane.sp").write_text("\n".join(deck) + "\n")
+
+
+def run_tool(module, args):
+    """Run one measurement module and return its name = value figures."""
+    env = dict(os.environ, PYTHONPATH=str(ROOT / "tools"))
+    result = subprocess.run([sys.executable, "-m", module, *args], capture_output=True,
+                            text=True, env=env)
+    if result.returncode != 0:
+        fail(f"{module} failed: {result.stderr.strip() or result.stdout.strip()}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, sep, value = line.partition("=")
+        if not sep:
+            fail(f"{module} printed an unreadable line: {line!r}")
+        figures[name.strip()] = float(value)
+    return figures
+
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if not header or not netlist:
+        fail("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner header and the cells")
+    if not COSIM_LIBRARY.is_file():
+        fail(f"no cosimulation library at {COSIM_LIBRARY}; run make cosim")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    run.mkdir(parents=True, exist_ok=True)
+    (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
+                                    "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+    link = run / COSIM_LIBRARY.name
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(COSIM_LIBRARY)
+
+    stop = WARMUP + (COMPARED_BITS + 2) * UI
+    write_deck(run, header, netlist, stop)
+    with open(run / "lane.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run, stdout=log,
+                                stderr=subprocess.STDOUT)
+    log_text = (run / "lane.log").read_text(errors="replace")
+    if result.returncode != 0 or DONE_MARK not in log_text:
+        fail(f"ngspice did not finish (exit {result.returncode}); see {run / 'lane.log'}")
+
+    window = ["--ui", f"{UI}", "--start", f"{WARMUP}", "--stop", f"{stop - UI}"]
+    eye = run_tool("tura.eye", [str(run / "far.txt"), *window, "--pattern", "prbs7"])
+    taps = run_tool("tura.taps", [str(run / "taps.txt"), *window])
+    energy_pj = energy.energy_per_bit_pj(run / "supply.txt", vdd, WARMUP, stop - UI, UI)
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu_s = cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime
+
+    tap_errors = int(taps["pre_mismatches"] + taps["post_mismatches"])
+    print("Trim codes and preset are set by this bench, not found by calibration.")
+    print(f"zpu_code = {ZPU_CODE}")
+    print(f"zpd_code = {ZPD_CODE}")
+    print(f"pre_cells = {PRE_CELLS}")
+    print(f"post_cells = {POST_CELLS}")
+    print(f"bits_simulated = {int(stop / UI)}")
+    print(f"bits = {int(eye['bits'])}")
+    print(f"errors = {int(eye['errors']) + tap_errors}")
+    print(f"far_end_errors = {int(eye['errors'])}")
+    print(f"tap_bits = {int(taps['tap_bits'])}")
+    print(f"tap_pre_mismatches = {int(taps['pre_mismatches'])}")
+    print(f"tap_post_mismatches = {int(taps['post_mismatches'])}")
+    print(f"eye_height_mv = {eye['eye_height_mv']:.2f}")
+    print(f"eye_width_ui = {eye['eye_width_ui']:.3f}")
+    print(f"eye_centre_ps = {eye['centre_ps']:.2f}")
+    print(f"energy_pj = {energy_pj:.4f}")
+    print(f"cpu_s = {cpu_s:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,40 @@
+// 32:16 serializer between the word clock domain and the latch tree.
+//
+// Every rising edge of c1 launches one half word on data_o, the low half first. The word clock
+// is sampled as data on c1 and reads high in the c1 cycle after a new word, where the word is
+// copied into a holding register and the high half of the previous word goes out. The next edge
+// sends the low half of the held word, so either start-up phase of the divider that makes the
+// word clock shifts the stream by whole words.
+
+module tura_ser32to16 (
+  input  logic        clk_i,
+  input  logic        rst_i,
+  input  logic        word_clk_i,
+  input  logic [31:0] word_i,
+  output logic [15:0] data_o
+);
+
+  logic        word_phase_q;
+  logic [31:0] word_q;
+
+  // The word clock changes a divider delay after a c1 rising edge, so it is sampled on the
+  // falling edge, half a period away from any change. No reset is needed: it is resampled
+  // every cycle.
+  always_ff @(negedge clk_i) begin
+    word_phase_q <= word_clk_i;
+  end
+
+  // The word is read one full c1 period after it changed, and data_o comes only from the copy.
+  always_ff @(posedge clk_i) begin
+    if (rst_i) begin
+      word_q <= '0;
+      data_o <= '0;
+    end else if (word_phase_q) begin
+      word_q <= word_i;
+      data_o <= word_q[31:16];
+    end else begin
+      data_o <= word_q[15:0];
+    end
+  end
+
+endmodule

@@ -1,0 +1,37 @@
+* retime_flop: static positive-edge flop for the quarter-rate streams
+.subckt retime_flop d clk q vdd vss
+.param fin_area=0.918e-15 fin_perim=54e-9 end_perim=68e-9
+
+* local clock complement
+Nnck clkb clk vss vss nmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ one stage of skew to clk, drives 10 clocked fins
+Npck clkb clk vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ one stage of skew to clk, drives 10 clocked fins
+
+* master, open while clk is low
+Nnm d clkb m vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim} $ two fins, the serializer output inverter drives it
+Npm d clk m vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim} $ two fins, the serializer output inverter drives it
+Nnmk mf m vss vss nmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ drives the slave pass gate and the q inverter gates
+Npmk mf m vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ drives the slave pass gate and the q inverter gates
+Npmhd sp_mh mf vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim} $ keeper
+Npmhc m clkb sp_mh vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim} $ clocked device next to the output
+Nnmhc m clk sn_mh vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim} $ clocked device next to the output
+Nnmhd sn_mh mf vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim} $ keeper
+Cw_sp_mh sp_mh vss {wire_c}
+Cw_sn_mh sn_mh vss {wire_c}
+Cw_m m vss {wire_c}
+Cw_mf mf vss {wire_c}
+
+* slave, open while clk is high; q closes the keeper loop
+Nns mf clk s vss nmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ three fins, on the clock-to-q path
+Nps mf clkb s vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ three fins, on the clock-to-q path
+Nnq q s vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ six gate inputs of 2-3 fins and wire, about 2 fF
+Npq q s vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ six gate inputs of 2-3 fins and wire, about 2 fF
+Npshd sp_sh q vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim} $ keeper
+Npshc s clk sp_sh vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim} $ clocked device next to the output
+Nnshc s clkb sn_sh vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim} $ clocked device next to the output
+Nnshd sn_sh q vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim} $ keeper
+Cw_sp_sh sp_sh vss {wire_c}
+Cw_sn_sh sn_sh vss {wire_c}
+Cw_clkb clkb vss {wire_c}
+Cw_s s vss {wire_c}
+Cw_q q vss {wire_c}
+.ends retime_flop

@@ -1,0 +1,55 @@
+#!/usr/bin/env bash
+# Build the logic cosimulation library for d_cosim: tools/build_cosim.sh OUTDIR
+set -euo pipefail
+
+if [[ $# -ne 1 ]]; then
+  echo "usage: $0 OUTDIR" >&2
+  exit 2
+fi
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+top=tura_lane_cosim
+sources=("$root/rtl/tura_prbs_gen.sv" "$root/rtl/tura_ser32to16.sv" "$root/rtl/$top.sv")
+
+for tool in ngspice verilator g++; do
+  command -v "$tool" > /dev/null || { echo "build_cosim: $tool not found" >&2; exit 1; }
+done
+for source in "${sources[@]}"; do
+  [[ -f $source ]] || { echo "build_cosim: missing $source" >&2; exit 1; }
+done
+
+# Flags from the environment reach Verilator's make, and -march=native miscompiles here
+if [[ "${CFLAGS:-} ${CXXFLAGS:-} ${CPPFLAGS:-}" == *march=native* ]]; then
+  echo "build_cosim: remove -march=native from the compiler flags" >&2
+  exit 1
+fi
+
+mkdir -p "$1"
+outdir=$(cd "$1" && pwd)
+work="$outdir/vlnggen"
+library="$outdir/$top.so"
+rm -rf "$work" "$library"
+mkdir -p "$work"
+
+# Lint
+verilator --lint-only -Wall --top-module "$top" "${sources[@]}"
+
+# vlnggen names the library after its first .v argument, so the sources are read through a
+# wrapper of that name. It also exits 0 when Verilator or g++ fails, so the result is judged
+# by its log and by the library it leaves.
+cd "$work"
+for source in "${sources[@]}"; do
+  echo "\`include \"$source\""
+done > "$top.v"
+if ! ngspice vlnggen -- --top-module "$top" "$top.v" < /dev/null > vlnggen.log 2>&1; then
+  cat vlnggen.log >&2
+  echo "build_cosim: vlnggen failed" >&2
+  exit 1
+fi
+if grep -q -E '%Error|error:' vlnggen.log || [[ ! -s $top.so ]]; then
+  cat vlnggen.log >&2
+  echo "build_cosim: no library built, see $work/vlnggen.log" >&2
+  exit 1
+fi
+mv "$top.so" "$library"
+echo "built $library"

@@ -1,0 +1,1 @@
+"""TURA lane measurement and generator code."""
