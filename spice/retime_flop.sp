@@ -2,13 +2,17 @@
 .subckt retime_flop d clk q vdd vss
 .param fin_area=0.918e-15 fin_perim=54e-9 end_perim=68e-9
 
-* local clock complement
-Nnck clkb clk vss vss nmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ one stage of skew to clk, drives 10 clocked fins
-Npck clkb clk vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ one stage of skew to clk, drives 10 clocked fins
+* local clock complement, and a delayed clock that closes the master's PMOS two stages after the edge.
+* This gives up about 5 ps of hold for 2 ps of setup at tt, because r arrives late in the s0 window and
+* early in the s2 window.
+Nnck clkb clk vss vss nmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ one stage of skew to clk, drives 7 clocked fins and the clkd inverter
+Npck clkb clk vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ one stage of skew to clk, drives 7 clocked fins and the clkd inverter
+Nnckd clkd clkb vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim} $ one fin, drives only the master PMOS
+Npckd clkd clkb vdd vdd pmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim} $ one fin, drives only the master PMOS
 
 * master, open while clk is low
 Nnm d clkb m vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim} $ two fins, the serializer output inverter drives it
-Npm d clk m vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim} $ two fins, the serializer output inverter drives it
+Npm d clkd m vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim} $ two fins, the serializer output inverter drives it
 Nnmk mf m vss vss nmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ drives the slave pass gate and the q inverter gates
 Npmk mf m vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ drives the slave pass gate and the q inverter gates
 Npmhd sp_mh mf vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim} $ keeper
@@ -32,6 +36,7 @@ Nnshd sn_sh q vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} 
 Cw_sp_sh sp_sh vss {wire_c}
 Cw_sn_sh sn_sh vss {wire_c}
 Cw_clkb clkb vss {wire_c}
+Cw_clkd clkd vss {wire_c}
 Cw_s s vss {wire_c}
 Cw_q q vss {wire_c}
 .ends retime_flop

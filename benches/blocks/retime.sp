@@ -10,21 +10,24 @@ vbuf vbuf 0 {vdd}
 xck ckin ck vbuf 0 clock_buffer
 cck ck 0 7f
 
+* elements under test and their loads on their own supply
+vret vret 0 {vdd}
+
 * flop setup: d moves to the new value at tsf, before the second rising edge (t2)
 vfsr fsr 0 pwl(0 0 {tsf-5p} 0 {tsf+5p} {vdd})
 vfsf fsf 0 pwl(0 {vdd} {tsf-5p} {vdd} {tsf+5p} 0)
 rfsr fsr dfsr 50
 rfsf fsf dfsf 50
-xfsr dfsr ck qfsr vbuf 0 retime_flop
-xfsf dfsf ck qfsf vbuf 0 retime_flop
+xfsr dfsr ck qfsr vret 0 retime_flop
+xfsf dfsf ck qfsf vret 0 retime_flop
 
 * flop hold: d holds the value for the second edge and leaves it at thf
 vfhr fhr 0 pwl(0 0 {t2-85p} 0 {t2-75p} {vdd} {thf-5p} {vdd} {thf+5p} 0)
 vfhf fhf 0 pwl(0 {vdd} {t2-85p} {vdd} {t2-75p} 0 {thf-5p} 0 {thf+5p} {vdd})
 rfhr fhr dfhr 50
 rfhf fhf dfhf 50
-xfhr dfhr ck qfhr vbuf 0 retime_flop
-xfhf dfhf ck qfhf vbuf 0 retime_flop
+xfhr dfhr ck qfhr vret 0 retime_flop
+xfhf dfhf ck qfhf vret 0 retime_flop
 
 * load of each flop: three muxes, a NAND and an inverter input each (2-3 fins), and wire
 cfsr qfsr 0 2f
@@ -37,28 +40,29 @@ vlsr lsr 0 pwl(0 0 {tsl-5p} 0 {tsl+5p} {vdd})
 vlsf lsf 0 pwl(0 {vdd} {tsl-5p} {vdd} {tsl+5p} 0)
 rlsr lsr dlsr 50
 rlsf lsf dlsf 50
-xlsr dlsr ck qlsr vbuf 0 retime_latch
-xlsf dlsf ck qlsf vbuf 0 retime_latch
+xlsr dlsr ck qlsr vret 0 retime_latch
+xlsf dlsf ck qlsf vret 0 retime_latch
 
 * latch hold: d takes the value while the latch is open and leaves it at thl
 vlhr lhr 0 pwl(0 0 {t2+5p} 0 {t2+15p} {vdd} {thl-5p} {vdd} {thl+5p} 0)
 vlhf lhf 0 pwl(0 {vdd} {t2+5p} {vdd} {t2+15p} 0 {thl-5p} 0 {thl+5p} {vdd})
 rlhr lhr dlhr 50
 rlhf lhf dlhf 50
-xlhr dlhr ck qlhr vbuf 0 retime_latch
-xlhf dlhf ck qlhf vbuf 0 retime_latch
+xlhr dlhr ck qlhr vret 0 retime_latch
+xlhf dlhf ck qlhf vret 0 retime_latch
 
 * load of each latch: the retime_flop that follows it
-xlsr_next qlsr ck nlsr vbuf 0 retime_flop
-xlsf_next qlsf ck nlsf vbuf 0 retime_flop
-xlhr_next qlhr ck nlhr vbuf 0 retime_flop
-xlhf_next qlhf ck nlhf vbuf 0 retime_flop
+xlsr_next qlsr ck nlsr vret 0 retime_flop
+xlsf_next qlsf ck nlsf vret 0 retime_flop
+xlhr_next qlhr ck nlhr vret 0 retime_flop
+xlhf_next qlhf ck nlhf vret 0 retime_flop
 cnlsr nlsr 0 2f
 cnlsf nlsf 0 2f
 cnlhr nlhr 0 2f
 cnlhf nlhf 0 2f
 
-.tran 1p 440p
+* start from zero state: at ff the operating point of the bistable keepers does not converge
+.tran 1p 440p uic
 
 .control
 * each run opens a new plot, so every figure that must outlive a run is kept in a variable
@@ -95,34 +99,38 @@ let x = $tf2 + 60e-12
 alterparam thl = $&x
 reset
 run
-let tq = 1
 meas tran tq when v(qfsr)=$mid td=$t2 cross=1
 let x = tq - $t2
 set cq_setup_rise = "$&x"
-let tq = 1
 meas tran tq when v(qfsf)=$mid td=$t2 cross=1
 let x = tq - $t2
 set cq_setup_fall = "$&x"
-let tq = 1
 meas tran tq when v(qfhr)=$mid td=$t2 cross=1
 let x = tq - $t2
 set cq_hold_rise = "$&x"
-let tq = 1
 meas tran tq when v(qfhf)=$mid td=$t2 cross=1
 let x = tq - $t2
 set cq_hold_fall = "$&x"
-let tdat = 1
 meas tran tdat when v(dlsr)=$mid cross=1
-let tq = 1
-meas tran tq when v(qlsr)=$mid cross=1
+meas tran tq when v(qlsr)=$mid td=$&tdat cross=1
 let x = tq - tdat
 set dq_rise = "$&x"
-let tdat = 1
 meas tran tdat when v(dlsf)=$mid cross=1
-let tq = 1
-meas tran tq when v(qlsf)=$mid cross=1
+meas tran tq when v(qlsf)=$mid td=$&tdat cross=1
 let x = tq - tdat
 set dq_fall = "$&x"
+
+meas tran iret avg i(vret) from=150e-12 to=$tend
+set iret = "$&iret"
+
+* a dead or slow element must not make the 10% criteria below trivially true
+let nominal = max($cq_setup_rise, $cq_setup_fall)
+let nominal = max(nominal, $cq_hold_rise)
+let nominal = max(nominal, $cq_hold_fall)
+let nominal = max(nominal, $dq_rise)
+let nominal = max(nominal, $dq_fall)
+let dead = nominal gt 100e-12
+set dead = "$&dead"
 
 * four searches share each run; a search that never passes leaves its 1 s start value
 set fs_pass = 60e-12
@@ -162,16 +170,19 @@ repeat 9
   run
 
 * flop setup: d leads the edge by fs; q must take the new value with clock-to-q at most 10% over nominal
-  let tq = 1
-  meas tran tq when v(qfsr)=$mid td=$t2 cross=1
-  let ok = (tq - $t2) le 1.1*$cq_setup_rise
-  let tq = 1
-  meas tran tq when v(qfsf)=$mid td=$t2 cross=1
-  let ok = ok and ((tq - $t2) le 1.1*$cq_setup_fall)
+* a crossing is looked for only where the levels show one, so no measure can come back empty
   meas tran vend find v(qfsr) at=$tend
-  let ok = ok and (vend gt $mid)
+  let ok = (vend gt $mid) and ($dead eq 0)
+  if ok
+    meas tran tq when v(qfsr)=$mid td=$t2 cross=1
+    let ok = (tq - $t2) le 1.1*$cq_setup_rise
+  end
   meas tran vend find v(qfsf) at=$tend
   let ok = ok and (vend lt $mid)
+  if ok
+    meas tran tq when v(qfsf)=$mid td=$t2 cross=1
+    let ok = (tq - $t2) le 1.1*$cq_setup_fall
+  end
   if ok
     set fs_pass = "$fs"
     meas tran tdat when v(dfsr)=$mid cross=1
@@ -185,18 +196,27 @@ repeat 9
   end
 
 * flop hold: d leaves the captured value fh after the edge; clock-to-q at most 10% over nominal and no second crossing
-  let tq = 1
-  meas tran tq when v(qfhr)=$mid td=$t2 cross=1
-  let ok = (tq - $t2) le 1.1*$cq_hold_rise
-  let tq = 1
-  meas tran tq when v(qfhf)=$mid td=$t2 cross=1
-  let ok = ok and ((tq - $t2) le 1.1*$cq_hold_fall)
-  let tq = 1
-  meas tran tq when v(qfhr)=$mid td=$t2 cross=2
-  let ok = ok and (tq eq 1)
-  let tq = 1
-  meas tran tq when v(qfhf)=$mid td=$t2 cross=2
-  let ok = ok and (tq eq 1)
+* q must have left the previous value before the edge and hold the captured one to the end
+  meas tran vend find v(qfhr) at=$tend
+  meas tran vstart find v(qfhr) at=$t2
+  let ok = (vend gt $mid) and (vstart lt $mid) and ($dead eq 0)
+  if ok
+    meas tran tq when v(qfhr)=$mid td=$t2 cross=1
+    let ok = (tq - $t2) le 1.1*$cq_hold_rise
+    let from = tq + 2e-12
+    meas tran vworst min v(qfhr) from=$&from to=$tend
+    let ok = ok and (vworst gt $mid)
+  end
+  meas tran vend find v(qfhf) at=$tend
+  meas tran vstart find v(qfhf) at=$t2
+  let ok = ok and (vend lt $mid) and (vstart gt $mid)
+  if ok
+    meas tran tq when v(qfhf)=$mid td=$t2 cross=1
+    let ok = (tq - $t2) le 1.1*$cq_hold_fall
+    let from = tq + 2e-12
+    meas tran vworst max v(qfhf) from=$&from to=$tend
+    let ok = ok and (vworst lt $mid)
+  end
   if ok
     set fh_pass = "$fh"
     meas tran tdat when v(dfhr)=$mid td=$fh_from cross=1
@@ -212,16 +232,18 @@ repeat 9
 * latch setup: d leads the closing edge by ls; d-to-q at most 10% over nominal and the value kept
   meas tran tdr when v(dlsr)=$mid cross=1
   meas tran tdf when v(dlsf)=$mid cross=1
-  let tq = 1
-  meas tran tq when v(qlsr)=$mid cross=1
-  let ok = (tq - tdr) le 1.1*$dq_rise
-  let tq = 1
-  meas tran tq when v(qlsf)=$mid cross=1
-  let ok = ok and ((tq - tdf) le 1.1*$dq_fall)
   meas tran vend find v(qlsr) at=$tend
-  let ok = ok and (vend gt $mid)
+  let ok = (vend gt $mid) and ($dead eq 0)
+  if ok
+    meas tran tq when v(qlsr)=$mid td=$&tdr cross=1
+    let ok = (tq - tdr) le 1.1*$dq_rise
+  end
   meas tran vend find v(qlsf) at=$tend
   let ok = ok and (vend lt $mid)
+  if ok
+    meas tran tq when v(qlsf)=$mid td=$&tdf cross=1
+    let ok = (tq - tdf) le 1.1*$dq_fall
+  end
   if ok
     set ls_pass = "$ls"
     let x = $tf2 - tdr
@@ -242,7 +264,7 @@ repeat 9
   meas tran vend find v(qlhr) at=$tend
   let ok = ok and (vend gt $highband)
   meas tran vend find v(qlhf) at=$tend
-  let ok = ok and (vend lt $lowband)
+  let ok = ok and (vend lt $lowband) and ($dead eq 0)
   if ok
     set lh_pass = "$lh"
     meas tran tdat when v(dlhr)=$mid td=$lh_from cross=1
@@ -263,7 +285,8 @@ let flop_clk_to_q_ps = max($cq_setup_rise, $cq_setup_fall)*1e12
 let latch_setup_ps = max($ls_rise, $ls_fall)*1e12
 let latch_hold_ps = max($lh_rise, $lh_fall)*1e12
 let latch_d_to_q_ps = max($dq_rise, $dq_fall)*1e12
-print flop_setup_ps flop_hold_ps flop_clk_to_q_ps latch_setup_ps latch_hold_ps latch_d_to_q_ps
+let retime_bench_supply_ua = -$iret*1e6
+print flop_setup_ps flop_hold_ps flop_clk_to_q_ps latch_setup_ps latch_hold_ps latch_d_to_q_ps retime_bench_supply_ua
 quit
 .endc
 .end

@@ -15,8 +15,8 @@ from tura import energy  # noqa: E402
 UI = 40e-12
 PHASE_PERIOD = 4 * UI
 PHASE_EDGE = 10e-12
-RESET_RELEASE = 2.6e-9
-WARMUP = 6.0e-9
+RESET_RELEASE = 1.5e-9
+WARMUP = 4.4e-9
 COMPARED_BITS = 260
 
 # Until calibration and the preset search exist, the bench sets these itself.
@@ -30,6 +30,7 @@ MODE_HIGH_Z, MODE_PRE, MODE_MAIN, MODE_POST = 0, 1, 2, 3
 
 PARENTS = ["spice/clock_divider.sp", "spice/latch_tree.sp", "spice/tx_lane.sp",
            "spice/channel.sp", "benches/lane/logic_cosim.inc"]
+DRIVER_ARRAY = "spice/driver_array.sp"
 COSIM_LIBRARY = ROOT / "build/cosim/tura_lane_cosim.so"
 DONE_MARK = "lane_run_complete"
 
@@ -43,6 +44,29 @@ def cell_modes():
     modes = [MODE_PRE] * PRE_CELLS + [MODE_POST] * POST_CELLS
     modes += [MODE_MAIN] * (CELLS - len(modes))
     return modes
+
+
+def grouped_driver_array():
+    """driver_array with the cells of each mode merged into one scaled instance.
+
+    Cells in one mode share every input and carry no mismatch in the lane, so
+    one instance with cells=n behaves as n of them and costs a sixteenth of
+    the CPU time of the explicit array in spice/driver_array.sp.
+    """
+    zpu = " ".join(f"zpu{i}" for i in range(7))
+    zpd = " ".join(f"zpd{i}" for i in range(7))
+    mode = " ".join(f"mode{i}" for i in range(32))
+    lines = ["* driver_array for this run, one instance per mode",
+             f".subckt driver_array pre preb main mainb post postb {mode} {zpu} {zpd} "
+             "padp padn vdd vss"]
+    modes = cell_modes()
+    for group in sorted(set(modes)):
+        first = modes.index(group)
+        count = modes.count(group)
+        lines.append(f"xgroup{group} pre preb main mainb post postb mode{2 * first} "
+                     f"mode{2 * first + 1} {zpu} {zpd} padp padn vdd vss driver_cell cells={count}")
+    lines.append(".ends driver_array")
+    return "\n".join(lines) + "\n"
 
 
 def static_controls():
@@ -81,6 +105,11 @@ def write_deck(run, header, netlist, stop):
             f".include {header}",
             f".include {netlist}"]
     deck += [f".include {ROOT / part}" for part in PARENTS]
+    if os.environ.get("TURA_LANE_CELLS", "grouped") == "explicit":
+        deck.append(f".include {ROOT / DRIVER_ARRAY}")
+    else:
+        (run / "driver_array.sp").write_text(grouped_driver_array())
+        deck.append(".include driver_array.sp")
     deck += ["",
              "* supplies",
              "vtx vdd_tx 0 {vdd}",
@@ -107,11 +136,12 @@ def write_deck(run, header, netlist, stop):
              "",
              ".save v(farp) v(farn) v(xlane.pre) v(xlane.preb) v(xlane.main) v(xlane.mainb)"
              " v(xlane.post) v(xlane.postb) i(vtx)",
-             f".tran 1p {stop:.6g} 0 1p",
+             f".tran 1p {stop:.6g} 0 1p uic",
              "",
              ".control",
              "set num_threads=1",
              "run",
+             "rusage all",
              "let far = v(farp) - v(farn)",
              "let tap_pre = v(xlane.pre) - v(xlane.preb)",
              "let tap_main = v(xlane.main) - v(xlane.mainb)",
