@@ -28,8 +28,10 @@ finding whose test does not exist yet stays open in ``signoff/pending``.
        leg by at most 2.5%.
      - Rows ``trim_spare`` and ``trim_step`` (model bench, transistor sweep
        of both legs); ``zcal`` at every corner. The driver cell carries the
-       7-bit fingers today (``driver_leg`` bench sweeps them at tt).
-     - partly: fingers and sweep bench; the model bench and zcal are not
+       7-bit fingers today, and the block bench ``blk_driver_leg`` sweeps both
+       legs at tt, ss and ff (800 ohm codes 25 to 98 over both rspread ends,
+       worst step 1.26%), run by hand, not in CI.
+     - partly: fingers and the block sweep; the model bench and zcal are not
        built
    * - 2
      - Comparator offset eats the spare codes. A 2.5% step is 4.2 mV at the

@@ -2,6 +2,7 @@
 """Lane bench: PRBS7 from the logic through the transistor lane, pads and channel."""
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -11,6 +12,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "tools"))
 
 from tura import energy  # noqa: E402
+from tura.plot_eye import plot_eye  # noqa: E402
 
 UI = 40e-12
 PHASE_PERIOD = 4 * UI
@@ -19,9 +21,12 @@ RESET_RELEASE = 1.5e-9
 WARMUP = 4.4e-9
 COMPARED_BITS = 260
 
+# A 2 ps step limit gave the same eye as 1 ps (182.8 mV, 0.808 UI at tt) for 16% less CPU time.
+MAX_STEP = 2e-12
+
 # Until calibration and the preset search exist, the bench sets these itself.
-ZPU_CODE = 40
-ZPD_CODE = 40
+ZPU_CODE = 47
+ZPD_CODE = 54
 PRE_CELLS = 1
 POST_CELLS = 2
 CELLS = 16
@@ -69,6 +74,22 @@ def grouped_driver_array():
     return "\n".join(lines) + "\n"
 
 
+def check_grouping(netlist):
+    """The grouped array needs a driver_cell that scales with cells=n.
+
+    ngspice drops an instance parameter that the subcircuit does not declare,
+    so a cell without it would quietly give one cell's drive per group.
+    """
+    text = Path(netlist).read_text(errors="replace").lower()
+    start = text.find(".subckt driver_cell")
+    if start < 0:
+        fail(f"no driver_cell subcircuit in {netlist}")
+    body = text[start:text.find(".ends", start)]
+    if not re.search(r"\bcells\s*=", body):
+        fail("driver_cell declares no cells parameter, so the grouped driver array would be wrong; "
+             "set TURA_LANE_CELLS=explicit or give the cell a cells parameter")
+
+
 def static_controls():
     """Mode and trim pins, each tied high or low through 1 kohm."""
     levels = {}
@@ -108,6 +129,7 @@ def write_deck(run, header, netlist, stop):
     if os.environ.get("TURA_LANE_CELLS", "grouped") == "explicit":
         deck.append(f".include {ROOT / DRIVER_ARRAY}")
     else:
+        check_grouping(netlist)
         (run / "driver_array.sp").write_text(grouped_driver_array())
         deck.append(".include driver_array.sp")
     deck += ["",
@@ -136,7 +158,7 @@ def write_deck(run, header, netlist, stop):
              "",
              ".save v(farp) v(farn) v(xlane.pre) v(xlane.preb) v(xlane.main) v(xlane.mainb)"
              " v(xlane.post) v(xlane.postb) i(vtx)",
-             f".tran 1p {stop:.6g} 0 1p uic",
+             f".tran 1p {stop:.6g} 0 {MAX_STEP:.3g} uic",
              "",
              ".control",
              "set num_threads=1",
@@ -204,6 +226,9 @@ def main():
     eye = run_tool("tura.eye", [str(run / "far.txt"), *window, "--pattern", "prbs7"])
     taps = run_tool("tura.taps", [str(run / "taps.txt"), *window])
     energy_pj = energy.energy_per_bit_pj(run / "supply.txt", vdd, WARMUP, stop - UI, UI)
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    plot_eye(run / "far.txt", UI, WARMUP, stop - UI,
+             f"TURA far-end eye, lane on transistors at {corner}", run / "eye.png")
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -1,0 +1,196 @@
+"""Ideal stand-ins with known timing for testing the measurements in the block benches.
+
+Each stand-in keeps the port list of the block it replaces, so a bench deck runs unchanged around it.
+Timing comes from XSPICE gates with set delays and from ideal lines, never from transistors.
+"""
+
+HEADER = """* bench measurement test, ideal stand-ins
+.param vdd=0.7 rspread=1.0 cspread=1.0 wire_c=1.5e-16 vt_sigma=0.03
+"""
+
+BRIDGES = """.model sa_in adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1e-13 fall_delay=1e-13)
+.model sa_out dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 t_rise=4p t_fall=4p)
+"""
+
+
+def clock_buffer(delay_ps=20.0):
+    """Non-inverting buffer: an ideal line of the given delay, edges kept."""
+    return f""".subckt clock_buffer in out vdd vss
+ein a vss in vss 1
+rin a b 50
+tline b vss c vss z0=50 td={delay_ps}p
+rterm c vss 50
+eout out vss c vss 2
+.ends clock_buffer
+"""
+
+
+def retime_flop(setup_rise_ps, setup_fall_ps, clk_to_q_ps=15.0):
+    """Edge flop: d reaches the sampling point setup_rise_ps after a rising and setup_fall_ps after a
+    falling change, so the setup is exactly that and the hold is minus the other polarity's figure."""
+    return f""".subckt retime_flop d clk q vdd vss
+{BRIDGES}.model sa_delay d_buffer(rise_delay={setup_rise_ps}p fall_delay={setup_fall_ps}p)
+.model sa_flop d_dff(clk_delay={clk_to_q_ps}p set_delay=1p reset_delay=1p rise_delay=1e-13 fall_delay=1e-13 ic=0)
+aind [d clk] [dd ck] sa_in
+adelay dd dl sa_delay
+aflop dl ck NULL NULL qd NULL sa_flop
+aout [qd] [q] sa_out
+.ends retime_flop
+"""
+
+
+def retime_latch(setup_rise_ps, setup_fall_ps, d_to_q_ps=15.0):
+    """Latch open while clk is high, with the same input delays as the flop stand-in."""
+    return f""".subckt retime_latch d clk q vdd vss
+{BRIDGES}.model sa_delay d_buffer(rise_delay={setup_rise_ps}p fall_delay={setup_fall_ps}p)
+.model sa_latch d_dlatch(data_delay={d_to_q_ps}p enable_delay={d_to_q_ps}p set_delay=1p reset_delay=1p rise_delay=1e-13 fall_delay=1e-13 ic=0)
+aind [d clk] [dd en] sa_in
+adelay dd dl sa_delay
+alatch dl en NULL NULL qd NULL sa_latch
+aout [qd] [q] sa_out
+.ends retime_latch
+"""
+
+
+def divider_tspc(delay_ps=20.0, modulus=2):
+    """Divide-by-2 toggle flop; modulus 3 gives a broken divider that a start-up check must catch."""
+    if modulus == 2:
+        core = """.model sa_toggle d_dff(clk_delay={d}p set_delay=1p reset_delay=1p rise_delay=1e-13 fall_delay=1e-13 ic=0)
+atoggle qbd ck NULL NULL qd qbd sa_toggle
+"""
+    else:
+        core = """.model sa_count d_dff(clk_delay={d}p set_delay=1p reset_delay=1p rise_delay=1e-13 fall_delay=1e-13 ic=0)
+.model sa_nor d_nor(rise_delay=1e-13 fall_delay=1e-13)
+.model sa_inv d_inverter(rise_delay=1e-13 fall_delay=1e-13)
+anor [qd q1] nx sa_nor
+af0 nx ck NULL NULL qd NULL sa_count
+af1 qd ck NULL NULL q1 NULL sa_count
+ainv qd qbd sa_inv
+"""
+    return f""".subckt divider_tspc clk q qb vdd vss
+{BRIDGES}{core.format(d=delay_ps)}aclk [clk] [ck] sa_in
+* the bench sets initial states on x, y and z
+rx x vss 1meg
+ry y vss 1meg
+rz z vss 1meg
+aout [qd qbd] [q qb] sa_out
+.ends divider_tspc
+"""
+
+
+def serializer_2to1(swap=False):
+    """The 2:1 stage's behaviour in gates: x0 and y1 taken on clk rising, x1 on clk falling, q = clk ? x1 : x0."""
+    first, second = ("d1", "d0") if swap else ("d0", "d1")
+    return f""".subckt serializer_2to1 d0 d1 clk clkb q vdd vss
+{BRIDGES}.model sa_flop d_dff(clk_delay=10p set_delay=1p reset_delay=1p rise_delay=1e-13 fall_delay=1e-13 ic=0)
+.model sa_inv d_inverter(rise_delay=1e-13 fall_delay=1e-13)
+.model sa_sel d_or(rise_delay=20p fall_delay=20p)
+.model sa_and d_and(rise_delay=1e-13 fall_delay=1e-13)
+ain [{first} {second} clk] [a0 a1 ck] sa_in
+ackb ck nck sa_inv
+ax0 a0 ck NULL NULL x0 NULL sa_flop
+ay1 a1 ck NULL NULL y1 NULL sa_flop
+ax1 y1 nck NULL NULL x1 NULL sa_flop
+ahigh [x1 ck] h sa_and
+alow [x0 nck] l sa_and
+asel [h l] qd sa_sel
+aout [qd] [q] sa_out
+.ends serializer_2to1
+"""
+
+
+def mux_4to1(ck0_late_ps=0.0, q_rise_ps=2.0, q_fall_ps=2.0, qb_rise_ps=2.0, qb_fall_ps=2.0,
+             edge_rise_ps=10.0, edge_fall_ps=10.0, swap=False, q_net="q", qb_net="qb", load_ohm=7000):
+    """Quarter-rate 4:1 mux in gates. Slot k starts on the rising edge of ck(90k), so ck0_late_ps
+    shortens slot 0 and lengthens slot 3 by that much. q and qb have their own delays for each edge,
+    and a resistor across the supply draws a known current. swap sends s1 in slot 2 and s2 in slot 1.
+    Every inverter is paired with a buffer of the same delay, so the ideal stand-in has equal slots and no skew."""
+    first, second = ("s2", "s1") if swap else ("s1", "s2")
+    return f""".subckt mux_4to1 s0 s1 s2 s3 ck0 ck90 ck180 ck270 q qb vdd vss
+{BRIDGES}.model sa_late d_buffer(rise_delay={1 + ck0_late_ps}p fall_delay={1 + ck0_late_ps}p)
+.model sa_wire d_buffer(rise_delay=1p fall_delay=1p)
+.model sa_inv d_inverter(rise_delay=1e-13 fall_delay=1e-13)
+.model sa_buf d_buffer(rise_delay=1e-13 fall_delay=1e-13)
+.model sa_and d_and(rise_delay=1e-13 fall_delay=1e-13)
+.model sa_or d_or(rise_delay=1e-13 fall_delay=1e-13)
+.model sa_q d_buffer(rise_delay={q_rise_ps}p fall_delay={q_fall_ps}p)
+.model sa_qb d_buffer(rise_delay={qb_rise_ps}p fall_delay={qb_fall_ps}p)
+.model sa_drive dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 t_rise={edge_rise_ps}p t_fall={edge_fall_ps}p)
+ain [s0 {first} {second} s3 ck0 ck90 ck180 ck270] [d0 d1 d2 d3 e0 e90 e180 e270] sa_in
+alate e0 c0 sa_late
+a90 e90 c90 sa_wire
+a180 e180 c180 sa_wire
+a270 e270 c270 sa_wire
+ab0 c0 b0 sa_buf
+ab90 c90 b90 sa_buf
+ab180 c180 b180 sa_buf
+ab270 c270 b270 sa_buf
+an0 c0 n0 sa_inv
+an90 c90 n90 sa_inv
+an180 c180 n180 sa_inv
+an270 c270 n270 sa_inv
+a0 [d0 b0 n90] p0 sa_and
+a1 [d1 b90 n180] p1 sa_and
+a2 [d2 b180 n270] p2 sa_and
+a3 [d3 b270 n0] p3 sa_and
+aor [p0 p1 p2 p3] sel sa_or
+atrue sel selt sa_buf
+ainv sel selb sa_inv
+aq selt qd sa_q
+aqb selb qbd sa_qb
+aout [qd qbd] [{q_net} {qb_net}] sa_drive
+rsupply vdd vss {load_ohm}
+.ends mux_4to1
+"""
+
+
+def driver_cell(r_pu="64000/(code+40)", r_pd="70000/(code+57.5)", post_inverted=True, connected=True,
+                pin_cap_ff=(0.0, 0.0), pad_cap_ff=(0.0, 0.0), gate_tau_ps=(4.0, 4.0, 4.0, 4.0), idle_ohm=1e12):
+    """Two ideal halves whose legs follow the given resistance laws of the trim code (times rspread).
+
+    Each gate node is a clean step through an RC of the given time constant, so its 20-80% edge is
+    ln(4) times that constant. pin_cap_ff loads main and mainb, pad_cap_ff padp and padn, and idle_ohm
+    ties each pad to vss in every mode, all per cell. connected=False sends the N half to a dummy node.
+    """
+    post_p = "postb" if post_inverted else "post"
+    pad_n = "padn" if connected else "nowhere"
+    bits = " + ".join(f"{2 ** i}*(v({{pin}}{i}) > vdd/2)" for i in range(7))
+    gates = ("pullup_p", "pulldown_p", "pullup_n", "pulldown_n")
+    lines = [
+        ".subckt driver_cell pre preb main mainb post postb mode0 mode1 zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 "
+        "zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zpd6 padp padn vdd vss",
+        ".param cells=1",
+        "bcode_pu code_pu vss V=" + bits.format(pin="zpu"),
+        "bcode_pd code_pd vss V=" + bits.format(pin="zpd"),
+        "ben en vss V=(v(mode1) > vdd/2) + (v(mode0) > vdd/2) > 0",
+        "bselp selp vss V=(v(mode0) < vdd/2)*v(main) + (v(mode1) < vdd/2)*(v(mode0) > vdd/2)*v(preb)"
+        f" + (v(mode1) > vdd/2)*(v(mode0) > vdd/2)*v({post_p})",
+        "bseln seln vss V=(v(mode0) < vdd/2)*v(mainb) + (v(mode1) < vdd/2)*(v(mode0) > vdd/2)*v(pre)"
+        " + (v(mode1) > vdd/2)*(v(mode0) > vdd/2)*v(post)",
+        "bhighp highp vss V=0.5*(1 + tanh(40*(v(selp) - vdd/2)))",
+        "bhighn highn vss V=0.5*(1 + tanh(40*(v(seln) - vdd/2)))",
+    ]
+    for half, pad in (("p", "padp"), ("n", pad_n)):
+        law_pu = r_pu.replace("code", "v(code_pu)")
+        law_pd = r_pd.replace("code", "v(code_pd)")
+        lines.append(f"bup_{half} vdd {pad} I=cells*v(en)*v(high{half})*(v(vdd) - v({pad}))/(rspread*({law_pu}))")
+        lines.append(f"bdown_{half} {pad} vss I=cells*v(en)*(1 - v(high{half}))*v({pad})/(rspread*({law_pd}))")
+    lines.append("rnowhere nowhere vss 1k")
+    for gate, tau in zip(gates, gate_tau_ps):
+        half = gate[-1]
+        level = f"v(high{half})" if gate.startswith("pulldown") else f"1 - v(high{half})"
+        lines.append(f"b{gate} {gate}_step vss V=vdd*({level.replace('v(high', 'v(sharp')})")
+        lines.append(f"r{gate} {gate}_step {gate} 1k")
+        lines.append(f"c{gate} {gate} vss {tau}f")
+    lines += [
+        "bsharpp sharpp vss V=0.5*(1 + tanh(400*(v(selp) - vdd/2)))",
+        "bsharpn sharpn vss V=0.5*(1 + tanh(400*(v(seln) - vdd/2)))",
+        f"cpin_main main vss {{{pin_cap_ff[0]}f*cells}}",
+        f"cpin_mainb mainb vss {{{pin_cap_ff[1]}f*cells}}",
+        f"cpad_p padp vss {{{pad_cap_ff[0]}f*cells}}",
+        f"cpad_n padn vss {{{pad_cap_ff[1]}f*cells}}",
+        f"ridle_p padp vss {{{idle_ohm}/cells}}",
+        f"ridle_n padn vss {{{idle_ohm}/cells}}",
+        ".ends driver_cell",
+    ]
+    return "\n".join(lines) + "\n"

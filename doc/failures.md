@@ -61,3 +61,92 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   mid-level crossing and a settled final level.
 - **Six of 80 bits wrong at ss in the latch-tree bench.** All were in the first
   frame, which still held start-up state. Fix: the check starts one frame later.
+- **Serializer too costly for the lane run.** Twelve serializers of 62
+  devices held 744 of the lane's transistors, and every transistor costs about
+  half a CPU-second in the lane. Fix: the five latches lose their keepers and
+  hold their bit dynamically for at most half a clock period (a held node stays
+  within 60 mV of its rail at ss, 125 C), for 32 devices and the same timing
+  within 1 ps.
+- **q moved before clk in a 30-device serializer.** Driving q straight from the
+  clocked inverters, with the polarity inverter moved to d0, gave four glitches
+  in blk_serializer: with clkb 10 ps ahead of clk, q crossed mid-level 2.9 ps
+  before the clk edge. Fix: the output inverter stays and the polarity inverter
+  goes back on d1 (32 devices).
+
+## Quarter-rate mux
+
+- **Clocked-inverter bus too slow.** Four clocked-inverter stacks on one output
+  node put eight devices and 2.6 to 2.9 fF on it against a 6.5 kohm stack, a
+  time constant of about 17 ps, and the mux gave bit errors. Widening the stacks
+  added as much load as drive. Fix: one NAND3 per slot into a NAND4, so each
+  node has a small fan-in.
+- **Transmission-gate tree.** A two-level tree had the same series-RC limit and
+  sent every other slot through one more stage, so the slot widths were uneven.
+  Dropped.
+- **Slot delays differed by 8 ps.** In a single four-high NAND4 pull-down the
+  last input to switch charges the nodes below it, so each slot had its own
+  delay (50 to 59 ps). Fix: two pull-down stacks in opposite order.
+- **Complement half barely swung.** The splitter's first inverter had 3 fins.
+  Fix: 10 and 12 fins.
+- **Bench took the wrong edge.** The delay measurement assumed a mux delay under
+  one slot, but the delay is about 55 ps. Fix: the bench measures at the first
+  change after a run of three equal bits.
+- **Stand-in gave 1 ps of false skew.** An XSPICE inverter set to 0.1 ps acted
+  as a 1 ps delay, so the measurement tests saw skew that was not there. Fix:
+  every stand-in inverter is paired with a buffer of equal delay.
+- **Slot widths at ss miss the budget (open).** With 16 fF on each output the
+  internal nodes do not settle within one slot at ss, and the widths spread to
+  31.8 to 46.5 ps against 36 to 44 ps (blk_mux at ss). The edges are 18 ps
+  there. Listed in `signoff/pending`.
+
+## Driver cell
+
+- **Code sweep too slow.** A .dc sweep, or one operating point a code, took
+  about 400 Newton iterations a code, because the model has no voltage limiting
+  when a finger gate jumps. Fix: the leg bench steps the codes with pulse
+  sources in a slow transient.
+- **False step at the 64 carry.** Codes read 45 ps after they changed showed a
+  2.3% step that was not there, because a one-fin code inverter settles a 64-fin
+  gate slowly. Fix: each code is held 400 ps before it is read.
+- **Fins alone could not trim.** Banks made only of fins could not give a step
+  under 1.5% together with the range for the switch's spread and rspread. Fix:
+  a ballast resistor in each finger and a base resistor across the bank (codes
+  25 to 98 over every corner and rspread end, worst step 1.26%).
+- **No operating point at ff.** At -40 C the mode decode's NOR stacks, with both
+  inputs high, left a floating middle node. Fix: pass-gate muxes with a pull
+  device, which converge in all four modes.
+- **Zero-ohm resistor.** A series resistor set to 0 was clamped to 1e-12 ohm
+  and broke the solution. Fix: the resistor is left out instead.
+- **Pad capacitance 87 fF at tt.** With the switches straight on the pad, the
+  off fingers loaded it fully. Fix: a 300 ohm series resistor shared by both
+  legs of a half, for 67 fF (66.5 fF at ss with the tt codes, 44 fF with the ss
+  codes).
+- **FFE compression.** With 24 and 40 fin switches the leg at 0.5 V was 1.23
+  times its value at 0.175 V, because the bank drop takes gate drive from the
+  switch. Fix: 48 and 64 fin switches behind the series resistor, for a ratio
+  of 1.06 to 1.08.
+- **Data pin capacitance 1.5 fF.** A two-level transmission-gate select into one
+  inverter. Fix: a single-level select into a one-fin inverter, for 0.87 fF.
+- **Pad capacitance at ff with the ff codes (open).** 96.7 fF for 16 cells,
+  from the off fingers seen through the bank (scratch run of blk_driver_cell
+  with codes 25 and 34). The 90 fF rule applies at ss, where it is 44 fF.
+
+## Lane bench
+
+- **A grouped driver with no `cells` parameter gave a third of the drive.**
+  The lane merges the cells of one mode into one instance with `cells=n`, and
+  ngspice drops an instance parameter that the subcircuit does not declare. The
+  behavioural driver had none, so the lane ran with three cells and 71 bits
+  failed. Fix: the stand-in was made to scale with `cells`, and the lane bench
+  refuses a `driver_cell` that declares no `cells` parameter.
+- **Lane over its CPU budget.** With the clock path and latch tree on
+  transistors and the mux and driver still behavioural, the lane took 886
+  CPU-s at tt, about 9 us a device a Newton iteration over 65,000 iterations.
+  Fix: the leaner serializer (360 devices fewer) and a 2 ps step limit, which
+  gave the same eye as 1 ps (182.8 mV and 0.808 UI both) for 16% less time.
+  The finished lane takes 450 CPU-s at tt.
+- **Lane at ss fails with the tt codes (open).** 10 of 259 bits wrong and no
+  open eye (lane bench at ss, zpu 47, zpd 54), while the tap check finds no
+  mismatch at the mux outputs. The far-end crossings spread over about 20 ps,
+  which fits the mux slot widths at ss (31.8 to 46.5 ps in blk_mux) and the
+  weaker driver with tt codes. Listed in `signoff/pending` for the corners work.
