@@ -74,8 +74,11 @@ CORNER=ss`); no row reads them, so CI does not run them.
 | `driver_cell` | 101 | 16 | `blk_driver_leg`, `blk_driver_cell` | 800 ohm at zpu 47, zpd 54, step 0.7%, swing 0.70 Vppd |
 
 The lane bench merges the driver cells of one mode into one instance with
-`cells=n`, which scales every device and resistor of the cell. A tt run of
-the cell bench with 16 separate cells agreed with the grouped cells to 0.01%.
+`cells=n`, which scales every device and resistor of the cell, so the lane
+simulates three driver instances instead of 16. `TURA_LANE_CELLS=explicit
+make lane` runs the 16 separate cells of `spice/driver_array.sp` instead. At
+tt that run gave 0 errors, 159.1 mV and 0.711 UI against 159.2 mV and
+0.712 UI grouped, for 1029 CPU-s against 450.
 
 ## Getting started
 

@@ -14,6 +14,7 @@ instantiate leaf blocks and are included by the decks.
 | Wire load | Every internal net and every output port gets one `{wire_c}` capacitor to `vss`. Parents add none, so each net is loaded once. |
 | Passives | Resistors and capacitors are ideal, scaled by `{rspread}` and `{cspread}`. |
 | Sizes | The reason for a size sits beside the device as an inline `$` comment. |
+| Grouping | `driver_cell` takes `cells=n` and multiplies every fin count, junction and wire capacitor by it and divides every resistor by it, so one instance stands for n cells with the same inputs. |
 
 The corner header (models, temperature, `vdd`, `rspread`, `cspread`,
 `wire_c`, `vt_sigma`) comes from the sign-off configuration, so no block
