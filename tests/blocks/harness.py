@@ -6,6 +6,7 @@ import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$")
+DONE = re.compile(r"^ngspice-\d+ done", re.M)
 
 
 def bench_body(name):
@@ -31,4 +32,9 @@ def run(name, standins, edit=None):
         match = FIGURE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
-    return figures, result.stdout + result.stderr
+    # A crash must not pass as a missing figure, which the fault cases expect.
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or not DONE.search(output) or "simulation(s) aborted" in output:
+        raise RuntimeError(f"{name} did not run to its figures (exit {result.returncode}):\n"
+                           + result.stdout[-2000:] + result.stderr[-2000:])
+    return figures, output
