@@ -55,8 +55,8 @@ def grouped_driver_array():
     """driver_array with the cells of each mode merged into one scaled instance.
 
     Cells in one mode share every input and carry no mismatch in the lane, so
-    one instance with cells=n behaves as n of them and costs a sixteenth of
-    the CPU time of the explicit array in spice/driver_array.sp.
+    one instance with cells=n behaves as n of them. The lane then simulates
+    three driver instances instead of the 16 in spice/driver_array.sp.
     """
     zpu = " ".join(f"zpu{i}" for i in range(7))
     zpd = " ".join(f"zpd{i}" for i in range(7))
