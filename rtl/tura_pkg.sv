@@ -1,0 +1,89 @@
+// Register map, cell modes and calibration conventions of the TURA logic.
+
+package tura_pkg;
+
+  // Register addresses on the host port (cw domain)
+  localparam logic [4:0] RegControl      = 5'd0;
+  localparam logic [4:0] RegStatus       = 5'd1;
+  localparam logic [4:0] RegPresetSelect = 5'd2;
+  localparam logic [4:0] RegPreset0      = 5'd3;   // preset n sits at RegPreset0 + n, n = 0 to 7
+  localparam logic [4:0] RegZcalCode     = 5'd11;
+  localparam logic [4:0] RegErrors       = 5'd12;
+  localparam logic [4:0] RegTimeouts     = 5'd13;
+
+  localparam int unsigned NumPresets = 8;
+
+  // control
+  localparam int unsigned CtrlEnable    = 0;   // bring the lane up and keep it active
+  localparam int unsigned CtrlIdle      = 1;   // cells high impedance; clocks, codes and PRBS run on
+  localparam int unsigned CtrlPattern   = 2;   // two bits, pattern_e
+  localparam int unsigned CtrlChecker   = 4;   // checker enable
+  localparam int unsigned CtrlCalibrate = 5;   // write 1 to calibrate; reads 0
+
+  typedef enum logic [1:0] {
+    PatternWord   = 2'd0,
+    PatternPrbs7  = 2'd1,
+    PatternPrbs15 = 2'd2,
+    PatternPrbs31 = 2'd3
+  } pattern_e;
+
+  // status (read only)
+  localparam int unsigned StatState         = 0;   // four bits, state_e
+  localparam int unsigned StatCalDone       = 4;
+  localparam int unsigned StatCalFailed     = 5;
+  localparam int unsigned StatClockFault    = 6;
+  localparam int unsigned StatPresetRefused = 7;
+  localparam int unsigned StatTimeout       = 8;
+  localparam int unsigned StatCheckerLocked = 9;
+
+  typedef enum logic [3:0] {
+    StateReset       = 4'd0,
+    StateClockCheck  = 4'd1,
+    StateCalOffset   = 4'd2,
+    StateCalPulldown = 4'd3,
+    StateCalPullup   = 4'd4,
+    StateLoadPreset  = 4'd5,
+    StateActive      = 4'd6,
+    StateIdle        = 4'd7,
+    StateWake        = 4'd8
+  } state_e;
+
+  // preset n: pre-cursor cells in [2:0], post-cursor cells in [6:4]. Pre 0 to 3, post 0 to 4 and
+  // pre + post at most 6 are taken; every other cell carries main data.
+  localparam int unsigned PresetPre  = 0;
+  localparam int unsigned PresetPost = 4;
+  localparam int unsigned MaxPre     = 3;
+  localparam int unsigned MaxPost    = 4;
+  localparam int unsigned MaxTaps    = 6;
+
+  // zcal_code: zpu in [6:0], zpd in [14:8], comparator trim in [23:16]. A write with bit 31 set
+  // loads the codes as found codes (override); a read gives the codes in use.
+  localparam int unsigned ZcalPu       = 0;
+  localparam int unsigned ZcalPd       = 8;
+  localparam int unsigned ZcalTrim     = 16;
+  localparam int unsigned ZcalOverride = 31;
+
+  // timeouts, in word clocks: clock check in [7:0], calibration in [15:8] (units of 4 word
+  // clocks), wake in [23:16]
+  localparam int unsigned TimeoutClock     = 0;
+  localparam int unsigned TimeoutCalibrate = 8;
+  localparam int unsigned TimeoutWake      = 16;
+
+  // Cell n takes mode_o[2n+1:2n]. Pre and post cells drive their tap inverted.
+  typedef enum logic [1:0] {
+    ModeHighZ = 2'b00,
+    ModePre   = 2'b01,
+    ModeMain  = 2'b10,
+    ModePost  = 2'b11
+  } mode_e;
+
+  localparam int unsigned NumCells = 16;
+  localparam int unsigned CodeBits = 7;
+
+  // Calibration conventions. cmp_i is 1 when the comparator's inp is above inn.
+  //   Offset trim: both inputs on the reference; a higher trim code moves the decision towards 1.
+  //   Pull-down search: inp is the pull-down replica against Rref to vdd, so 1 means too weak.
+  //   Pull-up search: inp is the pull-up replica against the pull-down copy, so 1 means too strong.
+  // A higher zpu or zpd code turns more fingers on and makes its leg stronger.
+
+endpackage
