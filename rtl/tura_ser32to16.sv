@@ -8,7 +8,6 @@
 
 module tura_ser32to16 (
   input  logic        clk_i,
-  input  logic        rst_i,
   input  logic        word_clk_i,
   input  logic [31:0] word_i,
   output logic [15:0] data_o
@@ -18,18 +17,15 @@ module tura_ser32to16 (
   logic [31:0] word_q;
 
   // The word clock changes a divider delay after a c1 rising edge, so it is sampled on the
-  // falling edge, half a period away from any change. No reset is needed: it is resampled
-  // every cycle.
+  // falling edge, half a period away from any change.
   always_ff @(negedge clk_i) begin
     word_phase_q <= word_clk_i;
   end
 
-  // The word is read one full c1 period after it changed, and data_o comes only from the copy.
+  // No reset here. The generator holds its first word through reset and this stage passes it on
+  // like any other, so a reset value of its own would be the only word outside the sequence.
   always_ff @(posedge clk_i) begin
-    if (rst_i) begin
-      word_q <= '0;
-      data_o <= '0;
-    end else if (word_phase_q) begin
+    if (word_phase_q) begin
       word_q <= word_i;
       data_o <= word_q[31:16];
     end else begin

@@ -27,6 +27,9 @@ STOP = 20.5e-9
 RESET_RELEASE = 2.985e-9
 COMPARE_FROM = RESET_RELEASE + 4 * C1_PERIOD
 
+# by this time the word held in reset fills the 32:16 stage
+RESET_WORD_FROM = 1.0e-9
+
 # A change must follow a c1 rising edge by 5 to 60 ps. The bridges and the cosimulation
 # alone take 7 ps, and the 16:8 stage captures 320 ps after the edge.
 LAUNCH_WINDOW = (5e-12, 60e-12)
@@ -356,8 +359,19 @@ def test_cosim_changes_follow_c1_rising(bench):
     check_launch(delays, LAUNCH_WINDOW)
 
 
-def test_cosim_reset_holds_data_low(bench):
+def test_cosim_stream_is_prbs7_from_reset(bench):
+    # From the c1 edge before the first word clock edge that samples reset low, every bit sent
+    # continues PRBS7, and in reset every half word is a half of the reset word.
     vdd, time, waves = bench
-    held = time < RESET_RELEASE
-    for bit in range(16):
-        assert waves[f"d{bit}"][held].max() < 0.1 * vdd
+    data = [waves[f"d{bit}"] for bit in range(16)]
+    cw_edges = crossings(time, waves["cw"], vdd / 2, 1)
+    first_word = cw_edges[cw_edges > RESET_RELEASE][0]
+    bits = sample_bits(time, waves["c1"], data, vdd, first_word - C1_PERIOD / 2)
+    assert check_prbs7(bits, MIN_BITS) >= MIN_BITS
+
+    held = sample_bits(time, waves["c1"], data, vdd, RESET_WORD_FROM).reshape(-1, 16)
+    held = held[:int((RESET_RELEASE - RESET_WORD_FROM) // C1_PERIOD)]
+    reset_word = [int(char) for char in PRBS7_START]
+    halves = {tuple(half) for half in held}
+    assert held.shape[0] >= 2
+    assert halves <= {tuple(reset_word[:16]), tuple(reset_word[16:])}

@@ -10,8 +10,6 @@ module tb_phase_lane #(
   input logic rst
 );
 
-  localparam int unsigned SkipCycles = 6;
-
   logic        cw;
   logic [31:0] word;
   logic [15:0] data;
@@ -24,14 +22,15 @@ module tb_phase_lane #(
   end
 
   tura_prbs_gen u_prbs_gen (
-    .clk_i  (cw),
-    .rst_i  (rst),
-    .word_o (word)
+    .clk_i     (cw),
+    .rst_i     (rst),
+    .pattern_i (tura_pkg::PatternPrbs7),
+    .word_i    ('0),
+    .word_o    (word)
   );
 
   tura_ser32to16 u_ser32to16 (
     .clk_i      (c1),
-    .rst_i      (rst),
     .word_clk_i (cw),
     .word_i     (word),
     .data_o     (data)
@@ -56,14 +55,17 @@ module tb_phase_lane #(
     return bits;
   endfunction
 
-  // Word monitor
+  // Word monitor. The word held in reset is the first word of the reference, and the stream that
+  // the 32:16 stage must send starts with it.
   logic        rst_at_word;
   logic        expected_stream [$];
   int unsigned words_checked;
   bit          word_clock_seen = 1'b0;
+  bit          running = 1'b0;
 
   always @(posedge cw) begin
     rst_at_word <= rst;
+    running <= word_clock_seen && !rst;
     word_clock_seen <= 1'b1;
   end
 
@@ -72,8 +74,10 @@ module tb_phase_lane #(
     logic [31:0] expected;
     if (word_clock_seen && rst_at_word) begin
       history = 7'h7f;
+      expected = reference_word();
+      if (word !== expected) fail($sformatf("word %h in reset, expected %h", word, expected));
       expected_stream.delete();
-      if (word !== 32'hffff_ffff) fail($sformatf("word %h in reset", word));
+      for (int i = 0; i < 32; i++) expected_stream.push_back(word[i]);
     end else if (word_clock_seen) begin
       expected = reference_word();
       if (word !== expected) fail($sformatf("word %h, expected %h", word, expected));
@@ -82,21 +86,30 @@ module tb_phase_lane #(
     end
   end
 
-  // Half-word monitor: data launched on c1 rising, read at the falling edge
+  // Half-word monitor: data launched on c1 rising, read at the falling edge. Every half launched
+  // after the word clock edge that first samples reset low is checked, and in reset every half
+  // must be a half of the reset word.
   logic        observed_stream [$];
   logic        high_half [$];
   logic        cw_at_launch;
-  int unsigned cycles_out_of_reset;
+  bit          observing = 1'b0;
+  int unsigned reset_halves;
 
   always @(posedge c1) begin
     cw_at_launch <= cw;
-    cycles_out_of_reset <= rst ? 0 : cycles_out_of_reset + 1;
+    observing <= running;
   end
 
   always @(negedge c1) begin
-    if (cycles_out_of_reset > SkipCycles) begin
+    if (observing) begin
       for (int i = 0; i < 16; i++) observed_stream.push_back(data[i]);
       high_half.push_back(cw_at_launch);
+    end else if (rst && word_clock_seen) begin
+      reset_halves++;
+      if (reset_halves > 4 && data !== tura_pkg::SeedPrbs7[15:0] &&
+          data !== tura_pkg::SeedPrbs7[31:16]) begin
+        fail($sformatf("half word %h in reset is no half of the reset word", data));
+      end
     end
   end
 
@@ -104,6 +117,7 @@ module tb_phase_lane #(
     observed_stream.delete();
     high_half.delete();
     words_checked = 0;
+    reset_halves = 0;
   endtask
 
   // The observed stream must be a 16-bit aligned copy of the generated one, and every half sent
