@@ -86,4 +86,75 @@ package tura_pkg;
   //   Pull-up search: inp is the pull-up replica against the pull-down copy, so 1 means too strong.
   // A higher zpu or zpd code turns more fingers on and makes its leg stronger.
 
+  // Calibration searches, in the order they run
+  typedef enum logic [1:0] {
+    SearchOffset   = 2'd0,
+    SearchPulldown = 2'd1,
+    SearchPullup   = 2'd2
+  } search_e;
+
+  // Reset values of the registers
+  // wake 64 word clocks, calibration 32 x 4 word clocks, clock check 32 word clocks
+  localparam logic [31:0] TimeoutsReset = 32'h0040_2020;
+  localparam logic [6:0]  CodeReset     = 7'd64;
+
+  // Presets 0 to 4 step the post-cursor cells from 0 to 4, and 5 to 7 add one pre-cursor cell to
+  // 1, 2 and 3 post-cursor cells. Preset n sits in bits [8n+7:8n].
+  localparam logic [8*NumPresets-1:0] PresetReset = 64'h3121_1140_3020_1000;
+
+  function automatic logic preset_valid(logic [2:0] pre, logic [2:0] post);
+    return pre <= 3'(MaxPre) && post <= 3'(MaxPost) && 4'(pre) + 4'(post) <= 4'(MaxTaps);
+  endfunction
+
+  // PRBS words. Bit 0 of a word is sent first, and b[n] = b[n - tap] ^ b[n - degree] with
+  // degree and tap 7 and 6, 15 and 14, or 31 and 28. Each seed is the first word that follows a
+  // register of all ones, so a word held in reset is itself part of the sequence.
+  localparam logic [31:0] SeedPrbs7  = 32'h4f14_3040;
+  localparam logic [31:0] SeedPrbs15 = 32'h3000_4000;
+  localparam logic [31:0] SeedPrbs31 = 32'h7000_0000;
+
+  function automatic logic [31:0] prbs_seed(pattern_e pattern);
+    case (pattern)
+      PatternPrbs15: return SeedPrbs15;
+      PatternPrbs31: return SeedPrbs31;
+      default:       return SeedPrbs7;
+    endcase
+  endfunction
+
+  // One step of the recurrence per bit, with `last` as the history
+  function automatic logic [31:0] prbs_step(logic [31:0] last, logic [31:0] word, bit check,
+                                            int unsigned degree, int unsigned tap);
+    logic [63:0] stream;
+    logic [31:0] result;
+    stream = {word, last};
+    for (int unsigned i = 0; i < 32; i++) begin
+      result[i] = stream[32 + i - tap] ^ stream[32 + i - degree];
+      if (check) begin
+        result[i] ^= stream[32 + i];
+      end else begin
+        stream[32 + i] = result[i];
+      end
+    end
+    return result;
+  endfunction
+
+  // The word that follows `last`
+  function automatic logic [31:0] prbs_next(logic [31:0] last, pattern_e pattern);
+    case (pattern)
+      PatternPrbs15: return prbs_step(last, '0, 1'b0, 15, 14);
+      PatternPrbs31: return prbs_step(last, '0, 1'b0, 31, 28);
+      default:       return prbs_step(last, '0, 1'b0, 7, 6);
+    endcase
+  endfunction
+
+  // Bits of `word` that break the recurrence, with `last` received just before it
+  function automatic logic [31:0] prbs_mismatch(logic [31:0] last, logic [31:0] word,
+                                                pattern_e pattern);
+    case (pattern)
+      PatternPrbs15: return prbs_step(last, word, 1'b1, 15, 14);
+      PatternPrbs31: return prbs_step(last, word, 1'b1, 31, 28);
+      default:       return prbs_step(last, word, 1'b1, 7, 6);
+    endcase
+  endfunction
+
 endpackage

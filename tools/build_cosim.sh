@@ -9,7 +9,10 @@ fi
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 top=tura_lane_cosim
-sources=("$root/rtl/tura_prbs_gen.sv" "$root/rtl/tura_ser32to16.sv" "$root/rtl/$top.sv")
+sources=("$root/rtl/tura_pkg.sv" "$root/rtl/tura_prbs_gen.sv" "$root/rtl/tura_prbs_check.sv"
+         "$root/rtl/tura_ser32to16.sv" "$root/rtl/tura_clock_check.sv" "$root/rtl/tura_zcal.sv"
+         "$root/rtl/tura_regs.sv" "$root/rtl/tura_sequencer.sv" "$root/rtl/tura_digital.sv"
+         "$root/rtl/$top.sv")
 
 for tool in ngspice verilator g++; do
   command -v "$tool" > /dev/null || { echo "build_cosim: $tool not found" >&2; exit 1; }
@@ -31,8 +34,8 @@ library="$outdir/$top.so"
 rm -rf "$work" "$library"
 mkdir -p "$work"
 
-# Lint
-verilator --lint-only -Wall --top-module "$top" "${sources[@]}"
+# Lint. The cosimulation top leaves the host, checker and calibration outputs open on purpose
+verilator --lint-only -Wall -Wno-PINCONNECTEMPTY --top-module "$top" "${sources[@]}"
 
 # vlnggen names the library after its first .v argument, so the sources are read through a
 # wrapper of that name. It also exits 0 when Verilator or g++ fails, so the result is judged

@@ -1,0 +1,240 @@
+// Logic of one TURA lane: word source, 32:16 stage, checker, registers and calibration.
+//
+// Everything runs on the word clock except the 32:16 stage, which runs on c1. The data path
+// needs no register write: after reset it sends PRBS7 from its first word on. The sequencer
+// brings the lane up when enabled, drives the replica legs and comparator through the SAR
+// searches, and sets the cell modes from the active preset.
+
+module tura_digital import tura_pkg::*; #(
+  parameter int unsigned TrimBits = 7
+) (
+  input  logic                clk_word_i,
+  input  logic                clk_half_i,
+  input  logic                rst_i,
+  input  logic                reg_write_i,
+  input  logic [4:0]          reg_address_i,
+  input  logic [31:0]         reg_write_data_i,
+  output logic [31:0]         reg_read_data_o,
+  input  logic [31:0]         word_i,
+  output logic [15:0]         data_o,
+  input  logic [31:0]         rx_word_i,
+  input  logic                rx_valid_i,
+  output logic [31:0]         mode_o,
+  output logic [6:0]          zpu_o,
+  output logic [6:0]          zpd_o,
+  output logic                cal_short_o,
+  output logic                cal_pullup_o,
+  output logic [TrimBits-1:0] cmp_trim_o,
+  output logic                cmp_clk_o,
+  input  logic                cmp_i,
+  output logic [6:0]          rep_pd_code_o,
+  output logic                rep_pd_half_o,
+  output logic [6:0]          rep_pdc_code_o,
+  output logic [6:0]          rep_pu_code_o,
+  output logic                rep_pu_half_o,
+  input  logic [2:0]          monitor_i
+);
+
+  // Registers
+  logic                enable, idle, checker_enable, calibrate, force_idle;
+  pattern_e            pattern;
+  logic [2:0]          pre, post;
+  logic                preset_refused;
+  logic [7:0]          timeout_clock, timeout_calibrate, timeout_wake;
+  logic                override;
+  logic [6:0]          override_pu, override_pd;
+  logic [TrimBits-1:0] override_trim;
+  logic                errors_clear;
+  logic [15:0]         errors;
+  logic [9:0]          status;
+
+  // Sequencer and searches
+  state_e              state;
+  logic                cal_done, cal_failed, clock_fault, timeout;
+  logic                clock_start, clock_done;
+  logic [2:0]          clock_missing;
+  logic                zcal_start, zcal_abort, zcal_done, zcal_fail;
+  search_e             zcal_search;
+  logic [7:0]          zcal_trial, zcal_result;
+  logic [6:0]          found_pu, found_pd, work_pd;
+  logic [TrimBits-1:0] found_trim, work_trim;
+  logic                checker_locked;
+  logic [31:0]         word;
+
+  tura_regs #(
+    .TrimBits (TrimBits)
+  ) u_regs (
+    .clk_i               (clk_word_i),
+    .rst_i               (rst_i),
+    .reg_write_i         (reg_write_i),
+    .reg_address_i       (reg_address_i),
+    .reg_write_data_i    (reg_write_data_i),
+    .reg_read_data_o     (reg_read_data_o),
+    .enable_o            (enable),
+    .idle_o              (idle),
+    .pattern_o           (pattern),
+    .checker_enable_o           (checker_enable),
+    .calibrate_o         (calibrate),
+    .force_idle_i        (force_idle),
+    .pre_o               (pre),
+    .post_o              (post),
+    .preset_refused_o    (preset_refused),
+    .timeout_clock_o     (timeout_clock),
+    .timeout_calibrate_o (timeout_calibrate),
+    .timeout_wake_o      (timeout_wake),
+    .override_o          (override),
+    .override_pu_o       (override_pu),
+    .override_pd_o       (override_pd),
+    .override_trim_o     (override_trim),
+    .zpu_i               (zpu_o),
+    .zpd_i               (zpd_o),
+    .trim_i              (cmp_trim_o),
+    .errors_clear_o      (errors_clear),
+    .errors_i            (errors),
+    .status_i            (status)
+  );
+
+  assign status[StatState +: 4]    = state;
+  assign status[StatCalDone]       = cal_done;
+  assign status[StatCalFailed]     = cal_failed;
+  assign status[StatClockFault]    = clock_fault;
+  assign status[StatPresetRefused] = preset_refused;
+  assign status[StatTimeout]       = timeout;
+  assign status[StatCheckerLocked] = checker_locked;
+
+  tura_sequencer #(
+    .TrimBits (TrimBits)
+  ) u_sequencer (
+    .clk_i               (clk_word_i),
+    .rst_i               (rst_i),
+    .enable_i            (enable),
+    .idle_i              (idle),
+    .calibrate_i         (calibrate),
+    .force_idle_o        (force_idle),
+    .timeout_calibrate_i (timeout_calibrate),
+    .timeout_wake_i      (timeout_wake),
+    .clock_start_o       (clock_start),
+    .clock_done_i        (clock_done),
+    .clock_missing_i     (|clock_missing),
+    .zcal_start_o        (zcal_start),
+    .zcal_abort_o        (zcal_abort),
+    .zcal_search_o       (zcal_search),
+    .zcal_done_i         (zcal_done),
+    .zcal_fail_i         (zcal_fail),
+    .zcal_result_i       (zcal_result),
+    .override_i          (override),
+    .override_pu_i       (override_pu),
+    .override_pd_i       (override_pd),
+    .override_trim_i     (override_trim),
+    .checker_enable_i           (checker_enable),
+    .checker_locked_i    (checker_locked),
+    .state_o             (state),
+    .cal_done_o          (cal_done),
+    .cal_failed_o        (cal_failed),
+    .clock_fault_o       (clock_fault),
+    .timeout_o           (timeout),
+    .zpu_o               (zpu_o),
+    .zpd_o               (zpd_o),
+    .found_pu_o          (found_pu),
+    .found_pd_o          (found_pd),
+    .found_trim_o        (found_trim),
+    .work_pd_o           (work_pd),
+    .work_trim_o         (work_trim)
+  );
+
+  tura_clock_check u_clock_check (
+    .clk_i     (clk_word_i),
+    .rst_i     (rst_i),
+    .monitor_i (monitor_i),
+    .start_i   (clock_start),
+    .window_i  (timeout_clock),
+    .done_o    (clock_done),
+    .missing_o (clock_missing)
+  );
+
+  tura_zcal #(
+    .TrimBits (TrimBits)
+  ) u_zcal (
+    .clk_i     (clk_word_i),
+    .rst_i     (rst_i),
+    .start_i   (zcal_start),
+    .abort_i   (zcal_abort),
+    .search_i  (zcal_search),
+    .cmp_i     (cmp_i),
+    .cmp_clk_o (cmp_clk_o),
+    .trial_o   (zcal_trial),
+    .done_o    (zcal_done),
+    .fail_o    (zcal_fail),
+    .result_o  (zcal_result)
+  );
+
+  // Replica legs and comparator
+  assign cal_short_o    = state == StateCalOffset;
+  assign cal_pullup_o   = state == StateCalPullup;
+  assign rep_pd_half_o  = state == StateCalPulldown;
+  assign rep_pu_half_o  = state == StateCalPullup;
+  assign rep_pd_code_o  = state == StateCalPulldown ? zcal_trial[6:0] : found_pd;
+  assign rep_pdc_code_o = state == StateCalPullup ? work_pd : found_pd;
+  assign rep_pu_code_o  = state == StateCalPullup ? zcal_trial[6:0] : found_pu;
+
+  assign cmp_trim_o = state == StateCalOffset ? zcal_trial[TrimBits-1:0] :
+                      state == StateCalPulldown || state == StateCalPullup ? work_trim :
+                      found_trim;
+
+  // Cell modes: pre-cursor cells first, then post-cursor, the rest main
+  always_ff @(posedge clk_word_i) begin
+    if (rst_i) begin
+      mode_o <= '0;
+    end else begin
+      for (int n = 0; n < NumCells; n++) begin
+        if (state != StateActive) begin
+          mode_o[2 * n +: 2] <= ModeHighZ;
+        end else if (n < int'(pre)) begin
+          mode_o[2 * n +: 2] <= ModePre;
+        end else if (n < int'(pre) + int'(post)) begin
+          mode_o[2 * n +: 2] <= ModePost;
+        end else begin
+          mode_o[2 * n +: 2] <= ModeMain;
+        end
+      end
+    end
+  end
+
+  // Data path
+  tura_prbs_gen u_prbs_gen (
+    .clk_i     (clk_word_i),
+    .rst_i     (rst_i),
+    .pattern_i (pattern),
+    .word_i    (word_i),
+    .word_o    (word)
+  );
+
+  tura_ser32to16 u_ser32to16 (
+    .clk_i      (clk_half_i),
+    .word_clk_i (clk_word_i),
+    .word_i     (word),
+    .data_o     (data_o)
+  );
+
+  tura_prbs_check u_prbs_check (
+    .clk_i      (clk_word_i),
+    .rst_i      (rst_i),
+    .enable_i   (checker_enable && state == StateActive),
+    .pattern_i  (pattern),
+    .rx_word_i  (rx_word_i),
+    .rx_valid_i (rx_valid_i),
+    .clear_i    (errors_clear),
+    .locked_o   (checker_locked),
+    .errors_o   (errors)
+  );
+
+  // The top trial bit is used only with an 8-bit trim
+  logic unused_trial;
+  assign unused_trial = zcal_trial[7];
+
+  // Parameter checks
+  if (TrimBits < 4 || TrimBits > 8) begin : gen_bad_trim_bits
+    $error("tura_digital: TrimBits must be 4 to 8, the width of the zcal_code trim field");
+  end
+
+endmodule
