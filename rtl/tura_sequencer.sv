@@ -228,19 +228,26 @@ module tura_sequencer import tura_pkg::*; #(
   logic unused_result;
   assign unused_result = zcal_result_i[7];
 
-  // Driver codes follow the stored codes only while no cell drives
+  // Driver codes follow the stored codes only while no cell drives. The cell modes are
+  // registered from the state, so drive_q tells when the cells really are off.
+  logic drive_q;
+
   always_ff @(posedge clk_i) begin
     if (rst_i) begin
+      drive_q  <= 1'b0;
       zpu_o    <= CodeReset;
       zpd_o    <= CodeReset;
       settle_q <= '0;
-    end else if (state_o != StateActive) begin
-      zpu_o <= found_pu_o;
-      zpd_o <= found_pd_o;
-      if (zpu_o != found_pu_o || zpd_o != found_pd_o) begin
-        settle_q <= SettleBits'(SettleWords);
-      end else if (settle_q != '0) begin
-        settle_q <= settle_q - 1'b1;
+    end else begin
+      drive_q <= state_o == StateActive;
+      if (!drive_q && state_o != StateActive) begin
+        zpu_o <= found_pu_o;
+        zpd_o <= found_pd_o;
+        if (zpu_o != found_pu_o || zpd_o != found_pd_o) begin
+          settle_q <= SettleBits'(SettleWords);
+        end else if (settle_q != '0) begin
+          settle_q <= settle_q - 1'b1;
+        end
       end
     end
   end
