@@ -40,3 +40,23 @@ half-weight finger on, and `r_link` with a quarter of the supply across it
 differential voltage for a 1 V differential step of the driver's Thevenin
 source at t = 0, behind `channel_rsource` and the driver capacitance of 16
 cells on each pad, through pads, ladder and termination.
+
+## Calibration models
+
+Three models stand for the analog side of the impedance calibration and the
+clock check, so that the logic's loops close in the logic bench.
+
+| Module | Reads | Does |
+|---|---|---|
+| `tura_model_replica` | `vdd`, `rref`, `leg_pd.txt`, `leg_pu.txt` | node of the pull-down replica against `rref`, or of the pull-up replica against the pull-down copy (`pullup_i`), settling with a 20 ps time constant; the reference is `vdd/2` |
+| `tura_model_comparator` | `cmp_offset`, `cmp_trim_step`, `cmp_trim_bits` | decides `inp - inn + cmp_offset + (trim - 2^(TrimBits-1)) x cmp_trim_step > 0` 60 ps after each rising clock edge, and returns to 0 while the clock is low |
+| `tura_model_monitor` | nothing | one bench phase divided by 32, held while `stop_i` is high |
+
+The replica uses `r_cal` and `r_cal_half`, the calibration point, and checks
+that every leg falls as its code rises and that the half finger lowers it. The
+comparator checks that `cmp_trim_bits` equals the logic's `TrimBits` and that
+the trim step is positive. A bench may overwrite `rref` in the replica and
+`offset` in the comparator between runs, and may give the comparator input
+noise (`noise`, in V rms, with the seed `noise_state`), which is 0 unless set.
+The 20 ps settling constant and the 60 ps decision delay are round values
+(the replica was estimated to settle in about 90 ps), not characterised ones.
