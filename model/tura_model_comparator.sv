@@ -20,7 +20,6 @@ module tura_model_comparator #(
   timeprecision 1fs;
 
   string folder;
-  real   vdd;
   real   offset;
   real   trim_step;
   real   noise;
@@ -50,7 +49,6 @@ module tura_model_comparator #(
 
   initial begin
     if (!$value$plusargs("params=%s", folder)) $fatal(1, "tura_model_comparator: no +params=FOLDER");
-    vdd       = param("vdd");
     offset    = param("cmp_offset");
     trim_step = param("cmp_trim_step");
     if (param("cmp_trim_bits") != real'(TrimBits)) begin
