@@ -7,11 +7,14 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/tura.toml
 CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1;next} /^\[/{c=0} c && /^name/{gsub(/"/,"",$$3); print $$3}' signoff/tura.limits.toml)
 COSIM := build/cosim/tura_lane_cosim.so
+RTL := rtl/tura_pkg.sv rtl/tura_prbs_gen.sv rtl/tura_prbs_check.sv rtl/tura_ser32to16.sv \
+       rtl/tura_clock_check.sv rtl/tura_zcal.sv rtl/tura_regs.sv rtl/tura_sequencer.sv \
+       rtl/tura_digital.sv
 
 export TMPDIR := /tmp
 
-.PHONY: all lane test unit rtl-test cosim venv channel signoff blocks check-corner \
-        zcal bist wake wires2x datasheet clean
+.PHONY: all lane test unit rtl-test reset-test logic cosim venv channel signoff blocks \
+        check-corner zcal bist wake wires2x datasheet clean
 
 all: test
 
@@ -36,7 +39,19 @@ unit: venv cosim
 rtl-test:
 	bash tests/rtl/run.sh build/rtl-test
 
-test: unit rtl-test
+# No output of tura_digital may be unknown after reset (Icarus)
+reset-test:
+	mkdir -p build/reset-test
+	iverilog -g2012 -o build/reset-test/reset_test.vvp -s tura_reset_test $(RTL) benches/logic/reset_test.sv
+	vvp -n build/reset-test/reset_test.vvp > build/reset-test/reset_test.log
+	@cat build/reset-test/reset_test.log
+	@grep -q '^unknown_outputs = 0$$' build/reset-test/reset_test.log
+
+test: unit rtl-test reset-test
+
+# Logic bench: sequencer, SAR and checker around the calibration models, and the reset test
+logic:
+	signoff sim $(CONFIG) logic
 
 # The lane on transistors at one corner
 check-corner:

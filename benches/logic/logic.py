@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Logic bench: tura_digital around the calibration models in Verilator, and the Icarus reset test."""
+
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+
+RTL = ["rtl/tura_pkg.sv", "rtl/tura_prbs_gen.sv", "rtl/tura_prbs_check.sv",
+       "rtl/tura_ser32to16.sv", "rtl/tura_clock_check.sv", "rtl/tura_zcal.sv", "rtl/tura_regs.sv",
+       "rtl/tura_sequencer.sv", "rtl/tura_digital.sv"]
+MODELS = ["model/tura_model_replica.sv", "model/tura_model_comparator.sv",
+          "model/tura_model_monitor.sv"]
+BENCH = ["benches/logic/logic_bench_loopback.sv", "benches/logic/tb_logic.sv"]
+RESET_TEST = "benches/logic/reset_test.sv"
+PARAMS = "tests/cases/logic"
+
+# Verilator's C++ at -O1 builds in about 40 s and runs the bench in about 1 s, on one job
+VERILATOR_MAKE = "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1"
+RUN_LIMIT_S = 600
+
+BENCH_FIGURES = ("failures", "cases")
+RESET_FIGURES = ("unknown_outputs",)
+
+
+def fail(message):
+    print(f"logic: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def run(command, log, cwd=ROOT):
+    """Run a tool, keep its output in log, and stop the bench if it fails or hangs."""
+    try:
+        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True,
+                                timeout=RUN_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        fail(f"{command[0]} ran past {RUN_LIMIT_S} s; see {log}")
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-20:]
+        fail(f"{command[0]} exited with {result.returncode}; see {log}\n" + "\n".join(tail))
+    return result.stdout
+
+
+def figures(text, names, source):
+    """The figure lines a simulation printed, each exactly once."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"^{name} = (\d+)$", text, flags=re.MULTILINE)
+        if len(values) != 1:
+            fail(f"{source} printed {len(values)} lines '{name} = N', expected one")
+        found[name] = int(values[0])
+    return found
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic"))
+    work.mkdir(parents=True, exist_ok=True)
+    for tool in ("verilator", "iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            fail(f"{tool} is not on PATH")
+    for source in RTL + MODELS + BENCH + [RESET_TEST, f"{PARAMS}/params.txt"]:
+        if not (ROOT / source).is_file():
+            fail(f"missing {source}")
+
+    # Bench under Verilator
+    build = work / "verilator"
+    if build.exists():
+        shutil.rmtree(build)
+    run(["verilator", "--binary", "--timing", "--build-jobs", "1", "-MAKEFLAGS", VERILATOR_MAKE,
+         "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "tb_logic",
+         "--Mdir", str(build), "-o", "tb", *RTL, *MODELS, *BENCH],
+        work / "verilator.log")
+    bench = run([str(build / "tb"), f"+params={ROOT / PARAMS}", "+verilator+quiet"],
+                work / "bench.log")
+    figures(bench, BENCH_FIGURES, "the bench")
+    for line in bench.splitlines():
+        if not line.startswith("- "):
+            print(line)
+
+    # Reset test under Icarus
+    image = work / "reset_test.vvp"
+    run(["iverilog", "-g2012", "-o", str(image), "-s", "tura_reset_test", *RTL, RESET_TEST],
+        work / "iverilog.log")
+    reset = run(["vvp", "-n", str(image)], work / "reset_test.log")
+    figures(reset, RESET_FIGURES, "the reset test")
+    for line in reset.splitlines():
+        if not re.search(r"\$finish called", line):
+            print(line)
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu_s = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+    print(f"cpu_s = {cpu_s:.1f}")
+
+
+if __name__ == "__main__":
+    main()
