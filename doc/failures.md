@@ -36,6 +36,33 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   analysis). Fix: cw is sampled on the falling edge of c1, half a period away
   from both of its edges.
 
+- **Reset word outside the sequence.** The generator held 32 ones in reset and
+  the 32:16 stage reset to zeros, so a lane whose window opened early compared
+  a word that no PRBS7 contains. Fix: the word held in reset is the first PRBS7
+  word after a register of all ones, and the 32:16 stage has no reset of its
+  own, so every half word it sends after the logic leaves reset continues the
+  sequence (tb_tura_ser32to16 and the cosimulation test check both).
+- **Codes changed as the cells turned off.** The driver codes followed the
+  stored codes as soon as the state left active, on the same word clock edge as
+  the registered cell modes went to high impedance (found while writing the
+  logic bench's check that codes only change with every cell off). Fix: the
+  codes follow one word clock after the modes are off.
+- **Wake straight after a failed recalibration.** The sequencer asks the
+  register block to set the idle bit, which takes one word clock, and in that
+  word clock idle looked clear with valid old codes, so the lane would have
+  woken without the host (found by analysis). Fix: idle also waits while its own
+  request is pending.
+- **Icarus 13 read an unpacked array parameter as unsupported.** Fix: the
+  preset reset values are one packed 64-bit constant, and no `unique case` or
+  `inside` is used, so Verilator, Icarus and Yosys read the same source.
+- **Trim search rounds only with comparator noise (open).** A decision at whole
+  trim codes only brackets the threshold between two codes. The search ends
+  with 8 decisions at each of those two codes and keeps the upper code when
+  fewer than 8 of the 16 are ones, which picks the nearer code when the
+  comparator's input noise is a few tenths of a step (7 and 8 of 8 runs at
+  0.4 mV rms in the logic bench). With no noise the count ties and the lower
+  code is kept, a residual of up to one step (1 mV) below the threshold.
+
 ## Clock path, latch tree and retiming
 
 - **No DC operating point.** Keepers and the TSPC dynamic nodes have no single

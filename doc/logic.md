@@ -1,0 +1,173 @@
+# Lane logic
+
+`tura_digital` is the synthesised part of the lane. It makes the data (PRBS7,
+PRBS15, PRBS31 or a host word), serialises each 32-bit word into two 16-bit
+halves for the latch tree, checks received words, holds the host registers, and
+runs the bring-up sequence with the SAR impedance calibration. Everything runs
+on the word clock `cw` (781.25 MHz) except the 32:16 stage, which runs on `c1`
+(1.5625 GHz) and launches `data_o` on the rising edge of `c1`.
+
+The data path needs no register write. Reset loads the first PRBS7 word after a
+register of all ones, so the word held in reset already belongs to the
+sequence, and the 32:16 stage has no reset of its own. From the word clock edge
+that first samples reset low, every half word sent continues PRBS7. This is
+what the lane's cosimulation runs, with the host port and the calibration
+inputs held quiet.
+
+## Ports
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| `clk_word_i` | in | 1 | `cw`, 781.25 MHz |
+| `clk_half_i` | in | 1 | `c1`, 1.5625 GHz, for the 32:16 stage only |
+| `rst_i` | in | 1 | reset, active high, synchronous to `cw` |
+| `reg_write_i`, `reg_address_i`, `reg_write_data_i` | in | 1, 5, 32 | host register write, taken on the `cw` edge |
+| `reg_read_data_o` | out | 32 | register at `reg_address_i`, combinational |
+| `word_i` | in | 32 | host word for the word pattern, bit 0 sent first |
+| `data_o` | out | 16 | half word to the latch tree, bit 0 first |
+| `rx_word_i`, `rx_valid_i` | in | 32, 1 | received bits for the checker, bit 0 earliest, any alignment |
+| `mode_o` | out | 32 | cell n mode in bits 2n+1:2n (00 high impedance, 01 pre, 10 main, 11 post) |
+| `zpu_o`, `zpd_o` | out | 7, 7 | driver trim codes, shared by every cell |
+| `cal_short_o` | out | 1 | comparator inputs on the reference (offset trim) |
+| `cal_pullup_o` | out | 1 | 0: pull-down replica against Rref, 1: pull-up replica against the pull-down copy |
+| `cmp_trim_o` | out | `TrimBits` | comparator offset trim |
+| `cmp_clk_o` | out | 1 | comparator evaluates while high |
+| `cmp_i` | in | 1 | 1 when the comparator's inp is above inn |
+| `rep_pd_code_o`, `rep_pd_half_o` | out | 7, 1 | pull-down replica code and half finger |
+| `rep_pdc_code_o` | out | 7 | pull-down copy code (half finger off) |
+| `rep_pu_code_o`, `rep_pu_half_o` | out | 7, 1 | pull-up replica code and half finger |
+| `monitor_i` | in | 3 | ck90, ck180 and ck270, each divided by 32, asynchronous |
+
+`TrimBits` is 7 by default (1 mV steps reach 63 mV either way) and may be 4 to 8.
+
+## Registers
+
+| Address | Register | Fields | Reset |
+|---|---|---|---|
+| 0 | control | 0 enable, 1 idle, 3:2 pattern (0 word, 1 PRBS7, 2 PRBS15, 3 PRBS31), 4 checker enable, 5 calibrate (write 1, reads 0) | 0x4 (PRBS7) |
+| 1 | status (read only) | 3:0 state, 4 calibration done, 5 calibration failed, 6 clock fault, 7 preset refused, 8 time-out, 9 checker locked | 0 |
+| 2 | preset_select | 2:0 active preset | 0 |
+| 3 to 10 | preset0 to preset7 | 2:0 pre-cursor cells (0 to 3), 6:4 post-cursor cells (0 to 4), pre + post at most 6 | post 0, 1, 2, 3, 4; pre 1 with post 1, 2, 3 |
+| 11 | zcal_code | 6:0 zpu, 14:8 zpd, 22:16 trim; a write with bit 31 set loads all three as found codes | 64, 64, 64 |
+| 12 | errors | 15:0 checker error count, saturating; any write clears it | 0 |
+| 13 | timeouts | 7:0 clock check window (word clocks), 15:8 calibration (4 word clocks a unit), 23:16 wake to checker lock (word clocks) | 32, 32 (128 word clocks), 64 |
+
+A preset write outside the rule is refused: the register keeps its value, the
+refused flag is set, and the next preset write that is taken clears it. For
+example pre 2 with post 6 (which would leave a DC level of zero) and pre 3 with
+post 4 are refused, while pre 2 with post 4 is taken. Cell n carries pre-cursor
+data for n below pre, post-cursor data for the next post cells, and main data
+above. Mode changes always land on a word clock edge.
+
+Calibration done means the stored codes are valid, from a calibration or an
+override. Calibration failed and time-out describe the last calibration (the
+time-out flag also covers a checker that has not locked within the wake
+time-out after the cells start to drive), and clock fault the last clock check.
+
+## Bring-up sequence
+
+| State | Code | Cells | Next |
+|---|---|---|---|
+| reset | 0 | high impedance | clock check when enable is set |
+| clock check | 1 | high impedance | idle with clock fault, or offset search |
+| offset search | 2 | high impedance | pull-down search, or idle with calibration failed |
+| pull-down search | 3 | high impedance | pull-up search, or idle with calibration failed |
+| pull-up search | 4 | high impedance | load preset with the new codes, or idle with calibration failed |
+| load preset | 5 | high impedance | active once the codes have settled, or idle if idle is set |
+| active | 6 | the preset | idle on idle or calibrate |
+| idle | 7 | high impedance | clock check on calibrate; wake when idle is cleared with valid codes and no clock fault |
+| wake | 8 | high impedance | active once the codes have settled |
+
+Clearing enable returns to reset from any state and keeps the codes. A failure
+sets the idle bit itself, so the lane stays in idle until the host acts. After
+a failed cold start there are no valid codes and only a calibrate command moves
+on. After a failed recalibration the old codes are still valid, so clearing the
+idle bit wakes the lane with them. A calibrate command in active first takes
+the cells to high impedance in idle, then runs the clock check and the three
+searches again.
+
+The driver codes follow the stored codes only while every cell is off, one
+word clock after the modes go to high impedance, and the cells drive again no
+sooner than two word clocks after the last code change. We need that gap
+because a 64-fin finger settles in about 400 ps, and at the 63 to 64 carry the
+leg would otherwise sit near code 0 for several UI.
+
+## Clock check
+
+Each monitor input is synchronised in two flops and its toggles are counted
+over the clock check window (32 word clocks). A phase that runs gives 16
+toggles, since a monitor period is exactly four word clocks. A phase with fewer
+than a quarter of the window in toggles (8) is missing and sets clock fault.
+The divide by 32 matters: a monitor divided by 2 runs at exactly four periods
+of `cw`, so every sample sees the same level and a healthy phase reads as
+missing (the unit test shows this). A stopped ck0 stops `cw` itself, which the
+host sees on its own clock.
+
+## Calibration
+
+Each SAR trial puts its code on the replica and the comparator trim for one
+word clock (the replica settles in about 90 ps), then raises `cmp_clk_o` for
+one word clock and reads `cmp_i` at its end, so a trial takes two word clocks.
+
+1. Offset trim. The comparator inputs are shorted to the reference and the
+   search keeps the largest trim that still reads 0. It then takes 8 decisions
+   at that code and 8 at the code above, and keeps the upper code when fewer
+   than 8 of the 16 read 1. With comparator noise this picks the code nearer
+   the threshold. A noiseless comparator ties and keeps the lower code, which
+   leaves up to one step of offset. A trim of 0 or the top code fails.
+2. Pull-down leg. The replica, with its half finger on, is compared with Rref
+   at vdd/2. The search keeps the largest code still too weak, which is one
+   below the nearest code, and stores that code plus one. For an ideal code of
+   50.4 it stores 50, for 50.6 it stores 51.
+3. Pull-up leg. The pull-up replica, half finger on, is compared with the
+   pull-down copy at the new pull-down code (half finger off), and stores its
+   code the same way.
+
+A leg search that ends within one code of either end (found code 0, 1, 126 or
+127) fails. The whole calibration also fails when it runs past its time-out.
+The three codes are stored together only when all three searches succeed. A
+calibration takes 47 + 15 + 15 word clocks of searches, and a cold bring-up
+from enable to active 119 word clocks (152 ns, model).
+
+## Checker
+
+The checker takes received words at any bit alignment. Unlocked, it checks
+each word against the recurrence using the received bits themselves. After
+two clean words in a row it seeds a local generator from the last word, and
+from then on counts every bit that differs from it, so a single bit error
+counts once. A word with more than 8 errors drops the lock and the checker
+searches again. It runs only while the cells drive and the checker is enabled,
+and not in the word pattern.
+
+## Verification
+
+`make rtl-test` runs the unit tests in Verilator: the generator against a
+bit-serial reference in every pattern, the checker at seven alignments in every
+pattern, the SAR searches against comparators with known thresholds, the clock
+check, the registers over all 64 preset codes, and the 32:16 stage with both
+divider phases. `make reset-test` runs tura_digital in Icarus and counts
+outputs that are x or z in reset and three word clocks after it.
+
+`make logic` runs the logic bench (`benches/logic/`) in Verilator, around the
+replica, comparator and monitor models with the leg tables of
+`tests/cases/logic` (computed from a stated formula, not from a transistor
+run), and then the reset test. Its data loop closes through a stand-in serial
+loopback of `data_o` with 77 bits of latency; it models no FFE, codes or
+channel.
+
+| Case | Checks |
+|---|---|
+| bring_up | active, nearest codes, all cells main, PRBS7 error-free for 300 words |
+| rref_above_range, rref_below_range | calibration failed within its time-out, reset codes kept, cells high impedance, idle bit set |
+| calibration_timeout | a 16 word clock time-out fails the calibration with the time-out flag |
+| offset_plus_4sigma, offset_minus_4sigma | trim inside its range for 60.4 mV of offset, residual under one step, pull-down code within one code |
+| trim_rounds_up, trim_rounds_down | with 0.4 mV rms comparator noise, the nearer trim code in at least 6 of 8 runs |
+| fractional_code_504, fractional_code_506 | ideal pull-down codes 50.4 and 50.6 store 50 and 51; the pull-up matches the copy |
+| missing_ck90, missing_ck180, missing_ck270 | clock fault and high impedance with the monitors at their true rate, then recovery |
+| presets | pre 2 with post 6, pre 4, pre 3 with post 4 and post 5 refused with the active preset kept; pre 2 with post 4 taken |
+| recalibration_fails_then_wake | idle first, old codes kept after the failure, wake restores the preset |
+| idle_and_wake | an override waits for idle, the PRBS runs in idle, wake waits 1 ns after a code change, checker lock within 100 ns |
+| checker_errors | exact counts of injected errors, lock loss and relock, in PRBS7, PRBS15 and PRBS31; the word pattern |
+
+Two checks run through every case: the codes change only with every cell off,
+and no cell drives within 1 ns of a code change.
