@@ -58,9 +58,10 @@ module tura_prbs_check import tura_pkg::*; #(
       if (rx_valid_i) begin
         last_q <= rx_word_i;
 
-        // Search
+        // Search. A word of zeros obeys every recurrence but is no PRBS word, and it is what
+        // the far end sees while the cells are off, so it never counts as clean.
         if (checking && !locked_o) begin
-          if (self_flags != '0) begin
+          if (self_flags != '0 || rx_word_i == '0) begin
             clean_q <= '0;
           end else if (clean_q == CleanBits'(LockWords - 1)) begin
             locked_o   <= 1'b1;

@@ -655,6 +655,7 @@ module tb_logic;
   task automatic case_idle_wake();
     int          taken, pu, pd, halves;
     bit          reached, locked;
+    logic [31:0] value;
     logic        sent[$];
     realtime     start;
 
@@ -686,7 +687,9 @@ module tb_logic;
     check("override_applied", int'(zpu) == pu + 2 && int'(zpd) == pd + 3,
           $sformatf("zpu %0d, zpd %0d", zpu, zpd));
 
-    // Wake right after a code change: the global check holds the cells off for 1 ns
+    // Wake right after a code change: the global check holds the cells off for 1 ns. The
+    // count is cleared in idle, so a lock on the far end's idle level would show as errors.
+    write_reg(RegErrors, '0);
     write_reg(RegZcalCode, {1'b1, 7'd0, 8'(TrimMid), 1'b0, 7'(pd), 1'b0, 7'(pu)});
     start = $realtime;
     write_reg(RegControl, control(1, 0, PatternPrbs7, 1, 0));
@@ -699,7 +702,11 @@ module tb_logic;
              ($realtime - start) * 1e-3);
     check("wake_time", locked && $realtime - start <= 100.0e3,
           $sformatf("locked %0b after %.1f ns", locked, ($realtime - start) * 1e-3));
-    expect_clean_data("after_wake", 16, 200);
+    wait_words(200);
+    read_reg(RegErrors, value);
+    check("no_errors_from_wake", value == 0 && u_digital.checker_locked,
+          $sformatf("%0d errors from the wake write on, locked %0b", value,
+                    u_digital.checker_locked));
   endtask
 
   task automatic case_checker();

@@ -169,16 +169,17 @@ module tb_tura_prbs;
     if (errors != '1) fail($sformatf("count %0d after 74 errors, expected to hold at %0d", errors,
                                      (1 << CounterWidth) - 1));
 
-    // No lock on a word that is no PRBS, nor while disabled
-    restart(PatternPrbs7);
-    enable = 1'b1;
-    for (int w = 0; w < 10; w++) begin
-      @(negedge clk);
-      rx_word  = 32'hdead_beef;
-      rx_valid = 1'b1;
+    // No lock on a word that is no PRBS, on zeros (cells off), nor while disabled
+    foreach (patterns[p]) begin
+      restart(patterns[p]);
+      enable = 1'b1;
+      for (int w = 0; w < 10; w++) begin
+        @(negedge clk);
+        rx_word  = w < 5 ? 32'hdead_beef : '0;
+        rx_valid = 1'b1;
+        if (locked) fail($sformatf("pattern %0d locked on %h", patterns[p], rx_word));
+      end
     end
-    @(negedge clk);
-    if (locked) fail("locked on a constant word");
     restart(PatternPrbs7);
     repeat (10) send_word(3, '0);
     if (locked || errors != 0) fail("checker ran while disabled");

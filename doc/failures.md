@@ -55,6 +55,13 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
 - **Icarus 13 read an unpacked array parameter as unsupported.** Fix: the
   preset reset values are one packed 64-bit constant, and no `unique case` or
   `inside` is used, so Verilator, Icarus and Yosys read the same source.
+- **Checker locked on the idle level.** A word of zeros obeys every PRBS
+  recurrence, so the checker locked on the zeros that the far end decides
+  while the cells are off, then counted 10 errors when the data arrived after
+  a wake (logic bench run through the lane model in a scratch build, then with
+  the stand-in loopback). Fix: a word of zeros never counts as clean while the
+  checker searches; no PRBS7, PRBS15 or PRBS31 word is all zeros. The unit test
+  and the bench's wake case now check for it.
 - **Trim search rounds only with comparator noise (open).** A decision at whole
   trim codes only brackets the threshold between two codes. The search ends
   with 8 decisions at each of those two codes and keeps the upper code when
