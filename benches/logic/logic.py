@@ -16,9 +16,16 @@ RTL = ["rtl/tura_pkg.sv", "rtl/tura_prbs_gen.sv", "rtl/tura_prbs_check.sv",
        "rtl/tura_sequencer.sv", "rtl/tura_digital.sv"]
 MODELS = ["model/tura_model_replica.sv", "model/tura_model_comparator.sv",
           "model/tura_model_monitor.sv"]
-BENCH = ["benches/logic/logic_bench_loopback.sv", "benches/logic/tb_logic.sv"]
+BENCH = ["benches/logic/tb_logic.sv"]
 RESET_TEST = "benches/logic/reset_test.sv"
-PARAMS = "tests/cases/logic"
+
+# The data loop closes through the lane model, with its own parameter folder, where the tree
+# holds it, and through a serial loopback with the case below where it does not.
+LANE_MODEL = "model/tura_model_lane.sv"
+LANE_PACKAGE = "model/tura_model_pkg.sv"
+LANE_PARAMS = "tests/cases/model_tt"
+STANDIN = "benches/logic/logic_bench_loopback.sv"
+STANDIN_PARAMS = "tests/cases/logic"
 
 # Verilator's C++ at -O1 builds in about 40 s and runs the bench in about 1 s, on one job
 VERILATOR_MAKE = "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1"
@@ -64,7 +71,17 @@ def main():
     for tool in ("verilator", "iverilog", "vvp"):
         if shutil.which(tool) is None:
             fail(f"{tool} is not on PATH")
-    for source in RTL + MODELS + BENCH + [RESET_TEST, f"{PARAMS}/params.txt"]:
+    if (ROOT / LANE_MODEL).is_file():
+        others = sorted(str(path.relative_to(ROOT))
+                        for path in (ROOT / "model").glob("tura_model_*.sv"))
+        link = [LANE_PACKAGE] + [path for path in others if path not in MODELS + [LANE_PACKAGE]]
+        defines = ["-DTURA_MODEL_LANE"]
+        params = LANE_PARAMS
+    else:
+        link = [STANDIN]
+        defines = []
+        params = STANDIN_PARAMS
+    for source in RTL + MODELS + link + BENCH + [RESET_TEST, f"{params}/params.txt"]:
         if not (ROOT / source).is_file():
             fail(f"missing {source}")
 
@@ -72,11 +89,12 @@ def main():
     build = work / "verilator"
     if build.exists():
         shutil.rmtree(build)
-    run(["verilator", "--binary", "--timing", "--build-jobs", "1", "-MAKEFLAGS", VERILATOR_MAKE,
-         "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "tb_logic",
-         "--Mdir", str(build), "-o", "tb", *RTL, *MODELS, *BENCH],
+    run(["verilator", "--binary", "--timing", "--assert", "--build-jobs", "1",
+         "-MAKEFLAGS", VERILATOR_MAKE, "-Wno-fatal", "-Wno-lint", "-Wno-style",
+         "--timescale", "1ps/1fs", *defines, "--top-module", "tb_logic",
+         "--Mdir", str(build), "-o", "tb", *RTL, *MODELS, *link, *BENCH],
         work / "verilator.log")
-    bench = run([str(build / "tb"), f"+params={ROOT / PARAMS}", "+verilator+quiet"],
+    bench = run([str(build / "tb"), f"+params={ROOT / params}", "+verilator+quiet"],
                 work / "bench.log")
     figures(bench, BENCH_FIGURES, "the bench")
     for line in bench.splitlines():

@@ -149,11 +149,13 @@ divider phases. `make reset-test` runs tura_digital in Icarus and counts
 outputs that are x or z in reset and three word clocks after it.
 
 `make logic` runs the logic bench (`benches/logic/`) in Verilator, around the
-replica, comparator and monitor models with the leg tables of
-`tests/cases/logic` (computed from a stated formula, not from a transistor
-run), and then the reset test. Its data loop closes through a stand-in serial
-loopback of `data_o` with 77 bits of latency; it models no FFE, codes or
-channel.
+replica, comparator and monitor models, and then the reset test. Its data loop
+closes through the lane model (`tura_model_lane`) with the synthetic parameter
+folder `tests/cases/model_tt`. In a tree without the lane model it closes
+through a stand-in serial loopback of `data_o` with 77 bits of latency, which
+models no FFE, codes or channel, and uses the leg tables of `tests/cases/logic`.
+Neither folder comes from a transistor run: both are computed from stated
+formulas. The bench prints which link it used.
 
 | Case | Checks |
 |---|---|
