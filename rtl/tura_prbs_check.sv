@@ -1,10 +1,9 @@
 // PRBS checker for received words of any bit alignment.
 //
-// Unlocked, each word is checked against the recurrence using the received bits themselves, which
+// Unlocked, each word is checked against the recurrence with the received bits themselves, which
 // works at any alignment of rx_word_i to the sent words. After LockWords clean words in a row the
-// last word seeds a local copy of the generator, and from then on every bit that differs from it
-// counts as one error. A word with more than LoseErrors errors drops the lock and the checker
-// searches again. The count saturates and clears on clear_i.
+// last one seeds a local generator, and every bit that differs from it counts as one error
+// (saturating). A word with more than LoseErrors errors drops the lock and the search restarts.
 
 module tura_prbs_check import tura_pkg::*; #(
   parameter int unsigned LockWords    = 2,
