@@ -11,7 +11,7 @@ COSIM := build/cosim/tura_lane_cosim.so
 export TMPDIR := /tmp
 
 .PHONY: all lane test unit rtl-test cosim venv channel signoff blocks check-corner \
-        zcal bist wake wires2x datasheet clean
+        model bist wake zcal wires2x datasheet clean
 
 all: test
 
@@ -28,6 +28,36 @@ $(COSIM): rtl/*.sv tools/build_cosim.sh
 	bash tools/build_cosim.sh build/cosim
 
 cosim: $(COSIM)
+
+# Real-number model of the lane around the logic, one binary for every corner
+# (LOGIC_ROOT=DIR takes rtl/ and the calibration models from another tree)
+LOGIC_ROOT ?= .
+MODEL_PARAMS ?= tests/cases/model_tt
+MODEL_BIN := build/model/tb_tura_model
+MODEL_SOURCES := $(LOGIC_ROOT)/rtl/tura_pkg.sv \
+                 $(filter-out %/tura_pkg.sv %/tura_lane_cosim.sv,$(wildcard $(LOGIC_ROOT)/rtl/*.sv)) \
+                 $(LOGIC_ROOT)/model/tura_model_replica.sv $(LOGIC_ROOT)/model/tura_model_comparator.sv \
+                 $(LOGIC_ROOT)/model/tura_model_monitor.sv \
+                 model/tura_model_pkg.sv model/tura_model_latch_tree.sv model/tura_model_mux.sv \
+                 model/tura_model_driver.sv model/tura_model_channel.sv model/tura_model_receiver.sv \
+                 model/tura_model_lane.sv model/tura_model_host.sv model/tb_tura_model.sv
+
+$(MODEL_BIN): $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --binary --timing --assert -O2 -Wno-fatal -Wno-WIDTH --timescale 1ps/1fs \
+	  --top-module tb_tura_model --Mdir build/model/obj -o tb_tura_model $(MODEL_SOURCES) \
+	  > build/model/build.log 2>&1 || { tail -40 build/model/build.log >&2; exit 1; }
+	cp build/model/obj/tb_tura_model $@
+
+model: $(MODEL_BIN)
+
+# Sequencer and checker around the model, with a calibration that cannot converge
+bist: $(MODEL_BIN)
+	$(MODEL_BIN) +params=$(MODEL_PARAMS) +mode=bist +verilator+quiet
+
+# Idle to the first error-free word, codes kept
+wake: $(MODEL_BIN)
+	$(MODEL_BIN) +params=$(MODEL_PARAMS) +mode=wake +verilator+quiet | grep -E '^(wake_ns|failures) ='
 
 # Unit tests
 unit: venv cosim
@@ -64,7 +94,7 @@ signoff: venv cosim
 	@cat signoff/pending
 
 # Parts of the specification not built yet
-zcal bist wake wires2x datasheet:
+zcal wires2x datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 2
 

@@ -1,0 +1,382 @@
+// Model testbench: tura_digital with the calibration models, the phase monitors and the lane model.
+//
+// +mode=bist (default) runs a cold bring-up, the preset training, PRBS31 on the trained preset,
+// a wake from idle and a calibration that cannot converge. +mode=wake stops after the wake,
+// +mode=lane runs PRBS7 on codes and a preset given as plusargs, and +mode=rref_sweep
+// calibrates over a range of Rref. Every figure is printed as a 'name = value' line.
+
+module tb_tura_model;
+
+  import tura_pkg::*;
+  import tura_model_pkg::*;
+
+  timeunit 1ps;
+  timeprecision 1fs;
+
+  localparam int unsigned TrimBits = 7;
+
+  // Bench phases at 6.25 GHz; c1 and cw a divider delay after ck0 rises
+
+  logic ck0 = 0;
+  logic ck90 = 0;
+  logic ck180 = 0;
+  logic ck270 = 0;
+  logic c1 = 0;
+  logic cw = 0;
+
+  initial begin #80ps;  forever begin ck0 = !ck0;     #80ps; end end
+  initial begin #120ps; forever begin ck90 = !ck90;   #80ps; end end
+  initial begin #160ps; forever begin ck180 = !ck180; #80ps; end end
+  initial begin #200ps; forever begin ck270 = !ck270; #80ps; end end
+  initial begin #95ps;  forever begin c1 = !c1;       #320ps; end end
+  initial begin #110ps; forever begin cw = !cw;       #640ps; end end
+
+  // Logic and calibration models
+
+  logic                rst = 1;
+  logic                reg_write;
+  logic [4:0]          reg_address;
+  logic [31:0]         reg_write_data;
+  logic [31:0]         reg_read_data;
+  logic [15:0]         data;
+  logic [31:0]         rx_word;
+  logic                rx_valid;
+  logic [31:0]         logic_mode;
+  logic [6:0]          logic_zpu;
+  logic [6:0]          logic_zpd;
+  logic                cal_short;
+  logic                cal_pullup;
+  logic [TrimBits-1:0] cmp_trim;
+  logic                cmp_clk;
+  logic                cmp;
+  logic [6:0]          rep_pd_code;
+  logic [6:0]          rep_pdc_code;
+  logic [6:0]          rep_pu_code;
+  logic                rep_pd_half;
+  logic                rep_pu_half;
+  logic [2:0]          monitor;
+  real                 node;
+  real                 reference;
+
+  tura_digital #(
+    .TrimBits (TrimBits)
+  ) u_digital (
+    .clk_word_i       (cw),
+    .clk_half_i       (c1),
+    .rst_i            (rst),
+    .reg_write_i      (reg_write),
+    .reg_address_i    (reg_address),
+    .reg_write_data_i (reg_write_data),
+    .reg_read_data_o  (reg_read_data),
+    .word_i           ('0),
+    .data_o           (data),
+    .rx_word_i        (rx_word),
+    .rx_valid_i       (rx_valid),
+    .mode_o           (logic_mode),
+    .zpu_o            (logic_zpu),
+    .zpd_o            (logic_zpd),
+    .cal_short_o      (cal_short),
+    .cal_pullup_o     (cal_pullup),
+    .cmp_trim_o       (cmp_trim),
+    .cmp_clk_o        (cmp_clk),
+    .cmp_i            (cmp),
+    .rep_pd_code_o    (rep_pd_code),
+    .rep_pd_half_o    (rep_pd_half),
+    .rep_pdc_code_o   (rep_pdc_code),
+    .rep_pu_code_o    (rep_pu_code),
+    .rep_pu_half_o    (rep_pu_half),
+    .monitor_i        (monitor)
+  );
+
+  tura_model_replica u_replica (
+    .pd_code_i   (rep_pd_code),
+    .pd_half_i   (rep_pd_half),
+    .pdc_code_i  (rep_pdc_code),
+    .pu_code_i   (rep_pu_code),
+    .pu_half_i   (rep_pu_half),
+    .pullup_i    (cal_pullup),
+    .node_o      (node),
+    .reference_o (reference)
+  );
+
+  tura_model_comparator #(
+    .TrimBits (TrimBits)
+  ) u_comparator (
+    .inp_i   (node),
+    .inn_i   (reference),
+    .short_i (cal_short),
+    .trim_i  (cmp_trim),
+    .clk_i   (cmp_clk),
+    .out_o   (cmp)
+  );
+
+  tura_model_monitor u_monitor90  (.ck_i (ck90),  .stop_i (1'b0), .mon_o (monitor[0]));
+  tura_model_monitor u_monitor180 (.ck_i (ck180), .stop_i (1'b0), .mon_o (monitor[1]));
+  tura_model_monitor u_monitor270 (.ck_i (ck270), .stop_i (1'b0), .mon_o (monitor[2]));
+
+  // Lane model; in lane mode the testbench sets the cells and codes itself
+
+  bit          given = 0;
+  logic [31:0] given_mode = '0;
+  logic [6:0]  given_zpu = '0;
+  logic [6:0]  given_zpd = '0;
+  logic        eye_start;
+  int          eye_bits;
+  logic        eye_done;
+  real         eye_height;
+  real         eye_width;
+  real         eye_centre;
+  int          eye_folded;
+  int          eye_errors;
+
+  tura_model_lane u_lane (
+    .clk_half_i   (c1),
+    .clk_word_i   (cw),
+    .data_i       (data),
+    .mode_i       (given ? given_mode : logic_mode),
+    .zpu_i        (given ? given_zpu : logic_zpu),
+    .zpd_i        (given ? given_zpd : logic_zpd),
+    .rx_word_o    (rx_word),
+    .rx_valid_o   (rx_valid),
+    .eye_start_i  (eye_start),
+    .eye_bits_i   (eye_bits),
+    .eye_done_o   (eye_done),
+    .eye_height_o (eye_height),
+    .eye_width_o  (eye_width),
+    .eye_centre_o (eye_centre),
+    .eye_bits_o   (eye_folded),
+    .eye_errors_o (eye_errors)
+  );
+
+  tura_model_host u_host (
+    .clk_word_i       (cw),
+    .reg_write_o      (reg_write),
+    .reg_address_o    (reg_address),
+    .reg_write_data_o (reg_write_data),
+    .reg_read_data_i  (reg_read_data),
+    .rx_word_i        (rx_word),
+    .rx_valid_i       (rx_valid),
+    .eye_start_o      (eye_start),
+    .eye_bits_o       (eye_bits),
+    .eye_done_i       (eye_done),
+    .eye_height_i     (eye_height),
+    .eye_width_i      (eye_width),
+    .eye_bits_i       (eye_folded),
+    .eye_errors_i     (eye_errors)
+  );
+
+  // Run lengths, all in bits or word clocks
+
+  int train_bits = 508;
+  int prbs31_bits = 32768;
+  int lane_bits = 508;
+  int settle_words = 4;
+  int idle_words = 16;
+  int bringup_limit = 4000;
+  int wake_limit = 400;
+  int sweep_points = 21;
+  int failures = 0;
+
+  function automatic void print(string name, real value, int decimals = 3);
+    case (decimals)
+      0:       $display("%s = %0d", name, longint'(value));
+      1:       $display("%s = %.1f", name, value);
+      2:       $display("%s = %.2f", name, value);
+      4:       $display("%s = %.4f", name, value);
+      default: $display("%s = %.3f", name, value);
+    endcase
+  endfunction
+
+  function automatic void expect_that(string name, bit condition, string detail);
+    if (!condition) begin
+      failures++;
+      $display("FAIL %s: %s", name, detail);
+    end
+  endfunction
+
+  task automatic reset_logic();
+    rst = 1;
+    u_host.wait_words(4);
+    @(negedge cw);
+    rst = 0;
+  endtask
+
+  function automatic real zout(bit pull_up, logic [6:0] code);
+    return (pull_up ? pullup_leg(int'(code)).r_link : pulldown_leg(int'(code)).r_link) / NumCells;
+  endfunction
+
+  task automatic print_codes(string prefix = "");
+    logic [31:0] value;
+    u_host.read(RegZcalCode, value);
+    print({prefix, "zpu_code"}, value[ZcalPu +: 7], 0);
+    print({prefix, "zpd_code"}, value[ZcalPd +: 7], 0);
+    print({prefix, "trim_code"}, value[ZcalTrim +: TrimBits], 0);
+    print({prefix, "zout_pu_ohm"}, zout(1, value[ZcalPu +: 7]));
+    print({prefix, "zout_pd_ohm"}, zout(0, value[ZcalPd +: 7]));
+  endtask
+
+  // Cold bring-up, training, PRBS31 and wake
+
+  task automatic run_link(bit full);
+    realtime at;
+    realtime released;
+    realtime wake_time;
+    logic [31:0] status;
+    eye_t best;
+    eye_t all[$];
+    eye_t eye31;
+    longint words31;
+    longint errors31;
+    logic [31:0] checker31;
+
+    reset_logic();
+    released = $realtime;
+    u_host.bring_up(released, bringup_limit, at);
+    u_host.read(RegStatus, status);
+    print("cal_failed", status[StatCalFailed], 0);
+    expect_that("bringup", at >= 0, $sformatf("no error-free word within %0d word clocks", bringup_limit));
+    if (at < 0) return;
+    print("bringup_ns", (at - released) / 1000.0);
+    print_codes();
+
+    u_host.train(train_bits, settle_words, best, all);
+    foreach (all[i]) begin
+      string name = $sformatf("pre%0d_post%0d", all[i].pre, all[i].post);
+      print({"eye_height_mv_", name}, all[i].height * 1e3);
+      print({"eye_width_ui_", name}, all[i].width, 4);
+    end
+    print("preset_pre", best.pre, 0);
+    print("preset_post", best.post, 0);
+    print("eye_height_mv", best.height * 1e3);
+    print("eye_width_ui", best.width, 4);
+    print("eye_bits", best.bits, 0);
+    print("eye_errors", best.errors, 0);
+
+    if (full) begin
+      u_host.run_prbs31(prbs31_bits, settle_words, eye31, words31, errors31, checker31);
+      print("prbs31_bits", eye31.bits, 0);
+      print("prbs31_errors", eye31.errors, 0);
+      print("prbs31_checked_words", words31, 0);
+      print("prbs31_word_errors", errors31, 0);
+      print("prbs31_checker_errors", checker31[15:0], 0);
+      print("prbs31_eye_height_mv", eye31.height * 1e3);
+      print("prbs31_eye_width_ui", eye31.width, 4);
+      print("noise_mv_rms", 0, 1);
+      print("jitter_ps_rms", 0, 1);
+      expect_that("prbs31_errors", eye31.errors == 0 && checker31 == 0,
+                  $sformatf("%0d errors at the far end, %0d at the checker", eye31.errors, checker31));
+    end
+
+    u_host.wake(idle_words, wake_limit, wake_time);
+    expect_that("wake", wake_time >= 0, $sformatf("no error-free word within %0d word clocks", wake_limit));
+    print("wake_ns", wake_time / 1000.0);
+  endtask
+
+  // A pull-down leg that no code can bring to Rref: calibration must fail within its time-out,
+  // keep the reset codes and leave every cell high impedance.
+  task automatic run_failing_calibration();
+    logic [31:0] status;
+    logic [31:0] codes;
+    int waited = 0;
+    real kept = u_replica.rref;
+    u_replica.rref = 1.2 * u_replica.pd_cal[0];
+    reset_logic();
+    u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1));
+    do begin
+      u_host.wait_words(1);
+      waited++;
+    end while (!u_digital.cal_failed && waited < 2000);
+    u_host.wait_words(4);
+    u_host.read(RegStatus, status);
+    u_host.read(RegZcalCode, codes);
+    print("fail_rref_ohm", u_replica.rref, 1);
+    print("fail_cal_failed", status[StatCalFailed], 0);
+    print("fail_words", waited, 0);
+    expect_that("failing_calibration_flag", status[StatCalFailed], "calibration failed is not set");
+    expect_that("failing_calibration_codes", codes[ZcalPu +: 7] == CodeReset && codes[ZcalPd +: 7] == CodeReset,
+                $sformatf("codes %0d and %0d, not the reset codes", codes[ZcalPu +: 7], codes[ZcalPd +: 7]));
+    expect_that("failing_calibration_cells", logic_mode == '0, "cells drive after a failed calibration");
+    u_replica.rref = kept;
+  endtask
+
+  // PRBS7 from the logic on given codes and preset
+  task automatic run_lane();
+    int pre = 0;
+    int post = 0;
+    int code;
+    eye_t eye;
+    if (!$value$plusargs("zpu=%d", code)) $fatal(1, "tb_tura_model: lane mode needs +zpu=CODE");
+    given_zpu = 7'(code);
+    if (!$value$plusargs("zpd=%d", code)) $fatal(1, "tb_tura_model: lane mode needs +zpd=CODE");
+    given_zpd = 7'(code);
+    void'($value$plusargs("pre=%d", pre));
+    void'($value$plusargs("post=%d", post));
+    for (int n = 0; n < NumCells; n++) begin
+      given_mode[2*n +: 2] = n < pre ? ModePre : n < pre + post ? ModePost : ModeMain;
+    end
+    given = 1;
+    reset_logic();
+    u_host.wait_words(settle_words);
+    u_host.measure_eye(lane_bits, eye);
+    print("zpu_code", given_zpu, 0);
+    print("zpd_code", given_zpd, 0);
+    print("preset_pre", pre, 0);
+    print("preset_post", post, 0);
+    print("eye_height_mv", eye.height * 1e3);
+    print("eye_width_ui", eye.width, 4);
+    print("eye_centre_ui", eye_centre, 4);
+    print("eye_bits", eye.bits, 0);
+    print("eye_errors", eye.errors, 0);
+  endtask
+
+  // Rref over two pull-down code steps around its own value, a cold calibration at each
+  task automatic run_sweep();
+    real kept = u_replica.rref;
+    int code = 0;
+    real low;
+    real high;
+    while (code < 126 && u_replica.pd_cal[code + 1] > kept) code++;
+    high = u_replica.pd_cal[code > 0 ? code - 1 : 0];
+    low = u_replica.pd_cal[code + 1 < 127 ? code + 1 : 127];
+    for (int point = 0; point < sweep_points; point++) begin
+      realtime at;
+      logic [31:0] status;
+      u_replica.rref = low + (high - low) * point / (sweep_points - 1);
+      reset_logic();
+      u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1));
+      u_host.wait_clean($realtime, bringup_limit, at);
+      u_host.read(RegStatus, status);
+      print("rref_ohm", u_replica.rref, 2);
+      print("cal_failed", status[StatCalFailed], 0);
+      print_codes();
+    end
+    u_replica.rref = kept;
+  endtask
+
+  initial begin
+    string mode;
+    if (!$value$plusargs("mode=%s", mode)) mode = "bist";
+    void'($value$plusargs("train_bits=%d", train_bits));
+    void'($value$plusargs("prbs31_bits=%d", prbs31_bits));
+    void'($value$plusargs("lane_bits=%d", lane_bits));
+    void'($value$plusargs("sweep_points=%d", sweep_points));
+    load();
+    $display("model = tura_model_lane, parameters from %s", contents().folder);
+
+    case (mode)
+      "bist": begin
+        run_link(1);
+        run_failing_calibration();
+      end
+      "wake":       run_link(0);
+      "lane":       run_lane();
+      "rref_sweep": run_sweep();
+      default: $fatal(1, "tb_tura_model: unknown mode %s (bist, wake, lane, rref_sweep)", mode);
+    endcase
+
+    print("failures", failures, 0);
+    if (failures != 0) $fatal(1, "tb_tura_model: %0d checks failed", failures);
+    $finish;
+  end
+
+endmodule
