@@ -32,7 +32,6 @@ cosim: $(COSIM)
 # Real-number model of the lane around the logic, one binary for every corner
 # (LOGIC_ROOT=DIR takes rtl/ and the calibration models from another tree)
 LOGIC_ROOT ?= .
-MODEL_PARAMS ?= tests/cases/model_tt
 MODEL_BIN := build/model/tb_tura_model
 MODEL_SOURCES := $(LOGIC_ROOT)/rtl/tura_pkg.sv \
                  $(filter-out %/tura_pkg.sv %/tura_lane_cosim.sv,$(wildcard $(LOGIC_ROOT)/rtl/*.sv)) \
@@ -51,13 +50,22 @@ $(MODEL_BIN): $(MODEL_SOURCES)
 
 model: $(MODEL_BIN)
 
+# The model bench writes the parameter folder at tt; MODEL_PARAMS=tests/cases/model_tt runs on
+# the synthetic folder instead
+MODEL_TT := build/signoff/tura.sim.model/spec/model/tt/params
+MODEL_PARAMS ?= $(MODEL_TT)
+
+$(MODEL_TT)/params.txt: | venv cosim $(MODEL_BIN)
+	signoff sim $(CONFIG) model --corner tt > build/model-tt.out
+
 # Sequencer and checker around the model, with a calibration that cannot converge
-bist: $(MODEL_BIN)
+bist: $(MODEL_BIN) $(MODEL_PARAMS)/params.txt
 	$(MODEL_BIN) +params=$(MODEL_PARAMS) +mode=bist +verilator+quiet
 
 # Idle to the first error-free word, codes kept
-wake: $(MODEL_BIN)
-	$(MODEL_BIN) +params=$(MODEL_PARAMS) +mode=wake +verilator+quiet | grep -E '^(wake_ns|failures) ='
+wake: $(MODEL_BIN) $(MODEL_PARAMS)/params.txt
+	$(MODEL_BIN) +params=$(MODEL_PARAMS) +mode=wake +verilator+quiet > build/model/wake.out
+	@grep -E '^(bringup_ns|wake_ns|failures) =' build/model/wake.out
 
 # Unit tests
 unit: venv cosim

@@ -329,15 +329,18 @@ module tb_tura_model;
     print("eye_errors", eye.errors, 0);
   endtask
 
-  // Rref over two pull-down code steps around its own value, a cold calibration at each
+  // Rref from one pull-down code step below its nearest code to one above, a cold calibration
+  // at each point
   task automatic run_sweep();
     real kept = u_replica.rref;
-    int code = 0;
+    int code = 1;
     real low;
     real high;
-    while (code < 126 && u_replica.pd_cal[code + 1] > kept) code++;
-    high = u_replica.pd_cal[code > 0 ? code - 1 : 0];
-    low = u_replica.pd_cal[code + 1 < 127 ? code + 1 : 127];
+    for (int c = 1; c < 127; c++) begin
+      if ((u_replica.pd_cal[c] - kept) ** 2 < (u_replica.pd_cal[code] - kept) ** 2) code = c;
+    end
+    high = u_replica.pd_cal[code - 1];
+    low = u_replica.pd_cal[code + 1];
     for (int point = 0; point < sweep_points; point++) begin
       realtime at;
       logic [31:0] status;
@@ -361,7 +364,7 @@ module tb_tura_model;
     void'($value$plusargs("lane_bits=%d", lane_bits));
     void'($value$plusargs("sweep_points=%d", sweep_points));
     load();
-    $display("model = tura_model_lane, parameters from %s", contents().folder);
+    $display("Real-number lane model, parameters from %s", contents().folder);
 
     case (mode)
       "bist": begin

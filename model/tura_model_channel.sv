@@ -94,7 +94,6 @@ module tura_model_channel
 
     // Checks on the step: causal, settled at its end, and no larger than a divider into the
     // termination alone allows
-    assert (settled > 0 && settled < 1) else $fatal(1, "tura_model_channel: step settles at %g, not between 0 and 1", settled);
     assert ((step[0] < 0 ? -step[0] : step[0]) <= 1e-3 * settled)
       else $fatal(1, "tura_model_channel: the far end responds at t = 0, so the step is not causal");
     for (int i = last - last / 10; i <= last; i++) begin
@@ -105,8 +104,9 @@ module tura_model_channel
     assert (tail <= 0.01 * settled)
       else $fatal(1, "tura_model_channel: the step still moves by %g in its last tenth, so it is cut short", tail);
     load_ohms = Termination / settled - 2 * source_ohms;
-    assert (load_ohms >= 0.98 * Termination)
-      else $fatal(1, "tura_model_channel: the step settles at %g, above the divider into %g ohm", settled, Termination);
+    assert (settled > 0 && load_ohms >= 0.98 * Termination)
+      else $fatal(1, "tura_model_channel: the step settles at %g, not between 0 and the divider into %g ohm behind channel_rsource",
+                  settled, Termination);
 
     // Onset: the response is taken as zero until it first passes 1e-4 of its final value.
     while (onset < last && (step[onset] < 0 ? -step[onset] : step[onset]) <= 1e-4 * settled) onset++;
@@ -162,17 +162,17 @@ module tura_model_channel
     return volts * (load_ohms + 2 * source_ohms) / (load_ohms + sum_ohms);
   endfunction
 
-  // Superpose one ramped step of size change centred on time when
+  // Superpose one ramped step of size change centred on time when. Sample start takes
+  // response[0], which is zero, so the first sample touched is start + 1.
   function automatic void superpose(real when, real change);
     real    position = when / grid;
     longint whole = longint'($floor(position));
     real    fraction = position - whole;
     longint start = whole + first_point;
     longint settle = start + points;
-    assert (start >= done)
+    assert (start + 1 >= done)
       else $fatal(1, "tura_model_channel: change at %g s reaches samples already handed on", when);
     assert (settle < done + RingSize) else $fatal(1, "tura_model_channel: change at %g s is too far ahead", when);
-    pending[start & ring_mask] += change * response[0] * (1 - fraction);
     for (int a = 1; a < points; a++) begin
       pending[(start + a) & ring_mask] += change * (response[a - 1] * fraction + response[a] * (1 - fraction));
     end

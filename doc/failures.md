@@ -150,3 +150,28 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   mismatch at the mux outputs. The far-end crossings spread over about 20 ps,
   which fits the mux slot widths at ss (31.8 to 46.5 ps in blk_mux) and the
   weaker driver with tt codes. Listed in `signoff/pending` for the corners work.
+
+## Real-number model
+
+- **Build took 4.5 minutes.** Verilator copies a function into every caller,
+  and every parameter lookup called the folder reader, so the reader was
+  copied dozens of times (8 MB of C++). Fix: the reader lives in a class,
+  whose methods are compiled once; the lane model now builds in about 30 s.
+- **Frame arrays as ports were as bad.** Unpacked arrays of 4096 reals on
+  module ports became element-by-element copies. Fix: blocks pass one
+  transaction object a frame.
+- **Queues and dynamic arrays were slow.** A 32768-bit PRBS31 eye took 3.7 s,
+  most of it in deque indexing inside the superposition and fold loops. Fix:
+  fixed arrays for the response, the ring and the eye window (1.1 s).
+- **Every block ran once at time 0.** Verilator evaluates `always @(count)` at
+  start-up, so each block handled a frame of zeros with origin 0 and the eye
+  was aligned against the wrong sent bits (256 mismatches in 508). Fix: each
+  block ignores frame count 0.
+- **Variables declared with a value inside a loop kept their first value.**
+  Such variables are static in an `always` block, so the slot start of a mux
+  frame was computed once. Fix: `automatic` on every such declaration.
+- **An edge on a c1 falling edge stopped the model.** With round synthetic
+  delays a main edge fell exactly on the driver's horizon, one grid step
+  before the first sample not yet handed on, and the causality check counted
+  the zero first point of the response as a contribution. Fix: the check and
+  the sum start at the first non-zero point.

@@ -40,3 +40,101 @@ half-weight finger on, and `r_link` with a quarter of the supply across it
 differential voltage for a 1 V differential step of the driver's Thevenin
 source at t = 0, behind `channel_rsource` and the driver capacitance of 16
 cells on each pad, through pads, ladder and termination.
+
+The model applies `rise_skew` half each way: a cell's Thevenin voltage rises
+`rise_skew`/2 after and falls `rise_skew`/2 before the tap's delay, so each
+`delay_` figure is the mean of the rising and falling edges. Pre and post cells
+carry their taps inverted, so their rising edge follows a falling tap.
+
+## Blocks
+
+The data path is modelled a half word at a time. Each launch of `data_i` on
+c1 becomes a frame of 16 bits, and each block passes its result for that frame
+to the next as a transaction: tap edges with their times, then changes of the
+driver's Thevenin source, then far-end samples on a grid of UI/64.
+
+| Module | Block | What it computes |
+|---|---|---|
+| `tura_model_latch_tree` | 16:8, 8:4 and retiming | frame origin `t0 = t_launch + latency_word - delay_main - slot_edge_0`, with the c1 period checked against 16 UI |
+| `tura_model_mux` | pre, main and post muxes | slot j starts at `t0 + j UI + slot_edge_(j mod 4)`; main carries bit j, pre bit j+1 and post bit j-1, each edge `delay_pre`, `delay_main` or `delay_post` after its slot start |
+| `tura_model_driver` | 16 cells | per pad `G = sum 1/r_link`, `V = sum(vdd/r_pu over pulled-up legs)/G`; emits `V_p - V_n` and `1/G_p + 1/G_n` at every change |
+| `tura_model_channel` | pads, ladder, termination | `v[n] = sum_k dE_k r(n dt - t_k)` with `r` the step averaged over `edge_time` |
+| `tura_model_receiver` | bench receiver | decisions at the eye centre, words to the checker, eye folds on request |
+| `tura_model_lane` | the lane | the five blocks above, behind the ports the logic's bench uses |
+
+The channel's step was taken behind `channel_rsource` on each pad. A driver
+with other Thevenin resistances drives the same network through a different
+divider, so the model replaces its differential voltage `V` by the source that
+gives the same far end behind `channel_rsource`:
+
+    E = V (R_L + 2 channel_rsource) / (R_L + R_p + R_n),   R_L = 100 / s_final - 2 channel_rsource
+
+where `s_final` is the last value of `channel_step.txt` and 100 ohm is the
+bench receiver. This is exact at DC and, because R_L / 2 is close to the 50 ohm
+of the route, also well above the pad's RC corner. The shift of that corner
+itself is left out: 45 or 55 ohm instead of 50 moves the 6.7 ps pad time
+constant by about 0.35 ps. Mode and code changes reach the pads `delay_main`
+after they reach the driver, as they pass through the same select and
+pre-driver path.
+
+The step is taken as zero until it first exceeds 1e-4 of its final value and as
+settled after its last sample, so `channel_step.txt` must reach far enough for
+its last tenth to move by less than 1%. The skin-effect tail beyond the end is
+left out. For the project's channel behind 50 ohm and 67 fF, a 4 ns step stops
+1.6% short of its value at 60 ns (0.4545 against 0.4616, a passive ngspice run
+of spice/channel.sp), which shifts only the level after long runs of equal
+bits.
+
+## Receiver and eye
+
+The receiver decides every bit at one phase of the UI grid and hands the
+decisions to the checker in words of 32 (`rx_word_o[0]` earliest) once the
+last bit of the word has been sampled. Until an eye has been measured it
+samples at the peak of the pulse response (the middle of a flat top).
+
+An eye request (`eye_start_i` held high with `eye_bits_i` set, until
+`eye_done_o` rises) collects `eye_bits_i + 2` UI of far-end samples from a UI
+boundary and folds them exactly as the transistor lane's eye measurement does:
+the first centre is the circular mean of the zero-crossing phases plus half a
+UI, the centre then moves to the middle of the open run, and every bit whose
+span of one UI either side lies in the window is sorted by the bit sent (not
+the decision). The height is the lowest one less the highest zero at the
+centre column, and the width is the open run around it, with 64 columns a UI.
+The receiver then decides at the new centre. The model has no noise or jitter,
+so its eye is the worst case of the pattern and its error count is a count of
+bits, not a rate.
+
+## Testbench
+
+`tb_tura_model` runs tura_digital with the replica, comparator and phase
+monitor models and the lane model. `make model` builds it once with Verilator
+for every corner. The host writes registers half a word clock away from the
+edge that takes them, and counts a received word as error-free when all its
+bits follow the pattern's recurrence from the bits received before it and the
+word is not all zeros (the far end of idle cells).
+
+| Mode | Runs | Prints |
+|---|---|---|
+| `+mode=bist` | cold bring-up, training, PRBS31, wake, then a calibration with Rref at 1.2 times the weakest pull-down leg | everything below, `fail_cal_failed`, `failures` |
+| `+mode=wake` | cold bring-up, training and wake on PRBS7 | as bist without PRBS31 |
+| `+mode=lane +zpu=N +zpd=N +pre=N +post=N` | PRBS7 from the logic on these codes and cells | `eye_height_mv`, `eye_width_ui`, `eye_centre_ui`, `eye_bits`, `eye_errors` |
+| `+mode=rref_sweep` | a cold calibration at each of `+sweep_points` values of Rref, from one pull-down code step below the nearest code to one above | for each point `rref_ohm`, `cal_failed`, the codes and both `zout_` figures |
+
+| Figure | Meaning |
+|---|---|
+| `bringup_ns` | reset release to the first error-free word |
+| `wake_ns` | the edge that takes the idle-off write to the first error-free word, codes kept |
+| `zpu_code`, `zpd_code`, `trim_code`, `cal_failed` | as read from the registers |
+| `zout_pu_ohm`, `zout_pd_ohm` | `r_link` at the found code divided by 16 |
+| `eye_height_mv_preP_postQ`, `eye_width_ui_preP_postQ` | far-end PRBS7 eye of every legal preset |
+| `preset_pre`, `preset_post`, `eye_height_mv`, `eye_width_ui` | the trained preset, the one with the highest eye |
+| `prbs31_bits`, `prbs31_errors`, `prbs31_checker_errors` | PRBS31 on the trained preset: bits folded, errors at the far end and at the logic's checker |
+| `noise_mv_rms`, `jitter_ps_rms` | noise and jitter the PRBS31 estimate assumes (none) |
+
+Run lengths are bit and word counts: `+train_bits` (508), `+prbs31_bits`
+(32768), `+lane_bits` (508).
+
+`make bist` and `make wake` run on the model bench's folder at tt, which
+`signoff sim signoff/tura.toml model --corner tt` writes; `MODEL_PARAMS=DIR`
+takes another. `tests/cases/model_tt` is a synthetic folder computed by
+`tests/cases/model_params.py` from stated formulas, not from a transistor run.
