@@ -1,9 +1,4 @@
 // Model testbench: tura_digital with the calibration models, the phase monitors and the lane model.
-//
-// +mode=bist (default) runs a cold bring-up, the preset training, PRBS31 on the trained preset,
-// a wake from idle and a calibration that cannot converge. +mode=wake stops after the wake,
-// +mode=lane runs PRBS7 on codes and a preset given as plusargs, and +mode=rref_sweep
-// calibrates over a range of Rref. Every figure is printed as a 'name = value' line.
 
 module tb_tura_model;
 

@@ -162,6 +162,13 @@ def drop_row(text, index):
     return "\n".join(rows[:index] + rows[index + 1:]) + "\n"
 
 
+def double(row):
+    if row.startswith("#"):
+        return row
+    time, value = row.split()
+    return f"{time} {2 * float(value):.6e}"
+
+
 def replace_row(text, index, row):
     rows = text.splitlines()
     rows[index] = row
@@ -177,16 +184,15 @@ BROKEN = {
     "name twice": ("params.txt", lambda t: t + "ui 4e-11\n", "given twice"),
     "value garbled": ("params.txt", lambda t: t.replace("vdd 0.7", "vdd 0.7V"), "is not a number"),
     "value missing": ("params.txt", lambda t: t.replace("vdd 0.7", "vdd"), "expected 'name value'"),
-    "leg row short": ("leg_pd.txt", lambda t: replace_row(t, 5, "5 800 790"), "expected 'code"),
-    "leg code out of order": ("leg_pu.txt", lambda t: drop_row(t, 9), "out of order"),
-    "leg table short": ("leg_pu.txt", lambda t: drop_row(t, 127), "has 127 codes"),
-    "leg not positive": ("leg_pd.txt", lambda t: replace_row(t, 3, "3 800 790 -800"), "not positive"),
-    "step off grid": ("channel_step.txt", lambda t: replace_row(t, 10, "2.6e-12 0"), "off the uniform grid"),
-    "step not causal": ("channel_step.txt", lambda t: replace_row(t, 0, "0 0.2"), "not causal"),
-    "step cut short": ("channel_step.txt", lambda t: "\n".join(t.splitlines()[:420]) + "\n", "cut short"),
-    "step doubled": ("channel_step.txt",
-                     lambda t: "\n".join(f"{r.split()[0]} {2 * float(r.split()[1]):.6e}"
-                                         for r in t.splitlines()) + "\n", "not between 0 and the divider"),
+    "leg row short": ("leg_pd.txt", lambda t: replace_row(t, 6, "5 800 790"), "expected 'code"),
+    "leg code out of order": ("leg_pu.txt", lambda t: drop_row(t, 10), "out of order"),
+    "leg table short": ("leg_pu.txt", lambda t: drop_row(t, 128), "has 127 codes"),
+    "leg not positive": ("leg_pd.txt", lambda t: replace_row(t, 4, "3 800 790 -800"), "not positive"),
+    "step off grid": ("channel_step.txt", lambda t: replace_row(t, 11, "2.6e-12 0"), "off the uniform grid"),
+    "step not causal": ("channel_step.txt", lambda t: replace_row(t, 1, "0 0.2"), "not causal"),
+    "step cut short": ("channel_step.txt", lambda t: "\n".join(t.splitlines()[:421]) + "\n", "cut short"),
+    "step doubled": ("channel_step.txt", lambda t: "\n".join(double(r) for r in t.splitlines()) + "\n",
+                     "not between 0 and the divider"),
 }
 
 

@@ -41,9 +41,13 @@ def last(figures, name):
     return values[-1]
 
 
-def r_link(folder, leg, code):
+def leg_column(folder, leg, column):
     rows = (Path(folder) / f"leg_{leg}.txt").read_text().split("\n")
-    return float(rows[code].split()[3])
+    return [float(row.split()[column]) for row in rows if row and not row.startswith("#")]
+
+
+def r_link(folder, leg, code):
+    return leg_column(folder, leg, 3)[code]
 
 
 def test_bist(model_binary):
@@ -89,8 +93,7 @@ def test_lane_mode_uses_given_codes(model_binary):
 
 def test_rref_sweep_rounds_to_the_nearest_code(model_binary):
     figures = run(model_binary, TT, "rref_sweep", "+sweep_points=9")
-    rows = (TT / "leg_pd.txt").read_text().split("\n")
-    half = [float(row.split()[2]) for row in rows if row]
+    half = leg_column(TT, "pd", 2)
     points = [value for name, value in figures if name == "rref_ohm"]
     codes = [int(value) for name, value in figures if name == "zpd_code"]
     assert len(points) == len(codes) == 9

@@ -138,10 +138,11 @@ class Folder:
             lines.append(f"{name} {text}")
         (path / "params.txt").write_text("\n".join(lines) + "\n")
         for name, leg in (("leg_pu.txt", self.pullup), ("leg_pd.txt", self.pulldown)):
-            rows = [f"{code} {cal:.3f} {half:.3f} {link:.3f}" for code, cal, half, link in leg.rows()]
+            rows = [lines[0]]
+            rows += [f"{code} {cal:.3f} {half:.3f} {link:.3f}" for code, cal, half, link in leg.rows()]
             (path / name).write_text("\n".join(rows) + "\n")
         time, value = self.channel.step(self.channel_rsource)
-        rows = [f"{t:.6e} {v:.6e}" for t, v in zip(time, value)]
+        rows = [lines[0]] + [f"{t:.6e} {v:.6e}" for t, v in zip(time, value)]
         (path / "channel_step.txt").write_text("\n".join(rows) + "\n")
         return path
 
