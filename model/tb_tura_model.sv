@@ -278,9 +278,9 @@ module tb_tura_model;
     reset_logic();
     u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1));
     do begin
-      u_host.wait_words(1);
+      u_host.read(RegStatus, status);
       waited++;
-    end while (!u_digital.cal_failed && waited < 2000);
+    end while (!status[StatCalFailed] && waited < bringup_limit);
     u_host.wait_words(4);
     u_host.read(RegStatus, status);
     u_host.read(RegZcalCode, codes);
@@ -337,13 +337,18 @@ module tb_tura_model;
     high = u_replica.pd_cal[code - 1];
     low = u_replica.pd_cal[code + 1];
     for (int point = 0; point < sweep_points; point++) begin
-      realtime at;
       logic [31:0] status;
+      int waited = 0;
       u_replica.rref = low + (high - low) * point / (sweep_points - 1);
       reset_logic();
       u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1));
-      u_host.wait_clean($realtime, bringup_limit, at);
-      u_host.read(RegStatus, status);
+      do begin
+        u_host.read(RegStatus, status);
+        waited++;
+      end while (!status[StatCalFailed] && state_e'(status[StatState +: 4]) != StateActive
+                 && waited < bringup_limit);
+      expect_that("sweep_calibration_ends", waited < bringup_limit,
+                  $sformatf("Rref %.2f ohm: calibration neither ended nor failed", u_replica.rref));
       print("rref_ohm", u_replica.rref, 2);
       print("cal_failed", status[StatCalFailed], 0);
       print_codes();

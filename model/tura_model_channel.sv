@@ -31,6 +31,7 @@ module tura_model_channel
   real    load_ohms;
   real    source_ohms;
 
+  // Step as read, and its running integral
   real    step[];
   real    step_sums[];
 

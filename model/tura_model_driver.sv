@@ -32,7 +32,7 @@ module tura_model_driver
 
   change_t pending[$];
 
-  // State at the horizon
+  // State at the horizon, taps indexed by TapPre, TapMain and TapPost
   logic [2:0]            taps;
   logic [2*NumCells-1:0] mode;
   logic [CodeBits-1:0]   zpu;
@@ -63,7 +63,7 @@ module tura_model_driver
   // (every cell) is high impedance.
   function automatic void check_cells(logic [2*NumCells-1:0] modes);
     int count[4] = '{0, 0, 0, 0};
-    for (int unit = 0; unit < NumCells; unit++) count[modes[2*unit +: 2]]++;
+    for (int n = 0; n < NumCells; n++) count[modes[2*n +: 2]]++;
     assert (count[ModeHighZ] == 0 || count[ModeHighZ] == NumCells)
       else $fatal(1, "tura_model_driver: %0d of 16 cells high impedance", count[ModeHighZ]);
     assert (count[ModePre] <= MaxPre && count[ModePost] <= MaxPost
@@ -81,12 +81,12 @@ module tura_model_driver
     real conductance_n = 0;
     real current_p = 0;
     real current_n = 0;
-    for (int unit = 0; unit < NumCells; unit++) begin
+    for (int n = 0; n < NumCells; n++) begin
       logic high;
-      case (mode[2*unit +: 2])
-        ModeMain: high = taps[1];
-        ModePre:  high = !taps[0];
-        ModePost: high = !taps[2];
+      case (mode[2*n +: 2])
+        ModeMain: high = taps[TapMain];
+        ModePre:  high = !taps[TapPre];
+        ModePost: high = !taps[TapPost];
         default:  continue;
       endcase
       if (high) begin
@@ -124,7 +124,7 @@ module tura_model_driver
     automatic real skew = param("rise_skew");
     automatic source_frame frame = new;
     foreach (frame_i.edge_time[i]) begin
-      automatic logic rising = frame_i.edge_tap[i] == 2'd1 ? frame_i.edge_value[i] : !frame_i.edge_value[i];
+      automatic logic rising = frame_i.edge_tap[i] == TapMain ? frame_i.edge_value[i] : !frame_i.edge_value[i];
       automatic change_t change = '{time_s: frame_i.edge_time[i] + (rising ? skew / 2 : -skew / 2),
                                     setting: 0, tap: frame_i.edge_tap[i],
                                     value: frame_i.edge_value[i], mode: '0, zpu: '0, zpd: '0};

@@ -29,7 +29,7 @@ module tura_model_host
   timeprecision 1fs;
 
   pattern_e    pattern = PatternPrbs7;
-  logic [63:0] received = '0;
+  logic [31:0] received = '0;
   realtime     clean_time = 0;
   longint      clean_words = 0;
   longint      checked_words = 0;
@@ -75,14 +75,14 @@ module tura_model_host
   // never counted as error-free.
   always @(posedge clk_word_i) begin
     if (rx_valid_i) begin
-      automatic int broken = broken_bits(received[63:32], rx_word_i, pattern);
+      automatic int broken = broken_bits(received, rx_word_i, pattern);
       checked_words++;
       checked_errors += broken;
       if (broken == 0 && rx_word_i != '0) begin
         clean_words++;
         clean_time = $realtime;
       end
-      received = {rx_word_i, received[63:32]};
+      received = rx_word_i;
     end
   end
 

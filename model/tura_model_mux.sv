@@ -13,10 +13,6 @@ module tura_model_mux
   timeunit 1ps;
   timeprecision 1fs;
 
-  localparam logic [1:0] TapPre  = 2'd0;
-  localparam logic [1:0] TapMain = 2'd1;
-  localparam logic [1:0] TapPost = 2'd2;
-
   // Bits of the previous frame that the taps still need, and where its slot 15 starts
   logic last_bit;
   logic second_last_bit;

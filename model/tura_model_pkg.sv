@@ -6,10 +6,14 @@ package tura_model_pkg;
   timeprecision 1fs;
 
   localparam int NumCodes    = 128;
-  localparam int NumCells    = 16;
   localparam int BlockBits   = 16;
   localparam int PointsPerUi = 64;
   localparam int MaxSamples  = 4096;
+
+  // Tap of a mux edge, also its bit in the driver's tap state
+  localparam logic [1:0] TapPre  = 2'd0;
+  localparam logic [1:0] TapMain = 2'd1;
+  localparam logic [1:0] TapPost = 2'd2;
 
   // bench receiver, differential
   localparam real Termination = 100.0;
