@@ -223,6 +223,8 @@ module tb_tura_model;
     longint words31;
     longint errors31;
     logic [31:0] checker31;
+    logic [31:0] before_wake;
+    logic [31:0] after_wake;
 
     reset_logic();
     released = $realtime;
@@ -262,8 +264,12 @@ module tb_tura_model;
                   $sformatf("%0d errors at the far end, %0d at the checker", eye31.errors, checker31));
     end
 
+    u_host.read(RegZcalCode, before_wake);
     u_host.wake(idle_words, wake_limit, wake_time);
+    u_host.read(RegZcalCode, after_wake);
     expect_that("wake", wake_time >= 0, $sformatf("no error-free word within %0d word clocks", wake_limit));
+    expect_that("wake_codes_kept", before_wake == after_wake,
+                $sformatf("zcal_code %h before idle, %h after wake", before_wake, after_wake));
     print("wake_ns", wake_time / 1000.0);
   endtask
 

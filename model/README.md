@@ -75,7 +75,9 @@ of the route, also well above the pad's RC corner. The shift of that corner
 itself is left out: 45 or 55 ohm instead of 50 moves the 6.7 ps pad time
 constant by about 0.35 ps. Mode and code changes reach the pads `delay_main`
 after they reach the driver, as they pass through the same select and
-pre-driver path.
+pre-driver path. Every leg keeps its link-point resistance whatever the
+voltage across it, so the compression when main and post cells drive against
+each other (about 0.15 dB at four post cells, a hand estimate) is left out.
 
 The step is taken as zero until it first exceeds 1e-4 of its final value and as
 settled after its last sample, so `channel_step.txt` must reach far enough for
