@@ -14,7 +14,7 @@ RTL := rtl/tura_pkg.sv rtl/tura_prbs_gen.sv rtl/tura_prbs_check.sv rtl/tura_ser3
 export TMPDIR := /tmp
 
 .PHONY: all lane test unit rtl-test reset-test logic cosim venv channel signoff blocks \
-        check-corner zcal bist wake wires2x datasheet clean
+        check-corner model bist wake zcal wires2x datasheet clean
 
 all: test
 
@@ -31,6 +31,44 @@ $(COSIM): rtl/*.sv tools/build_cosim.sh
 	bash tools/build_cosim.sh build/cosim
 
 cosim: $(COSIM)
+
+# Real-number model of the lane around the logic, one binary for every corner
+# (LOGIC_ROOT=DIR takes rtl/ and the calibration models from another tree)
+LOGIC_ROOT ?= .
+MODEL_BIN := build/model/tb_tura_model
+MODEL_SOURCES := $(LOGIC_ROOT)/rtl/tura_pkg.sv \
+                 $(filter-out %/tura_pkg.sv %/tura_lane_cosim.sv,$(wildcard $(LOGIC_ROOT)/rtl/*.sv)) \
+                 $(LOGIC_ROOT)/model/tura_model_replica.sv $(LOGIC_ROOT)/model/tura_model_comparator.sv \
+                 $(LOGIC_ROOT)/model/tura_model_monitor.sv \
+                 model/tura_model_pkg.sv model/tura_model_latch_tree.sv model/tura_model_mux.sv \
+                 model/tura_model_driver.sv model/tura_model_channel.sv model/tura_model_receiver.sv \
+                 model/tura_model_lane.sv model/tura_model_host.sv model/tb_tura_model.sv
+
+$(MODEL_BIN): $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --binary --timing --assert -O2 -Wno-fatal -Wno-WIDTH --timescale 1ps/1fs \
+	  --top-module tb_tura_model --Mdir build/model/obj -o tb_tura_model $(MODEL_SOURCES) \
+	  > build/model/build.log 2>&1 || { tail -40 build/model/build.log >&2; exit 1; }
+	cp build/model/obj/tb_tura_model $@
+
+model: $(MODEL_BIN)
+
+# The model bench writes the parameter folder at tt; MODEL_PARAMS=tests/cases/model_tt runs on
+# the synthetic folder instead
+MODEL_TT := build/signoff/tura.sim.model/spec/model/tt/params
+MODEL_PARAMS ?= $(MODEL_TT)
+
+$(MODEL_TT)/params.txt: | venv cosim $(MODEL_BIN)
+	signoff sim $(CONFIG) model --corner tt > build/model-tt.out
+
+# Sequencer and checker around the model, with a calibration that cannot converge
+bist: $(MODEL_BIN) $(MODEL_PARAMS)/params.txt
+	$(MODEL_BIN) +params=$(MODEL_PARAMS) +mode=bist +verilator+quiet
+
+# Idle to the first error-free word, codes kept
+wake: $(MODEL_BIN) $(MODEL_PARAMS)/params.txt
+	$(MODEL_BIN) +params=$(MODEL_PARAMS) +mode=wake +verilator+quiet > build/model/wake.out
+	@grep -E '^(bringup_ns|wake_ns|failures) =' build/model/wake.out
 
 # Unit tests
 unit: venv cosim
@@ -79,7 +117,7 @@ signoff: venv cosim
 	@cat signoff/pending
 
 # Parts of the specification not built yet
-zcal bist wake wires2x datasheet:
+zcal wires2x datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 2
 
