@@ -194,3 +194,22 @@ def driver_cell(r_pu="64000/(code+40)", r_pd="70000/(code+57.5)", post_inverted=
         ".ends driver_cell",
     ]
     return "\n".join(lines) + "\n"
+
+
+def replica_leg(r_pu="64000/(code+40)", r_pd="70000/(code+57.5)", half_weight=0.5, bits=range(7),
+                connected=True):
+    """A leg that follows the given resistance law of its code (times rspread), pull-up or pull-down
+    by its pullup parameter. The half finger adds half_weight to the code, and bits gives the code pin
+    that each weight reads, so a reversed order stands for fingers on the wrong code bits."""
+    code = " + ".join(f"{2 ** weight}*(v(code{pin}) > vdd/2)" for weight, pin in enumerate(bits))
+    node = "node" if connected else "nowhere"
+    law_pu = r_pu.replace("code", "v(code)")
+    law_pd = r_pd.replace("code", "v(code)")
+    return f""".subckt replica_leg code0 code1 code2 code3 code4 code5 code6 half node vdd vss
+.param pullup=0
+bcode code vss V={code} + {half_weight}*(v(half) > vdd/2)
+bup vdd {node} I=pullup*(v(vdd) - v({node}))/(rspread*({law_pu}))
+bdown {node} vss I=(1 - pullup)*v({node})/(rspread*({law_pd}))
+rnowhere nowhere vss 1k
+.ends replica_leg
+"""

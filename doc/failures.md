@@ -150,3 +150,22 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   mismatch at the mux outputs. The far-end crossings spread over about 20 ps,
   which fits the mux slot widths at ss (31.8 to 46.5 ps in blk_mux) and the
   weaker driver with tt codes. Listed in `signoff/pending` for the corners work.
+
+## Replica leg
+
+- **Both legs in one instance.** The pull-up or pull-down leg is picked with
+  `.if` on the `pullup` parameter, and the sign-off tool's schematic reader
+  moved the `.if`, `.else` and `.endif` lines above the devices, so every
+  instance got both legs and ngspice stopped on a duplicate device. Fix: the
+  cell is included as it is (`[[cell]]` with `netlist` in
+  `signoff/tura.toml`).
+- **No operating point at ff.** The first half finger switched both of its
+  unit fins, so with the finger off the node between them floated, and the
+  operating point failed at ff and -40 C. Fix: the lower fin is held on and
+  only the upper one is switched, which gives the same on resistance.
+- **Replica 2.5% below the cell at ss.** With only its own leg, the replica
+  read up to 2.47% below the cell (pull-down at code 0, link point) and 0.27%
+  below near the ss code at the calibration point (blk_replica at ss). The
+  cell's other leg, whose switch is off, leaks 1.1 to 1.6 uA into the half at
+  125 C. Fix: the replica carries that switch too, held off, for a worst
+  difference of 0.17% at ss.
