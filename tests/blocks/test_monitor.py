@@ -1,0 +1,80 @@
+"""Known-answer tests of the phase monitor bench measurements: the real parent around ideal dividers."""
+import re
+
+import pytest
+
+import standins as s
+from harness import ROOT, run
+
+PERIOD_NS = 0.16
+
+
+def monitor(edit=None):
+    """The monitor's own netlist with ideal divide-by-2 stages, a resistor drawing a known supply
+    current, and any edit of the stage chain."""
+    text = (ROOT / "spice" / "phase_monitor.sp").read_text()
+    text = text.replace(".ends phase_monitor", "rsupply vdd vss 70k\n.ends phase_monitor")
+    if edit:
+        text = edit(text)
+    return s.clock_buffer(20) + s.divider_tspc(20) + text
+
+
+def without_logic_input(body):
+    """The stand-ins carry no device models, so the synchroniser inverters become their gate load."""
+    body = re.sub(r"^N[np]sync(\d) .*$", "", body, flags=re.M)
+    return body + "\n" + "\n".join(f"cgate{k} mon{k} 0 0.5f" for k in range(4)) + "\n"
+
+
+def figures_of(text):
+    figures, _ = run("phase_monitor.sp", text, edit=without_logic_input)
+    return figures
+
+
+def test_divide_by_32_known():
+    figures = figures_of(monitor())
+    assert figures["monitor_start_failures"] == 0
+    assert figures["monitor_input_period_ps"] == pytest.approx(160, abs=0.1)
+    assert figures["monitor_period_inputs_min"] == pytest.approx(32, abs=0.05)
+    assert figures["monitor_period_inputs_max"] == pytest.approx(32, abs=0.05)
+    assert figures["monitor_half_inputs_min"] == pytest.approx(16, abs=0.05)
+    assert figures["monitor_half_inputs_max"] == pytest.approx(16, abs=0.05)
+    edges = [figures[f"monitor_edge{n}_ns"] for n in range(1, 4)]
+    for first, second in zip(edges, edges[1:]):
+        assert second - first == pytest.approx(16 * PERIOD_NS, abs=0.005)
+    # the last crossing is within one half period of the end of the run
+    assert 10.6 - 16 * PERIOD_NS < edges[2] < 10.6
+    # 20 to 80% of the dac bridge's 4 ps ramp
+    assert figures["monitor_rise_ps"] == pytest.approx(2.4, abs=0.3)
+    assert figures["monitor_fall_ps"] == pytest.approx(2.4, abs=0.3)
+    # 0.7 V across 70 kohm
+    assert figures["monitor_supply_ua"] == pytest.approx(10.0, rel=0.01)
+
+
+def test_divide_by_16_is_caught():
+    # mon taken from the fourth stage
+    figures = figures_of(monitor(lambda text: text.replace("xstage4 q3 q4 qb4", "xstage4 q3 mon qb4")
+                                 .replace("xstage5 q4 mon qb5", "xstage5 q3 q5 qb5")))
+    assert figures["monitor_start_failures"] == 4
+    assert figures["monitor_half_inputs_min"] == pytest.approx(8, abs=0.05)
+    assert figures["monitor_half_inputs_max"] == pytest.approx(8, abs=0.05)
+    assert figures["monitor_period_inputs_max"] == pytest.approx(16, abs=0.05)
+
+
+def test_divide_by_64_gives_no_figures():
+    def sixth_stage(text):
+        text = text.replace("xstage5 q4 mon qb5", "xstage5 q4 q5 qb5")
+        return text.replace(".ends phase_monitor", "xstage6 q5 mon qb6 vdd vss divider_tspc\n.ends phase_monitor")
+    figures = figures_of(monitor(sixth_stage))
+    assert "monitor_period_inputs_min" not in figures
+
+
+def test_stage_dividing_by_three_is_caught():
+    broken = s.clock_buffer(20) + s.divider_tspc(20, modulus=3) + (ROOT / "spice" / "phase_monitor.sp").read_text()
+    figures = figures_of(broken)
+    assert figures.get("monitor_start_failures", 4) > 0
+
+
+def test_open_output_gives_no_figures():
+    figures = figures_of(monitor(lambda text: text.replace("xstage5 q4 mon qb5", "xstage5 q4 q5 qb5")))
+    assert "monitor_period_inputs_min" not in figures
+    assert "monitor_supply_ua" not in figures

@@ -169,3 +169,11 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   cell's other leg, whose switch is off, leaks 1.1 to 1.6 uA into the half at
   125 C. Fix: the replica carries that switch too, held off, for a worst
   difference of 0.17% at ss.
+
+## Phase monitor
+
+- **A start-up crossing read as a half period.** The first bench read the
+  first four output crossings after 320 ps, and one start state gave a
+  crossing at 0.36 ns before its chain had settled, a half period of 12.6
+  input periods (blk_monitor at tt). Fix: the bench reads the last three
+  crossings of the run, which lie after every start state has settled.
