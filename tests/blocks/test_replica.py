@@ -1,8 +1,11 @@
 """Known-answer tests of the replica leg bench measurements, run around ideal stand-ins."""
+import shutil
+import subprocess
+
 import pytest
 
 import standins as s
-from harness import run
+from harness import ROOT, run
 
 PULL_UP = "64000/(code+40)"
 PULL_DOWN = "70000/(code+57.5)"
@@ -84,3 +87,19 @@ def test_open_cell_half_gives_no_figures():
     figures, _ = run("replica_leg.sp", s.driver_cell(r_pu=PULL_UP, r_pd=PULL_DOWN, connected=False)
                      + s.replica_leg())
     assert "replica_diff_worst_pct" not in figures
+
+
+def test_fault_patch_applies_to_the_replica(tmp_path):
+    patch = ROOT / "tests" / "faults" / "replica_code_bits.patch"
+    assert patch.read_text().lower().startswith("deliberate test bug")
+    (tmp_path / "spice").mkdir()
+    shutil.copy(ROOT / "spice" / "replica_leg.sp", tmp_path / "spice")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+    before = (ROOT / "spice" / "replica_leg.sp").read_text().splitlines()
+    after = (tmp_path / "spice" / "replica_leg.sp").read_text().splitlines()
+    changed = [(old.split()[:3], new.split()[:3]) for old, new in zip(before, after) if old != new]
+    assert len(before) == len(after)
+    assert changed == [(["Npfinger5", "finger5", "codeb5"], ["Npfinger5", "finger5", "codeb6"]),
+                       (["Npfinger6", "finger6", "codeb6"], ["Npfinger6", "finger6", "codeb5"]),
+                       (["Nnfinger5", "finger5", "code5"], ["Nnfinger5", "finger5", "code6"]),
+                       (["Nnfinger6", "finger6", "code6"], ["Nnfinger6", "finger6", "code5"])]
