@@ -125,8 +125,7 @@ while code < 128
   let code = code + 1
 end
 
-* half finger in codes: how far it moves the leg towards the next code, at codes where only bit 0
-* changes to the next one
+* largest difference from the cell over every code
 if $found
   let replica_pu_diff_cal_pct = worst_pu_cal
   let replica_pd_diff_cal_pct = worst_pd_cal
@@ -136,6 +135,8 @@ if $found
   print replica_pu_diff_cal_pct replica_pd_diff_cal_pct replica_pu_diff_link_pct replica_pd_diff_link_pct
   print replica_diff_worst_pct
 
+* half finger in codes: how far it moves the leg towards the next code, read where only bit 0
+* changes on the way to the next code
   let half_low = 10
   let half_high = -10
   foreach at 16 48 80 112
