@@ -209,3 +209,30 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   before the first sample not yet handed on, and the causality check counted
   the zero first point of the response as a contribution. Fix: the check and
   the sum start at the first non-zero point.
+
+## Replica leg
+
+- **Both legs in one instance.** The pull-up or pull-down leg is picked with
+  `.if` on the `pullup` parameter, and the sign-off tool's schematic reader
+  moved the `.if`, `.else` and `.endif` lines above the devices, so every
+  instance got both legs and ngspice stopped on a duplicate device. Fix: the
+  cell is included as it is (`[[cell]]` with `netlist` in
+  `signoff/tura.toml`).
+- **No operating point at ff.** The first half finger switched both of its
+  unit fins, so with the finger off the node between them floated, and the
+  operating point failed at ff and -40 C. Fix: the lower fin is held on and
+  only the upper one is switched, which gives the same on resistance.
+- **Replica 2.5% below the cell at ss.** With only its own leg, the replica
+  read up to 2.47% below the cell (pull-down at code 0, link point) and 0.27%
+  below near the ss code at the calibration point (blk_replica at ss). The
+  cell's other leg, whose switch is off, leaks 1.1 to 1.6 uA into the half at
+  125 C. Fix: the replica carries that switch too, held off, for a worst
+  difference of 0.17% at ss.
+
+## Phase monitor
+
+- **A start-up crossing read as a half period.** The first bench read the
+  first four output crossings after 320 ps, and one start state gave a
+  crossing at 0.36 ns before its chain had settled, a half period of 12.6
+  input periods (blk_monitor at tt). Fix: the bench reads the last three
+  crossings of the run, which lie after every start state has settled.
