@@ -194,3 +194,39 @@ def driver_cell(r_pu="64000/(code+40)", r_pd="70000/(code+57.5)", post_inverted=
         ".ends driver_cell",
     ]
     return "\n".join(lines) + "\n"
+
+
+def comparator_strongarm(offset_mv=0.0, step_mv=0.8, ladder_mv=1.8, bump_code=64, bump_mv=0.0,
+                         trim_sign=1, clk_to_q_ps=30.0, outp_edge_ps=10.0, outn_edge_ps=10.0,
+                         stuck_bit=None, static_ohm=70000, clocked_ua=0.0, outp_net="outp"):
+    """Clocked comparator with a known input offset and a trim of known step.
+
+    trimp - trimn is ladder_mv a code about code 64, plus bump_mv on every code from bump_code up,
+    and the trim gain is step_mv/ladder_mv, so the trip point of code c is offset_mv less the gain
+    times that difference. The decision is taken on clk rising, and each output crosses mid-rail
+    clk_to_q_ps plus half its edge later. trim_sign=-1 turns the trim the wrong way, stuck_bit holds
+    one trim bit low, and outp_net="open" leaves outp tied low.
+    """
+    bits = " + ".join(f"{2 ** k}*(v(trim{k}) > v(vdd)/2)" for k in range(7) if k != stuck_bit)
+    gain = trim_sign * step_mv / ladder_mv
+    return f""".subckt comparator_strongarm inp inn short trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk outp outn vdd vss
+.model sa_clk adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1e-13 fall_delay=1e-13)
+.model sa_sign adc_bridge(in_low=0 in_high=0 rise_delay=1e-13 fall_delay=1e-13)
+.model sa_flop d_dff(clk_delay={clk_to_q_ps}p set_delay=1p reset_delay=1p rise_delay=1e-13 fall_delay=1e-13 ic=0)
+.model sa_outp dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 t_rise={outp_edge_ps}p t_fall={outp_edge_ps}p)
+.model sa_outn dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 t_rise={outn_edge_ps}p t_fall={outn_edge_ps}p)
+bcode code vss V={bits}
+bdac dac vss V={ladder_mv}m*(v(code) - 64) + {bump_mv}m*(v(code) > {bump_code} - 0.5)
+btrimp trimp vss V=v(vdd)/2 + v(dac)/2
+btrimn trimn vss V=v(vdd)/2 - v(dac)/2
+bdiff diff vss V=(v(short) > v(vdd)/2 ? 0 : v(inp) - v(inn)) + {gain}*(v(trimp) - v(trimn)) - {offset_mv}m
+aclk [clk] [ck] sa_clk
+asign [diff] [sign] sa_sign
+aflop sign ck NULL NULL q qb sa_flop
+aoutp [q] [{outp_net}] sa_outp
+aoutn [qb] [outn] sa_outn
+rkeep outp vss 1meg
+rstatic vdd vss {static_ohm}
+bclocked vdd vss I={clocked_ua}u*(v(clk) > v(vdd)/2)
+.ends comparator_strongarm
+"""
