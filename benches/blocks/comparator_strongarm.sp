@@ -1,9 +1,11 @@
-comparator_strongarm bench: trim transfer, offset search, resolution and fixed-seed mismatch
+comparator_strongarm bench: trim step and range, offset search, leg-step resolution and decision time
 
-* word-clock phase at 781.25 MHz through a clock buffer; the comparator evaluates while ck is high
+* word-clock phase at 781.25 MHz through a clock buffer; the comparator evaluates while ck is high.
+* The 2 fF of route on ick also keeps the time step from collapsing at that node at ff.
 vbuf vbuf 0 {vdd}
 vck sck 0 pulse(0 {vdd} 100p 10p 10p 630p 1280p)
 rck sck ick 50
+cick ick 0 2f
 xbuf ick ck vbuf 0 clock_buffer
 
 * inp is the replica node (an 800 ohm leg against the 800 ohm reference, 400 ohm), inn the on-chip

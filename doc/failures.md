@@ -150,3 +150,44 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   mismatch at the mux outputs. The far-end crossings spread over about 20 ps,
   which fits the mux slot widths at ss (31.8 to 46.5 ps in blk_mux) and the
   weaker driver with tt codes. Listed in `signoff/pending` for the corners work.
+
+## Calibration comparator
+
+- **Kickback set a 5.9 mV offset.** In the first cut the tail fell from 0.4 V
+  to 40 mV when clk rose and kicked gp by 55 mV through the pair's gate
+  capacitance. gp and gn are fed through different source resistances (400 ohm
+  and 1 kohm) and the trim nodes sat on different networks, so the kicks
+  differed by up to 8 mV during the decision. Fix: 20 fF on each pair gate and
+  the same network and capacitance on both trim nodes, for 0.03 mV at tt.
+- **Trim common mode moved with the code.** One ladder on trimn against a fixed
+  trimp moved the trim pair's common mode by half the trim swing, so the trim
+  gain changed along the range. Fix: two ladders that move in opposite
+  directions. The complementary one ends on vdd, which adds one LSB, so code 64
+  is zero trim and the common mode stays at vdd/2.
+- **A one-sided input sweep distorted the range.** Sweeping inp against a fixed
+  inn moved the input pair's common mode with the input and gave trip points of
+  +35 and -85 mV at the two ends. Fix: the bench moves both inputs by half the
+  differential input, about vdd/2.
+- **The MSB carry step nearly vanished.** Eight-fin ladder inverters (730 ohm)
+  against 40 kohm legs made the step from code 63 to 64 0.13 of the others at
+  tt and negative at ss (DC sweep of the ladders). Fix: 16 and 22 fin
+  inverters, leg resistors of 2R less the inverter's on resistance at tt, and
+  rtrim of 40 kohm, which keep every step within 8% of the mean at every corner.
+- **Trim gain sagged with small trim-node capacitors.** With 2 fF on trimp and
+  trimn the tail kick pulled the trim pair's gates down further than the input
+  pair's, and the step fell from about 0.9 to 0.61 mV at tt and moved over
+  corners. Fix: 10 fF on each trim node, the input pair's capacitance per fin.
+- **Timestep too small at the clock buffer input.** With a 10 ps step limit the
+  transient stopped at a clock edge at ff, and with 5 ps it still stopped once
+  in eight mismatch seeds at ff. Fix: a 5 ps limit and 2 fF of route on the
+  buffer input, after which all benches and seeds ran at every corner. A 1 ps
+  run at ff gave the same figures within 0.5% on the trim and 12 uV on the
+  offsets.
+- **A repeated decision was timed on the next cycle.** The first leg-step
+  decision matched the last decision of the search before it, so the outputs
+  did not move and the measure found the next cycle (1350 ps). Fix: only
+  decisions that follow an opposite one are timed.
+- **Energy per decision came out negative at ss.** The ladder current taken
+  from the operating point with the clock low was larger than the average while
+  firing at 125 C, because leakage differs between the two states. Fix: the
+  bench prints the average power while firing and the static current apart.
