@@ -1,0 +1,502 @@
+"""Transistor characterisation at one corner, written out as the model's parameter folder."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+if str(ROOT / "tools") not in sys.path:
+    sys.path.insert(0, str(ROOT / "tools"))
+if str(HERE) not in sys.path:
+    sys.path.insert(0, str(HERE))
+
+import measure  # noqa: E402
+from tura.wave import MeasurementError, read_wrdata  # noqa: E402
+
+UI = 40e-12
+CELLS = 16
+RSPREAD_ENDS = (0.85, 1.15)
+
+# Bench reference resistor on the zq pad. It is r_cal at the fractional code where r_link is 800 ohm
+# at tt (rref_fit_ohm of the model bench at tt on the schematic, 816.4 ohm), and it stays at that value
+# at every corner, as a resistor on the board would.
+RREF_OHM = 816.4
+
+# leg sweep: each code is read 5 ps before the pads move to the other bias
+LEG_CODE_TIME = 500e-12
+LEG_LINK_TIME = 400e-12
+LEG_READ_BEFORE = 5e-12
+
+# channel step: sample spacing and length of channel_step.txt
+CHANNEL_DT = 0.5e-12
+CHANNEL_STOP = 4e-9
+CHANNEL_SETTLE_PCT = 0.2
+
+# edge deck: every stream carries one bit a frame, so the pad holds each level for 4 or 8 UI
+EDGE_FRAMES = (0, 0, 1, 1, 0, 0, 1, 1, 0)
+EDGE_WINDOW_BEFORE = 60e-12
+EDGE_WINDOW_AFTER = 100e-12
+EDGE_FIRST_FRAME = 2
+
+# Stand-ins, each printed as such, for blocks and benches that are not built yet
+STANDIN_CMP_TRIM_STEP = 1e-3
+STANDIN_CMP_TRIM_BITS = 7
+STANDIN_LATENCY_WORD = 1.0e-9
+
+CORNER_PARAMETERS = ("vdd", "rspread", "cspread", "wire_c", "vt_sigma")
+ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                        r"interrupted due to error|Timestep too small|no such command|"
+                        r"is not a valid .* line, ignored|^Undefined parameter|"
+                        r"Unable to open input file|^Too (few|many) parameters for subcircuit", re.M)
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(\s.*)?$")
+DONE_LINE = re.compile(r"^ngspice-\d+ done", re.M)
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or a deck that cannot serve."""
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    rspread: float
+    cspread: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+                                     "SIGNOFF_RSPREAD", "SIGNOFF_CSPREAD") if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"{', '.join(missing)} not set; run this through signoff")
+        return cls(os.environ.get("SIGNOFF_CORNER", "?"), float(os.environ["SIGNOFF_VDD"]),
+                   float(os.environ["SIGNOFF_RSPREAD"]), float(os.environ["SIGNOFF_CSPREAD"]),
+                   Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                   Path(os.environ.get("SIGNOFF_DIR", ".")).resolve())
+
+    def has_cell(self, cell):
+        text = self.netlist.read_text(errors="replace")
+        return re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s", text) is not None
+
+
+@dataclass
+class Result:
+    """What the characterisation found, and where each part came from."""
+    legs: dict = field(default_factory=dict)
+    params: dict = field(default_factory=dict)
+    figures: dict = field(default_factory=dict)
+    notes: list = field(default_factory=list)
+    standins: list = field(default_factory=list)
+    channel: tuple = None
+
+
+# decks
+
+def _resolve_includes(text, deck):
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"""(?i)^\s*\.include\s+['"]?([^'"\s]+)['"]?\s*$""", line)
+        if match and not os.path.isabs(match[1]):
+            name = match[1]
+            near = deck.parent / name
+            line = f".include {near if near.exists() else ROOT / name}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def prepare(deck, corner, params=None, variables=None):
+    """A deck with the corner header, the cells and our parameters after its title line.
+
+    A deck that sets a corner parameter itself would override the corner, so it is refused.
+    """
+    deck = Path(deck)
+    text = deck.read_text(errors="replace").replace("$ROOT", str(ROOT))
+    title, _, body = text.partition("\n")
+    for name in CORNER_PARAMETERS:
+        if re.search(rf"(?im)^\s*\.param\b.*\b{name}\s*=", body):
+            raise BenchError(f"{deck} sets the corner parameter {name} itself")
+    lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
+    if params:
+        lines.append(".param " + " ".join(f"{name}={value:.10g}" for name, value in params.items()))
+    if variables:
+        lines += [".control", *(f"set {name} = {value}" for name, value in variables.items()), ".endc"]
+    return "\n".join(lines) + "\n" + _resolve_includes(body, deck) + "\n"
+
+
+def run_deck(corner, name, text, done_mark=None):
+    """Run one deck in its own folder and return (folder, figures, log text)."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
+    with open(folder / "deck.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    log_text = (folder / "deck.log").read_text(errors="replace")
+    errors = [match.group(0).strip() for match in ERROR_LINE.finditer(log_text)]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit {result.returncode}"
+        raise BenchError(f"ngspice failed on {name}: {detail}; see {folder / 'deck.log'}")
+    if not DONE_LINE.search(log_text) or (done_mark and done_mark not in log_text):
+        raise BenchError(f"ngspice did not finish {name}; see {folder / 'deck.log'}")
+    return folder, figures_of(log_text), log_text
+
+
+def figures_of(text):
+    """name = value lines, the last value of each name. A value that is not a number fails."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        try:
+            figures[match[1].lower()] = float(match[2])
+        except ValueError:
+            continue
+    return figures
+
+
+def run_block_deck(corner, deck, wanted, name):
+    """Run a block bench deck at this corner and return the wanted figures.
+
+    Returns None when the deck prints none of the wanted names, which means the
+    bench is not built yet. A deck that should print them but does not fails.
+    """
+    path = ROOT / deck
+    if not path.is_file():
+        return None
+    text = path.read_text(errors="replace")
+    if not any(re.search(rf"\b{re.escape(figure)}\b", text) for figure in wanted):
+        return None
+    _, figures, _ = run_deck(corner, name, prepare(path, corner))
+    missing = [figure for figure in wanted if figure not in figures]
+    if missing:
+        raise BenchError(f"{deck} ran but printed no {', '.join(missing)}")
+    bad = [figure for figure in wanted if not math.isfinite(figures[figure])]
+    if bad:
+        raise BenchError(f"{deck} printed {', '.join(bad)} without a number")
+    return {figure: figures[figure] for figure in wanted}
+
+
+# driver legs
+
+def sweep_legs(corner, rspread):
+    """Both legs over every code at one rspread: {leg: (r_cal, r_link)}."""
+    text = prepare(HERE / "legs.sp", corner, {"code_time": LEG_CODE_TIME, "link_time": LEG_LINK_TIME},
+                   {"rspread_value": f"{rspread:g}"})
+    folder, _, _ = run_deck(corner, f"legs_{rspread:g}", text, "legs_run_complete")
+    return read_legs(folder / "legs.txt")
+
+
+def read_legs(path):
+    time, (supply, padp, padn, ip, in_) = read_wrdata(path, 5)
+    legs = {}
+    for leg, pad, current in (("pu", padp, ip), ("pd", padn, in_)):
+        tables = []
+        for offset in (LEG_CODE_TIME - LEG_READ_BEFORE, LEG_LINK_TIME - LEG_READ_BEFORE):
+            supply_at, pad_at, current_at = measure.sample_codes(
+                time, [supply, pad, current], LEG_CODE_TIME, offset)
+            tables.append(measure.leg_resistance(leg, supply_at, pad_at, current_at))
+        legs[leg] = tuple(tables)
+    return legs
+
+
+# pad capacitance, edge and channel
+
+def code_params(zpu, zpd):
+    return {"zpu_code": zpu, "zpd_code": zpd}
+
+
+def pad_capacitance(corner, zpu, zpd):
+    """Capacitance of one cell on each pad at 6.25 GHz, the larger pad, in F."""
+    _, figures, _ = run_deck(corner, "pad_cap", prepare(HERE / "pad_cap.sp", corner,
+                                                        code_params(zpu, zpd)), "pad_cap_run_complete")
+    for name in ("pad_cap_p", "pad_cap_n", "pad_conductance"):
+        if name not in figures:
+            raise BenchError(f"pad_cap printed no {name}")
+    if figures["pad_conductance"] < 1 / (4 * measure.LEG_TARGET_OHM / CELLS):
+        raise BenchError(f"pad_cap: pad conductance {figures['pad_conductance']:.4g} S is too low, so a "
+                         "pad is not connected to its legs")
+    return max(figures["pad_cap_p"], figures["pad_cap_n"]) / CELLS
+
+
+def channel_step(corner, rsource, cdriver):
+    """Far- and near-end differential response to a 1 V differential step, uniform in time.
+
+    Returns (time, far, near, far DC level, settling error in percent).
+    """
+    text = prepare(HERE / "channel_step.sp", corner,
+                   {"rsource": rsource, "cdriver": cdriver, "step_stop": CHANNEL_STOP})
+    folder, figures, _ = run_deck(corner, "channel_step", text, "channel_run_complete")
+    for name in ("far_dc", "near_dc", "far_settled"):
+        if name not in figures or not math.isfinite(figures[name]):
+            raise BenchError(f"channel_step printed no {name}")
+    time, (far, near) = read_wrdata(folder / "step.txt", 2)
+    grid, far = measure.uniform(time, far, CHANNEL_DT, CHANNEL_STOP)
+    _, near = measure.uniform(time, near, CHANNEL_DT, CHANNEL_STOP)
+    error = measure.settled_error_pct(figures["far_settled"], figures["far_dc"], CHANNEL_SETTLE_PCT)
+    return grid, far, near, figures["far_dc"], error
+
+
+# Bench phase ck0 crosses mid-rail at 20 ps, and slot k of frame f opens a clock buffer delay after
+# 20 ps + (4f + k) UI. Each stream changes 15 ps after the middle of its change slot to follow that delay.
+EDGE_PHASE_ORIGIN = 20e-12
+EDGE_BUFFER_DELAY = 15e-12
+
+
+def edge_deck_stimulus():
+    """PWL sources for the four streams, each carrying EDGE_FRAMES.
+
+    The main mux sends s[k] in slot k, and s[k] may change only in slot k+2, so
+    frame f's bit reaches s[k] in slot 4f + k - 2.
+    """
+    lines = []
+    for stream in range(4):
+        points = ["0 0"]
+        level = 0
+        for frame, bit in enumerate(EDGE_FRAMES):
+            if bit == level:
+                continue
+            at = EDGE_PHASE_ORIGIN + (4 * frame + stream - 2 + 0.5) * UI + EDGE_BUFFER_DELAY
+            before, after = ("{vdd}", "0") if level else ("0", "{vdd}")
+            points += [f"{at - 5e-12:.4g} {before}", f"{at + 5e-12:.4g} {after}"]
+            level = bit
+        lines.append(f"vs{stream} src{stream} 0 pwl({' '.join(points)})")
+    return lines
+
+
+def edge_transitions():
+    """(frame, rising) for every frame whose bit differs from the one before."""
+    changes = []
+    for frame in range(1, len(EDGE_FRAMES)):
+        if EDGE_FRAMES[frame] != EDGE_FRAMES[frame - 1] and frame >= EDGE_FIRST_FRAME:
+            changes.append((frame, EDGE_FRAMES[frame] == 1))
+    return changes
+
+
+def driver_edge(corner, zpu, zpd):
+    """Near-end differential edges of 16 cells behind the main mux: list of (rising, 20-80, delay)."""
+    text = prepare(HERE / "edge.sp", corner, code_params(zpu, zpd))
+    text = text.replace("* streams (written by the model bench)",
+                        "* streams\n" + "\n".join(edge_deck_stimulus()))
+    folder, _, _ = run_deck(corner, "edge", text, "edge_run_complete")
+    time, (near, phase) = read_wrdata(folder / "edge.txt", 2)
+    middle = corner.vdd / 2
+    edges = []
+    for frame, rising in edge_transitions():
+        boundary_guess = EDGE_PHASE_ORIGIN + 4 * frame * UI
+        boundary = measure.crossing(time, phase, middle, boundary_guess - UI, boundary_guess + UI, True)
+        centre = measure.crossing(time, near, 0.0, boundary, boundary + 3 * UI, rising)
+        found_rising, rise, cross = measure.edge(time, near, centre - EDGE_WINDOW_BEFORE,
+                                                 centre + EDGE_WINDOW_AFTER)
+        if found_rising != rising:
+            raise BenchError(f"edge deck: frame {frame} moved the wrong way")
+        edges.append((rising, rise, cross - boundary))
+    return edges
+
+
+def thevenin_edge(edges, time, near_step):
+    """Ramp length and pad-to-ramp-middle offset from the measured pad edges.
+
+    The near-end step response is cut before the far end's reflection returns,
+    and the ramp's response is read over the same window as the pads.
+    """
+    mean_rise = float(np.mean([rise for _, rise, _ in edges]))
+    keep = time <= EDGE_WINDOW_BEFORE + EDGE_WINDOW_AFTER + 40e-12
+    ramp = measure.fit_ramp(time[keep], near_step[keep], mean_rise,
+                            EDGE_WINDOW_BEFORE, EDGE_WINDOW_AFTER)
+    _, middle = measure.ramp_edge(time[keep], near_step[keep], ramp,
+                                  EDGE_WINDOW_BEFORE, EDGE_WINDOW_AFTER)
+    return ramp, middle - ramp / 2, mean_rise
+
+
+# block benches of other blocks, run here at the same corner
+TAPS_DECK = "benches/blocks/taps.sp"
+TAPS_FIGURES = ["delay_pre_ps", "delay_main_ps", "delay_post_ps", "slot_edge_0_ps", "slot_edge_1_ps",
+                "slot_edge_2_ps", "slot_edge_3_ps", "rise_skew_ps"]
+LATCH_TREE_DECK = "benches/blocks/latch_tree.sp"
+LATCH_TREE_FIGURES = ["timing_margin_ps", "tree_latency_ps"]
+COMPARATOR_DECK = "benches/blocks/comparator_strongarm.sp"
+COMPARATOR_FIGURES = ["cmp_trim_step_mv", "cmp_trim_range_mv", "cmp_trim_bits"]
+
+
+def rspread_points(corner):
+    """The corner's own rspread first, then each end of the range that differs from it."""
+    points = [corner.rspread]
+    points += [end for end in RSPREAD_ENDS if abs(end - corner.rspread) > 1e-9]
+    return points
+
+
+def characterise(corner, timing=True):
+    """Every block figure that the model reads, at one corner."""
+    result = Result()
+    figures, params = result.figures, result.params
+
+    # legs at every rspread
+    sweeps = {rspread: sweep_legs(corner, rspread) for rspread in rspread_points(corner)}
+    own = sweeps[corner.rspread]
+    if corner.has_cell("replica_leg"):
+        raise BenchError("replica_leg is in the netlist, but this bench still estimates the half finger")
+    for leg in ("pu", "pd"):
+        cal, link = own[leg]
+        result.legs[leg] = (cal, measure.half_finger_estimate(cal), link)
+    result.standins.append("r_cal_half is estimated from the neighbouring codes (half a code step "
+                           "more conductance), because replica_leg is not built")
+
+    link_tables = {f"{leg} at rspread {rspread:g}": sweeps[rspread][leg][1]
+                   for rspread in sweeps for leg in ("pu", "pd")}
+    spare, where, code = measure.spare_codes(link_tables)
+    step, step_leg, step_code = measure.trim_step(
+        {leg: [sweeps[rspread][leg][1] for rspread in sweeps] for leg in ("pu", "pd")})
+    figures["trim_spare_codes"] = spare
+    figures["trim_step_pct"] = step
+    result.notes.append(f"fewest spare codes: {where}, 800 ohm code {code}")
+    result.notes.append(f"largest step: {step_leg} leg, codes {step_code} to {step_code + 1}")
+    for rspread in sweeps:
+        for leg in ("pu", "pd"):
+            result.notes.append(f"{leg} leg at rspread {rspread:g}: 800 ohm code "
+                                f"{measure.nearest_code(sweeps[rspread][leg][1])}")
+
+    zpu = measure.nearest_code(own["pu"][1])
+    zpd = measure.nearest_code(own["pd"][1])
+    figures["zpu_code_800"] = zpu
+    figures["zpd_code_800"] = zpd
+    pd_cal, _, pd_link = result.legs["pd"]
+    figures["rref_fit_ohm"] = measure.at_code(pd_cal, measure.fractional_code(pd_link, 800.0))
+    params["rref"] = RREF_OHM
+
+    # driver capacitance, channel and edge at the 800 ohm codes
+    cell_cap = pad_capacitance(corner, zpu, zpd)
+    rsource = (own["pu"][1][zpu] + own["pd"][1][zpd]) / 2 / CELLS
+    time, far, near, far_dc, settle_error = channel_step(corner, rsource, CELLS * cell_cap)
+    result.channel = (time, far)
+    figures["cell_cap_ff"] = cell_cap * 1e15
+    figures["channel_rsource_ohm"] = rsource
+    figures["channel_far_dc_v"] = far_dc
+    figures["channel_settle_error_pct"] = settle_error
+    params.update(cell_cap=cell_cap, channel_rsource=rsource, channel_dt=CHANNEL_DT)
+
+    edges = driver_edge(corner, zpu, zpd)
+    ramp, pad_offset, pad_rise = thevenin_edge(edges, time, near)
+    rising = [delay for is_rising, _, delay in edges if is_rising]
+    falling = [delay for is_rising, _, delay in edges if not is_rising]
+    edge_delay = float(np.mean(rising + falling)) - pad_offset
+    edge_skew = float(np.mean(rising) - np.mean(falling))
+    figures["pad_edge_ps"] = pad_rise * 1e12
+    figures["edge_time_ps"] = ramp * 1e12
+    figures["edge_deck_delay_main_ps"] = edge_delay * 1e12
+    figures["edge_deck_rise_skew_ps"] = edge_skew * 1e12
+    params["edge_time"] = ramp
+
+    # tap delays and slot edges
+    taps = run_block_deck(corner, TAPS_DECK, TAPS_FIGURES, "taps")
+    if taps:
+        for tap in ("pre", "main", "post"):
+            params[f"delay_{tap}"] = taps[f"delay_{tap}_ps"] * 1e-12 - pad_offset
+        for slot in range(4):
+            params[f"slot_edge_{slot}"] = taps[f"slot_edge_{slot}_ps"] * 1e-12
+        params["rise_skew"] = taps["rise_skew_ps"] * 1e-12
+    else:
+        for tap in ("pre", "main", "post"):
+            params[f"delay_{tap}"] = edge_delay
+        for slot in range(4):
+            params[f"slot_edge_{slot}"] = 0.0
+        params["rise_skew"] = edge_skew
+        result.standins.append(f"{TAPS_DECK} is not built: the pre and post taps take the main tap's "
+                               "delay from the edge deck, and every slot edge error is 0")
+
+    # retiming margins and latch-tree latency
+    tree = run_block_deck(corner, LATCH_TREE_DECK, LATCH_TREE_FIGURES, "latch_tree") if timing else None
+    if tree:
+        figures["timing_margin_ps"] = tree["timing_margin_ps"]
+        # a stream changes about two UI before its main slot opens
+        params["latency_word"] = tree["tree_latency_ps"] * 1e-12 + 2 * UI + params["delay_main"]
+    else:
+        params["latency_word"] = STANDIN_LATENCY_WORD
+        reason = "not run in this bench" if not timing else f"{LATCH_TREE_DECK} prints no timing_margin_ps yet"
+        result.standins.append(f"latency_word is {STANDIN_LATENCY_WORD * 1e9:g} ns and the timing margin "
+                               f"is not measured ({reason})")
+
+    # comparator
+    comparator = run_block_deck(corner, COMPARATOR_DECK, COMPARATOR_FIGURES, "comparator")
+    if comparator:
+        params["cmp_trim_step"] = comparator["cmp_trim_step_mv"] * 1e-3
+        params["cmp_trim_bits"] = int(comparator["cmp_trim_bits"])
+        figures["cmp_trim_range_mv"] = comparator["cmp_trim_range_mv"]
+    else:
+        params["cmp_trim_step"] = STANDIN_CMP_TRIM_STEP
+        params["cmp_trim_bits"] = STANDIN_CMP_TRIM_BITS
+        result.standins.append("comparator_strongarm is not built: the trim step (1 mV) and width "
+                               "(7 bits) are the plan's")
+    figures["cmp_trim_step_mv"] = params["cmp_trim_step"] * 1e3
+    params["cmp_offset"] = 0.0
+    params.update(vdd=corner.vdd, ui=UI)
+    return result
+
+
+PARAM_ORDER = ["vdd", "ui", "rref", "cmp_offset", "cmp_trim_step", "cmp_trim_bits", "cell_cap",
+               "edge_time", "delay_pre", "delay_main", "delay_post", "slot_edge_0", "slot_edge_1",
+               "slot_edge_2", "slot_edge_3", "rise_skew", "latency_word", "channel_rsource",
+               "channel_dt"]
+
+
+def write_folder(folder, result, corner_name):
+    """The parameter folder that the model reads with +params=FOLDER."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    missing = [name for name in PARAM_ORDER if name not in result.params]
+    if missing:
+        raise BenchError(f"no value for {', '.join(missing)}")
+    lines = [f"# written by benches/model/model.py at {corner_name} from transistor runs"]
+    lines += [f"# stand-in: {text}" for text in result.standins]
+    for name in PARAM_ORDER:
+        value = result.params[name]
+        lines.append(f"{name} {value:d}" if isinstance(value, int) else f"{name} {value:.8g}")
+    (folder / "params.txt").write_text("\n".join(lines) + "\n")
+    for leg in ("pu", "pd"):
+        cal, half, link = result.legs[leg]
+        rows = [f"{code} {cal[code]:.6g} {half[code]:.6g} {link[code]:.6g}"
+                for code in range(measure.CODES)]
+        (folder / f"leg_{leg}.txt").write_text("\n".join(rows) + "\n")
+    time, far = result.channel
+    (folder / "channel_step.txt").write_text(
+        "\n".join(f"{t:.6e} {v:.8e}" for t, v in zip(time, far)) + "\n")
+    return folder
+
+
+def read_params(folder):
+    """params.txt as a dict, with every name the model needs. Garbled or missing names fail."""
+    path = Path(folder) / "params.txt"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror or error}") from None
+    params = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        parts = line.split()
+        if len(parts) != 2:
+            raise BenchError(f"{path} line {number}: expected 'name value'")
+        try:
+            params[parts[0]] = float(parts[1])
+        except ValueError:
+            raise BenchError(f"{path} line {number}: {parts[1]!r} is not a number") from None
+        if not math.isfinite(params[parts[0]]):
+            raise BenchError(f"{path} line {number}: {parts[0]} is not finite")
+    missing = [name for name in PARAM_ORDER if name not in params]
+    if missing:
+        raise BenchError(f"{path} has no {', '.join(missing)}")
+    return params

@@ -1,0 +1,232 @@
+"""The model bench's decks and files, run around behavioural stand-ins with known answers."""
+import os
+import pathlib
+import stat
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches/model"))
+
+import charz  # noqa: E402
+import measure  # noqa: E402
+import model  # noqa: E402
+
+HEADER = ".param vdd=0.7\n.param rspread=1.0\n.param cspread=1.0\n.param wire_c=0.15f\n.param vt_sigma=0.03\n"
+PORTS = ("pre preb main mainb post postb mode0 mode1 zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 "
+         "zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zpd6 padp padn vdd vss")
+
+
+def code_of(prefix):
+    return " + ".join(f"{2 ** bit}*u(v({prefix}{bit}) - v(vdd)/2)" for bit in range(7))
+
+
+# Each leg follows its code and takes 20% more resistance per supply's worth across it, so the
+# calibration point (half the supply) reads 1.10 times the base value and the link point 1.05 times.
+LEG_STANDIN = f"""
+.subckt driver_cell {PORTS}
+.param cells=1
+bpu vdd padp i = (v(vdd) - v(padp)) / ((1000 - 2*({code_of('zpu')})) * (1 + 0.2*(v(vdd) - v(padp))/v(vdd)))
+bpd padn vss i = v(padn) / ((1200 - 3*({code_of('zpd')})) * (1 + 0.2*v(padn)/v(vdd)))
+.ends driver_cell
+"""
+
+CAP_STANDIN = f"""
+.subckt driver_cell {PORTS}
+.param cells=1
+rpd padp vss {{800/cells}}
+cp padp vss {{5f*cells}}
+rpu padn vdd {{800/cells}}
+cn padn vss {{3f*cells}}
+.ends driver_cell
+"""
+
+OPEN_STANDIN = f"""
+.subckt driver_cell {PORTS}
+.param cells=1
+cp padp vss {{5f*cells}}
+cn padn vss {{3f*cells}}
+.ends driver_cell
+"""
+
+CHANNEL_STANDIN = """
+.subckt channel nearp nearn farp farn vss
+rlegp nearp farp 10
+rlegn nearn farn 10
+cnp nearp vss 200f
+cnn nearn vss 200f
+cfp farp vss 200f
+cfn farn vss 200f
+.ends channel
+"""
+
+
+def corner(tmp_path, cells):
+    (tmp_path / "header.spice").write_text(HEADER)
+    (tmp_path / "cells.spice").write_text(cells)
+    return charz.Corner("tt", 0.7, 1.0, 1.0, tmp_path / "header.spice", tmp_path / "cells.spice",
+                        tmp_path / "run")
+
+
+def test_legs_follow_the_code_at_both_bias_points(tmp_path):
+    legs = charz.sweep_legs(corner(tmp_path, LEG_STANDIN), 1.0)
+    codes = np.arange(measure.CODES)
+    cal, link = legs["pu"]
+    assert cal == pytest.approx((1000 - 2 * codes) * 1.10, rel=1e-4)
+    assert link == pytest.approx((1000 - 2 * codes) * 1.05, rel=1e-4)
+    cal, link = legs["pd"]
+    assert cal == pytest.approx((1200 - 3 * codes) * 1.10, rel=1e-4)
+    assert link == pytest.approx((1200 - 3 * codes) * 1.05, rel=1e-4)
+
+
+def test_pad_capacitance_of_one_cell(tmp_path):
+    assert charz.pad_capacitance(corner(tmp_path, CAP_STANDIN), 50, 50) == pytest.approx(5e-15, rel=1e-3)
+
+
+def test_open_pad_fails(tmp_path):
+    with pytest.raises(charz.BenchError):
+        charz.pad_capacitance(corner(tmp_path, OPEN_STANDIN), 50, 50)
+
+
+def test_channel_step_settles_to_the_divider(tmp_path, monkeypatch):
+    standin = tmp_path / "channel_standin.sp"
+    standin.write_text(CHANNEL_STANDIN)
+    deck = (ROOT / "benches/model/channel_step.sp").read_text().replace(
+        ".include spice/channel.sp", f".include {standin}")
+    (tmp_path / "channel_step.sp").write_text(deck)
+    monkeypatch.setattr(charz, "HERE", tmp_path)
+    time, far, near, far_dc, error = charz.channel_step(corner(tmp_path, ""), 50.0, 50e-15)
+    assert far_dc == pytest.approx(100 / (100 + 2 * 50 + 2 * 10), rel=1e-4)
+    assert far[-1] == pytest.approx(far_dc, rel=1e-3)
+    assert abs(error) < 0.01
+    assert time[1] - time[0] == pytest.approx(charz.CHANNEL_DT)
+    assert far[0] == pytest.approx(0, abs=1e-6)
+
+
+def test_deck_that_sets_a_corner_parameter_is_refused(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("bad deck\n.param vdd=0.8\n.end\n")
+    with pytest.raises(charz.BenchError):
+        charz.prepare(deck, corner(tmp_path, ""))
+
+
+def test_deck_with_an_error_fails(tmp_path):
+    with pytest.raises(charz.BenchError):
+        charz.run_deck(corner(tmp_path, ""), "broken", "broken deck\nr1 a 0 {nothing}\n.tran 1p 10p\n"
+                       ".control\nrun\nquit\n.endc\n.end\n")
+
+
+def test_deck_that_never_reaches_its_mark_fails(tmp_path):
+    with pytest.raises(charz.BenchError):
+        charz.run_deck(corner(tmp_path, ""), "short", "short deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n"
+                       "quit\n.endc\n.end\n", "never_printed")
+
+
+def test_block_deck_without_the_figures_is_not_built(tmp_path):
+    assert charz.run_block_deck(corner(tmp_path, ""), "benches/blocks/clock_buffer.sp",
+                                ["timing_margin_ps"], "clock") is None
+
+
+# parameter folder
+
+def result_of(rref=816.4):
+    result = charz.Result()
+    leg = 1.0 / np.linspace(1 / 2000, 1 / 600, measure.CODES)
+    result.legs = {"pu": (leg * 1.02, measure.half_finger_estimate(leg * 1.02), leg),
+                   "pd": (leg * 1.03, measure.half_finger_estimate(leg * 1.03), leg)}
+    result.params = {name: 1e-12 for name in charz.PARAM_ORDER}
+    result.params.update(vdd=0.7, ui=40e-12, rref=rref, cmp_trim_bits=7, channel_rsource=50.0,
+                         channel_dt=0.5e-12)
+    time = np.arange(100) * 0.5e-12
+    result.channel = (time, 1 - np.exp(-time / 10e-12))
+    result.standins = ["a stand-in for the test"]
+    return result
+
+
+def test_folder_is_written_and_read_back(tmp_path):
+    folder = charz.write_folder(tmp_path / "params", result_of(), "tt")
+    params = charz.read_params(folder)
+    assert params["rref"] == pytest.approx(816.4)
+    assert params["cmp_trim_bits"] == 7
+    rows = (folder / "leg_pd.txt").read_text().split("\n")
+    assert rows[0].split()[0] == "0" and rows[127].split()[0] == "127"
+    assert float(rows[127].split()[3]) == pytest.approx(600, rel=1e-5)
+    assert "# stand-in: a stand-in for the test" in (folder / "params.txt").read_text()
+    step = np.loadtxt(folder / "channel_step.txt")
+    assert step.shape == (100, 2) and step[1, 0] == pytest.approx(0.5e-12)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(charz.BenchError):
+        charz.read_params(tmp_path)
+
+
+def test_garbled_or_missing_parameter_fails(tmp_path):
+    folder = charz.write_folder(tmp_path / "params", result_of(), "tt")
+    text = (folder / "params.txt").read_text()
+    (folder / "params.txt").write_text(text.replace("rref 816.4", "rref 8l6.4"))
+    with pytest.raises(charz.BenchError):
+        charz.read_params(folder)
+    (folder / "params.txt").write_text(text.replace("rref 816.4\n", ""))
+    with pytest.raises(charz.BenchError):
+        charz.read_params(folder)
+
+
+def test_rref_sweep_spans_two_code_steps_each_side():
+    result = result_of()
+    points = model.rref_points(result)
+    codes = [measure.fractional_code(result.legs["pd"][0], rref) for rref in points]
+    centre = measure.fractional_code(result.legs["pd"][0], charz.RREF_OHM)
+    assert codes[0] == pytest.approx(centre - 2, abs=1e-6)
+    assert codes[-1] == pytest.approx(centre + 2, abs=1e-6)
+    assert len(points) == 4 * model.SWEEP_POINTS_PER_STEP + 1
+
+
+# the model binary
+
+def fake_model(tmp_path, monkeypatch, output, code=0):
+    binary = tmp_path / "fake_model"
+    binary.write_text("#!/bin/sh\ncat <<'END'\n" + output + "\nEND\nexit " + str(code) + "\n")
+    binary.chmod(binary.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setattr(model, "MODEL_BINARY", binary)
+    folder = tmp_path / "params"
+    folder.mkdir(exist_ok=True)
+    return folder
+
+
+TRAINING = """cal_failed = 0
+zpu_code = 47
+zpd_code = 54
+trim_code = 64
+zout_pu_ohm = 49.9
+zout_pd_ohm = 50.2
+preset_pre = 1
+preset_post = 2
+wake_ns = 26.0
+bringup_ns = 260.0"""
+
+
+def test_training_figures_are_read(tmp_path, monkeypatch):
+    figures = model.train(fake_model(tmp_path, monkeypatch, TRAINING))
+    assert figures["zpd_code"] == 54 and figures["zout_pu_ohm"] == pytest.approx(49.9)
+
+
+def test_training_without_a_figure_fails(tmp_path, monkeypatch):
+    folder = fake_model(tmp_path, monkeypatch, TRAINING.replace("wake_ns = 26.0", "wake_ns = x"))
+    with pytest.raises(charz.BenchError):
+        model.train(folder)
+
+
+def test_model_that_exits_with_an_error_fails(tmp_path, monkeypatch):
+    with pytest.raises(charz.BenchError):
+        model.train(fake_model(tmp_path, monkeypatch, TRAINING, code=1))
+    with pytest.raises(charz.BenchError):
+        model.train(fake_model(tmp_path, monkeypatch, TRAINING + "\n%Error: assertion failed"))
+
+
+def test_missing_model_binary_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "MODEL_BINARY", tmp_path / "nothing")
+    with pytest.raises(charz.BenchError):
+        model.train(tmp_path)
