@@ -18,16 +18,30 @@ def load_lane():
 lane = load_lane()
 
 
+SETTING = lane.Setting(zpu=47, zpd=54, pre=1, post=3, source="typed in for the test")
+
+
 def test_grouped_array_holds_sixteen_cells_in_their_modes():
-    text = lane.grouped_driver_array()
+    text = lane.grouped_driver_array(SETTING)
     groups = re.findall(r"^xgroup(\d) .* mode(\d+) mode(\d+) .*cells=(\d+)$", text, re.M)
     counts = {int(mode): int(cells) for mode, _, _, cells in groups}
-    assert counts == {lane.MODE_PRE: lane.PRE_CELLS, lane.MODE_POST: lane.POST_CELLS,
-                      lane.MODE_MAIN: lane.CELLS - lane.PRE_CELLS - lane.POST_CELLS}
+    assert counts == {lane.MODE_PRE: 1, lane.MODE_POST: 3, lane.MODE_MAIN: 12}
     # each group takes the mode pins of its first cell, which the static controls set to its mode
-    levels, _ = lane.static_controls()
+    levels, _ = lane.static_controls(SETTING)
     for mode, low, high, _ in groups:
         assert levels[f"mode{low}"] | (levels[f"mode{high}"] << 1) == int(mode)
+
+
+def test_codes_reach_the_trim_pins():
+    levels, _ = lane.static_controls(SETTING)
+    assert sum(levels[f"zpu{bit}"] << bit for bit in range(7)) == 47
+    assert sum(levels[f"zpd{bit}"] << bit for bit in range(7)) == 54
+
+
+def test_preset_without_pre_cells_has_no_pre_group():
+    text = lane.grouped_driver_array(lane.Setting(40, 50, 0, 2, "typed in for the test"))
+    assert f"xgroup{lane.MODE_PRE} " not in text
+    assert "cells=14" in text and "cells=2" in text
 
 
 def test_cell_without_cells_parameter_is_refused(tmp_path):
@@ -49,3 +63,36 @@ def test_missing_cell_is_refused(tmp_path):
     netlist.write_text(".subckt mux_4to1 a b\n.ends\n")
     with pytest.raises(SystemExit):
         lane.check_grouping(netlist)
+
+
+def fake_model(tmp_path, monkeypatch, output):
+    binary = tmp_path / "fake_model"
+    binary.write_text("#!/bin/sh\ncat <<'END'\n" + output + "\nEND\n")
+    binary.chmod(0o755)
+    monkeypatch.setattr(lane.model, "MODEL_BINARY", binary)
+    folder = tmp_path / "params"
+    folder.mkdir()
+    return folder
+
+
+def test_model_comparison_gives_both_errors(tmp_path, monkeypatch):
+    folder = fake_model(tmp_path, monkeypatch, "eye_height_mv = 180.0\neye_width_ui = 0.6")
+    lines = lane.model_comparison(folder, SETTING, {"eye_height_mv": 150.0, "eye_width_ui": 0.75})
+    figures = dict(line.split(" = ") for line in lines)
+    assert float(figures["model_height_error_pct"]) == pytest.approx(20.0)
+    assert float(figures["model_width_error_pct"]) == pytest.approx(20.0)
+    assert float(figures["model_eye_height_mv"]) == pytest.approx(180.0)
+
+
+def test_closed_transistor_eye_gives_no_width_error(tmp_path, monkeypatch):
+    folder = fake_model(tmp_path, monkeypatch, "eye_height_mv = 20.0\neye_width_ui = 0.2")
+    lines = lane.model_comparison(folder, SETTING, {"eye_height_mv": -22.0, "eye_width_ui": 0.0})
+    names = [line.split(" = ")[0] for line in lines]
+    assert "model_width_error_pct" not in names
+    assert "model_height_error_pct" in names
+
+
+def test_model_eye_without_figures_fails(tmp_path, monkeypatch):
+    folder = fake_model(tmp_path, monkeypatch, "eye_height_mv = 20.0")
+    with pytest.raises(SystemExit):
+        lane.model_comparison(folder, SETTING, {"eye_height_mv": 150.0, "eye_width_ui": 0.75})

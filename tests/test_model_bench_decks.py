@@ -1,5 +1,4 @@
 """The model bench's decks and files, run around behavioural stand-ins with known answers."""
-import os
 import pathlib
 import stat
 import sys
@@ -174,16 +173,6 @@ def test_garbled_or_missing_parameter_fails(tmp_path):
         charz.read_params(folder)
 
 
-def test_rref_sweep_spans_two_code_steps_each_side():
-    result = result_of()
-    points = model.rref_points(result)
-    codes = [measure.fractional_code(result.legs["pd"][0], rref) for rref in points]
-    centre = measure.fractional_code(result.legs["pd"][0], charz.RREF_OHM)
-    assert codes[0] == pytest.approx(centre - 2, abs=1e-6)
-    assert codes[-1] == pytest.approx(centre + 2, abs=1e-6)
-    assert len(points) == 4 * model.SWEEP_POINTS_PER_STEP + 1
-
-
 # the model binary
 
 def fake_model(tmp_path, monkeypatch, output, code=0):
@@ -230,3 +219,25 @@ def test_missing_model_binary_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "MODEL_BINARY", tmp_path / "nothing")
     with pytest.raises(charz.BenchError):
         model.train(tmp_path)
+
+
+def sweep_output(points):
+    rows = []
+    for index in range(points):
+        rows += [f"rref_ohm = {800 + index:.2f}", f"cal_failed = {int(index == 3)}", "zpu_code = 47",
+                 "zpd_code = 54", "trim_code = 64", f"zout_pu_ohm = {49 + index / 10:.3f}",
+                 f"zout_pd_ohm = {51 - index / 10:.3f}"]
+    return "\n".join(rows)
+
+
+def test_rref_sweep_is_read_point_by_point(tmp_path, monkeypatch):
+    points = model.sweep_rref(fake_model(tmp_path, monkeypatch, sweep_output(model.SWEEP_POINTS)))
+    assert len(points) == model.SWEEP_POINTS
+    assert points[5] == pytest.approx((805.0, 49.5, 50.5, 0))
+    assert points[3][3] == 1
+
+
+def test_rref_sweep_with_a_point_missing_fails(tmp_path, monkeypatch):
+    folder = fake_model(tmp_path, monkeypatch, sweep_output(model.SWEEP_POINTS - 1))
+    with pytest.raises(charz.BenchError):
+        model.sweep_rref(folder)

@@ -6,13 +6,19 @@ import re
 import resource
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "tools"))
 
+sys.path.insert(0, str(ROOT / "benches/model"))
+
 from tura import energy  # noqa: E402
 from tura.plot_eye import plot_eye  # noqa: E402
+import charz  # noqa: E402
+import measure  # noqa: E402
+import model  # noqa: E402
 
 UI = 40e-12
 PHASE_PERIOD = 4 * UI
@@ -24,12 +30,10 @@ COMPARED_BITS = 260
 # A 2 ps step limit gave the same eye as 1 ps (182.8 mV, 0.808 UI at tt) for 16% less CPU time.
 MAX_STEP = 2e-12
 
-# Until calibration and the preset search exist, the bench sets these itself.
-ZPU_CODE = 47
-ZPD_CODE = 54
-PRE_CELLS = 1
-POST_CELLS = 2
 CELLS = 16
+
+# The model's eye is folded over this many PRBS7 bits, eight periods of the pattern.
+MODEL_EYE_BITS = 1016
 
 MODE_HIGH_Z, MODE_PRE, MODE_MAIN, MODE_POST = 0, 1, 2, 3
 
@@ -45,13 +49,23 @@ def fail(message):
     sys.exit(1)
 
 
-def cell_modes():
-    modes = [MODE_PRE] * PRE_CELLS + [MODE_POST] * POST_CELLS
+@dataclass
+class Setting:
+    """Trim codes and FFE preset of the run, and where they came from."""
+    zpu: int
+    zpd: int
+    pre: int
+    post: int
+    source: str
+
+
+def cell_modes(setting):
+    modes = [MODE_PRE] * setting.pre + [MODE_POST] * setting.post
     modes += [MODE_MAIN] * (CELLS - len(modes))
     return modes
 
 
-def grouped_driver_array():
+def grouped_driver_array(setting):
     """driver_array with the cells of each mode merged into one scaled instance.
 
     Cells in one mode share every input and carry no mismatch in the lane, so
@@ -64,7 +78,7 @@ def grouped_driver_array():
     lines = ["* driver_array for this run, one instance per mode",
              f".subckt driver_array pre preb main mainb post postb {mode} {zpu} {zpd} "
              "padp padn vdd vss"]
-    modes = cell_modes()
+    modes = cell_modes(setting)
     for group in sorted(set(modes)):
         first = modes.index(group)
         count = modes.count(group)
@@ -90,15 +104,15 @@ def check_grouping(netlist):
              "set TURA_LANE_CELLS=explicit or give the cell a cells parameter")
 
 
-def static_controls():
+def static_controls(setting):
     """Mode and trim pins, each tied high or low through 1 kohm."""
     levels = {}
-    for cell, mode in enumerate(cell_modes()):
+    for cell, mode in enumerate(cell_modes(setting)):
         levels[f"mode{2 * cell}"] = mode & 1
         levels[f"mode{2 * cell + 1}"] = mode >> 1
     for bit in range(7):
-        levels[f"zpu{bit}"] = (ZPU_CODE >> bit) & 1
-        levels[f"zpd{bit}"] = (ZPD_CODE >> bit) & 1
+        levels[f"zpu{bit}"] = (setting.zpu >> bit) & 1
+        levels[f"zpd{bit}"] = (setting.zpd >> bit) & 1
     lines = ["vctl_high ctl_high 0 {vdd}"]
     for name, level in levels.items():
         lines.append(f"rctl_{name} {name} {'ctl_high' if level else '0'} 1k")
@@ -116,12 +130,12 @@ def phase_sources():
     return lines
 
 
-def write_deck(run, header, netlist, stop):
+def write_deck(run, header, netlist, stop, setting):
     data = " ".join(f"d{i}" for i in range(16))
     mode = " ".join(f"mode{i}" for i in range(32))
     zpu = " ".join(f"zpu{i}" for i in range(7))
     zpd = " ".join(f"zpd{i}" for i in range(7))
-    _, control_lines = static_controls()
+    _, control_lines = static_controls(setting)
     deck = [f"* TURA lane, PRBS7 through pads and channel, {os.environ.get('SIGNOFF_CORNER', '?')}",
             f".include {header}",
             f".include {netlist}"]
@@ -130,7 +144,7 @@ def write_deck(run, header, netlist, stop):
         deck.append(f".include {ROOT / DRIVER_ARRAY}")
     else:
         check_grouping(netlist)
-        (run / "driver_array.sp").write_text(grouped_driver_array())
+        (run / "driver_array.sp").write_text(grouped_driver_array(setting))
         deck.append(".include driver_array.sp")
     deck += ["",
              "* supplies",
@@ -195,6 +209,43 @@ def run_tool(module, args):
     return figures
 
 
+def model_setting():
+    """Characterise the blocks at this corner, then take the codes and preset that the logic finds
+    on the model. The latch-tree timing deck is left out, because nothing here reads its figures."""
+    try:
+        corner = charz.Corner.from_environment()
+        corner.folder.mkdir(parents=True, exist_ok=True)
+        result, folder, training = model.model_step(corner, timing=False)
+    except (charz.BenchError, charz.MeasurementError) as error:
+        fail(f"model step: {error}")
+    if training["cal_failed"]:
+        fail(f"calibration failed on the model, so the lane has no codes; see {folder}")
+    setting = Setting(int(training["zpu_code"]), int(training["zpd_code"]),
+                      int(training["preset_pre"]), int(training["preset_post"]),
+                      f"found by the logic on the model with the parameters in {folder}")
+    return result, folder, setting
+
+
+def model_comparison(folder, setting, eye):
+    """The model's PRBS7 eye on the same codes and preset, against the transistor eye."""
+    try:
+        figures = model.eye(folder, setting.zpu, setting.zpd, setting.pre, setting.post,
+                            MODEL_EYE_BITS)
+    except (charz.BenchError, charz.MeasurementError) as error:
+        fail(f"model eye: {error}")
+    lines = [f"model_eye_height_mv = {figures['eye_height_mv']:.2f}",
+             f"model_eye_width_ui = {figures['eye_width_ui']:.3f}"]
+    for name, model_name, transistor_name in (("height", "eye_height_mv", "eye_height_mv"),
+                                              ("width", "eye_width_ui", "eye_width_ui")):
+        try:
+            error = measure.error_pct(figures[model_name], eye[transistor_name])
+        except charz.MeasurementError as problem:
+            print(f"lane: no model {name} error: {problem}", file=sys.stderr)
+            continue
+        lines.append(f"model_{name}_error_pct = {error:.2f}")
+    return lines
+
+
 def main():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -206,6 +257,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     run.mkdir(parents=True, exist_ok=True)
+    model_result, folder, setting = model_setting()
     (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
                                     "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
     link = run / COSIM_LIBRARY.name
@@ -214,7 +266,7 @@ def main():
     link.symlink_to(COSIM_LIBRARY)
 
     stop = WARMUP + (COMPARED_BITS + 2) * UI
-    write_deck(run, header, netlist, stop)
+    write_deck(run, header, netlist, stop, setting)
     with open(run / "lane.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run, stdout=log,
                                 stderr=subprocess.STDOUT)
@@ -229,17 +281,20 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     plot_eye(run / "far.txt", UI, WARMUP, stop - UI,
              f"TURA far-end eye, lane on transistors at {corner}", run / "eye.png")
+    comparison = model_comparison(folder, setting, eye)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     cpu_s = cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime
 
     tap_errors = int(taps["pre_mismatches"] + taps["post_mismatches"])
-    print("Trim codes and preset are set by this bench, not found by calibration.")
-    print(f"zpu_code = {ZPU_CODE}")
-    print(f"zpd_code = {ZPD_CODE}")
-    print(f"pre_cells = {PRE_CELLS}")
-    print(f"post_cells = {POST_CELLS}")
+    for text in model_result.standins:
+        print(f"stand-in: {text}")
+    print(f"Trim codes and preset {setting.source}.")
+    print(f"zpu_code = {setting.zpu}")
+    print(f"zpd_code = {setting.zpd}")
+    print(f"pre_cells = {setting.pre}")
+    print(f"post_cells = {setting.post}")
     print(f"bits_simulated = {int(stop / UI)}")
     print(f"bits = {int(eye['bits'])}")
     print(f"errors = {int(eye['errors']) + tap_errors}")
@@ -250,6 +305,8 @@ def main():
     print(f"eye_height_mv = {eye['eye_height_mv']:.2f}")
     print(f"eye_width_ui = {eye['eye_width_ui']:.3f}")
     print(f"eye_centre_ps = {eye['centre_ps']:.2f}")
+    print(f"Model eye on the same codes and preset, {MODEL_EYE_BITS} PRBS7 bits (model estimate):")
+    print("\n".join(comparison))
     print(f"energy_pj = {energy_pj:.4f}")
     print(f"cpu_s = {cpu_s:.1f}")
 

@@ -167,6 +167,19 @@ def figures_of(text):
     return figures
 
 
+def values_of(text, name):
+    """Every value printed under one name, in order. A value that is not a number fails."""
+    values = []
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match and match[1].lower() == name:
+            try:
+                values.append(float(match[2]))
+            except ValueError:
+                raise BenchError(f"{name} printed as {match[2]!r}") from None
+    return values
+
+
 def run_block_deck(corner, deck, wanted, name):
     """Run a block bench deck at this corner and return the wanted figures.
 
@@ -374,6 +387,8 @@ def characterise(corner, timing=True):
     figures["zpd_code_800"] = zpd
     pd_cal, _, pd_link = result.legs["pd"]
     figures["rref_fit_ohm"] = measure.at_code(pd_cal, measure.fractional_code(pd_link, 800.0))
+    # the pull-down leg at the link point once calibration has matched r_cal to Rref, against 800 ohm
+    figures["operating_point_error_pct"] = (RREF_OHM / figures["rref_fit_ohm"] - 1) * 100
     params["rref"] = RREF_OHM
 
     # driver capacitance, channel and edge at the 800 ohm codes

@@ -2,9 +2,7 @@
 """Model bench: characterise the blocks at the corner, then run the logic on the model."""
 
 import math
-import os
 import resource
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,14 +12,12 @@ if str(HERE) not in sys.path:
     sys.path.insert(0, str(HERE))
 
 import charz  # noqa: E402
-import measure  # noqa: E402
 
-MODEL_BINARY = charz.ROOT / "build/model/tura_model"
+MODEL_BINARY = charz.ROOT / "build/model/tb_tura_model"
 
-# Rref sweep at the extreme corners: two pull-down code steps either side of the typed-in value
+# Rref sweep at the extreme corners, over one pull-down code step either side of the bench's Rref
 SWEEP_CORNERS = ("ss", "ff")
-SWEEP_STEPS = 2
-SWEEP_POINTS_PER_STEP = 8
+SWEEP_POINTS = 33
 
 
 def fail(message):
@@ -30,17 +26,17 @@ def fail(message):
 
 
 def run_model(folder, arguments, name):
-    """Run the model binary on a parameter folder and return its name = value figures."""
+    """Run the model binary on a parameter folder and return its log text."""
     if not MODEL_BINARY.is_file():
         raise charz.BenchError(f"no model binary at {MODEL_BINARY}; run make model")
     log = Path(folder).parent / f"{name}.log"
-    command = [str(MODEL_BINARY), f"+params={folder}", *arguments]
+    command = [str(MODEL_BINARY), f"+params={folder}", *arguments, "+verilator+quiet"]
     with open(log, "w") as handle:
         result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if result.returncode != 0 or "%Error" in text or "$fatal" in text.lower():
         raise charz.BenchError(f"the model failed ({name}, exit {result.returncode}); see {log}")
-    return charz.figures_of(text)
+    return text
 
 
 def need(figures, names, where):
@@ -52,7 +48,7 @@ def need(figures, names, where):
 
 def train(folder):
     """Cold bring-up, training and wake on the model: codes, preset, impedances and times."""
-    figures = run_model(folder, ["+mode=train"], "model_train")
+    figures = charz.figures_of(run_model(folder, ["+mode=wake"], "model_train"))
     need(figures, ["cal_failed", "zpu_code", "zpd_code", "trim_code", "zout_pu_ohm", "zout_pd_ohm",
                    "preset_pre", "preset_post", "wake_ns", "bringup_ns"], "the model's training")
     return figures
@@ -60,38 +56,22 @@ def train(folder):
 
 def eye(folder, zpu, zpd, pre, post, bits):
     """The model's far-end PRBS7 eye on given codes and preset."""
-    figures = run_model(folder, ["+mode=eye", f"+zpu={zpu}", f"+zpd={zpd}", f"+pre={pre}",
-                                 f"+post={post}", f"+bits={bits}"], "model_eye")
+    figures = charz.figures_of(run_model(folder, ["+mode=lane", f"+zpu={zpu}", f"+zpd={zpd}",
+                                                  f"+pre={pre}", f"+post={post}", f"+lane_bits={bits}"],
+                                         "model_eye"))
     need(figures, ["eye_height_mv", "eye_width_ui"], "the model's eye run")
     return figures
 
 
-def rref_points(result):
-    """Rref values over two pull-down code steps either side of the bench's own Rref."""
-    cal = result.legs["pd"][0]
-    centre = measure.fractional_code(cal, charz.RREF_OHM)
-    count = 2 * SWEEP_STEPS * SWEEP_POINTS_PER_STEP + 1
-    low = max(centre - SWEEP_STEPS, 0.0)
-    high = min(centre + SWEEP_STEPS, measure.CODES - 1.0)
-    return [measure.at_code(cal, low + (high - low) * index / (count - 1)) for index in range(count)]
-
-
-def sweep_rref(folder, result):
-    """Calibrate on the model at each Rref of the sweep: list of (rref, zout_pu, zout_pd, failed)."""
-    points = []
-    for index, rref in enumerate(rref_points(result)):
-        variant = folder.parent / f"params_rref{index}"
-        if variant.exists():
-            shutil.rmtree(variant)
-        shutil.copytree(folder, variant)
-        text = (variant / "params.txt").read_text().splitlines()
-        text = [f"rref {rref:.8g}" if line.split()[:1] == ["rref"] else line for line in text]
-        (variant / "params.txt").write_text("\n".join(text) + "\n")
-        figures = run_model(variant, ["+mode=calibrate"], f"model_rref{index}")
-        failed, zout_pu, zout_pd = need(figures, ["cal_failed", "zout_pu_ohm", "zout_pd_ohm"],
-                                        "the model's calibration")
-        points.append((rref, zout_pu, zout_pd, failed))
-    return points
+def sweep_rref(folder):
+    """Cold calibrations on the model over a fine sweep of Rref: list of (rref, zout_pu, zout_pd, failed)."""
+    text = run_model(folder, ["+mode=rref_sweep", f"+sweep_points={SWEEP_POINTS}"], "model_rref_sweep")
+    columns = [charz.values_of(text, name) for name in ("rref_ohm", "zout_pu_ohm", "zout_pd_ohm",
+                                                         "cal_failed")]
+    if any(len(column) != SWEEP_POINTS for column in columns):
+        raise charz.BenchError(f"the Rref sweep printed {[len(column) for column in columns]} values, "
+                               f"not {SWEEP_POINTS} of each")
+    return list(zip(*columns))
 
 
 def model_step(corner, timing=True):
@@ -143,8 +123,8 @@ def main():
         training = train(folder)
         print_training(training)
         if corner.name in SWEEP_CORNERS:
-            print("Rref sweep over two pull-down code steps each side (model, calibration only):")
-            for rref, zout_pu, zout_pd, failed in sweep_rref(folder, result):
+            print("Rref swept over one pull-down code step each side, a cold calibration at each (model):")
+            for rref, zout_pu, zout_pd, failed in sweep_rref(folder):
                 print(f"note: Rref {rref:.2f} ohm gives pull-up {zout_pu:.3f} ohm, pull-down "
                       f"{zout_pd:.3f} ohm{', calibration failed' if failed else ''}")
                 print(f"zout_ohm = {zout_pu:.3f}")
