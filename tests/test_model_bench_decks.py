@@ -32,6 +32,16 @@ bpd padn vss i = v(padn) / ((1200 - 3*({code_of('zpd')})) * (1 + 0.2*v(padn)/v(v
 .ends driver_cell
 """
 
+# Replica legs of known resistance; the half finger takes 1 ohm off the pull-up and 1.5 ohm off
+# the pull-down.
+REPLICA_STANDIN = f"""
+.subckt replica_leg code0 code1 code2 code3 code4 code5 code6 half node vdd vss
+.param pullup=0
+bpu vdd node i = pullup*(v(vdd) - v(node)) / (900 - 2*({code_of('code')}) - u(v(half) - v(vdd)/2))
+bpd node vss i = (1 - pullup)*v(node) / (1100 - 3*({code_of('code')}) - 1.5*u(v(half) - v(vdd)/2))
+.ends replica_leg
+"""
+
 CAP_STANDIN = f"""
 .subckt driver_cell {PORTS}
 .param cells=1
@@ -70,7 +80,8 @@ def corner(tmp_path, cells):
 
 
 def test_legs_follow_the_code_at_both_bias_points(tmp_path):
-    legs = charz.sweep_legs(corner(tmp_path, LEG_STANDIN), 1.0)
+    legs, replicas = charz.sweep_legs(corner(tmp_path, LEG_STANDIN), 1.0)
+    assert replicas is None
     codes = np.arange(measure.CODES)
     cal, link = legs["pu"]
     assert cal == pytest.approx((1000 - 2 * codes) * 1.10, rel=1e-4)
@@ -78,6 +89,31 @@ def test_legs_follow_the_code_at_both_bias_points(tmp_path):
     cal, link = legs["pd"]
     assert cal == pytest.approx((1200 - 3 * codes) * 1.10, rel=1e-4)
     assert link == pytest.approx((1200 - 3 * codes) * 1.05, rel=1e-4)
+
+
+def test_replicas_with_the_half_finger_off_and_on(tmp_path):
+    standin = tmp_path / "replica_standin.sp"
+    standin.write_text(REPLICA_STANDIN)
+    here = corner(tmp_path, LEG_STANDIN + f'.include "{standin}"\n')
+    assert here.has_cell("replica_leg")
+    legs, replicas = charz.sweep_legs(here, 1.0, replicas=True)
+    codes = np.arange(measure.CODES)
+    off, half = replicas["pu"]
+    assert off == pytest.approx(900 - 2 * codes, rel=1e-5)
+    assert half == pytest.approx(899 - 2 * codes, rel=1e-5)
+    off, half = replicas["pd"]
+    assert off == pytest.approx(1100 - 3 * codes, rel=1e-5)
+    assert half == pytest.approx(1098.5 - 3 * codes, rel=1e-5)
+    assert legs["pu"][1] == pytest.approx((1000 - 2 * codes) * 1.05, rel=1e-4)
+
+
+def test_netlist_without_the_replica_says_so(tmp_path):
+    assert not corner(tmp_path, LEG_STANDIN).has_cell("replica_leg")
+
+
+def test_netlist_that_includes_a_missing_file_fails(tmp_path):
+    with pytest.raises(charz.BenchError):
+        corner(tmp_path, '.include "nowhere.sp"\n').has_cell("replica_leg")
 
 
 def test_pad_capacitance_of_one_cell(tmp_path):

@@ -85,8 +85,22 @@ class Corner:
                    Path(os.environ.get("SIGNOFF_DIR", ".")).resolve())
 
     def has_cell(self, cell):
+        """Whether the netlist, or a file that it includes, defines the cell."""
+        for path in self._netlist_files():
+            text = path.read_text(errors="replace")
+            if re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s", text):
+                return True
+        return False
+
+    def _netlist_files(self):
+        files = [self.netlist]
         text = self.netlist.read_text(errors="replace")
-        return re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s", text) is not None
+        for name in re.findall(r"""(?im)^\s*\.include\s+['"]?([^'"\s]+)""", text):
+            path = Path(name) if os.path.isabs(name) else self.netlist.parent / name
+            if not path.is_file():
+                raise BenchError(f"{self.netlist} includes {name}, which does not exist")
+            files.append(path)
+        return files
 
 
 @dataclass
@@ -204,12 +218,22 @@ def run_block_deck(corner, deck, wanted, name):
 
 # driver legs
 
-def sweep_legs(corner, rspread):
-    """Both legs over every code at one rspread: {leg: (r_cal, r_link)}."""
+REPLICA_MARK = "* replica legs, added here by the model bench when the netlist holds them"
+REPLICA_CURRENTS_MARK = "* replica currents, added here by the model bench with the replicas"
+REPLICA_CURRENTS = "i(vnode_pu) i(vnode_pd)"
+
+
+def sweep_legs(corner, rspread, replicas=False):
+    """Both legs of the cell over every code at one rspread: {leg: (r_cal, r_link)}, and with
+    `replicas` the replica legs at the calibration point: {leg: (half off, half on)}."""
     text = prepare(HERE / "legs.sp", corner, {"code_time": LEG_CODE_TIME, "link_time": LEG_LINK_TIME},
                    {"rspread_value": f"{rspread:g}"})
+    if replicas:
+        text = text.replace(REPLICA_MARK, (HERE / "replicas.inc").read_text())
+        text = text.replace(REPLICA_CURRENTS_MARK, f"wrdata replicas.txt v(vsup) {REPLICA_CURRENTS}")
     folder, _, _ = run_deck(corner, f"legs_{rspread:g}", text, "legs_run_complete")
-    return read_legs(folder / "legs.txt")
+    legs = read_legs(folder / "legs.txt")
+    return (legs, read_replicas(folder / "replicas.txt")) if replicas else (legs, None)
 
 
 def read_legs(path):
@@ -223,6 +247,18 @@ def read_legs(path):
             tables.append(measure.leg_resistance(leg, supply_at, pad_at, current_at))
         legs[leg] = tuple(tables)
     return legs
+
+
+def read_replicas(path):
+    """Replica legs at the calibration point, their node held at half the supply; the half finger
+    is off at the link reading time and on at the calibration reading time."""
+    time, (supply, pu, pd) = read_wrdata(path, 3)
+    legs = {"pu": [], "pd": []}
+    for offset in (LEG_LINK_TIME - LEG_READ_BEFORE, LEG_CODE_TIME - LEG_READ_BEFORE):
+        supply_at, pu_at, pd_at = measure.sample_codes(time, [supply, pu, pd], LEG_CODE_TIME, offset)
+        legs["pu"].append(measure.leg_resistance("pu", supply_at, supply_at / 2, pu_at))
+        legs["pd"].append(measure.leg_resistance("pd", supply_at, supply_at / 2, pd_at))
+    return {leg: tuple(tables) for leg, tables in legs.items()}
 
 
 # pad capacitance, edge and channel
@@ -356,16 +392,31 @@ def characterise(corner, timing=True):
     result = Result()
     figures, params = result.figures, result.params
 
-    # legs at every rspread
-    sweeps = {rspread: sweep_legs(corner, rspread) for rspread in rspread_points(corner)}
+    # legs at every rspread, and the replicas at the corner's own
+    replicas = corner.has_cell("replica_leg")
+    if not replicas and (ROOT / "spice/replica_leg.sp").is_file():
+        raise BenchError("spice/replica_leg.sp exists but replica_leg is not among this bench's cells")
+    sweeps, replica = {}, None
+    for rspread in rspread_points(corner):
+        own_point = rspread == corner.rspread
+        sweeps[rspread], found = sweep_legs(corner, rspread, replicas and own_point)
+        replica = found if own_point else replica
     own = sweeps[corner.rspread]
-    if corner.has_cell("replica_leg"):
-        raise BenchError("replica_leg is in the netlist, but this bench still estimates the half finger")
-    for leg in ("pu", "pd"):
-        cal, link = own[leg]
-        result.legs[leg] = (cal, measure.half_finger_estimate(cal), link)
-    result.standins.append("r_cal_half is estimated from the neighbouring codes (half a code step "
-                           "more conductance), because replica_leg is not built")
+    if replica:
+        for leg in ("pu", "pd"):
+            off, half = replica[leg]
+            result.legs[leg] = (off, half, own[leg][1])
+            figures[f"replica_{leg}_cell_difference_pct"] = float(np.max(np.abs(off / own[leg][0] - 1)) * 100)
+            code = measure.nearest_code(own[leg][1])
+            figures[f"half_finger_{leg}_codes"] = ((1 / half[code] - 1 / off[code])
+                                                   / (1 / off[code + 1] - 1 / off[code]))
+    else:
+        for leg in ("pu", "pd"):
+            cal, link = own[leg]
+            result.legs[leg] = (cal, measure.half_finger_estimate(cal), link)
+        result.standins.append("r_cal is the driver cell's and r_cal_half is estimated from the "
+                               "neighbouring codes (half a code step more conductance), because "
+                               "replica_leg is not built")
 
     link_tables = {f"{leg} at rspread {rspread:g}": sweeps[rspread][leg][1]
                    for rspread in sweeps for leg in ("pu", "pd")}

@@ -30,6 +30,8 @@ vpadn padn 0 pulse({0.25*vdd} {0.5*vdd} {link_time} 4p 4p {code_time-link_time-8
 
 xcell pre preb main mainb post postb mode0 mode1 z0 z1 z2 z3 z4 z5 z6 z0 z1 z2 z3 z4 z5 z6 padp padn vsup 0 driver_cell
 
+* replica legs, added here by the model bench when the netlist holds them
+
 * A 20 ps step limit moved the legs by up to 0.04%, a twentieth of a code step, so 10 ps is kept.
 .tran 10p {128*code_time}
 
@@ -38,6 +40,7 @@ alterparam rspread = $rspread_value
 reset
 run
 wrdata legs.txt v(vsup) v(padp) v(padn) i(vpadp) i(vpadn)
+* replica currents, added here by the model bench with the replicas
 echo legs_run_complete
 quit
 .endc

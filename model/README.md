@@ -34,7 +34,10 @@ not read as a number stops the model with an error.
 one driver leg at the corner's own rspread: `r_cal` with half the supply
 across the leg (the calibration point), `r_cal_half` the same with the
 half-weight finger on, and `r_link` with a quarter of the supply across it
-(the link's operating point).
+(the link's operating point). `r_cal` and `r_cal_half` are taken from the
+replica leg, which is what the calibration compares, and `r_link` from the
+driver cell, so a replica that differs from the cell moves the calibrated
+impedance in the model as it would on the chip.
 
 `channel_step.txt` holds rows `t v`, uniform in `t` from 0: the far-end
 differential voltage for a 1 V differential step of the driver's Thevenin
