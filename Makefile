@@ -10,7 +10,7 @@ COSIM := build/cosim/tura_lane_cosim.so
 
 export TMPDIR := /tmp
 
-.PHONY: all lane test unit rtl-test cosim venv channel signoff blocks check-corner \
+.PHONY: all lane params test unit rtl-test cosim venv channel signoff blocks check-corner \
         zcal bist wake wires2x datasheet clean
 
 all: test
@@ -48,6 +48,15 @@ lane: check-corner venv cosim
 	@echo "Lane at $(CORNER), transistors (log: build/signoff/tura.sim.lane/spec/lane/$(CORNER)/command.log)"
 	@grep -E '^(bits_simulated|bits|errors|eye_height_mv|eye_width_ui|energy_pj|cpu_s) =' \
 	  build/signoff/tura.sim.lane/spec/lane/$(CORNER)/command.log
+
+# Model bench at one corner; its parameter folder is kept in build/params/CORNER
+params: check-corner venv
+	signoff sim $(CONFIG) model --corner $(CORNER) > build/model-$(CORNER).out
+	rm -rf build/params/$(CORNER)
+	mkdir -p build/params
+	cp -r build/signoff/tura.sim.model/spec/model/$(CORNER)/params build/params/$(CORNER)
+	@grep -E '^(zpu_code|zpd_code|preset_pre_cells|preset_post_cells|zout_ohm|trim_spare_codes|trim_step_pct|timing_margin_ps|wake_ns|bringup_ns|cpu_s) =' \
+	  build/signoff/tura.sim.model/spec/model/$(CORNER)/command.log
 
 # Block benches at one corner (BENCH=blk_mux, for example)
 blocks: check-corner venv

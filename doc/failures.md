@@ -150,3 +150,24 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   mismatch at the mux outputs. The far-end crossings spread over about 20 ps,
   which fits the mux slot widths at ss (31.8 to 46.5 ps in blk_mux) and the
   weaker driver with tt codes. Listed in `signoff/pending` for the corners work.
+
+## Model bench
+
+- **Calibration point read too early.** The leg sweep reads each code at the
+  link point and then moves the pads to the calibration point. With 56 ps
+  between the pad move and the reading, r_cal sat 0.055% off a reading taken
+  after a full 400 ps hold (model bench at tt). Fix: 96 ps at the calibration
+  point, for 0.027%, about a twentieth of a code step.
+- **Coarse steps in the leg sweep.** A 40 ps step limit misread r_cal by up
+  to 2.4% at tt, because the steps grew again before the legs had settled at
+  the calibration point. Fix: a 10 ps limit (20 ps still moved the legs by
+  0.04%).
+- **Channel step short of its DC level.** The far-end step was still 1.6%
+  below the resistive divider at 4 ns, because the skin-effect branches of the
+  ladder hold time constants of several ns. Fix: the DC check reads a second,
+  60 ns run with a coarse step, where the step settles within 0.001%; the file
+  keeps the first 4 ns.
+- **Replica sweep too slow.** Four replica instances (each leg with the half
+  finger off and on) took the tt leg sweep from 24 to 50 CPU-s. Fix: two
+  replicas, with the half finger switched on for the last 100 ps of every
+  code, for 41 CPU-s and the same half-finger weight within 0.001 of a code.
