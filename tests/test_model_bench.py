@@ -231,3 +231,23 @@ def test_main_slots_carry_the_frame_bits():
         for frame, bit in enumerate(charz.EDGE_FRAMES):
             slot_middle = charz.EDGE_PHASE_ORIGIN + (4 * frame + stream + 0.5) * charz.UI
             assert np.interp(slot_middle, times, levels) == bit
+
+
+def test_thevenin_edge_from_pad_edges_behind_a_pole():
+    time = np.arange(0, 400e-12, 0.1e-12)
+    near = 0.55 * single_pole(time, 7e-12)
+    rise, middle = measure.ramp_edge(time, near, 13e-12, charz.EDGE_WINDOW_BEFORE,
+                                     charz.EDGE_WINDOW_AFTER)
+    edges = [(True, rise, 90e-12), (False, rise, 91e-12)]
+    ramp, offset, pad_rise = charz.thevenin_edge(edges, time, near)
+    assert ramp == pytest.approx(13e-12, rel=1e-3)
+    assert pad_rise == pytest.approx(rise)
+    # a 13 ps ramp through a 7 ps pole reaches half way when t - 7 ps (1 - exp(-t / 7 ps)) = 6.5 ps
+    low, high = 0.0, 13e-12
+    for _ in range(60):
+        middle = (low + high) / 2
+        if middle - 7e-12 * (1 - math.exp(-middle / 7e-12)) < 6.5e-12:
+            low = middle
+        else:
+            high = middle
+    assert offset == pytest.approx(low - 6.5e-12, rel=1e-2)

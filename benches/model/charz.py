@@ -213,7 +213,7 @@ def run_block_deck(corner, deck, wanted, name):
     bad = [figure for figure in wanted if not math.isfinite(figures[figure])]
     if bad:
         raise BenchError(f"{deck} printed {', '.join(bad)} without a number")
-    return {figure: figures[figure] for figure in wanted}
+    return figures
 
 
 # driver legs
@@ -468,11 +468,15 @@ def characterise(corner, timing=True):
     # tap delays and slot edges
     taps = run_block_deck(corner, TAPS_DECK, TAPS_FIGURES, "taps")
     if taps:
+        # the taps bench times the middle of each edge at the pad, and the model wants the middle of
+        # the Thevenin ramp behind it
         for tap in ("pre", "main", "post"):
             params[f"delay_{tap}"] = taps[f"delay_{tap}_ps"] * 1e-12 - pad_offset
+        mean = np.mean([taps[f"slot_edge_{slot}_ps"] for slot in range(4)])
         for slot in range(4):
-            params[f"slot_edge_{slot}"] = taps[f"slot_edge_{slot}_ps"] * 1e-12
+            params[f"slot_edge_{slot}"] = (taps[f"slot_edge_{slot}_ps"] - mean) * 1e-12
         params["rise_skew"] = taps["rise_skew_ps"] * 1e-12
+        figures.update({name: taps[name] for name in TAPS_FIGURES})
     else:
         for tap in ("pre", "main", "post"):
             params[f"delay_{tap}"] = edge_delay
@@ -485,6 +489,8 @@ def characterise(corner, timing=True):
     # retiming margins and latch-tree latency
     tree = run_block_deck(corner, LATCH_TREE_DECK, LATCH_TREE_FIGURES, "latch_tree") if timing else None
     if tree:
+        figures.update({name: value for name, value in tree.items()
+                        if name.startswith(("margin_", "tc_")) and math.isfinite(value)})
         figures["timing_margin_ps"] = tree["timing_margin_ps"]
         # a stream changes about two UI before its main slot opens
         params["latency_word"] = tree["tree_latency_ps"] * 1e-12 + 2 * UI + params["delay_main"]
