@@ -251,3 +251,19 @@ def test_thevenin_edge_from_pad_edges_behind_a_pole():
         else:
             high = middle
     assert offset == pytest.approx(low - 6.5e-12, rel=1e-2)
+
+
+def test_comparator_offset_is_the_trip_point_turned():
+    params = charz.comparator_params({"cmp_trim_bits": 7, "cmp_trim_step_mv": 0.8,
+                                      "cmp_trim_range_mv": 50.0, "cmp_offset_mv": 2.5})
+    assert params == pytest.approx({"cmp_trim_step": 0.8e-3, "cmp_trim_bits": 7, "cmp_offset": -2.5e-3})
+    # the model decides on inp - inn + cmp_offset, so at the trip point it sits exactly at zero
+    assert 2.5e-3 + params["cmp_offset"] == pytest.approx(0)
+
+
+@pytest.mark.parametrize("figures", [{"cmp_trim_bits": 6.5, "cmp_trim_step_mv": 1.0},
+                                     {"cmp_trim_bits": 7, "cmp_trim_step_mv": -1.0},
+                                     {"cmp_trim_bits": 7, "cmp_trim_step_mv": 1.0, "cmp_offset_mv": math.nan}])
+def test_comparator_figures_that_make_no_sense_fail(figures):
+    with pytest.raises(charz.BenchError):
+        charz.comparator_params(figures)

@@ -380,6 +380,26 @@ COMPARATOR_DECK = "benches/blocks/comparator_strongarm.sp"
 COMPARATOR_FIGURES = ["cmp_trim_step_mv", "cmp_trim_range_mv", "cmp_trim_bits"]
 
 
+def comparator_params(figures):
+    """Trim step, width and offset of the comparator for the model.
+
+    The block bench prints the trip point at mid-scale trim (cmp_offset_mv, the
+    inp - inn at which outp goes high). The model decides on inp - inn +
+    cmp_offset, so its offset is the trip point with the sign turned. A bench
+    without mismatch that prints no trip point has an offset of 0.
+    """
+    bits = figures["cmp_trim_bits"]
+    if bits != int(bits) or not 1 <= bits <= 16:
+        raise BenchError(f"the comparator's trim width {bits} is not a whole number of bits")
+    if not figures["cmp_trim_step_mv"] > 0:
+        raise BenchError("the comparator's trim step is not positive")
+    trip = figures.get("cmp_offset_mv", 0.0)
+    if not math.isfinite(trip):
+        raise BenchError("the comparator's trip point is not a number")
+    return {"cmp_trim_step": figures["cmp_trim_step_mv"] * 1e-3, "cmp_trim_bits": int(bits),
+            "cmp_offset": -trip * 1e-3}
+
+
 def rspread_points(corner):
     """The corner's own rspread first, then each end of the range that differs from it."""
     points = [corner.rspread]
@@ -503,16 +523,15 @@ def characterise(corner, timing=True):
     # comparator
     comparator = run_block_deck(corner, COMPARATOR_DECK, COMPARATOR_FIGURES, "comparator")
     if comparator:
-        params["cmp_trim_step"] = comparator["cmp_trim_step_mv"] * 1e-3
-        params["cmp_trim_bits"] = int(comparator["cmp_trim_bits"])
+        params.update(comparator_params(comparator))
         figures["cmp_trim_range_mv"] = comparator["cmp_trim_range_mv"]
     else:
-        params["cmp_trim_step"] = STANDIN_CMP_TRIM_STEP
-        params["cmp_trim_bits"] = STANDIN_CMP_TRIM_BITS
+        params.update(cmp_trim_step=STANDIN_CMP_TRIM_STEP, cmp_trim_bits=STANDIN_CMP_TRIM_BITS,
+                      cmp_offset=0.0)
         result.standins.append("comparator_strongarm is not built: the trim step (1 mV) and width "
-                               "(7 bits) are the plan's")
+                               "(7 bits) are the plan's, and its offset is 0")
     figures["cmp_trim_step_mv"] = params["cmp_trim_step"] * 1e3
-    params["cmp_offset"] = 0.0
+    figures["cmp_offset_mv"] = params["cmp_offset"] * 1e3
     params.update(vdd=corner.vdd, ui=UI)
     return result
 
