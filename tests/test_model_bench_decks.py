@@ -277,3 +277,8 @@ def test_rref_sweep_with_a_point_missing_fails(tmp_path, monkeypatch):
     folder = fake_model(tmp_path, monkeypatch, sweep_output(model.SWEEP_POINTS - 1))
     with pytest.raises(charz.BenchError):
         model.sweep_rref(folder)
+
+
+def test_deck_without_its_marker_fails():
+    with pytest.raises(charz.BenchError):
+        charz.insert("deck\n.end\n", charz.STREAMS_MARK, "vs0 src0 0 0")

@@ -39,11 +39,15 @@ CHANNEL_DT = 0.5e-12
 CHANNEL_STOP = 4e-9
 CHANNEL_SETTLE_PCT = 0.2
 
-# edge deck: every stream carries one bit a frame, so the pad holds each level for 4 or 8 UI
+# Edge deck: every stream carries one bit a frame, so the pad holds each level for 8 UI. Bench phase
+# ck0 crosses mid-rail at 20 ps, and slot k of frame f opens a clock buffer delay after
+# 20 ps + (4f + k) UI. Each stream changes 15 ps after the middle of its change slot to follow that delay.
 EDGE_FRAMES = (0, 0, 1, 1, 0, 0, 1, 1, 0)
+EDGE_FIRST_FRAME = 2
+EDGE_PHASE_ORIGIN = 20e-12
+EDGE_BUFFER_DELAY = 15e-12
 EDGE_WINDOW_BEFORE = 60e-12
 EDGE_WINDOW_AFTER = 100e-12
-EDGE_FIRST_FRAME = 2
 
 # Stand-ins, each printed as such, for blocks and benches that are not built yet
 STANDIN_CMP_TRIM_STEP = 1e-3
@@ -147,6 +151,13 @@ def prepare(deck, corner, params=None, variables=None):
     return "\n".join(lines) + "\n" + _resolve_includes(body, deck) + "\n"
 
 
+def insert(text, mark, lines):
+    """Put lines in place of a marker comment of the deck, which must be there."""
+    if mark not in text:
+        raise BenchError(f"the deck has no line '{mark}'")
+    return text.replace(mark, lines)
+
+
 def run_deck(corner, name, text, done_mark=None):
     """Run one deck in its own folder and return (folder, figures, log text)."""
     folder = corner.folder / name
@@ -168,7 +179,7 @@ def run_deck(corner, name, text, done_mark=None):
 
 
 def figures_of(text):
-    """name = value lines, the last value of each name. A value that is not a number fails."""
+    """name = value lines, the last value of each name; lines whose value is no number are left out."""
     figures = {}
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
@@ -229,8 +240,8 @@ def sweep_legs(corner, rspread, replicas=False):
     text = prepare(HERE / "legs.sp", corner, {"code_time": LEG_CODE_TIME, "link_time": LEG_LINK_TIME},
                    {"rspread_value": f"{rspread:g}"})
     if replicas:
-        text = text.replace(REPLICA_MARK, (HERE / "replicas.inc").read_text())
-        text = text.replace(REPLICA_CURRENTS_MARK, f"wrdata replicas.txt v(vsup) {REPLICA_CURRENTS}")
+        text = insert(text, REPLICA_MARK, (HERE / "replicas.inc").read_text())
+        text = insert(text, REPLICA_CURRENTS_MARK, f"wrdata replicas.txt v(vsup) {REPLICA_CURRENTS}")
     folder, _, _ = run_deck(corner, f"legs_{rspread:g}", text, "legs_run_complete")
     legs = read_legs(folder / "legs.txt")
     return (legs, read_replicas(folder / "replicas.txt")) if replicas else (legs, None)
@@ -298,10 +309,7 @@ def channel_step(corner, rsource, cdriver):
     return grid, far, near, figures["far_dc"], error
 
 
-# Bench phase ck0 crosses mid-rail at 20 ps, and slot k of frame f opens a clock buffer delay after
-# 20 ps + (4f + k) UI. Each stream changes 15 ps after the middle of its change slot to follow that delay.
-EDGE_PHASE_ORIGIN = 20e-12
-EDGE_BUFFER_DELAY = 15e-12
+STREAMS_MARK = "* streams, added here by the model bench"
 
 
 def edge_deck_stimulus():
@@ -327,18 +335,14 @@ def edge_deck_stimulus():
 
 def edge_transitions():
     """(frame, rising) for every frame whose bit differs from the one before."""
-    changes = []
-    for frame in range(1, len(EDGE_FRAMES)):
-        if EDGE_FRAMES[frame] != EDGE_FRAMES[frame - 1] and frame >= EDGE_FIRST_FRAME:
-            changes.append((frame, EDGE_FRAMES[frame] == 1))
-    return changes
+    return [(frame, EDGE_FRAMES[frame] == 1) for frame in range(EDGE_FIRST_FRAME, len(EDGE_FRAMES))
+            if EDGE_FRAMES[frame] != EDGE_FRAMES[frame - 1]]
 
 
 def driver_edge(corner, zpu, zpd):
     """Near-end differential edges of 16 cells behind the main mux: list of (rising, 20-80, delay)."""
     text = prepare(HERE / "edge.sp", corner, code_params(zpu, zpd))
-    text = text.replace("* streams (written by the model bench)",
-                        "* streams\n" + "\n".join(edge_deck_stimulus()))
+    text = insert(text, STREAMS_MARK, "* streams\n" + "\n".join(edge_deck_stimulus()))
     folder, _, _ = run_deck(corner, "edge", text, "edge_run_complete")
     time, (near, phase) = read_wrdata(folder / "edge.txt", 2)
     middle = corner.vdd / 2

@@ -18,7 +18,7 @@ xbuf90 ick90 k90 vclk 0 clock_buffer
 xbuf180 ick180 k180 vclk 0 clock_buffer
 xbuf270 ick270 k270 vclk 0 clock_buffer
 
-* streams (written by the model bench)
+* streams, added here by the model bench
 rs0 src0 s0 50
 rs1 src1 s1 50
 rs2 src2 s2 50
