@@ -11,7 +11,6 @@ from pathlib import Path
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "tools"))
-
 sys.path.insert(0, str(ROOT / "benches/model"))
 
 from tura import energy  # noqa: E402
@@ -305,7 +304,8 @@ def main():
     print(f"eye_height_mv = {eye['eye_height_mv']:.2f}")
     print(f"eye_width_ui = {eye['eye_width_ui']:.3f}")
     print(f"eye_centre_ps = {eye['centre_ps']:.2f}")
-    print(f"Model eye on the same codes and preset, {MODEL_EYE_BITS} PRBS7 bits (model estimate):")
+    print(f"Model eye on the same codes and preset, {MODEL_EYE_BITS} PRBS7 bits (model estimate, "
+          "no noise or jitter):")
     print("\n".join(comparison))
     print(f"energy_pj = {energy_pj:.4f}")
     print(f"cpu_s = {cpu_s:.1f}")
