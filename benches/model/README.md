@@ -1,0 +1,74 @@
+# Model bench
+
+The model bench (`model` in `signoff/tura.toml`) characterises the transistor
+blocks at one corner, writes the model's parameter folder (described in
+`model/README.md`), and then runs the logic on the model, which finds the trim
+codes, the comparator trim and the FFE preset. Every deck includes the
+corner's header and the cells that signoff hands over, so the figures belong
+to the same netlist and corner as the rows they feed. The lane bench imports
+the same code, runs it first, and drives the transistor lane with the codes
+and preset that the logic found.
+
+`make params CORNER=ss` runs the bench at one corner and keeps its folder in
+`build/params/ss`. The model binary must be built first (`make model`).
+
+## Characterisation
+
+| Part | Deck | What is run | Feeds |
+|---|---|---|---|
+| Driver legs | `legs.sp` | One cell in main mode, both codes stepped 0 to 127 by pulse sources, 500 ps a code. The pads sit at the link point (a quarter of the supply across each leg) for 400 ps and at the calibration point (half) for the rest. Run at the corner's own rspread and at 0.85 and 1.15. | `r_link`, `trim_spare_codes`, `trim_step_pct` |
+| Replica legs | `replicas.inc`, added to `legs.sp` | Both replicas on the same codes at the corner's own rspread, node held at half the supply, half finger off for 400 ps and then on. | `r_cal`, `r_cal_half` |
+| Pad capacitance | `pad_cap.sp` | 16 cells at the 800 ohm codes, pads held at their link levels, AC at 6.25 GHz. | `cell_cap` |
+| Channel | `channel_step.sp` | A 1 V differential step behind `channel_rsource` and 16 cells' capacitance on each pad, through `spice/channel.sp` into 100 ohm, 4 ns at 0.5 ps. A 60 ns coarse run checks that it settles to the DC divider. | `channel_step.txt` |
+| Pad edge | `edge.sp` | The three muxes from buffered bench phases into 16 cells on main data, pads into the channel. Each stream carries one bit a frame, so the pad holds every level for 8 UI. | `edge_time` |
+| Taps | `benches/blocks/taps.sp` | The tap bench's own deck. | `delay_pre`, `delay_main`, `delay_post`, `slot_edge_k`, `rise_skew` |
+| Retiming | `benches/blocks/latch_tree.sp` | The latch-tree bench's own deck. | `timing_margin_ps`, `latency_word` |
+| Comparator | `benches/blocks/comparator_strongarm.sp` | The comparator bench's own deck, no mismatch. | `cmp_trim_step`, `cmp_trim_bits`, `cmp_offset` |
+
+A block bench deck that is not in the tree yet, or that does not print the
+figures we read, is replaced by a stand-in. Each stand-in is printed in the
+bench output and written as a comment at the top of `params.txt`.
+
+## Rules
+
+The 800 ohm code of a leg is the code whose `r_link` is nearest 800 ohm.
+`trim_spare_codes` is the smaller distance from that code to code 0 or 127,
+the worst over both legs and all three rspread values. `trim_step_pct` is the
+largest change between neighbouring codes, in percent of the smaller of the
+two, over the codes from one below the lowest 800 ohm code of a leg to one
+above its highest.
+
+The bench reference resistor `rref` is 816.4 ohm at every corner. It is
+`r_cal` at the fractional code where `r_link` is 800 ohm at tt, interpolated
+in conductance. The bench prints that fit at each corner (`rref_fit_ohm`) and
+the link-point error that a calibration to 816.4 ohm leaves
+(`operating_point_error_pct`).
+
+`edge_time` is the length of a linear ramp whose response through the
+characterised network (the near-end step of the channel deck) has the same
+20 to 80% time at the pad as the transistor edge, read over the same window
+(60 ps before the middle crossing to 100 ps after it). The tap bench times
+each tap at the pad. The model wants the middle of the Thevenin ramp, so the
+bench subtracts the delay from the ramp's middle to the pad's middle crossing
+(about 6 ps at tt).
+
+The comparator bench prints its trip point at mid-scale trim, the `inp - inn`
+at which `outp` goes high. The model decides on `inp - inn + cmp_offset`, so
+`cmp_offset` is the trip point with its sign turned.
+
+The lane bench compares the model's PRBS7 eye with the transistor eye on the
+same codes and preset, as `|model - transistors| / |transistors| x 100`
+(`model_height_error_pct`, `model_width_error_pct`). The model's eye carries no
+noise or jitter. A closed transistor eye (width 0) gives no width error, and
+that row then fails as unmeasured.
+
+## Model runs
+
+| Mode | Used by | Prints |
+|---|---|---|
+| `+mode=wake` | both benches | cold bring-up, preset training and wake: codes, trim, preset, `zout_pu_ohm`, `zout_pd_ohm`, `bringup_ns`, `wake_ns` |
+| `+mode=rref_sweep` | model bench at ss and ff | a cold calibration at each of 33 Rref values over one pull-down code step either side |
+| `+mode=lane` | lane bench | the far-end eye on given codes and preset, over 1016 bits |
+
+The model bench prints both impedances of the trained calibration and of
+every sweep point under `zout_ohm`, so row `zout_model` judges each of them.
