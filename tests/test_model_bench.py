@@ -267,3 +267,19 @@ def test_comparator_offset_is_the_trip_point_turned():
 def test_comparator_figures_that_make_no_sense_fail(figures):
     with pytest.raises(charz.BenchError):
         charz.comparator_params(figures)
+
+
+def test_tap_figures_become_model_parameters():
+    taps = {"delay_pre_ps": 90.0, "delay_main_ps": 130.0, "delay_post_ps": 171.0, "slot_edge_0_ps": 2.0,
+            "slot_edge_1_ps": 0.0, "slot_edge_2_ps": -1.0, "slot_edge_3_ps": 3.0, "rise_skew_ps": -1.5}
+    params = charz.tap_params(taps, 6e-12)
+    assert params["delay_pre"] == pytest.approx(84e-12)
+    assert params["delay_main"] == pytest.approx(124e-12)
+    assert params["delay_post"] == pytest.approx(165e-12)
+    assert [params[f"slot_edge_{slot}"] for slot in range(4)] == pytest.approx(
+        [1e-12, -1e-12, -2e-12, 2e-12])
+    assert params["rise_skew"] == pytest.approx(-1.5e-12)
+
+
+def test_word_latency_adds_two_ui_and_the_main_tap():
+    assert charz.word_latency(950.0, 84e-12) == pytest.approx(950e-12 + 80e-12 + 84e-12)

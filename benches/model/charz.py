@@ -404,6 +404,30 @@ def comparator_params(figures):
             "cmp_offset": -trip * 1e-3}
 
 
+def tap_params(taps, pad_offset):
+    """Tap delays, slot edges and skew for the model from the tap bench's figures.
+
+    The tap bench times the middle of each edge at the pad, and the model wants
+    the middle of the Thevenin ramp behind it, `pad_offset` earlier.
+    """
+    params = {f"delay_{tap}": taps[f"delay_{tap}_ps"] * 1e-12 - pad_offset
+              for tap in ("pre", "main", "post")}
+    mean = np.mean([taps[f"slot_edge_{slot}_ps"] for slot in range(4)])
+    params.update({f"slot_edge_{slot}": (taps[f"slot_edge_{slot}_ps"] - mean) * 1e-12
+                   for slot in range(4)})
+    params["rise_skew"] = taps["rise_skew_ps"] * 1e-12
+    return params
+
+
+def word_latency(tree_latency_ps, delay_main):
+    """From the c1 edge that launches a word to its first bit at the pad.
+
+    The latch tree's latency runs to the stream change that carries the first
+    bit, and a stream changes two UI before its main slot opens.
+    """
+    return tree_latency_ps * 1e-12 + 2 * UI + delay_main
+
+
 def rspread_points(corner):
     """The corner's own rspread first, then each end of the range that differs from it."""
     points = [corner.rspread]
@@ -492,14 +516,7 @@ def characterise(corner, timing=True):
     # tap delays and slot edges
     taps = run_block_deck(corner, TAPS_DECK, TAPS_FIGURES, "taps")
     if taps:
-        # the taps bench times the middle of each edge at the pad, and the model wants the middle of
-        # the Thevenin ramp behind it
-        for tap in ("pre", "main", "post"):
-            params[f"delay_{tap}"] = taps[f"delay_{tap}_ps"] * 1e-12 - pad_offset
-        mean = np.mean([taps[f"slot_edge_{slot}_ps"] for slot in range(4)])
-        for slot in range(4):
-            params[f"slot_edge_{slot}"] = (taps[f"slot_edge_{slot}_ps"] - mean) * 1e-12
-        params["rise_skew"] = taps["rise_skew_ps"] * 1e-12
+        params.update(tap_params(taps, pad_offset))
         figures.update({name: taps[name] for name in TAPS_FIGURES})
     else:
         for tap in ("pre", "main", "post"):
@@ -516,8 +533,7 @@ def characterise(corner, timing=True):
         figures.update({name: value for name, value in tree.items()
                         if name.startswith(("margin_", "tc_")) and math.isfinite(value)})
         figures["timing_margin_ps"] = tree["timing_margin_ps"]
-        # a stream changes about two UI before its main slot opens
-        params["latency_word"] = tree["tree_latency_ps"] * 1e-12 + 2 * UI + params["delay_main"]
+        params["latency_word"] = word_latency(tree["tree_latency_ps"], params["delay_main"])
     else:
         params["latency_word"] = STANDIN_LATENCY_WORD
         reason = "not run in this bench" if not timing else f"{LATCH_TREE_DECK} prints no timing_margin_ps yet"
