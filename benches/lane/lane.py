@@ -210,11 +210,11 @@ def run_tool(module, args):
 
 def model_setting():
     """Characterise the blocks at this corner, then take the codes and preset that the logic finds
-    on the model. The latch-tree timing deck is left out, because nothing here reads its figures."""
+    on the model. The runs that only the model bench's rows read are left out."""
     try:
         corner = charz.Corner.from_environment()
         corner.folder.mkdir(parents=True, exist_ok=True)
-        result, folder, training = model.model_step(corner, timing=False)
+        result, folder, training = model.model_step(corner, rows=False)
     except (charz.BenchError, charz.MeasurementError) as error:
         fail(f"model step: {error}")
     if training["cal_failed"]:

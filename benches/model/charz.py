@@ -435,8 +435,12 @@ def rspread_points(corner):
     return points
 
 
-def characterise(corner, timing=True):
-    """Every block figure that the model reads, at one corner."""
+def characterise(corner, rows=True):
+    """Every block figure that the model reads, at one corner.
+
+    With `rows` off, the runs that only the model bench's rows read are left out: the legs at the
+    ends of the rspread range and the latch-tree deck.
+    """
     result = Result()
     figures, params = result.figures, result.params
 
@@ -445,7 +449,7 @@ def characterise(corner, timing=True):
     if not replicas and (ROOT / "spice/replica_leg.sp").is_file():
         raise BenchError("spice/replica_leg.sp exists but replica_leg is not among this bench's cells")
     sweeps, replica = {}, None
-    for rspread in rspread_points(corner):
+    for rspread in rspread_points(corner) if rows else [corner.rspread]:
         own_point = rspread == corner.rspread
         sweeps[rspread], found = sweep_legs(corner, rspread, replicas and own_point)
         replica = found if own_point else replica
@@ -466,19 +470,20 @@ def characterise(corner, timing=True):
                                "neighbouring codes (half a code step more conductance), because "
                                "replica_leg is not built")
 
-    link_tables = {f"{leg} at rspread {rspread:g}": sweeps[rspread][leg][1]
-                   for rspread in sweeps for leg in ("pu", "pd")}
-    spare, where, code = measure.spare_codes(link_tables)
-    step, step_leg, step_code = measure.trim_step(
-        {leg: [sweeps[rspread][leg][1] for rspread in sweeps] for leg in ("pu", "pd")})
-    figures["trim_spare_codes"] = spare
-    figures["trim_step_pct"] = step
-    result.notes.append(f"fewest spare codes: {where}, 800 ohm code {code}")
-    result.notes.append(f"largest step: {step_leg} leg, codes {step_code} to {step_code + 1}")
-    for rspread in sweeps:
-        for leg in ("pu", "pd"):
-            result.notes.append(f"{leg} leg at rspread {rspread:g}: 800 ohm code "
-                                f"{measure.nearest_code(sweeps[rspread][leg][1])}")
+    if rows:
+        link_tables = {f"{leg} at rspread {rspread:g}": sweeps[rspread][leg][1]
+                       for rspread in sweeps for leg in ("pu", "pd")}
+        spare, where, code = measure.spare_codes(link_tables)
+        step, step_leg, step_code = measure.trim_step(
+            {leg: [sweeps[rspread][leg][1] for rspread in sweeps] for leg in ("pu", "pd")})
+        figures["trim_spare_codes"] = spare
+        figures["trim_step_pct"] = step
+        result.notes.append(f"fewest spare codes: {where}, 800 ohm code {code}")
+        result.notes.append(f"largest step: {step_leg} leg, codes {step_code} to {step_code + 1}")
+        for rspread in sweeps:
+            for leg in ("pu", "pd"):
+                result.notes.append(f"{leg} leg at rspread {rspread:g}: 800 ohm code "
+                                    f"{measure.nearest_code(sweeps[rspread][leg][1])}")
 
     zpu = measure.nearest_code(own["pu"][1])
     zpd = measure.nearest_code(own["pd"][1])
@@ -528,7 +533,7 @@ def characterise(corner, timing=True):
                                "delay from the edge deck, and every slot edge error is 0")
 
     # retiming margins and latch-tree latency
-    tree = run_block_deck(corner, LATCH_TREE_DECK, LATCH_TREE_FIGURES, "latch_tree") if timing else None
+    tree = run_block_deck(corner, LATCH_TREE_DECK, LATCH_TREE_FIGURES, "latch_tree") if rows else None
     if tree:
         figures.update({name: value for name, value in tree.items()
                         if name.startswith(("margin_", "tc_")) and math.isfinite(value)})
@@ -536,7 +541,7 @@ def characterise(corner, timing=True):
         params["latency_word"] = word_latency(tree["tree_latency_ps"], params["delay_main"])
     else:
         params["latency_word"] = STANDIN_LATENCY_WORD
-        reason = "not run in this bench" if not timing else f"{LATCH_TREE_DECK} prints no timing_margin_ps yet"
+        reason = f"{LATCH_TREE_DECK} prints no timing_margin_ps yet" if rows else "not run in this bench"
         result.standins.append(f"latency_word is {STANDIN_LATENCY_WORD * 1e9:g} ns and the timing margin "
                                f"is not measured ({reason})")
 

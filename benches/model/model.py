@@ -74,9 +74,9 @@ def sweep_rref(folder):
     return list(zip(*columns))
 
 
-def model_step(corner, timing=True):
+def model_step(corner, rows=True):
     """Characterise, write the folder and train on the model. Returns (result, folder, training)."""
-    result = charz.characterise(corner, timing)
+    result = charz.characterise(corner, rows)
     folder = charz.write_folder(corner.folder / "params", result, corner.name)
     return result, folder, train(folder)
 

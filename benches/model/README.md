@@ -7,7 +7,9 @@ codes, the comparator trim and the FFE preset. Every deck includes the
 corner's header and the cells that signoff hands over, so the figures belong
 to the same netlist and corner as the rows they feed. The lane bench imports
 the same code, runs it first, and drives the transistor lane with the codes
-and preset that the logic found.
+and preset that the logic found. It leaves out the runs that only the model
+bench's rows read (the legs at the ends of the rspread range and the
+latch-tree deck), so its `latency_word` is a stand-in.
 
 `make params CORNER=ss` runs the bench at one corner and keeps its folder in
 `build/params/ss`. The model binary must be built first (`make model`).
