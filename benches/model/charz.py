@@ -53,6 +53,7 @@ EDGE_WINDOW_AFTER = 100e-12
 STANDIN_CMP_TRIM_STEP = 1e-3
 STANDIN_CMP_TRIM_BITS = 7
 STANDIN_LATENCY_WORD = 1.0e-9
+MAX_TREE_LATENCY_PS = 10e3
 
 CORNER_PARAMETERS = ("vdd", "rspread", "cspread", "wire_c", "vt_sigma")
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
@@ -538,7 +539,13 @@ def characterise(corner, rows=True):
         figures.update({name: value for name, value in tree.items()
                         if name.startswith(("margin_", "tc_")) and math.isfinite(value)})
         figures["timing_margin_ps"] = tree["timing_margin_ps"]
-        params["latency_word"] = word_latency(tree["tree_latency_ps"], params["delay_main"])
+        # The deck prints a latency of 1 s when it finds none; its margin then fails on its own.
+        if 0 < tree["tree_latency_ps"] < MAX_TREE_LATENCY_PS:
+            params["latency_word"] = word_latency(tree["tree_latency_ps"], params["delay_main"])
+        else:
+            params["latency_word"] = STANDIN_LATENCY_WORD
+            result.standins.append(f"latency_word is {STANDIN_LATENCY_WORD * 1e9:g} ns, because "
+                                   f"{LATCH_TREE_DECK} found no tree latency")
     else:
         params["latency_word"] = STANDIN_LATENCY_WORD
         reason = f"{LATCH_TREE_DECK} prints no timing_margin_ps yet" if rows else "not run in this bench"
