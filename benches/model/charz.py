@@ -539,7 +539,7 @@ def characterise(corner, rows=True):
         figures.update({name: value for name, value in tree.items()
                         if name.startswith(("margin_", "tc_")) and math.isfinite(value)})
         figures["timing_margin_ps"] = tree["timing_margin_ps"]
-        # The deck prints a latency of 1 s when it finds none; its margin then fails on its own.
+        # A latency outside 0 to 10 ns means that the deck found none, and its margin fails on its own.
         if 0 < tree["tree_latency_ps"] < MAX_TREE_LATENCY_PS:
             params["latency_word"] = word_latency(tree["tree_latency_ps"], params["delay_main"])
         else:
