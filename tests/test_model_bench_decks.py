@@ -282,3 +282,37 @@ def test_rref_sweep_with_a_point_missing_fails(tmp_path, monkeypatch):
 def test_deck_without_its_marker_fails():
     with pytest.raises(charz.BenchError):
         charz.insert("deck\n.end\n", charz.STREAMS_MARK, "vs0 src0 0 0")
+
+
+MEASURE_DECK = """measure deck
+v1 a 0 pulse(0 1 10p 1p 1p 50p 100p)
+r1 a 0 1k
+.tran 1p 200p
+.control
+{before}
+run
+meas tran never when v(a)=5 rise=1
+meas tran rises when v(a)=0.5 rise=1
+{use}
+echo measure_deck_complete
+quit
+.endc
+.end
+"""
+
+
+def test_unused_failed_measure_passes(tmp_path):
+    _, figures, _ = charz.run_deck(corner(tmp_path, ""), "unused", MEASURE_DECK.format(before="", use=""),
+                                   "measure_deck_complete")
+    assert figures["rises"] == pytest.approx(10.5e-12, rel=1e-3)
+
+
+def test_failed_measure_that_other_lines_use_fails(tmp_path):
+    deck = MEASURE_DECK.format(before="let never = 1", use="let later = never*2\nprint later")
+    with pytest.raises(charz.BenchError):
+        charz.run_deck(corner(tmp_path, ""), "reused", deck, "measure_deck_complete")
+    charz.run_deck(corner(tmp_path, ""), "allowed", deck, "measure_deck_complete", may_fail=["never"])
+
+
+def test_may_fail_is_read_from_the_configuration():
+    assert charz.bench_may_fail("benches/blocks/no_such_deck.sp") == []

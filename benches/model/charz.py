@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -60,6 +61,8 @@ ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simul
                         r"interrupted due to error|Timestep too small|no such command|"
                         r"is not a valid .* line, ignored|^Undefined parameter|"
                         r"Unable to open input file|^Too (few|many) parameters for subcircuit", re.M)
+FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)",
+                            re.I | re.M)
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(\s.*)?$")
 DONE_LINE = re.compile(r"^ngspice-\d+ done", re.M)
 
@@ -159,8 +162,12 @@ def insert(text, mark, lines):
     return text.replace(mark, lines)
 
 
-def run_deck(corner, name, text, done_mark=None):
-    """Run one deck in its own folder and return (folder, figures, log text)."""
+def run_deck(corner, name, text, done_mark=None, may_fail=()):
+    """Run one deck in its own folder and return (folder, figures, log text).
+
+    As in signoff, a measure that finds nothing voids the run when other lines of the deck use
+    its name, unless the deck's bench lists it in may_fail.
+    """
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
@@ -170,10 +177,17 @@ def run_deck(corner, name, text, done_mark=None):
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT)
     log_text = (folder / "deck.log").read_text(errors="replace")
-    errors = [match.group(0).strip() for match in ERROR_LINE.finditer(log_text)]
+    lines = [line for line in log_text.splitlines() if not FAILED_MEASURE.match(line)]
+    errors = [match.group(0).strip() for match in ERROR_LINE.finditer("\n".join(lines))]
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit {result.returncode}"
         raise BenchError(f"ngspice failed on {name}: {detail}; see {folder / 'deck.log'}")
+    failed = {(match[1] or match[2]).lower() for match in FAILED_MEASURE.finditer(log_text)}
+    reused = sorted(measure_name for measure_name in failed - {item.lower() for item in may_fail}
+                    if len(re.findall(rf"(?i)(?<![\w.]){re.escape(measure_name)}\b", text)) > 1)
+    if reused:
+        raise BenchError(f"{name}: the measure {', '.join(reused)} found nothing, and other lines use it; "
+                         f"see {folder / 'deck.log'}")
     if not DONE_LINE.search(log_text) or (done_mark and done_mark not in log_text):
         raise BenchError(f"ngspice did not finish {name}; see {folder / 'deck.log'}")
     return folder, figures_of(log_text), log_text
@@ -206,6 +220,16 @@ def values_of(text, name):
     return values
 
 
+def bench_may_fail(deck):
+    """The measures that the block bench of this deck may leave empty, from signoff/tura.toml."""
+    with open(ROOT / "signoff/tura.toml", "rb") as handle:
+        benches = tomllib.load(handle).get("bench", [])
+    for bench in benches:
+        if bench.get("deck") == deck:
+            return bench.get("may_fail", [])
+    return []
+
+
 def run_block_deck(corner, deck, wanted, name):
     """Run a block bench deck at this corner and return the wanted figures.
 
@@ -218,7 +242,7 @@ def run_block_deck(corner, deck, wanted, name):
     text = path.read_text(errors="replace")
     if not any(re.search(rf"\b{re.escape(figure)}\b", text) for figure in wanted):
         return None
-    _, figures, _ = run_deck(corner, name, prepare(path, corner))
+    _, figures, _ = run_deck(corner, name, prepare(path, corner), may_fail=bench_may_fail(deck))
     missing = [figure for figure in wanted if figure not in figures]
     if missing:
         raise BenchError(f"{deck} ran but printed no {', '.join(missing)}")
