@@ -587,7 +587,7 @@ def characterise(corner, rows=True):
         result.standins.append("comparator_strongarm is not built: the trim step (1 mV) and width "
                                "(7 bits) are the plan's, and its offset is 0")
     figures["cmp_trim_step_mv"] = params["cmp_trim_step"] * 1e3
-    figures["cmp_offset_mv"] = params["cmp_offset"] * 1e3
+    figures["model_cmp_offset_mv"] = params["cmp_offset"] * 1e3
     params.update(vdd=corner.vdd, ui=UI)
     return result
 
