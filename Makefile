@@ -13,7 +13,7 @@ RTL := rtl/tura_pkg.sv rtl/tura_prbs_gen.sv rtl/tura_prbs_check.sv rtl/tura_ser3
 
 export TMPDIR := /tmp
 
-.PHONY: all lane test unit rtl-test reset-test logic cosim venv channel signoff blocks \
+.PHONY: all lane params test unit rtl-test reset-test logic cosim venv channel signoff blocks \
         check-corner model bist wake zcal wires2x datasheet clean
 
 all: test
@@ -53,13 +53,13 @@ $(MODEL_BIN): $(MODEL_SOURCES)
 
 model: $(MODEL_BIN)
 
-# The model bench writes the parameter folder at tt; MODEL_PARAMS=tests/cases/model_tt runs on
-# the synthetic folder instead
-MODEL_TT := build/signoff/tura.sim.model/spec/model/tt/params
+# bist and wake run on the model bench's tt folder (make params); MODEL_PARAMS=tests/cases/model_tt
+# runs them on the synthetic folder instead
+MODEL_TT := build/params/tt
 MODEL_PARAMS ?= $(MODEL_TT)
 
-$(MODEL_TT)/params.txt: | venv cosim $(MODEL_BIN)
-	signoff sim $(CONFIG) model --corner tt > build/model-tt.out
+$(MODEL_TT)/params.txt:
+	$(MAKE) params CORNER=tt
 
 # Sequencer and checker around the model, with a calibration that cannot converge
 bist: $(MODEL_BIN) $(MODEL_PARAMS)/params.txt
@@ -101,6 +101,15 @@ lane: check-corner venv cosim
 	@echo "Lane at $(CORNER), transistors (log: build/signoff/tura.sim.lane/spec/lane/$(CORNER)/command.log)"
 	@grep -E '^(bits_simulated|bits|errors|eye_height_mv|eye_width_ui|energy_pj|cpu_s) =' \
 	  build/signoff/tura.sim.lane/spec/lane/$(CORNER)/command.log
+
+# Model bench at one corner; its parameter folder is kept in build/params/CORNER
+params: check-corner venv cosim $(MODEL_BIN)
+	signoff sim $(CONFIG) model --corner $(CORNER) > build/model-$(CORNER).out
+	rm -rf build/params/$(CORNER)
+	mkdir -p build/params
+	cp -r build/signoff/tura.sim.model/spec/model/$(CORNER)/params build/params/$(CORNER)
+	@grep -E '^(zpu_code|zpd_code|preset_pre_cells|preset_post_cells|zout_ohm|trim_spare_codes|trim_step_pct|timing_margin_ps|wake_ns|bringup_ns|cpu_s) =' \
+	  build/signoff/tura.sim.model/spec/model/$(CORNER)/command.log
 
 # Block benches at one corner (BENCH=blk_mux, for example)
 blocks: check-corner venv

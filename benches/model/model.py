@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""Model bench: characterise the blocks at the corner, then run the logic on the model."""
+
+import math
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+if str(HERE) not in sys.path:
+    sys.path.insert(0, str(HERE))
+
+import charz  # noqa: E402
+
+MODEL_BINARY = charz.ROOT / "build/model/tb_tura_model"
+
+# Rref sweep at the extreme corners, over one pull-down code step either side of the bench's Rref
+SWEEP_CORNERS = ("ss", "ff")
+SWEEP_POINTS = 33
+
+
+def fail(message):
+    print(f"model bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def run_model(folder, arguments, name):
+    """Run the model binary on a parameter folder and return its log text."""
+    if not MODEL_BINARY.is_file():
+        raise charz.BenchError(f"no model binary at {MODEL_BINARY}; run make model")
+    log = Path(folder).parent / f"{name}.log"
+    command = [str(MODEL_BINARY), f"+params={folder}", *arguments, "+verilator+quiet"]
+    with open(log, "w") as handle:
+        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "%Error" in text or "$fatal" in text.lower():
+        raise charz.BenchError(f"the model failed ({name}, exit {result.returncode}); see {log}")
+    return text
+
+
+def need(figures, names, where):
+    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
+    if missing:
+        raise charz.BenchError(f"{where} printed no {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def train(folder):
+    """Cold bring-up, training and wake on the model: codes, preset, impedances and times."""
+    figures = charz.figures_of(run_model(folder, ["+mode=wake"], "model_train"))
+    need(figures, ["cal_failed", "zpu_code", "zpd_code", "trim_code", "zout_pu_ohm", "zout_pd_ohm",
+                   "preset_pre", "preset_post", "wake_ns", "bringup_ns"], "the model's training")
+    return figures
+
+
+def eye(folder, zpu, zpd, pre, post, bits):
+    """The model's far-end PRBS7 eye on given codes and preset."""
+    figures = charz.figures_of(run_model(folder, ["+mode=lane", f"+zpu={zpu}", f"+zpd={zpd}",
+                                                  f"+pre={pre}", f"+post={post}", f"+lane_bits={bits}"],
+                                         "model_eye"))
+    need(figures, ["eye_height_mv", "eye_width_ui"], "the model's eye run")
+    return figures
+
+
+def sweep_rref(folder):
+    """Cold calibrations on the model over a fine sweep of Rref: list of (rref, zout_pu, zout_pd, failed)."""
+    text = run_model(folder, ["+mode=rref_sweep", f"+sweep_points={SWEEP_POINTS}"], "model_rref_sweep")
+    columns = [charz.values_of(text, name) for name in ("rref_ohm", "zout_pu_ohm", "zout_pd_ohm",
+                                                         "cal_failed")]
+    if any(len(column) != SWEEP_POINTS for column in columns):
+        raise charz.BenchError(f"the Rref sweep printed {[len(column) for column in columns]} values, "
+                               f"not {SWEEP_POINTS} of each")
+    return list(zip(*columns))
+
+
+def model_step(corner, rows=True):
+    """Characterise, write the folder and train on the model. Returns (result, folder, training)."""
+    result = charz.characterise(corner, rows)
+    folder = charz.write_folder(corner.folder / "params", result, corner.name)
+    return result, folder, train(folder)
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
+
+def print_characterisation(result):
+    for text in result.standins:
+        print(f"stand-in: {text}")
+    for text in result.notes:
+        print(f"note: {text}")
+    for name, value in result.figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def print_training(training):
+    print("Codes and preset found by the logic on the model, with the parameters above.")
+    print(f"cal_failed = {int(training['cal_failed'])}")
+    print(f"zpu_code = {int(training['zpu_code'])}")
+    print(f"zpd_code = {int(training['zpd_code'])}")
+    print(f"trim_code = {int(training['trim_code'])}")
+    print(f"preset_pre_cells = {int(training['preset_pre'])}")
+    print(f"preset_post_cells = {int(training['preset_post'])}")
+    print(f"zout_pu_ohm = {training['zout_pu_ohm']:.3f}")
+    print(f"zout_pd_ohm = {training['zout_pd_ohm']:.3f}")
+    print(f"zout_ohm = {training['zout_pu_ohm']:.3f}")
+    print(f"zout_ohm = {training['zout_pd_ohm']:.3f}")
+    print(f"wake_ns = {training['wake_ns']:.2f}")
+    print(f"bringup_ns = {training['bringup_ns']:.2f}")
+
+
+def main():
+    try:
+        corner = charz.Corner.from_environment()
+        corner.folder.mkdir(parents=True, exist_ok=True)
+        result = charz.characterise(corner)
+        print_characterisation(result)
+        folder = charz.write_folder(corner.folder / "params", result, corner.name)
+        print(f"Parameter folder: {folder}")
+        training = train(folder)
+        print_training(training)
+        if corner.name in SWEEP_CORNERS:
+            print("Rref swept over one pull-down code step each side, a cold calibration at each (model):")
+            for rref, zout_pu, zout_pd, failed in sweep_rref(folder):
+                print(f"note: Rref {rref:.2f} ohm gives pull-up {zout_pu:.3f} ohm, pull-down "
+                      f"{zout_pd:.3f} ohm{', calibration failed' if failed else ''}")
+                print(f"zout_ohm = {zout_pu:.3f}")
+                print(f"zout_ohm = {zout_pd:.3f}")
+    except (charz.BenchError, charz.MeasurementError) as error:
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        fail(str(error))
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    main()
