@@ -59,18 +59,35 @@ Cw_zpub4 zpub4 vss {wire_c*cells}
 Cw_zpub5 zpub5 vss {wire_c*cells}
 Cw_zpub6 zpub6 vss {wire_c*cells}
 
-* p half data select: main, preb, postb
-Nnmain_p main mode0b choice_p vss nmos_slvt l=20n nfin={1*cells} asej={1*cells*fin_area} adej={1*cells*fin_area} psej={cells*(1*fin_perim+end_perim)} pdej={cells*(1*fin_perim+end_perim)} $ one fin, keeps the pin load under 1 fF
-Npmain_p main mode0 choice_p vdd pmos_slvt l=20n nfin={1*cells} asej={1*cells*fin_area} adej={1*cells*fin_area} psej={cells*(1*fin_perim+end_perim)} pdej={cells*(1*fin_perim+end_perim)} $ one fin, keeps the pin load under 1 fF
-Nnpre_p preb pick_pre choice_p vss nmos_slvt l=20n nfin={1*cells} asej={1*cells*fin_area} adej={1*cells*fin_area} psej={cells*(1*fin_perim+end_perim)} pdej={cells*(1*fin_perim+end_perim)} $ one fin, keeps the pin load under 1 fF
-Nppre_p preb pick_preb choice_p vdd pmos_slvt l=20n nfin={1*cells} asej={1*cells*fin_area} adej={1*cells*fin_area} psej={cells*(1*fin_perim+end_perim)} pdej={cells*(1*fin_perim+end_perim)} $ one fin, keeps the pin load under 1 fF
-Nnpost_p postb pick_post choice_p vss nmos_slvt l=20n nfin={1*cells} asej={1*cells*fin_area} adej={1*cells*fin_area} psej={cells*(1*fin_perim+end_perim)} pdej={cells*(1*fin_perim+end_perim)} $ one fin, keeps the pin load under 1 fF
-Nppost_p postb pick_postb choice_p vdd pmos_slvt l=20n nfin={1*cells} asej={1*cells*fin_area} adej={1*cells*fin_area} psej={cells*(1*fin_perim+end_perim)} pdej={cells*(1*fin_perim+end_perim)} $ one fin, keeps the pin load under 1 fF
+* p half data pins: mainb, pre, post. Every pin drives its own inverter in every mode, so a mux sees
+* the same load in every preset. The select follows the inverters, which makes three inversions from
+* pin to data, so the p half takes the complement pins and the n half the true ones. Each pin also
+* carries its own stub of the route from the mux, which fans out to 16 cells.
+Nnpin_mainb mainb_in mainb vss vss nmos_slvt l=20n nfin={2*cells} asej={2*cells*fin_area} adej={2*cells*fin_area} psej={cells*(2*fin_perim+end_perim)} pdej={cells*(2*fin_perim+end_perim)} $ 5 fins and a 0.15 fF stub on each mux output per cell
+Nppin_mainb mainb_in mainb vdd vdd pmos_slvt l=20n nfin={3*cells} asej={3*cells*fin_area} adej={3*cells*fin_area} psej={cells*(3*fin_perim+end_perim)} pdej={cells*(3*fin_perim+end_perim)} $ 5 fins and a 0.15 fF stub on each mux output per cell
+Nnpin_pre pre_in pre vss vss nmos_slvt l=20n nfin={2*cells} asej={2*cells*fin_area} adej={2*cells*fin_area} psej={cells*(2*fin_perim+end_perim)} pdej={cells*(2*fin_perim+end_perim)} $ 5 fins and a 0.15 fF stub on each mux output per cell
+Nppin_pre pre_in pre vdd vdd pmos_slvt l=20n nfin={3*cells} asej={3*cells*fin_area} adej={3*cells*fin_area} psej={cells*(3*fin_perim+end_perim)} pdej={cells*(3*fin_perim+end_perim)} $ 5 fins and a 0.15 fF stub on each mux output per cell
+Nnpin_post post_in post vss vss nmos_slvt l=20n nfin={2*cells} asej={2*cells*fin_area} adej={2*cells*fin_area} psej={cells*(2*fin_perim+end_perim)} pdej={cells*(2*fin_perim+end_perim)} $ 5 fins and a 0.15 fF stub on each mux output per cell
+Nppin_post post_in post vdd vdd pmos_slvt l=20n nfin={3*cells} asej={3*cells*fin_area} adej={3*cells*fin_area} psej={cells*(3*fin_perim+end_perim)} pdej={cells*(3*fin_perim+end_perim)} $ 5 fins and a 0.15 fF stub on each mux output per cell
+Cw_mainb mainb vss {wire_c*cells}
+Cw_pre pre vss {wire_c*cells}
+Cw_post post vss {wire_c*cells}
+Cw_mainb_in mainb_in vss {wire_c*cells}
+Cw_pre_in pre_in vss {wire_c*cells}
+Cw_post_in post_in vss {wire_c*cells}
+
+* p half select
+Nnmain_p mainb_in mode0b choice_p vss nmos_slvt l=20n nfin={2*cells} asej={2*cells*fin_area} adej={2*cells*fin_area} psej={cells*(2*fin_perim+end_perim)} pdej={cells*(2*fin_perim+end_perim)} $ wider adds more junction to choice than it saves
+Npmain_p mainb_in mode0 choice_p vdd pmos_slvt l=20n nfin={3*cells} asej={3*cells*fin_area} adej={3*cells*fin_area} psej={cells*(3*fin_perim+end_perim)} pdej={cells*(3*fin_perim+end_perim)} $ wider adds more junction to choice than it saves
+Nnpre_p pre_in pick_pre choice_p vss nmos_slvt l=20n nfin={2*cells} asej={2*cells*fin_area} adej={2*cells*fin_area} psej={cells*(2*fin_perim+end_perim)} pdej={cells*(2*fin_perim+end_perim)} $ wider adds more junction to choice than it saves
+Nppre_p pre_in pick_preb choice_p vdd pmos_slvt l=20n nfin={3*cells} asej={3*cells*fin_area} adej={3*cells*fin_area} psej={cells*(3*fin_perim+end_perim)} pdej={cells*(3*fin_perim+end_perim)} $ wider adds more junction to choice than it saves
+Nnpost_p post_in pick_post choice_p vss nmos_slvt l=20n nfin={2*cells} asej={2*cells*fin_area} adej={2*cells*fin_area} psej={cells*(2*fin_perim+end_perim)} pdej={cells*(2*fin_perim+end_perim)} $ wider adds more junction to choice than it saves
+Nppost_p post_in pick_postb choice_p vdd pmos_slvt l=20n nfin={3*cells} asej={3*cells*fin_area} adej={3*cells*fin_area} psej={cells*(3*fin_perim+end_perim)} pdej={cells*(3*fin_perim+end_perim)} $ wider adds more junction to choice than it saves
 Cw_choice_p choice_p vss {wire_c*cells}
 
 * p half buffer
-Nnbuffer_p buffer_p choice_p vss vss nmos_slvt l=20n nfin={1*cells} asej={1*cells*fin_area} adej={1*cells*fin_area} psej={cells*(1*fin_perim+end_perim)} pdej={cells*(1*fin_perim+end_perim)} $ one fin, keeps the pin load under 1 fF
-Npbuffer_p buffer_p choice_p vdd vdd pmos_slvt l=20n nfin={1*cells} asej={1*cells*fin_area} adej={1*cells*fin_area} psej={cells*(1*fin_perim+end_perim)} pdej={cells*(1*fin_perim+end_perim)} $ one fin, keeps the pin load under 1 fF
+Nnbuffer_p buffer_p choice_p vss vss nmos_slvt l=20n nfin={2*cells} asej={2*cells*fin_area} adej={2*cells*fin_area} psej={cells*(2*fin_perim+end_perim)} pdej={cells*(2*fin_perim+end_perim)} $ drives the 12-fin data inverter
+Npbuffer_p buffer_p choice_p vdd vdd pmos_slvt l=20n nfin={2*cells} asej={2*cells*fin_area} adej={2*cells*fin_area} psej={cells*(2*fin_perim+end_perim)} pdej={cells*(2*fin_perim+end_perim)} $ drives the 12-fin data inverter
 Nndata_p data_p buffer_p vss vss nmos_slvt l=20n nfin={5*cells} asej={5*cells*fin_area} adej={5*cells*fin_area} psej={cells*(5*fin_perim+end_perim)} pdej={cells*(5*fin_perim+end_perim)} $ drives 56 fins of NAND and NOR inputs
 Npdata_p data_p buffer_p vdd vdd pmos_slvt l=20n nfin={7*cells} asej={7*cells*fin_area} adej={7*cells*fin_area} psej={cells*(7*fin_perim+end_perim)} pdej={cells*(7*fin_perim+end_perim)} $ drives 56 fins of NAND and NOR inputs
 Cw_buffer_p buffer_p vss {wire_c*cells}
@@ -145,18 +162,32 @@ Cw_finger_pd_p5 finger_pd_p5 vss {wire_c*cells}
 Cw_finger_pd_p6 finger_pd_p6 vss {wire_c*cells}
 Cw_padp padp vss {wire_c*cells}
 
-* n half data select: mainb, pre, post
-Nnmain_n mainb mode0b choice_n vss nmos_slvt l=20n nfin={1*cells} asej={1*cells*fin_area} adej={1*cells*fin_area} psej={cells*(1*fin_perim+end_perim)} pdej={cells*(1*fin_perim+end_perim)} $ one fin, keeps the pin load under 1 fF
-Npmain_n mainb mode0 choice_n vdd pmos_slvt l=20n nfin={1*cells} asej={1*cells*fin_area} adej={1*cells*fin_area} psej={cells*(1*fin_perim+end_perim)} pdej={cells*(1*fin_perim+end_perim)} $ one fin, keeps the pin load under 1 fF
-Nnpre_n pre pick_pre choice_n vss nmos_slvt l=20n nfin={1*cells} asej={1*cells*fin_area} adej={1*cells*fin_area} psej={cells*(1*fin_perim+end_perim)} pdej={cells*(1*fin_perim+end_perim)} $ one fin, keeps the pin load under 1 fF
-Nppre_n pre pick_preb choice_n vdd pmos_slvt l=20n nfin={1*cells} asej={1*cells*fin_area} adej={1*cells*fin_area} psej={cells*(1*fin_perim+end_perim)} pdej={cells*(1*fin_perim+end_perim)} $ one fin, keeps the pin load under 1 fF
-Nnpost_n post pick_post choice_n vss nmos_slvt l=20n nfin={1*cells} asej={1*cells*fin_area} adej={1*cells*fin_area} psej={cells*(1*fin_perim+end_perim)} pdej={cells*(1*fin_perim+end_perim)} $ one fin, keeps the pin load under 1 fF
-Nppost_n post pick_postb choice_n vdd pmos_slvt l=20n nfin={1*cells} asej={1*cells*fin_area} adej={1*cells*fin_area} psej={cells*(1*fin_perim+end_perim)} pdej={cells*(1*fin_perim+end_perim)} $ one fin, keeps the pin load under 1 fF
+* n half data pins: main, preb, postb
+Nnpin_main main_in main vss vss nmos_slvt l=20n nfin={2*cells} asej={2*cells*fin_area} adej={2*cells*fin_area} psej={cells*(2*fin_perim+end_perim)} pdej={cells*(2*fin_perim+end_perim)} $ 5 fins and a 0.15 fF stub on each mux output per cell
+Nppin_main main_in main vdd vdd pmos_slvt l=20n nfin={3*cells} asej={3*cells*fin_area} adej={3*cells*fin_area} psej={cells*(3*fin_perim+end_perim)} pdej={cells*(3*fin_perim+end_perim)} $ 5 fins and a 0.15 fF stub on each mux output per cell
+Nnpin_preb preb_in preb vss vss nmos_slvt l=20n nfin={2*cells} asej={2*cells*fin_area} adej={2*cells*fin_area} psej={cells*(2*fin_perim+end_perim)} pdej={cells*(2*fin_perim+end_perim)} $ 5 fins and a 0.15 fF stub on each mux output per cell
+Nppin_preb preb_in preb vdd vdd pmos_slvt l=20n nfin={3*cells} asej={3*cells*fin_area} adej={3*cells*fin_area} psej={cells*(3*fin_perim+end_perim)} pdej={cells*(3*fin_perim+end_perim)} $ 5 fins and a 0.15 fF stub on each mux output per cell
+Nnpin_postb postb_in postb vss vss nmos_slvt l=20n nfin={2*cells} asej={2*cells*fin_area} adej={2*cells*fin_area} psej={cells*(2*fin_perim+end_perim)} pdej={cells*(2*fin_perim+end_perim)} $ 5 fins and a 0.15 fF stub on each mux output per cell
+Nppin_postb postb_in postb vdd vdd pmos_slvt l=20n nfin={3*cells} asej={3*cells*fin_area} adej={3*cells*fin_area} psej={cells*(3*fin_perim+end_perim)} pdej={cells*(3*fin_perim+end_perim)} $ 5 fins and a 0.15 fF stub on each mux output per cell
+Cw_main main vss {wire_c*cells}
+Cw_preb preb vss {wire_c*cells}
+Cw_postb postb vss {wire_c*cells}
+Cw_main_in main_in vss {wire_c*cells}
+Cw_preb_in preb_in vss {wire_c*cells}
+Cw_postb_in postb_in vss {wire_c*cells}
+
+* n half select
+Nnmain_n main_in mode0b choice_n vss nmos_slvt l=20n nfin={2*cells} asej={2*cells*fin_area} adej={2*cells*fin_area} psej={cells*(2*fin_perim+end_perim)} pdej={cells*(2*fin_perim+end_perim)} $ wider adds more junction to choice than it saves
+Npmain_n main_in mode0 choice_n vdd pmos_slvt l=20n nfin={3*cells} asej={3*cells*fin_area} adej={3*cells*fin_area} psej={cells*(3*fin_perim+end_perim)} pdej={cells*(3*fin_perim+end_perim)} $ wider adds more junction to choice than it saves
+Nnpre_n preb_in pick_pre choice_n vss nmos_slvt l=20n nfin={2*cells} asej={2*cells*fin_area} adej={2*cells*fin_area} psej={cells*(2*fin_perim+end_perim)} pdej={cells*(2*fin_perim+end_perim)} $ wider adds more junction to choice than it saves
+Nppre_n preb_in pick_preb choice_n vdd pmos_slvt l=20n nfin={3*cells} asej={3*cells*fin_area} adej={3*cells*fin_area} psej={cells*(3*fin_perim+end_perim)} pdej={cells*(3*fin_perim+end_perim)} $ wider adds more junction to choice than it saves
+Nnpost_n postb_in pick_post choice_n vss nmos_slvt l=20n nfin={2*cells} asej={2*cells*fin_area} adej={2*cells*fin_area} psej={cells*(2*fin_perim+end_perim)} pdej={cells*(2*fin_perim+end_perim)} $ wider adds more junction to choice than it saves
+Nppost_n postb_in pick_postb choice_n vdd pmos_slvt l=20n nfin={3*cells} asej={3*cells*fin_area} adej={3*cells*fin_area} psej={cells*(3*fin_perim+end_perim)} pdej={cells*(3*fin_perim+end_perim)} $ wider adds more junction to choice than it saves
 Cw_choice_n choice_n vss {wire_c*cells}
 
 * n half buffer
-Nnbuffer_n buffer_n choice_n vss vss nmos_slvt l=20n nfin={1*cells} asej={1*cells*fin_area} adej={1*cells*fin_area} psej={cells*(1*fin_perim+end_perim)} pdej={cells*(1*fin_perim+end_perim)} $ one fin, keeps the pin load under 1 fF
-Npbuffer_n buffer_n choice_n vdd vdd pmos_slvt l=20n nfin={1*cells} asej={1*cells*fin_area} adej={1*cells*fin_area} psej={cells*(1*fin_perim+end_perim)} pdej={cells*(1*fin_perim+end_perim)} $ one fin, keeps the pin load under 1 fF
+Nnbuffer_n buffer_n choice_n vss vss nmos_slvt l=20n nfin={2*cells} asej={2*cells*fin_area} adej={2*cells*fin_area} psej={cells*(2*fin_perim+end_perim)} pdej={cells*(2*fin_perim+end_perim)} $ drives the 12-fin data inverter
+Npbuffer_n buffer_n choice_n vdd vdd pmos_slvt l=20n nfin={2*cells} asej={2*cells*fin_area} adej={2*cells*fin_area} psej={cells*(2*fin_perim+end_perim)} pdej={cells*(2*fin_perim+end_perim)} $ drives the 12-fin data inverter
 Nndata_n data_n buffer_n vss vss nmos_slvt l=20n nfin={5*cells} asej={5*cells*fin_area} adej={5*cells*fin_area} psej={cells*(5*fin_perim+end_perim)} pdej={cells*(5*fin_perim+end_perim)} $ drives 56 fins of NAND and NOR inputs
 Npdata_n data_n buffer_n vdd vdd pmos_slvt l=20n nfin={7*cells} asej={7*cells*fin_area} adej={7*cells*fin_area} psej={cells*(7*fin_perim+end_perim)} pdej={cells*(7*fin_perim+end_perim)} $ drives 56 fins of NAND and NOR inputs
 Cw_buffer_n buffer_n vss {wire_c*cells}

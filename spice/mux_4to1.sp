@@ -1,94 +1,153 @@
-* mux_4to1: quarter-rate 4:1 mux, one NAND3 per slot into a NAND4, then a true and complement splitter
+* mux_4to1: quarter-rate 4:1 mux, slot pulses steering pass gates onto a true and a complement bus
 .subckt mux_4to1 s0 s1 s2 s3 ck0 ck90 ck180 ck270 q qb vdd vss
 .param fin_area=0.918e-15 fin_perim=54e-9 end_perim=68e-9
 
-* slot k: y[k] low while ck(90k) and ck(90k+270) are high and s[k] is high
-* the phase that opens the slot sits next to the output, so the nodes below it are already discharged
-Nnopen0 y0 ck0 ya0 vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ opens the slot; two of these per phase pin with the PMOS, 18 fins in all
-Nnclose0 ya0 ck270 yb0 vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ closes the slot, same size as the opening device
-Nndata0 yb0 s0 vss vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim} $ settled two slots before use; 6 fins on the s pin with the PMOS
-Npopen0 y0 ck0 vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ single pull-up, fast without more clock load
-Npclose0 y0 ck270 vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ single pull-up, fast without more clock load
-Npdata0 y0 s0 vdd vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim} $ only needs to hold y high between slots
+* Slot k is open while slot{k} is high and slotb{k} low. Each pulse opens through a stack and closes
+* through a single device, so a slot closes a few ps before the next one opens and two sources never
+* drive a bus at once. The bus holds its charge through the gap.
 
-Nnopen1 y1 ck90 ya1 vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ opens the slot; two of these per phase pin with the PMOS, 18 fins in all
-Nnclose1 ya1 ck0 yb1 vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ closes the slot, same size as the opening device
-Nndata1 yb1 s1 vss vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim} $ settled two slots before use; 6 fins on the s pin with the PMOS
-Npopen1 y1 ck90 vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ single pull-up, fast without more clock load
-Npclose1 y1 ck0 vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ single pull-up, fast without more clock load
-Npdata1 y1 s1 vdd vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim} $ only needs to hold y high between slots
+* slot 0: slotb0 = nand(ck0, ck270), slot0 = nor(ck180, ck90)
+Nnslotb_open0 slotb0 ck0 nand0 vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ opening edge; the 6+6 stack pulls 14 pass-gate fins low in 9 ps at ss
+Nnslotb_close0 nand0 ck270 vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ same size as the opening device
+Npslotb_close0 slotb0 ck270 vdd vdd pmos_slvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perim+end_perim} pdej={5*fin_perim+end_perim} $ closing edge, one device, faster than the opening stack
+Npslotb_open0 slotb0 ck0 vdd vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim} $ only holds slotb high once the closing device is off
+Npslot_open0 slot0 ck180 nor0 vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim} $ opening edge; the 8+8 stack pulls 8 pass-gate fins high in 9 ps at ss
+Npslot_close0 nor0 ck90 vdd vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim} $ same size as the opening device
+Nnslot_close0 slot0 ck90 vss vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim} $ closing edge, one device, faster than the opening stack
+Nnslot_open0 slot0 ck180 vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim} $ only holds slot low once the closing device is off
 
-Nnopen2 y2 ck180 ya2 vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ opens the slot; two of these per phase pin with the PMOS, 18 fins in all
-Nnclose2 ya2 ck90 yb2 vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ closes the slot, same size as the opening device
-Nndata2 yb2 s2 vss vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim} $ settled two slots before use; 6 fins on the s pin with the PMOS
-Npopen2 y2 ck180 vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ single pull-up, fast without more clock load
-Npclose2 y2 ck90 vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ single pull-up, fast without more clock load
-Npdata2 y2 s2 vdd vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim} $ only needs to hold y high between slots
+* slot 1: slotb1 = nand(ck90, ck0), slot1 = nor(ck270, ck180)
+Nnslotb_open1 slotb1 ck90 nand1 vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ opening edge; the 6+6 stack pulls 14 pass-gate fins low in 9 ps at ss
+Nnslotb_close1 nand1 ck0 vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ same size as the opening device
+Npslotb_close1 slotb1 ck0 vdd vdd pmos_slvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perim+end_perim} pdej={5*fin_perim+end_perim} $ closing edge, one device, faster than the opening stack
+Npslotb_open1 slotb1 ck90 vdd vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim} $ only holds slotb high once the closing device is off
+Npslot_open1 slot1 ck270 nor1 vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim} $ opening edge; the 8+8 stack pulls 8 pass-gate fins high in 9 ps at ss
+Npslot_close1 nor1 ck180 vdd vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim} $ same size as the opening device
+Nnslot_close1 slot1 ck180 vss vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim} $ closing edge, one device, faster than the opening stack
+Nnslot_open1 slot1 ck270 vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim} $ only holds slot low once the closing device is off
 
-Nnopen3 y3 ck270 ya3 vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ opens the slot; two of these per phase pin with the PMOS, 18 fins in all
-Nnclose3 ya3 ck180 yb3 vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ closes the slot, same size as the opening device
-Nndata3 yb3 s3 vss vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim} $ settled two slots before use; 6 fins on the s pin with the PMOS
-Npopen3 y3 ck270 vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ single pull-up, fast without more clock load
-Npclose3 y3 ck180 vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ single pull-up, fast without more clock load
-Npdata3 y3 s3 vdd vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim} $ only needs to hold y high between slots
+* slot 2: slotb2 = nand(ck180, ck90), slot2 = nor(ck0, ck270)
+Nnslotb_open2 slotb2 ck180 nand2 vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ opening edge; the 6+6 stack pulls 14 pass-gate fins low in 9 ps at ss
+Nnslotb_close2 nand2 ck90 vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ same size as the opening device
+Npslotb_close2 slotb2 ck90 vdd vdd pmos_slvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perim+end_perim} pdej={5*fin_perim+end_perim} $ closing edge, one device, faster than the opening stack
+Npslotb_open2 slotb2 ck180 vdd vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim} $ only holds slotb high once the closing device is off
+Npslot_open2 slot2 ck0 nor2 vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim} $ opening edge; the 8+8 stack pulls 8 pass-gate fins high in 9 ps at ss
+Npslot_close2 nor2 ck270 vdd vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim} $ same size as the opening device
+Nnslot_close2 slot2 ck270 vss vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim} $ closing edge, one device, faster than the opening stack
+Nnslot_open2 slot2 ck0 vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim} $ only holds slot low once the closing device is off
 
-* NAND4: z is the selected bit
-* The pull-down is split into two stacks in opposite order. In one stack the last input to switch
-* charges the nodes below it, so a single stack gave each slot its own delay (8 ps spread at tt).
-Nnup0 z y0 zup1 vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ two stacks of 6 fins balance the fall against the rise
-Nnup1 zup1 y1 zup2 vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ two stacks of 6 fins balance the fall against the rise
-Nnup2 zup2 y2 zup3 vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ two stacks of 6 fins balance the fall against the rise
-Nnup3 zup3 y3 vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ two stacks of 6 fins balance the fall against the rise
-Nndown3 z y3 zdown1 vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ two stacks of 6 fins balance the fall against the rise
-Nndown2 zdown1 y2 zdown2 vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ two stacks of 6 fins balance the fall against the rise
-Nndown1 zdown2 y1 zdown3 vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ two stacks of 6 fins balance the fall against the rise
-Nndown0 zdown3 y0 vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ two stacks of 6 fins balance the fall against the rise
-Npz0 z y0 vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ rise matched to the split pull-down
-Npz1 z y1 vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ rise matched to the split pull-down
-Npz2 z y2 vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ rise matched to the split pull-down
-Npz3 z y3 vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ rise matched to the split pull-down
+* slot 3: slotb3 = nand(ck270, ck180), slot3 = nor(ck90, ck0)
+Nnslotb_open3 slotb3 ck270 nand3 vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ opening edge; the 6+6 stack pulls 14 pass-gate fins low in 9 ps at ss
+Nnslotb_close3 nand3 ck180 vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ same size as the opening device
+Npslotb_close3 slotb3 ck180 vdd vdd pmos_slvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perim+end_perim} pdej={5*fin_perim+end_perim} $ closing edge, one device, faster than the opening stack
+Npslotb_open3 slotb3 ck270 vdd vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim} $ only holds slotb high once the closing device is off
+Npslot_open3 slot3 ck90 nor3 vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim} $ opening edge; the 8+8 stack pulls 8 pass-gate fins high in 9 ps at ss
+Npslot_close3 nor3 ck0 vdd vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim} $ same size as the opening device
+Nnslot_close3 slot3 ck0 vss vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim} $ closing edge, one device, faster than the opening stack
+Nnslot_open3 slot3 ck90 vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim} $ only holds slot low once the closing device is off
 
-* splitter: zb drives the two output paths, one through an inverter and one through an always-on
-* transmission gate of about the same delay; a weak cross-coupled pair pulls the two halves together
-Nnzb zb z vss vss nmos_slvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim+end_perim} pdej={10*fin_perim+end_perim} $ drives the inverter, the transmission gate and its 2.4 fF output load
-Npzb zb z vdd vdd pmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+end_perim} pdej={12*fin_perim+end_perim} $ drives the inverter, the transmission gate and its 2.4 fF output load
-Nntrue ztrue zb vss vss nmos_slvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim+end_perim} pdej={10*fin_perim+end_perim} $ sized with the gate below for q and qb crossings within 3 ps
-Nptrue ztrue zb vdd vdd pmos_slvt l=20n nfin=11 asej={11*fin_area} adej={11*fin_area} psej={11*fin_perim+end_perim} pdej={11*fin_perim+end_perim} $ sized with the gate below for q and qb crossings within 3 ps
-Nnpass zcomp vdd zb vss nmos_slvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim+end_perim} pdej={10*fin_perim+end_perim} $ always on, stands in for one inverter delay
-Nppass zcomp vss zb vdd pmos_slvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim+end_perim} pdej={10*fin_perim+end_perim} $ always on, stands in for one inverter delay
-Nnholdt ztrue zcomp vss vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim} $ weak, aligns the two halves without slowing them
-Npholdt ztrue zcomp vdd vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim} $ weak, aligns the two halves without slowing them
-Nnholdc zcomp ztrue vss vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim} $ weak, aligns the two halves without slowing them
-Npholdc zcomp ztrue vdd vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim} $ weak, aligns the two halves without slowing them
+* data of slot k: dtrue = s two inverters on, dcomp = not s three inverters on. The pre mux uses a
+* stream in the slot after the one it changes in, so dcomp settles only about 5 ps before the pulse at ss;
+* the third stage keeps the load on each s pin to 11 fins.
+Nnsb0 sb0 s0 vss vss nmos_slvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perim+end_perim} pdej={5*fin_perim+end_perim} $ 11 fins on each s pin, 33 for the three muxes on a stream
+Npsb0 sb0 s0 vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ 11 fins on each s pin, 33 for the three muxes on a stream
+Nndtrue0 dtrue0 sb0 vss vss nmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+end_perim} pdej={12*fin_perim+end_perim} $ drives the true bus through its pass gate; a weaker source slows the bus edge
+Npdtrue0 dtrue0 sb0 vdd vdd pmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+end_perim} pdej={12*fin_perim+end_perim} $ drives the true bus through its pass gate; a weaker source slows the bus edge
+Nnsr0 sr0 sb0 vss vss nmos_slvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perim+end_perim} pdej={5*fin_perim+end_perim} $ drives the 24-fin complement source
+Npsr0 sr0 sb0 vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ drives the 24-fin complement source
+Nndcomp0 dcomp0 sr0 vss vss nmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+end_perim} pdej={12*fin_perim+end_perim} $ source of the complement bus, as dtrue
+Npdcomp0 dcomp0 sr0 vdd vdd pmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+end_perim} pdej={12*fin_perim+end_perim} $ source of the complement bus, as dtrue
+Nnsb1 sb1 s1 vss vss nmos_slvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perim+end_perim} pdej={5*fin_perim+end_perim} $ 11 fins on each s pin, 33 for the three muxes on a stream
+Npsb1 sb1 s1 vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ 11 fins on each s pin, 33 for the three muxes on a stream
+Nndtrue1 dtrue1 sb1 vss vss nmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+end_perim} pdej={12*fin_perim+end_perim} $ drives the true bus through its pass gate; a weaker source slows the bus edge
+Npdtrue1 dtrue1 sb1 vdd vdd pmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+end_perim} pdej={12*fin_perim+end_perim} $ drives the true bus through its pass gate; a weaker source slows the bus edge
+Nnsr1 sr1 sb1 vss vss nmos_slvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perim+end_perim} pdej={5*fin_perim+end_perim} $ drives the 24-fin complement source
+Npsr1 sr1 sb1 vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ drives the 24-fin complement source
+Nndcomp1 dcomp1 sr1 vss vss nmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+end_perim} pdej={12*fin_perim+end_perim} $ source of the complement bus, as dtrue
+Npdcomp1 dcomp1 sr1 vdd vdd pmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+end_perim} pdej={12*fin_perim+end_perim} $ source of the complement bus, as dtrue
+Nnsb2 sb2 s2 vss vss nmos_slvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perim+end_perim} pdej={5*fin_perim+end_perim} $ 11 fins on each s pin, 33 for the three muxes on a stream
+Npsb2 sb2 s2 vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ 11 fins on each s pin, 33 for the three muxes on a stream
+Nndtrue2 dtrue2 sb2 vss vss nmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+end_perim} pdej={12*fin_perim+end_perim} $ drives the true bus through its pass gate; a weaker source slows the bus edge
+Npdtrue2 dtrue2 sb2 vdd vdd pmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+end_perim} pdej={12*fin_perim+end_perim} $ drives the true bus through its pass gate; a weaker source slows the bus edge
+Nnsr2 sr2 sb2 vss vss nmos_slvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perim+end_perim} pdej={5*fin_perim+end_perim} $ drives the 24-fin complement source
+Npsr2 sr2 sb2 vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ drives the 24-fin complement source
+Nndcomp2 dcomp2 sr2 vss vss nmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+end_perim} pdej={12*fin_perim+end_perim} $ source of the complement bus, as dtrue
+Npdcomp2 dcomp2 sr2 vdd vdd pmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+end_perim} pdej={12*fin_perim+end_perim} $ source of the complement bus, as dtrue
+Nnsb3 sb3 s3 vss vss nmos_slvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perim+end_perim} pdej={5*fin_perim+end_perim} $ 11 fins on each s pin, 33 for the three muxes on a stream
+Npsb3 sb3 s3 vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ 11 fins on each s pin, 33 for the three muxes on a stream
+Nndtrue3 dtrue3 sb3 vss vss nmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+end_perim} pdej={12*fin_perim+end_perim} $ drives the true bus through its pass gate; a weaker source slows the bus edge
+Npdtrue3 dtrue3 sb3 vdd vdd pmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+end_perim} pdej={12*fin_perim+end_perim} $ drives the true bus through its pass gate; a weaker source slows the bus edge
+Nnsr3 sr3 sb3 vss vss nmos_slvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perim+end_perim} pdej={5*fin_perim+end_perim} $ drives the 24-fin complement source
+Npsr3 sr3 sb3 vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ drives the 24-fin complement source
+Nndcomp3 dcomp3 sr3 vss vss nmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+end_perim} pdej={12*fin_perim+end_perim} $ source of the complement bus, as dtrue
+Npdcomp3 dcomp3 sr3 vdd vdd pmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+end_perim} pdej={12*fin_perim+end_perim} $ source of the complement bus, as dtrue
 
-* outputs
-Nnqb qb ztrue vss vss nmos_slvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perim+end_perim} pdej={20*fin_perim+end_perim} $ 16 fF of driver data pins and route, 12 ps edges at tt
-Npqb qb ztrue vdd vdd pmos_slvt l=20n nfin=22 asej={22*fin_area} adej={22*fin_area} psej={22*fin_perim+end_perim} pdej={22*fin_perim+end_perim} $ 16 fF of driver data pins and route, 12 ps edges at tt
-Nnq q zcomp vss vss nmos_slvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perim+end_perim} pdej={20*fin_perim+end_perim} $ 16 fF of driver data pins and route, 12 ps edges at tt
-Npq q zcomp vdd vdd pmos_slvt l=20n nfin=22 asej={22*fin_area} adej={22*fin_area} psej={22*fin_perim+end_perim} pdej={22*fin_perim+end_perim} $ 16 fF of driver data pins and route, 12 ps edges at tt
+* pass gates onto the buses; 7 PMOS to 4 NMOS fins gives equal bus rise and fall at every corner,
+* and wider gates add more junction to the bus than they take off its resistance
+Nntrue0 bus_true slot0 dtrue0 vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim} $ the junctions of four pass gates set the bus edge
+Nptrue0 bus_true slotb0 dtrue0 vdd pmos_slvt l=20n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perim+end_perim} pdej={7*fin_perim+end_perim} $ the junctions of four pass gates set the bus edge
+Nncomp0 bus_comp slot0 dcomp0 vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim} $ as the true pass gate
+Npcomp0 bus_comp slotb0 dcomp0 vdd pmos_slvt l=20n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perim+end_perim} pdej={7*fin_perim+end_perim} $ as the true pass gate
+Nntrue1 bus_true slot1 dtrue1 vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim} $ the junctions of four pass gates set the bus edge
+Nptrue1 bus_true slotb1 dtrue1 vdd pmos_slvt l=20n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perim+end_perim} pdej={7*fin_perim+end_perim} $ the junctions of four pass gates set the bus edge
+Nncomp1 bus_comp slot1 dcomp1 vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim} $ as the true pass gate
+Npcomp1 bus_comp slotb1 dcomp1 vdd pmos_slvt l=20n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perim+end_perim} pdej={7*fin_perim+end_perim} $ as the true pass gate
+Nntrue2 bus_true slot2 dtrue2 vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim} $ the junctions of four pass gates set the bus edge
+Nptrue2 bus_true slotb2 dtrue2 vdd pmos_slvt l=20n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perim+end_perim} pdej={7*fin_perim+end_perim} $ the junctions of four pass gates set the bus edge
+Nncomp2 bus_comp slot2 dcomp2 vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim} $ as the true pass gate
+Npcomp2 bus_comp slotb2 dcomp2 vdd pmos_slvt l=20n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perim+end_perim} pdej={7*fin_perim+end_perim} $ as the true pass gate
+Nntrue3 bus_true slot3 dtrue3 vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim} $ the junctions of four pass gates set the bus edge
+Nptrue3 bus_true slotb3 dtrue3 vdd pmos_slvt l=20n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perim+end_perim} pdej={7*fin_perim+end_perim} $ the junctions of four pass gates set the bus edge
+Nncomp3 bus_comp slot3 dcomp3 vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim} $ as the true pass gate
+Npcomp3 bus_comp slotb3 dcomp3 vdd pmos_slvt l=20n nfin=7 asej={7*fin_area} adej={7*fin_area} psej={7*fin_perim+end_perim} pdej={7*fin_perim+end_perim} $ as the true pass gate
 
-Cw_y0 y0 vss {wire_c}
-Cw_ya0 ya0 vss {wire_c}
-Cw_yb0 yb0 vss {wire_c}
-Cw_y1 y1 vss {wire_c}
-Cw_ya1 ya1 vss {wire_c}
-Cw_yb1 yb1 vss {wire_c}
-Cw_y2 y2 vss {wire_c}
-Cw_ya2 ya2 vss {wire_c}
-Cw_yb2 yb2 vss {wire_c}
-Cw_y3 y3 vss {wire_c}
-Cw_ya3 ya3 vss {wire_c}
-Cw_yb3 yb3 vss {wire_c}
-Cw_zup1 zup1 vss {wire_c}
-Cw_zup2 zup2 vss {wire_c}
-Cw_zup3 zup3 vss {wire_c}
-Cw_zdown1 zdown1 vss {wire_c}
-Cw_zdown2 zdown2 vss {wire_c}
-Cw_zdown3 zdown3 vss {wire_c}
-Cw_z z vss {wire_c}
-Cw_zb zb vss {wire_c}
-Cw_true ztrue vss {wire_c}
-Cw_comp zcomp vss {wire_c}
+* outputs; the two halves are the same circuit on opposite data, so q and qb stay aligned without
+* a cross-coupled pair
+Nnmid_true mid_true bus_true vss vss nmos_slvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perim+end_perim} pdej={5*fin_perim+end_perim} $ drives the 34-fin output stage
+Npmid_true mid_true bus_true vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ drives the 34-fin output stage
+Nnq q mid_true vss vss nmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+end_perim} pdej={16*fin_perim+end_perim} $ 16 driver-cell pins of 5 fins and a stub each, about 7 fF, 11 ps edges at ss
+Npq q mid_true vdd vdd pmos_slvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_perim+end_perim} pdej={18*fin_perim+end_perim} $ 16 driver-cell pins of 5 fins and a stub each, about 7 fF, 11 ps edges at ss
+Nnmid_comp mid_comp bus_comp vss vss nmos_slvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perim+end_perim} pdej={5*fin_perim+end_perim} $ as the true half
+Npmid_comp mid_comp bus_comp vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ as the true half
+Nnqb qb mid_comp vss vss nmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+end_perim} pdej={16*fin_perim+end_perim} $ as the true half
+Npqb qb mid_comp vdd vdd pmos_slvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_perim+end_perim} pdej={18*fin_perim+end_perim} $ as the true half
+
+Cw_slot0 slot0 vss {wire_c}
+Cw_slotb0 slotb0 vss {wire_c}
+Cw_nand0 nand0 vss {wire_c}
+Cw_nor0 nor0 vss {wire_c}
+Cw_sb0 sb0 vss {wire_c}
+Cw_sr0 sr0 vss {wire_c}
+Cw_dtrue0 dtrue0 vss {wire_c}
+Cw_dcomp0 dcomp0 vss {wire_c}
+Cw_slot1 slot1 vss {wire_c}
+Cw_slotb1 slotb1 vss {wire_c}
+Cw_nand1 nand1 vss {wire_c}
+Cw_nor1 nor1 vss {wire_c}
+Cw_sb1 sb1 vss {wire_c}
+Cw_sr1 sr1 vss {wire_c}
+Cw_dtrue1 dtrue1 vss {wire_c}
+Cw_dcomp1 dcomp1 vss {wire_c}
+Cw_slot2 slot2 vss {wire_c}
+Cw_slotb2 slotb2 vss {wire_c}
+Cw_nand2 nand2 vss {wire_c}
+Cw_nor2 nor2 vss {wire_c}
+Cw_sb2 sb2 vss {wire_c}
+Cw_sr2 sr2 vss {wire_c}
+Cw_dtrue2 dtrue2 vss {wire_c}
+Cw_dcomp2 dcomp2 vss {wire_c}
+Cw_slot3 slot3 vss {wire_c}
+Cw_slotb3 slotb3 vss {wire_c}
+Cw_nand3 nand3 vss {wire_c}
+Cw_nor3 nor3 vss {wire_c}
+Cw_sb3 sb3 vss {wire_c}
+Cw_sr3 sr3 vss {wire_c}
+Cw_dtrue3 dtrue3 vss {wire_c}
+Cw_dcomp3 dcomp3 vss {wire_c}
+Cw_bus_true bus_true vss {wire_c}
+Cw_bus_comp bus_comp vss {wire_c}
+Cw_mid_true mid_true vss {wire_c}
+Cw_mid_comp mid_comp vss {wire_c}
 Cw_q q vss {wire_c}
 Cw_qb qb vss {wire_c}
 .ends mux_4to1
