@@ -100,12 +100,25 @@ aout [qd] [q] sa_out
 
 
 def mux_4to1(ck0_late_ps=0.0, q_rise_ps=2.0, q_fall_ps=2.0, qb_rise_ps=2.0, qb_fall_ps=2.0,
-             edge_rise_ps=10.0, edge_fall_ps=10.0, swap=False, q_net="q", qb_net="qb", load_ohm=7000):
-    """Quarter-rate 4:1 mux in gates. Slot k starts on the rising edge of ck(90k), so ck0_late_ps
+             edge_rise_ps=10.0, edge_fall_ps=10.0, swap=False, q_net="q", qb_net="qb", load_ohm=7000,
+             slot_edge_ps=6.0, bus_edge_ps=8.0, data_delay_ps=5.0, data_edge_ps=6.0):
+    """Quarter-rate 4:1 mux in gates. Slot k opens on the rising edge of ck(90k), so ck0_late_ps
     shortens slot 0 and lengthens slot 3 by that much. q and qb have their own delays for each edge,
     and a resistor across the supply draws a known current. swap sends s1 in slot 2 and s2 in slot 1.
-    Every inverter is paired with a buffer of the same delay, so the ideal stand-in has equal slots and no skew."""
+    Every inverter is paired with a buffer of the same delay, so the ideal stand-in has equal slots and
+    no skew. The internal nets of the transistor mux are driven with set edges: slot and slotb carry
+    the slot pulses, bus_true, bus_comp, mid_true and mid_comp the selected bit, and sb, sr, dtrue and
+    dcomp the streams data_delay_ps after they change."""
     first, second = ("s2", "s1") if swap else ("s1", "s2")
+    slots = "\n".join(
+        f"a{k} [d{k} o{k}] p{k} sa_and\n"
+        f"aopen{k} [b{k} n{(k + 1) % 4}] o{k} sa_and\n"
+        f"aopenb{k} o{k} ob{k} sa_inv\n"
+        f"adelay{k} d{k} dd{k} sa_data\n"
+        f"adatab{k} dd{k} ddb{k} sa_inv\n"
+        f"aslots{k} [o{k} ob{k}] [slot{k} slotb{k}] sa_slot\n"
+        f"adata{k} [ddb{k} dd{k} dd{k} ddb{k}] [sb{k} sr{k} dtrue{k} dcomp{k}] sa_stream"
+        for k in range(4))
     return f""".subckt mux_4to1 s0 s1 s2 s3 ck0 ck90 ck180 ck270 q qb vdd vss
 {BRIDGES}.model sa_late d_buffer(rise_delay={1 + ck0_late_ps}p fall_delay={1 + ck0_late_ps}p)
 .model sa_wire d_buffer(rise_delay=1p fall_delay=1p)
@@ -113,29 +126,31 @@ def mux_4to1(ck0_late_ps=0.0, q_rise_ps=2.0, q_fall_ps=2.0, qb_rise_ps=2.0, qb_f
 .model sa_buf d_buffer(rise_delay=1e-13 fall_delay=1e-13)
 .model sa_and d_and(rise_delay=1e-13 fall_delay=1e-13)
 .model sa_or d_or(rise_delay=1e-13 fall_delay=1e-13)
+.model sa_data d_buffer(rise_delay={data_delay_ps}p fall_delay={data_delay_ps}p)
 .model sa_q d_buffer(rise_delay={q_rise_ps}p fall_delay={q_fall_ps}p)
 .model sa_qb d_buffer(rise_delay={qb_rise_ps}p fall_delay={qb_fall_ps}p)
 .model sa_drive dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 t_rise={edge_rise_ps}p t_fall={edge_fall_ps}p)
+.model sa_slot dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 t_rise={slot_edge_ps}p t_fall={slot_edge_ps}p)
+.model sa_bus dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 t_rise={bus_edge_ps}p t_fall={bus_edge_ps}p)
+.model sa_stream dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 t_rise={data_edge_ps}p t_fall={data_edge_ps}p)
 ain [s0 {first} {second} s3 ck0 ck90 ck180 ck270] [d0 d1 d2 d3 e0 e90 e180 e270] sa_in
 alate e0 c0 sa_late
 a90 e90 c90 sa_wire
 a180 e180 c180 sa_wire
 a270 e270 c270 sa_wire
 ab0 c0 b0 sa_buf
-ab90 c90 b90 sa_buf
-ab180 c180 b180 sa_buf
-ab270 c270 b270 sa_buf
+ab1 c90 b1 sa_buf
+ab2 c180 b2 sa_buf
+ab3 c270 b3 sa_buf
 an0 c0 n0 sa_inv
-an90 c90 n90 sa_inv
-an180 c180 n180 sa_inv
-an270 c270 n270 sa_inv
-a0 [d0 b0 n90] p0 sa_and
-a1 [d1 b90 n180] p1 sa_and
-a2 [d2 b180 n270] p2 sa_and
-a3 [d3 b270 n0] p3 sa_and
+an1 c90 n1 sa_inv
+an2 c180 n2 sa_inv
+an3 c270 n3 sa_inv
+{slots}
 aor [p0 p1 p2 p3] sel sa_or
 atrue sel selt sa_buf
 ainv sel selb sa_inv
+abus [selt selb selb selt] [bus_true bus_comp mid_true mid_comp] sa_bus
 aq selt qd sa_q
 aqb selb qbd sa_qb
 aout [qd qbd] [{q_net} {qb_net}] sa_drive
@@ -144,13 +159,36 @@ rsupply vdd vss {load_ohm}
 """
 
 
+def mux_4to1_analog(tau_ps=2.0):
+    """Quarter-rate 4:1 mux from behavioural sources, for benches that run several analyses: slot k
+    is open while ck(90k) is high and ck(90k+90) low, and q and qb follow the selected stream through
+    an RC of tau_ps. XSPICE gates keep their state from one analysis to the next, so they cannot
+    stand in there."""
+    high = "(0.5*(1 + tanh(100*(v({net}) - vdd/2))))"
+    phases = ("ck0", "ck90", "ck180", "ck270")
+    terms = " + ".join(
+        f"{high.format(net=phases[k])}*(1 - {high.format(net=phases[(k + 1) % 4])})*{high.format(net=f's{k}')}"
+        for k in range(4))
+    return f""".subckt mux_4to1 s0 s1 s2 s3 ck0 ck90 ck180 ck270 q qb vdd vss
+bsel sel vss V=vdd*({terms})
+bselb selb vss V=vdd - v(sel)
+rq sel q 1k
+cq q vss {tau_ps}f
+rqb selb qb 1k
+cqb qb vss {tau_ps}f
+.ends mux_4to1
+"""
+
+
 def driver_cell(r_pu="64000/(code+40)", r_pd="70000/(code+57.5)", post_inverted=True, connected=True,
-                pin_cap_ff=(0.0, 0.0), pad_cap_ff=(0.0, 0.0), gate_tau_ps=(4.0, 4.0, 4.0, 4.0), idle_ohm=1e12):
+                pin_cap_ff=(0.0, 0.0), pad_cap_ff=(0.0, 0.0), gate_tau_ps=(4.0, 4.0, 4.0, 4.0), idle_ohm=1e12,
+                other_pin_cap_ff=0.0):
     """Two ideal halves whose legs follow the given resistance laws of the trim code (times rspread).
 
     Each gate node is a clean step through an RC of the given time constant, so its 20-80% edge is
     ln(4) times that constant. pin_cap_ff loads main and mainb, pad_cap_ff padp and padn, and idle_ohm
-    ties each pad to vss in every mode, all per cell. connected=False sends the N half to a dummy node.
+    ties each pad to vss in every mode, all per cell. other_pin_cap_ff loads the pre and post pins.
+    connected=False sends the N half to a dummy node.
     """
     post_p = "postb" if post_inverted else "post"
     pad_n = "padn" if connected else "nowhere"
@@ -187,6 +225,7 @@ def driver_cell(r_pu="64000/(code+40)", r_pd="70000/(code+57.5)", post_inverted=
         "bsharpn sharpn vss V=0.5*(1 + tanh(400*(v(seln) - vdd/2)))",
         f"cpin_main main vss {{{pin_cap_ff[0]}f*cells}}",
         f"cpin_mainb mainb vss {{{pin_cap_ff[1]}f*cells}}",
+        *(f"cpin_{pin} {pin} vss {{{other_pin_cap_ff}f*cells}}" for pin in ("pre", "preb", "post", "postb")),
         f"cpad_p padp vss {{{pad_cap_ff[0]}f*cells}}",
         f"cpad_n padn vss {{{pad_cap_ff[1]}f*cells}}",
         f"ridle_p padp vss {{{idle_ohm}/cells}}",

@@ -41,8 +41,13 @@ def test_leg_open_pad_gives_no_code():
     assert "leg_code_margin_worst" not in figures
 
 
+def cell_deck(**options):
+    """The cell bench drives the cells from three muxes on four phase buffers."""
+    return s.clock_buffer(20) + s.mux_4to1_analog() + s.driver_cell(r_pu="800", r_pd="800", **options)
+
+
 def cell_figures(**options):
-    figures, _ = run("driver_cell.sp", s.driver_cell(r_pu="800", r_pd="800", **options))
+    figures, _ = run("driver_cell.sp", cell_deck(**options))
     return figures
 
 
@@ -98,8 +103,7 @@ def test_cell_gate_edge_worst_of_four(taus):
 
 
 def test_cell_missing_gate_gives_no_edge():
-    deck = s.driver_cell(r_pu="800", r_pd="800").replace("rpulldown_n pulldown_n_step pulldown_n 1k",
-                                                          "rpulldown_n pulldown_n_step pulldown_n 1g")
+    deck = cell_deck().replace("rpulldown_n pulldown_n_step pulldown_n 1k", "rpulldown_n pulldown_n_step pulldown_n 1g")
     figures, _ = run("driver_cell.sp", deck)
     assert "driver_gate_edge_ps" not in figures
 

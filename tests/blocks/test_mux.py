@@ -1,60 +1,176 @@
-"""Known-answer tests of the mux_4to1 bench measurements, run around ideal stand-ins."""
+"""Known-answer tests of the mux bench and its figures, run around ideal stand-ins."""
+import os
+import subprocess
+import sys
+
 import pytest
 
 import standins as s
-from harness import run
+from harness import DONE, FIGURE, ROOT, bench_body
+
+POST = ROOT / "benches" / "blocks" / "mux_4to1.py"
 
 
-def mux_bench(**options):
-    return run("mux_4to1.sp", s.clock_buffer(20) + s.mux_4to1(**options))
+def fine_steps(body):
+    """The stand-ins' adc bridges add up to one time step of jitter, so they run at 0.2 ps."""
+    lines = body.splitlines()
+    steps = [index for index, line in enumerate(lines) if line.startswith(".tran ")]
+    assert len(steps) == 1
+    fields = lines[steps[0]].split()
+    lines[steps[0]] = f".tran 0.2p {fields[2]} 0 0.2p uic"
+    return "\n".join(lines)
 
 
-def test_mux_ideal_slots_known():
-    figures, _ = mux_bench()
+def run_bench(folder, mux=None, edit=None, buffer_ps=20):
+    """The mux deck around stand-ins in folder, then its post script; returns figures and exit code."""
+    standins = (s.clock_buffer(buffer_ps) + s.divider_tspc(20) + s.retime_flop(5, 5) + s.retime_latch(5, 5) +
+                (mux or s.mux_4to1()) +
+                s.driver_cell(r_pu="800", r_pd="800", pin_cap_ff=(0.4, 0.4), other_pin_cap_ff=0.4))
+    body = fine_steps(bench_body("mux_4to1.sp"))
+    if edit:
+        body = edit(body)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "run.sp").write_text(s.HEADER + standins + "\n" + body + "\n")
+    deck = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / "run.log").write_text(deck.stdout + deck.stderr)
+    if deck.returncode != 0 or not DONE.search(deck.stdout + deck.stderr):
+        raise RuntimeError("mux deck did not run:\n" + deck.stdout[-2000:] + deck.stderr[-2000:])
+    return post(folder)
+
+
+def post(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="0.7")
+    result = subprocess.run([sys.executable, str(POST)], cwd=ROOT, capture_output=True, text=True, env=env)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures, result.returncode
+
+
+@pytest.fixture(scope="module")
+def ideal(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ideal")
+    figures, code = run_bench(folder)
+    assert code == 0
+    return folder, figures
+
+
+def test_ideal_slots_known(ideal):
+    _, figures = ideal
     assert figures["mux_bit_errors"] == 0
     assert figures["mux_glitches"] == 0
-    assert figures["mux_slot_min_ps"] == pytest.approx(40.0, abs=0.5)
-    assert figures["mux_slot_max_ps"] == pytest.approx(40.0, abs=0.5)
+    assert figures["mux_unsettled"] == 0
+    for name in ("slot", "prbs", "isolated_one", "isolated_zero"):
+        assert figures[f"mux_{name}_min_ps"] == pytest.approx(40.0, abs=0.5)
+        assert figures[f"mux_{name}_max_ps"] == pytest.approx(40.0, abs=0.5)
     assert figures["mux_skew_ps"] == pytest.approx(0.0, abs=0.3)
-    # a 7 kohm resistor in each of the two stand-ins
-    assert figures["mux_supply_ua"] == pytest.approx(2 * 700 / 7, rel=0.01)
+    # 20 ps line, 1 ps wire, 2 ps output buffer and half the 10 ps ramp, plus the bridges' own delays
+    assert 28 <= figures["mux_delay_ps"] <= 36
+    # three stand-ins, each a 7 kohm resistor across 0.7 V
+    assert figures["mux_supply_ua"] == pytest.approx(3 * 700 / 7, rel=0.01)
+    assert figures["cpu_s"] >= 0
 
 
-def test_mux_late_slot_edge_moves_both_widths():
-    figures, _ = mux_bench(ck0_late_ps=3)
+def test_ideal_edges_known(ideal):
+    _, figures = ideal
+    # 20-80% of a linear ramp is 0.6 of it: outputs ramp in 10 ps, the bus nets in 8 ps
+    assert figures["mux_edge_output_ps"] == pytest.approx(6.0, abs=0.3)
+    assert figures["mux_edge_internal_ps"] == pytest.approx(4.8, abs=0.3)
+    assert figures["mux_edge_ps"] == pytest.approx(6.0, abs=0.3)
+
+
+def test_late_slot_edge_moves_both_widths(tmp_path):
+    figures, _ = run_bench(tmp_path, s.mux_4to1(ck0_late_ps=3))
     assert figures["mux_bit_errors"] == 0
     assert figures["mux_slot_min_ps"] == pytest.approx(37.0, abs=0.5)
     assert figures["mux_slot_max_ps"] == pytest.approx(43.0, abs=0.5)
+    # a late slot 0 start makes the single one in slot 0 short and the single zero in slot 3 long
+    assert figures["mux_isolated_one_min_ps"] == pytest.approx(37.0, abs=0.5)
+    assert figures["mux_isolated_zero_max_ps"] == pytest.approx(43.0, abs=0.5)
 
 
 @pytest.mark.parametrize("qb_rise, qb_fall", [(3.5, 1.0), (1.0, 3.5)])
-def test_mux_skew_worst_of_both_edges(qb_rise, qb_fall):
-    figures, _ = mux_bench(qb_rise_ps=2 + qb_rise, qb_fall_ps=2 + qb_fall)
+def test_skew_worst_of_both_edges(tmp_path, qb_rise, qb_fall):
+    figures, _ = run_bench(tmp_path, s.mux_4to1(qb_rise_ps=2 + qb_rise, qb_fall_ps=2 + qb_fall))
     assert figures["mux_skew_ps"] == pytest.approx(3.5, abs=0.3)
 
 
-def test_mux_skew_sign_ignored():
-    figures, _ = mux_bench(q_rise_ps=4.5, q_fall_ps=4.5)
+def test_skew_sign_ignored_and_delay_is_the_later_output(ideal, tmp_path):
+    _, reference = ideal
+    figures, _ = run_bench(tmp_path, s.mux_4to1(q_rise_ps=4.5, q_fall_ps=4.5))
     assert figures["mux_skew_ps"] == pytest.approx(2.5, abs=0.3)
+    assert figures["mux_delay_ps"] - reference["mux_delay_ps"] == pytest.approx(2.5, abs=0.3)
+
+
+def test_delay_counts_from_the_bench_phase(ideal, tmp_path):
+    _, reference = ideal
+    figures, _ = run_bench(tmp_path, buffer_ps=30)
+    assert figures["mux_delay_ps"] - reference["mux_delay_ps"] == pytest.approx(10.0, abs=0.3)
+    assert figures["mux_slot_min_ps"] == pytest.approx(40.0, abs=0.5)
 
 
 @pytest.mark.parametrize("rise, fall", [(10, 15), (15, 10)])
-def test_mux_edge_worst_of_both(rise, fall):
-    figures, _ = mux_bench(edge_rise_ps=rise, edge_fall_ps=fall)
-    # 20-80% of a linear ramp is 0.6 of the ramp
-    assert figures["mux_edge_ps"] == pytest.approx(0.6 * 15, abs=0.3)
+def test_output_edge_worst_of_both(tmp_path, rise, fall):
+    figures, _ = run_bench(tmp_path, s.mux_4to1(edge_rise_ps=rise, edge_fall_ps=fall))
+    assert figures["mux_edge_output_ps"] == pytest.approx(0.6 * 15, abs=0.3)
 
 
-def test_mux_swapped_slots_are_caught():
-    figures, _ = mux_bench(swap=True)
+@pytest.mark.parametrize("slot_edge, bus_edge", [(12, 8), (8, 12)])
+def test_internal_edge_worst_of_nodes(tmp_path, slot_edge, bus_edge):
+    figures, _ = run_bench(tmp_path, s.mux_4to1(slot_edge_ps=slot_edge, bus_edge_ps=bus_edge))
+    assert figures["mux_edge_internal_ps"] == pytest.approx(0.6 * 12, abs=0.3)
+    assert figures["mux_edge_ps"] == pytest.approx(0.6 * 12, abs=0.3)
+
+
+def test_data_margins_follow_the_data_delay(tmp_path):
+    early, _ = run_bench(tmp_path, s.mux_4to1(data_delay_ps=4))
+    late, _ = run_bench(tmp_path, s.mux_4to1(data_delay_ps=10))
+    # later data leaves less setup before the next opening and more hold after the last closing
+    assert early["mux_data_setup_ps"] - late["mux_data_setup_ps"] == pytest.approx(6.0, abs=0.3)
+    assert late["mux_data_hold_ps"] - early["mux_data_hold_ps"] == pytest.approx(6.0, abs=0.3)
+    assert 0 < late["mux_data_setup_ps"] < 40
+    assert 0 < early["mux_data_hold_ps"] < 160
+
+
+def test_swapped_slots_are_caught(tmp_path):
+    figures, _ = run_bench(tmp_path, s.mux_4to1(swap=True))
     assert figures["mux_bit_errors"] > 0
-    assert "mux_slot_min_ps" not in figures
-    assert "mux_skew_ps" not in figures
+    for name in ("mux_slot_min_ps", "mux_skew_ps", "mux_edge_ps", "mux_delay_ps"):
+        assert name not in figures
 
 
 @pytest.mark.parametrize("q_net, qb_net", [("open", "qb"), ("q", "open")])
-def test_mux_disconnected_output_is_caught(q_net, qb_net):
-    figures, _ = mux_bench(q_net=q_net, qb_net=qb_net)
+def test_disconnected_output_is_caught(tmp_path, q_net, qb_net):
+    figures, _ = run_bench(tmp_path, s.mux_4to1(q_net=q_net, qb_net=qb_net))
     assert figures["mux_bit_errors"] > 0
     for name in ("mux_slot_min_ps", "mux_slot_max_ps", "mux_skew_ps", "mux_edge_ps", "mux_supply_ua"):
         assert name not in figures
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    figures, code = post(tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
+def test_truncated_waveform_file_fails(ideal, tmp_path):
+    folder, _ = ideal
+    lines = (folder / "mux_waves.txt").read_text().splitlines()
+    (tmp_path / "mux_waves.txt").write_text("\n".join(lines[:400] + [lines[400][:30]]) + "\n")
+    figures, code = post(tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
+def test_missing_internal_node_fails(ideal, tmp_path):
+    folder, _ = ideal
+    lines = (folder / "mux_waves.txt").read_text().splitlines()
+    names = lines[0].split()
+    drop = names.index("v(xmain.bus_true)")
+    kept = [" ".join(field for column, field in enumerate(line.split()) if column != drop) for line in lines]
+    (tmp_path / "mux_waves.txt").write_text("\n".join(kept) + "\n")
+    figures, code = post(tmp_path)
+    assert code != 0
+    assert figures == {}

@@ -1,0 +1,239 @@
+"""Known-answer tests of the mux timing measurement on synthetic waveforms."""
+import numpy as np
+import pytest
+
+from tura import bench_streams, mux_timing
+from tura.wave import MeasurementError
+
+VDD = 0.7
+UI = bench_streams.UI
+STEP = 0.1e-12
+
+
+def ramp_wave(time, events, edge):
+    """A rail-to-rail wave that starts low and moves linearly over `edge` at each (time, level)."""
+    wave = np.zeros_like(time)
+    level = 0.0
+    for at, new in events:
+        part = np.clip((time - at) / edge, 0, 1)
+        wave = np.where(time >= at, level + (new - level) * part, wave)
+        level = new
+    return VDD * wave
+
+
+def nrz(bits, delay, edge, offsets=None, time=None):
+    """Outputs for bits by slot: each change crosses mid-rail at slot start + delay + offset."""
+    offsets = offsets or {}
+    events = []
+    for n in range(1, len(bits)):
+        if bits[n] != bits[n - 1]:
+            centre = mux_timing.slot_start(n) + delay + offsets.get(n, 0.0)
+            events.append((centre - edge / 2, float(bits[n])))
+    level = float(bits[0])
+    wave = np.full_like(time, level * VDD)
+    for at, new in events:
+        part = np.clip((time - at) / edge, 0, 1)
+        wave = np.where(time >= at, VDD * (level + (new - level) * part), wave)
+        level = new
+    return wave
+
+
+def bench_time(bits):
+    return np.arange(0, mux_timing.slot_start(len(bits)) + 2 * UI, STEP)
+
+
+# crossings and edges
+
+def test_crossing_of_a_ramp():
+    time = np.arange(0, 100e-12, STEP)
+    wave = ramp_wave(time, [(40e-12, 1.0)], 10e-12)
+    at, rising = mux_timing.crossings(time, wave, VDD / 2)
+    assert at == pytest.approx([45e-12], abs=0.01e-12)
+    assert list(rising) == [True]
+
+
+@pytest.mark.parametrize("rise, fall", [(10e-12, 15e-12), (15e-12, 10e-12)])
+def test_edges_of_both_directions(rise, fall):
+    time = np.arange(0, 200e-12, STEP)
+    wave = ramp_wave(time, [(40e-12, 1.0)], rise) + ramp_wave(time, [(120e-12, -1.0)], fall)
+    found = mux_timing.edges(time, wave, VDD)
+    assert [edge.rising for edge in found] == [True, False]
+    # 20-80% of a linear ramp is 0.6 of it
+    assert found[0].width == pytest.approx(0.6 * rise, abs=0.02e-12)
+    assert found[1].width == pytest.approx(0.6 * fall, abs=0.02e-12)
+
+
+def test_runt_pulse_does_not_settle():
+    time = np.arange(0, 200e-12, STEP)
+    # rises to 60% and falls back: both crossings lack their far threshold
+    wave = np.interp(time, [0, 40e-12, 60e-12, 80e-12, 200e-12], [0, 0, 0.6 * VDD, 0, 0])
+    found = mux_timing.edges(time, wave, VDD)
+    assert len(found) == 2
+    # the rise never reaches 80%, and the fall starts from below it
+    assert np.isnan(found[0].end) and np.isnan(found[1].begin)
+    assert np.isnan(found[0].width) and np.isnan(found[1].width)
+
+
+# one mux against its bits
+
+def mux_bits():
+    bits, _ = bench_streams.mux_pattern()
+    return bits
+
+
+def test_known_delay_slot_and_skew():
+    bits = mux_bits()
+    time = bench_time(bits)
+    # one change 3 ps late: the run before it is 3 ps longer and the run after it 3 ps shorter
+    late = next(n for n in range(20, len(bits)) if bits[n] != bits[n - 1])
+    q = nrz(bits, 30e-12, 10e-12, {late: 3e-12}, time)
+    qb = VDD - nrz(bits, 31e-12, 10e-12, {late: 3e-12}, time)
+    first, last = bench_streams.START_SLOTS, len(bits) - 2
+    result = mux_timing.analyse_mux(time, q, qb, bits, VDD, first, last)
+    assert (result.errors, result.glitches) == (0, 0)
+    widths, _, _ = mux_timing.slot_widths(result.transitions, bits, first, last + 1)
+    assert max(widths) == pytest.approx(43e-12, abs=0.05e-12)
+    assert min(widths) == pytest.approx(37e-12, abs=0.05e-12)
+    skews = [t_qb - t_q for _, _, t_q, t_qb in result.transitions]
+    assert np.allclose(skews, 1e-12, atol=0.02e-12)
+    delays = [t_q - mux_timing.slot_start(n) for n, _, t_q, _ in result.transitions]
+    assert min(delays) == pytest.approx(30e-12, abs=0.02e-12)
+
+
+def test_inverted_output_is_all_errors():
+    bits = mux_bits()
+    time = bench_time(bits)
+    q = nrz(bits, 30e-12, 10e-12, time=time)
+    first, last = bench_streams.START_SLOTS, len(bits) - 2
+    result = mux_timing.analyse_mux(time, VDD - q, q, bits, VDD, first, last)
+    assert result.errors > 0
+
+
+def test_extra_pulse_is_a_glitch():
+    bits = mux_bits()
+    time = bench_time(bits)
+    q = nrz(bits, 30e-12, 10e-12, time=time)
+    # a 6 ps spike at a slot edge inside a long run of zeros, clear of the slot centres
+    run = next(n for n in range(20, len(bits) - 4) if bits[n:n + 4] == [0, 0, 0, 0])
+    spike = mux_timing.slot_start(run + 1) + 30e-12
+    q = q + VDD * ((time > spike - 3e-12) & (time < spike + 3e-12))
+    qb = VDD - nrz(bits, 30e-12, 10e-12, time=time)
+    result = mux_timing.analyse_mux(time, q, qb, bits, VDD, bench_streams.START_SLOTS, len(bits) - 2)
+    assert result.errors == 0
+    # the spike's two extra crossings
+    assert result.glitches == 2
+
+
+# bench figures from named waves
+
+def bench_waves(q_offsets=None, qb_delay=30e-12, data_delay=15e-12):
+    bits = mux_bits()
+    time = bench_time(bits)
+    waves = {}
+    for tap in mux_timing.TAPS:
+        sent = bench_streams.tap_bits(bits, tap)
+        waves[tap] = nrz(sent, 30e-12, 10e-12, q_offsets, time)
+        waves[tap + "b"] = VDD - nrz(sent, qb_delay, 10e-12, q_offsets, time)
+    # a slot pulse high for the first 40 ps of every frame and a data node that changes in slot 2
+    frame = 4 * UI
+    phase = (time - bench_streams.ORIGIN) % frame
+    waves["xmain.slot0"] = VDD * ((phase > 0) & (phase < UI))
+    waves["xmain.dtrue0"] = nrz([k % 2 for k in range(len(bits) // 4 + 2) for _ in range(4)][2:len(bits) + 2],
+                                data_delay, 10e-12, time=time)
+    waves["imux"] = np.full_like(time, 123e-6)
+    return time, waves
+
+
+def test_bench_figures_known():
+    time, waves = bench_waves()
+    figures = mux_timing.bench_figures(time, waves, VDD, supply="imux")
+    assert figures["mux_bit_errors"] == 0
+    assert figures["mux_glitches"] == 0
+    assert figures["mux_slot_min_ps"] == pytest.approx(40.0, abs=0.05)
+    assert figures["mux_slot_max_ps"] == pytest.approx(40.0, abs=0.05)
+    assert figures["mux_skew_ps"] == pytest.approx(0.0, abs=0.02)
+    assert figures["mux_delay_ps"] == pytest.approx(30.0, abs=0.02)
+    assert figures["mux_edge_output_ps"] == pytest.approx(6.0, abs=0.02)
+    assert figures["mux_supply_ua"] == pytest.approx(123.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("qb_delay", [27e-12, 33e-12])
+def test_bench_skew_either_sign(qb_delay):
+    time, waves = bench_waves(qb_delay=qb_delay)
+    figures = mux_timing.bench_figures(time, waves, VDD)
+    assert figures["mux_skew_ps"] == pytest.approx(3.0, abs=0.02)
+    assert figures["mux_delay_ps"] == pytest.approx(max(30.0, qb_delay * 1e12), abs=0.02)
+
+
+def test_data_setup_and_hold_known():
+    time, waves = bench_waves(data_delay=15e-12)
+    figures = mux_timing.bench_figures(time, waves, VDD, pairs=[("xmain.dtrue0", "xmain.slot0")])
+    # the data node changes 15 ps into slot 2 and ramps over 10 ps: it starts (20%) at 12 ps and ends
+    # (80%) at 18 ps into slot 2; the pulse closed at the start of slot 1 and opens at slot 4
+    assert figures["mux_data_setup_ps"] == pytest.approx(2 * 40 - 18, abs=0.1)
+    assert figures["mux_data_hold_ps"] == pytest.approx(40 + 12, abs=0.1)
+
+
+def test_missing_output_fails():
+    time, waves = bench_waves()
+    del waves["postb"]
+    with pytest.raises(MeasurementError, match="postb"):
+        mux_timing.bench_figures(time, waves, VDD)
+
+
+def test_missing_internal_node_fails():
+    time, waves = bench_waves()
+    with pytest.raises(MeasurementError, match="xmain.bus_true"):
+        mux_timing.bench_figures(time, waves, VDD, internal=["xmain.bus_true"])
+
+
+# the file reader
+
+def test_read_named(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text(" time v(main) v(xmain.bus_true)\n0 0 0.7\n1e-12 0.1 0.6\n2e-12 0.2 0.5\n")
+    time, waves = mux_timing.read_named(path)
+    assert list(waves) == ["main", "xmain.bus_true"]
+    assert waves["main"][-1] == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("text", [
+    "0 0 0.7\n1e-12 0.1 0.6\n2e-12 0.2 0.5\n",                    # no header
+    " time v(a) v(b)\n0 0 0.7\n1e-12 0.1\n2e-12 0.2 0.5\n",        # short row
+    " time v(a) v(b)\n0 0 0.7\n1e-12 0.1 x\n2e-12 0.2 0.5\n",      # garbled value
+    " time v(a) v(b)\n0 0 0.7\n2e-12 0.1 0.6\n1e-12 0.2 0.5\n",    # time goes back
+])
+def test_read_named_rejects(tmp_path, text):
+    path = tmp_path / "waves.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        mux_timing.read_named(path)
+
+
+def test_read_named_missing_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        mux_timing.read_named(tmp_path / "none.txt")
+
+
+# the bench patterns
+
+def test_isolated_bits_fall_in_every_slot():
+    bits, sections = bench_streams.mux_pattern()
+    for section, level in (("ones", 1), ("zeros", 0)):
+        lo, hi = sections[section]
+        singles = [n for n in range(lo + 1, hi - 1)
+                   if bits[n] == level and bits[n - 1] != level and bits[n + 1] != level]
+        assert sorted(n % 4 for n in singles) == [0, 1, 2, 3]
+
+
+def test_stream_groups_carry_the_main_bits():
+    bits = list(range(40))
+    groups = bench_streams.stream_groups(bits)
+    assert groups[0] == [4, 5, 6, 7]
+    assert groups[3] == [16, 17, 18, 19]
+
+
+def test_tap_bits_shift():
+    bits = [0, 1, 2, 3, 4]
+    assert bench_streams.tap_bits(bits, "pre") == [1, 2, 3, 4, 0]
+    assert bench_streams.tap_bits(bits, "post") == [0, 0, 1, 2, 3]

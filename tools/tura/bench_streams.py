@@ -1,0 +1,147 @@
+"""Bit patterns of the mux and tap block benches and the r-stream sources that carry them.
+
+The decks hold the source lines that `python -m tura.bench_streams BENCH` prints, between the
+marker comments, and the measurements read the same patterns from here.
+"""
+
+import argparse
+import sys
+
+from tura import prbs
+
+UI = 40e-12
+FRAME = 4 * UI
+# ck0 crosses mid-rail at the bench source at ORIGIN, so slot n starts at ORIGIN + n*UI
+ORIGIN = 20e-12
+# r[0..3] change together this long after each bench ck0 crossing (Tc plus the clock buffer)
+R_CHANGE = 50e-12
+R_EDGE = 10e-12
+# the flops and the latch start from zero, so frames 0 and 1 carry start-up state
+START_SLOTS = 8
+
+
+def isolated(level, count=4, gap=6):
+    """count single bits of `level` with `gap` opposite bits between and around them; a spacing of
+    gap + 1 = 7 slots puts the singles in four different slots of the frame."""
+    other = 1 - level
+    bits = []
+    for _ in range(count):
+        bits += [other] * gap + [level]
+    return bits + [other] * gap
+
+
+def mux_pattern():
+    """Main-mux bits by slot: start-up, PRBS7, isolated ones, isolated zeros."""
+    bits = [0] * START_SLOTS
+    bits += list(prbs.reference("prbs7")[:32])
+    sections = {"prbs": (START_SLOTS, len(bits))}
+    first = len(bits)
+    bits += isolated(1)
+    sections["ones"] = (first, len(bits))
+    first = len(bits)
+    bits += isolated(0)
+    sections["zeros"] = (first, len(bits))
+    bits += [1, 0, 0, 1]
+    return bits, sections
+
+
+def taps_pattern():
+    """Runs of five and six, so that every slot boundary carries a rising and a falling main edge
+    and each tap's edge at the pad stands alone, two slots or more from any other tap's edge."""
+    bits = [0] * START_SLOTS + [0] * 4
+    level = 0
+    for run in (5, 5, 5, 6, 5, 5, 5, 6):
+        level = 1 - level
+        bits += [level] * run
+    return bits + [1 - level] * 4
+
+
+def driver_pattern():
+    """The driver bench's 24-bit pattern, three times: runs of six, then 1 0 1 1 0 0."""
+    return ([0] * 6 + [1] * 6 + [0] * 6 + [1, 0, 1, 1, 0, 0]) * 3
+
+
+def tap_bits(bits, tap):
+    """Bits a mux sends by slot: pre sends bit n + 1 in slot n, post bit n - 1."""
+    shift = {"pre": 1, "main": 0, "post": -1}[tap]
+    return [bits[n + shift] if 0 <= n + shift < len(bits) else 0 for n in range(len(bits))]
+
+
+def stream_groups(bits):
+    """r[k] of group g is the bit the main mux sends in slot 4(g + 1) + k."""
+    groups = []
+    for group in range(len(bits) // 4 - 1):
+        groups.append([bits[4 * (group + 1) + k] for k in range(4)])
+    return groups
+
+
+def source_lines(bits, name="r", resistor="2.7k"):
+    """PWL sources for r0..r3 behind a resistor about the size of the serializer's output stage."""
+    lines = []
+    groups = stream_groups(bits)
+    for k in range(4):
+        level = groups[0][k]
+        points = [(0.0, level)]
+        for group in range(1, len(groups)):
+            new = groups[group][k]
+            if new != level:
+                at = ORIGIN + group * FRAME + R_CHANGE
+                points += [(at - R_EDGE / 2, level), (at + R_EDGE / 2, new)]
+                level = new
+        pairs = [f"{t * 1e12:.0f}p {'{vdd}' if v else '0'}" for t, v in points]
+        lines.append(f"v{name}{k} {name}{k}_source 0 pwl(")
+        for first in range(0, len(pairs), 8):
+            lines.append("+ " + " ".join(pairs[first:first + 8]))
+        lines.append("+ )")
+        lines.append(f"r{name}{k} {name}{k}_source {name}{k} {resistor}")
+    return lines
+
+
+def stream_lines(bits, name="s", change=25e-12, resistor="2.7k"):
+    """PWL sources for s0..s3 behind a resistor, for benches without the retiming flops: s[k] carries
+    bit 4n + k from `change` after the start of slot 4n + k - 2, as the flops would."""
+    lines = []
+    for k in range(4):
+        level = bits[k]
+        points = [(0.0, level)]
+        for bit in range(k + 4, len(bits), 4):
+            new = bits[bit]
+            if new != level:
+                at = ORIGIN + (bit - 2) * UI + change
+                points += [(at - R_EDGE / 2, level), (at + R_EDGE / 2, new)]
+                level = new
+        pairs = [f"{t * 1e12:.0f}p {'{vdd}' if v else '0'}" for t, v in points]
+        lines.append(f"v{name}{k} {name}{k}_source 0 pwl(")
+        for first in range(0, len(pairs), 8):
+            lines.append("+ " + " ".join(pairs[first:first + 8]))
+        lines.append("+ )")
+        lines.append(f"r{name}{k} {name}{k}_source {name}{k} {resistor}")
+    return lines
+
+
+def stop_time(bits):
+    return ORIGIN + len(bits) * UI
+
+
+PATTERNS = {"mux": mux_pattern, "taps": lambda: (taps_pattern(), {}), "driver": lambda: (driver_pattern(), {})}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=sorted(PATTERNS))
+    args = parser.parse_args(argv)
+    bits, _ = PATTERNS[args.bench]()
+    print(f"* generated by python -m tura.bench_streams {args.bench}")
+    if args.bench == "driver":
+        for line in stream_lines(bits):
+            print(line)
+        return 0
+    for line in source_lines(bits):
+        print(line)
+    print("* a 1 ps step limit gave the same figures as this 2 ps one at ss")
+    print(f".tran 1p {stop_time(bits) * 1e12:.0f}p 0 2p uic")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
