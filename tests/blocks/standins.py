@@ -106,12 +106,12 @@ def mux_4to1(ck0_late_ps=0.0, q_rise_ps=2.0, q_fall_ps=2.0, qb_rise_ps=2.0, qb_f
     shortens slot 0 and lengthens slot 3 by that much. q and qb have their own delays for each edge,
     and a resistor across the supply draws a known current. swap sends s1 in slot 2 and s2 in slot 1.
     Every inverter is paired with a buffer of the same delay, so the ideal stand-in has equal slots and
-    no skew. The internal nets of the transistor mux are driven with set edges: slot and slotb carry
-    the slot pulses, bus_true, bus_comp, mid_true and mid_comp the selected bit, and sb, sr, dtrue and
-    dcomp the streams data_delay_ps after they change."""
+    no skew. The streams reach the slot gates data_delay_ps after they change, as in the transistor mux.
+    Its internal nets are driven with set edges: slot and slotb carry the slot pulses, bus_true,
+    bus_comp, mid_true and mid_comp the selected bit, and sb, sr, dtrue and dcomp the delayed streams."""
     first, second = ("s2", "s1") if swap else ("s1", "s2")
     slots = "\n".join(
-        f"a{k} [d{k} o{k}] p{k} sa_and\n"
+        f"a{k} [dd{k} o{k}] p{k} sa_and\n"
         f"aopen{k} [b{k} n{(k + 1) % 4}] o{k} sa_and\n"
         f"aopenb{k} o{k} ob{k} sa_inv\n"
         f"adelay{k} d{k} dd{k} sa_data\n"
