@@ -94,10 +94,44 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
 - **Stand-in gave 1 ps of false skew.** An XSPICE inverter set to 0.1 ps acted
   as a 1 ps delay, so the measurement tests saw skew that was not there. Fix:
   every stand-in inverter is paired with a buffer of equal delay.
-- **Slot widths at ss miss the budget (open).** With 16 fF on each output the
-  internal nodes do not settle within one slot at ss, and the widths spread to
-  31.8 to 46.5 ps against 36 to 44 ps (blk_mux at ss). The edges are 18 ps
-  there. Listed in `signoff/pending`.
+- **Slot widths at ss missed the budget.** With 16 fF on each output the internal
+  nodes did not settle within one slot at ss, and the widths spread to 31.8 to
+  46.5 ps against 36 to 44 ps (blk_mux at ss). The NAND4's four-high stack drove
+  about 2.7 fF, and its stack nodes kept charge from earlier slots. Fix: a new
+  mux. Each slot has a pulse made by one NAND2 and one NOR2 of two phases, which
+  opens a pass gate from a buffered copy of the stream onto a bus, and a true and
+  a complement bus each drive two inverters to q and qb. blk_mux now gives slots
+  of 39.4 to 40.6 ps and 11.7 ps edges at ss. The lane at ss, run once with the
+  ss 800 ohm codes of blk_driver_leg (zpu 98, zpd 94) set by hand and the 1 pre,
+  2 post preset, sent 259 PRBS7 bits without error with a 156.6 mV, 0.732 UI eye.
+- **Clocked-inverter bus again too slow.** A first cut of the new mux used
+  clocked inverters with the slot pulses (two-high stacks) onto each bus: 19 to
+  22 ps bus edges at ss, because four drivers' junctions sit on the bus against
+  one stack. Fix: pass gates from 12-fin data inverters, where both devices of
+  the gate conduct on either edge.
+- **Slot pulses overlapped.** With closing devices as slow as the opening stacks,
+  one slot's pass gate was still half on when the next opened, and the two
+  sources fought on the bus. Fix: each pulse closes through one device sized
+  above the opening stack, which leaves a gap of a few ps in which the bus holds.
+- **Wider pass gates made the bus slower.** 5 and 8 fins instead of 4 and 7 took
+  the bus edge at ss from 11.7 to 12.1 ps, since the junctions of all four gates
+  grow with it. The 4 to 7 ratio also gives equal bus rise and fall.
+- **Complement data loaded the streams.** Driving the complement bus from a
+  single inverter on each s pin put 24 fins on a pin, 72 on each stream with
+  three muxes, and the retiming flops' outputs slowed to 21 ps edges at ss.
+  Fix: the complement data goes through three inverters (11 fins on the pin).
+  The cost is setup: the pre mux uses a stream in the slot after its change, and
+  at ss the complement data settles 4.4 ps before its pulse opens
+  (`mux_data_setup_ps` in blk_mux).
+- **XSPICE stand-ins ran once only.** In the driver-cell bench, which runs two
+  transients, an AC and four operating points, the XSPICE mux stand-in kept its
+  state after the first analysis and sent nothing in the second. Fix: the cell
+  bench's tests use a stand-in built from behavioural sources.
+- **Tap steps read together.** In a first tap bench the three taps shared their
+  streams, so each change gave a pre, a main and a post step one slot apart. The
+  13-cell main step had not settled when the 2-cell post step began, which put
+  2.2 ps of spacing error at tt that was not in the circuit. Fix: each mux gets
+  streams of its own in blk_taps and each tap changes alone.
 
 ## Driver cell
 
@@ -127,6 +161,18 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   of 1.06 to 1.08.
 - **Data pin capacitance 1.5 fF.** A two-level transmission-gate select into one
   inverter. Fix: a single-level select into a one-fin inverter, for 0.87 fF.
+- **Mux loads changed with the preset.** A selected pin loaded its mux through the
+  pass gate with the buffer's gate behind it, an unselected pin with the pass
+  gate's junction only, so at ss a mux on 2 fF led one on 16 fF by 7.5 to 9.5 ps
+  against a 3 ps tap budget. Fix: every pin drives an inverter of its own in every
+  mode, and the select follows the inverters. The pin load is 0.43 fF a cell
+  with its route stub at ss (blk_driver_cell), and blk_taps puts the taps within
+  1.2 ps of one UI at every corner.
+- **One-fin pin inverters were slow.** With a one-fin inverter and a one-fin
+  select, the select node had 30 ps edges at ss. Fix: 2 and 3-fin inverters and
+  select devices and a 2-fin buffer, for 17 ps there and 13 ps at the buffer; the
+  switch gates stay at 8.4 ps. The cell's internal nodes before the NAND and NOR
+  remain slower than the 12 ps held at the mux nodes.
 - **Pad capacitance at ff with the ff codes (open).** 96.7 fF for 16 cells,
   from the off fingers seen through the bank (scratch run of blk_driver_cell
   with codes 25 and 34). The 90 fF rule applies at ss, where it is 44 fF.
