@@ -1,10 +1,13 @@
 """Known-answer tests of the mux timing measurement on synthetic waveforms."""
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from tura import bench_streams, mux_timing
 from tura.wave import MeasurementError
 
+ROOT = Path(__file__).resolve().parents[1]
 VDD = 0.7
 UI = bench_streams.UI
 STEP = 0.1e-12
@@ -237,3 +240,12 @@ def test_tap_bits_shift():
     bits = [0, 1, 2, 3, 4]
     assert bench_streams.tap_bits(bits, "pre") == [1, 2, 3, 4, 0]
     assert bench_streams.tap_bits(bits, "post") == [0, 0, 1, 2, 3]
+
+
+@pytest.mark.parametrize("bench, deck", [("mux", "mux_4to1.sp"), ("taps", "taps.sp"), ("driver", "driver_cell.sp")])
+def test_decks_hold_the_generated_sources(bench, deck, capsys):
+    bench_streams.main([bench])
+    generated = capsys.readouterr().out.splitlines()
+    lines = (ROOT / "benches" / "blocks" / deck).read_text().splitlines()
+    first = lines.index(generated[0])
+    assert lines[first:first + len(generated)] == generated
