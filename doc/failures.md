@@ -123,6 +123,11 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   The cost is setup: the pre mux uses a stream in the slot after its change, and
   at ss the complement data settles 4.4 ps before its pulse opens
   (`mux_data_setup_ps` in blk_mux).
+- **Lane CPU time over its budget (open).** With the new mux and driver pins the
+  lane took 736 CPU-s at tt, against 499 CPU-s for the first mux and cell run
+  the same day (lane bench, 259 bits each), and 891 CPU-s at ff. The lane has
+  about 150 more devices (14%) and 2.5% more Newton iterations, but each
+  iteration took 45% longer to load; that part was not traced further.
 - **XSPICE stand-ins ran once only.** In the driver-cell bench, which runs two
   transients, an AC and four operating points, the XSPICE mux stand-in kept its
   state after the first analysis and sent nothing in the second. Fix: the cell
