@@ -251,6 +251,8 @@ bup vdd {node} I=pullup*(v(vdd) - v({node}))/(rspread*({law_pu}))
 bdown {node} vss I=(1 - pullup)*v({node})/(rspread*({law_pd}))
 rnowhere nowhere vss 1k
 .ends replica_leg
+"""
+
 
 def comparator_strongarm(offset_mv=0.0, step_mv=0.8, ladder_mv=1.8, bump_code=64, bump_mv=0.0,
                          trim_sign=1, clk_to_q_ps=30.0, outp_edge_ps=10.0, outn_edge_ps=10.0,
