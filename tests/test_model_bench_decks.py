@@ -159,9 +159,17 @@ def test_deck_that_never_reaches_its_mark_fails(tmp_path):
                        "quit\n.endc\n.end\n", "never_printed")
 
 
-def test_block_deck_without_the_figures_is_not_built(tmp_path):
-    assert charz.run_block_deck(corner(tmp_path, ""), "benches/blocks/clock_buffer.sp",
-                                ["timing_margin_ps"], "clock") is None
+def test_missing_block_deck_fails(tmp_path):
+    with pytest.raises(charz.BenchError, match="missing"):
+        charz.run_block_deck(corner(tmp_path, ""), "benches/blocks/absent.sp", ["timing_margin_ps"], "absent")
+
+
+def test_block_deck_without_the_figures_fails(tmp_path):
+    deck = tmp_path / "other.sp"
+    deck.write_text("other deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nlet other_ps = 3\nprint other_ps\n"
+                    "quit\n.endc\n.end\n")
+    with pytest.raises(charz.BenchError, match="printed no timing_margin_ps"):
+        charz.run_block_deck(corner(tmp_path, ""), str(deck), ["timing_margin_ps"], "other")
 
 
 # parameter folder

@@ -51,8 +51,6 @@ EDGE_WINDOW_BEFORE = 60e-12
 EDGE_WINDOW_AFTER = 100e-12
 
 # Stand-ins, each printed as such, for blocks and benches that are not built yet
-STANDIN_CMP_TRIM_STEP = 1e-3
-STANDIN_CMP_TRIM_BITS = 7
 STANDIN_LATENCY_WORD = 1.0e-9
 MAX_TREE_LATENCY_PS = 10e3
 
@@ -233,15 +231,11 @@ def bench_may_fail(deck):
 def run_block_deck(corner, deck, wanted, name):
     """Run a block bench deck at this corner and return the wanted figures.
 
-    Returns None when the deck prints none of the wanted names, which means the
-    bench is not built yet. A deck that should print them but does not fails.
+    A missing deck, or one that does not print every wanted figure as a number, fails.
     """
     path = ROOT / deck
     if not path.is_file():
-        return None
-    text = path.read_text(errors="replace")
-    if not any(re.search(rf"\b{re.escape(figure)}\b", text) for figure in wanted):
-        return None
+        raise BenchError(f"{deck} is missing")
     _, figures, _ = run_deck(corner, name, prepare(path, corner), may_fail=bench_may_fail(deck))
     missing = [figure for figure in wanted if figure not in figures]
     if missing:
@@ -470,30 +464,21 @@ def characterise(corner, rows=True):
     figures, params = result.figures, result.params
 
     # legs at every rspread, and the replicas at the corner's own
-    replicas = corner.has_cell("replica_leg")
-    if not replicas and (ROOT / "spice/replica_leg.sp").is_file():
-        raise BenchError("spice/replica_leg.sp exists but replica_leg is not among this bench's cells")
+    if not corner.has_cell("replica_leg"):
+        raise BenchError("replica_leg is not among this bench's cells")
     sweeps, replica = {}, None
     for rspread in rspread_points(corner) if rows else [corner.rspread]:
         own_point = rspread == corner.rspread
-        sweeps[rspread], found = sweep_legs(corner, rspread, replicas and own_point)
+        sweeps[rspread], found = sweep_legs(corner, rspread, own_point)
         replica = found if own_point else replica
     own = sweeps[corner.rspread]
-    if replica:
-        for leg in ("pu", "pd"):
-            off, half = replica[leg]
-            result.legs[leg] = (off, half, own[leg][1])
-            figures[f"replica_{leg}_cell_difference_pct"] = float(np.max(np.abs(off / own[leg][0] - 1)) * 100)
-            code = measure.nearest_code(own[leg][1])
-            figures[f"half_finger_{leg}_codes"] = ((1 / half[code] - 1 / off[code])
-                                                   / (1 / off[code + 1] - 1 / off[code]))
-    else:
-        for leg in ("pu", "pd"):
-            cal, link = own[leg]
-            result.legs[leg] = (cal, measure.half_finger_estimate(cal), link)
-        result.standins.append("r_cal is the driver cell's and r_cal_half is estimated from the "
-                               "neighbouring codes (half a code step more conductance), because "
-                               "replica_leg is not built")
+    for leg in ("pu", "pd"):
+        off, half = replica[leg]
+        result.legs[leg] = (off, half, own[leg][1])
+        figures[f"replica_{leg}_cell_difference_pct"] = float(np.max(np.abs(off / own[leg][0] - 1)) * 100)
+        code = measure.nearest_code(own[leg][1])
+        figures[f"half_finger_{leg}_codes"] = ((1 / half[code] - 1 / off[code])
+                                               / (1 / off[code + 1] - 1 / off[code]))
 
     if rows:
         link_tables = {f"{leg} at rspread {rspread:g}": sweeps[rspread][leg][1]
@@ -545,47 +530,29 @@ def characterise(corner, rows=True):
 
     # tap delays and slot edges
     taps = run_block_deck(corner, TAPS_DECK, TAPS_FIGURES, "taps")
-    if taps:
-        params.update(tap_params(taps, pad_offset))
-        figures.update({name: taps[name] for name in TAPS_FIGURES})
-    else:
-        for tap in ("pre", "main", "post"):
-            params[f"delay_{tap}"] = edge_delay
-        for slot in range(4):
-            params[f"slot_edge_{slot}"] = 0.0
-        params["rise_skew"] = edge_skew
-        result.standins.append(f"{TAPS_DECK} is not built: the pre and post taps take the main tap's "
-                               "delay from the edge deck, and every slot edge error is 0")
+    params.update(tap_params(taps, pad_offset))
+    figures.update({name: taps[name] for name in TAPS_FIGURES})
 
     # retiming margins and latch-tree latency
-    tree = run_block_deck(corner, LATCH_TREE_DECK, LATCH_TREE_FIGURES, "latch_tree") if rows else None
-    if tree:
+    if rows:
+        tree = run_block_deck(corner, LATCH_TREE_DECK, LATCH_TREE_FIGURES, "latch_tree")
         figures.update({name: value for name, value in tree.items()
                         if name.startswith(("margin_", "tc_")) and math.isfinite(value)})
         figures["timing_margin_ps"] = tree["timing_margin_ps"]
-        # A latency outside 0 to 10 ns means that the deck found none, and its margin fails on its own.
-        if 0 < tree["tree_latency_ps"] < MAX_TREE_LATENCY_PS:
-            params["latency_word"] = word_latency(tree["tree_latency_ps"], params["delay_main"])
-        else:
-            params["latency_word"] = STANDIN_LATENCY_WORD
-            result.standins.append(f"latency_word is {STANDIN_LATENCY_WORD * 1e9:g} ns, because "
-                                   f"{LATCH_TREE_DECK} found no tree latency")
+        if not 0 < tree["tree_latency_ps"] < MAX_TREE_LATENCY_PS:
+            raise BenchError(f"{LATCH_TREE_DECK} found no tree latency "
+                             f"({tree['tree_latency_ps']:g} ps)")
+        params["latency_word"] = word_latency(tree["tree_latency_ps"], params["delay_main"])
     else:
         params["latency_word"] = STANDIN_LATENCY_WORD
-        reason = f"{LATCH_TREE_DECK} prints no timing_margin_ps yet" if rows else "not run in this bench"
-        result.standins.append(f"latency_word is {STANDIN_LATENCY_WORD * 1e9:g} ns and the timing margin "
-                               f"is not measured ({reason})")
+        result.standins.append(f"latency_word is {STANDIN_LATENCY_WORD * 1e9:g} ns, because this bench "
+                               "leaves out the latch-tree deck; the lane reads only the codes, the "
+                               "preset and the eye from the model")
 
     # comparator
     comparator = run_block_deck(corner, COMPARATOR_DECK, COMPARATOR_FIGURES, "comparator")
-    if comparator:
-        params.update(comparator_params(comparator))
-        figures["cmp_trim_range_mv"] = comparator["cmp_trim_range_mv"]
-    else:
-        params.update(cmp_trim_step=STANDIN_CMP_TRIM_STEP, cmp_trim_bits=STANDIN_CMP_TRIM_BITS,
-                      cmp_offset=0.0)
-        result.standins.append("comparator_strongarm is not built: the trim step (1 mV) and width "
-                               "(7 bits) are the plan's, and its offset is 0")
+    params.update(comparator_params(comparator))
+    figures["cmp_trim_range_mv"] = comparator["cmp_trim_range_mv"]
     figures["cmp_trim_step_mv"] = params["cmp_trim_step"] * 1e3
     figures["model_cmp_offset_mv"] = params["cmp_offset"] * 1e3
     params.update(vdd=corner.vdd, ui=UI)
