@@ -32,6 +32,7 @@ let buffer_edge_rise_ps = trise*1e12
 let buffer_edge_fall_ps = tfall*1e12
 let buffer_supply_ua = -iavg*1e6
 print buffer_delay_rise_ps buffer_delay_fall_ps buffer_edge_rise_ps buffer_edge_fall_ps buffer_supply_ua
+rusage all
 quit
 .endc
 .end

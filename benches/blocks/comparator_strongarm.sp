@@ -351,8 +351,7 @@ print cmp_trim_range_mv cmp_trim_range_up_mv cmp_trim_range_down_mv cmp_offset_m
 print cmp_resolve_mv cmp_leg_step_mv cmp_leg_step_errors cmp_decision_ps cmp_hold_errors
 print cmp_static_ua cmp_power_uw
 
-* CPU time of this ngspice process, the parent of the shell that runs python
-shell python3 -c "import os; stat = lambda pid: open('/proc/%d/stat' % pid).read().rsplit(')', 1)[1].split(); pid = os.getppid(); pid = pid if open('/proc/%d/comm' % pid).read().startswith('ngspice') else int(stat(pid)[1]); fields = stat(pid); print('cpu_s', chr(61), round((int(fields[11]) + int(fields[12]))/os.sysconf('SC_CLK_TCK'), 1))"
+rusage all
 quit
 .endc
 .end

@@ -81,6 +81,7 @@ print logic_launch_ps
 set wr_singlescale
 wrdata cosim.txt v(c1) v(cw) v(reset) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 echo cosim_complete
+rusage all
 quit
 .endc
 .end

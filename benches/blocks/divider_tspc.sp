@@ -139,6 +139,7 @@ let divider_delay_buffered_ps = (tc - tedge)*1e12
 let divider_skew_buffered_ps = (tcb - tc)*1e12
 let divider_supply_ua = -idiv/8*1e6
 print divider_start_failures divider_delay_q_ps divider_delay_qb_ps divider_delay_buffered_ps divider_skew_buffered_ps divider_supply_ua
+rusage all
 quit
 .endc
 .end

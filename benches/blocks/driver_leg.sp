@@ -139,6 +139,7 @@ if $found
   let leg_code_margin_worst = $worst_margin
   print leg_step_worst_pct leg_code_margin_worst
 end
+rusage all
 quit
 .endc
 .end

@@ -157,7 +157,7 @@ if $found
   print monitor_rise_ps monitor_fall_ps monitor_supply_ua
 end
 
-shell python3 -c "import os; p = os.getppid(); p = p if open('/proc/%d/comm' % p).read().startswith('ngspice') else int(open('/proc/%d/stat' % p).read().rsplit(')', 1)[1].split()[1]); f = open('/proc/%d/stat' % p).read().rsplit(')', 1)[1].split(); print('cpu_s', chr(61), round((int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK'), 1))"
+rusage all
 quit
 .endc
 .end

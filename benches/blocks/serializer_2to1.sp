@@ -152,6 +152,7 @@ let serializer_clk_to_q_skew_late_ps = delay_max_late*1e12
 let serializer_clk_to_q_skew_early_ps = delay_min_early*1e12
 let serializer_supply_ua = -iser/3*1e6
 print serializer_bit_errors serializer_glitches serializer_clk_to_q_ps serializer_clk_to_q_skew_late_ps serializer_clk_to_q_skew_early_ps serializer_supply_ua
+rusage all
 quit
 .endc
 .end
