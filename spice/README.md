@@ -1,8 +1,9 @@
 # Transistor blocks
 
 Each file here holds one hand-written block as a SPICE subcircuit on the ASAP7
-FinFET models. Parents (`clock_divider`, `latch_tree`, `tx_lane`) only
-instantiate leaf blocks and are included by the decks.
+FinFET models. Parents (`clock_divider`, `latch_tree`, `tx_lane`,
+`driver_array`, `phase_monitor`) only instantiate leaf blocks and are
+included by the decks.
 
 ## Netlist conventions
 
