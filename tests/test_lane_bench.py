@@ -1,11 +1,14 @@
-"""Checks of the lane bench's own netlist helpers."""
+"""Checks of the lane bench's own helpers: netlist, model comparison and compared window."""
 import importlib.util
 import pathlib
 import re
+import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 
 def load_lane():
@@ -17,6 +20,10 @@ def load_lane():
 
 lane = load_lane()
 
+
+import synthetic  # noqa: E402
+from lane_streams import lane_stream, reset_word  # noqa: E402
+from tura import eye, lock  # noqa: E402
 
 SETTING = lane.Setting(zpu=47, zpd=54, pre=1, post=3, source="typed in for the test")
 
@@ -96,3 +103,36 @@ def test_model_eye_without_figures_fails(tmp_path, monkeypatch):
     folder = fake_model(tmp_path, monkeypatch, "eye_height_mv = 20.0")
     with pytest.raises(SystemExit):
         lane.model_comparison(folder, SETTING, {"eye_height_mv": 150.0, "eye_width_ui": 0.75})
+
+
+# compared window
+
+def test_stop_leaves_the_compared_bits_at_the_latest_start_up_phase():
+    stop = lane.stop_time()
+    nominal = lane.NOMINAL_PRBS + (7 + lock.MARGIN) * lane.UI
+    for late, expected in ((0, 323), (lane.STARTUP_UI, 259)):
+        start = nominal + late * lane.UI
+        times, _ = eye.bit_times(lane.UI, start, stop - lane.UI, 0.5)
+        assert times.shape[0] == expected
+
+
+def far_end(path, bits):
+    time, value = synthetic.wave(np.where(bits == 1, 0.2, -0.2), np.zeros(bits.size), 12e-12)
+    return synthetic.write_wrdata(path, time, value)
+
+
+def test_window_follows_the_lock(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane, "ROOT", ROOT)
+    bits, last = lane_stream(90, 3, words=6)
+    path = far_end(tmp_path / "far.txt", bits)
+    figures = lane.find_window(path, bits.size * lane.UI)
+    assert figures["lock_ns"] == pytest.approx((last + 7.5) * 0.04, abs=1e-3)
+    assert figures["window_start_ns"] == pytest.approx((last + 7 + 16) * 0.04, abs=1e-3)
+
+
+def test_no_lock_stops_the_bench(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(lane, "ROOT", ROOT)
+    path = far_end(tmp_path / "far.txt", np.tile(reset_word(), 20))
+    with pytest.raises(SystemExit):
+        lane.find_window(path, 640 * lane.UI)
+    assert "no lock" in capsys.readouterr().err

@@ -51,3 +51,24 @@ def test_bad_arguments_fail():
         prbs.generate("prbs7", -1, 1)
     with pytest.raises(ValueError, match="unknown pattern"):
         prbs.reference("prbs9")
+
+
+def test_obeys_marks_a_flipped_bit_and_the_two_that_read_it():
+    bits = prbs.generate("prbs7", 100, 0x2B)
+    good = prbs.obeys(bits, "prbs7")
+    assert not good[:7].any() and good[7:].all()
+
+    bits[40] ^= 1
+    assert np.flatnonzero(~prbs.obeys(bits, "prbs7")[7:]).tolist() == [33, 39, 40]
+
+
+def test_obeys_rejects_the_complement_and_the_reversed_sequence():
+    reference = np.resize(prbs.reference("prbs7"), 300)
+    assert not prbs.obeys(1 - reference, "prbs7")[7:].any()
+    reversed_good = prbs.obeys(reference[::-1], "prbs7")[7:]
+    assert 0.3 < reversed_good.mean() < 0.7
+
+
+def test_obeys_on_short_streams():
+    assert prbs.obeys(np.ones(7, dtype=np.uint8), "prbs7").tolist() == [False] * 7
+    assert prbs.obeys(np.array([], dtype=np.uint8), "prbs7").size == 0

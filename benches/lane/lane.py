@@ -13,7 +13,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches/model"))
 
-from tura import energy  # noqa: E402
+from tura import energy, lock, prbs  # noqa: E402
 from tura.plot_eye import plot_eye  # noqa: E402
 import charz  # noqa: E402
 import measure  # noqa: E402
@@ -23,7 +23,13 @@ UI = 40e-12
 PHASE_PERIOD = 4 * UI
 PHASE_EDGE = 10e-12
 RESET_RELEASE = 1.5e-9
-WARMUP = 4.4e-9
+
+# At tt and the nominal start-up phase the first far-end PRBS bit came at 4.62 ns (schematic).
+# The lock follows it by at most 7 bits and the window opens lock.MARGIN bits after the lock.
+# The stop adds 64 UI of start-up phase to that: 32 UI for the word clock's phase against reset
+# release and 32 UI for the start states of the dividers and the 32:16 stage.
+NOMINAL_PRBS = 4.62e-9
+STARTUP_UI = 64
 COMPARED_BITS = 260
 
 # A 2 ps step limit gave the same eye as 1 ps (182.8 mV, 0.808 UI at tt) for 16% less CPU time.
@@ -192,6 +198,11 @@ def write_deck(run, header, netlist, stop, setting):
     (run / "lane.sp").write_text("\n".join(deck) + "\n")
 
 
+def stop_time():
+    nominal = NOMINAL_PRBS + (prbs.order("prbs7") + lock.MARGIN) * UI
+    return nominal + (STARTUP_UI + COMPARED_BITS + 2) * UI
+
+
 def run_tool(module, args):
     """Run one measurement module and return its name = value figures."""
     env = dict(os.environ, PYTHONPATH=str(ROOT / "tools"))
@@ -205,6 +216,16 @@ def run_tool(module, args):
         if not sep:
             fail(f"{module} printed an unreadable line: {line!r}")
         figures[name.strip()] = float(value)
+    return figures
+
+
+def find_window(far, stop):
+    """Lock on the far-end bits from the start of the run and return the lock figures."""
+    figures = run_tool("tura.lock", [str(far), "--ui", f"{UI}", "--start", "0",
+                                     "--stop", f"{stop - UI}", "--pattern", "prbs7"])
+    for name in ("lock_ns", "window_start_ns"):
+        if name not in figures:
+            fail(f"tura.lock printed no {name}")
     return figures
 
 
@@ -264,7 +285,7 @@ def main():
         link.unlink()
     link.symlink_to(COSIM_LIBRARY)
 
-    stop = WARMUP + (COMPARED_BITS + 2) * UI
+    stop = stop_time()
     write_deck(run, header, netlist, stop, setting)
     with open(run / "lane.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run, stdout=log,
@@ -273,12 +294,17 @@ def main():
     if result.returncode != 0 or DONE_MARK not in log_text:
         fail(f"ngspice did not finish (exit {result.returncode}); see {run / 'lane.log'}")
 
-    window = ["--ui", f"{UI}", "--start", f"{WARMUP}", "--stop", f"{stop - UI}"]
+    found = find_window(run / "far.txt", stop)
+    start = found["window_start_ns"] * 1e-9
+    window = ["--ui", f"{UI}", "--start", f"{start}", "--stop", f"{stop - UI}"]
     eye = run_tool("tura.eye", [str(run / "far.txt"), *window, "--pattern", "prbs7"])
     taps = run_tool("tura.taps", [str(run / "taps.txt"), *window])
-    energy_pj = energy.energy_per_bit_pj(run / "supply.txt", vdd, WARMUP, stop - UI, UI)
+    try:
+        energy_pj = energy.energy_per_bit_pj(run / "supply.txt", vdd, start, stop - UI, UI)
+    except energy.MeasurementError as error:
+        fail(f"energy: {error}")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    plot_eye(run / "far.txt", UI, WARMUP, stop - UI,
+    plot_eye(run / "far.txt", UI, start, stop - UI,
              f"TURA far-end eye, lane on transistors at {corner}", run / "eye.png")
     comparison = model_comparison(folder, setting, eye)
 
@@ -294,7 +320,10 @@ def main():
     print(f"zpd_code = {setting.zpd}")
     print(f"pre_cells = {setting.pre}")
     print(f"post_cells = {setting.post}")
+    print(lock.rule())
     print(f"bits_simulated = {int(stop / UI)}")
+    print(f"lock_ns = {found['lock_ns']:.4f}")
+    print(f"window_start_ns = {found['window_start_ns']:.4f}")
     print(f"bits = {int(eye['bits'])}")
     print(f"errors = {int(eye['errors']) + tap_errors}")
     print(f"far_end_errors = {int(eye['errors'])}")

@@ -12,6 +12,13 @@ Np2 out mid vbench vbench pmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_ar
 Cw_out out vss {wire_c}
 .ends logic_cosim_buffer
 
+* clock-tree root buffer of the logic on c1 and cw, and its wire
+* BUFx4_ASAP7_75t_R pin A, 0.539 fF in asap7sc7p5t_INVBUF_RVT_TT_nldm_211120 (0.511 fF ss, 0.582 fF ff)
+Croot_c1 c1 vss 0.539f
+Croot_cw cw vss 0.539f
+Cw_c1 c1 vss {wire_c}
+Cw_cw cw vss {wire_c}
+
 * clocks and reset into the logic, threshold at vdd/2
 * d_cosim hands a vector's bits over MSB first, so in[2:0] is cw, c1, reset.
 abridge_in [cw c1 reset] [cw_logic c1_logic reset_logic] logic_adc

@@ -46,3 +46,15 @@ def generate(pattern, count, seed):
 def reference(pattern):
     """One period from the all-ones register, the reference for alignment."""
     return generate(pattern, period(pattern), (1 << order(pattern)) - 1)
+
+
+def obeys(bits, pattern):
+    """True at every bit n that equals b[n - a] XOR b[n - b]. The first `order` bits
+    have no history and are False."""
+    length = order(pattern)
+    tap = TAPS[pattern][1]
+    bits = np.asarray(bits, dtype=np.uint8)
+    result = np.zeros(bits.size, dtype=bool)
+    if bits.size > length:
+        result[length:] = bits[length:] == (bits[:-length] ^ bits[length - tap:bits.size - tap])
+    return result
