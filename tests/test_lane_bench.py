@@ -109,7 +109,7 @@ def test_model_eye_without_figures_fails(tmp_path, monkeypatch):
 
 def test_stop_leaves_the_compared_bits_at_the_latest_start_up_phase():
     stop = lane.stop_time()
-    nominal = lane.NOMINAL_PRBS + (7 + lock.MARGIN) * lane.UI
+    nominal = lane.NOMINAL_IDLE_END + (7 + lock.MARGIN) * lane.UI
     for late, expected in ((0, 323), (lane.STARTUP_UI, 259)):
         start = nominal + late * lane.UI
         times, _ = eye.bit_times(lane.UI, start, stop - lane.UI, 0.5)
@@ -117,8 +117,9 @@ def test_stop_leaves_the_compared_bits_at_the_latest_start_up_phase():
 
 
 def far_end(path, bits):
+    # like a uic run, no sample at 0
     time, value = synthetic.wave(np.where(bits == 1, 0.2, -0.2), np.zeros(bits.size), 12e-12)
-    return synthetic.write_wrdata(path, time, value)
+    return synthetic.write_wrdata(path, time[1:], value[1:])
 
 
 def test_window_follows_the_lock(tmp_path, monkeypatch):

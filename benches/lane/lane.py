@@ -24,11 +24,11 @@ PHASE_PERIOD = 4 * UI
 PHASE_EDGE = 10e-12
 RESET_RELEASE = 1.5e-9
 
-# At tt and the nominal start-up phase the first far-end PRBS bit came at 4.62 ns (schematic).
-# The lock follows it by at most 7 bits and the window opens lock.MARGIN bits after the lock.
-# The stop adds 64 UI of start-up phase to that: 32 UI for the word clock's phase against reset
+# At tt the far end idles until 4.62 ns or a word earlier, with the start-up phase (schematic).
+# The stop counts from the later, adds the 7 bits that the lock can lag the first PRBS bit and
+# the margin, then 64 UI of start-up phase: 32 UI for the word clock's phase against reset
 # release and 32 UI for the start states of the dividers and the 32:16 stage.
-NOMINAL_PRBS = 4.62e-9
+NOMINAL_IDLE_END = 4.62e-9
 STARTUP_UI = 64
 COMPARED_BITS = 260
 
@@ -199,7 +199,7 @@ def write_deck(run, header, netlist, stop, setting):
 
 
 def stop_time():
-    nominal = NOMINAL_PRBS + (prbs.order("prbs7") + lock.MARGIN) * UI
+    nominal = NOMINAL_IDLE_END + (prbs.order("prbs7") + lock.MARGIN) * UI
     return nominal + (STARTUP_UI + COMPARED_BITS + 2) * UI
 
 
@@ -220,8 +220,12 @@ def run_tool(module, args):
 
 
 def find_window(far, stop):
-    """Lock on the far-end bits from the start of the run and return the lock figures."""
-    figures = run_tool("tura.lock", [str(far), "--ui", f"{UI}", "--start", "0",
+    """Lock on the far-end bits from reset release on and return the lock figures.
+
+    The logic repeats its reset word until then, so nothing earlier can lock, and a uic run
+    writes no sample at 0.
+    """
+    figures = run_tool("tura.lock", [str(far), "--ui", f"{UI}", "--start", f"{RESET_RELEASE}",
                                      "--stop", f"{stop - UI}", "--pattern", "prbs7"])
     for name in ("lock_ns", "window_start_ns"):
         if name not in figures:
