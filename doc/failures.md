@@ -235,6 +235,35 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   mismatch at the mux outputs. The far-end crossings spread over about 20 ps,
   which fits the mux slot widths at ss (31.8 to 46.5 ps in blk_mux) and the
   weaker driver with tt codes. Listed in `signoff/pending` for the corners work.
+- **Compared window opened on the first PRBS bit.** The lane compared from a
+  fixed 4.4 ns. At tt the far end idled until 4.62 ns, so the window began on
+  the first PRBS bit with no margin, and a start-up 16 UI later put a word from
+  outside the sequence into the window. That run gave 5 errors, all in the
+  first 8 bits, with the eye open after them. The logic repeats its reset word
+  while reset is asserted, and a short lock tried first fired inside that word
+  and gave 10 errors at tt. Fix: the bench decides every far-end bit at the eye
+  centre from reset release on, and locks at the first bit from which 48
+  consecutive bits obey x[n] = x[n-6] xor x[n-7] and are not all equal. The
+  compared window starts 16 bits after the lock. A 32-bit word sent over and
+  over obeys the recurrence on at most 31 bits in a row (27 for the reset word
+  0x4f143040), and zeros, the idle level, obey it trivially, so a constant run
+  never locks. The run stops 64 UI of start-up phase after the later idle end,
+  which leaves 259 bits compared at the latest phase. With the fix the far end
+  idled until 3.35 ns at tt, a word earlier than before, and the lock came at
+  3.39 ns and the window at 4.01 ns. At ss the reset word's high half came
+  first, the lock came at 3.09 ns and the window at 3.71 ns (lane bench,
+  schematic, figures below).
+
+  | Corner | Bits | Errors | Eye height | Eye width | CPU-s, with the model step |
+  |---|---|---|---|---|---|
+  | tt | 361 | 0 | 241.5 mV | 0.896 UI | 1374 |
+  | ss | 369 | 0 | 227.1 mV | 0.915 UI | 868 |
+
+- **c1 and cw drove no load at the logic.** The adc bridges that take c1 and cw
+  into the logic draw no current, so the divider outputs saw nothing of the
+  logic's clock pins. Fix: each carries the input of the logic's clock-tree
+  root buffer, BUFx4_ASAP7_75t_R at 0.539 fF from the kit's RVT Liberty at tt,
+  and one wire_c.
 
 ## Real-number model
 
