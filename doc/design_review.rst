@@ -3,10 +3,12 @@ Design review
 
 The plan was read against the specification by reviewers who had no part in
 it, each looking for one kind of failure, and later read a second time for
-cases that the first reading missed. Nothing in either reading was simulated.
-The table keeps every finding that held, the fix now in the design, and the
-test or run that covers it. "Exists" says whether that test runs today; a
-finding whose test does not exist yet stays open in ``signoff/pending``.
+cases that the first reading missed. The first lane on transistors was then
+reviewed with its block benches rerun and its netlists read, which gave the
+findings R1 to R11. The table keeps every finding that held, the fix now in
+the design, and the test or run that covers it. "Exists" says whether that
+test runs today; a finding whose test does not exist yet stays open in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -27,22 +29,23 @@ finding whose test does not exist yet stays open in ``signoff/pending``.
        from each end at every corner and rspread end, and one step moves a
        leg by at most 2.5%.
      - Rows ``trim_spare`` and ``trim_step`` (model bench, transistor sweep
-       of both legs); ``zcal`` at every corner. The driver cell carries the
-       7-bit fingers today, and the block bench ``blk_driver_leg`` sweeps both
-       legs at tt, ss and ff (800 ohm codes 25 to 98 over both rspread ends,
-       worst step 1.26%), run by hand, not in CI.
-     - partly: fingers and the block sweep; the model bench and zcal are not
-       built
+       of both legs over every code at both rspread ends, at tt, ss and ff);
+       ``zcal`` at every corner.
+     - partly: ``trim_spare`` and ``trim_step`` run in CI; zcal is not built
    * - 2
      - Comparator offset eats the spare codes. A 2.5% step is 4.2 mV at the
        compare node at ss, and an 8 to 16 fin input pair has a sigma of 11 to
        15 mV, so one of two swapped searches ends at the top code.
      - serious
-     - The StrongARM gets a 5-bit offset trim (steps of at most 1 mV, range
-       at least four sigma), found first with both inputs on the reference.
+     - The StrongARM gets an offset trim of steps of at most 1 mV and a
+       range of at least four sigma (see R6), found first with both inputs
+       on the reference.
      - ``zcal`` prints the trim code and both search codes of every seed;
-       logic bench case with a +4 sigma offset; ``zout`` over 8 seeds.
-     - no (comparator, zcal and logic bench not built)
+       logic bench cases ``offset_plus_4sigma`` and ``offset_minus_4sigma``;
+       ``zout`` over 8 seeds; ``blk_comparator_mismatch`` (8 fixed seeds a
+       corner, none at an end of the trim).
+     - partly: the logic bench and the comparator benches run in CI; zcal
+       is not built
    * - 3
      - The search truncates, and the pull-up is matched to a pull-down copy
        that is already quantised, so the pull-up reaches 55.2 to 55.9 ohm at
@@ -53,7 +56,8 @@ finding whose test does not exist yet stays open in ``signoff/pending``.
        below for the rounding rule this needs.
      - ``zout_model`` (Rref swept over two steps at ss and ff); ``zout`` with
        both legs for every seed.
-     - no (replica, SAR and model not built)
+     - partly: ``zout_model`` runs in CI on the replica legs; zcal is not
+       built
    * - 4
      - The 32:16 to 16:8 handoff was launched and captured on the same c1
        edge, so the bit order differed between ss and ff.
@@ -61,9 +65,9 @@ finding whose test does not exist yet stays open in ``signoff/pending``.
      - The logic launches on the rising edge of c1 and the 16:8 stage
        captures on the falling edge, 320 ps later. Bridge thresholds sit at
        vdd/2 and every bridge and cosimulation delay is set.
-     - ``timing_margin`` (model bench) including the handoff; ``prbs7`` at
-       every corner. Today ``prbs7_tt`` runs the handoff on transistors.
-     - partly: ``prbs7_tt``; timing_margin and the other corners are open
+     - ``timing_margin`` (model bench, from the latch-tree deck) including
+       the handoff; ``prbs7`` at every corner.
+     - TIMING4
    * - 5
      - A single bench inverter between each cosimulation output and the latch
        tree inverts every bit, and the complement of PRBS7 is no shift of it.
@@ -82,24 +86,28 @@ finding whose test does not exist yet stays open in ``signoff/pending``.
        and every other cell carries main data; a preset out of range is
        refused.
      - Driver bench prints Zout and return loss of every preset at ss;
-       logic bench case with an out-of-range preset.
-     - no (driver bench and logic not built); the cell has high impedance
-       only in mode 00
+       logic bench case ``presets``; the model's driver asserts the preset
+       rule.
+     - partly: the logic bench case and the model assertion; the driver
+       bench is not built
    * - 7
      - The clock check counted word clocks, which stop with ck0, and a
        missing ck90 or ck270 changed nothing the logic sampled.
      - minor
      - Three phase monitors sampled on cw; a phase that does not toggle in
        32 word clocks sets clock fault. See A2 below for the monitor ratio.
-     - ``make bist`` case with one phase removed.
-     - no (monitors and logic not built)
+     - Logic bench cases ``missing_ck90``, ``missing_ck180`` and
+       ``missing_ck270``, with the monitors at their true rate;
+       ``blk_monitor`` divides by exactly 32 from four start states.
+     - yes
    * - 8
      - The flow, run twice for its fault, made CI about 40 minutes.
      - minor
      - The constraints fault runs on a short synthesis and OpenSTA bench;
        each bench prints its CPU time.
-     - CI log with each bench's CPU time.
-     - partly: the lane prints ``cpu_s``
+     - CI log with each bench's CPU time (``tools/tura/cpu_report.py``
+       after ``signoff run``).
+     - yes
    * - A1
      - With the half-unit finger on during the search, the search keeps the
        largest code that is still too weak at code plus one half. For an
@@ -109,9 +117,10 @@ finding whose test does not exist yet stays open in ``signoff/pending``.
      - After the end-of-range check the logic stores the found code plus
        one, and the pull-down copy uses that final code, half finger off,
        during the pull-up search.
-     - Logic bench case with a known fractional ideal code; ``zout_model``
-       and ``zout``.
-     - no (SAR and replica not built)
+     - Logic bench cases ``fractional_code_504`` and ``fractional_code_506``;
+       the planted fault ``tests/faults/sar_keeps_bit.patch`` must fail
+       ``logic_failures``; ``zout_model`` and ``zout``.
+     - partly: all but zcal
    * - A2
      - Each phase monitor divides its phase by 2, to 3.125 GHz, and cw is
        exactly four monitor periods, so every cw edge samples the same point
@@ -121,9 +130,9 @@ finding whose test does not exist yet stays open in ``signoff/pending``.
      - Each monitored phase is divided by 32 and synchronised to cw, which
        gives about 16 toggles in 32 word clocks. The logic bench drives the
        monitor inputs at that true rate.
-     - ``make bist`` with all phases present (no fault) and with one
-       removed (fault).
-     - no (monitors and logic not built)
+     - Logic bench: ``bring_up`` with every phase present (no fault) and the
+       three ``missing_ck`` cases (fault); ``blk_monitor``.
+     - yes
    * - A3
      - The routed logic adds clock-tree, clock-to-output and buffer delay to
        the 320 ps c1 handoff, while the lane and timing_margin see the
@@ -147,3 +156,116 @@ finding whose test does not exist yet stays open in ``signoff/pending``.
        with a pre stream two UI ahead, post equal to main, and the two
        swapped.
      - yes
+   * - R1
+     - The quarter-rate mux did not settle at ss. Every node from its NAND4
+       to q had 15 to 20.5 ps edges, slots spread from 31.8 to 46.5 ps, and
+       charge left on the NAND4 stack made a pulse's width depend on the bits
+       before it. The lane's eye at ss was closed (-22 mV, 10 errors).
+     - serious
+     - A new mux: NAND2 and NOR2 slot pulses drive pass gates onto a true and
+       a complement bus, so no node holds stacked charge, and every node that
+       carries a 40 ps pulse is sized for it at ss.
+     - Project rows ``mux_slot_min``, ``mux_slot_max``, ``mux_edge``,
+       ``mux_skew`` and ``mux_delay`` (``blk_mux``, PRBS7 with isolated ones
+       and zeros, at every corner); ``prbs7`` and ``eye_height_ss``.
+     - yes
+   * - R2
+     - A selected driver pin loaded its mux more than an unselected one, so
+       the three mux loads changed with the preset. At ss a mux on 2 fF led
+       one on 16 fF by 7.5 to 9.5 ps against a 3 ps budget, and the lane's
+       tap check, sampling at the eye centre, could not see it.
+     - serious
+     - Every data pin of the driver cell is buffered inside the cell, so its
+       load is the same in every mode.
+     - Project row ``tap_spacing`` (``blk_taps``: each tap alone at the pad,
+       compared at the same slot boundary, at every corner).
+     - yes
+   * - R3
+     - Dynamic nodes were checked only at ss and 125 C. At fast, 125 C and
+       0.665 V a three-sigma one-fin holding device leaks about 14 times
+       more, past the 60 mV droop seen at ss.
+     - serious (estimate)
+     - Crossed corners; keepers put back where a node fails.
+     - Shortest bench of the serializer and the dividers at fast, 125 C,
+       0.665 V with a three-sigma holding device.
+     - no (crossed corners not run)
+   * - R4
+     - Block benches broke the bench rules: ideal capacitors on the mux
+       outputs with the pre mux absent, 10 ps edges into the driver where the
+       mux gives 18 ps at ss, an ss margin combined with tt setup and hold,
+       and unloaded clock bridges in the lane.
+     - serious
+     - Every block bench loads its block with its real next stage, is driven
+       by its real previous stage and takes setup and hold at its own corner.
+     - ``blk_mux`` on retimed streams and 16 driver cells; ``blk_driver_cell``
+       fed by the muxes; ``blk_latch_tree`` with setup and hold from its own
+       run; the logic's clock pins loaded in the lane; ``timing_margin``.
+     - TIMINGR4
+   * - R5
+     - De-emphasis at the bit centre was 5.18 dB with four post cells (6.02
+       ideal), and five post cells step 2.5 dB, over the 2.3 dB row. Most of
+       the loss is the pad settling, not leg compression.
+     - serious
+     - De-emphasis is measured from the settled levels of the two tap
+       states, with the bit-centre value printed beside it; presets stop at
+       four post cells.
+     - ``deemphasis_max`` and ``deemphasis_step`` on the driver bench, with a
+       known-answer test of the measurement.
+     - no (driver bench not built)
+   * - R6
+     - A 5-bit trim of 1 mV steps spans 15.5 mV, but four sigma of an 8- to
+       16-fin pair is 42 to 60 mV, so a 2 sigma seed at ss saturates it and
+       leaves about 8.7% on the pull-down.
+     - serious
+     - A 32-fin pair with a 7-bit trim on a second pair (steps 0.65 to
+       0.83 mV, range at least 45 mV), a rounding trim search, and a trim
+       that ends at either end fails calibration.
+     - Logic bench cases ``offset_plus_4sigma``, ``offset_minus_4sigma`` and
+       the two rounding cases; ``blk_comparator`` and
+       ``blk_comparator_mismatch``; zcal prints the trim code of every seed.
+     - partly: all but zcal
+   * - R7
+     - Presets allowed post 0 to 6. Post 5 and 6 step 2.5 and 3.5 dB, and
+       pre 2 with post 6 leaves no DC level.
+     - serious
+     - Post 0 to 4, pre 0 to 3, pre + post at most 6; any other preset is
+       refused with a flag and the active one kept.
+     - Logic bench case ``presets``; the model's driver asserts the rule.
+     - yes
+   * - R8
+     - The plan's example mux paired even and odd slots in NAND2 stages, but
+       a pair node still carries 40 ps return-to-zero pulses for 1x1x.
+     - serious
+     - No pairing; every node that carries a slot pulse is budgeted for a
+       40 ps pulse at ss.
+     - ``blk_mux`` with isolated ones and zeros at ss (``mux_edge``,
+       ``mux_slot_min``, ``mux_slot_max``).
+     - yes
+   * - R9
+     - Trim codes changed while active leave a leg near code 0 for several
+       UI at the 63 to 64 carry, and a failed recalibration from active left
+       a working link high impedance.
+     - minor
+     - Codes change only in idle, wake waits at least 1 ns after a code
+       change, and a failed recalibration keeps the old codes and returns to
+       idle.
+     - Logic bench cases ``recalibration_fails_then_wake`` and
+       ``idle_and_wake``, and two checks through every case.
+     - yes
+   * - R10
+     - The CI estimate left out the zcal bench's cost (about 100 CPU-s a
+       seed) and the faults' reruns.
+     - minor
+     - Faults are aimed at the shortest bench that their row reads, and each
+       bench prints its CPU time.
+     - CI log.
+     - partly: the CPU report runs; zcal and its fault are not built
+   * - R11
+     - The lane's compared window began exactly at the first PRBS bit at tt.
+       A start-up tipped 16 UI later put the reset word inside the window:
+       5 errors, with the eye open after them.
+     - serious
+     - The window begins a stated margin after the far-end data is found to
+       be PRBS; the reset word is a PRBS word; each start-up state of the
+       dividers and the 32:16 stage is forced in turn at every corner.
+     - TIMINGR11

@@ -230,11 +230,13 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   Fix: the leaner serializer (360 devices fewer) and a 2 ps step limit, which
   gave the same eye as 1 ps (182.8 mV and 0.808 UI both) for 16% less time.
   The finished lane takes 450 CPU-s at tt.
-- **Lane at ss fails with the tt codes (open).** 10 of 259 bits wrong and no
-  open eye (lane bench at ss, zpu 47, zpd 54), while the tap check finds no
+- **Lane at ss failed with the tt codes.** 10 of 259 bits wrong and no
+  open eye (lane bench at ss, zpu 47, zpd 54), while the tap check found no
   mismatch at the mux outputs. The far-end crossings spread over about 20 ps,
   which fits the mux slot widths at ss (31.8 to 46.5 ps in blk_mux) and the
-  weaker driver with tt codes. Listed in `signoff/pending` for the corners work.
+  weaker driver with tt codes. Fix: the reworked mux (see the quarter-rate mux
+  notes) and the codes and preset that the logic finds on the model at the
+  same corner. The lane at ss then gave 0 errors (figures below).
 - **Compared window opened on the first PRBS bit.** The lane compared from a
   fixed 4.4 ns. At tt the far end idled until 4.62 ns, so the window began on
   the first PRBS bit with no margin, and a start-up 16 UI later put a word from
