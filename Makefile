@@ -14,7 +14,7 @@ RTL := rtl/tura_pkg.sv rtl/tura_prbs_gen.sv rtl/tura_prbs_check.sv rtl/tura_ser3
 export TMPDIR := /tmp
 
 .PHONY: all lane params test unit rtl-test reset-test logic cosim venv channel signoff blocks \
-        check-corner model bist wake zcal wires2x datasheet clean
+        check-corner model bist wake zcal wires2x datasheet crossed clean
 
 all: test
 
@@ -129,6 +129,34 @@ signoff: venv cosim
 zcal wires2x datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 2
+
+# Block benches at the crossed corners, one run at a time, outside CI (logs in build/crossed/).
+# The held-device benches run at the leakage corner ff_hot, and at ss_fast_rc (ss, 125 C) for reference.
+CROSSED_CONFIG := signoff/crossed.toml
+CROSSED_CORNERS := ss_cold ff_hot ss_fast_rc ff_slow_rc
+CROSSED_BENCHES := blk_clock_buffer blk_divider blk_serializer blk_retime blk_latch_tree blk_mux \
+                   blk_taps blk_driver_leg blk_comparator blk_monitor blk_replica
+CROSSED_HELD := blk_serializer_held blk_divider_held blk_monitor_held
+CROSSED_HELD_CORNERS := ff_hot ss_fast_rc
+
+crossed: venv
+	@mkdir -p build/crossed
+	@status=0; \
+	runs="$(foreach b,$(CROSSED_BENCHES),$(foreach c,$(CROSSED_CORNERS),$(b):$(c))) \
+	      $(foreach b,$(CROSSED_HELD),$(foreach c,$(CROSSED_HELD_CORNERS),$(b):$(c)))"; \
+	for run in $$runs; do \
+	  bench=$${run%%:*}; corner=$${run#*:}; log=build/crossed/$$bench-$$corner; \
+	  rm -rf $$log.run; \
+	  if /usr/bin/time -f '%U %S' -o $$log.time \
+	       signoff sim $(CROSSED_CONFIG) $$bench --corner $$corner > $$log.out 2>&1; then \
+	    echo "$$bench at $$corner: $$(awk 'END {printf "cpu_s = %.1f", $$1 + $$2}' $$log.time)"; \
+	  else \
+	    echo "$$bench at $$corner: FAILED, see $$log.out" >&2; status=1; \
+	  fi; \
+	  folder=build/signoff/crossed.sim.$$bench/spec/$$bench/$$corner; \
+	  if [ -d $$folder ]; then cp -r $$folder $$log.run; fi; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
