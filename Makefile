@@ -132,7 +132,7 @@ zcal wires2x datasheet:
 
 # Block benches at the crossed corners, one run at a time, outside CI (logs in build/crossed/).
 # The held-device benches run at the leakage corner ff_hot, and at ss_fast_rc (ss, 125 C) for reference.
-CROSSED_CONFIG := signoff/crossed.toml
+CROSSED_CONFIG := benches/crossed/crossed.toml
 CROSSED_CORNERS := ss_cold ff_hot ss_fast_rc ff_slow_rc
 CROSSED_BENCHES := blk_clock_buffer blk_divider blk_serializer blk_retime blk_latch_tree blk_mux \
                    blk_taps blk_driver_leg blk_comparator blk_monitor blk_replica

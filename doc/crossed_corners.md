@@ -6,10 +6,10 @@ passives. The specification allows 0.665 to 0.735 V, -40 to 125 C and any
 rspread from 0.85 to 1.15 with cspread from 0.90 to 1.10, so we ran each
 block's shortest bench once more at four crossings that the locked corners
 leave out. These runs stay outside CI. They live in a configuration of their
-own, `signoff/crossed.toml`, which includes nothing from the locked limits and
+own, `benches/crossed/crossed.toml`, which includes nothing from the locked limits and
 holds the project's mux and tap rows with their usual limits. `make crossed`
 runs every bench one after the other, and each run can be repeated alone with
-`signoff sim signoff/crossed.toml BENCH --corner NAME`. Every figure below
+`signoff sim benches/crossed/crossed.toml BENCH --corner NAME`. Every figure below
 comes from the schematic (ASAP7 predictive models in ngspice, estimated wire
 loads, no layout).
 
@@ -121,7 +121,7 @@ margins was corrected by the difference. At ss_fast_rc, which is the locked ss
 corner for this bench, the s0 setup margin is 11.5 ps, close to the 10 ps of
 row timing_margin.
 
-The mux and tap figures are judged by their rows in `signoff/crossed.toml`,
+The mux and tap figures are judged by their rows in `benches/crossed/crossed.toml`,
 which `signoff sim` prints as met at every crossing. The comparator range is
 held to four times the 9.3 mV rms raw offset of the eight mismatch seeds
 (Calibration comparator, Results).
