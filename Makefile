@@ -14,7 +14,7 @@ RTL := rtl/tura_pkg.sv rtl/tura_prbs_gen.sv rtl/tura_prbs_check.sv rtl/tura_ser3
 export TMPDIR := /tmp
 
 .PHONY: all lane params test unit rtl-test reset-test logic cosim venv channel signoff blocks \
-        check-corner model bist wake zcal wires2x datasheet clean
+        check-corner model bist wake zcal wires2x datasheet flow constraints clean
 
 all: test
 
@@ -90,6 +90,14 @@ test: unit rtl-test reset-test
 # Logic bench: sequencer, SAR and checker around the calibration models, and the reset test
 logic:
 	signoff sim $(CONFIG) logic
+
+# Logic through the kit's stock OpenROAD flow, timed at its slow and fast corners
+flow:
+	signoff sim $(CONFIG) flow
+
+# The SDC on the synthesised logic: every endpoint constrained
+constraints:
+	signoff sim $(CONFIG) constraints
 
 # The lane on transistors at one corner
 check-corner:

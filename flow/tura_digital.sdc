@@ -1,0 +1,72 @@
+# tura_digital, ASAP7: times in ps, loads in fF
+
+# Clocks
+# c1 comes from the lane's divider and cw from c1 divided by 2, both rising a fixed delay after a ck0
+# edge, so cw is a generated clock whose edges sit on the rising edges of c1.
+create_clock -name c1 -period 640 [get_ports clk_half_i]
+create_generated_clock -name cw -source [get_ports clk_half_i] -divide_by 2 [get_ports clk_word_i]
+
+if { [info exists ::clock_tree_built] && $::clock_tree_built } {
+  set_propagated_clock [all_clocks]
+}
+
+# On-chip variation
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Drive and load
+set inputs [delete_from_list [all_inputs] [get_ports {clk_half_i clk_word_i}]]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $inputs
+set_load 2 [all_outputs]
+
+# Handoff to the latch tree
+# data_o leaves on the rising edge of c1 and the 16:8 stage captures it on the next falling edge,
+# 320 ps later, on the divider's own c1. The output delay counts from the ideal falling edge, so the
+# logic's clock tree, clock-to-output and wire all come out of the 320 ps.
+# Setup and hold of the 16:8 inputs at that edge, schematic, the worse of ss and ff: setup 47.5 ps
+# at ss (23.3 ps at ff), hold -14.1 ps at ff (-24.3 ps at ss). They come from a sweep of
+# serializer_2to1 wired as in latch_tree, because blk_latch_tree prints no setup or hold of these
+# inputs yet. Its figures at ss and ff replace them once it does (Logic flow, section Handoff).
+set handoff_setup 47.5
+set handoff_hold -14.1
+set handoff_margin 10
+set_output_delay -clock c1 -clock_fall -max [expr {$handoff_setup + $handoff_margin}] [get_ports {data_o[*]}]
+set_output_delay -clock c1 -clock_fall -min [expr {-$handoff_hold - $handoff_margin}] [get_ports {data_o[*]}]
+
+# Ports on the word clock
+# The host, the checker's receiver and the comparator are clocked from the word clock tree too, so
+# their budgets count from the mean arrival at our registers once the tree is built.
+source /opt/signoff/sdc.tcl
+set word_clock [at_mean_arrival cw]
+
+# Host port, host word, reset and checker input
+set word_ports [get_ports {rst_i reg_write_i reg_address_i[*] reg_write_data_i[*] word_i[*] rx_word_i[*] rx_valid_i}]
+set_input_delay {*}$word_clock -max 256 $word_ports
+set_input_delay {*}$word_clock -min 0 $word_ports
+set_output_delay {*}$word_clock -max 256 [get_ports {reg_read_data_o[*]}]
+set_output_delay {*}$word_clock -min 0 [get_ports {reg_read_data_o[*]}]
+
+# Calibration loop
+# A trial's codes reach the replica and the comparator trim one word clock before cmp_clk_o rises,
+# and the replica needs about 90 ps of that to settle. The comparator decides while cmp_clk_o is
+# high and is read at the end of that word clock; half of it goes to the comparator.
+set trial_ports [get_ports {rep_pd_code_o[*] rep_pd_half_o rep_pdc_code_o[*] rep_pu_code_o[*] rep_pu_half_o cal_short_o cal_pullup_o cmp_trim_o[*]}]
+set_output_delay {*}$word_clock -max 90 $trial_ports
+set_output_delay {*}$word_clock -min 0 $trial_ports
+set_output_delay {*}$word_clock -max 256 [get_ports cmp_clk_o]
+set_output_delay {*}$word_clock -min 0 [get_ports cmp_clk_o]
+set_input_delay {*}$word_clock -max 640 [get_ports cmp_i]
+set_input_delay {*}$word_clock -min 0 [get_ports cmp_i]
+
+# Static levels into the driver cells
+# Cell modes and driver codes are levels. The codes change only with every cell off and the cells
+# drive no sooner than two word clocks later, which the logic bench checks, so the paths are false.
+set static_ports [get_ports {mode_o[*] zpu_o[*] zpd_o[*]}]
+set_output_delay {*}$word_clock 0 $static_ports
+set_false_path -to $static_ports
+
+# Phase monitors
+# ck90, ck180 and ck270 divided by 32 arrive at any time and go through two-flop synchronisers, so
+# the paths from the ports are false.
+set_input_delay {*}$word_clock 0 [get_ports {monitor_i[*]}]
+set_false_path -from [get_ports {monitor_i[*]}]
