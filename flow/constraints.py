@@ -99,20 +99,23 @@ def main():
         fail(f"{run / 'sta.log'}: {error}")
 
     missing = counts["no_input_delay"] + counts["no_output_delay"]
+    unconstrained = counts["unconstrained"] + counts["unclocked"] + missing
     print(f"sdc_messages = {len(sdc_messages)}")
     print(f"unclocked_register_pins = {counts['unclocked']}")
     print(f"ports_without_delay = {missing}")
     print(f"combinational_loops = {counts['loops']}")
     print(f"other_warnings = {counts['other']}")
-    print(f"unconstrained_endpoints = {counts['unconstrained'] + counts['unclocked'] + missing}")
+    print(f"unconstrained_endpoints = {unconstrained}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"wall_s = {time.monotonic() - started:.1f}")
     for line in sdc_messages:
         print(line, file=sys.stderr)
-    if sdc_messages or counts["loops"] or counts["other"]:
-        fail("the SDC or the netlist drew warnings; see above and sta.log")
 
+    # A count above zero fails the row by itself; warnings that leave it at zero stop the bench
+    # instead, so they cannot pass unseen
+    if unconstrained == 0 and (sdc_messages or counts["loops"] or counts["other"]):
+        fail("the SDC or the netlist drew warnings; see sta.log")
 
 if __name__ == "__main__":
     main()
