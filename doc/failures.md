@@ -349,3 +349,23 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   finger off and on) took the tt leg sweep from 24 to 50 CPU-s. Fix: two
   replicas, with the half finger switched on for the last 100 ps of every
   code, for 41 CPU-s and the same half-finger weight within 0.001 of a code.
+
+## Logic flow
+
+Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
+100 C and FF 0.77 V 0 C), not from transistor runs.
+
+- **Hold repair ran out of buffers.** The word clock inputs had 0 ps of early
+  delay from the ideal clock edge, while the registers sit behind the built
+  tree, so the input paths missed hold by up to 76 ps. Repair after CTS put in
+  831 hold buffers and stopped at the flow's buffer limit (RSZ-0060) with
+  -30 ps left. Fix: the budgets of the word clock ports count
+  from the mean clock arrival at our registers, and the SDC is read again once
+  the tree is built, before the repair.
+- **The checker's error count missed the word clock by about 590 ps.** With
+  RVT cells only, the path from the expected word through the 32-bit count of
+  differing bits into the saturating 16-bit counter took about 1.86 ns at the
+  slow corner, against a 1.28 ns word clock, and repair after the floorplan
+  left -589 ps. Fix: LVT and SLVT cells for synthesis and repair (the kit's
+  `ASAP7_USE_VT`), which left -16 ps after the floorplan and closed after the
+  tree was built.
