@@ -27,9 +27,10 @@ latch-tree deck), so its `latency_word` is a stand-in.
 | Retiming | `benches/blocks/latch_tree.sp` | The latch-tree bench's own deck. | `timing_margin_ps`, `latency_word` |
 | Comparator | `benches/blocks/comparator_strongarm.sp` | The comparator bench's own deck, no mismatch. | `cmp_trim_step`, `cmp_trim_bits`, `cmp_offset` |
 
-A block bench deck that is not in the tree yet, or that does not print the
-figures we read, is replaced by a stand-in. Each stand-in is printed in the
-bench output and written as a comment at the top of `params.txt`.
+A block bench deck that is missing, or that does not print every figure we
+read as a number, stops the bench. The only stand-in left is the lane's
+`latency_word`, because the lane leaves out the latch-tree deck; it is printed
+in the lane's output and written as a comment at the top of `params.txt`.
 
 ## Rules
 
