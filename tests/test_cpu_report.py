@@ -2,7 +2,7 @@
 
 import pytest
 
-from tura.cpu_report import ReportError, main, report, run_seconds
+from tura.cpu_report import ReportError, analysis_seconds, main, report, run_seconds
 
 
 def bench(spec, name, corner, **logs):
@@ -67,3 +67,16 @@ def test_total_printed(tmp_path, capsys):
     bench(tmp_path, "lane", "ss", command="cpu_s = 12.5\n")
     assert main([str(tmp_path)]) == 0
     assert capsys.readouterr().out.splitlines()[-1].split() == ["total", "22.5"]
+
+
+def test_runs_after_a_reset_add_up(tmp_path):
+    text = ("Total analysis time (seconds) = 220.0\nx = 1\n"
+            "Total analysis time (seconds) = 45.5\n")
+    folder = bench(tmp_path, "blk_latch_tree_startup", "tt", run=text)
+    assert run_seconds(folder) == 265.5
+    assert analysis_seconds(text) == 265.5
+
+
+def test_deck_log_without_analysis_time_fails():
+    with pytest.raises(ReportError, match="no analysis time"):
+        analysis_seconds("tdr = 1e-11\n")

@@ -14,16 +14,30 @@ class ReportError(Exception):
     pass
 
 
+def analysis_seconds(text):
+    """ngspice's analysis time over a deck's log.
+
+    Every deck prints `rusage all` once after each analysis, and a deck that resets between runs
+    starts the count again, so the lines add up.
+    """
+    found = ANALYSIS.findall(text)
+    if not found:
+        raise ReportError("the deck's log gives no analysis time")
+    return sum(float(value) for value in found)
+
+
 def run_seconds(folder):
     """The CPU seconds one bench run printed: its own cpu_s, else ngspice's analysis time."""
     texts = [(folder / name).read_text(errors="replace") for name in LOGS if (folder / name).is_file()]
     if not texts:
         raise ReportError(f"{folder} holds no log")
-    for pattern in (PRINTED, ANALYSIS):
-        for text in texts:
-            found = pattern.findall(text)
-            if found:
-                return float(found[-1])
+    for text in texts:
+        found = PRINTED.findall(text)
+        if found:
+            return float(found[-1])
+    for text in texts:
+        if ANALYSIS.search(text):
+            return analysis_seconds(text)
     raise ReportError(f"{folder} printed no CPU time")
 
 
