@@ -18,7 +18,14 @@ xser8_2 t2 t6 c3b c3 r2 vdd vss serializer_2to1
 xser8_3 t3 t7 c3b c3 r3 vdd vss serializer_2to1
 
 * retiming; r moves a delay Tc after each ck0 rising edge
-xret0 r0 ck180 s0 vdd vss retime_flop
+* r arrives late in the s0 window, so the s0 flop takes ck180 through a pass gate held on, about 2.6 ps
+* later at ss. Without it s0 setup at ss was 9.5 ps. Two inverters would add 8 ps there, and the pre
+* mux's complement data would then settle after its slot opens.
+.param fin_area=0.918e-15 fin_perim=54e-9 end_perim=68e-9
+Nnlate ck180_late vdd ck180 vss nmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ three fins for 2.6 ps into the flop's clock pins at ss, 2.0 ps at tt
+Nplate ck180_late vss ck180 vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ three fins for 2.6 ps into the flop's clock pins at ss, 2.0 ps at tt
+Cw_ck180_late ck180_late vss {wire_c}
+xret0 r0 ck180_late s0 vdd vss retime_flop
 xret1 r1 ck270 s1 vdd vss retime_flop
 xret2 r2 ck0 s2 vdd vss retime_flop
 

@@ -1,7 +1,26 @@
-latch_tree bench: bench phases, clock_divider and latch_tree carrying a five-frame code
-
+latch_tree bench: clock_divider and latch_tree between the cosimulated logic and the three muxes
 .include spice/clock_divider.sp
 .include spice/latch_tree.sp
+.include benches/lane/logic_cosim.inc
+
+.control
+* the logic's library sits beside the run; d_cosim only warns when it is missing
+shell ln -sf $ROOT/build/cosim/tura_lane_cosim.so tura_lane_cosim.so
+set silent_fileio
+fopen library tura_lane_cosim.so
+if $library < 0
+  echo Error: no cosimulation library at $ROOT/build/cosim/tura_lane_cosim.so
+  quit 1
+end
+fclose $library
+unset silent_fileio
+set serializer_fixture
+set fixture_stop = 500e-12
+.endc
+
+* The fixture runs and the tree run are separate circuits, so that neither pays for the other's devices
+.param tree=0
+.if (tree == 1)
 
 * bench phases at 6.25 GHz, 10 ps edges behind 50 ohm
 vph0 src0 0 pulse(0 {vdd} 95p 10p 10p 70p 160p)
@@ -17,104 +36,123 @@ xbuf0 in0 ck0 vclk 0 clock_buffer
 xbuf90 in90 ck90 vclk 0 clock_buffer
 xbuf180 in180 ck180 vclk 0 clock_buffer
 xbuf270 in270 ck270 vclk 0 clock_buffer
-* the muxes' share of each phase: 12 NAND inputs of 3+3 fins and wire
-cmux0 ck0 0 5f
-cmux90 ck90 0 5f
-cmux180 ck180 0 5f
-cmux270 ck270 0 5f
+.ic v(xbuf0.mid)={vdd} v(xbuf90.mid)={vdd} v(xbuf180.mid)={vdd} v(xbuf270.mid)={vdd}
 
-* dividers start from a fixed state, c1 high, so the first frame is captured on the first c3 edge
+* dividers start with c3, c1 and cw low, every node at its level, so the first ck0 edge raises all three
 vdiv vdiv 0 {vdd}
 xdiv ck0 c3 c3b c1 c1b cw vdiv 0 clock_divider
-.ic v(xdiv.xdiv_c3.z)=0 v(xdiv.xdiv_c3.x)={vdd} v(xdiv.xdiv_c3.y)={vdd}
-.ic v(xdiv.xdiv_c1.z)={vdd} v(xdiv.xdiv_c1.x)=0 v(xdiv.xdiv_c1.y)={vdd}
-.ic v(xdiv.xdiv_cw.z)=0 v(xdiv.xdiv_cw.x)={vdd} v(xdiv.xdiv_cw.y)={vdd}
-* the logic's clock inputs
+.ic v(xdiv.xdiv_c3.x)={vdd} v(xdiv.xdiv_c3.y)={vdd} v(xdiv.xdiv_c3.z)=0 v(xdiv.xdiv_c3.s1)={vdd} v(xdiv.xdiv_c3.s2)=0 v(xdiv.xdiv_c3.s3)=0 v(xdiv.xdiv_c3.zb)={vdd} v(xdiv.q_c3)=0 v(xdiv.qb_c3)={vdd} v(xdiv.xbuf_c3.mid)={vdd} v(c3)=0 v(xdiv.xbuf_c3b.mid)=0 v(c3b)={vdd}
+.ic v(xdiv.xdiv_c1.x)={vdd} v(xdiv.xdiv_c1.y)={vdd} v(xdiv.xdiv_c1.z)=0 v(xdiv.xdiv_c1.s1)={vdd} v(xdiv.xdiv_c1.s2)=0 v(xdiv.xdiv_c1.s3)=0 v(xdiv.xdiv_c1.zb)={vdd} v(xdiv.q_c1)=0 v(xdiv.qb_c1)={vdd} v(xdiv.xbuf_c1.mid)={vdd} v(c1)=0 v(xdiv.xbuf_c1b.mid)=0 v(c1b)={vdd}
+.ic v(xdiv.xdiv_cw.x)={vdd} v(xdiv.xdiv_cw.y)={vdd} v(xdiv.xdiv_cw.z)=0 v(xdiv.xdiv_cw.s1)={vdd} v(xdiv.xdiv_cw.s2)=0 v(xdiv.xdiv_cw.s3)=0 v(xdiv.xdiv_cw.zb)={vdd} v(xdiv.q_cw)=0 v(xdiv.qb_cw)={vdd} v(xdiv.xbuf_cw.mid)={vdd} v(cw)=0
+
+* logic: PRBS7 and the 32:16 stage, launched on c1 through its bridges and bench buffers. Reset covers
+* the first cw edge, which loads the first word. The routed logic's clock pins add about 1 fF to c1 and cw.
+vbench vbench 0 {vdd}
+vreset reset_source 0 pwl(0 {vdd} 0.4n {vdd} 0.42n 0)
+rreset reset_source reset 1k
+xlogic reset c1 cw d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vbench 0 logic_cosim
 ccw cw 0 1f
 cc1 c1 0 1f
 
-* latch tree; each stream drives three mux inputs of 2-3 fins (about 2 fF)
+* latch tree
 vtree vtree 0 {vdd}
 xtree d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 c1 c1b c3 c3b ck0 ck90 ck180 ck270 s0 s1 s2 s3 vtree 0 latch_tree
-cs0 s0 0 2f
-cs1 s1 0 2f
-cs2 s2 0 2f
-cs3 s3 0 2f
 
-* data: a one-hot ring of five flops on c1 rising. In frame f < 4, d[i] is bit f of i; in frame 4 it is
-* the complement of bit 0 of i. Every input toggles and every position has its own five-bit code.
-.model c1_sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=2p fall_delay=2p)
-.model ring_set d_dff(clk_delay=5p set_delay=5p reset_delay=5p ic=1 rise_delay=2p fall_delay=2p)
-.model ring_clear d_dff(clk_delay=5p set_delay=5p reset_delay=5p ic=0 rise_delay=2p fall_delay=2p)
-.model code_or d_or(rise_delay=3p fall_delay=3p input_load=1e-15)
-.model code_buf d_buffer(rise_delay=3p fall_delay=3p input_load=1e-15)
-.model code_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p)
-asense [c1] [c1_logic] c1_sense
-aring0 h4 c1_logic NULL NULL h0 NULL ring_set
-aring1 h0 c1_logic NULL NULL h1 NULL ring_clear
-aring2 h1 c1_logic NULL NULL h2 NULL ring_clear
-aring3 h2 c1_logic NULL NULL h3 NULL ring_clear
-aring4 h3 c1_logic NULL NULL h4 NULL ring_clear
-acode0 h4 code0 code_buf
-acode1 h0 code1 code_buf
-acode2 [h1 h4] code2 code_or
-acode3 [h0 h1] code3 code_or
-acode4 [h2 h4] code4 code_or
-acode5 [h0 h2] code5 code_or
-acode6 [h1 h2 h4] code6 code_or
-acode7 [h0 h1 h2] code7 code_or
-acode8 [h3 h4] code8 code_or
-acode9 [h0 h3] code9 code_or
-acode10 [h1 h3 h4] code10 code_or
-acode11 [h0 h1 h3] code11 code_or
-acode12 [h2 h3 h4] code12 code_or
-acode13 [h0 h2 h3] code13 code_or
-acode14 [h1 h2 h3 h4] code14 code_or
-acode15 [h0 h1 h2 h3] code15 code_or
-adrive [code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15] [dsrc0 dsrc1 dsrc2 dsrc3 dsrc4 dsrc5 dsrc6 dsrc7 dsrc8 dsrc9 dsrc10 dsrc11 dsrc12 dsrc13 dsrc14 dsrc15] code_out
-* each logic output reaches the tree through 50 ohm
-rdat0 dsrc0 d0 50
-rdat1 dsrc1 d1 50
-rdat2 dsrc2 d2 50
-rdat3 dsrc3 d3 50
-rdat4 dsrc4 d4 50
-rdat5 dsrc5 d5 50
-rdat6 dsrc6 d6 50
-rdat7 dsrc7 d7 50
-rdat8 dsrc8 d8 50
-rdat9 dsrc9 d9 50
-rdat10 dsrc10 d10 50
-rdat11 dsrc11 d11 50
-rdat12 dsrc12 d12 50
-rdat13 dsrc13 d13 50
-rdat14 dsrc14 d14 50
-rdat15 dsrc15 d15 50
+* the three muxes as in tx_lane, each output on 16 driver-cell pins (0.43 fF a pin with its stub)
+vmux vmux 0 {vdd}
+xmain s0 s1 s2 s3 ck0 ck90 ck180 ck270 main mainb vmux 0 mux_4to1
+xpre s0 s1 s2 s3 ck270 ck0 ck90 ck180 pre preb vmux 0 mux_4to1
+xpost s0 s1 s2 s3 ck90 ck180 ck270 ck0 post postb vmux 0 mux_4to1
+cmain main 0 7f
+cmainb mainb 0 7f
+cpre pre 0 7f
+cpreb preb 0 7f
+cpost post 0 7f
+cpostb postb 0 7f
 
-* start from zero state with the dividers set by .ic: the operating point of the keepers does not converge
-.tran 1p 4950p uic
+* supplies at their level from the start, so no rail step upsets the dividers' dynamic nodes
+.ic v(vclk)={vdd} v(vdiv)={vdd} v(vbench)={vdd} v(vtree)={vdd} v(vmux)={vdd}
+
+.else
+
+* 16:8 capture fixture, timed in the retime bench's runs. Its clock stays low for the first 320 ps, as
+* long as c1b does, so the one-fin masters settle as they do at c1. The clock and its complement each
+* pass a clock_buffer, as c1b and c1 do, and carry four more serializers' clock pins (about 3 fF).
+* x0 and y1b start at the level of the data at the start, opposite to what the capture edge brings.
+.param tss=40p ths=440p ts2=340p
+vser vser 0 {vdd}
+vsck ssrc 0 pulse(0 {vdd} 320p 10p 10p 150p 640p)
+rsck ssrc sckin 50
+xsck sckin sck vser 0 clock_buffer
+vsckb ssrcb 0 pulse({vdd} 0 320p 10p 10p 150p 640p)
+rsckb ssrcb sckbin 50
+xsckb sckbin sckb vser 0 clock_buffer
+csck sck 0 3f
+csckb sckb 0 3f
+.ic v(vser)={vdd} v(xsck.mid)={vdd} v(sckbin)={vdd} v(xsckb.mid)=0 v(sckb)={vdd}
+
+* setup: d0 and d1 move the opposite way at tss, before the capture edge (ts2)
+vssr ssr 0 pwl(0 0 {tss-5p} 0 {tss+5p} {vdd})
+vssf ssf 0 pwl(0 {vdd} {tss-5p} {vdd} {tss+5p} 0)
+rssr0 ssr dssr 50
+rssf1 ssf dssf 50
+xssr dssr dssf sck sckb qssr vser 0 serializer_2to1
+rssf0 ssf essf 50
+rssr1 ssr essr 50
+xssf essf essr sck sckb qssf vser 0 serializer_2to1
+.ic v(xssf.x0)={vdd} v(xssf.y1b)={vdd}
+
+* hold: d0 and d1 take the value 40 ps after the start, hold it for the capture edge and leave it at ths
+vshr shr 0 pwl(0 0 35p 0 45p {vdd} {ths-5p} {vdd} {ths+5p} 0)
+vshf shf 0 pwl(0 {vdd} 35p {vdd} 45p 0 {ths-5p} 0 {ths+5p} {vdd})
+rshr0 shr dshr 50
+rshf1 shf dshf 50
+xshr dshr dshf sck sckb qshr vser 0 serializer_2to1
+rshf0 shf eshf 50
+rshr1 shr eshr 50
+xshf eshf eshr sck sckb qshf vser 0 serializer_2to1
+.ic v(xshf.x0)={vdd} v(xshf.y1b)={vdd}
+
+* load of each: one 8:4 input
+cssr qssr 0 0.5f
+cssf qssf 0 0.5f
+cshr qshr 0 0.5f
+cshf qshf 0 0.5f
+
+* setup and hold of the retiming elements and the 16:8 capture, at this corner
+.include retime.sp
+.endif
+
 
 .control
-run
+alterparam tree = 1
+reset
+tran 1p 4300p uic
+rusage time
 let vsupply = v(vtree)[0]
 let mid = vsupply/2
+let ui = 40e-12
+let tstop = 4300e-12
 
-* reference: buffered ck0 rising edge 10, one frame after the first captured frame, which at ss can still
-* carry start-up state; then 20 periods (80 bits, five frames)
-let periods = 20
-meas tran t0 when v(ck0)=$&mid rise=10
-meas tran t90 when v(ck90)=$&mid rise=10
-meas tran t180 when v(ck180)=$&mid rise=10
-meas tran t270 when v(ck270)=$&mid rise=10
-meas tran f180 when v(ck180)=$&mid fall=10
+* window: ten periods (40 bits) from buffered ck0 edge 16, the first after the seed word's low half
+* reaches the streams; every figure below is taken there unless it says otherwise
+let periods = 10
+meas tran t0 when v(ck0)=$&mid rise=16
+meas tran t90 when v(ck90)=$&mid rise=16
+meas tran t180 when v(ck180)=$&mid rise=16
+meas tran t270 when v(ck270)=$&mid rise=16
+meas tran f180 when v(ck180)=$&mid fall=16
+meas tran t180late when v(xtree.ck180_late)=$&mid rise=16
 let off90 = t90 - t0
 let off180 = t180 - t0
+let off180late = t180late - t0
 let off270 = t270 - t0
 let close180 = f180 - t0
 if close180 lt off180
-  let close180 = close180 + 160e-12
+  let close180 = close180 + 4*ui
 end
 let tstart = t0
-let tstop = t0 + periods*160e-12
+let tend = t0 + periods*4*ui
 
 * Tc: r0..r3 after each ck0 rising edge. A crossing is looked for only where the levels at both ends of
 * the 120 ps window differ, so no measure can come back empty.
@@ -122,9 +160,9 @@ let tc_min = 1
 let tc_max = -1
 let tc_count = 0
 let p = 0
-repeat 20
-  let te = t0 + p*160e-12
-  let tw = te + 120e-12
+repeat 10
+  let te = t0 + p*4*ui
+  let tw = te + 3*ui
   foreach line xtree.r0 xtree.r1 xtree.r2 xtree.r3
     meas tran va find v($line) at=$&te
     meas tran vb find v($line) at=$&tw
@@ -148,8 +186,8 @@ let held_min = 1
 let held_max = -1
 let held_count = 0
 let p = 0
-repeat 19
-  let te = t0 + p*160e-12
+repeat 9
+  let te = t0 + p*4*ui
   let ta = te + off180 - 20e-12
   let tb = ta + 150e-12
   meas tran va find v(xtree.r3_held) at=$&ta
@@ -186,9 +224,9 @@ let k = 0
 foreach stream s0 s1 s2 s3
   let changes = 0
   let p = 0
-  repeat 20
-    let ts = t0 + p*160e-12 + ((k + 2) % 4)*40e-12
-    let te = ts + 40e-12
+  repeat 10
+    let ts = t0 + p*4*ui + ((k + 2) % 4)*ui
+    let te = ts + ui
     meas tran va find v($stream) at=$&ts
     meas tran vb find v($stream) at=$&te
     if (va gt mid) ne (vb gt mid)
@@ -220,12 +258,13 @@ if change_margin lt 8e-12
   let slot_violations = slot_violations + 1
 end
 
-* serial order: the main mux sends s[n mod 4] in UI n; sample each stream in the middle of its main slot
+* serial order: the main mux sends s[n mod 4] in UI n; each stream is sampled in the middle of its
+* main slot
 let bits = 4*periods
 let sent = vector(bits)*0
 let n = 0
-repeat 80
-  let ts = t0 + n*40e-12 + 20e-12
+repeat 40
+  let ts = t0 + n*ui + ui/2
   let lane = n % 4
   if lane eq 0
     meas tran vs find v(s0) at=$&ts
@@ -243,54 +282,145 @@ repeat 80
   let n = n + 1
 end
 
-* expected stream: frame f, d[0] first; the best of the 80 alignments must match every bit
-let expected = vector(2*bits)*0
-let m = 0
+* PRBS7 as the logic sends it, b[n] = b[n-6] xor b[n-7], one period and the window again; the
+* best of the 127 alignments must match every bit
+let reference = vector(127 + bits)*0
+let reference[6] = 1
+let m = 7
 repeat 160
-  let position = m % 16
-  let frame = floor(m/16) % 5
-  if frame lt 4
-    let expected[m] = floor(position/(2^frame)) % 2
-  else
-    let expected[m] = 1 - (position % 2)
-  end
+  let reference[m] = (reference[m - 6] + reference[m - 7]) % 2
   let m = m + 1
 end
 let order_errors = bits
 let shift = 0
-repeat 80
+repeat 127
   let last = shift + bits - 1
-  let errors = mean(abs(sent - expected[shift,last]))*bits
+  let errors = mean(abs(sent - reference[shift,last]))*bits
   if errors lt order_errors
     let order_errors = errors
   end
   let shift = shift + 1
 end
 
-* supply currents over the analysed periods
-meas tran itree avg i(vtree) from=$&tstart to=$&tstop
-meas tran idiv avg i(vdiv) from=$&tstart to=$&tstop
-meas tran iclk avg i(vclk) from=$&tstart to=$&tstop
+* 16:8 handoff, over the whole run: each d change that a c1 rising edge launches, against the c1b
+* rising edges (the 16:8 capture) before and after it. Each launched half word is kept for the latency.
+meas tran c1_first when v(c1)=$&mid rise=1
+meas tran c1_second when v(c1)=$&mid rise=2
+let c1_period = c1_second - c1_first
+let setup_slack = 1
+let hold_slack = 1
+let handoff_changes = 0
+let launches = 0
+let launch_time = vector(8)*0
+let halves = vector(128)*0
+let edge = 2
+repeat 8
+  let predicted = c1_first + (edge - 1)*c1_period
+  if predicted + c1_period/2 + 20e-12 lt tstop
+    meas tran launch when v(c1)=$&mid rise=$&edge
+    meas tran capture when v(c1b)=$&mid rise=1 td=$&launch
+    let back = launch - 0.75*c1_period
+    meas tran before when v(c1b)=$&mid rise=1 td=$&back
+    let settled = capture - 5e-12
+    let bit = 0
+    foreach pin d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+      meas tran va find v($pin) at=$&launch
+      meas tran vb find v($pin) at=$&settled
+      if (va gt mid) ne (vb gt mid)
+        meas tran tx when v($pin)=$&mid td=$&launch cross=1
+        let handoff_changes = handoff_changes + 1
+        if capture - tx lt setup_slack
+          let setup_slack = capture - tx
+        end
+        if tx - before lt hold_slack
+          let hold_slack = tx - before
+        end
+      end
+      let halves[16*launches + bit] = vb gt mid
+      let bit = bit + 1
+    end
+    let launch_time[launches] = launch
+    let launches = launches + 1
+  end
+  let edge = edge + 1
+end
+if handoff_changes eq 0
+  let setup_slack = -1
+  let hold_slack = -1
+end
 
-* setup and hold margins of each retiming element; setup and hold are from benches/blocks/retime.sp at tt
-let flop_setup = 8.1e-12
-let flop_hold = 3.4e-12
-let latch_setup = 19.0e-12
-let latch_hold = -8.3e-12
-let margin_s0_setup_ps = (off180 - tc_max - flop_setup)*1e12
-let margin_s0_hold_ps = (tc_min + 160e-12 - off180 - flop_hold)*1e12
+* latency: each launched half word found in the window, from its c1 edge to the change of s0 that
+* carries its bit 0, 4, 8 or 12 (less 0, 4, 8 or 12 UI), where s0 changes at all
+let latency_sum = 0
+let latency_count = 0
+let j = 0
+repeat 8
+  if j lt launches
+    let half = halves[16*j,16*j + 15]
+    let found = -1
+    let matches = 0
+    let n = 0
+    repeat 25
+      let last = n + 15
+      if mean(abs(sent[n,last] - half)) eq 0
+        let found = n
+        let matches = matches + 1
+      end
+      let n = n + 1
+    end
+    if (matches eq 1) and (found % 4 eq 0)
+      let i = 0
+      repeat 4
+        let ts = t0 + (found + i)*ui - 2*ui
+        let te = ts + ui
+        if ts gt 0
+          meas tran va find v(s0) at=$&ts
+          meas tran vb find v(s0) at=$&te
+          if (va gt mid) ne (vb gt mid)
+            meas tran tx when v(s0)=$&mid td=$&ts cross=1
+            let latency_sum = latency_sum + tx - launch_time[j] - i*ui
+            let latency_count = latency_count + 1
+          end
+        end
+        let i = i + 4
+      end
+    end
+  end
+  let j = j + 1
+end
+if latency_count gt 0
+  let tree_latency_ps = latency_sum/latency_count*1e12
+else
+  let tree_latency_ps = -1
+end
+
+* supply currents over the window
+meas tran itree avg i(vtree) from=$&tstart to=$&tend
+meas tran idiv avg i(vdiv) from=$&tstart to=$&tend
+meas tran iclk avg i(vclk) from=$&tstart to=$&tend
+
+* setup and hold margins of each retiming element and of the 16:8 capture, with this corner's setup
+* and hold from the fixture runs above
+let flop_setup = $flop_setup
+let flop_hold = $flop_hold
+let latch_setup = $latch_setup
+let latch_hold = $latch_hold
+let margin_s0_setup_ps = (off180late - tc_max - flop_setup)*1e12
+let margin_s0_hold_ps = (tc_min + 4*ui - off180late - flop_hold)*1e12
 let margin_s1_setup_ps = (off270 - tc_max - flop_setup)*1e12
-let margin_s1_hold_ps = (tc_min + 160e-12 - off270 - flop_hold)*1e12
-let margin_s2_setup_ps = (160e-12 - tc_max - flop_setup)*1e12
+let margin_s1_hold_ps = (tc_min + 4*ui - off270 - flop_hold)*1e12
+let margin_s2_setup_ps = (4*ui - tc_max - flop_setup)*1e12
 let margin_s2_hold_ps = (tc_min - flop_hold)*1e12
 let margin_latch_setup_ps = (close180 - tc_max - latch_setup)*1e12
-let margin_latch_hold_ps = (tc_min + 160e-12 - close180 - latch_hold)*1e12
-let margin_s3_setup_ps = (160e-12 + off90 - held_max - flop_setup)*1e12
+let margin_latch_hold_ps = (tc_min + 4*ui - close180 - latch_hold)*1e12
+let margin_s3_setup_ps = (4*ui + off90 - held_max - flop_setup)*1e12
 let margin_s3_hold_ps = (held_min - off90 - flop_hold)*1e12
-let timing_margin_min_ps = margin_s0_setup_ps
-foreach margin margin_s0_hold_ps margin_s1_setup_ps margin_s1_hold_ps margin_s2_setup_ps margin_s2_hold_ps margin_latch_setup_ps margin_latch_hold_ps margin_s3_setup_ps margin_s3_hold_ps
-  if $margin lt timing_margin_min_ps
-    let timing_margin_min_ps = $margin
+let margin_handoff_setup_ps = (setup_slack - $serializer_setup)*1e12
+let margin_handoff_hold_ps = (hold_slack - $serializer_hold)*1e12
+let timing_margin_ps = margin_s0_setup_ps
+foreach margin margin_s0_hold_ps margin_s1_setup_ps margin_s1_hold_ps margin_s2_setup_ps margin_s2_hold_ps margin_latch_setup_ps margin_latch_hold_ps margin_s3_setup_ps margin_s3_hold_ps margin_handoff_setup_ps margin_handoff_hold_ps
+  if $margin lt timing_margin_ps
+    let timing_margin_ps = $margin
   end
 end
 let tc_min_ps = tc_min*1e12
@@ -298,6 +428,10 @@ let tc_max_ps = tc_max*1e12
 let tc_edges = tc_count
 let held_r3_min_ps = held_min*1e12
 let held_r3_max_ps = held_max*1e12
+let handoff_setup_slack_ps = setup_slack*1e12
+let handoff_hold_slack_ps = hold_slack*1e12
+let handoff_edges = handoff_changes
+let tree_latency_edges = latency_count
 let stream_change_margin_ps = change_margin*1e12
 let stream_slot_violations = slot_violations
 let order_bit_errors = order_errors
@@ -307,7 +441,9 @@ let clock_divider_supply_ua = -idiv*1e6
 let phase_buffers_supply_ua = -iclk*1e6
 print tc_edges tc_min_ps tc_max_ps held_r3_min_ps held_r3_max_ps
 print margin_s0_setup_ps margin_s0_hold_ps margin_s1_setup_ps margin_s1_hold_ps margin_s2_setup_ps margin_s2_hold_ps
-print margin_latch_setup_ps margin_latch_hold_ps margin_s3_setup_ps margin_s3_hold_ps timing_margin_min_ps
+print margin_latch_setup_ps margin_latch_hold_ps margin_s3_setup_ps margin_s3_hold_ps
+print handoff_edges handoff_setup_slack_ps handoff_hold_slack_ps margin_handoff_setup_ps margin_handoff_hold_ps
+print timing_margin_ps tree_latency_edges tree_latency_ps
 print stream_change_margin_ps stream_slot_violations order_bit_errors order_bits_compared
 print latch_tree_supply_ua clock_divider_supply_ua phase_buffers_supply_ua
 quit

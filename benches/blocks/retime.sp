@@ -1,4 +1,4 @@
-retime bench: setup, hold and clock-to-q of retime_flop, setup, hold and d-to-q of retime_latch
+* retime bench: setup, hold and clock-to-q of retime_flop, setup, hold and d-to-q of retime_latch
 
 * edge times of the data sources, set by the searches below
 .param tsf=200p thf=340p tsl=300p thl=420p t2=280p tf2=360p
@@ -61,12 +61,19 @@ cnlsf nlsf 0 2f
 cnlhr nlhr 0 2f
 cnlhf nlhf 0 2f
 
-* start from zero state: at ff the operating point of the bistable keepers does not converge
-.tran 1p 440p uic
-
 .control
-* each run opens a new plot, so every figure that must outlive a run is kept in a variable
-run
+* The latch-tree bench includes this bench. It sets serializer_fixture when it holds a serializer_2to1
+* capture fixture, whose clock rises once, at the capture edge, and these runs then time that fixture as
+* well and go on to its fixture_stop.
+* Each run opens a new plot, so every figure that must outlive a run is kept in a variable. ngspice
+* restarts its analysis time at every reset, so each run prints its own.
+if $?fixture_stop eq 0
+  set fixture_stop = 440e-12
+end
+
+* start from zero state: at ff the operating point of the bistable keepers does not converge
+tran 1p $fixture_stop uic
+rusage time
 let vsupply = v(vbuf)[0]
 let x = vsupply/2
 set mid = "$&x"
@@ -75,10 +82,10 @@ set lowband = "$&x"
 let x = 0.9*vsupply
 set highband = "$&x"
 
-* clock edges at the pins, then nominal delays with every margin wide
+* clock edges at the pins; the first data edges leave every margin wide, so this run also gives the
+* nominal delays
 meas tran t2 when v(ck)=$mid rise=2
 meas tran tf2 when v(ck)=$mid fall=2
-
 set t2 = "$&t2"
 set tf2 = "$&tf2"
 let x = t2 - 60e-12
@@ -87,18 +94,7 @@ let x = tf2 - 50e-12
 set lh_from = "$&x"
 let x = t2 + 150e-12
 set tend = "$&x"
-alterparam t2 = $t2
-alterparam tf2 = $tf2
-let x = $t2 - 60e-12
-alterparam tsf = $&x
-let x = $t2 + 60e-12
-alterparam thf = $&x
-let x = $tf2 - 60e-12
-alterparam tsl = $&x
-let x = $tf2 + 60e-12
-alterparam thl = $&x
-reset
-run
+
 meas tran tq when v(qfsr)=$mid td=$t2 cross=1
 let x = tq - $t2
 set cq_setup_rise = "$&x"
@@ -129,10 +125,36 @@ let nominal = max(nominal, $cq_hold_rise)
 let nominal = max(nominal, $cq_hold_fall)
 let nominal = max(nominal, $dq_rise)
 let nominal = max(nominal, $dq_fall)
+
+* serializer: clock to x0 for d0 and clock to y1b for d1, named by the direction of the data
+if $?serializer_fixture
+  meas tran ts2 when v(sck)=$mid rise=1
+  set ts2 = "$&ts2"
+  let x = ts2 - 60e-12
+  set sh_from = "$&x"
+  let x = ts2 + 150e-12
+  set send = "$&x"
+  meas tran tq when v(xssr.x0)=$mid td=$ts2 cross=1
+  let x = tq - $ts2
+  set sq0_rise = "$&x"
+  meas tran tq when v(xssf.x0)=$mid td=$ts2 cross=1
+  let x = tq - $ts2
+  set sq0_fall = "$&x"
+  meas tran tq when v(xssf.y1b)=$mid td=$ts2 cross=1
+  let x = tq - $ts2
+  set sq1_rise = "$&x"
+  meas tran tq when v(xssr.y1b)=$mid td=$ts2 cross=1
+  let x = tq - $ts2
+  set sq1_fall = "$&x"
+  let nominal = max(nominal, $sq0_rise)
+  let nominal = max(nominal, $sq0_fall)
+  let nominal = max(nominal, $sq1_rise)
+  let nominal = max(nominal, $sq1_fall)
+end
 let dead = nominal gt 100e-12
 set dead = "$&dead"
 
-* four searches share each run; a search that never passes leaves its 1 s start value
+* the searches share each run; a search that never passes leaves its 1 s start value
 set fs_pass = 60e-12
 set fs_fail = -30e-12
 set fh_pass = 60e-12
@@ -141,6 +163,10 @@ set ls_pass = 60e-12
 set ls_fail = -30e-12
 set lh_pass = 60e-12
 set lh_fail = -40e-12
+set ss_pass = 250e-12
+set ss_fail = -30e-12
+set sh_pass = 60e-12
+set sh_fail = -40e-12
 set fs_rise = 1
 set fs_fall = 1
 set fh_rise = 1
@@ -149,15 +175,25 @@ set ls_rise = 1
 set ls_fall = 1
 set lh_rise = 1
 set lh_fall = 1
+set ss_rise = 1
+set ss_fall = 1
+set sh_rise = 1
+set sh_fall = 1
 repeat 9
+  destroy
   let fs = ($fs_pass + $fs_fail)/2
   let fh = ($fh_pass + $fh_fail)/2
   let ls = ($ls_pass + $ls_fail)/2
   let lh = ($lh_pass + $lh_fail)/2
+  let ss = ($ss_pass + $ss_fail)/2
+  let sh = ($sh_pass + $sh_fail)/2
   set fs = "$&fs"
   set fh = "$&fh"
   set ls = "$&ls"
   set lh = "$&lh"
+  set ss = "$&ss"
+  set sh = "$&sh"
+
   let x = $t2 - fs
   alterparam tsf = $&x
   let x = $t2 + fh
@@ -166,8 +202,18 @@ repeat 9
   alterparam tsl = $&x
   let x = $tf2 + lh
   alterparam thl = $&x
+  alterparam t2 = $t2
+  alterparam tf2 = $tf2
+  if $?serializer_fixture
+    let x = $ts2 - ss
+    alterparam tss = $&x
+    let x = $ts2 + sh
+    alterparam ths = $&x
+    alterparam ts2 = $ts2
+  end
   reset
-  run
+  tran 1p $fixture_stop uic
+  rusage time
 
 * flop setup: d leads the edge by fs; q must take the new value with clock-to-q at most 10% over nominal
 * a crossing is looked for only where the levels show one, so no measure can come back empty
@@ -276,17 +322,117 @@ repeat 9
   else
     set lh_fail = "$lh"
   end
+
+* serializer setup: both masters take the new bits; x0 and y1b move with at most 10% over nominal
+  if $?serializer_fixture
+    meas tran vend find v(xssr.x0) at=$send
+    let ok = (vend gt $mid) and ($dead eq 0)
+    meas tran vend find v(xssf.x0) at=$send
+    let ok = ok and (vend lt $mid)
+    meas tran vend find v(xssf.y1b) at=$send
+    let ok = ok and (vend lt $mid)
+    meas tran vend find v(xssr.y1b) at=$send
+    let ok = ok and (vend gt $mid)
+    if ok
+      meas tran tq when v(xssr.x0)=$mid td=$ts2 cross=1
+      let ok = (tq - $ts2) le 1.1*$sq0_rise
+      meas tran tq when v(xssf.x0)=$mid td=$ts2 cross=1
+      let ok = ok and ((tq - $ts2) le 1.1*$sq0_fall)
+      meas tran tq when v(xssf.y1b)=$mid td=$ts2 cross=1
+      let ok = ok and ((tq - $ts2) le 1.1*$sq1_rise)
+      meas tran tq when v(xssr.y1b)=$mid td=$ts2 cross=1
+      let ok = ok and ((tq - $ts2) le 1.1*$sq1_fall)
+    end
+    if ok
+      set ss_pass = "$ss"
+      meas tran tdat when v(dssr)=$mid cross=1
+      let x = $ts2 - tdat
+      set ss_rise = "$&x"
+      meas tran tdat when v(dssf)=$mid cross=1
+      let x = $ts2 - tdat
+      set ss_fall = "$&x"
+    else
+      set ss_fail = "$ss"
+    end
+
+* serializer hold: the bits leave sh after the edge; x0 and y1b must have held the old bits before
+* the edge, move with at most 10% over nominal and keep the new ones to the end
+    meas tran vstart find v(xshr.x0) at=$ts2
+    meas tran vend find v(xshr.x0) at=$send
+    let ok = (vstart lt $mid) and (vend gt $mid) and ($dead eq 0)
+    meas tran vstart find v(xshf.x0) at=$ts2
+    meas tran vend find v(xshf.x0) at=$send
+    let ok = ok and (vstart gt $mid) and (vend lt $mid)
+    meas tran vstart find v(xshf.y1b) at=$ts2
+    meas tran vend find v(xshf.y1b) at=$send
+    let ok = ok and (vstart gt $mid) and (vend lt $mid)
+    meas tran vstart find v(xshr.y1b) at=$ts2
+    meas tran vend find v(xshr.y1b) at=$send
+    let ok = ok and (vstart lt $mid) and (vend gt $mid)
+    if ok
+      meas tran tq when v(xshr.x0)=$mid td=$ts2 cross=1
+      let ok = (tq - $ts2) le 1.1*$sq0_rise
+      let from = tq + 2e-12
+      meas tran vworst min v(xshr.x0) from=$&from to=$send
+      let ok = ok and (vworst gt $mid)
+      meas tran tq when v(xshf.x0)=$mid td=$ts2 cross=1
+      let ok = ok and ((tq - $ts2) le 1.1*$sq0_fall)
+      let from = tq + 2e-12
+      meas tran vworst max v(xshf.x0) from=$&from to=$send
+      let ok = ok and (vworst lt $mid)
+      meas tran tq when v(xshf.y1b)=$mid td=$ts2 cross=1
+      let ok = ok and ((tq - $ts2) le 1.1*$sq1_rise)
+      let from = tq + 2e-12
+      meas tran vworst max v(xshf.y1b) from=$&from to=$send
+      let ok = ok and (vworst lt $mid)
+      meas tran tq when v(xshr.y1b)=$mid td=$ts2 cross=1
+      let ok = ok and ((tq - $ts2) le 1.1*$sq1_fall)
+      let from = tq + 2e-12
+      meas tran vworst min v(xshr.y1b) from=$&from to=$send
+      let ok = ok and (vworst gt $mid)
+    end
+    if ok
+      set sh_pass = "$sh"
+      meas tran tdat when v(dshr)=$mid td=$sh_from cross=1
+      let x = tdat - $ts2
+      set sh_rise = "$&x"
+      meas tran tdat when v(dshf)=$mid td=$sh_from cross=1
+      let x = tdat - $ts2
+      set sh_fall = "$&x"
+    else
+      set sh_fail = "$sh"
+    end
+  end
 end
+destroy
 
 * worst of the two data polarities
-let flop_setup_ps = max($fs_rise, $fs_fall)*1e12
-let flop_hold_ps = max($fh_rise, $fh_fall)*1e12
+let x = max($fs_rise, $fs_fall)
+set flop_setup = "$&x"
+let x = max($fh_rise, $fh_fall)
+set flop_hold = "$&x"
+let x = max($ls_rise, $ls_fall)
+set latch_setup = "$&x"
+let x = max($lh_rise, $lh_fall)
+set latch_hold = "$&x"
+let flop_setup_ps = $flop_setup*1e12
+let flop_hold_ps = $flop_hold*1e12
 let flop_clk_to_q_ps = max($cq_setup_rise, $cq_setup_fall)*1e12
-let latch_setup_ps = max($ls_rise, $ls_fall)*1e12
-let latch_hold_ps = max($lh_rise, $lh_fall)*1e12
+let latch_setup_ps = $latch_setup*1e12
+let latch_hold_ps = $latch_hold*1e12
 let latch_d_to_q_ps = max($dq_rise, $dq_fall)*1e12
 let retime_bench_supply_ua = -$iret*1e6
 print flop_setup_ps flop_hold_ps flop_clk_to_q_ps latch_setup_ps latch_hold_ps latch_d_to_q_ps retime_bench_supply_ua
-quit
+if $?serializer_fixture
+  let x = max($ss_rise, $ss_fall)
+  set serializer_setup = "$&x"
+  let x = max($sh_rise, $sh_fall)
+  set serializer_hold = "$&x"
+  let serializer_setup_ps = $serializer_setup*1e12
+  let serializer_hold_ps = $serializer_hold*1e12
+  print serializer_setup_ps serializer_hold_ps
+else
+  quit
+end
 .endc
 .end

@@ -52,7 +52,6 @@ EDGE_WINDOW_AFTER = 100e-12
 
 # Stand-ins, each printed as such, for blocks and benches that are not built yet
 STANDIN_LATENCY_WORD = 1.0e-9
-MAX_TREE_LATENCY_PS = 10e3
 
 CORNER_PARAMETERS = ("vdd", "rspread", "cspread", "wire_c", "vt_sigma")
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
@@ -399,6 +398,9 @@ TAPS_FIGURES = ["delay_pre_ps", "delay_main_ps", "delay_post_ps", "slot_edge_0_p
                 "slot_edge_2_ps", "slot_edge_3_ps", "rise_skew_ps"]
 LATCH_TREE_DECK = "benches/blocks/latch_tree.sp"
 LATCH_TREE_FIGURES = ["timing_margin_ps", "tree_latency_ps"]
+# A half word leaves the 16:8 stage a c1 period after its launch and reaches s0 within the next one, so a
+# tree latency beyond two c1 periods means that the deck matched the wrong launch.
+MAX_TREE_LATENCY_PS = 1280.0
 COMPARATOR_DECK = "benches/blocks/comparator_strongarm.sp"
 COMPARATOR_FIGURES = ["cmp_trim_step_mv", "cmp_trim_range_mv", "cmp_trim_bits"]
 

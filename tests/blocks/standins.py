@@ -288,3 +288,31 @@ rstatic vdd vss {static_ohm}
 bclocked vdd vss I={clocked_ua}u*(v(clk) > v(vdd)/2)
 .ends comparator_strongarm
 """
+
+
+def serializer_2to1_timed(setup_rise_ps, setup_fall_ps, clk_to_x_ps=15.0):
+    """serializer_2to1 with known capture timing for the 16:8 capture fixture. Each input reaches its
+    flop setup_rise_ps after a rising and setup_fall_ps after a falling change, as in retime_flop, and
+    the flops drive the analog nodes x0 and y1b (y1b inverted) that the fixture reads. A pulse at 20 ps
+    loads the inputs' starting levels, as the fixture's initial conditions do on the transistor nodes."""
+    return f""".subckt serializer_2to1 d0 d1 clk clkb q vdd vss
+vload load vss pwl(0 0 19p 0 20p 0.7 22p 0.7 23p 0)
+{BRIDGES}.model sa_delay d_buffer(rise_delay={setup_rise_ps}p fall_delay={setup_fall_ps}p)
+.model sa_flop d_dff(clk_delay={clk_to_x_ps}p set_delay=1p reset_delay=1p rise_delay=1e-13 fall_delay=1e-13 ic=0)
+.model sa_inv d_inverter(rise_delay=1e-13 fall_delay=1e-13)
+.model sa_sel d_or(rise_delay=1e-13 fall_delay=1e-13)
+.model sa_and d_and(rise_delay=1e-13 fall_delay=1e-13)
+ain [d0 d1 clk load] [a0 a1 edge start] sa_in
+aclock [edge start] ck sa_sel
+ackb ck nck sa_inv
+adelay0 a0 b0 sa_delay
+adelay1 a1 b1 sa_delay
+ax0 b0 ck NULL NULL x0d NULL sa_flop
+ay1 b1 ck NULL NULL y1d y1bd sa_flop
+ax1 y1d nck NULL NULL x1d NULL sa_flop
+ahigh [x1d ck] h sa_and
+alow [x0d nck] l sa_and
+asel [h l] qd sa_sel
+aout [x0d y1bd qd] [x0 y1b q] sa_out
+.ends serializer_2to1
+"""

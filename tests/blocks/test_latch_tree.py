@@ -1,24 +1,33 @@
 """Known-answer tests of the latch_tree bench measurements, with ideal waveforms in place of the tree."""
-import re
+import sys
 
 import pytest
 
 import standins as s
-from harness import ROOT, run
+from harness import ROOT, bench_body, run
+
+sys.path.insert(0, str(ROOT / "tools"))
+from tura import prbs  # noqa: E402
 
 T0 = 120.0  # ck0 50% crossing through the ideal 20 ps buffer, ps
-PERIODS = 31
-ALIGN = 7
+C1_RISE = 145.0  # first c1 rising crossing of the divider stand-in, ps
+C1_PERIOD = 640.0
+PERIODS = 28
+LAUNCHES = 7
+OFFSET = 5  # PRBS bit that launch 0 carries in d0
+LATENCY = 1035.0  # launch to the s0 change of bit 0; puts every stream change 20 ps into its slot
+LAUNCH_DELAY = 25.0
+S0_CLOCK_DELAY = 3.0
+FLOP = (12, 7)  # stand-in input delays, rise and fall: setup 12 ps, hold -7 ps
+LATCH = (14, 9)  # setup 14 ps, hold -9 ps
+SERIALIZER = (9, 4)  # setup 9 ps, hold -4 ps
+
+PRBS7 = [int(bit) for bit in prbs.reference("prbs7")]
 
 
-def expected_bit(m):
-    position, frame = m % 16, (m // 16) % 5
-    return (position >> frame) & 1 if frame < 4 else 1 - (position & 1)
-
-
-def pwl(times_values):
-    points = ["0 0"]
-    level = 0
+def pwl(times_values, start=0):
+    points = [f"0 {start * 0.7}"]
+    level = start
     for t, value in times_values:
         if value != level and t > 6:
             points += [f"{t - 3:.1f}p {level * 0.7}", f"{t + 3:.1f}p {value * 0.7}"]
@@ -26,7 +35,23 @@ def pwl(times_values):
     return "pwl(" + " ".join(points) + ")"
 
 
-def tree_standin(tc=(30, 37, 33, 35), held=95, phase=(15, 12, 20, 30), swap=False, drop=None):
+def launched(k, i):
+    """Bit i of the half word that the logic stand-in launches on c1 rising edge k."""
+    return PRBS7[(OFFSET + 16 * k + i) % 127]
+
+
+def logic_standin(delay=LAUNCH_DELAY, stuck=False):
+    lines = [".subckt logic_cosim reset c1 cw " + " ".join(f"d{i}" for i in range(16)) + " vbench vss"]
+    for i in range(16):
+        changes = [] if stuck else [(C1_RISE + C1_PERIOD * k + delay, launched(k, i)) for k in range(LAUNCHES)]
+        lines.append(f"vd{i} d{i} vss {pwl(changes, launched(0, i))}")
+    lines.append(".ends logic_cosim")
+    return "\n".join(lines) + "\n"
+
+
+def tree_standin(tc=(30, 37, 33, 35), held=95, latency=LATENCY, swap=False, drop=None):
+    """r0..r3 toggle tc after each ck0 edge and the held r3 at `held`; stream i % 4 changes to bit i of
+    launch k at latency + 40 i after the launching c1 edge. swap exchanges the bits of s1 and s2."""
     lines = [".subckt latch_tree " + " ".join(f"d{i}" for i in range(16))
              + " c1 c1b c3 c3b ck0 ck90 ck180 ck270 s0 s1 s2 s3 vdd vss"]
     for j in range(4):
@@ -34,28 +59,47 @@ def tree_standin(tc=(30, 37, 33, 35), held=95, phase=(15, 12, 20, 30), swap=Fals
         lines.append(f"vr{j} r{j} vss {pwl(toggles)}")
     if drop != "r3_held":
         lines.append(f"vheld r3_held vss {pwl([(T0 + 160 * p + held, p % 2) for p in range(PERIODS)])}")
+    # the s0 flop's clock, ck180 a known delay later
+    lines.append(f"tlate ck180 vss ck180_late vss z0=50 td={S0_CLOCK_DELAY}p")
+    lines.append("rlate ck180_late vss 50")
     order = [0, 2, 1, 3] if swap else [0, 1, 2, 3]
-    for k in range(4):
-        changes = []
-        for p in range(1, PERIODS):
-            n = 4 * (p - 9) + order[k]
-            slot = (k + 2) % 4
-            t = T0 + 160 * p + 40 * slot + phase[k] - (160 if k < 2 else 0)
-            changes.append((t, expected_bit((n + ALIGN) % 80)))
-        lines.append(f"vs{k} s{k} vss {pwl(changes)}")
+    for j in range(4):
+        changes = [(C1_RISE + C1_PERIOD * k + latency + 40 * i, launched(k, i - j + order[j]))
+                   for k in range(LAUNCHES) for i in range(j, 16, 4)]
+        lines.append(f"vs{j} s{j} vss {pwl(sorted(changes))}")
     lines.append(".ends latch_tree")
     return "\n".join(lines) + "\n"
 
 
-DIVIDER = """.subckt divider_state
+# Ideal clocks, with every node that the bench sets at start-up: ngspice stops on an initial
+# condition given by a parameter on a node that does not exist.
+DIVIDER = """.subckt divider_nodes
 rx x 0 1meg
 ry y 0 1meg
 rz z 0 1meg
-.ends divider_state
+rs1 s1 0 1meg
+rs2 s2 0 1meg
+rs3 s3 0 1meg
+rzb zb 0 1meg
+.ends divider_nodes
+.subckt buffer_node
+rmid mid 0 1meg
+.ends buffer_node
 .subckt clock_divider ck0 c3 c3b c1 c1b cw vdd vss
-xdiv_c3 divider_state
-xdiv_c1 divider_state
-xdiv_cw divider_state
+xdiv_c3 divider_nodes
+xdiv_c1 divider_nodes
+xdiv_cw divider_nodes
+xbuf_c3 buffer_node
+xbuf_c3b buffer_node
+xbuf_c1 buffer_node
+xbuf_c1b buffer_node
+xbuf_cw buffer_node
+rq3 q_c3 vss 1meg
+rqb3 qb_c3 vss 1meg
+rq1 q_c1 vss 1meg
+rqb1 qb_c1 vss 1meg
+rqw q_cw vss 1meg
+rqbw qb_cw vss 1meg
 v3 c3 vss pulse(0 0.7 140p 10p 10p 150p 320p)
 v3b c3b vss pulse(0.7 0 140p 10p 10p 150p 320p)
 v1 c1 vss pulse(0 0.7 140p 10p 10p 310p 640p)
@@ -65,54 +109,132 @@ vw cw vss pulse(0 0.7 140p 10p 10p 630p 1280p)
 """
 
 
-def constants():
-    text = (ROOT / "benches" / "blocks" / "latch_tree.sp").read_text()
-    return {name: float(value) * 1e12
-            for name, value in re.findall(r"^let (flop_setup|flop_hold|latch_setup|latch_hold) = (\S+)$",
-                                          text, re.M)}
+def fixtures(body):
+    """The bench with the retime bench in place of its .include and without the cosimulation library check,
+    which the harness leaves out of every deck."""
+    mark = "* setup and hold of the retiming elements and the 16:8 capture, at this corner\n"
+    assert mark in body
+    body = body.replace(mark, mark + bench_body("retime.sp") + "\n")
+    start = body.index("shell ln -sf")
+    end = body.index("unset silent_fileio\n") + len("unset silent_fileio\n")
+    return body[:start] + body[end:]
 
 
-def run_tree(**options):
-    return run("latch_tree.sp", s.clock_buffer(20) + DIVIDER + tree_standin(**options))
+def clock_buffer():
+    """The ideal 20 ps buffer with the mid node that the bench sets at start-up."""
+    return s.clock_buffer(20).replace(".ends clock_buffer", "rmid mid vss 1meg\n.ends clock_buffer")
 
 
-@pytest.mark.parametrize("tc", [(30, 37, 33, 35), (37, 30, 35, 33)])
-def test_known_tc_margins_and_order(tc):
-    figures, _ = run_tree(tc=tc)
-    c = constants()
-    assert figures["tc_min_ps"] == pytest.approx(30, abs=0.5)
-    assert figures["tc_max_ps"] == pytest.approx(37, abs=0.5)
-    assert figures["held_r3_min_ps"] == pytest.approx(95, abs=0.5)
-    assert figures["margin_s0_setup_ps"] == pytest.approx(80 - 37 - c["flop_setup"], abs=0.5)
-    assert figures["margin_s0_hold_ps"] == pytest.approx(30 + 80 - c["flop_hold"], abs=0.5)
-    assert figures["margin_s1_setup_ps"] == pytest.approx(120 - 37 - c["flop_setup"], abs=0.5)
-    assert figures["margin_s2_hold_ps"] == pytest.approx(30 - c["flop_hold"], abs=0.5)
-    assert figures["margin_latch_hold_ps"] == pytest.approx(30 - c["latch_hold"], abs=0.5)
-    assert figures["margin_s3_setup_ps"] == pytest.approx(200 - 95 - c["flop_setup"], abs=0.5)
-    assert figures["margin_s3_hold_ps"] == pytest.approx(95 - 40 - c["flop_hold"], abs=0.5)
-    assert figures["timing_margin_min_ps"] == pytest.approx(30 - c["flop_hold"], abs=0.5)
-    assert figures["stream_change_margin_ps"] == pytest.approx(10, abs=0.5)
-    assert figures["stream_slot_violations"] == 0
+def run_tree(logic=None, tree=None, flop=FLOP, serializer=SERIALIZER):
+    standins = (clock_buffer() + DIVIDER + s.mux_4to1() + s.retime_flop(*flop) + s.retime_latch(*LATCH)
+                + s.serializer_2to1_timed(*serializer) + (logic or logic_standin()) + (tree or tree_standin()))
+    return run("latch_tree.sp", standins, edit=fixtures)
+
+
+@pytest.fixture(scope="module")
+def known():
+    figures, _ = run_tree()
+    return figures
+
+
+def test_setup_and_hold_come_from_this_run(known):
+    assert known["flop_setup_ps"] == pytest.approx(12, abs=1)
+    assert known["flop_hold_ps"] == pytest.approx(-7, abs=1)
+    assert known["latch_setup_ps"] == pytest.approx(14, abs=1)
+    assert known["latch_hold_ps"] == pytest.approx(-9, abs=1)
+    assert known["serializer_setup_ps"] == pytest.approx(9, abs=1)
+    assert known["serializer_hold_ps"] == pytest.approx(-4, abs=1)
+
+
+def test_known_tc_and_retiming_margins(known):
+    setup, hold = known["flop_setup_ps"], known["flop_hold_ps"]
+    assert known["tc_min_ps"] == pytest.approx(30, abs=0.5)
+    assert known["tc_max_ps"] == pytest.approx(37, abs=0.5)
+    assert known["held_r3_min_ps"] == pytest.approx(95, abs=0.5)
+    assert known["margin_s0_setup_ps"] == pytest.approx(80 + S0_CLOCK_DELAY - 37 - setup, abs=0.5)
+    assert known["margin_s0_hold_ps"] == pytest.approx(30 + 80 - S0_CLOCK_DELAY - hold, abs=0.5)
+    assert known["margin_s1_setup_ps"] == pytest.approx(120 - 37 - setup, abs=0.5)
+    assert known["margin_s2_hold_ps"] == pytest.approx(30 - hold, abs=0.5)
+    assert known["margin_latch_hold_ps"] == pytest.approx(30 - known["latch_hold_ps"], abs=0.5)
+    assert known["margin_s3_setup_ps"] == pytest.approx(200 - 95 - setup, abs=0.5)
+    assert known["margin_s3_hold_ps"] == pytest.approx(95 - 40 - hold, abs=0.5)
+
+
+def test_known_handoff_margins(known):
+    # d moves 25 ps after c1 rises; c1b rises 320 ps after c1 (6 ps PWL edges, 50% at the nominal time)
+    assert known["handoff_edges"] > 20
+    assert known["handoff_setup_slack_ps"] == pytest.approx(320 - LAUNCH_DELAY, abs=0.5)
+    assert known["handoff_hold_slack_ps"] == pytest.approx(320 + LAUNCH_DELAY, abs=0.5)
+    assert known["margin_handoff_setup_ps"] == pytest.approx(320 - LAUNCH_DELAY - 9, abs=1)
+    assert known["margin_handoff_hold_ps"] == pytest.approx(320 + LAUNCH_DELAY + 4, abs=1)
+
+
+@pytest.mark.parametrize("tc, worst", [((30, 37, 33, 35), "margin_s0_setup_ps"),
+                                       ((37, 30, 35, 33), "margin_s0_setup_ps"),
+                                       ((12, 37, 33, 35), "margin_s2_hold_ps"),
+                                       ((37, 35, 33, 12), "margin_s2_hold_ps")])
+def test_timing_margin_is_the_worst(tc, worst):
+    figures, _ = run_tree(tree=tree_standin(tc=tc))
+    margins = {name: value for name, value in figures.items() if name.startswith("margin_")}
+    assert len(margins) == 12
+    assert min(margins, key=margins.get) == worst
+    assert figures["timing_margin_ps"] == pytest.approx(margins[worst], abs=1e-6)
+    if worst == "margin_s0_setup_ps":
+        expected = 80 + S0_CLOCK_DELAY - max(tc) - figures["flop_setup_ps"]
+    else:
+        expected = min(tc) - figures["flop_hold_ps"]
+    assert figures["timing_margin_ps"] == pytest.approx(expected, abs=0.5)
+
+
+def test_known_latency_and_order(known):
+    assert known["tree_latency_edges"] > 0
+    assert known["tree_latency_ps"] == pytest.approx(LATENCY, abs=0.5)
+    assert known["stream_change_margin_ps"] == pytest.approx(20, abs=0.5)
+    assert known["stream_slot_violations"] == 0
+    assert known["order_bit_errors"] == 0
+    assert known["order_bits_compared"] == 40
+
+
+def test_later_launch_moves_both_handoff_margins():
+    figures, _ = run_tree(logic=logic_standin(delay=60))
+    assert figures["handoff_setup_slack_ps"] == pytest.approx(260, abs=0.5)
+    assert figures["handoff_hold_slack_ps"] == pytest.approx(380, abs=0.5)
+    # latency runs from the launching c1 edge, not from the change of d
+    assert figures["tree_latency_ps"] == pytest.approx(LATENCY, abs=0.5)
+
+
+def test_latency_one_period_longer():
+    figures, _ = run_tree(tree=tree_standin(latency=LATENCY + 160))
+    assert figures["tree_latency_ps"] == pytest.approx(LATENCY + 160, abs=0.5)
     assert figures["order_bit_errors"] == 0
-    assert figures["order_bits_compared"] == 80
+
+
+def test_worst_serializer_polarity_is_taken():
+    figures, _ = run_tree(serializer=(4, 9))
+    assert figures["serializer_setup_ps"] == pytest.approx(9, abs=1)
+    assert figures["serializer_hold_ps"] == pytest.approx(-4, abs=1)
+
+
+def test_swapped_streams_are_caught():
+    figures, _ = run_tree(tree=tree_standin(swap=True))
+    assert figures["order_bit_errors"] > 0
+    assert figures["tree_latency_edges"] == 0
+    assert figures["tree_latency_ps"] < 0
 
 
 def test_change_late_in_slot_is_caught():
-    figures, _ = run_tree(phase=(15, 12, 20, 36))
+    figures, _ = run_tree(tree=tree_standin(latency=LATENCY + 16))
     assert figures["stream_change_margin_ps"] == pytest.approx(4, abs=0.5)
     assert figures["stream_slot_violations"] > 0
 
 
-def test_change_outside_slot_is_caught():
-    figures, _ = run_tree(phase=(15, 12, 20, 45))
-    assert figures["stream_slot_violations"] > 0
-
-
-def test_swapped_streams_are_caught():
-    figures, _ = run_tree(swap=True)
-    assert figures["order_bit_errors"] > 0
-
-
 def test_missing_held_stream_fails():
-    figures, _ = run_tree(drop="r3_held")
-    assert figures.get("timing_margin_min_ps", -1) < 0
+    figures, _ = run_tree(tree=tree_standin(drop="r3_held"))
+    assert figures["timing_margin_ps"] < 0
+
+
+def test_logic_that_never_launches_fails():
+    figures, _ = run_tree(logic=logic_standin(stuck=True))
+    assert figures["handoff_edges"] == 0
+    assert figures["timing_margin_ps"] < 0
+    assert figures["tree_latency_ps"] < 0

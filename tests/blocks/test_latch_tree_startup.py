@@ -1,0 +1,142 @@
+"""Known-answer tests of the latch-tree start-up bench, with ideal clocks and streams in place of the tree."""
+import sys
+
+import pytest
+
+import standins as s
+from harness import ROOT, run
+
+sys.path.insert(0, str(ROOT / "tools"))
+from tura import prbs  # noqa: E402
+
+REFERENCE = [int(bit) for bit in prbs.reference("prbs7")[:64]]
+T_REF = 20.0  # first ck0 crossing through the buffer stand-in, which has no delay, ps
+BITS = 140
+SHIFT = 12  # alignment of the stand-in streams against the two words; bit 0 of a half word on s0
+FIRST = 30  # first ordered bit in state 0
+
+
+BUFFER = """.subckt clock_buffer in out vdd vss
+eout out vss in vss 1
+rmid mid vss 1meg
+.ends clock_buffer
+"""
+
+
+def divider(forced=True):
+    """Divide-by-2 that starts in the state the bench puts on z: a pulse from 1 to 12 ps sets or clears
+    its flop from z, and q and qb show z until 13 ps. The pulse also covers the toggle that XSPICE makes
+    when a clock starts high. With forced=False it starts low whatever z holds."""
+    start = "v(z) > 0.35" if forced else "0"
+    return f""".subckt divider_tspc clk q qb vdd vss
+{s.BRIDGES}.model sa_toggle d_dff(clk_delay=5p set_delay=0.5p reset_delay=0.5p rise_delay=1e-13 fall_delay=1e-13 ic=0)
+.model sa_and d_and(rise_delay=1e-13 fall_delay=1e-13)
+.model sa_inv d_inverter(rise_delay=1e-13 fall_delay=1e-13)
+.model sa_flat dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 t_rise=1p t_fall=1p)
+rx x vss 1meg
+ry y vss 1meg
+rs1 s1 vss 1meg
+rs2 s2 vss 1meg
+rs3 s3 vss 1meg
+rzb zb vss 1meg
+cz z vss 1f
+rz z vss 1g
+bhigh high vss V={start} ? 0.7 : 0
+vload load vss pwl(0 0 1p 0 1.5p 0.7 12p 0.7 12.5p 0)
+vready ready vss pwl(0 0 13p 0 13.5p 0.7)
+ain [clk high load] [ck level pulse] sa_in
+alow level low sa_inv
+aset [level pulse] set sa_and
+areset [low pulse] reset sa_and
+atoggle qbd ck set reset qd qbd sa_toggle
+aout [qd qbd] [qa qba] sa_flat
+bq q vss V=v(ready) > 0.35 ? v(qa) : v(high)
+bqb qb vss V=v(ready) > 0.35 ? v(qba) : 0.7 - v(high)
+.ends divider_tspc
+"""
+
+
+def tree(first=FIRST, steps=(4, 8, 16), swap=False, stuck=False, shift=SHIFT):
+    """Streams that carry the complement of the two words up to bit `first` + the forced state's share
+    and the words in order from there, whatever the clocks and data do. s3, s1 and the 32:16 phase add
+    steps[0], steps[1] and steps[2] bits, so the first ordered bit of each state is known."""
+    start = f"{first} + {steps[0]}*s3 + {steps[1]}*s1 + {steps[2]}*phase"
+    order = [0, 2, 1, 3] if swap else [0, 1, 2, 3]
+    lines = [".subckt latch_tree " + " ".join(f"d{i}" for i in range(16))
+             + " c1 c1b c3 c3b ck0 ck90 ck180 ck270 s0 s1 s2 s3 vdd vss",
+             "rck180 ck180_late vss 1meg"]
+    for j in range(4):
+        points = []
+        for n in range(j, BITS, 4):
+            bit = REFERENCE[(shift + n - j + order[j]) % 64]
+            ordered = f"max(0, min(1, {n} + 1 - ({start})))"
+            level = "0" if stuck else f"{{0.7*({1 - bit} + {2 * bit - 1}*{ordered})}}"
+            at = T_REF + 40 * n - 60
+            if at < 2 or not points:
+                points = [(0.0, level)]
+            else:
+                points += [(at - 1, points[-1][1]), (at + 1, level)]
+        text = " ".join(f"{at:.0f}p {level}" for at, level in points)
+        lines.append(f"vs{j} s{j} vss pwl({text})")
+    lines.append(".ends latch_tree")
+    return "\n".join(lines) + "\n"
+
+
+def run_startup(tree_text=None, forced=True):
+    parent = (ROOT / "spice" / "clock_divider.sp").read_text()
+    standins = BUFFER + divider(forced) + parent + s.mux_4to1() + (tree_text or tree())
+    return run("latch_tree_startup.sp", standins)
+
+
+def expected_first(steps=(4, 8, 16)):
+    return [FIRST + steps[0] * (state % 2) + steps[1] * (state // 2 % 2) + steps[2] * (state // 8)
+            for state in range(16)]
+
+
+@pytest.fixture(scope="module")
+def known():
+    return run_startup()
+
+
+def test_every_state_is_forced_and_ordered(known):
+    figures, _ = known
+    assert figures["startup_states"] == 16
+    assert figures["startup_forced_state_errors"] == 0
+    assert figures["startup_order_errors"] == 0
+
+
+def test_known_first_bits_and_spread(known):
+    figures, output = known
+    first = expected_first()
+    assert figures["startup_first_bit_min_ui"] == min(first)
+    assert figures["startup_first_bit_max_ui"] == max(first)
+    assert figures["startup_spread_ui"] == max(first) - min(first)
+    for state, bit in enumerate(first):
+        assert f"state {state} first ordered bit {bit} UI" in output
+
+
+def test_other_steps_give_their_spread():
+    figures, _ = run_startup(tree(steps=(8, 4, 0)))
+    assert figures["startup_order_errors"] == 0
+    assert figures["startup_spread_ui"] == 12
+
+
+def test_swapped_streams_are_caught():
+    figures, _ = run_startup(tree(swap=True))
+    assert figures["startup_order_errors"] > 0
+
+
+def test_bits_one_lane_off_are_caught():
+    figures, _ = run_startup(tree(shift=SHIFT + 1))
+    assert figures["startup_order_errors"] > 0
+
+
+def test_streams_that_never_move_fail():
+    figures, _ = run_startup(tree(stuck=True))
+    assert figures["startup_order_errors"] > 0
+
+
+def test_divider_that_ignores_the_forced_state_fails():
+    figures, _ = run_startup(forced=False)
+    assert figures["startup_forced_state_errors"] > 0
+    assert figures["startup_order_errors"] > 0

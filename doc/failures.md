@@ -106,6 +106,34 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   in blk_serializer: with clkb 10 ps ahead of clk, q crossed mid-level 2.9 ps
   before the clk edge. Fix: the output inverter stays and the polarity inverter
   goes back on d1 (32 devices).
+- **Setup and hold from another corner.** The latch-tree bench took each
+  corner's Tc but the flop and latch setup and hold of blk_retime at tt. Fix:
+  the bench includes the retime bench, whose runs time its fixtures at the
+  bench's own corner, and adds a 16:8 capture fixture to the same runs.
+- **s0 setup at ss 9.5 ps.** With setup and hold from the same corner (flop
+  setup 11.4 ps at ss) and the three muxes on the streams, r reached the s0 flop
+  9.5 ps before its setup time, against the 10 ps row (blk_latch_tree at ss).
+  Fix: the s0 flop takes ck180 through a 3-fin pass gate held on, about 3 ps
+  later at ss, for 12.5 ps there and no other margin below 25 ps. Two inverters
+  would have added 8.3 ps at ss, and the pre mux's complement copy of s0, which
+  settles 4.5 to 5.3 ps before its slot opens at ss, would then settle after it.
+- **16:8 capture fixture too fast.** At 6.25 GHz the fixture's one-fin masters
+  had 80 ps to settle, and at ss no setup up to 60 ps passed the 10% rule. Fix:
+  the fixture clock stays low for 320 ps, as c1b does, for a setup of 60.8 ps
+  at ss.
+- **Dividers left their forced state before the first edge.** With only x, y
+  and z set and every other node at 0 V under uic, the supplies and buffers
+  charged at the start and c3 rose 60 ps before the first ck0 edge. Fix: every
+  divider node, the clock buffers' inner nodes and the supplies start at their
+  levels.
+- **Fixture runs paid for the tree.** With the tree, muxes and logic in the
+  same circuit, each 440 ps fixture run took about 42 s instead of 7 s. Fix:
+  the fixture runs and the tree run are separate circuits, chosen by `.if` on a
+  parameter.
+- **Parameter initial condition on a missing node.** ngspice stops with ".ic
+  syntax error" when an initial condition given by a parameter (`{vdd}`) names
+  a node that does not exist, while a plain number only warns. The stand-ins of
+  the latch-tree tests therefore carry every node that the benches set.
 
 ## Quarter-rate mux
 
