@@ -65,9 +65,10 @@ test runs today; a finding whose test does not exist yet stays open in
      - The logic launches on the rising edge of c1 and the 16:8 stage
        captures on the falling edge, 320 ps later. Bridge thresholds sit at
        vdd/2 and every bridge and cosimulation delay is set.
-     - ``timing_margin`` (model bench, from the latch-tree deck) including
-       the handoff; ``prbs7`` at every corner.
-     - TIMING4
+     - ``timing_margin`` (model bench, from the latch-tree deck with setup
+       and hold taken at its own corner) including the handoff; ``prbs7`` at
+       every corner.
+     - yes
    * - 5
      - A single bench inverter between each cosimulation output and the latch
        tree inverts every bit, and the complement of PRBS7 is no shift of it.
@@ -187,8 +188,10 @@ test runs today; a finding whose test does not exist yet stays open in
      - serious (estimate)
      - Crossed corners; keepers put back where a node fails.
      - Shortest bench of the serializer and the dividers at fast, 125 C,
-       0.665 V with a three-sigma holding device.
-     - no (crossed corners not run)
+       0.665 V with a three-sigma holding device (``make crossed``, outside
+       CI, results in ``doc/crossed_corners.md``).
+     - partly: run once; the serializer holds (31 mV), the last phase-monitor
+       stage fails and the word-clock divider droops 63 mV, both open
    * - R4
      - Block benches broke the bench rules: ideal capacitors on the mux
        outputs with the pre mux absent, 10 ps edges into the driver where the
@@ -200,7 +203,7 @@ test runs today; a finding whose test does not exist yet stays open in
      - ``blk_mux`` on retimed streams and 16 driver cells; ``blk_driver_cell``
        fed by the muxes; ``blk_latch_tree`` with setup and hold from its own
        run; the logic's clock pins loaded in the lane; ``timing_margin``.
-     - TIMINGR4
+     - yes
    * - R5
      - De-emphasis at the bit centre was 5.18 dB with four post cells (6.02
        ideal), and five post cells step 2.5 dB, over the 2.3 dB row. Most of
@@ -268,4 +271,11 @@ test runs today; a finding whose test does not exist yet stays open in
      - The window begins a stated margin after the far-end data is found to
        be PRBS; the reset word is a PRBS word; each start-up state of the
        dividers and the 32:16 stage is forced in turn at every corner.
-     - TIMINGR11
+     - Lane bench: the window starts 16 bits after the first 48 bits that
+       obey the PRBS7 recurrence (``tools/tura/lock.py`` and its tests, which
+       include the repeated reset word), and the run allows 64 UI of
+       start-up phase; ``prbs7_bits`` at every corner.
+       ``blk_latch_tree_startup`` forces the 16 start states at every corner
+       (project rows ``startup_order_errors`` and ``startup_spread``, at most
+       32 UI of the 64 UI the lane allows).
+     - yes
