@@ -106,7 +106,7 @@ check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "make lane: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
-lane: check-corner venv cosim
+lane: check-corner venv cosim $(MODEL_BIN)
 	signoff sim $(CONFIG) lane --corner $(CORNER) > build/lane-$(CORNER).out
 	@echo "Lane at $(CORNER), transistors (log: build/signoff/tura.sim.lane/spec/lane/$(CORNER)/command.log)"
 	@grep -E '^(bits_simulated|bits|errors|eye_height_mv|eye_width_ui|energy_pj|cpu_s) =' \
