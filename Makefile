@@ -14,7 +14,7 @@ RTL := rtl/tura_pkg.sv rtl/tura_prbs_gen.sv rtl/tura_prbs_check.sv rtl/tura_ser3
 export TMPDIR := /tmp
 
 .PHONY: all lane params test unit rtl-test reset-test logic cosim venv channel signoff blocks \
-        check-corner model bist wake zcal wires2x datasheet clean
+        check-corner model bist wake zcal wires2x datasheet clean driver
 
 all: test
 
@@ -110,6 +110,13 @@ params: check-corner venv cosim $(MODEL_BIN)
 	cp -r build/signoff/tura.sim.model/spec/model/$(CORNER)/params build/params/$(CORNER)
 	@grep -E '^(zpu_code|zpd_code|preset_pre_cells|preset_post_cells|zout_ohm|trim_spare_codes|trim_step_pct|timing_margin_ps|wake_ns|bringup_ns|cpu_s) =' \
 	  build/signoff/tura.sim.model/spec/model/$(CORNER)/command.log
+
+# Driver on transistors at one corner, with the codes that the logic finds on the model
+driver: check-corner venv $(MODEL_BIN)
+	signoff sim $(CONFIG) driver --corner $(CORNER) > build/driver-$(CORNER).out
+	@echo "Driver at $(CORNER), transistors (log: build/signoff/tura.sim.driver/spec/driver/$(CORNER)/command.log)"
+	@grep -E '^(zpu_code|zpd_code|swing_vppd|deemphasis_max_db|deemphasis_step_db|return_loss_db|cpu_s) =' \
+	  build/signoff/tura.sim.driver/spec/driver/$(CORNER)/command.log
 
 # Block benches at one corner (BENCH=blk_mux, for example)
 blocks: check-corner venv

@@ -349,3 +349,23 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   finger off and on) took the tt leg sweep from 24 to 50 CPU-s. Fix: two
   replicas, with the half finger switched on for the last 100 ps of every
   code, for 41 CPU-s and the same half-finger weight within 0.001 of a code.
+
+## Driver bench
+
+- **No held tap state with the phases running.** The three muxes share the
+  four streams, so main and post always carry neighbouring bits of one
+  stream, and main and post data can only disagree in an alternating pattern
+  that never settles. Fix: the held deck stops the bench phases inside slot 1,
+  where each mux passes one stream (main s1, pre s2, post s0), and every tap
+  state becomes a DC operating point through the real muxes.
+- **Slow operating points.** Dynamic gmin stepping took about 2,600 Newton
+  iterations (about 20 CPU-s) for each operating point of the held deck. Fix:
+  source stepping alone (`.option gminsteps=0`), about 180 iterations, for the
+  same pad levels within 1 uV.
+- **Zout above 55 ohm in a run with six tap cells (open).** In a run the tap
+  cells drive against the main cells, so their legs carry more than the VDD/4
+  of the link and their small-signal resistance rises. With pre 2 and post 4
+  (or pre 3 and post 3) the driver shows 55.05 ohm at ss and 54.48 ohm at tt,
+  against 50.6 to 50.7 ohm for an isolated bit (driver bench, schematic, model
+  codes). Return loss stays at 11.54 dB at ss, so no row fails. The zout row
+  judges the calibrated legs at the link point, not the presets.
