@@ -238,3 +238,70 @@ def test_garbled_or_short_waveforms_fail():
         figures.pattern_levels(time, vdiff[:-1], vcommon, UI, RUN, *SEARCH, 0.7)
     with pytest.raises(MeasurementError):
         figures.pattern_levels([], [], [], UI, RUN, *SEARCH, 0.7)
+
+
+def test_termination_is_taken_out_of_the_reading():
+    driver = np.array([104.0 - 3.0j, 60.0 - 40.0j])
+    reading = driver * 100.0 / (driver + 100.0)
+    assert figures.without_termination(reading) == pytest.approx(driver)
+    with pytest.raises(MeasurementError):
+        figures.without_termination(np.array([100.0 + 0j]))
+    with pytest.raises(MeasurementError):
+        figures.without_termination(np.array([np.nan + 0j]))
+    with pytest.raises(MeasurementError):
+        figures.without_termination(np.array([], dtype=complex))
+
+
+# held levels
+
+def held_wave(settle_time=30e-12):
+    """Two held states, 0.3 V then -0.2 V from 500 ps, each approached with a time constant."""
+    time = np.arange(0, 1000e-12, 1e-12)
+    value = np.where(time < 500e-12, 0.3 * (1 - np.exp(-time / settle_time)),
+                     -0.2 + 0.5 * np.exp(-(time - 500e-12) / settle_time))
+    return time, value
+
+
+def test_held_levels_read_each_state():
+    time, value = held_wave()
+    found = figures.held_levels(time, {"pad": value, "twice": 2 * value},
+                                {"first": 490e-12, "second": 990e-12}, 100e-12, 1e-4)
+    assert found["first"]["pad"] == pytest.approx(0.3, abs=1e-6)
+    assert found["second"]["pad"] == pytest.approx(-0.2, abs=1e-6)
+    assert found["second"]["twice"] == pytest.approx(-0.4, abs=1e-6)
+
+
+def test_unsettled_held_level_fails():
+    time, value = held_wave(settle_time=60e-12)
+    with pytest.raises(MeasurementError, match="settled"):
+        figures.held_levels(time, {"pad": value}, {"first": 490e-12, "second": 990e-12},
+                            100e-12, 1e-4)
+
+
+def test_held_reading_outside_the_waveform_or_garbled_fails():
+    time, value = held_wave()
+    with pytest.raises(MeasurementError):
+        figures.held_levels(time, {"pad": value}, {"late": 1200e-12}, 100e-12, 1e-4)
+    with pytest.raises(MeasurementError):
+        figures.held_levels(time, {"pad": value}, {"early": 50e-12}, 100e-12, 1e-4)
+    broken = value.copy()
+    broken[10] = np.nan
+    with pytest.raises(MeasurementError):
+        figures.held_levels(time, {"pad": broken}, {"first": 490e-12}, 100e-12, 1e-4)
+    with pytest.raises(MeasurementError):
+        figures.held_levels(time, {"pad": value[:-1]}, {"first": 490e-12}, 100e-12, 1e-4)
+    with pytest.raises(MeasurementError):
+        figures.held_levels([], {"pad": []}, {"first": 490e-12}, 100e-12, 1e-4)
+
+
+def test_only_the_named_vectors_must_settle():
+    time, value = held_wave()
+    slow = held_wave(settle_time=60e-12)[1]
+    found = figures.held_levels(time, {"pad": value, "common": slow}, {"first": 490e-12},
+                                100e-12, 1e-4, ["pad"])
+    assert found["first"]["common"] == pytest.approx(slow[490], abs=1e-9)
+    with pytest.raises(MeasurementError, match="common"):
+        figures.held_levels(time, {"pad": value, "common": slow}, {"first": 490e-12},
+                            100e-12, 1e-4, ["pad", "common"])
+    with pytest.raises(MeasurementError):
+        figures.held_levels(time, {"pad": value}, {"first": 490e-12}, 100e-12, 1e-4, ["missing"])

@@ -31,22 +31,26 @@ def test_presets_follow_the_register_rules():
     assert (3, 4) not in driver.PRESETS and (0, 5) not in driver.PRESETS and (4, 0) not in driver.PRESETS
 
 
-def test_held_state_puts_each_tap_on_its_stream():
+def stream_points(lines):
+    return {source: points for source, points in
+            re.findall(r"^v(s\d) s\d_source 0 pwl\((.*)\)$", "\n".join(lines), re.M)}
+
+
+def test_held_streams_put_each_tap_on_its_stream():
     # phases held inside slot 1: main passes s1, pre s2 and post s0
-    lines = driver.state_control("isolated_high", (0, 1, 0), VDD, levels=True, impedance=False)
-    held = dict(re.findall(r"^alter (vs\d) dc = (\S+)$", "\n".join(lines), re.M))
-    assert held == {"vs0": "0", "vs1": "0.7", "vs2": "0", "vs3": "0.7"}
-    lines = driver.state_control("run_low", (1, 0, 1), VDD, levels=True, impedance=False)
-    held = dict(re.findall(r"^alter (vs\d) dc = (\S+)$", "\n".join(lines), re.M))
-    assert held == {"vs0": "0.7", "vs1": "0", "vs2": "0.7", "vs3": "0"}
+    points = stream_points(driver.held_streams(VDD, [(0, 1, 0)]))
+    assert points == {"s0": "0 0", "s1": "0 0.7", "s2": "0 0", "s3": "0 0.7"}
+    points = stream_points(driver.held_streams(VDD, [(1, 0, 1)]))
+    assert points == {"s0": "0 0.7", "s1": "0 0", "s2": "0 0.7", "s3": "0 0"}
 
 
-def test_held_state_reads_impedance_only_when_asked():
-    lines = driver.state_control("run_high", (1, 1, 1), VDD, levels=False, impedance=True)
-    assert "op" not in lines and driver.AC_SWEEP in lines
-    assert "wrdata run_high.txt zreal zimag" in lines
-    lines = driver.state_control("run_low", (0, 0, 0), VDD, levels=True, impedance=False)
-    assert "op" in lines and driver.AC_SWEEP not in lines
+def test_held_streams_step_through_the_states():
+    states = [driver.STATES[name] for name in driver.STATES]
+    points = stream_points(driver.held_streams(VDD, states))
+    # main: high, low, high, low, each change after the first hold and then every state hold
+    assert points["s1"] == "0 0.7 1200p 0.7 1210p 0 1500p 0 1510p 0.7 1800p 0.7 1810p 0"
+    # post: high, low, low, high
+    assert points["s0"] == "0 0.7 1200p 0.7 1210p 0 1800p 0 1810p 0.7"
 
 
 def printed_state(name, data, pad=0.18, common=0.0):
@@ -76,20 +80,15 @@ def test_state_check_refuses_a_missing_level(missing):
         driver.check_state(printed, "run_low", (0, 0, 0), VDD)
 
 
-def test_preset_impedance_takes_the_worse_state_in_either_order():
+def test_preset_impedance_gives_zout_and_the_worst_point():
     frequency = np.array([1e9, 6.25e9])
-    good = (frequency, np.array([100.0, 98.0], dtype=complex))
-    bad = (frequency, np.array([110.0, 140.0], dtype=complex))
-    for order in ((good, bad), (bad, good)):
-        impedance = dict(zip(("run_high", "isolated_high"), order))
-        zout, loss, at, state = driver.preset_impedance(impedance)
-        assert state == ("isolated_high" if order[1] is bad else "run_high")
-        assert loss == pytest.approx(-20 * np.log10(40 / 240))
-        assert at == pytest.approx(6.25e9)
-        assert zout[state] == pytest.approx(55.0)
+    zout, loss, at = driver.preset_impedance(frequency, np.array([110.0, 140.0], dtype=complex))
+    assert zout == pytest.approx(55.0)
+    assert loss == pytest.approx(-20 * np.log10(40 / 240))
+    assert at == pytest.approx(6.25e9)
 
 
-def test_held_deck_groups_cells_and_sweeps(tmp_path, monkeypatch):
+def written_deck(tmp_path, monkeypatch, run):
     decks = {}
 
     def fake_run(corner, name, text, done_mark=None, may_fail=()):
@@ -98,26 +97,39 @@ def test_held_deck_groups_cells_and_sweeps(tmp_path, monkeypatch):
 
     monkeypatch.setattr(driver.charz, "run_deck", fake_run)
     with pytest.raises(driver.charz.BenchError):
-        driver.run_held(corner(tmp_path), 48, 54, 1, 3, levels=False)
-    text = decks["held_pre1_post3"]
-    groups = {int(mode): int(cells) for mode, cells in
-              re.findall(r"^xgroup(\d) .*cells=(\d+)$", text, re.M)}
-    assert groups == {1: 1, 2: 12, 3: 3}
-    assert text.count(driver.AC_SWEEP) == 2 and "\nop\n" not in text
+        run(corner(tmp_path))
+    (name, text), = decks.items()
+    return name, text
+
+
+def groups_of(text):
+    return {int(mode): int(cells) for mode, cells in
+            re.findall(r"^xgroup(\d) .*cells=(\d+)$", text, re.M)}
+
+
+def test_impedance_deck_holds_one_state_and_one_analysis(tmp_path, monkeypatch):
+    name, text = written_deck(tmp_path, monkeypatch,
+                              lambda where: driver.run_impedance(where, 48, 54, 1, 3))
+    assert name == "impedance_pre1_post3"
+    assert groups_of(text) == {1: 1, 2: 12, 3: 3}
+    assert text.count(driver.AC_SWEEP) == 1 and text.count(driver.OPERATING_POINT) == 1
+    assert "\nop\n" not in text and ".tran" not in text
     assert "rctl_zpu4 zpu4 ctl_high 1k" in text and "rctl_zpu0 zpu0 0 1k" in text
+    assert stream_points(text.splitlines()) == {"s0": "0 0.7", "s1": "0 0.7", "s2": "0 0.7",
+                                                "s3": "0 0.7"}
+
+
+def test_level_deck_runs_the_four_states(tmp_path, monkeypatch):
+    name, text = written_deck(tmp_path, monkeypatch, lambda where: driver.run_levels(where, 48, 54, 4))
+    assert name == "levels_post4"
+    assert groups_of(text) == {2: 12, 3: 4}
+    assert re.search(r"^\.tran 1p 2100p 0 5p uic$", text, re.M)
+    assert driver.AC_SWEEP not in text
 
 
 def test_pattern_deck_carries_the_pattern_and_step(tmp_path, monkeypatch):
-    decks = {}
-
-    def fake_run(corner, name, text, done_mark=None, may_fail=()):
-        decks[name] = text
-        raise driver.charz.BenchError("stopped after the deck was written")
-
-    monkeypatch.setattr(driver.charz, "run_deck", fake_run)
-    with pytest.raises(driver.charz.BenchError):
-        driver.run_pattern(corner(tmp_path), 48, 54, 2)
-    text = decks["pattern_post2"]
+    name, text = written_deck(tmp_path, monkeypatch, lambda where: driver.run_pattern(where, 48, 54, 2))
+    assert name == "pattern_post2"
     assert re.search(r"^\.tran 1p 1060p 0 2p uic$", text, re.M)
-    assert re.search(r"^xgroup3 .*cells=2$", text, re.M) and "xgroup1 " not in text
+    assert groups_of(text) == {2: 14, 3: 2}
     assert len(re.findall(r"^vs\d s\d_source 0 pwl\($", text, re.M)) == 4

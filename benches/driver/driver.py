@@ -37,21 +37,41 @@ FALL_SEARCH = (bench_streams.ORIGIN + 2 * RUN * UI, bench_streams.ORIGIN + (2 * 
 # four post cells at tt) for 57% more time.
 MAX_STEP = 2e-12
 
-# Tap states held with the phases stopped: (pre, main, post) data on the mux outputs
+# Tap states held with the phases stopped: (pre, main, post) data on the mux outputs, in the order
+# that the level run holds them
 STATES = {"run_high": (1, 1, 1), "run_low": (0, 0, 0),
           "isolated_high": (0, 1, 0), "isolated_low": (1, 0, 1)}
-LEVEL_STATES = list(STATES)
 
-# The two cell halves are one circuit on opposite data, so a low state is the mirror of its high
-# state and shows the same differential impedance.
-AC_STATES = ["run_high", "isolated_high"]
+# The level run starts from zero, so the first state is held long enough for the code inverters to
+# settle the 64-fin finger gates. The pad level must have moved less than SETTLED_VOLTS over the
+# SETTLE_CHECK before it is read. The common mode still creeps by about 0.1 mV in 100 ps at ff, so it
+# is only held to its 10% bound.
+FIRST_HOLD = 1.2e-9
+STATE_HOLD = 300e-12
+STREAM_EDGE = 10e-12
+SETTLE_CHECK = 100e-12
+SETTLED_VOLTS = 1e-4
+LEVEL_STEP = 5e-12
+
+# An isolated bit gave 50.71 to 50.72 ohm in every preset at tt, the figure with FFE off, because
+# every cell then drives the same way. The pad impedance of each preset is therefore read in a run,
+# where its tap cells drive against the main cells. The low run mirrors the high one, because the two
+# cell halves are one circuit on opposite data.
+IMPEDANCE_STATE = "run_high"
 
 # 32 points from 195 MHz to 6.25 GHz
 AC_SWEEP = "ac lin 32 195.3125e6 6.25e9"
 
+# Each operating point for the ac comes from a 1 ns transient from zero with a 5 ps step (ngspice's
+# transient op), one state a deck. Newton alone fails on this circuit, dynamic gmin stepping takes
+# about 2,500 iterations and source stepping fails at ff. A transient op that starts from an earlier
+# analysis of the same deck ran to NaN at ff, so no deck runs two.
+OPERATING_POINT = "optran 0 0 0 5p 1n 0"
+
 ARRAY_MARK = "* driver cells, grouped by mode, with their modes and codes; added here by the driver bench"
-STREAMS_MARK = "* streams and run length, added here by the driver bench"
-STATES_MARK = "* tap states, added here by the driver bench"
+PATTERN_MARK = "* streams and run length, added here by the driver bench"
+STREAMS_MARK = "* streams, added here by the driver bench"
+ANALYSIS_MARK = "* analysis, added here by the driver bench"
 
 
 def fail(message):
@@ -101,63 +121,92 @@ def run_pattern(corner, zpu, zpd, post):
     stop = bench_streams.stop_time(PATTERN)
     text = charz.prepare(HERE / "pattern.sp", corner)
     text = charz.insert(text, ARRAY_MARK, f"{ARRAY_MARK}\n{driver_lines(setting)}")
-    text = charz.insert(text, STREAMS_MARK, "\n".join(
+    text = charz.insert(text, PATTERN_MARK, "\n".join(
         streams + [f".tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:.0f}p uic"]))
     folder, _, _ = charz.run_deck(corner, f"pattern_post{post}", text, "driver_pattern_complete")
     time, (vdiff, vcommon) = read_wrdata(folder / "pattern.txt", 2)
     return figures.pattern_levels(time, vdiff, vcommon, UI, RUN, *FALL_SEARCH, corner.vdd)
 
 
-def state_control(name, data, vdd, levels, impedance):
-    """Control lines that hold one tap state and read its levels and its pad impedance."""
-    pre, main, post = data
-    streams = {"vs0": post, "vs1": main, "vs2": pre, "vs3": main}
-    lines = [f"* {name}"]
-    lines += [f"alter {source} dc = {vdd * bit:.6g}" for source, bit in streams.items()]
-    if levels:
-        lines += ["op",
-                  f"let {name}_pad = v(padp) - v(padn)",
-                  f"let {name}_common = v(padp) + v(padn) - v(vdrv)",
-                  f"let {name}_pre = v(pre) - v(preb)",
-                  f"let {name}_main = v(main) - v(mainb)",
-                  f"let {name}_post = v(post) - v(postb)",
-                  f"print {name}_pad {name}_common {name}_pre {name}_main {name}_post"]
-    if impedance:
-        lines += [AC_SWEEP,
-                  "let zdiff = v(padp) - v(padn)",
-                  "let zreal = real(zdiff)",
-                  "let zimag = imag(zdiff)",
-                  f"wrdata {name}.txt zreal zimag"]
+def held_streams(vdd, states):
+    """PWL stream sources that hold each state in turn; a state may also be one (pre, main, post)."""
+    times, points = [0.0], [states[0]]
+    for index in range(1, len(states)):
+        times.append(FIRST_HOLD + (index - 1) * STATE_HOLD)
+        points.append(states[index])
+    lines = []
+    for stream, tap in (("s0", 2), ("s1", 1), ("s2", 0), ("s3", 1)):
+        values = [f"0 {vdd * points[0][tap]:.6g}"]
+        for at, previous, state in zip(times[1:], points, points[1:]):
+            if state[tap] != previous[tap]:
+                values += [f"{at * 1e12:.0f}p {vdd * previous[tap]:.6g}",
+                           f"{(at + STREAM_EDGE) * 1e12:.0f}p {vdd * state[tap]:.6g}"]
+        lines.append(f"v{stream} {stream}_source 0 pwl({' '.join(values)})")
     return lines
 
 
-def run_held(corner, zpu, zpd, pre, post, levels):
-    """Tap states of one preset held as operating points: pad levels (with `levels`) and the
-    differential impedance into the pads."""
-    setting = lane.Setting(zpu, zpd, pre, post, "")
-    lines = [STATES_MARK]
-    for name, data in STATES.items():
-        wanted = levels and name in LEVEL_STATES
-        if wanted or name in AC_STATES:
-            lines += state_control(name, data, corner.vdd, wanted, name in AC_STATES)
-    lines.append("echo driver_held_complete")
-    lines.append("rusage all")
+def held_deck(corner, setting, streams, analysis):
     text = charz.prepare(HERE / "held.sp", corner)
     text = charz.insert(text, ARRAY_MARK, f"{ARRAY_MARK}\n{driver_lines(setting)}")
-    text = charz.insert(text, STATES_MARK, "\n".join(lines))
-    folder, printed, _ = charz.run_deck(corner, f"held_pre{pre}_post{post}", text,
-                                        "driver_held_complete")
+    text = charz.insert(text, STREAMS_MARK, "\n".join(streams))
+    return charz.insert(text, ANALYSIS_MARK, "\n".join(analysis))
 
-    held = {}
-    if levels:
-        for name in LEVEL_STATES:
-            check_state(printed, name, STATES[name], corner.vdd)
-            held[name] = printed[f"{name}_pad"]
-    impedance = {}
-    for name in AC_STATES:
-        frequency, (real, imaginary) = read_wrdata(folder / f"{name}.txt", 2)
-        impedance[name] = (frequency, real + 1j * imaginary)
-    return held, impedance
+
+def run_levels(corner, zpu, zpd, post):
+    """Settled pad level of each tap state with `post` post cells, the states held in one run."""
+    names = list(STATES)
+    stop = FIRST_HOLD + (len(names) - 1) * STATE_HOLD
+    analysis = [f".tran 1p {stop * 1e12:.0f}p 0 {LEVEL_STEP * 1e12:.0f}p uic",
+                ".save v(padp) v(padn) v(vdrv) v(pre) v(preb) v(main) v(mainb) v(post) v(postb)",
+                ".control",
+                "run",
+                "let pad = v(padp) - v(padn)",
+                "let common = v(padp) + v(padn) - v(vdrv)",
+                "let pre_tap = v(pre) - v(preb)",
+                "let main_tap = v(main) - v(mainb)",
+                "let post_tap = v(post) - v(postb)",
+                "wrdata levels.txt pad common pre_tap main_tap post_tap",
+                "echo driver_levels_complete",
+                "rusage all",
+                "quit",
+                ".endc"]
+    setting = lane.Setting(zpu, zpd, 0, post, "")
+    text = held_deck(corner, setting, held_streams(corner.vdd, [STATES[name] for name in names]),
+                     analysis)
+    folder, _, _ = charz.run_deck(corner, f"levels_post{post}", text, "driver_levels_complete")
+    time, rows = read_wrdata(folder / "levels.txt", 5)
+    readings = {name: FIRST_HOLD + index * STATE_HOLD - STREAM_EDGE
+                for index, name in enumerate(names)}
+    vectors = dict(zip(("pad", "common", "pre", "main", "post"), rows))
+    found = figures.held_levels(time, vectors, readings, SETTLE_CHECK, SETTLED_VOLTS, ["pad"])
+    levels = {}
+    for name in names:
+        read = {f"{name}_{vector}": value for vector, value in found[name].items()}
+        check_state(read, name, STATES[name], corner.vdd)
+        levels[name] = read[f"{name}_pad"]
+    return levels
+
+
+def run_impedance(corner, zpu, zpd, pre, post):
+    """Differential impedance into the pads of one preset, its tap state held: (Hz, ohm)."""
+    analysis = [".control",
+                OPERATING_POINT,
+                AC_SWEEP,
+                "let zdiff = v(padp) - v(padn)",
+                "let zreal = real(zdiff)",
+                "let zimag = imag(zdiff)",
+                "wrdata impedance.txt zreal zimag",
+                "echo driver_impedance_complete",
+                "rusage all",
+                "quit",
+                ".endc"]
+    setting = lane.Setting(zpu, zpd, pre, post, "")
+    streams = held_streams(corner.vdd, [STATES[IMPEDANCE_STATE]])
+    text = held_deck(corner, setting, streams, analysis)
+    folder, _, _ = charz.run_deck(corner, f"impedance_pre{pre}_post{post}", text,
+                                  "driver_impedance_complete")
+    frequency, (real, imaginary) = read_wrdata(folder / "impedance.txt", 2)
+    return frequency, figures.without_termination(real + 1j * imaginary)
 
 
 def check_state(printed, name, data, vdd):
@@ -177,16 +226,10 @@ def check_state(printed, name, data, vdd):
                                "the middle, so one pad is not driven")
 
 
-def preset_impedance(impedance):
-    """Zout of each held state and the worst return loss over them: (zout by state, dB, Hz, state)."""
-    zout = {}
-    worst = None
-    for name, (frequency, zdiff) in impedance.items():
-        zout[name] = figures.zout_ohm(zdiff[0])
-        loss, at = figures.return_loss_db(frequency, zdiff)
-        if worst is None or loss < worst[0]:
-            worst = (loss, at, name)
-    return zout, *worst
+def preset_impedance(frequency, zdiff):
+    """Zout and worst return loss of one preset: (ohm, dB, Hz)."""
+    loss, at = figures.return_loss_db(frequency, zdiff)
+    return figures.zout_ohm(zdiff[0]), loss, at
 
 
 def main():
@@ -198,9 +241,9 @@ def main():
         zpu, zpd = setting.zpu, setting.zpd
 
         patterns = {post: run_pattern(corner, zpu, zpd, post) for post in range(MAX_POST + 1)}
-        held = {}
-        for pre, post in PRESETS:
-            held[pre, post] = run_held(corner, zpu, zpd, pre, post, levels=pre == 0)
+        held = {post: run_levels(corner, zpu, zpd, post) for post in range(MAX_POST + 1)}
+        presets = {(pre, post): preset_impedance(*run_impedance(corner, zpu, zpd, pre, post))
+                   for pre, post in PRESETS}
 
         # swing with every cell on main data
         flat = patterns[0]
@@ -209,7 +252,7 @@ def main():
         # de-emphasis of post cells 0 to 4 from the held tap states, and at the bit centre
         settled, centre, swings = [], [], []
         for post in range(MAX_POST + 1):
-            levels, _ = held[0, post]
+            levels = held[post]
             agree = figures.peak_to_peak(f"post {post}, isolated bit", levels["isolated_high"],
                                          levels["isolated_low"])
             disagree = figures.peak_to_peak(f"post {post}, run", levels["run_high"], levels["run_low"])
@@ -220,15 +263,12 @@ def main():
                 figures.peak_to_peak(f"post {post}, first bits", run["first_one"], run["first_zero"]),
                 figures.peak_to_peak(f"post {post}, run ends", run["run_one"], run["run_zero"])))
         step, step_to = figures.largest_step(settled)
-
-        # Zout and return loss of every preset
-        presets = {key: preset_impedance(impedance) for key, (_, impedance) in held.items()}
     except (charz.BenchError, MeasurementError) as error:
         print(f"cpu_s = {cpu_seconds():.1f}")
         fail(str(error))
 
-    worst_key = min(presets, key=lambda key: presets[key][1])
-    zouts = [value for zout, *_ in presets.values() for value in zout.values()]
+    worst = min(presets, key=lambda key: presets[key][1])
+    zouts = [zout for zout, _, _ in presets.values()]
 
     for text in model_result.standins:
         print(f"stand-in: {text}")
@@ -242,29 +282,27 @@ def main():
     print(f"swing_vppd = {swing:.4f}")
     print("De-emphasis is 20 log10(V_agree / V_disagree). V_agree is the settled peak-to-peak pad "
           "level with the post cells driving with the main cells (an isolated bit), V_disagree the "
-          "one with them driving against the main cells (a run). Both come from the tap states "
-          "held as operating points through the muxes. The bit-centre value divides the first bits "
-          f"after runs of {RUN} by the run ends, from a transient with the phases running.")
+          "one with them driving against the main cells (a run). Both are held through the muxes "
+          "with the phases stopped. The bit-centre value divides the first bits after runs of "
+          f"{RUN} by the run ends, from a transient with the phases running.")
     print("post_cells  deemphasis_db  bit_centre_db  v_agree_vppd  v_disagree_vppd")
     for post in range(MAX_POST + 1):
         agree, disagree = swings[post]
-        print(f"{post:10d}  {settled[post]:13.3f}  {centre[post]:13.3f}  {agree:12.4f}  "
-              f"{disagree:15.4f}")
+        print(f"{post:10d}  {round(settled[post], 3) + 0.0:13.3f}  {centre[post]:13.3f}  "
+              f"{agree:12.4f}  {disagree:15.4f}")
     print(f"deemphasis_max_db = {settled[MAX_POST]:.3f}")
     print(f"deemphasis_step_db = {step:.3f}")
     print(f"note: the largest step leads from {step_to - 1} to {step_to} post cells")
     print(f"bit_centre_deemphasis_max_db = {centre[MAX_POST]:.3f}")
     print("Small-signal Zout from the differential impedance at 195 MHz, and return loss against "
-          "100 ohm differential, worst from 195 MHz to 6.25 GHz, over a run and an isolated bit "
-          "held with main high:")
-    print("pre  post  zout_run_ohm  zout_isolated_ohm  return_loss_db  worst_ghz  state")
-    for (pre, post), (zout, loss, at, state) in presets.items():
-        print(f"{pre:3d}  {post:4d}  {zout['run_high']:12.2f}  {zout['isolated_high']:17.2f}  "
-              f"{loss:14.2f}  {at / 1e9:9.3f}  {state}")
+          "100 ohm differential, worst from 195 MHz to 6.25 GHz, with a run held (main high):")
+    print("pre  post  zout_ohm  return_loss_db  worst_ghz")
+    for (pre, post), (zout, loss, at) in presets.items():
+        print(f"{pre:3d}  {post:4d}  {zout:8.2f}  {loss:14.2f}  {at / 1e9:9.3f}")
     print(f"zout_min_ohm = {min(zouts):.2f}")
     print(f"zout_max_ohm = {max(zouts):.2f}")
-    print(f"return_loss_db = {presets[worst_key][1]:.3f}")
-    print(f"note: the worst return loss is pre {worst_key[0]}, post {worst_key[1]}")
+    print(f"return_loss_db = {presets[worst][1]:.3f}")
+    print(f"note: the worst return loss is pre {worst[0]}, post {worst[1]}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

@@ -106,6 +106,35 @@ def pattern_levels(time, vdiff, vcommon, ui, run, start, stop, supply):
     return {name: levels[name] for name in ("first_one", "run_one", "first_zero", "run_zero")}
 
 
+def held_levels(time, vectors, readings, settle, tolerance, settled=None):
+    """Each vector at each reading time: {reading: {vector: value}}.
+
+    A vector named in `settled` (every vector if None) that moved by more than `tolerance` over the
+    `settle` before a reading has not settled, which fails, as does a reading outside the waveform.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or not np.isfinite(time).all():
+        raise MeasurementError("the held waveform is empty or its time is not finite")
+    settled = set(vectors) if settled is None else set(settled)
+    if not settled <= set(vectors):
+        raise MeasurementError(f"no vector {', '.join(sorted(settled - set(vectors)))} to check")
+    found = {}
+    for name, at in readings.items():
+        if at - settle < time[0] or at > time[-1]:
+            raise MeasurementError(f"{name} is read at {at * 1e12:.0f} ps, outside the waveform")
+        found[name] = {}
+        for vector, values in vectors.items():
+            values = np.asarray(values, dtype=float)
+            if values.shape != time.shape or not np.isfinite(values).all():
+                raise MeasurementError(f"{vector} is not a finite vector as long as the time")
+            last, before = np.interp([at, at - settle], time, values)
+            if vector in settled and abs(last - before) > tolerance:
+                raise MeasurementError(f"{vector} has not settled in {name}: {before:.5f} V "
+                                       f"{settle * 1e12:.0f} ps before the reading, {last:.5f} V at it")
+            found[name][vector] = float(last)
+    return found
+
+
 def crossing(time, value, start, stop, rising):
     """First time in [start, stop] at which `value` passes 0 in the given direction."""
     inside = np.flatnonzero((time >= start) & (time <= stop))
@@ -147,6 +176,17 @@ def return_loss_db(frequency, zdiff, reference=REFERENCE_OHM, stop=RETURN_LOSS_S
     loss = -20 * np.log10(np.maximum(reflection, 1e-12))
     index = int(np.argmin(loss))
     return float(loss[index]), float(frequency[keep][index])
+
+
+def without_termination(zmeasured, termination=REFERENCE_OHM):
+    """Impedance into the pads with the receiver's termination taken out of the parallel reading."""
+    zmeasured = np.asarray(zmeasured, dtype=complex)
+    if zmeasured.size == 0 or not np.isfinite(zmeasured).all():
+        raise MeasurementError("the impedance reading is empty or holds a value that is not finite")
+    admittance = 1 / zmeasured - 1 / termination
+    if (np.abs(admittance) < 1e-12).any():
+        raise MeasurementError("the reading equals the termination alone, so the pads show no driver")
+    return 1 / admittance
 
 
 def zout_ohm(zdiff):

@@ -1,7 +1,7 @@
 driver bench: 16 driver cells behind the three muxes with the phases stopped, levels and pad impedance
 
 * The bench phases are held where ck0 and ck90 are high, inside slot 1, so each mux holds one
-* stream on its output: main s1, pre s2 and post s0. Each tap state is then a DC operating point.
+* stream on its output: main s1, pre s2 and post s0, and every tap state settles to a DC level.
 vclk vclk 0 {vdd}
 vck0 sck0 0 {vdd}
 vck90 sck90 0 {vdd}
@@ -16,11 +16,8 @@ xbuf90 ick90 k90 vclk 0 clock_buffer
 xbuf180 ick180 k180 vclk 0 clock_buffer
 xbuf270 ick270 k270 vclk 0 clock_buffer
 
-* streams, set for each tap state below
-vs0 s0_source 0 0
-vs1 s1_source 0 0
-vs2 s2_source 0 0
-vs3 s3_source 0 0
+* streams behind about the retiming flop's output resistance
+* streams, added here by the driver bench
 rs0 s0_source s0 2.7k
 rs1 s1_source s1 2.7k
 rs2 s2_source s2 2.7k
@@ -36,21 +33,12 @@ xpost s0 s1 s2 s3 k90 k180 k270 k0 post postb vmux 0 mux_4to1
 vdrv vdrv 0 {vdd}
 xdriver pre preb main mainb post postb mode0 mode1 mode2 mode3 mode4 mode5 mode6 mode7 mode8 mode9 mode10 mode11 mode12 mode13 mode14 mode15 mode16 mode17 mode18 mode19 mode20 mode21 mode22 mode23 mode24 mode25 mode26 mode27 mode28 mode29 mode30 mode31 zpu0 zpu1 zpu2 zpu3 zpu4 zpu5 zpu6 zpd0 zpd1 zpd2 zpd3 zpd4 zpd5 zpd6 padp padn vdrv 0 driver_array
 
-* The receiver's 100 ohm carries its DC current through 1 H, so the operating point is the
-* terminated one while the ac sees the driver and the pads alone. The probe puts 1 A into padp and
-* takes it out of padn, so v(padp) - v(padn) reads the differential impedance.
+* pad and ESD capacitance, the receiver's 100 ohm, and a probe that puts 1 A into padp and takes
+* it out of padn, so v(padp) - v(padn) reads the pads' impedance in parallel with the 100 ohm
 cpadp padp 0 {200f*cspread}
 cpadn padn 0 {200f*cspread}
-rterm padp term 100
-lterm term padn 1
+rterm padp padn 100
 iprobe padn padp dc 0 ac 1
 
-* Dynamic gmin stepping took about 2,600 Newton iterations for each operating point here, and
-* source stepping about 180, for the same levels to 1 uV.
-.option gminsteps=0
-
-.control
-* tap states, added here by the driver bench
-quit
-.endc
+* analysis, added here by the driver bench
 .end

@@ -358,10 +358,17 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   that never settles. Fix: the held deck stops the bench phases inside slot 1,
   where each mux passes one stream (main s1, pre s2, post s0), and every tap
   state becomes a DC operating point through the real muxes.
-- **Slow operating points.** Dynamic gmin stepping took about 2,600 Newton
-  iterations (about 20 CPU-s) for each operating point of the held deck. Fix:
-  source stepping alone (`.option gminsteps=0`), about 180 iterations, for the
-  same pad levels within 1 uV.
+- **Slow operating points, and none at ff.** Newton alone fails on the held
+  deck, and dynamic gmin stepping took about 2,500 iterations (10 to 20 CPU-s)
+  for each operating point. Source stepping took about 180 at tt and ss but
+  failed at ff, where a single cell's operating point also ends with a NaN on
+  a finger node. ngspice's transient op (`optran`) converged at ff, but only as
+  the first analysis of a deck: started from an earlier analysis it ran to NaN
+  at ff with a 10 ps step, and with a 5 ps step on the fifth. Fix: the levels
+  come from one transient from zero that holds the four tap states in turn,
+  and each preset's impedance from a deck of its own whose only analysis is
+  the ac behind a 1 ns transient op with a 5 ps step (about 500 iterations).
+  Both give the levels of gmin stepping within 1 uV.
 - **Zout above 55 ohm in a run with six tap cells (open).** In a run the tap
   cells drive against the main cells, so their legs carry more than the VDD/4
   of the link and their small-signal resistance rises. With pre 2 and post 4
