@@ -89,8 +89,9 @@ test runs today; a finding whose test does not exist yet stays open in
      - Driver bench prints Zout and return loss of every preset at ss;
        logic bench case ``presets``; the model's driver asserts the preset
        rule.
-     - partly: the logic bench case and the model assertion; the driver
-       bench is not built
+     - partly: the logic bench case and the model assertion run in CI; the
+       driver bench prints Zout and return loss of every preset, run by hand
+       (``make driver``), not yet in CI
    * - 7
      - The clock check counted word clocks, which stop with ck0, and a
        missing ck90 or ck270 changed nothing the logic sampled.
@@ -213,8 +214,9 @@ test runs today; a finding whose test does not exist yet stays open in
        states, with the bit-centre value printed beside it; presets stop at
        four post cells.
      - ``deemphasis_max`` and ``deemphasis_step`` on the driver bench, with a
-       known-answer test of the measurement.
-     - no (driver bench not built)
+       known-answer test of the measurement (``tests/test_driver_bench.py``).
+     - partly: the bench and its tests exist and run by hand
+       (``make driver``); not yet in CI
    * - R6
      - A 5-bit trim of 1 mV steps spans 15.5 mV, but four sigma of an 8- to
        16-fin pair is 42 to 60 mV, so a 2 sigma seed at ss saturates it and
