@@ -329,6 +329,9 @@ repeat 16
   let stop_at = 35e-12 + 44*ui
   let end_at = 35e-12 + (limit + 2)*ui
   stop when time > $&stop_at
+
+* a 1 ps step limit gave the same first ordered bits and order errors as 10 ps for states 0 to 3 at
+* ss, for 2.6 times the CPU time
   tran 1p $&end_at 0 10p uic
 
 * the forced levels must be there at the first ck0 edge, before any divider has moved

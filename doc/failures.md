@@ -113,10 +113,11 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
 - **s0 setup at ss 9.5 ps.** With setup and hold from the same corner (flop
   setup 11.4 ps at ss) and the three muxes on the streams, r reached the s0 flop
   9.5 ps before its setup time, against the 10 ps row (blk_latch_tree at ss).
-  Fix: the s0 flop takes ck180 through a 3-fin pass gate held on, about 3 ps
-  later at ss, for 12.5 ps there and no other margin below 25 ps. Two inverters
-  would have added 8.3 ps at ss, and the pre mux's complement copy of s0, which
-  settles 4.5 to 5.3 ps before its slot opens at ss, would then settle after it.
+  Fix: the s0 flop takes ck180 through a 3-fin pass gate held on, 2.7 ps later
+  at ss and 2.0 ps at tt, for 12.5 ps at ss; every other margin stays above
+  42 ps there. Two inverters would have added 8.3 ps at ss, and the pre mux's
+  complement copy of s0, which settles 4.5 to 5.3 ps before its slot opens at
+  ss, would then settle after it.
 - **16:8 capture fixture too fast.** At 6.25 GHz the fixture's one-fin masters
   had 80 ps to settle, and at ss no setup up to 60 ps passed the 10% rule. Fix:
   the fixture clock stays low for 320 ps, as c1b does, for a setup of 60.8 ps
@@ -134,6 +135,19 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   syntax error" when an initial condition given by a parameter (`{vdd}`) names
   a node that does not exist, while a plain number only warns. The stand-ins of
   the latch-tree tests therefore carry every node that the benches set.
+- **Start-up bench over its budget (open).** The 16 forced start states took
+  716, 561 and 916 CPU-s of analysis at tt, ss and ff (blk_latch_tree_startup,
+  schematic), against about 5 CPU-minutes a corner. Each state must carry the
+  tree's own latency (997 ps from the launching c1 edge to s0 at tt), its
+  start-up of 20 to 47 UI and a 24-bit check: 1.8 to 2.9 ns of the transistor
+  tree, 40 ns for the 16 states at about 18 CPU-s a ns with a 10 ps step limit.
+  The runs already stop as soon as the check passes. A cheaper bench would have
+  to leave out states or transistors.
+- **CPU time of the benches that reset between runs (open).** ngspice starts
+  its analysis time again at every reset, and cpu_seconds.py prints the last
+  figure only, so blk_latch_tree shows its tree run (220 s of 312 s at tt) and
+  blk_latch_tree_startup its last state (45 s of 716 s). Both decks print one
+  line a run, which a sum over the lines would cover.
 
 ## Quarter-rate mux
 
