@@ -143,11 +143,12 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   tree, 40 ns for the 16 states at about 18 CPU-s a ns with a 10 ps step limit.
   The runs already stop as soon as the check passes. A cheaper bench would have
   to leave out states or transistors.
-- **CPU time of the benches that reset between runs (open).** ngspice starts
+- **CPU time of the benches that reset between runs.** ngspice starts
   its analysis time again at every reset, and cpu_seconds.py prints the last
   figure only, so blk_latch_tree shows its tree run (220 s of 312 s at tt) and
   blk_latch_tree_startup its last state (45 s of 716 s). Both decks print one
-  line a run, which a sum over the lines would cover.
+  line a run, which a sum over the lines would cover. Fix: cpu_seconds.py and the CI's CPU report add up every
+  analysis-time line of a deck's log.
 
 ## Quarter-rate mux
 

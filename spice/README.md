@@ -2,8 +2,9 @@
 
 Each file here holds one hand-written block as a SPICE subcircuit on the ASAP7
 FinFET models. Parents (`clock_divider`, `latch_tree`, `tx_lane`,
-`driver_array`, `phase_monitor`) only instantiate leaf blocks and are
-included by the decks.
+`driver_array`, `phase_monitor`) instantiate leaf blocks and are included by
+the decks. The one device in a parent is the pass gate in `latch_tree` that
+delays the s0 retime flop's clock.
 
 ## Netlist conventions
 
