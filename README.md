@@ -6,79 +6,101 @@ serialised in three steps (32:16 in logic, 16:4 in a transistor latch tree,
 4:1 in three quarter-rate muxes) and sent by a segmented SST driver of 16
 identical unit cells. Each cell carries pre-cursor, main or post-cursor data,
 so the FFE is set by how many cells are in each mode while the output stays
-at 50 ohm. Clocks come from four 6.25 GHz bench phases, and a TSPC divider
-makes the latch-tree and word clocks. The design is pre-layout, on the kit's
-predictive FinFET models.
+at 50 ohm. A SAR calibration trims both driver legs against an external
+reference through replica legs and a StrongARM comparator, and the logic
+trains the FFE preset on a real-number model of the lane. Clocks come from
+four 6.25 GHz bench phases, and a TSPC divider makes the latch-tree and word
+clocks. The design is pre-layout, on the kit's predictive FinFET models.
 
 ```
  word[31:0] 781.25 MHz
       |
  +----v-------------+  data[15:0]  +------------+ r[3:0]  +---------+ s[3:0] +-----------+ pre/main/post +----------+ padp/padn +---------+   +----------------+
- | logic (SV)       |--1.5625Gb/s->| latch tree |-------->| retime  |------->| 3 x mux   |-------------->| 16 x SST |--200 fF---| channel |---| 200 fF, 100 R  |
- | PRBS7, 32:16     |              | 16:8, 8:4  | 6.25Gb/s| 4 flops |        | 4:1, q/qb |               | unit cell|           | RLGC    |   | bench receiver |
- +--^----------^----+              +-----^------+         | 1 latch |        +-----^-----+               +----^-----+           +---------+   +----------------+
-    | c1, cw   |                         | c1, c3         +----^----+              |                          | mode, zpu, zpd
-    |     +----+-----------------+       |                     |                   |
-    +-----| TSPC divider /2/2/2  |<-- ck0, ck90, ck180, ck270 (bench, through clock buffers)
-          +----------------------+
+ | tura_digital (SV)|--1.5625Gb/s->| latch tree |-------->| retime  |------->| 3 x mux   |-------------->| 16 x SST |--200 fF---| channel |---| 200 fF, 100 R  |
+ | PRBS, 32:16, SAR |              | 16:8, 8:4  | 6.25Gb/s| 4 flops |        | 4:1, q/qb |               | unit cell|           | RLGC    |   | bench receiver |
+ | sequencer, regs  |              +-----^------+         | 1 latch |        +-----^-----+               +----^-----+           +---------+   +----------------+
+ +--^---^------^----+                    | c1, c3         +----^----+              |                          | mode, zpu, zpd
+    |   |      | c1, cw                  |                     |                   |
+    |   |  +---+------------------+      |                     |                   |
+    |   |  | TSPC divider /2/2/2  |<-----+---- ck0, ck90, ck180, ck270 (bench, through clock buffers)
+    |   |  +----------------------+                            |
+    |   +-- 3 phase monitors (/32) <---------------------------+
+    +------ comparator_strongarm <-- replica_leg (pull-down, pull-up) and Rref
 ```
 
 ## Results
 
-Figures at the typical corner (0.70 V, 25 C), from the whole lane on
-transistors (`make lane`, the `lane` bench of `signoff/tura.toml`), with the
-logic cosimulated in Verilator. The lane compares a short PRBS7 run, so a zero
-is a count of bits, not an error rate.
+Every figure below is from the schematic (ASAP7 predictive models in ngspice,
+estimated wire loads, no layout) or from the real-number model, as the Source
+column says. The Specification column holds only the specification's limits.
+The lane runs take their trim codes and FFE preset from the logic, which finds
+them on the model with parameters that the same run characterised at the same
+corner. A lane run compares a few hundred PRBS7 bits, so a zero is a count of
+bits, not an error rate, and the model's eye is an estimate with no noise or
+jitter.
 
-| Figure | Value | Source | Specification |
-|---|---|---|---|
-| PRBS7 bits compared | 259 | schematic, lane at tt | at least 254 |
-| PRBS7 errors (far end and tap check) | 0 | schematic, lane at tt | 0 |
-| Far-end eye height, differential | 159 mV | schematic, lane at tt | at least 50 mV at ss (trained) |
-| Far-end eye width | 0.71 UI | schematic, lane at tt | at least 0.6 UI |
-| Energy, latch-tree input to pad | 0.24 pJ/bit | schematic, lane at tt | at most 1.1 pJ/bit |
-| Lane CPU time | 450 s | lane at tt | at most 10 CPU-minutes |
-
-The trim codes (zpu 47, zpd 54, the tt codes of the leg sweep) and the FFE
-preset (1 pre-cursor cell, 2 post-cursor cells) are set by the lane bench
-until the calibration logic and the model exist. With those same codes the
-lane carries data at ff but not yet at ss:
-
-| Corner | Errors in 259 bits | Eye height | Eye width | Energy | CPU time |
+| Row | Specification | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| tt | 0 | 159 mV | 0.71 UI | 0.24 pJ/bit | 450 s |
-| ss | 10 | closed (-22 mV) | 0 UI | 0.19 pJ/bit | 392 s |
-| ff | 0 | 198 mV | 0.77 UI | 0.30 pJ/bit | 500 s |
+| PRBS7 errors (far end and tap check) | 0 at every corner | 0 | 0 | 0 | lane bench, schematic |
+| PRBS7 bits compared | at least 254 | 361 | 369 | met in CI | lane bench, schematic |
+| Far-end eye height (trained preset) | at least 50 mV at ss | 241.5 mV | 226.2 mV | | lane bench, schematic |
+| Far-end eye width | at least 0.6 UI (stretch) | 0.896 UI | 0.910 UI | | lane bench, schematic |
+| Energy, latch-tree input to pad | at most 1.1 pJ/bit at tt | 0.263 pJ/bit | 0.239 pJ/bit | | lane bench, schematic |
+| Model against transistors, eye height | within 20% | 2.4% | 1.7% | | lane bench, model and schematic |
+| Model against transistors, eye width | within 20% | 0.7% | 1.4% | | lane bench, model and schematic |
+| Trim codes zpu, zpd and preset found by the logic | | 48, 54 | 103, 95; 0 pre, 4 post | 25, 33; 0 pre, 4 post | model bench, logic on the model |
+| Zout of the calibrated legs, Rref swept at ss and ff | 45 to 55 ohm | met | 49.1 to 50.0 ohm | 49.1 to 51.0 ohm | model bench, model on transistor leg tables |
+| Trim codes spare at either end | at least 8 | met | 29 | 25 | model bench, schematic |
+| Largest trim step | at most 2.5% | met | 0.75% | 1.32% | model bench, schematic |
+| Timing margin, retiming and 16:8 handoff | at least 10 ps | 30.3 ps | 12.5 ps | 25.6 ps | latch-tree deck in the model bench, schematic |
+| Wake, idle to first error-free word | at most 100 ns | met | 8.96 ns | 8.96 ns | model bench, model |
+| Bring-up | at most 2000 ns (stretch) | met | 160.6 ns | 160.6 ns | model bench, model |
+| Logic bench failures, cases | 0, at least 5 | 0, 17 | | | logic bench (Verilator, model) |
+| Unknown outputs after reset | 0 | 0 | | | Icarus reset test |
+| Unconstrained endpoints of the logic | 0 | 0 | | | constraints bench (Yosys, OpenSTA) |
 
-All three rows come from the lane bench on the schematic (`make lane
-CORNER=...`). At ss the mux slot widths miss their budget and the tt codes
-leave the driver weak. Every specification row that is not met yet, and every
-block, bench and fault not built yet, is listed with its reason in
-`signoff/pending`.
+The tt lane figures come from a lane run made before the s0 retime flop's
+clock was delayed by a pass gate (see `doc/failures.md`); the ss lane figures,
+the model bench's ss and ff figures and the other rows come from a whole
+`signoff run` of the same tree as this README. "met" marks a row that the same
+run held to its limit without the figure being copied here. The latch-tree
+figures at tt come from the block bench `blk_latch_tree`, whose deck the model
+bench runs. Rows not met yet, and parts not built yet (the zcal bench, the
+wires2x runs and the datasheet), are listed with their reasons in
+`signoff/pending`; the driver rows and the flow rows are met in their own runs
+(`make driver`, `make flow`) but are not yet in CI.
 
-![Far-end eye at tt](doc/img/eye_tt.png)
+![Far-end eye at ss](doc/img/eye_ss.png)
+
+The eye above is the lane at ss on the codes and preset that the logic found
+(`make lane CORNER=ss` on this tree, plotted by `tools/tura/plot_eye.py`).
+`doc/img/eye_tt.png` is an earlier tt run with hand-set codes, kept for
+comparison.
 
 ## Blocks
 
 Every block between the cosimulated logic and the bench receiver is
-transistors. The block benches run by hand (`make blocks BENCH=blk_mux
-CORNER=ss`); no row reads them, so CI does not run them.
+transistors, one hand-written subcircuit a file under `spice/`, and so are the
+calibration blocks. Each has a block bench in `signoff/tura.toml`, which CI
+runs at tt, ss and ff.
 
-| Block | Devices | In the lane | Block bench | At tt (block bench, schematic) |
-|---|---|---|---|---|
-| `clock_buffer` | 4 | 4 phases, 5 divided clocks | `blk_clock_buffer` | edges under 10 ps into 10 fF |
-| `divider_tspc` | 15 | 3 (c3, c1, cw) | `blk_divider` | starts from any state |
-| `serializer_2to1` | 32 | 8 for 16:8, 4 for 8:4 | `blk_serializer`, `blk_latch_tree` | Tc 35 to 43 ps, worst retiming margin 28.8 ps |
-| `retime_flop`, `retime_latch` | 20, 12 | 4, 1 | `blk_retime` | flop setup 8.1 ps, hold 3.4 ps |
-| `mux_4to1` | 50 | 3 (pre, main, post) | `blk_mux` | slots 36.9 to 42.2 ps, q to qb skew 1.8 ps |
-| `driver_cell` | 101 | 16 | `blk_driver_leg`, `blk_driver_cell` | 800 ohm at zpu 47, zpd 54, step 0.7%, swing 0.70 Vppd |
+| Block | Transistors | In the lane | Block bench |
+|---|---|---|---|
+| `clock_buffer` | 4 | 4 phases, 5 divided clocks | `blk_clock_buffer` |
+| `divider_tspc` | 15 | 3 (c3, c1, cw), 5 in each phase monitor | `blk_divider` |
+| `serializer_2to1` | 32 | 8 for 16:8, 4 for 8:4 | `blk_serializer`, `blk_latch_tree`, `blk_latch_tree_startup` |
+| `retime_flop`, `retime_latch` | 20, 12 | 4, 1 | `blk_retime`, `blk_latch_tree` |
+| `mux_4to1` | 88 | 3 (pre, main, post) | `blk_mux`, `blk_taps` |
+| `driver_cell` | 113 | 16 | `blk_driver_leg`, `blk_driver_cell` |
+| `replica_leg` | 38 | 2 (pull-down, pull-up), in calibration | `blk_replica` |
+| `comparator_strongarm` | 61 | 1, in calibration | `blk_comparator`, `blk_comparator_mismatch` |
 
-The lane bench merges the driver cells of one mode into one instance with
-`cells=n`, which scales every device and resistor of the cell, so the lane
-simulates three driver instances instead of 16. `TURA_LANE_CELLS=explicit
-make lane` runs the 16 separate cells of `spice/driver_array.sp` instead. At
-tt that run gave 0 errors, 159.1 mV and 0.711 UI against 159.2 mV and
-0.712 UI grouped, for 1029 CPU-s against 450.
+The phase monitors (`phase_monitor`, five `divider_tspc` stages dividing a
+phase by 32) have their own bench, `blk_monitor`. The lane bench merges the
+driver cells of one mode into one instance with `cells=n`, which scales every
+device and resistor of the cell, so the lane simulates three driver instances
+instead of 16. `TURA_LANE_CELLS=explicit make lane` runs the 16 separate cells
+of `spice/driver_array.sp` instead.
 
 ## Getting started
 
@@ -86,35 +108,56 @@ Two commands do all the set-up on a fresh machine and then run:
 
 ```
 make lane          # the whole lane on transistors at tt (CORNER=ss or ff for the others)
-make test          # unit tests: measurement, channel, cosimulation, RTL, block-bench checks
+make test          # unit tests: measurements, channel, cosimulation, model, RTL, reset test
 ```
 
 Both create a Python environment under `build/venv` (numpy, matplotlib and
-pytest from PyPI, pinned in `requirements.txt`) and build the Verilator model
-of the logic for ngspice. They need these tools on the path: ngspice 45 with
-OSDI and XSPICE, Verilator 5, Icarus Verilog, a C++ compiler, Python 3.11, and
-the ASAP7 kit under `$PDK_ROOT` (`/opt/pdk/asap7`).
+pytest from PyPI, pinned in `requirements.txt`) and build the Verilator
+libraries of the logic and the model. They need these tools on the path:
+ngspice 45 with OSDI and XSPICE, Verilator 5, Icarus Verilog, Yosys with
+read_slang, OpenSTA, a C++ compiler, Python 3.11, and the ASAP7 kit under
+`$PDK_ROOT` (`/opt/pdk/asap7`).
 
-`make lane` prints the bits compared, the errors and the far-end eye height
-and width. `make lane CORNER=nokit` stops at once and names the corners that
-exist.
+`make lane` first characterises the blocks at the corner and lets the logic
+find the trim codes and the FFE preset on the model, then runs the lane with
+them and prints the bits compared, the errors, the far-end eye and the
+model's eye beside it. `make lane CORNER=nokit` stops at once and names the
+corners that exist. Other targets:
+
+| Target | What it runs |
+|---|---|
+| `make params CORNER=ss` | the model bench at one corner; keeps its parameter folder in `build/params/ss` |
+| `make logic` | the logic bench and the Icarus reset test |
+| `make bist`, `make wake` | the sequencer and checker around the model at tt, a calibration that cannot converge included; the time from idle to the first error-free word |
+| `make blocks BENCH=blk_mux CORNER=ss` | one block bench at one corner |
+| `make driver CORNER=ss` | the driver bench (swing, de-emphasis, Zout and return loss of every preset); not yet in CI |
+| `make constraints` | synthesis and OpenSTA on the logic with its SDC |
+| `make flow` | the kit's stock OpenROAD flow on the logic, timed at slow and fast; about 26 minutes, not yet in CI |
+| `make crossed` | every block bench at the crossed corners, outside CI (`doc/crossed_corners.md`) |
+| `make signoff` | the whole sign-off |
 
 ## Sign-off
 
 The project needs the `signoff` tool. `signoff run signoff/tura.toml` runs
-every bench that a specification row reads, at each corner of the row, and
-holds each figure to its limit. CI runs it whole on every landing. Only a last line of `SIGNOFF PASS` is signed
-off. While items stay in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+every bench of the configuration at each corner that its rows name and holds
+each figure to its limit. CI (`.ci/run`) builds everything, runs the unit
+tests beside the whole sign-off, and prints each bench's CPU time and the open
+items. Only a last line of `SIGNOFF PASS` is signed off. While items stay in
+`signoff/pending` the verdict is `SIGNOFF OPEN`; `signoff/pending` lists every
+row not met yet and every part not built yet, each with its reason.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| `spice/` | Transistor blocks, one subcircuit a file, and the parents `clock_divider`, `latch_tree`, `driver_array`, `tx_lane`; the generated channel |
-| `rtl/` | SystemVerilog: PRBS7 generator, 32:16 stage, cosimulation top |
-| `benches/lane/` | The lane bench and the cosimulation bench subcircuit |
-| `benches/blocks/` | Block benches (`make blocks BENCH=blk_mux`) |
-| `tools/tura/` | Channel generator, eye and tap measurement, PRBS reference, energy |
-| `tests/` | Unit tests; `tests/cases/` holds inputs the project writes |
+| `spice/` | Transistor blocks, one subcircuit a file, the parents `clock_divider`, `latch_tree`, `driver_array`, `tx_lane`, `phase_monitor`, and the generated channel |
+| `rtl/` | `tura_digital` and its modules (sequencer, registers, SAR, clock check, PRBS generator and checker, 32:16 stage), the cosimulation top |
+| `model/` | Real-number SystemVerilog model of the lane and its testbench |
+| `benches/lane/`, `benches/model/`, `benches/logic/`, `benches/driver/` | Command benches |
+| `benches/blocks/` | Block benches |
+| `benches/crossed/` | Configuration of the crossed corners |
+| `flow/` | OpenROAD flow script, SDC and constraints bench of the logic |
+| `tools/tura/` | Channel generator, eye, lock, tap and energy measurements, PRBS reference, CPU report |
+| `tests/` | Unit tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review table, failure log, plots |
+| `doc/` | Design review table, failure log, logic, comparator, flow and crossed-corner notes, plots |
