@@ -42,33 +42,29 @@ jitter.
 | Row | Specification | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors (far end and tap check) | 0 at every corner | 0 | 0 | 0 | lane bench, schematic |
-| PRBS7 bits compared | at least 254 | 361 | 369 | met in CI | lane bench, schematic |
-| Far-end eye height (trained preset) | at least 50 mV at ss | 241.5 mV | 226.2 mV | | lane bench, schematic |
-| Far-end eye width | at least 0.6 UI (stretch) | 0.896 UI | 0.910 UI | | lane bench, schematic |
-| Energy, latch-tree input to pad | at most 1.1 pJ/bit at tt | 0.263 pJ/bit | 0.239 pJ/bit | | lane bench, schematic |
-| Model against transistors, eye height | within 20% | 2.4% | 1.7% | | lane bench, model and schematic |
-| Model against transistors, eye width | within 20% | 0.7% | 1.4% | | lane bench, model and schematic |
-| Trim codes zpu, zpd and preset found by the logic | | 48, 54 | 103, 95; 0 pre, 4 post | 25, 33; 0 pre, 4 post | model bench, logic on the model |
-| Zout of the calibrated legs, Rref swept at ss and ff | 45 to 55 ohm | met | 49.1 to 50.0 ohm | 49.1 to 51.0 ohm | model bench, model on transistor leg tables |
-| Trim codes spare at either end | at least 8 | met | 29 | 25 | model bench, schematic |
-| Largest trim step | at most 2.5% | met | 0.75% | 1.32% | model bench, schematic |
+| PRBS7 bits compared | at least 254 | 361 | 369 | 370 | lane bench, schematic |
+| Far-end eye height (trained preset) | at least 50 mV at ss | 241.1 mV | 226.2 mV | 250.7 mV | lane bench, schematic |
+| Far-end eye width | at least 0.6 UI (stretch) | 0.893 UI | 0.910 UI | 0.896 UI | lane bench, schematic |
+| Energy, latch-tree input to pad | at most 1.1 pJ/bit at tt | 0.263 pJ/bit | 0.239 pJ/bit | 0.300 pJ/bit | lane bench, schematic |
+| Model against transistors, eye height | within 20% | 2.3% | 1.7% | 1.3% | lane bench, model and schematic |
+| Model against transistors, eye width | within 20% | 1.0% | 1.4% | 1.1% | lane bench, model and schematic |
+| Trim codes zpu, zpd and preset found by the logic | | 48, 54; 0 pre, 4 post | 103, 95; 0 pre, 4 post | 25, 33; 0 pre, 4 post | model bench, logic on the model |
+| Zout of the calibrated legs, Rref swept at ss and ff | 45 to 55 ohm | 49.6 to 50.0 ohm | 49.1 to 50.0 ohm | 49.1 to 51.0 ohm | model bench, model on transistor leg tables |
+| Trim codes spare at either end | at least 8 | 32 | 29 | 25 | model bench, schematic |
+| Largest trim step | at most 2.5% | 1.06% | 0.75% | 1.32% | model bench, schematic |
 | Timing margin, retiming and 16:8 handoff | at least 10 ps | 30.3 ps | 12.5 ps | 25.6 ps | latch-tree deck in the model bench, schematic |
-| Wake, idle to first error-free word | at most 100 ns | met | 8.96 ns | 8.96 ns | model bench, model |
-| Bring-up | at most 2000 ns (stretch) | met | 160.6 ns | 160.6 ns | model bench, model |
+| Wake, idle to first error-free word | at most 100 ns | 8.96 ns | 8.96 ns | 8.96 ns | model bench, model |
+| Bring-up | at most 2000 ns (stretch) | 160.6 ns | 160.6 ns | 160.6 ns | model bench, model |
 | Logic bench failures, cases | 0, at least 5 | 0, 17 | | | logic bench (Verilator, model) |
 | Unknown outputs after reset | 0 | 0 | | | Icarus reset test |
 | Unconstrained endpoints of the logic | 0 | 0 | | | constraints bench (Yosys, OpenSTA) |
 
-The tt lane figures come from a lane run made before the s0 retime flop's
-clock was delayed by a pass gate (see `doc/failures.md`); the ss lane figures,
-the model bench's ss and ff figures and the other rows come from a whole
-`signoff run` of the same tree as this README. "met" marks a row that the same
-run held to its limit without the figure being copied here. The latch-tree
-figures at tt come from the block bench `blk_latch_tree`, whose deck the model
-bench runs. Rows not met yet, and parts not built yet (the zcal bench, the
-wires2x runs and the datasheet), are listed with their reasons in
-`signoff/pending`; the driver rows and the flow rows are met in their own runs
-(`make driver`, `make flow`) but are not yet in CI.
+Every figure comes from a whole `signoff run` of this tree (lane CPU time
+1264, 985 and 1352 s at tt, ss and ff, model step included). Rows
+not met yet, and parts not built yet (the zcal bench, the wires2x runs and the
+datasheet), are listed with their reasons in `signoff/pending`; the driver
+rows and the flow rows are met in their own runs (`make driver`, `make flow`)
+but are not yet in CI.
 
 ![Far-end eye at ss](doc/img/eye_ss.png)
 
