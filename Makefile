@@ -142,8 +142,23 @@ signoff: venv cosim
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# Every transistor row again with each corner's wire_c doubled, held to the same limits, and the table
+# against a whole run (WIRES1X=path/report.json, with spec/values.csv beside it). Run by hand: it costs
+# as much as the whole sign-off. signoff exits 1 whenever a row misses, and the rows of the left-out
+# benches always miss here, so only a worse exit stops the step. The table writer then fails on any
+# figure that is missing and not pending.
+WIRES1X ?= build/signoff/tura/report.json
+WIRES2X := build/signoff/tura-wires2x/report.json
+
+wires2x: venv cosim $(MODEL_BIN)
+	@test -f $(WIRES1X) || { echo "make wires2x: no $(WIRES1X); run make signoff first or give WIRES1X" >&2; exit 2; }
+	PYTHONPATH=tools $(PYTHON) -m tura.wires2x config --source $(CONFIG) --out build/wires2x
+	signoff run build/wires2x/tura.toml --only spec; status=$$?; [ $$status -le 1 ] || exit $$status
+	PYTHONPATH=tools $(PYTHON) -m tura.wires2x table --source $(CONFIG) --reference $(WIRES1X) \
+	  --report $(WIRES2X) --out doc/wires2x
+
 # Parts of the specification not built yet
-zcal wires2x datasheet:
+zcal datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 2
 

@@ -130,6 +130,7 @@ corners that exist. Other targets:
 | `make constraints` | synthesis and OpenSTA on the logic with its SDC |
 | `make flow` | the kit's stock OpenROAD flow on the logic, timed at slow and fast; about 26 minutes, not yet in CI |
 | `make crossed` | every block bench at the crossed corners, outside CI (`doc/crossed_corners.md`) |
+| `make wires2x` | every transistor row again with doubled wire loads, and its table `doc/wires2x.md`; run by hand |
 | `make signoff` | the whole sign-off |
 
 ## Sign-off
@@ -142,6 +143,18 @@ items. Only a last line of `SIGNOFF PASS` is signed off. While items stay in
 `signoff/pending` the verdict is `SIGNOFF OPEN`; `signoff/pending` lists every
 row not met yet and every part not built yet, each with its reason.
 
+Nothing analog is drawn on ASAP7, so each local net carries an estimated load
+instead, the corner parameter `wire_c` (0.15 fF). `make wires2x` stands in for
+the layout step. It writes a copy of the limits with `wire_c` doubled at every
+corner and a copy of `signoff/tura.toml` that includes it, without the benches
+that take no corner and without the faults. It then runs the `spec` group on
+that copy (`build/signoff/tura-wires2x/`) and writes `doc/wires2x.md` and
+`doc/wires2x.csv`, which set each row's figure at each corner beside the one of
+the last whole run (`WIRES1X=path/report.json` picks another). The limits stay
+as they are. A figure missing from either run makes the step fail unless its
+row is pending in that run. The step costs as much as the whole sign-off, so
+it is run by hand when the designs are final and is not part of CI.
+
 ## Repository
 
 | Path | Contents |
@@ -153,7 +166,7 @@ row not met yet and every part not built yet, each with its reason.
 | `benches/blocks/` | Block benches |
 | `benches/crossed/` | Configuration of the crossed corners |
 | `flow/` | OpenROAD flow script, SDC and constraints bench of the logic |
-| `tools/tura/` | Channel generator, eye, lock, tap and energy measurements, PRBS reference, CPU report |
+| `tools/tura/` | Channel generator, eye, lock, tap and energy measurements, PRBS reference, CPU report, doubled-wire configuration and table |
 | `tests/` | Unit tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review table, failure log, logic, comparator, flow and crossed-corner notes, plots |
