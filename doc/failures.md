@@ -470,3 +470,19 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   against 50.6 to 50.7 ohm for an isolated bit (driver bench, schematic, model
   codes). Return loss stays at 11.54 dB at ss, so no row fails. The zout row
   judges the calibrated legs at the link point, not the presets.
+
+## Doubled wire loads
+
+- **Mux output edge over 12 ps at ss (open).** Each mux output drives the pin
+  inverters of all 16 driver cells, and every cell puts one `wire_c` stub on
+  it, so the output load grows by 2.4 fF when `wire_c` doubles. In `blk_mux` at
+  ss (schematic) the slowest 20-80% edge goes from 11.66 ps to 13.30 ps against
+  the 12 ps of mux_edge. The output edge goes from 10.59 ps to 13.30 ps, and
+  the slowest internal node, with its own doubled stub, from 11.66 ps to
+  12.46 ps, so both miss.
+  The other mux rows hold: mux_delay rises from 44.4 ps to 48.7 ps (limit
+  50 ps), the slots stay within 38.96 to 40.99 ps and the skew is 0.37 ps. The
+  complement data setup of the mux, which no row judges, falls from 4.4 ps to
+  1.7 ps. Fix: not made. A stronger mux output stage or a buffer per group of
+  driver cells would restore the edge, and it must then be checked against
+  mux_delay, which keeps only 1.3 ps at doubled wires.
