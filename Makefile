@@ -14,7 +14,7 @@ RTL := rtl/tura_pkg.sv rtl/tura_prbs_gen.sv rtl/tura_prbs_check.sv rtl/tura_ser3
 export TMPDIR := /tmp
 
 .PHONY: all lane params test unit rtl-test reset-test logic cosim venv channel signoff blocks \
-        check-corner model bist wake zcal wires2x datasheet crossed flow constraints driver clean
+        check-corner model bist wake zcal wires2x record datasheet crossed flow constraints driver clean
 
 all: test
 
@@ -143,9 +143,25 @@ signoff: venv cosim
 	@cat signoff/pending
 
 # Parts of the specification not built yet
-zcal wires2x datasheet:
+zcal wires2x:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 2
+
+# Summary of a whole sign-off run for the datasheet, with its eyes, margin scan and training plot
+# (RECORD_RUN=DIR and RECORD_TREE=DIR take a run made in another tree)
+RECORD_RUN ?= build/signoff/tura
+RECORD_TREE ?= .
+
+record: venv $(MODEL_BIN)
+	PYTHONPATH=tools $(PYTHON) -m tura.record $(RECORD_RUN)/report.json --tree $(RECORD_TREE) \
+	  --output doc/runs/signoff.json --eyes doc/img/signoff
+	PYTHONPATH=tools $(PYTHON) -m tura.plot_training $(RECORD_RUN)/spec --images doc/img/signoff \
+	  --output doc/runs/training.json
+	$(MAKE) datasheet
+
+# doc/datasheet.md from committed files only
+datasheet: venv
+	PYTHONPATH=tools $(PYTHON) -m tura.datasheet
 
 # Block benches at the crossed corners, one run at a time, outside CI (logs in build/crossed/).
 # The held-device benches run at the leakage corner ff_hot, and at ss_fast_rc (ss, 125 C) for reference.

@@ -300,6 +300,56 @@ module tb_tura_model;
     u_replica.rref = kept;
   endtask
 
+  // Calibration trace, preset search and margin scan: the SAR states and codes at every word
+  // clock of bring-up, then the inner eye height at each sampling phase on the trained preset
+  bit tracing = 0;
+
+  always @(posedge cw) begin
+    if (tracing) begin
+      $display("trace = %.2f %0d %0d %0d %0d %0d", $realtime / 1000.0, u_digital.state, cmp_trim,
+               rep_pd_code, rep_pu_code, cmp);
+    end
+  end
+
+  task automatic run_scan();
+    realtime at;
+    realtime released;
+    eye_t best;
+    eye_t all[$];
+    eye_t eye;
+
+    reset_logic();
+    released = $realtime;
+    tracing = 1;
+    u_host.bring_up(released, bringup_limit, at);
+    tracing = 0;
+    expect_that("bringup", at >= 0, $sformatf("no error-free word within %0d word clocks", bringup_limit));
+    if (at < 0) return;
+    print("bringup_ns", (at - released) / 1000.0);
+    print_codes();
+
+    u_host.train(train_bits, settle_words, best, all);
+    foreach (all[i]) begin
+      string name = $sformatf("pre%0d_post%0d", all[i].pre, all[i].post);
+      print({"eye_height_mv_", name}, all[i].height * 1e3);
+      print({"eye_width_ui_", name}, all[i].width, 4);
+    end
+    print("preset_pre", best.pre, 0);
+    print("preset_post", best.post, 0);
+
+    u_host.measure_eye(lane_bits, eye);
+    print("eye_height_mv", eye.height * 1e3);
+    print("eye_width_ui", eye.width, 4);
+    print("eye_bits", eye.bits, 0);
+    print("eye_errors", eye.errors, 0);
+    for (int c = 0; c <= 2 * PointsPerUi; c++) begin
+      $display("scan = %.4f %.3f", real'(c - PointsPerUi) / PointsPerUi,
+               u_lane.u_receiver.scan_height[c] * 1e3);
+    end
+    print("noise_mv_rms", 0, 1);
+    print("jitter_ps_rms", 0, 1);
+  endtask
+
   // PRBS7 from the logic on given codes and preset
   task automatic run_lane();
     int pre = 0;
@@ -380,7 +430,8 @@ module tb_tura_model;
       "wake":       run_link(0);
       "lane":       run_lane();
       "rref_sweep": run_sweep();
-      default: $fatal(1, "tb_tura_model: unknown mode %s (bist, wake, lane, rref_sweep)", mode);
+      "scan":       run_scan();
+      default: $fatal(1, "tb_tura_model: unknown mode %s (bist, wake, lane, rref_sweep, scan)", mode);
     endcase
 
     print("failures", failures, 0);

@@ -59,6 +59,9 @@ module tura_model_receiver
   int     window_size;
   real    window[MaxWindow];
 
+  // Inner eye height at every column of the last fold, for the testbench's margin scan
+  real    scan_height[Columns];
+
   initial begin
     received = 0;
     sent_dropped = 0;
@@ -305,6 +308,7 @@ module tura_model_receiver
     centre = refine_centre(centre, height);
     fold(centre, bits, errors, height);
 
+    scan_height = height;
     eye_height_o = height[Middle];
     eye_width_o = opening(height, Middle, left, right) ? right - left : 0;
     eye_centre_o = centre;
