@@ -15,6 +15,7 @@ SCAN_BITS = 1016
 
 # Sequencer states of tura_pkg that run a SAR search, and the code each one searches
 SEARCHES = {2: ("offset trim", 0), 3: ("pull-down", 1), 4: ("pull-up", 2)}
+COLOURS = {2: "tab:blue", 3: "tab:red", 4: "tab:green"}
 STATE_ACTIVE = 6
 
 
@@ -141,7 +142,7 @@ def plot_training(corner, figures, trace, presets, path):
         points = [(row[0], row[2 + column]) for row in trace if row[1] == state]
         if points:
             codes.step([point[0] for point in points], [point[1] for point in points], where="post",
-                       label=label)
+                       label=label, color=COLOURS[state])
     codes.set_xlabel("model time (ns)")
     codes.set_ylabel("trial code")
     codes.set_title(f"SAR searches at {corner}: trim {figures['trim_code']:.0f}, "
@@ -153,10 +154,11 @@ def plot_training(corner, figures, trace, presets, path):
     posts = sorted({key[1] for key in presets})
     grid = [[presets.get((pre, post), float("nan")) for post in posts] for pre in pres]
     image = search.imshow(grid, origin="lower", cmap="viridis", aspect="auto")
+    middle = (min(presets.values()) + max(presets.values())) / 2
     for (pre, post), height in presets.items():
         chosen = pre == figures["preset_pre"] and post == figures["preset_post"]
         search.text(posts.index(post), pres.index(pre), f"{height:.0f}", ha="center", va="center",
-                    fontsize=7, color="black" if chosen else "white",
+                    fontsize=7, color="black" if height > middle else "white",
                     fontweight="bold" if chosen else "normal")
         if chosen:
             search.add_patch(matplotlib.patches.Rectangle((posts.index(post) - 0.5, pres.index(pre) - 0.5),

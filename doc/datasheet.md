@@ -216,7 +216,7 @@ CPU seconds of each bench run, as the bench printed them. The logic and constrai
 | `logic` | 67.8 | not run | not run | 67.8 |
 | `model` | 589.3 | 487.4 | 568.5 | 1645.2 |
 
-The model's scan runs for the plots took 1.6 s at tt, 1.2 s at ss, 1.2 s at ff.
+The model's scan runs for the plots took 1.6 s at tt, 1.2 s at ss, 1.1 s at ff.
 
 Stand-ins that the benches reported:
 

@@ -124,6 +124,7 @@ word is not all zeros (the far end of idle cells).
 | `+mode=wake` | cold bring-up, training and wake on PRBS7 | as bist without PRBS31 |
 | `+mode=lane +zpu=N +zpd=N +pre=N +post=N` | PRBS7 from the logic on these codes and cells | `eye_height_mv`, `eye_width_ui`, `eye_centre_ui`, `eye_bits`, `eye_errors` |
 | `+mode=rref_sweep` | a cold calibration at each of `+sweep_points` values of Rref, from one pull-down code step below the nearest code to one above | for each point `rref_ohm`, `cal_failed`, the codes and both `zout_` figures |
+| `+mode=scan` | cold bring-up and training, then one eye of `+lane_bits` on the trained preset | a `trace` line at every word clock of bring-up (time in ns, sequencer state, trim, pull-down and pull-up replica codes, comparator), the preset search, and a `scan` line for each of the 129 columns (phase in UI from the centre, inner eye height in mV) |
 
 | Figure | Meaning |
 |---|---|
