@@ -8,6 +8,7 @@ import math
 import operator
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 REPOSITORY = Path(__file__).resolve().parents[2]
@@ -198,7 +199,8 @@ def rtl_ports(path):
     text = Path(path).read_text()
     parameters = {name: int(value) for name, value in
                   re.findall(r"parameter\s+int\s+unsigned\s+(\w+)\s*=\s*(\d+)", text)}
-    header = text[text.index("module tura_digital"):text.index(");")]
+    start = text.index("module tura_digital")
+    header = text[start:text.index(");", start)]
     ports = []
     for direction, width, name in re.findall(r"\b(input|output)\s+logic\s*(\[[^\]]+\])?\s*(\w+)", header):
         bits = 1
@@ -378,6 +380,8 @@ def run_section(record, training):
               "The lane on the schematic compares a few hundred PRBS7 bits at each corner, so a count of "
               "zero errors is a count of bits and not an error rate. The model has no noise or jitter, "
               "so its eye and margins are estimates."]
+    if run.get("not_run"):
+        lines += ["", "The run left out " + ", ".join(str(item) for item in run["not_run"]) + "."]
     if training is None:
         lines += ["", f"The margin scan and the calibration trace of the model: {NOT_RUN}."]
     return lines
@@ -558,8 +562,7 @@ def build(record_path, doc, wires_path=None, training_path=None, root=REPOSITORY
     if training_path and Path(training_path).is_file():
         training = load_json(training_path, ("scan_bits", "corners"))
     wires = load_wires2x(wires_path, {row["name"] for row in record["rows"]}) if wires_path else None
-    library = ["clock_buffer", "divider_tspc", "serializer_2to1", "retime_flop", "retime_latch",
-               "mux_4to1", "driver_cell", "replica_leg", "comparator_strongarm"]
+    library = tomllib.loads((root / "signoff" / "tura.toml").read_text())["library"]["cells"]
 
     ports = rtl_ports(root / "rtl" / "tura_digital.sv")
     unknown = [name for name, _, _ in ports if name not in PORTS]
