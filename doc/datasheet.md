@@ -56,7 +56,7 @@ The analog lane adds these pins.
 |---|---|---|
 | ck0, ck90, ck180, ck270 | in | 6.25 GHz clock phases, 40 ps apart |
 | padp, padn | out | differential output, 50 ohm a side, 200 fF of pad and ESD each |
-| rref | in | external reference resistor of the calibration, 800 ohm |
+| zq | analog | pad of the reference resistor Rref (816.4 ohm on the bench), to which the calibration matches each leg at 800 ohm |
 | vdd, vss | supply | 0.7 V, 0.665 V at ss and 0.735 V at ff |
 
 ## Registers
