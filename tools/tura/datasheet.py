@@ -369,7 +369,8 @@ def run_section(record, training):
     run = record["run"]
     spent = sum(entry["cpu_s"] for entry in record["runs"])
     lines = ["## Run", "",
-             "Every figure below comes from one whole sign-off run, summarised in `doc/runs/signoff.json`.", ""]
+             "The results come from one whole sign-off run, summarised in `doc/runs/signoff.json`. The "
+             "model's trace and margin scan rerun the model on that run's parameters.", ""]
     lines += table(("Item", "Value"), [
         ("Date of the run", run["date"]),
         ("Commit", f"`{run['commit']}`" if run.get("commit") else NOT_RUN),

@@ -6,7 +6,7 @@ TURA is one lane of a 25 Gb/s NRZ transmitter for chiplet-to-chiplet links on an
 
 ## Run
 
-Every figure below comes from one whole sign-off run, summarised in `doc/runs/signoff.json`.
+The results come from one whole sign-off run, summarised in `doc/runs/signoff.json`. The model's trace and margin scan rerun the model on that run's parameters.
 
 | Item | Value |
 |---|---|
