@@ -60,16 +60,23 @@ def test_missing_rows_and_inputs_say_not_run(record_path, tmp_path):
 def test_wire_load_margins(record_path, tmp_path):
     text = datasheet.build(record_path, tmp_path, wires_path=CASES / "datasheet_wires2x.csv")
     # at least 50 mV: 176.15 mV of margin drops to 150.15
-    assert table_line(text, "| `eye_height_ss`") == ["`eye_height_ss`", "ss", "176.2 mV", "150.2 mV", "-26 mV"]
-    # at most 3 ps: 2.789 ps of margin drops to 2.5
-    assert table_line(text, "| `mux_skew`") == ["`mux_skew`", "tt", "2.789 ps", "2.5 ps", "-0.289 ps"]
-    assert table_line(text, "| `zout_model`") == ["`zout_model`", "ff", "50", "not run", "not run"]
+    assert table_line(text, "| `eye_height_ss`") == ["`eye_height_ss`", "ss", "176.2 mV", "150.2 mV",
+                                                     "-26 mV", "met"]
+    # at most 3 ps: 2.789 ps of margin drops to 2.5, and 2.829 ps to -0.2, a miss
+    assert table_line(text, "| `mux_skew` | tt") == ["`mux_skew`", "tt", "2.789 ps", "2.5 ps", "-0.289 ps", "met"]
+    assert table_line(text, "| `mux_skew` | ss") == ["`mux_skew`", "ss", "2.829 ps", "-0.2 ps", "-3.029 ps",
+                                                     "missed"]
+    # rows in the record's order, corners in the record's order
+    assert text.index("| `eye_height_ss`") < text.index("| `mux_skew` | tt") < text.index("| `mux_skew` | ss")
+    assert table_line(text, "| `zout_model` | ff") == ["`zout_model`", "ff", "50", "not run", "not run", "not run"]
+    assert "- `logic_failures` (the RTL takes no corner)" in text
 
 
 @pytest.mark.parametrize("content", [
     "row,corner,figure\neye_height_ss,ss,226\n",
     "row,corner,figure_1x,figure_2x\neye_height_ss,ss,226.15,lots\n",
     "row,corner,figure_1x,figure_2x\nnokit,ss,1,2\n",
+    "row,figure_1x,figure_2x\neye_height_ss,226.15,200\n",
 ])
 def test_garbled_wire_table_fails(record_path, tmp_path, content):
     path = tmp_path / "wires2x.csv"

@@ -163,35 +163,39 @@ def load_record(path):
 
 
 def load_wires2x(path, rows):
-    """Figures at 1x and 2x by (row, corner), or None when the table is not there."""
+    """Figures at 1x and 2x by (row, corner), and the rows left out with their reasons; None when the
+    table is not there."""
     path = Path(path)
     if not path.is_file():
         return None
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
-        header = [name.strip().lower() for name in (reader.fieldnames or [])]
-        ones = [name for name in reader.fieldnames or [] if "1x" in name.lower()]
-        twos = [name for name in reader.fieldnames or [] if "2x" in name.lower() and "met" not in name.lower()]
-        if "row" not in header or "corner" not in header or not ones or not twos:
-            raise DatasheetError(f"{path}: header {reader.fieldnames} names no row, corner, 1x and 2x figure")
-        names = {name.strip().lower(): name for name in reader.fieldnames}
-        table_rows = {}
-        for number_line, line in enumerate(reader, start=2):
-            row = line[names["row"]].strip()
+        header = reader.fieldnames or []
+        ones = [name for name in header if "1x" in name.lower()]
+        twos = [name for name in header if "2x" in name.lower() and name.lower().startswith("figure")]
+        if "row" not in header or "corner" not in header or len(ones) != 1 or len(twos) != 1:
+            raise DatasheetError(f"{path}: header {header} names no row, corner, 1x and 2x figure")
+        figures, left_out = {}, []
+        for line_number, line in enumerate(reader, start=2):
+            row = (line["row"] or "").strip()
             if row not in rows:
-                raise DatasheetError(f"{path}:{number_line}: no row {row} in the record")
-            figures = []
+                raise DatasheetError(f"{path}:{line_number}: no row {row!r} in the record")
+            corner = (line["corner"] or "").strip()
+            if not corner:
+                left_out.append((row, (line.get("note") or "no reason given").strip()))
+                continue
+            pair = []
             for column in (ones[0], twos[0]):
                 text = (line[column] or "").strip()
                 if text.lower() == NOT_RUN or text == "":
-                    figures.append(None)
+                    pair.append(None)
                     continue
                 try:
-                    figures.append(float(text))
+                    pair.append(float(text))
                 except ValueError as error:
-                    raise DatasheetError(f"{path}:{number_line}: {text!r} is not a figure") from error
-            table_rows[(row, line[names["corner"]].strip())] = tuple(figures)
-    return table_rows
+                    raise DatasheetError(f"{path}:{line_number}: {text!r} is not a figure") from error
+            figures[(row, corner)] = tuple(pair)
+    return figures, left_out
 
 
 # RTL
@@ -452,26 +456,35 @@ def wires_section(record, wires):
         lines += [f"The rerun of every transistor row with each local net at 0.30 fF (`make wires2x`): "
                   f"{NOT_RUN}. How each margin moves with doubled wire loads is therefore not known yet."]
         return lines
+    figures, left_out = wires
     rows = {row["name"]: row for row in record["rows"]}
+    order = list(rows)
+    corners = record["corners"]
     lines += ["`make wires2x` reran every transistor row with each local net at twice its estimated load. "
               "The margin is the distance from the limit, positive when the row is met.", ""]
     body = []
-    for (name, corner), (one, two) in sorted(wires.items(), key=lambda item: (list(rows).index(item[0][0]),
-                                                                             item[0][1])):
+    for (name, corner), (one, two) in sorted(figures.items(), key=lambda item: (
+            order.index(item[0][0]), corners.index(item[0][1]) if item[0][1] in corners else len(corners))):
         row = rows[name]
         unit = row["unit"]
         if one is None or two is None:
             body.append((f"`{name}`", corner, number(one) if one is not None else NOT_RUN,
-                         number(two) if two is not None else NOT_RUN, NOT_RUN))
+                         number(two) if two is not None else NOT_RUN, NOT_RUN, NOT_RUN))
             continue
         first, second = margin(row, one), margin(row, two)
         if first is None:
             body.append((f"`{name}`", corner, f"{number(one)} {unit}", f"{number(two)} {unit}",
-                         f"figure {number(two - one)} {unit}"))
+                         f"figure {number(two - one)} {unit}", "no limit"))
         else:
             body.append((f"`{name}`", corner, f"{number(first)} {unit}", f"{number(second)} {unit}",
-                         f"{number(second - first)} {unit}"))
-    lines += table(("Row", "Corner", "Margin at 1x", "Margin at 2x", "Change"), body)
+                         f"{number(second - first)} {unit}", "met" if second >= 0 else "missed"))
+    lines += table(("Row", "Corner", "Margin at 1x", "Margin at 2x", "Change", "At 2x"), body)
+    if left_out:
+        reasons = {}
+        for name, note in left_out:
+            reasons.setdefault(note, []).append(f"`{name}`")
+        lines += ["", "These rows were not rerun, because no wire load bears on them:", ""]
+        lines += [f"- {', '.join(names)} ({note})" for note, names in reasons.items()]
     return lines
 
 
