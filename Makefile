@@ -7,6 +7,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/tura.toml
 CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1;next} /^\[/{c=0} c && /^name/{gsub(/"/,"",$$3); print $$3}' signoff/tura.limits.toml)
 COSIM := build/cosim/tura_lane_cosim.so
+ZCAL_COSIM := build/cosim/tura_zcal_cosim.so
 RTL := rtl/tura_pkg.sv rtl/tura_prbs_gen.sv rtl/tura_prbs_check.sv rtl/tura_ser32to16.sv \
        rtl/tura_clock_check.sv rtl/tura_zcal.sv rtl/tura_regs.sv rtl/tura_sequencer.sv \
        rtl/tura_digital.sv
@@ -26,11 +27,11 @@ $(VENV)/.stamp: requirements.txt
 
 venv: $(VENV)/.stamp
 
-# Verilator model of the logic for ngspice
-$(COSIM): rtl/*.sv tools/build_cosim.sh
+# Verilator models of the logic for ngspice: the lane's data path and the calibration
+$(COSIM) $(ZCAL_COSIM) &: rtl/*.sv tools/build_cosim.sh
 	bash tools/build_cosim.sh build/cosim
 
-cosim: $(COSIM)
+cosim: $(COSIM) $(ZCAL_COSIM)
 
 # Real-number model of the lane around the logic, one binary for every corner
 # (LOGIC_ROOT=DIR takes rtl/ and the calibration models from another tree)
