@@ -38,7 +38,7 @@ cosim: $(COSIM) $(ZCAL_COSIM)
 LOGIC_ROOT ?= .
 MODEL_BIN := build/model/tb_tura_model
 MODEL_SOURCES := $(LOGIC_ROOT)/rtl/tura_pkg.sv \
-                 $(filter-out %/tura_pkg.sv %/tura_lane_cosim.sv,$(wildcard $(LOGIC_ROOT)/rtl/*.sv)) \
+                 $(filter-out %/tura_pkg.sv %/tura_lane_cosim.sv %/tura_zcal_cosim.sv,$(wildcard $(LOGIC_ROOT)/rtl/*.sv)) \
                  $(LOGIC_ROOT)/model/tura_model_replica.sv $(LOGIC_ROOT)/model/tura_model_comparator.sv \
                  $(LOGIC_ROOT)/model/tura_model_monitor.sv \
                  model/tura_model_pkg.sv model/tura_model_latch_tree.sv model/tura_model_mux.sv \
@@ -143,8 +143,17 @@ signoff: venv cosim
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# Calibration on transistors at one corner: eight mismatch seeds, then Zout of the driver cells
+# (the table is printed even when a row is missed, and make then fails)
+zcal: check-corner venv cosim
+	@status=0; signoff sim $(CONFIG) zcal --corner $(CORNER) > build/zcal-$(CORNER).out || status=$$?; \
+	  echo "Calibrated output impedance at $(CORNER), transistors (log: build/signoff/tura.sim.zcal/spec/zcal/$(CORNER)/command.log)"; \
+	  grep -E '^( *[0-9]+ |seed |zout_worst_ohm|seeds|cpu_s)' build/signoff/tura.sim.zcal/spec/zcal/$(CORNER)/command.log; \
+	  grep -E '^row ' build/zcal-$(CORNER).out; \
+	  exit $$status
+
 # Parts of the specification not built yet
-zcal wires2x datasheet:
+wires2x datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 2
 
