@@ -228,7 +228,8 @@ test runs today; a finding whose test does not exist yet stays open in
      - Logic bench cases ``offset_plus_4sigma``, ``offset_minus_4sigma`` and
        the two rounding cases; ``blk_comparator`` and
        ``blk_comparator_mismatch``; zcal prints the trim code of every seed.
-     - partly: all but zcal
+     - yes: zcal runs in CI at tt, ss and ff, and its trim codes over eight
+       seeds lie 53 to 85, within one code of the comparator mismatch bench
    * - R7
      - Presets allowed post 0 to 6. Post 5 and 6 step 2.5 and 3.5 dB, and
        pre 2 with post 6 leaves no DC level.
@@ -264,7 +265,9 @@ test runs today; a finding whose test does not exist yet stays open in
      - Faults are aimed at the shortest bench that their row reads, and each
        bench prints its CPU time.
      - CI log.
-     - partly: the CPU report runs; zcal and its fault are not built
+     - yes: zcal takes 247, 309 and 280 CPU-s at tt, ss and ff (eight seeds,
+       schematic), and the replica fault is aimed at
+       ``zout`` on zcal
    * - R11
      - The lane's compared window began exactly at the first PRBS bit at tt.
        A start-up tipped 16 UI later put the reset word inside the window:

@@ -470,3 +470,27 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   against 50.6 to 50.7 ohm for an isolated bit (driver bench, schematic, model
   codes). Return loss stays at 11.54 dB at ss, so no row fails. The zout row
   judges the calibrated legs at the link point, not the presets.
+
+## Impedance calibration
+
+- **Cosimulation outputs out of order above 32 bits.** The first zcal top
+  drove a 50-bit output vector (replica codes, trim, driver codes and status).
+  In ngspice its lines came out in the wrong places: a driver code bit
+  toggled during the offset search, and seed 1 at tt read as a failed
+  calibration with a time-out. Fix: the output vector is 32 bits (the pull-up
+  half finger shares the select line, which it equals), and the logic prints
+  its outcome and stored codes into the log, which the bench checks against
+  the lines.
+- **zcal over its CPU budget.** With the 16 driver cells in the calibration
+  transient and the logic at the word rate, one seed took 163 CPU-s at tt
+  (131 ns, 28,000 steps, nine tenths of it device evaluation), against about
+  100 in the plan. Fix: the driver cells get a short run of their own on the
+  codes found, and the logic runs at twice the word rate, so the comparator
+  fires every 1280 ps as in its block bench. A seed takes about 31 CPU-s at
+  tt, and seed 1 at the word rate and at a 1 ps step gave the same codes.
+- **The replica fault stops the model bench.** With the replica's two
+  largest fingers on swapped code bits, the model bench at tt stopped on the
+  model's check that a leg falls from code 63 to 64, so `zout_model` got no
+  value and the fault was not caught there (497 CPU-s). Fix: the fault is
+  aimed at row `zout` on the zcal bench, where the same patch gives 41.98 to
+  42.40 ohm at tt on every seed (279 CPU-s).
