@@ -6,7 +6,7 @@ zcal bench: the logic's offset trim and leg searches around the transistor repli
 vsup vsup 0 {vdd}
 vbench vbench 0 {vdd}
 
-* word clock, 10 ps edges behind 50 ohm; reset released at a falling edge
+* logic clock, 10 ps edges behind 50 ohm; reset released at a falling edge
 vcw cw_source 0 pulse(0 {vdd} 115p 10p 10p {word/2-10p} {word})
 rcw cw_source cw 50
 ccw cw 0 0.539f

@@ -4,7 +4,8 @@ The zcal bench runs the lane's own calibration logic around the transistor
 replica legs and comparator, with a fixed set of mismatch seeds, and then
 measures the driver cells on the codes that the logic stored. It is a command
 bench (`benches/zcal/zcal.py`) that CI runs at tt, ss and ff, and
-`make zcal CORNER=ss` runs it at one corner and prints the table below.
+`make zcal CORNER=ss` runs it at one corner and prints each seed's
+codes and Zout.
 
 ## Circuit
 
