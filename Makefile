@@ -7,6 +7,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/tura.toml
 CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1;next} /^\[/{c=0} c && /^name/{gsub(/"/,"",$$3); print $$3}' signoff/tura.limits.toml)
 COSIM := build/cosim/tura_lane_cosim.so
+ZCAL_COSIM := build/cosim/tura_zcal_cosim.so
 RTL := rtl/tura_pkg.sv rtl/tura_prbs_gen.sv rtl/tura_prbs_check.sv rtl/tura_ser32to16.sv \
        rtl/tura_clock_check.sv rtl/tura_zcal.sv rtl/tura_regs.sv rtl/tura_sequencer.sv \
        rtl/tura_digital.sv
@@ -26,18 +27,18 @@ $(VENV)/.stamp: requirements.txt
 
 venv: $(VENV)/.stamp
 
-# Verilator model of the logic for ngspice
-$(COSIM): rtl/*.sv tools/build_cosim.sh
+# Verilator models of the logic for ngspice: the lane's data path and the calibration
+$(COSIM) $(ZCAL_COSIM) &: rtl/*.sv tools/build_cosim.sh
 	bash tools/build_cosim.sh build/cosim
 
-cosim: $(COSIM)
+cosim: $(COSIM) $(ZCAL_COSIM)
 
 # Real-number model of the lane around the logic, one binary for every corner
 # (LOGIC_ROOT=DIR takes rtl/ and the calibration models from another tree)
 LOGIC_ROOT ?= .
 MODEL_BIN := build/model/tb_tura_model
 MODEL_SOURCES := $(LOGIC_ROOT)/rtl/tura_pkg.sv \
-                 $(filter-out %/tura_pkg.sv %/tura_lane_cosim.sv,$(wildcard $(LOGIC_ROOT)/rtl/*.sv)) \
+                 $(filter-out %/tura_pkg.sv %/tura_lane_cosim.sv %/tura_zcal_cosim.sv,$(wildcard $(LOGIC_ROOT)/rtl/*.sv)) \
                  $(LOGIC_ROOT)/model/tura_model_replica.sv $(LOGIC_ROOT)/model/tura_model_comparator.sv \
                  $(LOGIC_ROOT)/model/tura_model_monitor.sv \
                  model/tura_model_pkg.sv model/tura_model_latch_tree.sv model/tura_model_mux.sv \
@@ -157,10 +158,14 @@ wires2x: venv cosim $(MODEL_BIN)
 	PYTHONPATH=tools $(PYTHON) -m tura.wires2x table --source $(CONFIG) --reference $(WIRES1X) \
 	  --report $(WIRES2X) --out doc/wires2x
 
-# Parts of the specification not built yet
-zcal:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 2
+# Calibration on transistors at one corner: eight mismatch seeds, then Zout of the driver cells
+# (the table is printed even when a row is missed, and make then fails)
+zcal: check-corner venv cosim
+	@status=0; signoff sim $(CONFIG) zcal --corner $(CORNER) > build/zcal-$(CORNER).out || status=$$?; \
+	  echo "Calibrated output impedance at $(CORNER), transistors (log: build/signoff/tura.sim.zcal/spec/zcal/$(CORNER)/command.log)"; \
+	  grep -E '^( *[0-9]+ |seed |zout_worst_ohm|seeds|cpu_s)' build/signoff/tura.sim.zcal/spec/zcal/$(CORNER)/command.log; \
+	  grep -E '^row ' build/zcal-$(CORNER).out; \
+	  exit $$status
 
 # Summary of a whole sign-off run for the datasheet, with its eyes, margin scan and training plot
 # (RECORD_RUN=DIR and RECORD_TREE=DIR take a run made in another tree)
