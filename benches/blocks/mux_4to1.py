@@ -13,7 +13,7 @@ from tura.wave import MeasurementError  # noqa: E402
 
 TAPS = ("pre", "main", "post")
 WAVES = "mux_waves.txt"
-SLOT_NODES = ("slot", "slotb", "sb", "sr", "dtrue", "dcomp")
+SLOT_NODES = ("slot", "slotb", "sb", "dtrue", "dcomp")
 MUX_NODES = ("bus_true", "bus_comp", "mid_true", "mid_comp")
 
 

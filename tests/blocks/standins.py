@@ -108,7 +108,7 @@ def mux_4to1(ck0_late_ps=0.0, q_rise_ps=2.0, q_fall_ps=2.0, qb_rise_ps=2.0, qb_f
     Every inverter is paired with a buffer of the same delay, so the ideal stand-in has equal slots and
     no skew. The streams reach the slot gates data_delay_ps after they change, as in the transistor mux.
     Its internal nets are driven with set edges: slot and slotb carry the slot pulses, bus_true,
-    bus_comp, mid_true and mid_comp the selected bit, and sb, sr, dtrue and dcomp the delayed streams."""
+    bus_comp, mid_true and mid_comp the selected bit, and sb, dtrue and dcomp the delayed streams."""
     first, second = ("s2", "s1") if swap else ("s1", "s2")
     slots = "\n".join(
         f"a{k} [dd{k} o{k}] p{k} sa_and\n"
@@ -117,7 +117,7 @@ def mux_4to1(ck0_late_ps=0.0, q_rise_ps=2.0, q_fall_ps=2.0, qb_rise_ps=2.0, qb_f
         f"adelay{k} d{k} dd{k} sa_data\n"
         f"adatab{k} dd{k} ddb{k} sa_inv\n"
         f"aslots{k} [o{k} ob{k}] [slot{k} slotb{k}] sa_slot\n"
-        f"adata{k} [ddb{k} dd{k} dd{k} ddb{k}] [sb{k} sr{k} dtrue{k} dcomp{k}] sa_stream"
+        f"adata{k} [ddb{k} dd{k} ddb{k}] [sb{k} dtrue{k} dcomp{k}] sa_stream"
         for k in range(4))
     return f""".subckt mux_4to1 s0 s1 s2 s3 ck0 ck90 ck180 ck270 q qb vdd vss
 {BRIDGES}.model sa_late d_buffer(rise_delay={1 + ck0_late_ps}p fall_delay={1 + ck0_late_ps}p)

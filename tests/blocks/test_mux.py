@@ -1,5 +1,7 @@
 """Known-answer tests of the mux bench and its figures, run around ideal stand-ins."""
+import importlib.util
 import os
+import re
 import subprocess
 import sys
 
@@ -9,6 +11,8 @@ import standins as s
 from harness import DONE, FIGURE, ROOT, bench_body
 
 POST = ROOT / "benches" / "blocks" / "mux_4to1.py"
+DECK = ROOT / "benches" / "blocks" / "mux_4to1.sp"
+NETLIST = ROOT / "spice" / "mux_4to1.sp"
 
 
 def fine_steps(body):
@@ -174,3 +178,30 @@ def test_missing_internal_node_fails(ideal, tmp_path):
     figures, code = post(tmp_path)
     assert code != 0
     assert figures == {}
+
+
+def bench_module():
+    spec = importlib.util.spec_from_file_location("mux_bench", POST)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def mux_nets():
+    """Nets of the transistor mux other than its ports and the midpoints of its series stacks."""
+    lines = NETLIST.read_text().splitlines()
+    ports = next(line.split()[2:] for line in lines if line.lower().startswith(".subckt"))
+    nets = set()
+    for line in lines:
+        if line[:1] in "Nn":
+            nets.update(line.split()[1:4])
+    return {net for net in nets - set(ports) if not re.fullmatch(r"(nand|nor)\d", net)}
+
+
+def test_every_mux_node_is_checked_and_written():
+    internal = bench_module().internal_nodes()
+    checked = {name.split(".", 1)[1] for name in internal if name.startswith("xmain.")}
+    assert len(mux_nets()) > 20
+    assert mux_nets() == checked
+    written = next(line for line in DECK.read_text().splitlines() if line.startswith("wrdata")).split()
+    assert [name for name in internal if f"v({name})" not in written] == []
