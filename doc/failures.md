@@ -214,6 +214,23 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   13-cell main step had not settled when the 2-cell post step began, which put
   2.2 ps of spacing error at tt that was not in the circuit. Fix: each mux gets
   streams of its own in blk_taps and each tap changes alone.
+- **Faster slot openings slowed the bus.** With 8+8 NMOS and 10+10 PMOS opening
+  stacks instead of 6+6 and 8+8, the bus edge at ss with doubled wires went from
+  13.0 to 13.2 ps and the complement data setup from 1.7 to 0.4 ps, because each
+  slot then opened while the one before it was still closing. Not kept. Larger
+  closing devices (7 PMOS and 6 NMOS fins instead of 5 and 4) widen the gap
+  instead and took 0.3 ps off the bus edge.
+- **Narrower NMOS pass gates.** 3 NMOS and 8 PMOS fins took the bus rise at ss
+  with doubled wires from 13.0 to 12.6 ps but the fall from 12.4 to 14.3 ps, so
+  the 4 to 7 gates stay.
+- **Three output stages missed mux_delay.** A 7-fin inverter on the bus followed
+  by 18 and 44-fin stages brought every edge at ss with doubled wires under
+  12 ps (bus 11.6 ps), but mux_delay rose from 48 to 54.5 ps against 50 ps.
+  Dropped.
+- **Complement source pulled along by the true bus.** With dcomp driven from
+  dtrue by a 12-fin inverter, dtrue dips while it charges the true bus, and the
+  dip reached the complement bus, whose edge went to 13.4 ps at ss with doubled
+  wires. Fix: dcomp is as large as dtrue (17 and 17 fins).
 
 ## Driver cell
 
@@ -486,3 +503,28 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   1.7 ps. Fix: not made. A stronger mux output stage or a buffer per group of
   driver cells would restore the edge, and it must then be checked against
   mux_delay, which keeps only 1.3 ps at doubled wires.
+- **Mux output edge over 12 ps at ss (fixed).** The bus edge is set by the data
+  inverter and the pass gate in series, charging about 2.7 fF at ss with doubled
+  wires. Of that, 1.9 fF is the four pass gates (AC run of the bus at ss), and
+  each fin of the mid inverter adds 0.04 fF, so the mid stage could not grow with
+  the output stage. Fix in mux_4to1: sb drives only dtrue and dcomp is driven
+  from dtrue, so both bus sources are 17+17-fin inverters while each s pin keeps
+  11 fins. The mid inverters have 5 and 7 fins, the output stage 20 and 24
+  instead of 16 and 18, and the slot pulses close through 7 and 6-fin devices
+  instead of 5 and 4. blk_mux on the schematic, before and after:
+
+  | Corner | mux_edge (ps) | mux_delay (ps) | Slots (ps) | mux_skew (ps) | Data setup (ps) | Mux supply (uA) |
+  |---|---|---|---|---|---|---|
+  | ss, doubled wires | 13.30, 11.59 | 48.71, 48.27 | 38.96 to 40.99, 38.60 to 41.36 | 0.37, 0.99 | 1.73, 5.89 | 586, 619 |
+  | ss | 11.66, 10.96 | 44.42, 44.61 | 39.36 to 40.61, 38.82 to 41.15 | 0.17, 0.92 | 4.38, 8.15 | 526, 572 |
+  | tt | 8.56, 8.32 | 34.25, 34.45 | 39.59 to 40.43, 39.34 to 40.64 | 0.21, 0.51 | 12.95, 15.76 | 551, 608 |
+  | ff | 6.86, 7.03 | 27.74, 27.93 | 39.66 to 40.37, 39.49 to 40.50 | 0.18, 0.37 | 18.36, 20.52 | 533, 551 |
+
+  At ss with doubled wires the slowest nodes are now the complement bus
+  (11.59 ps), the mid inverters and sb (both 11.3 ps), so what margin is left is
+  spread along the path. The larger closing devices slow the bench's clock
+  phases from 8.6 to 9.1 ps there. blk_taps gives a tap spacing error of
+  1.235 ps at ss (1.165 ps before), 1.301 ps at ss with doubled wires (1.234 ps)
+  and 1.125 ps at tt (1.064 ps). The lane has not been rerun with this mux, so
+  its eye, energy and CPU time still belong to the earlier one. The mux supply
+  at tt grew by 57 uA, about 1.6 fJ/bit against the lane's 0.263 pJ/bit.
