@@ -123,10 +123,10 @@ params: check-corner venv cosim $(MODEL_BIN)
 
 # Driver on transistors at one corner, with the codes that the logic finds on the model
 driver: check-corner venv cosim $(MODEL_BIN)
-	signoff sim benches/driver/driver.toml driver --corner $(CORNER) > build/driver-$(CORNER).out
-	@echo "Driver at $(CORNER), transistors (log: build/signoff/driver.sim.driver/spec/driver/$(CORNER)/command.log)"
+	signoff sim $(CONFIG) driver --corner $(CORNER) > build/driver-$(CORNER).out
+	@echo "Driver at $(CORNER), transistors (log: build/signoff/tura.sim.driver/spec/driver/$(CORNER)/command.log)"
 	@grep -E '^(zpu_code|zpd_code|swing_vppd|deemphasis_max_db|deemphasis_step_db|return_loss_db|cpu_s) =' \
-	  build/signoff/driver.sim.driver/spec/driver/$(CORNER)/command.log
+	  build/signoff/tura.sim.driver/spec/driver/$(CORNER)/command.log
 
 # Block benches at one corner (BENCH=blk_mux, for example)
 blocks: check-corner venv

@@ -31,6 +31,13 @@ def test_presets_follow_the_register_rules():
     assert (3, 4) not in driver.PRESETS and (0, 5) not in driver.PRESETS and (4, 0) not in driver.PRESETS
 
 
+def test_one_simulated_impedance_for_each_number_of_tap_cells():
+    assert driver.SIMULATED == {0: (0, 0), 1: (0, 1), 2: (1, 1), 3: (1, 2), 4: (2, 2), 5: (2, 3),
+                                6: (3, 3)}
+    assert {pre + post for pre, post in driver.PRESETS} == set(driver.SIMULATED)
+    assert all(preset in driver.PRESETS for preset in driver.SIMULATED.values())
+
+
 def stream_points(lines):
     return {source: points for source, points in
             re.findall(r"^v(s\d) s\d_source 0 pwl\((.*)\)$", "\n".join(lines), re.M)}
@@ -123,13 +130,13 @@ def test_level_deck_runs_the_four_states(tmp_path, monkeypatch):
     name, text = written_deck(tmp_path, monkeypatch, lambda where: driver.run_levels(where, 48, 54, 4))
     assert name == "levels_post4"
     assert groups_of(text) == {2: 12, 3: 4}
-    assert re.search(r"^\.tran 1p 2100p 0 5p uic$", text, re.M)
+    assert re.search(r"^\.tran 1p 2100p 0 10p uic$", text, re.M)
     assert driver.AC_SWEEP not in text
 
 
 def test_pattern_deck_carries_the_pattern_and_step(tmp_path, monkeypatch):
     name, text = written_deck(tmp_path, monkeypatch, lambda where: driver.run_pattern(where, 48, 54, 2))
     assert name == "pattern_post2"
-    assert re.search(r"^\.tran 1p 1060p 0 2p uic$", text, re.M)
+    assert re.search(r"^\.tran 1p 1060p 0 4p uic$", text, re.M)
     assert groups_of(text) == {2: 14, 3: 2}
     assert len(re.findall(r"^vs\d s\d_source 0 pwl\($", text, re.M)) == 4

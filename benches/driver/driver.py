@@ -33,9 +33,9 @@ RUN = 7
 PATTERN = [0] * RUN + [1] * RUN + [0] * RUN + [1] * 5
 FALL_SEARCH = (bench_streams.ORIGIN + 2 * RUN * UI, bench_streams.ORIGIN + (2 * RUN + 3) * UI)
 
-# A 1 ps step limit gave the same levels within 0.02% (5.192 against 5.193 dB at the bit centre with
-# four post cells at tt) for 57% more time.
-MAX_STEP = 2e-12
+# A 2 ps step limit gave the same levels within 0.5% (5.193 against 5.198 dB at the bit centre with
+# four post cells at tt) for 75% more time, and 6 ps saved no more time than this 4 ps.
+MAX_STEP = 4e-12
 
 # Tap states held with the phases stopped: (pre, main, post) data on the mux outputs, in the order
 # that the level run holds them
@@ -51,13 +51,25 @@ STATE_HOLD = 300e-12
 STREAM_EDGE = 10e-12
 SETTLE_CHECK = 100e-12
 SETTLED_VOLTS = 1e-4
-LEVEL_STEP = 5e-12
+
+# 5 ps gave the same levels within 0.1 mV for twice the time. At 20 ps the pad still moved 0.27 mV
+# in the last 100 ps of a run, which fails the settling check.
+LEVEL_STEP = 10e-12
 
 # An isolated bit gave 50.71 to 50.72 ohm in every preset at tt, the figure with FFE off, because
 # every cell then drives the same way. The pad impedance of each preset is therefore read in a run,
 # where its tap cells drive against the main cells. The low run mirrors the high one, because the two
 # cell halves are one circuit on opposite data.
 IMPEDANCE_STATE = "run_high"
+
+# A pre cell and a post cell are one circuit on the same held data, and in a run both drive against
+# the main cells, so a preset's impedance depends only on its number of tap cells. The 19 presets gave
+# equal Zout within 0.01 ohm for equal totals at tt and ss, so one preset of each total is simulated,
+# with the tap cells shared out between pre and post as evenly as the presets allow.
+TAP_CELLS = sorted({pre + post for pre, post in PRESETS})
+SIMULATED = {total: min((preset for preset in PRESETS if sum(preset) == total),
+                        key=lambda preset: abs(preset[0] - preset[1]))
+             for total in TAP_CELLS}
 
 # 32 points from 195 MHz to 6.25 GHz
 AC_SWEEP = "ac lin 32 195.3125e6 6.25e9"
@@ -242,8 +254,9 @@ def main():
 
         patterns = {post: run_pattern(corner, zpu, zpd, post) for post in range(MAX_POST + 1)}
         held = {post: run_levels(corner, zpu, zpd, post) for post in range(MAX_POST + 1)}
-        presets = {(pre, post): preset_impedance(*run_impedance(corner, zpu, zpd, pre, post))
-                   for pre, post in PRESETS}
+        simulated = {preset: preset_impedance(*run_impedance(corner, zpu, zpd, *preset))
+                     for preset in SIMULATED.values()}
+        presets = {preset: simulated[SIMULATED[sum(preset)]] for preset in PRESETS}
 
         # swing with every cell on main data
         flat = patterns[0]
@@ -296,6 +309,8 @@ def main():
     print(f"bit_centre_deemphasis_max_db = {centre[MAX_POST]:.3f}")
     print("Small-signal Zout from the differential impedance at 195 MHz, and return loss against "
           "100 ohm differential, worst from 195 MHz to 6.25 GHz, with a run held (main high):")
+    print("Each preset takes the impedance of the simulated one with as many tap cells: "
+          + ", ".join(f"pre {pre} post {post}" for pre, post in SIMULATED.values()) + ".")
     print("pre  post  zout_ohm  return_loss_db  worst_ghz")
     for (pre, post), (zout, loss, at) in presets.items():
         print(f"{pre:3d}  {post:4d}  {zout:8.2f}  {loss:14.2f}  {at / 1e9:9.3f}")
