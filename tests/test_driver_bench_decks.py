@@ -32,10 +32,20 @@ def test_presets_follow_the_register_rules():
 
 
 def test_one_simulated_impedance_for_each_number_of_tap_cells():
-    assert driver.SIMULATED == {0: (0, 0), 1: (0, 1), 2: (1, 1), 3: (1, 2), 4: (2, 2), 5: (2, 3),
-                                6: (3, 3)}
+    assert driver.SIMULATED == {0: (0, 0), 1: (0, 1), 2: (0, 2), 3: (0, 3), 4: (0, 4), 5: (1, 4),
+                                6: (2, 4)}
     assert {pre + post for pre, post in driver.PRESETS} == set(driver.SIMULATED)
     assert all(preset in driver.PRESETS for preset in driver.SIMULATED.values())
+    assert driver.PRE_CHECK in driver.PRESETS and driver.POST_CHECK == driver.SIMULATED[3]
+
+
+def test_pre_and_post_cells_alike_within_the_bounds_in_either_order():
+    post = (53.26, 11.75, 6.25e9)
+    assert driver.alike((53.30, 11.76, 6.25e9), post) and driver.alike(post, (53.30, 11.76, 6.25e9))
+    assert not driver.alike((53.36, 11.75, 6.25e9), post)
+    assert not driver.alike(post, (53.36, 11.75, 6.25e9))
+    assert not driver.alike((53.26, 11.72, 6.25e9), post)
+    assert not driver.alike((float("nan"), 11.75, 6.25e9), post)
 
 
 def stream_points(lines):
@@ -137,6 +147,6 @@ def test_level_deck_runs_the_four_states(tmp_path, monkeypatch):
 def test_pattern_deck_carries_the_pattern_and_step(tmp_path, monkeypatch):
     name, text = written_deck(tmp_path, monkeypatch, lambda where: driver.run_pattern(where, 48, 54, 2))
     assert name == "pattern_post2"
-    assert re.search(r"^\.tran 1p 1060p 0 4p uic$", text, re.M)
+    assert re.search(r"^\.tran 1p 1060p 0 3p uic$", text, re.M)
     assert groups_of(text) == {2: 14, 3: 2}
     assert len(re.findall(r"^vs\d s\d_source 0 pwl\($", text, re.M)) == 4

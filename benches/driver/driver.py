@@ -33,9 +33,10 @@ RUN = 7
 PATTERN = [0] * RUN + [1] * RUN + [0] * RUN + [1] * 5
 FALL_SEARCH = (bench_streams.ORIGIN + 2 * RUN * UI, bench_streams.ORIGIN + (2 * RUN + 3) * UI)
 
-# A 2 ps step limit gave the same levels within 0.5% (5.193 against 5.198 dB at the bit centre with
-# four post cells at tt) for 75% more time, and 6 ps saved no more time than this 4 ps.
-MAX_STEP = 4e-12
+# The 2 ps step limit of earlier runs gave the same levels within 0.1% for 40% more time. The
+# bit-centre figures near 0 dB moved by up to 0.008 dB (-0.632 against -0.639 dB with no post cell at
+# tt), and a 4 ps step moved them by 0.02 dB at ss.
+MAX_STEP = 3e-12
 
 # Tap states held with the phases stopped: (pre, main, post) data on the mux outputs, in the order
 # that the level run holds them
@@ -63,13 +64,17 @@ LEVEL_STEP = 10e-12
 IMPEDANCE_STATE = "run_high"
 
 # A pre cell and a post cell are one circuit on the same held data, and in a run both drive against
-# the main cells, so a preset's impedance depends only on its number of tap cells. The 19 presets gave
-# equal Zout within 0.01 ohm for equal totals at tt and ss, so one preset of each total is simulated,
-# with the tap cells shared out between pre and post as evenly as the presets allow.
+# the main cells, so a preset's impedance depends only on its number of tap cells. All 19 presets gave
+# equal Zout within 0.01 ohm for equal totals at tt and ss. Each total is therefore simulated once,
+# with as many post cells as the presets allow, and three pre cells are checked against three post
+# cells in every run. If they differ, every preset is simulated.
 TAP_CELLS = sorted({pre + post for pre, post in PRESETS})
-SIMULATED = {total: min((preset for preset in PRESETS if sum(preset) == total),
-                        key=lambda preset: abs(preset[0] - preset[1]))
+SIMULATED = {total: max((preset for preset in PRESETS if sum(preset) == total),
+                        key=lambda preset: preset[1])
              for total in TAP_CELLS}
+PRE_CHECK, POST_CHECK = (3, 0), (0, 3)
+ALIKE_OHM = 0.05
+ALIKE_DB = 0.02
 
 # 32 points from 195 MHz to 6.25 GHz
 AC_SWEEP = "ac lin 32 195.3125e6 6.25e9"
@@ -244,6 +249,11 @@ def preset_impedance(frequency, zdiff):
     return figures.zout_ohm(zdiff[0]), loss, at
 
 
+def alike(first, second):
+    """Whether two presets' (Zout, return loss, frequency) agree within ALIKE_OHM and ALIKE_DB."""
+    return abs(first[0] - second[0]) <= ALIKE_OHM and abs(first[1] - second[1]) <= ALIKE_DB
+
+
 def main():
     try:
         corner = charz.Corner.from_environment()
@@ -255,8 +265,14 @@ def main():
         patterns = {post: run_pattern(corner, zpu, zpd, post) for post in range(MAX_POST + 1)}
         held = {post: run_levels(corner, zpu, zpd, post) for post in range(MAX_POST + 1)}
         simulated = {preset: preset_impedance(*run_impedance(corner, zpu, zpd, *preset))
-                     for preset in SIMULATED.values()}
-        presets = {preset: simulated[SIMULATED[sum(preset)]] for preset in PRESETS}
+                     for preset in [*SIMULATED.values(), PRE_CHECK]}
+        shared = alike(simulated[PRE_CHECK], simulated[POST_CHECK])
+        if shared:
+            presets = {preset: simulated[SIMULATED[sum(preset)]] for preset in PRESETS}
+        else:
+            presets = {preset: simulated.get(preset) or
+                       preset_impedance(*run_impedance(corner, zpu, zpd, *preset))
+                       for preset in PRESETS}
 
         # swing with every cell on main data
         flat = patterns[0]
@@ -309,8 +325,14 @@ def main():
     print(f"bit_centre_deemphasis_max_db = {centre[MAX_POST]:.3f}")
     print("Small-signal Zout from the differential impedance at 195 MHz, and return loss against "
           "100 ohm differential, worst from 195 MHz to 6.25 GHz, with a run held (main high):")
-    print("Each preset takes the impedance of the simulated one with as many tap cells: "
-          + ", ".join(f"pre {pre} post {post}" for pre, post in SIMULATED.values()) + ".")
+    difference = simulated[PRE_CHECK][0] - simulated[POST_CHECK][0]
+    checked = (f"Zout of pre {PRE_CHECK[0]}, post {PRE_CHECK[1]} less that of pre {POST_CHECK[0]}, "
+               f"post {POST_CHECK[1]} is {difference:+.3f} ohm")
+    if shared:
+        print(f"{checked}, so each preset takes the impedance of the simulated one with as many tap "
+              "cells: " + ", ".join(f"pre {pre} post {post}" for pre, post in SIMULATED.values()) + ".")
+    else:
+        print(f"note: {checked}, so every preset was simulated")
     print("pre  post  zout_ohm  return_loss_db  worst_ghz")
     for (pre, post), (zout, loss, at) in presets.items():
         print(f"{pre:3d}  {post:4d}  {zout:8.2f}  {loss:14.2f}  {at / 1e9:9.3f}")
