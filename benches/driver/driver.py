@@ -325,7 +325,7 @@ def main():
     print(f"bit_centre_deemphasis_max_db = {centre[MAX_POST]:.3f}")
     print("Small-signal Zout from the differential impedance at 195 MHz, and return loss against "
           "100 ohm differential, worst from 195 MHz to 6.25 GHz, with a run held (main high):")
-    difference = simulated[PRE_CHECK][0] - simulated[POST_CHECK][0]
+    difference = round(simulated[PRE_CHECK][0] - simulated[POST_CHECK][0], 3) + 0.0
     checked = (f"Zout of pre {PRE_CHECK[0]}, post {PRE_CHECK[1]} less that of pre {POST_CHECK[0]}, "
                f"post {POST_CHECK[1]} is {difference:+.3f} ohm")
     if shared:
