@@ -213,10 +213,11 @@ test runs today; a finding whose test does not exist yet stays open in
      - De-emphasis is measured from the settled levels of the two tap
        states, with the bit-centre value printed beside it; presets stop at
        four post cells.
-     - ``deemphasis_max`` and ``deemphasis_step`` on the driver bench, with a
-       known-answer test of the measurement (``tests/test_driver_bench.py``).
-     - partly: the bench and its tests exist and run by hand
-       (``make driver``); not yet in CI
+     - ``deemphasis_max`` and ``deemphasis_step`` on the driver bench at tt,
+       with a known-answer test of the measurement
+       (``tests/test_driver_bench.py``), and the post-cell fault
+       (``driver_post_uninverted``), which must fail ``deemphasis_max``.
+     - yes
    * - R6
      - A 5-bit trim of 1 mV steps spans 15.5 mV, but four sigma of an 8- to
        16-fin pair is 42 to 60 mV, so a 2 sigma seed at ss saturates it and

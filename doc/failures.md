@@ -470,3 +470,8 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   against 50.6 to 50.7 ohm for an isolated bit (driver bench, schematic, model
   codes). Return loss stays at 11.54 dB at ss, so no row fails. The zout row
   judges the calibrated legs at the link point, not the presets.
+- **A coarse step in the level run never settles.** With a 20 ps step limit
+  the pad of a held run still moved 0.27 mV in the last 100 ps of its hold
+  at tt, against the 0.1 mV that the settling check allows, while 5 ps and
+  10 ps gave the same levels within 0.1 mV. Fix: the level run uses a 10 ps
+  step.
