@@ -23,7 +23,10 @@ OSDI = MODELS / "osdi/bsimcmg.osdi"
 
 # bench timing, as in the deck
 C1_PERIOD = 640e-12
-STOP = 20.5e-9
+# The deck runs to 20.5 ns. The tests stop it at 17.5 ns, which still leaves 18 c1 periods after
+# COMPARE_FROM, more than the 261 bits that MIN_BITS needs.
+DECK_TRAN = "tran 1p 20.5n 0 1p"
+STOP = 17.5e-9
 RESET_RELEASE = 2.985e-9
 COMPARE_FROM = RESET_RELEASE + 4 * C1_PERIOD
 
@@ -78,6 +81,9 @@ def run_bench(run, library=LIBRARY):
     vdd, header = corner_header()
     title, *body = DECK.read_text().splitlines()
     text = "\n".join(body).replace(LIBRARY_IN_DECK, str(library)).replace("$ROOT", str(ROOT))
+    if text.count(DECK_TRAN) != 1:
+        raise CosimError(f"{DECK} has no '{DECK_TRAN}' line to shorten")
+    text = text.replace(DECK_TRAN, f"tran 1p {STOP * 1e9:g}n 0 1p")
 
     if run.exists():
         shutil.rmtree(run)

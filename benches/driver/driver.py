@@ -33,7 +33,7 @@ RUN = 7
 PATTERN = [0] * RUN + [1] * RUN + [0] * RUN + [1] * 5
 FALL_SEARCH = (bench_streams.ORIGIN + 2 * RUN * UI, bench_streams.ORIGIN + (2 * RUN + 3) * UI)
 
-# The 2 ps step limit of earlier runs gave the same levels within 0.1% for 40% more time. The
+# A 2 ps step limit gave the same levels within 0.1% for 40% more time. The
 # bit-centre figures near 0 dB moved by up to 0.008 dB (-0.632 against -0.639 dB with no post cell at
 # tt), and a 4 ps step moved them by 0.02 dB at ss.
 MAX_STEP = 3e-12

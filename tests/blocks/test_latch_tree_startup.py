@@ -15,6 +15,11 @@ BITS = 140
 SHIFT = 12  # alignment of the stand-in streams against the two words; bit 0 of a half word on s0
 FIRST = 30  # first ordered bit in state 0
 
+# A state that never orders runs to the deck's limit of 130 bits. The fault cases stop at 90, which
+# still leaves a good tree room to order in its latest state (bit 58 and the 24-bit window).
+DECK_LIMIT = "let limit = 130\n"
+FAULT_LIMIT = 90
+
 
 BUFFER = """.subckt clock_buffer in out vdd vss
 eout out vss in vss 1
@@ -82,10 +87,15 @@ def tree(first=FIRST, steps=(4, 8, 16), swap=False, stuck=False, shift=SHIFT):
     return "\n".join(lines) + "\n"
 
 
-def run_startup(tree_text=None, forced=True):
+def fault_limit(body):
+    assert body.count(DECK_LIMIT) == 1
+    return body.replace(DECK_LIMIT, f"let limit = {FAULT_LIMIT}\n")
+
+
+def run_startup(tree_text=None, forced=True, edit=None):
     parent = (ROOT / "spice" / "clock_divider.sp").read_text()
     standins = BUFFER + divider(forced) + parent + s.mux_4to1() + (tree_text or tree())
-    return run("latch_tree_startup.sp", standins)
+    return run("latch_tree_startup.sp", standins, edit)
 
 
 def expected_first(steps=(4, 8, 16)):
@@ -122,17 +132,17 @@ def test_other_steps_give_their_spread():
 
 
 def test_swapped_streams_are_caught():
-    figures, _ = run_startup(tree(swap=True))
+    figures, _ = run_startup(tree(swap=True), edit=fault_limit)
     assert figures["startup_order_errors"] > 0
 
 
 def test_bits_one_lane_off_are_caught():
-    figures, _ = run_startup(tree(shift=SHIFT + 1))
+    figures, _ = run_startup(tree(shift=SHIFT + 1), edit=fault_limit)
     assert figures["startup_order_errors"] > 0
 
 
 def test_streams_that_never_move_fail():
-    figures, _ = run_startup(tree(stuck=True))
+    figures, _ = run_startup(tree(stuck=True), edit=fault_limit)
     assert figures["startup_order_errors"] > 0
 
 

@@ -91,10 +91,21 @@ def test_late_slot_edge_moves_both_widths(tmp_path):
     assert figures["mux_isolated_zero_max_ps"] == pytest.approx(43.0, abs=0.5)
 
 
-@pytest.mark.parametrize("qb_rise, qb_fall", [(3.5, 1.0), (1.0, 3.5)])
-def test_skew_worst_of_both_edges(tmp_path, qb_rise, qb_fall):
-    figures, _ = run_bench(tmp_path, s.mux_4to1(qb_rise_ps=2 + qb_rise, qb_fall_ps=2 + qb_fall))
-    assert figures["mux_skew_ps"] == pytest.approx(3.5, abs=0.3)
+# Skew is read on q and qb, and the internal edges on nets that drive nothing, so one run of each
+# order serves both tests
+SKEW_AND_EDGES = {"qb_rise_late": dict(qb_rise_ps=2 + 3.5, qb_fall_ps=2 + 1.0, slot_edge_ps=12, bus_edge_ps=8),
+                  "qb_fall_late": dict(qb_rise_ps=2 + 1.0, qb_fall_ps=2 + 3.5, slot_edge_ps=8, bus_edge_ps=12)}
+
+
+@pytest.fixture(scope="module", params=sorted(SKEW_AND_EDGES))
+def skew_and_edges(request, tmp_path_factory):
+    folder = tmp_path_factory.mktemp(request.param)
+    figures, _ = run_bench(folder, s.mux_4to1(**SKEW_AND_EDGES[request.param]))
+    return figures
+
+
+def test_skew_worst_of_both_edges(skew_and_edges):
+    assert skew_and_edges["mux_skew_ps"] == pytest.approx(3.5, abs=0.3)
 
 
 def test_skew_sign_ignored_and_delay_is_the_later_output(ideal, tmp_path):
@@ -117,11 +128,9 @@ def test_output_edge_worst_of_both(tmp_path, rise, fall):
     assert figures["mux_edge_output_ps"] == pytest.approx(0.6 * 15, abs=0.3)
 
 
-@pytest.mark.parametrize("slot_edge, bus_edge", [(12, 8), (8, 12)])
-def test_internal_edge_worst_of_nodes(tmp_path, slot_edge, bus_edge):
-    figures, _ = run_bench(tmp_path, s.mux_4to1(slot_edge_ps=slot_edge, bus_edge_ps=bus_edge))
-    assert figures["mux_edge_internal_ps"] == pytest.approx(0.6 * 12, abs=0.3)
-    assert figures["mux_edge_ps"] == pytest.approx(0.6 * 12, abs=0.3)
+def test_internal_edge_worst_of_nodes(skew_and_edges):
+    assert skew_and_edges["mux_edge_internal_ps"] == pytest.approx(0.6 * 12, abs=0.3)
+    assert skew_and_edges["mux_edge_ps"] == pytest.approx(0.6 * 12, abs=0.3)
 
 
 def test_data_margins_follow_the_data_delay(tmp_path):
