@@ -122,10 +122,21 @@ def test_delay_counts_from_the_bench_phase(ideal, tmp_path):
     assert figures["mux_slot_min_ps"] == pytest.approx(40.0, abs=0.5)
 
 
-@pytest.mark.parametrize("rise, fall", [(10, 15), (15, 10)])
-def test_output_edge_worst_of_both(tmp_path, rise, fall):
-    figures, _ = run_bench(tmp_path, s.mux_4to1(edge_rise_ps=rise, edge_fall_ps=fall))
-    assert figures["mux_edge_output_ps"] == pytest.approx(0.6 * 15, abs=0.3)
+# The output ramps are read on q and qb, and the data margins on the slot and stream nets, which the
+# ramps never reach, so the early and late data runs carry the two orders of output edges
+EDGES_AND_DATA = {"early_data": dict(edge_rise_ps=10, edge_fall_ps=15, data_delay_ps=4),
+                  "late_data": dict(edge_rise_ps=15, edge_fall_ps=10, data_delay_ps=10)}
+
+
+@pytest.fixture(scope="module")
+def edges_and_data(tmp_path_factory):
+    return {name: run_bench(tmp_path_factory.mktemp(name), s.mux_4to1(**settings))[0]
+            for name, settings in EDGES_AND_DATA.items()}
+
+
+@pytest.mark.parametrize("name", sorted(EDGES_AND_DATA))
+def test_output_edge_worst_of_both(edges_and_data, name):
+    assert edges_and_data[name]["mux_edge_output_ps"] == pytest.approx(0.6 * 15, abs=0.3)
 
 
 def test_internal_edge_worst_of_nodes(skew_and_edges):
@@ -133,9 +144,8 @@ def test_internal_edge_worst_of_nodes(skew_and_edges):
     assert skew_and_edges["mux_edge_ps"] == pytest.approx(0.6 * 12, abs=0.3)
 
 
-def test_data_margins_follow_the_data_delay(tmp_path):
-    early, _ = run_bench(tmp_path, s.mux_4to1(data_delay_ps=4))
-    late, _ = run_bench(tmp_path, s.mux_4to1(data_delay_ps=10))
+def test_data_margins_follow_the_data_delay(edges_and_data):
+    early, late = edges_and_data["early_data"], edges_and_data["late_data"]
     # later data leaves less setup before the next opening and more hold after the last closing
     assert early["mux_data_setup_ps"] - late["mux_data_setup_ps"] == pytest.approx(6.0, abs=0.3)
     assert late["mux_data_hold_ps"] - early["mux_data_hold_ps"] == pytest.approx(6.0, abs=0.3)
