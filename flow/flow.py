@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["tura_pkg.sv", "tura_prbs_gen.sv", "tura_prbs_check.sv", "tura_ser32to16.sv",
            "tura_clock_check.sv", "tura_zcal.sv", "tura_regs.sv", "tura_sequencer.sv",
            "tura_digital.sv"]
-FLOW_FILES = ["config.mk", "post_cts.tcl", "tura_digital.sdc"]
+FLOW_FILES = ["config.mk", "fastroute.tcl", "post_cts.tcl", "tura_digital.sdc"]
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 THREADS = 2
 
