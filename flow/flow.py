@@ -17,7 +17,7 @@ SOURCES = ["tura_pkg.sv", "tura_prbs_gen.sv", "tura_prbs_check.sv", "tura_ser32t
            "tura_digital.sv"]
 FLOW_FILES = ["config.mk", "fastroute.tcl", "post_cts.tcl", "tura_digital.sdc"]
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
-THREADS = 2
+THREADS = 3
 
 
 def fail(message):
