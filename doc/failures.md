@@ -106,6 +106,49 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   in blk_serializer: with clkb 10 ps ahead of clk, q crossed mid-level 2.9 ps
   before the clk edge. Fix: the output inverter stays and the polarity inverter
   goes back on d1 (32 devices).
+- **Setup and hold from another corner.** The latch-tree bench took each
+  corner's Tc but the flop and latch setup and hold of blk_retime at tt. Fix:
+  the bench includes the retime bench, whose runs time its fixtures at the
+  bench's own corner, and adds a 16:8 capture fixture to the same runs.
+- **s0 setup at ss 9.5 ps.** With setup and hold from the same corner (flop
+  setup 11.4 ps at ss) and the three muxes on the streams, r reached the s0 flop
+  9.5 ps before its setup time, against the 10 ps row (blk_latch_tree at ss).
+  Fix: the s0 flop takes ck180 through a 3-fin pass gate held on, 2.7 ps later
+  at ss and 2.0 ps at tt, for 12.5 ps at ss; every other margin stays above
+  42 ps there. Two inverters would have added 8.3 ps at ss, and the pre mux's
+  complement copy of s0, which settles 4.5 to 5.3 ps before its slot opens at
+  ss, would then settle after it.
+- **16:8 capture fixture too fast.** At 6.25 GHz the fixture's one-fin masters
+  had 80 ps to settle, and at ss no setup up to 60 ps passed the 10% rule. Fix:
+  the fixture clock stays low for 320 ps, as c1b does, for a setup of 60.8 ps
+  at ss.
+- **Dividers left their forced state before the first edge.** With only x, y
+  and z set and every other node at 0 V under uic, the supplies and buffers
+  charged at the start and c3 rose 60 ps before the first ck0 edge. Fix: every
+  divider node, the clock buffers' inner nodes and the supplies start at their
+  levels.
+- **Fixture runs paid for the tree.** With the tree, muxes and logic in the
+  same circuit, each 440 ps fixture run took about 42 s instead of 7 s. Fix:
+  the fixture runs and the tree run are separate circuits, chosen by `.if` on a
+  parameter.
+- **Parameter initial condition on a missing node.** ngspice stops with ".ic
+  syntax error" when an initial condition given by a parameter (`{vdd}`) names
+  a node that does not exist, while a plain number only warns. The stand-ins of
+  the latch-tree tests therefore carry every node that the benches set.
+- **Start-up bench over its budget (open).** The 16 forced start states took
+  716, 561 and 916 CPU-s of analysis at tt, ss and ff (blk_latch_tree_startup,
+  schematic), against about 5 CPU-minutes a corner. Each state must carry the
+  tree's own latency (997 ps from the launching c1 edge to s0 at tt), its
+  start-up of 20 to 47 UI and a 24-bit check: 1.8 to 2.9 ns of the transistor
+  tree, 40 ns for the 16 states at about 18 CPU-s a ns with a 10 ps step limit.
+  The runs already stop as soon as the check passes. A cheaper bench would have
+  to leave out states or transistors.
+- **CPU time of the benches that reset between runs.** ngspice starts
+  its analysis time again at every reset, and cpu_seconds.py prints the last
+  figure only, so blk_latch_tree shows its tree run (220 s of 312 s at tt) and
+  blk_latch_tree_startup its last state (45 s of 716 s). Both decks print one
+  line a run, which a sum over the lines would cover. Fix: cpu_seconds.py and the CI's CPU report add up every
+  analysis-time line of a deck's log.
 
 ## Quarter-rate mux
 
@@ -400,3 +443,30 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   left -589 ps. Fix: LVT and SLVT cells for synthesis and repair (the kit's
   `ASAP7_USE_VT`), which left -16 ps after the floorplan and closed after the
   tree was built.
+
+## Driver bench
+
+- **No held tap state with the phases running.** The three muxes share the
+  four streams, so main and post always carry neighbouring bits of one
+  stream, and main and post data can only disagree in an alternating pattern
+  that never settles. Fix: the held deck stops the bench phases inside slot 1,
+  where each mux passes one stream (main s1, pre s2, post s0), and every tap
+  state becomes a DC operating point through the real muxes.
+- **Slow operating points, and none at ff.** Newton alone fails on the held
+  deck, and dynamic gmin stepping took about 2,500 iterations (10 to 20 CPU-s)
+  for each operating point. Source stepping took about 180 at tt and ss but
+  failed at ff, where a single cell's operating point also ends with a NaN on
+  a finger node. ngspice's transient op (`optran`) converged at ff, but only as
+  the first analysis of a deck: started from an earlier analysis it ran to NaN
+  at ff with a 10 ps step, and with a 5 ps step on the fifth. Fix: the levels
+  come from one transient from zero that holds the four tap states in turn,
+  and each preset's impedance from a deck of its own whose only analysis is
+  the ac behind a 1 ns transient op with a 5 ps step (about 500 iterations).
+  Both give the levels of gmin stepping within 1 uV.
+- **Zout above 55 ohm in a run with six tap cells (open).** In a run the tap
+  cells drive against the main cells, so their legs carry more than the VDD/4
+  of the link and their small-signal resistance rises. With pre 2 and post 4
+  (or pre 3 and post 3) the driver shows 55.05 ohm at ss and 54.48 ohm at tt,
+  against 50.6 to 50.7 ohm for an isolated bit (driver bench, schematic, model
+  codes). Return loss stays at 11.54 dB at ss, so no row fails. The zout row
+  judges the calibrated legs at the link point, not the presets.
