@@ -23,12 +23,11 @@ set_load 2 [all_outputs]
 # data_o leaves on the rising edge of c1 and the 16:8 stage captures it on the next falling edge,
 # 320 ps later, on the divider's own c1. The output delay counts from the ideal falling edge, so the
 # logic's clock tree, clock-to-output and wire all come out of the 320 ps.
-# Setup and hold of the 16:8 inputs at that edge, schematic, the worse of ss and ff: setup 47.5 ps
-# at ss (23.3 ps at ff), hold -14.1 ps at ff (-24.3 ps at ss). They come from a sweep of
-# serializer_2to1 wired as in latch_tree, because blk_latch_tree prints no setup or hold of these
-# inputs yet. Its figures at ss and ff replace them once it does (Logic flow, section Handoff).
-set handoff_setup 47.5
-set handoff_hold -14.1
+# Setup and hold of the 16:8 inputs at that edge, schematic, the worse of ss and ff
+# setup: serializer_setup_ps of blk_latch_tree at ss, run of 2026-12-20 (28.5 ps at ff)
+set handoff_setup 60.8
+# hold: serializer_hold_ps of blk_latch_tree at ff, run of 2026-12-20 (-14.8 ps at ss)
+set handoff_hold -9.5
 set handoff_margin 10
 set_output_delay -clock c1 -clock_fall -max [expr {$handoff_setup + $handoff_margin}] [get_ports {data_o[*]}]
 set_output_delay -clock c1 -clock_fall -min [expr {-$handoff_hold - $handoff_margin}] [get_ports {data_o[*]}]
