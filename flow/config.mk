@@ -30,6 +30,11 @@ export CORE_UTILIZATION = 45
 export PLACE_DENSITY = 0.60
 export FASTROUTE_TCL = $(TURA_RUN)/fastroute.tcl
 
+# Global routing runs the pin access analysis and stores its access points in the database, so the
+# detailed router takes them from there instead of repeating the analysis (about a minute). These
+# are the flow's own default arguments plus -no_pin_access.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+
 # The SDC is sourced again once the tree is built, so repair sees the propagated clocks
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(TURA_RUN)/post_cts.tcl
