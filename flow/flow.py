@@ -49,16 +49,29 @@ def orfs(run, environment, *targets, log):
                               stderr=subprocess.STDOUT).returncode
 
 
-def library_files(run, environment, variable):
-    log = run / f"print-{variable}.log"
-    if orfs(run, environment, f"print-{variable}", log=log) != 0:
-        fail(f"the flow could not list {variable}:\n{tail(log)}")
-    for line in log.read_text().splitlines():
-        if line.startswith(f"{variable}: "):
-            files = line.split(": ", 1)[1].split()
-            if files and all(Path(name).is_file() for name in files):
-                return files
-    fail(f"{variable} names no Liberty files that exist")
+def corner_libraries(text):
+    """Liberty files of each corner, from the output of the flow's print targets."""
+    lines = text.splitlines()
+    found = {}
+    for corner, variable in CORNERS.items():
+        for line in lines:
+            if line.startswith(f"{variable}: "):
+                files = line.split(": ", 1)[1].split()
+                if files and all(Path(name).is_file() for name in files):
+                    found[corner] = files
+        if corner not in found:
+            raise ReportError(f"{variable} names no Liberty files that exist")
+    return found
+
+
+def library_files(run, environment):
+    log = run / "print-libraries.log"
+    if orfs(run, environment, *(f"print-{variable}" for variable in CORNERS.values()), log=log) != 0:
+        fail(f"the flow could not list its Liberty files:\n{tail(log)}")
+    try:
+        return corner_libraries(log.read_text())
+    except ReportError as error:
+        fail(f"{log}: {error}")
 
 
 def figures(timing):
@@ -102,19 +115,28 @@ def main():
         if not (results / name).is_file():
             fail(f"the flow wrote no {name}")
 
-    # Each corner on its own, as sign-off times it
-    timing = []
-    for corner, variable in CORNERS.items():
-        libraries = library_files(run, environment, variable)
+    # Each corner on its own, as sign-off times it, both sessions at once
+    libraries = library_files(run, environment)
+    sessions = {}
+    for corner in CORNERS:
         report = run / f"timing_{corner}.rpt"
-        session = dict(environment, TURA_CORNER=corner, TURA_LIBS=" ".join(libraries),
+        session = dict(environment, TURA_CORNER=corner, TURA_LIBS=" ".join(libraries[corner]),
                        TURA_ODB=str(results / "6_final.odb"), TURA_SPEF=str(results / "6_final.spef"),
                        TURA_SDC=str(run / "tura_digital.sdc"))
-        with open(report, "w") as out:
-            code = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1",
-                                   str(run / "report.tcl")], cwd=run, env=session, stdout=out,
-                                  stderr=subprocess.STDOUT).returncode
-        if code != 0:
+        out = open(report, "w")
+        process = subprocess.Popen(["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1",
+                                    str(run / "report.tcl")], cwd=run, env=session, stdout=out,
+                                   stderr=subprocess.STDOUT)
+        sessions[corner] = (process, out, report)
+
+    codes = {}
+    for corner, (process, out, report) in sessions.items():
+        codes[corner] = process.wait()
+        out.close()
+
+    timing = []
+    for corner, (process, out, report) in sessions.items():
+        if codes[corner] != 0:
             fail(f"the {corner} timing session failed:\n{tail(report)}")
         try:
             result = corner_timing(report.read_text())

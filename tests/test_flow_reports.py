@@ -156,6 +156,35 @@ def test_worst_of_both_corners(slow, fast):
     assert found["hold_slack_fast_ps"] == fast["hold_slack_ps"]
 
 
+def listing(folder, slow=("slow_a.lib", "slow_b.lib"), fast=("fast_a.lib",), fast_first=False):
+    for name in slow + fast:
+        (folder / name).write_text("library () {}\n")
+    lines = {"slow": "SLOW_LIB_FILES: " + " ".join(str(folder / name) for name in slow),
+             "fast": "FAST_LIB_FILES: " + " ".join(str(folder / name) for name in fast)}
+    order = ["fast", "slow"] if fast_first else ["slow", "fast"]
+    return "\n".join(["make: Entering directory '/tmp'"] + [lines[corner] for corner in order]) + "\n"
+
+
+@pytest.mark.parametrize("fast_first", [False, True])
+def test_corner_libraries(tmp_path, fast_first):
+    found = flow.corner_libraries(listing(tmp_path, fast_first=fast_first))
+    assert [Path(name).name for name in found["slow"]] == ["slow_a.lib", "slow_b.lib"]
+    assert [Path(name).name for name in found["fast"]] == ["fast_a.lib"]
+
+
+@pytest.mark.parametrize("damage", ["no fast", "missing file", "empty"])
+def test_broken_library_listing_fails(tmp_path, damage):
+    text = listing(tmp_path)
+    if damage == "no fast":
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("FAST"))
+    elif damage == "missing file":
+        (tmp_path / "slow_b.lib").unlink()
+    else:
+        text = text.replace("FAST_LIB_FILES: " + str(tmp_path / "fast_a.lib"), "FAST_LIB_FILES: ")
+    with pytest.raises(ReportError):
+        flow.corner_libraries(text)
+
+
 def test_route_count():
     assert route_violations(json.dumps({"detailedroute__route__drc_errors": 3})) == 3
     assert route_violations(json.dumps({"detailedroute__route__drc_errors": 0, "other": 1})) == 0
