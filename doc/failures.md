@@ -444,6 +444,43 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   `ASAP7_USE_VT`), which left -16 ps after the floorplan and closed after the
   tree was built.
 
+- **The flow took about 26 minutes, 15 of them in detailed routing.** With
+  three threshold flavours every step read the Liberty of all three at each
+  corner, the global router put more than half of the signal wiring on M2,
+  where the detailed router then spent its first passes on end-of-line
+  spacing, and the detailed router repeated the pin access analysis of global
+  routing. Fix:
+  SLVT cells only, 85% of M2 held back from the global router, three threads,
+  and the detailed router takes its access points from global routing. The
+  bench now takes about 11 minutes (685 s and 1393 CPU-s in run 12). Each run
+  below is one whole flow on a machine shared with other jobs, so the wall time
+  of one setting varies by about 15%. Runs 2 to 4 each change run 1, and every
+  later run adds its change to the one before it. Slacks are from the
+  extracted layout, and every finished run left 0 routing violations.
+
+  | Run | Change | Wall | CPU | Setup slow, fast | Hold slow, fast | First routing pass | Kept |
+  |---|---|---|---|---|---|---|---|
+  | 1 | stock settings, RVT, LVT and SLVT cells, two threads | 1781 s | 2849 s | 26.2, 156.8 ps | 19.5, 13.5 ps | 606 violations | |
+  | 2 | `PLACE_DENSITY` 0.52 | not finished | | | | 791 violations | no |
+  | 3 | LVT cells only | not finished | | error count -158 ps after the floorplan | | | no |
+  | 4 | SLVT cells only | 1209 s | 1999 s | 56.9, 178.7 ps | 19.8, 8.5 ps | 814 violations | yes |
+  | 5 | 15% of M2 left to the global router | 1104 s | 1816 s | 59.5, 181.1 ps | 18.9, 7.6 ps | 599 violations | yes |
+  | 6 | three threads | 935 s | 1883 s | 59.5, 181.1 ps | 18.9, 7.6 ps | 599 violations | yes |
+  | 7 | pin access from global routing (`-no_pin_access`) | 673 s | 1397 s | 59.5, 181.1 ps | 18.9, 7.6 ps | 599 violations | yes |
+  | 8 | run 6 again, on the tree merged with main | 763 s | 1550 s | 59.5, 181.1 ps | 18.9, 7.6 ps | 599 violations | |
+  | 9 | run 7 again, on the merged tree | 646 s | 1281 s | 59.5, 181.1 ps | 18.9, 7.6 ps | 599 violations | yes |
+  | 10 | handoff setup and hold from `blk_latch_tree`, and no repair after global routing (`SKIP_INCREMENTAL_REPAIR`) | 700 s | 1414 s | 32.1, 168.5 ps | 19.0, 7.5 ps | 589 violations | SDC only |
+  | 11 | no metrics reports in the steps (`SKIP_REPORT_METRICS`), and the two timing sessions side by side | 693 s | 1427 s | 59.5, 168.5 ps | 18.9, 7.6 ps | 599 violations | sessions only |
+  | 12 | run 9 with the new SDC and the side by side sessions, through `make flow` | 685 s | 1393 s | 59.5, 168.5 ps | 18.9, 7.6 ps | 599 violations | yes |
+
+  Skipping the repair after global routing saved about 35 s there but cost
+  27 ps of setup slack at the slow corner, and the whole run was no faster.
+  Without the metrics reports only the final report was faster (about 9 s),
+  and the flow's own power figures are lost, so it was dropped. The side by
+  side timing sessions cut the time after the flow from 11 to 17 s to 8 or 9 s.
+  Synthesis for area (`ABC_AREA`) was tried on its own and gave 3717 cells
+  against 3595, so it was not run through the flow.
+
 ## Driver bench
 
 - **No held tap state with the phases running.** The three muxes share the

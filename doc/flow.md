@@ -1,16 +1,15 @@
 # Logic flow
 
 `tura_digital` is placed and routed by the kit's stock OpenROAD flow scripts
-for asap7 (the flow in `$FLOW_HOME`), with our own configuration, SDC and one
-hook, and nothing else. `make flow` runs `flow/flow.py`, which copies the
-RTL, `flow/config.mk`, `flow/post_cts.tcl` and the SDC into its run folder
-under `build/`, runs the flow's `make finish` there, and then times the routed
-block at the kit's slow and fast corners. The script prints its figures as a
-command bench would, but it is not yet a bench of `signoff/tura.toml`: one run
-takes about 26 minutes, most of it detailed routing, which would take CI past
-its 30 minutes. `make
-constraints` runs the bench `constraints`, which synthesises the RTL with
-Yosys and asks OpenSTA whether the SDC leaves anything unconstrained.
+for asap7 (the flow in `$FLOW_HOME`), with our own configuration, SDC and two
+hooks, and nothing else. `make flow` runs the bench `flow` of
+`signoff/tura.toml`, whose command `flow/flow.py` copies the RTL, the files of
+`flow/` and the SDC into its run folder under `build/`, runs the flow's
+`make finish` there, and then times the routed block at the kit's slow and
+fast corners. One run takes about 11 minutes of wall time on three threads (see Run time),
+so it runs in CI beside the other benches. `make constraints` runs the bench
+`constraints`, which synthesises the RTL with Yosys and asks OpenSTA whether
+the SDC leaves anything unconstrained.
 
 ![Routed tura_digital](img/tura_digital_layout.png)
 
@@ -25,13 +24,15 @@ with `$PYTHON_EXE` after `make flow`.
 | `SYNTH_HDL_FRONTEND` | slang | the RTL is SystemVerilog with a package |
 | `CORNER` | WC | synthesis maps against the slow Liberty (the flow's default is the fast one) |
 | `CORNERS` | slow fast | repair sees both corners at once |
-| `SLOW_LIB_FILES`, `FAST_LIB_FILES` | `$(WC_NLDM_LIB_FILES)`, `$(BC_NLDM_LIB_FILES)` | SS 0.63 V 100 C and FF 0.77 V 0 C |
-| `ASAP7_USE_VT` | RVT LVT SLVT | RVT alone cannot close the word clock at the slow corner |
+| `SLOW_LIB_FILES`, `FAST_LIB_FILES` | `$(WC_NLDM_LIB_FILES)`, `$(BC_NLDM_LIB_FILES)`, each with the RVT buffer Liberty | SS 0.63 V 100 C and FF 0.77 V 0 C |
+| `ASAP7_USE_VT`, `DONT_USE_CELLS` | SLVT, the platform's list and every RVT cell | see Threshold flavour |
 | `ABC_CLOCK_PERIOD_IN_PS` | 640 | the faster clock, `c1` |
 | `HOLD_SLACK_MARGIN`, `SETUP_SLACK_MARGIN` | 10 ps, 5 ps | repair aims a little past zero |
 | `CORE_UTILIZATION`, `PLACE_DENSITY` | 45%, 0.60 | |
 | `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `post_cts.tcl` | repair after the tree with the SDC read again |
-| `NUM_CORES` | 2 | OpenROAD runs on two threads |
+| `FASTROUTE_TCL` | `fastroute.tcl` | the global router leaves 85% of M2 to pin access |
+| `DETAILED_ROUTE_ARGS` | the flow's own, and `-no_pin_access` | the detailed router takes the access points that global routing found |
+| `NUM_CORES` | 3 | OpenROAD runs on three threads |
 
 The SDC carries the on-chip variation derate (5% early and late, on cells and
 nets), so every repair step and the final timing see it. The word clock ports
@@ -39,6 +40,36 @@ count their budgets from the mean clock arrival at our registers, which only
 exists once the tree is built. The stock CTS step therefore skips its own
 repair, and `post_cts.tcl` reads the SDC again with the tree marked as built
 before it repairs setup and hold and legalises.
+
+## Threshold flavour
+
+The logic uses SLVT cells only. With RVT cells alone the checker's error count
+misses the word clock by about 590 ps at the slow corner, and with LVT alone
+by about 160 ps. The flow can mix flavours, but every step then reads the
+Liberty of each flavour at both corners, which cost about 25 s a step. The RVT
+buffer Liberty is still read because the SDC names `BUFx2_ASAP7_75t_R` as the
+input driver, and `DONT_USE_CELLS` keeps every RVT cell out of the netlist.
+
+SLVT cells leak more. The table compares two runs listed in Design failures
+(section Logic flow): run 1 with RVT, LVT and SLVT cells and run 9 with SLVT
+only. The power comes from the flow's own report on the extracted layout with
+the tool's default switching activity, so it is an estimate.
+
+| Figure | RVT, LVT and SLVT | SLVT only |
+|---|---|---|
+| Cell area | 503.2 um2 | 498.6 um2 |
+| Core area (`logic_area`) | 1053 um2 | 1039 um2 |
+| Leakage, slow corner (SS, 100 C) | 62 uW | 348 uW |
+| Leakage, fast corner (FF, 0 C) | 5.9 uW | 35.8 uW |
+| Total power, slow corner | 1.68 mW | 2.48 mW |
+| Total power, fast corner | 2.48 mW | 2.92 mW |
+
+We accept this. The area does not grow, and the specification's energy limit
+covers the path from the latch-tree input to the pad, which leaves the logic
+out. The 0.35 mW of leakage at the slow corner is 4% of the lane's 8.75 mW
+budget at typical (0.35 pJ/bit at 25 Gb/s). If a row ever bounds the logic's
+own power, the three flavours of run 1 give back about 0.29 mW of leakage at
+the slow corner, for about 25 s more in every step of the flow.
 
 ## Timing at the slow and fast corners
 
@@ -48,7 +79,8 @@ own, because a session with several corners can mix their clock latencies.
 that corner's Liberty, reads our SDC with the tree marked as built, and reads
 the flow's own extraction (`6_final.spef`, OpenRCX). It reports the worst path
 of every path group, then the single worst setup and hold paths with and
-without the derate. `flow/reports.py` reads those reports. The slack of each
+without the derate. The two sessions run side by side on one thread each.
+`flow/reports.py` reads those reports. The slack of each
 corner is the worst over the groups, and the derate is measured as the ratio of
 the cell and net delays on the worst path with and without it (external delays
 and clock edges are left out, since the derate does not apply to them).
@@ -70,25 +102,51 @@ VIOLATED, or a time unit other than ps stops the bench.
 
 ## Results
 
-One run of `make flow` gave these figures, all from the extracted layout.
+The run of `make flow` on 2026-12-20 gave these figures, all from the extracted
+layout.
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
-| Worst setup slack | 26.2 ps | 156.8 ps | `flow_setup`: 26.2 ps, met |
-| Worst hold slack | 19.5 ps | 13.5 ps | `flow_hold`: 13.5 ps, met |
+| Worst setup slack | 59.5 ps | 168.5 ps | `flow_setup`: 59.5 ps, met |
+| Worst hold slack | 18.9 ps | 7.6 ps | `flow_hold`: 7.6 ps, met |
 | Derate, late and early | 5.00%, 5.00% | 5.00%, 5.00% | `flow_derate`: 5.00%, met |
-| `data_o` setup slack | 47.1 ps | 156.8 ps | part of `flow_setup` |
+| `data_o` setup slack | 116.3 ps | 168.5 ps | part of `flow_setup` |
+| `data_o` hold slack | 435.9 ps | 389.4 ps | part of `flow_hold` |
 | Route violations | | | `flow_route`: 0, met |
-| Core area | | | `logic_area`: 1053 um2 |
+| Core area | | | `logic_area`: 1039 um2 |
 
 At the slow corner the worst setup path is the checker's error count, from
 `rx_word_i` through the count of differing bits into the 16-bit counter. At
-the fast corner it is the handoff. At the slow corner `data_o` leaves
-215 ps after the rising edge of `c1` (73 ps of clock tree, 116 ps from the
-register's clock to its output and 26 ps of output buffer and wire), against
-the 262.5 ps that the 16:8 setup and the margin leave. The whole bench took
-2532 CPU-s and 26 minutes of wall time on two threads, most of it in the
-detailed router. `make constraints` takes about 13 CPU-s.
+the fast corner it is the handoff. The worst hold path at both corners runs
+from `word_i` into the generator's word register. At the slow corner `data_o`
+leaves 132.9 ps after the rising edge of `c1` (48.8 ps of clock tree, 63.2 ps
+from the register's clock to its output and 20.9 ps of output buffer and
+wire), against the 249.2 ps that the 16:8 setup and the margin leave.
+
+## Run time
+
+The same run took 685 s of wall time and 1393 CPU-s, on a machine shared with
+other jobs (load average about 6 on 8 cores). Detailed routing is half of it.
+Its first two passes take about 4 minutes and leave 599 and 32 violations, and
+two more passes clear the rest. Global routing includes the pin access
+analysis, which the detailed router reuses, and a repair on the estimated
+wires.
+
+| Step | Wall | CPU |
+|---|---|---|
+| Synthesis | 23 s | 23 s |
+| Floorplan | 29 s | 30 s |
+| Placement | 69 s | 86 s |
+| Clock tree and repair | 31 s | 41 s |
+| Global routing | 127 s | 280 s |
+| Detailed routing | 317 s | 832 s |
+| Fill, extraction and final report | 49 s | 54 s |
+| The flow's make between steps, and timing at slow and fast | 40 s | 48 s |
+
+The wall time of one setting varies by about 15% with the load. With the same
+routing input, detailed routing took 298 s in one run and 345 s in another.
+Design failures (section Logic flow) lists every setting tried. `make constraints`
+takes about 12 CPU-s.
 
 ## Constraints
 
@@ -135,26 +193,29 @@ falling edge at the port, so the logic's clock tree, its clock-to-output delay
 and the wire all come out of the 320 ps. The setup is the 16:8 inputs' setup
 plus 10 ps, and the hold is their hold plus 10 ps.
 
-| Value | ps | Corner | Source |
-|---|---|---|---|
-| setup | 47.5 | ss | schematic sweep of `serializer_2to1` |
-| setup | 23.3 | ff | same sweep |
-| hold | -24.3 | ss | same sweep |
-| hold | -14.1 | ff | same sweep |
-| margin | 10 | | every corner |
+The setup and hold come from the block bench `blk_latch_tree`, which times a
+16:8 capture fixture in the same runs as its retiming elements, at its own
+corner (figures `serializer_setup_ps` and `serializer_hold_ps`, schematic).
+The fixture holds four `serializer_2to1`, for both data inputs and both
+polarities, clocked like `c1` and `c1b` through a `clock_buffer` each and
+loaded by one 8:4 input. Setup and hold are bisected over nine runs, and a pass
+needs the right bit with a clock-to-output delay at most 10% over nominal.
 
-The SDC uses the worse of each (setup 47.5 ps, hold -14.1 ps). The block bench
-`blk_latch_tree` prints no setup or hold of the 16:8 inputs today, only the
-margins of the retiming elements with setup and hold from `retime.sp` at tt.
-The values above come from a sweep of one `serializer_2to1` wired as in
-`latch_tree` (clock on `c1b` and `c1` as its complement, from 1.5625 GHz
-pulse sources, each through a `clock_buffer`), driven by 10 ps edges behind 50 ohm and loaded
-by the input of an 8:4 serializer. Setup and hold were bisected to 0.25 ps,
-with both data inputs and both polarities, and a pass needed the right bit at
-the output and an output crossing no more than 10% later than with the data far
-from the edge. That sweep is not kept in the project. Once `blk_latch_tree`
-prints setup and hold of the 16:8 inputs at ss and ff, its figures replace
-these in the SDC.
+| Value | ss | ff | In the SDC |
+|---|---|---|---|
+| 16:8 setup | 60.8 ps | 28.5 ps | 60.8 ps (ss) |
+| 16:8 hold | -14.8 ps | -9.5 ps | -9.5 ps (ff) |
+| margin | | | 10 ps |
+
+Both figures come from one `signoff sim signoff/tura.toml blk_latch_tree` run
+at each corner on 2026-12-20 (198 CPU-s at ss, 254 CPU-s at ff), and the SDC
+names that run beside each value. The output delays are therefore 70.8 ps (max)
+and -0.5 ps (min), and at either corner `data_o` must reach its port within
+249.2 ps of the rising edge of `c1`. When the 16:8 stage or its clocking
+changes, the two figures are taken again from `blk_latch_tree` at ss and ff.
+
+The row `timing_margin` of the model bench still takes the handoff from the
+cosimulation's few picoseconds, not from the routed slow and fast delays.
 
 ## Not covered
 
