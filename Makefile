@@ -92,10 +92,8 @@ logic:
 	signoff sim $(CONFIG) logic
 
 # Logic through the kit's stock OpenROAD flow, timed at its slow and fast corners
-# Not a bench of $(CONFIG) yet: at 26 minutes it would take CI past its budget
 flow:
-	mkdir -p build/flow
-	SIGNOFF_DIR=build/flow python3 flow/flow.py
+	signoff sim $(CONFIG) flow
 
 # The SDC on the synthesised logic: every endpoint constrained
 constraints:
