@@ -472,14 +472,16 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   | 10 | handoff setup and hold from `blk_latch_tree`, and no repair after global routing (`SKIP_INCREMENTAL_REPAIR`) | 700 s | 1414 s | 32.1, 168.5 ps | 19.0, 7.5 ps | 589 violations | SDC only |
   | 11 | no metrics reports in the steps (`SKIP_REPORT_METRICS`), and the two timing sessions side by side | 693 s | 1427 s | 59.5, 168.5 ps | 18.9, 7.6 ps | 599 violations | sessions only |
   | 12 | run 9 with the new SDC and the side by side sessions, through `make flow` | 685 s | 1393 s | 59.5, 168.5 ps | 18.9, 7.6 ps | 599 violations | yes |
+  | 13 | routing on M2 to M5 only (`MAX_ROUTING_LAYER`) | 670 s | 1373 s | 54.4, 168.0 ps | 21.5, 9.4 ps | 564 violations | no |
 
   Skipping the repair after global routing saved about 35 s there but cost
   27 ps of setup slack at the slow corner, and the whole run was no faster.
   Without the metrics reports only the final report was faster (about 9 s),
   and the flow's own power figures are lost, so it was dropped. The side by
   side timing sessions cut the time after the flow from 11 to 17 s to 8 or 9 s.
-  Synthesis for area (`ABC_AREA`) was tried on its own and gave 3717 cells
-  against 3595, so it was not run through the flow.
+  Routing on M2 to M5 left detailed routing as long as before (319 s against
+  317 s in run 12). Synthesis for area (`ABC_AREA`) was tried on its own and
+  gave 3717 cells against 3595, so it was not run through the flow.
 
 ## Driver bench
 
