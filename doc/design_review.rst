@@ -31,7 +31,7 @@ test runs today; a finding whose test does not exist yet stays open in
      - Rows ``trim_spare`` and ``trim_step`` (model bench, transistor sweep
        of both legs over every code at both rspread ends, at tt, ss and ff);
        ``zcal`` at every corner.
-     - partly: ``trim_spare`` and ``trim_step`` run in CI; zcal is not built
+     - yes
    * - 2
      - Comparator offset eats the spare codes. A 2.5% step is 4.2 mV at the
        compare node at ss, and an 8 to 16 fin input pair has a sigma of 11 to
@@ -44,8 +44,7 @@ test runs today; a finding whose test does not exist yet stays open in
        logic bench cases ``offset_plus_4sigma`` and ``offset_minus_4sigma``;
        ``zout`` over 8 seeds; ``blk_comparator_mismatch`` (8 fixed seeds a
        corner, none at an end of the trim).
-     - partly: the logic bench and the comparator benches run in CI; zcal
-       is not built
+     - yes
    * - 3
      - The search truncates, and the pull-up is matched to a pull-down copy
        that is already quantised, so the pull-up reaches 55.2 to 55.9 ohm at
@@ -56,8 +55,7 @@ test runs today; a finding whose test does not exist yet stays open in
        below for the rounding rule this needs.
      - ``zout_model`` (Rref swept over two steps at ss and ff); ``zout`` with
        both legs for every seed.
-     - partly: ``zout_model`` runs in CI on the replica legs; zcal is not
-       built
+     - yes
    * - 4
      - The 32:16 to 16:8 handoff was launched and captured on the same c1
        edge, so the bit order differed between ss and ff.
@@ -89,9 +87,7 @@ test runs today; a finding whose test does not exist yet stays open in
      - Driver bench prints Zout and return loss of every preset at ss;
        logic bench case ``presets``; the model's driver asserts the preset
        rule.
-     - partly: the logic bench case and the model assertion run in CI; the
-       driver bench prints Zout and return loss of every preset, run by hand
-       (``make driver``), not yet in CI
+     - yes
    * - 7
      - The clock check counted word clocks, which stop with ck0, and a
        missing ck90 or ck270 changed nothing the logic sampled.
@@ -122,7 +118,7 @@ test runs today; a finding whose test does not exist yet stays open in
      - Logic bench cases ``fractional_code_504`` and ``fractional_code_506``;
        the planted fault ``tests/faults/sar_keeps_bit.patch`` must fail
        ``logic_failures``; ``zout_model`` and ``zout``.
-     - partly: all but zcal
+     - yes
    * - A2
      - Each phase monitor divides its phase by 2, to 3.125 GHz, and cw is
        exactly four monitor periods, so every cw edge samples the same point
@@ -145,7 +141,10 @@ test runs today; a finding whose test does not exist yet stays open in
        tree, with its setup, hold and a 10 ps margin, and timing_margin uses
        the routed slow and fast delays.
      - ``constraints`` and ``flow`` benches; ``timing_margin``.
-     - no (constraints and flow not built)
+     - partly: the SDC takes the 16:8 setup and hold from ``blk_latch_tree``
+       at ss and ff, and the constraints and flow benches run in CI;
+       ``timing_margin`` still uses the cosimulation's delays, not the routed
+       ones (``handoff_sdc`` in ``signoff/pending``)
    * - A4
      - The lane runs only its preset. If the pre-cursor mux were wired to
        s[k+2], or took s[0] from the wrong group in slot 3, a preset with few
