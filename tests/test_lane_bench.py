@@ -110,7 +110,7 @@ def test_model_eye_without_figures_fails(tmp_path, monkeypatch):
 def test_stop_leaves_the_compared_bits_at_the_latest_start_up_phase():
     stop = lane.stop_time()
     nominal = lane.NOMINAL_IDLE_END + (7 + lock.MARGIN) * lane.UI
-    for late, expected in ((0, 323), (lane.STARTUP_UI, 259)):
+    for late, expected in ((0, 291), (lane.STARTUP_UI, 259)):
         start = nominal + late * lane.UI
         times, _ = eye.bit_times(lane.UI, start, stop - lane.UI, 0.5)
         assert times.shape[0] == expected

@@ -24,12 +24,12 @@ PHASE_PERIOD = 4 * UI
 PHASE_EDGE = 10e-12
 RESET_RELEASE = 1.5e-9
 
-# At tt the far end idles until 4.62 ns or a word earlier, with the start-up phase (schematic).
-# The stop counts from the later, adds the 7 bits that the lock can lag the first PRBS bit and
-# the margin, then 64 UI of start-up phase: 32 UI for the word clock's phase against reset
-# release and 32 UI for the start states of the dividers and the 32:16 stage.
+# At tt the far end idles until 4.62 ns or a word earlier, depending on the start states of the
+# dividers and the 32:16 stage (schematic). The stop counts from the later, so those start states
+# are already covered, and adds the 7 bits that the lock can lag the first PRBS bit, the margin
+# and 32 UI for the word clock's phase against reset release.
 NOMINAL_IDLE_END = 4.62e-9
-STARTUP_UI = 64
+STARTUP_UI = 32
 COMPARED_BITS = 260
 
 # A 2 ps step limit gave the same eye as 1 ps (182.8 mV, 0.808 UI at tt) for 16% less CPU time.
@@ -177,6 +177,7 @@ def write_deck(run, header, netlist, stop, setting):
              "",
              ".save v(farp) v(farn) v(xlane.pre) v(xlane.preb) v(xlane.main) v(xlane.mainb)"
              " v(xlane.post) v(xlane.postb) i(vtx)",
+             ".option klu",
              f".tran 1p {stop:.6g} 0 {MAX_STEP:.3g} uic",
              "",
              ".control",
@@ -196,6 +197,13 @@ def write_deck(run, header, netlist, stop, setting):
              ".endc",
              ".end"]
     (run / "lane.sp").write_text("\n".join(deck) + "\n")
+
+
+def cpu_seconds():
+    """CPU time of this bench and every tool it has waited for so far."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
 
 
 def stop_time():
@@ -282,6 +290,7 @@ def main():
 
     run.mkdir(parents=True, exist_ok=True)
     model_result, folder, setting = model_setting()
+    model_cpu = cpu_seconds()
     (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
                                     "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
     link = run / COSIM_LIBRARY.name
@@ -297,6 +306,7 @@ def main():
     log_text = (run / "lane.log").read_text(errors="replace")
     if result.returncode != 0 or DONE_MARK not in log_text:
         fail(f"ngspice did not finish (exit {result.returncode}); see {run / 'lane.log'}")
+    transient_cpu = cpu_seconds() - model_cpu
 
     found = find_window(run / "far.txt", stop)
     start = found["window_start_ns"] * 1e-9
@@ -312,9 +322,7 @@ def main():
              f"TURA far-end eye, lane on transistors at {corner}", run / "eye.png")
     comparison = model_comparison(folder, setting, eye)
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    cpu_s = cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime
+    cpu_s = cpu_seconds()
 
     tap_errors = int(taps["pre_mismatches"] + taps["post_mismatches"])
     for text in model_result.standins:
@@ -341,6 +349,9 @@ def main():
           "no noise or jitter):")
     print("\n".join(comparison))
     print(f"energy_pj = {energy_pj:.4f}")
+    print(f"cpu_model_s = {model_cpu:.1f}")
+    print(f"cpu_transient_s = {transient_cpu:.1f}")
+    print(f"cpu_post_s = {cpu_s - model_cpu - transient_cpu:.1f}")
     print(f"cpu_s = {cpu_s:.1f}")
 
 
