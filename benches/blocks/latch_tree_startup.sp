@@ -279,6 +279,9 @@ cpostb postb 0 7f
 .ic v(vclk)={vdd} v(vdiv)={vdd} v(vtree)={vdd} v(vmux)={vdd}
 .ic v(xbuf0.mid)={vdd} v(xbuf90.mid)={vdd} v(xbuf180.mid)={vdd} v(xbuf270.mid)={vdd}
 
+* only what the control loop reads
+.save v(vtree) v(ck0) v(c3) v(c1) v(cw) v(s0) v(s1) v(s2) v(s3)
+
 .control
 * Every state runs until the last 24 bits on the streams, read in the main slots from the first ck0
 * edge on, match the logic's words in order, or until 130 bits. 24 bits span a half-word boundary, so a
@@ -326,6 +329,7 @@ repeat 16
   reset
   let checked = 0
   let ordered = 0
+  let passes = 0
   let stop_at = 35e-12 + 44*ui
   let end_at = 35e-12 + (limit + 2)*ui
   stop when time > $&stop_at
@@ -346,7 +350,10 @@ repeat 16
     let forced_errors = forced_errors + 1
   end
 
+* an aborted transient adds no bits, so a state that passes the loop more than limit times is
+* failed instead of waiting for the time-out
   while ordered eq 0
+    let passes = passes + 1
 * new bits, each in the middle of its main slot
     let available = floor((time[length(time) - 1] - tref)/ui) - 1
     if available gt limit
@@ -387,7 +394,11 @@ repeat 16
     end
     if (best_errors eq 0) or (checked ge limit) or (wrong gt 0)
       let ordered = 1
-    else
+    end
+    if passes gt limit
+      let ordered = 1
+    end
+    if ordered eq 0
       delete all
       let stop_at = tref + (checked + 5)*ui
       stop when time > $&stop_at
@@ -408,6 +419,9 @@ repeat 16
     end
   end
   if wrong gt 0
+    let best_errors = window
+  end
+  if passes gt limit
     let best_errors = window
   end
   let state_errors[state] = best_errors

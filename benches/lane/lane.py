@@ -177,6 +177,7 @@ def write_deck(run, header, netlist, stop, setting):
              "",
              ".save v(farp) v(farn) v(xlane.pre) v(xlane.preb) v(xlane.main) v(xlane.mainb)"
              " v(xlane.post) v(xlane.postb) i(vtx)",
+             "* KLU sets no .ic on a node without a matrix element, and the lane has no .ic",
              ".option klu",
              f".tran 1p {stop:.6g} 0 {MAX_STEP:.3g} uic",
              "",
