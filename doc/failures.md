@@ -470,3 +470,133 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   against 50.6 to 50.7 ohm for an isolated bit (driver bench, schematic, model
   codes). Return loss stays at 11.54 dB at ss, so no row fails. The zout row
   judges the calibrated legs at the link point, not the presets.
+
+## Start-up bench
+
+- **Where the time goes.** Every state is simulated until its first ordered
+  bit plus the 24-bit window. The first ordered bits are 20 to 47 UI after the
+  first ck0 edge, the same at tt, ss and ff, so a state covers 1.9 to 2.9 ns
+  of the tree and the 16 states about 40 ns. A state has no slow start:
+  state 6 at tt took 227 Newton iterations in its first 0.1 ns and about
+  1,650 a ns after that, at 350 accepted steps a ns, and 89% of its analysis
+  time went to device evaluation. The order loop (the meas calls and the 16
+  alignments at each 4-bit stop) costs next to nothing. The CPU time
+  therefore follows the simulated span, and the span is set by the check.
+- **Analysis time is elapsed time.** ngspice-45 takes "Total analysis time"
+  from the wall clock. A 0.3 ns run of state 6 that shared its core with a
+  busy loop reported 8.6 s for 4.3 s of user CPU. cpu_seconds.py adds up
+  these lines, so the 783, 639 and 990 s of the last whole run include the
+  waits of a loaded CI machine. States 5 and 6 at tt took 32 and 27 s in a
+  run of their own against 68 and 42 s there. cpu_seconds.py was not changed.
+- **Step settings tried on state 6 at tt (schematic).** Each setting was
+  compared with a 1 ps step limit on the crossing times of s0 to s3, c1 and
+  cw over the whole run. The 10 ps limit never binds, so a coarser limit
+  changes nothing. XSPICE lowers trtol to 1, and giving back the usual 7
+  (`xtrtol=7`) took fewer steps but more iterations and moved c1 and cw
+  further from the 1 ps run. KLU took the same steps with a faster factor and
+  solve, but it can't set `.ic` on a node without a matrix element, and with
+  the stand-ins of the bench's tests the transient aborted. The four phases
+  as behavioural sources of the same trapezoid, which set no breakpoints,
+  stopped with "Timestep too small" at 0.28 ns. None of these is used.
+
+  | Setting | Accepted steps | Rejected steps | Iterations | Analysis s | Worst shift against 1 ps (streams, c1, cw) | First ordered bit |
+  |---|---|---|---|---|---|---|
+  | 10 ps limit (as run) | 676 | 65 | 3,216 | 27 to 32 | 1.8, 4.6, 6.0 ps | 20 |
+  | 20 ps limit | 676 | 65 | 3,216 | 27 | as run | 20 |
+  | `nobreak` | 676 | 65 | 3,216 | 35 | as run | 20 |
+  | `xtrtol=7` | 497 | 15 | 3,989 | 28 | 2.4, 7.3, 10.0 ps | 20 |
+  | KLU | 676 | 65 | 3,217 | 27 | as run | 20 |
+  | 1 ps limit | 2,274 | 1 | 7,564 | 66 | reference | 20 |
+
+  Analysis seconds of the same run vary by 20% or more on the shared
+  machine, so the step and iteration counts are the better guide.
+- **Shorter window.** Windows of 20 to 23 bits were checked offline against
+  the two words, not simulated. With the streams settled in a wrong order of
+  half words and the wrong junction 1 to 16 bits before the window's end, 20
+  and 21 bits miss two cases that 22 to 24 bits catch. With a single wrong
+  junction of 8-bit pieces anywhere in the window, 22 and 23 bits miss it at
+  28 and 14 placements against 12 for 24 bits, although they have fewer
+  placements. The window stays at 24 bits. Two bits less would have saved
+  1.3 ns of the 40.
+- **Stop steps.** After the first stop at 44 UI the loop stops every 4 bits,
+  and a state overshoots its last needed bit by 0 to 3 bits. One-bit stops
+  would save at most about 1 ns of the 40, for four times the pauses. Not
+  changed.
+- **Aborted transient hung the order loop.** With the transient aborted no
+  bits arrive and the loop resumed forever. The stand-in run with KLU and the
+  run with behavioural phases never ended, and a bench run would have waited
+  for the 60-minute time-out. Fix: a state that passes the loop more than
+  130 times ends with 24 order errors. The aborted stand-in run now ends
+  after 20 s with 24 order errors in every state.
+- **Every node saved.** The deck kept every node of the tree at every step,
+  though the loop reads nine. Fix: `.save` of those nine. Everything other
+  than device evaluation, factor, solve and truncation took 2% of state 6's
+  analysis time, so the saving is at most that, well inside the spread
+  between runs (state 5 at tt took 32 s in one run and 62 s in another).
+
+  | Corner | Run | Order errors | Spread | First ordered bits | cpu_s (elapsed) | User CPU |
+  |---|---|---|---|---|---|---|
+  | tt | last whole run | 0 | 27 UI | 20 to 47 UI | 783 | |
+  | tt | nine nodes saved | 0 | 27 UI | 20 to 47 UI | 607 | 610 |
+  | ff | last whole run | 0 | 27 UI | 20 to 47 UI | 990 | |
+  | ff | nine nodes saved | 0 | 27 UI | 20 to 47 UI | 858 | 861 |
+
+  Figures are schematic. Each state's first ordered bit and the number of
+  stops match the last whole run. User CPU is that of the whole bench
+  process, netlist reloads included. ss was not rerun. With the start-up
+  bench at 600 to 860 CPU-s a corner, it stays over its 5-minute budget,
+  and only leaving out states or transistors would bring it there.
+
+## Lane
+
+- **Where the lane's CPU goes.** The bench now prints the CPU of its three
+  parts as `cpu_model_s`, `cpu_transient_s` and `cpu_post_s`. At tt the
+  characterisation and the logic's training on the model took 210 CPU-s, the
+  transistor transient 712 CPU-s for 17.3 ns and the lock, eye, tap, energy
+  and model-eye measurements 3 CPU-s. The transient runs at about 3,600 Newton
+  iterations and 830 accepted steps a ns and spends 90% of its time evaluating
+  devices, so its CPU follows the simulated span. The tap and comparator
+  decks are the longest runs of the model step.
+- **Start states counted twice in the stop.** The stop counted from the
+  later of the two idle ends that the start states give at tt (4.62 ns, or
+  3.35 ns a word earlier), then added 32 UI for the word clock's phase against
+  reset release and another 32 UI for the same start states. The lane
+  simulated 464 bits and compared 361 to 370 of them. Fix: the second 32 UI
+  goes, for a stop at 17.30 ns (432 bits). A lock at the latest time that the
+  stop allows still leaves 259 compared bits, and the latest lock seen so far
+  (3.39 ns at tt) leaves 329, 75 over the 254 needed. Before the runs, the
+  far-end, tap and supply waveforms of the last whole run were cut at the new
+  stop and measured again. Errors, tap check and eye were unchanged at every
+  corner and the energy moved by 0.3 to 0.6%.
+- **KLU in the lane deck.** The lane now solves with KLU. On a start-up
+  state (state 6 at tt, see the start-up bench notes) KLU took the same steps
+  as Sparse 1.3 and factored and solved in 1.05 s against 1.6 to 1.9 s. In
+  the lane at tt, factor and solve now take 32 s of the transient's 712. KLU
+  can't set an initial condition on a node that has no matrix element, which
+  the lane never needs because it starts every node from zero.
+
+  | Corner | Run | Bits simulated | Bits compared | Errors | Eye height | Eye width | Energy | Model height error | cpu_s (model, transient, post) |
+  |---|---|---|---|---|---|---|---|---|---|
+  | tt | last whole run | 464 | 361 | 0 | 241.06 mV | 0.893 UI | 0.2628 pJ/bit | 2.27% | 1264 |
+  | tt | 17.30 ns stop, KLU | 432 | 329 | 0 | 241.06 mV | 0.893 UI | 0.2636 pJ/bit | 2.27% | 925 (210, 712, 3) |
+  | ff | last whole run | 464 | 370 | 0 | 250.70 mV | 0.896 UI | 0.2995 pJ/bit | 1.30% | 1352 |
+  | ff | 17.30 ns stop, KLU | 432 | 338 | 0 | 250.70 mV | 0.896 UI | 0.3013 pJ/bit | 1.30% | 932 (175, 753, 4) |
+
+  All lane figures are schematic. The last whole run shared 8 cores with the
+  rest of CI, and the new runs were single benches on a machine shared with
+  other work, so only part of the drop in cpu_s is the cut. At the new runs'
+  rate, the old stop with Sparse 1.3 would have taken about 1,000 CPU-s at
+  tt, so the two changes save about 8%. ss was not rerun. Its waveforms cut at
+  the new stop give 337 bits, 0 errors, 226.15 mV and 0.910 UI.
+- **Not done: a stop set by the lock.** If the lock were found during the
+  run, the stop could leave 254 bits and a fixed margin at every corner (for
+  example 290 bits) instead of allowing for the latest start-up. That is
+  about 1.6 ns less at tt and 2.0 ns at ff, or about 70 and 90 CPU-s. ngspice's
+  batch control language can't run the lock measurement and read its answer
+  back (a short trial with a sourced command file failed), so the bench would
+  have to drive ngspice through a pipe or its shared library.
+- **Not done: a model step shared with the model bench.** The lane
+  characterises the blocks at its corner again (210 CPU-s at tt) while the
+  model bench does the same in the same CI run. Reading the model bench's
+  parameters would save that time but makes the lane wait for the model
+  bench.
