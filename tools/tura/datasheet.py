@@ -558,8 +558,10 @@ def cpu_section(record, corners, training):
         total = sum(value for (name, _), value in seconds.items() if name == bench)
         body.append((f"`{bench}`", *cells, f"{total:.1f}"))
     lines = ["## CPU time", "",
-             "CPU seconds of each bench run, as the bench printed them. The logic and constraints benches "
-             "run once and appear under tt.", ""]
+             "Seconds of each bench run, as the bench printed them. Command benches (lane, model, driver, "
+             "zcal, logic, constraints, flow) print the CPU time of their processes. Deck benches print "
+             "ngspice's analysis time, which is wall-clock time and also counts waiting for a shared core. "
+             "The benches that take no corner run once and appear under tt.", ""]
     lines += table(("Bench", *corners, "Total"), body)
     if training is not None:
         spent = ", ".join(f"{entry['cpu_s']:.1f} s at {entry['corner']}" for entry in training["corners"])
