@@ -1,7 +1,7 @@
 comparator_strongarm bench: trim step and range, offset search, leg-step resolution and decision time
 
-* word-clock phase at 781.25 MHz through a clock buffer; the comparator evaluates while ck is high.
-* The 2 fF of route on ick also keeps the time step from collapsing at that node at ff.
+* word-clock phase at 781.25 MHz through a clock buffer, with 2 fF of route on ick; the comparator
+* evaluates while ck is high
 vbuf vbuf 0 {vdd}
 vck sck 0 pulse(0 {vdd} 100p 10p 10p 630p 1280p)
 rck sck ick 50
@@ -50,6 +50,13 @@ xloadp outp vbuf 0 flop_input
 xloadn outn vbuf 0 flop_input
 croutep outp 0 {2*wire_c}
 crouten outn 0 {2*wire_c}
+
+* step breakpoints every 5 ps from 20 to 80 ps after each rising clock edge
+* At ff a 5 ps step into the latch's regeneration can fail to converge, and the step then collapses
+* ("timestep too small", reported at ick as the first node that no source holds). After each breakpoint
+* ngspice restarts at a tenth of the gap, so every decision is crossed in steps of 2 ps or less.
+vgrid grid 0 pwl(0 0 120p 0 125p 0 130p 0 135p 0 140p 0 145p 0 150p 0 155p 0 160p 0 165p 0 170p 0 175p 0 180p 0 1280p 0) r=0
+rgrid grid 0 1k
 
 .save v(outp) v(outn) v(ck) i(vcmp) v(vcmp) v(xdut.trimp) v(xdut.trimn)
 

@@ -88,6 +88,9 @@ if readback_errors gt 0
 end
 
 * held nodes under short names: x, y and z of the nominal copy, and the node each shifted device holds
+foreach node x_nom y_nom z_nom x_p2 y_p3 y_n2 z_n4 z_p4
+  let $node = 0
+end
 let x_nom = v(xnom.x)
 let y_nom = v(xnom.y)
 let z_nom = v(xnom.z)
@@ -97,6 +100,10 @@ let y_n2 = v(xn2.y)
 let z_n4 = v(xn4.z)
 let z_p4 = v(xp4.z)
 foreach node x_nom y_nom z_nom x_p2 y_p3 y_n2 z_n4 z_p4
+  if length($node) ne length(time)
+    echo divider held: no waveform for $node
+    quit 1
+  end
   let low_$node = 0
   let high_$node = 0
   let lowdrift_$node = 0
@@ -110,18 +117,28 @@ end
 * clk high from rise k holds x and y, clk low up to rise k + 1 holds z. A node's level at the start of
 * a phase sets the rail it is held at; we keep its worst distance from that rail and its worst drift
 * from its level at the start, because a clock edge can leave a node some way past its rail. q, read at
-* the end of every low phase, must toggle with no crossing inside the phase, and qb must be its complement.
+* the end of every low phase, must toggle with no crossing from the falling edge on, and qb must be its
+* complement.
 let failures = 0
 let phases = 0
 let k = 3
 while k le 10
+  let trise = -1
+  let tfall = -1
+  let tnext = -1
   meas tran trise when v(ck)=$&mid rise=$&k
   meas tran tfall when v(ck)=$&mid fall=$&k
   let next = k + 1
   meas tran tnext when v(ck)=$&mid rise=$&next
+  if (trise lt 0) or (tfall le trise) or (tnext le tfall)
+    echo divider held: the clock has no full period $&k
+    quit 1
+  end
   let from = trise + 60e-12
   let to = tfall - 5e-12
   foreach node x_nom x_p2 y_nom y_p3 y_n2
+    let vstart = -10
+    let vworst = -10
     meas tran vstart find $node at=$&from
     if vstart gt mid
       meas tran vworst min $node from=$&from to=$&to
@@ -131,11 +148,17 @@ while k le 10
       meas tran vworst max $node from=$&from to=$&to
       let low_$node = max(low_$node, vworst)
       let lowdrift_$node = max(lowdrift_$node, vworst - vstart)
+    end
+    if (vstart lt -1) or (vworst lt -1)
+      echo divider held: $node was not read in period $&k
+      quit 1
     end
   end
   let from = tfall + 60e-12
   let to = tnext - 5e-12
   foreach node z_nom z_n4 z_p4
+    let vstart = -10
+    let vworst = -10
     meas tran vstart find $node at=$&from
     if vstart gt mid
       meas tran vworst min $node from=$&from to=$&to
@@ -146,12 +169,24 @@ while k le 10
       let low_$node = max(low_$node, vworst)
       let lowdrift_$node = max(lowdrift_$node, vworst - vstart)
     end
+    if (vstart lt -1) or (vworst lt -1)
+      echo divider held: $node was not read in period $&k
+      quit 1
+    end
   end
   foreach copy nom p2 p3 n2 n4 p4
+    let vq = -10
+    let vqb = -10
+    let qmin = -10
+    let qmax = -10
     meas tran vq find v(q$copy) at=$&to
     meas tran vqb find v(qb$copy) at=$&to
-    meas tran qmin min v(q$copy) from=$&from to=$&to
-    meas tran qmax max v(q$copy) from=$&from to=$&to
+    meas tran qmin min v(q$copy) from=$&tfall to=$&to
+    meas tran qmax max v(q$copy) from=$&tfall to=$&to
+    if (vq lt -1) or (vqb lt -1) or (qmin lt -1) or (qmax lt -1)
+      echo divider held: q of copy $copy was not read in period $&k
+      quit 1
+    end
     let bit = vq gt mid
     if (bit eq (vqb gt mid)) or (bit eq previous_$copy) or ((qmin lt mid) and (qmax gt mid))
       let failures = failures + 1

@@ -18,7 +18,8 @@ cck1 ck1 0 6f
 cck2 ck2 0 6f
 cck3 ck3 0 6f
 
-* monitors, each on its own supply, each stage started from the x, y and z levels given
+* monitors, each on its own supply, each TSPC stage started from the x, y and z levels given and
+* each static stage from the m and s levels given
 vmon0 vmon0 0 {vdd}
 xmon0 ck0 mon0 vmon0 0 phase_monitor
 vmon1 vmon1 0 {vdd}
@@ -29,24 +30,24 @@ vmon3 vmon3 0 {vdd}
 xmon3 ck3 mon3 vmon3 0 phase_monitor
 .ic v(xmon0.xstage1.x)=0 v(xmon0.xstage1.y)=0 v(xmon0.xstage1.z)=0
 .ic v(xmon0.xstage2.x)=0 v(xmon0.xstage2.y)=0 v(xmon0.xstage2.z)=0
-.ic v(xmon0.xstage3.x)=0 v(xmon0.xstage3.y)=0 v(xmon0.xstage3.z)=0
-.ic v(xmon0.xstage4.x)=0 v(xmon0.xstage4.y)=0 v(xmon0.xstage4.z)=0
-.ic v(xmon0.xstage5.x)=0 v(xmon0.xstage5.y)=0 v(xmon0.xstage5.z)=0
+.ic v(xmon0.xstage3.m)=0 v(xmon0.xstage3.s)=0
+.ic v(xmon0.xstage4.m)=0 v(xmon0.xstage4.s)=0
+.ic v(xmon0.xstage5.m)=0 v(xmon0.xstage5.s)=0
 .ic v(xmon1.xstage1.x)={vdd} v(xmon1.xstage1.y)={vdd} v(xmon1.xstage1.z)={vdd}
 .ic v(xmon1.xstage2.x)={vdd} v(xmon1.xstage2.y)={vdd} v(xmon1.xstage2.z)={vdd}
-.ic v(xmon1.xstage3.x)={vdd} v(xmon1.xstage3.y)={vdd} v(xmon1.xstage3.z)={vdd}
-.ic v(xmon1.xstage4.x)={vdd} v(xmon1.xstage4.y)={vdd} v(xmon1.xstage4.z)={vdd}
-.ic v(xmon1.xstage5.x)={vdd} v(xmon1.xstage5.y)={vdd} v(xmon1.xstage5.z)={vdd}
+.ic v(xmon1.xstage3.m)={vdd} v(xmon1.xstage3.s)={vdd}
+.ic v(xmon1.xstage4.m)={vdd} v(xmon1.xstage4.s)={vdd}
+.ic v(xmon1.xstage5.m)={vdd} v(xmon1.xstage5.s)={vdd}
 .ic v(xmon2.xstage1.x)=0 v(xmon2.xstage1.y)=0 v(xmon2.xstage1.z)={vdd}
 .ic v(xmon2.xstage2.x)=0 v(xmon2.xstage2.y)={vdd} v(xmon2.xstage2.z)=0
-.ic v(xmon2.xstage3.x)=0 v(xmon2.xstage3.y)={vdd} v(xmon2.xstage3.z)={vdd}
-.ic v(xmon2.xstage4.x)={vdd} v(xmon2.xstage4.y)=0 v(xmon2.xstage4.z)=0
-.ic v(xmon2.xstage5.x)={vdd} v(xmon2.xstage5.y)=0 v(xmon2.xstage5.z)={vdd}
+.ic v(xmon2.xstage3.m)=0 v(xmon2.xstage3.s)={vdd}
+.ic v(xmon2.xstage4.m)={vdd} v(xmon2.xstage4.s)=0
+.ic v(xmon2.xstage5.m)=0 v(xmon2.xstage5.s)={vdd}
 .ic v(xmon3.xstage1.x)={vdd} v(xmon3.xstage1.y)={vdd} v(xmon3.xstage1.z)=0
 .ic v(xmon3.xstage2.x)={vdd} v(xmon3.xstage2.y)={vdd} v(xmon3.xstage2.z)={vdd}
-.ic v(xmon3.xstage3.x)=0 v(xmon3.xstage3.y)=0 v(xmon3.xstage3.z)=0
-.ic v(xmon3.xstage4.x)={vdd} v(xmon3.xstage4.y)=0 v(xmon3.xstage4.z)={vdd}
-.ic v(xmon3.xstage5.x)=0 v(xmon3.xstage5.y)={vdd} v(xmon3.xstage5.z)=0
+.ic v(xmon3.xstage3.m)={vdd} v(xmon3.xstage3.s)=0
+.ic v(xmon3.xstage4.m)=0 v(xmon3.xstage4.s)={vdd}
+.ic v(xmon3.xstage5.m)={vdd} v(xmon3.xstage5.s)=0
 
 * next stage: the logic's synchroniser input, sized as the kit's INVx1
 .param fin_area=0.918e-15 fin_perim=54e-9 end_perim=68e-9

@@ -60,6 +60,13 @@ let vsupply = v(vser)[0]
 let mid = vsupply/2
 
 * held nodes and holding devices under short names, so that each can carry a figure of its own
+foreach name nomx0 nomy1 px0 nx0 py1 ny1
+  let w_$name = 0
+end
+foreach name px0 nx0 py1 ny1
+  let l_$name = 0
+  let n_$name = 0
+end
 let w_nomx0 = v(xnom.x0)
 let w_nomy1 = v(xnom.y1b)
 let w_px0 = v(xpx0.x0)
@@ -74,6 +81,18 @@ let n_px0 = @n.xnom.npx0c[ids]
 let n_nx0 = @n.xnom.nnx0c[ids]
 let n_py1 = @n.xnom.npy1c[ids]
 let n_ny1 = @n.xnom.nny1c[ids]
+foreach name nomx0 nomy1 px0 nx0 py1 ny1
+  if length(w_$name) ne length(time)
+    echo serializer held: no waveform for the held node of $name
+    quit 1
+  end
+end
+foreach name px0 nx0 py1 ny1
+  if (length(l_$name) ne length(time)) or (length(n_$name) ne length(time))
+    echo serializer held: no current for the holding device of $name
+    quit 1
+  end
+end
 
 * low phases after rises 2 to 8; x0 and y1b hold (k - 1) mod 2 after rise k, and q shows x0. We keep
 * each node's worst distance from its rail and its worst drift from its level at the start of the phase,
@@ -89,9 +108,15 @@ foreach name nomx0 nomy1 px0 nx0 py1 ny1
 end
 let k = 2
 while k le 8
+  let tfall = -1
+  let trise = -1
   meas tran tfall when v(clk)=$&mid fall=$&k
   let next = k + 1
   meas tran trise when v(clk)=$&mid rise=$&next
+  if (tfall lt 0) or (trise le tfall)
+    echo serializer held: the clock has no full period $&k
+    quit 1
+  end
   let from = tfall + 60e-12
   let to = trise - 5e-12
   let expected = (k - 1) % 2
@@ -101,6 +126,9 @@ while k le 8
     let to_low = to
   end
   foreach name nomx0 nomy1 px0 nx0 py1 ny1
+    let vend = -10
+    let vstart = -10
+    let vworst = -10
     meas tran vend find w_$name at=$&to
     if (vend gt mid) ne expected
       let errors = errors + 1
@@ -115,14 +143,25 @@ while k le 8
       let low_$name = max(low_$name, vworst)
       let lowdrift_$name = max(lowdrift_$name, vworst - vstart)
     end
+    if (vend lt -1) or (vstart lt -1) or (vworst lt -1)
+      echo serializer held: $name was not read in period $&k
+      quit 1
+    end
   end
   foreach copy nom px0 nx0 py1 ny1
+    let vend = -10
+    let qmin = -10
+    let qmax = -10
     meas tran vend find v(q$copy) at=$&to
     if (vend gt mid) ne expected
       let errors = errors + 1
     end
     meas tran qmin min v(q$copy) from=$&from to=$&to
     meas tran qmax max v(q$copy) from=$&from to=$&to
+    if (vend lt -1) or (qmin lt -1) or (qmax lt -1)
+      echo serializer held: q of copy $copy was not read in period $&k
+      quit 1
+    end
     if (qmin lt mid) and (qmax gt mid)
       let glitches = glitches + 1
     end
@@ -135,13 +174,25 @@ end
 * are off across the full supply: a held 0 for the PMOS, a held 1 for the NMOS
 let ratio_min = 1e6
 foreach name px0 py1
+  let ishift = 1e3
+  let inom = 1e3
   meas tran ishift find l_$name at=$&to_low
   meas tran inom find n_$name at=$&to_low
+  if (ishift gt 1) or (inom gt 1)
+    echo serializer held: the current of $name was not read
+    quit 1
+  end
   let ratio_min = min(ratio_min, abs(ishift)/max(abs(inom), 1e-18))
 end
 foreach name nx0 ny1
+  let ishift = 1e3
+  let inom = 1e3
   meas tran ishift find l_$name at=$&to_high
   meas tran inom find n_$name at=$&to_high
+  if (ishift gt 1) or (inom gt 1)
+    echo serializer held: the current of $name was not read
+    quit 1
+  end
   let ratio_min = min(ratio_min, abs(ishift)/max(abs(inom), 1e-18))
 end
 if ratio_min lt 2

@@ -288,3 +288,141 @@ rstatic vdd vss {static_ohm}
 bclocked vdd vss I={clocked_ua}u*(v(clk) > v(vdd)/2)
 .ends comparator_strongarm
 """
+
+
+def divider_static(delay_ps=20.0, modulus=2):
+    """The phase monitor's static divide-by-2 in gates, the same toggle flop as divider_tspc with the
+    nodes m and s that the bench starts in place of x, y and z."""
+    text = divider_tspc(delay_ps, modulus).replace("divider_tspc", "divider_static")
+    text = text.replace("* the bench sets initial states on x, y and z", "* the bench sets initial states on m and s")
+    return text.replace("rx x vss 1meg\nry y vss 1meg\nrz z vss 1meg\n", "rm m vss 1meg\nrs s vss 1meg\n")
+
+
+HELD_GATES = """.model sa_clock dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1p t_fall=1p)
+.model sa_fast d_dff(clk_delay=1e-13 set_delay=1p reset_delay=1p rise_delay=1e-13 fall_delay=1e-13 ic=0)
+.model sa_inv d_inverter(rise_delay=1e-13 fall_delay=1e-13)
+.model sa_xor d_xor(rise_delay=1e-13 fall_delay=1e-13)
+"""
+
+
+def _held_phase_ramps():
+    """hold_high and hold_low count nanoseconds as volts from the last rising and the last falling clock
+    edge, and drop back to zero within a few ps of the next edge."""
+    return """aclockbit [ck] [clock] sa_clock
+chigh hold_high vss 1f
+bhigh vss hold_high I=1u*v(clock) - 1m*v(hold_high)*(1 - v(clock))
+clow hold_low vss 1f
+blow vss hold_low I=1u*(1 - v(clock)) - 1m*v(hold_low)*v(clock)
+"""
+
+
+def _held_node(node, level, ramp, up, down, missing):
+    """A held node at the rail its level (0 or 1) gives, leaving it at `up` mV/ps while it is held low
+    and `down` mV/ps while it is held high, with the ramp of its hold phase."""
+    name = f"{node}_missing" if node in missing else node
+    return (f"b{node} {name} vss V=v(vdd)*({level}) + v({ramp})*((1 - ({level}))*({up}) - ({level})*({down}))\n")
+
+
+def _leak(devices, slopes):
+    """The droop slope that the shifted devices among `devices` set: a device leaks only while the
+    bench gives it a shift of more than 1 mV."""
+    terms = [f"(v(shift_{device}) > 1e-3 ? {slopes.get(device, 0.0)} : 0)" for device in devices]
+    return " + ".join(terms) if terms else "0"
+
+
+def _shift_sources(devices, lost=()):
+    """A zero-volt source for each holding device, which the test sets where the bench sets delvtrand.
+    A lost device has no source, so nothing can set its shift."""
+    return "".join(f"r{device} shift_{device} vss 1k\n" if device in lost else f"v{device} shift_{device} vss 0\n"
+                   for device in devices)
+
+
+def divider_tspc_held(slopes=None, nominal=0.0, both_edges=False, missing=(), lost=(), delay_ps=20.0):
+    """divider_tspc with x, y and z held as in the cell: x and y while clk is high, z while it is low.
+    A shifted holding device (np2 on x held 0, np3 on y held 0, nn2 on y held 1, nn4 on z held 1, np4 on
+    z held 0) moves its node off the rail at slopes[device] mV/ps from the edge that starts the hold,
+    and nominal adds that slope to every held node. both_edges makes a stage that toggles on both edges,
+    missing leaves a node out and lost drops a device's shift source."""
+    slopes = slopes or {}
+    toggle = ("atoggle_rise qbit_rise ck NULL NULL bit_rise qbit_rise sa_fast\n"
+              "ackinv ck ckb sa_inv\n"
+              "atoggle_fall qbit_fall ckb NULL NULL bit_fall qbit_fall sa_fast\n"
+              "aboth [bit_rise bit_fall] bit sa_xor\n") if both_edges else \
+        "atoggle qbit ck NULL NULL bit qbit sa_fast\n"
+    x_level = "v(clock)*v(state) + (1 - v(clock))*(1 - v(state))"
+    y_level = "1 - v(clock)*v(state)"
+    z_level = "v(state)"
+    lines = [
+        ".subckt divider_tspc clk q qb vdd vss",
+        BRIDGES + HELD_GATES.rstrip("\n"),
+        f".model sa_late d_buffer(rise_delay={delay_ps}p fall_delay={delay_ps}p)",
+        "aclk [clk] [ck] sa_in",
+        toggle.rstrip("\n"),
+        "astate [bit] [state] sa_clock",
+        "alate bit late sa_late",
+        "alateb late lateb sa_inv",
+        "aout [late lateb] [q qb] sa_out",
+        _held_phase_ramps().rstrip("\n"),
+        _shift_sources(("np2", "np3", "nn2", "nn4", "np4"), lost).rstrip("\n"),
+        _held_node("x", x_level, "hold_high", f"{nominal} + {_leak(['np2'], slopes)}", "0", missing).rstrip("\n"),
+        _held_node("y", y_level, "hold_high", f"{nominal} + {_leak(['np3'], slopes)}",
+                   f"{nominal} + {_leak(['nn2'], slopes)}", missing).rstrip("\n"),
+        _held_node("z", z_level, "hold_low", f"{nominal} + {_leak(['np4'], slopes)}",
+                   f"{nominal} + {_leak(['nn4'], slopes)}", missing).rstrip("\n"),
+        ".ends divider_tspc",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def divider_static_held(slopes=None, nominal=0.0, both_edges=False, missing=(), lost=(), delay_ps=20.0):
+    """The phase monitor's static stage with m held while clk is high and s while it is low. A shifted
+    master pass-gate device (nnm, npm) moves m, and a shifted slave one (nns, nps) moves s, off either
+    rail at slopes[device] mV/ps; the other options are those of divider_tspc_held."""
+    text = divider_tspc_held({}, 0.0, both_edges, (), (), delay_ps)
+    text = text.replace("divider_tspc", "divider_static")
+    start = text.index("vnp2 ")
+    text = text[:start] + "".join(line for line in text[start:].splitlines(True)
+                                  if line.startswith(".ends"))
+    slopes = slopes or {}
+    m_level = "v(clock)*v(state) + (1 - v(clock))*(1 - v(state))"
+    s_level = "1 - v(state)"
+    master = f"{nominal} + {_leak(['nnm', 'npm'], slopes)}"
+    slave = f"{nominal} + {_leak(['nns', 'nps'], slopes)}"
+    body = (_shift_sources(("nnm", "npm", "nns", "nps"), lost)
+            + _held_node("m", m_level, "hold_high", master, master, missing)
+            + _held_node("s", s_level, "hold_low", slave, slave, missing)
+            + f"bmb mb vss V=v(vdd)*(1 - ({m_level}))\n")
+    return text.replace(".ends divider_static", body + ".ends divider_static")
+
+
+def serializer_2to1_held(slopes=None, nominal=0.0, missing=(), lost=(), leak_follows_shift=True, stuck=False):
+    """serializer_2to1 with x0 = d0 and y1b = not d1 taken on clk rising and held while clk is low, and
+    q showing x0. A shifted holding device (npx0c on x0 held 0, nnx0c on x0 held 1, npy1c and nny1c on
+    y1b) moves its node off the rail at slopes[device] mV/ps from the falling edge. Each holding device's
+    off current is 1 nA times exp(shift/30 mV), the same for every shift if leak_follows_shift is False,
+    and stuck holds x0 low."""
+    slopes = slopes or {}
+    devices = ("npx0c", "nnx0c", "npy1c", "nny1c")
+    x0_level = "0" if stuck else "v(bit0)"
+    lines = [
+        ".subckt serializer_2to1 d0 d1 clk clkb q vdd vss",
+        BRIDGES + HELD_GATES.rstrip("\n"),
+        ".model sa_q dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 t_rise=4p t_fall=4p)",
+        "ain [d0 d1 clk] [a0 a1 ck] sa_in",
+        "ainv1 a1 a1b sa_inv",
+        "ax0 a0 ck NULL NULL b0 NULL sa_fast",
+        "ay1 a1b ck NULL NULL b1 NULL sa_fast",
+        "abits [b0 b1] [bit0 bit1] sa_clock",
+        _held_phase_ramps().rstrip("\n"),
+        _shift_sources(devices, lost).rstrip("\n"),
+        _held_node("x0", x0_level, "hold_low", f"{nominal} + {_leak(['npx0c'], slopes)}",
+                   f"{nominal} + {_leak(['nnx0c'], slopes)}", missing).rstrip("\n"),
+        _held_node("y1b", "v(bit1)", "hold_low", f"{nominal} + {_leak(['npy1c'], slopes)}",
+                   f"{nominal} + {_leak(['nny1c'], slopes)}", missing).rstrip("\n"),
+        "bq q vss V=v(x0)",
+    ]
+    for device in devices:
+        law = f"exp(v(shift_{device})/0.03)" if leak_follows_shift and device not in lost else "1"
+        lines.append(f"bids_{device} ids_{device} vss V=1n*{law}")
+    lines.append(".ends serializer_2to1")
+    return "\n".join(lines) + "\n"

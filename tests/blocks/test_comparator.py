@@ -1,6 +1,7 @@
 """Known-answer tests of the comparator_strongarm bench and its mismatch run, around an ideal stand-in."""
 import importlib.util
 import math
+import re
 
 import pytest
 
@@ -136,6 +137,34 @@ def test_mismatch_devices_read_from_the_comparator_only():
 def test_mismatch_device_list_garbled_fails(netlist):
     with pytest.raises(SystemExit):
         mismatch_module().devices(netlist)
+
+
+def step_breakpoints(circuit):
+    """Clock delay and period, and the breakpoint source's times and repeat, all in ps."""
+    clock = re.search(r"(?m)^vck sck 0 pulse\(0 \{vdd\} (\d+)p 10p 10p \d+p (\d+)p\)$", circuit)
+    grid = re.search(r"(?m)^vgrid grid 0 pwl\((.*)\) r=0$", circuit)
+    assert clock and grid, "the bench has no clock or no breakpoint source"
+    times = [float(value.rstrip("p")) for value in grid.group(1).split()[0::2]]
+    return float(clock.group(1)), float(clock.group(2)), times
+
+
+def test_breakpoints_cover_every_decision():
+    circuit = mismatch_module().bench_circuit((ROOT / "benches" / "blocks" / "comparator_strongarm.sp").read_text())
+    delay, period, times = step_breakpoints(circuit)
+    # the pattern repeats with the clock, and its last point closes the period
+    assert times[-1] == period
+    inside = [time - delay for time in times[1:-1]]
+    assert inside[0] <= 20 and inside[-1] >= 80
+    assert max(later - earlier for earlier, later in zip(inside, inside[1:])) <= 5
+
+
+def test_mismatch_runs_the_bench_circuit_with_its_breakpoints():
+    # the seeds must take the same steps as the bench, or the stop at ff comes back
+    mismatch = mismatch_module()
+    circuit = mismatch.bench_circuit(mismatch.BENCH.read_text())
+    assert re.search(r"(?m)^vgrid grid 0 pwl\(", circuit)
+    assert "xdut inp inn short" in circuit
+    assert ".control" not in circuit.lower()
 
 
 def test_mismatch_shifts_scale_with_fins():

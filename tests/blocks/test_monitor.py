@@ -9,14 +9,21 @@ from harness import ROOT, run
 PERIOD_NS = 0.16
 
 
+def parent():
+    """The monitor's own parent, with its static stage taken out for a stand-in."""
+    text = (ROOT / "spice" / "phase_monitor.sp").read_text()
+    static = re.compile(r"^\.subckt divider_static .*?^\.ends divider_static\n", re.M | re.S)
+    assert static.search(text), "phase_monitor.sp has no divider_static"
+    return static.sub("", text)
+
+
 def monitor(edit=None):
     """The monitor's own netlist with ideal divide-by-2 stages, a resistor drawing a known supply
     current, and any edit of the stage chain."""
-    text = (ROOT / "spice" / "phase_monitor.sp").read_text()
-    text = text.replace(".ends phase_monitor", "rsupply vdd vss 70k\n.ends phase_monitor")
+    text = parent().replace(".ends phase_monitor", "rsupply vdd vss 70k\n.ends phase_monitor")
     if edit:
         text = edit(text)
-    return s.clock_buffer(20) + s.divider_tspc(20) + text
+    return s.clock_buffer(20) + s.divider_tspc(20) + s.divider_static(20) + text
 
 
 def without_logic_input(body):
@@ -69,9 +76,22 @@ def test_divide_by_64_gives_no_figures():
 
 
 def test_stage_dividing_by_three_is_caught():
-    broken = s.clock_buffer(20) + s.divider_tspc(20, modulus=3) + (ROOT / "spice" / "phase_monitor.sp").read_text()
+    broken = s.clock_buffer(20) + s.divider_tspc(20, modulus=3) + s.divider_static(20) + parent()
     figures = figures_of(broken)
     assert figures.get("monitor_start_failures", 4) > 0
+
+
+def test_static_stage_dividing_by_three_is_caught():
+    broken = s.clock_buffer(20) + s.divider_tspc(20) + s.divider_static(20, modulus=3) + parent()
+    figures = figures_of(broken)
+    assert figures.get("monitor_start_failures", 4) > 0
+
+
+def test_static_stages_are_the_last_three():
+    # the first two stages load the bench phase as the lane's divider does; the rest hold any phase
+    stages = re.findall(r"^xstage(\d) \S+ \S+ \S+ vdd vss (\w+)$", parent(), re.M)
+    assert stages == [("1", "divider_tspc"), ("2", "divider_tspc"), ("3", "divider_static"),
+                      ("4", "divider_static"), ("5", "divider_static")]
 
 
 def test_open_output_gives_no_figures():

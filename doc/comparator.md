@@ -127,24 +127,52 @@ Both benches step at most 5 ps. A run of `blk_comparator` at ff with a 1 ps
 limit gave the same code and decision time, trim figures within 0.5% and
 offsets within 12 uV (155 CPU-s against 75).
 
+At ff the latch regenerates within a few picoseconds. When a 5 ps step lands
+on the start of a regeneration, Newton's method can fail to converge, and the
+retries at ever smaller steps never recover, so the transient stops with
+"timestep too small". ngspice names the first node of the netlist that has not
+converged, which is `ick`, the clock buffer input, because it is the first
+node of the deck that no source holds. The trouble lies in the latch rather
+than at `ick`. In copies of the deck whose clock edge was moved by 0 to 0.8
+ps, this stopped three runs of five at ff with slow passives (ff_slow_rc) and
+none of five at ff. A dummy source (`vgrid`) therefore places a step
+breakpoint every 5 ps from 20 to 80 ps after each rising clock edge. After a
+breakpoint ngspice restarts its step at a tenth of the gap, so every decision
+is crossed in steps of 2 ps or less while the rest of the cycle keeps its 5 ps
+steps. That costs about 18% more time points and 21% more Newton iterations.
+With the breakpoints all ten of those runs completed. At tt, ss and ff every
+trim, range, decision and power figure moved by less than 1%, and the offsets
+and the smallest resolved inputs by 12 uV or less. The mismatch bench and the
+model bench run the same circuit, so both take the breakpoints with it. Gear
+integration was tried first. It ended the step-to-step ringing of `ick` that
+the trapezoidal rule leaves after each clock edge, but the run at ff then
+stopped in the same way.
+
 ## Results
 
-Schematic, `blk_comparator`:
+Schematic, `blk_comparator`, with the step breakpoints:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Largest trim step | 0.760 mV | 0.730 mV | 0.826 mV |
-| Smallest trim step | 0.747 mV | 0.652 mV | 0.774 mV |
-| Mean trim step | 0.753 mV | 0.720 mV | 0.781 mV |
-| Trim range, smaller side | 47.4 mV | 45.4 mV | 49.2 mV |
-| Offset at code 64 | -0.17 mV | 0.00 mV | -0.30 mV |
+| Largest trim step | 0.766 mV | 0.731 mV | 0.827 mV |
+| Smallest trim step | 0.750 mV | 0.652 mV | 0.775 mV |
+| Mean trim step | 0.757 mV | 0.720 mV | 0.782 mV |
+| Trim range, smaller side | 47.7 mV | 45.4 mV | 49.2 mV |
+| Offset at code 64 | -0.16 mV | 0.00 mV | -0.30 mV |
 | Code found | 63 | 64 | 63 |
-| Smallest input resolved | 0.58 mV | 0.03 mV | 0.52 mV |
+| Smallest input resolved | 0.58 mV | 0.03 mV | 0.53 mV |
 | One leg step, wrong decisions | 4.38 mV, 0 | 4.16 mV, 0 | 4.59 mV, 0 |
-| Decision time | 71 ps | 97 ps | 52 ps |
+| Decision time | 72 ps | 97 ps | 52 ps |
 | Static current | 14.9 uA | 13.5 uA | 18.4 uA |
-| Power while firing | 18.3 uW | 8.9 uW | 23.3 uW |
-| CPU time | 100 s | 57 s | 75 s |
+| Power while firing | 18.5 uW | 8.9 uW | 23.1 uW |
+| CPU time | 78 s | 68 s | 123 s |
+
+Without the breakpoints the same runs gave a largest step of 0.760, 0.730 and
+0.826 mV, a range of 47.4, 45.4 and 49.2 mV, decisions of 71, 97 and 52 ps and
+18.3, 8.9 and 23.3 uW, with the same codes (92, 54 and 69 CPU-s). The CPU
+times were taken on a shared machine and vary by tens of percent from one run
+to the next (114 s for a second run at tt without the breakpoints), so the
+time points above are the better measure of cost.
 
 Schematic, `blk_comparator_mismatch` (raw offset in mV, code, residual in mV):
 
@@ -163,6 +191,12 @@ Schematic, `blk_comparator_mismatch` (raw offset in mV, code, residual in mV):
 | codes at an end, hold errors | 0, 0 | 0, 0 | 0, 0 |
 | CPU time | 121 s | 121 s | 112 s |
 
+This table was run before the step breakpoints. With them, the mismatch bench
+at tt gave an rms raw offset of 9.31 mV, codes 44 from the nearer end and a
+largest residual of 0.54 mV, and at ff 9.12 mV, 45 codes and 0.51 mV, with no
+code at an end and no hold error (110 and 129 CPU-s). Every seed kept its
+code within one step; ss was not rerun.
+
 The 8-seed rms of 9.3 mV puts four sigma near 37 mV, inside the smaller trim
 range of 45.4 mV at ss, and every seed's code lies at least 42 codes from
 either end. The residual offset stays within one trim step, under 0.7 mV. That
@@ -173,7 +207,7 @@ leg, 0.84 mV at ss) and well under one leg code step (4.2 mV at ss).
 
 The transient runs carry no device noise, so the resolution figures are
 noiseless, and no noise analysis of the comparator was run. The crossed
-corners were not run. The inputs come from resistors standing in for the
+corners are reported in Crossed corners, Results. The inputs come from resistors standing in for the
 replica node and the reference divider; the zcal bench runs the real chain.
 Only a 1 kohm reference was run. A divider of higher resistance takes more of
 the kick through the pass gates and should be checked there.

@@ -36,9 +36,12 @@ nominal copy of the block beside the shifted ones.
 |---|---|---|---|
 | `blk_serializer_held` | serializer_2to1 at the 16:8 rate, 320 ps phases, next stage an 8:4 serializer | x0 and y1b through the low phase, Npx0c and Npy1c (held 0), Nnx0c and Nny1c (held 1), one fin each | 90 mV |
 | `blk_divider_held` | divider_tspc on c1 (the word-clock divider), 320 ps phases, next stage its clock_buffer | x held 0 (Np2), y held 0 (Np3), y held 1 (Nn2), z held 1 (Nn4), z held 0 (Np4) | 63.6, 63.6, 45, 52, 36.7 mV |
-| `blk_monitor_held` | the same six copies as the last phase_monitor stage, 390.625 MHz clock, 1280 ps phases, next stage the synchroniser input | as above | as above |
+| `blk_monitor_held`, stage 2 | phase_monitor stage 2 (divider_tspc), 160 ps phases, six copies each clocked by its own first stage on the buffered 6.25 GHz phase, next stage its own third stage | as in `blk_divider_held` | as in `blk_divider_held` |
+| `blk_monitor_held`, stage 5 | phase_monitor stage 5 (divider_static), 1280 ps phases, five copies each clocked by its own fourth stage, which a clock_buffer at 781.25 MHz drives in place of stage 3, next stage the synchroniser input | m through the high phase, Nnm or Npm (master pass gate), s through the low phase, Nns or Nps (slave pass gate), at either level, one fin each | 90 mV |
 
-The shift is 3 x `vt_sigma`/sqrt(fins), set with `delvtrand`. In the kit's
+Stage 1 of the monitor is the stage 2 cell holding for 80 ps, and stages 3
+and 4 are the stage 5 cell with shorter phases, so the two stages run cover all
+five. The shift is 3 x `vt_sigma`/sqrt(fins), set with `delvtrand`. In the kit's
 BSIM-CMG cards a positive `delvtrand` lowers the threshold of both device
 types, and the serializer bench checks it. Each shifted one-fin device passes
 at least 12.3 times the off current of its nominal twin at ff_hot. In the
@@ -50,7 +53,9 @@ is held behind two devices that are both off.
 
 For each held node we take two figures over every hold phase, the worst
 distance from the rail it holds, and the worst drift from its level 60 ps into
-the phase. A clock edge can kick a node up to 30 mV past its rail, which the
+the phase (30 ps for stage 2 of the phase monitor, whose phases last 160 ps). A
+static node only settles back towards its rail after the kick of an edge, so
+for divider_static the first figure is that settling and the drift is zero. A clock edge can kick a node up to 30 mV past its rail, which the
 first figure counts as margin and the second ignores. Both are held to 60 mV,
 the droop in the serializer's design note and in finding R3 of the design
 review (Design review of the plan, Review at the first landing). We also ran
@@ -95,14 +100,14 @@ CPU time is user plus system time of the whole `signoff sim` run.
 | | | ff_hot | codes 32 to 74, 1.01% | | pass | 27.4 |
 | | | ss_fast_rc | codes 50 to 98, 0.72% | | pass | 33.9 |
 | | | ff_slow_rc | codes 25 to 63, 1.26% | | pass | 30.8 |
-| comparator_strongarm | `blk_comparator` | ss_cold | largest trim step 0.762 mV, range 46.7 mV, 0 wrong leg-step decisions, decision 98 ps | step 1 mV, range four sigma of the raw offset (37 mV) | pass | 64.6 |
-| | | ff_hot | 0.709 mV, 44.4 mV, 0, 66 ps | | pass | 40.2 |
-| | | ss_fast_rc | 0.717 mV, 44.5 mV, 0, 98 ps | | pass | 48.8 |
-| | | ff_slow_rc | no figures: the transient stops at 12.9 ns | | miss | 39.6 |
-| phase_monitor | `blk_monitor` | ss_cold | 0 start failures, period 32.000 inputs, halves 15.99 to 16.01 | divide by 32 from any state | pass | 103.6 |
-| | | ff_hot | 0, 32.000, 15.99 to 16.01 | | pass | 127.3 |
-| | | ss_fast_rc | 0, 32.000, 15.98 to 16.02 | | pass | 144.8 |
-| | | ff_slow_rc | 0, 32.000, 15.99 to 16.01 | | pass | 120.9 |
+| comparator_strongarm | `blk_comparator` | ss_cold | largest trim step 0.768 mV, range 46.9 mV, 0 wrong leg-step decisions, decision 99 ps | step 1 mV, range four sigma of the raw offset (37 mV) | pass | 70.0 |
+| | | ff_hot | 0.715 mV, 44.6 mV, 0, 66 ps | | pass | 48.0 |
+| | | ss_fast_rc | 0.718 mV, 44.5 mV, 0, 98 ps | | pass | 56.7 |
+| | | ff_slow_rc | 0.837 mV, 50.7 mV, 0, 52 ps | | pass | 68.2 |
+| phase_monitor | `blk_monitor` | ss_cold | 0 start failures, period 32.000 inputs, halves 15.975 to 16.025, supply 24.7 uA | divide by 32 from any state | pass | 120.3 |
+| | | ff_hot | 0, 32.000, 15.980 to 16.020, 32.0 uA | | pass | 156.0 |
+| | | ss_fast_rc | 0, 32.000, 15.975 to 16.025, 27.4 uA (the locked ss) | | pass | 167.1 |
+| | | ff_slow_rc | 0, 32.000, 15.983 to 16.017, 32.2 uA (the locked ff) | | pass | 163.9 |
 | replica_leg | `blk_replica` | ss_cold | worst replica to cell 0.05%, half finger 0.49 to 0.51 codes | within the 1.5% replica share of the calibration budget | pass | 50.1 |
 | | | ff_hot | 0.25%, 0.49 to 0.52 codes | | pass | 49.2 |
 | | | ss_fast_rc | 0.19%, 0.50 to 0.51 codes | | pass | 49.5 |
@@ -111,8 +116,8 @@ CPU time is user plus system time of the whole `signoff sim` run.
 | | | ss_fast_rc | 32.5 mV, drift 16.3 mV at most, 0 errors | | pass | 43.9 |
 | divider, held | `blk_divider_held` | ff_hot | x held 0 with Np2 shifted: 63.0 mV from ground, drift 71.0 mV (nominal 0.5 and 14.6 mV). Every other node 56 mV at most, 0 failures in 8 periods | 60 mV | miss | 25.7 |
 | | | ss_fast_rc | x 31.8 mV, drift 44.0 mV, every other node 46 mV at most, 0 failures | | pass | 21.0 |
-| phase monitor, held | `blk_monitor_held` | ff_hot | Np2 shifted: 2 failures in 3 periods. Shifted y and z held 0: 119 to 151 mV, z held 1: 60 mV of drift. Nominal: y held 1 at 61.4 mV, x drift 57.4 mV | 60 mV, divide by 2 | miss | 29.0 |
-| | | ss_fast_rc | 0 failures. Shifted x 157.9 mV (drift 170.5 mV), y 106.5 mV, z 97.2 mV from the rail. Nominal 40.8 mV at most | | miss | 29.6 |
+| phase monitor, held | `blk_monitor_held` | ff_hot | 0 failures in 8 stage 2 and 3 stage 5 periods. Stage 2: worst 37.0 mV from the rail (y held 1, Nn2 shifted, 31.1 mV nominal), drift 36.1 mV at most (x held 0, Np2 shifted). Stage 5: 7.9 mV at most, no drift | 60 mV, divide by 2 | pass | 242.4 |
+| | | ss_fast_rc | 0 failures. Stage 2: worst 44.9 mV (x held 0, Np2 shifted, 42.7 mV nominal), drift 20.0 mV at most. Stage 5: 36.2 mV at most (m held 1, the same nominal), no drift | | pass | 242.2 |
 
 The latch-tree margins above use the setup and hold that `blk_retime` gives
 at the same corner. The latch-tree deck itself still subtracts the tt setup
@@ -128,52 +133,69 @@ held to four times the 9.3 mV rms raw offset of the eight mismatch seeds
 
 ## Misses
 
-**Last phase monitor stage at ff_hot.** With its clocked PMOS Np2 at three
-sigma, x charges to about 150 mV through the 1280 ps high phase, Nn2 starts to
-discharge y, and z settles near 0.35 V, so the stage changes state on both
-clock edges and the monitor divides by 16 instead of 32. The nominal copy
-still divides, but y already sits 61 mV off its rail. At ss_fast_rc (the
-locked ss corner) the same device holds the stage together but leaves x
-158 mV off ground. The cause is that the phase monitor reuses `divider_tspc`,
-which was sized for the 320 ps phases of the word-clock divider (its note on
-Np1), while stages 4 and 5 of the monitor hold their nodes for 640 and
-1280 ps. We propose static divide-by-2 stages from stage 3 onwards, for
-example a `retime_flop` with its output inverted back to its input, whose
-keepers hold the bit at any rate. The first two stages keep the TSPC cell for
-speed. Keepers on x, y and z of a slow-stage copy of the TSPC cell would serve
-as well. Neither mend was simulated, and the effect of a divide-by-16 monitor
-on the logic's clock check was not simulated either.
-
 **Word-clock divider at ff_hot.** The divider keeps dividing, but with Np2 at
 three sigma x rises to 63 mV from ground (71 mV of drift) within its 320 ps
-high phase, 3 mV past the 60 mV budget. The stage above failed only near
-150 mV, so the divider has margin to work but not to the droop budget. We
+high phase, 3 mV past the 60 mV budget. The same cell as the last stage of
+the first phase monitor failed only near 150 mV, so the divider has margin to
+work but not to the droop budget. We
 propose a keeper on x, a weak NMOS to ground whose gate is x inverted. It has
 to be sized so that the first divider still charges x within its 80 ps low
 phase at 6.25 GHz and ss, which `blk_divider` at ss and `blk_divider_held` at
 ff_hot would then confirm. This mend was not simulated.
 
-**Comparator bench at ff_slow_rc.** The transient stops at 12.9 ns with
-"timestep too small" at `ick`, the clock buffer input behind 50 ohm and 2 fF,
-so the bench gives no figures and counts as a miss. The cause is numerical
-rather than the comparator's. The same stop at ff was cured earlier with the
-2 fF on `ick` (Design failures, Calibration comparator), and the slow passives
-at ff bring it back. A copy of the same deck with a 1 ps step limit in place of
-5 ps ran to the end, with a largest trim step of 0.839 mV, a range of 50.8 mV,
-0 wrong leg-step decisions and a 52 ps decision (schematic, 182 CPU-s). We propose the 1 ps
-limit for `blk_comparator` and for `blk_comparator_mismatch`, which runs the
-same circuit, at two to four times the CPU time.
+## Mended after the first runs
+
+**Phase monitor.** In the first runs all five stages were `divider_tspc`. At
+ff_hot, with Np2 of the last stage at three sigma, x charged to about 150 mV
+through the 1280 ps high phase, the stage changed state on both clock edges
+and the monitor divided by 16. The nominal copy still divided, but its y sat
+61 mV off the rail, and at ss_fast_rc the shifted x sat 158 mV off ground.
+`divider_tspc` was sized for the 320 ps phases of the word-clock divider,
+while stages 4 and 5 of the monitor hold their nodes for 640 and 1280 ps, and
+even 320 ps (stage 3) leaves the word-clock divider 3 mV past the budget.
+Stages 3 to 5 are now `divider_static`, a master-slave flop with clocked
+keepers whose q is inverted back to its input, defined in the phase monitor's
+netlist. Stages 1 and 2 keep the TSPC cell, so the bench phase sees the same
+load as before. The tables above hold the new figures. At the locked corners
+`blk_monitor` gave the following (schematic).
+
+| Corner | Before: halves, edges, supply | After: halves, edges, supply | CPU s before, after |
+|---|---|---|---|
+| tt | 15.989 to 16.011, 3.3 / 3.2 ps, 29.0 uA | 15.979 to 16.021, 12.1 / 10.4 ps, 28.8 uA | 126.7, 156.6 |
+| ss | 15.984 to 16.016, 4.7 / 4.5 ps, 28.2 uA | 15.975 to 16.025, 18.2 / 15.3 ps, 27.4 uA | 139.5, 178.6 |
+| ff | 15.994 to 16.006, 2.5 / 2.4 ps, 32.5 uA | 15.983 to 16.017, 8.8 / 7.7 ps, 32.2 uA | 114.1, 163.9 |
+
+Every run had 0 start failures and a period of exactly 32 input periods. The
+slower output edges come from the two-fin rvt output inverter, which drives
+only the synchroniser's flop input. The bench has 84 more devices, and the
+CPU times were taken on a shared machine, so they compare only roughly.
+
+**Comparator bench at ff_slow_rc.** The transient stopped at 12.9 ns with
+"timestep too small" at `ick`, so the first run gave no figures. ngspice names
+the first node of the netlist that has not converged, and `ick` is the first
+node of the deck that no source holds. The stop came 47 ps after a rising
+clock edge, where a 5 ps step ran into the regeneration of the latch, and
+Newton's method then failed at every smaller step. The deck now places step
+breakpoints every 5 ps from 20 to 80 ps after each rising clock edge, so every
+decision is crossed in steps of 2 ps or less (Calibration comparator, Block
+benches). The four comparator rows above were run with them. Before, at the
+other three crossings, the largest step was 0.762, 0.709 and 0.717 mV, the
+range 46.7, 44.4 and 44.5 mV and the decision 98, 66 and 98 ps. A copy of the
+first deck with a 1 ps step limit had given 0.839 mV, 50.8 mV and 52 ps at
+ff_slow_rc for 182 CPU-s.
 
 ## Not run
 
-- The lane, model and command benches (`lane`, `model`, `logic`,
-  `blk_comparator_mismatch`), and the block benches `blk_driver_cell` and
-  `blk_cosim`, were not run at the crossings.
+- The lane, model and command benches (`lane`, `model`, `logic`), and the
+  block benches `blk_driver_cell` and `blk_cosim`, were not run at the
+  crossings. `blk_comparator_mismatch` ran at tt and ff only, with the step
+  breakpoints (Calibration comparator, Results).
 - The held benches ran at ff_hot and ss_fast_rc only, with one device shifted
-  at a time. The 8:4 serializers (160 ps phases), the fourth phase monitor
-  stage (640 ps phases), the serializer masters, the retiming elements and the
-  comparator were not run with a shifted device.
-- The held benches have no known-answer tests around stand-ins yet.
-- `blk_comparator` at ff_slow_rc gave figures only in the scratch copy with a
-  1 ps step limit.
+  at a time. The 8:4 serializers (160 ps phases), the serializer masters, the
+  retiming elements and the comparator were not run with a shifted device.
+  After the checks for missing edges and nodes were added to the serializer
+  and divider held benches, they were rerun at ff_hot only and gave the same
+  figures (43.3 and 18.1 CPU-s).
+- The word-clock divider keeps its miss at ff_hot. Its keeper was not
+  designed or simulated.
 - No run carries device noise.

@@ -319,6 +319,35 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   input periods (blk_monitor at tt). Fix: the bench reads the last three
   crossings of the run, which lie after every start state has settled.
 
+- **Slow stages lost their held nodes at ff_hot.** All five stages were
+  `divider_tspc`, which was sized for 320 ps phases, but stages 4 and 5 hold
+  their nodes for 640 and 1280 ps. At ff, 125 C and 0.665 V with Np2 of the
+  last stage at three sigma, x charged to about 150 mV, the stage changed
+  state on both clock edges and the monitor divided by 16 (blk_monitor_held).
+  Fix: stages 3 to 5 are `divider_static`, a master-slave flop with clocked
+  keepers and q inverted back to its input. Stage 3 is included because the
+  word-clock divider, the same cell on 320 ps phases, already drifts 71 mV
+  at ff_hot.
+- **The first static stage recovered slowly from its clock edges.** With
+  one-fin rvt keepers and a one-fin master inverter, m was still 59 mV off
+  its rail 60 ps after the rising edge and s 49 mV after the falling edge
+  (blk_monitor_held at ss_fast_rc, with or without a shifted device). The
+  slave pass gate dumps the charge of s onto mb, which leans on the master
+  keeper, and the local clocks couple into both nodes. Fix: two-fin lvt
+  keepers and a two-fin master inverter, for 36 mV and 24 mV.
+- **A held bench without clock edges printed a pass.** The divider held
+  bench, run around stand-ins with its clock source stopped, exited normally
+  with 0 failures and 0 mV on every held node, because a failed measure keeps
+  its old value and the droop figures start at zero. A missing node went the
+  same way. Fix: in all three held benches every measure starts from a value
+  that cannot occur and is checked, every waveform is checked for its length,
+  and the bench stops with an error otherwise.
+- **A stage toggling on both edges passed its first period.** The held
+  benches looked for a q crossing only from 60 ps after the falling edge, so
+  a stand-in whose q moved 20 ps after that edge was caught one period late,
+  by the missing toggle. Fix: the monitor and divider held benches read q
+  from the falling edge on.
+
 ## Calibration comparator
 
 - **Kickback set a 5.9 mV offset.** In the first cut the tail fell from 0.4 V
@@ -359,6 +388,20 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   from the operating point with the clock low was larger than the average while
   firing at 125 C, because leakage differs between the two states. Fix: the
   bench prints the average power while firing and the static current apart.
+
+- **Timestep too small at ick again, at ff with slow passives.** The transient
+  stopped at 12.95 ns, 47 ps after a rising clock edge, just as the latch
+  began to regenerate. ngspice names the first node that has not converged,
+  and `ick` is the first node of the deck that no source holds, so the name
+  pointed away from the cause. The cause was a 5 ps step into the
+  regeneration, which takes a few ps at ff, after which Newton's method never
+  converged at any smaller step. The 2 fF on `ick`, the earlier fix, did not
+  prevent it. Gear integration removed the ringing of `ick` after each edge
+  but stopped at ff instead. Fix: a dummy source with step breakpoints every 5
+  ps from 20 to 80 ps after each rising edge, so each decision is crossed in
+  steps of 2 ps or less, for about 21% more Newton iterations, with the trim,
+  range, decision and power figures within 1% at tt, ss and ff. A 1 ps step
+  limit also ran but took two to four times the CPU time.
 
 ## Model bench
 
