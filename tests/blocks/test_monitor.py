@@ -10,11 +10,15 @@ PERIOD_NS = 0.16
 
 
 def parent():
-    """The monitor's own parent, with its static stage taken out for a stand-in."""
+    """The monitor's own parent. Its stages come from the stand-ins."""
     text = (ROOT / "spice" / "phase_monitor.sp").read_text()
-    static = re.compile(r"^\.subckt divider_static .*?^\.ends divider_static\n", re.M | re.S)
-    assert static.search(text), "phase_monitor.sp has no divider_static"
-    return static.sub("", text)
+    assert ".subckt divider_static" not in text, "divider_static belongs in its own file"
+    return text
+
+
+def test_static_stage_has_its_own_file():
+    text = (ROOT / "spice" / "divider_static.sp").read_text()
+    assert re.search(r"^\.subckt divider_static clk q qb vdd vss$.*^\.ends divider_static$", text, re.M | re.S)
 
 
 def monitor(edit=None):
