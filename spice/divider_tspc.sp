@@ -16,6 +16,12 @@ Nn3 s2 clk vss vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} ps
 Cw3 y vss {wire_c}
 Cw4 s2 vss {wire_c}
 
+* keeper on x
+* Once z falls in the high phase nothing drives x low, and at ff, 125 C and 0.665 V a leaky p2 lifts
+* it past the droop budget in the 320 ps phase of the word-clock divider. y is x inverted while clk is
+* high, and returning through the clocked foot s2 keeps the keeper from fighting p1 and p2 in the low phase.
+Nnk x y s2 vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim} $ one rvt fin, the weakest we have; it only fights a high x for the few ps that y takes to fall after a rising edge
+
 * output stage, z = not y while clk is high, held while clk is low
 Np4 z y vdd vdd pmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ six fins for the z rise; lvt so a held-low z does not charge up in the 320 ps low phase
 Nn4 z clk s3 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ clocked device next to z, so the precharge of y cannot share z with s3

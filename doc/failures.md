@@ -513,3 +513,15 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   against 50.6 to 50.7 ohm for an isolated bit (driver bench, schematic, model
   codes). Return loss stays at 11.54 dB at ss, so no row fails. The zout row
   judges the calibrated legs at the link point, not the presets.
+
+## Dividers
+
+- **x of the word-clock divider drooped at ff_hot.** Once z falls in the
+  high phase nothing drives x low, and with Np2 at three sigma x rose 63.0 mV
+  from ground (71.0 mV of drift) through the 320 ps high phase at ff, 125 C
+  and 0.665 V, against the 60 mV budget. The divider still divided
+  (blk_divider_held, schematic). Fix: a one-fin rvt keeper from x to the
+  clocked foot s2, gated by y, which is x inverted while clk is high. It holds
+  x within 1.5 mV of ground, and because s2 floats in the low phase it never
+  fights p1 and p2 while they charge x. At tt the delay to the buffered clock
+  moved by 0.02 ps and the divider's supply current rose by 1.8% (blk_divider).
