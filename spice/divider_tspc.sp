@@ -20,7 +20,7 @@ Cw4 s2 vss {wire_c}
 * Once z falls in the high phase nothing drives x low, and at ff, 125 C and 0.665 V a leaky p2 lifts
 * it past the droop budget in the 320 ps phase of the word-clock divider. y is x inverted while clk is
 * high, and returning through the clocked foot s2 keeps the keeper from fighting p1 and p2 in the low phase.
-Nnk x y s2 vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim} $ one rvt fin, the weakest we have; it only fights a high x for the few ps that y takes to fall after a rising edge
+Nnk x y s2 vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim} $ one rvt fin, as it only fights a high x for the few ps that y takes to fall after a rising edge
 
 * output stage, z = not y while clk is high, held while clk is low
 Np4 z y vdd vdd pmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ six fins for the z rise; lvt so a held-low z does not charge up in the 320 ps low phase
