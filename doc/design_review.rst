@@ -187,12 +187,17 @@ test runs today; a finding whose test does not exist yet stays open in
        0.665 V a three-sigma one-fin holding device leaks about 14 times
        more, past the 60 mV droop seen at ss.
      - serious (estimate)
-     - Crossed corners; keepers put back where a node fails.
-     - Shortest bench of the serializer and the dividers at fast, 125 C,
-       0.665 V with a three-sigma holding device (``make crossed``, outside
-       CI, results in ``doc/crossed_corners.md``).
-     - partly: run once; the serializer holds (31 mV), the last phase-monitor
-       stage fails and the word-clock divider droops 63 mV, both open
+     - Crossed corners. Stages 3 to 5 of the phase monitor are static, and
+       ``divider_tspc`` has a keeper on x.
+     - Shortest bench of every block at four crossed corners, and held
+       benches of the serializer, the dividers and the phase monitor at
+       fast, 125 C, 0.665 V with a three-sigma holding device (``make
+       crossed``, outside CI, Crossed corners, Results). Rows of the crossed
+       configuration guard the mended cases.
+     - partly: run once outside CI. The serializer (31 mV), the word-clock
+       divider (1.5 mV) and the phase monitor (37.6 mV) hold at fast, 125 C,
+       0.665 V, but x of the monitor's stage 2 reads 86.9 mV 30 ps into its
+       phase at slow, 125 C, 0.665 V since the keeper, which stays open
    * - R4
      - Block benches broke the bench rules: ideal capacitors on the mux
        outputs with the pre mux absent, 10 ps edges into the driver where the

@@ -6,8 +6,9 @@ passives. The specification allows 0.665 to 0.735 V, -40 to 125 C and any
 rspread from 0.85 to 1.15 with cspread from 0.90 to 1.10, so we ran each
 block's shortest bench once more at four crossings that the locked corners
 leave out. These runs stay outside CI. They live in a configuration of their
-own, `benches/crossed/crossed.toml`, which includes nothing from the locked limits and
-holds the project's mux and tap rows with their usual limits. `make crossed`
+own, `benches/crossed/crossed.toml`, which includes nothing from the locked limits. It
+holds the project's mux and tap rows with their usual limits, and rows that
+guard the cases mended after the first runs (Guarded cases). `make crossed`
 runs every bench one after the other, and each run can be repeated alone with
 `signoff sim benches/crossed/crossed.toml BENCH --corner NAME`. Every figure below
 comes from the schematic (ASAP7 predictive models in ngspice, estimated wire
@@ -51,6 +52,10 @@ of the opposite value for the whole low phase. The masters m0b and m1 were not
 shifted, because in the lane their data only moves while they are open, and x1
 is held behind two devices that are both off.
 
+`divider_tspc` now has a keeper on x (Word-clock divider, below), so in the
+divider bench and in stage 2 of the monitor bench Np2 is shifted against the
+keeper rather than against a floating node.
+
 For each held node we take two figures over every hold phase, the worst
 distance from the rail it holds, and the worst drift from its level 60 ps into
 the phase (30 ps for stage 2 of the phase monitor, whose phases last 160 ps). A
@@ -64,7 +69,13 @@ corner, to see how much of each figure the crossing adds.
 
 ## Results
 
-CPU time is user plus system time of the whole `signoff sim` run.
+CPU time is user plus system time of the whole `signoff sim` run. The
+divider, latch-tree, mux, tap and phase-monitor rows, with the divider and
+monitor held benches, were run again with the keeper in `divider_tspc`, on the
+decks of the current tree. The other rows come from the first runs. Their blocks contain no
+`divider_tspc`, but the retiming deck has changed since (Clock path, latch
+tree and retiming in Design failures), so the `blk_retime` rows are from the
+earlier deck.
 
 | Block | Bench | Corner | Key figures | Budget | Result | CPU s |
 |---|---|---|---|---|---|---|
@@ -72,10 +83,10 @@ CPU time is user plus system time of the whole `signoff sim` run.
 | | | ff_hot | 12.0 / 12.5 ps, 7.1 / 6.9 ps | | pass | 2.4 |
 | | | ss_fast_rc | 16.3 / 17.0 ps, 10.9 / 10.1 ps (the locked ss) | | pass | 2.2 |
 | | | ff_slow_rc | 10.1 / 10.5 ps, 5.4 / 5.5 ps | | pass | 2.2 |
-| divider_tspc | `blk_divider` | ss_cold | 0 start failures of 8 states, 35.0 ps to the buffered clock | starts from any state | pass | 33.5 |
-| | | ff_hot | 0, 30.1 ps | | pass | 33.2 |
-| | | ss_fast_rc | 0, 40.7 ps | | pass | 38.2 |
-| | | ff_slow_rc | 0, 24.1 ps | | pass | 33.1 |
+| divider_tspc | `blk_divider` | ss_cold | 0 start failures of 8 states, 35.0 ps to the buffered clock, supply 14.9 uA | starts from any state | pass | 22.1 |
+| | | ff_hot | 0, 30.1 ps, 19.5 uA | | pass | 19.4 |
+| | | ss_fast_rc | 0, 40.7 ps, 16.3 uA (the locked ss) | | pass | 20.8 |
+| | | ff_slow_rc | 0, 24.0 ps, 20.0 uA (the locked ff) | | pass | 20.0 |
 | serializer_2to1 | `blk_serializer` | ss_cold | 0 bit errors, 0 glitches, clk to q 16.3 ps | no errors or glitches | pass | 18.3 |
 | | | ff_hot | 0, 0, 13.4 ps | | pass | 21.9 |
 | | | ss_fast_rc | 0, 0, 19.8 ps | | pass | 22.2 |
@@ -84,18 +95,18 @@ CPU time is user plus system time of the whole `signoff sim` run.
 | | | ff_hot | 8.4, 3.6, 14.9, 18.5, -8.3 ps | | pass | 53.6 |
 | | | ss_fast_rc | 11.4, 5.3, 21.5, 25.4, -10.9 ps | | pass | 52.0 |
 | | | ff_slow_rc | 6.3, 2.2, 12.0, 14.6, -6.6 ps | | pass | 50.3 |
-| latch tree | `blk_latch_tree` | ss_cold | Tc 39.8 to 49.0 ps, worst margin 21.7 ps (s0 setup), streams change 15.7 ps inside their slot, 0 errors in 80 bits | margin 10 ps, change 8 ps | pass | 144.0 |
-| | | ff_hot | 34.7 to 42.1 ps, 29.3 ps (s0 setup), 12.5 ps, 0 | | pass | 137.7 |
-| | | ss_fast_rc | 46.1 to 57.0 ps, 11.5 ps (s0 setup), 17.7 ps, 0 | | pass | 112.2 |
-| | | ff_slow_rc | 27.7 to 33.9 ps, 25.5 ps (s2 hold), 10.2 ps, 0 | | pass | 129.6 |
-| mux_4to1 | `blk_mux` | ss_cold | slots 39.4 to 40.6 ps, edge 9.5 ps, skew 0.38 ps, delay 38.5 ps | rows mux_slot_min, mux_slot_max, mux_edge, mux_skew, mux_delay | pass | 105.3 |
-| | | ff_hot | 39.7 to 40.3 ps, 8.7 ps, 0.13 ps, 33.7 ps | | pass | 104.5 |
-| | | ss_fast_rc | 39.4 to 40.6 ps, 11.7 ps, 0.17 ps, 44.4 ps | | pass | 94.7 |
-| | | ff_slow_rc | 39.7 to 40.4 ps, 6.9 ps, 0.18 ps, 27.7 ps | | pass | 108.0 |
-| taps at the pad | `blk_taps` | ss_cold | spacing error 1.12 ps | row tap_spacing (3 ps) | pass | 83.9 |
-| | | ff_hot | 1.07 ps | | pass | 78.4 |
-| | | ss_fast_rc | 1.43 ps | | pass | 83.7 |
-| | | ff_slow_rc | 0.71 ps | | pass | 69.4 |
+| latch tree | `blk_latch_tree` | ss_cold | Tc 41.2 to 49.6 ps, worst margin 23.7 ps (s0 setup), streams change 14.6 ps inside their slot, 0 errors in 40 bits | margin 10 ps, change 8 ps | pass | 215.4 |
+| | | ff_hot | 35.2 to 43.3 ps, 30.6 ps (s0 setup), 12.8 ps, 0 | | pass | 220.4 |
+| | | ss_fast_rc | 48.0 to 58.9 ps, 12.5 ps (s0 setup), 16.7 ps, 0 (the locked ss) | | pass | 194.8 |
+| | | ff_slow_rc | 28.1 to 34.2 ps, 25.9 ps (s2 hold), 10.5 ps, 0 | | pass | 215.5 |
+| mux_4to1 | `blk_mux` | ss_cold | slots 39.4 to 40.6 ps, edge 9.5 ps, skew 0.38 ps, delay 38.5 ps | rows mux_slot_min, mux_slot_max, mux_edge, mux_skew, mux_delay | pass | 84.4 |
+| | | ff_hot | 39.7 to 40.3 ps, 8.7 ps, 0.13 ps, 33.7 ps | | pass | 78.6 |
+| | | ss_fast_rc | 39.4 to 40.6 ps, 11.7 ps, 0.17 ps, 44.4 ps | | pass | 88.8 |
+| | | ff_slow_rc | 39.7 to 40.4 ps, 6.9 ps, 0.18 ps, 27.7 ps | | pass | 82.8 |
+| taps at the pad | `blk_taps` | ss_cold | spacing error 1.12 ps | row tap_spacing (3 ps) | pass | 75.7 |
+| | | ff_hot | 1.07 ps | | pass | 86.2 |
+| | | ss_fast_rc | 1.43 ps | | pass | 65.6 |
+| | | ff_slow_rc | 0.69 ps | | pass | 74.8 |
 | driver_cell legs | `blk_driver_leg` | ss_cold | 800 ohm codes 36 to 78 over rspread 0.85 and 1.15, worst step 0.94% | 8 codes from either end, step 2.5% | pass | 33.6 |
 | | | ff_hot | codes 32 to 74, 1.01% | | pass | 27.4 |
 | | | ss_fast_rc | codes 50 to 98, 0.72% | | pass | 33.9 |
@@ -104,44 +115,69 @@ CPU time is user plus system time of the whole `signoff sim` run.
 | | | ff_hot | 0.715 mV, 44.6 mV, 0, 66 ps | | pass | 48.0 |
 | | | ss_fast_rc | 0.718 mV, 44.5 mV, 0, 98 ps | | pass | 56.7 |
 | | | ff_slow_rc | 0.837 mV, 50.7 mV, 0, 52 ps | | pass | 68.2 |
-| phase_monitor | `blk_monitor` | ss_cold | 0 start failures, period 32.000 inputs, halves 15.975 to 16.025, supply 24.7 uA | divide by 32 from any state | pass | 120.3 |
-| | | ff_hot | 0, 32.000, 15.980 to 16.020, 32.0 uA | | pass | 156.0 |
-| | | ss_fast_rc | 0, 32.000, 15.975 to 16.025, 27.4 uA (the locked ss) | | pass | 167.1 |
-| | | ff_slow_rc | 0, 32.000, 15.983 to 16.017, 32.2 uA (the locked ff) | | pass | 163.9 |
+| phase_monitor | `blk_monitor` | ss_cold | 0 start failures, period 32.000 inputs, halves 15.975 to 16.025, supply 25.1 uA | divide by 32 from any state | pass | 153.7 |
+| | | ff_hot | 0, 32.000, 15.980 to 16.020, 32.4 uA | | pass | 140.5 |
+| | | ss_fast_rc | 0, 32.000, 15.975 to 16.025, 27.8 uA (the locked ss) | | pass | 119.9 |
+| | | ff_slow_rc | 0, 32.000, 15.983 to 16.017, 32.7 uA (the locked ff) | | pass | 161.5 |
 | replica_leg | `blk_replica` | ss_cold | worst replica to cell 0.05%, half finger 0.49 to 0.51 codes | within the 1.5% replica share of the calibration budget | pass | 50.1 |
 | | | ff_hot | 0.25%, 0.49 to 0.52 codes | | pass | 49.2 |
 | | | ss_fast_rc | 0.19%, 0.50 to 0.51 codes | | pass | 49.5 |
 | | | ff_slow_rc | 0.05%, 0.49 to 0.53 codes | | pass | 40.1 |
 | serializer, held | `blk_serializer_held` | ff_hot | worst 31.2 mV from the rail (x0 held 0, Npx0c shifted, 21.7 mV nominal), drift 19.6 mV at most, 0 errors | 60 mV | pass | 41.6 |
 | | | ss_fast_rc | 32.5 mV, drift 16.3 mV at most, 0 errors | | pass | 43.9 |
-| divider, held | `blk_divider_held` | ff_hot | x held 0 with Np2 shifted: 63.0 mV from ground, drift 71.0 mV (nominal 0.5 and 14.6 mV). Every other node 56 mV at most, 0 failures in 8 periods | 60 mV | miss | 25.7 |
-| | | ss_fast_rc | x 31.8 mV, drift 44.0 mV, every other node 46 mV at most, 0 failures | | pass | 21.0 |
-| phase monitor, held | `blk_monitor_held` | ff_hot | 0 failures in 8 stage 2 and 3 stage 5 periods. Stage 2: worst 37.0 mV from the rail (y held 1, Nn2 shifted, 31.1 mV nominal), drift 36.1 mV at most (x held 0, Np2 shifted). Stage 5: 7.9 mV at most, no drift | 60 mV, divide by 2 | pass | 242.4 |
-| | | ss_fast_rc | 0 failures. Stage 2: worst 44.9 mV (x held 0, Np2 shifted, 42.7 mV nominal), drift 20.0 mV at most. Stage 5: 36.2 mV at most (m held 1, the same nominal), no drift | | pass | 242.2 |
+| divider, held | `blk_divider_held` | ff_hot | x held 0 with Np2 shifted: 1.5 mV from ground, drift 0.6 mV (nominal 0.9 and 0.7 mV). Every other node 53.2 mV at most (y held 0, Np3 shifted), 0 failures in 8 periods | 60 mV | pass | 19.1 |
+| | | ss_fast_rc | x 1.3 mV, drift 0.6 mV, every other node 46.2 mV at most (y held 1, Nn2 shifted), 0 failures | | pass | 20.3 |
+| phase monitor, held | `blk_monitor_held` | ff_hot | 0 failures in 8 stage 2 and 3 stage 5 periods. Stage 2: worst 37.6 mV from the rail (y held 1, Nn2 shifted, 28.7 mV nominal), x 5.0 mV, drift 18.4 mV at most (z held 0, Np4 shifted). Stage 5: 7.9 mV at most, no drift | 60 mV, divide by 2 | pass | 186.8 |
+| | | ss_fast_rc | 0 failures. Stage 2: x 86.9 mV from ground 30 ps into the high phase that follows a high x (Np2 shifted, 83.9 mV nominal), every other node 37.3 mV at most, drift 16.1 mV at most. Stage 5: 36.2 mV at most (m held 1, the same nominal), no drift | | miss | 212.4 |
 
-The latch-tree margins above use the setup and hold that `blk_retime` gives
-at the same corner. The latch-tree deck itself still subtracts the tt setup
-and hold (flop 8.1 and 3.4 ps, latch 19.0 and -8.3 ps), so each of its printed
-margins was corrected by the difference. At ss_fast_rc, which is the locked ss
-corner for this bench, the s0 setup margin is 11.5 ps, close to the 10 ps of
-row timing_margin.
+The latch-tree deck now takes its setup and hold from its own fixture runs
+at the same corner. At ss_fast_rc, which is the locked ss corner for this
+bench, the s0 setup margin is 12.5 ps, close to the 10 ps of row
+timing_margin.
 
 The mux and tap figures are judged by their rows in `benches/crossed/crossed.toml`,
 which `signoff sim` prints as met at every crossing. The comparator range is
 held to four times the 9.3 mV rms raw offset of the eight mismatch seeds
 (Calibration comparator, Results).
 
+## Guarded cases
+
+The cases mended after the first runs are kept as rows of the crossed
+configuration, so that `make crossed` fails if one of them comes back. The
+held benches run only at ff_hot and ss_fast_rc, so their rows are limited to
+those two corners.
+
+| Row | Figure | Limit | Corners |
+|---|---|---|---|
+| `divider_held_x` | `blk_divider_held.div_x_low_shifted_mv` | 60 mV | ff_hot, ss_fast_rc |
+| `divider_held_x_drift` | `blk_divider_held.div_x_low_shifted_drift_mv` | 60 mV | ff_hot, ss_fast_rc |
+| `divider_held_failures` | `blk_divider_held.div_held_failures` | 0 periods | ff_hot, ss_fast_rc |
+| `monitor_held_failures` | `blk_monitor_held.mon_held_failures` | 0 periods | ff_hot, ss_fast_rc |
+| `monitor_held_worst` | `blk_monitor_held.mon_held_worst_mv` | 60 mV | ff_hot, ss_fast_rc |
+| `comparator_trim_step` | `blk_comparator.cmp_trim_step_mv` | 1 mV | all four |
+
+A comparator run that stops on its time step prints no trim step, so the
+last row fails it. Each row was run after it was added: both held benches at
+both corners, and `blk_comparator` at ff_slow_rc (0.837 mV, 60.1 CPU-s). The
+keeper keeps x far below the 60 mV limit, so the two x figures of the divider
+are listed as printed in mV (`as_printed`), which the sign-off tool otherwise
+takes for a wrong unit. `monitor_held_worst` is not met at ss_fast_rc (Misses).
+
 ## Misses
 
-**Word-clock divider at ff_hot.** The divider keeps dividing, but with Np2 at
-three sigma x rises to 63 mV from ground (71 mV of drift) within its 320 ps
-high phase, 3 mV past the 60 mV budget. The same cell as the last stage of
-the first phase monitor failed only near 150 mV, so the divider has margin to
-work but not to the droop budget. We
-propose a keeper on x, a weak NMOS to ground whose gate is x inverted. It has
-to be sized so that the first divider still charges x within its 80 ps low
-phase at 6.25 GHz and ss, which `blk_divider` at ss and `blk_divider_held` at
-ff_hot would then confirm. This mend was not simulated.
+**Stage 2 of the phase monitor at ss_fast_rc.** The keeper on x of
+`divider_tspc` puts one more gate fin on y. After a rising edge that finds x
+high, y now falls about 1 ps later, z rises later and Nn1 starts to pull x
+down later. At ss, 125 C and 0.665 V, 30 ps into the 160 ps high phase, x of
+the nominal copy is still 83.9 mV above ground (86.9 mV with Np2 shifted),
+where it was 42.7 mV without the keeper. Nn1 drives x in that phase, and x is
+down to 5.8 mV 40 ps after the edge (a copy of the bench deck that writes the
+waveforms, run with and without the keeper). The stage keeps dividing and no
+node drifts by more than 16.1 mV. The bench counts the reading against the 60 mV
+budget all the same, so the case stays open. For this bench ss_fast_rc is the
+locked ss corner, so the same reading holds there. It could be closed by a
+faster discharge of x (a second fin on Nn1) or by reading x only in the phase
+where it floats. Neither was tried.
 
 ## Mended after the first runs
 
@@ -154,10 +190,10 @@ and the monitor divided by 16. The nominal copy still divided, but its y sat
 while stages 4 and 5 of the monitor hold their nodes for 640 and 1280 ps, and
 even 320 ps (stage 3) leaves the word-clock divider 3 mV past the budget.
 Stages 3 to 5 are now `divider_static`, a master-slave flop with clocked
-keepers whose q is inverted back to its input, defined in the phase monitor's
-netlist. Stages 1 and 2 keep the TSPC cell, so the bench phase sees the same
-load as before. The tables above hold the new figures. At the locked corners
-`blk_monitor` gave the following (schematic).
+keepers whose q is inverted back to its input, in a netlist of its own. Stages
+1 and 2 keep the TSPC cell, so the bench phase sees the same load as before.
+At the locked corners `blk_monitor` gave the following (schematic), before the
+keeper went into `divider_tspc`.
 
 | Corner | Before: halves, edges, supply | After: halves, edges, supply | CPU s before, after |
 |---|---|---|---|
@@ -169,6 +205,33 @@ Every run had 0 start failures and a period of exactly 32 input periods. The
 slower output edges come from the two-fin rvt output inverter, which drives
 only the synchroniser's flop input. The bench has 84 more devices, and the
 CPU times were taken on a shared machine, so they compare only roughly.
+With the keeper the supply rose to 29.3, 27.8 and 32.7 uA at tt, ss and ff,
+the halves stayed the same and the edges moved by less than 0.1 ps (128.9,
+118.2 and 134.4 CPU-s).
+
+**Word-clock divider.** In the first runs x of the divider, held low with Np2
+at three sigma, rose to 63.0 mV from ground (71.0 mV of drift) within its
+320 ps high phase at ff_hot. Once z falls in that phase nothing drives x.
+A one-fin rvt keeper now runs from x to the clocked foot s2, with y on its
+gate. y is x inverted while clk is high and s2 floats while clk is low, so the
+keeper holds x low through the high phase and never fights p1 and p2 while
+they charge x. After a rising edge that finds x high it conducts only until y
+falls. `divider_tspc` is the lane's divider for c3, c1 and cw, and it also
+sits in the latch-tree, mux and tap benches and in the first two stages of
+the phase monitor, so all of them carry the keeper. At the locked corners
+`blk_divider` gave the following (schematic).
+
+| Corner | Delay to the buffered clock, before and after | Supply before and after | CPU s before, after |
+|---|---|---|---|
+| tt | 30.65, 30.64 ps | 17.23, 17.54 uA | 23.6, 28.4 |
+| ss | 40.73, 40.68 ps | 16.06, 16.34 uA | 23.2, 30.1 |
+| ff | 24.06, 24.05 ps | 19.67, 20.02 uA | 20.6, 32.0 |
+
+Every run started from all eight states. At ss `blk_latch_tree` kept its
+timing margin at 12.5 ps (s0 setup, 12.541 ps before and 12.535 ps after), its
+shortest Tc went from 47.4 to 48.0 ps and the clock divider's supply from
+94.1 to 94.6 uA (205.9 and 174.7 CPU-s, the first from a copy of the tree
+without the keeper).
 
 **Comparator bench at ff_slow_rc.** The transient stopped at 12.9 ns with
 "timestep too small" at `ick`, so the first run gave no figures. ngspice names
@@ -196,6 +259,7 @@ ff_slow_rc for 182 CPU-s.
   After the checks for missing edges and nodes were added to the serializer
   and divider held benches, they were rerun at ff_hot only and gave the same
   figures (43.3 and 18.1 CPU-s).
-- The word-clock divider keeps its miss at ff_hot. Its keeper was not
-  designed or simulated.
+- The lane and model benches were not run with the keeper in
+  `divider_tspc` at any corner, so the CI figures that come from them (the
+  lane's eye, energy and timing margin) were not rechecked.
 - No run carries device noise.

@@ -390,6 +390,14 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   a stand-in whose q moved 20 ps after that edge was caught one period late,
   by the missing toggle. Fix: the monitor and divider held benches read q
   from the falling edge on.
+- **x of stage 2 settles late at ss with the divider keeper (open).** The
+  keeper on x of `divider_tspc` puts one more gate fin on y, so after a
+  rising edge that finds x high, Nn1 starts to pull x down about 1 ps later.
+  30 ps into the 160 ps high phase x was then 83.9 mV above ground (86.9 mV
+  with Np2 shifted) where it had been 42.7 mV, and blk_monitor_held at
+  ss_fast_rc, the locked ss for this bench, holds that reading to 60 mV. x is
+  driven in that phase and is at 5.8 mV 40 ps after the edge, and the stage
+  divides. Not mended yet.
 
 ## Calibration comparator
 
