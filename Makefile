@@ -7,6 +7,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/tura.toml
 CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1;next} /^\[/{c=0} c && /^name/{gsub(/"/,"",$$3); print $$3}' signoff/tura.limits.toml)
 COSIM := build/cosim/tura_lane_cosim.so
+ZCAL_COSIM := build/cosim/tura_zcal_cosim.so
 RTL := rtl/tura_pkg.sv rtl/tura_prbs_gen.sv rtl/tura_prbs_check.sv rtl/tura_ser32to16.sv \
        rtl/tura_clock_check.sv rtl/tura_zcal.sv rtl/tura_regs.sv rtl/tura_sequencer.sv \
        rtl/tura_digital.sv
@@ -14,7 +15,7 @@ RTL := rtl/tura_pkg.sv rtl/tura_prbs_gen.sv rtl/tura_prbs_check.sv rtl/tura_ser3
 export TMPDIR := /tmp
 
 .PHONY: all lane params test unit rtl-test reset-test logic cosim venv channel signoff blocks \
-        check-corner model bist wake zcal wires2x datasheet crossed flow constraints driver clean
+        check-corner model bist wake zcal wires2x record datasheet crossed flow constraints driver clean
 
 all: test
 
@@ -26,18 +27,18 @@ $(VENV)/.stamp: requirements.txt
 
 venv: $(VENV)/.stamp
 
-# Verilator model of the logic for ngspice
-$(COSIM): rtl/*.sv tools/build_cosim.sh
+# Verilator models of the logic for ngspice: the lane's data path and the calibration
+$(COSIM) $(ZCAL_COSIM) &: rtl/*.sv tools/build_cosim.sh
 	bash tools/build_cosim.sh build/cosim
 
-cosim: $(COSIM)
+cosim: $(COSIM) $(ZCAL_COSIM)
 
 # Real-number model of the lane around the logic, one binary for every corner
 # (LOGIC_ROOT=DIR takes rtl/ and the calibration models from another tree)
 LOGIC_ROOT ?= .
 MODEL_BIN := build/model/tb_tura_model
 MODEL_SOURCES := $(LOGIC_ROOT)/rtl/tura_pkg.sv \
-                 $(filter-out %/tura_pkg.sv %/tura_lane_cosim.sv,$(wildcard $(LOGIC_ROOT)/rtl/*.sv)) \
+                 $(filter-out %/tura_pkg.sv %/tura_lane_cosim.sv %/tura_zcal_cosim.sv,$(wildcard $(LOGIC_ROOT)/rtl/*.sv)) \
                  $(LOGIC_ROOT)/model/tura_model_replica.sv $(LOGIC_ROOT)/model/tura_model_comparator.sv \
                  $(LOGIC_ROOT)/model/tura_model_monitor.sv \
                  model/tura_model_pkg.sv model/tura_model_latch_tree.sv model/tura_model_mux.sv \
@@ -92,10 +93,8 @@ logic:
 	signoff sim $(CONFIG) logic
 
 # Logic through the kit's stock OpenROAD flow, timed at its slow and fast corners
-# Not a bench of $(CONFIG) yet: at 26 minutes it would take CI past its budget
 flow:
-	mkdir -p build/flow
-	SIGNOFF_DIR=build/flow python3 flow/flow.py
+	signoff sim $(CONFIG) flow
 
 # The SDC on the synthesised logic: every endpoint constrained
 constraints:
@@ -123,10 +122,10 @@ params: check-corner venv cosim $(MODEL_BIN)
 
 # Driver on transistors at one corner, with the codes that the logic finds on the model
 driver: check-corner venv cosim $(MODEL_BIN)
-	signoff sim benches/driver/driver.toml driver --corner $(CORNER) > build/driver-$(CORNER).out
-	@echo "Driver at $(CORNER), transistors (log: build/signoff/driver.sim.driver/spec/driver/$(CORNER)/command.log)"
+	signoff sim $(CONFIG) driver --corner $(CORNER) > build/driver-$(CORNER).out
+	@echo "Driver at $(CORNER), transistors (log: build/signoff/tura.sim.driver/spec/driver/$(CORNER)/command.log)"
 	@grep -E '^(zpu_code|zpd_code|swing_vppd|deemphasis_max_db|deemphasis_step_db|return_loss_db|cpu_s) =' \
-	  build/signoff/driver.sim.driver/spec/driver/$(CORNER)/command.log
+	  build/signoff/tura.sim.driver/spec/driver/$(CORNER)/command.log
 
 # Block benches at one corner (BENCH=blk_mux, for example)
 blocks: check-corner venv
@@ -142,10 +141,45 @@ signoff: venv cosim
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# Parts of the specification not built yet
-zcal wires2x datasheet:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 2
+# Every transistor row again with each corner's wire_c doubled, held to the same limits, and the table
+# against a whole run (WIRES1X=path/report.json, with spec/values.csv beside it). Run by hand: it costs
+# as much as the whole sign-off. signoff exits 1 whenever a row misses, and the rows of the left-out
+# benches always miss here, so only a worse exit stops the step. The table writer then fails on any
+# figure that is missing and not pending.
+WIRES1X ?= build/signoff/tura/report.json
+WIRES2X := build/signoff/tura-wires2x/report.json
+
+wires2x: venv cosim $(MODEL_BIN)
+	@test -f $(WIRES1X) || { echo "make wires2x: no $(WIRES1X); run make signoff first or give WIRES1X" >&2; exit 2; }
+	PYTHONPATH=tools $(PYTHON) -m tura.wires2x config --source $(CONFIG) --out build/wires2x
+	signoff run build/wires2x/tura.toml --only spec; status=$$?; [ $$status -le 1 ] || exit $$status
+	PYTHONPATH=tools $(PYTHON) -m tura.wires2x table --source $(CONFIG) --reference $(WIRES1X) \
+	  --report $(WIRES2X) --out doc/wires2x
+
+# Calibration on transistors at one corner: eight mismatch seeds, then Zout of the driver cells
+# (the table is printed even when a row is missed, and make then fails)
+zcal: check-corner venv cosim
+	@status=0; signoff sim $(CONFIG) zcal --corner $(CORNER) > build/zcal-$(CORNER).out || status=$$?; \
+	  echo "Calibrated output impedance at $(CORNER), transistors (log: build/signoff/tura.sim.zcal/spec/zcal/$(CORNER)/command.log)"; \
+	  grep -E '^( *[0-9]+ |seed |zout_worst_ohm|seeds|cpu_s)' build/signoff/tura.sim.zcal/spec/zcal/$(CORNER)/command.log; \
+	  grep -E '^row ' build/zcal-$(CORNER).out; \
+	  exit $$status
+
+# Summary of a whole sign-off run for the datasheet, with its eyes, margin scan and training plot
+# (RECORD_RUN=DIR and RECORD_TREE=DIR take a run made in another tree)
+RECORD_RUN ?= build/signoff/tura
+RECORD_TREE ?= .
+
+record: venv $(MODEL_BIN)
+	PYTHONPATH=tools $(PYTHON) -m tura.record $(RECORD_RUN)/report.json --tree $(RECORD_TREE) \
+	  --output doc/runs/signoff.json --eyes doc/img/signoff
+	PYTHONPATH=tools $(PYTHON) -m tura.plot_training $(RECORD_RUN)/spec --images doc/img/signoff \
+	  --output doc/runs/training.json
+	$(MAKE) datasheet
+
+# doc/datasheet.md from committed files only
+datasheet: venv
+	PYTHONPATH=tools $(PYTHON) -m tura.datasheet
 
 # Block benches at the crossed corners, one run at a time, outside CI (logs in build/crossed/).
 # The held-device benches run at the leakage corner ff_hot, and at ss_fast_rc (ss, 125 C) for reference.

@@ -1,5 +1,7 @@
 """Known-answer tests of the mux bench and its figures, run around ideal stand-ins."""
+import importlib.util
 import os
+import re
 import subprocess
 import sys
 
@@ -9,6 +11,8 @@ import standins as s
 from harness import DONE, FIGURE, ROOT, bench_body
 
 POST = ROOT / "benches" / "blocks" / "mux_4to1.py"
+DECK = ROOT / "benches" / "blocks" / "mux_4to1.sp"
+NETLIST = ROOT / "spice" / "mux_4to1.sp"
 
 
 def fine_steps(body):
@@ -91,10 +95,21 @@ def test_late_slot_edge_moves_both_widths(tmp_path):
     assert figures["mux_isolated_zero_max_ps"] == pytest.approx(43.0, abs=0.5)
 
 
-@pytest.mark.parametrize("qb_rise, qb_fall", [(3.5, 1.0), (1.0, 3.5)])
-def test_skew_worst_of_both_edges(tmp_path, qb_rise, qb_fall):
-    figures, _ = run_bench(tmp_path, s.mux_4to1(qb_rise_ps=2 + qb_rise, qb_fall_ps=2 + qb_fall))
-    assert figures["mux_skew_ps"] == pytest.approx(3.5, abs=0.3)
+# Skew is read on q and qb, and the internal edges on nets that drive nothing, so one run of each
+# order serves both tests
+SKEW_AND_EDGES = {"qb_rise_late": dict(qb_rise_ps=2 + 3.5, qb_fall_ps=2 + 1.0, slot_edge_ps=12, bus_edge_ps=8),
+                  "qb_fall_late": dict(qb_rise_ps=2 + 1.0, qb_fall_ps=2 + 3.5, slot_edge_ps=8, bus_edge_ps=12)}
+
+
+@pytest.fixture(scope="module", params=sorted(SKEW_AND_EDGES))
+def skew_and_edges(request, tmp_path_factory):
+    folder = tmp_path_factory.mktemp(request.param)
+    figures, _ = run_bench(folder, s.mux_4to1(**SKEW_AND_EDGES[request.param]))
+    return figures
+
+
+def test_skew_worst_of_both_edges(skew_and_edges):
+    assert skew_and_edges["mux_skew_ps"] == pytest.approx(3.5, abs=0.3)
 
 
 def test_skew_sign_ignored_and_delay_is_the_later_output(ideal, tmp_path):
@@ -111,22 +126,30 @@ def test_delay_counts_from_the_bench_phase(ideal, tmp_path):
     assert figures["mux_slot_min_ps"] == pytest.approx(40.0, abs=0.5)
 
 
-@pytest.mark.parametrize("rise, fall", [(10, 15), (15, 10)])
-def test_output_edge_worst_of_both(tmp_path, rise, fall):
-    figures, _ = run_bench(tmp_path, s.mux_4to1(edge_rise_ps=rise, edge_fall_ps=fall))
-    assert figures["mux_edge_output_ps"] == pytest.approx(0.6 * 15, abs=0.3)
+# The output ramps are read on q and qb, and the data margins on the slot and stream nets, which the
+# ramps never reach, so the early and late data runs carry the two orders of output edges
+EDGES_AND_DATA = {"early_data": dict(edge_rise_ps=10, edge_fall_ps=15, data_delay_ps=4),
+                  "late_data": dict(edge_rise_ps=15, edge_fall_ps=10, data_delay_ps=10)}
 
 
-@pytest.mark.parametrize("slot_edge, bus_edge", [(12, 8), (8, 12)])
-def test_internal_edge_worst_of_nodes(tmp_path, slot_edge, bus_edge):
-    figures, _ = run_bench(tmp_path, s.mux_4to1(slot_edge_ps=slot_edge, bus_edge_ps=bus_edge))
-    assert figures["mux_edge_internal_ps"] == pytest.approx(0.6 * 12, abs=0.3)
-    assert figures["mux_edge_ps"] == pytest.approx(0.6 * 12, abs=0.3)
+@pytest.fixture(scope="module")
+def edges_and_data(tmp_path_factory):
+    return {name: run_bench(tmp_path_factory.mktemp(name), s.mux_4to1(**settings))[0]
+            for name, settings in EDGES_AND_DATA.items()}
 
 
-def test_data_margins_follow_the_data_delay(tmp_path):
-    early, _ = run_bench(tmp_path, s.mux_4to1(data_delay_ps=4))
-    late, _ = run_bench(tmp_path, s.mux_4to1(data_delay_ps=10))
+@pytest.mark.parametrize("name", sorted(EDGES_AND_DATA))
+def test_output_edge_worst_of_both(edges_and_data, name):
+    assert edges_and_data[name]["mux_edge_output_ps"] == pytest.approx(0.6 * 15, abs=0.3)
+
+
+def test_internal_edge_worst_of_nodes(skew_and_edges):
+    assert skew_and_edges["mux_edge_internal_ps"] == pytest.approx(0.6 * 12, abs=0.3)
+    assert skew_and_edges["mux_edge_ps"] == pytest.approx(0.6 * 12, abs=0.3)
+
+
+def test_data_margins_follow_the_data_delay(edges_and_data):
+    early, late = edges_and_data["early_data"], edges_and_data["late_data"]
     # later data leaves less setup before the next opening and more hold after the last closing
     assert early["mux_data_setup_ps"] - late["mux_data_setup_ps"] == pytest.approx(6.0, abs=0.3)
     assert late["mux_data_hold_ps"] - early["mux_data_hold_ps"] == pytest.approx(6.0, abs=0.3)
@@ -174,3 +197,30 @@ def test_missing_internal_node_fails(ideal, tmp_path):
     figures, code = post(tmp_path)
     assert code != 0
     assert figures == {}
+
+
+def bench_module():
+    spec = importlib.util.spec_from_file_location("mux_bench", POST)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def mux_nets():
+    """Nets of the transistor mux other than its ports and the midpoints of its series stacks."""
+    lines = NETLIST.read_text().splitlines()
+    ports = next(line.split()[2:] for line in lines if line.lower().startswith(".subckt"))
+    nets = set()
+    for line in lines:
+        if line[:1] in "Nn":
+            nets.update(line.split()[1:4])
+    return {net for net in nets - set(ports) if not re.fullmatch(r"(nand|nor)\d", net)}
+
+
+def test_every_mux_node_is_checked_and_written():
+    internal = bench_module().internal_nodes()
+    checked = {name.split(".", 1)[1] for name in internal if name.startswith("xmain.")}
+    assert len(mux_nets()) > 20
+    assert mux_nets() == checked
+    written = next(line for line in DECK.read_text().splitlines() if line.startswith("wrdata")).split()
+    assert [name for name in internal if f"v({name})" not in written] == []

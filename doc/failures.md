@@ -214,6 +214,23 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   13-cell main step had not settled when the 2-cell post step began, which put
   2.2 ps of spacing error at tt that was not in the circuit. Fix: each mux gets
   streams of its own in blk_taps and each tap changes alone.
+- **Faster slot openings slowed the bus.** With 8+8 NMOS and 10+10 PMOS opening
+  stacks instead of 6+6 and 8+8, the bus edge at ss with doubled wires went from
+  13.0 to 13.2 ps and the complement data setup from 1.7 to 0.4 ps, because each
+  slot then opened while the one before it was still closing. Not kept. Larger
+  closing devices (7 PMOS and 6 NMOS fins instead of 5 and 4) widen the gap
+  instead and took 0.3 ps off the bus edge.
+- **Narrower NMOS pass gates.** 3 NMOS and 8 PMOS fins took the bus rise at ss
+  with doubled wires from 13.0 to 12.6 ps but the fall from 12.4 to 14.3 ps, so
+  the 4 to 7 gates stay.
+- **Three output stages missed mux_delay.** A 7-fin inverter on the bus followed
+  by 18 and 44-fin stages brought every edge at ss with doubled wires under
+  12 ps (bus 11.6 ps), but mux_delay rose from 48 to 54.5 ps against 50 ps.
+  Dropped.
+- **Complement source pulled along by the true bus.** With dcomp driven from
+  dtrue by a 12-fin inverter, dtrue dips while it charges the true bus, and the
+  dip reached the complement bus, whose edge went to 13.4 ps at ss with doubled
+  wires. Fix: dcomp is as large as dtrue (17 and 17 fins).
 
 ## Driver cell
 
@@ -495,6 +512,45 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   `ASAP7_USE_VT`), which left -16 ps after the floorplan and closed after the
   tree was built.
 
+- **The flow took about 26 minutes, 15 of them in detailed routing.** With
+  three threshold flavours every step read the Liberty of all three at each
+  corner, the global router put more than half of the signal wiring on M2,
+  where the detailed router then spent its first passes on end-of-line
+  spacing, and the detailed router repeated the pin access analysis of global
+  routing. Fix:
+  SLVT cells only, 85% of M2 held back from the global router, three threads,
+  and the detailed router takes its access points from global routing. The
+  bench now takes about 11 minutes (685 s and 1393 CPU-s in run 12). Each run
+  below is one whole flow on a machine shared with other jobs, so the wall time
+  of one setting varies by about 15%. Runs 2 to 4 each change run 1, and every
+  later run adds its change to the one before it. Slacks are from the
+  extracted layout, and every finished run left 0 routing violations.
+
+  | Run | Change | Wall | CPU | Setup slow, fast | Hold slow, fast | First routing pass | Kept |
+  |---|---|---|---|---|---|---|---|
+  | 1 | stock settings, RVT, LVT and SLVT cells, two threads | 1781 s | 2849 s | 26.2, 156.8 ps | 19.5, 13.5 ps | 606 violations | |
+  | 2 | `PLACE_DENSITY` 0.52 | not finished | | | | 791 violations | no |
+  | 3 | LVT cells only | not finished | | error count -158 ps after the floorplan | | | no |
+  | 4 | SLVT cells only | 1209 s | 1999 s | 56.9, 178.7 ps | 19.8, 8.5 ps | 814 violations | yes |
+  | 5 | 15% of M2 left to the global router | 1104 s | 1816 s | 59.5, 181.1 ps | 18.9, 7.6 ps | 599 violations | yes |
+  | 6 | three threads | 935 s | 1883 s | 59.5, 181.1 ps | 18.9, 7.6 ps | 599 violations | yes |
+  | 7 | pin access from global routing (`-no_pin_access`) | 673 s | 1397 s | 59.5, 181.1 ps | 18.9, 7.6 ps | 599 violations | yes |
+  | 8 | run 6 again, on the tree merged with main | 763 s | 1550 s | 59.5, 181.1 ps | 18.9, 7.6 ps | 599 violations | |
+  | 9 | run 7 again, on the merged tree | 646 s | 1281 s | 59.5, 181.1 ps | 18.9, 7.6 ps | 599 violations | yes |
+  | 10 | handoff setup and hold from `blk_latch_tree`, and no repair after global routing (`SKIP_INCREMENTAL_REPAIR`) | 700 s | 1414 s | 32.1, 168.5 ps | 19.0, 7.5 ps | 589 violations | SDC only |
+  | 11 | no metrics reports in the steps (`SKIP_REPORT_METRICS`), and the two timing sessions side by side | 693 s | 1427 s | 59.5, 168.5 ps | 18.9, 7.6 ps | 599 violations | sessions only |
+  | 12 | run 9 with the new SDC and the side by side sessions, through `make flow` | 685 s | 1393 s | 59.5, 168.5 ps | 18.9, 7.6 ps | 599 violations | yes |
+  | 13 | routing on M2 to M5 only (`MAX_ROUTING_LAYER`) | 670 s | 1373 s | 54.4, 168.0 ps | 21.5, 9.4 ps | 564 violations | no |
+
+  Skipping the repair after global routing saved about 35 s there but cost
+  27 ps of setup slack at the slow corner, and the whole run was no faster.
+  Without the metrics reports only the final report was faster (about 9 s),
+  and the flow's own power figures are lost, so it was dropped. The side by
+  side timing sessions cut the time after the flow from 11 to 17 s to 8 or 9 s.
+  Routing on M2 to M5 left detailed routing as long as before (319 s against
+  317 s in run 12). Synthesis for area (`ABC_AREA`) was tried on its own and
+  gave 3717 cells against 3595, so it was not run through the flow.
+
 ## Driver bench
 
 - **No held tap state with the phases running.** The three muxes share the
@@ -521,6 +577,78 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   against 50.6 to 50.7 ohm for an isolated bit (driver bench, schematic, model
   codes). Return loss stays at 11.54 dB at ss, so no row fails. The zout row
   judges the calibrated legs at the link point, not the presets.
+- **A coarse step in the level run never settles.** With a 20 ps step limit
+  the pad of a held run still moved 0.27 mV in the last 100 ps of its hold
+  at tt, against the 0.1 mV that the settling check allows, while 5 ps and
+  10 ps gave the same levels within 0.1 mV. Fix: the level run uses a 10 ps
+  step.
+
+## Doubled wire loads
+
+- **Mux output edge over 12 ps at ss (open).** Each mux output drives the pin
+  inverters of all 16 driver cells, and every cell puts one `wire_c` stub on
+  it, so the output load grows by 2.4 fF when `wire_c` doubles. In `blk_mux` at
+  ss (schematic) the slowest 20-80% edge goes from 11.66 ps to 13.30 ps against
+  the 12 ps of mux_edge. The output edge goes from 10.59 ps to 13.30 ps, and
+  the slowest internal node, with its own doubled stub, from 11.66 ps to
+  12.46 ps, so both miss.
+  The other mux rows hold: mux_delay rises from 44.4 ps to 48.7 ps (limit
+  50 ps), the slots stay within 38.96 to 40.99 ps and the skew is 0.37 ps. The
+  complement data setup of the mux, which no row judges, falls from 4.4 ps to
+  1.7 ps. Fix: not made. A stronger mux output stage or a buffer per group of
+  driver cells would restore the edge, and it must then be checked against
+  mux_delay, which keeps only 1.3 ps at doubled wires.
+- **Mux output edge over 12 ps at ss (fixed).** The bus edge is set by the data
+  inverter and the pass gate in series, charging about 2.7 fF at ss with doubled
+  wires. Of that, 1.9 fF is the four pass gates (AC run of the bus at ss), and
+  each fin of the mid inverter adds 0.04 fF, so the mid stage could not grow with
+  the output stage. Fix in mux_4to1: sb drives only dtrue and dcomp is driven
+  from dtrue, so both bus sources are 17+17-fin inverters while each s pin keeps
+  11 fins. The mid inverters have 5 and 7 fins, the output stage 20 and 24
+  instead of 16 and 18, and the slot pulses close through 7 and 6-fin devices
+  instead of 5 and 4. blk_mux on the schematic, before and after:
+
+  | Corner | mux_edge (ps) | mux_delay (ps) | Slots (ps) | mux_skew (ps) | Data setup (ps) | Mux supply (uA) |
+  |---|---|---|---|---|---|---|
+  | ss, doubled wires | 13.30, 11.59 | 48.71, 48.27 | 38.96 to 40.99, 38.60 to 41.36 | 0.37, 0.99 | 1.73, 5.89 | 586, 619 |
+  | ss | 11.66, 10.96 | 44.42, 44.61 | 39.36 to 40.61, 38.82 to 41.15 | 0.17, 0.92 | 4.38, 8.15 | 526, 572 |
+  | tt | 8.56, 8.32 | 34.25, 34.45 | 39.59 to 40.43, 39.34 to 40.64 | 0.21, 0.51 | 12.95, 15.76 | 551, 608 |
+  | ff | 6.86, 7.03 | 27.74, 27.93 | 39.66 to 40.37, 39.49 to 40.50 | 0.18, 0.37 | 18.36, 20.52 | 533, 551 |
+
+  At ss with doubled wires the slowest nodes are now the complement bus
+  (11.59 ps), the mid inverters and sb (both 11.3 ps), so what margin is left is
+  spread along the path. The larger closing devices slow the bench's clock
+  phases from 8.6 to 9.1 ps there. blk_taps gives a tap spacing error of
+  1.235 ps at ss (1.165 ps before), 1.301 ps at ss with doubled wires (1.234 ps)
+  and 1.125 ps at tt (1.064 ps). In blk_latch_tree at ss the smallest timing
+  margin goes from 12.54 to 12.32 ps, and the phase buffers draw 209 uA instead
+  of 198 uA. The lane has not been rerun with this mux, so its eye, energy and
+  CPU time still belong to the earlier one. The mux supply at tt grew by 57 uA,
+  about 1.6 fJ/bit against the lane's 0.263 pJ/bit.
+
+## Impedance calibration
+
+- **Cosimulation outputs out of order above 32 bits.** The first zcal top
+  drove a 50-bit output vector (replica codes, trim, driver codes and status).
+  In ngspice its lines came out in the wrong places: a driver code bit
+  toggled during the offset search, and seed 1 at tt read as a failed
+  calibration with a time-out. Fix: the output vector is 32 bits (the pull-up
+  half finger shares the select line, which it equals), and the logic prints
+  its outcome and stored codes into the log, which the bench checks against
+  the lines.
+- **zcal over its CPU budget.** With the 16 driver cells in the calibration
+  transient and the logic at the word rate, one seed took 163 CPU-s at tt
+  (131 ns, 28,000 steps, nine tenths of it device evaluation), against about
+  100 in the plan. Fix: the driver cells get a short run of their own on the
+  codes found, and the logic runs at twice the word rate, so the comparator
+  fires every 1280 ps as in its block bench. A seed takes about 31 CPU-s at
+  tt, and seed 1 at the word rate and at a 1 ps step gave the same codes.
+- **The replica fault stops the model bench.** With the replica's two
+  largest fingers on swapped code bits, the model bench at tt stopped on the
+  model's check that a leg falls from code 63 to 64, so `zout_model` got no
+  value and the fault was not caught there (497 CPU-s). Fix: the fault is
+  aimed at row `zout` on the zcal bench, where the same patch gives 41.98 to
+  42.40 ohm at tt on every seed (279 CPU-s).
 
 ## Dividers
 
