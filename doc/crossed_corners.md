@@ -72,7 +72,9 @@ corner, to see how much of each figure the crossing adds.
 CPU time is user plus system time of the whole `signoff sim` run. The
 divider, latch-tree, mux, tap and phase-monitor rows, with the divider and
 monitor held benches, were run again with the keeper in `divider_tspc`, on the
-decks of the current tree. The other rows come from the first runs. Their blocks contain no
+decks of the current tree. The latch-tree, mux and tap rows also carry the
+stronger mux output stage (Design failures, Doubled wire loads). The other
+rows come from the first runs. Their blocks contain no
 `divider_tspc`, but the retiming deck has changed since (Clock path, latch
 tree and retiming in Design failures), so the `blk_retime` rows are from the
 earlier deck.
@@ -95,18 +97,18 @@ earlier deck.
 | | | ff_hot | 8.4, 3.6, 14.9, 18.5, -8.3 ps | | pass | 53.6 |
 | | | ss_fast_rc | 11.4, 5.3, 21.5, 25.4, -10.9 ps | | pass | 52.0 |
 | | | ff_slow_rc | 6.3, 2.2, 12.0, 14.6, -6.6 ps | | pass | 50.3 |
-| latch tree | `blk_latch_tree` | ss_cold | Tc 41.2 to 49.6 ps, worst margin 23.7 ps (s0 setup), streams change 14.6 ps inside their slot, 0 errors in 40 bits | margin 10 ps, change 8 ps | pass | 215.4 |
-| | | ff_hot | 35.2 to 43.3 ps, 30.6 ps (s0 setup), 12.8 ps, 0 | | pass | 220.4 |
-| | | ss_fast_rc | 48.0 to 58.9 ps, 12.5 ps (s0 setup), 16.7 ps, 0 (the locked ss) | | pass | 194.8 |
-| | | ff_slow_rc | 28.1 to 34.2 ps, 25.9 ps (s2 hold), 10.5 ps, 0 | | pass | 215.5 |
-| mux_4to1 | `blk_mux` | ss_cold | slots 39.4 to 40.6 ps, edge 9.5 ps, skew 0.38 ps, delay 38.5 ps | rows mux_slot_min, mux_slot_max, mux_edge, mux_skew, mux_delay | pass | 84.4 |
-| | | ff_hot | 39.7 to 40.3 ps, 8.7 ps, 0.13 ps, 33.7 ps | | pass | 78.6 |
-| | | ss_fast_rc | 39.4 to 40.6 ps, 11.7 ps, 0.17 ps, 44.4 ps | | pass | 88.8 |
-| | | ff_slow_rc | 39.7 to 40.4 ps, 6.9 ps, 0.18 ps, 27.7 ps | | pass | 82.8 |
-| taps at the pad | `blk_taps` | ss_cold | spacing error 1.12 ps | row tap_spacing (3 ps) | pass | 75.7 |
-| | | ff_hot | 1.07 ps | | pass | 86.2 |
-| | | ss_fast_rc | 1.43 ps | | pass | 65.6 |
-| | | ff_slow_rc | 0.69 ps | | pass | 74.8 |
+| latch tree | `blk_latch_tree` | ss_cold | Tc 41.3 to 49.9 ps, worst margin 23.5 ps (s0 setup), streams change 14.7 ps inside their slot, 0 errors in 40 bits | margin 10 ps, change 8 ps | pass | 279.4 |
+| | | ff_hot | 35.3 to 43.5 ps, 30.4 ps (s0 setup), 12.9 ps, 0 | | pass | 271.2 |
+| | | ss_fast_rc | 48.0 to 59.1 ps, 12.3 ps (s0 setup), 16.8 ps, 0 (the locked ss) | | pass | 230.5 |
+| | | ff_slow_rc | 28.1 to 34.4 ps, 25.9 ps (s2 hold), 10.6 ps, 0 | | pass | 244.4 |
+| mux_4to1 | `blk_mux` | ss_cold | slots 39.4 to 40.5 ps, edge 9.2 ps, skew 0.39 ps, delay 38.6 ps | rows mux_slot_min, mux_slot_max, mux_edge, mux_skew, mux_delay | pass | 92.5 |
+| | | ff_hot | 39.2 to 40.8 ps, 8.7 ps, 0.65 ps, 33.9 ps | | pass | 108.2 |
+| | | ss_fast_rc | 38.8 to 41.1 ps, 11.0 ps, 0.92 ps, 44.6 ps | | pass | 78.3 |
+| | | ff_slow_rc | 39.5 to 40.5 ps, 7.0 ps, 0.37 ps, 27.9 ps | | pass | 100.2 |
+| taps at the pad | `blk_taps` | ss_cold | spacing error 1.18 ps | row tap_spacing (3 ps) | pass | 75.3 |
+| | | ff_hot | 1.14 ps | | pass | 80.5 |
+| | | ss_fast_rc | 1.47 ps | | pass | 94.1 |
+| | | ff_slow_rc | 0.69 ps | | pass | 91.1 |
 | driver_cell legs | `blk_driver_leg` | ss_cold | 800 ohm codes 36 to 78 over rspread 0.85 and 1.15, worst step 0.94% | 8 codes from either end, step 2.5% | pass | 33.6 |
 | | | ff_hot | codes 32 to 74, 1.01% | | pass | 27.4 |
 | | | ss_fast_rc | codes 50 to 98, 0.72% | | pass | 33.9 |
@@ -132,7 +134,7 @@ earlier deck.
 
 The latch-tree deck now takes its setup and hold from its own fixture runs
 at the same corner. At ss_fast_rc, which is the locked ss corner for this
-bench, the s0 setup margin is 12.5 ps, close to the 10 ps of row
+bench, the s0 setup margin is 12.3 ps, close to the 10 ps of row
 timing_margin.
 
 The mux and tap figures are judged by their rows in `benches/crossed/crossed.toml`,
@@ -231,7 +233,8 @@ Every run started from all eight states. At ss `blk_latch_tree` kept its
 timing margin at 12.5 ps (s0 setup, 12.541 ps before and 12.535 ps after), its
 shortest Tc went from 47.4 to 48.0 ps and the clock divider's supply from
 94.1 to 94.6 uA (205.9 and 174.7 CPU-s, the first from a copy of the tree
-without the keeper).
+without the keeper, both with the mux before its output stage was made
+stronger).
 
 **Comparator bench at ff_slow_rc.** The transient stopped at 12.9 ns with
 "timestep too small" at `ick`, so the first run gave no figures. ngspice names
