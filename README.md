@@ -83,16 +83,18 @@ runs at tt, ss and ff.
 | Block | Transistors | In the lane | Block bench |
 |---|---|---|---|
 | `clock_buffer` | 4 | 4 phases, 5 divided clocks | `blk_clock_buffer` |
-| `divider_tspc` | 15 | 3 (c3, c1, cw), 5 in each phase monitor | `blk_divider` |
+| `divider_tspc` | 16 | 3 (c3, c1, cw), 2 in each phase monitor | `blk_divider` |
+| `divider_static` | 22 | 3 in each phase monitor | `blk_monitor` |
 | `serializer_2to1` | 32 | 8 for 16:8, 4 for 8:4 | `blk_serializer`, `blk_latch_tree`, `blk_latch_tree_startup` |
 | `retime_flop`, `retime_latch` | 20, 12 | 4, 1 | `blk_retime`, `blk_latch_tree` |
-| `mux_4to1` | 88 | 3 (pre, main, post) | `blk_mux`, `blk_taps` |
+| `mux_4to1` | 80 | 3 (pre, main, post) | `blk_mux`, `blk_taps` |
 | `driver_cell` | 113 | 16 | `blk_driver_leg`, `blk_driver_cell` |
 | `replica_leg` | 38 | 2 (pull-down, pull-up), in calibration | `blk_replica` |
 | `comparator_strongarm` | 61 | 1, in calibration | `blk_comparator`, `blk_comparator_mismatch` |
 
-The phase monitors (`phase_monitor`, five `divider_tspc` stages dividing a
-phase by 32) have their own bench, `blk_monitor`. The lane bench merges the
+The phase monitors (`phase_monitor`, two `divider_tspc` stages and three
+static `divider_static` stages dividing a phase by 32) have their own bench,
+`blk_monitor`. The lane bench merges the
 driver cells of one mode into one instance with `cells=n`, which scales every
 device and resistor of the cell, so the lane simulates three driver instances
 instead of 16. `TURA_LANE_CELLS=explicit make lane` runs the 16 separate cells
@@ -126,12 +128,14 @@ corners that exist. Other targets:
 | `make logic` | the logic bench and the Icarus reset test |
 | `make bist`, `make wake` | the sequencer and checker around the model at tt, a calibration that cannot converge included; the time from idle to the first error-free word |
 | `make blocks BENCH=blk_mux CORNER=ss` | one block bench at one corner |
-| `make driver CORNER=ss` | the driver bench (swing, de-emphasis, Zout and return loss of every preset); not yet in CI |
+| `make driver CORNER=ss` | the driver bench (swing, de-emphasis, Zout and return loss of every preset) |
+| `make zcal CORNER=ss` | the calibration on transistors over eight mismatch seeds, and the calibrated output impedance |
 | `make constraints` | synthesis and OpenSTA on the logic with its SDC |
-| `make flow` | the kit's stock OpenROAD flow on the logic, timed at slow and fast; about 26 minutes, not yet in CI |
+| `make flow` | the kit's stock OpenROAD flow on the logic, timed at slow and fast; about 11 minutes on 3 threads |
 | `make crossed` | every block bench at the crossed corners, outside CI (`doc/crossed_corners.md`) |
 | `make wires2x` | every transistor row again with doubled wire loads, and its table `doc/wires2x.md`; run by hand |
 | `make signoff` | the whole sign-off |
+| `make record`, `make datasheet` | the record of a whole sign-off run with its plots, and `doc/datasheet.md` rebuilt from committed files |
 
 ## Sign-off
 
