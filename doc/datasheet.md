@@ -173,16 +173,17 @@ Nothing analog is drawn, so we estimate the analog area from fin counts. One sit
 | Cell | Fins each | In the lane | Fins | Estimate (um2) |
 |---|---|---|---|---|
 | `clock_buffer` | 57 | 9 | 513 | 1.247 |
-| `divider_tspc` | 47 | 18 | 846 | 2.056 |
+| `divider_tspc` | 48 | 9 | 432 | 1.05 |
 | `serializer_2to1` | 54 | 12 | 648 | 1.575 |
 | `retime_flop` | 44 | 4 | 176 | 0.428 |
 | `retime_latch` | 20 | 1 | 20 | 0.049 |
-| `mux_4to1` | 618 | 3 | 1854 | 4.505 |
+| `mux_4to1` | 692 | 3 | 2076 | 5.045 |
 | `driver_cell` | 1041 | 16 | 16656 | 40.47 |
 | `replica_leg` | 241 and 257 | 2 | 498 | 1.21 |
 | `comparator_strongarm` | 726 | 1 | 726 | 1.764 |
+| `divider_static` | 34 | 9 | 306 | 0.744 |
 
-The parents (`latch_tree` and the others) add 6 fins of their own. The lane holds 21943 fins in all, about 53.3 um2 by this estimate, with two replica legs, the comparator and three phase monitors counted beside `tx_lane`.
+The parents (`latch_tree` and the others) add 6 fins of their own. The lane holds 22057 fins in all, about 53.6 um2 by this estimate, with two replica legs, the comparator and three phase monitors counted beside `tx_lane`.
 
 ## Plots
 
@@ -204,7 +205,7 @@ The eyes are the lane bench's own plots of the run, copied by `make record`. The
 
 ## CPU time
 
-CPU seconds of each bench run, as the bench printed them. The logic and constraints benches run once and appear under tt.
+Seconds of each bench run, as the bench printed them. Command benches (lane, model, driver, zcal, logic, constraints, flow) print the CPU time of their processes. Deck benches print ngspice's analysis time, which is wall-clock time and also counts waiting for a shared core. The benches that take no corner run once and appear under tt.
 
 | Bench | tt | ss | ff | Total |
 |---|---|---|---|---|
