@@ -140,7 +140,7 @@ def test_level_deck_runs_the_four_states(tmp_path, monkeypatch):
     name, text = written_deck(tmp_path, monkeypatch, lambda where: driver.run_levels(where, 48, 54, 4))
     assert name == "levels_post4"
     assert groups_of(text) == {2: 12, 3: 4}
-    assert re.search(r"^\.tran 1p 2100p 0 10p uic$", text, re.M)
+    assert re.search(r"^\.tran 1p 2100p 0 5p uic$", text, re.M)
     assert driver.AC_SWEEP not in text
 
 

@@ -53,9 +53,9 @@ STREAM_EDGE = 10e-12
 SETTLE_CHECK = 100e-12
 SETTLED_VOLTS = 1e-4
 
-# 5 ps gave the same levels within 0.1 mV for twice the time. At 20 ps the pad still moved 0.27 mV
-# in the last 100 ps of a run, which fails the settling check.
-LEVEL_STEP = 10e-12
+# At 10 ps the pad of a held state at ss still moved 0.11 mV in the last 100 ps after the mux
+# rework, and at 20 ps 0.27 mV, which fails the settling check; 5 ps settles.
+LEVEL_STEP = 5e-12
 
 # An isolated bit gave 50.71 to 50.72 ohm in every preset at tt, the figure with FFE off, because
 # every cell then drives the same way. The pad impedance of each preset is therefore read in a run,
