@@ -583,6 +583,14 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   10 ps gave the same levels within 0.1 mV. Fix: the level run uses a 10 ps
   step.
 
+- **Level run unsettled at ss after the mux rework.** With the level run at a
+  10 ps step, the pad of the held isolated_high state at ss moved 0.11 mV in
+  the last 100 ps before its reading (0.33418 V to 0.33407 V) in the whole
+  sign-off run, against the 0.1 mV of the settling check, and the driver bench
+  stopped at ss. The 10 ps step had been checked before the mux output stage
+  was reworked. Fix: the level run is back at a 5 ps step, which settles at
+  ss (swing 0.669 Vppd, return loss 11.54 dB, 329 CPU-s on a loaded machine).
+
 ## Doubled wire loads
 
 - **Mux output edge over 12 ps at ss (open).** Each mux output drives the pin
@@ -625,6 +633,16 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   of 198 uA. The lane has not been rerun with this mux, so its eye, energy and
   CPU time still belong to the earlier one. The mux supply at tt grew by 57 uA,
   about 1.6 fJ/bit against the lane's 0.263 pJ/bit.
+
+- **Timing margin at ss under 10 ps with doubled wires (open).** In the
+  doubled-wire run (`make wires2x`, schematic) the model bench's latch-tree
+  deck gives an s0 setup margin of 3.4 ps at ss, against 12.3 ps at the locked
+  wire loads, so timing_margin misses its 10 ps there. r reaches the s0 retime
+  flop later while ck180, already delayed by the held-on pass gate, moves
+  less. Every other margin of the deck stays above 39 ps. Fix: not made. A
+  longer delay on the s0 flop's clock buys setup from the 119 ps of s0 hold,
+  but it also takes time from the mux's data setup on that stream (5.9 ps at
+  ss with doubled wires), so both must be run together.
 
 ## Impedance calibration
 
