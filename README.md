@@ -42,36 +42,51 @@ jitter.
 | Row | Specification | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors (far end and tap check) | 0 at every corner | 0 | 0 | 0 | lane bench, schematic |
-| PRBS7 bits compared | at least 254 | 361 | 369 | 370 | lane bench, schematic |
-| Far-end eye height (trained preset) | at least 50 mV at ss | 241.1 mV | 226.2 mV | 250.7 mV | lane bench, schematic |
-| Far-end eye width | at least 0.6 UI (stretch) | 0.893 UI | 0.910 UI | 0.896 UI | lane bench, schematic |
-| Energy, latch-tree input to pad | at most 1.1 pJ/bit at tt | 0.263 pJ/bit | 0.239 pJ/bit | 0.300 pJ/bit | lane bench, schematic |
-| Model against transistors, eye height | within 20% | 2.3% | 1.7% | 1.3% | lane bench, model and schematic |
-| Model against transistors, eye width | within 20% | 1.0% | 1.4% | 1.1% | lane bench, model and schematic |
+| PRBS7 bits compared | at least 254 | 329 | 329 | 330 | lane bench, schematic |
+| Far-end eye height (trained preset) | at least 50 mV at ss | 240.8 mV | 224.9 mV | 250.9 mV | lane bench, schematic |
+| Far-end eye width | at least 0.6 UI (stretch) | 0.893 UI | 0.906 UI | 0.897 UI | lane bench, schematic |
+| Energy, latch-tree input to pad | at most 1.1 pJ/bit at tt | 0.265 pJ/bit | 0.242 pJ/bit | 0.304 pJ/bit | lane bench, schematic |
+| Model against transistors, eye height | within 20% | 2.3% | 1.4% | 1.4% | lane bench, model and schematic |
+| Model against transistors, eye width | within 20% | 1.1% | 0.9% | 0.9% | lane bench, model and schematic |
+| Swing into 100 ohm, FFE off | at least 0.36 Vppd at ss | 0.699 Vppd | 0.669 Vppd | | driver bench, schematic |
+| Largest de-emphasis (settled tap-state levels) | at least 5.5 dB at tt | 5.88 dB | 5.86 dB | | driver bench, schematic |
+| Largest de-emphasis step | at most 2.3 dB at tt | 1.91 dB | 1.91 dB | | driver bench, schematic |
+| Differential return loss up to 6.25 GHz, worst preset | at least 10 dB at ss | 11.60 dB | 11.54 dB | | driver bench, schematic |
+| Calibrated Zout, both legs, eight mismatch seeds | 45 to 55 ohm | 49.3 to 50.4 ohm | 48.8 to 49.5 ohm | 49.7 to 50.4 ohm | zcal bench, schematic (logic in Verilator) |
+| Seeds calibrated and measured | at least 8 | 8 | 8 | 8 | zcal bench, schematic |
 | Trim codes zpu, zpd and preset found by the logic | | 48, 54; 0 pre, 4 post | 103, 95; 0 pre, 4 post | 25, 33; 0 pre, 4 post | model bench, logic on the model |
 | Zout of the calibrated legs, Rref swept at ss and ff | 45 to 55 ohm | 49.6 to 50.0 ohm | 49.1 to 50.0 ohm | 49.1 to 51.0 ohm | model bench, model on transistor leg tables |
 | Trim codes spare at either end | at least 8 | 32 | 29 | 25 | model bench, schematic |
 | Largest trim step | at most 2.5% | 1.06% | 0.75% | 1.32% | model bench, schematic |
-| Timing margin, retiming and 16:8 handoff | at least 10 ps | 30.3 ps | 12.5 ps | 25.6 ps | latch-tree deck in the model bench, schematic |
+| Timing margin, retiming and 16:8 handoff | at least 10 ps | 30.1 ps | 12.3 ps | 25.9 ps | latch-tree deck in the model bench, schematic |
 | Wake, idle to first error-free word | at most 100 ns | 8.96 ns | 8.96 ns | 8.96 ns | model bench, model |
 | Bring-up | at most 2000 ns (stretch) | 160.6 ns | 160.6 ns | 160.6 ns | model bench, model |
 | Logic bench failures, cases | 0, at least 5 | 0, 17 | | | logic bench (Verilator, model) |
 | Unknown outputs after reset | 0 | 0 | | | Icarus reset test |
 | Unconstrained endpoints of the logic | 0 | 0 | | | constraints bench (Yosys, OpenSTA) |
+| Setup slack of the routed logic, slow and fast | at least 0 | 59.5 ps, 168.5 ps | | | flow bench, extracted layout (kit's Liberty) |
+| Hold slack of the routed logic, slow and fast | at least 0 | 18.9 ps, 7.6 ps | | | flow bench, extracted layout (kit's Liberty) |
+| Derate, routing violations | at least 5%; 0 | 5%; 0 | | | flow bench |
+| Placed area of the logic | stretch, no limit | 1039 um2 | | | flow bench |
 
-Every figure comes from a whole `signoff run` of this tree (lane CPU time
-1264, 985 and 1352 s at tt, ss and ff, model step included). Rows
-not met yet, and parts not built yet (the zcal bench, the wires2x runs and the
-datasheet), are listed with their reasons in `signoff/pending`; the driver
-rows and the flow rows are met in their own runs (`make driver`, `make flow`)
-but are not yet in CI.
+The driver rows are specified at tt or ss only, so the driver bench runs at
+those two corners. The flow times the kit's own slow and fast Liberty, so its
+rows take no lane corner.
 
-![Far-end eye at ss](doc/img/eye_ss.png)
+Every figure comes from one whole `signoff run` of this tree, made by
+`.ci/run` on a clean clone. The lane took 1070, 881 and 1208 CPU-s at tt, ss
+and ff (model step included) on a machine shared with a second sign-off
+run. With every wire load doubled (`make wires2x`, `doc/wires2x.md`) every
+row still holds except timing_margin at ss, which falls to 3.4 ps (s0 retime
+flop setup). That miss and the other open items are listed in
+`signoff/pending`.
 
-The eye above is the lane at ss on the codes and preset that the logic found
-(`make lane CORNER=ss` on this tree, plotted by `tools/tura/plot_eye.py`).
-`doc/img/eye_tt.png` is an earlier tt run with hand-set codes, kept for
-comparison.
+![Far-end eye at ss](doc/img/signoff/eye_ss.png)
+
+The eye above is the lane at ss on the codes and preset that the logic found,
+from the same whole run (copied by `make record`; the tt and ff eyes are
+beside it in `doc/img/signoff/`). `doc/datasheet.md` holds every row at every
+corner, the ports and registers, the area and each bench's CPU time.
 
 ## Blocks
 
@@ -158,6 +173,17 @@ the last whole run (`WIRES1X=path/report.json` picks another). The limits stay
 as they are. A figure missing from either run makes the step fail unless its
 row is pending in that run. The step costs as much as the whole sign-off, so
 it is run by hand when the designs are final and is not part of CI.
+
+`make datasheet` rebuilds `doc/datasheet.md` from committed files only: the
+record of a whole sign-off run (`doc/runs/signoff.json`), the model's
+calibration trace and margin scan (`doc/runs/training.json`),
+`doc/wires2x.csv`, the RTL for the port and register tables, and `spice/*.sp`
+for the fin count behind the analog area estimate. After a whole
+`make signoff`, `make record` writes the record, copies each corner's lane eye
+into `doc/img/signoff/`, reruns the model in its scan mode on the run's
+parameters for the training and margin-scan plots, and rebuilds the
+datasheet. A unit test fails when the committed datasheet differs from a
+rebuild, so they are committed together.
 
 ## Repository
 

@@ -11,10 +11,10 @@ The results come from one whole sign-off run, summarised in `doc/runs/signoff.js
 | Item | Value |
 |---|---|
 | Date of the run | 2026-12-20 |
-| Commit | `33bdb02a3da62a8c5ac773e207ac36a05b1193db` |
-| Verdict | OPEN |
+| Commit | `3b0acfff795af6c63f17aad504666d2db28b5b5f` |
+| Verdict | PASS |
 | Sign-off tool version | 1.6c |
-| CPU time of the bench runs | 8609 s |
+| CPU time of the bench runs | 11414 s |
 
 The lane on the schematic compares a few hundred PRBS7 bits at each corner, so a count of zero errors is a count of bits and not an error rate. The model has no noise or jitter, so its eye and margins are estimates.
 
@@ -80,24 +80,24 @@ Each row gives its figure at every corner. A figure in parentheses comes from a 
 | Row | Limit | tt | ss | ff | Status | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors through the channel at typical (transistors) (`prbs7_tt`) | at most 0 bits | 0 | (0) | (0) | met | schematic | `lane` |
-| PRBS7 bits compared at typical (transistors) (`prbs7_bits_tt`) | at least 254 bits | 361 | (369) | (370) | met | schematic | `lane` |
+| PRBS7 bits compared at typical (transistors) (`prbs7_bits_tt`) | at least 254 bits | 329 | (329) | (330) | met | schematic | `lane` |
 | PRBS7 errors through the channel at every corner (transistors) (`prbs7`) | at most 0 bits | 0 | 0 | 0 | met | schematic | `lane` |
-| PRBS7 bits compared at every corner (transistors) (`prbs7_bits`) | at least 254 bits | 361 | 369 | 370 | met | schematic | `lane` |
-| Far-end differential eye height, trained preset (transistors) (`eye_height_ss`) | at least 50 mV | (241.1) | 226.2 | (250.7) | met | schematic | `lane` |
-| Far-end eye width, trained preset (transistors) (`eye_width`) | at least 0.6 UI (stretch) | 0.893 | 0.91 | 0.896 | met (stretch) | schematic | `lane` |
-| Energy from latch-tree input to pad, with dividers and clock buffers (transistors) (`energy_tt`) | at most 1.1 pJ/bit | 0.2628 | (0.2389) | (0.2995) | met | schematic | `lane` |
-| Model against transistors: far-end eye height error (`model_eye_height`) | at most 20 % | 2.27 | 1.74 | 1.3 | met | model against schematic | `lane` |
-| Model against transistors: far-end eye width error (`model_eye_width`) | at most 20 % | 1.01 | 1.35 | 1.07 | met | model against schematic | `lane` |
-| Low-frequency swing into 100 ohm, FFE off (transistors) (`swing_ss`) | at least 0.36 Vppd | not run | not run | not run | not run | schematic | `driver` |
-| Largest post-cursor de-emphasis (transistors) (`deemphasis_max`) | at least 5.5 dB | not run | not run | not run | not run | schematic | `driver` |
-| Largest step between adjacent de-emphasis settings from 0 dB (transistors) (`deemphasis_step`) | at most 2.3 dB | not run | not run | not run | not run | schematic | `driver` |
-| Differential return loss, worst up to 6.25 GHz (transistors) (`return_loss_ss`) | at least 10 dB | not run | not run | not run | not run | schematic | `driver` |
-| Calibrated single-ended output impedance, pull-up and pull-down, every seed (transistors) (`zout`) | 45 to 55 ohm | not run | not run | not run | not run | schematic | `zcal` |
-| Fixed mismatch seeds calibrated and measured (`zout_seeds`) | at least 8 seeds | not run | not run | not run | not run | schematic | `zcal` |
+| PRBS7 bits compared at every corner (transistors) (`prbs7_bits`) | at least 254 bits | 329 | 329 | 330 | met | schematic | `lane` |
+| Far-end differential eye height, trained preset (transistors) (`eye_height_ss`) | at least 50 mV | (240.8) | 224.9 | (250.9) | met | schematic | `lane` |
+| Far-end eye width, trained preset (transistors) (`eye_width`) | at least 0.6 UI (stretch) | 0.893 | 0.906 | 0.897 | met (stretch) | schematic | `lane` |
+| Energy from latch-tree input to pad, with dividers and clock buffers (transistors) (`energy_tt`) | at most 1.1 pJ/bit | 0.2652 | (0.2418) | (0.3037) | met | schematic | `lane` |
+| Model against transistors: far-end eye height error (`model_eye_height`) | at most 20 % | 2.25 | 1.39 | 1.43 | met | model against schematic | `lane` |
+| Model against transistors: far-end eye width error (`model_eye_width`) | at most 20 % | 1.06 | 0.89 | 0.91 | met | model against schematic | `lane` |
+| Low-frequency swing into 100 ohm, FFE off (transistors) (`swing_ss`) | at least 0.36 Vppd | (0.699) | 0.6691 | not run | met | schematic | `driver` |
+| Largest post-cursor de-emphasis (transistors) (`deemphasis_max`) | at least 5.5 dB | 5.881 | (5.86) | not run | met | schematic | `driver` |
+| Largest step between adjacent de-emphasis settings from 0 dB (transistors) (`deemphasis_step`) | at most 2.3 dB | 1.913 | (1.909) | not run | met | schematic | `driver` |
+| Differential return loss, worst up to 6.25 GHz (transistors) (`return_loss_ss`) | at least 10 dB | (11.6) | 11.54 | not run | met | schematic | `driver` |
+| Calibrated single-ended output impedance, pull-up and pull-down, every seed (transistors) (`zout`) | 45 to 55 ohm | 49.27 to 50.41 | 48.75 to 49.47 | 49.72 to 50.37 | met | schematic | `zcal` |
+| Fixed mismatch seeds calibrated and measured (`zout_seeds`) | at least 8 seeds | 8 | 8 | 8 | met | schematic | `zcal` |
 | Calibrated output impedance that the logic finds on the model (`zout_model`) | 45 to 55 ohm | 49.6 to 50.04 | 49.14 to 49.98 | 49.12 to 50.99 | met | model | `model` |
 | Codes between the 800 ohm code and either end, both legs, rspread 0.85 to 1.15 (transistor sweep) (`trim_spare`) | at least 8 codes | 32 | 29 | 25 | met | schematic | `model` |
 | Largest change of a leg for one code step within the range used (transistor sweep) (`trim_step`) | at most 2.5 % | 1.059 | 0.7537 | 1.316 | met | schematic | `model` |
-| Worst setup or hold margin of the retiming elements and the 16:8 handoff (transistor runs) (`timing_margin`) | at least 10 ps | 30.29 | 12.54 | 25.56 | met | schematic | `model` |
+| Worst setup or hold margin of the retiming elements and the 16:8 handoff (transistor runs) (`timing_margin`) | at least 10 ps | 30.11 | 12.32 | 25.89 | met | schematic | `model` |
 | Idle to first error-free word, codes kept (model) (`wake`) | at most 100 ns | 8.96 | 8.96 | 8.96 | met | model | `model` |
 | Cold bring-up to first error-free word (model) (`bringup`) | at most 2000 ns (stretch) | 160.6 | 160.6 | 160.6 | met (stretch) | model | `model` |
 
@@ -107,14 +107,14 @@ The project holds the mux, the tap alignment and the latch-tree start-up to rows
 
 | Row | Limit | tt | ss | ff | Status | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| Shortest mux slot, PRBS7 and isolated ones and zeros, three muxes on real loads (transistors) (`mux_slot_min`) | at least 36 ps | 39.59 | 39.36 | 39.66 | met | schematic | `blk_mux` |
-| Longest mux slot, PRBS7 and isolated ones and zeros, three muxes on real loads (transistors) (`mux_slot_max`) | at most 44 ps | 40.43 | 40.61 | 40.37 | met | schematic | `blk_mux` |
-| Slowest 20-80% edge of any mux node or output (transistors) (`mux_edge`) | at most 12 ps | 8.557 | 11.66 | 6.863 | met | schematic | `blk_mux` |
-| Largest q to qb skew of the three muxes (transistors) (`mux_skew`) | at most 3 ps | 0.211 | 0.171 | 0.182 | met | schematic | `blk_mux` |
-| Longest delay from the bench phase to a mux output crossing (transistors) (`mux_delay`) | at most 50 ps | 34.25 | 44.42 | 27.74 | met | schematic | `blk_mux` |
-| Worst departure of the pre, main and post taps from one UI apart at the pad (transistors) (`tap_spacing`) | at most 3 ps | 1.064 | 1.165 | 0.897 | met | schematic | `blk_taps` |
 | Stream bits out of order after start-up, worst of the 16 forced start states of the dividers and the 32:16 stage (transistors) (`startup_order_errors`) | at most 0 bits | 0 | 0 | 0 | met | schematic | `blk_latch_tree_startup` |
 | Latest less earliest first ordered stream bit over the 16 forced start states, from the first ck0 edge (transistors) (`startup_spread`) | at most 32 UI | 27 | 27 | 27 | met | schematic | `blk_latch_tree_startup` |
+| Shortest mux slot, PRBS7 and isolated ones and zeros, three muxes on real loads (transistors) (`mux_slot_min`) | at least 36 ps | 39.34 | 38.83 | 39.49 | met | schematic | `blk_mux` |
+| Longest mux slot, PRBS7 and isolated ones and zeros, three muxes on real loads (transistors) (`mux_slot_max`) | at most 44 ps | 40.65 | 41.14 | 40.5 | met | schematic | `blk_mux` |
+| Slowest 20-80% edge of any mux node or output (transistors) (`mux_edge`) | at most 12 ps | 8.315 | 10.96 | 7.029 | met | schematic | `blk_mux` |
+| Largest q to qb skew of the three muxes (transistors) (`mux_skew`) | at most 3 ps | 0.506 | 0.915 | 0.372 | met | schematic | `blk_mux` |
+| Longest delay from the bench phase to a mux output crossing (transistors) (`mux_delay`) | at most 50 ps | 34.45 | 44.61 | 27.93 | met | schematic | `blk_mux` |
+| Worst departure of the pre, main and post taps from one UI apart at the pad (transistors) (`tap_spacing`) | at most 3 ps | 1.126 | 1.235 | 0.954 | met | schematic | `blk_taps` |
 
 ### Logic and layout
 
@@ -125,34 +125,96 @@ These benches run once, because no corner of the lane bears on them. The flow ti
 | Failed checks in the logic bench, non-converging calibration included (`logic_failures`) | at most 0 checks | 0 | met | RTL on the model | `logic` |
 | Scenarios run by the logic bench (`logic_cases`) | at least 5 cases | 17 | met | RTL on the model | `logic` |
 | Outputs unknown after reset (Icarus) (`reset_unknowns`) | at most 0 outputs | 0 | met | RTL | `logic` |
-| Worst setup slack, slow and fast (`flow_setup`) | at least 0 ps | not run | not run | extracted layout | `flow` |
-| Worst hold slack, slow and fast (`flow_hold`) | at least 0 ps | not run | not run | extracted layout | `flow` |
-| On-chip variation derate applied, early and late (`flow_derate`) | at least 5 % | not run | not run | extracted layout | `flow` |
-| Violations after detailed routing (`flow_route`) | at most 0 violations | not run | not run | routed layout | `flow` |
+| Worst setup slack, slow and fast (`flow_setup`) | at least 0 ps | 59.53 | met | extracted layout | `flow` |
+| Worst hold slack, slow and fast (`flow_hold`) | at least 0 ps | 7.62 | met | extracted layout | `flow` |
+| On-chip variation derate applied, early and late (`flow_derate`) | at least 5 % | 5 | met | extracted layout | `flow` |
+| Violations after detailed routing (`flow_route`) | at most 0 violations | 0 | met | routed layout | `flow` |
 | Timing endpoints of the logic with no constraint (`constraints_unconstrained`) | at most 0 endpoints | 0 | met | synthesised netlist | `constraints` |
-| Placed area of the logic and the 32:16 stage (`logic_area`) | no limit, um2 (stretch) | not run | not run | placed layout | `flow` |
-
-### Rows not met in this run
-
-A row is not run when its bench is not part of the sign-off configuration yet.
-
-| Row | Status | Reason |
-|---|---|---|
-| `swing_ss` | not run | the driver bench (benches/driver, make driver) is built and met this row at ss in its own run (0.668 Vppd, schematic, codes from the model), but it is not yet a bench of signoff/tura.toml: with its fault it adds about 30 CPU-minutes, which would take CI past its 30 minutes |
-| `deemphasis_max` | not run | as swing_ss: 5.88 dB at tt in make driver (settled tap-state levels, 5.19 dB at the bit centre), not yet in CI |
-| `deemphasis_step` | not run | as swing_ss: 1.91 dB at tt in make driver, not yet in CI |
-| `return_loss_ss` | not run | as swing_ss: 11.5 dB at ss in make driver (worst preset pre 2, post 4), not yet in CI |
-| `zout` | not run | the zcal bench is not built; replica_leg and comparator_strongarm are built and their block benches run at every corner |
-| `zout_seeds` | not run | the zcal bench is not built |
-| `flow_setup` | not run | the flow bench (flow/flow.py, make flow) is built and met this row in its own run (extracted layout: setup slack 26.2 ps slow, 156.8 ps fast; hold 19.5 ps slow, 13.5 ps fast; 5% derate; 0 routing violations), but it takes 26 minutes (2532 CPU-s, most of it detailed routing), which would take CI past its 30 minutes, so it is not yet a bench of signoff/tura.toml |
-| `flow_hold` | not run | as flow_setup: met in the flow's own run (13.5 ps at fast), not yet in CI |
-| `flow_derate` | not run | as flow_setup: 5% early and late in the flow's own run, not yet in CI |
-| `flow_route` | not run | as flow_setup: 0 violations in the flow's own run, not yet in CI |
-| `logic_area` | not run | there is no [[bench]] named flow yet |
+| Placed area of the logic and the 32:16 stage (`logic_area`) | no limit, um2 (stretch) | 1039 | met (stretch) | placed layout | `flow` |
 
 ## Doubled wire loads
 
-The rerun of every transistor row with each local net at 0.30 fF (`make wires2x`): not run. How each margin moves with doubled wire loads is therefore not known yet.
+`make wires2x` reran every transistor row with each local net at twice its estimated load. The margin is the distance from the limit, positive when the row is met.
+
+| Row | Corner | Margin at 1x | Margin at 2x | Change | At 2x |
+|---|---|---|---|---|---|
+| `prbs7_tt` | tt | 0 bits | 0 bits | 0 bits | met |
+| `prbs7_bits_tt` | tt | 75 bits | 59 bits | -16 bits | met |
+| `prbs7` | tt | 0 bits | 0 bits | 0 bits | met |
+| `prbs7` | ss | 0 bits | 0 bits | 0 bits | met |
+| `prbs7` | ff | 0 bits | 0 bits | 0 bits | met |
+| `prbs7_bits` | tt | 75 bits | 59 bits | -16 bits | met |
+| `prbs7_bits` | ss | 75 bits | 59 bits | -16 bits | met |
+| `prbs7_bits` | ff | 76 bits | 76 bits | 0 bits | met |
+| `eye_height_ss` | ss | 174.9 mV | 157.6 mV | -17.31 mV | met |
+| `eye_width` | tt | 0.293 UI | 0.299 UI | 0.006 UI | met |
+| `eye_width` | ss | 0.306 UI | 0.289 UI | -0.017 UI | met |
+| `eye_width` | ff | 0.297 UI | 0.297 UI | 0 UI | met |
+| `energy_tt` | tt | 0.8348 pJ/bit | 0.8257 pJ/bit | -0.0091 pJ/bit | met |
+| `model_eye_height` | tt | 17.75 % | 17.4 % | -0.35 % | met |
+| `model_eye_height` | ss | 18.61 % | 13.91 % | -4.7 % | met |
+| `model_eye_height` | ff | 18.57 % | 18.36 % | -0.21 % | met |
+| `model_eye_width` | tt | 18.94 % | 19.67 % | 0.73 % | met |
+| `model_eye_width` | ss | 19.11 % | 19.1 % | -0.01 % | met |
+| `model_eye_width` | ff | 19.09 % | 19.03 % | -0.06 % | met |
+| `swing_ss` | ss | 0.3091 Vppd | 0.3111 Vppd | 0.002 Vppd | met |
+| `deemphasis_max` | tt | 0.381 dB | 0.381 dB | 0 dB | met |
+| `deemphasis_step` | tt | 0.387 dB | 0.387 dB | 0 dB | met |
+| `return_loss_ss` | ss | 1.535 dB | 1.419 dB | -0.116 dB | met |
+| `zout` | tt | 4.27 ohm | 4.27 ohm | 0 ohm | met |
+| `zout` | ss | 3.754 ohm | 3.754 ohm | 0 ohm | met |
+| `zout` | ff | 4.635 ohm | 4.635 ohm | 0 ohm | met |
+| `zout_seeds` | tt | 0 seeds | 0 seeds | 0 seeds | met |
+| `zout_seeds` | ss | 0 seeds | 0 seeds | 0 seeds | met |
+| `zout_seeds` | ff | 0 seeds | 0 seeds | 0 seeds | met |
+| `zout_model` | tt | 4.6 ohm | 4.6 ohm | 0 ohm | met |
+| `zout_model` | ss | 4.143 ohm | 4.143 ohm | 0 ohm | met |
+| `zout_model` | ff | 4.007 ohm | 4.007 ohm | 0 ohm | met |
+| `trim_spare` | tt | 24 codes | 24 codes | 0 codes | met |
+| `trim_spare` | ss | 21 codes | 21 codes | 0 codes | met |
+| `trim_spare` | ff | 17 codes | 17 codes | 0 codes | met |
+| `trim_step` | tt | 1.441 % | 1.441 % | 0 % | met |
+| `trim_step` | ss | 1.746 % | 1.746 % | -3e-06 % | met |
+| `trim_step` | ff | 1.184 % | 1.184 % | -8e-05 % | met |
+| `timing_margin` | tt | 20.11 ps | 14.08 ps | -6.035 ps | met |
+| `timing_margin` | ss | 2.317 ps | -6.553 ps | -8.87 ps | missed |
+| `timing_margin` | ff | 15.89 ps | 18.27 ps | 2.383 ps | met |
+| `wake` | tt | 91.04 ns | 91.04 ns | 0 ns | met |
+| `wake` | ss | 91.04 ns | 91.04 ns | 0 ns | met |
+| `wake` | ff | 91.04 ns | 91.04 ns | 0 ns | met |
+| `bringup` | tt | 1839 ns | 1839 ns | 0 ns | met |
+| `bringup` | ss | 1839 ns | 1839 ns | 0 ns | met |
+| `bringup` | ff | 1839 ns | 1839 ns | 0 ns | met |
+| `startup_order_errors` | tt | 0 bits | 0 bits | 0 bits | met |
+| `startup_order_errors` | ss | 0 bits | 0 bits | 0 bits | met |
+| `startup_order_errors` | ff | 0 bits | 0 bits | 0 bits | met |
+| `startup_spread` | tt | 5 UI | 5 UI | 0 UI | met |
+| `startup_spread` | ss | 5 UI | 5 UI | 0 UI | met |
+| `startup_spread` | ff | 5 UI | 5 UI | 0 UI | met |
+| `mux_slot_min` | tt | 3.336 ps | 3.342 ps | 0.006 ps | met |
+| `mux_slot_min` | ss | 2.825 ps | 2.604 ps | -0.221 ps | met |
+| `mux_slot_min` | ff | 3.486 ps | 3.527 ps | 0.041 ps | met |
+| `mux_slot_max` | tt | 3.355 ps | 3.361 ps | 0.006 ps | met |
+| `mux_slot_max` | ss | 2.856 ps | 2.638 ps | -0.218 ps | met |
+| `mux_slot_max` | ff | 3.502 ps | 3.55 ps | 0.048 ps | met |
+| `mux_edge` | tt | 3.685 ps | 3.211 ps | -0.474 ps | met |
+| `mux_edge` | ss | 1.042 ps | 0.41 ps | -0.632 ps | met |
+| `mux_edge` | ff | 4.971 ps | 4.892 ps | -0.079 ps | met |
+| `mux_skew` | tt | 2.494 ps | 2.508 ps | 0.014 ps | met |
+| `mux_skew` | ss | 2.085 ps | 2.009 ps | -0.076 ps | met |
+| `mux_skew` | ff | 2.628 ps | 2.683 ps | 0.055 ps | met |
+| `mux_delay` | tt | 15.55 ps | 13 ps | -2.546 ps | met |
+| `mux_delay` | ss | 5.389 ps | 1.728 ps | -3.661 ps | met |
+| `mux_delay` | ff | 22.07 ps | 20.31 ps | -1.765 ps | met |
+| `tap_spacing` | tt | 1.874 ps | 1.83 ps | -0.044 ps | met |
+| `tap_spacing` | ss | 1.765 ps | 1.699 ps | -0.066 ps | met |
+| `tap_spacing` | ff | 2.046 ps | 1.953 ps | -0.093 ps | met |
+
+These rows were not rerun, because no wire load bears on them:
+
+- `logic_failures`, `logic_cases`, `reset_unknowns` (the RTL and its real-number models take no process, supply or temperature)
+- `flow_setup`, `flow_hold`, `flow_derate`, `flow_route`, `logic_area` (the script times the kit's own slow and fast Liberty, each in its own session; no lane corner bears on the standard cells)
+- `constraints_unconstrained` (the SDC is checked once on the netlist, and no corner changes which endpoints it constrains)
 
 ## Calibration and preset on the model
 
@@ -160,13 +222,13 @@ The logic calibrates and trains on the real-number model with the parameters tha
 
 | Corner | Trim, zpd, zpu | Preset | Bring-up (ns) | Eye height (mV) | Eye width (UI) | Width above 50 mV (UI) | Noise, jitter (rms) |
 |---|---|---|---|---|---|---|---|
-| tt | 63, 54, 48 | 0 pre, 4 post | 160.6 | 235.6 | 0.902 | 0.7788 | 0 mV, 0 ps |
-| ss | 64, 95, 103 | 0 pre, 4 post | 160.6 | 222.2 | 0.8973 | 0.7616 | 0 mV, 0 ps |
-| ff | 63, 33, 25 | 0 pre, 4 post | 160.6 | 247.4 | 0.9058 | 0.7896 | 0 mV, 0 ps |
+| tt | 63, 54, 48 | 0 pre, 4 post | 160.6 | 235.4 | 0.9025 | 0.7789 | 0 mV, 0 ps |
+| ss | 64, 95, 103 | 0 pre, 4 post | 160.6 | 221.9 | 0.8978 | 0.7616 | 0 mV, 0 ps |
+| ff | 63, 33, 25 | 0 pre, 4 post | 160.6 | 247.3 | 0.9053 | 0.789 | 0 mV, 0 ps |
 
 ## Area
 
-Core area of the routed logic from the flow: not run in this record.
+The routed logic takes 1039 um2 of core area in the kit's stock OpenROAD flow.
 
 Nothing analog is drawn, so we estimate the analog area from fin counts. One site of the kit's 7.5-track cell library (0.054 by 0.27 um in its LEF) holds one gate over three N and three P fins, so we take 2430 nm2 a fin. The fins are counted from the subcircuits under `spice/`. The estimate leaves out resistors, capacitors, wells, diffusion breaks and routing, so it is a lower bound. A small gate with its own diffusion breaks takes up to three times as much (the kit's INVx1 is three sites for six fins).
 
@@ -209,15 +271,18 @@ Seconds of each bench run, as the bench printed them. Command benches (lane, mod
 
 | Bench | tt | ss | ff | Total |
 |---|---|---|---|---|
-| `blk_latch_tree_startup` | 783.1 | 638.9 | 990.4 | 2412.4 |
-| `blk_mux` | 174.3 | 166.7 | 153.4 | 494.4 |
-| `blk_taps` | 122.9 | 110.9 | 138.9 | 372.7 |
-| `constraints` | 14.9 | not run | not run | 14.9 |
-| `lane` | 1263.9 | 985.3 | 1352.0 | 3601.2 |
-| `logic` | 67.8 | not run | not run | 67.8 |
-| `model` | 589.3 | 487.4 | 568.5 | 1645.2 |
+| `blk_latch_tree_startup` | 701.2 | 610.6 | 798.9 | 2110.7 |
+| `blk_mux` | 188.7 | 175.5 | 176.5 | 540.7 |
+| `blk_taps` | 147.1 | 128.6 | 137.8 | 413.5 |
+| `constraints` | 14.6 | not run | not run | 14.6 |
+| `driver` | 359.3 | 340.3 | not run | 699.6 |
+| `flow` | 1623.8 | not run | not run | 1623.8 |
+| `lane` | 1069.7 | 880.8 | 1207.8 | 3158.3 |
+| `logic` | 66.7 | not run | not run | 66.7 |
+| `model` | 569.3 | 496.4 | 603.5 | 1669.2 |
+| `zcal` | 362.6 | 369.8 | 384.4 | 1116.8 |
 
-The model's scan runs for the plots took 1.6 s at tt, 1.2 s at ss, 1.1 s at ff.
+The model's scan runs for the plots took 1.9 s at tt, 1.6 s at ss, 1.2 s at ff.
 
 Stand-ins that the benches reported:
 
