@@ -75,7 +75,11 @@ def library_files(run, environment):
 
 
 def figures(timing):
-    """Each corner's slacks and derates, then the worst of all corners."""
+    """Each corner's slacks, derates and handoff margins, then the worst of all corners."""
+    margins = {result["handoff_margin_ps"] for result in timing}
+    if len(margins) != 1:
+        raise ReportError(f"the corners read different handoff margins {sorted(margins)}")
+    margin = margins.pop()
     found = []
     for result in timing:
         corner = result["corner"]
@@ -83,10 +87,17 @@ def figures(timing):
             found.append((f"{name}_{corner}_ps", result[f"{name}_ps"]))
         for side in ("late", "early"):
             found.append((f"{side}_derate_{corner}_pct", result[f"{side}_derate_pct"]))
+        for kind in ("setup", "hold"):
+            slack = result[f"handoff_{kind}_slack_ps"]
+            found.append((f"handoff_{kind}_slack_{corner}_ps", slack))
+            found.append((f"handoff_{kind}_margin_{corner}_ps", slack + margin))
     found.append(("setup_slack_ps", min(result["setup_slack_ps"] for result in timing)))
     found.append(("hold_slack_ps", min(result["hold_slack_ps"] for result in timing)))
     found.append(("derate_pct", min(min(result["late_derate_pct"], result["early_derate_pct"])
                                     for result in timing)))
+    for kind in ("setup", "hold"):
+        worst = min(result[f"handoff_{kind}_slack_ps"] for result in timing)
+        found.append((f"handoff_{kind}_margin_ps", worst + margin))
     found.append(("core_area_um2", timing[0]["core_area_um2"]))
     return found
 
@@ -152,7 +163,11 @@ def main():
     except ReportError as error:
         fail(f"{metrics}: {error}")
 
-    for name, value in figures(timing):
+    try:
+        found = figures(timing)
+    except ReportError as error:
+        fail(str(error))
+    for name, value in found:
         print(f"{name} = {value:.2f}")
     print(f"route_violations = {violations}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

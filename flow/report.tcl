@@ -14,6 +14,7 @@ set block [ord::get_db_block]
 set core [$block getCoreArea]
 set dbu [$block getDbUnitsPerMicron]
 puts [format "core area um2: %.2f" [expr {double([$core dx]) * [$core dy] / $dbu / $dbu}]]
+puts "handoff margin ps: $::handoff_margin"
 
 # Ends of the worst path of each kind; pins outlive the search, path objects do not
 proc worst_ends {kind} {
@@ -38,6 +39,13 @@ puts "==== setup worst"
 report_between max $setup_ends
 puts "==== hold worst"
 report_between min $hold_ends
+
+# Handoff to the latch tree, derated
+puts "==== handoff setup"
+report_checks -path_delay max -format full_clock_expanded -digits 6 -to [get_ports {data_o[*]}]
+puts "==== handoff hold"
+report_checks -path_delay min -format full_clock_expanded -digits 6 -to [get_ports {data_o[*]}]
+
 unset_timing_derate
 puts "==== setup underated"
 report_between max $setup_ends

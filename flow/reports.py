@@ -15,9 +15,14 @@ PIN_LINE = re.compile(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+[\^v]\s+\S+\s+\(.+\)\s
 TIME_UNIT = re.compile(r"^\s*time 1(\w+)\s*$", re.MULTILINE)
 CORNER = re.compile(r"^corner: (\S+)\s*$", re.MULTILINE)
 CORE_AREA = re.compile(r"^core area um2: (\d+(?:\.\d+)?)\s*$", re.MULTILINE)
+HANDOFF_MARGIN = re.compile(r"^handoff margin ps: (-?\d+(?:\.\d+)?)\s*$", re.MULTILINE)
+ENDPOINT = re.compile(r"^Endpoint: (\S+) \((.+)\)\s*$", re.MULTILINE)
+CLOCK_EDGE = re.compile(r"^\s*-?\d+\.\d+\s+-?\d+\.\d+\s+clock (\S+) \((rise|fall) edge\)\s*$",
+                        re.MULTILINE)
+HANDOFF_PORT = re.compile(r"data_o\[\d+\]")
 
-TIMING_SECTIONS = ("setup", "hold", "setup worst", "hold worst", "setup underated", "hold underated",
-                   "end")
+TIMING_SECTIONS = ("setup", "hold", "setup worst", "hold worst", "handoff setup", "handoff hold",
+                   "setup underated", "hold underated", "end")
 
 
 def sections(text, names):
@@ -58,6 +63,30 @@ def worst_slack(parts, kind, path_type):
     return worst
 
 
+def handoff_slack(parts, kind, path_type):
+    """Worst slack of the paths into data_o, launched on the rising and captured on the falling edge of c1."""
+    body = parts[f"handoff {kind}"]
+    slacks = path_slacks(body, path_type)
+    paths = body.split("Startpoint:")[1:]
+    if len(paths) != len(slacks):
+        raise ReportError(f"handoff {kind} section holds {len(slacks)} slacks for {len(paths)} paths")
+    for text in paths:
+        ends = ENDPOINT.findall(text)
+        if (len(ends) != 1 or not HANDOFF_PORT.fullmatch(ends[0][0])
+                or ends[0][1] != "output port clocked by c1"):
+            raise ReportError(f"handoff {kind} path ends at {ends}, expected a data_o port on c1")
+        launch, _, capture = text.partition("data arrival time")
+        edges = CLOCK_EDGE.findall(launch)[:1] + CLOCK_EDGE.findall(capture)[:1]
+        if edges != [("c1", "rise"), ("c1", "fall")]:
+            raise ReportError(f"handoff {kind} path clocked {edges}, expected c1 rise to c1 fall")
+    worst = min(slacks)
+
+    # The data_o paths belong to a group, so none can be worse than the worst of the groups
+    if worst < worst_slack(parts, kind, path_type) - 0.01:
+        raise ReportError(f"handoff {kind} slack {worst} is worse than the worst of every group")
+    return worst
+
+
 def arrival_delay(body):
     """Cell and net delays of a section's one path up to its data arrival, without edges or external delays."""
     if body.count("Startpoint:") != 1:
@@ -73,7 +102,7 @@ def arrival_delay(body):
 
 
 def corner_timing(text):
-    """Corner, setup and hold slack (ps), derates (%) and core area from one corner's report."""
+    """Corner, slacks (ps), derates (%), core area and the SDC's handoff margin from one corner's report."""
     head, parts = sections(text, TIMING_SECTIONS)
     corners = CORNER.findall(head)
     if len(corners) != 1:
@@ -84,6 +113,9 @@ def corner_timing(text):
     areas = CORE_AREA.findall(head)
     if len(areas) != 1:
         raise ReportError("the report gives no core area")
+    margins = HANDOFF_MARGIN.findall(head)
+    if len(margins) != 1:
+        raise ReportError("the report gives no single handoff margin")
 
     late = arrival_delay(parts["setup worst"]) / arrival_delay(parts["setup underated"])
     early = arrival_delay(parts["hold worst"]) / arrival_delay(parts["hold underated"])
@@ -94,6 +126,9 @@ def corner_timing(text):
         "late_derate_pct": (late - 1) * 100,
         "early_derate_pct": (1 - early) * 100,
         "core_area_um2": float(areas[0]),
+        "handoff_setup_slack_ps": handoff_slack(parts, "setup", "max"),
+        "handoff_hold_slack_ps": handoff_slack(parts, "hold", "min"),
+        "handoff_margin_ps": float(margins[0]),
     }
 
 

@@ -51,9 +51,42 @@ def path(kind, slack, delays, external=0.0):
     return "\n".join(lines) + "\n"
 
 
+def handoff_path(kind, slack, port="data_o[7]", launch="rise", capture="fall"):
+    """A path from the 32:16 stage to a data_o port, launched at 0 and captured on the falling edge
+    320 ps later (setup) or 320 ps earlier (hold), with the SDC's 70.8 and -0.5 ps output delays."""
+    verdict = "MET" if slack >= 0 else "VIOLATED"
+    edge = 320.0 if kind == "max" else -320.0
+    required = edge - 70.8 if kind == "max" else edge + 0.5
+    arrival = required - slack if kind == "max" else required + slack
+    lines = [
+        "Startpoint: u_ser/data_q[7] (rising edge-triggered flip-flop clocked by c1)",
+        f"Endpoint: {port} (output port clocked by c1)",
+        "Path Group: c1",
+        f"Path Type: {kind}",
+        "",
+        "  Delay    Time   Description",
+        "---------------------------------------------------------",
+        f"   0.000    0.000   clock c1 ({launch} edge)",
+        "  48.800   48.800   clock network delay (propagated)",
+        f" {arrival - 48.8:.3f} {arrival:.3f} ^ u_ser/data_q[7]/QN (DFFHQNx1_ASAP7_75t_SL)",
+        f"          {arrival:.3f}   data arrival time",
+        "",
+        f" {edge:.3f} {edge:.3f}   clock c1 ({capture} edge)",
+        f"   0.000 {edge:.3f}   clock network delay (ideal)",
+        f" {required - edge:.3f} {required:.3f}   output external delay",
+        f"          {required:.3f}   data required time",
+        "---------------------------------------------------------",
+        f"          {slack:.3f}   slack ({verdict})",
+        "",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def report(corner="slow", setup=-12.5, hold=8.25, late=1.05, early=0.95, unit="ps", area=612.3,
-           external=0.0, other_setup=40.0, other_hold=30.0):
-    """One corner's report: two groups a kind, the worst path alone, then that path underated."""
+           external=0.0, other_setup=40.0, other_hold=30.0, handoff_setup=96.25, handoff_hold=425.5,
+           margin="10"):
+    """One corner's report: two groups a kind, the worst path alone, the handoff, then the worst
+    path underated."""
     base = [40.0, 25.5, 34.5]
     setup_path = path("max", setup, [delay * late for delay in base], external)
     hold_path = path("min", hold, [delay * early for delay in base], external)
@@ -61,10 +94,13 @@ def report(corner="slow", setup=-12.5, hold=8.25, late=1.05, early=0.95, unit="p
         f"corner: {corner}\n",
         UNITS.replace("1ps", f"1{unit}"),
         f"core area um2: {area}\n",
+        f"handoff margin ps: {margin}\n",
         "==== setup\n", path("max", other_setup, base), setup_path,
         "==== hold\n", hold_path, path("min", other_hold, base),
         "==== setup worst\n", setup_path,
         "==== hold worst\n", hold_path,
+        "==== handoff setup\n", handoff_path("max", handoff_setup),
+        "==== handoff hold\n", handoff_path("min", handoff_hold),
         "==== setup underated\n", path("max", setup + 5, base, external),
         "==== hold underated\n", path("min", hold + 5, base, external),
         "==== end\n",
@@ -79,6 +115,9 @@ def test_known_report():
     assert result["late_derate_pct"] == pytest.approx(5.0, abs=0.01)
     assert result["early_derate_pct"] == pytest.approx(5.0, abs=0.01)
     assert result["core_area_um2"] == pytest.approx(612.3)
+    assert result["handoff_setup_slack_ps"] == pytest.approx(96.25)
+    assert result["handoff_hold_slack_ps"] == pytest.approx(425.5)
+    assert result["handoff_margin_ps"] == pytest.approx(10.0)
 
 
 def test_corner_and_signs_follow_the_report():
@@ -111,6 +150,19 @@ def test_no_derate_reads_zero():
     assert result["early_derate_pct"] == pytest.approx(0.0, abs=0.01)
 
 
+def test_worst_handoff_path_in_either_order():
+    for first, second in [(96.25, 31.5), (31.5, 96.25)]:
+        text = report().replace(handoff_path("max", 96.25),
+                                handoff_path("max", first) + handoff_path("max", second, port="data_o[12]"))
+        assert corner_timing(text)["handoff_setup_slack_ps"] == pytest.approx(31.5)
+
+
+def test_handoff_may_violate():
+    result = corner_timing(report(setup=-20.0, handoff_setup=-20.0, margin="12.5"))
+    assert result["handoff_setup_slack_ps"] == pytest.approx(-20.0)
+    assert result["handoff_margin_ps"] == pytest.approx(12.5)
+
+
 def without_arrival(text):
     start = text.index("==== setup worst")
     return text[:start] + text[start:].replace("data arrival time", "arrival", 1)
@@ -138,9 +190,50 @@ def test_broken_reports_fail(text):
         corner_timing(text)
 
 
-def timing(corner, setup, hold, late=5.0, early=5.0):
+def handoff_section(text, kind):
+    start = text.index(f"==== handoff {kind}\n")
+    return start, text.index("==== ", start + 1)
+
+
+def replace_in_handoff(kind, old, new):
+    text = report()
+    start, end = handoff_section(text, kind)
+    assert old in text[start:end]
+    return text[:start] + text[start:end].replace(old, new, 1) + text[end:]
+
+
+@pytest.mark.parametrize("text", [
+    report().replace("==== handoff setup\n", ""),
+    report().replace("==== handoff hold\n" + handoff_path("min", 425.5), ""),
+    report().replace(handoff_path("max", 96.25), "No paths found.\n"),
+    report().replace(handoff_path("min", 425.5), ""),
+    report().replace(handoff_path("max", 96.25), handoff_path("max", 96.25, port="reg_read_data_o[0]")),
+    report().replace(handoff_path("min", 425.5), handoff_path("min", 425.5, port="_5101_/D")),
+    replace_in_handoff("setup", "output port clocked by c1", "output port clocked by cw"),
+    report().replace(handoff_path("max", 96.25), handoff_path("max", 96.25, capture="rise")),
+    report().replace(handoff_path("min", 425.5), handoff_path("min", 425.5, launch="fall")),
+    replace_in_handoff("hold", "clock c1 (rise edge)", "clock cw (rise edge)"),
+    report(handoff_setup=-30.0),
+    report(handoff_hold=2.0),
+    replace_in_handoff("setup", "slack (MET)", "slack (VIOLATED)"),
+    replace_in_handoff("hold", "Path Type: min", "Path Type: max"),
+    replace_in_handoff("setup", "96.250   slack", "96.25O   slack"),
+    replace_in_handoff("hold", "Startpoint: ", "Startpoint: u_ser/data_q[3]\nStartpoint: "),
+    report().replace("handoff margin ps: 10\n", ""),
+    report(margin="ten"),
+    report().replace("handoff margin ps: 10\n", "handoff margin ps: 10\nhandoff margin ps: 5\n"),
+])
+def test_broken_handoff_fails(text):
+    with pytest.raises(ReportError):
+        corner_timing(text)
+
+
+def timing(corner, setup, hold, late=5.0, early=5.0, handoff_setup=100.0, handoff_hold=400.0,
+           margin=10.0):
     return {"corner": corner, "setup_slack_ps": setup, "hold_slack_ps": hold,
-            "late_derate_pct": late, "early_derate_pct": early, "core_area_um2": 500.0}
+            "late_derate_pct": late, "early_derate_pct": early, "core_area_um2": 500.0,
+            "handoff_setup_slack_ps": handoff_setup, "handoff_hold_slack_ps": handoff_hold,
+            "handoff_margin_ps": margin}
 
 
 @pytest.mark.parametrize("slow, fast", [
@@ -154,6 +247,35 @@ def test_worst_of_both_corners(slow, fast):
     assert found["derate_pct"] == 4.0
     assert found["setup_slack_slow_ps"] == slow["setup_slack_ps"]
     assert found["hold_slack_fast_ps"] == fast["hold_slack_ps"]
+
+
+@pytest.mark.parametrize("slow, fast", [
+    (timing("slow", 0, 0, handoff_setup=116.3, handoff_hold=389.4),
+     timing("fast", 0, 0, handoff_setup=168.5, handoff_hold=435.9)),
+    (timing("slow", 0, 0, handoff_setup=168.5, handoff_hold=435.9),
+     timing("fast", 0, 0, handoff_setup=116.3, handoff_hold=389.4)),
+])
+def test_handoff_margin_is_worst_slack_plus_margin(slow, fast):
+    found = dict(flow.figures([slow, fast]))
+    assert found["handoff_setup_margin_ps"] == pytest.approx(126.3)
+    assert found["handoff_hold_margin_ps"] == pytest.approx(399.4)
+    assert found["handoff_setup_slack_slow_ps"] == slow["handoff_setup_slack_ps"]
+    assert found["handoff_hold_slack_fast_ps"] == fast["handoff_hold_slack_ps"]
+    assert found["handoff_setup_margin_fast_ps"] == pytest.approx(fast["handoff_setup_slack_ps"] + 10)
+    assert found["handoff_hold_margin_slow_ps"] == pytest.approx(slow["handoff_hold_slack_ps"] + 10)
+
+
+def test_handoff_margin_split_between_corners():
+    # worst setup at one corner and worst hold at the other
+    found = dict(flow.figures([timing("slow", 0, 0, handoff_setup=-4.0, handoff_hold=300.0),
+                               timing("fast", 0, 0, handoff_setup=50.0, handoff_hold=2.5)]))
+    assert found["handoff_setup_margin_ps"] == pytest.approx(6.0)
+    assert found["handoff_hold_margin_ps"] == pytest.approx(12.5)
+
+
+def test_corners_with_different_margins_fail():
+    with pytest.raises(ReportError):
+        flow.figures([timing("slow", 0, 0, margin=10.0), timing("fast", 0, 0, margin=5.0)])
 
 
 def listing(folder, slow=("slow_a.lib", "slow_b.lib"), fast=("fast_a.lib",), fast_first=False):

@@ -35,6 +35,8 @@ SOURCES = {
     "flow_hold": "extracted layout",
     "flow_derate": "extracted layout",
     "flow_route": "routed layout",
+    "handoff_setup": "extracted layout against schematic",
+    "handoff_hold": "extracted layout against schematic",
     "constraints_unconstrained": "synthesised netlist",
     "logic_area": "placed layout",
 }
