@@ -23,10 +23,12 @@ set_load 2 [all_outputs]
 # data_o leaves on the rising edge of c1 and the 16:8 stage captures it on the next falling edge,
 # 320 ps later, on the divider's own c1. The output delay counts from the ideal falling edge, so the
 # logic's clock tree, clock-to-output and wire all come out of the 320 ps.
-# Setup and hold of the 16:8 inputs at that edge, schematic, the worse of ss and ff
-# setup: serializer_setup_ps of blk_latch_tree at ss, run of 2026-12-20 (28.5 ps at ff)
+# Setup and hold of the 16:8 inputs at that edge, schematic, the worse of ss and ff. Both come from
+# `signoff sim signoff/tura.toml blk_latch_tree --corner ss` and `--corner ff` on commit 1853789
+# (deck benches/blocks/latch_tree.sp).
+# setup: serializer_setup_ps at ss, 60.777 ps (28.511 ps at ff)
 set handoff_setup 60.8
-# hold: serializer_hold_ps of blk_latch_tree at ff, run of 2026-12-20 (-14.8 ps at ss)
+# hold: serializer_hold_ps at ff, -9.526 ps (-14.801 ps at ss)
 set handoff_hold -9.5
 set handoff_margin 10
 set_output_delay -clock c1 -clock_fall -max [expr {$handoff_setup + $handoff_margin}] [get_ports {data_o[*]}]
