@@ -52,31 +52,32 @@ def path(kind, slack, delays, external=0.0):
 
 
 def handoff_path(kind, slack, port="data_o[7]", launch="rise", capture="fall"):
-    """A path from the 32:16 stage to a data_o port, launched at 0 and captured on the falling edge
-    320 ps later (setup) or 320 ps earlier (hold), with the SDC's 70.8 and -0.5 ps output delays."""
+    """A path from the 32:16 stage to a data_o port as OpenSTA gives it, captured on the falling edge
+    at 320 ps: launched at 0 for setup and at 640 ps for hold, with output delays of 70.8 and -0.5 ps."""
     verdict = "MET" if slack >= 0 else "VIOLATED"
-    edge = 320.0 if kind == "max" else -320.0
-    required = edge - 70.8 if kind == "max" else edge + 0.5
+    start = 0.0 if kind == "max" else 640.0
+    required = 320.0 - 70.8 if kind == "max" else 320.0 + 0.5
     arrival = required - slack if kind == "max" else required + slack
     lines = [
-        "Startpoint: u_ser/data_q[7] (rising edge-triggered flip-flop clocked by c1)",
+        "Startpoint: u_ser32to16.data_o[7]$_DFF_P_",
+        "            (rising edge-triggered flip-flop clocked by c1)",
         f"Endpoint: {port} (output port clocked by c1)",
         "Path Group: c1",
         f"Path Type: {kind}",
         "",
-        "  Delay    Time   Description",
-        "---------------------------------------------------------",
-        f"   0.000    0.000   clock c1 ({launch} edge)",
-        "  48.800   48.800   clock network delay (propagated)",
-        f" {arrival - 48.8:.3f} {arrival:.3f} ^ u_ser/data_q[7]/QN (DFFHQNx1_ASAP7_75t_SL)",
-        f"          {arrival:.3f}   data arrival time",
+        "      Delay        Time   Description",
+        "-----------------------------------------------------------------",
+        f"{start:11.6f} {start:11.6f}   clock c1 ({launch} edge)",
+        f"  48.800000 {start + 48.8:11.6f} ^ u_ser32to16.data_o[7]$_DFF_P_/CLK (DFFHQx4_ASAP7_75t_SL)",
+        f" {arrival - start - 48.8:10.6f} {arrival:11.6f} ^ data_o[7] (out)",
+        f"             {arrival:.6f}   data arrival time",
         "",
-        f" {edge:.3f} {edge:.3f}   clock c1 ({capture} edge)",
-        f"   0.000 {edge:.3f}   clock network delay (ideal)",
-        f" {required - edge:.3f} {required:.3f}   output external delay",
-        f"          {required:.3f}   data required time",
-        "---------------------------------------------------------",
-        f"          {slack:.3f}   slack ({verdict})",
+        f" 320.000000  320.000000   clock c1 ({capture} edge)",
+        "   0.000000  320.000000   clock network delay (propagated)",
+        f" {required - 320.0:10.6f} {required:11.6f}   output external delay",
+        f"             {required:.6f}   data required time",
+        "-----------------------------------------------------------------",
+        f"             {slack:.6f}   slack ({verdict})",
         "",
     ]
     return "\n".join(lines) + "\n"
@@ -217,8 +218,8 @@ def replace_in_handoff(kind, old, new):
     report(handoff_hold=2.0),
     replace_in_handoff("setup", "slack (MET)", "slack (VIOLATED)"),
     replace_in_handoff("hold", "Path Type: min", "Path Type: max"),
-    replace_in_handoff("setup", "96.250   slack", "96.25O   slack"),
-    replace_in_handoff("hold", "Startpoint: ", "Startpoint: u_ser/data_q[3]\nStartpoint: "),
+    replace_in_handoff("setup", "96.250000   slack", "96.25000O   slack"),
+    replace_in_handoff("hold", "Startpoint: ", "Startpoint: u_ser32to16.data_o[3]$_DFF_P_\nStartpoint: "),
     report().replace("handoff margin ps: 10\n", ""),
     report(margin="ten"),
     report().replace("handoff margin ps: 10\n", "handoff margin ps: 10\nhandoff margin ps: 5\n"),
