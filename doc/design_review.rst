@@ -138,13 +138,14 @@ test runs today; a finding whose test does not exist yet stays open in
        next rising edge passes a 350 ps path that lands 30 ps after capture.
      - serious
      - The SDC constrains data[15:0] to the c1 falling edge at the latch
-       tree, with its setup, hold and a 10 ps margin, and timing_margin uses
-       the routed slow and fast delays.
-     - ``constraints`` and ``flow`` benches; ``timing_margin``.
-     - partly: the SDC takes the 16:8 setup and hold from ``blk_latch_tree``
-       at ss and ff, and the constraints and flow benches run in CI;
-       ``timing_margin`` still uses the cosimulation's delays, not the routed
-       ones (``handoff_sdc`` in ``signoff/pending``)
+       tree, with the setup and hold of ``blk_latch_tree`` at ss and ff and a
+       10 ps margin, so the flow's slack at its slow and fast corners judges
+       the routed handoff. ``timing_margin`` keeps the cosimulation's delays,
+       because benches share no results.
+     - ``constraints`` bench; ``flow`` bench with rows ``handoff_setup`` and
+       ``handoff_hold`` (margin of the routed ``data_o`` paths over the 16:8
+       setup and hold, at least 10 ps at slow and fast).
+     - yes
    * - A4
      - The lane runs only its preset. If the pre-cursor mux were wired to
        s[k+2], or took s[0] from the wrong group in slot 3, a preset with few

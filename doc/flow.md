@@ -78,8 +78,9 @@ own, because a session with several corners can mix their clock latencies.
 `flow/report.tcl` opens `6_final.odb` in a fresh OpenROAD session with only
 that corner's Liberty, reads our SDC with the tree marked as built, and reads
 the flow's own extraction (`6_final.spef`, OpenRCX). It reports the worst path
-of every path group, then the single worst setup and hold paths with and
-without the derate. The two sessions run side by side on one thread each.
+of every path group, the single worst setup and hold paths with and without
+the derate, and the worst derated setup and hold paths into `data_o` (see
+Handoff). The two sessions run side by side on one thread each.
 `flow/reports.py` reads those reports. The slack of each
 corner is the worst over the groups, and the derate is measured as the ratio of
 the cell and net delays on the worst path with and without it (external delays
@@ -92,26 +93,35 @@ and clock edges are left out, since the derate does not apply to them).
 | `late_derate_CORNER_pct`, `early_derate_CORNER_pct` | derate found on the worst setup and hold path |
 | `setup_slack_ps`, `hold_slack_ps` | the worse corner (rows `flow_setup`, `flow_hold`) |
 | `derate_pct` | the smallest of the four derates (row `flow_derate`) |
+| `handoff_setup_slack_CORNER_ps`, `handoff_hold_slack_CORNER_ps` | worst setup and hold slack of the paths into `data_o` at each corner |
+| `handoff_setup_margin_CORNER_ps`, `handoff_hold_margin_CORNER_ps` | that slack plus the SDC's handoff margin |
+| `handoff_setup_margin_ps`, `handoff_hold_margin_ps` | the worse corner (rows `handoff_setup`, `handoff_hold`) |
 | `route_violations` | violations left by the detailed router (row `flow_route`) |
 | `core_area_um2` | core area of the floorplan (row `logic_area`) |
 | `cpu_s`, `wall_s` | CPU time of every tool the bench ran, and its wall time |
 
 Every slack and derate comes from the extracted layout. A missing report or
 section, a path with no slack, a slack whose sign disagrees with MET or
-VIOLATED, or a time unit other than ps stops the bench.
+VIOLATED, or a time unit other than ps stops the bench. So does a handoff path
+that ends anywhere but a `data_o` port, is not launched on the rising and
+captured on the falling edge of `c1`, or is worse than the worst path of all
+groups, and so do two corners that read different handoff margins.
 
 ## Results
 
-The run of `make flow` on 2026-12-20 gave these figures, all from the extracted
-layout.
+The run of `make flow` on commit ab2cd27 gave these figures, all from the
+extracted layout. The handoff margins also rest on the schematic 16:8 setup
+and hold in the SDC.
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
 | Worst setup slack | 59.5 ps | 168.5 ps | `flow_setup`: 59.5 ps, met |
 | Worst hold slack | 18.9 ps | 7.6 ps | `flow_hold`: 7.6 ps, met |
 | Derate, late and early | 5.00%, 5.00% | 5.00%, 5.00% | `flow_derate`: 5.00%, met |
-| `data_o` setup slack | 116.3 ps | 168.5 ps | part of `flow_setup` |
-| `data_o` hold slack | 435.9 ps | 389.4 ps | part of `flow_hold` |
+| `data_o` setup slack | 116.3 ps | 168.5 ps | |
+| `data_o` hold slack | 435.9 ps | 389.4 ps | |
+| Handoff setup margin | 126.3 ps | 178.5 ps | `handoff_setup`: 126.3 ps, met (at least 10 ps) |
+| Handoff hold margin | 445.9 ps | 399.4 ps | `handoff_hold`: 399.4 ps, met (at least 10 ps) |
 | Route violations | | | `flow_route`: 0, met |
 | Core area | | | `logic_area`: 1039 um2 |
 
@@ -125,8 +135,11 @@ wire), against the 249.2 ps that the 16:8 setup and the margin leave.
 
 ## Run time
 
-The same run took 685 s of wall time and 1393 CPU-s, on a machine shared with
-other jobs (load average about 6 on 8 cores). Detailed routing is half of it.
+The previous run of the same settings gave the same figures and the same
+layout picture. It
+took 685 s of wall time and 1393 CPU-s, on a machine shared with other jobs
+(load average about 6 on 8 cores), and the table splits it by step. Detailed
+routing is half of it.
 Its first two passes take about 4 minutes and leave 599 and 32 violations, and
 two more passes clear the rest. Global routing includes the pin access
 analysis, which the detailed router reuses, and a repair on the estimated
@@ -143,10 +156,12 @@ wires.
 | Fill, extraction and final report | 49 s | 54 s |
 | The flow's make between steps, and timing at slow and fast | 40 s | 48 s |
 
-The wall time of one setting varies by about 15% with the load. With the same
+The run on commit ab2cd27, at a load average of about 8, took 899 s of wall
+time and 1775 CPU-s, of which detailed routing took 433 s and 1103 CPU-s. The
+wall time of one setting varies by about 15% with the load. With the same
 routing input, detailed routing took 298 s in one run and 345 s in another.
-Design failures (section Logic flow) lists every setting tried. `make constraints`
-takes about 12 CPU-s.
+Design failures (section Logic flow) lists every setting tried. `make
+constraints` takes about 14 CPU-s.
 
 ## Constraints
 
@@ -203,19 +218,36 @@ needs the right bit with a clock-to-output delay at most 10% over nominal.
 
 | Value | ss | ff | In the SDC |
 |---|---|---|---|
-| 16:8 setup | 60.8 ps | 28.5 ps | 60.8 ps (ss) |
-| 16:8 hold | -14.8 ps | -9.5 ps | -9.5 ps (ff) |
+| 16:8 setup (`serializer_setup_ps`) | 60.777 ps | 28.511 ps | 60.8 ps (ss) |
+| 16:8 hold (`serializer_hold_ps`) | -14.801 ps | -9.526 ps | -9.5 ps (ff) |
 | margin | | | 10 ps |
 
-Both figures come from one `signoff sim signoff/tura.toml blk_latch_tree` run
-at each corner on 2026-12-20 (198 CPU-s at ss, 254 CPU-s at ff), and the SDC
-names that run beside each value. The output delays are therefore 70.8 ps (max)
-and -0.5 ps (min), and at either corner `data_o` must reach its port within
-249.2 ps of the rising edge of `c1`. When the 16:8 stage or its clocking
-changes, the two figures are taken again from `blk_latch_tree` at ss and ff.
+Both figures come from `signoff sim signoff/tura.toml blk_latch_tree --corner ss`
+and `--corner ff` on commit 1853789 (249 CPU-s at ss and 328 CPU-s at ff, on a
+loaded machine), and the SDC names the bench, corner, figure and commit beside
+each value. The output delays are therefore 70.8 ps (max) and -0.5 ps (min),
+and at either corner `data_o` must reach its port within 249.2 ps of the
+rising edge of `c1`. When the 16:8 stage or its clocking changes, the two
+figures are taken again from `blk_latch_tree` at ss and ff, and the
+constraints and flow benches are run again.
 
-The row `timing_margin` of the model bench still takes the handoff from the
-cosimulation's few picoseconds, not from the routed slow and fast delays.
+The flow bench judges the routed handoff from its own timing sessions. Because
+the output delays already hold the 16:8 setup and hold plus the SDC's
+`handoff_margin` (10 ps), the margin over the setup or hold is the worst
+`data_o` slack plus 10 ps. A slack of zero is therefore a margin of 10 ps, the
+least that rows `handoff_setup` and `handoff_hold` accept. For example, the
+116.3 ps setup slack of `data_o[0]` at the slow corner (see Results) is a
+setup margin of 126.3 ps.
+
+OpenSTA checks the hold against the same falling edge, with the data launched
+on the following rising edge 320 ps later. The hold margin therefore includes
+the whole half period and is large by design. We still check it, because it
+would shrink if the launch or capture edge ever moved.
+
+The row `timing_margin` of the model bench keeps the handoff from the
+cosimulation's few picoseconds. Benches share no results, so it cannot read
+the routed delays, and the two handoff rows hold the routed logic to the same
+10 ps instead.
 
 ## Not covered
 
