@@ -1,6 +1,8 @@
 """Known-answer checks of the zcal bench's log readers, Zout, worst-of and failure handling."""
 import pathlib
+import re
 import sys
+import threading
 
 import pytest
 
@@ -205,3 +207,66 @@ def test_failed_calibration_fails_the_figures(bench, capsys):
     assert zcal.main() == 0
     assert figures(capsys.readouterr().out) == ["zout_ohm = 50.000", "zout_ohm = 50.000", "zout_ohm = 0",
                                                 "seeds = 1"]
+
+
+# seeds side by side
+
+def seed_runs(order):
+    """run_deck that finishes the seeds in the given order. Each code pair gives its codes in ohm as
+    Zout, and seeds 2 and 4 find the same codes."""
+    codes = {1: (54, 48), 2: (52, 50), 3: (55, 47), 4: (52, 50)}
+    zouts, finished, done = [], [], threading.Condition()
+
+    def run_deck(corner, name, text, mark):
+        if name.startswith("seed"):
+            seed = int(name[4:])
+            with done:
+                done.wait_for(lambda: order.index(seed) == len(finished), timeout=5)
+                finished.append(seed)
+                done.notify_all()
+            zpd, zpu = codes[seed]
+            return None, {}, codes_log(zpd=zpd, zpu=zpu)
+        zouts.append(name)
+        zpu, zpd = (int(part) for part in re.findall(r"\d+", name))
+        return None, {}, zout_log(0.25 * SUPPLY / zpu, 0.25 * SUPPLY / zpd)
+
+    return run_deck, zouts
+
+
+@pytest.mark.parametrize("workers, order", [("1", [1, 2, 3, 4]), ("4", [4, 3, 2, 1]), ("2", [2, 1, 4, 3])])
+def test_seed_figures_do_not_depend_on_the_workers(bench, capsys, workers, order):
+    bench.setenv("TURA_ZCAL_SEEDS", "1,2,3,4")
+    bench.setenv("TURA_WORKERS", workers)
+    run_deck, zouts = seed_runs(order)
+    bench.setattr(zcal.charz, "run_deck", run_deck)
+    assert zcal.main() == 0
+    output = capsys.readouterr().out
+    assert figures(output) == ["zout_ohm = 48.000", "zout_ohm = 54.000", "zout_ohm = 50.000",
+                               "zout_ohm = 52.000", "zout_ohm = 47.000", "zout_ohm = 55.000",
+                               "zout_ohm = 50.000", "zout_ohm = 52.000", "seeds = 4"]
+    assert [line.split()[0] for line in output.splitlines()[3:7]] == ["1", "2", "3", "4"]
+    assert sorted(zouts) == ["zout_pu47_pd55", "zout_pu48_pd54", "zout_pu50_pd52"]
+    assert "zout_worst_ohm = 55.000" in output
+
+
+def test_zout_run_that_fails_is_tried_again_by_the_next_seed(bench, capsys):
+    bench.setenv("TURA_WORKERS", "1")
+    tries = []
+
+    def run_deck(corner, name, text, mark):
+        if name.startswith("seed"):
+            return None, {}, codes_log()
+        tries.append(name)
+        return None, {}, zout_log(3.5e-3, 3.5e-3, drop=("zout_supply",) if len(tries) == 1 else ())
+
+    bench.setattr(zcal.charz, "run_deck", run_deck)
+    assert zcal.main() == 1
+    assert tries == ["zout_pu48_pd54", "zout_pu48_pd54"]
+    assert figures(capsys.readouterr().out) == ["zout_ohm = 50.000", "zout_ohm = 50.000", "zout_ohm = 0",
+                                                "seeds = 1"]
+
+
+@pytest.mark.parametrize("workers", ["0", "many"])
+def test_garbled_worker_count_fails(bench, workers):
+    bench.setenv("TURA_WORKERS", workers)
+    assert zcal.main() == 1

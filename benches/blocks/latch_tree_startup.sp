@@ -292,6 +292,10 @@ let ui = 40e-12
 let window = 24
 let limit = 130
 
+* states run here; the start-up command sets one state a run
+let first_state = 0
+let states = 16
+
 * accumulators live in the const plot, which every run's plot can see
 setplot const
 let reference = vector(64)*0
@@ -311,13 +315,14 @@ let sent = vector(130)*0
 let first_bit = vector(16)*0
 let state_errors = vector(16)*0
 let forced_errors = 0
-let state = 0
+let state = first_state
+let last_state = first_state + states - 1
 let checked = 0
 let ordered = 0
 let best_errors = 0
 let best_shift = 0
 
-repeat 16
+while state le last_state
   let s3_state = state % 2
   let s1_state = floor(state/2) % 2
   let sw_state = floor(state/4) % 2
@@ -429,16 +434,18 @@ repeat 16
   let state = state + 1
 end
 
-let startup_states = state
-let startup_order_errors = vecmax(state_errors)
+let startup_states = state - first_state
+let run_errors = state_errors[first_state,last_state]
+let run_first_bits = first_bit[first_state,last_state]
+let startup_order_errors = vecmax(run_errors)
 let startup_forced_state_errors = forced_errors
-let startup_first_bit_min_ui = vecmin(first_bit)
-let startup_first_bit_max_ui = vecmax(first_bit)
+let startup_first_bit_min_ui = vecmin(run_first_bits)
+let startup_first_bit_max_ui = vecmax(run_first_bits)
 let startup_spread_ui = startup_first_bit_max_ui - startup_first_bit_min_ui
 print startup_states startup_order_errors startup_forced_state_errors
 print startup_first_bit_min_ui startup_first_bit_max_ui startup_spread_ui
-let state = 0
-repeat 16
+let state = first_state
+while state le last_state
   let errors = state_errors[state]
   let first = first_bit[state]
   echo state $&state first ordered bit $&first UI after the first ck0 edge with $&errors order errors

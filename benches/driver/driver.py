@@ -11,7 +11,7 @@ for folder in ("tools", "benches/model", "benches/lane", "benches/driver"):
     if str(ROOT / folder) not in sys.path:
         sys.path.insert(0, str(ROOT / folder))
 
-from tura import bench_streams  # noqa: E402
+from tura import bench_streams, workers  # noqa: E402
 from tura.wave import MeasurementError, read_wrdata  # noqa: E402
 import charz  # noqa: E402
 import driver_figures as figures  # noqa: E402
@@ -256,23 +256,31 @@ def alike(first, second):
 
 def main():
     try:
+        workers.count()
         corner = charz.Corner.from_environment()
         corner.folder.mkdir(parents=True, exist_ok=True)
         check_grouping(corner)
         model_result, setting = model_codes(corner)
         zpu, zpd = setting.zpu, setting.zpd
 
-        patterns = {post: run_pattern(corner, zpu, zpd, post) for post in range(MAX_POST + 1)}
-        held = {post: run_levels(corner, zpu, zpd, post) for post in range(MAX_POST + 1)}
-        simulated = {preset: preset_impedance(*run_impedance(corner, zpu, zpd, *preset))
-                     for preset in [*SIMULATED.values(), PRE_CHECK]}
-        shared = alike(simulated[PRE_CHECK], simulated[POST_CHECK])
-        if shared:
-            presets = {preset: simulated[SIMULATED[sum(preset)]] for preset in PRESETS}
-        else:
-            presets = {preset: simulated.get(preset) or
-                       preset_impedance(*run_impedance(corner, zpu, zpd, *preset))
-                       for preset in PRESETS}
+        with workers.Pool() as pool:
+            pattern_runs = {post: pool.submit(run_pattern, corner, zpu, zpd, post)
+                            for post in range(MAX_POST + 1)}
+            level_runs = {post: pool.submit(run_levels, corner, zpu, zpd, post)
+                          for post in range(MAX_POST + 1)}
+            impedance_runs = {preset: pool.submit(run_impedance, corner, zpu, zpd, *preset)
+                              for preset in [*SIMULATED.values(), PRE_CHECK]}
+            patterns = {post: run.result() for post, run in pattern_runs.items()}
+            held = {post: run.result() for post, run in level_runs.items()}
+            simulated = {preset: preset_impedance(*run.result()) for preset, run in impedance_runs.items()}
+            shared = alike(simulated[PRE_CHECK], simulated[POST_CHECK])
+            if shared:
+                presets = {preset: simulated[SIMULATED[sum(preset)]] for preset in PRESETS}
+            else:
+                extra = {preset: pool.submit(run_impedance, corner, zpu, zpd, *preset)
+                         for preset in PRESETS if preset not in simulated}
+                presets = {preset: simulated.get(preset) or preset_impedance(*extra[preset].result())
+                           for preset in PRESETS}
 
         # swing with every cell on main data
         flat = patterns[0]
@@ -292,7 +300,7 @@ def main():
                 figures.peak_to_peak(f"post {post}, first bits", run["first_one"], run["first_zero"]),
                 figures.peak_to_peak(f"post {post}, run ends", run["run_one"], run["run_zero"])))
         step, step_to = figures.largest_step(settled)
-    except (charz.BenchError, MeasurementError) as error:
+    except (charz.BenchError, MeasurementError, workers.WorkerError) as error:
         print(f"cpu_s = {cpu_seconds():.1f}")
         fail(str(error))
 

@@ -19,6 +19,7 @@ if str(HERE) not in sys.path:
     sys.path.insert(0, str(HERE))
 
 import measure  # noqa: E402
+from tura import workers  # noqa: E402
 from tura.wave import MeasurementError, read_wrdata  # noqa: E402
 
 UI = 40e-12
@@ -462,16 +463,34 @@ def characterise(corner, rows=True):
     With `rows` off, the runs that only the model bench's rows read are left out: the legs at the
     ends of the rspread range and the latch-tree deck.
     """
+    if not corner.has_cell("replica_leg"):
+        raise BenchError("replica_leg is not among this bench's cells")
+    try:
+        pool = workers.Pool()
+    except workers.WorkerError as error:
+        raise BenchError(str(error)) from None
+    with pool:
+        return _characterise(corner, rows, pool)
+
+
+def _characterise(corner, rows, pool):
     result = Result()
     figures, params = result.figures, result.params
 
+    # Decks that need no other deck's answer start at once, the longest first. The figures are
+    # gathered below in a fixed order, so the printout does not depend on the worker count.
+    tree_run = (pool.submit(run_block_deck, corner, LATCH_TREE_DECK, LATCH_TREE_FIGURES, "latch_tree")
+                if rows else None)
+    comparator_run = pool.submit(run_block_deck, corner, COMPARATOR_DECK, COMPARATOR_FIGURES, "comparator")
+    taps_run = pool.submit(run_block_deck, corner, TAPS_DECK, TAPS_FIGURES, "taps")
+    leg_runs = {rspread: pool.submit(sweep_legs, corner, rspread, rspread == corner.rspread)
+                for rspread in (rspread_points(corner) if rows else [corner.rspread])}
+
     # legs at every rspread, and the replicas at the corner's own
-    if not corner.has_cell("replica_leg"):
-        raise BenchError("replica_leg is not among this bench's cells")
     sweeps, replica = {}, None
-    for rspread in rspread_points(corner) if rows else [corner.rspread]:
+    for rspread, run in leg_runs.items():
         own_point = rspread == corner.rspread
-        sweeps[rspread], found = sweep_legs(corner, rspread, own_point)
+        sweeps[rspread], found = run.result()
         replica = found if own_point else replica
     own = sweeps[corner.rspread]
     for leg in ("pu", "pd"):
@@ -508,9 +527,12 @@ def characterise(corner, rows=True):
     params["rref"] = RREF_OHM
 
     # driver capacitance, channel and edge at the 800 ohm codes
-    cell_cap = pad_capacitance(corner, zpu, zpd)
+    cap_run = pool.submit(pad_capacitance, corner, zpu, zpd)
+    edge_run = pool.submit(driver_edge, corner, zpu, zpd)
+    cell_cap = cap_run.result()
     rsource = (own["pu"][1][zpu] + own["pd"][1][zpd]) / 2 / CELLS
-    time, far, near, far_dc, settle_error = channel_step(corner, rsource, CELLS * cell_cap)
+    time, far, near, far_dc, settle_error = pool.submit(channel_step, corner, rsource,
+                                                        CELLS * cell_cap).result()
     result.channel = (time, far)
     figures["cell_cap_ff"] = cell_cap * 1e15
     figures["channel_rsource_ohm"] = rsource
@@ -518,7 +540,7 @@ def characterise(corner, rows=True):
     figures["channel_settle_error_pct"] = settle_error
     params.update(cell_cap=cell_cap, channel_rsource=rsource, channel_dt=CHANNEL_DT)
 
-    edges = driver_edge(corner, zpu, zpd)
+    edges = edge_run.result()
     ramp, pad_offset, pad_rise = thevenin_edge(edges, time, near)
     rising = [delay for is_rising, _, delay in edges if is_rising]
     falling = [delay for is_rising, _, delay in edges if not is_rising]
@@ -531,13 +553,13 @@ def characterise(corner, rows=True):
     params["edge_time"] = ramp
 
     # tap delays and slot edges
-    taps = run_block_deck(corner, TAPS_DECK, TAPS_FIGURES, "taps")
+    taps = taps_run.result()
     params.update(tap_params(taps, pad_offset))
     figures.update({name: taps[name] for name in TAPS_FIGURES})
 
     # retiming margins and latch-tree latency
     if rows:
-        tree = run_block_deck(corner, LATCH_TREE_DECK, LATCH_TREE_FIGURES, "latch_tree")
+        tree = tree_run.result()
         figures.update({name: value for name, value in tree.items()
                         if name.startswith(("margin_", "tc_")) and math.isfinite(value)})
         figures["timing_margin_ps"] = tree["timing_margin_ps"]
@@ -552,7 +574,7 @@ def characterise(corner, rows=True):
                                "preset and the eye from the model")
 
     # comparator
-    comparator = run_block_deck(corner, COMPARATOR_DECK, COMPARATOR_FIGURES, "comparator")
+    comparator = comparator_run.result()
     params.update(comparator_params(comparator))
     figures["cmp_trim_range_mv"] = comparator["cmp_trim_range_mv"]
     figures["cmp_trim_step_mv"] = params["cmp_trim_step"] * 1e3

@@ -7,17 +7,19 @@ import random
 import re
 import resource
 import sys
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
-for folder in ("benches/model", "benches/blocks"):
+for folder in ("tools", "benches/model", "benches/blocks"):
     if str(ROOT / folder) not in sys.path:
         sys.path.insert(0, str(ROOT / folder))
 
 import charz  # noqa: E402
 from comparator_mismatch import threshold_shifts  # noqa: E402
+from tura import workers  # noqa: E402
 
 DECK = HERE / "zcal.sp"
 ZOUT_DECK = HERE / "zout.sp"
@@ -271,6 +273,40 @@ def summary(results, failures):
     return lines
 
 
+class ZoutRuns:
+    """Zout of each pair of codes, simulated once however many seeds find it. A run that fails is
+    not kept, so the next seed with the same codes tries again."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.measured = {}
+        self.locks = {}
+        self.guard = threading.Lock()
+
+    def get(self, zpu, zpd):
+        with self.guard:
+            lock = self.locks.setdefault((zpu, zpd), threading.Lock())
+        with lock:
+            if (zpu, zpd) not in self.measured:
+                _, _, log_text = charz.run_deck(self.corner, f"zout_pu{zpu}_pd{zpd}",
+                                                zout_deck(self.corner, zpu, zpd), ZOUT_DONE_MARK)
+                self.measured[zpu, zpd] = read_zout(log_text)
+            return self.measured[zpu, zpd]
+
+
+def run_seed(corner, seed, text, sigma, max_step, word, zout_runs):
+    """Calibrate one seed in its own folder, then read Zout on the codes it found."""
+    deck, stop = seed_deck(corner, seed, text, sigma, max_step, word)
+    run = corner.folder / f"seed{seed}"
+    run.mkdir(parents=True, exist_ok=True)
+    link = run / LIBRARY.name
+    link.unlink(missing_ok=True)
+    link.symlink_to(LIBRARY)
+    _, _, log_text = charz.run_deck(corner, f"seed{seed}", deck, DONE_MARK)
+    trim, zpd, zpu = read_codes(log_text, stop)
+    return SeedResult(seed, trim, zpd, zpu, *zout_runs.get(zpu, zpd))
+
+
 def main():
     try:
         corner = charz.Corner.from_environment()
@@ -285,28 +321,24 @@ def main():
     seeds = [int(seed) for seed in only.split(",")] if only else list(SEEDS)
     max_step = float(os.environ.get("TURA_ZCAL_MAX_STEP", MAX_STEP))
     word = float(os.environ.get("TURA_ZCAL_WORD", WORD))
+    try:
+        workers.count()
+    except workers.WorkerError as error:
+        print(f"zcal: {error}", file=sys.stderr)
+        return 1
 
     print(f"zcal at {corner.name}: vt_sigma {sigma * 1e3:.1f} mV, drawn per device as vt_sigma/sqrt(fins); "
           "Zout is a quarter of the supply over the pad current of 16 cells (schematic)")
     print(f"vt_sigma_mv = {sigma * 1e3:.2f}")
     text = netlist_text(corner)
+    zout_runs = ZoutRuns(corner)
+    with workers.Pool() as pool:
+        futures = [pool.submit(run_seed, corner, seed, text, sigma, max_step, word, zout_runs)
+                   for seed in seeds]
     results, failures, broken = [], [], False
-    measured = {}
-    for seed in seeds:
+    for seed, future in zip(seeds, futures):
         try:
-            deck, stop = seed_deck(corner, seed, text, sigma, max_step, word)
-            run = corner.folder / f"seed{seed}"
-            run.mkdir(parents=True, exist_ok=True)
-            link = run / LIBRARY.name
-            link.unlink(missing_ok=True)
-            link.symlink_to(LIBRARY)
-            _, _, log_text = charz.run_deck(corner, f"seed{seed}", deck, DONE_MARK)
-            trim, zpd, zpu = read_codes(log_text, stop)
-            if (zpu, zpd) not in measured:
-                _, _, log_text = charz.run_deck(corner, f"zout_pu{zpu}_pd{zpd}", zout_deck(corner, zpu, zpd),
-                                                ZOUT_DONE_MARK)
-                measured[zpu, zpd] = read_zout(log_text)
-            results.append(SeedResult(seed, trim, zpd, zpu, *measured[zpu, zpd]))
+            results.append(future.result())
         except CalibrationFailed as error:
             failures.append((seed, str(error)))
         except (charz.BenchError, ZcalError) as error:

@@ -150,3 +150,75 @@ def test_divider_that_ignores_the_forced_state_fails():
     figures, _ = run_startup(forced=False)
     assert figures["startup_forced_state_errors"] > 0
     assert figures["startup_order_errors"] > 0
+
+
+# the command, which runs one state a deck
+
+sys.path.insert(0, str(ROOT / "benches/blocks"))
+import latch_tree_startup as command  # noqa: E402
+
+
+@pytest.mark.parametrize("state", [0, 5, 14])
+def test_deck_cut_to_one_state_gives_that_state(state):
+    figures, output = run_startup(edit=lambda body: command.state_deck(body, state))
+    assert figures["startup_states"] == 1
+    assert figures["startup_first_bit_min_ui"] == figures["startup_first_bit_max_ui"] == expected_first()[state]
+    assert figures["startup_order_errors"] == 0
+    assert output.count(" first ordered bit ") == 1
+    assert f"state {state} first ordered bit {expected_first()[state]} UI" in output
+
+
+def test_deck_without_the_state_lines_is_refused():
+    with pytest.raises(command.charz.BenchError):
+        command.state_deck("title\n.control\nlet states = 16\n.endc\n", 3)
+
+
+def state_log(state=5, first=38, errors=0, forced=0, states=1, temperature=25, line=None, extra=""):
+    line = line or f"state {state} first ordered bit {first} UI after the first ck0 edge with {errors} order errors"
+    return "\n".join([f"Doing analysis at TEMP = {temperature:.6f} and TNOM = 27.000000",
+                      f"startup_states = {states:e}", f"startup_order_errors = {errors:e}",
+                      f"startup_forced_state_errors = {forced:e}", f"startup_first_bit_min_ui = {first:e}",
+                      f"startup_first_bit_max_ui = {first:e}", "startup_spread_ui = 0.000000e+00",
+                      line, extra, "ngspice-45 done"])
+
+
+def test_state_log_gives_its_figures():
+    assert command.read_state(state_log(), 5, 25.0) == (0, 0, 38)
+    assert command.read_state(state_log(errors=24, forced=1, first=90), 5, 25.0) == (24, 1, 90)
+
+
+@pytest.mark.parametrize("log", [
+    state_log().replace("startup_first_bit_min_ui", "startup_first_bit_lo"),
+    state_log(states=16),
+    state_log(line="state 6 first ordered bit 38 UI after the first ck0 edge with 0 order errors"),
+    state_log(line="state 5 first ordered bit 42 UI after the first ck0 edge with 0 order errors"),
+    state_log(temperature=125),
+    state_log().replace("Doing analysis", "Analysis"),
+    state_log(extra="Warning : IC on non-existent node xdiv.xdiv_c3.x"),
+    state_log(extra="Warning from checkvalid: s3 is not 0 or 1"),
+])
+def test_garbled_or_suspect_state_log_fails(log):
+    with pytest.raises(command.charz.BenchError):
+        command.read_state(log, 5, 25.0)
+
+
+def test_summary_takes_the_worst_state_in_either_order():
+    states = [(0, 0, 20 + state) for state in range(command.STATES)]
+    late = list(states)
+    late[3] = (2, 1, 51)
+    lines = command.summary(late)
+    assert lines[3] == "state 3 first ordered bit 51 UI after the first ck0 edge with 2 order errors"
+    assert lines[command.STATES:] == ["startup_states = 16", "startup_order_errors = 2",
+                                      "startup_forced_state_errors = 1", "startup_first_bit_min_ui = 20",
+                                      "startup_first_bit_max_ui = 51", "startup_spread_ui = 31"]
+    early = list(reversed(states))
+    early[12] = (24, 0, 7)
+    lines = command.summary(early)
+    assert lines[command.STATES:][1:] == ["startup_order_errors = 24", "startup_forced_state_errors = 0",
+                                          "startup_first_bit_min_ui = 7", "startup_first_bit_max_ui = 35",
+                                          "startup_spread_ui = 28"]
+
+
+def test_summary_of_too_few_states_fails():
+    with pytest.raises(command.charz.BenchError):
+        command.summary([(0, 0, 20)] * (command.STATES - 1))

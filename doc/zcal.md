@@ -85,8 +85,12 @@ non-zero.
 | `seeds` | seeds calibrated and measured |
 | `cpu_s` | CPU time of the bench |
 
-For runs by hand, `TURA_ZCAL_SEEDS=1,2` picks seeds, `TURA_ZCAL_MAX_STEP`
-sets the step limit and `TURA_ZCAL_WORD` the logic clock period.
+The seeds run side by side, each in its own folder and ngspice process,
+`TURA_WORKERS` at a time (4 unless it is set). Each seed's deck and draws are
+the same whatever the count, and the figures are printed in seed order, so
+the count changes only the elapsed time. For runs by hand,
+`TURA_ZCAL_SEEDS=1,2` picks seeds, `TURA_ZCAL_MAX_STEP` sets the step limit
+and `TURA_ZCAL_WORD` the logic clock period.
 
 ## Results
 
