@@ -20,6 +20,8 @@ STATES = 16
 SLICE = "let first_state = 0\nlet states = 16\n"
 STATE_LINE = re.compile(r"^state (\d+) first ordered bit (\S+) UI after the first ck0 edge with (\S+) order errors$",
                         re.M)
+# the first ck0 edge and the divider levels forced there, printed again for each state
+FORCED = ["tref", "level_c3", "level_c1", "level_cw"]
 FIGURES = ["startup_states", "startup_order_errors", "startup_forced_state_errors",
            "startup_first_bit_min_ui", "startup_first_bit_max_ui"]
 
@@ -37,7 +39,7 @@ def state_deck(text, state):
 
 
 def read_state(log_text, state, temperature):
-    """(order errors, forced-state errors, first ordered bit) of one state's run."""
+    """(order errors, forced-state errors, first ordered bit, forced levels) of one state's run."""
     warned = WARNING.search(log_text)
     if warned:
         raise charz.BenchError(f"state {state}: ngspice warned '{warned.group(0)}'")
@@ -47,7 +49,7 @@ def read_state(log_text, state, temperature):
     if any(abs(value - temperature) > 0.01 for value in temperatures):
         raise charz.BenchError(f"state {state}: the deck ran at {sorted(temperatures)} C, not {temperature:g} C")
     figures = charz.figures_of(log_text)
-    missing = [name for name in FIGURES if name not in figures]
+    missing = [name for name in FIGURES + FORCED if name not in figures]
     if missing:
         raise charz.BenchError(f"state {state}: no {', '.join(missing)} in the log")
     if figures["startup_states"] != 1:
@@ -59,17 +61,18 @@ def read_state(log_text, state, temperature):
                                                     figures["startup_order_errors"]):
         raise charz.BenchError(f"state {state}: its line and its figures disagree")
     return (int(figures["startup_order_errors"]), int(figures["startup_forced_state_errors"]),
-            int(figures["startup_first_bit_min_ui"]))
+            int(figures["startup_first_bit_min_ui"]), {name: figures[name] for name in FORCED})
 
 
 def summary(states):
-    """Figure lines over the states, which are (order errors, forced-state errors, first bit)."""
+    """Figure lines over the states, each as read_state gives it."""
     if len(states) != STATES:
         raise charz.BenchError(f"{len(states)} states ran, not {STATES}")
     errors = [state[0] for state in states]
     first = [state[2] for state in states]
-    lines = [f"state {index} first ordered bit {bit} UI after the first ck0 edge with {error} order errors"
-             for index, (error, _, bit) in enumerate(states)]
+    lines = [f"{name} = {value:.6e}" for state in states for name, value in state[3].items()]
+    lines += [f"state {index} first ordered bit {bit} UI after the first ck0 edge with {error} order errors"
+              for index, (error, _, bit, _) in enumerate(states)]
     return lines + [f"startup_states = {len(states)}",
                     f"startup_order_errors = {max(errors)}",
                     f"startup_forced_state_errors = {sum(state[1] for state in states)}",

@@ -176,15 +176,20 @@ def test_deck_without_the_state_lines_is_refused():
 def state_log(state=5, first=38, errors=0, forced=0, states=1, temperature=25, line=None, extra=""):
     line = line or f"state {state} first ordered bit {first} UI after the first ck0 edge with {errors} order errors"
     return "\n".join([f"Doing analysis at TEMP = {temperature:.6f} and TNOM = 27.000000",
+                      "tref                =  3.178998e-11", "level_c3            =  7.009407e-01",
+                      "level_c1            =  4.797093e-03", "level_cw            =  1.136753e-05",
                       f"startup_states = {states:e}", f"startup_order_errors = {errors:e}",
                       f"startup_forced_state_errors = {forced:e}", f"startup_first_bit_min_ui = {first:e}",
                       f"startup_first_bit_max_ui = {first:e}", "startup_spread_ui = 0.000000e+00",
                       line, extra, "ngspice-45 done"])
 
 
+FORCED = {"tref": 3.178998e-11, "level_c3": 7.009407e-01, "level_c1": 4.797093e-03, "level_cw": 1.136753e-05}
+
+
 def test_state_log_gives_its_figures():
-    assert command.read_state(state_log(), 5, 25.0) == (0, 0, 38)
-    assert command.read_state(state_log(errors=24, forced=1, first=90), 5, 25.0) == (24, 1, 90)
+    assert command.read_state(state_log(), 5, 25.0) == (0, 0, 38, FORCED)
+    assert command.read_state(state_log(errors=24, forced=1, first=90), 5, 25.0) == (24, 1, 90, FORCED)
 
 
 @pytest.mark.parametrize("log", [
@@ -194,6 +199,7 @@ def test_state_log_gives_its_figures():
     state_log(line="state 5 first ordered bit 42 UI after the first ck0 edge with 0 order errors"),
     state_log(temperature=125),
     state_log().replace("Doing analysis", "Analysis"),
+    state_log().replace("level_c1 ", "level_c2 "),
     state_log(extra="Warning : IC on non-existent node xdiv.xdiv_c3.x"),
     state_log(extra="Warning from checkvalid: s3 is not 0 or 1"),
 ])
@@ -203,22 +209,21 @@ def test_garbled_or_suspect_state_log_fails(log):
 
 
 def test_summary_takes_the_worst_state_in_either_order():
-    states = [(0, 0, 20 + state) for state in range(command.STATES)]
+    states = [(0, 0, 20 + state, {"tref": 3e-11 + state * 1e-14}) for state in range(command.STATES)]
     late = list(states)
-    late[3] = (2, 1, 51)
+    late[3] = (2, 1, 51, {"tref": 1e-11})
     lines = command.summary(late)
-    assert lines[3] == "state 3 first ordered bit 51 UI after the first ck0 edge with 2 order errors"
-    assert lines[command.STATES:] == ["startup_states = 16", "startup_order_errors = 2",
-                                      "startup_forced_state_errors = 1", "startup_first_bit_min_ui = 20",
-                                      "startup_first_bit_max_ui = 51", "startup_spread_ui = 31"]
+    assert lines[:4] == ["tref = 3.000000e-11", "tref = 3.001000e-11", "tref = 3.002000e-11", "tref = 1.000000e-11"]
+    assert lines[command.STATES + 3] == "state 3 first ordered bit 51 UI after the first ck0 edge with 2 order errors"
+    assert lines[-6:] == ["startup_states = 16", "startup_order_errors = 2", "startup_forced_state_errors = 1",
+                          "startup_first_bit_min_ui = 20", "startup_first_bit_max_ui = 51", "startup_spread_ui = 31"]
     early = list(reversed(states))
-    early[12] = (24, 0, 7)
-    lines = command.summary(early)
-    assert lines[command.STATES:][1:] == ["startup_order_errors = 24", "startup_forced_state_errors = 0",
-                                          "startup_first_bit_min_ui = 7", "startup_first_bit_max_ui = 35",
-                                          "startup_spread_ui = 28"]
+    early[12] = (24, 0, 7, {})
+    assert command.summary(early)[-5:] == ["startup_order_errors = 24", "startup_forced_state_errors = 0",
+                                           "startup_first_bit_min_ui = 7", "startup_first_bit_max_ui = 35",
+                                           "startup_spread_ui = 28"]
 
 
 def test_summary_of_too_few_states_fails():
     with pytest.raises(command.charz.BenchError):
-        command.summary([(0, 0, 20)] * (command.STATES - 1))
+        command.summary([(0, 0, 20, {})] * (command.STATES - 1))
