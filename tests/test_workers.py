@@ -1,4 +1,6 @@
 """Worker count of the benches that run decks side by side."""
+import subprocess
+import sys
 import threading
 import time
 
@@ -55,3 +57,24 @@ def test_pool_drops_waiting_tasks_after_an_error():
                 pool.submit(task, index)
             first.result()
     assert len(started) < 6
+
+
+def test_pool_threads_start_decks_behind_nice():
+    assert workers.command(["ngspice", "-b", "deck.sp"]) == ["ngspice", "-b", "deck.sp"]
+    with workers.Pool(2) as pool:
+        argv = pool.submit(workers.command, ["ngspice", "-b", "deck.sp"]).result()
+    assert argv == ["nice", "-n", str(workers.NICENESS), "ngspice", "-b", "deck.sp"]
+    assert 0 < workers.NICENESS < 10
+
+
+def test_deck_run_from_a_pool_is_niced(tmp_path):
+    script = tmp_path / "niceness.py"
+    script.write_text("import os\nprint(os.nice(0))\n")
+
+    def niceness():
+        return int(subprocess.run(workers.command([sys.executable, str(script)]), capture_output=True,
+                                  text=True, check=True).stdout)
+
+    own = niceness()
+    with workers.Pool(1) as pool:
+        assert pool.submit(niceness).result() == min(19, own + workers.NICENESS)

@@ -1,10 +1,18 @@
 """Worker pool for benches that run independent ngspice decks side by side."""
 
 import os
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 VARIABLE = "TURA_WORKERS"
 DEFAULT = 4
+
+# Decks started from a pool run at this niceness. In a whole sign-off run the pools share the cores
+# with single runs that can't be split (the lane transient, the flow), and at equal priority those
+# would wait behind four decks a bench and end last.
+NICENESS = 3
+
+_thread = threading.local()
 
 
 class WorkerError(ValueError):
@@ -29,12 +37,24 @@ def count(environment=None):
     return value
 
 
+def _mark_pooled():
+    _thread.pooled = True
+
+
+def command(argv):
+    """argv as a pool thread must start it: behind nice, at NICENESS."""
+    if getattr(_thread, "pooled", False):
+        return ["nice", "-n", str(NICENESS), *argv]
+    return list(argv)
+
+
 class Pool(ThreadPoolExecutor):
     """Threads that each wait on one ngspice process. On an error the decks not yet started are
     dropped, and the ones running are waited for, so that no simulator outlives the bench."""
 
     def __init__(self, workers=None):
-        super().__init__(max_workers=workers or count(), thread_name_prefix="deck")
+        super().__init__(max_workers=workers or count(), thread_name_prefix="deck",
+                         initializer=_mark_pooled)
 
     def __exit__(self, kind, value, trace):
         self.shutdown(wait=True, cancel_futures=kind is not None)
