@@ -32,6 +32,27 @@ read as a number, stops the bench. The only stand-in left is the lane's
 `latency_word`, because the lane leaves out the latch-tree deck; it is printed
 in the lane's output and written as a comment at the top of `params.txt`.
 
+The decks run side by side, each in its own folder and ngspice process,
+`TURA_WORKERS` at a time (4 unless it is set). The decks that need no other
+deck's answer start first, the latch-tree deck ahead of the rest because it
+is the longest, and the pad capacitance, edge and channel decks follow once
+the legs give the 800 ohm codes. The figures are gathered in the order of the
+table above, so the printout and the parameter folder do not depend on the
+count, and an error is the first one in that order. Each deck is started at
+nice 3, so that the single transients beside it in a whole sign-off run (the
+lane's own transient, the flow) are not held up behind a bench's four decks.
+
+The lane and driver benches run the same decks at the same corner as this
+bench, less the latch-tree deck and the extra legs. Within one sign-off run
+each of those decks is simulated once: the bench that reaches it first runs
+it and keeps its outputs in `deck_cache` under the run's output folder, and
+the others copy them into their own folders (with a `copied_from` file) and
+read them as if they had run it. A deck is matched on what ngspice reads,
+which is its text, the `.spiceinit` and the content of every file it
+includes, with comment lines left out. A bench that waits for another's run
+spends no CPU, so its `cpu_s` is lower by the decks it copied. signoff empties
+the output folder at the start of every run, so no run reads another's decks.
+
 ## Rules
 
 The 800 ohm code of a leg is the code whose `r_link` is nearest 800 ohm.
