@@ -19,6 +19,7 @@ if str(HERE) not in sys.path:
     sys.path.insert(0, str(HERE))
 
 import measure  # noqa: E402
+from tura import deck_cache, workers  # noqa: E402
 from tura.wave import MeasurementError, read_wrdata  # noqa: E402
 
 UI = 40e-12
@@ -159,25 +160,40 @@ def insert(text, mark, lines):
     return text.replace(mark, lines)
 
 
-def run_deck(corner, name, text, done_mark=None, may_fail=()):
+def run_deck(corner, name, text, done_mark=None, may_fail=(), shared=False):
     """Run one deck in its own folder and return (folder, figures, log text).
 
     As in signoff, a measure that finds nothing voids the run when other lines of the deck use
-    its name, unless the deck's bench lists it in may_fail.
+    its name, unless the deck's bench lists it in may_fail. A `shared` deck that another bench of
+    the same sign-off run has simulated already is copied from that run, and checked as if run here.
     """
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
-    with open(folder / "deck.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
+    init = f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n"
+    (folder / ".spiceinit").write_text(init)
+    store = deck_cache.store_folder(corner.folder) if shared else None
+    if store is None:
+        returncode = _simulate(folder)
+    else:
+        try:
+            digest = deck_cache.key(text, init, folder)
+        except deck_cache.CacheError as error:
+            raise BenchError(f"{name}: {error}") from None
+        with deck_cache.entry(store, digest) as place:
+            if (place / deck_cache.READY).is_file():
+                deck_cache.copy(place, folder)
+                returncode = 0
+            else:
+                returncode = _simulate(folder)
+                if returncode == 0:
+                    deck_cache.keep(folder, place)
     log_text = (folder / "deck.log").read_text(errors="replace")
     lines = [line for line in log_text.splitlines() if not FAILED_MEASURE.match(line)]
     errors = [match.group(0).strip() for match in ERROR_LINE.finditer("\n".join(lines))]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit {result.returncode}"
+    if returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit {returncode}"
         raise BenchError(f"ngspice failed on {name}: {detail}; see {folder / 'deck.log'}")
     failed = {(match[1] or match[2]).lower() for match in FAILED_MEASURE.finditer(log_text)}
     reused = sorted(measure_name for measure_name in failed - {item.lower() for item in may_fail}
@@ -188,6 +204,12 @@ def run_deck(corner, name, text, done_mark=None, may_fail=()):
     if not DONE_LINE.search(log_text) or (done_mark and done_mark not in log_text):
         raise BenchError(f"ngspice did not finish {name}; see {folder / 'deck.log'}")
     return folder, figures_of(log_text), log_text
+
+
+def _simulate(folder):
+    with open(folder / "deck.log", "w") as log:
+        return subprocess.run(workers.command(["ngspice", "-b", "deck.sp"]), cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT).returncode
 
 
 def figures_of(text):
@@ -235,7 +257,7 @@ def run_block_deck(corner, deck, wanted, name):
     path = ROOT / deck
     if not path.is_file():
         raise BenchError(f"{deck} is missing")
-    _, figures, _ = run_deck(corner, name, prepare(path, corner), may_fail=bench_may_fail(deck))
+    _, figures, _ = run_deck(corner, name, prepare(path, corner), may_fail=bench_may_fail(deck), shared=True)
     missing = [figure for figure in wanted if figure not in figures]
     if missing:
         raise BenchError(f"{deck} ran but printed no {', '.join(missing)}")
@@ -260,7 +282,7 @@ def sweep_legs(corner, rspread, replicas=False):
     if replicas:
         text = insert(text, REPLICA_MARK, (HERE / "replicas.inc").read_text())
         text = insert(text, REPLICA_CURRENTS_MARK, f"wrdata replicas.txt v(vsup) {REPLICA_CURRENTS}")
-    folder, _, _ = run_deck(corner, f"legs_{rspread:g}", text, "legs_run_complete")
+    folder, _, _ = run_deck(corner, f"legs_{rspread:g}", text, "legs_run_complete", shared=True)
     legs = read_legs(folder / "legs.txt")
     return (legs, read_replicas(folder / "replicas.txt")) if replicas else (legs, None)
 
@@ -298,8 +320,8 @@ def code_params(zpu, zpd):
 
 def pad_capacitance(corner, zpu, zpd):
     """Capacitance of one cell on each pad at 6.25 GHz, the larger pad, in F."""
-    _, figures, _ = run_deck(corner, "pad_cap", prepare(HERE / "pad_cap.sp", corner,
-                                                        code_params(zpu, zpd)), "pad_cap_run_complete")
+    _, figures, _ = run_deck(corner, "pad_cap", prepare(HERE / "pad_cap.sp", corner, code_params(zpu, zpd)),
+                             "pad_cap_run_complete", shared=True)
     for name in ("pad_cap_p", "pad_cap_n", "pad_conductance"):
         if name not in figures:
             raise BenchError(f"pad_cap printed no {name}")
@@ -316,7 +338,7 @@ def channel_step(corner, rsource, cdriver):
     """
     text = prepare(HERE / "channel_step.sp", corner,
                    {"rsource": rsource, "cdriver": cdriver, "step_stop": CHANNEL_STOP})
-    folder, figures, _ = run_deck(corner, "channel_step", text, "channel_run_complete")
+    folder, figures, _ = run_deck(corner, "channel_step", text, "channel_run_complete", shared=True)
     for name in ("far_dc", "near_dc", "far_settled"):
         if name not in figures or not math.isfinite(figures[name]):
             raise BenchError(f"channel_step printed no {name}")
@@ -361,7 +383,7 @@ def driver_edge(corner, zpu, zpd):
     """Near-end differential edges of 16 cells behind the main mux: list of (rising, 20-80, delay)."""
     text = prepare(HERE / "edge.sp", corner, code_params(zpu, zpd))
     text = insert(text, STREAMS_MARK, "* streams\n" + "\n".join(edge_deck_stimulus()))
-    folder, _, _ = run_deck(corner, "edge", text, "edge_run_complete")
+    folder, _, _ = run_deck(corner, "edge", text, "edge_run_complete", shared=True)
     time, (near, phase) = read_wrdata(folder / "edge.txt", 2)
     middle = corner.vdd / 2
     edges = []
@@ -462,16 +484,34 @@ def characterise(corner, rows=True):
     With `rows` off, the runs that only the model bench's rows read are left out: the legs at the
     ends of the rspread range and the latch-tree deck.
     """
+    if not corner.has_cell("replica_leg"):
+        raise BenchError("replica_leg is not among this bench's cells")
+    try:
+        pool = workers.Pool()
+    except workers.WorkerError as error:
+        raise BenchError(str(error)) from None
+    with pool:
+        return _characterise(corner, rows, pool)
+
+
+def _characterise(corner, rows, pool):
     result = Result()
     figures, params = result.figures, result.params
 
+    # Decks that need no other deck's answer start at once, the longest first. The figures are
+    # gathered below in a fixed order, so the printout does not depend on the worker count.
+    tree_run = (pool.submit(run_block_deck, corner, LATCH_TREE_DECK, LATCH_TREE_FIGURES, "latch_tree")
+                if rows else None)
+    comparator_run = pool.submit(run_block_deck, corner, COMPARATOR_DECK, COMPARATOR_FIGURES, "comparator")
+    taps_run = pool.submit(run_block_deck, corner, TAPS_DECK, TAPS_FIGURES, "taps")
+    leg_runs = {rspread: pool.submit(sweep_legs, corner, rspread, rspread == corner.rspread)
+                for rspread in (rspread_points(corner) if rows else [corner.rspread])}
+
     # legs at every rspread, and the replicas at the corner's own
-    if not corner.has_cell("replica_leg"):
-        raise BenchError("replica_leg is not among this bench's cells")
     sweeps, replica = {}, None
-    for rspread in rspread_points(corner) if rows else [corner.rspread]:
+    for rspread, run in leg_runs.items():
         own_point = rspread == corner.rspread
-        sweeps[rspread], found = sweep_legs(corner, rspread, own_point)
+        sweeps[rspread], found = run.result()
         replica = found if own_point else replica
     own = sweeps[corner.rspread]
     for leg in ("pu", "pd"):
@@ -508,9 +548,12 @@ def characterise(corner, rows=True):
     params["rref"] = RREF_OHM
 
     # driver capacitance, channel and edge at the 800 ohm codes
-    cell_cap = pad_capacitance(corner, zpu, zpd)
+    cap_run = pool.submit(pad_capacitance, corner, zpu, zpd)
+    edge_run = pool.submit(driver_edge, corner, zpu, zpd)
+    cell_cap = cap_run.result()
     rsource = (own["pu"][1][zpu] + own["pd"][1][zpd]) / 2 / CELLS
-    time, far, near, far_dc, settle_error = channel_step(corner, rsource, CELLS * cell_cap)
+    time, far, near, far_dc, settle_error = pool.submit(channel_step, corner, rsource,
+                                                        CELLS * cell_cap).result()
     result.channel = (time, far)
     figures["cell_cap_ff"] = cell_cap * 1e15
     figures["channel_rsource_ohm"] = rsource
@@ -518,7 +561,7 @@ def characterise(corner, rows=True):
     figures["channel_settle_error_pct"] = settle_error
     params.update(cell_cap=cell_cap, channel_rsource=rsource, channel_dt=CHANNEL_DT)
 
-    edges = driver_edge(corner, zpu, zpd)
+    edges = edge_run.result()
     ramp, pad_offset, pad_rise = thevenin_edge(edges, time, near)
     rising = [delay for is_rising, _, delay in edges if is_rising]
     falling = [delay for is_rising, _, delay in edges if not is_rising]
@@ -531,13 +574,13 @@ def characterise(corner, rows=True):
     params["edge_time"] = ramp
 
     # tap delays and slot edges
-    taps = run_block_deck(corner, TAPS_DECK, TAPS_FIGURES, "taps")
+    taps = taps_run.result()
     params.update(tap_params(taps, pad_offset))
     figures.update({name: taps[name] for name in TAPS_FIGURES})
 
     # retiming margins and latch-tree latency
     if rows:
-        tree = run_block_deck(corner, LATCH_TREE_DECK, LATCH_TREE_FIGURES, "latch_tree")
+        tree = tree_run.result()
         figures.update({name: value for name, value in tree.items()
                         if name.startswith(("margin_", "tc_")) and math.isfinite(value)})
         figures["timing_margin_ps"] = tree["timing_margin_ps"]
@@ -552,7 +595,7 @@ def characterise(corner, rows=True):
                                "preset and the eye from the model")
 
     # comparator
-    comparator = run_block_deck(corner, COMPARATOR_DECK, COMPARATOR_FIGURES, "comparator")
+    comparator = comparator_run.result()
     params.update(comparator_params(comparator))
     figures["cmp_trim_range_mv"] = comparator["cmp_trim_range_mv"]
     figures["cmp_trim_step_mv"] = params["cmp_trim_step"] * 1e3
