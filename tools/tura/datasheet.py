@@ -545,7 +545,7 @@ def plots_section(doc):
     return lines[:-1]
 
 
-def cpu_section(record, corners, training):
+def cpu_section(record, corners, training, commands=()):
     benches = []
     for entry in record["runs"]:
         if entry["bench"] not in benches:
@@ -558,10 +558,12 @@ def cpu_section(record, corners, training):
         total = sum(value for (name, _), value in seconds.items() if name == bench)
         body.append((f"`{bench}`", *cells, f"{total:.1f}"))
     lines = ["## CPU time", "",
-             "Seconds of each bench run, as the bench printed them. Command benches (lane, model, driver, "
-             "zcal, logic, constraints, flow) print the CPU time of their processes. Deck benches print "
-             "ngspice's analysis time, which is wall-clock time and also counts waiting for a shared core. "
-             "The benches that take no corner run once and appear under tt.", ""]
+             "Seconds of each bench run, as the bench printed them. Command benches ("
+             + ", ".join(name for name in benches if name in commands)
+             + ") print the CPU time of their processes. The lane and driver benches leave out the "
+             "characterisation decks that another bench of the same run had simulated and they copied. "
+             "Deck benches print ngspice's analysis time, which is wall-clock time and also counts "
+             "waiting for a shared core. The benches that take no corner run once and appear under tt.", ""]
     lines += table(("Bench", *corners, "Total"), body)
     if training is not None:
         spent = ", ".join(f"{entry['cpu_s']:.1f} s at {entry['corner']}" for entry in training["corners"])
@@ -579,7 +581,9 @@ def build(record_path, doc, wires_path=None, training_path=None, root=REPOSITORY
     if training_path and Path(training_path).is_file():
         training = load_json(training_path, ("scan_bits", "corners"))
     wires = load_wires2x(wires_path, {row["name"] for row in record["rows"]}) if wires_path else None
-    library = tomllib.loads((root / "signoff" / "tura.toml").read_text())["library"]["cells"]
+    config = tomllib.loads((root / "signoff" / "tura.toml").read_text())
+    library = config["library"]["cells"]
+    commands = [bench["name"] for bench in config.get("bench", []) if "command" in bench]
 
     ports = rtl_ports(root / "rtl" / "tura_digital.sv")
     unknown = [name for name, _, _ in ports if name not in PORTS]
@@ -627,7 +631,7 @@ def build(record_path, doc, wires_path=None, training_path=None, root=REPOSITORY
     lines += training_section(training) + [""]
     lines += area_section(record, root / "spice", library) + [""]
     lines += plots_section(Path(doc)) + [""]
-    lines += cpu_section(record, record["corners"], training)
+    lines += cpu_section(record, record["corners"], training, commands)
     return "\n".join(lines) + "\n"
 
 
