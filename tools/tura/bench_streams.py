@@ -97,25 +97,30 @@ def stream_groups(bits):
     return groups
 
 
+def pwl_source(node, levels, resistor):
+    """A PWL source for node behind a resistor. levels holds (time, level) pairs: the first sets the level
+    at 0, and every later one that differs from the level before it adds an edge centred on its time."""
+    points = [(0.0, levels[0][1])]
+    for at, level in levels[1:]:
+        if level != points[-1][1]:
+            points += [(at - R_EDGE / 2, points[-1][1]), (at + R_EDGE / 2, level)]
+    pairs = [f"{t * 1e12:.0f}p {'{vdd}' if v else '0'}" for t, v in points]
+    lines = [f"v{node} {node}_source 0 pwl("]
+    for first in range(0, len(pairs), 8):
+        lines.append("+ " + " ".join(pairs[first:first + 8]))
+    lines.append("+ )")
+    lines.append(f"r{node} {node}_source {node} {resistor}")
+    return lines
+
+
 def source_lines(bits, name="r", resistor="2.7k"):
     """PWL sources for r0..r3 behind a resistor about the size of the serializer's output stage."""
     lines = []
     groups = stream_groups(bits)
     for k in range(4):
-        level = groups[0][k]
-        points = [(0.0, level)]
-        for group in range(1, len(groups)):
-            new = groups[group][k]
-            if new != level:
-                at = ORIGIN + group * FRAME + R_CHANGE
-                points += [(at - R_EDGE / 2, level), (at + R_EDGE / 2, new)]
-                level = new
-        pairs = [f"{t * 1e12:.0f}p {'{vdd}' if v else '0'}" for t, v in points]
-        lines.append(f"v{name}{k} {name}{k}_source 0 pwl(")
-        for first in range(0, len(pairs), 8):
-            lines.append("+ " + " ".join(pairs[first:first + 8]))
-        lines.append("+ )")
-        lines.append(f"r{name}{k} {name}{k}_source {name}{k} {resistor}")
+        levels = [(ORIGIN + group * FRAME + R_CHANGE, groups[group][k])
+                  for group in range(len(groups))]
+        lines += pwl_source(f"{name}{k}", levels, resistor)
     return lines
 
 
@@ -124,20 +129,8 @@ def stream_lines(bits, name="s", change=25e-12, resistor="2.7k"):
     bit 4n + k from `change` after the start of slot 4n + k - 2, as the flops would."""
     lines = []
     for k in range(4):
-        level = bits[k]
-        points = [(0.0, level)]
-        for bit in range(k + 4, len(bits), 4):
-            new = bits[bit]
-            if new != level:
-                at = ORIGIN + (bit - 2) * UI + change
-                points += [(at - R_EDGE / 2, level), (at + R_EDGE / 2, new)]
-                level = new
-        pairs = [f"{t * 1e12:.0f}p {'{vdd}' if v else '0'}" for t, v in points]
-        lines.append(f"v{name}{k} {name}{k}_source 0 pwl(")
-        for first in range(0, len(pairs), 8):
-            lines.append("+ " + " ".join(pairs[first:first + 8]))
-        lines.append("+ )")
-        lines.append(f"r{name}{k} {name}{k}_source {name}{k} {resistor}")
+        levels = [(ORIGIN + (bit - 2) * UI + change, bits[bit]) for bit in range(k, len(bits), 4)]
+        lines += pwl_source(f"{name}{k}", levels, resistor)
     return lines
 
 
