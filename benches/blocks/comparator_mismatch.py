@@ -85,6 +85,36 @@ def compare(indent):
     return [indent + line for line in block]
 
 
+def offset_search(indent, window, steps, result, outside):
+    """Bisection of the differential input over +-window in `steps` comparisons, kept in `result` in mV.
+    The deck quits with `outside` when the search ends at an edge of the window."""
+    block = [f"let window_low = -{window}",
+             f"let window_high = {window}",
+             "let low = window_low",
+             "let high = window_high",
+             "let index = 0",
+             f"while index lt {steps}",
+             "  let v = (low + high)/2",
+             "  let vp = vref + v/2",
+             "  let vn = vref - v/2",
+             "  alter vinp dc = $&vp",
+             "  alter vinn dc = $&vn"]
+    block += compare("  ")
+    block += ["  if decision",
+              "    let high = v",
+              "  else",
+              "    let low = v",
+              "  end",
+              "  let index = index + 1",
+              "end",
+              "if (low eq window_low) or (high eq window_high)",
+              f"  echo comparator mismatch: {outside}",
+              "  quit 1",
+              "end",
+              f"let {result} = (low + high)/2*1000"]
+    return [indent + line for line in block]
+
+
 def control(vdd, shifts):
     """Raw offset at code 64 by a 12-step search over 80 mV, the offset search with short high, and the
     offset left at the code it found, unless that code is an end."""
@@ -99,32 +129,9 @@ def control(vdd, shifts):
     lines += [f"alter @n.xdut.{name}[delvtrand] = {shift:.6e}" for name, shift in shifts]
     lines += ["stop when time > $&stop_time",
               "tran 1p 2u 0 5p",
-              "",
-              "let window_low = -80m",
-              "let window_high = 80m",
-              "let low = window_low",
-              "let high = window_high",
-              "let index = 0",
-              "while index lt 12",
-              "  let v = (low + high)/2",
-              "  let vp = vref + v/2",
-              "  let vn = vref - v/2",
-              "  alter vinp dc = $&vp",
-              "  alter vinn dc = $&vn"]
-    lines += compare("  ")
-    lines += ["  if decision",
-              "    let high = v",
-              "  else",
-              "    let low = v",
-              "  end",
-              "  let index = index + 1",
-              "end",
-              "if (low eq window_low) or (high eq window_high)",
-              "  echo comparator mismatch: the raw offset lies outside 80 mV",
-              "  quit 1",
-              "end",
-              "let offset_mv = (low + high)/2*1000",
-              "",
+              ""]
+    lines += offset_search("", "80m", 12, "offset_mv", "the raw offset lies outside 80 mV")
+    lines += ["",
               "alter vshort dc = $&vsupply",
               "alter vinp dc = $&vref",
               "alter vinn dc = $&vref",
@@ -145,32 +152,10 @@ def control(vdd, shifts):
               "",
               "alter vshort dc = 0",
               "alter vcode dc = $&code_found",
-              "if (code_found gt 0) and (code_found lt 127)",
-              "  let window_low = -3m",
-              "  let window_high = 3m",
-              "  let low = window_low",
-              "  let high = window_high",
-              "  let index = 0",
-              "  while index lt 10",
-              "    let v = (low + high)/2",
-              "    let vp = vref + v/2",
-              "    let vn = vref - v/2",
-              "    alter vinp dc = $&vp",
-              "    alter vinn dc = $&vn"]
-    lines += compare("    ")
-    lines += ["    if decision",
-              "      let high = v",
-              "    else",
-              "      let low = v",
-              "    end",
-              "    let index = index + 1",
-              "  end",
-              "  if (low eq window_low) or (high eq window_high)",
-              "    echo comparator mismatch: the residual offset at the found code lies outside 3 mV",
-              "    quit 1",
-              "  end",
-              "  let residual_mv = (low + high)/2*1000",
-              "  echo seed_residual_mv = $&residual_mv",
+              "if (code_found gt 0) and (code_found lt 127)"]
+    lines += offset_search("  ", "3m", 10, "residual_mv",
+                           "the residual offset at the found code lies outside 3 mV")
+    lines += ["  echo seed_residual_mv = $&residual_mv",
               "end",
               "echo seed_hold_errors = $&held_errors",
               f"echo {DONE_MARK}",
