@@ -39,6 +39,7 @@ LOGIC_ROOT ?= .
 MODEL_BIN := build/model/tb_tura_model
 MODEL_SOURCES := $(LOGIC_ROOT)/rtl/tura_pkg.sv \
                  $(filter-out %/tura_pkg.sv %/tura_lane_cosim.sv %/tura_zcal_cosim.sv,$(wildcard $(LOGIC_ROOT)/rtl/*.sv)) \
+                 $(LOGIC_ROOT)/model/tura_model_params_pkg.sv \
                  $(LOGIC_ROOT)/model/tura_model_replica.sv $(LOGIC_ROOT)/model/tura_model_comparator.sv \
                  $(LOGIC_ROOT)/model/tura_model_monitor.sv \
                  model/tura_model_pkg.sv model/tura_model_latch_tree.sv model/tura_model_mux.sv \

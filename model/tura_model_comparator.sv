@@ -26,25 +26,7 @@ module tura_model_comparator #(
   int    noise_state;
 
   function automatic real param(string name);
-    int    fd;
-    int    fields;
-    real   value;
-    bit    found;
-    string line, key, rest;
-    fd = $fopen({folder, "/params.txt"}, "r");
-    if (fd == 0) $fatal(1, "tura_model_comparator: cannot open %s/params.txt", folder);
-    found = 1'b0;
-    while ($fgets(line, fd) != 0) begin
-      fields = $sscanf(line, "%s %s", key, rest);
-      if (fields < 1 || key.substr(0, 0) == "#" || key != name) continue;
-      if (fields != 2 || $sscanf(rest, "%f", value) != 1) begin
-        $fatal(1, "tura_model_comparator: params.txt: no number for %s in '%s'", name, line);
-      end
-      found = 1'b1;
-    end
-    $fclose(fd);
-    if (!found) $fatal(1, "tura_model_comparator: params.txt has no %s", name);
-    return value;
+    return tura_model_params_pkg::param("tura_model_comparator", folder, name);
   endfunction
 
   initial begin

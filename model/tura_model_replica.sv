@@ -35,31 +35,11 @@ module tura_model_replica #(
   // Parameter folder
 
   function automatic int open_file(string name);
-    int fd;
-    fd = $fopen({folder, "/", name}, "r");
-    if (fd == 0) $fatal(1, "tura_model_replica: cannot open %s/%s", folder, name);
-    return fd;
+    return tura_model_params_pkg::open_file("tura_model_replica", folder, name);
   endfunction
 
   function automatic real param(string name);
-    int    fd;
-    int    fields;
-    real   value;
-    bit    found;
-    string line, key, rest;
-    fd = open_file("params.txt");
-    found = 1'b0;
-    while ($fgets(line, fd) != 0) begin
-      fields = $sscanf(line, "%s %s", key, rest);
-      if (fields < 1 || key.substr(0, 0) == "#" || key != name) continue;
-      if (fields != 2 || $sscanf(rest, "%f", value) != 1) begin
-        $fatal(1, "tura_model_replica: params.txt: no number for %s in '%s'", name, line);
-      end
-      found = 1'b1;
-    end
-    $fclose(fd);
-    if (!found) $fatal(1, "tura_model_replica: params.txt has no %s", name);
-    return value;
+    return tura_model_params_pkg::param("tura_model_replica", folder, name);
   endfunction
 
   task automatic read_legs(string name, output real cal[NumCodes], output real half[NumCodes]);

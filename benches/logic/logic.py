@@ -14,8 +14,8 @@ ROOT = Path.cwd()
 RTL = ["rtl/tura_pkg.sv", "rtl/tura_prbs_gen.sv", "rtl/tura_prbs_check.sv",
        "rtl/tura_ser32to16.sv", "rtl/tura_clock_check.sv", "rtl/tura_zcal.sv", "rtl/tura_regs.sv",
        "rtl/tura_sequencer.sv", "rtl/tura_digital.sv"]
-MODELS = ["model/tura_model_replica.sv", "model/tura_model_comparator.sv",
-          "model/tura_model_monitor.sv"]
+MODELS = ["model/tura_model_params_pkg.sv", "model/tura_model_replica.sv",
+          "model/tura_model_comparator.sv", "model/tura_model_monitor.sv"]
 BENCH = ["benches/logic/tb_logic.sv"]
 RESET_TEST = "benches/logic/reset_test.sv"
 

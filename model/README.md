@@ -164,3 +164,6 @@ the trim step is positive. A bench may overwrite `rref` in the replica and
 noise (`noise`, in V rms, with the seed `noise_state`), which is 0 unless set.
 The 20 ps settling constant and the 60 ps decision delay are round values
 (the replica was estimated to settle in about 90 ps), not characterised ones.
+
+Both read `params.txt` through `tura_model_params_pkg`, which a compile must
+list ahead of them.
