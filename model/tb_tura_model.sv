@@ -210,6 +210,46 @@ module tb_tura_model;
     print({prefix, "zout_pd_ohm"}, zout(0, value[ZcalPd +: 7]));
   endtask
 
+  function automatic void print_eye(eye_t eye);
+    print("eye_height_mv", eye.height * 1e3);
+    print("eye_width_ui", eye.width, 4);
+    print("eye_bits", eye.bits, 0);
+    print("eye_errors", eye.errors, 0);
+  endfunction
+
+  // Bring-up time and codes, or a failure when no error-free word came
+  task automatic report_bring_up(realtime released, realtime at, output bit up);
+    up = at >= 0;
+    expect_that("bringup", up, $sformatf("no error-free word within %0d word clocks", bringup_limit));
+    if (!up) return;
+    print("bringup_ns", (at - released) / 1000.0);
+    print_codes();
+  endtask
+
+  task automatic train_presets(output eye_t best);
+    eye_t all[$];
+    u_host.train(train_bits, settle_words, best, all);
+    foreach (all[i]) begin
+      string name = $sformatf("pre%0d_post%0d", all[i].pre, all[i].post);
+      print({"eye_height_mv_", name}, all[i].height * 1e3);
+      print({"eye_width_ui_", name}, all[i].width, 4);
+    end
+    print("preset_pre", best.pre, 0);
+    print("preset_post", best.post, 0);
+  endtask
+
+  // Calibration from reset, polled over the host port until it fails or the lane is active
+  task automatic calibrate_cold(output logic [31:0] status, output int waited);
+    waited = 0;
+    reset_logic();
+    u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1));
+    do begin
+      u_host.read(RegStatus, status);
+      waited++;
+    end while (!status[StatCalFailed] && state_e'(status[StatState +: 4]) != StateActive
+               && waited < bringup_limit);
+  endtask
+
   // Cold bring-up, training, PRBS31 and wake
 
   task automatic run_link(bit full);
@@ -217,8 +257,8 @@ module tb_tura_model;
     realtime released;
     realtime wake_time;
     logic [31:0] status;
+    bit up;
     eye_t best;
-    eye_t all[$];
     eye_t eye31;
     longint words31;
     longint errors31;
@@ -231,23 +271,11 @@ module tb_tura_model;
     u_host.bring_up(released, bringup_limit, at);
     u_host.read(RegStatus, status);
     print("cal_failed", status[StatCalFailed], 0);
-    expect_that("bringup", at >= 0, $sformatf("no error-free word within %0d word clocks", bringup_limit));
-    if (at < 0) return;
-    print("bringup_ns", (at - released) / 1000.0);
-    print_codes();
+    report_bring_up(released, at, up);
+    if (!up) return;
 
-    u_host.train(train_bits, settle_words, best, all);
-    foreach (all[i]) begin
-      string name = $sformatf("pre%0d_post%0d", all[i].pre, all[i].post);
-      print({"eye_height_mv_", name}, all[i].height * 1e3);
-      print({"eye_width_ui_", name}, all[i].width, 4);
-    end
-    print("preset_pre", best.pre, 0);
-    print("preset_post", best.post, 0);
-    print("eye_height_mv", best.height * 1e3);
-    print("eye_width_ui", best.width, 4);
-    print("eye_bits", best.bits, 0);
-    print("eye_errors", best.errors, 0);
+    train_presets(best);
+    print_eye(best);
 
     if (full) begin
       u_host.run_prbs31(prbs31_bits, settle_words, eye31, words31, errors31, checker31);
@@ -278,15 +306,10 @@ module tb_tura_model;
   task automatic run_failing_calibration();
     logic [31:0] status;
     logic [31:0] codes;
-    int waited = 0;
+    int waited;
     real kept = u_replica.rref;
     u_replica.rref = 1.2 * u_replica.pd_cal[0];
-    reset_logic();
-    u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1));
-    do begin
-      u_host.read(RegStatus, status);
-      waited++;
-    end while (!status[StatCalFailed] && waited < bringup_limit);
+    calibrate_cold(status, waited);
     u_host.wait_words(4);
     u_host.read(RegStatus, status);
     u_host.read(RegZcalCode, codes);
@@ -314,8 +337,8 @@ module tb_tura_model;
   task automatic run_scan();
     realtime at;
     realtime released;
+    bit up;
     eye_t best;
-    eye_t all[$];
     eye_t eye;
 
     reset_logic();
@@ -323,25 +346,12 @@ module tb_tura_model;
     tracing = 1;
     u_host.bring_up(released, bringup_limit, at);
     tracing = 0;
-    expect_that("bringup", at >= 0, $sformatf("no error-free word within %0d word clocks", bringup_limit));
-    if (at < 0) return;
-    print("bringup_ns", (at - released) / 1000.0);
-    print_codes();
+    report_bring_up(released, at, up);
+    if (!up) return;
 
-    u_host.train(train_bits, settle_words, best, all);
-    foreach (all[i]) begin
-      string name = $sformatf("pre%0d_post%0d", all[i].pre, all[i].post);
-      print({"eye_height_mv_", name}, all[i].height * 1e3);
-      print({"eye_width_ui_", name}, all[i].width, 4);
-    end
-    print("preset_pre", best.pre, 0);
-    print("preset_post", best.post, 0);
-
+    train_presets(best);
     u_host.measure_eye(lane_bits, eye);
-    print("eye_height_mv", eye.height * 1e3);
-    print("eye_width_ui", eye.width, 4);
-    print("eye_bits", eye.bits, 0);
-    print("eye_errors", eye.errors, 0);
+    print_eye(eye);
     for (int c = 0; c <= 2 * PointsPerUi; c++) begin
       $display("scan = %.4f %.3f", real'(c - PointsPerUi) / PointsPerUi,
                u_lane.u_receiver.scan_height[c] * 1e3);
@@ -394,15 +404,9 @@ module tb_tura_model;
     low = u_replica.pd_cal[code + 1];
     for (int point = 0; point < sweep_points; point++) begin
       logic [31:0] status;
-      int waited = 0;
+      int waited;
       u_replica.rref = low + (high - low) * point / (sweep_points - 1);
-      reset_logic();
-      u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1));
-      do begin
-        u_host.read(RegStatus, status);
-        waited++;
-      end while (!status[StatCalFailed] && state_e'(status[StatState +: 4]) != StateActive
-                 && waited < bringup_limit);
+      calibrate_cold(status, waited);
       expect_that("sweep_calibration_ends", waited < bringup_limit,
                   $sformatf("Rref %.2f ohm: calibration neither ended nor failed", u_replica.rref));
       print("rref_ohm", u_replica.rref, 2);
