@@ -46,9 +46,11 @@ MODEL_SOURCES := $(LOGIC_ROOT)/rtl/tura_pkg.sv \
                  model/tura_model_driver.sv model/tura_model_channel.sv model/tura_model_receiver.sv \
                  model/tura_model_lane.sv model/tura_model_host.sv model/tb_tura_model.sv
 
-$(MODEL_BIN): $(MODEL_SOURCES)
+MODEL_INCLUDES := model/tura_model_logic.svh
+
+$(MODEL_BIN): $(MODEL_SOURCES) $(MODEL_INCLUDES)
 	@mkdir -p build/model
-	verilator --binary --timing --assert -O2 -Wno-fatal -Wno-WIDTH --timescale 1ps/1fs \
+	verilator --binary --timing --assert -O2 -Wno-fatal -Wno-WIDTH --timescale 1ps/1fs -Imodel \
 	  --top-module tb_tura_model --Mdir build/model/obj -o tb_tura_model $(MODEL_SOURCES) \
 	  > build/model/build.log 2>&1 || { tail -40 build/model/build.log >&2; exit 1; }
 	cp build/model/obj/tb_tura_model $@

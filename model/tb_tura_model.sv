@@ -10,107 +10,18 @@ module tb_tura_model;
 
   localparam int unsigned TrimBits = 7;
 
-  // Bench phases at 6.25 GHz; c1 and cw a divider delay after ck0 rises
+  // Logic and calibration models, and the lane model; in lane mode the testbench sets the cells
+  // and codes itself
 
-  logic ck0 = 0;
-  logic ck90 = 0;
-  logic ck180 = 0;
-  logic ck270 = 0;
-  logic c1 = 0;
-  logic cw = 0;
-
-  initial begin #80ps;  forever begin ck0 = !ck0;     #80ps; end end
-  initial begin #120ps; forever begin ck90 = !ck90;   #80ps; end end
-  initial begin #160ps; forever begin ck180 = !ck180; #80ps; end end
-  initial begin #200ps; forever begin ck270 = !ck270; #80ps; end end
-  initial begin #95ps;  forever begin c1 = !c1;       #320ps; end end
-  initial begin #110ps; forever begin cw = !cw;       #640ps; end end
-
-  // Logic and calibration models
-
-  logic                rst = 1;
-  logic                reg_write;
-  logic [4:0]          reg_address;
-  logic [31:0]         reg_write_data;
-  logic [31:0]         reg_read_data;
-  logic [15:0]         data;
-  logic [31:0]         rx_word;
-  logic                rx_valid;
-  logic [31:0]         logic_mode;
-  logic [6:0]          logic_zpu;
-  logic [6:0]          logic_zpd;
-  logic                cal_short;
-  logic                cal_pullup;
-  logic [TrimBits-1:0] cmp_trim;
-  logic                cmp_clk;
-  logic                cmp;
-  logic [6:0]          rep_pd_code;
-  logic [6:0]          rep_pdc_code;
-  logic [6:0]          rep_pu_code;
-  logic                rep_pd_half;
-  logic                rep_pu_half;
-  logic [2:0]          monitor;
-  real                 node;
-  real                 reference;
-
-  tura_digital #(
-    .TrimBits (TrimBits)
-  ) u_digital (
-    .clk_word_i       (cw),
-    .clk_half_i       (c1),
-    .rst_i            (rst),
-    .reg_write_i      (reg_write),
-    .reg_address_i    (reg_address),
-    .reg_write_data_i (reg_write_data),
-    .reg_read_data_o  (reg_read_data),
-    .word_i           ('0),
-    .data_o           (data),
-    .rx_word_i        (rx_word),
-    .rx_valid_i       (rx_valid),
-    .mode_o           (logic_mode),
-    .zpu_o            (logic_zpu),
-    .zpd_o            (logic_zpd),
-    .cal_short_o      (cal_short),
-    .cal_pullup_o     (cal_pullup),
-    .cmp_trim_o       (cmp_trim),
-    .cmp_clk_o        (cmp_clk),
-    .cmp_i            (cmp),
-    .rep_pd_code_o    (rep_pd_code),
-    .rep_pd_half_o    (rep_pd_half),
-    .rep_pdc_code_o   (rep_pdc_code),
-    .rep_pu_code_o    (rep_pu_code),
-    .rep_pu_half_o    (rep_pu_half),
-    .monitor_i        (monitor)
-  );
-
-  tura_model_replica u_replica (
-    .pd_code_i   (rep_pd_code),
-    .pd_half_i   (rep_pd_half),
-    .pdc_code_i  (rep_pdc_code),
-    .pu_code_i   (rep_pu_code),
-    .pu_half_i   (rep_pu_half),
-    .pullup_i    (cal_pullup),
-    .node_o      (node),
-    .reference_o (reference)
-  );
-
-  tura_model_comparator #(
-    .TrimBits (TrimBits)
-  ) u_comparator (
-    .inp_i   (node),
-    .inn_i   (reference),
-    .short_i (cal_short),
-    .trim_i  (cmp_trim),
-    .clk_i   (cmp_clk),
-    .out_o   (cmp)
-  );
-
-  tura_model_monitor u_monitor90  (.ck_i (ck90),  .stop_i (1'b0), .mon_o (monitor[0]));
-  tura_model_monitor u_monitor180 (.ck_i (ck180), .stop_i (1'b0), .mon_o (monitor[1]));
-  tura_model_monitor u_monitor270 (.ck_i (ck270), .stop_i (1'b0), .mon_o (monitor[2]));
-
-  // Lane model; in lane mode the testbench sets the cells and codes itself
-
+  logic        rst = 1;
+  logic [31:0] host_word = '0;
+  logic [15:0] data;
+  logic [31:0] rx_word;
+  logic        rx_valid;
+  logic [31:0] mode;
+  logic [6:0]  zpu;
+  logic [6:0]  zpd;
+  logic [2:0]  stop = '0;
   bit          given = 0;
   logic [31:0] given_mode = '0;
   logic [6:0]  given_zpu = '0;
@@ -124,13 +35,15 @@ module tb_tura_model;
   int          eye_folded;
   int          eye_errors;
 
+`include "tura_model_logic.svh"
+
   tura_model_lane u_lane (
     .clk_half_i   (c1),
     .clk_word_i   (cw),
     .data_i       (data),
-    .mode_i       (given ? given_mode : logic_mode),
-    .zpu_i        (given ? given_zpu : logic_zpu),
-    .zpd_i        (given ? given_zpd : logic_zpd),
+    .mode_i       (given ? given_mode : mode),
+    .zpu_i        (given ? given_zpu : zpu),
+    .zpd_i        (given ? given_zpd : zpd),
     .rx_word_o    (rx_word),
     .rx_valid_o   (rx_valid),
     .eye_start_i  (eye_start),
@@ -141,23 +54,6 @@ module tb_tura_model;
     .eye_centre_o (eye_centre),
     .eye_bits_o   (eye_folded),
     .eye_errors_o (eye_errors)
-  );
-
-  tura_model_host u_host (
-    .clk_word_i       (cw),
-    .reg_write_o      (reg_write),
-    .reg_address_o    (reg_address),
-    .reg_write_data_o (reg_write_data),
-    .reg_read_data_i  (reg_read_data),
-    .rx_word_i        (rx_word),
-    .rx_valid_i       (rx_valid),
-    .eye_start_o      (eye_start),
-    .eye_bits_o       (eye_bits),
-    .eye_done_i       (eye_done),
-    .eye_height_i     (eye_height),
-    .eye_width_i      (eye_width),
-    .eye_bits_i       (eye_folded),
-    .eye_errors_i     (eye_errors)
   );
 
   // Run lengths, all in bits or word clocks
@@ -319,7 +215,7 @@ module tb_tura_model;
     expect_that("failing_calibration_flag", status[StatCalFailed], "calibration failed is not set");
     expect_that("failing_calibration_codes", codes[ZcalPu +: 7] == CodeReset && codes[ZcalPd +: 7] == CodeReset,
                 $sformatf("codes %0d and %0d, not the reset codes", codes[ZcalPu +: 7], codes[ZcalPd +: 7]));
-    expect_that("failing_calibration_cells", logic_mode == '0, "cells drive after a failed calibration");
+    expect_that("failing_calibration_cells", mode == '0, "cells drive after a failed calibration");
     u_replica.rref = kept;
   endtask
 
@@ -329,8 +225,8 @@ module tb_tura_model;
 
   always @(posedge cw) begin
     if (tracing) begin
-      $display("trace = %.2f %0d %0d %0d %0d %0d", $realtime / 1000.0, u_digital.state, cmp_trim,
-               rep_pd_code, rep_pu_code, cmp);
+      $display("trace = %.2f %0d %0d %0d %0d %0d", $realtime / 1000.0, u_digital.state, cmp_trim_o,
+               rep_pd_code_o, rep_pu_code_o, cmp_i);
     end
   end
 
@@ -417,8 +313,8 @@ module tb_tura_model;
   endtask
 
   initial begin
-    string mode;
-    if (!$value$plusargs("mode=%s", mode)) mode = "bist";
+    string run_mode;
+    if (!$value$plusargs("mode=%s", run_mode)) run_mode = "bist";
     void'($value$plusargs("train_bits=%d", train_bits));
     void'($value$plusargs("prbs31_bits=%d", prbs31_bits));
     void'($value$plusargs("lane_bits=%d", lane_bits));
@@ -426,7 +322,7 @@ module tb_tura_model;
     load();
     $display("Real-number lane model, parameters from %s", contents().folder);
 
-    case (mode)
+    case (run_mode)
       "bist": begin
         run_link(1);
         run_failing_calibration();
@@ -435,7 +331,7 @@ module tb_tura_model;
       "lane":       run_lane();
       "rref_sweep": run_sweep();
       "scan":       run_scan();
-      default: $fatal(1, "tb_tura_model: unknown mode %s (bist, wake, lane, rref_sweep, scan)", mode);
+      default: $fatal(1, "tb_tura_model: unknown mode %s (bist, wake, lane, rref_sweep, scan)", run_mode);
     endcase
 
     print("failures", failures, 0);

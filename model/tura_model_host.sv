@@ -123,12 +123,14 @@ module tura_model_host
     value = reg_read_data_i;
   endtask
 
-  function automatic logic [31:0] control(bit enable, bit idle, pattern_e which, bit check);
+  function automatic logic [31:0] control(bit enable, bit idle, pattern_e which, bit check,
+                                         bit calibrate = 0);
     logic [31:0] value = '0;
     value[CtrlEnable] = enable;
     value[CtrlIdle] = idle;
     value[CtrlPattern +: 2] = which;
     value[CtrlChecker] = check;
+    value[CtrlCalibrate] = calibrate;
     return value;
   endfunction
 

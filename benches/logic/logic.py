@@ -16,13 +16,14 @@ RTL = ["rtl/tura_pkg.sv", "rtl/tura_prbs_gen.sv", "rtl/tura_prbs_check.sv",
        "rtl/tura_sequencer.sv", "rtl/tura_digital.sv"]
 MODELS = ["model/tura_model_params_pkg.sv", "model/tura_model_replica.sv",
           "model/tura_model_comparator.sv", "model/tura_model_monitor.sv"]
+HOST = ["model/tura_model_pkg.sv", "model/tura_model_host.sv"]
 BENCH = ["benches/logic/tb_logic.sv"]
+INCLUDE = "model/tura_model_logic.svh"
 RESET_TEST = "benches/logic/reset_test.sv"
 
 # The data loop closes through the lane model, with its own parameter folder, where the tree
 # holds it, and through a serial loopback with the case below where it does not.
 LANE_MODEL = "model/tura_model_lane.sv"
-LANE_PACKAGE = "model/tura_model_pkg.sv"
 LANE_PARAMS = "tests/cases/model_tt"
 STANDIN = "benches/logic/logic_bench_loopback.sv"
 STANDIN_PARAMS = "tests/cases/logic"
@@ -74,14 +75,15 @@ def main():
     if (ROOT / LANE_MODEL).is_file():
         others = sorted(str(path.relative_to(ROOT))
                         for path in (ROOT / "model").glob("tura_model_*.sv"))
-        link = [LANE_PACKAGE] + [path for path in others if path not in MODELS + [LANE_PACKAGE]]
+        link = [path for path in others if path not in MODELS + HOST]
         defines = ["-DTURA_MODEL_LANE"]
         params = LANE_PARAMS
     else:
         link = [STANDIN]
         defines = []
         params = STANDIN_PARAMS
-    for source in RTL + MODELS + link + BENCH + [RESET_TEST, f"{params}/params.txt"]:
+    sources = RTL + MODELS + HOST + link + BENCH
+    for source in sources + [INCLUDE, RESET_TEST, f"{params}/params.txt"]:
         if not (ROOT / source).is_file():
             fail(f"missing {source}")
 
@@ -91,8 +93,8 @@ def main():
         shutil.rmtree(build)
     run(["verilator", "--binary", "--timing", "--assert", "--build-jobs", "1",
          "-MAKEFLAGS", VERILATOR_MAKE, "-Wno-fatal", "-Wno-lint", "-Wno-style",
-         "--timescale", "1ps/1fs", *defines, "--top-module", "tb_logic",
-         "--Mdir", str(build), "-o", "tb", *RTL, *MODELS, *link, *BENCH],
+         "--timescale", "1ps/1fs", *defines, f"-I{Path(INCLUDE).parent}",
+         "--top-module", "tb_logic", "--Mdir", str(build), "-o", "tb", *sources],
         work / "verilator.log")
     bench = run([str(build / "tb"), f"+params={ROOT / params}", "+verilator+quiet"],
                 work / "bench.log")

@@ -20,108 +20,39 @@ module tb_logic;
   // the threshold falls between two trim codes
   localparam real Offset4Sigma = 60.4e-3;
 
-  // Clocks: bench phases at 6.25 GHz; c1 and cw a divider delay after ck0 rises
+  // Lane logic, host and calibration models
 
-  logic ck0 = 1'b0, ck90 = 1'b0, ck180 = 1'b0, ck270 = 1'b0;
-  logic c1 = 1'b0, cw = 1'b0;
+  logic        rst = 1'b1;
+  logic [31:0] host_word = 32'ha5c3_0f96;
+  logic [15:0] data;
+  logic [31:0] rx_link, rx_word;
+  logic        rx_valid;
+  logic [31:0] inject = '0;
+  logic [31:0] mode;
+  logic [6:0]  zpu, zpd;
+  logic [2:0]  stop = '0;
+  logic        eye_start;
+  int          eye_bits;
 
-  initial begin #80;  forever begin ck0   = !ck0;   #80; end end
-  initial begin #120; forever begin ck90  = !ck90;  #80; end end
-  initial begin #160; forever begin ck180 = !ck180; #80; end end
-  initial begin #200; forever begin ck270 = !ck270; #80; end end
-  initial begin #95;  forever begin c1    = !c1;    #320; end end
-  initial begin #110; forever begin cw    = !cw;    #640; end end
+  assign rx_word = rx_link ^ inject;
 
-  // Lane logic
-
-  logic                rst = 1'b1;
-  logic                reg_write = 1'b0;
-  logic [4:0]          reg_address = '0;
-  logic [31:0]         reg_write_data = '0;
-  logic [31:0]         reg_read_data;
-  logic [31:0]         host_word = 32'ha5c3_0f96;
-  logic [15:0]         data;
-  logic [31:0]         rx_word, rx_checked;
-  logic                rx_valid;
-  logic [31:0]         inject = '0;
-  logic [31:0]         mode;
-  logic [6:0]          zpu, zpd;
-  logic                cal_short, cal_pullup;
-  logic [TrimBits-1:0] cmp_trim;
-  logic                cmp_clk, cmp;
-  logic [6:0]          rep_pd_code, rep_pdc_code, rep_pu_code;
-  logic                rep_pd_half, rep_pu_half;
-  logic [2:0]          monitor;
-  logic [2:0]          stop = '0;
-  real                 node, reference;
-
-  assign rx_checked = rx_word ^ inject;
-
-  tura_digital #(
-    .TrimBits (TrimBits)
-  ) u_digital (
-    .clk_word_i       (cw),
-    .clk_half_i       (c1),
-    .rst_i            (rst),
-    .reg_write_i      (reg_write),
-    .reg_address_i    (reg_address),
-    .reg_write_data_i (reg_write_data),
-    .reg_read_data_o  (reg_read_data),
-    .word_i           (host_word),
-    .data_o           (data),
-    .rx_word_i        (rx_checked),
-    .rx_valid_i       (rx_valid),
-    .mode_o           (mode),
-    .zpu_o            (zpu),
-    .zpd_o            (zpd),
-    .cal_short_o      (cal_short),
-    .cal_pullup_o     (cal_pullup),
-    .cmp_trim_o       (cmp_trim),
-    .cmp_clk_o        (cmp_clk),
-    .cmp_i            (cmp),
-    .rep_pd_code_o    (rep_pd_code),
-    .rep_pd_half_o    (rep_pd_half),
-    .rep_pdc_code_o   (rep_pdc_code),
-    .rep_pu_code_o    (rep_pu_code),
-    .rep_pu_half_o    (rep_pu_half),
-    .monitor_i        (monitor)
-  );
-
-  // Calibration models and phase monitors
-
-  tura_model_replica u_replica (
-    .pd_code_i   (rep_pd_code),
-    .pd_half_i   (rep_pd_half),
-    .pdc_code_i  (rep_pdc_code),
-    .pu_code_i   (rep_pu_code),
-    .pu_half_i   (rep_pu_half),
-    .pullup_i    (cal_pullup),
-    .node_o      (node),
-    .reference_o (reference)
-  );
-
-  tura_model_comparator #(
-    .TrimBits (TrimBits)
-  ) u_comparator (
-    .inp_i   (node),
-    .inn_i   (reference),
-    .short_i (cal_short),
-    .trim_i  (cmp_trim),
-    .clk_i   (cmp_clk),
-    .out_o   (cmp)
-  );
-
-  tura_model_monitor u_monitor90  (.ck_i (ck90),  .stop_i (stop[0]), .mon_o (monitor[0]));
-  tura_model_monitor u_monitor180 (.ck_i (ck180), .stop_i (stop[1]), .mon_o (monitor[1]));
-  tura_model_monitor u_monitor270 (.ck_i (ck270), .stop_i (stop[2]), .mon_o (monitor[2]));
-
-  // Link from data_o back to the checker
+  // Eyes for the host, from the lane model only
 
 `ifdef TURA_MODEL_LANE
   logic eye_done;
   real  eye_height, eye_width, eye_centre;
-  int   eye_bits, eye_errors;
+  int   eye_folded, eye_errors;
+`else
+  logic eye_done = 1'b0;
+  real  eye_height = 0.0, eye_width = 0.0;
+  int   eye_folded = 0, eye_errors = 0;
+`endif
 
+`include "tura_model_logic.svh"
+
+  // Link from data_o back to the checker
+
+`ifdef TURA_MODEL_LANE
   tura_model_lane u_link (
     .clk_half_i   (c1),
     .clk_word_i   (cw),
@@ -129,15 +60,15 @@ module tb_logic;
     .mode_i       (mode),
     .zpu_i        (zpu),
     .zpd_i        (zpd),
-    .rx_word_o    (rx_word),
+    .rx_word_o    (rx_link),
     .rx_valid_o   (rx_valid),
-    .eye_start_i  (1'b0),
-    .eye_bits_i   (0),
+    .eye_start_i  (eye_start),
+    .eye_bits_i   (eye_bits),
     .eye_done_o   (eye_done),
     .eye_height_o (eye_height),
     .eye_width_o  (eye_width),
     .eye_centre_o (eye_centre),
-    .eye_bits_o   (eye_bits),
+    .eye_bits_o   (eye_folded),
     .eye_errors_o (eye_errors)
   );
   initial $display("link: tura_model_lane");
@@ -149,7 +80,7 @@ module tb_logic;
     .mode_i     (mode),
     .zpu_i      (zpu),
     .zpd_i      (zpd),
-    .rx_word_o  (rx_word),
+    .rx_word_o  (rx_link),
     .rx_valid_o (rx_valid)
   );
   initial $display("link: logic_bench_loopback, a stand-in serial loopback (no FFE, codes or channel)");
@@ -169,37 +100,8 @@ module tb_logic;
     end
   endfunction
 
-  // Host port, driven half a word clock away from its edge
-
-  task automatic write_reg(logic [4:0] address, logic [31:0] value);
-    @(negedge cw);
-    reg_write      = 1'b1;
-    reg_address    = address;
-    reg_write_data = value;
-    @(negedge cw);
-    reg_write = 1'b0;
-  endtask
-
-  task automatic read_reg(logic [4:0] address, output logic [31:0] value);
-    @(negedge cw);
-    reg_address = address;
-    #1;
-    value = reg_read_data;
-  endtask
-
-  function automatic logic [31:0] control(bit enable, bit idle, pattern_e pattern, bit checker_on,
-                                         bit calibrate);
-    logic [31:0] value = '0;
-    value[CtrlEnable]       = enable;
-    value[CtrlIdle]         = idle;
-    value[CtrlPattern +: 2] = pattern;
-    value[CtrlChecker]      = checker_on;
-    value[CtrlCalibrate]    = calibrate;
-    return value;
-  endfunction
-
   task automatic read_status(output logic [31:0] status);
-    read_reg(RegStatus, status);
+    u_host.read(RegStatus, status);
   endtask
 
   function automatic state_e state_of(logic [31:0] status);
@@ -227,10 +129,6 @@ module tb_logic;
         break;
       end
     end
-  endtask
-
-  task automatic wait_words(int count);
-    repeat (count) @(negedge cw);
   endtask
 
   function automatic real magnitude(real value);
@@ -324,22 +222,22 @@ module tb_logic;
     stop   = '0;
     inject = '0;
     rst    = 1'b1;
-    wait_words(4);
+    u_host.wait_words(4);
     @(negedge cw);
     rst = 1'b0;
-    wait_words(2);
+    u_host.wait_words(2);
   endtask
 
   // Enables the lane and waits for active; returns the word clocks taken
   task automatic bring_up(output int taken, output bit reached);
-    write_reg(RegControl, control(1, 0, PatternPrbs7, 1, 0));
+    u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1, 0));
     wait_state(StateActive, 400, taken, reached);
     taken += 1;
   endtask
 
   task automatic expect_codes(string name, int pu, int pd, int trim);
     logic [31:0] value;
-    read_reg(RegZcalCode, value);
+    u_host.read(RegZcalCode, value);
     check(name, value[ZcalPu +: 7] == 7'(pu) && value[ZcalPd +: 7] == 7'(pd) &&
           value[ZcalTrim +: 8] == 8'(trim),
           $sformatf("zpu %0d, zpd %0d, trim %0d; expected %0d, %0d, %0d", value[ZcalPu +: 7],
@@ -353,9 +251,9 @@ module tb_logic;
     logic [31:0] errors;
     wait_locked(limit, taken, locked);
     check({name, "_lock"}, locked, $sformatf("checker not locked within %0d word clocks", limit));
-    write_reg(RegErrors, '0);
-    wait_words(count);
-    read_reg(RegErrors, errors);
+    u_host.write(RegErrors, '0);
+    u_host.wait_words(count);
+    u_host.read(RegErrors, errors);
     check({name, "_errors"}, errors == 0 && u_digital.checker_locked,
           $sformatf("%0d errors in %0d words, locked %0b", errors, count,
                     u_digital.checker_locked));
@@ -403,38 +301,38 @@ module tb_logic;
     foreach (rref_values[i]) begin
       start_case(i == 0 ? "rref_above_range" : "rref_below_range");
       u_replica.rref = rref_values[i];
-      write_reg(RegControl, control(1, 0, PatternPrbs7, 1, 0));
+      u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1, 0));
       wait_state(StateCalOffset, 60, taken, reached);
       check("calibration_starts", reached, "no offset search after the clock check");
       limit = 4 * int'(TimeoutsReset[TimeoutCalibrate +: 8]);
       taken = 0;
       while (taken < limit + 4 && !u_digital.cal_failed) begin
-        wait_words(1);
+        u_host.wait_words(1);
         taken++;
       end
       read_status(status);
       check("failed_within_timeout", status[StatCalFailed] && taken <= limit,
             $sformatf("Rref %.0f ohm: failed %0b after %0d word clocks (time-out %0d)",
                       u_replica.rref, status[StatCalFailed], taken, limit));
-      wait_words(40);
+      u_host.wait_words(40);
       read_status(status);
       check("waits_in_idle", state_of(status) == StateIdle && !status[StatCalDone],
             $sformatf("Rref %.0f ohm: state %0d, status %h", u_replica.rref, state_of(status),
                       status));
       check("cells_high_impedance", mode == '0, modes_text(mode));
       expect_codes("reset_codes_kept", CodeReset, CodeReset, TrimMid);
-      read_reg(RegControl, value);
+      u_host.read(RegControl, value);
       check("idle_bit_set", value[CtrlIdle], $sformatf("control %h", value));
     end
 
     // A search that runs out of time fails the same way
     start_case("calibration_timeout");
-    write_reg(RegTimeouts, 32'h0040_0420);
-    write_reg(RegControl, control(1, 0, PatternPrbs7, 1, 0));
+    u_host.write(RegTimeouts, 32'h0040_0420);
+    u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1, 0));
     wait_state(StateCalOffset, 60, taken, reached);
     taken = 0;
     while (taken < 40 && !u_digital.cal_failed) begin
-      wait_words(1);
+      u_host.wait_words(1);
       taken++;
     end
     read_status(status);
@@ -461,7 +359,7 @@ module tb_logic;
       ideal_pd = ideal_code(0, u_replica.rref);
       bring_up(taken, reached);
       check("active", reached, "no active state within 400 word clocks");
-      read_reg(RegZcalCode, value);
+      u_host.read(RegZcalCode, value);
       residual = offsets[i] + (real'(value[ZcalTrim +: 8]) - real'(TrimMid)) * TrimStep;
       check("trim_inside_range", value[ZcalTrim +: 8] > 0 && value[ZcalTrim +: 8] < 127,
             $sformatf("trim %0d", value[ZcalTrim +: 8]));
@@ -499,12 +397,12 @@ module tb_logic;
       for (int run = 0; run < 8; run++) begin
         u_comparator.noise_state = 1000 + run;
         if (run > 0) begin
-          write_reg(RegControl, control(1, 0, PatternPrbs7, 1, 1));
+          u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1, 1));
           wait_state(StateCalOffset, 60, taken, reached);
           wait_state(StateActive, 400, taken, reached);
           check("recalibrated", reached, "no active state after calibrate");
         end
-        read_reg(RegZcalCode, value);
+        u_host.read(RegZcalCode, value);
         nearest += int'(value[ZcalTrim +: 8] == 8'(expected[i]));
       end
       check("nearest_code", nearest >= 6,
@@ -548,7 +446,7 @@ module tb_logic;
     for (int p = 0; p < 3; p++) begin
       start_case({"missing_", names[p]});
       stop[p] = 1'b1;
-      write_reg(RegControl, control(1, 0, PatternPrbs7, 1, 0));
+      u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1, 0));
       wait_state(StateIdle, 60, taken, reached);
       read_status(status);
       check("clock_fault", reached && status[StatClockFault] && !status[StatCalDone],
@@ -558,11 +456,11 @@ module tb_logic;
 
       // The phase returns: calibrate, which checks the clocks again, then wake
       stop[p] = 1'b0;
-      write_reg(RegControl, control(1, 1, PatternPrbs7, 1, 1));
+      u_host.write(RegControl, u_host.control(1, 1, PatternPrbs7, 1, 1));
       wait_state(StateCalOffset, 60, taken, reached);
       check("recheck_passes", reached, "no calibration after the clock check");
       wait_state(StateIdle, 200, taken, reached);
-      write_reg(RegControl, control(1, 0, PatternPrbs7, 1, 0));
+      u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1, 0));
       wait_state(StateActive, 10, taken, reached);
       read_status(status);
       check("recovered", reached && !status[StatClockFault] && status[StatCalDone],
@@ -580,29 +478,29 @@ module tb_logic;
     start_case("presets");
     bring_up(taken, reached);
     check("active", reached, "no active state within 400 word clocks");
-    write_reg(RegPresetSelect, 2);
-    wait_words(2);
+    u_host.write(RegPresetSelect, 2);
+    u_host.wait_words(2);
     check("preset2", modes_are(0, 2), modes_text(mode));
 
     // pre 2 with post 6, pre 4, pre 3 with post 4 and post 5 are refused; preset 2 stays in use
     foreach (refused_presets[i]) begin
       logic [31:0] refused;
       refused = refused_presets[i];
-      write_reg(RegPreset0 + 5'd2, refused);
-      wait_words(1);
+      u_host.write(RegPreset0 + 5'd2, refused);
+      u_host.wait_words(1);
       read_status(status);
-      read_reg(RegPreset0 + 5'd2, value);
+      u_host.read(RegPreset0 + 5'd2, value);
       check("refused", status[StatPresetRefused] && value == 32'h20 && modes_are(0, 2),
             $sformatf("preset %h: flag %0b, preset 2 reads %h, %s", refused,
                       status[StatPresetRefused], value, modes_text(mode)));
     end
-    write_reg(RegPreset0 + 5'd5, 32'h62);
-    read_reg(RegPreset0 + 5'd5, value);
+    u_host.write(RegPreset0 + 5'd5, 32'h62);
+    u_host.read(RegPreset0 + 5'd5, value);
     check("refused_inactive", value == 32'h11, $sformatf("preset 5 reads %h", value));
 
     // pre 2 with post 4 is taken at the next word boundary
-    write_reg(RegPreset0 + 5'd2, 32'h42);
-    wait_words(2);
+    u_host.write(RegPreset0 + 5'd2, 32'h42);
+    u_host.wait_words(2);
     read_status(status);
     check("taken", !status[StatPresetRefused] && modes_are(2, 4),
           $sformatf("flag %0b, %s", status[StatPresetRefused], modes_text(mode)));
@@ -618,25 +516,25 @@ module tb_logic;
 
     start_case("recalibration_fails_then_wake");
     u_replica.rref = leg(0, 53.3);
-    write_reg(RegPresetSelect, 6);
+    u_host.write(RegPresetSelect, 6);
     bring_up(taken, reached);
     check("active", reached, "no active state within 400 word clocks");
     pu = int'(zpu);
     pd = int'(zpd);
 
     u_replica.rref = 1.2 * u_replica.pd_cal[0];
-    write_reg(RegControl, control(1, 0, PatternPrbs7, 1, 1));
+    u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1, 1));
     wait_state(StateIdle, 4, taken, reached);
-    wait_words(1);
+    u_host.wait_words(1);
     seen = u_digital.state;
     check("idle_first", reached && mode == '0 && seen == StateClockCheck,
           $sformatf("idle reached %0b, then state %0d, %s", reached, seen, modes_text(mode)));
     taken = 0;
     while (taken < 300 && !u_digital.cal_failed) begin
-      wait_words(1);
+      u_host.wait_words(1);
       taken++;
     end
-    wait_words(20);
+    u_host.wait_words(20);
     read_status(status);
     check("failed_to_idle", status[StatCalFailed] && status[StatCalDone] &&
           state_of(status) == StateIdle, $sformatf("status %h", status));
@@ -644,9 +542,9 @@ module tb_logic;
     expect_codes("old_codes_kept", pu, pd, TrimMid);
 
     // Wake with the old codes
-    write_reg(RegControl, control(1, 0, PatternPrbs7, 1, 0));
+    u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1, 0));
     wait_state(StateActive, 10, taken, reached);
-    wait_words(1);
+    u_host.wait_words(1);
     check("wakes", reached && modes_are(1, 2), modes_text(mode));
     expect_codes("codes_after_wake", pu, pd, TrimMid);
     expect_clean_data("after_wake", 64, 200);
@@ -667,14 +565,14 @@ module tb_logic;
     pd = int'(zpd);
 
     // An override while active waits for idle
-    write_reg(RegZcalCode, {1'b1, 7'd0, 8'(TrimMid), 1'b0, 7'(pd + 3), 1'b0, 7'(pu + 2)});
-    wait_words(4);
+    u_host.write(RegZcalCode, {1'b1, 7'd0, 8'(TrimMid), 1'b0, 7'(pd + 3), 1'b0, 7'(pu + 2)});
+    u_host.wait_words(4);
     check("override_waits", int'(zpu) == pu && int'(zpd) == pd && modes_are(0, 0),
           $sformatf("zpu %0d, zpd %0d, %s", zpu, zpd, modes_text(mode)));
 
     // Idle: cells off within two words, the PRBS runs on
-    write_reg(RegControl, control(1, 1, PatternPrbs7, 1, 0));
-    wait_words(2);
+    u_host.write(RegControl, u_host.control(1, 1, PatternPrbs7, 1, 0));
+    u_host.wait_words(2);
     check("idle_cells_off", u_digital.state == StateIdle && mode == '0, modes_text(mode));
     halves = 0;
     sent.delete();
@@ -689,12 +587,12 @@ module tb_logic;
 
     // Wake right after a code change: the global check holds the cells off for 1 ns. The
     // count is cleared in idle, so a lock on the far end's idle level would show as errors.
-    write_reg(RegErrors, '0);
-    write_reg(RegZcalCode, {1'b1, 7'd0, 8'(TrimMid), 1'b0, 7'(pd), 1'b0, 7'(pu)});
+    u_host.write(RegErrors, '0);
+    u_host.write(RegZcalCode, {1'b1, 7'd0, 8'(TrimMid), 1'b0, 7'(pd), 1'b0, 7'(pu)});
     start = $realtime;
-    write_reg(RegControl, control(1, 0, PatternPrbs7, 1, 0));
+    u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1, 0));
     wait_state(StateActive, 10, taken, reached);
-    wait_words(1);
+    u_host.wait_words(1);
     check("wakes", reached && modes_are(0, 0) && int'(zpu) == pu && int'(zpd) == pd,
           $sformatf("zpu %0d, zpd %0d, %s", zpu, zpd, modes_text(mode)));
     wait_locked(64, taken, locked);
@@ -702,8 +600,8 @@ module tb_logic;
              ($realtime - start) * 1e-3);
     check("wake_time", locked && $realtime - start <= 100.0e3,
           $sformatf("locked %0b after %.1f ns", locked, ($realtime - start) * 1e-3));
-    wait_words(200);
-    read_reg(RegErrors, value);
+    u_host.wait_words(200);
+    u_host.read(RegErrors, value);
     check("no_errors_from_wake", value == 0 && u_digital.checker_locked,
           $sformatf("%0d errors from the wake write on, locked %0b", value,
                     u_digital.checker_locked));
@@ -719,11 +617,11 @@ module tb_logic;
     bring_up(taken, reached);
     check("active", reached, "no active state within 400 word clocks");
     foreach (patterns[i]) begin
-      write_reg(RegControl, control(1, 0, patterns[i], 1, 0));
+      u_host.write(RegControl, u_host.control(1, 0, patterns[i], 1, 0));
       wait_locked(32, taken, locked);
       check($sformatf("lock_pattern%0d", patterns[i]), locked, "checker did not lock");
-      write_reg(RegErrors, '0);
-      wait_words(4);
+      u_host.write(RegErrors, '0);
+      u_host.wait_words(4);
 
       // five single errors, one word with three, then a burst that drops the lock
       for (int e = 0; e < 6; e++) begin
@@ -731,9 +629,9 @@ module tb_logic;
         inject = e < 5 ? 32'(1) << (7 * e) : 32'h8001_0100;
         @(negedge cw);
         inject = '0;
-        wait_words(3);
+        u_host.wait_words(3);
       end
-      read_reg(RegErrors, errors);
+      u_host.read(RegErrors, errors);
       check($sformatf("count_pattern%0d", patterns[i]), errors == 8 && u_digital.checker_locked,
             $sformatf("%0d errors counted for 8 injected, locked %0b", errors,
                       u_digital.checker_locked));
@@ -741,18 +639,18 @@ module tb_logic;
       inject = 32'hffff_0000;
       @(negedge cw);
       inject = '0;
-      wait_words(1);
+      u_host.wait_words(1);
       check($sformatf("burst_unlocks_pattern%0d", patterns[i]), !u_digital.checker_locked,
             "still locked after 16 errors in one word");
       wait_locked(8, taken, locked);
-      read_reg(RegErrors, errors);
+      u_host.read(RegErrors, errors);
       check($sformatf("relock_pattern%0d", patterns[i]), locked && errors == 24,
             $sformatf("locked %0b, %0d errors, expected 24", locked, errors));
     end
 
     // The host word goes out as it is, and the checker does not lock on it
-    write_reg(RegControl, control(1, 0, PatternWord, 1, 0));
-    wait_words(4);
+    u_host.write(RegControl, u_host.control(1, 0, PatternWord, 1, 0));
+    u_host.wait_words(4);
     @(posedge c1);
     @(negedge c1);
     check("word_pattern", data == host_word[15:0] || data == host_word[31:16],

@@ -113,7 +113,9 @@ bits, not a rate.
 
 `tb_tura_model` runs tura_digital with the replica, comparator and phase
 monitor models and the lane model. `make model` builds it once with Verilator
-for every corner. The host writes registers half a word clock away from the
+for every corner. The bench phases, the host, tura_digital and the calibration
+models are wired in `tura_model_logic.svh`, which the logic bench includes as
+well. The host writes registers half a word clock away from the
 edge that takes them, and counts a received word as error-free when all its
 bits follow the pattern's recurrence from the bits received before it and the
 word is not all zeros (the far end of idle cells).
