@@ -28,7 +28,7 @@ $(VENV)/.stamp: requirements.txt
 venv: $(VENV)/.stamp
 
 # Verilator models of the logic for ngspice: the lane's data path and the calibration
-$(COSIM) $(ZCAL_COSIM) &: rtl/*.sv tools/build_cosim.sh
+$(COSIM) $(ZCAL_COSIM) &: rtl/*.sv rtl/*.svh tools/build_cosim.sh
 	bash tools/build_cosim.sh build/cosim
 
 cosim: $(COSIM) $(ZCAL_COSIM)
@@ -46,11 +46,12 @@ MODEL_SOURCES := $(LOGIC_ROOT)/rtl/tura_pkg.sv \
                  model/tura_model_driver.sv model/tura_model_channel.sv model/tura_model_receiver.sv \
                  model/tura_model_lane.sv model/tura_model_host.sv model/tb_tura_model.sv
 
-MODEL_INCLUDES := model/tura_model_logic.svh
+MODEL_INCLUDES := $(LOGIC_ROOT)/rtl/tura_replica_drive.svh model/tura_model_logic.svh
 
 $(MODEL_BIN): $(MODEL_SOURCES) $(MODEL_INCLUDES)
 	@mkdir -p build/model
-	verilator --binary --timing --assert -O2 -Wno-fatal -Wno-WIDTH --timescale 1ps/1fs -Imodel \
+	verilator --binary --timing --assert -O2 -Wno-fatal -Wno-WIDTH --timescale 1ps/1fs \
+	  -I$(LOGIC_ROOT)/rtl -Imodel \
 	  --top-module tb_tura_model --Mdir build/model/obj -o tb_tura_model $(MODEL_SOURCES) \
 	  > build/model/build.log 2>&1 || { tail -40 build/model/build.log >&2; exit 1; }
 	cp build/model/obj/tb_tura_model $@
@@ -84,7 +85,8 @@ rtl-test:
 # No output of tura_digital may be unknown after reset (Icarus)
 reset-test:
 	mkdir -p build/reset-test
-	iverilog -g2012 -o build/reset-test/reset_test.vvp -s tura_reset_test $(RTL) benches/logic/reset_test.sv
+	iverilog -g2012 -Irtl -o build/reset-test/reset_test.vvp -s tura_reset_test $(RTL) \
+	  benches/logic/reset_test.sv
 	vvp -n build/reset-test/reset_test.vvp > build/reset-test/reset_test.log
 	@cat build/reset-test/reset_test.log
 	@grep -q '^unknown_outputs = 0$$' build/reset-test/reset_test.log

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["tura_pkg.sv", "tura_prbs_gen.sv", "tura_prbs_check.sv", "tura_ser32to16.sv",
            "tura_clock_check.sv", "tura_zcal.sv", "tura_regs.sv", "tura_sequencer.sv",
            "tura_digital.sv"]
+INCLUDES = ["tura_replica_drive.svh"]
 FLOW_FILES = ["config.mk", "fastroute.tcl", "post_cts.tcl", "tura_digital.sdc"]
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 THREADS = 3
@@ -34,7 +35,7 @@ def prepare(run):
     if run.exists():
         shutil.rmtree(run)
     (run / "rtl").mkdir(parents=True)
-    for name in SOURCES:
+    for name in SOURCES + INCLUDES:
         shutil.copy(ROOT / "rtl" / name, run / "rtl" / name)
     for name in FLOW_FILES + ["report.tcl"]:
         shutil.copy(ROOT / "flow" / name, run / name)

@@ -169,17 +169,7 @@ module tura_digital import tura_pkg::*; #(
   );
 
   // Replica legs and comparator
-  assign cal_short_o    = state == StateCalOffset;
-  assign cal_pullup_o   = state == StateCalPullup;
-  assign rep_pd_half_o  = state == StateCalPulldown;
-  assign rep_pu_half_o  = state == StateCalPullup;
-  assign rep_pd_code_o  = state == StateCalPulldown ? zcal_trial[6:0] : found_pd;
-  assign rep_pdc_code_o = state == StateCalPullup ? work_pd : found_pd;
-  assign rep_pu_code_o  = state == StateCalPullup ? zcal_trial[6:0] : found_pu;
-
-  assign cmp_trim_o = state == StateCalOffset ? zcal_trial[TrimBits-1:0] :
-                      state == StateCalPulldown || state == StateCalPullup ? work_trim :
-                      found_trim;
+`include "tura_replica_drive.svh"
 
   // Cell modes: pre-cursor cells first, then post-cursor, the rest main
   always_ff @(posedge clk_word_i) begin

@@ -3,8 +3,9 @@
 //
 // The lane's own sequencer and SAR searches run from reset with enable held high. The bench has no
 // phase monitors, so the clock check is answered at once as healthy. The replica and comparator
-// lines are assigned as in tura_digital. The outcome is printed when the sequencer reaches active
-// or calibration fails, because the output vector has no room for the status and driver codes.
+// lines come from the same assignments as in tura_digital. The outcome is printed when the
+// sequencer reaches active or calibration fails, because the output vector has no room for the
+// status and driver codes.
 
 module tura_zcal_cosim import tura_pkg::*; (
   input  logic [2:0]  in,
@@ -84,26 +85,18 @@ module tura_zcal_cosim import tura_pkg::*; (
     .result_o  (zcal_result)
   );
 
-  // Replica legs and comparator, as in tura_digital
-  logic                cal_short, cal_pullup, rep_pd_half, rep_pu_half;
-  logic [6:0]          rep_pd_code, rep_pdc_code, rep_pu_code;
-  logic [TrimBits-1:0] cmp_trim;
+  // Replica legs and comparator
+  // The nets carry the names of tura_digital's ports, which the shared assignments drive.
+  logic                cal_short_o, cal_pullup_o, rep_pd_half_o, rep_pu_half_o;
+  logic [6:0]          rep_pd_code_o, rep_pdc_code_o, rep_pu_code_o;
+  logic [TrimBits-1:0] cmp_trim_o;
 
-  assign cal_short    = state == StateCalOffset;
-  assign cal_pullup   = state == StateCalPullup;
-  assign rep_pd_half  = state == StateCalPulldown;
-  assign rep_pu_half  = state == StateCalPullup;
-  assign rep_pd_code  = state == StateCalPulldown ? zcal_trial[6:0] : found_pd;
-  assign rep_pdc_code = state == StateCalPullup ? work_pd : found_pd;
-  assign rep_pu_code  = state == StateCalPullup ? zcal_trial[6:0] : found_pu;
-  assign cmp_trim     = state == StateCalOffset ? zcal_trial[TrimBits-1:0] :
-                        state == StateCalPulldown || state == StateCalPullup ? work_trim :
-                        found_trim;
+`include "tura_replica_drive.svh"
 
   // A wider vector reaches ngspice with its bits out of order, so it stays at 32 bits and the
   // pull-up half finger shares the select line, which it equals.
-  assign out = {rep_pu_code, rep_pdc_code, rep_pd_code, cmp_trim, rep_pd_half, cal_pullup, cal_short,
-                cmp_clk};
+  assign out = {rep_pu_code_o, rep_pdc_code_o, rep_pd_code_o, cmp_trim_o, rep_pd_half_o, cal_pullup_o,
+                cal_short_o, cmp_clk};
 
   // Outcome for the bench log
   logic reported_q;
@@ -123,6 +116,6 @@ module tura_zcal_cosim import tura_pkg::*; (
   end
 
   logic unused;
-  assign unused = zcal_trial[7] ^ rep_pu_half;
+  assign unused = zcal_trial[7] ^ rep_pu_half_o;
 
 endmodule

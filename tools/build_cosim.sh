@@ -42,7 +42,7 @@ build() {
   # the calibration top reads only a few of the package's register constants
   local waivers=(-Wno-PINCONNECTEMPTY)
   [[ $top == tura_zcal_cosim ]] && waivers+=(-Wno-UNUSEDPARAM)
-  verilator --lint-only -Wall "${waivers[@]}" --top-module "$top" "${sources[@]}"
+  verilator --lint-only -Wall "${waivers[@]}" -I"$root/rtl" --top-module "$top" "${sources[@]}"
 
   # vlnggen names the library after its first .v argument, so the sources are read through a
   # wrapper of that name. It also exits 0 when Verilator or g++ fails, so the result is judged
@@ -52,7 +52,8 @@ build() {
     for source in "${sources[@]}"; do
       echo "\`include \"$source\""
     done > "$top.v"
-    if ! ngspice vlnggen -- --top-module "$top" "$top.v" < /dev/null > vlnggen.log 2>&1; then
+    if ! ngspice vlnggen -- -I"$root/rtl" --top-module "$top" "$top.v" < /dev/null \
+         > vlnggen.log 2>&1; then
       cat vlnggen.log >&2
       echo "build_cosim: vlnggen failed for $top" >&2
       exit 1

@@ -18,7 +18,7 @@ MODELS = ["model/tura_model_params_pkg.sv", "model/tura_model_replica.sv",
           "model/tura_model_comparator.sv", "model/tura_model_monitor.sv"]
 HOST = ["model/tura_model_pkg.sv", "model/tura_model_host.sv"]
 BENCH = ["benches/logic/tb_logic.sv"]
-INCLUDE = "model/tura_model_logic.svh"
+INCLUDES = ["rtl/tura_replica_drive.svh", "model/tura_model_logic.svh"]
 RESET_TEST = "benches/logic/reset_test.sv"
 
 # The data loop closes through the lane model, with its own parameter folder, where the tree
@@ -83,7 +83,8 @@ def main():
         defines = []
         params = STANDIN_PARAMS
     sources = RTL + MODELS + HOST + link + BENCH
-    for source in sources + [INCLUDE, RESET_TEST, f"{params}/params.txt"]:
+    include_dirs = sorted({f"-I{Path(path).parent}" for path in INCLUDES})
+    for source in sources + INCLUDES + [RESET_TEST, f"{params}/params.txt"]:
         if not (ROOT / source).is_file():
             fail(f"missing {source}")
 
@@ -93,7 +94,7 @@ def main():
         shutil.rmtree(build)
     run(["verilator", "--binary", "--timing", "--assert", "--build-jobs", "1",
          "-MAKEFLAGS", VERILATOR_MAKE, "-Wno-fatal", "-Wno-lint", "-Wno-style",
-         "--timescale", "1ps/1fs", *defines, f"-I{Path(INCLUDE).parent}",
+         "--timescale", "1ps/1fs", *defines, *include_dirs,
          "--top-module", "tb_logic", "--Mdir", str(build), "-o", "tb", *sources],
         work / "verilator.log")
     bench = run([str(build / "tb"), f"+params={ROOT / params}", "+verilator+quiet"],
@@ -105,7 +106,8 @@ def main():
 
     # Reset test under Icarus
     image = work / "reset_test.vvp"
-    run(["iverilog", "-g2012", "-o", str(image), "-s", "tura_reset_test", *RTL, RESET_TEST],
+    run(["iverilog", "-g2012", *include_dirs, "-o", str(image), "-s", "tura_reset_test", *RTL,
+         RESET_TEST],
         work / "iverilog.log")
     reset = run(["vvp", "-n", str(image)], work / "reset_test.log")
     figures(reset, RESET_FIGURES, "the reset test")

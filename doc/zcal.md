@@ -12,8 +12,9 @@ codes and Zout.
 The logic is `tura_sequencer` and `tura_zcal`, built with Verilator for
 d_cosim under a small top (`rtl/tura_zcal_cosim.sv`). The top holds enable
 high from reset and answers the clock check at once as healthy, because the
-bench has no phase monitors. The replica and comparator lines are assigned
-exactly as in `tura_digital`, and each reaches its pins through 1 kohm.
+bench has no phase monitors. The replica and comparator lines come from the
+same assignments as in `tura_digital` (`rtl/tura_replica_drive.svh`), and each
+reaches its pins through 1 kohm.
 
 | Part | In the bench |
 |---|---|
