@@ -105,8 +105,8 @@ STAGE5_PHASE_PS = 1280
 
 
 def monitor(tspc=None, static=None):
-    return (s.clock_buffer(20) + s.divider_tspc_held(**(tspc or {}))
-            + s.divider_static_held(**(static or {})))
+    tspc_stage = s.divider_tspc_held(**(tspc or {})).replace("divider_tspc", "divider_tspc_monitor")
+    return s.clock_buffer(20) + tspc_stage + s.divider_static_held(**(static or {}))
 
 
 def test_monitor_known_droop_in_both_stages():

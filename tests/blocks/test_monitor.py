@@ -27,7 +27,7 @@ def monitor(edit=None):
     text = parent().replace(".ends phase_monitor", "rsupply vdd vss 70k\n.ends phase_monitor")
     if edit:
         text = edit(text)
-    return s.clock_buffer(20) + s.divider_tspc(20) + s.divider_static(20) + text
+    return s.clock_buffer(20) + s.divider_tspc_monitor(20) + s.divider_static(20) + text
 
 
 def without_logic_input(body):
@@ -74,19 +74,19 @@ def test_divide_by_16_is_caught():
 def test_divide_by_64_gives_no_figures():
     def sixth_stage(text):
         text = text.replace("xstage5 q4 mon qb5", "xstage5 q4 q5 qb5")
-        return text.replace(".ends phase_monitor", "xstage6 q5 mon qb6 vdd vss divider_tspc\n.ends phase_monitor")
+        return text.replace(".ends phase_monitor", "xstage6 q5 mon qb6 vdd vss divider_static\n.ends phase_monitor")
     figures = figures_of(monitor(sixth_stage))
     assert "monitor_period_inputs_min" not in figures
 
 
 def test_stage_dividing_by_three_is_caught():
-    broken = s.clock_buffer(20) + s.divider_tspc(20, modulus=3) + s.divider_static(20) + parent()
+    broken = s.clock_buffer(20) + s.divider_tspc_monitor(20, modulus=3) + s.divider_static(20) + parent()
     figures = figures_of(broken)
     assert figures.get("monitor_start_failures", 4) > 0
 
 
 def test_static_stage_dividing_by_three_is_caught():
-    broken = s.clock_buffer(20) + s.divider_tspc(20) + s.divider_static(20, modulus=3) + parent()
+    broken = s.clock_buffer(20) + s.divider_tspc_monitor(20) + s.divider_static(20, modulus=3) + parent()
     figures = figures_of(broken)
     assert figures.get("monitor_start_failures", 4) > 0
 
@@ -94,11 +94,26 @@ def test_static_stage_dividing_by_three_is_caught():
 def test_static_stages_are_the_last_three():
     # the first two stages load the bench phase as the lane's divider does; the rest hold any phase
     stages = re.findall(r"^xstage(\d) \S+ \S+ \S+ vdd vss (\w+)$", parent(), re.M)
-    assert stages == [("1", "divider_tspc"), ("2", "divider_tspc"), ("3", "divider_static"),
-                      ("4", "divider_static"), ("5", "divider_static")]
+    assert stages == [("1", "divider_tspc_monitor"), ("2", "divider_tspc_monitor"),
+                      ("3", "divider_static"), ("4", "divider_static"), ("5", "divider_static")]
 
 
 def test_open_output_gives_no_figures():
     figures = figures_of(monitor(lambda text: text.replace("xstage5 q4 mon qb5", "xstage5 q4 q5 qb5")))
     assert "monitor_period_inputs_min" not in figures
     assert "monitor_supply_ua" not in figures
+
+
+def devices(cell):
+    """Device lines of a cell without their comments, by name."""
+    text = (ROOT / "spice" / f"{cell}.sp").read_text()
+    return {line.split()[0]: line.split("$")[0].split() for line in text.splitlines()
+            if line[:1] and line[0] in "NC"}
+
+
+def test_monitor_tspc_stage_differs_from_the_divider_only_in_nn1():
+    # the monitor's first stage must load the bench phase exactly as the lane's divider does
+    lane, monitor_stage = devices("divider_tspc"), devices("divider_tspc_monitor")
+    assert lane.keys() == monitor_stage.keys()
+    assert [name for name in lane if lane[name] != monitor_stage[name]] == ["Nn1"]
+    assert "nfin=1" in lane["Nn1"] and "nfin=2" in monitor_stage["Nn1"]
