@@ -116,4 +116,5 @@ def test_monitor_tspc_stage_differs_from_the_divider_only_in_nn1():
     lane, monitor_stage = devices("divider_tspc"), devices("divider_tspc_monitor")
     assert lane.keys() == monitor_stage.keys()
     assert [name for name in lane if lane[name] != monitor_stage[name]] == ["Nn1"]
-    assert "nfin=1" in lane["Nn1"] and "nfin=2" in monitor_stage["Nn1"]
+    assert "nmos_lvt" in lane["Nn1"] and "nfin=1" in lane["Nn1"]
+    assert "nmos_rvt" in monitor_stage["Nn1"] and "nfin=2" in monitor_stage["Nn1"]
