@@ -37,7 +37,7 @@ nominal copy of the block beside the shifted ones.
 |---|---|---|---|
 | `blk_serializer_held` | serializer_2to1 at the 16:8 rate, 320 ps phases, next stage an 8:4 serializer | x0 and y1b through the low phase, Npx0c and Npy1c (held 0), Nnx0c and Nny1c (held 1), one fin each | 90 mV |
 | `blk_divider_held` | divider_tspc on c1 (the word-clock divider), 320 ps phases, next stage its clock_buffer | x held 0 (Np2), y held 0 (Np3), y held 1 (Nn2), z held 1 (Nn4), z held 0 (Np4) | 63.6, 63.6, 45, 52, 36.7 mV |
-| `blk_monitor_held`, stage 2 | phase_monitor stage 2 (divider_tspc), 160 ps phases, six copies each clocked by its own first stage on the buffered 6.25 GHz phase, next stage its own third stage | as in `blk_divider_held` | as in `blk_divider_held` |
+| `blk_monitor_held`, stage 2 | phase_monitor stage 2 (divider_tspc_monitor), 160 ps phases, six copies each clocked by its own first stage on the buffered 6.25 GHz phase, next stage its own third stage | as in `blk_divider_held` | as in `blk_divider_held` |
 | `blk_monitor_held`, stage 5 | phase_monitor stage 5 (divider_static), 1280 ps phases, five copies each clocked by its own fourth stage, which a clock_buffer at 781.25 MHz drives in place of stage 3, next stage the synchroniser input | m through the high phase, Nnm or Npm (master pass gate), s through the low phase, Nns or Nps (slave pass gate), at either level, one fin each | 90 mV |
 
 Stage 1 of the monitor is the stage 2 cell holding for 80 ps, and stages 3
@@ -52,9 +52,11 @@ of the opposite value for the whole low phase. The masters m0b and m1 were not
 shifted, because in the lane their data only moves while they are open, and x1
 is held behind two devices that are both off.
 
-`divider_tspc` now has a keeper on x (Word-clock divider, below), so in the
-divider bench and in stage 2 of the monitor bench Np2 is shifted against the
-keeper rather than against a floating node.
+`divider_tspc` now has a keeper on x (Word-clock divider, below), and so has
+`divider_tspc_monitor`, the monitor's copy of it with a stronger Nn1 (Stage 2
+of the phase monitor, below). In the divider bench and in stage 2 of the
+monitor bench Np2 is therefore shifted against the keeper rather than against
+a floating node.
 
 For each held node we take two figures over every hold phase, the worst
 distance from the rail it holds, and the worst drift from its level 60 ps into
@@ -69,34 +71,37 @@ corner, to see how much of each figure the crossing adds.
 
 ## Results
 
-CPU time is user plus system time of the whole `signoff sim` run. The
-divider, latch-tree, mux, tap and phase-monitor rows, with the divider and
-monitor held benches, were run again with the keeper in `divider_tspc`, on the
-decks of the current tree. The latch-tree, mux and tap rows also carry the
-stronger mux output stage (Design failures, Doubled wire loads). The other
-rows come from the first runs. Their blocks contain no
-`divider_tspc`, but the retiming deck has changed since (Clock path, latch
-tree and retiming in Design failures), so the `blk_retime` rows are from the
-earlier deck.
+CPU time is user plus system time of the whole `signoff sim` run, on a
+machine shared with other runs. Every row holds for the decks and netlists of
+commit b349569. The phase monitor rows and the held serializer at ss_cold and
+ff_slow_rc were run at that commit, and the other clock buffer, serializer,
+retiming, driver leg, replica and held serializer rows at 1853789, two commits
+earlier, whose files for those benches are the same. The divider, latch-tree, mux, tap, comparator and held divider rows
+come from runs at commits 4d7ea39 (comparator), 55427dd (divider, held
+divider) and 3105c82 (latch tree, mux, taps), and no deck or netlist those
+benches read has changed since. They carry the keeper in `divider_tspc`, and
+the latch-tree, mux and tap rows also carry the stronger mux output stage
+(Design failures, Doubled wire loads). The serializer and monitor held
+benches also ran at ss_cold and ff_slow_rc, which their rows do not cover.
 
 | Block | Bench | Corner | Key figures | Budget | Result | CPU s |
 |---|---|---|---|---|---|---|
-| clock_buffer | `blk_clock_buffer` | ss_cold | delay 14.3 / 14.8 ps, edges 8.5 / 8.4 ps | none in the plan (sized for 10 ps edges at tt) | pass | 2.2 |
-| | | ff_hot | 12.0 / 12.5 ps, 7.1 / 6.9 ps | | pass | 2.4 |
-| | | ss_fast_rc | 16.3 / 17.0 ps, 10.9 / 10.1 ps (the locked ss) | | pass | 2.2 |
-| | | ff_slow_rc | 10.1 / 10.5 ps, 5.4 / 5.5 ps | | pass | 2.2 |
+| clock_buffer | `blk_clock_buffer` | ss_cold | delay 14.3 / 14.8 ps, edges 8.5 / 8.4 ps | none in the plan (sized for 10 ps edges at tt) | pass | 2.4 |
+| | | ff_hot | 12.0 / 12.5 ps, 7.1 / 6.9 ps | | pass | 2.2 |
+| | | ss_fast_rc | 16.3 / 17.0 ps, 10.9 / 10.1 ps (the locked ss) | | pass | 2.3 |
+| | | ff_slow_rc | 10.1 / 10.5 ps, 5.4 / 5.5 ps | | pass | 2.5 |
 | divider_tspc | `blk_divider` | ss_cold | 0 start failures of 8 states, 35.0 ps to the buffered clock, supply 14.9 uA | starts from any state | pass | 22.1 |
 | | | ff_hot | 0, 30.1 ps, 19.5 uA | | pass | 19.4 |
 | | | ss_fast_rc | 0, 40.7 ps, 16.3 uA (the locked ss) | | pass | 20.8 |
 | | | ff_slow_rc | 0, 24.0 ps, 20.0 uA (the locked ff) | | pass | 20.0 |
-| serializer_2to1 | `blk_serializer` | ss_cold | 0 bit errors, 0 glitches, clk to q 16.3 ps | no errors or glitches | pass | 18.3 |
-| | | ff_hot | 0, 0, 13.4 ps | | pass | 21.9 |
-| | | ss_fast_rc | 0, 0, 19.8 ps | | pass | 22.2 |
-| | | ff_slow_rc | 0, 0, 10.3 ps | | pass | 22.1 |
-| retime_flop, retime_latch | `blk_retime` | ss_cold | flop setup 9.2, hold 3.8, clk to q 18.8 ps, latch setup 22.2, hold -9.1 ps | feed the margins below | pass | 54.3 |
-| | | ff_hot | 8.4, 3.6, 14.9, 18.5, -8.3 ps | | pass | 53.6 |
-| | | ss_fast_rc | 11.4, 5.3, 21.5, 25.4, -10.9 ps | | pass | 52.0 |
-| | | ff_slow_rc | 6.3, 2.2, 12.0, 14.6, -6.6 ps | | pass | 50.3 |
+| serializer_2to1 | `blk_serializer` | ss_cold | 0 bit errors, 0 glitches, clk to q 16.3 ps | no errors or glitches | pass | 19.2 |
+| | | ff_hot | 0, 0, 13.4 ps | | pass | 20.6 |
+| | | ss_fast_rc | 0, 0, 19.8 ps | | pass | 18.0 |
+| | | ff_slow_rc | 0, 0, 10.3 ps | | pass | 17.2 |
+| retime_flop, retime_latch | `blk_retime` | ss_cold | flop setup 9.2, hold 3.8, clk to q 18.8 ps, latch setup 22.2, hold -9.1 ps | feed the margins below | pass | 29.9 |
+| | | ff_hot | 8.3, 3.6, 14.9, 18.5, -8.3 ps | | pass | 30.9 |
+| | | ss_fast_rc | 11.4, 5.3, 21.5, 25.4, -10.9 ps | | pass | 36.5 |
+| | | ff_slow_rc | 6.3, 2.2, 12.0, 14.6, -6.6 ps | | pass | 41.8 |
 | latch tree | `blk_latch_tree` | ss_cold | Tc 41.3 to 49.9 ps, worst margin 23.5 ps (s0 setup), streams change 14.7 ps inside their slot, 0 errors in 40 bits | margin 10 ps, change 8 ps | pass | 279.4 |
 | | | ff_hot | 35.3 to 43.5 ps, 30.4 ps (s0 setup), 12.9 ps, 0 | | pass | 271.2 |
 | | | ss_fast_rc | 48.0 to 59.1 ps, 12.3 ps (s0 setup), 16.8 ps, 0 (the locked ss) | | pass | 230.5 |
@@ -109,28 +114,32 @@ earlier deck.
 | | | ff_hot | 1.14 ps | | pass | 80.5 |
 | | | ss_fast_rc | 1.47 ps | | pass | 94.1 |
 | | | ff_slow_rc | 0.69 ps | | pass | 91.1 |
-| driver_cell legs | `blk_driver_leg` | ss_cold | 800 ohm codes 36 to 78 over rspread 0.85 and 1.15, worst step 0.94% | 8 codes from either end, step 2.5% | pass | 33.6 |
-| | | ff_hot | codes 32 to 74, 1.01% | | pass | 27.4 |
-| | | ss_fast_rc | codes 50 to 98, 0.72% | | pass | 33.9 |
-| | | ff_slow_rc | codes 25 to 63, 1.26% | | pass | 30.8 |
+| driver_cell legs | `blk_driver_leg` | ss_cold | 800 ohm codes 36 to 78 over rspread 0.85 and 1.15, worst step 0.94% | 8 codes from either end, step 2.5% | pass | 43.5 |
+| | | ff_hot | codes 32 to 74, 1.01% | | pass | 38.1 |
+| | | ss_fast_rc | codes 50 to 98, 0.72% | | pass | 34.9 |
+| | | ff_slow_rc | codes 25 to 63, 1.26% | | pass | 38.4 |
 | comparator_strongarm | `blk_comparator` | ss_cold | largest trim step 0.768 mV, range 46.9 mV, 0 wrong leg-step decisions, decision 99 ps | step 1 mV, range four sigma of the raw offset (37 mV) | pass | 70.0 |
 | | | ff_hot | 0.715 mV, 44.6 mV, 0, 66 ps | | pass | 48.0 |
 | | | ss_fast_rc | 0.718 mV, 44.5 mV, 0, 98 ps | | pass | 56.7 |
 | | | ff_slow_rc | 0.837 mV, 50.7 mV, 0, 52 ps | | pass | 68.2 |
-| phase_monitor | `blk_monitor` | ss_cold | 0 start failures, period 32.000 inputs, halves 15.975 to 16.025, supply 25.1 uA | divide by 32 from any state | pass | 153.7 |
-| | | ff_hot | 0, 32.000, 15.980 to 16.020, 32.4 uA | | pass | 140.5 |
-| | | ss_fast_rc | 0, 32.000, 15.975 to 16.025, 27.8 uA (the locked ss) | | pass | 119.9 |
-| | | ff_slow_rc | 0, 32.000, 15.983 to 16.017, 32.7 uA (the locked ff) | | pass | 161.5 |
-| replica_leg | `blk_replica` | ss_cold | worst replica to cell 0.05%, half finger 0.49 to 0.51 codes | within the 1.5% replica share of the calibration budget | pass | 50.1 |
-| | | ff_hot | 0.25%, 0.49 to 0.52 codes | | pass | 49.2 |
-| | | ss_fast_rc | 0.19%, 0.50 to 0.51 codes | | pass | 49.5 |
-| | | ff_slow_rc | 0.05%, 0.49 to 0.53 codes | | pass | 40.1 |
-| serializer, held | `blk_serializer_held` | ff_hot | worst 31.2 mV from the rail (x0 held 0, Npx0c shifted, 21.7 mV nominal), drift 19.6 mV at most, 0 errors | 60 mV | pass | 41.6 |
-| | | ss_fast_rc | 32.5 mV, drift 16.3 mV at most, 0 errors | | pass | 43.9 |
+| phase_monitor | `blk_monitor` | ss_cold | 0 start failures, period 32.000 inputs, halves 15.975 to 16.025, supply 25.3 uA | divide by 32 from any state | pass | 150.8 |
+| | | ff_hot | 0, 32.000, 15.980 to 16.020, 32.7 uA | | pass | 180.6 |
+| | | ss_fast_rc | 0, 32.000, 15.975 to 16.025, 28.1 uA (the locked ss) | | pass | 220.6 |
+| | | ff_slow_rc | 0, 32.000, 15.983 to 16.017, 33.0 uA (the locked ff) | | pass | 207.6 |
+| replica_leg | `blk_replica` | ss_cold | worst replica to cell 0.05%, half finger 0.49 to 0.51 codes | within the 1.5% replica share of the calibration budget | pass | 49.2 |
+| | | ff_hot | 0.25%, 0.49 to 0.52 codes | | pass | 50.3 |
+| | | ss_fast_rc | 0.19%, 0.50 to 0.51 codes | | pass | 41.0 |
+| | | ff_slow_rc | 0.05%, 0.49 to 0.53 codes | | pass | 54.8 |
+| serializer, held | `blk_serializer_held` | ff_hot | worst 31.2 mV from the rail (x0 held 0, Npx0c shifted, 21.7 mV nominal), drift 19.5 mV at most, 0 errors | 60 mV | pass | 60.9 |
+| | | ss_fast_rc | 32.5 mV, drift 16.3 mV at most, 0 errors | | pass | 60.3 |
+| | | ss_cold | 23.8 mV (x0 held 0, the same nominal), drift 3.1 mV at most, 0 errors | | pass | 39.3 |
+| | | ff_slow_rc | 20.4 mV (x0 held 0, the same nominal), drift 2.4 mV at most, 0 errors | | pass | 56.8 |
 | divider, held | `blk_divider_held` | ff_hot | x held 0 with Np2 shifted: 1.5 mV from ground, drift 0.6 mV (nominal 0.9 and 0.7 mV). Every other node 53.2 mV at most (y held 0, Np3 shifted), 0 failures in 8 periods | 60 mV | pass | 19.1 |
 | | | ss_fast_rc | x 1.3 mV, drift 0.6 mV, every other node 46.2 mV at most (y held 1, Nn2 shifted), 0 failures | | pass | 20.3 |
-| phase monitor, held | `blk_monitor_held` | ff_hot | 0 failures in 8 stage 2 and 3 stage 5 periods. Stage 2: worst 37.6 mV from the rail (y held 1, Nn2 shifted, 28.7 mV nominal), x 5.0 mV, drift 18.4 mV at most (z held 0, Np4 shifted). Stage 5: 7.9 mV at most, no drift | 60 mV, divide by 2 | pass | 186.8 |
-| | | ss_fast_rc | 0 failures. Stage 2: x 86.9 mV from ground 30 ps into the high phase that follows a high x (Np2 shifted, 83.9 mV nominal), every other node 37.3 mV at most, drift 16.1 mV at most. Stage 5: 36.2 mV at most (m held 1, the same nominal), no drift | | miss | 212.4 |
+| phase monitor, held | `blk_monitor_held` | ff_hot | 0 failures in 8 stage 2 and 3 stage 5 periods. Stage 2: worst 37.8 mV from the rail (y held 1, Nn2 shifted, 28.8 mV nominal), x 1.4 mV, drift 18.0 mV at most (z held 0, Np4 shifted). Stage 5: 7.9 mV at most, no drift | 60 mV, divide by 2 | pass | 257.9 |
+| | | ss_fast_rc | 0 failures. Stage 2: worst 36.5 mV (y held 1, Nn2 shifted, 32.1 mV nominal), x 30.1 mV (29.0 mV nominal), drift 16.5 mV at most. Stage 5: 36.2 mV at most (m held 1, the same nominal), no drift | | pass | 201.9 |
+| | | ss_cold | 0 failures. Stage 2: worst 30.3 mV (y held 1, 29.8 mV nominal), x 2.3 mV, drift 2.9 mV at most. Stage 5: 13.5 mV at most, no drift | | pass | 224.9 |
+| | | ff_slow_rc | 0 failures. Stage 2: worst 28.5 mV (y held 1, 27.7 mV nominal), x 0.8 mV, drift 2.2 mV at most. Stage 5: 2.1 mV at most, no drift | | pass | 277.0 |
 
 The latch-tree deck now takes its setup and hold from its own fixture runs
 at the same corner. At ss_fast_rc, which is the locked ss corner for this
@@ -163,23 +172,8 @@ last row fails it. Each row was run after it was added: both held benches at
 both corners, and `blk_comparator` at ff_slow_rc (0.837 mV, 60.1 CPU-s). The
 keeper keeps x far below the 60 mV limit, so the two x figures of the divider
 are listed as printed in mV (`as_printed`), which the sign-off tool otherwise
-takes for a wrong unit. `monitor_held_worst` is not met at ss_fast_rc (Misses).
-
-## Misses
-
-**Stage 2 of the phase monitor at ss_fast_rc.** The keeper on x of
-`divider_tspc` puts one more gate fin on y. After a rising edge that finds x
-high, y now falls about 1 ps later, z rises later and Nn1 starts to pull x
-down later. At ss, 125 C and 0.665 V, 30 ps into the 160 ps high phase, x of
-the nominal copy is still 83.9 mV above ground (86.9 mV with Np2 shifted),
-where it was 42.7 mV without the keeper. Nn1 drives x in that phase, and x is
-down to 5.8 mV 40 ps after the edge (a copy of the bench deck that writes the
-waveforms, run with and without the keeper). The stage keeps dividing and no
-node drifts by more than 16.1 mV. The bench counts the reading against the 60 mV
-budget all the same, so the case stays open. For this bench ss_fast_rc is the
-locked ss corner, so the same reading holds there. It could be closed by a
-faster discharge of x (a second fin on Nn1) or by reading x only in the phase
-where it floats. Neither was tried.
+takes for a wrong unit. Both monitor rows are met at both corners since the
+change to stages 1 and 2 (Stage 2 of the phase monitor, below).
 
 ## Mended after the first runs
 
@@ -193,7 +187,7 @@ while stages 4 and 5 of the monitor hold their nodes for 640 and 1280 ps, and
 even 320 ps (stage 3) leaves the word-clock divider 3 mV past the budget.
 Stages 3 to 5 are now `divider_static`, a master-slave flop with clocked
 keepers whose q is inverted back to its input, in a netlist of its own. Stages
-1 and 2 keep the TSPC cell, so the bench phase sees the same load as before.
+1 and 2 keep a TSPC cell, so the bench phase sees the same load as before.
 At the locked corners `blk_monitor` gave the following (schematic), before the
 keeper went into `divider_tspc`.
 
@@ -218,9 +212,9 @@ A one-fin rvt keeper now runs from x to the clocked foot s2, with y on its
 gate. y is x inverted while clk is high and s2 floats while clk is low, so the
 keeper holds x low through the high phase and never fights p1 and p2 while
 they charge x. After a rising edge that finds x high it conducts only until y
-falls. `divider_tspc` is the lane's divider for c3, c1 and cw, and it also
-sits in the latch-tree, mux and tap benches and in the first two stages of
-the phase monitor, so all of them carry the keeper. At the locked corners
+falls. `divider_tspc` is the lane's divider for c3, c1 and cw, it also sits
+in the latch-tree, mux and tap benches, and the first two stages of the phase
+monitor are a copy of it, so all of them carry the keeper. At the locked corners
 `blk_divider` gave the following (schematic).
 
 | Corner | Delay to the buffered clock, before and after | Supply before and after | CPU s before, after |
@@ -235,6 +229,45 @@ shortest Tc went from 47.4 to 48.0 ps and the clock divider's supply from
 94.1 to 94.6 uA (205.9 and 174.7 CPU-s, the first from a copy of the tree
 without the keeper, both with the mux before its output stage was made
 stronger).
+
+**Stage 2 of the phase monitor.** The keeper on x of `divider_tspc` puts one
+more gate fin on y. After a rising edge that finds x high, y falls about 1 ps
+later, z rises later and Nn1 starts to pull x down later. At ss_fast_rc, 30 ps
+into the 160 ps high phase of stage 2, x was still 86.9 mV above ground with
+Np2 shifted (83.9 mV nominal), where it had been 42.7 mV without the keeper,
+against the 60 mV budget. x is driven in that phase and was down to 5.8 mV
+40 ps after the edge, and the stage divided. For this bench ss_fast_rc is the
+locked ss corner, so the same reading held there.
+
+We first made stage 2 a `divider_static`. The monitor still divided by 32 at
+ss_cold, but the static stage is sized to settle 60 ps after a clock edge,
+and 30 ps after one its s was 138.0 mV from the supply at ss_fast_rc. Stages 1
+and 2 are now `divider_tspc_monitor`, a netlist of its own that is
+`divider_tspc` with Nn1 as two rvt fins in place of one lvt fin. Every other
+device is the same, so stage 1 loads the bench phase exactly as before, and
+the lane's dividers are unchanged. Two lvt fins were tried first. They brought
+x down to 8.9 mV at ss_fast_rc, but they turn Nn2 off before y has fully
+discharged, and at ff_hot y held low then sat 53.2 mV from ground with Np3
+shifted, 36.0 mV with the rvt fins. The three versions of stage 2 compare as
+follows (`blk_monitor_held`, schematic, one lvt fin at commit 55427dd and two
+at a229ab4).
+
+| Nn1 | x at ss_fast_rc, Np2 shifted | Worst at ss_fast_rc | Worst at ff_hot |
+|---|---|---|---|
+| one lvt fin, as in `divider_tspc` | 86.9 mV | 86.9 mV (x) | 37.6 mV (y held 1) |
+| two lvt fins | 8.9 mV | 36.4 mV (y held 1) | 53.2 mV (y held 0) |
+| two rvt fins | 30.1 mV | 36.5 mV (y held 1) | 37.8 mV (y held 1) |
+
+At the locked corners `blk_monitor` gave the following (schematic).
+
+| Corner | Halves, before and after (input periods) | Edges after | Supply before and after | CPU s before, after |
+|---|---|---|---|---|
+| tt | 15.979 to 16.021, the same | 12.2 / 10.4 ps | 29.3, 29.5 uA | 128.9, 183.8 |
+| ss | 15.975 to 16.025, the same | 18.2 / 15.4 ps | 27.8, 28.1 uA | 118.2, 169.8 |
+| ff | 15.983 to 16.017, the same | 8.8 / 7.7 ps | 32.7, 33.0 uA | 134.4, 167.1 |
+
+Every run had 0 start failures and a period of exactly 32 input periods. The
+second fin on Nn1 adds about 1% to the supply current.
 
 **Comparator bench at ff_slow_rc.** The transient stopped at 12.9 ns with
 "timestep too small" at `ick`, so the first run gave no figures. ngspice names
@@ -256,12 +289,14 @@ ff_slow_rc for 182 CPU-s.
   block benches `blk_driver_cell` and `blk_cosim`, were not run at the
   crossings. `blk_comparator_mismatch` ran at tt and ff only, with the step
   breakpoints (Calibration comparator, Results).
-- The held benches ran at ff_hot and ss_fast_rc only, with one device shifted
-  at a time. The 8:4 serializers (160 ps phases), the serializer masters, the
-  retiming elements and the comparator were not run with a shifted device.
-  After the checks for missing edges and nodes were added to the serializer
-  and divider held benches, they were rerun at ff_hot only and gave the same
-  figures (43.3 and 18.1 CPU-s).
+- The divider held bench ran at ff_hot and ss_fast_rc only, and the
+  serializer and monitor held benches at all four crossings, always with one
+  device shifted at a time. The 8:4 serializers (160 ps phases), the serializer
+  masters, the retiming elements and the comparator were not run with a
+  shifted device.
+- The lane's c1 divider is a `divider_tspc` on 160 ps phases, as stage 2 of
+  the monitor was, and keeps its one-fin Nn1. No held bench reads it, so its x
+  was not checked 30 ps into the phase.
 - The lane and model benches were not run with the keeper in
   `divider_tspc` at any corner, so the CI figures that come from them (the
   lane's eye, energy and timing margin) were not rechecked.

@@ -415,6 +415,25 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   ss_fast_rc, the locked ss for this bench, holds that reading to 60 mV. x is
   driven in that phase and is at 5.8 mV 40 ps after the edge, and the stage
   divides. Not mended yet.
+- **A static stage 2 settled too slowly.** With stage 2 made a
+  `divider_static` like stages 3 to 5, the monitor still divided by 32 at
+  ss_cold (halves 15.975 to 16.025 input periods), but the static stage does
+  not recover from a clock edge within 30 ps. At ss_fast_rc s was 138.0 mV
+  below the supply 30 ps after the falling edge and m 98.1 mV above ground
+  30 ps after the rising edge, in the nominal copy as in the shifted ones
+  (blk_monitor_held with static stage 2 copies, schematic). Its keepers are
+  sized to bring m within 40 mV of its rail 60 ps after an edge, which suits
+  stages that hold for 320 ps or more. Not kept.
+- **x of stage 2 settles late at ss with the divider keeper (mended).** Fix:
+  stages 1 and 2 of the monitor are `divider_tspc_monitor`, the same cell as
+  `divider_tspc` with Nn1 as two rvt fins, so x falls sooner once z rises. At
+  ss_fast_rc x is now 30.1 mV from ground 30 ps into the phase with Np2
+  shifted (29.0 mV nominal). Two lvt fins brought x down to 8.9 mV, but they
+  turn Nn2 off before y has fully discharged, and at ff_hot y held low then
+  sat 53.2 mV from ground with Np3 shifted (39.6 mV nominal), so they were not
+  kept. With the rvt fins that reading is 36.0 mV. The clock input is
+  unchanged, so stage 1 loads the bench phase as before, and the lane's
+  `divider_tspc` keeps its one-fin Nn1 (blk_monitor_held, schematic).
 
 ## Calibration comparator
 
