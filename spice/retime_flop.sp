@@ -11,10 +11,10 @@ Nnckd clkd clkb vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_are
 Npckd clkd clkb vdd vdd pmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim} $ one fin, drives only the master PMOS
 
 * master, open while clk is low
-Nnm d clkb m vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim} $ two fins, the serializer output inverter drives it
-Npm d clkd m vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim} $ two fins, the serializer output inverter drives it
-Nnmk mf m vss vss nmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ drives the slave pass gate and the q inverter gates
-Npmk mf m vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ drives the slave pass gate and the q inverter gates
+Nnm d clkb m vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim} $ four slvt fins; the master's d-to-m time sets the flop's setup, which bounds the s0 window at ss
+Npm d clkd m vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim} $ four slvt fins; the master's d-to-m time sets the flop's setup, which bounds the s0 window at ss
+Nnmk mf m vss vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim} $ four fins for the wider master's junctions on m; drives the slave pass gate and the q inverter gates
+Npmk mf m vdd vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim} $ four fins for the wider master's junctions on m; drives the slave pass gate and the q inverter gates
 Npmhd sp_mh mf vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim} $ keeper
 Npmhc m clkb sp_mh vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim} $ clocked device next to the output
 Nnmhc m clk sn_mh vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim} $ clocked device next to the output
