@@ -49,16 +49,16 @@ Cw_x1 x1 vss {wire_c}
 
 * select, q = clk ? x1 : x0
 * The output inverter stays, because without it q moves before clk when clkb leads by 10 ps.
-Nps0d sp_s0 x0 vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ six slvt fins; in the 8:4 stage this source turns on as the other turns off on the same c3 edge, and the pull against it sets the latest r edge
+Nps0d sp_s0 x0 vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ six slvt fins; on a c3 edge this source turns on while the other is still turning off, and that contest sets the latest Tc at ss
 Nps0c sel clk sp_s0 vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ clocked device next to the output
 Nns0c sel clkb sn_s0 vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ clocked device next to the output
-Nns0d sn_s0 x0 vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ six slvt fins; in the 8:4 stage this source turns on as the other turns off on the same c3 edge, and the pull against it sets the latest r edge
+Nns0d sn_s0 x0 vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ six slvt fins; on a c3 edge this source turns on while the other is still turning off, and that contest sets the latest Tc at ss
 Cw_sp_s0 sp_s0 vss {wire_c}
 Cw_sn_s0 sn_s0 vss {wire_c}
-Nps1d sp_s1 x1 vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ six slvt fins; in the 8:4 stage this source turns on as the other turns off on the same c3 edge, and the pull against it sets the latest r edge
+Nps1d sp_s1 x1 vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ six slvt fins; on a c3 edge this source turns on while the other is still turning off, and that contest sets the latest Tc at ss
 Nps1c sel clkb sp_s1 vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ clocked device next to the output
 Nns1c sel clk sn_s1 vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ clocked device next to the output
-Nns1d sn_s1 x1 vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ six slvt fins; in the 8:4 stage this source turns on as the other turns off on the same c3 edge, and the pull against it sets the latest r edge
+Nns1d sn_s1 x1 vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ six slvt fins; on a c3 edge this source turns on while the other is still turning off, and that contest sets the latest Tc at ss
 Cw_sp_s1 sp_s1 vss {wire_c}
 Cw_sn_s1 sn_s1 vss {wire_c}
 Nnq q sel vss vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim} $ eight fins for the wider retime_flop master on r, also on the Tc path

@@ -635,15 +635,75 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   energy at tt rose from 0.263 to 0.265 pJ/bit (schematic). The mux supply at tt grew by 57 uA,
   about 1.6 fJ/bit against the lane's 0.263 pJ/bit.
 
-- **Timing margin at ss under 10 ps with doubled wires (open).** In the
+- **Timing margin at ss under 10 ps with doubled wires (fixed).** In the
   doubled-wire run (`make wires2x`, schematic) the model bench's latch-tree
   deck gives an s0 setup margin of 3.4 ps at ss, against 12.3 ps at the locked
   wire loads, so timing_margin misses its 10 ps there. r reaches the s0 retime
   flop later while ck180, already delayed by the held-on pass gate, moves
-  less. Every other margin of the deck stays above 39 ps. Fix: not made. A
-  longer delay on the s0 flop's clock buys setup from the 119 ps of s0 hold,
-  but it also takes time from the mux's data setup on that stream (5.9 ps at
-  ss with doubled wires), so both must be run together.
+  less. Every other margin of the deck stays above 39 ps.
+
+  A later clock on the s0 flop was ruled out first. In the tree run of the
+  latch-tree deck with its waveforms written out (ss, doubled wires, muxes on
+  7 fF) the pre mux's copies of s0 settled only 0.71 ps before
+  the pulse that opens them, while s1 to s3 kept 6.2 to 7.2 ps. The mux bench
+  shows 5.9 ps because it clocks its s0 flop from k180 directly, without the
+  pass gate. So the time had to come out of Tc and the flop's setup.
+
+  Tc spread from 53.5 to 66.2 ps, and the late r edges were all those that wait
+  for c3 in the 8:4 select. c3 comes one inverter after c3b in the divider
+  (4 to 6 ps later at ss), and on that edge one clocked inverter of the select
+  turns on while the other, still driving sel, turns off, so the two pull
+  against each other. The flop's setup was 13.7 ps.
+
+  Fix: the select devices of serializer_2to1 have 6 fins instead of 3 and its
+  output inverter 8 instead of 4, and the master pass gate of retime_flop has
+  4 slvt fins instead of 2 lvt fins, with a 4-fin mf inverter instead of 3.
+  We tried three versions in that tree run at ss with doubled wires
+  (schematic), with the flop's setup taken from the retime fixture at the same
+  corner:
+
+  | Version | Tc max (ps) | Flop setup (ps) | s0 setup margin (ps) | s0 data setup in the pre mux (ps) |
+  |---|---|---|---|---|
+  | Before | 66.18 | 13.73 | 3.45 | 0.71 |
+  | Select 5 fins, output 6 | 62.19 | 13.73 | 7.44 | 1.43 |
+  | Select 5 fins, output 6, wider flop master | 63.96 | 8.43 | 10.97 | 2.49 |
+  | Select 6 fins, output 8, wider flop master | 62.74 | 8.43 | 12.18 | 2.49 |
+
+  The wider master loads r, which cost 1.8 ps of Tc, and the stronger output
+  inverter took most of it back. The flop's hold rose from 6.1 to 9.1 ps and
+  its clock-to-q fell from 23.3 to 22.6 ps. blk_latch_tree with the last
+  version, before and after:
+
+  | Corner | timing_margin (ps) | Smallest margin after | Latch tree supply after (uA) |
+  |---|---|---|---|
+  | ss, doubled wires | 3.45, 12.18 | s0 setup | 150 |
+  | ss | 12.32, 18.41 | s0 setup | 129 |
+  | tt | 30.1, 30.32 | s2 hold | 128 |
+  | ff | 25.9, 23.96 | s2 hold | 143 |
+
+  At ss with doubled wires the latch tree drew 123 uA and the divider 102 uA
+  before, and 150 uA and 108 uA after, because the larger select devices sit
+  on c1, c1b, c3 and c3b.
+
+  The model bench gives the same timing_margin at ss, 18.41 ps at the locked
+  loads and 12.18 ps with doubled wires (514 and 576 CPU-s). The mux rows do
+  not move (blk_mux, schematic, new cells with the bench as it was):
+
+  | Corner | mux_edge (ps) | mux_delay (ps) | Slots (ps) | mux_skew (ps) | Data setup (ps) |
+  |---|---|---|---|---|---|
+  | ss, doubled wires | 11.59 | 48.26 | 38.60 to 41.36 | 0.99 | 6.77 |
+  | ss | 10.96 | 44.61 | 38.83 to 41.14 | 0.91 | 8.91 |
+  | tt | 8.32 | 34.45 | 39.34 to 40.65 | 0.51 | 16.14 |
+
+  blk_taps gives a tap spacing error of 1.235 ps at ss, 1.299 ps at ss with
+  doubled wires and 1.125 ps at tt. The lane at ss sent 329 PRBS7 bits
+  without error with a 225.0 mV, 0.906 UI eye and 0.243 pJ/bit (880 CPU-s),
+  against 224.9 mV, 0.906 UI and 0.242 pJ/bit before. blk_latch_tree_startup
+  at ss still puts every stream bit in order from all 16 start states, with a
+  spread of 27 UI (496 CPU-s). Note that the mux bench's data setup still
+  leaves out the pass gate on the s0 clock, and that the pre mux's copies of
+  s0 settle 2.49 ps before their pulse in the latch-tree deck at ss with
+  doubled wires, against 6 to 8 ps for the other streams. No row judges it.
 
 ## Impedance calibration
 
