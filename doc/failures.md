@@ -702,8 +702,9 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   at ss still puts every stream bit in order from all 16 start states, with a
   spread of 27 UI (496 CPU-s). Note that the mux bench's data setup still
   leaves out the pass gate on the s0 clock, and that the pre mux's copies of
-  s0 settle 2.49 ps before their pulse in the latch-tree deck at ss with
-  doubled wires, against 6 to 8 ps for the other streams. No row judges it.
+  s0 settle 2.49 ps before their pulse in the tree run at ss with doubled
+  wires and 5.34 ps at ss (4.67 ps before), against 7 to 10 ps for the other
+  streams. No row judges it.
 
 ## Impedance calibration
 
