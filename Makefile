@@ -192,7 +192,7 @@ CROSSED_CONFIG := benches/crossed/crossed.toml
 CROSSED_CORNERS := ss_cold ff_hot ss_fast_rc ff_slow_rc
 CROSSED_BENCHES := blk_clock_buffer blk_divider blk_serializer blk_retime blk_latch_tree blk_mux \
                    blk_taps blk_driver_leg blk_comparator blk_monitor blk_replica
-CROSSED_HELD := blk_serializer_held blk_divider_held blk_monitor_held
+CROSSED_HELD := blk_serializer_held blk_divider_held blk_divider_held_c1 blk_monitor_held
 CROSSED_HELD_CORNERS := ff_hot ss_fast_rc
 
 crossed: venv

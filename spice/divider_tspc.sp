@@ -3,9 +3,13 @@
 .param fin_area=0.918e-15 fin_perim=54e-9 end_perim=68e-9
 
 * input stage, x = not z while clk is low
+* After a rising edge that finds x high, z rises late behind the keeper's gate fin on y. With one lvt fin
+* on Nn1, x was still 83 to 87 mV off ground 30 ps into a 160 ps phase at ss, 125 C and 0.665 V (the c1
+* divider and stage 2 of the phase monitor). Two lvt fins turned Nn2 off before y was down at ff, 125 C
+* (53 mV with Np3 shifted), so Nn1 has two rvt fins.
 Np1 s1 z vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim} $ lvt, with p2 it keeps x from charging through the 320 ps high phase of the last divider at ss 125 C
 Np2 x clk s1 vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim} $ series pair sized with p1 to charge x in the 80 ps low phase at 6.25 GHz
-Nn1 x z vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim} $ one fin, only pulls x down
+Nn1 x z vss vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim} $ two rvt fins, see above
 Cw1 s1 vss {wire_c}
 Cw2 x vss {wire_c}
 

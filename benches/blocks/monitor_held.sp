@@ -10,18 +10,18 @@ xck ick ck vbuf 0 clock_buffer
 * with the five other first stages, the muxes' and retiming flops' 6 fF share of the phase
 cck ck 0 3f
 vdiv vdiv 0 {vdd}
-x1nom ck c2nom cb2nom vdiv 0 divider_tspc_monitor
-x1p2 ck c2p2 cb2p2 vdiv 0 divider_tspc_monitor
-x1p3 ck c2p3 cb2p3 vdiv 0 divider_tspc_monitor
-x1n2 ck c2n2 cb2n2 vdiv 0 divider_tspc_monitor
-x1n4 ck c2n4 cb2n4 vdiv 0 divider_tspc_monitor
-x1p4 ck c2p4 cb2p4 vdiv 0 divider_tspc_monitor
-x2nom c2nom q2nom qb2nom vdiv 0 divider_tspc_monitor
-x2p2 c2p2 q2p2 qb2p2 vdiv 0 divider_tspc_monitor
-x2p3 c2p3 q2p3 qb2p3 vdiv 0 divider_tspc_monitor
-x2n2 c2n2 q2n2 qb2n2 vdiv 0 divider_tspc_monitor
-x2n4 c2n4 q2n4 qb2n4 vdiv 0 divider_tspc_monitor
-x2p4 c2p4 q2p4 qb2p4 vdiv 0 divider_tspc_monitor
+x1nom ck c2nom cb2nom vdiv 0 divider_tspc
+x1p2 ck c2p2 cb2p2 vdiv 0 divider_tspc
+x1p3 ck c2p3 cb2p3 vdiv 0 divider_tspc
+x1n2 ck c2n2 cb2n2 vdiv 0 divider_tspc
+x1n4 ck c2n4 cb2n4 vdiv 0 divider_tspc
+x1p4 ck c2p4 cb2p4 vdiv 0 divider_tspc
+x2nom c2nom q2nom qb2nom vdiv 0 divider_tspc
+x2p2 c2p2 q2p2 qb2p2 vdiv 0 divider_tspc
+x2p3 c2p3 q2p3 qb2p3 vdiv 0 divider_tspc
+x2n2 c2n2 q2n2 qb2n2 vdiv 0 divider_tspc
+x2n4 c2n4 q2n4 qb2n4 vdiv 0 divider_tspc
+x2p4 c2p4 q2p4 qb2p4 vdiv 0 divider_tspc
 x3nom q2nom q3nom qb3nom vdiv 0 divider_static
 x3p2 q2p2 q3p2 qb3p2 vdiv 0 divider_static
 x3p3 q2p3 q3p3 qb3p3 vdiv 0 divider_static

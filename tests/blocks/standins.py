@@ -290,11 +290,6 @@ bclocked vdd vss I={clocked_ua}u*(v(clk) > v(vdd)/2)
 """
 
 
-def divider_tspc_monitor(delay_ps=20.0, modulus=2):
-    """The phase monitor's TSPC stage, the same stand-in as divider_tspc."""
-    return divider_tspc(delay_ps, modulus).replace("divider_tspc", "divider_tspc_monitor")
-
-
 def divider_static(delay_ps=20.0, modulus=2):
     """The phase monitor's static divide-by-2 in gates, the same toggle flop as divider_tspc with the
     nodes m and s that the bench starts in place of x, y and z."""

@@ -39,47 +39,52 @@ def instance_of(instance, cell):
     return lambda body: re.sub(rf"^({instance} .*) divider_\w+$", rf"\1 {cell}", body, flags=re.M)
 
 
-# divider held: 320 ps phases at mid-rail, each window from 60 ps after its edge to 5 ps before the next
+# divider held: the word-clock divider on 320 ps phases read from 60 ps after each edge, and the c1
+# divider on 160 ps phases read from 30 ps, each window ending 5 ps before the next edge at mid-rail
 
-DIVIDER_PHASE_PS = 320
+DIVIDER_DECKS = [("divider_held.sp", 320, 60), ("divider_held_c1.sp", 160, 30)]
 
 
 def divider(**options):
     return s.clock_buffer(20) + s.divider_tspc_held(**options)
 
 
-def test_divider_known_droop():
-    figures = figures_of("divider_held.sp", divider(slopes={"np2": 0.2, "nn4": 0.1}))
+@pytest.mark.parametrize("deck, phase_ps, settle_ps", DIVIDER_DECKS)
+def test_divider_known_droop(deck, phase_ps, settle_ps):
+    figures = figures_of(deck, divider(slopes={"np2": 0.2, "nn4": 0.1}))
     assert figures["div_held_readback_errors"] == 0
     assert figures["div_held_failures"] == 0
     # x held low leaves ground at 0.2 mV/ps from the rising edge
-    assert figures["div_x_low_shifted_mv"] == pytest.approx(0.2 * (DIVIDER_PHASE_PS - 5), abs=1.0)
-    assert figures["div_x_low_shifted_drift_mv"] == pytest.approx(0.2 * (DIVIDER_PHASE_PS - 65), abs=1.0)
+    assert figures["div_x_low_shifted_mv"] == pytest.approx(0.2 * (phase_ps - 5), abs=1.0)
+    assert figures["div_x_low_shifted_drift_mv"] == pytest.approx(0.2 * (phase_ps - 5 - settle_ps), abs=1.0)
     # z held high leaves the supply at 0.1 mV/ps from the falling edge
-    assert figures["div_z_high_shifted_mv"] == pytest.approx(0.1 * (DIVIDER_PHASE_PS - 5), abs=1.0)
-    assert figures["div_z_high_shifted_drift_mv"] == pytest.approx(0.1 * (DIVIDER_PHASE_PS - 65), abs=1.0)
+    assert figures["div_z_high_shifted_mv"] == pytest.approx(0.1 * (phase_ps - 5), abs=1.0)
+    assert figures["div_z_high_shifted_drift_mv"] == pytest.approx(0.1 * (phase_ps - 5 - settle_ps), abs=1.0)
     # nothing else moves
     for name in ("div_x_low_nominal_mv", "div_y_low_shifted_mv", "div_y_high_shifted_mv", "div_z_low_shifted_mv",
                  "div_z_high_nominal_mv"):
         assert figures[name] == pytest.approx(0, abs=0.5), name
 
 
+@pytest.mark.parametrize("deck, phase_ps, settle_ps", DIVIDER_DECKS)
 @pytest.mark.parametrize("slopes", [{"nn2": 0.15, "np3": 0.05}, {"nn2": 0.05, "np3": 0.15}])
-def test_divider_each_level_keeps_its_own_droop(slopes):
-    figures = figures_of("divider_held.sp", divider(slopes=slopes))
-    assert figures["div_y_high_shifted_mv"] == pytest.approx(slopes["nn2"] * (DIVIDER_PHASE_PS - 5), abs=1.0)
-    assert figures["div_y_low_shifted_mv"] == pytest.approx(slopes["np3"] * (DIVIDER_PHASE_PS - 5), abs=1.0)
+def test_divider_each_level_keeps_its_own_droop(deck, phase_ps, settle_ps, slopes):
+    figures = figures_of(deck, divider(slopes=slopes))
+    assert figures["div_y_high_shifted_mv"] == pytest.approx(slopes["nn2"] * (phase_ps - 5), abs=1.0)
+    assert figures["div_y_low_shifted_mv"] == pytest.approx(slopes["np3"] * (phase_ps - 5), abs=1.0)
 
 
-def test_divider_nominal_droop_shows_on_the_nominal_copy():
-    figures = figures_of("divider_held.sp", divider(nominal=0.1))
-    assert figures["div_y_high_nominal_mv"] == pytest.approx(0.1 * (DIVIDER_PHASE_PS - 5), abs=1.0)
-    assert figures["div_x_low_nominal_drift_mv"] == pytest.approx(0.1 * (DIVIDER_PHASE_PS - 65), abs=1.0)
+@pytest.mark.parametrize("deck, phase_ps, settle_ps", DIVIDER_DECKS)
+def test_divider_nominal_droop_shows_on_the_nominal_copy(deck, phase_ps, settle_ps):
+    figures = figures_of(deck, divider(nominal=0.1))
+    assert figures["div_y_high_nominal_mv"] == pytest.approx(0.1 * (phase_ps - 5), abs=1.0)
+    assert figures["div_x_low_nominal_drift_mv"] == pytest.approx(0.1 * (phase_ps - 5 - settle_ps), abs=1.0)
 
 
-def test_divider_toggling_on_both_edges_is_caught():
+@pytest.mark.parametrize("deck, phase_ps, settle_ps", DIVIDER_DECKS)
+def test_divider_toggling_on_both_edges_is_caught(deck, phase_ps, settle_ps):
     broken = s.divider_tspc_held(both_edges=True).replace("divider_tspc", "divider_both")
-    figures = figures_of("divider_held.sp", divider() + broken, edit=instance_of("xn4", "divider_both"))
+    figures = figures_of(deck, divider() + broken, edit=instance_of("xn4", "divider_both"))
     # q of the broken copy crosses inside every low phase and reads the same at the end of each
     assert figures["div_failures_n4"] == 8
     assert figures["div_held_failures"] == 8
@@ -87,15 +92,17 @@ def test_divider_toggling_on_both_edges_is_caught():
         assert figures[f"div_failures_{copy}"] == 0
 
 
+@pytest.mark.parametrize("deck, phase_ps, settle_ps", DIVIDER_DECKS)
 @pytest.mark.parametrize("options", [{"missing": ("x",)}, {"missing": ("z",)}, {"lost": ("nn2",)}])
-def test_divider_missing_node_or_shift_fails(options):
+def test_divider_missing_node_or_shift_fails(deck, phase_ps, settle_ps, options):
     with pytest.raises(RuntimeError):
-        figures_of("divider_held.sp", divider(**options))
+        figures_of(deck, divider(**options))
 
 
-def test_divider_without_clock_edges_fails():
+@pytest.mark.parametrize("deck, phase_ps, settle_ps", DIVIDER_DECKS)
+def test_divider_without_clock_edges_fails(deck, phase_ps, settle_ps):
     with pytest.raises(RuntimeError):
-        figures_of("divider_held.sp", divider(slopes={"np2": 0.2}), edit=clock_stopped("vck"))
+        figures_of(deck, divider(slopes={"np2": 0.2}), edit=clock_stopped("vck"))
 
 
 # monitor held: stage 2 on 160 ps phases read from 30 ps, stage 5 on 1280 ps phases read from 60 ps
@@ -105,8 +112,7 @@ STAGE5_PHASE_PS = 1280
 
 
 def monitor(tspc=None, static=None):
-    tspc_stage = s.divider_tspc_held(**(tspc or {})).replace("divider_tspc", "divider_tspc_monitor")
-    return s.clock_buffer(20) + tspc_stage + s.divider_static_held(**(static or {}))
+    return s.clock_buffer(20) + s.divider_tspc_held(**(tspc or {})) + s.divider_static_held(**(static or {}))
 
 
 def test_monitor_known_droop_in_both_stages():

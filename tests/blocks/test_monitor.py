@@ -27,7 +27,7 @@ def monitor(edit=None):
     text = parent().replace(".ends phase_monitor", "rsupply vdd vss 70k\n.ends phase_monitor")
     if edit:
         text = edit(text)
-    return s.clock_buffer(20) + s.divider_tspc_monitor(20) + s.divider_static(20) + text
+    return s.clock_buffer(20) + s.divider_tspc(20) + s.divider_static(20) + text
 
 
 def without_logic_input(body):
@@ -80,13 +80,13 @@ def test_divide_by_64_gives_no_figures():
 
 
 def test_stage_dividing_by_three_is_caught():
-    broken = s.clock_buffer(20) + s.divider_tspc_monitor(20, modulus=3) + s.divider_static(20) + parent()
+    broken = s.clock_buffer(20) + s.divider_tspc(20, modulus=3) + s.divider_static(20) + parent()
     figures = figures_of(broken)
     assert figures.get("monitor_start_failures", 4) > 0
 
 
 def test_static_stage_dividing_by_three_is_caught():
-    broken = s.clock_buffer(20) + s.divider_tspc_monitor(20) + s.divider_static(20, modulus=3) + parent()
+    broken = s.clock_buffer(20) + s.divider_tspc(20) + s.divider_static(20, modulus=3) + parent()
     figures = figures_of(broken)
     assert figures.get("monitor_start_failures", 4) > 0
 
@@ -94,7 +94,7 @@ def test_static_stage_dividing_by_three_is_caught():
 def test_static_stages_are_the_last_three():
     # the first two stages load the bench phase as the lane's divider does; the rest hold any phase
     stages = re.findall(r"^xstage(\d) \S+ \S+ \S+ vdd vss (\w+)$", parent(), re.M)
-    assert stages == [("1", "divider_tspc_monitor"), ("2", "divider_tspc_monitor"),
+    assert stages == [("1", "divider_tspc"), ("2", "divider_tspc"),
                       ("3", "divider_static"), ("4", "divider_static"), ("5", "divider_static")]
 
 
@@ -111,10 +111,14 @@ def devices(cell):
             if line[:1] and line[0] in "NC"}
 
 
-def test_monitor_tspc_stage_differs_from_the_divider_only_in_nn1():
-    # the monitor's first stage must load the bench phase exactly as the lane's divider does
-    lane, monitor_stage = devices("divider_tspc"), devices("divider_tspc_monitor")
-    assert lane.keys() == monitor_stage.keys()
-    assert [name for name in lane if lane[name] != monitor_stage[name]] == ["Nn1"]
-    assert "nmos_lvt" in lane["Nn1"] and "nfin=1" in lane["Nn1"]
-    assert "nmos_rvt" in monitor_stage["Nn1"] and "nfin=2" in monitor_stage["Nn1"]
+def test_monitor_has_no_tspc_cell_of_its_own():
+    # the first stage must load the bench phase exactly as the lane's divider loads ck0
+    assert not (ROOT / "spice" / "divider_tspc_monitor.sp").exists()
+    assert "divider_tspc_monitor" not in parent()
+
+
+def test_tspc_pull_down_on_x_is_two_rvt_fins():
+    # one lvt fin left x too slow to fall in 160 ps phases once the keeper loaded y
+    nn1 = devices("divider_tspc")["Nn1"]
+    assert nn1[1:5] == ["x", "z", "vss", "vss"]
+    assert "nmos_rvt" in nn1 and "nfin=2" in nn1
