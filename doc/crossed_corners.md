@@ -29,7 +29,7 @@ benches ss_fast_rc is the locked ss corner and ff_slow_rc the locked ff corner.
 ## Dynamic nodes at the leakage corner
 
 Fast transistors at 125 C and 0.665 V leak the most while the supply gives the
-least swing, so ff_hot is where a floating node is most at risk. Three benches
+least swing, so ff_hot is where a floating node is most at risk. Four benches
 put one holding device at three sigma of `vt_sigma` towards leakage, with a
 nominal copy of the block beside the shifted ones.
 
@@ -37,7 +37,8 @@ nominal copy of the block beside the shifted ones.
 |---|---|---|---|
 | `blk_serializer_held` | serializer_2to1 at the 16:8 rate, 320 ps phases, next stage an 8:4 serializer | x0 and y1b through the low phase, Npx0c and Npy1c (held 0), Nnx0c and Nny1c (held 1), one fin each | 90 mV |
 | `blk_divider_held` | divider_tspc on c1 (the word-clock divider), 320 ps phases, next stage its clock_buffer | x held 0 (Np2), y held 0 (Np3), y held 1 (Nn2), z held 1 (Nn4), z held 0 (Np4) | 63.6, 63.6, 45, 52, 36.7 mV |
-| `blk_monitor_held`, stage 2 | phase_monitor stage 2 (divider_tspc_monitor), 160 ps phases, six copies each clocked by its own first stage on the buffered 6.25 GHz phase, next stage its own third stage | as in `blk_divider_held` | as in `blk_divider_held` |
+| `blk_divider_held_c1` | divider_tspc on c3 (the c1 divider), 160 ps phases, next stage the c1 and c1b clock_buffers | as in `blk_divider_held` | as in `blk_divider_held` |
+| `blk_monitor_held`, stage 2 | phase_monitor stage 2 (divider_tspc), 160 ps phases, six copies each clocked by its own first stage on the buffered 6.25 GHz phase, next stage its own third stage | as in `blk_divider_held` | as in `blk_divider_held` |
 | `blk_monitor_held`, stage 5 | phase_monitor stage 5 (divider_static), 1280 ps phases, five copies each clocked by its own fourth stage, which a clock_buffer at 781.25 MHz drives in place of stage 3, next stage the synchroniser input | m through the high phase, Nnm or Npm (master pass gate), s through the low phase, Nns or Nps (slave pass gate), at either level, one fin each | 90 mV |
 
 Stage 1 of the monitor is the stage 2 cell holding for 80 ps, and stages 3
@@ -52,36 +53,42 @@ of the opposite value for the whole low phase. The masters m0b and m1 were not
 shifted, because in the lane their data only moves while they are open, and x1
 is held behind two devices that are both off.
 
-`divider_tspc` now has a keeper on x (Word-clock divider, below), and so has
-`divider_tspc_monitor`, the monitor's copy of it with a stronger Nn1 (Stage 2
-of the phase monitor, below). In the divider bench and in stage 2 of the
-monitor bench Np2 is therefore shifted against the keeper rather than against
-a floating node.
+`divider_tspc` now has a keeper on x (Word-clock divider, below) and a
+two-fin rvt Nn1 (c1 divider, below). In both divider benches and in stage 2
+of the monitor bench Np2 is therefore shifted against the keeper rather than
+against a floating node.
 
 For each held node we take two figures over every hold phase, the worst
 distance from the rail it holds, and the worst drift from its level 60 ps into
-the phase (30 ps for stage 2 of the phase monitor, whose phases last 160 ps). A
+the phase (30 ps for the c1 divider and stage 2 of the phase monitor, whose
+phases last 160 ps). A
 static node only settles back towards its rail after the kick of an edge, so
 for divider_static the first figure is that settling and the drift is zero. A clock edge can kick a node up to 30 mV past its rail, which the
 first figure counts as margin and the second ignores. Both are held to 60 mV,
 the droop in the serializer's design note and in finding R3 of the design
 review (Design review of the plan, Review at the first landing). We also ran
-the three benches at ss_fast_rc, which for these blocks is the locked ss
+the four benches at ss_fast_rc, which for these blocks is the locked ss
 corner, to see how much of each figure the crossing adds.
 
 ## Results
 
 CPU time is user plus system time of the whole `signoff sim` run, on a
-machine shared with other runs. Every row holds for the decks and netlists of
-commit b349569. The phase monitor rows and the held serializer at ss_cold and
-ff_slow_rc were run at that commit, and the other clock buffer, serializer,
-retiming, driver leg, replica and held serializer rows at 1853789, two commits
-earlier, whose files for those benches are the same. The divider, latch-tree, mux, tap, comparator and held divider rows
-come from runs at commits 4d7ea39 (comparator), 55427dd (divider, held
-divider) and 3105c82 (latch tree, mux, taps), and no deck or netlist those
-benches read has changed since. They carry the keeper in `divider_tspc`, and
-the latch-tree, mux and tap rows also carry the stronger mux output stage
-(Design failures, Doubled wire loads). The serializer and monitor held
+machine shared with other runs. Since commit 2ce9b54 `divider_tspc` has a
+two-fin rvt Nn1 (c1 divider, below), and these rows were run at that commit:
+both held divider benches, the held phase monitor at ff_hot and ss_fast_rc,
+and the divider, latch-tree and phase monitor rows at ss_fast_rc and the
+divider row at ff_slow_rc. Those last rows were run at the locked ss and ff
+corners of `signoff/tura.toml`, which for these blocks are the same
+crossings. The other phase monitor rows and the held serializer at ss_cold
+and ff_slow_rc were run at commit b349569, and the other clock buffer,
+serializer, retiming, driver leg, replica and held serializer rows at 1853789,
+two commits earlier, whose files for those benches are the same. None of
+these benches reads `divider_tspc` except the phase monitor, whose stages had
+the same devices at b349569. The comparator row comes from 4d7ea39. The other
+divider rows (55427dd) and the other latch-tree, mux and tap rows (3105c82)
+carry the keeper in `divider_tspc` but its earlier one-fin lvt Nn1, and the
+latch-tree, mux and tap rows also carry the stronger mux output stage (Design
+failures, Doubled wire loads). The serializer and monitor held
 benches also ran at ss_cold and ff_slow_rc, which their rows do not cover.
 
 | Block | Bench | Corner | Key figures | Budget | Result | CPU s |
@@ -92,8 +99,8 @@ benches also ran at ss_cold and ff_slow_rc, which their rows do not cover.
 | | | ff_slow_rc | 10.1 / 10.5 ps, 5.4 / 5.5 ps | | pass | 2.5 |
 | divider_tspc | `blk_divider` | ss_cold | 0 start failures of 8 states, 35.0 ps to the buffered clock, supply 14.9 uA | starts from any state | pass | 22.1 |
 | | | ff_hot | 0, 30.1 ps, 19.5 uA | | pass | 19.4 |
-| | | ss_fast_rc | 0, 40.7 ps, 16.3 uA (the locked ss) | | pass | 20.8 |
-| | | ff_slow_rc | 0, 24.0 ps, 20.0 uA (the locked ff) | | pass | 20.0 |
+| | | ss_fast_rc | 0, 41.1 ps, 16.5 uA (the locked ss) | | pass | 24.2 |
+| | | ff_slow_rc | 0, 24.3 ps, 20.2 uA (the locked ff) | | pass | 32.5 |
 | serializer_2to1 | `blk_serializer` | ss_cold | 0 bit errors, 0 glitches, clk to q 16.3 ps | no errors or glitches | pass | 19.2 |
 | | | ff_hot | 0, 0, 13.4 ps | | pass | 20.6 |
 | | | ss_fast_rc | 0, 0, 19.8 ps | | pass | 18.0 |
@@ -104,7 +111,7 @@ benches also ran at ss_cold and ff_slow_rc, which their rows do not cover.
 | | | ff_slow_rc | 6.3, 2.2, 12.0, 14.6, -6.6 ps | | pass | 41.8 |
 | latch tree | `blk_latch_tree` | ss_cold | Tc 41.3 to 49.9 ps, worst margin 23.5 ps (s0 setup), streams change 14.7 ps inside their slot, 0 errors in 40 bits | margin 10 ps, change 8 ps | pass | 279.4 |
 | | | ff_hot | 35.3 to 43.5 ps, 30.4 ps (s0 setup), 12.9 ps, 0 | | pass | 271.2 |
-| | | ss_fast_rc | 48.0 to 59.1 ps, 12.3 ps (s0 setup), 16.8 ps, 0 (the locked ss) | | pass | 230.5 |
+| | | ss_fast_rc | 48.0 to 59.5 ps, 11.9 ps (s0 setup), 16.8 ps, 0 (the locked ss) | | pass | 319.0 |
 | | | ff_slow_rc | 28.1 to 34.4 ps, 25.9 ps (s2 hold), 10.6 ps, 0 | | pass | 244.4 |
 | mux_4to1 | `blk_mux` | ss_cold | slots 39.4 to 40.5 ps, edge 9.2 ps, skew 0.39 ps, delay 38.6 ps | rows mux_slot_min, mux_slot_max, mux_edge, mux_skew, mux_delay | pass | 92.5 |
 | | | ff_hot | 39.2 to 40.8 ps, 8.7 ps, 0.65 ps, 33.9 ps | | pass | 108.2 |
@@ -124,7 +131,7 @@ benches also ran at ss_cold and ff_slow_rc, which their rows do not cover.
 | | | ff_slow_rc | 0.837 mV, 50.7 mV, 0, 52 ps | | pass | 68.2 |
 | phase_monitor | `blk_monitor` | ss_cold | 0 start failures, period 32.000 inputs, halves 15.975 to 16.025, supply 25.3 uA | divide by 32 from any state | pass | 150.8 |
 | | | ff_hot | 0, 32.000, 15.980 to 16.020, 32.7 uA | | pass | 180.6 |
-| | | ss_fast_rc | 0, 32.000, 15.975 to 16.025, 28.1 uA (the locked ss) | | pass | 220.6 |
+| | | ss_fast_rc | 0, 32.000, 15.975 to 16.025, 28.1 uA (the locked ss) | | pass | 200.6 |
 | | | ff_slow_rc | 0, 32.000, 15.983 to 16.017, 33.0 uA (the locked ff) | | pass | 207.6 |
 | replica_leg | `blk_replica` | ss_cold | worst replica to cell 0.05%, half finger 0.49 to 0.51 codes | within the 1.5% replica share of the calibration budget | pass | 49.2 |
 | | | ff_hot | 0.25%, 0.49 to 0.52 codes | | pass | 50.3 |
@@ -134,17 +141,19 @@ benches also ran at ss_cold and ff_slow_rc, which their rows do not cover.
 | | | ss_fast_rc | 32.5 mV, drift 16.3 mV at most, 0 errors | | pass | 60.3 |
 | | | ss_cold | 23.8 mV (x0 held 0, the same nominal), drift 3.1 mV at most, 0 errors | | pass | 39.3 |
 | | | ff_slow_rc | 20.4 mV (x0 held 0, the same nominal), drift 2.4 mV at most, 0 errors | | pass | 56.8 |
-| divider, held | `blk_divider_held` | ff_hot | x held 0 with Np2 shifted: 1.5 mV from ground, drift 0.6 mV (nominal 0.9 and 0.7 mV). Every other node 53.2 mV at most (y held 0, Np3 shifted), 0 failures in 8 periods | 60 mV | pass | 19.1 |
-| | | ss_fast_rc | x 1.3 mV, drift 0.6 mV, every other node 46.2 mV at most (y held 1, Nn2 shifted), 0 failures | | pass | 20.3 |
-| phase monitor, held | `blk_monitor_held` | ff_hot | 0 failures in 8 stage 2 and 3 stage 5 periods. Stage 2: worst 37.8 mV from the rail (y held 1, Nn2 shifted, 28.8 mV nominal), x 1.4 mV, drift 18.0 mV at most (z held 0, Np4 shifted). Stage 5: 7.9 mV at most, no drift | 60 mV, divide by 2 | pass | 257.9 |
-| | | ss_fast_rc | 0 failures. Stage 2: worst 36.5 mV (y held 1, Nn2 shifted, 32.1 mV nominal), x 30.1 mV (29.0 mV nominal), drift 16.5 mV at most. Stage 5: 36.2 mV at most (m held 1, the same nominal), no drift | | pass | 201.9 |
+| divider, held | `blk_divider_held` | ff_hot | x held 0 with Np2 shifted: 1.5 mV from ground, drift 0.6 mV (nominal 0.8 and 0.7 mV). Every other node 55.1 mV at most (y held 0, Np3 shifted), 0 failures in 8 periods | 60 mV | pass | 18.8 |
+| | | ss_fast_rc | x 1.3 mV, drift 0.7 mV, every other node 45.9 mV at most (y held 1, Nn2 shifted), 0 failures | | pass | 20.8 |
+| c1 divider, held | `blk_divider_held_c1` | ff_hot | x held 0 with Np2 shifted: 1.6 mV from ground, drift 2.3 mV (nominal 0.9 and 2.3 mV). Every other node 40.3 mV at most (y held 1, Nn2 shifted), 0 failures in 8 periods | 60 mV | pass | 16.1 |
+| | | ss_fast_rc | x 25.5 mV, drift 4.1 mV (nominal 24.6 and 3.8 mV), every other node 38.9 mV at most (y held 1, Nn2 shifted), 0 failures | | pass | 20.4 |
+| phase monitor, held | `blk_monitor_held` | ff_hot | 0 failures in 8 stage 2 and 3 stage 5 periods. Stage 2: worst 37.8 mV from the rail (y held 1, Nn2 shifted, 28.8 mV nominal), x 1.4 mV, drift 18.0 mV at most (z held 0, Np4 shifted). Stage 5: 7.9 mV at most, no drift | 60 mV, divide by 2 | pass | 207.0 |
+| | | ss_fast_rc | 0 failures. Stage 2: worst 36.5 mV (y held 1, Nn2 shifted, 32.1 mV nominal), x 30.1 mV (29.0 mV nominal), drift 16.5 mV at most. Stage 5: 36.2 mV at most (m held 1, the same nominal), no drift | | pass | 208.8 |
 | | | ss_cold | 0 failures. Stage 2: worst 30.3 mV (y held 1, 29.8 mV nominal), x 2.3 mV, drift 2.9 mV at most. Stage 5: 13.5 mV at most, no drift | | pass | 224.9 |
 | | | ff_slow_rc | 0 failures. Stage 2: worst 28.5 mV (y held 1, 27.7 mV nominal), x 0.8 mV, drift 2.2 mV at most. Stage 5: 2.1 mV at most, no drift | | pass | 277.0 |
 
 The latch-tree deck now takes its setup and hold from its own fixture runs
 at the same corner. At ss_fast_rc, which is the locked ss corner for this
-bench, the s0 setup margin is 12.3 ps, close to the 10 ps of row
-timing_margin.
+bench, the s0 setup margin is 11.9 ps (12.3 ps with the one-fin Nn1), close
+to the 10 ps of row timing_margin.
 
 The mux and tap figures are judged by their rows in `benches/crossed/crossed.toml`,
 which `signoff sim` prints as met at every crossing. The comparator range is
@@ -163,6 +172,9 @@ those two corners.
 | `divider_held_x` | `blk_divider_held.div_x_low_shifted_mv` | 60 mV | ff_hot, ss_fast_rc |
 | `divider_held_x_drift` | `blk_divider_held.div_x_low_shifted_drift_mv` | 60 mV | ff_hot, ss_fast_rc |
 | `divider_held_failures` | `blk_divider_held.div_held_failures` | 0 periods | ff_hot, ss_fast_rc |
+| `divider_c1_held_x` | `blk_divider_held_c1.div_x_low_shifted_mv` | 60 mV | ff_hot, ss_fast_rc |
+| `divider_c1_held_x_drift` | `blk_divider_held_c1.div_x_low_shifted_drift_mv` | 60 mV | ff_hot, ss_fast_rc |
+| `divider_c1_held_failures` | `blk_divider_held_c1.div_held_failures` | 0 periods | ff_hot, ss_fast_rc |
 | `monitor_held_failures` | `blk_monitor_held.mon_held_failures` | 0 periods | ff_hot, ss_fast_rc |
 | `monitor_held_worst` | `blk_monitor_held.mon_held_worst_mv` | 60 mV | ff_hot, ss_fast_rc |
 | `comparator_trim_step` | `blk_comparator.cmp_trim_step_mv` | 1 mV | all four |
@@ -170,9 +182,10 @@ those two corners.
 A comparator run that stops on its time step prints no trim step, so the
 last row fails it. Each row was run after it was added: both held benches at
 both corners, and `blk_comparator` at ff_slow_rc (0.837 mV, 60.1 CPU-s). The
-keeper keeps x far below the 60 mV limit, so the two x figures of the divider
-are listed as printed in mV (`as_printed`), which the sign-off tool otherwise
-takes for a wrong unit. Both monitor rows are met at both corners since the
+three c1 divider rows were added at commit 2ce9b54 and are met at both
+corners. The keeper keeps x of either divider well below the 60 mV limit at
+ff_hot, so the two x figures of each divider bench are listed as printed in
+mV (`as_printed`), which the sign-off tool otherwise takes for a wrong unit. Both monitor rows are met at both corners since the
 change to stages 1 and 2 (Stage 2 of the phase monitor, below).
 
 ## Mended after the first runs
@@ -242,10 +255,11 @@ locked ss corner, so the same reading held there.
 We first made stage 2 a `divider_static`. The monitor still divided by 32 at
 ss_cold, but the static stage is sized to settle 60 ps after a clock edge,
 and 30 ps after one its s was 138.0 mV from the supply at ss_fast_rc. Stages 1
-and 2 are now `divider_tspc_monitor`, a netlist of its own that is
-`divider_tspc` with Nn1 as two rvt fins in place of one lvt fin. Every other
-device is the same, so stage 1 loads the bench phase exactly as before, and
-the lane's dividers are unchanged. Two lvt fins were tried first. They brought
+and 2 then became `divider_tspc_monitor`, a netlist of its own that was
+`divider_tspc` with Nn1 as two rvt fins in place of one lvt fin, and the
+lane's dividers were left alone at first. That Nn1 is now in `divider_tspc`
+itself (c1 divider, below). Every other device is the same, so stage 1 loads
+the bench phase exactly as before. Two lvt fins were tried first. They brought
 x down to 8.9 mV at ss_fast_rc, but they turn Nn2 off before y has fully
 discharged, and at ff_hot y held low then sat 53.2 mV from ground with Np3
 shifted, 36.0 mV with the rvt fins. The three versions of stage 2 compare as
@@ -268,6 +282,59 @@ At the locked corners `blk_monitor` gave the following (schematic).
 
 Every run had 0 start failures and a period of exactly 32 input periods. The
 second fin on Nn1 adds about 1% to the supply current.
+
+**c1 divider.** The lane's c1 divider is a `divider_tspc` clocked by c3, so
+like stage 2 of the monitor it holds its nodes for 160 ps, and it kept the
+one-fin lvt Nn1 when the monitor got its own copy. A copy of the word-clock
+held bench with the clock at 3.125 GHz, read 30 ps into each phase, gave x
+82.7 mV from ground with Np2 shifted (79.6 mV nominal, 3 mV of drift) at
+ss_fast_rc and 4.6 mV at ff_hot, and every copy divided. The two-fin rvt Nn1
+is now in `divider_tspc`, and `divider_tspc_monitor` is gone, so the monitor's
+first two stages are the lane's cell again and load the bench phase exactly as
+before. The c1 divider has a held bench of its own, `blk_divider_held_c1`,
+with the c3 clock_buffer in front of it and the c1 and c1b clock_buffers
+behind it, and three guard rows (Guarded cases).
+
+The held figures compare as follows (schematic). The one-fin column of
+`blk_divider_held_c1` is the new deck run on the tree of commit 95bc38a (19.4
+and 17.5 CPU-s), whose loads follow the c1 divider's own, and the two-fin
+column is commit 2ce9b54.
+
+| Bench and corner | Figure | One lvt fin | Two rvt fins |
+|---|---|---|---|
+| `blk_divider_held_c1`, ss_fast_rc | x, Np2 shifted (nominal) | 79.0 mV (76.4 mV), row divider_c1_held_x missed | 25.5 mV (24.6 mV) |
+| `blk_divider_held_c1`, ss_fast_rc | worst other node | 39.2 mV (y held 1) | 38.9 mV (y held 1) |
+| `blk_divider_held_c1`, ff_hot | x, Np2 shifted | 5.0 mV | 1.6 mV |
+| `blk_divider_held_c1`, ff_hot | worst other node | 40.7 mV (y held 1) | 40.3 mV (y held 1) |
+| `blk_divider_held`, ff_hot | x, Np2 shifted | 1.5 mV | 1.5 mV |
+| `blk_divider_held`, ff_hot | worst other node | 53.2 mV (y held 0) | 55.1 mV (y held 0) |
+| `blk_divider_held`, ss_fast_rc | worst other node | 46.2 mV (y held 1) | 45.9 mV (y held 1) |
+| `blk_monitor_held`, both corners | every figure | as at b349569 | the same to 0.1 mV |
+
+Every copy divided in every run. The rows of the word-clock divider before the
+change are those of commit 55427dd. Its y held low with Np3 shifted at ff_hot
+moved from 53.2 to 55.1 mV. This is most likely the effect that ruled out
+two lvt fins, a faster fall of x turning Nn2 off before y is down, at a
+smaller size, and it was not probed further. It stays within the 60 mV
+budget, but no row guards it.
+
+At the locked corners of `signoff/tura.toml` the blocks that carry the
+lane's dividers gave the following (schematic, before at the commits named,
+after at 2ce9b54).
+
+| Bench | Corner | Before | After | CPU s after |
+|---|---|---|---|---|
+| `blk_divider` | tt | 30.64 ps to the buffered clock, 17.54 uA (55427dd) | 30.94 ps, 17.72 uA | 25.0 |
+| `blk_divider` | ss | 40.68 ps, 16.34 uA | 41.09 ps, 16.50 uA | 24.2 |
+| `blk_divider` | ff | 24.05 ps, 20.02 uA | 24.32 ps, 20.22 uA | 32.5 |
+| `blk_latch_tree` | ss | smallest margin 12.32 ps (timing_margin in the datasheet run) | 11.94 ps (s0 setup), Tc 48.0 to 59.5 ps, 0 errors in 40 bits, clock divider 94.9 uA | 319.0 |
+| `blk_latch_tree` | tt | 30.11 ps (the same) | 29.80 ps (s0 setup), Tc 36.0 to 44.3 ps, 0 errors in 40 bits, clock divider 98.1 uA | 301.9 |
+| `blk_latch_tree_startup` | tt | 0 order errors, spread 27 UI (datasheet run) | 0, 27 UI (first bit 20 to 47 UI) | 669.4 |
+| `blk_mux` | ss | slots 38.83 to 41.14 ps, edge 10.96 ps, skew 0.915 ps, delay 44.61 ps (datasheet run) | the same to the digits printed | 114.6 |
+| `blk_monitor` | ss | halves 15.975 to 16.025, edges 18.2 / 15.4 ps, 28.1 uA (b349569) | the same | 200.6 |
+
+Every divider run started from all eight states. The second rvt fin adds about
+1% to the divider's supply and 0.3 to 0.4 ps to its delay.
 
 **Comparator bench at ff_slow_rc.** The transient stopped at 12.9 ns with
 "timestep too small" at `ick`, so the first run gave no figures. ngspice names
@@ -294,10 +361,10 @@ ff_slow_rc for 182 CPU-s.
   device shifted at a time. The 8:4 serializers (160 ps phases), the serializer
   masters, the retiming elements and the comparator were not run with a
   shifted device.
-- The lane's c1 divider is a `divider_tspc` on 160 ps phases, as stage 2 of
-  the monitor was, and keeps its one-fin Nn1. No held bench reads it, so its x
-  was not checked 30 ps into the phase.
-- The lane and model benches were not run with the keeper in
-  `divider_tspc` at any corner, so the CI figures that come from them (the
+- The divider rows at ss_cold and ff_hot, and the latch-tree, mux and tap rows
+  at every crossing but ss_fast_rc for the latch tree, were not run again with
+  the two-fin Nn1.
+- The lane and model benches were not run with the keeper or the two-fin Nn1
+  in `divider_tspc` at any corner, so the CI figures that come from them (the
   lane's eye, energy and timing margin) were not rechecked.
 - No run carries device noise.

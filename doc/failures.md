@@ -830,3 +830,18 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   x within 1.5 mV of ground, and because s2 floats in the low phase it never
   fights p1 and p2 while they charge x. At tt the delay to the buffered clock
   moved by 0.02 ps and the divider's supply current rose by 1.8% (blk_divider).
+- **x of the c1 divider settled late at ss with the keeper.** The c1 divider
+  is `divider_tspc` clocked by c3, so it holds its nodes for 160 ps, and it
+  kept the one-fin lvt Nn1 when the phase monitor's TSPC stages got two rvt
+  fins. After a rising edge that finds x high, the keeper's gate fin on y
+  delays z and so the pull-down of x. A copy of the word-clock held bench at
+  3.125 GHz, read 30 ps into each phase, gave x 82.7 mV from ground with Np2
+  shifted (79.6 mV nominal) at ss, 125 C and 0.665 V, against the 60 mV
+  budget, and the divider still divided. Fix: Nn1 of `divider_tspc` is two
+  rvt fins, and `divider_tspc_monitor` is retired, so the monitor's stages 1
+  and 2 are `divider_tspc` again. blk_divider_held_c1, which gave 79.0 mV
+  with the one-fin Nn1, now reads 25.5 mV (24.6 mV nominal) at ss_fast_rc and
+  1.6 mV at ff_hot, and its rows guard both x figures. The word-clock divider's y held low with Np3 shifted rose
+  from 53.2 to 55.1 mV at ff_hot, within the budget, and the latch tree's
+  smallest margin went from 12.32 to 11.94 ps at ss and from 30.11 to
+  29.80 ps at tt (blk_latch_tree, schematic).
