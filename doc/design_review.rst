@@ -188,16 +188,17 @@ test runs today; a finding whose test does not exist yet stays open in
        more, past the 60 mV droop seen at ss.
      - serious (estimate)
      - Crossed corners. Stages 3 to 5 of the phase monitor are static, and
-       ``divider_tspc`` has a keeper on x.
+       ``divider_tspc`` has a keeper on x and a two-fin rvt Nn1, which pulls
+       x down early in a 160 ps phase against the keeper.
      - Shortest bench of every block at four crossed corners, and held
-       benches of the serializer, the dividers and the phase monitor at
-       fast, 125 C, 0.665 V with a three-sigma holding device (``make
-       crossed``, outside CI, Crossed corners, Results). Rows of the crossed
+       benches of the serializer, the word-clock and c1 dividers and the
+       phase monitor with a three-sigma holding device (``make crossed``,
+       outside CI, Crossed corners, Results). Rows of the crossed
        configuration guard the mended cases.
-     - partly: run once outside CI. The serializer (31 mV), the word-clock
-       divider (1.5 mV) and the phase monitor (37.6 mV) hold at fast, 125 C,
-       0.665 V, but x of the monitor's stage 2 reads 86.9 mV 30 ps into its
-       phase at slow, 125 C, 0.665 V since the keeper, which stays open
+     - yes, run once outside CI: the serializer (31 mV), the word-clock
+       divider (1.5 mV) and the phase monitor (37.8 mV) hold at fast,
+       125 C, 0.665 V; the c1 divider and the monitor's stage 2 read 25.5
+       and 30.1 mV 30 ps into their phase at slow, 125 C, 0.665 V
    * - R4
      - Block benches broke the bench rules: ideal capacitors on the mux
        outputs with the pre mux absent, 10 ps edges into the driver where the

@@ -235,18 +235,17 @@ Nothing analog is drawn, so we estimate the analog area from fin counts. One sit
 | Cell | Fins each | In the lane | Fins | Estimate (um2) |
 |---|---|---|---|---|
 | `clock_buffer` | 57 | 9 | 513 | 1.247 |
-| `divider_tspc` | 48 | 3 | 144 | 0.35 |
-| `serializer_2to1` | 54 | 12 | 648 | 1.575 |
-| `retime_flop` | 44 | 4 | 176 | 0.428 |
+| `divider_tspc` | 49 | 9 | 441 | 1.072 |
+| `serializer_2to1` | 86 | 12 | 1032 | 2.508 |
+| `retime_flop` | 50 | 4 | 200 | 0.486 |
 | `retime_latch` | 20 | 1 | 20 | 0.049 |
 | `mux_4to1` | 692 | 3 | 2076 | 5.045 |
 | `driver_cell` | 1041 | 16 | 16656 | 40.47 |
 | `replica_leg` | 241 and 257 | 2 | 498 | 1.21 |
 | `comparator_strongarm` | 726 | 1 | 726 | 1.764 |
 | `divider_static` | 34 | 9 | 306 | 0.744 |
-| `divider_tspc_monitor` | 49 | 6 | 294 | 0.714 |
 
-The parents (`latch_tree` and the others) add 6 fins of their own. The lane holds 22063 fins in all, about 53.6 um2 by this estimate, with two replica legs, the comparator and three phase monitors counted beside `tx_lane`.
+The parents (`latch_tree` and the others) add 6 fins of their own. The lane holds 22474 fins in all, about 54.6 um2 by this estimate, with two replica legs, the comparator and three phase monitors counted beside `tx_lane`.
 
 ## Plots
 
