@@ -46,7 +46,7 @@ and 4 are the stage 5 cell with shorter phases, so the two stages run cover all
 five. The shift is 3 x `vt_sigma`/sqrt(fins), set with `delvtrand`. In the kit's
 BSIM-CMG cards a positive `delvtrand` lowers the threshold of both device
 types, and the serializer bench checks it. Each shifted one-fin device passes
-at least 12.3 times the off current of its nominal twin at ff_hot. In the
+at least 12.0 times the off current of its nominal twin at ff_hot. In the
 serializer bench the data changes just after clk falls, as the logic launches
 it on c1 rising, and toggles every period, so x0 and y1b hold against a master
 of the opposite value for the whole low phase. The masters m0b and m1 were not
@@ -73,82 +73,104 @@ corner, to see how much of each figure the crossing adds.
 ## Results
 
 CPU time is user plus system time of the whole `signoff sim` run, on a
-machine shared with other runs. Since commit 2ce9b54 `divider_tspc` has a
-two-fin rvt Nn1 (c1 divider, below), and these rows were run at that commit:
-both held divider benches, the held phase monitor at ff_hot and ss_fast_rc,
-and the divider, latch-tree and phase monitor rows at ss_fast_rc and the
-divider row at ff_slow_rc. Those last rows were run at the locked ss and ff
-corners of `signoff/tura.toml`, which for these blocks are the same
-crossings. The other phase monitor rows and the held serializer at ss_cold
-and ff_slow_rc were run at commit b349569, and the other clock buffer,
-serializer, retiming, driver leg, replica and held serializer rows at 1853789,
-two commits earlier, whose files for those benches are the same. None of
-these benches reads `divider_tspc` except the phase monitor, whose stages had
-the same devices at b349569. The comparator row comes from 4d7ea39. The other
-divider rows (55427dd) and the other latch-tree, mux and tap rows (3105c82)
-carry the keeper in `divider_tspc` but its earlier one-fin lvt Nn1, and the
-latch-tree, mux and tap rows also carry the stronger mux output stage (Design
-failures, Doubled wire loads). The serializer and monitor held
-benches also ran at ss_cold and ff_slow_rc, which their rows do not cover.
+machine shared with other runs. The Run at column names the commit each row
+was run at. Since commit 174a3d8 the 8:4 select and output inverter of
+`serializer_2to1` and the master of `retime_flop` are wider (Design failures,
+Doubled wire loads), and since 2ce9b54 `divider_tspc` has a two-fin rvt Nn1
+(c1 divider, below). The latch-tree, mux and tap rows run before 174a3d8 and
+the divider rows run at 55427dd are out of date until they are run again.
+The phase monitor rows from b349569 used `divider_tspc_monitor`, which had
+exactly the devices of the present `divider_tspc`. Every other row holds for
+the current tree. The divider rows at ss_fast_rc and ff_slow_rc and the
+latch-tree and phase monitor rows at ss_fast_rc were run at the locked ss and
+ff corners of `signoff/tura.toml`, which for these blocks are the same
+crossings. The serializer and monitor held benches also ran at ss_cold and
+ff_slow_rc, which their rows do not cover.
 
-| Block | Bench | Corner | Key figures | Budget | Result | CPU s |
-|---|---|---|---|---|---|---|
-| clock_buffer | `blk_clock_buffer` | ss_cold | delay 14.3 / 14.8 ps, edges 8.5 / 8.4 ps | none in the plan (sized for 10 ps edges at tt) | pass | 2.4 |
-| | | ff_hot | 12.0 / 12.5 ps, 7.1 / 6.9 ps | | pass | 2.2 |
-| | | ss_fast_rc | 16.3 / 17.0 ps, 10.9 / 10.1 ps (the locked ss) | | pass | 2.3 |
-| | | ff_slow_rc | 10.1 / 10.5 ps, 5.4 / 5.5 ps | | pass | 2.5 |
-| divider_tspc | `blk_divider` | ss_cold | 0 start failures of 8 states, 35.0 ps to the buffered clock, supply 14.9 uA | starts from any state | pass | 22.1 |
-| | | ff_hot | 0, 30.1 ps, 19.5 uA | | pass | 19.4 |
-| | | ss_fast_rc | 0, 41.1 ps, 16.5 uA (the locked ss) | | pass | 24.2 |
-| | | ff_slow_rc | 0, 24.3 ps, 20.2 uA (the locked ff) | | pass | 32.5 |
-| serializer_2to1 | `blk_serializer` | ss_cold | 0 bit errors, 0 glitches, clk to q 16.3 ps | no errors or glitches | pass | 19.2 |
-| | | ff_hot | 0, 0, 13.4 ps | | pass | 20.6 |
-| | | ss_fast_rc | 0, 0, 19.8 ps | | pass | 18.0 |
-| | | ff_slow_rc | 0, 0, 10.3 ps | | pass | 17.2 |
-| retime_flop, retime_latch | `blk_retime` | ss_cold | flop setup 9.2, hold 3.8, clk to q 18.8 ps, latch setup 22.2, hold -9.1 ps | feed the margins below | pass | 29.9 |
-| | | ff_hot | 8.3, 3.6, 14.9, 18.5, -8.3 ps | | pass | 30.9 |
-| | | ss_fast_rc | 11.4, 5.3, 21.5, 25.4, -10.9 ps | | pass | 36.5 |
-| | | ff_slow_rc | 6.3, 2.2, 12.0, 14.6, -6.6 ps | | pass | 41.8 |
-| latch tree | `blk_latch_tree` | ss_cold | Tc 41.3 to 49.9 ps, worst margin 23.5 ps (s0 setup), streams change 14.7 ps inside their slot, 0 errors in 40 bits | margin 10 ps, change 8 ps | pass | 279.4 |
-| | | ff_hot | 35.3 to 43.5 ps, 30.4 ps (s0 setup), 12.9 ps, 0 | | pass | 271.2 |
-| | | ss_fast_rc | 48.0 to 59.5 ps, 11.9 ps (s0 setup), 16.8 ps, 0 (the locked ss) | | pass | 319.0 |
-| | | ff_slow_rc | 28.1 to 34.4 ps, 25.9 ps (s2 hold), 10.6 ps, 0 | | pass | 244.4 |
-| mux_4to1 | `blk_mux` | ss_cold | slots 39.4 to 40.5 ps, edge 9.2 ps, skew 0.39 ps, delay 38.6 ps | rows mux_slot_min, mux_slot_max, mux_edge, mux_skew, mux_delay | pass | 92.5 |
-| | | ff_hot | 39.2 to 40.8 ps, 8.7 ps, 0.65 ps, 33.9 ps | | pass | 108.2 |
-| | | ss_fast_rc | 38.8 to 41.1 ps, 11.0 ps, 0.92 ps, 44.6 ps | | pass | 78.3 |
-| | | ff_slow_rc | 39.5 to 40.5 ps, 7.0 ps, 0.37 ps, 27.9 ps | | pass | 100.2 |
-| taps at the pad | `blk_taps` | ss_cold | spacing error 1.18 ps | row tap_spacing (3 ps) | pass | 75.3 |
-| | | ff_hot | 1.14 ps | | pass | 80.5 |
-| | | ss_fast_rc | 1.47 ps | | pass | 94.1 |
-| | | ff_slow_rc | 0.69 ps | | pass | 91.1 |
-| driver_cell legs | `blk_driver_leg` | ss_cold | 800 ohm codes 36 to 78 over rspread 0.85 and 1.15, worst step 0.94% | 8 codes from either end, step 2.5% | pass | 43.5 |
-| | | ff_hot | codes 32 to 74, 1.01% | | pass | 38.1 |
-| | | ss_fast_rc | codes 50 to 98, 0.72% | | pass | 34.9 |
-| | | ff_slow_rc | codes 25 to 63, 1.26% | | pass | 38.4 |
-| comparator_strongarm | `blk_comparator` | ss_cold | largest trim step 0.768 mV, range 46.9 mV, 0 wrong leg-step decisions, decision 99 ps | step 1 mV, range four sigma of the raw offset (37 mV) | pass | 70.0 |
-| | | ff_hot | 0.715 mV, 44.6 mV, 0, 66 ps | | pass | 48.0 |
-| | | ss_fast_rc | 0.718 mV, 44.5 mV, 0, 98 ps | | pass | 56.7 |
-| | | ff_slow_rc | 0.837 mV, 50.7 mV, 0, 52 ps | | pass | 68.2 |
-| phase_monitor | `blk_monitor` | ss_cold | 0 start failures, period 32.000 inputs, halves 15.975 to 16.025, supply 25.3 uA | divide by 32 from any state | pass | 150.8 |
-| | | ff_hot | 0, 32.000, 15.980 to 16.020, 32.7 uA | | pass | 180.6 |
-| | | ss_fast_rc | 0, 32.000, 15.975 to 16.025, 28.1 uA (the locked ss) | | pass | 200.6 |
-| | | ff_slow_rc | 0, 32.000, 15.983 to 16.017, 33.0 uA (the locked ff) | | pass | 207.6 |
-| replica_leg | `blk_replica` | ss_cold | worst replica to cell 0.05%, half finger 0.49 to 0.51 codes | within the 1.5% replica share of the calibration budget | pass | 49.2 |
-| | | ff_hot | 0.25%, 0.49 to 0.52 codes | | pass | 50.3 |
-| | | ss_fast_rc | 0.19%, 0.50 to 0.51 codes | | pass | 41.0 |
-| | | ff_slow_rc | 0.05%, 0.49 to 0.53 codes | | pass | 54.8 |
-| serializer, held | `blk_serializer_held` | ff_hot | worst 31.2 mV from the rail (x0 held 0, Npx0c shifted, 21.7 mV nominal), drift 19.5 mV at most, 0 errors | 60 mV | pass | 60.9 |
-| | | ss_fast_rc | 32.5 mV, drift 16.3 mV at most, 0 errors | | pass | 60.3 |
-| | | ss_cold | 23.8 mV (x0 held 0, the same nominal), drift 3.1 mV at most, 0 errors | | pass | 39.3 |
-| | | ff_slow_rc | 20.4 mV (x0 held 0, the same nominal), drift 2.4 mV at most, 0 errors | | pass | 56.8 |
-| divider, held | `blk_divider_held` | ff_hot | x held 0 with Np2 shifted: 1.5 mV from ground, drift 0.6 mV (nominal 0.8 and 0.7 mV). Every other node 55.1 mV at most (y held 0, Np3 shifted), 0 failures in 8 periods | 60 mV | pass | 18.8 |
-| | | ss_fast_rc | x 1.3 mV, drift 0.7 mV, every other node 45.9 mV at most (y held 1, Nn2 shifted), 0 failures | | pass | 20.8 |
-| c1 divider, held | `blk_divider_held_c1` | ff_hot | x held 0 with Np2 shifted: 1.6 mV from ground, drift 2.3 mV (nominal 0.9 and 2.3 mV). Every other node 40.3 mV at most (y held 1, Nn2 shifted), 0 failures in 8 periods | 60 mV | pass | 16.1 |
-| | | ss_fast_rc | x 25.5 mV, drift 4.1 mV (nominal 24.6 and 3.8 mV), every other node 38.9 mV at most (y held 1, Nn2 shifted), 0 failures | | pass | 20.4 |
-| phase monitor, held | `blk_monitor_held` | ff_hot | 0 failures in 8 stage 2 and 3 stage 5 periods. Stage 2: worst 37.8 mV from the rail (y held 1, Nn2 shifted, 28.8 mV nominal), x 1.4 mV, drift 18.0 mV at most (z held 0, Np4 shifted). Stage 5: 7.9 mV at most, no drift | 60 mV, divide by 2 | pass | 207.0 |
-| | | ss_fast_rc | 0 failures. Stage 2: worst 36.5 mV (y held 1, Nn2 shifted, 32.1 mV nominal), x 30.1 mV (29.0 mV nominal), drift 16.5 mV at most. Stage 5: 36.2 mV at most (m held 1, the same nominal), no drift | | pass | 208.8 |
-| | | ss_cold | 0 failures. Stage 2: worst 30.3 mV (y held 1, 29.8 mV nominal), x 2.3 mV, drift 2.9 mV at most. Stage 5: 13.5 mV at most, no drift | | pass | 224.9 |
-| | | ff_slow_rc | 0 failures. Stage 2: worst 28.5 mV (y held 1, 27.7 mV nominal), x 0.8 mV, drift 2.2 mV at most. Stage 5: 2.1 mV at most, no drift | | pass | 277.0 |
+| Block | Bench | Corner | Key figures | Budget | Result | Run at | CPU s |
+|---|---|---|---|---|---|---|---|
+| clock_buffer | `blk_clock_buffer` | ss_cold | delay 14.3 / 14.8 ps, edges 8.5 / 8.4 ps | none in the plan (sized for 10 ps edges at tt) | pass | 1853789 | 2.4 |
+| | | ff_hot | 12.0 / 12.5 ps, 7.1 / 6.9 ps | | pass | 1853789 | 2.2 |
+| | | ss_fast_rc | 16.3 / 17.0 ps, 10.9 / 10.1 ps (the locked ss) | | pass | 1853789 | 2.3 |
+| | | ff_slow_rc | 10.1 / 10.5 ps, 5.4 / 5.5 ps | | pass | 1853789 | 2.5 |
+| divider_tspc | `blk_divider` | ss_cold | 0 start failures of 8 states, 35.0 ps to the buffered clock, supply 14.9 uA | starts from any state | pass | 55427dd | 22.1 |
+| | | ff_hot | 0, 30.1 ps, 19.5 uA | | pass | 55427dd | 19.4 |
+| | | ss_fast_rc | 0, 41.1 ps, 16.5 uA (the locked ss) | | pass | 2ce9b54 | 24.2 |
+| | | ff_slow_rc | 0, 24.3 ps, 20.2 uA (the locked ff) | | pass | 2ce9b54 | 32.5 |
+| serializer_2to1 | `blk_serializer` | ss_cold | 0 bit errors, 0 glitches, clk to q 13.8 ps | no errors or glitches | pass | 678c9d6 | 20.1 |
+| | | ff_hot | 0, 0, 11.5 ps | | pass | 678c9d6 | 17.3 |
+| | | ss_fast_rc | 0, 0, 16.8 ps | | pass | 678c9d6 | 17.9 |
+| | | ff_slow_rc | 0, 0, 8.9 ps | | pass | 678c9d6 | 15.6 |
+| retime_flop, retime_latch | `blk_retime` | ss_cold | flop setup 5.8, hold 6.1, clk to q 18.4 ps, latch setup 22.7, hold -8.5 ps | feed the margins below | pass | 678c9d6 | 43.3 |
+| | | ff_hot | 5.6, 5.6, 14.5, 19.0, -8.0 ps | | pass | 678c9d6 | 46.8 |
+| | | ss_fast_rc | 7.2, 7.9, 20.9, 26.2, -10.3 ps | | pass | 678c9d6 | 43.3 |
+| | | ff_slow_rc | 4.4, 4.0, 11.8, 15.0, -6.2 ps | | pass | 678c9d6 | 45.0 |
+| latch tree | `blk_latch_tree` | ss_cold | Tc 41.3 to 49.9 ps, worst margin 23.5 ps (s0 setup), streams change 14.7 ps inside their slot, 0 errors in 40 bits | margin 10 ps, change 8 ps | pass | 3105c82 | 279.4 |
+| | | ff_hot | 35.3 to 43.5 ps, 30.4 ps (s0 setup), 12.9 ps, 0 | | pass | 3105c82 | 271.2 |
+| | | ss_fast_rc | 48.0 to 59.5 ps, 11.9 ps (s0 setup), 16.8 ps, 0 (the locked ss) | | pass | 2ce9b54 | 319.0 |
+| | | ff_slow_rc | 28.1 to 34.4 ps, 25.9 ps (s2 hold), 10.6 ps, 0 | | pass | 3105c82 | 244.4 |
+| mux_4to1 | `blk_mux` | ss_cold | slots 39.4 to 40.5 ps, edge 9.2 ps, skew 0.39 ps, delay 38.6 ps | rows mux_slot_min, mux_slot_max, mux_edge, mux_skew, mux_delay | pass | 3105c82 | 92.5 |
+| | | ff_hot | 39.2 to 40.8 ps, 8.7 ps, 0.65 ps, 33.9 ps | | pass | 3105c82 | 108.2 |
+| | | ss_fast_rc | 38.8 to 41.1 ps, 11.0 ps, 0.92 ps, 44.6 ps | | pass | 3105c82 | 78.3 |
+| | | ff_slow_rc | 39.5 to 40.5 ps, 7.0 ps, 0.37 ps, 27.9 ps | | pass | 3105c82 | 100.2 |
+| taps at the pad | `blk_taps` | ss_cold | spacing error 1.18 ps | row tap_spacing (3 ps) | pass | 3105c82 | 75.3 |
+| | | ff_hot | 1.14 ps | | pass | 3105c82 | 80.5 |
+| | | ss_fast_rc | 1.47 ps | | pass | 3105c82 | 94.1 |
+| | | ff_slow_rc | 0.69 ps | | pass | 3105c82 | 91.1 |
+| driver_cell legs | `blk_driver_leg` | ss_cold | 800 ohm codes 36 to 78 over rspread 0.85 and 1.15, worst step 0.94% | 8 codes from either end, step 2.5% | pass | 1853789 | 43.5 |
+| | | ff_hot | codes 32 to 74, 1.01% | | pass | 1853789 | 38.1 |
+| | | ss_fast_rc | codes 50 to 98, 0.72% | | pass | 1853789 | 34.9 |
+| | | ff_slow_rc | codes 25 to 63, 1.26% | | pass | 1853789 | 38.4 |
+| comparator_strongarm | `blk_comparator` | ss_cold | largest trim step 0.768 mV, range 46.9 mV, 0 wrong leg-step decisions, decision 99 ps | step 1 mV, range four sigma of the raw offset (37 mV) | pass | 4d7ea39 | 70.0 |
+| | | ff_hot | 0.715 mV, 44.6 mV, 0, 66 ps | | pass | 4d7ea39 | 48.0 |
+| | | ss_fast_rc | 0.718 mV, 44.5 mV, 0, 98 ps | | pass | 4d7ea39 | 56.7 |
+| | | ff_slow_rc | 0.837 mV, 50.7 mV, 0, 52 ps | | pass | 4d7ea39 | 68.2 |
+| phase_monitor | `blk_monitor` | ss_cold | 0 start failures, period 32.000 inputs, halves 15.975 to 16.025, supply 25.3 uA | divide by 32 from any state | pass | b349569 | 150.8 |
+| | | ff_hot | 0, 32.000, 15.980 to 16.020, 32.7 uA | | pass | b349569 | 180.6 |
+| | | ss_fast_rc | 0, 32.000, 15.975 to 16.025, 28.1 uA (the locked ss) | | pass | 2ce9b54 | 200.6 |
+| | | ff_slow_rc | 0, 32.000, 15.983 to 16.017, 33.0 uA (the locked ff) | | pass | b349569 | 207.6 |
+| replica_leg | `blk_replica` | ss_cold | worst replica to cell 0.05%, half finger 0.49 to 0.51 codes | within the 1.5% replica share of the calibration budget | pass | 1853789 | 49.2 |
+| | | ff_hot | 0.25%, 0.49 to 0.52 codes | | pass | 1853789 | 50.3 |
+| | | ss_fast_rc | 0.19%, 0.50 to 0.51 codes | | pass | 1853789 | 41.0 |
+| | | ff_slow_rc | 0.05%, 0.49 to 0.53 codes | | pass | 1853789 | 54.8 |
+| serializer, held | `blk_serializer_held` | ff_hot | worst 42.0 mV from the rail (x0 held 0, Npx0c shifted, 35.9 mV nominal), drift 23.1 mV at most (y1b held 0, Npy1c shifted), 0 errors | 60 mV | pass | 678c9d6 | 58.8 |
+| | | ss_fast_rc | 46.6 mV (x0 held 0, Npx0c shifted, 42.6 mV nominal), drift 19.8 mV at most (y1b held 0), 0 errors | | pass | 678c9d6 | 63.8 |
+| | | ss_cold | 40.3 mV (x0 held 0, the same nominal), drift 6.0 mV at most, 0 errors | | pass | 678c9d6 | 65.6 |
+| | | ff_slow_rc | 37.9 mV (x0 held 0, the same nominal), drift 3.0 mV at most, 0 errors | | pass | 678c9d6 | 68.2 |
+| divider, held | `blk_divider_held` | ff_hot | x held 0 with Np2 shifted: 1.5 mV from ground, drift 0.6 mV (nominal 0.8 and 0.7 mV). Every other node 55.1 mV at most (y held 0, Np3 shifted), 0 failures in 8 periods | 60 mV | pass | 2ce9b54 | 18.8 |
+| | | ss_fast_rc | x 1.3 mV, drift 0.7 mV, every other node 45.9 mV at most (y held 1, Nn2 shifted), 0 failures | | pass | 2ce9b54 | 20.8 |
+| c1 divider, held | `blk_divider_held_c1` | ff_hot | x held 0 with Np2 shifted: 1.6 mV from ground, drift 2.3 mV (nominal 0.9 and 2.3 mV). Every other node 40.3 mV at most (y held 1, Nn2 shifted), 0 failures in 8 periods | 60 mV | pass | 2ce9b54 | 16.1 |
+| | | ss_fast_rc | x 25.5 mV, drift 4.1 mV (nominal 24.6 and 3.8 mV), every other node 38.9 mV at most (y held 1, Nn2 shifted), 0 failures | | pass | 2ce9b54 | 20.4 |
+| phase monitor, held | `blk_monitor_held` | ff_hot | 0 failures in 8 stage 2 and 3 stage 5 periods. Stage 2: worst 37.8 mV from the rail (y held 1, Nn2 shifted, 28.8 mV nominal), x 1.4 mV, drift 18.0 mV at most (z held 0, Np4 shifted). Stage 5: 7.9 mV at most, no drift | 60 mV, divide by 2 | pass | 2ce9b54 | 207.0 |
+| | | ss_fast_rc | 0 failures. Stage 2: worst 36.5 mV (y held 1, Nn2 shifted, 32.1 mV nominal), x 30.1 mV (29.0 mV nominal), drift 16.5 mV at most. Stage 5: 36.2 mV at most (m held 1, the same nominal), no drift | | pass | 2ce9b54 | 208.8 |
+| | | ss_cold | 0 failures. Stage 2: worst 30.3 mV (y held 1, 29.8 mV nominal), x 2.3 mV, drift 2.9 mV at most. Stage 5: 13.5 mV at most, no drift | | pass | b349569 | 224.9 |
+| | | ff_slow_rc | 0 failures. Stage 2: worst 28.5 mV (y held 1, 27.7 mV nominal), x 0.8 mV, drift 2.2 mV at most. Stage 5: 2.1 mV at most, no drift | | pass | b349569 | 277.0 |
+
+The wider select and flop master moved the benches that read only the
+serializer, the retiming elements and the clock buffer as follows (before at
+1853789 or b349569, after at 678c9d6).
+
+| Figure | ss_cold | ff_hot | ss_fast_rc | ff_slow_rc |
+|---|---|---|---|---|
+| Serializer clk to q (ps) | 16.3, 13.8 | 13.4, 11.5 | 19.8, 16.8 | 10.3, 8.9 |
+| Flop setup (ps) | 9.2, 5.8 | 8.3, 5.6 | 11.4, 7.2 | 6.3, 4.4 |
+| Flop hold (ps) | 3.8, 6.1 | 3.6, 5.6 | 5.3, 7.9 | 2.2, 4.0 |
+| Flop clk to q (ps) | 18.8, 18.4 | 14.9, 14.5 | 21.5, 20.9 | 12.0, 11.8 |
+| Latch setup (ps) | 22.2, 22.7 | 18.5, 19.0 | 25.4, 26.2 | 14.6, 15.0 |
+| Latch hold (ps) | -9.1, -8.5 | -8.3, -8.0 | -10.9, -10.3 | -6.6, -6.2 |
+| Held serializer, worst (mV) | 23.8, 40.3 | 31.2, 42.0 | 32.5, 46.6 | 20.4, 37.9 |
+| Held serializer, drift (mV) | 3.1, 6.0 | 19.5, 23.1 | 16.3, 19.8 | 2.4, 3.0 |
+
+No run had a bit error or a glitch. The flop's setup fell by 1.9 to 4.2 ps
+and its hold rose by 1.8 to 2.6 ps, as at the locked ss corner with doubled
+wires. The latch moved by less than 1 ps, because in the bench it drives the
+wider master of the flop that follows it. x0 of the held serializer now sits
+11 to 18 mV further from its rail, in the nominal copy as well, while its
+drift stays under 7.5 mV, so most of the distance is already there 60 ps into
+the phase. This is most likely coupling from the select's internal nodes
+through twice the gate area that x0 drove before, and it was not probed
+further. The worst figure (46.6 mV at ss_fast_rc) leaves 13.4 mV of the
+60 mV budget, and no row guards it.
 
 The latch-tree deck now takes its setup and hold from its own fixture runs
 at the same corner. At ss_fast_rc, which is the locked ss corner for this
