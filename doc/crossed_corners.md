@@ -74,17 +74,16 @@ corner, to see how much of each figure the crossing adds.
 
 CPU time is user plus system time of the whole `signoff sim` run, on a
 machine shared with other runs. The Run at column names the commit each row
-was run at. Since commit 174a3d8 the 8:4 select and output inverter of
-`serializer_2to1` and the master of `retime_flop` are wider (Design failures,
-Doubled wire loads), and since 2ce9b54 `divider_tspc` has a two-fin rvt Nn1
-(c1 divider, below). The divider rows run at 55427dd are out of date until
-they are run again.
-The phase monitor rows from b349569 used `divider_tspc_monitor`, which had
-exactly the devices of the present `divider_tspc`. Every other row holds for
-the current tree. The divider rows at ss_fast_rc and ff_slow_rc and the
-phase monitor row at ss_fast_rc were run at the locked ss and ff corners of `signoff/tura.toml`, which for these blocks are the same
+was run at, and no deck or netlist that the row's bench reads has changed
+since, so every row holds for the current tree. Since commit 174a3d8 the 8:4
+select and output inverter of `serializer_2to1` and the master of
+`retime_flop` are wider (Design failures, Doubled wire loads), and since
+2ce9b54 `divider_tspc` has a two-fin rvt Nn1 (c1 divider, below). The rows
+run at 3ac0e61 carry both changes. The divider rows at ss_fast_rc and
+ff_slow_rc and the phase monitor row at ss_fast_rc were run at the locked ss
+and ff corners of `signoff/tura.toml`, which for these blocks are the same
 crossings. The serializer and monitor held benches also ran at ss_cold and
-ff_slow_rc, which their rows do not cover.
+ff_slow_rc, which their guard rows do not cover.
 
 | Block | Bench | Corner | Key figures | Budget | Result | Run at | CPU s |
 |---|---|---|---|---|---|---|---|
@@ -92,8 +91,8 @@ ff_slow_rc, which their rows do not cover.
 | | | ff_hot | 12.0 / 12.5 ps, 7.1 / 6.9 ps | | pass | 1853789 | 2.2 |
 | | | ss_fast_rc | 16.3 / 17.0 ps, 10.9 / 10.1 ps (the locked ss) | | pass | 1853789 | 2.3 |
 | | | ff_slow_rc | 10.1 / 10.5 ps, 5.4 / 5.5 ps | | pass | 1853789 | 2.5 |
-| divider_tspc | `blk_divider` | ss_cold | 0 start failures of 8 states, 35.0 ps to the buffered clock, supply 14.9 uA | starts from any state | pass | 55427dd | 22.1 |
-| | | ff_hot | 0, 30.1 ps, 19.5 uA | | pass | 55427dd | 19.4 |
+| divider_tspc | `blk_divider` | ss_cold | 0 start failures of 8 states, 35.3 ps to the buffered clock, supply 15.0 uA | starts from any state | pass | 3ac0e61 | 22.3 |
+| | | ff_hot | 0, 30.4 ps, 19.7 uA | | pass | 3ac0e61 | 25.6 |
 | | | ss_fast_rc | 0, 41.1 ps, 16.5 uA (the locked ss) | | pass | 2ce9b54 | 24.2 |
 | | | ff_slow_rc | 0, 24.3 ps, 20.2 uA (the locked ff) | | pass | 2ce9b54 | 32.5 |
 | serializer_2to1 | `blk_serializer` | ss_cold | 0 bit errors, 0 glitches, clk to q 13.8 ps | no errors or glitches | pass | 678c9d6 | 20.1 |
@@ -124,10 +123,10 @@ ff_slow_rc, which their rows do not cover.
 | | | ff_hot | 0.715 mV, 44.6 mV, 0, 66 ps | | pass | 4d7ea39 | 48.0 |
 | | | ss_fast_rc | 0.718 mV, 44.5 mV, 0, 98 ps | | pass | 4d7ea39 | 56.7 |
 | | | ff_slow_rc | 0.837 mV, 50.7 mV, 0, 52 ps | | pass | 4d7ea39 | 68.2 |
-| phase_monitor | `blk_monitor` | ss_cold | 0 start failures, period 32.000 inputs, halves 15.975 to 16.025, supply 25.3 uA | divide by 32 from any state | pass | b349569 | 150.8 |
-| | | ff_hot | 0, 32.000, 15.980 to 16.020, 32.7 uA | | pass | b349569 | 180.6 |
+| phase_monitor | `blk_monitor` | ss_cold | 0 start failures, period 32.000 inputs, halves 15.975 to 16.025, supply 25.3 uA | divide by 32 from any state | pass | 3ac0e61 | 143.0 |
+| | | ff_hot | 0, 32.000, 15.980 to 16.020, 32.7 uA | | pass | 3ac0e61 | 157.2 |
 | | | ss_fast_rc | 0, 32.000, 15.975 to 16.025, 28.1 uA (the locked ss) | | pass | 2ce9b54 | 200.6 |
-| | | ff_slow_rc | 0, 32.000, 15.983 to 16.017, 33.0 uA (the locked ff) | | pass | b349569 | 207.6 |
+| | | ff_slow_rc | 0, 32.000, 15.983 to 16.017, 33.0 uA (the locked ff) | | pass | 3ac0e61 | 169.2 |
 | replica_leg | `blk_replica` | ss_cold | worst replica to cell 0.05%, half finger 0.49 to 0.51 codes | within the 1.5% replica share of the calibration budget | pass | 1853789 | 49.2 |
 | | | ff_hot | 0.25%, 0.49 to 0.52 codes | | pass | 1853789 | 50.3 |
 | | | ss_fast_rc | 0.19%, 0.50 to 0.51 codes | | pass | 1853789 | 41.0 |
@@ -142,8 +141,8 @@ ff_slow_rc, which their rows do not cover.
 | | | ss_fast_rc | x 25.5 mV, drift 4.1 mV (nominal 24.6 and 3.8 mV), every other node 38.9 mV at most (y held 1, Nn2 shifted), 0 failures | | pass | 2ce9b54 | 20.4 |
 | phase monitor, held | `blk_monitor_held` | ff_hot | 0 failures in 8 stage 2 and 3 stage 5 periods. Stage 2: worst 37.8 mV from the rail (y held 1, Nn2 shifted, 28.8 mV nominal), x 1.4 mV, drift 18.0 mV at most (z held 0, Np4 shifted). Stage 5: 7.9 mV at most, no drift | 60 mV, divide by 2 | pass | 2ce9b54 | 207.0 |
 | | | ss_fast_rc | 0 failures. Stage 2: worst 36.5 mV (y held 1, Nn2 shifted, 32.1 mV nominal), x 30.1 mV (29.0 mV nominal), drift 16.5 mV at most. Stage 5: 36.2 mV at most (m held 1, the same nominal), no drift | | pass | 2ce9b54 | 208.8 |
-| | | ss_cold | 0 failures. Stage 2: worst 30.3 mV (y held 1, 29.8 mV nominal), x 2.3 mV, drift 2.9 mV at most. Stage 5: 13.5 mV at most, no drift | | pass | b349569 | 224.9 |
-| | | ff_slow_rc | 0 failures. Stage 2: worst 28.5 mV (y held 1, 27.7 mV nominal), x 0.8 mV, drift 2.2 mV at most. Stage 5: 2.1 mV at most, no drift | | pass | b349569 | 277.0 |
+| | | ss_cold | 0 failures. Stage 2: worst 30.3 mV (y held 1, 29.8 mV nominal), x 2.3 mV, drift 2.9 mV at most. Stage 5: 13.5 mV at most, no drift | | pass | 3ac0e61 | 198.2 |
+| | | ff_slow_rc | 0 failures. Stage 2: worst 28.5 mV (y held 1, 27.7 mV nominal), x 0.8 mV, drift 2.2 mV at most. Stage 5: 2.1 mV at most, no drift | | pass | 3ac0e61 | 217.9 |
 
 The wider select and flop master moved the benches that read only the
 serializer, the retiming elements and the clock buffer as follows (before at
@@ -171,11 +170,19 @@ through twice the gate area that x0 drove before, and it was not probed
 further. The worst figure (46.6 mV at ss_fast_rc) leaves 13.4 mV of the
 60 mV budget, and no row guards it.
 
+The two-fin Nn1 slowed the divider by 0.3 ps at ss_cold and ff_hot (35.0 to
+35.3 ps and 30.1 to 30.4 ps) and raised its supply by about 1%, as at the
+locked corners. The phase monitor at ss_cold, ff_hot and ff_slow_rc and its
+held bench at ss_cold and ff_slow_rc gave the figures of commit b349569 again
+in the digits shown, because their TSPC stages had the same devices in
+`divider_tspc_monitor`.
+
 The latch-tree deck takes its setup and hold from its own fixture runs at
 the same corner. At ss_fast_rc, which is the locked ss corner for this bench,
 the s0 setup margin is now 18.0 ps against the 10 ps of row timing_margin
-(11.9 ps at 2ce9b54, before the wider select and flop master). With the
-flop's longer hold the worst margin at ff_hot is now s2 hold (29.5 ps) rather
+(11.9 ps at 2ce9b54, before the wider select and flop master). The longest
+Tc fell by 0.4 to 1.8 ps at the four crossings, and the s0 setup margin at
+ss_cold rose from 23.5 to 28.0 ps. With the flop's longer hold the worst margin at ff_hot is now s2 hold (29.5 ps) rather
 than s0 setup (30.4 ps before), and at ff_slow_rc s2 hold fell from 25.9 to
 24.0 ps. The mux and tap figures did not move at any crossing in the digits
 shown, and `blk_mux` at 678c9d6, before the two-fin Nn1, gave the same.
@@ -381,13 +388,11 @@ ff_slow_rc for 182 CPU-s.
   block benches `blk_driver_cell` and `blk_cosim`, were not run at the
   crossings. `blk_comparator_mismatch` ran at tt and ff only, with the step
   breakpoints (Calibration comparator, Results).
-- The divider held bench ran at ff_hot and ss_fast_rc only, and the
+- The two divider held benches ran at ff_hot and ss_fast_rc only, and the
   serializer and monitor held benches at all four crossings, always with one
   device shifted at a time. The 8:4 serializers (160 ps phases), the serializer
   masters, the retiming elements and the comparator were not run with a
   shifted device.
-- The divider rows at ss_cold and ff_hot were not run again with the two-fin
-  Nn1.
 - The lane and model benches were not run with the keeper or the two-fin Nn1
   in `divider_tspc` at any corner, so the CI figures that come from them (the
   lane's eye, energy and timing margin) were not rechecked.
