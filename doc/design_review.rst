@@ -195,7 +195,7 @@ test runs today; a finding whose test does not exist yet stays open in
        phase monitor with a three-sigma holding device (``make crossed``,
        outside CI, Crossed corners, Results). Rows of the crossed
        configuration guard the mended cases.
-     - yes, run once outside CI: the serializer (31 mV), the word-clock
+     - yes, run once outside CI: the serializer (42.0 mV), the word-clock
        divider (1.5 mV) and the phase monitor (37.8 mV) hold at fast,
        125 C, 0.665 V; the c1 divider and the monitor's stage 2 read 25.5
        and 30.1 mV 30 ps into their phase at slow, 125 C, 0.665 V
