@@ -340,8 +340,9 @@ while state le last_state
   stop when time > $&stop_at
 
 * a 1 ps step limit gave the same first ordered bits and order errors as 10 ps for states 0 to 3 at
-* ss, for 2.6 times the CPU time
-  tran 1p $&end_at 0 10p uic
+* ss, for 2.6 times the CPU time. At 10 ps, state 2 at ff stopped 45 ps in on a time step too small
+* once divider_tspc had its two-fin Nn1, so the limit is 5 ps.
+  tran 1p $&end_at 0 5p uic
 
 * the forced levels must be there at the first ck0 edge, before any divider has moved
   let vsupply = v(vtree)[0]

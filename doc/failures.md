@@ -825,6 +825,17 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   process, netlist reloads included. ss was not rerun. With the start-up
   bench at 600 to 860 CPU-s a corner, it stays over its 5-minute budget,
   and only leaving out states or transistors would bring it there.
+- **Time step too small at ff after the divider change.** In the whole
+  sign-off run on 3ac0e61, with the two-fin rvt Nn1 in divider_tspc and the
+  wider serializer select and flop master, state 2 (c1 forced high, c3 and cw
+  low) stopped at ff 45 ps into its transient with "Timestep too small", and
+  the bench failed as it should. The same deck with a 5 ps or 2 ps step limit,
+  a 0.1 ps first step or Gear integration ran through, and every variant put
+  the state's first ordered bit at 35 UI. Fix: a 5 ps step limit, which binds
+  now and costs about a quarter more (857, 560 and 657 CPU-s at tt, ss and
+  ff against 647 and 498 at tt and ss at 10 ps). All 16 states at all three
+  corners give 0 order errors and a 27 UI spread, with first ordered bits of
+  20 to 47 UI as before (schematic).
 
 ## Lane
 
