@@ -11,10 +11,10 @@ The results come from one whole sign-off run, summarised in `doc/runs/signoff.js
 | Item | Value |
 |---|---|
 | Date of the run | 2026-12-20 |
-| Commit | `3b0acfff795af6c63f17aad504666d2db28b5b5f` |
+| Commit | `86d9505fdca8833b08ff84dc02092278e2a537c6` |
 | Verdict | PASS |
 | Sign-off tool version | 1.6c |
-| CPU time of the bench runs | 11414 s |
+| CPU time of the bench runs | 10009 s |
 
 The lane on the schematic compares a few hundred PRBS7 bits at each corner, so a count of zero errors is a count of bits and not an error rate. The model has no noise or jitter, so its eye and margins are estimates.
 
@@ -83,11 +83,11 @@ Each row gives its figure at every corner. A figure in parentheses comes from a 
 | PRBS7 bits compared at typical (transistors) (`prbs7_bits_tt`) | at least 254 bits | 329 | (329) | (330) | met | schematic | `lane` |
 | PRBS7 errors through the channel at every corner (transistors) (`prbs7`) | at most 0 bits | 0 | 0 | 0 | met | schematic | `lane` |
 | PRBS7 bits compared at every corner (transistors) (`prbs7_bits`) | at least 254 bits | 329 | 329 | 330 | met | schematic | `lane` |
-| Far-end differential eye height, trained preset (transistors) (`eye_height_ss`) | at least 50 mV | (240.8) | 224.9 | (250.9) | met | schematic | `lane` |
+| Far-end differential eye height, trained preset (transistors) (`eye_height_ss`) | at least 50 mV | (240.8) | 225 | (250.9) | met | schematic | `lane` |
 | Far-end eye width, trained preset (transistors) (`eye_width`) | at least 0.6 UI (stretch) | 0.893 | 0.906 | 0.897 | met (stretch) | schematic | `lane` |
-| Energy from latch-tree input to pad, with dividers and clock buffers (transistors) (`energy_tt`) | at most 1.1 pJ/bit | 0.2652 | (0.2418) | (0.3037) | met | schematic | `lane` |
-| Model against transistors: far-end eye height error (`model_eye_height`) | at most 20 % | 2.25 | 1.39 | 1.43 | met | model against schematic | `lane` |
-| Model against transistors: far-end eye width error (`model_eye_width`) | at most 20 % | 1.06 | 0.89 | 0.91 | met | model against schematic | `lane` |
+| Energy from latch-tree input to pad, with dividers and clock buffers (transistors) (`energy_tt`) | at most 1.1 pJ/bit | 0.2662 | (0.2427) | (0.3048) | met | schematic | `lane` |
+| Model against transistors: far-end eye height error (`model_eye_height`) | at most 20 % | 2.25 | 1.42 | 1.43 | met | model against schematic | `lane` |
+| Model against transistors: far-end eye width error (`model_eye_width`) | at most 20 % | 1.08 | 0.91 | 0.9 | met | model against schematic | `lane` |
 | Low-frequency swing into 100 ohm, FFE off (transistors) (`swing_ss`) | at least 0.36 Vppd | (0.699) | 0.6691 | not run | met | schematic | `driver` |
 | Largest post-cursor de-emphasis (transistors) (`deemphasis_max`) | at least 5.5 dB | 5.881 | (5.86) | not run | met | schematic | `driver` |
 | Largest step between adjacent de-emphasis settings from 0 dB (transistors) (`deemphasis_step`) | at most 2.3 dB | 1.913 | (1.909) | not run | met | schematic | `driver` |
@@ -97,7 +97,7 @@ Each row gives its figure at every corner. A figure in parentheses comes from a 
 | Calibrated output impedance that the logic finds on the model (`zout_model`) | 45 to 55 ohm | 49.6 to 50.04 | 49.14 to 49.98 | 49.12 to 50.99 | met | model | `model` |
 | Codes between the 800 ohm code and either end, both legs, rspread 0.85 to 1.15 (transistor sweep) (`trim_spare`) | at least 8 codes | 32 | 29 | 25 | met | schematic | `model` |
 | Largest change of a leg for one code step within the range used (transistor sweep) (`trim_step`) | at most 2.5 % | 1.059 | 0.7537 | 1.316 | met | schematic | `model` |
-| Worst setup or hold margin of the retiming elements and the 16:8 handoff (transistor runs) (`timing_margin`) | at least 10 ps | 30.11 | 12.32 | 25.89 | met | schematic | `model` |
+| Worst setup or hold margin of the retiming elements and the 16:8 handoff (transistor runs) (`timing_margin`) | at least 10 ps | 30.33 | 18.03 | 23.96 | met | schematic | `model` |
 | Idle to first error-free word, codes kept (model) (`wake`) | at most 100 ns | 8.96 | 8.96 | 8.96 | met | model | `model` |
 | Cold bring-up to first error-free word (model) (`bringup`) | at most 2000 ns (stretch) | 160.6 | 160.6 | 160.6 | met (stretch) | model | `model` |
 
@@ -112,9 +112,9 @@ The project holds the mux, the tap alignment and the latch-tree start-up to rows
 | Shortest mux slot, PRBS7 and isolated ones and zeros, three muxes on real loads (transistors) (`mux_slot_min`) | at least 36 ps | 39.34 | 38.83 | 39.49 | met | schematic | `blk_mux` |
 | Longest mux slot, PRBS7 and isolated ones and zeros, three muxes on real loads (transistors) (`mux_slot_max`) | at most 44 ps | 40.65 | 41.14 | 40.5 | met | schematic | `blk_mux` |
 | Slowest 20-80% edge of any mux node or output (transistors) (`mux_edge`) | at most 12 ps | 8.315 | 10.96 | 7.029 | met | schematic | `blk_mux` |
-| Largest q to qb skew of the three muxes (transistors) (`mux_skew`) | at most 3 ps | 0.506 | 0.915 | 0.372 | met | schematic | `blk_mux` |
-| Longest delay from the bench phase to a mux output crossing (transistors) (`mux_delay`) | at most 50 ps | 34.45 | 44.61 | 27.93 | met | schematic | `blk_mux` |
-| Worst departure of the pre, main and post taps from one UI apart at the pad (transistors) (`tap_spacing`) | at most 3 ps | 1.126 | 1.235 | 0.954 | met | schematic | `blk_taps` |
+| Largest q to qb skew of the three muxes (transistors) (`mux_skew`) | at most 3 ps | 0.506 | 0.914 | 0.372 | met | schematic | `blk_mux` |
+| Longest delay from the bench phase to a mux output crossing (transistors) (`mux_delay`) | at most 50 ps | 34.45 | 44.6 | 27.93 | met | schematic | `blk_mux` |
+| Worst departure of the pre, main and post taps from one UI apart at the pad (transistors) (`tap_spacing`) | at most 3 ps | 1.125 | 1.235 | 0.954 | met | schematic | `blk_taps` |
 
 ### Logic and layout
 
@@ -131,6 +131,8 @@ These benches run once, because no corner of the lane bears on them. The flow ti
 | Violations after detailed routing (`flow_route`) | at most 0 violations | 0 | met | routed layout | `flow` |
 | Timing endpoints of the logic with no constraint (`constraints_unconstrained`) | at most 0 endpoints | 0 | met | synthesised netlist | `constraints` |
 | Placed area of the logic and the 32:16 stage (`logic_area`) | no limit, um2 (stretch) | 1039 | met (stretch) | placed layout | `flow` |
+| Setup margin of data_o over the 16:8 setup at the falling edge of c1, routed logic on the kit Liberty at slow and fast (extracted layout against the schematic latch tree) (`handoff_setup`) | at least 10 ps | 126.3 | met | extracted layout against schematic | `flow` |
+| Hold margin of data_o over the 16:8 hold at the falling edge of c1, routed logic on the kit Liberty at slow and fast (extracted layout against the schematic latch tree) (`handoff_hold`) | at least 10 ps | 399.4 | met | extracted layout against schematic | `flow` |
 
 ## Doubled wire loads
 
@@ -222,9 +224,9 @@ The logic calibrates and trains on the real-number model with the parameters tha
 
 | Corner | Trim, zpd, zpu | Preset | Bring-up (ns) | Eye height (mV) | Eye width (UI) | Width above 50 mV (UI) | Noise, jitter (rms) |
 |---|---|---|---|---|---|---|---|
-| tt | 63, 54, 48 | 0 pre, 4 post | 160.6 | 235.4 | 0.9025 | 0.7789 | 0 mV, 0 ps |
-| ss | 64, 95, 103 | 0 pre, 4 post | 160.6 | 221.9 | 0.8978 | 0.7616 | 0 mV, 0 ps |
-| ff | 63, 33, 25 | 0 pre, 4 post | 160.6 | 247.3 | 0.9053 | 0.789 | 0 mV, 0 ps |
+| tt | 63, 54, 48 | 0 pre, 4 post | 160.6 | 235.4 | 0.9026 | 0.7789 | 0 mV, 0 ps |
+| ss | 64, 95, 103 | 0 pre, 4 post | 160.6 | 221.8 | 0.8978 | 0.7616 | 0 mV, 0 ps |
+| ff | 63, 33, 25 | 0 pre, 4 post | 160.6 | 247.4 | 0.9053 | 0.789 | 0 mV, 0 ps |
 
 ## Area
 
@@ -271,18 +273,18 @@ Seconds of each bench run, as the bench printed them. Command benches (blk_latch
 
 | Bench | tt | ss | ff | Total |
 |---|---|---|---|---|
-| `blk_latch_tree_startup` | 701.2 | 610.6 | 798.9 | 2110.7 |
-| `blk_mux` | 188.7 | 175.5 | 176.5 | 540.7 |
-| `blk_taps` | 147.1 | 128.6 | 137.8 | 413.5 |
-| `constraints` | 14.6 | not run | not run | 14.6 |
-| `driver` | 359.3 | 340.3 | not run | 699.6 |
-| `flow` | 1623.8 | not run | not run | 1623.8 |
-| `lane` | 1069.7 | 880.8 | 1207.8 | 3158.3 |
-| `logic` | 66.7 | not run | not run | 66.7 |
-| `model` | 569.3 | 496.4 | 603.5 | 1669.2 |
-| `zcal` | 362.6 | 369.8 | 384.4 | 1116.8 |
+| `blk_latch_tree_startup` | 664.6 | 573.2 | 858.4 | 2096.2 |
+| `blk_mux` | 139.5 | 143.2 | 142.5 | 425.3 |
+| `blk_taps` | 126.5 | 109.9 | 98.3 | 334.7 |
+| `constraints` | 13.5 | not run | not run | 13.5 |
+| `driver` | 331.0 | 141.3 | not run | 472.3 |
+| `flow` | 1653.0 | not run | not run | 1653.0 |
+| `lane` | 826.5 | 829.0 | 1217.8 | 2873.3 |
+| `logic` | 64.0 | not run | not run | 64.0 |
+| `model` | 344.0 | 284.2 | 327.6 | 955.8 |
+| `zcal` | 374.1 | 371.3 | 375.8 | 1121.2 |
 
-The model's scan runs for the plots took 1.9 s at tt, 1.6 s at ss, 1.2 s at ff.
+The model's scan runs for the plots took 1.4 s at tt, 1.6 s at ss, 1.6 s at ff.
 
 Stand-ins that the benches reported:
 
