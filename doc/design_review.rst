@@ -272,9 +272,9 @@ test runs today; a finding whose test does not exist yet stays open in
      - Faults are aimed at the shortest bench that their row reads, and each
        bench prints its CPU time.
      - CI log.
-     - yes: zcal takes 247, 309 and 280 CPU-s at tt, ss and ff (eight seeds,
-       schematic), and the replica fault is aimed at
-       ``zout`` on zcal
+     - yes: zcal takes 374, 371 and 376 CPU-s at tt, ss and ff (eight seeds
+       four at a time, schematic, run of 86d9505), the replica fault is aimed
+       at ``zout`` on zcal, and the four faults took 241 s together
    * - R11
      - The lane's compared window began exactly at the first PRBS bit at tt.
        A start-up tipped 16 UI later put the reset word inside the window:
@@ -287,7 +287,7 @@ test runs today; a finding whose test does not exist yet stays open in
        obey the PRBS7 recurrence (``tools/tura/lock.py`` and its tests, which
        include the repeated reset word), and the run allows 64 UI of
        start-up phase; ``prbs7_bits`` at every corner.
-       ``blk_latch_tree_startup`` forces the 16 start states at every corner
-       (project rows ``startup_order_errors`` and ``startup_spread``, at most
+       ``blk_latch_tree_startup`` forces the 16 start states at every corner,
+       each state its own ngspice run, four at a time (project rows ``startup_order_errors`` and ``startup_spread``, at most
        32 UI of the 64 UI the lane allows).
      - yes
