@@ -43,9 +43,9 @@ jitter.
 |---|---|---|---|---|---|
 | PRBS7 errors (far end and tap check) | 0 at every corner | 0 | 0 | 0 | lane bench, schematic |
 | PRBS7 bits compared | at least 254 | 329 | 329 | 330 | lane bench, schematic |
-| Far-end eye height (trained preset) | at least 50 mV at ss | 240.8 mV | 224.9 mV | 250.9 mV | lane bench, schematic |
+| Far-end eye height (trained preset) | at least 50 mV at ss | 240.8 mV | 225.0 mV | 250.9 mV | lane bench, schematic |
 | Far-end eye width | at least 0.6 UI (stretch) | 0.893 UI | 0.906 UI | 0.897 UI | lane bench, schematic |
-| Energy, latch-tree input to pad | at most 1.1 pJ/bit at tt | 0.265 pJ/bit | 0.242 pJ/bit | 0.304 pJ/bit | lane bench, schematic |
+| Energy, latch-tree input to pad | at most 1.1 pJ/bit at tt | 0.266 pJ/bit | 0.243 pJ/bit | 0.305 pJ/bit | lane bench, schematic |
 | Model against transistors, eye height | within 20% | 2.3% | 1.4% | 1.4% | lane bench, model and schematic |
 | Model against transistors, eye width | within 20% | 1.1% | 0.9% | 0.9% | lane bench, model and schematic |
 | Swing into 100 ohm, FFE off | at least 0.36 Vppd at ss | 0.699 Vppd | 0.669 Vppd | | driver bench, schematic |
@@ -58,7 +58,7 @@ jitter.
 | Zout of the calibrated legs, Rref swept at ss and ff | 45 to 55 ohm | 49.6 to 50.0 ohm | 49.1 to 50.0 ohm | 49.1 to 51.0 ohm | model bench, model on transistor leg tables |
 | Trim codes spare at either end | at least 8 | 32 | 29 | 25 | model bench, schematic |
 | Largest trim step | at most 2.5% | 1.06% | 0.75% | 1.32% | model bench, schematic |
-| Timing margin, retiming and 16:8 handoff | at least 10 ps | 30.1 ps | 12.3 ps | 25.9 ps | latch-tree deck in the model bench, schematic |
+| Timing margin, retiming and 16:8 handoff | at least 10 ps | 30.3 ps | 18.0 ps | 24.0 ps | latch-tree deck in the model bench, schematic |
 | Wake, idle to first error-free word | at most 100 ns | 8.96 ns | 8.96 ns | 8.96 ns | model bench, model |
 | Bring-up | at most 2000 ns (stretch) | 160.6 ns | 160.6 ns | 160.6 ns | model bench, model |
 | Logic bench failures, cases | 0, at least 5 | 0, 17 | | | logic bench (Verilator, model) |
@@ -73,13 +73,23 @@ The driver rows are specified at tt or ss only, so the driver bench runs at
 those two corners. The flow times the kit's own slow and fast Liberty, so its
 rows take no lane corner.
 
-Every figure comes from one whole `signoff run` of this tree, made by
-`.ci/run` on a clean clone. The lane took 1070, 881 and 1208 CPU-s at tt, ss
-and ff (model step included) on a machine shared with a second sign-off
-run. With every wire load doubled (`make wires2x`, `doc/wires2x.md`) every
-row still holds except timing_margin at ss, which falls to 3.4 ps (s0 retime
-flop setup). That miss and the other open items are listed in
-`signoff/pending`.
+The project also holds its blocks to budgets of its own, which the
+specification does not set. They are judged in the same run.
+
+| Budget | Limit (project) | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Mux slots, shortest and longest | 36 to 44 ps | 39.3 to 40.6 ps | 38.8 to 41.1 ps | 39.5 to 40.5 ps | mux bench, schematic |
+| Slowest mux edge (20-80%) | at most 12 ps | 8.3 ps | 11.0 ps | 7.0 ps | mux bench, schematic |
+| Mux q to qb skew, mux delay | at most 3 ps, at most 50 ps | 0.5 ps, 34.5 ps | 0.9 ps, 44.6 ps | 0.4 ps, 27.9 ps | mux bench, schematic |
+| Tap spacing error at the pad | at most 3 ps | 1.13 ps | 1.24 ps | 0.95 ps | tap bench, schematic |
+| Start-up: order errors, spread over 16 forced states | 0, at most 32 UI | 0, 27 UI | 0, 27 UI | 0, 27 UI | start-up bench, schematic |
+| Routed 16:8 handoff margin, setup and hold, slow and fast | at least 10 ps | 126.3 ps, 399.4 ps | | | flow bench, extracted layout (kit's Liberty) against the schematic latch tree |
+
+Every figure comes from one whole `signoff run` of commit 86d9505, made by
+`.ci/run` on a clean clone with an empty HOME (30 minutes on 8 cores, bench
+CPU 10009 s, faults 241 s). The lane took 827, 829 and 1218 CPU-s at tt, ss
+and ff, its model step included. With every wire load doubled (`make
+wires2x`, `doc/wires2x.md`) WIRES2X_SENTENCE `signoff/pending` is empty.
 
 ![Far-end eye at ss](doc/img/signoff/eye_ss.png)
 

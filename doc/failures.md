@@ -142,7 +142,11 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   start-up of 20 to 47 UI and a 24-bit check: 1.8 to 2.9 ns of the transistor
   tree, 40 ns for the 16 states at about 18 CPU-s a ns with a 10 ps step limit.
   The runs already stop as soon as the check passes. A cheaper bench would have
-  to leave out states or transistors.
+  to leave out states or transistors. Since the bench became a command that
+  runs each state on its own, four at a time, it takes about four minutes of
+  wall time a corner, but with the 5 ps step limit (Start-up bench, below) it
+  still spends 665, 573 and 858 CPU-s at tt, ss and ff (run of 86d9505), so
+  the CPU budget stays unmet.
 - **CPU time of the benches that reset between runs.** ngspice starts
   its analysis time again at every reset, and cpu_seconds.py prints the last
   figure only, so blk_latch_tree shows its tree run (220 s of 312 s at tt) and
