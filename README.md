@@ -83,13 +83,16 @@ specification does not set. They are judged in the same run.
 | Mux q to qb skew, mux delay | at most 3 ps, at most 50 ps | 0.5 ps, 34.5 ps | 0.9 ps, 44.6 ps | 0.4 ps, 27.9 ps | mux bench, schematic |
 | Tap spacing error at the pad | at most 3 ps | 1.13 ps | 1.24 ps | 0.95 ps | tap bench, schematic |
 | Start-up: order errors, spread over 16 forced states | 0, at most 32 UI | 0, 27 UI | 0, 27 UI | 0, 27 UI | start-up bench, schematic |
-| Routed 16:8 handoff margin, setup and hold, slow and fast | at least 10 ps | 126.3 ps, 399.4 ps | | | flow bench, extracted layout (kit's Liberty) against the schematic latch tree |
+| Routed 16:8 handoff margin, setup and hold, worse of slow and fast | at least 10 ps | 126.3 ps, 399.4 ps | | | flow bench, extracted layout (kit's Liberty) against the schematic latch tree |
 
 Every figure comes from one whole `signoff run` of commit 86d9505, made by
 `.ci/run` on a clean clone with an empty HOME (30 minutes on 8 cores, bench
 CPU 10009 s, faults 241 s). The lane took 827, 829 and 1218 CPU-s at tt, ss
 and ff, its model step included. With every wire load doubled (`make
-wires2x`, `doc/wires2x.md`) WIRES2X_SENTENCE `signoff/pending` is empty.
+wires2x`, `doc/wires2x.md`, run on the same commit) every row still holds.
+The closest are mux_edge at ss (11.6 ps against 12), mux_delay at ss (48.3 ps
+against 50) and timing_margin at ss (11.8 ps against 10, 18.0 ps at the
+estimated loads). `signoff/pending` is empty.
 
 ![Far-end eye at ss](doc/img/signoff/eye_ss.png)
 

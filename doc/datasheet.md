@@ -147,18 +147,18 @@ These benches run once, because no corner of the lane bears on them. The flow ti
 | `prbs7` | ff | 0 bits | 0 bits | 0 bits | met |
 | `prbs7_bits` | tt | 75 bits | 59 bits | -16 bits | met |
 | `prbs7_bits` | ss | 75 bits | 59 bits | -16 bits | met |
-| `prbs7_bits` | ff | 76 bits | 76 bits | 0 bits | met |
-| `eye_height_ss` | ss | 174.9 mV | 157.6 mV | -17.31 mV | met |
+| `prbs7_bits` | ff | 76 bits | 60 bits | -16 bits | met |
+| `eye_height_ss` | ss | 175 mV | 157.5 mV | -17.52 mV | met |
 | `eye_width` | tt | 0.293 UI | 0.299 UI | 0.006 UI | met |
 | `eye_width` | ss | 0.306 UI | 0.289 UI | -0.017 UI | met |
-| `eye_width` | ff | 0.297 UI | 0.297 UI | 0 UI | met |
-| `energy_tt` | tt | 0.8348 pJ/bit | 0.8257 pJ/bit | -0.0091 pJ/bit | met |
+| `eye_width` | ff | 0.297 UI | 0.299 UI | 0.002 UI | met |
+| `energy_tt` | tt | 0.8338 pJ/bit | 0.8248 pJ/bit | -0.009 pJ/bit | met |
 | `model_eye_height` | tt | 17.75 % | 17.4 % | -0.35 % | met |
-| `model_eye_height` | ss | 18.61 % | 13.91 % | -4.7 % | met |
-| `model_eye_height` | ff | 18.57 % | 18.36 % | -0.21 % | met |
-| `model_eye_width` | tt | 18.94 % | 19.67 % | 0.73 % | met |
-| `model_eye_width` | ss | 19.11 % | 19.1 % | -0.01 % | met |
-| `model_eye_width` | ff | 19.09 % | 19.03 % | -0.06 % | met |
+| `model_eye_height` | ss | 18.58 % | 13.85 % | -4.73 % | met |
+| `model_eye_height` | ff | 18.57 % | 17.68 % | -0.89 % | met |
+| `model_eye_width` | tt | 18.92 % | 19.68 % | 0.76 % | met |
+| `model_eye_width` | ss | 19.09 % | 19.09 % | 0 % | met |
+| `model_eye_width` | ff | 19.1 % | 19.28 % | 0.18 % | met |
 | `swing_ss` | ss | 0.3091 Vppd | 0.3111 Vppd | 0.002 Vppd | met |
 | `deemphasis_max` | tt | 0.381 dB | 0.381 dB | 0 dB | met |
 | `deemphasis_step` | tt | 0.387 dB | 0.387 dB | 0 dB | met |
@@ -178,9 +178,9 @@ These benches run once, because no corner of the lane bears on them. The flow ti
 | `trim_step` | tt | 1.441 % | 1.441 % | 0 % | met |
 | `trim_step` | ss | 1.746 % | 1.746 % | -3e-06 % | met |
 | `trim_step` | ff | 1.184 % | 1.184 % | -8e-05 % | met |
-| `timing_margin` | tt | 20.11 ps | 14.08 ps | -6.035 ps | met |
-| `timing_margin` | ss | 2.317 ps | -6.553 ps | -8.87 ps | missed |
-| `timing_margin` | ff | 15.89 ps | 18.27 ps | 2.383 ps | met |
+| `timing_margin` | tt | 20.33 ps | 19.47 ps | -0.856 ps | met |
+| `timing_margin` | ss | 8.03 ps | 1.81 ps | -6.221 ps | met |
+| `timing_margin` | ff | 13.96 ps | 15.83 ps | 1.868 ps | met |
 | `wake` | tt | 91.04 ns | 91.04 ns | 0 ns | met |
 | `wake` | ss | 91.04 ns | 91.04 ns | 0 ns | met |
 | `wake` | ff | 91.04 ns | 91.04 ns | 0 ns | met |
@@ -196,26 +196,26 @@ These benches run once, because no corner of the lane bears on them. The flow ti
 | `mux_slot_min` | tt | 3.336 ps | 3.342 ps | 0.006 ps | met |
 | `mux_slot_min` | ss | 2.825 ps | 2.604 ps | -0.221 ps | met |
 | `mux_slot_min` | ff | 3.486 ps | 3.527 ps | 0.041 ps | met |
-| `mux_slot_max` | tt | 3.355 ps | 3.361 ps | 0.006 ps | met |
-| `mux_slot_max` | ss | 2.856 ps | 2.638 ps | -0.218 ps | met |
-| `mux_slot_max` | ff | 3.502 ps | 3.55 ps | 0.048 ps | met |
+| `mux_slot_max` | tt | 3.353 ps | 3.359 ps | 0.006 ps | met |
+| `mux_slot_max` | ss | 2.857 ps | 2.639 ps | -0.218 ps | met |
+| `mux_slot_max` | ff | 3.501 ps | 3.548 ps | 0.047 ps | met |
 | `mux_edge` | tt | 3.685 ps | 3.211 ps | -0.474 ps | met |
 | `mux_edge` | ss | 1.042 ps | 0.41 ps | -0.632 ps | met |
 | `mux_edge` | ff | 4.971 ps | 4.892 ps | -0.079 ps | met |
 | `mux_skew` | tt | 2.494 ps | 2.508 ps | 0.014 ps | met |
-| `mux_skew` | ss | 2.085 ps | 2.009 ps | -0.076 ps | met |
+| `mux_skew` | ss | 2.086 ps | 2.009 ps | -0.077 ps | met |
 | `mux_skew` | ff | 2.628 ps | 2.683 ps | 0.055 ps | met |
 | `mux_delay` | tt | 15.55 ps | 13 ps | -2.546 ps | met |
-| `mux_delay` | ss | 5.389 ps | 1.728 ps | -3.661 ps | met |
+| `mux_delay` | ss | 5.395 ps | 1.737 ps | -3.658 ps | met |
 | `mux_delay` | ff | 22.07 ps | 20.31 ps | -1.765 ps | met |
-| `tap_spacing` | tt | 1.874 ps | 1.83 ps | -0.044 ps | met |
-| `tap_spacing` | ss | 1.765 ps | 1.699 ps | -0.066 ps | met |
+| `tap_spacing` | tt | 1.875 ps | 1.831 ps | -0.044 ps | met |
+| `tap_spacing` | ss | 1.765 ps | 1.701 ps | -0.064 ps | met |
 | `tap_spacing` | ff | 2.046 ps | 1.953 ps | -0.093 ps | met |
 
 These rows were not rerun, because no wire load bears on them:
 
 - `logic_failures`, `logic_cases`, `reset_unknowns` (the RTL and its real-number models take no process, supply or temperature)
-- `flow_setup`, `flow_hold`, `flow_derate`, `flow_route`, `logic_area` (the script times the kit's own slow and fast Liberty, each in its own session; no lane corner bears on the standard cells)
+- `flow_setup`, `flow_hold`, `flow_derate`, `flow_route`, `logic_area`, `handoff_setup`, `handoff_hold` (the script times the kit's own slow and fast Liberty, each in its own session; no lane corner bears on the standard cells)
 - `constraints_unconstrained` (the SDC is checked once on the netlist, and no corner changes which endpoints it constrains)
 
 ## Calibration and preset on the model

@@ -7,8 +7,8 @@ with the `wire_c` of each corner doubled. Each line names the netlist that its f
 
 | Run | Report | Date | Verdict |
 |---|---|---|---|
-| Doubled wires (tura-wires2x, commit d32a6d7020cb) | build/signoff/tura-wires2x/report.json | 2026-12-20 18:24 UTC | FAIL |
-| Estimated wires (tura) | /work/cirun/main/build/signoff/tura/report.json | 2026-12-20 18:35 UTC | PASS |
+| Doubled wires (tura-wires2x, commit 86d9505fdca8) | build/signoff/tura-wires2x/report.json | 2026-12-21 00:01 UTC | FAIL |
+| Estimated wires (tura) | /work/cirun/main7/build/signoff/tura/report.json | 2026-12-20 23:39 UTC | PASS |
 
 Sources that differ between the two runs: none.
 
@@ -21,18 +21,18 @@ Sources that differ between the two runs: none.
 | prbs7 | ff | <= 0 | bits | 0 | 0 | +0 | met | schematic |  |
 | prbs7_bits | tt | >= 254 | bits | 329 | 313 | -16 | met | schematic |  |
 | prbs7_bits | ss | >= 254 | bits | 329 | 313 | -16 | met | schematic |  |
-| prbs7_bits | ff | >= 254 | bits | 330 | 330 | +0 | met | schematic |  |
-| eye_height_ss | ss | >= 50 | mV | 224.92 | 207.61 | -17.31 | met | schematic |  |
+| prbs7_bits | ff | >= 254 | bits | 330 | 314 | -16 | met | schematic |  |
+| eye_height_ss | ss | >= 50 | mV | 225 | 207.48 | -17.52 | met | schematic |  |
 | eye_width | tt | >= 0.6 | UI | 0.893 | 0.899 | +0.006 | met (stretch) | schematic |  |
 | eye_width | ss | >= 0.6 | UI | 0.906 | 0.889 | -0.017 | met (stretch) | schematic |  |
-| eye_width | ff | >= 0.6 | UI | 0.897 | 0.897 | +0 | met (stretch) | schematic |  |
-| energy_tt | tt | <= 1.1 | pJ/bit | 0.2652 | 0.2743 | +0.0091 | met | schematic |  |
+| eye_width | ff | >= 0.6 | UI | 0.897 | 0.899 | +0.002 | met (stretch) | schematic |  |
+| energy_tt | tt | <= 1.1 | pJ/bit | 0.2662 | 0.2752 | +0.009 | met | schematic |  |
 | model_eye_height | tt | <= 20 | % | 2.25 | 2.6 | +0.35 | met | schematic |  |
-| model_eye_height | ss | <= 20 | % | 1.39 | 6.09 | +4.7 | met | schematic |  |
-| model_eye_height | ff | <= 20 | % | 1.43 | 1.64 | +0.21 | met | schematic |  |
-| model_eye_width | tt | <= 20 | % | 1.06 | 0.33 | -0.73 | met | schematic |  |
-| model_eye_width | ss | <= 20 | % | 0.89 | 0.9 | +0.01 | met | schematic |  |
-| model_eye_width | ff | <= 20 | % | 0.91 | 0.97 | +0.06 | met | schematic |  |
+| model_eye_height | ss | <= 20 | % | 1.42 | 6.15 | +4.73 | met | schematic |  |
+| model_eye_height | ff | <= 20 | % | 1.43 | 2.32 | +0.89 | met | schematic |  |
+| model_eye_width | tt | <= 20 | % | 1.08 | 0.32 | -0.76 | met | schematic |  |
+| model_eye_width | ss | <= 20 | % | 0.91 | 0.91 | +0 | met | schematic |  |
+| model_eye_width | ff | <= 20 | % | 0.9 | 0.72 | -0.18 | met | schematic |  |
 | swing_ss | ss | >= 0.36 | Vppd | 0.6691 | 0.6711 | +0.002 | met | schematic |  |
 | deemphasis_max | tt | >= 5.5 | dB | 5.881 | 5.881 | +0 | met | schematic |  |
 | deemphasis_step | tt | <= 2.3 | dB | 1.913 | 1.913 | +0 | met | schematic |  |
@@ -52,39 +52,39 @@ Sources that differ between the two runs: none.
 | trim_step | tt | <= 2.5 | % | 1.059 | 1.059 | +0 | met | schematic |  |
 | trim_step | ss | <= 2.5 | % | 0.75374 | 0.75374 | +3e-06 | met | schematic |  |
 | trim_step | ff | <= 2.5 | % | 1.3161 | 1.3162 | +8e-05 | met | schematic |  |
-| timing_margin | tt | >= 10 | ps | 30.11 | 24.075 | -6.035 | met | schematic |  |
-| timing_margin | ss | >= 10 | ps | 12.317 | 3.4467 | -8.87 | missed | schematic |  |
-| timing_margin | ff | >= 10 | ps | 25.892 | 28.275 | +2.383 | met | schematic |  |
+| timing_margin | tt | >= 10 | ps | 30.325 | 29.469 | -0.856 | met | schematic |  |
+| timing_margin | ss | >= 10 | ps | 18.03 | 11.81 | -6.221 | met | schematic |  |
+| timing_margin | ff | >= 10 | ps | 23.958 | 25.826 | +1.868 | met | schematic |  |
 | wake | tt | <= 100 | ns | 8.96 | 8.96 | +0 | met | model |  |
 | wake | ss | <= 100 | ns | 8.96 | 8.96 | +0 | met | model |  |
 | wake | ff | <= 100 | ns | 8.96 | 8.96 | +0 | met | model |  |
 | bringup | tt | <= 2000 | ns | 160.64 | 160.64 | +0 | met (stretch) | model |  |
 | bringup | ss | <= 2000 | ns | 160.64 | 160.64 | +0 | met (stretch) | model |  |
 | bringup | ff | <= 2000 | ns | 160.64 | 160.64 | +0 | met (stretch) | model |  |
-| mux_slot_min | tt | >= 36 | ps | 39.336 | 39.342 | +0.006 | met | schematic |  |
-| mux_slot_min | ss | >= 36 | ps | 38.825 | 38.604 | -0.221 | met | schematic |  |
-| mux_slot_min | ff | >= 36 | ps | 39.486 | 39.527 | +0.041 | met | schematic |  |
-| mux_slot_max | tt | <= 44 | ps | 40.645 | 40.639 | -0.006 | met | schematic |  |
-| mux_slot_max | ss | <= 44 | ps | 41.144 | 41.362 | +0.218 | met | schematic |  |
-| mux_slot_max | ff | <= 44 | ps | 40.498 | 40.45 | -0.048 | met | schematic |  |
-| mux_edge | tt | <= 12 | ps | 8.315 | 8.789 | +0.474 | met | schematic |  |
-| mux_edge | ss | <= 12 | ps | 10.958 | 11.59 | +0.632 | met | schematic |  |
-| mux_edge | ff | <= 12 | ps | 7.029 | 7.108 | +0.079 | met | schematic |  |
-| mux_skew | tt | <= 3 | ps | 0.506 | 0.492 | -0.014 | met | schematic |  |
-| mux_skew | ss | <= 3 | ps | 0.915 | 0.991 | +0.076 | met | schematic |  |
-| mux_skew | ff | <= 3 | ps | 0.372 | 0.317 | -0.055 | met | schematic |  |
-| mux_delay | tt | <= 50 | ps | 34.451 | 36.997 | +2.546 | met | schematic |  |
-| mux_delay | ss | <= 50 | ps | 44.611 | 48.272 | +3.661 | met | schematic |  |
-| mux_delay | ff | <= 50 | ps | 27.927 | 29.692 | +1.765 | met | schematic |  |
-| tap_spacing | tt | <= 3 | ps | 1.126 | 1.17 | +0.044 | met | schematic |  |
-| tap_spacing | ss | <= 3 | ps | 1.235 | 1.301 | +0.066 | met | schematic |  |
-| tap_spacing | ff | <= 3 | ps | 0.954 | 1.047 | +0.093 | met | schematic |  |
 | startup_order_errors | tt | <= 0 | bits | 0 | 0 | +0 | met | schematic |  |
 | startup_order_errors | ss | <= 0 | bits | 0 | 0 | +0 | met | schematic |  |
 | startup_order_errors | ff | <= 0 | bits | 0 | 0 | +0 | met | schematic |  |
 | startup_spread | tt | <= 32 | UI | 27 | 27 | +0 | met | schematic |  |
 | startup_spread | ss | <= 32 | UI | 27 | 27 | +0 | met | schematic |  |
 | startup_spread | ff | <= 32 | UI | 27 | 27 | +0 | met | schematic |  |
+| mux_slot_min | tt | >= 36 | ps | 39.336 | 39.342 | +0.006 | met | schematic |  |
+| mux_slot_min | ss | >= 36 | ps | 38.825 | 38.604 | -0.221 | met | schematic |  |
+| mux_slot_min | ff | >= 36 | ps | 39.486 | 39.527 | +0.041 | met | schematic |  |
+| mux_slot_max | tt | <= 44 | ps | 40.647 | 40.641 | -0.006 | met | schematic |  |
+| mux_slot_max | ss | <= 44 | ps | 41.143 | 41.361 | +0.218 | met | schematic |  |
+| mux_slot_max | ff | <= 44 | ps | 40.499 | 40.452 | -0.047 | met | schematic |  |
+| mux_edge | tt | <= 12 | ps | 8.315 | 8.789 | +0.474 | met | schematic |  |
+| mux_edge | ss | <= 12 | ps | 10.958 | 11.59 | +0.632 | met | schematic |  |
+| mux_edge | ff | <= 12 | ps | 7.029 | 7.108 | +0.079 | met | schematic |  |
+| mux_skew | tt | <= 3 | ps | 0.506 | 0.492 | -0.014 | met | schematic |  |
+| mux_skew | ss | <= 3 | ps | 0.914 | 0.991 | +0.077 | met | schematic |  |
+| mux_skew | ff | <= 3 | ps | 0.372 | 0.317 | -0.055 | met | schematic |  |
+| mux_delay | tt | <= 50 | ps | 34.45 | 36.996 | +2.546 | met | schematic |  |
+| mux_delay | ss | <= 50 | ps | 44.605 | 48.263 | +3.658 | met | schematic |  |
+| mux_delay | ff | <= 50 | ps | 27.927 | 29.692 | +1.765 | met | schematic |  |
+| tap_spacing | tt | <= 3 | ps | 1.125 | 1.169 | +0.044 | met | schematic |  |
+| tap_spacing | ss | <= 3 | ps | 1.235 | 1.299 | +0.064 | met | schematic |  |
+| tap_spacing | ff | <= 3 | ps | 0.954 | 1.047 | +0.093 | met | schematic |  |
 
 ## Rows not rerun
 
@@ -101,3 +101,5 @@ No wire load bears on these rows, so their benches were left out.
 | flow_route | the script times the kit's own slow and fast Liberty, each in its own session; no lane corner bears on the standard cells |
 | constraints_unconstrained | the SDC is checked once on the netlist, and no corner changes which endpoints it constrains |
 | logic_area | the script times the kit's own slow and fast Liberty, each in its own session; no lane corner bears on the standard cells |
+| handoff_setup | the script times the kit's own slow and fast Liberty, each in its own session; no lane corner bears on the standard cells |
+| handoff_hold | the script times the kit's own slow and fast Liberty, each in its own session; no lane corner bears on the standard cells |
