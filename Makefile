@@ -8,9 +8,10 @@ CONFIG := signoff/tura.toml
 CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1;next} /^\[/{c=0} c && /^name/{gsub(/"/,"",$$3); print $$3}' signoff/tura.limits.toml)
 COSIM := build/cosim/tura_lane_cosim.so
 ZCAL_COSIM := build/cosim/tura_zcal_cosim.so
+PHASECAL_COSIM := build/cosim/tura_phasecal_cosim.so
 RTL := rtl/tura_pkg.sv rtl/tura_prbs_gen.sv rtl/tura_prbs_check.sv rtl/tura_ser32to16.sv \
-       rtl/tura_clock_check.sv rtl/tura_zcal.sv rtl/tura_regs.sv rtl/tura_sequencer.sv \
-       rtl/tura_digital.sv
+       rtl/tura_clock_check.sv rtl/tura_zcal.sv rtl/tura_phasecal.sv rtl/tura_regs.sv \
+       rtl/tura_sequencer.sv rtl/tura_digital.sv
 
 export TMPDIR := /tmp
 
@@ -27,21 +28,22 @@ $(VENV)/.stamp: requirements.txt
 
 venv: $(VENV)/.stamp
 
-# Verilator models of the logic for ngspice: the lane's data path and the calibration
-$(COSIM) $(ZCAL_COSIM) &: rtl/*.sv rtl/*.svh tools/build_cosim.sh
+# Verilator models of the logic for ngspice: the lane's data path and the two calibrations
+$(COSIM) $(ZCAL_COSIM) $(PHASECAL_COSIM) &: rtl/*.sv rtl/*.svh tools/build_cosim.sh
 	bash tools/build_cosim.sh build/cosim
 
-cosim: $(COSIM) $(ZCAL_COSIM)
+cosim: $(COSIM) $(ZCAL_COSIM) $(PHASECAL_COSIM)
 
 # Real-number model of the lane around the logic, one binary for every corner
 # (LOGIC_ROOT=DIR takes rtl/ and the calibration models from another tree)
 LOGIC_ROOT ?= .
 MODEL_BIN := build/model/tb_tura_model
 MODEL_SOURCES := $(LOGIC_ROOT)/rtl/tura_pkg.sv \
-                 $(filter-out %/tura_pkg.sv %/tura_lane_cosim.sv %/tura_zcal_cosim.sv,$(wildcard $(LOGIC_ROOT)/rtl/*.sv)) \
+                 $(filter-out %/tura_pkg.sv %_cosim.sv,$(wildcard $(LOGIC_ROOT)/rtl/*.sv)) \
                  $(LOGIC_ROOT)/model/tura_model_params_pkg.sv \
                  $(LOGIC_ROOT)/model/tura_model_replica.sv $(LOGIC_ROOT)/model/tura_model_comparator.sv \
-                 $(LOGIC_ROOT)/model/tura_model_monitor.sv \
+                 $(LOGIC_ROOT)/model/tura_model_monitor.sv $(LOGIC_ROOT)/model/tura_model_phases.sv \
+                 $(LOGIC_ROOT)/model/tura_model_phase_detector.sv \
                  model/tura_model_pkg.sv model/tura_model_latch_tree.sv model/tura_model_mux.sv \
                  model/tura_model_driver.sv model/tura_model_channel.sv model/tura_model_receiver.sv \
                  model/tura_model_lane.sv model/tura_model_host.sv model/tb_tura_model.sv

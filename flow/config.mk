@@ -4,8 +4,8 @@ export DESIGN_NAME = tura_digital
 
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(addprefix $(TURA_RUN)/rtl/,tura_pkg.sv tura_prbs_gen.sv tura_prbs_check.sv \
-                       tura_ser32to16.sv tura_clock_check.sv tura_zcal.sv tura_regs.sv \
-                       tura_sequencer.sv tura_digital.sv)
+                       tura_ser32to16.sv tura_clock_check.sv tura_zcal.sv tura_phasecal.sv \
+                       tura_regs.sv tura_sequencer.sv tura_digital.sv)
 export SDC_FILE = $(TURA_RUN)/tura_digital.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 640
 

@@ -13,8 +13,8 @@ from reports import ReportError, corner_timing, route_violations  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["tura_pkg.sv", "tura_prbs_gen.sv", "tura_prbs_check.sv", "tura_ser32to16.sv",
-           "tura_clock_check.sv", "tura_zcal.sv", "tura_regs.sv", "tura_sequencer.sv",
-           "tura_digital.sv"]
+           "tura_clock_check.sv", "tura_zcal.sv", "tura_phasecal.sv", "tura_regs.sv",
+           "tura_sequencer.sv", "tura_digital.sv"]
 INCLUDES = ["tura_replica_drive.svh"]
 FLOW_FILES = ["config.mk", "fastroute.tcl", "post_cts.tcl", "tura_digital.sdc"]
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}

@@ -40,7 +40,15 @@ module tura_lane_cosim (
     .rep_pdc_code_o   (),
     .rep_pu_code_o    (),
     .rep_pu_half_o    (),
-    .monitor_i        ('0)
+    .monitor_i        ('0),
+    .duty_i_o         (),
+    .duty_q_o         (),
+    .skew_q_o         (),
+    .pd_select_o      (),
+    .pd_window_o      (),
+    .pd_cmp_clk_o     (),
+    .pd_trim_o        (),
+    .pd_cmp_i         (1'b0)
   );
 
 endmodule

@@ -10,6 +10,7 @@ package tura_pkg;
   localparam logic [4:0] RegZcalCode     = 5'd11;
   localparam logic [4:0] RegErrors       = 5'd12;
   localparam logic [4:0] RegTimeouts     = 5'd13;
+  localparam logic [4:0] RegPhaseCode    = 5'd14;
 
   localparam int unsigned NumPresets = 8;
 
@@ -35,6 +36,8 @@ package tura_pkg;
   localparam int unsigned StatPresetRefused = 7;
   localparam int unsigned StatTimeout       = 8;
   localparam int unsigned StatCheckerLocked = 9;
+  localparam int unsigned StatPhaseFailed   = 10;
+  localparam int unsigned StatusBits        = 11;
 
   typedef enum logic [3:0] {
     StateReset       = 4'd0,
@@ -45,7 +48,8 @@ package tura_pkg;
     StateLoadPreset  = 4'd5,
     StateActive      = 4'd6,
     StateIdle        = 4'd7,
-    StateWake        = 4'd8
+    StateWake        = 4'd8,
+    StatePhaseCal    = 4'd9
   } state_e;
 
   // preset n: pre-cursor cells in [2:0], post-cursor cells in [6:4]. Pre 0 to 3, post 0 to 4 and
@@ -63,11 +67,20 @@ package tura_pkg;
   localparam int unsigned ZcalTrim     = 16;
   localparam int unsigned ZcalOverride = 31;
 
+  // phase_code: duty_i in [6:0], duty_q in [14:8], skew_q in [22:16], detector comparator trim in
+  // [30:24], override in bit 31, as zcal_code
+  localparam int unsigned PhaseDutyI    = 0;
+  localparam int unsigned PhaseDutyQ    = 8;
+  localparam int unsigned PhaseSkewQ    = 16;
+  localparam int unsigned PhaseTrim     = 24;
+  localparam int unsigned PhaseOverride = 31;
+
   // timeouts, in word clocks: clock check in [7:0], calibration in [15:8] (units of 4 word
-  // clocks), wake in [23:16]
+  // clocks), wake in [23:16], phase calibration in [31:24] (units of 4 word clocks)
   localparam int unsigned TimeoutClock     = 0;
   localparam int unsigned TimeoutCalibrate = 8;
   localparam int unsigned TimeoutWake      = 16;
+  localparam int unsigned TimeoutPhase     = 24;
 
   // Cell n takes mode_o[2n+1:2n]. Pre and post cells drive their tap inverted.
   typedef enum logic [1:0] {
@@ -93,10 +106,30 @@ package tura_pkg;
     SearchPullup   = 2'd2
   } search_e;
 
+  // Phase calibration conventions. Each measure of the detector rises with its code, and a
+  // decision of 1 (outp above outn) means the measure is positive, so the code is too high. The
+  // detector comparator's offset trim runs at select 3, where the detector rests, and a higher trim
+  // moves its decision towards 1, so the same rule holds for all four searches.
+  typedef struct packed {
+    logic [6:0] trim;
+    logic [6:0] skew_q;
+    logic [6:0] duty_q;
+    logic [6:0] duty_i;
+  } phase_codes_t;
+
+  typedef enum logic [1:0] {
+    SelectDutyI = 2'd0,
+    SelectDutyQ = 2'd1,
+    SelectSkewQ = 2'd2,
+    SelectRest  = 2'd3
+  } pd_select_e;
+
   // Reset values of the registers
-  // wake 64 word clocks, calibration 32 x 4 word clocks, clock check 32 word clocks
-  localparam logic [31:0] TimeoutsReset = 32'h0040_2020;
+  // phase calibration 32 x 4 word clocks, wake 64 word clocks, calibration 32 x 4 word clocks,
+  // clock check 32 word clocks
+  localparam logic [31:0] TimeoutsReset = 32'h2040_2020;
   localparam logic [6:0]  CodeReset     = 7'd64;
+  localparam phase_codes_t PhaseReset   = {4{CodeReset}};
 
   // Presets 0 to 4 step the post-cursor cells from 0 to 4, and 5 to 7 add one pre-cursor cell to
   // 1, 2 and 3 post-cursor cells. Preset n sits in bits [8n+7:8n].

@@ -29,6 +29,7 @@ module tura_regs import tura_pkg::*; #(
   output logic [7:0]          timeout_clock_o,
   output logic [7:0]          timeout_calibrate_o,
   output logic [7:0]          timeout_wake_o,
+  output logic [7:0]          timeout_phase_o,
 
   output logic                override_o,
   output logic [6:0]          override_pu_o,
@@ -38,21 +39,26 @@ module tura_regs import tura_pkg::*; #(
   input  logic [6:0]          zpd_i,
   input  logic [TrimBits-1:0] trim_i,
 
+  output logic                override_phase_o,
+  output phase_codes_t        override_phase_codes_o,
+  input  phase_codes_t        phase_codes_i,
+
   output logic                errors_clear_o,
   input  logic [15:0]         errors_i,
-  input  logic [9:0]          status_i
+  input  logic [StatusBits-1:0] status_i
 );
 
   logic [2:0]  preset_select_q;
   logic [7:0]  preset_q [NumPresets];
   logic [31:0] timeouts_q;
 
-  logic       write_control, write_preset, write_zcal;
+  logic       write_control, write_preset, write_zcal, write_phase;
   logic [2:0] write_index;
   logic [2:0] write_pre, write_post;
 
   assign write_control = reg_write_i && reg_address_i == RegControl;
   assign write_zcal    = reg_write_i && reg_address_i == RegZcalCode;
+  assign write_phase   = reg_write_i && reg_address_i == RegPhaseCode;
   assign write_preset  = reg_write_i && reg_address_i >= RegPreset0 &&
                          reg_address_i < RegPreset0 + 5'(NumPresets);
   assign write_index   = 3'(reg_address_i - RegPreset0);
@@ -108,13 +114,14 @@ module tura_regs import tura_pkg::*; #(
     if (rst_i) begin
       timeouts_q <= TimeoutsReset;
     end else if (reg_write_i && reg_address_i == RegTimeouts) begin
-      timeouts_q <= {8'd0, reg_write_data_i[23:0]};
+      timeouts_q <= reg_write_data_i;
     end
   end
 
   assign timeout_clock_o     = timeouts_q[TimeoutClock +: 8];
   assign timeout_calibrate_o = timeouts_q[TimeoutCalibrate +: 8];
   assign timeout_wake_o      = timeouts_q[TimeoutWake +: 8];
+  assign timeout_phase_o     = timeouts_q[TimeoutPhase +: 8];
 
   // Code override and error clear
   assign override_o      = write_zcal && reg_write_data_i[ZcalOverride];
@@ -123,7 +130,19 @@ module tura_regs import tura_pkg::*; #(
   assign override_trim_o = reg_write_data_i[ZcalTrim +: TrimBits];
   assign errors_clear_o  = reg_write_i && reg_address_i == RegErrors;
 
-  // Read
+  assign override_phase_o              = write_phase && reg_write_data_i[PhaseOverride];
+  assign override_phase_codes_o.duty_i = reg_write_data_i[PhaseDutyI +: 7];
+  assign override_phase_codes_o.duty_q = reg_write_data_i[PhaseDutyQ +: 7];
+  assign override_phase_codes_o.skew_q = reg_write_data_i[PhaseSkewQ +: 7];
+  assign override_phase_codes_o.trim   = reg_write_data_i[PhaseTrim +: 7];
+
+  // Read. The phase codes are packed outside the process, because Icarus warns on a member
+  // select of a struct inside always_comb.
+  logic [31:0] phase_read;
+
+  assign phase_read = {1'b0, phase_codes_i.trim, 1'b0, phase_codes_i.skew_q, 1'b0,
+                       phase_codes_i.duty_q, 1'b0, phase_codes_i.duty_i};
+
   always_comb begin
     reg_read_data_o = '0;
     case (reg_address_i)
@@ -133,7 +152,7 @@ module tura_regs import tura_pkg::*; #(
         reg_read_data_o[CtrlPattern +: 2] = pattern_o;
         reg_read_data_o[CtrlChecker]      = checker_enable_o;
       end
-      RegStatus:       reg_read_data_o[9:0] = status_i;
+      RegStatus:       reg_read_data_o[StatusBits-1:0] = status_i;
       RegPresetSelect: reg_read_data_o[2:0] = preset_select_q;
       RegZcalCode: begin
         reg_read_data_o[ZcalPu +: 7]          = zpu_i;
@@ -142,6 +161,7 @@ module tura_regs import tura_pkg::*; #(
       end
       RegErrors:   reg_read_data_o[15:0] = errors_i;
       RegTimeouts: reg_read_data_o       = timeouts_q;
+      RegPhaseCode: reg_read_data_o       = phase_read;
       default: begin
         if (reg_address_i >= RegPreset0 && reg_address_i < RegPreset0 + 5'(NumPresets)) begin
           reg_read_data_o[7:0] = preset_q[3'(reg_address_i - RegPreset0)];

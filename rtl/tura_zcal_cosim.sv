@@ -2,7 +2,8 @@
 // and comparator.
 //
 // The lane's own sequencer and SAR searches run from reset with enable held high. The bench has no
-// phase monitors, so the clock check is answered at once as healthy. The replica and comparator
+// phase monitors and no phase detector, so the clock check is answered at once as healthy and the
+// phase calibration as done, with every phase code at mid code. The replica and comparator
 // lines come from the same assignments as in tura_digital. The outcome is printed when the
 // sequencer reaches active or calibration fails, because the output vector has no room for the
 // status and driver codes.
@@ -32,41 +33,52 @@ module tura_zcal_cosim import tura_pkg::*; (
   tura_sequencer #(
     .TrimBits (TrimBits)
   ) u_sequencer (
-    .clk_i               (cw),
-    .rst_i               (reset),
-    .enable_i            (1'b1),
-    .idle_i              (1'b0),
-    .calibrate_i         (1'b0),
-    .force_idle_o        (),
-    .timeout_calibrate_i (TimeoutsReset[TimeoutCalibrate +: 8]),
-    .timeout_wake_i      (TimeoutsReset[TimeoutWake +: 8]),
-    .clock_start_o       (),
-    .clock_done_i        (1'b1),
-    .clock_missing_i     (1'b0),
-    .zcal_start_o        (zcal_start),
-    .zcal_abort_o        (zcal_abort),
-    .zcal_search_o       (zcal_search),
-    .zcal_done_i         (zcal_done),
-    .zcal_fail_i         (zcal_fail),
-    .zcal_result_i       (zcal_result),
-    .override_i          (1'b0),
-    .override_pu_i       ('0),
-    .override_pd_i       ('0),
-    .override_trim_i     ('0),
-    .checker_enable_i    (1'b0),
-    .checker_locked_i    (1'b0),
-    .state_o             (state),
-    .cal_done_o          (cal_done),
-    .cal_failed_o        (cal_failed),
-    .clock_fault_o       (),
-    .timeout_o           (timeout),
-    .zpu_o               (zpu),
-    .zpd_o               (zpd),
-    .found_pu_o          (found_pu),
-    .found_pd_o          (found_pd),
-    .found_trim_o        (found_trim),
-    .work_pd_o           (work_pd),
-    .work_trim_o         (work_trim)
+    .clk_i                  (cw),
+    .rst_i                  (reset),
+    .enable_i               (1'b1),
+    .idle_i                 (1'b0),
+    .calibrate_i            (1'b0),
+    .force_idle_o           (),
+    .timeout_calibrate_i    (TimeoutsReset[TimeoutCalibrate +: 8]),
+    .timeout_wake_i         (TimeoutsReset[TimeoutWake +: 8]),
+    .timeout_phase_i        (TimeoutsReset[TimeoutPhase +: 8]),
+    .clock_start_o          (),
+    .clock_done_i           (1'b1),
+    .clock_missing_i        (1'b0),
+    .phase_start_o          (),
+    .phase_abort_o          (),
+    .phase_done_i           (1'b1),
+    .phase_fail_i           (1'b0),
+    .phase_work_i           (PhaseReset),
+    .zcal_start_o           (zcal_start),
+    .zcal_abort_o           (zcal_abort),
+    .zcal_search_o          (zcal_search),
+    .zcal_done_i            (zcal_done),
+    .zcal_fail_i            (zcal_fail),
+    .zcal_result_i          (zcal_result),
+    .override_i             (1'b0),
+    .override_pu_i          ('0),
+    .override_pd_i          ('0),
+    .override_trim_i        ('0),
+    .override_phase_i       (1'b0),
+    .override_phase_codes_i (PhaseReset),
+    .checker_enable_i       (1'b0),
+    .checker_locked_i       (1'b0),
+    .state_o                (state),
+    .cal_done_o             (cal_done),
+    .cal_failed_o           (cal_failed),
+    .clock_fault_o          (),
+    .timeout_o              (timeout),
+    .phase_failed_o         (),
+    .phase_timeout_o        (),
+    .zpu_o                  (zpu),
+    .zpd_o                  (zpd),
+    .found_pu_o             (found_pu),
+    .found_pd_o             (found_pd),
+    .found_trim_o           (found_trim),
+    .work_pd_o              (work_pd),
+    .work_trim_o            (work_trim),
+    .phase_codes_o          ()
   );
 
   tura_zcal #(

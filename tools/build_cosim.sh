@@ -10,8 +10,9 @@ fi
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 logic=("$root/rtl/tura_pkg.sv" "$root/rtl/tura_prbs_gen.sv" "$root/rtl/tura_prbs_check.sv"
        "$root/rtl/tura_ser32to16.sv" "$root/rtl/tura_clock_check.sv" "$root/rtl/tura_zcal.sv"
-       "$root/rtl/tura_regs.sv" "$root/rtl/tura_sequencer.sv" "$root/rtl/tura_digital.sv")
-tops=(tura_lane_cosim tura_zcal_cosim)
+       "$root/rtl/tura_phasecal.sv" "$root/rtl/tura_regs.sv" "$root/rtl/tura_sequencer.sv"
+       "$root/rtl/tura_digital.sv")
+tops=(tura_lane_cosim tura_zcal_cosim tura_phasecal_cosim)
 
 for tool in ngspice verilator g++; do
   command -v "$tool" > /dev/null || { echo "build_cosim: $tool not found" >&2; exit 1; }
@@ -39,9 +40,9 @@ build() {
   mkdir -p "$work"
 
   # Lint. The cosimulation tops leave host, checker and calibration outputs open on purpose, and
-  # the calibration top reads only a few of the package's register constants
+  # the calibration tops read only a few of the package's register constants
   local waivers=(-Wno-PINCONNECTEMPTY)
-  [[ $top == tura_zcal_cosim ]] && waivers+=(-Wno-UNUSEDPARAM)
+  [[ $top != tura_lane_cosim ]] && waivers+=(-Wno-UNUSEDPARAM)
   verilator --lint-only -Wall "${waivers[@]}" -I"$root/rtl" --top-module "$top" "${sources[@]}"
 
   # vlnggen names the library after its first .v argument, so the sources are read through a

@@ -12,10 +12,11 @@ from pathlib import Path
 ROOT = Path.cwd()
 
 RTL = ["rtl/tura_pkg.sv", "rtl/tura_prbs_gen.sv", "rtl/tura_prbs_check.sv",
-       "rtl/tura_ser32to16.sv", "rtl/tura_clock_check.sv", "rtl/tura_zcal.sv", "rtl/tura_regs.sv",
-       "rtl/tura_sequencer.sv", "rtl/tura_digital.sv"]
+       "rtl/tura_ser32to16.sv", "rtl/tura_clock_check.sv", "rtl/tura_zcal.sv",
+       "rtl/tura_phasecal.sv", "rtl/tura_regs.sv", "rtl/tura_sequencer.sv", "rtl/tura_digital.sv"]
 MODELS = ["model/tura_model_params_pkg.sv", "model/tura_model_replica.sv",
-          "model/tura_model_comparator.sv", "model/tura_model_monitor.sv"]
+          "model/tura_model_comparator.sv", "model/tura_model_monitor.sv",
+          "model/tura_model_phases.sv", "model/tura_model_phase_detector.sv"]
 HOST = ["model/tura_model_pkg.sv", "model/tura_model_host.sv"]
 BENCH = ["benches/logic/tb_logic.sv"]
 INCLUDES = ["rtl/tura_replica_drive.svh", "model/tura_model_logic.svh"]

@@ -18,6 +18,9 @@ module tura_reset_test;
   logic [6:0]          zpu, zpd, rep_pd_code, rep_pdc_code, rep_pu_code;
   logic                cal_short, cal_pullup, cmp_clk, rep_pd_half, rep_pu_half;
   logic [TrimBits-1:0] cmp_trim;
+  logic [6:0]          duty_i, duty_q, skew_q, pd_trim;
+  logic [1:0]          pd_select;
+  logic                pd_window, pd_cmp_clk;
 
   tura_digital #(
     .TrimBits (TrimBits)
@@ -46,7 +49,15 @@ module tura_reset_test;
     .rep_pdc_code_o   (rep_pdc_code),
     .rep_pu_code_o    (rep_pu_code),
     .rep_pu_half_o    (rep_pu_half),
-    .monitor_i        (3'b000)
+    .monitor_i        (3'b000),
+    .duty_i_o         (duty_i),
+    .duty_q_o         (duty_q),
+    .skew_q_o         (skew_q),
+    .pd_select_o      (pd_select),
+    .pd_window_o      (pd_window),
+    .pd_cmp_clk_o     (pd_cmp_clk),
+    .pd_trim_o        (pd_trim),
+    .pd_cmp_i         (1'b0)
   );
 
   int unsigned unknown = 0;
@@ -75,6 +86,13 @@ module tura_reset_test;
     expect_known("rep_pdc_code_o", 32'(rep_pdc_code), when);
     expect_known("rep_pu_code_o", 32'(rep_pu_code), when);
     expect_known("rep_pu_half_o", 32'(rep_pu_half), when);
+    expect_known("duty_i_o", 32'(duty_i), when);
+    expect_known("duty_q_o", 32'(duty_q), when);
+    expect_known("skew_q_o", 32'(skew_q), when);
+    expect_known("pd_select_o", 32'(pd_select), when);
+    expect_known("pd_window_o", 32'(pd_window), when);
+    expect_known("pd_cmp_clk_o", 32'(pd_cmp_clk), when);
+    expect_known("pd_trim_o", 32'(pd_trim), when);
     for (int address = 0; address < 32; address++) begin
       reg_address = 5'(address);
       #1;

@@ -1,8 +1,9 @@
 // Logic bench: tura_digital with the calibration models, phase monitors and a link.
 //
 // Each case starts from reset and drives the lane through the host port only, while the models
-// stand in for Rref, the comparator offset and the bench phases. Every failed check prints
-// its case and name; the bench ends with the failure and case counts.
+// stand in for Rref, the comparator offsets, the phase monitors and the bench phases with their
+// errors (E1 unless a case sets others). Every failed check prints its case and name; the bench
+// ends with the failure and case counts.
 
 module tb_logic;
 
@@ -60,6 +61,7 @@ module tb_logic;
     .mode_i       (mode),
     .zpu_i        (zpu),
     .zpd_i        (zpd),
+    .slot_shift_i (slot_shift),
     .rx_word_o    (rx_link),
     .rx_valid_o   (rx_valid),
     .eye_start_i  (eye_start),
@@ -92,6 +94,7 @@ module tb_logic;
   int    cases = 0;
   string case_name = "start";
   real   default_rref;
+  real   default_pd_offset;
 
   function automatic void check(string name, bit condition, string detail);
     if (!condition) begin
@@ -191,6 +194,7 @@ module tb_logic;
 
   realtime last_code_change = 0;
   logic [6:0] last_zpu, last_zpd;
+  logic [20:0] last_phase;
   logic [31:0] last_mode = '0;
 
   always @(negedge cw) begin
@@ -200,6 +204,13 @@ module tb_logic;
                       modes_text(mode)));
       last_code_change = $realtime;
     end
+    if (!rst && {duty_i_o, duty_q_o, skew_q_o} !== last_phase) begin
+      check("phase_codes_change_only_in_idle", last_mode == '0 && mode == '0,
+            $sformatf("phase codes %h to %h while %s", last_phase, {duty_i_o, duty_q_o, skew_q_o},
+                      modes_text(mode)));
+      last_code_change = $realtime;
+    end
+    last_phase = {duty_i_o, duty_q_o, skew_q_o};
     if (!rst && last_mode == '0 && mode != '0) begin
       check("wake_after_code_change", $realtime - last_code_change >= 1000.0,
             $sformatf("cells drive %.0f ps after a code change", $realtime - last_code_change));
@@ -219,6 +230,8 @@ module tb_logic;
     u_comparator.offset     = 0.0;
     u_comparator.noise      = 0.0;
     u_comparator.noise_state = 1;
+    u_pd_comparator.offset  = default_pd_offset;
+    u_phases.set_e1();
     stop   = '0;
     inject = '0;
     rst    = 1'b1;
@@ -302,7 +315,7 @@ module tb_logic;
       start_case(i == 0 ? "rref_above_range" : "rref_below_range");
       u_replica.rref = rref_values[i];
       u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1, 0));
-      wait_state(StateCalOffset, 60, taken, reached);
+      wait_state(StateCalOffset, 160, taken, reached);
       check("calibration_starts", reached, "no offset search after the clock check");
       limit = 4 * int'(TimeoutsReset[TimeoutCalibrate +: 8]);
       taken = 0;
@@ -329,7 +342,7 @@ module tb_logic;
     start_case("calibration_timeout");
     u_host.write(RegTimeouts, 32'h0040_0420);
     u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1, 0));
-    wait_state(StateCalOffset, 60, taken, reached);
+    wait_state(StateCalOffset, 160, taken, reached);
     taken = 0;
     while (taken < 40 && !u_digital.cal_failed) begin
       u_host.wait_words(1);
@@ -398,7 +411,7 @@ module tb_logic;
         u_comparator.noise_state = 1000 + run;
         if (run > 0) begin
           u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1, 1));
-          wait_state(StateCalOffset, 60, taken, reached);
+          wait_state(StateCalOffset, 160, taken, reached);
           wait_state(StateActive, 400, taken, reached);
           check("recalibrated", reached, "no active state after calibrate");
         end
@@ -457,7 +470,7 @@ module tb_logic;
       // The phase returns: calibrate, which checks the clocks again, then wake
       stop[p] = 1'b0;
       u_host.write(RegControl, u_host.control(1, 1, PatternPrbs7, 1, 1));
-      wait_state(StateCalOffset, 60, taken, reached);
+      wait_state(StateCalOffset, 160, taken, reached);
       check("recheck_passes", reached, "no calibration after the clock check");
       wait_state(StateIdle, 200, taken, reached);
       u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1, 0));
@@ -660,11 +673,250 @@ module tb_logic;
     check("word_pattern_unlocked", !status[StatCheckerLocked], "checker locked on a host word");
   endtask
 
+  // Phase calibration
+
+  // What a phase search should store for duty_i (select 0) or duty_q (select 1): the largest code
+  // whose decision reads 0, with the detector offset and what the comparator trim leaves of its
+  // offset. Each line's high time changes by the shift of its falling edge less that of its rising
+  // edge, and a skew code moves both edges alike.
+  function automatic real comparator_residual(int trim);
+    return u_pd_comparator.offset + (real'(trim) - real'(TrimMid)) * u_pd_comparator.trim_step;
+  endfunction
+
+  function automatic int duty_code(int select, int trim);
+    real error, measure;
+    int  found = 0;
+    error = select == 0 ? u_phases.d_i : u_phases.d_q;
+    for (int c = 0; c < 128; c++) begin
+      measure = 2.0 * error + u_phases.fall_f[c] - u_phases.fall_r[c] - u_phases.rise_f[c] +
+                u_phases.rise_r[c];
+      if (u_detector.gain[select] * 8.0 * measure + u_detector.offset + comparator_residual(trim)
+          <= 0.0) begin
+        found = c;
+      end
+    end
+    return found;
+  endfunction
+
+  function automatic real worst_slot_error();
+    real worst = 0.0;
+    foreach (slot_width[k]) worst = magnitude(slot_width[k] - 40.0e-12) > worst ?
+                                    magnitude(slot_width[k] - 40.0e-12) : worst;
+    return worst;
+  endfunction
+
+  task automatic read_phase(output int trim, output int duty_i, output int duty_q,
+                            output int skew_q);
+    logic [31:0] value;
+    u_host.read(RegPhaseCode, value);
+    trim   = int'(value[PhaseTrim +: 7]);
+    duty_i = int'(value[PhaseDutyI +: 7]);
+    duty_q = int'(value[PhaseDutyQ +: 7]);
+    skew_q = int'(value[PhaseSkewQ +: 7]);
+  endtask
+
+  // Word clocks that the next phase calibration spends, from its start to the impedance searches
+  task automatic time_phase_calibration(int limit, output int words, output bit ended);
+    int waited;
+    bit reached;
+    wait_state(StatePhaseCal, 60, waited, reached);
+    ended = 1'b0;
+    for (words = 0; reached && words < limit; words++) begin
+      @(negedge cw);
+      if (u_digital.state != StatePhaseCal) begin
+        ended = 1'b1;
+        words++;
+        break;
+      end
+    end
+  endtask
+
+  // The phase searches close on the model with E1, and the lane carries data on their codes
+  task automatic case_phase_e1();
+    int          words, taken, trim, duty_i, duty_q, skew_q;
+    bit          ended, reached;
+    logic [31:0] status;
+
+    start_case("phase_e1");
+    u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1, 0));
+    time_phase_calibration(200, words, ended);
+    check("phase_calibration_ends", ended && words <= 4 * int'(TimeoutsReset[TimeoutPhase +: 8]),
+          $sformatf("%0d word clocks, ended %0b", words, ended));
+    wait_state(StateActive, 300, taken, reached);
+    check("active", reached, "no active state after the phase calibration");
+    read_status(status);
+    read_phase(trim, duty_i, duty_q, skew_q);
+    check("no_phase_failure", !status[StatPhaseFailed] && !status[StatTimeout],
+          $sformatf("status %h", status));
+    check("trim_residual", magnitude(comparator_residual(trim)) <= u_pd_comparator.trim_step,
+          $sformatf("trim %0d leaves %.2f mV", trim, comparator_residual(trim) * 1e3));
+    check("duty_i_code", duty_i == duty_code(0, trim),
+          $sformatf("duty_i %0d, expected %0d", duty_i, duty_code(0, trim)));
+    check("duty_q_code", duty_q == duty_code(1, trim),
+          $sformatf("duty_q %0d, expected %0d", duty_q, duty_code(1, trim)));
+    check("slots", worst_slot_error() <= 0.5e-12,
+          $sformatf("worst slot %.3f ps from 40 ps", worst_slot_error() * 1e12));
+    $display("  E1: trim %0d, duty_i %0d, duty_q %0d, skew_q %0d in %0d word clocks; slots %.3f %.3f %.3f %.3f ps (model)",
+             trim, duty_i, duty_q, skew_q, words, slot_width[0] * 1e12, slot_width[1] * 1e12,
+             slot_width[2] * 1e12, slot_width[3] * 1e12);
+    expect_clean_data("prbs7", 64, 300);
+  endtask
+
+  // An I duty error of 10 ps lies beyond the trims' range: the search ends at code 0, the flag is
+  // set, the lane runs on mid codes and still carries data, and the next calibration clears the flag
+  task automatic case_phase_beyond_range();
+    int          taken, trim, duty_i, duty_q, skew_q;
+    bit          reached;
+    logic [31:0] status;
+
+    start_case("phase_beyond_range");
+    u_phases.set_errors(10.0e-12, 0.0, 0.0);
+    bring_up(taken, reached);
+    check("active", reached, "no active state within 400 word clocks");
+    read_status(status);
+    read_phase(trim, duty_i, duty_q, skew_q);
+    check("phase_failed", status[StatPhaseFailed] && !status[StatCalFailed] && status[StatCalDone],
+          $sformatf("status %h", status));
+    check("mid_codes", duty_i == CodeReset && duty_q == CodeReset && skew_q == CodeReset,
+          $sformatf("duty_i %0d, duty_q %0d, skew_q %0d", duty_i, duty_q, skew_q));
+    check("preset0_all_main", modes_are(0, 0), modes_text(mode));
+    expect_clean_data("prbs7_uncorrected", 64, 300);
+    u_host.wait_words(50);
+    read_status(status);
+    check("flag_stays", status[StatPhaseFailed], $sformatf("status %h", status));
+
+    // Back inside the range: calibrate from active clears the flag
+    u_phases.set_e1();
+    u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1, 1));
+    wait_state(StateIdle, 4, taken, reached);
+    wait_state(StateActive, 400, taken, reached);
+    read_status(status);
+    check("flag_cleared", reached && !status[StatPhaseFailed], $sformatf("status %h", status));
+  endtask
+
+  // A phase time-out of 16 word clocks fails the phase calibration with the time-out flag; the
+  // impedance searches still run, and the lane goes active on mid codes
+  task automatic case_phase_timeout();
+    int          words, taken, trim, duty_i, duty_q, skew_q;
+    bit          ended, reached;
+    logic [31:0] status;
+
+    start_case("phase_timeout");
+    u_host.write(RegTimeouts, (TimeoutsReset & 32'h00ff_ffff) | 32'h0400_0000);
+    u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1, 0));
+    time_phase_calibration(200, words, ended);
+    u_host.wait_words(1);
+    read_status(status);
+    check("timeout_flags", ended && words == 17 && status[StatPhaseFailed] && status[StatTimeout],
+          $sformatf("ended %0b after %0d word clocks (time-out 16), status %h", ended, words, status));
+    check("detector_quiet", !pd_window_o && !pd_cmp_clk_o && pd_select_o == 2'd3,
+          $sformatf("window %0b, clock %0b, select %0d", pd_window_o, pd_cmp_clk_o, pd_select_o));
+    wait_state(StateActive, 300, taken, reached);
+    read_status(status);
+    read_phase(trim, duty_i, duty_q, skew_q);
+    check("impedance_after_timeout", reached && status[StatCalDone] && !status[StatCalFailed] &&
+          status[StatPhaseFailed], $sformatf("active %0b, status %h", reached, status));
+    check("mid_codes", duty_i == CodeReset && duty_q == CodeReset && skew_q == CodeReset,
+          $sformatf("duty_i %0d, duty_q %0d, skew_q %0d", duty_i, duty_q, skew_q));
+  endtask
+
+  // An override of the phase codes waits for idle, as the impedance codes do
+  task automatic case_phase_override();
+    int          taken, trim, duty_i, duty_q, skew_q, now_trim, now_i, now_q, now_skew;
+    bit          reached;
+    logic [31:0] value, status;
+
+    start_case("phase_override");
+    bring_up(taken, reached);
+    check("active", reached, "no active state within 400 word clocks");
+    read_phase(trim, duty_i, duty_q, skew_q);
+    value = '0;
+    value[PhaseDutyI +: 7] = 7'(duty_i + 5);
+    value[PhaseDutyQ +: 7] = 7'(duty_q - 3);
+    value[PhaseSkewQ +: 7] = 7'(skew_q + 2);
+    value[PhaseTrim +: 7]  = 7'(trim);
+    value[PhaseOverride]   = 1'b1;
+    u_host.write(RegPhaseCode, value);
+    u_host.wait_words(4);
+    read_phase(now_trim, now_i, now_q, now_skew);
+    check("override_waits", now_i == duty_i && now_q == duty_q && now_skew == skew_q &&
+          modes_are(0, 0), $sformatf("duty_i %0d, duty_q %0d, skew_q %0d, %s", now_i, now_q,
+                                     now_skew, modes_text(mode)));
+
+    u_host.write(RegControl, u_host.control(1, 1, PatternPrbs7, 1, 0));
+    u_host.wait_words(3);
+    read_phase(now_trim, now_i, now_q, now_skew);
+    check("override_in_idle", now_i == duty_i + 5 && now_q == duty_q - 3 && now_skew == skew_q + 2 &&
+          now_trim == trim, $sformatf("duty_i %0d, duty_q %0d, skew_q %0d, trim %0d", now_i, now_q,
+                                      now_skew, now_trim));
+    u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1, 0));
+    wait_state(StateActive, 10, taken, reached);
+    read_status(status);
+    check("wakes", reached && !status[StatPhaseFailed], $sformatf("status %h", status));
+    expect_clean_data("after_override", 64, 100);
+  endtask
+
+  // A detector comparator offset of plus and minus 4 sigma stays inside the trim's range
+  task automatic case_pd_offset_4sigma();
+    int  taken, trim, duty_i, duty_q, skew_q;
+    bit  reached;
+    real offsets[2];
+
+    offsets[0] = Offset4Sigma;
+    offsets[1] = -Offset4Sigma;
+    foreach (offsets[i]) begin
+      start_case(i == 0 ? "pd_offset_plus_4sigma" : "pd_offset_minus_4sigma");
+      u_pd_comparator.offset = offsets[i];
+      bring_up(taken, reached);
+      check("active", reached, "no active state within 400 word clocks");
+      read_phase(trim, duty_i, duty_q, skew_q);
+      check("trim_inside_range", trim > 1 && trim < 126 && !u_digital.phase_failed,
+            $sformatf("trim %0d, phase failed %0b", trim, u_digital.phase_failed));
+      check("trim_residual", magnitude(comparator_residual(trim)) <= u_pd_comparator.trim_step,
+            $sformatf("trim %0d leaves %.2f mV", trim, comparator_residual(trim) * 1e3));
+      check("duty_codes", duty_i == duty_code(0, trim) && duty_q == duty_code(1, trim),
+            $sformatf("duty_i %0d, duty_q %0d; expected %0d, %0d", duty_i, duty_q,
+                      duty_code(0, trim), duty_code(1, trim)));
+      check("slots", worst_slot_error() <= 0.5e-12,
+            $sformatf("worst slot %.3f ps from 40 ps", worst_slot_error() * 1e12));
+      $display("  detector comparator offset %.1f mV: trim %0d, residual %.2f mV", offsets[i] * 1e3,
+               trim, comparator_residual(trim) * 1e3);
+    end
+  endtask
+
+  // Calibrate from active repeats the phase calibration on the new errors
+  task automatic case_phase_recalibration();
+    int          taken, trim, duty_i, duty_q, skew_q, first_q, first_skew;
+    bit          reached;
+    logic [31:0] status;
+
+    start_case("phase_recalibration");
+    bring_up(taken, reached);
+    check("active", reached, "no active state within 400 word clocks");
+    read_phase(trim, duty_i, first_q, first_skew);
+
+    u_phases.set_errors(4.0e-12, 2.0e-12, -3.0e-12);
+    u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1, 1));
+    wait_state(StatePhaseCal, 60, taken, reached);
+    check("phase_calibration_repeats", reached, "no phase calibration after calibrate");
+    wait_state(StateActive, 400, taken, reached);
+    read_status(status);
+    read_phase(trim, duty_i, duty_q, skew_q);
+    check("active_again", reached && !status[StatPhaseFailed], $sformatf("status %h", status));
+    check("new_codes", duty_q == duty_code(1, trim) && duty_q < first_q - 40 && skew_q > first_skew + 40,
+          $sformatf("duty_q %0d (was %0d, expected %0d), skew_q %0d (was %0d)", duty_q, first_q,
+                    duty_code(1, trim), skew_q, first_skew));
+    check("slots", worst_slot_error() <= 0.5e-12,
+          $sformatf("worst slot %.3f ps from 40 ps", worst_slot_error() * 1e12));
+    expect_clean_data("after_recalibration", 64, 200);
+  endtask
+
   // Run
 
   initial begin
     #2;
     default_rref = u_replica.rref;
+    default_pd_offset = u_pd_comparator.offset;
     case_bring_up();
     case_rref_out_of_range();
     case_offset_4sigma();
@@ -675,6 +927,12 @@ module tb_logic;
     case_recalibration_fails();
     case_idle_wake();
     case_checker();
+    case_phase_e1();
+    case_phase_beyond_range();
+    case_phase_timeout();
+    case_phase_override();
+    case_pd_offset_4sigma();
+    case_phase_recalibration();
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);
     $finish;

@@ -26,5 +26,6 @@ run_bench() {
 run_bench tb_tura_ser32to16 "$root/rtl/tura_prbs_gen.sv" "$root/rtl/tura_ser32to16.sv"
 run_bench tb_tura_prbs "$root/rtl/tura_prbs_gen.sv" "$root/rtl/tura_prbs_check.sv"
 run_bench tb_tura_zcal "$root/rtl/tura_zcal.sv"
+run_bench tb_tura_phasecal "$root/rtl/tura_phasecal.sv"
 run_bench tb_tura_clock_check "$root/rtl/tura_clock_check.sv"
 run_bench tb_tura_regs "$root/rtl/tura_regs.sv"

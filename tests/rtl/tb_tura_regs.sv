@@ -15,10 +15,13 @@ module tb_tura_regs;
   pattern_e    pattern;
   logic [2:0]  pre, post;
   logic        refused;
-  logic [7:0]  timeout_clock, timeout_calibrate, timeout_wake;
+  logic [7:0]  timeout_clock, timeout_calibrate, timeout_wake, timeout_phase;
   logic        override, errors_clear;
   logic [6:0]  override_pu, override_pd;
   logic [6:0]  override_trim;
+  logic         override_phase;
+  phase_codes_t override_phase_codes;
+  phase_codes_t phase_codes = {7'd70, 7'd33, 7'd96, 7'd31};
   int unsigned failures = 0;
 
   always #500 clk = !clk;
@@ -26,34 +29,38 @@ module tb_tura_regs;
   tura_regs #(
     .TrimBits (7)
   ) u_regs (
-    .clk_i               (clk),
-    .rst_i               (rst),
-    .reg_write_i         (write),
-    .reg_address_i       (address),
-    .reg_write_data_i    (write_data),
-    .reg_read_data_o     (read_data),
-    .enable_o            (enable),
-    .idle_o              (idle),
-    .pattern_o           (pattern),
-    .checker_enable_o    (checker_on),
-    .calibrate_o         (calibrate),
-    .force_idle_i        (force_idle),
-    .pre_o               (pre),
-    .post_o              (post),
-    .preset_refused_o    (refused),
-    .timeout_clock_o     (timeout_clock),
-    .timeout_calibrate_o (timeout_calibrate),
-    .timeout_wake_o      (timeout_wake),
-    .override_o          (override),
-    .override_pu_o       (override_pu),
-    .override_pd_o       (override_pd),
-    .override_trim_o     (override_trim),
-    .zpu_i               (7'd47),
-    .zpd_i               (7'd54),
-    .trim_i              (7'd61),
-    .errors_clear_o      (errors_clear),
-    .errors_i            (16'd1234),
-    .status_i            (10'h2a5)
+    .clk_i                  (clk),
+    .rst_i                  (rst),
+    .reg_write_i            (write),
+    .reg_address_i          (address),
+    .reg_write_data_i       (write_data),
+    .reg_read_data_o        (read_data),
+    .enable_o               (enable),
+    .idle_o                 (idle),
+    .pattern_o              (pattern),
+    .checker_enable_o       (checker_on),
+    .calibrate_o            (calibrate),
+    .force_idle_i           (force_idle),
+    .pre_o                  (pre),
+    .post_o                 (post),
+    .preset_refused_o       (refused),
+    .timeout_clock_o        (timeout_clock),
+    .timeout_calibrate_o    (timeout_calibrate),
+    .timeout_wake_o         (timeout_wake),
+    .timeout_phase_o        (timeout_phase),
+    .override_o             (override),
+    .override_pu_o          (override_pu),
+    .override_pd_o          (override_pd),
+    .override_trim_o        (override_trim),
+    .zpu_i                  (7'd47),
+    .zpd_i                  (7'd54),
+    .trim_i                 (7'd61),
+    .override_phase_o       (override_phase),
+    .override_phase_codes_o (override_phase_codes),
+    .phase_codes_i          (phase_codes),
+    .errors_clear_o         (errors_clear),
+    .errors_i               (16'd1234),
+    .status_i               (11'h6a5)
   );
 
   task automatic fail(string message);
@@ -142,8 +149,35 @@ module tb_tura_regs;
     @(negedge clk);
     write = 1'b0;
     expect_read(RegZcalCode, 32'h003d_362f, "zcal_code");
-    expect_read(RegStatus, 32'h2a5, "status");
+    expect_read(RegStatus, 32'h6a5, "status");
     expect_read(RegErrors, 32'd1234, "errors");
+
+    // Phase code override and read-back: duty_i, duty_q, skew_q, then the detector trim
+    @(negedge clk);
+    write      = 1'b1;
+    address    = RegPhaseCode;
+    write_data = 32'hbe40_1f25;
+    #1;
+    if (!override_phase || override_phase_codes.duty_i != 7'h25 || override_phase_codes.duty_q != 7'h1f ||
+        override_phase_codes.skew_q != 7'h40 || override_phase_codes.trim != 7'h3e) begin
+      fail("phase override fields");
+    end
+    if (override) fail("a phase code write overrides the impedance codes");
+    write_data = 32'h3e40_1f25;
+    #1;
+    if (override_phase) fail("phase override without bit 31");
+    @(negedge clk);
+    write = 1'b0;
+    expect_read(RegPhaseCode, 32'h4621_601f, "phase_code");
+
+    // Every time-out field is taken
+    expect_read(RegTimeouts, TimeoutsReset, "time-outs before the write");
+    write_reg(RegTimeouts, 32'h0911_2233);
+    if (timeout_clock != 8'h33 || timeout_calibrate != 8'h22 || timeout_wake != 8'h11 ||
+        timeout_phase != 8'h09) begin
+      fail("time-out fields");
+    end
+    expect_read(RegTimeouts, 32'h0911_2233, "time-outs");
     expect_read(5'd20, '0, "unused address");
 
     if (failures == 0) begin

@@ -57,6 +57,14 @@ PORTS = {
     "rep_pu_code_o": "pull-up replica code",
     "rep_pu_half_o": "pull-up replica half-weight finger",
     "monitor_i": "phase monitors of ck90, ck180 and ck270, each divided by 32",
+    "duty_i_o": "I duty trim of the ck0 and ck180 phase buffers",
+    "duty_q_o": "Q duty trim of the ck90 and ck270 phase buffers",
+    "skew_q_o": "quadrature skew trim of the ck90 and ck270 phase buffers",
+    "pd_select_o": "phase detector measure (I duty, Q duty, skew, rest)",
+    "pd_window_o": "phase detector integration window",
+    "pd_cmp_clk_o": "phase detector comparator clock",
+    "pd_trim_o": "phase detector comparator offset trim",
+    "pd_cmp_i": "phase detector decision",
 }
 
 PINS = (
@@ -71,7 +79,8 @@ REGISTERS = {
     "RegControl": ("control", "enable (0), idle (1), pattern (3:2; word, PRBS7, PRBS15, PRBS31), "
                    "checker enable (4), calibrate (5, write 1, reads 0)"),
     "RegStatus": ("status", "sequencer state (3:0), calibration done (4), calibration failed (5), "
-                  "clock fault (6), preset refused (7), time-out (8), checker locked (9); read only"),
+                  "clock fault (6), preset refused (7), time-out (8), checker locked (9), phase "
+                  "calibration failed (10); read only"),
     "RegPresetSelect": ("preset_select", "active preset (2:0)"),
     "RegPreset0": ("preset0 to preset7", "pre-cursor cells (2:0, 0 to 3), post-cursor cells (6:4, "
                    "0 to 4), pre + post at most 6; a write out of range is refused"),
@@ -79,7 +88,9 @@ REGISTERS = {
                     "set loads the codes"),
     "RegErrors": ("errors", "checker error count (15:0), saturating; a write clears it"),
     "RegTimeouts": ("timeouts", "clock check (7:0), calibration (15:8, in 4 word clocks), wake (23:16), "
-                    "in word clocks"),
+                    "phase calibration (31:24, in 4 word clocks), in word clocks"),
+    "RegPhaseCode": ("phase_code", "duty_i (6:0), duty_q (14:8), skew_q (22:16), detector comparator "
+                     "trim (30:24); a write with bit 31 set loads the codes"),
 }
 
 PLOTS = (
@@ -597,7 +608,7 @@ def build(record_path, doc, wires_path=None, training_path=None, root=REPOSITORY
     resets = {"RegControl": "pattern PRBS7, other bits 0", "RegStatus": "read only",
               "RegPresetSelect": "0", "RegPreset0": f"hex {preset_values}",
               "RegZcalCode": f"zpu and zpd {code_reset}", "RegErrors": "0",
-              "RegTimeouts": f"hex {timeouts:08x}"}
+              "RegTimeouts": f"hex {timeouts:08x}", "RegPhaseCode": f"all four {code_reset}"}
     register_lines = []
     for name, address in sorted(addresses.items(), key=lambda item: item[1]):
         span = f"{address} to {address + presets - 1}" if name == "RegPreset0" else f"{address}"

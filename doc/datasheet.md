@@ -49,6 +49,14 @@ The logic, `tura_digital`, has these ports. The host and calibration ports are o
 | `rep_pu_code_o` | output | 7 | pull-up replica code |
 | `rep_pu_half_o` | output | 1 | pull-up replica half-weight finger |
 | `monitor_i` | input | 3 | phase monitors of ck90, ck180 and ck270, each divided by 32 |
+| `duty_i_o` | output | 7 | I duty trim of the ck0 and ck180 phase buffers |
+| `duty_q_o` | output | 7 | Q duty trim of the ck90 and ck270 phase buffers |
+| `skew_q_o` | output | 7 | quadrature skew trim of the ck90 and ck270 phase buffers |
+| `pd_select_o` | output | 2 | phase detector measure (I duty, Q duty, skew, rest) |
+| `pd_window_o` | output | 1 | phase detector integration window |
+| `pd_cmp_clk_o` | output | 1 | phase detector comparator clock |
+| `pd_trim_o` | output | 7 | phase detector comparator offset trim |
+| `pd_cmp_i` | input | 1 | phase detector decision |
 
 The analog lane adds these pins.
 
@@ -66,12 +74,13 @@ The host port writes a register on the word clock edge that sees `reg_write_i` a
 | Address | Register | Fields (bits) | Reset |
 |---|---|---|---|
 | 0 | `control` | enable (0), idle (1), pattern (3:2; word, PRBS7, PRBS15, PRBS31), checker enable (4), calibrate (5, write 1, reads 0) | pattern PRBS7, other bits 0 |
-| 1 | `status` | sequencer state (3:0), calibration done (4), calibration failed (5), clock fault (6), preset refused (7), time-out (8), checker locked (9); read only | read only |
+| 1 | `status` | sequencer state (3:0), calibration done (4), calibration failed (5), clock fault (6), preset refused (7), time-out (8), checker locked (9), phase calibration failed (10); read only | read only |
 | 2 | `preset_select` | active preset (2:0) | 0 |
 | 3 to 10 | `preset0 to preset7` | pre-cursor cells (2:0, 0 to 3), post-cursor cells (6:4, 0 to 4), pre + post at most 6; a write out of range is refused | hex 00, 10, 20, 30, 40, 11, 21, 31 |
 | 11 | `zcal_code` | zpu (6:0), zpd (14:8), comparator trim (23:16); a write with bit 31 set loads the codes | zpu and zpd 64 |
 | 12 | `errors` | checker error count (15:0), saturating; a write clears it | 0 |
-| 13 | `timeouts` | clock check (7:0), calibration (15:8, in 4 word clocks), wake (23:16), in word clocks | hex 00402020 |
+| 13 | `timeouts` | clock check (7:0), calibration (15:8, in 4 word clocks), wake (23:16), phase calibration (31:24, in 4 word clocks), in word clocks | hex 20402020 |
+| 14 | `phase_code` | duty_i (6:0), duty_q (14:8), skew_q (22:16), detector comparator trim (30:24); a write with bit 31 set loads the codes | all four 64 |
 
 ## Results
 
