@@ -44,6 +44,7 @@ module tb_tura_model;
     .mode_i       (given ? given_mode : mode),
     .zpu_i        (given ? given_zpu : zpu),
     .zpd_i        (given ? given_zpd : zpd),
+    .slot_shift_i (slot_shift),
     .rx_word_o    (rx_word),
     .rx_valid_o   (rx_valid),
     .eye_start_i  (eye_start),
@@ -96,6 +97,17 @@ module tb_tura_model;
     return (pull_up ? pullup_leg(int'(code)).r_link : pulldown_leg(int'(code)).r_link) / NumCells;
   endfunction
 
+  task automatic print_phase_codes(string prefix = "");
+    logic [31:0] value, status;
+    u_host.read(RegPhaseCode, value);
+    u_host.read(RegStatus, status);
+    print({prefix, "duty_i_code"}, value[PhaseDutyI +: 7], 0);
+    print({prefix, "duty_q_code"}, value[PhaseDutyQ +: 7], 0);
+    print({prefix, "skew_q_code"}, value[PhaseSkewQ +: 7], 0);
+    print({prefix, "pd_trim_code"}, value[PhaseTrim +: 7], 0);
+    print({prefix, "phase_cal_failed"}, status[StatPhaseFailed], 0);
+  endtask
+
   task automatic print_codes(string prefix = "");
     logic [31:0] value;
     u_host.read(RegZcalCode, value);
@@ -120,6 +132,7 @@ module tb_tura_model;
     if (!up) return;
     print("bringup_ns", (at - released) / 1000.0);
     print_codes();
+    print_phase_codes();
   endtask
 
   task automatic train_presets(output eye_t best);
@@ -256,11 +269,16 @@ module tb_tura_model;
     print("jitter_ps_rms", 0, 1);
   endtask
 
-  // PRBS7 from the logic on given codes and preset
+  // PRBS7 from the logic on given codes and preset; the phase codes go in through the phase_code
+  // override, mid code unless given
   task automatic run_lane();
     int pre = 0;
     int post = 0;
     int code;
+    int duty_i = CodeReset;
+    int duty_q = CodeReset;
+    int skew_q = CodeReset;
+    logic [31:0] phase_code = '0;
     eye_t eye;
     if (!$value$plusargs("zpu=%d", code)) $fatal(1, "tb_tura_model: lane mode needs +zpu=CODE");
     given_zpu = 7'(code);
@@ -271,12 +289,27 @@ module tb_tura_model;
     for (int n = 0; n < NumCells; n++) begin
       given_mode[2*n +: 2] = n < pre ? ModePre : n < pre + post ? ModePost : ModeMain;
     end
+    void'($value$plusargs("duty_i=%d", duty_i));
+    void'($value$plusargs("duty_q=%d", duty_q));
+    void'($value$plusargs("skew_q=%d", skew_q));
+    if (duty_i < 0 || duty_i > 127 || duty_q < 0 || duty_q > 127 || skew_q < 0 || skew_q > 127) begin
+      $fatal(1, "tb_tura_model: phase codes %0d, %0d, %0d are not 0 to 127", duty_i, duty_q, skew_q);
+    end
+    phase_code[PhaseDutyI +: 7] = 7'(duty_i);
+    phase_code[PhaseDutyQ +: 7] = 7'(duty_q);
+    phase_code[PhaseSkewQ +: 7] = 7'(skew_q);
+    phase_code[PhaseTrim +: 7]  = CodeReset;
+    phase_code[PhaseOverride]   = 1'b1;
     given = 1;
     reset_logic();
+    u_host.write(RegPhaseCode, phase_code);
     u_host.wait_words(settle_words);
     u_host.measure_eye(lane_bits, eye);
     print("zpu_code", given_zpu, 0);
     print("zpd_code", given_zpd, 0);
+    print("duty_i_code", duty_i_o, 0);
+    print("duty_q_code", duty_q_o, 0);
+    print("skew_q_code", skew_q_o, 0);
     print("preset_pre", pre, 0);
     print("preset_post", post, 0);
     print("eye_height_mv", eye.height * 1e3);
@@ -284,6 +317,110 @@ module tb_tura_model;
     print("eye_centre_ui", eye_centre, 4);
     print("eye_bits", eye.bits, 0);
     print("eye_errors", eye.errors, 0);
+  endtask
+
+  // Phase cases: the logic's phase calibration from reset on each error set, and the slot widths
+  // that the stored codes give. The mismatch case draws, from PhaseSeed, every edge of the four
+  // phase buffers (EdgeSigma), the detector's offset after chopping (DetectorSigma) and its
+  // comparator's offset (ComparatorSigma), and gives the comparator kT/C noise (NoiseRms).
+  //   EdgeSigma: a hand estimate for the six inverter stages of a phase buffer at 30 mV/sqrt(fins)
+  //     and about 0.25% of a stage delay per mV of threshold, about 0.3 ps, taken up to 0.5 ps.
+  //   DetectorSigma: the residue budgeted for the detector after chopping.
+  //   ComparatorSigma: rms raw offset of comparator_strongarm over its eight mismatch seeds at tt
+  //     (9.3 mV), the same design as the detector's comparator.
+  //   NoiseRms: kT/C on 20 fF at 125 C.
+  localparam real EdgeSigma       = 0.5e-12;
+  localparam real DetectorSigma   = 0.5e-3;
+  localparam real ComparatorSigma = 9.3e-3;
+  localparam real NoiseRms        = 0.5e-3;
+  localparam int  PhaseSeed       = 7;
+
+  typedef struct {
+    string name;
+    real   d_i;
+    real   d_q;
+    real   q;
+    real   rise_fall;
+    int    late_line;
+    real   late;
+    bit    mismatch;
+  } phase_case_t;
+
+  task automatic run_phase_case(phase_case_t which, inout real worst);
+    int          waited;
+    int          state_draw;
+    logic [31:0] codes, status;
+    real         detector_offset, comparator_offset, comparator_noise, residual [4];
+    string       text;
+
+    reset_logic();
+    detector_offset   = u_detector.offset;
+    comparator_offset = u_pd_comparator.offset;
+    comparator_noise  = u_pd_comparator.noise;
+    u_phases.set_errors(which.d_i, which.d_q, which.q);
+    u_phases.rise_fall = which.rise_fall;
+    u_phases.late_line = which.late_line;
+    u_phases.late      = which.late;
+    if (which.mismatch) begin
+      state_draw = PhaseSeed;
+      for (int l = 0; l < 4; l++) begin
+        u_phases.mismatch_rise[l] = EdgeSigma * tura_model_params_pkg::gaussian(state_draw);
+        u_phases.mismatch_fall[l] = EdgeSigma * tura_model_params_pkg::gaussian(state_draw);
+      end
+      u_detector.offset += DetectorSigma * tura_model_params_pkg::gaussian(state_draw);
+      u_pd_comparator.offset += ComparatorSigma * tura_model_params_pkg::gaussian(state_draw);
+      u_pd_comparator.noise = NoiseRms;
+      u_pd_comparator.noise_state = PhaseSeed;
+    end
+    u_host.write(RegControl, u_host.control(1, 0, PatternPrbs7, 1));
+    waited = 0;
+    while (u_digital.state != StatePhaseCal && waited < bringup_limit) begin
+      u_host.wait_words(1);
+      waited++;
+    end
+    while (u_digital.state == StatePhaseCal && waited < bringup_limit) begin
+      u_host.wait_words(1);
+      waited++;
+    end
+    expect_that({"phase_case_", which.name}, waited < bringup_limit,
+                "the phase calibration did not end");
+    u_host.wait_words(2);
+    u_host.read(RegPhaseCode, codes);
+    u_host.read(RegStatus, status);
+
+    text = "";
+    foreach (residual[k]) begin
+      residual[k] = (slot_width[k] - param("ui")) * 1e12;
+      if (residual[k] > worst) worst = residual[k];
+      if (-residual[k] > worst) worst = -residual[k];
+      text = {text, $sformatf(" %.3f", residual[k])};
+    end
+    $display("phase case %s: duty_i %0d, duty_q %0d, skew_q %0d, trim %0d, failed %0d, slot residuals%s ps",
+             which.name, codes[PhaseDutyI +: 7], codes[PhaseDutyQ +: 7], codes[PhaseSkewQ +: 7],
+             codes[PhaseTrim +: 7], status[StatPhaseFailed], text);
+
+    u_detector.offset = detector_offset;
+    u_pd_comparator.offset = comparator_offset;
+    u_pd_comparator.noise = comparator_noise;
+    u_phases.set_errors(0.0, 0.0, 0.0);
+  endtask
+
+  task automatic run_phase_cases();
+    real worst = 0.0;
+    phase_case_t cases[$];
+    cases.push_back('{"d_i_plus_6", 6e-12, 0.0, 0.0, 0.0, -1, 0.0, 0});
+    cases.push_back('{"d_i_minus_6", -6e-12, 0.0, 0.0, 0.0, -1, 0.0, 0});
+    cases.push_back('{"d_q_plus_6", 0.0, 6e-12, 0.0, 0.0, -1, 0.0, 0});
+    cases.push_back('{"d_q_minus_6", 0.0, -6e-12, 0.0, 0.0, -1, 0.0, 0});
+    cases.push_back('{"q_plus_6", 0.0, 0.0, 6e-12, 0.0, -1, 0.0, 0});
+    cases.push_back('{"q_minus_6", 0.0, 0.0, -6e-12, 0.0, -1, 0.0, 0});
+    cases.push_back('{"e1", 4e-12, -4e-12, 4e-12, 0.0, -1, 0.0, 0});
+    cases.push_back('{"rise_fall_2", 0.0, 0.0, 0.0, 2e-12, -1, 0.0, 0});
+    cases.push_back('{"k180_late_3", 0.0, 0.0, 0.0, 0.0, 2, 3e-12, 0});
+    cases.push_back('{"mismatch_seed", 4e-12, -4e-12, 4e-12, 0.0, -1, 0.0, 1});
+    foreach (cases[i]) run_phase_case(cases[i], worst);
+    print("phase_slot_error_ps", worst);
+    print("phase_cases", cases.size(), 0);
   endtask
 
   // Rref from one pull-down code step below its nearest code to one above, a cold calibration
@@ -327,11 +464,13 @@ module tb_tura_model;
         run_link(1);
         run_failing_calibration();
       end
-      "wake":       run_link(0);
-      "lane":       run_lane();
-      "rref_sweep": run_sweep();
-      "scan":       run_scan();
-      default: $fatal(1, "tb_tura_model: unknown mode %s (bist, wake, lane, rref_sweep, scan)", run_mode);
+      "wake":        run_link(0);
+      "lane":        run_lane();
+      "rref_sweep":  run_sweep();
+      "scan":        run_scan();
+      "phase_cases": run_phase_cases();
+      default: $fatal(1, "tb_tura_model: unknown mode %s (bist, wake, lane, rref_sweep, scan, phase_cases)",
+                      run_mode);
     endcase
 
     print("failures", failures, 0);

@@ -1,12 +1,15 @@
-// StrongARM comparator of the impedance calibration, with its offset trim.
+// StrongARM comparator with its offset trim, for the impedance calibration and the phase detector.
 //
 // On each rising edge of clk_i it decides the sign of inp - inn + offset + (trim - 2^(TrimBits-1))
 // x cmp_trim_step, plus input noise of +cmp_noise=V rms (default none). The output rises
-// Delay after the edge when the sum is positive and returns to 0 while the clock is low.
+// Delay after the edge when the sum is positive and returns to 0 while the clock is low. Prefix
+// names the offset in params.txt and the noise plusargs: cmp_offset, +cmp_noise and +cmp_seed for
+// the calibration's comparator, pd_cmp_offset, +pd_cmp_noise and +pd_cmp_seed for the detector's.
 
 module tura_model_comparator #(
   parameter int unsigned TrimBits = 7,
-  parameter real         Delay    = 60e-12
+  parameter real         Delay    = 60e-12,
+  parameter string       Prefix   = "cmp"
 ) (
   input  real                 inp_i,
   input  real                 inn_i,
@@ -31,7 +34,7 @@ module tura_model_comparator #(
 
   initial begin
     if (!$value$plusargs("params=%s", folder)) $fatal(1, "tura_model_comparator: no +params=FOLDER");
-    offset    = param("cmp_offset");
+    offset    = param({Prefix, "_offset"});
     trim_step = param("cmp_trim_step");
     if (param("cmp_trim_bits") != real'(TrimBits)) begin
       $fatal(1, "tura_model_comparator: cmp_trim_bits is %0g, the logic has %0d",
@@ -40,8 +43,8 @@ module tura_model_comparator #(
     // A higher trim code must move the decision towards 1
     assert (trim_step > 0.0 && trim_step <= 1e-3)
       else $fatal(1, "tura_model_comparator: cmp_trim_step %g V is not 0 to 1 mV", trim_step);
-    if (!$value$plusargs("cmp_noise=%f", noise)) noise = 0.0;
-    if (!$value$plusargs("cmp_seed=%d", noise_state)) noise_state = 1;
+    if (!$value$plusargs({Prefix, "_noise=%f"}, noise)) noise = 0.0;
+    if (!$value$plusargs({Prefix, "_seed=%d"}, noise_state)) noise_state = 1;
   end
 
   // Gaussian noise from a fixed-seed generator (Park-Miller, Box-Muller)

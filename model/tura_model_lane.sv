@@ -9,6 +9,8 @@ module tura_model_lane
   input  logic [31:0] mode_i,
   input  logic [6:0]  zpu_i,
   input  logic [6:0]  zpd_i,
+  // slot starts moved by the phase path, mean removed (s)
+  input  real         slot_shift_i [4],
   output logic [31:0] rx_word_o,
   output logic        rx_valid_o,
   // far-end eye on request: hold eye_start_i high until eye_done_o rises
@@ -49,6 +51,7 @@ module tura_model_lane
   );
 
   tura_model_mux u_mux (
+    .slot_shift_i,
     .bits_i   (frame_bits),
     .origin_i (frame_origin),
     .block_i  (frame_block),

@@ -1,6 +1,7 @@
 // tura_digital in a bench, with its host, the phase monitors and the calibration models.
 // Included in the body of a testbench, after the nets it uses: rst, host_word, data, rx_word,
-// rx_valid, mode, zpu, zpd, stop and the host's eye lines.
+// rx_valid, mode, zpu, zpd, stop and the host's eye lines. The phase model's slot shifts
+// (slot_shift) are for the bench's lane model.
 
 // Bench phases at 6.25 GHz, ck0 rising at 80 ps; c1 and cw a divider delay after it
 
@@ -54,8 +55,21 @@ logic [6:0]          rep_pdc_code_o;
 logic [6:0]          rep_pu_code_o;
 logic                rep_pu_half_o;
 logic [2:0]          monitor_i;
+logic [6:0]          duty_i_o;
+logic [6:0]          duty_q_o;
+logic [6:0]          skew_q_o;
+logic [1:0]          pd_select_o;
+logic                pd_window_o;
+logic                pd_cmp_clk_o;
+logic [6:0]          pd_trim_o;
+logic                pd_cmp_i;
 real                 node;
 real                 reference;
+real                 phase_rise [4];
+real                 phase_fall [4];
+real                 slot_shift [4];
+real                 slot_width [4];
+real                 pd_out;
 
 tura_digital #(.TrimBits (TrimBits)) u_digital (
   .clk_word_i       (cw),
@@ -93,6 +107,35 @@ tura_model_comparator #(.TrimBits (TrimBits)) u_comparator (
   .trim_i  (cmp_trim_o),
   .clk_i   (cmp_clk_o),
   .out_o   (cmp_i)
+);
+
+// Phase buffers, detector and its comparator
+
+tura_model_phases u_phases (
+  .duty_i_i     (duty_i_o),
+  .duty_q_i     (duty_q_o),
+  .skew_q_i     (skew_q_o),
+  .rise_o       (phase_rise),
+  .fall_o       (phase_fall),
+  .slot_shift_o (slot_shift),
+  .slot_width_o (slot_width)
+);
+
+tura_model_phase_detector u_detector (
+  .rise_i   (phase_rise),
+  .fall_i   (phase_fall),
+  .select_i (pd_select_o),
+  .window_i (pd_window_o),
+  .out_o    (pd_out)
+);
+
+tura_model_comparator #(.TrimBits (7), .Prefix ("pd_cmp")) u_pd_comparator (
+  .inp_i   (pd_out),
+  .inn_i   (0.0),
+  .short_i (1'b0),
+  .trim_i  (pd_trim_o),
+  .clk_i   (pd_cmp_clk_o),
+  .out_o   (pd_cmp_i)
 );
 
 tura_model_monitor u_monitor90  (.ck_i (ck90),  .stop_i (stop[0]), .mon_o (monitor_i[0]));

@@ -1,8 +1,10 @@
-// Pre, main and post 4:1 muxes: tap edges of one frame at the characterised slot boundaries.
+// Pre, main and post 4:1 muxes: tap edges of one frame at the characterised slot boundaries, moved
+// by the phase path.
 
 module tura_model_mux
   import tura_model_pkg::*;
 (
+  input  real                  slot_shift_i [4],
   input  logic [BlockBits-1:0] bits_i,
   input  real                  origin_i,
   input  int unsigned          block_i,
@@ -27,7 +29,7 @@ module tura_model_mux
   end
 
   function automatic real slot_start(real origin, int slot);
-    return origin + slot * param("ui") + slot_edge(slot);
+    return origin + slot * param("ui") + slot_edge(slot) + slot_shift_i[slot % 4];
   endfunction
 
   function automatic void add_edge(tap_frame frame, logic [1:0] tap, real when, logic value);

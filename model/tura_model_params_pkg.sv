@@ -1,4 +1,4 @@
-// Reading of the parameter folder shared by the calibration models.
+// Reading of the parameter folder shared by the calibration models, and their seeded draws.
 
 package tura_model_params_pkg;
 
@@ -29,6 +29,18 @@ package tura_model_params_pkg;
     $fclose(fd);
     if (!found) $fatal(1, "%s: params.txt has no %s", model, name);
     return value;
+  endfunction
+
+  // Gaussian draws from a fixed seed (Park-Miller, Box-Muller)
+  function automatic real uniform(inout int state);
+    state = int'((longint'(state) * 48271) % 2147483647);
+    return (real'(state) + 0.5) / 2147483647.0;
+  endfunction
+
+  function automatic real gaussian(inout int state);
+    real first;
+    first = uniform(state);
+    return $sqrt(-2.0 * $ln(first)) * $cos(6.283185307179586 * uniform(state));
   endfunction
 
 endpackage

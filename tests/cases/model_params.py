@@ -2,7 +2,8 @@
 
 Nothing here comes from a transistor run. The leg resistances use the resistor values of
 spice/driver_cell.sp with an assumed switch resistance, the timing figures are round values of
-the size the plan budgets, and the channel is a delay and a chain of first-order poles.
+the size the plan budgets, the channel is a delay and a chain of first-order poles, and the phase
+trims and detector are the formulas of PhaseTrims and round gains.
 
     python tests/cases/model_params.py tests/cases/model_tt    # writes the committed folder
 """
@@ -40,6 +41,38 @@ class Leg:
             cal_half = self.switch * self.calibration_factor + self.series + self.bank(code + 0.5)
             rows.append((code, cal, cal_half, link))
         return rows
+
+
+@dataclass(frozen=True)
+class PhaseTrims:
+    """Each trim moves its own edge by span * x * (1 + bow * x^2), x = (code - 64) / 64, and the
+    other edge of a rise or fall trim by `coupling` times that. The skew trim moves the falling
+    edge by `skew_fall` times the rising one. With the defaults the range is about plus and minus
+    8 ps and the step 0.1 ps at mid code and 0.17 ps at the ends."""
+
+    span: float = 6.4e-12
+    bow: float = 0.25
+    coupling: float = 0.04
+    skew_fall: float = 0.97
+
+    def shift(self, code):
+        x = (code - CODES // 2) / (CODES // 2)
+        return self.span * x * (1 + self.bow * x * x)
+
+    def rows(self):
+        """(code, rise_r, rise_f, fall_r, fall_f, skew_r, skew_f) for every code, in s."""
+        rows = []
+        for code in range(CODES):
+            own = self.shift(code)
+            rows.append((code, own, self.coupling * own, self.coupling * own, own, own,
+                         self.skew_fall * own))
+        return rows
+
+
+def write_phase_trims(path, trims, header):
+    rows = [header] + [" ".join([str(row[0])] + [f"{value:.6e}" for value in row[1:]])
+                       for row in trims.rows()]
+    (Path(path) / "phase_trim.txt").write_text("\n".join(rows) + "\n")
 
 
 @dataclass(frozen=True)
@@ -97,6 +130,10 @@ class Folder:
     rise_skew: float = 1e-12
     latency_word: float = 600e-12
     channel_rsource: float = 50.0
+    pd_gain: float = 4e8
+    pd_offset: float = 0.3e-3
+    pd_cmp_offset: float = 5e-3
+    trims: PhaseTrims = field(default_factory=PhaseTrims)
     pullup: Leg = field(default_factory=lambda: Leg(switch=200.0, base=1150.0, finger=19000.0))
     pulldown: Leg = field(default_factory=lambda: Leg(switch=180.0, base=1800.0, finger=21000.0))
     channel: Channel = field(default_factory=Channel)
@@ -120,6 +157,8 @@ class Folder:
             "delay_main": self.delay_main, "delay_post": self.delay_post,
             "rise_skew": self.rise_skew, "latency_word": self.latency_word,
             "channel_rsource": self.channel_rsource, "channel_dt": self.channel.dt,
+            "pd_gain_i": self.pd_gain, "pd_gain_q": self.pd_gain, "pd_gain_s": self.pd_gain,
+            "pd_offset": self.pd_offset, "pd_cmp_offset": self.pd_cmp_offset,
         }
         for slot, error in enumerate(self.slot_edge):
             values[f"slot_edge_{slot}"] = error
@@ -144,6 +183,7 @@ class Folder:
         time, value = self.channel.step(self.channel_rsource)
         rows = [lines[0]] + [f"{t:.6e} {v:.6e}" for t, v in zip(time, value)]
         (path / "channel_step.txt").write_text("\n".join(rows) + "\n")
+        write_phase_trims(path, self.trims, lines[0])
         return path
 
 

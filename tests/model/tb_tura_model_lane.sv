@@ -57,6 +57,9 @@ module tb_tura_model_lane;
     for (int i = 0; i < 16; i++) data[i] <= next_bit();
   end
 
+  // Ideal phases
+  real no_shift [4] = '{0.0, 0.0, 0.0, 0.0};
+
   tura_model_lane u_lane (
     .clk_half_i   (c1),
     .clk_word_i   (cw),
@@ -64,6 +67,7 @@ module tb_tura_model_lane;
     .mode_i       (mode),
     .zpu_i        (zpu),
     .zpd_i        (zpd),
+    .slot_shift_i (no_shift),
     .rx_word_o    (rx_word),
     .rx_valid_o   (rx_valid),
     .eye_start_i  (eye_start),

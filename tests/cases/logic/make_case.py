@@ -1,9 +1,13 @@
-"""Writes the parameter folder of the logic bench (params.txt, leg_pd.txt, leg_pu.txt).
+"""Writes the parameter folder of the logic bench (params.txt, leg_pd.txt, leg_pu.txt,
+phase_trim.txt).
 
 The legs are computed, not simulated: r = switch + 300 ohm + 1 / (1 / base + code / finger),
 with the switch 15% higher at the calibration point than at the link point and the half finger
 as code + 0.5. The values put the 800 ohm link code near 54 (pull-down) and 47 (pull-up) with
 a step of about 0.7%, close to the tt figures of the driver leg's block bench.
+
+Each phase trim moves its own edge by 0.1 ps a code, linear, and nothing else, so a phase error
+of e ps at mid code is corrected by 10 e codes (the detector gains are 4e8 V/s, with no offset).
 
     python3 tests/cases/logic/make_case.py tests/cases/logic
 """
@@ -28,7 +32,14 @@ PARAMS = {
     "cmp_offset": 0.0,
     "cmp_trim_step": 1e-3,
     "cmp_trim_bits": 7,
+    "pd_gain_i": 4e8,
+    "pd_gain_q": 4e8,
+    "pd_gain_s": 4e8,
+    "pd_offset": 0.0,
+    "pd_cmp_offset": 0.0,
 }
+
+TRIM_STEP = 0.1e-12
 
 
 def leg(switch, base, finger, code, factor):
@@ -46,6 +57,11 @@ def write(folder):
         (folder / name).write_text(header + "\n".join(rows) + "\n")
     lines = [f"{name} {value:g}" for name, value in PARAMS.items()]
     (folder / "params.txt").write_text(header + "\n".join(lines) + "\n")
+    rows = []
+    for code in range(CODES):
+        own = (code - CODES // 2) * TRIM_STEP
+        rows.append(f"{code} {own:.6e} 0 0 {own:.6e} {own:.6e} {own:.6e}")
+    (folder / "phase_trim.txt").write_text(header + "\n".join(rows) + "\n")
 
 
 if __name__ == "__main__":
