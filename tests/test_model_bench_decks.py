@@ -185,6 +185,7 @@ def result_of(rref=816.4):
     time = np.arange(100) * 0.5e-12
     result.channel = (time, 1 - np.exp(-time / 10e-12))
     result.standins = ["a stand-in for the test"]
+    result.phase_trim = charz.standin_trim_table()
     return result
 
 
@@ -199,6 +200,81 @@ def test_folder_is_written_and_read_back(tmp_path):
     assert "# stand-in: a stand-in for the test" in (folder / "params.txt").read_text()
     step = np.loadtxt(folder / "channel_step.txt")
     assert step.shape == (100, 2) and step[1, 0] == pytest.approx(0.5e-12)
+
+
+def test_trim_table_is_written_with_its_stand_in_note(tmp_path):
+    folder = charz.write_folder(tmp_path / "params", result_of(), "tt")
+    lines = (folder / "phase_trim.txt").read_text().splitlines()
+    assert lines[1] == "# stand-in: a stand-in for the test"
+    rows = [line.split() for line in lines if not line.startswith("#")]
+    assert len(rows) == 128 and rows[0][0] == "0" and rows[127][0] == "127"
+    assert float(rows[0][1]) == pytest.approx(-64 * charz.STANDIN_TRIM_STEP)
+    assert float(rows[127][4]) == pytest.approx(63 * charz.STANDIN_TRIM_STEP)
+    assert float(rows[127][2]) == 0
+
+
+def test_folder_without_a_trim_table_is_not_written(tmp_path):
+    result = result_of()
+    result.phase_trim = None
+    with pytest.raises(charz.BenchError, match="0 rows"):
+        charz.write_folder(tmp_path / "params", result, "tt")
+
+
+def table_with(change):
+    rows = [list(row) for row in charz.standin_trim_table()]
+    change(rows)
+    return rows
+
+
+def test_trim_table_known_good():
+    rows = charz.check_trim_table(charz.standin_trim_table())
+    assert rows[64] == (64, 0, 0, 0, 0, 0, 0)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda rows: rows.pop(), "127 rows"),
+    (lambda rows: rows[5].__setitem__(3, "x"), "not a number"),
+    (lambda rows: rows[5].__setitem__(0, 6), "row 5"),
+    (lambda rows: rows[9].pop(), "row 9"),
+    (lambda rows: rows[9].__setitem__(2, float("nan")), "row 9"),
+    (lambda rows: rows[64].__setitem__(1, 0.2e-12), "mid code"),
+    # each trim's own edge turned the other way, one at a time
+    (lambda rows: [row.__setitem__(1, -row[1]) for row in rows], "rise_r"),
+    (lambda rows: [row.__setitem__(4, -row[4]) for row in rows], "fall_f"),
+    (lambda rows: [row.__setitem__(6, -row[6]) for row in rows], "skew_f"),
+])
+def test_trim_table_refuses(change, message):
+    with pytest.raises(charz.BenchError, match=message):
+        charz.check_trim_table(table_with(change))
+
+
+def test_detector_figures():
+    values = {"pd_gain_i": 4e8, "pd_gain_q": 3e8, "pd_gain_s": 5e8, "pd_offset": -1e-3, "pd_cmp_offset": 2e-3}
+    assert charz.check_detector(values) == values
+    assert charz.standin_detector(4e-3) == {"pd_gain_i": 4e8, "pd_gain_q": 4e8, "pd_gain_s": 4e8,
+                                            "pd_offset": 0.0, "pd_cmp_offset": 4e-3}
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("pd_gain_q", None, "no pd_gain_q"),
+    ("pd_gain_s", -4e8, "not positive"),
+    ("pd_offset", float("nan"), "not a number"),
+])
+def test_detector_figures_refused(name, value, message):
+    values = {"pd_gain_i": 4e8, "pd_gain_q": 4e8, "pd_gain_s": 4e8, "pd_offset": 0.0, "pd_cmp_offset": 0.0}
+    if value is None:
+        del values[name]
+    else:
+        values[name] = value
+    with pytest.raises(charz.BenchError, match=message):
+        charz.check_detector(values)
+
+
+def test_phase_module_is_found_only_when_its_file_exists(tmp_path, monkeypatch):
+    assert charz.phase_module("no_such_phase_bench") is None
+    (tmp_path / "phase_bench_for_the_test.py").write_text("def run(corner):\n    return corner\n")
+    monkeypatch.syspath_prepend(str(tmp_path))
+    assert charz.phase_module("phase_bench_for_the_test").run(5) == 5
 
 
 def test_missing_parameter_file_fails(tmp_path):
@@ -238,7 +314,12 @@ zout_pd_ohm = 50.2
 preset_pre = 1
 preset_post = 2
 wake_ns = 26.0
-bringup_ns = 260.0"""
+bringup_ns = 260.0
+duty_i_code = 31
+duty_q_code = 97
+skew_q_code = 32
+pd_trim_code = 60
+phase_cal_failed = 0"""
 
 
 def test_training_figures_are_read(tmp_path, monkeypatch):
@@ -246,10 +327,35 @@ def test_training_figures_are_read(tmp_path, monkeypatch):
     assert figures["zpd_code"] == 54 and figures["zout_pu_ohm"] == pytest.approx(49.9)
 
 
-def test_training_without_a_figure_fails(tmp_path, monkeypatch):
-    folder = fake_model(tmp_path, monkeypatch, TRAINING.replace("wake_ns = 26.0", "wake_ns = x"))
+@pytest.mark.parametrize("line", ["wake_ns = 26.0", "skew_q_code = 32", "phase_cal_failed = 0"])
+def test_training_without_a_figure_fails(tmp_path, monkeypatch, line):
+    folder = fake_model(tmp_path, monkeypatch, TRAINING.replace(line, line.split(" = ")[0] + " = x"))
     with pytest.raises(charz.BenchError):
         model.train(folder)
+
+
+PHASE_CASES = """phase case e1: duty_i 25, duty_q 101, skew_q 24, trim 59, failed 0, slot residuals 0.006 -0.098 -0.054 0.145 ps
+phase case q_plus_6: duty_i 63, duty_q 63, skew_q 126, trim 59, failed 1, slot residuals 6.000 -6.000 6.000 -6.000 ps
+phase_slot_error_ps = 6.000
+phase_cases = 2"""
+
+
+def test_phase_cases_are_read(tmp_path, monkeypatch):
+    lines, worst, count = model.phase_cases(fake_model(tmp_path, monkeypatch, PHASE_CASES))
+    assert count == 2 and worst == pytest.approx(6.0)
+    assert lines[1].startswith("phase case q_plus_6") and "failed 1" in lines[1]
+
+
+@pytest.mark.parametrize("replace", [
+    ("phase_cases = 2", "phase_cases = 3"),
+    ("phase_slot_error_ps = 6.000", "phase_slot_error_ps = high"),
+    ("phase_slot_error_ps = 6.000\n", ""),
+    ("0.145 ps", "0.145"),
+    ("failed 1", "failed yes"),
+])
+def test_garbled_phase_cases_fail(tmp_path, monkeypatch, replace):
+    with pytest.raises(charz.BenchError):
+        model.phase_cases(fake_model(tmp_path, monkeypatch, PHASE_CASES.replace(*replace)))
 
 
 def test_model_that_exits_with_an_error_fails(tmp_path, monkeypatch):

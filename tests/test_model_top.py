@@ -104,3 +104,29 @@ def test_rref_sweep_rounds_to_the_nearest_code(model_binary):
         expected = next(c for c in range(128) if half[c] <= rref)
         near = abs(half[expected] - rref) < 0.005 * rref or abs(half[expected - 1] - rref) < 0.005 * rref
         assert code == expected or (near and abs(code - expected) == 1), (rref, code, expected)
+
+
+def test_phase_cases(model_binary):
+    figures = run(model_binary, TT, "phase_cases")
+    assert last(figures, "phase_cases") == 10
+    assert 0 < last(figures, "phase_slot_error_ps") < 1.0
+    assert last(figures, "failures") == 0
+
+
+def test_lane_eye_sees_the_phases_and_their_correction(model_binary):
+    common = ("+zpu=47", "+zpd=54", "+post=2")
+    ideal = run(model_binary, TT, "lane", "+phases=ideal", *common)
+    e1 = run(model_binary, TT, "lane", *common)
+    corrected = run(model_binary, TT, "lane", "+duty_i=25", "+duty_q=101", "+skew_q=24", *common)
+    assert last(corrected, "duty_q_code") == 101 and last(e1, "duty_q_code") == 64
+    # E1 at mid code narrows the slots to 36 ps, and the codes that the logic finds restore them
+    assert last(e1, "eye_width_ui") < last(ideal, "eye_width_ui") - 0.05
+    assert last(corrected, "eye_width_ui") == pytest.approx(last(ideal, "eye_width_ui"), abs=0.01)
+
+
+def test_training_on_e1_finds_the_phase_codes(model_binary):
+    figures = run(model_binary, TT, "wake")
+    assert last(figures, "phase_cal_failed") == 0
+    assert (last(figures, "duty_i_code"), last(figures, "duty_q_code"), last(figures, "skew_q_code")) == (25, 101, 24)
+    ideal = run(model_binary, TT, "wake", "+phases=ideal")
+    assert all(60 <= last(ideal, name) <= 64 for name in ("duty_i_code", "duty_q_code", "skew_q_code"))

@@ -1,5 +1,7 @@
 """Transistor characterisation at one corner, written out as the model's parameter folder."""
 
+import importlib
+import importlib.util
 import math
 import os
 import re
@@ -53,6 +55,21 @@ EDGE_WINDOW_AFTER = 100e-12
 
 # Stand-ins, each printed as such, for blocks and benches that are not built yet
 STANDIN_LATENCY_WORD = 1.0e-9
+
+# Phase path. trim_table.run(corner) returns the rows of phase_trim.txt and detector_gain.run(corner)
+# the detector's gains and offsets, each from its own decks at the corner. While either module is
+# missing, the bench writes the stand-in below in its place and reports it.
+TRIM_TABLE_MODULE = "trim_table"
+DETECTOR_GAIN_MODULE = "detector_gain"
+PHASE_CODES = 128
+PHASE_COLUMNS = ("rise_r", "rise_f", "fall_r", "fall_f", "skew_r", "skew_f")
+DETECTOR_PARAMS = ("pd_gain_i", "pd_gain_q", "pd_gain_s", "pd_offset", "pd_cmp_offset")
+# Stand-in trims move their own edge by 0.125 ps a code (plus and minus 8 ps) and nothing else, at
+# every corner. The stand-in detector has the I/C of 4e8 V/s that its design aims at, no offset of its
+# own, and the calibration comparator's trip point at this corner, since both comparators are the
+# same design.
+STANDIN_TRIM_STEP = 0.125e-12
+STANDIN_PD_GAIN = 4e8
 
 CORNER_PARAMETERS = ("vdd", "rspread", "cspread", "wire_c", "vt_sigma")
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
@@ -118,6 +135,7 @@ class Result:
     notes: list = field(default_factory=list)
     standins: list = field(default_factory=list)
     channel: tuple = None
+    phase_trim: list = None
 
 
 # decks
@@ -471,6 +489,61 @@ def word_latency(tree_latency_ps, delay_main):
     return tree_latency_ps * 1e-12 + 2 * UI + delay_main
 
 
+def phase_module(name):
+    """A bench module of the phase path from benches/model, or None while it is not there."""
+    if importlib.util.find_spec(name) is None:
+        return None
+    return importlib.import_module(name)
+
+
+def check_trim_table(rows):
+    """The phase_trim.txt rows (code and six shifts in s), checked as the model will read them."""
+    try:
+        rows = [tuple(float(value) for value in row) for row in rows]
+    except (TypeError, ValueError):
+        raise BenchError("the trim table holds a value that is not a number") from None
+    if len(rows) != PHASE_CODES:
+        raise BenchError(f"the trim table has {len(rows)} rows, not {PHASE_CODES}")
+    for code, row in enumerate(rows):
+        if len(row) != 1 + len(PHASE_COLUMNS) or row[0] != code:
+            raise BenchError(f"trim table row {code} is not 'code {' '.join(PHASE_COLUMNS)}'")
+        if not all(math.isfinite(value) and abs(value) < 40e-12 for value in row[1:]):
+            raise BenchError(f"trim table row {code} has a shift that is not a number of ps")
+    if any(abs(value) > 1e-14 for value in rows[PHASE_CODES // 2][1:]):
+        raise BenchError("the trim table does not give its shifts against mid code")
+    for column in ("rise_r", "fall_f", "skew_r", "skew_f"):
+        index = 1 + PHASE_COLUMNS.index(column)
+        if any(later[index] <= earlier[index] for earlier, later in zip(rows, rows[1:])):
+            raise BenchError(f"the trim table's {column} does not rise with the code")
+    return rows
+
+
+def standin_trim_table():
+    rows = []
+    for code in range(PHASE_CODES):
+        own = (code - PHASE_CODES // 2) * STANDIN_TRIM_STEP
+        rows.append((code, own, 0.0, 0.0, own, own, own))
+    return rows
+
+
+def check_detector(values):
+    """pd_gain_i, pd_gain_q, pd_gain_s (V/s), pd_offset and pd_cmp_offset (V)."""
+    missing = [name for name in DETECTOR_PARAMS if name not in values]
+    if missing:
+        raise BenchError(f"the detector gives no {', '.join(missing)}")
+    found = {name: float(values[name]) for name in DETECTOR_PARAMS}
+    if not all(math.isfinite(value) for value in found.values()):
+        raise BenchError("a detector figure is not a number")
+    if not all(found[name] > 0 for name in DETECTOR_PARAMS[:3]):
+        raise BenchError("a detector gain is not positive, so its decisions would turn over")
+    return found
+
+
+def standin_detector(cmp_offset):
+    return {"pd_gain_i": STANDIN_PD_GAIN, "pd_gain_q": STANDIN_PD_GAIN, "pd_gain_s": STANDIN_PD_GAIN,
+            "pd_offset": 0.0, "pd_cmp_offset": cmp_offset}
+
+
 def rspread_points(corner):
     """The corner's own rspread first, then each end of the range that differs from it."""
     points = [corner.rspread]
@@ -502,6 +575,10 @@ def _characterise(corner, rows, pool):
     # gathered below in a fixed order, so the printout does not depend on the worker count.
     tree_run = (pool.submit(run_block_deck, corner, LATCH_TREE_DECK, LATCH_TREE_FIGURES, "latch_tree")
                 if rows else None)
+    trim_table = phase_module(TRIM_TABLE_MODULE)
+    detector_gain = phase_module(DETECTOR_GAIN_MODULE)
+    trim_run = pool.submit(trim_table.run, corner) if trim_table else None
+    detector_run = pool.submit(detector_gain.run, corner) if detector_gain else None
     comparator_run = pool.submit(run_block_deck, corner, COMPARATOR_DECK, COMPARATOR_FIGURES, "comparator")
     taps_run = pool.submit(run_block_deck, corner, TAPS_DECK, TAPS_FIGURES, "taps")
     leg_runs = {rspread: pool.submit(sweep_legs, corner, rspread, rspread == corner.rspread)
@@ -600,6 +677,22 @@ def _characterise(corner, rows, pool):
     figures["cmp_trim_range_mv"] = comparator["cmp_trim_range_mv"]
     figures["cmp_trim_step_mv"] = params["cmp_trim_step"] * 1e3
     figures["model_cmp_offset_mv"] = params["cmp_offset"] * 1e3
+
+    # phase trims and detector
+    if trim_run:
+        result.phase_trim = check_trim_table(trim_run.result())
+    else:
+        result.phase_trim = standin_trim_table()
+        result.standins.append(f"phase_trim.txt is a linear table of {STANDIN_TRIM_STEP * 1e12:g} ps a "
+                               "code on the edge each trim is named for, because benches/model/"
+                               f"{TRIM_TABLE_MODULE}.py is not built")
+    if detector_run:
+        params.update(check_detector(detector_run.result()))
+    else:
+        params.update(standin_detector(params["cmp_offset"]))
+        result.standins.append(f"pd_gain_i, pd_gain_q and pd_gain_s are {STANDIN_PD_GAIN:g} V/s, pd_offset "
+                               "is 0 and pd_cmp_offset is the calibration comparator's cmp_offset, "
+                               f"because benches/model/{DETECTOR_GAIN_MODULE}.py is not built")
     params.update(vdd=corner.vdd, ui=UI)
     return result
 
@@ -607,7 +700,7 @@ def _characterise(corner, rows, pool):
 PARAM_ORDER = ["vdd", "ui", "rref", "cmp_offset", "cmp_trim_step", "cmp_trim_bits", "cell_cap",
                "edge_time", "delay_pre", "delay_main", "delay_post", "slot_edge_0", "slot_edge_1",
                "slot_edge_2", "slot_edge_3", "rise_skew", "latency_word", "channel_rsource",
-               "channel_dt"]
+               "channel_dt", "pd_gain_i", "pd_gain_q", "pd_gain_s", "pd_offset", "pd_cmp_offset"]
 
 
 def write_folder(folder, result, corner_name):
@@ -631,6 +724,10 @@ def write_folder(folder, result, corner_name):
     time, far = result.channel
     (folder / "channel_step.txt").write_text(
         "\n".join(f"{t:.6e} {v:.8e}" for t, v in zip(time, far)) + "\n")
+    trims = check_trim_table(result.phase_trim if result.phase_trim is not None else [])
+    rows = [lines[0]] + [f"# stand-in: {text}" for text in result.standins]
+    rows += [f"{int(row[0])} " + " ".join(f"{value:.6e}" for value in row[1:]) for row in trims]
+    (folder / "phase_trim.txt").write_text("\n".join(rows) + "\n")
     return folder
 
 

@@ -2,6 +2,7 @@
 """Model bench: characterise the blocks at the corner, then run the logic on the model."""
 
 import math
+import re
 import resource
 import subprocess
 import sys
@@ -18,6 +19,9 @@ MODEL_BINARY = charz.ROOT / "build/model/tb_tura_model"
 # Rref sweep at the extreme corners, over one pull-down code step either side of the bench's Rref
 SWEEP_CORNERS = ("ss", "ff")
 SWEEP_POINTS = 33
+
+PHASE_CASE_LINE = re.compile(r"^phase case (\w+): duty_i (\d+), duty_q (\d+), skew_q (\d+), trim (\d+), "
+                             r"failed ([01]), slot residuals( -?\d+\.\d+){4} ps$")
 
 
 def fail(message):
@@ -50,7 +54,8 @@ def train(folder):
     """Cold bring-up, training and wake on the model: codes, preset, impedances and times."""
     figures = charz.figures_of(run_model(folder, ["+mode=wake"], "model_train"))
     need(figures, ["cal_failed", "zpu_code", "zpd_code", "trim_code", "zout_pu_ohm", "zout_pd_ohm",
-                   "preset_pre", "preset_post", "wake_ns", "bringup_ns"], "the model's training")
+                   "preset_pre", "preset_post", "wake_ns", "bringup_ns", "duty_i_code", "duty_q_code",
+                   "skew_q_code", "pd_trim_code", "phase_cal_failed"], "the model's training")
     return figures
 
 
@@ -72,6 +77,21 @@ def sweep_rref(folder):
         raise charz.BenchError(f"the Rref sweep printed {[len(column) for column in columns]} values, "
                                f"not {SWEEP_POINTS} of each")
     return list(zip(*columns))
+
+
+def phase_cases(folder):
+    """The logic's phase calibration on the model over its cases: (case lines, worst slot error in
+    ps, case count). Every case line must read in full, and there must be one for each case."""
+    text = run_model(folder, ["+mode=phase_cases"], "model_phase_cases")
+    lines = [line for line in text.splitlines() if line.startswith("phase case ")]
+    garbled = [line for line in lines if not PHASE_CASE_LINE.match(line)]
+    if garbled:
+        raise charz.BenchError(f"the phase cases printed an unreadable line: {garbled[0]!r}")
+    figures = charz.figures_of(text)
+    worst, count = need(figures, ["phase_slot_error_ps", "phase_cases"], "the model's phase cases")
+    if count != len(lines) or count < 1:
+        raise charz.BenchError(f"the phase cases counted {count:g} cases and printed {len(lines)}")
+    return lines, worst, int(count)
 
 
 def model_step(corner, rows=True):
@@ -108,6 +128,11 @@ def print_training(training):
     print(f"zout_pd_ohm = {training['zout_pd_ohm']:.3f}")
     print(f"zout_ohm = {training['zout_pu_ohm']:.3f}")
     print(f"zout_ohm = {training['zout_pd_ohm']:.3f}")
+    print(f"duty_i_code = {int(training['duty_i_code'])}")
+    print(f"duty_q_code = {int(training['duty_q_code'])}")
+    print(f"skew_q_code = {int(training['skew_q_code'])}")
+    print(f"pd_trim_code = {int(training['pd_trim_code'])}")
+    print(f"phase_cal_failed = {int(training['phase_cal_failed'])}")
     print(f"wake_ns = {training['wake_ns']:.2f}")
     print(f"bringup_ns = {training['bringup_ns']:.2f}")
 
@@ -121,7 +146,14 @@ def main():
         folder = charz.write_folder(corner.folder / "params", result, corner.name)
         print(f"Parameter folder: {folder}")
         training = train(folder)
+        print("Bench phases at E1 (d_I +4 ps, d_Q -4 ps, q +4 ps).")
         print_training(training)
+        lines, worst, count = phase_cases(folder)
+        print("Phase calibration of the logic on the model, one case a line (model):")
+        for line in lines:
+            print(f"note: {line}")
+        print(f"phase_slot_error_ps = {worst:.3f}")
+        print(f"phase_cases = {count}")
         if corner.name in SWEEP_CORNERS:
             print("Rref swept over one pull-down code step each side, a cold calibration at each (model):")
             for rref, zout_pu, zout_pd, failed in sweep_rref(folder):
