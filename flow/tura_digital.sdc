@@ -59,6 +59,22 @@ set_output_delay {*}$word_clock -min 0 [get_ports cmp_clk_o]
 set_input_delay {*}$word_clock -max 640 [get_ports cmp_i]
 set_input_delay {*}$word_clock -min 0 [get_ports cmp_i]
 
+# Phase calibration
+# The trial codes, the select and the window change together on the word clock edge that opens a
+# window, and the detector takes the window on a k0 rising edge after that, so they must reach the
+# pins early in the window: within 256 ps of the edge. The detector comparator's clock comes from a
+# negedge flop. It must rise within 192 ps of the falling edge of the word clock, and it falls at
+# the next rising edge, where the decision is read. The decision therefore counts from the falling
+# edge: 192 ps for the clock, 60 ps for the comparator and 68 ps for the pins and wires. It must
+# hold past the rising edge that reads it, as cmp_i does.
+set phase_ports [get_ports {duty_i_o[*] duty_q_o[*] skew_q_o[*] pd_trim_o[*] pd_select_o[*] pd_window_o}]
+set_output_delay {*}$word_clock -max 1024 $phase_ports
+set_output_delay {*}$word_clock -min 0 $phase_ports
+set_output_delay {*}$word_clock -max 448 [get_ports pd_cmp_clk_o]
+set_output_delay {*}$word_clock -min 0 [get_ports pd_cmp_clk_o]
+set_input_delay {*}$word_clock -clock_fall -max 320 [get_ports pd_cmp_i]
+set_input_delay {*}$word_clock -min 0 -add_delay [get_ports pd_cmp_i]
+
 # Static levels into the driver cells
 # Cell modes and driver codes are levels. The codes change only with every cell off and the cells
 # drive no sooner than two word clocks later, which the logic bench checks, so the paths are false.

@@ -77,6 +77,7 @@ module tura_sequencer import tura_pkg::*; #(
   phase_codes_t          found_phase_q;
   phase_codes_t          found_phase;
   phase_codes_t          phase_applied_q;
+  logic                  phase_pins_q;
   logic [7:0]            wake_timer_q;
   logic                  wake_watch_q;
   logic [SettleBits-1:0] settle_q;
@@ -98,6 +99,7 @@ module tura_sequencer import tura_pkg::*; #(
   always_ff @(posedge clk_i) begin
     if (rst_i) begin
       state_o         <= StateReset;
+      phase_pins_q    <= 1'b0;
       pending_q       <= 1'b0;
       cal_timer_q     <= '0;
       phase_timer_q   <= '0;
@@ -159,6 +161,7 @@ module tura_sequencer import tura_pkg::*; #(
               phase_failed_o  <= 1'b0;
               phase_timeout_o <= 1'b0;
               phase_start_o   <= 1'b1;
+              phase_pins_q    <= 1'b1;
               state_o         <= StatePhaseCal;
             end
           end
@@ -170,6 +173,7 @@ module tura_sequencer import tura_pkg::*; #(
             if (phase_expired || phase_fail_i) phase_failed_o <= 1'b1;
             phase_timeout_o <= phase_expired;
             phase_abort_o   <= phase_expired;
+            phase_pins_q    <= 1'b0;
             zcal_start_o    <= 1'b1;
             zcal_search_o   <= SearchOffset;
             state_o         <= StateCalOffset;
@@ -236,6 +240,7 @@ module tura_sequencer import tura_pkg::*; #(
       if (!enable_i && state_o != StateReset) begin
         zcal_abort_o  <= cal_state;
         phase_abort_o <= state_o == StatePhaseCal;
+        phase_pins_q  <= 1'b0;
         state_o       <= StateReset;
       end
     end
@@ -317,7 +322,8 @@ module tura_sequencer import tura_pkg::*; #(
     end
   end
 
-  // The phase buffers and the detector trim take the trial codes during the phase calibration
-  assign phase_codes_o = state_o == StatePhaseCal ? phase_work_i : phase_applied_q;
+  // The phase buffers and the detector trim take the trial codes during the phase calibration.
+  // phase_pins_q is high exactly in that state; a flop of its own spares the pins the state decode.
+  assign phase_codes_o = phase_pins_q ? phase_work_i : phase_applied_q;
 
 endmodule
