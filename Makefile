@@ -124,7 +124,7 @@ params: check-corner venv cosim $(MODEL_BIN)
 	rm -rf build/params/$(CORNER)
 	mkdir -p build/params
 	cp -r build/signoff/tura.sim.model/spec/model/$(CORNER)/params build/params/$(CORNER)
-	@grep -E '^(zpu_code|zpd_code|preset_pre_cells|preset_post_cells|zout_ohm|trim_spare_codes|trim_step_pct|timing_margin_ps|wake_ns|bringup_ns|cpu_s) =' \
+	@grep -E '^(stand-in: .*|zpu_code|zpd_code|preset_pre_cells|preset_post_cells|zout_ohm|trim_spare_codes|trim_step_pct|timing_margin_ps|duty_i_code|duty_q_code|skew_q_code|phase_cal_failed|phase_slot_error_ps|phase_cases|wake_ns|bringup_ns|cpu_s)( =|$$)' \
 	  build/signoff/tura.sim.model/spec/model/$(CORNER)/command.log
 
 # Driver on transistors at one corner, with the codes that the logic finds on the model

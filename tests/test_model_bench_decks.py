@@ -322,6 +322,21 @@ pd_trim_code = 60
 phase_cal_failed = 0"""
 
 
+def test_eye_runs_ideal_phases_unless_given_codes(tmp_path, monkeypatch):
+    binary = tmp_path / "fake_model"
+    binary.write_text('#!/bin/sh\necho "$@" > "$(dirname "$0")/arguments"\n'
+                      'echo eye_height_mv = 200\necho eye_width_ui = 0.9\n')
+    binary.chmod(binary.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setattr(model, "MODEL_BINARY", binary)
+    (tmp_path / "params").mkdir()
+    model.eye(tmp_path / "params", 47, 54, 0, 4, 508)
+    assert "+phases=ideal" in (tmp_path / "arguments").read_text().split()
+    model.eye(tmp_path / "params", 47, 54, 0, 4, 508, phases=(31, 97, 30))
+    arguments = (tmp_path / "arguments").read_text().split()
+    assert "+phases=ideal" not in arguments
+    assert ["+duty_i=31", "+duty_q=97", "+skew_q=30"] == [word for word in arguments if "duty" in word or "skew" in word]
+
+
 def test_training_figures_are_read(tmp_path, monkeypatch):
     figures = model.train(fake_model(tmp_path, monkeypatch, TRAINING))
     assert figures["zpd_code"] == 54 and figures["zout_pu_ohm"] == pytest.approx(49.9)

@@ -59,11 +59,17 @@ def train(folder):
     return figures
 
 
-def eye(folder, zpu, zpd, pre, post, bits):
-    """The model's far-end PRBS7 eye on given codes and preset."""
-    figures = charz.figures_of(run_model(folder, ["+mode=lane", f"+zpu={zpu}", f"+zpd={zpd}",
-                                                  f"+pre={pre}", f"+post={post}", f"+lane_bits={bits}"],
-                                         "model_eye"))
+def eye(folder, zpu, zpd, pre, post, bits, phases=None):
+    """The model's far-end PRBS7 eye on given codes and preset. `phases` is (duty_i, duty_q, skew_q)
+    for bench phases at E1 on those codes; without it the bench phases are ideal, as the transistor
+    lane's are until it runs E1."""
+    arguments = ["+mode=lane", f"+zpu={zpu}", f"+zpd={zpd}", f"+pre={pre}", f"+post={post}",
+                 f"+lane_bits={bits}"]
+    if phases is None:
+        arguments.append("+phases=ideal")
+    else:
+        arguments += [f"+{name}={code}" for name, code in zip(("duty_i", "duty_q", "skew_q"), phases)]
+    figures = charz.figures_of(run_model(folder, arguments, "model_eye"))
     need(figures, ["eye_height_mv", "eye_width_ui"], "the model's eye run")
     return figures
 

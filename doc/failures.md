@@ -69,6 +69,32 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   comparator's input noise is a few tenths of a step (7 and 8 of 8 runs at
   0.4 mV rms in the logic bench). With no noise the count ties and the lower
   code is kept, a residual of up to one step (1 mV) below the threshold.
+- **The phase decision missed its half word clock.** The first phase search
+  formed its next codes from `pd_cmp_i` through the vote counts, the compare
+  and the code decoder, 458 ps in the constraints bench's RVT synthesis
+  against the 240 ps left after the decision's input delay (-228 ps, no
+  placement or repair). Fix: the search forms its next state for both
+  decisions ahead and the decision only selects between them, and the
+  comparator clock's budget after the falling edge went from 256 to 192 ps,
+  which leaves the logic 320 ps. An SLVT synthesis of the same kind then gave
+  +70 ps.
+- **Phase code pins behind the state decode.** The pins chose between the
+  trial and the stored codes on a compare of the state, whose one inverter
+  drove 28 muxes: 307 ps against the 256 ps budget (RVT, -51 ps). Fix: a flop
+  of its own, high exactly in the phase calibration state.
+- **A half word clock for reset.** The negedge flop of the comparator clock
+  took the synchronous reset, which leaves `rst_i` half a word clock from its
+  256 ps input delay (-602 ps unbuffered at SLVT). Fix: the flop has no
+  reset; it follows the decide flag, which reset clears, from the first
+  falling edge on.
+- **The detector stayed on the skew measure.** After the last search the
+  select stayed at 2, found by the ngspice test of the phasecal top. Fix: the
+  select returns to 3 (rest) when the phase calibration ends, and the unit
+  test checks it.
+- **Icarus refused a variable index into a struct member** ("Array/part index
+  expressions must be constant here"), in the phase searches' state. Fix: the
+  codes are copied into a local array, and a case writes the one being
+  searched.
 
 ## Clock path, latch tree and retiming
 
@@ -355,6 +381,15 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   before the first sample not yet handed on, and the causality check counted
   the zero first point of the response as a contribution. Fix: the check and
   the sum start at the first non-zero point.
+- **The first phase case ran on E1.** The phase model reads its plusargs at
+  time 0, after the model testbench had already set the first case's errors,
+  so the +6 ps I duty case gave E1's codes. Fix: each case sets its errors
+  after the logic's reset.
+- **Every row of the trim table read as garbled.** Verilator's `$sscanf`
+  returns -1, not the count so far, when a trailing `%s` meets the end of the
+  line, so the check for an eighth field refused good rows. Fix: the seven
+  numbers are read alone, and a second read with `%s` counts only when it
+  returns 8.
 
 ## Replica leg
 

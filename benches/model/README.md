@@ -26,11 +26,24 @@ latch-tree deck), so its `latency_word` is a stand-in.
 | Taps | `benches/blocks/taps.sp` | The tap bench's own deck. | `delay_pre`, `delay_main`, `delay_post`, `slot_edge_k`, `rise_skew` |
 | Retiming | `benches/blocks/latch_tree.sp` | The latch-tree bench's own deck. | `timing_margin_ps`, `latency_word` |
 | Comparator | `benches/blocks/comparator_strongarm.sp` | The comparator bench's own deck, no mismatch. | `cmp_trim_step`, `cmp_trim_bits`, `cmp_offset` |
+| Phase trims | `trim_table.run(corner)` in `trim_table.py` | The rows of `phase_trim.txt`, from its own decks. | `phase_trim.txt` |
+| Phase detector | `detector_gain.run(corner)` in `detector_gain.py` | The detector's gains and offsets, from its own decks. | `pd_gain_i`, `pd_gain_q`, `pd_gain_s`, `pd_offset`, `pd_cmp_offset` |
 
 A block bench deck that is missing, or that does not print every figure we
-read as a number, stops the bench. The only stand-in left is the lane's
-`latency_word`, because the lane leaves out the latch-tree deck; it is printed
-in the lane's output and written as a comment at the top of `params.txt`.
+read as a number, stops the bench. The trim table and the detector's figures
+are checked before they are written (128 rows in code order, shifts against mid
+code that rise with the code on each trim's own edge, positive gains), and a
+table or figure that fails stops the bench too.
+
+Three stand-ins are left, each printed as a `stand-in:` line and written as a
+comment at the top of `params.txt` and `phase_trim.txt`. While `trim_table.py`
+is not in `benches/model`, `phase_trim.txt` is linear at 0.125 ps a code on
+the edge each trim is named for and zero on the other edge, at every corner.
+While `detector_gain.py` is not there, the gains are 4e8 V/s, the I/C that the
+detector is designed to, `pd_offset` is 0, and `pd_cmp_offset` is the
+calibration comparator's `cmp_offset` at the corner, since both comparators are
+the same design. The lane's `latency_word` is a stand-in because the lane
+leaves out the latch-tree deck.
 
 The decks run side by side, each in its own folder and ngspice process,
 `TURA_WORKERS` at a time (4 unless it is set). The decks that need no other
@@ -90,9 +103,14 @@ that row then fails as unmeasured.
 
 | Mode | Used by | Prints |
 |---|---|---|
-| `+mode=wake` | both benches | cold bring-up, preset training and wake: codes, trim, preset, `zout_pu_ohm`, `zout_pd_ohm`, `bringup_ns`, `wake_ns` |
+| `+mode=wake` | both benches | cold bring-up on E1, preset training and wake: codes, trim, phase codes and flag, preset, `zout_pu_ohm`, `zout_pd_ohm`, `bringup_ns`, `wake_ns` |
+| `+mode=phase_cases` | model bench | the phase calibration over ten cases, each case's line, `phase_slot_error_ps` and `phase_cases` |
 | `+mode=rref_sweep` | model bench at ss and ff | a cold calibration at each of 33 Rref values over one pull-down code step either side |
 | `+mode=lane` | lane bench | the far-end eye on given codes and preset, over 1016 bits |
 
 The model bench prints both impedances of the trained calibration and of
 every sweep point under `zout_ohm`, so row `zout_model` judges each of them.
+It prints each phase case as a `note:` line, and `phase_slot_error_ps` and
+`phase_cases` for rows `phase_residual_model` and `phase_cases`. A case whose
+search failed stays in the count, and its uncorrected slots enter the worst
+error.
