@@ -109,29 +109,33 @@ groups, and so do two corners that read different handoff margins.
 
 ## Results
 
-The run of `make flow` on commit ab2cd27 gave these figures, all from the
-extracted layout. The handoff margins also rest on the schematic 16:8 setup
-and hold in the SDC.
+The run of `make flow` on commit a2e473b, with the phase calibration in the
+logic, gave these figures, all from the extracted layout. The handoff margins
+also rest on the schematic 16:8 setup and hold in the SDC.
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
-| Worst setup slack | 59.5 ps | 168.5 ps | `flow_setup`: 59.5 ps, met |
-| Worst hold slack | 18.9 ps | 7.6 ps | `flow_hold`: 7.6 ps, met |
+| Worst setup slack | 21.1 ps | 130.1 ps | `flow_setup`: 21.1 ps, met |
+| Worst hold slack | 24.5 ps | 11.4 ps | `flow_hold`: 11.4 ps, met |
 | Derate, late and early | 5.00%, 5.00% | 5.00%, 5.00% | `flow_derate`: 5.00%, met |
-| `data_o` setup slack | 116.3 ps | 168.5 ps | |
-| `data_o` hold slack | 435.9 ps | 389.4 ps | |
-| Handoff setup margin | 126.3 ps | 178.5 ps | `handoff_setup`: 126.3 ps, met (at least 10 ps) |
-| Handoff hold margin | 445.9 ps | 399.4 ps | `handoff_hold`: 399.4 ps, met (at least 10 ps) |
+| `data_o` setup slack | 115.8 ps | 168.4 ps | |
+| `data_o` hold slack | 436.3 ps | 389.5 ps | |
+| Handoff setup margin | 125.8 ps | 178.4 ps | `handoff_setup`: 125.8 ps, met (at least 10 ps) |
+| Handoff hold margin | 446.3 ps | 399.5 ps | `handoff_hold`: 399.5 ps, met (at least 10 ps) |
 | Route violations | | | `flow_route`: 0, met |
-| Core area | | | `logic_area`: 1039 um2 |
+| Core area | | | `logic_area`: 1354 um2 |
 
-At the slow corner the worst setup path is the checker's error count, from
-`rx_word_i` through the count of differing bits into the 16-bit counter. At
-the fast corner it is the handoff. The worst hold path at both corners runs
-from `word_i` into the generator's word register. At the slow corner `data_o`
-leaves 132.9 ps after the rising edge of `c1` (48.8 ps of clock tree, 63.2 ps
-from the register's clock to its output and 20.9 ps of output buffer and
-wire), against the 249.2 ps that the 16:8 setup and the margin leave.
+At the slow corner the worst setup path is the phase detector's decision, from
+`pd_cmp_i` into the phase searches' next state, which has the 320 ps after the
+falling edge of `cw` that the SDC leaves it. At the fast corner it is a phase
+code output (`skew_q_o[5]`) from the flop that selects the trial codes. The
+worst hold path at both corners runs from `word_i` into the generator's word
+register. At the slow corner `data_o` leaves 133.4 ps after the rising edge of
+`c1` (49.1 ps of clock tree, 63.2 ps from the register's clock to its output
+and 21.1 ps of output buffer and wire), against the 249.2 ps that the 16:8
+setup and the margin leave. The run before the phase calibration (commit
+ab2cd27) gave 59.5 and 168.5 ps of setup slack, 18.9 and 7.6 ps of hold slack
+and a core area of 1039 um2.
 
 ## Run time
 
@@ -160,8 +164,9 @@ The run on commit ab2cd27, at a load average of about 8, took 899 s of wall
 time and 1775 CPU-s, of which detailed routing took 433 s and 1103 CPU-s. The
 wall time of one setting varies by about 15% with the load. With the same
 routing input, detailed routing took 298 s in one run and 345 s in another.
-Design failures (section Logic flow) lists every setting tried. `make
-constraints` takes about 14 CPU-s.
+Design failures (section Logic flow) lists every setting tried. The run on
+commit a2e473b, with the phase calibration, took 760 s of wall time and
+1526 CPU-s. `make constraints` takes about 14 CPU-s.
 
 ## Constraints
 
@@ -180,6 +185,9 @@ latency of its own.
 | `rep_pd_code_o`, `rep_pd_half_o`, `rep_pdc_code_o`, `rep_pu_code_o`, `rep_pu_half_o`, `cal_short_o`, `cal_pullup_o`, `cmp_trim_o` | output delay on `cw`, 90 ps (the replica's settling) and 0 |
 | `cmp_clk_o` | output delay on `cw`, 256 ps and 0 |
 | `cmp_i` | input delay on `cw`, 640 ps (half a word clock for the comparator) and 0 |
+| `duty_i_o`, `duty_q_o`, `skew_q_o`, `pd_trim_o`, `pd_select_o`, `pd_window_o` | output delay on `cw`, 1024 ps and 0, so they reach the pins within 256 ps of the edge that opens a window |
+| `pd_cmp_clk_o` | output delay on `cw`, 448 ps and 0, so the rise from the negedge flop reaches the pin within 192 ps of the falling edge |
+| `pd_cmp_i` | input delay on the falling edge of `cw`, 320 ps (192 ps for the clock, 60 ps for the comparator and 68 ps for the pins), and 0 on the rising edge for the hold |
 | `mode_o`, `zpu_o`, `zpd_o` | false path: levels that change only with every cell off, two word clocks before the cells drive |
 | `monitor_i` | false path: asynchronous, into two-flop synchronisers |
 
