@@ -28,14 +28,16 @@ def linear():
 
 
 def test_schedule_reads_each_edge_after_its_code_and_before_the_next():
+    # an edge is read only if its bench phase moves at most a quarter period before the code changes,
+    # ahead of the trim stages, and an eighth of a period or more before the next change
     for piece in sweep.SWEEPS:
         for index in range(len(piece.codes)):
             change = piece.switch_time(index)
             rise = sweep.rise_time(piece.line, piece.rise_period(index))
             fall = sweep.rise_time(piece.line, piece.fall_period(index)) + sweep.HIGH
-            assert change < rise and change < fall
+            assert change < rise + sweep.PERIOD / 8 and change < fall
             if index + 1 < len(piece.codes):
-                assert max(rise, fall) < piece.switch_time(index + 1)
+                assert max(rise, fall) + sweep.PERIOD / 8 < piece.switch_time(index + 1)
 
 
 def test_every_code_of_every_trim_is_swept():

@@ -67,12 +67,12 @@ def waves(shifts=None, loads=(1.0, 1.0, 1.0, 1.0), stop=None, spacing=0.5e-12):
         sources.append(ramp(time, source_events))
         phases.append(ramp(time, phase_events))
 
-        # the source charges its line's input during each rising edge
+        # the source charges its line's input in a triangle of current centred on each rising edge
         current = np.zeros_like(time)
         for period in range(periods):
             rise = sweep.rise_time(line, period)
-            inside = (time >= rise - EDGE / 2) & (time < rise + EDGE / 2)
-            current[inside] = -CHARGE * loads[line] / EDGE
+            shape = np.clip(1 - np.abs(time - rise) / (EDGE / 2), 0, None)
+            current -= 2 * CHARGE * loads[line] / EDGE * shape
         currents.append(current)
     return time, np.array(sources), np.array(phases), np.array(currents)
 

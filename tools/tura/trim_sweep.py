@@ -1,8 +1,7 @@
 """Code schedule of the phase trim bench and the figures read from its phase nets.
 
 The deck holds the code sources that `python -m tura.trim_sweep` prints, and the measurement reads the
-same schedule from here. Each phase line sweeps one trim while its other two codes stay at mid code:
-k0 the rise code, k90 the fall code, k180 the skew code, and k270 holds every code at mid all along.
+same schedule from here. Each phase line sweeps one trim while its other two codes stay at mid code.
 """
 
 import argparse
@@ -25,9 +24,10 @@ CODES = 128
 MID = 64
 BITS = 7
 CODE_EDGE = 10e-12
-WARM = 3
-# the warm-up period whose edges give the mid-code delays and the load of each line
-LOAD_PERIOD = WARM - 1
+WARM = 8
+# the warm-up period whose edges give the mid-code delays and the load of each line; the period after
+# it already carries the first code change of the skew lines
+LOAD_PERIOD = WARM - 2
 WAVES = "phase_trim_waves.txt"
 VECTORS = 3 * len(LINES)
 
@@ -58,12 +58,13 @@ class Sweep:
 
 
 # The rise code drives stage one, which is high and settled before its bench phase rises, and the fall
-# code stage two, which is high and settled before the phase falls, so each holds one period. The skew
-# code drives stages three and four, which never settle together, so it holds two periods and its
-# codes are split over k180 and k270 with 63 and 64 on both.
-SWEEPS = (Sweep("rise", 0, range(CODES), 1, -40e-12, 0),
-          Sweep("fall", 1, range(CODES), 1, HIGH - 20e-12, 1),
-          Sweep("skew", 2, range(MID + 1), 2, -40e-12, 1),
+# code stage two, which is low and settled just after the phase rises, so each holds one period. The
+# skew code drives stages three and four, which never settle together, so it holds two periods and its
+# codes are split over k0 and k270 with 63 and 64 on both. k0 also clocks the divider, whose input
+# alternates its load from one period to the next, so k0 must read every code in the same state.
+SWEEPS = (Sweep("rise", 1, range(CODES), 1, -40e-12, 0),
+          Sweep("fall", 2, range(CODES), 1, 15e-12, 0),
+          Sweep("skew", 0, range(MID + 1), 2, -40e-12, 1),
           Sweep("skew", 3, range(MID - 1, CODES), 2, -40e-12, 1))
 
 

@@ -921,3 +921,60 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   from 53.2 to 55.1 mV at ff_hot, within the budget, and the latch tree's
   smallest margin went from 12.32 to 11.94 ps at ss and from 30.11 to
   29.80 ps at tt (blk_latch_tree, schematic).
+
+## Phase trims
+
+Figures marked "single line" come from scratch decks of one phase line (four
+trim stages and the clock buffer on 12 fF, driven by a bench phase behind
+50 ohm), one short transient a code. The others come from the blk_phase_trim
+deck. All are schematic.
+
+- **Slow nodes did not settle at ss.** The first cut was four inverting stages,
+  each a 6-fin NMOS against a 24-fin PMOS with a bank of 0.1 fF units behind
+  one-fin PMOS switches. At ff the rise code gave -9.9 ps at code 0 and
+  +13.1 ps at code 127 with 60 ps of insertion. With 4-fin NMOS and 0.02 fF
+  units the line dropped edges at ss, because the slow nodes had not reached
+  the rail when the next phase edge came. The 127 switch fins on each node
+  (about 5 fF of junction) made every slow node as slow as its range again.
+  Fix: wider inverters and a bank with a larger share of switched charge.
+- **Bit 6 worth about 37 units.** With one-fin select drivers, the select line
+  of the 64-fin switch followed out through the switch's gate (a time constant
+  of about 35 ps), and bit 6 added 5.0 ps against 8.6 ps for bits 0 to 5 at ff
+  (single line). With ideal select lines the same cell gave -8.5 and +9.2 ps.
+  Fix: one driver fin for every four switch fins, which gave -8.4 and +9.1 ps.
+- **Capacitors switched at their ground end.** NMOS switches between each
+  capacitor and ground, gated straight from the code pins, put the whole bank
+  on both edges. At ff a rise trim of -3.5 to +3.1 ps moved the falling edge
+  by -1.5 to +1.4 ps, and at ss the line stopped at code 127 (single line).
+  Dropped.
+- **Trim stages sharing a node.** The rise and skew stages in parallel on one
+  node, and the fall and skew stages on the next, cut the insertion to 43 ps at
+  ff and 72 ps at ss. At ss the skew code then squeezed the falling edge above
+  mid code (+4.5 ps from 64 to 127 against -10.8 ps from 64 to 0), because the
+  second node followed the slow first node and never reached the rail before
+  the next edge (single line). Fix: four stages in series, each with one bank.
+- **Edge select through a NAND.** A stage that delays a copy of its input and
+  takes the NAND of both moved the other edge by 0.02 ps only, but the extra
+  inverter and NAND brought the insertion to 74 ps at ff and 136 ps at ss, and
+  the line failed at high codes at ss (single line). Dropped.
+- **Cross-edge shift with three PMOS fins to each NMOS fin.** With 8 and 24
+  fins the rise trim of -10.4 to +11.3 ps moved the falling edge by -4.5 to
+  +4.5 ps at ss (single line). Fix: 10 and 64 fins gave -9.2 to +9.7 ps and
+  -1.9 to +1.8 ps.
+- **Steps back at every carry.** The first bench run at tt (5 ps time step)
+  counted 105 backward steps and a largest step of 0.88 ps. The code went
+  back at every carry above bit 1, by 0.42 ps from 63 to 64 on the rise code.
+  Each bank node carried one wire load (0.15 fF), which is more than a unit,
+  so bit 0 was worth 1.8 units (0.22 ps against a mean step of 0.13 ps with
+  ideal select lines, single line at tt). Fix: the bank node of bit k carries
+  2^k wire loads, since its wire runs along 2^k units. All carries then
+  stepped forward, the smallest being 63 to 64 (0.055 ps against a mean of
+  0.13 ps, single line at tt).
+- **Bit 0 depended on the code before it at ss.** The bench at ss then gave no
+  backward step and a largest step of 0.27 ps, but the steps alternated with
+  bit 0 (0.06 ps when bit 0 set, 0.17 ps when it cleared on the rise code),
+  while codes held in separate runs stepped evenly by 0.14 to 0.17 ps (single
+  line). At 125 C an slvt switch that had just turned off still leaked its
+  bank's charge into out on the next falling edge, so a switch's state in the
+  period before changed the step. Fix: rvt switches, with the inverters taken
+  to 12 and 78 fins (15 and 98 in the last stage) to keep the range at ff.

@@ -2,8 +2,8 @@
 
 Each file here holds one hand-written block as a SPICE subcircuit on the ASAP7
 FinFET models. Parents (`clock_divider`, `latch_tree`, `tx_lane`,
-`driver_array`, `phase_monitor`) instantiate leaf blocks and are included by
-the decks. The one device in a parent is the pass gate in `latch_tree` that
+`driver_array`, `phase_monitor`, `phase_buffer`) instantiate leaf blocks and
+are included by the decks. The one device in a parent is the pass gate in `latch_tree` that
 delays the s0 retime flop's clock.
 
 ## Netlist conventions
@@ -28,3 +28,39 @@ A device with four fins, for example:
 .param fin_area=0.918e-15 fin_perim=54e-9 end_perim=68e-9
 Nn1 out in vss vss nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim} $ drives 16 gate fins
 ```
+
+## Phase trims
+
+`phase_buffer` sits on each of the four phase lines in place of the plain
+clock buffer. It is four `phase_trim` stages in series followed by the
+existing `clock_buffer`, so the phase nets keep today's drive. A
+`phase_trim` stage is an inverter with a 12-fin NMOS against a 78-fin PMOS
+and a 7-bit bank on its output. Bit k connects 2^k units, each a one-fin rvt
+PMOS switch with its junctions and the wire along one unit of bank. The bank
+slows the falling edge of the stage's output by the same charge at every code
+step, which keeps the step even across the whole code, and each select line
+is driven by an inverter of one fin for every four switch fins.
+
+Every stage moves the falling edge of its own output, so its place in the
+chain picks the edge of the phase net that it moves:
+
+| Stage | Code | Moves at `out` | Notes |
+|---|---|---|---|
+| `xrise` | `rise0` to `rise6` | rising edge | |
+| `xfall` | `fall0` to `fall6` | falling edge | |
+| `xskew_rise` | `skew0` to `skew6` | rising edge | |
+| `xskew_fall` | `skew0` to `skew6` | falling edge | 15 and 98 fins, since it drives the clock buffer |
+
+Codes are binary with bit 0 the LSB, each pin at 0 or vdd, and code 64 is mid
+code. A higher code delays its edge. A pin drives only the gates of its bit's
+select driver, so the logic can reach it through about 1 kohm. The bank also
+loads the other edge a little, because a switch conducts whenever the output
+is above its threshold, and `blk_phase_trim` prints how much.
+
+`blk_phase_trim` drives the four phase buffers from the bench phases and loads
+k0 to k270 as the lane does. It sweeps every code of each trim with the other
+two codes at mid code and prints the range about mid code, the largest step,
+the number of backward steps, the cross-edge shift, the insertion delay of
+every line at mid code and the charge each bench phase delivers.
+`benches/model/trim_table.py` runs the same deck to write the model's
+`phase_trim.txt`.
