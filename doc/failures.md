@@ -978,3 +978,13 @@ deck. All are schematic.
   bank's charge into out on the next falling edge, so a switch's state in the
   period before changed the step. Fix: rvt switches, with the inverters taken
   to 12 and 78 fins (15 and 98 in the last stage) to keep the range at ff.
+- **Steps alternated on k0 and jumped after the fall code changed.** With the
+  rise code swept on k0 one code a period, its steps at ss alternated between
+  about 0.11 and 0.23 ps, because the divider on k0 loads it differently in
+  alternate periods. With the fall code changed 20 ps before its phase fell,
+  the banks that turned on at the carries to 16, 32 and 64 had lost charge in
+  the periods they were off and pulled stage two down just before its edge,
+  so those codes read 0.15 to 0.45 ps early at ss. Fix: the skew code, held
+  two periods a code, goes on k0, and the fall code changes just after its
+  phase rises, while stage two is low. The bench at ss then gave no backward
+  step and a largest step of 0.27 ps.
