@@ -29,9 +29,10 @@ WARM = 8
 # it already carries the first code change of the skew lines
 LOAD_PERIOD = WARM - 2
 WAVES = "phase_trim_waves.txt"
-# Time step of the deck, which is also its largest step. At 5 ps the phase nets' 8 ps edges at ff
-# were drawn from points 4 ps apart, and single codes read up to 0.45 ps off.
-STEP = 2e-12
+# Time step of the deck, which is also its largest step. At 5 ps the phase nets' 8 ps edges at ff were
+# drawn from points 4 ps apart and single codes read up to 0.45 ps off, and at 2 ps the largest step
+# at ff still read 0.21 ps against 0.14 ps at 1 ps.
+STEP = 1e-12
 VECTORS = 3 * len(LINES)
 
 

@@ -988,3 +988,13 @@ deck. All are schematic.
   two periods a code, goes on k0, and the fall code changes just after its
   phase rises, while stage two is low. The bench at ss then gave no backward
   step and a largest step of 0.27 ps.
+- **Single codes read off by up to 0.45 ps at ff with a 5 ps step.** At a
+  5 ps step the bench took 190 to 230 CPU-s a corner, but at ff it counted
+  four backward steps and a largest step of 0.55 ps. Each came from one code
+  that read 0.2 to 0.45 ps off its neighbours, where the phase net's 8 ps edge
+  was drawn from points about 4 ps apart. A cubic through the points did not
+  mend them, so the points themselves were off. A 2 ps step gave no backward
+  step at ff, but its largest step read 0.21 ps against 0.14 ps at 1 ps, and
+  its ranges differed by up to 0.06 ps (391 against 683 CPU-s). Fix: a 1 ps
+  step. The bench is then well over its aim of about 3 CPU-minutes a corner
+  (open).
