@@ -998,3 +998,20 @@ deck. All are schematic.
   its ranges differed by up to 0.06 ps (391 against 683 CPU-s). Fix: a 1 ps
   step. The bench is then well over its aim of about 3 CPU-minutes a corner
   (open).
+- **Insertion delay three times the plan's estimate (open).** At mid code a
+  phase buffer delays its bench phase by 47 ps at ff, 59 ps at tt and 77 ps
+  at ss, against about 25 ps in the plan, the clock buffer included. Each edge
+  crosses two trimmed stages, and each holds half its range at mid code
+  (about 11.5 ps at ss) on top of a base of about 10 ps from the 127 switch
+  fins, the next stage's gates and its slow input. The fall code also moves
+  the rising edge by up to 4.1 ps at ss (35% of its own range), because the
+  stage after the rise stage sees a slow input. Both were left as they are.
+
+  | Corner | Range (ps) | Largest step (ps) | Backward steps | Rise code on the falling edge (ps) | Fall code on the rising edge (ps) | Insertion, rise and fall (ps) | cpu_s |
+  |---|---|---|---|---|---|---|---|
+  | tt | 8.81 | 0.180 | 0 | 1.10 | 2.11 | 59.4, 57.8 | 486 |
+  | ss | 11.39 | 0.259 | 0 | 1.69 | 4.06 | 76.9, 76.5 | 448 |
+  | ff | 6.93 | 0.143 | 0 | 0.78 | 1.28 | 47.1, 45.3 | 683 |
+
+  Figures are from the blk_phase_trim deck at a 1 ps step on the schematic
+  (insertion on k270). No mismatch draw was run on the phase buffers.

@@ -64,3 +64,14 @@ the number of backward steps, the cross-edge shift, the insertion delay of
 every line at mid code and the charge each bench phase delivers.
 `benches/model/trim_table.py` runs the same deck to write the model's
 `phase_trim.txt`.
+
+| Corner | Smallest range about mid code | Largest step | Backward steps | Insertion at mid code |
+|---|---|---|---|---|
+| tt | 8.81 ps | 0.180 ps | 0 | 59 ps |
+| ss | 11.39 ps | 0.259 ps | 0 | 77 ps |
+| ff | 6.93 ps | 0.143 ps | 0 | 47 ps |
+
+These are schematic figures of the deck at a 1 ps step. Note that the
+insertion is about three times the 25 ps first estimated, because each edge
+crosses two trimmed stages, and that the fall code moves the rising edge by up
+to 4.1 ps at ss.
