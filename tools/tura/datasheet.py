@@ -284,7 +284,8 @@ def parse_netlists(paths):
                 raise DatasheetError(f"{path}: continuation lines are not read ({raw!r})")
             if lower.startswith(".subckt"):
                 name = line.split()[1]
-                current = {"params": {}, "lines": [], "path": str(path)}
+                defaults = {key: suffixed(value) for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
+                current = {"params": defaults, "lines": [], "path": str(path)}
                 subcircuits[name] = current
             elif lower.startswith(".ends"):
                 current = None
