@@ -63,6 +63,7 @@ def fake_decks(monkeypatch, seed, broken=()):
                            ("driver_edge", driver_edge)):
         monkeypatch.setattr(charz, name, function)
     monkeypatch.setattr(charz, "thevenin_edge", lambda edges, time, near: (15e-12, 2e-12, 12.5e-12))
+    monkeypatch.setattr(charz, "phase_module", lambda name: None)
     return ran
 
 
@@ -114,7 +115,7 @@ class PhaseBench:
         self.answer = answer
         self.corners = []
 
-    def run(self, corner):
+    def characterise(self, corner):
         self.corners.append(corner.name)
         return self.answer
 

@@ -56,7 +56,8 @@ EDGE_WINDOW_AFTER = 100e-12
 # Stand-ins, each printed as such, for blocks and benches that are not built yet
 STANDIN_LATENCY_WORD = 1.0e-9
 
-# Phase path. trim_table.run(corner) returns the rows of phase_trim.txt and detector_gain.run(corner)
+# Phase path. trim_table.characterise(corner) returns the rows of phase_trim.txt and
+# detector_gain.characterise(corner)
 # the detector's gains and offsets, each from its own decks at the corner. While either module is
 # missing, the bench writes the stand-in below in its place and reports it.
 TRIM_TABLE_MODULE = "trim_table"
@@ -577,8 +578,8 @@ def _characterise(corner, rows, pool):
                 if rows else None)
     trim_table = phase_module(TRIM_TABLE_MODULE)
     detector_gain = phase_module(DETECTOR_GAIN_MODULE)
-    trim_run = pool.submit(trim_table.run, corner) if trim_table else None
-    detector_run = pool.submit(detector_gain.run, corner) if detector_gain else None
+    trim_run = pool.submit(trim_table.characterise, corner) if trim_table else None
+    detector_run = pool.submit(detector_gain.characterise, corner) if detector_gain else None
     comparator_run = pool.submit(run_block_deck, corner, COMPARATOR_DECK, COMPARATOR_FIGURES, "comparator")
     taps_run = pool.submit(run_block_deck, corner, TAPS_DECK, TAPS_FIGURES, "taps")
     leg_runs = {rspread: pool.submit(sweep_legs, corner, rspread, rspread == corner.rspread)
