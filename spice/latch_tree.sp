@@ -21,10 +21,7 @@ xser8_3 t3 t7 c3b c3 r3 vdd vss serializer_2to1
 * r arrives late in the s0 window, so the s0 flop takes ck180 through a pass gate held on, 2.7 ps later
 * at ss. Without it s0 setup at ss was 9.5 ps. Two inverters would add 8 ps there, and the pre mux's
 * complement copy of s0 would then settle after its slot opens.
-.param fin_area=0.918e-15 fin_perim=54e-9 end_perim=68e-9
-Nnlate ck180_late vdd ck180 vss nmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ three fins for 2.7 ps at ss and 2.0 ps at tt into the flop's clock pins
-Nplate ck180_late vss ck180 vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ three fins for 2.7 ps at ss and 2.0 ps at tt into the flop's clock pins
-Cw_ck180_late ck180_late vss {wire_c}
+xlate ck180 ck180_late vdd vss held_pass_gate
 xret0 r0 ck180_late s0 vdd vss retime_flop
 xret1 r1 ck270 s1 vdd vss retime_flop
 xret2 r2 ck0 s2 vdd vss retime_flop
@@ -33,3 +30,12 @@ xret2 r2 ck0 s2 vdd vss retime_flop
 xhold3 r3 ck180 r3_held vdd vss retime_latch
 xret3 r3_held ck90 s3 vdd vss retime_flop
 .ends latch_tree
+
+* held_pass_gate: the s0 flop's clock delay, a pass gate held on. blk_mux includes this file and
+* clocks its own s0 flop through it.
+.subckt held_pass_gate in out vdd vss
+.param fin_area=0.918e-15 fin_perim=54e-9 end_perim=68e-9
+Nnpass out vdd in vss nmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ three fins for 2.7 ps at ss and 2.0 ps at tt into the flop's clock pins
+Nppass out vss in vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ three fins for 2.7 ps at ss and 2.0 ps at tt into the flop's clock pins
+Cw_out out vss {wire_c}
+.ends held_pass_gate

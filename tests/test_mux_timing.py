@@ -168,13 +168,19 @@ def test_bench_skew_either_sign(qb_delay):
     assert figures["mux_delay_ps"] == pytest.approx(max(30.0, qb_delay * 1e12), abs=0.02)
 
 
-def test_data_setup_and_hold_known():
-    time, waves = bench_waves(data_delay=15e-12)
-    figures = mux_timing.bench_figures(time, waves, VDD, pairs=[("xmain.dtrue0", "xmain.slot0")])
-    # the data node changes 15 ps into slot 2 and ramps over 10 ps: it starts (20%) at 12 ps and ends
-    # (80%) at 18 ps into slot 2; the pulse closed at the start of slot 1 and opens at slot 4
-    assert figures["mux_data_setup_ps"] == pytest.approx(2 * 40 - 18, abs=0.1)
-    assert figures["mux_data_hold_ps"] == pytest.approx(40 + 12, abs=0.1)
+def test_bench_figures_name_every_stream_setup():
+    time, waves = bench_waves()
+    setups = {(tap, k): 12e-12 + 1e-12 * k + 2e-12 * index for index, tap in enumerate(mux_timing.TAPS)
+              for k in range(4)}
+    setups[("post", 2)] = 4e-12
+    waves.update(setup_waves(time, setups))
+    figures = mux_timing.bench_figures(time, waves, VDD, setup=True)
+    assert figures["mux_setup_ps"] == pytest.approx(4.0, abs=0.05)
+    assert figures["mux_setup_stream"] == "post s2"
+    assert figures["mux_setup_pre_s0_ps"] == pytest.approx(12.0, abs=0.05)
+    assert figures["mux_setup_main_s3_ps"] == pytest.approx(17.0, abs=0.05)
+    # the hold is shortest where the setup is longest
+    assert figures["mux_hold_ps"] == pytest.approx(hold_of(max(setups.values())) * 1e12, abs=0.05)
 
 
 def test_missing_output_fails():
@@ -188,6 +194,156 @@ def test_missing_internal_node_fails():
     time, waves = bench_waves()
     with pytest.raises(MeasurementError, match="xmain.bus_true"):
         mux_timing.bench_figures(time, waves, VDD, internal=["xmain.bus_true"])
+
+
+# data setup of every stream at every mux
+
+OPEN_DELAY = 30e-12    # pass gate opening after the start of its slot
+OPEN_WIDTH = 36e-12    # mid-rail opening to mid-rail closing
+SLOT_EDGE = 4e-12
+DATA_EDGE = 10e-12
+SHIFT = {"pre": -1, "main": 0, "post": 1}
+# a stream changes at most once a frame; zeros mark frames in which it holds
+TOGGLES = [1, 1, 0, 1, 1, 1, 0, 1]
+
+
+def opening(tap, k, frame):
+    """Mid-rail opening of the pass gate of stream k in the given mux and frame."""
+    return bench_streams.ORIGIN + frame * 4 * UI + ((k + SHIFT[tap]) % 4) * UI + OPEN_DELAY
+
+
+def hold_of(setup, data_edge=DATA_EDGE):
+    """Hold that goes with a setup in these waves: from the closing before to the 20% point of the change."""
+    return 4 * UI - OPEN_WIDTH - setup - 0.6 * data_edge
+
+
+def setup_waves(time, setups, slotb_lead=0.0, dcomp_late=0.0, fall_slower=0.0, frames=None):
+    """Slot pulses and stream copies of every mux. Each change of stream k ends (80% of a rise, 20% of a
+    fall) setups[(tap, k)] before the opening that uses it. slotb_lead opens the PMOS gate that much
+    before the NMOS gate, dcomp_late delays the complement copy, and fall_slower lengthens the falling
+    ramps of both copies."""
+    frames = frames or int(time[-1] // (4 * UI))
+    waves = {}
+    for tap in mux_timing.TAPS:
+        for k in range(4):
+            opens = [opening(tap, k, frame) for frame in range(1, frames)]
+            slot = [(at - SLOT_EDGE / 2, level) for at in opens
+                    for level, at in ((1.0, at), (0.0, at + OPEN_WIDTH))]
+            slotb = [(at - SLOT_EDGE / 2, level) for at in opens
+                     for level, at in ((1.0, at - slotb_lead), (0.0, at + OPEN_WIDTH))]
+            waves[f"x{tap}.slot{k}"] = ramp_wave(time, slot, SLOT_EDGE)
+            waves[f"x{tap}.slotb{k}"] = VDD - ramp_wave(time, slotb, SLOT_EDGE)
+            for copy, late, polarity in (("dtrue", 0.0, 0), ("dcomp", dcomp_late, 1)):
+                level, wave = polarity, np.full_like(time, polarity * VDD)
+                for frame, at in enumerate(opens):
+                    if not TOGGLES[frame % len(TOGGLES)]:
+                        continue
+                    level = 1 - level
+                    edge = DATA_EDGE + (fall_slower if not level else 0.0)
+                    # a linear ramp reaches its far 20% point 0.8 of the way through
+                    begin = at - setups[(tap, k)] + late - 0.8 * edge
+                    part = np.clip((time - begin) / edge, 0, 1)
+                    wave = np.where(time >= begin, VDD * ((1 - level) + (2 * level - 1) * part), wave)
+                waves[f"x{tap}.{copy}{k}"] = wave
+    return waves
+
+
+def uniform(value):
+    return {(tap, k): value for tap in mux_timing.TAPS for k in range(4)}
+
+
+def setup_time():
+    return np.arange(0, 12 * 4 * UI, STEP)
+
+
+def checked(time):
+    return mux_timing.slot_start(8), time[-1] - 4 * UI
+
+
+def test_stream_setup_known():
+    time = setup_time()
+    setups = {(tap, k): 5e-12 + 1e-12 * k + 4e-12 * index for index, tap in enumerate(mux_timing.TAPS)
+              for k in range(4)}
+    margins = mux_timing.stream_setup(time, setup_waves(time, setups), VDD, *checked(time))
+    assert set(margins) == set(setups)
+    for key, (setup, hold) in margins.items():
+        assert setup == pytest.approx(setups[key], abs=0.05e-12)
+        assert hold == pytest.approx(hold_of(setups[key]), abs=0.05e-12)
+
+
+def test_stream_setup_takes_the_earlier_gate():
+    time = setup_time()
+    margins = mux_timing.stream_setup(time, setup_waves(time, uniform(8e-12), slotb_lead=2e-12), VDD,
+                                      *checked(time))
+    assert margins[("main", 1)][0] == pytest.approx(6e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("late", [-3e-12, 3e-12])
+def test_stream_setup_worst_of_the_two_copies(late):
+    time = setup_time()
+    waves = setup_waves(time, uniform(8e-12), dcomp_late=late)
+    margins = mux_timing.stream_setup(time, waves, VDD, *checked(time))
+    # the later copy sets the setup, the earlier one the hold
+    assert margins[("pre", 3)][0] == pytest.approx(8e-12 - max(late, 0), abs=0.05e-12)
+    assert margins[("pre", 3)][1] == pytest.approx(hold_of(8e-12) + min(late, 0), abs=0.05e-12)
+
+
+def test_stream_setup_reads_the_settled_end_of_a_fall():
+    time = setup_time()
+    # falls take 20 ps, so a fall that starts where a rise does ends 8 ps later at its 20% point
+    waves = setup_waves(time, uniform(8e-12), fall_slower=10e-12)
+    margins = mux_timing.stream_setup(time, waves, VDD, *checked(time))
+    assert margins[("post", 0)][0] == pytest.approx(8e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("worst", [("pre", 0), ("post", 3)])
+def test_stream_setup_worst_in_either_order(worst):
+    time, waves = bench_waves()
+    setups = uniform(9e-12)
+    setups[worst] = 6e-12
+    other = ("post", 3) if worst == ("pre", 0) else ("pre", 0)
+    setups[other] = 7e-12
+    waves.update(setup_waves(time, setups))
+    figures = mux_timing.bench_figures(time, waves, VDD, setup=True)
+    assert figures["mux_setup_ps"] == pytest.approx(6.0, abs=0.05)
+    assert figures["mux_setup_stream"] == f"{worst[0]} s{worst[1]}"
+
+
+# in the second case the change crosses mid-rail just before the gate closes and settles after it
+@pytest.mark.parametrize("setup", [-3e-12, -OPEN_WIDTH - 1e-12])
+def test_change_while_the_gate_is_open_is_negative(setup):
+    time = setup_time()
+    setups = uniform(8e-12)
+    setups[("main", 2)] = setup
+    margins = mux_timing.stream_setup(time, setup_waves(time, setups), VDD, *checked(time))
+    assert margins[("main", 2)][0] == pytest.approx(setup, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("name", ["xpre.slotb1", "xmain.slot0", "xpost.dcomp3", "xpre.dtrue2"])
+def test_stream_setup_missing_node_fails(name):
+    time = setup_time()
+    waves = setup_waves(time, uniform(8e-12))
+    del waves[name]
+    with pytest.raises(MeasurementError, match=name.replace(".", r"\.")):
+        mux_timing.stream_setup(time, waves, VDD, *checked(time))
+
+
+def test_stream_that_never_changes_fails():
+    time = setup_time()
+    waves = setup_waves(time, uniform(8e-12))
+    for copy in ("dtrue1", "dcomp1"):
+        waves[f"xmain.{copy}"] = np.zeros_like(time)
+    with pytest.raises(MeasurementError, match="s1"):
+        mux_timing.stream_setup(time, waves, VDD, *checked(time))
+
+
+def test_unsettled_stream_fails():
+    time = setup_time()
+    waves = setup_waves(time, uniform(8e-12))
+    # a runt: the complement copy reaches only 60% of the rail
+    waves["xpost.dcomp2"] = np.minimum(waves["xpost.dcomp2"], 0.6 * VDD)
+    with pytest.raises(MeasurementError, match="xpost.dcomp2"):
+        mux_timing.stream_setup(time, waves, VDD, *checked(time))
 
 
 # the file reader

@@ -25,11 +25,6 @@ def internal_nodes():
     return names
 
 
-def data_pairs():
-    return [(f"x{tap}.{data}{k}", f"x{tap}.slot{k}") for tap in TAPS for k in range(4)
-            for data in ("dtrue", "dcomp")]
-
-
 def analysis_seconds(log):
     """ngspice's own CPU time from the `rusage all` lines of the deck's log."""
     found = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log, re.M)
@@ -43,7 +38,7 @@ def main():
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         time, waves = mux_timing.read_named(folder / WAVES)
-        figures = mux_timing.bench_figures(time, waves, vdd, internal_nodes(), data_pairs(), "imux")
+        figures = mux_timing.bench_figures(time, waves, vdd, internal_nodes(), setup=True, supply="imux")
         log = folder / "run.log"
         if log.is_file():
             figures["cpu_s"] = analysis_seconds(log.read_text(errors="replace"))

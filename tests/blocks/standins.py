@@ -39,6 +39,15 @@ aout [qd] [q] sa_out
 """
 
 
+def held_pass_gate(delay_ps=3.0):
+    """The s0 flop's clock delay: an ideal matched line."""
+    return f""".subckt held_pass_gate in out vdd vss
+tline in vss out vss z0=50 td={delay_ps}p
+rterm out vss 50
+.ends held_pass_gate
+"""
+
+
 def retime_latch(setup_rise_ps, setup_fall_ps, d_to_q_ps=15.0):
     """Latch open while clk is high, with the same input delays as the flop stand-in."""
     return f""".subckt retime_latch d clk q vdd vss

@@ -13,6 +13,8 @@ from harness import DONE, FIGURE, ROOT, bench_body
 POST = ROOT / "benches" / "blocks" / "mux_4to1.py"
 DECK = ROOT / "benches" / "blocks" / "mux_4to1.sp"
 NETLIST = ROOT / "spice" / "mux_4to1.sp"
+TREE = ROOT / "spice" / "latch_tree.sp"
+S0_CLOCK_PS = 3.0
 
 
 def fine_steps(body):
@@ -25,10 +27,10 @@ def fine_steps(body):
     return "\n".join(lines)
 
 
-def run_bench(folder, mux=None, edit=None, buffer_ps=20):
+def run_bench(folder, mux=None, edit=None, buffer_ps=20, s0_clock_ps=S0_CLOCK_PS):
     """The mux deck around stand-ins in folder, then its post script; returns figures and exit code."""
     standins = (s.clock_buffer(buffer_ps) + s.divider_tspc(20) + s.retime_flop(5, 5) + s.retime_latch(5, 5) +
-                (mux or s.mux_4to1()) +
+                s.held_pass_gate(s0_clock_ps) + (mux or s.mux_4to1()) +
                 s.driver_cell(r_pu="800", r_pd="800", pin_cap_ff=(0.4, 0.4), other_pin_cap_ff=0.4))
     body = fine_steps(bench_body("mux_4to1.sp"))
     if edit:
@@ -151,10 +153,56 @@ def test_internal_edge_worst_of_nodes(skew_and_edges):
 def test_data_margins_follow_the_data_delay(edges_and_data):
     early, late = edges_and_data["early_data"], edges_and_data["late_data"]
     # later data leaves less setup before the next opening and more hold after the last closing
-    assert early["mux_data_setup_ps"] - late["mux_data_setup_ps"] == pytest.approx(6.0, abs=0.3)
-    assert late["mux_data_hold_ps"] - early["mux_data_hold_ps"] == pytest.approx(6.0, abs=0.3)
-    assert 0 < late["mux_data_setup_ps"] < 40
-    assert 0 < early["mux_data_hold_ps"] < 160
+    assert early["mux_setup_ps"] - late["mux_setup_ps"] == pytest.approx(6.0, abs=0.3)
+    assert late["mux_hold_ps"] - early["mux_hold_ps"] == pytest.approx(6.0, abs=0.3)
+    assert 0 < late["mux_setup_ps"] < 40
+    assert 0 < early["mux_hold_ps"] < 160
+
+
+def stream_setups(figures):
+    return {(tap, k): figures[f"mux_setup_{tap}_s{k}_ps"] for tap in ("pre", "main", "post") for k in range(4)}
+
+
+def test_stream_setup_known(ideal):
+    _, figures = ideal
+    setups = stream_setups(figures)
+    # The flops move q 15 + 2 ps after the phase crosses mid-rail, the stand-in mux's copies end their
+    # 6 ps ramp 5 + 4.8 ps after that, and the pre mux's pass gate opens on the next phase, 1.2 + 3 ps
+    # after its crossing: 40 - 26.8 + 4.2 = 17.4 ps, less the XSPICE gates' own delays of about 1 ps.
+    for k in range(1, 4):
+        assert 14.5 <= setups[("pre", k)] <= 17.9
+        assert setups[("pre", k)] == pytest.approx(setups[("pre", 1)], abs=0.3)
+    # s0 is clocked through the held-on pass gate
+    assert setups[("pre", 0)] == pytest.approx(setups[("pre", 1)] - S0_CLOCK_PS, abs=0.3)
+    for k in range(4):
+        assert setups[("main", k)] - setups[("pre", k)] == pytest.approx(40.0, abs=0.3)
+        assert setups[("post", k)] - setups[("pre", k)] == pytest.approx(80.0, abs=0.3)
+    assert figures["mux_setup_ps"] == pytest.approx(setups[("pre", 0)], abs=0.01)
+
+
+def test_s0_clock_delay_moves_only_s0(ideal, tmp_path):
+    _, reference = ideal
+    figures, _ = run_bench(tmp_path, s0_clock_ps=S0_CLOCK_PS + 4)
+    before, after = stream_setups(reference), stream_setups(figures)
+    for key in before:
+        moved = 4.0 if key[1] == 0 else 0.0
+        assert before[key] - after[key] == pytest.approx(moved, abs=0.3)
+
+
+def test_s0_clock_as_in_the_latch_tree():
+    """The bench's retiming is the latch tree's, with the phases renamed and the gates on its own supply."""
+    tree = TREE.read_text().lower().splitlines()
+    body = tree[next(n for n, line in enumerate(tree) if line.startswith(".subckt latch_tree")):]
+    body = body[:next(n for n, line in enumerate(body) if line.startswith(".ends"))]
+    names = {"ck0": "k0", "ck90": "k90", "ck180": "k180", "ck270": "k270", "ck180_late": "k180_late",
+             "vdd": "vret", "vss": "0"}
+    retiming = sorted(" ".join(names.get(net, net) for net in line.split())
+                      for line in body if line.split()[-1:] in (["retime_flop"], ["retime_latch"], ["held_pass_gate"]))
+    deck = sorted(line.lower() for line in DECK.read_text().splitlines()
+                  if line.split()[-1:] in (["retime_flop"], ["retime_latch"], ["held_pass_gate"]))
+    assert len(retiming) == 6
+    assert deck == retiming
+    assert ".include spice/latch_tree.sp" in DECK.read_text().splitlines()
 
 
 def test_swapped_slots_are_caught(tmp_path):

@@ -174,34 +174,63 @@ def slot_widths(transitions, bits, lo, hi):
     return widths, ones, zeros
 
 
-def data_margins(time, waves, vdd, pairs, start, stop):
-    """Setup and hold of each data node against the pulse that opens its pass gate: from the end of a
-    data transition to the next opening (mid-rail rise) of the pulse, and from the last closing
-    (mid-rail fall) to the start of the transition. Returns the smallest of each."""
-    setup = hold = float("inf")
-    for data, pulse in pairs:
-        for name in (data, pulse):
-            if name not in waves:
-                raise MeasurementError(f"no waveform of {name}")
-        at, rising = crossings(time, waves[pulse], 0.5 * vdd)
-        opens, closes = at[rising], at[~rising]
-        for edge in edges(time, waves[data], vdd, start, stop):
-            if not (np.isfinite(edge.begin) and np.isfinite(edge.end)):
-                raise MeasurementError(f"{data} does not settle at {edge.time * 1e12:.1f} ps")
-            later, earlier = opens[opens > edge.end], closes[closes < edge.begin]
-            if later.size:
-                setup = min(setup, later[0] - edge.end)
-            if earlier.size:
-                hold = min(hold, edge.begin - earlier[-1])
-    if not (np.isfinite(setup) and np.isfinite(hold)):
-        raise MeasurementError("no data transition between two pulses")
-    return setup, hold
+def gate_on(waves, tap, slot, vdd):
+    """How far the slot pass gate of one mux is on: the larger of its NMOS gate (slot) and its PMOS gate
+    (slotb) seen from vss. It crosses mid-rail rising when the first of the two turns on, and falling
+    when the last one turns off."""
+    names = [f"x{tap}.slot{slot}", f"x{tap}.slotb{slot}"]
+    for name in names:
+        if name not in waves:
+            raise MeasurementError(f"no waveform of {name}")
+    return np.maximum(waves[names[0]], vdd - waves[names[1]])
 
 
-def bench_figures(time, waves, vdd, internal=(), pairs=(), supply=None):
+def stream_setup(time, waves, vdd, start, stop, taps=TAPS):
+    """Data setup and hold of every stream at every mux, worst over the changes in [start, stop].
+
+    The data setup of stream k at a mux is the margin by which the stream has settled at that mux's
+    slot-k pass gates before they open. The stream has settled once both of its copies there (dtrue and
+    dcomp) have reached 80% of the rail on a rise or 20% on a fall, and the pass gate opens when the
+    first of its two gates crosses mid-rail (slot rising or slotb falling) and closes when the last one
+    crosses back. Each change is charged to the first opening after the last closing before the
+    change crosses mid-rail, so a change that arrives while the gate is open gives a negative setup.
+    The hold is the time from that closing to the start of the change (20% on a rise, 80% on a fall).
+
+    Returns {(tap, k): (setup, hold)} in seconds."""
+    margins = {}
+    for tap in taps:
+        for slot in range(4):
+            at, rising = crossings(time, gate_on(waves, tap, slot, vdd), 0.5 * vdd)
+            opens, closes = at[rising], at[~rising]
+            setup = hold = float("inf")
+            for copy in ("dtrue", "dcomp"):
+                name = f"x{tap}.{copy}{slot}"
+                if name not in waves:
+                    raise MeasurementError(f"no waveform of {name}")
+                for edge in edges(time, waves[name], vdd, start, stop):
+                    if not (np.isfinite(edge.begin) and np.isfinite(edge.end)):
+                        raise MeasurementError(f"{name} does not settle at {edge.time * 1e12:.1f} ps")
+                    closed = closes[closes < edge.time]
+                    if not closed.size:
+                        raise MeasurementError(f"{name} changes at {edge.time * 1e12:.1f} ps before its "
+                                               "pass gate first closes")
+                    # a change after the last closing of the run is never used
+                    used = opens[opens > closed[-1]]
+                    if not used.size:
+                        continue
+                    setup = min(setup, used[0] - edge.end)
+                    hold = min(hold, edge.begin - closed[-1])
+            if not np.isfinite(setup):
+                raise MeasurementError(f"stream s{slot} never reaches an opening of the {tap} mux's pass "
+                                       "gate in the checked slots")
+            margins[(tap, slot)] = (setup, hold)
+    return margins
+
+
+def bench_figures(time, waves, vdd, internal=(), setup=False, supply=None):
     """Figures of the mux bench: the three muxes against the pattern of tura.bench_streams, edges of
-    their outputs and of the internal nodes named in internal, setup and hold of the (data, pulse)
-    pairs, and the mean of the supply vector over whole frames."""
+    their outputs and of the internal nodes named in internal, the data setup of every stream at every
+    mux if setup is set, and the mean of the supply vector over whole frames."""
     bits, sections = bench_streams.mux_pattern()
     first = bench_streams.START_SLOTS
     last = len(bits) - 2
@@ -265,10 +294,14 @@ def bench_figures(time, waves, vdd, internal=(), pairs=(), supply=None):
         figures["mux_edge_ps"] = max(worst["output"][0], worst["internal"][0]) * 1e12
     figures["slowest_internal_node"] = worst["internal"][1]
 
-    if pairs:
-        setup, hold = data_margins(time, waves, vdd, pairs, check_from, check_to)
-        figures["mux_data_setup_ps"] = setup * 1e12
-        figures["mux_data_hold_ps"] = hold * 1e12
+    if setup:
+        margins = stream_setup(time, waves, vdd, check_from, check_to)
+        tightest = min(margins, key=lambda key: margins[key][0])
+        figures["mux_setup_ps"] = margins[tightest][0] * 1e12
+        figures["mux_setup_stream"] = f"{tightest[0]} s{tightest[1]}"
+        figures["mux_hold_ps"] = min(hold for _, hold in margins.values()) * 1e12
+        for (tap, slot), (value, _) in margins.items():
+            figures[f"mux_setup_{tap}_s{slot}_ps"] = value * 1e12
 
     if supply is not None:
         if supply not in waves:
@@ -294,16 +327,13 @@ def main(argv=None):
     parser.add_argument("waves", help="wrdata file with vector names and one time column")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--internal", default="", help="comma-separated internal vectors for the edge check")
-    parser.add_argument("--pairs", default="", help="comma-separated data:pulse pairs for setup and hold")
+    parser.add_argument("--setup", action="store_true", help="data setup of every stream at every mux")
     parser.add_argument("--supply", default=None, help="vector of the muxes' supply current")
     args = parser.parse_args(argv)
     internal = [plain(name) for name in args.internal.split(",") if name.strip()]
-    pairs = [tuple(plain(part) for part in pair.split(":")) for pair in args.pairs.split(",") if pair.strip()]
     try:
-        if any(len(pair) != 2 for pair in pairs):
-            raise MeasurementError("a pair is not data:pulse")
         time, waves = read_named(args.waves)
-        figures = bench_figures(time, waves, args.vdd, internal, pairs, args.supply and plain(args.supply))
+        figures = bench_figures(time, waves, args.vdd, internal, args.setup, args.supply and plain(args.supply))
     except MeasurementError as error:
         print(f"mux_timing: {error}", file=sys.stderr)
         return 1

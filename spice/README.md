@@ -3,8 +3,10 @@
 Each file here holds one hand-written block as a SPICE subcircuit on the ASAP7
 FinFET models. Parents (`clock_divider`, `latch_tree`, `tx_lane`,
 `driver_array`, `phase_monitor`) instantiate leaf blocks and are included by
-the decks. The one device in a parent is the pass gate in `latch_tree` that
-delays the s0 retime flop's clock.
+the decks. The only devices outside a leaf block are those of
+`held_pass_gate`, the pass gate held on that delays the s0 retime flop's
+clock. It is a subcircuit of `latch_tree.sp`, so the mux bench includes that
+file and clocks its own s0 flop through the same gate.
 
 ## Netlist conventions
 
