@@ -18,9 +18,10 @@ xser8_2 t2 t6 c3b c3 r2 vdd vss serializer_2to1
 xser8_3 t3 t7 c3b c3 r3 vdd vss serializer_2to1
 
 * retiming; r moves a delay Tc after each ck0 rising edge
-* r arrives late in the s0 window, so the s0 flop takes ck180 through a pass gate held on, 2.7 ps later
+* r arrives late in the s0 window, so the s0 flop takes ck180 through a pass gate held on, 2.3 ps later
 * at ss. Without it s0 setup at ss was 9.5 ps. Two inverters would add 8 ps there, and the pre mux's
-* complement copy of s0 would then settle after its slot opens.
+* complement copy of s0 would then settle after its slot opens, since s0 is used one slot after it
+* changes.
 xlate ck180 ck180_late vdd vss held_pass_gate
 xret0 r0 ck180_late s0 vdd vss retime_flop
 xret1 r1 ck270 s1 vdd vss retime_flop
@@ -35,7 +36,7 @@ xret3 r3_held ck90 s3 vdd vss retime_flop
 * clocks its own s0 flop through it.
 .subckt held_pass_gate in out vdd vss
 .param fin_area=0.918e-15 fin_perim=54e-9 end_perim=68e-9
-Nnpass out vdd in vss nmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ three fins for 2.7 ps at ss and 2.0 ps at tt into the flop's clock pins
-Nppass out vss in vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ three fins for 2.7 ps at ss and 2.0 ps at tt into the flop's clock pins
+Nnpass out vdd in vss nmos_slvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perim+end_perim} pdej={5*fin_perim+end_perim} $ five fins for 2.3 ps at ss and 1.8 ps at tt into the flop's clock pin; three fins gave 3.6 ps at ss with doubled wires and left the pre mux 1.3 ps less data setup on s0
+Nppass out vss in vdd pmos_slvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perim+end_perim} pdej={5*fin_perim+end_perim} $ five fins for 2.3 ps at ss and 1.8 ps at tt into the flop's clock pin; three fins gave 3.6 ps at ss with doubled wires and left the pre mux 1.3 ps less data setup on s0
 Cw_out out vss {wire_c}
 .ends held_pass_gate

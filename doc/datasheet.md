@@ -239,7 +239,7 @@ Nothing analog is drawn, so we estimate the analog area from fin counts. One sit
 | `clock_buffer` | 57 | 9 | 513 | 1.247 |
 | `divider_tspc` | 49 | 9 | 441 | 1.072 |
 | `serializer_2to1` | 86 | 12 | 1032 | 2.508 |
-| `retime_flop` | 50 | 4 | 200 | 0.486 |
+| `retime_flop` | 68 | 4 | 272 | 0.661 |
 | `retime_latch` | 20 | 1 | 20 | 0.049 |
 | `mux_4to1` | 692 | 3 | 2076 | 5.045 |
 | `driver_cell` | 1041 | 16 | 16656 | 40.47 |
@@ -247,7 +247,7 @@ Nothing analog is drawn, so we estimate the analog area from fin counts. One sit
 | `comparator_strongarm` | 726 | 1 | 726 | 1.764 |
 | `divider_static` | 34 | 9 | 306 | 0.744 |
 
-The parents (`latch_tree` and the others) add 6 fins of their own. The lane holds 22474 fins in all, about 54.6 um2 by this estimate, with two replica legs, the comparator and three phase monitors counted beside `tx_lane`.
+The parents (`latch_tree` and the others) add 10 fins of their own. The lane holds 22550 fins in all, about 54.8 um2 by this estimate, with two replica legs, the comparator and three phase monitors counted beside `tx_lane`.
 
 ## Plots
 

@@ -729,6 +729,64 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   wires and 5.34 ps at ss (4.67 ps before), against 7 to 10 ps for the other
   streams. No row judges it.
 
+- **Data setup of s0 in the pre mux under 5 ps with doubled wires (fixed).**
+  With its s0 flop clocked through the latch tree's held-on pass gate, as in
+  the lane, blk_mux gives the pre mux 5.10 ps of data setup on s0 at ss and
+  2.40 ps at ss with doubled wires (9.29 ps at ss with the flop on k180
+  directly, as the bench had it), so row mux_setup misses its 5 ps there. The
+  pre mux uses s0 one slot after the s0 flop is clocked, and behind the pass
+  gate that clock comes 3.1 ps later with a slower edge. At ss with doubled
+  wires s0 crossed mid-rail 22.0 ps (rising) and 24.3 ps (falling) after k180,
+  against 17.9 ps for s1 after k270. The falling edge is the slower one
+  because s then rises through the slave's PMOS, which waits for clkb. A
+  faster s0 clock alone would not do, since the latch tree's s0 setup margin
+  keeps only 1.8 ps over its 10 ps there (timing_margin 11.81 ps in the
+  doubled-wire run of 86d9505).
+
+  We tried these versions in copies of the blk_mux deck at ss with doubled
+  wires, with the flop's setup and clock-to-q from copies of blk_retime at the
+  same corner (schematic). The s0 clock delay is from k180 to the flop's clock
+  pin at mid-rail.
+
+  | Version | Flop setup (ps) | Flop clock-to-q (ps) | s0 clock delay (ps) | Pre mux, s0 (ps) | Pre mux, s1 to s3 (ps) |
+  |---|---|---|---|---|---|
+  | Before | 8.43 | 22.63 | 3.1 | 2.40 | 6.78 to 7.70 |
+  | q inverter 9 fins instead of 6 | 8.07 | 22.25 | | 2.73 | 7.16 to 8.13 |
+  | clkb inverter 5 fins instead of 3 | 8.07 | 21.95 | | 2.70 | 7.69 to 8.64 |
+  | q 9, clkb 5, mf inverter 6 | 7.19 | 20.54 | 3.63 | 4.14 | 9.34 to 10.22 |
+  | the same, master pass gate 6 | 6.11 | 20.76 | 3.62 | 3.91 | 9.20 to 10.06 |
+  | q 9, clkb 5, mf 6, pass gate 5 | 7.19 | 20.54 | 2.52 | 5.32 | 9.34 to 10.46 |
+  | q 9, clkb 5, mf 6, pass gate 7 | 7.19 | 20.54 | 2.03 | 5.64 | 9.35 to 10.46 |
+  | q 9, clkb 5, mf 7, slave PMOS 5 | 6.31 | 19.09 | 3.63 | 5.66 | 10.83 to 11.62 |
+  | q 9, clkb 5, mf 7, slave PMOS 5, pass gate 5 | 6.31 | 19.09 | 2.51 | 6.94 | 10.83 to 11.74 |
+
+  A larger q inverter alone gains little, because it loads s and the mf
+  inverter behind it. The 7-fin pass gate put more junction on k180, which
+  took the shortest slot to 37.90 ps and mux_delay to 49.05 ps at ss with
+  doubled wires. Fix: the last version. retime_flop has a 9-fin q inverter,
+  a 7-fin mf inverter, a 5-fin clkb inverter and a 5-fin slave PMOS (the
+  slave NMOS stays at 3 fins), and the held-on pass gate has 5 fins instead
+  of 3. blk_mux before and after, with the pass gate in the bench both times
+  (schematic), in ps:
+
+  | Corner | Pre mux, s0 | Pre mux, s1 to s3 | Main mux | Post mux | Hold | Slots | mux_edge | mux_skew | mux_delay |
+  |---|---|---|---|---|---|---|---|---|---|
+  | ss, doubled wires | 2.40, 6.94 | 6.78 to 7.70, 10.83 to 11.74 | 42.99, 47.50 | 82.47, 86.95 | 20.59, 18.01 | 38.31 to 41.53, 38.12 to 41.62 | 11.62, 11.68 | 1.03, 1.11 | 48.53, 48.83 |
+  | ss | 5.10, 8.89 | 8.92 to 9.95, 12.40 to 13.45 | 45.64, 49.47 | 85.16, 88.90 | 19.32, 17.05 | 38.61 to 41.28, 38.44 to 41.35 | 10.97, 10.99 | 0.94, 0.99 | 44.81, 45.10 |
+  | tt | 13.53, 15.90 | 16.14 to 16.89, 18.58 to 19.59 | 53.88, 56.43 | 93.45, 95.82 | 15.47, 13.33 | 39.24 to 40.76, 39.12 to 40.87 | 8.33, 8.34 | 0.50, 0.53 | 34.59, 34.82 |
+  | ff | 18.81, 20.23 | 20.97 to 21.42, 22.25 to 22.84 | 59.10, 60.58 | 98.80, 100.22 | 12.75, 10.76 | 39.42 to 40.59, 39.35 to 40.68 | 7.03, 7.02 | 0.37, 0.41 | 28.03, 28.21 |
+
+  The main and post columns give the smallest setup of the four streams, and
+  the hold column the smallest hold at any mux (at the post mux, which uses a
+  stream in the slot just before it changes). No row judges the hold, and the
+  faster flop takes 2 ps of it at ff. In blk_latch_tree the timing margin is
+  31.51, 19.26 and 25.13 ps at tt, ss and ff and 13.23 ps at ss with doubled
+  wires, against 30.33, 18.03, 23.96 and 11.81 ps for timing_margin in the
+  sign-off and doubled-wire runs of 86d9505. The smallest margin is s0 setup at ss and s2 hold at tt and ff.
+  The flop's setup and clock-to-q from the same runs are 3.67 and 13.24 ps at
+  tt, 5.44 and 17.82 ps at ss and 3.12 and 10.16 ps at ff, and the pass gate
+  delays the s0 clock by 1.76, 2.28 and 1.43 ps there.
+
 ## Impedance calibration
 
 - **Cosimulation outputs out of order above 32 bits.** The first zcal top
