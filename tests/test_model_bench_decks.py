@@ -172,6 +172,42 @@ def test_block_deck_without_the_figures_fails(tmp_path):
         charz.run_block_deck(corner(tmp_path, ""), str(deck), ["timing_margin_ps"], "other")
 
 
+
+ENDED_DECK = ("ended deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nlet first_ps = 3\nprint first_ps\n"
+              "* end of the model bench's copy\nlet second_ps = 4\nprint second_ps\nquit\n.endc\n.end\n")
+
+
+def test_block_deck_ends_at_its_end_line(tmp_path, monkeypatch):
+    deck = tmp_path / "ended.sp"
+    deck.write_text(ENDED_DECK)
+    monkeypatch.setattr(charz, "BLOCK_DECK_ENDS", {str(deck): "* end of the model bench's copy"})
+    figures = charz.run_block_deck(corner(tmp_path, ""), str(deck), ["first_ps"], "ended")
+    assert figures["first_ps"] == 3
+    assert "second_ps" not in figures
+
+
+def test_block_deck_without_its_end_line_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "ended.sp"
+    deck.write_text(ENDED_DECK.replace("* end of the model bench's copy\n", ""))
+    monkeypatch.setattr(charz, "BLOCK_DECK_ENDS", {str(deck): "* end of the model bench's copy"})
+    with pytest.raises(charz.BenchError, match="end of the model bench"):
+        charz.run_block_deck(corner(tmp_path, ""), str(deck), ["first_ps"], "ended")
+
+
+def test_each_bench_simulates_a_deck_in_its_own_folder(tmp_path):
+    deck = "own deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nlet level = v(a)\nprint level\nquit\n.endc\n.end\n"
+    benches = []
+    for name in ("lane", "driver"):
+        (tmp_path / name).mkdir()
+        benches.append(corner(tmp_path / name, ""))
+    found = [charz.run_deck(bench, "legs_1", deck) for bench in benches]
+    for bench, (folder, figures, log_text) in zip(benches, found):
+        assert folder == bench.folder / "legs_1"
+        assert figures == {"level": 1.0}
+        assert (folder / "deck.log").read_text(errors="replace") == log_text
+        assert sorted(path.name for path in folder.iterdir()) == [".spiceinit", "deck.log", "deck.sp"]
+
+
 # parameter folder
 
 def result_of(rref=816.4):

@@ -194,6 +194,22 @@ while c lt 127
   let c = c + 1
 end
 
+* trim figures
+let cmp_trim_bits = 7
+let cmp_trim_step_mv = vecmax(step)*1000
+let cmp_trim_step_min_mv = vecmin(step)*1000
+let cmp_trim_step_mean_mv = (trip[0] - trip[127])/127*1000
+let cmp_trim_range_up_mv = (trip[64] - trip[127])*1000
+let cmp_trim_range_down_mv = (trip[0] - trip[64])*1000
+let cmp_trim_range_mv = cmp_trim_range_up_mv
+if cmp_trim_range_down_mv lt cmp_trim_range_mv
+  let cmp_trim_range_mv = cmp_trim_range_down_mv
+end
+let cmp_offset_mv = trip[64]*1000
+print cmp_trim_bits cmp_trim_step_mv cmp_trim_step_min_mv cmp_trim_step_mean_mv
+print cmp_trim_range_mv cmp_trim_range_up_mv cmp_trim_range_down_mv cmp_offset_mv
+* The model bench reads only the trim figures, so it ends its copy of this deck here.
+
 * offset search as the logic runs it: both inputs on inn, one trial bit a comparison, the bit kept
 * while the decision stays low
 alter vshort dc = $&vsupply
@@ -333,18 +349,7 @@ if supply ge 0
 end
 let power = -supply*vsupply
 
-* figures
-let cmp_trim_bits = 7
-let cmp_trim_step_mv = vecmax(step)*1000
-let cmp_trim_step_min_mv = vecmin(step)*1000
-let cmp_trim_step_mean_mv = (trip[0] - trip[127])/127*1000
-let cmp_trim_range_up_mv = (trip[64] - trip[127])*1000
-let cmp_trim_range_down_mv = (trip[0] - trip[64])*1000
-let cmp_trim_range_mv = cmp_trim_range_up_mv
-if cmp_trim_range_down_mv lt cmp_trim_range_mv
-  let cmp_trim_range_mv = cmp_trim_range_down_mv
-end
-let cmp_offset_mv = trip[64]*1000
+* search, resolution, timing and supply figures
 let cmp_trim_code = sar_code
 let cmp_resolve_mv = abs(residual)*1000
 let cmp_leg_step_mv = leg*1000
@@ -353,9 +358,7 @@ let cmp_decision_ps = decision_time*1e12
 let cmp_hold_errors = held_errors
 let cmp_static_ua = static_current*1e6
 let cmp_power_uw = power*1e6
-print cmp_trim_bits cmp_trim_step_mv cmp_trim_step_min_mv cmp_trim_step_mean_mv
-print cmp_trim_range_mv cmp_trim_range_up_mv cmp_trim_range_down_mv cmp_offset_mv cmp_trim_code
-print cmp_resolve_mv cmp_leg_step_mv cmp_leg_step_errors cmp_decision_ps cmp_hold_errors
+print cmp_trim_code cmp_resolve_mv cmp_leg_step_mv cmp_leg_step_errors cmp_decision_ps cmp_hold_errors
 print cmp_static_ua cmp_power_uw
 
 rusage all

@@ -19,7 +19,7 @@ if str(HERE) not in sys.path:
     sys.path.insert(0, str(HERE))
 
 import measure  # noqa: E402
-from tura import deck_cache, workers  # noqa: E402
+from tura import workers  # noqa: E402
 from tura.wave import MeasurementError, read_wrdata  # noqa: E402
 
 UI = 40e-12
@@ -160,35 +160,18 @@ def insert(text, mark, lines):
     return text.replace(mark, lines)
 
 
-def run_deck(corner, name, text, done_mark=None, may_fail=(), shared=False):
-    """Run one deck in its own folder and return (folder, figures, log text).
+def run_deck(corner, name, text, done_mark=None, may_fail=()):
+    """Run one deck in the bench's own folder and return (folder, figures, log text).
 
     As in signoff, a measure that finds nothing voids the run when other lines of the deck use
-    its name, unless the deck's bench lists it in may_fail. A `shared` deck that another bench of
-    the same sign-off run has simulated already is copied from that run, and checked as if run here.
+    its name, unless the deck's bench lists it in may_fail.
     """
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
-    init = f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n"
-    (folder / ".spiceinit").write_text(init)
-    store = deck_cache.store_folder(corner.folder) if shared else None
-    if store is None:
-        returncode = _simulate(folder)
-    else:
-        try:
-            digest = deck_cache.key(text, init, folder)
-        except deck_cache.CacheError as error:
-            raise BenchError(f"{name}: {error}") from None
-        with deck_cache.entry(store, digest) as place:
-            if (place / deck_cache.READY).is_file():
-                deck_cache.copy(place, folder)
-                returncode = 0
-            else:
-                returncode = _simulate(folder)
-                if returncode == 0:
-                    deck_cache.keep(folder, place)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
+    returncode = _simulate(folder)
     log_text = (folder / "deck.log").read_text(errors="replace")
     lines = [line for line in log_text.splitlines() if not FAILED_MEASURE.match(line)]
     errors = [match.group(0).strip() for match in ERROR_LINE.finditer("\n".join(lines))]
@@ -252,12 +235,17 @@ def bench_may_fail(deck):
 def run_block_deck(corner, deck, wanted, name):
     """Run a block bench deck at this corner and return the wanted figures.
 
-    A missing deck, or one that does not print every wanted figure as a number, fails.
+    A deck listed in BLOCK_DECK_ENDS quits at its end line, which must be there. A missing deck, or
+    one that does not print every wanted figure as a number, fails.
     """
     path = ROOT / deck
     if not path.is_file():
         raise BenchError(f"{deck} is missing")
-    _, figures, _ = run_deck(corner, name, prepare(path, corner), may_fail=bench_may_fail(deck), shared=True)
+    text = prepare(path, corner)
+    end = BLOCK_DECK_ENDS.get(deck)
+    if end:
+        text = insert(text, end, f"{end}\nrusage all\nquit")
+    _, figures, _ = run_deck(corner, name, text, may_fail=bench_may_fail(deck))
     missing = [figure for figure in wanted if figure not in figures]
     if missing:
         raise BenchError(f"{deck} ran but printed no {', '.join(missing)}")
@@ -282,7 +270,7 @@ def sweep_legs(corner, rspread, replicas=False):
     if replicas:
         text = insert(text, REPLICA_MARK, (HERE / "replicas.inc").read_text())
         text = insert(text, REPLICA_CURRENTS_MARK, f"wrdata replicas.txt v(vsup) {REPLICA_CURRENTS}")
-    folder, _, _ = run_deck(corner, f"legs_{rspread:g}", text, "legs_run_complete", shared=True)
+    folder, _, _ = run_deck(corner, f"legs_{rspread:g}", text, "legs_run_complete")
     legs = read_legs(folder / "legs.txt")
     return (legs, read_replicas(folder / "replicas.txt")) if replicas else (legs, None)
 
@@ -321,7 +309,7 @@ def code_params(zpu, zpd):
 def pad_capacitance(corner, zpu, zpd):
     """Capacitance of one cell on each pad at 6.25 GHz, the larger pad, in F."""
     _, figures, _ = run_deck(corner, "pad_cap", prepare(HERE / "pad_cap.sp", corner, code_params(zpu, zpd)),
-                             "pad_cap_run_complete", shared=True)
+                             "pad_cap_run_complete")
     for name in ("pad_cap_p", "pad_cap_n", "pad_conductance"):
         if name not in figures:
             raise BenchError(f"pad_cap printed no {name}")
@@ -338,7 +326,7 @@ def channel_step(corner, rsource, cdriver):
     """
     text = prepare(HERE / "channel_step.sp", corner,
                    {"rsource": rsource, "cdriver": cdriver, "step_stop": CHANNEL_STOP})
-    folder, figures, _ = run_deck(corner, "channel_step", text, "channel_run_complete", shared=True)
+    folder, figures, _ = run_deck(corner, "channel_step", text, "channel_run_complete")
     for name in ("far_dc", "near_dc", "far_settled"):
         if name not in figures or not math.isfinite(figures[name]):
             raise BenchError(f"channel_step printed no {name}")
@@ -383,7 +371,7 @@ def driver_edge(corner, zpu, zpd):
     """Near-end differential edges of 16 cells behind the main mux: list of (rising, 20-80, delay)."""
     text = prepare(HERE / "edge.sp", corner, code_params(zpu, zpd))
     text = insert(text, STREAMS_MARK, "* streams\n" + "\n".join(edge_deck_stimulus()))
-    folder, _, _ = run_deck(corner, "edge", text, "edge_run_complete", shared=True)
+    folder, _, _ = run_deck(corner, "edge", text, "edge_run_complete")
     time, (near, phase) = read_wrdata(folder / "edge.txt", 2)
     middle = corner.vdd / 2
     edges = []
@@ -425,6 +413,11 @@ LATCH_TREE_FIGURES = ["timing_margin_ps", "tree_latency_ps"]
 MAX_TREE_LATENCY_PS = 1280.0
 COMPARATOR_DECK = "benches/blocks/comparator_strongarm.sp"
 COMPARATOR_FIGURES = ["cmp_trim_step_mv", "cmp_trim_range_mv", "cmp_trim_bits"]
+
+# Block decks whose later runs no bench here reads. The comparator's offset search, resolution and
+# decision time take a quarter of its deck.
+BLOCK_DECK_ENDS = {COMPARATOR_DECK: "* The model bench reads only the trim figures, so it ends its copy "
+                                    "of this deck here."}
 
 
 def comparator_params(figures):

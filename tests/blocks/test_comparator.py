@@ -2,6 +2,7 @@
 import importlib.util
 import math
 import re
+import sys
 
 import pytest
 
@@ -101,6 +102,27 @@ def test_power_while_firing():
     figures = comparator_bench(clocked_ua=10)
     assert figures["cmp_static_ua"] == pytest.approx(10.0, rel=1e-3)
     assert figures["cmp_power_uw"] == pytest.approx(0.7 * 15.0, rel=0.02)
+
+
+
+# the model bench's copy, which ends after the trim figures
+
+def model_bench_end(body):
+    sys.path.insert(0, str(ROOT / "benches" / "model"))
+    import charz
+    mark = charz.BLOCK_DECK_ENDS[charz.COMPARATOR_DECK]
+    return charz.insert(flop_inputs_as_capacitors(body), mark, f"{mark}\nquit")
+
+
+def test_model_bench_copy_gives_the_same_trim_figures():
+    standin = s.clock_buffer(20) + s.comparator_strongarm(offset_mv=5.0, step_mv=0.8)
+    whole, _ = run("comparator_strongarm.sp", standin, edit=flop_inputs_as_capacitors)
+    cut, _ = run("comparator_strongarm.sp", standin, edit=model_bench_end)
+    trim = {name: value for name, value in whole.items()
+            if name.startswith("cmp_trim_") and name != "cmp_trim_code" or name == "cmp_offset_mv"}
+    assert len(trim) == 8
+    assert {name: cut[name] for name in trim} == trim
+    assert "cmp_trim_code" not in cut and "cmp_decision_ps" not in cut
 
 
 # mismatch run

@@ -560,9 +560,7 @@ def cpu_section(record, corners, training, commands=()):
     lines = ["## CPU time", "",
              "Seconds of each bench run, as the bench printed them. Command benches ("
              + ", ".join(name for name in benches if name in commands)
-             + ") print the CPU time of their processes. The lane and driver benches leave out the "
-             "characterisation decks that another bench of the same run had simulated and they copied. "
-             "Deck benches print ngspice's analysis time, which is wall-clock time and also counts "
+             + ") print the CPU time of their processes. Deck benches print ngspice's analysis time, which is wall-clock time and also counts "
              "waiting for a shared core. The benches that take no corner run once and appear under tt.", ""]
     lines += table(("Bench", *corners, "Total"), body)
     if training is not None:

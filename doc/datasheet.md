@@ -269,7 +269,7 @@ The eyes are the lane bench's own plots of the run, copied by `make record`. The
 
 ## CPU time
 
-Seconds of each bench run, as the bench printed them. Command benches (blk_latch_tree_startup, constraints, driver, flow, lane, logic, model, zcal) print the CPU time of their processes. The lane and driver benches leave out the characterisation decks that another bench of the same run had simulated and they copied. Deck benches print ngspice's analysis time, which is wall-clock time and also counts waiting for a shared core. The benches that take no corner run once and appear under tt.
+Seconds of each bench run, as the bench printed them. Command benches (blk_latch_tree_startup, constraints, driver, flow, lane, logic, model, zcal) print the CPU time of their processes. Deck benches print ngspice's analysis time, which is wall-clock time and also counts waiting for a shared core. The benches that take no corner run once and appear under tt.
 
 | Bench | tt | ss | ff | Total |
 |---|---|---|---|---|

@@ -25,7 +25,7 @@ latch-tree deck), so its `latency_word` is a stand-in.
 | Pad edge | `edge.sp` | The three muxes from buffered bench phases into 16 cells on main data, pads into the channel. Each stream carries one bit a frame, so the pad holds every level for 8 UI. | `edge_time` |
 | Taps | `benches/blocks/taps.sp` | The tap bench's own deck. | `delay_pre`, `delay_main`, `delay_post`, `slot_edge_k`, `rise_skew` |
 | Retiming | `benches/blocks/latch_tree.sp` | The latch-tree bench's own deck. | `timing_margin_ps`, `latency_word` |
-| Comparator | `benches/blocks/comparator_strongarm.sp` | The comparator bench's own deck, no mismatch. | `cmp_trim_step`, `cmp_trim_bits`, `cmp_offset` |
+| Comparator | `benches/blocks/comparator_strongarm.sp` | The comparator bench's own deck, no mismatch, up to its trim figures. | `cmp_trim_step`, `cmp_trim_bits`, `cmp_offset` |
 
 A block bench deck that is missing, or that does not print every figure we
 read as a number, stops the bench. The only stand-in left is the lane's
@@ -43,15 +43,19 @@ nice 3, so that the single transients beside it in a whole sign-off run (the
 lane's own transient, the flow) are not held up behind a bench's four decks.
 
 The lane and driver benches run the same decks at the same corner as this
-bench, less the latch-tree deck and the extra legs. Within one sign-off run
-each of those decks is simulated once: the bench that reaches it first runs
-it and keeps its outputs in `deck_cache` under the run's output folder, and
-the others copy them into their own folders (with a `copied_from` file) and
-read them as if they had run it. A deck is matched on what ngspice reads,
-which is its text, the `.spiceinit` and the content of every file it
-includes, with comment lines left out. A bench that waits for another's run
-spends no CPU, so its `cpu_s` is lower by the decks it copied. signoff empties
-the output folder at the start of every run, so no run reads another's decks.
+bench, less the latch-tree deck and the extra legs, and each simulates them
+again in its own folder. No bench reads a deck output or a parameter folder
+that another bench wrote, even within one sign-off run, so the model step
+costs each of them its full CPU time.
+
+The comparator deck is cut short here. Its block bench goes on after the
+trim figures with the offset search, the residual offset, the leg steps and
+the decision time, which no bench of this folder reads. The model bench
+inserts a `quit` at the line in the deck that marks the end of the trim
+figures (`BLOCK_DECK_ENDS` in `charz.py`), which saves about 20 of the deck's
+53 CPU-s at tt (34 against 53 CPU-s, each deck run alone). The trim figures
+are the same as in the whole deck, and a deck without that line stops the
+bench.
 
 ## Rules
 
