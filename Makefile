@@ -15,7 +15,7 @@ RTL := rtl/tura_pkg.sv rtl/tura_prbs_gen.sv rtl/tura_prbs_check.sv rtl/tura_ser3
 export TMPDIR := /tmp
 
 .PHONY: all lane params test unit rtl-test reset-test logic cosim venv channel signoff blocks \
-        check-corner model bist wake zcal wires2x record datasheet crossed flow constraints driver clean
+        model bist wake zcal wires2x record datasheet crossed flow constraints driver clean
 
 all: test
 
@@ -105,19 +105,21 @@ flow:
 constraints:
 	signoff sim $(CONFIG) constraints
 
-# The lane on transistors at one corner
-check-corner:
+# CORNER must name a corner of the limits. Each target checks it through check-corner-TARGET, so that
+# the error names the target that was asked for.
+check-corner-%:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
-	  *) echo "make lane: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
+	  *) echo "make $*: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
-lane: check-corner venv cosim $(MODEL_BIN)
+# The lane on transistors at one corner
+lane: check-corner-lane venv cosim $(MODEL_BIN)
 	signoff sim $(CONFIG) lane --corner $(CORNER) > build/lane-$(CORNER).out
 	@echo "Lane at $(CORNER), transistors (log: build/signoff/tura.sim.lane/spec/lane/$(CORNER)/command.log)"
 	@grep -E '^(bits_simulated|bits|errors|eye_height_mv|eye_width_ui|energy_pj|cpu_s) =' \
 	  build/signoff/tura.sim.lane/spec/lane/$(CORNER)/command.log
 
 # Model bench at one corner; its parameter folder is kept in build/params/CORNER
-params: check-corner venv cosim $(MODEL_BIN)
+params: check-corner-params venv cosim $(MODEL_BIN)
 	signoff sim $(CONFIG) model --corner $(CORNER) > build/model-$(CORNER).out
 	rm -rf build/params/$(CORNER)
 	mkdir -p build/params
@@ -126,14 +128,14 @@ params: check-corner venv cosim $(MODEL_BIN)
 	  build/signoff/tura.sim.model/spec/model/$(CORNER)/command.log
 
 # Driver on transistors at one corner, with the codes that the logic finds on the model
-driver: check-corner venv cosim $(MODEL_BIN)
+driver: check-corner-driver venv cosim $(MODEL_BIN)
 	signoff sim $(CONFIG) driver --corner $(CORNER) > build/driver-$(CORNER).out
 	@echo "Driver at $(CORNER), transistors (log: build/signoff/tura.sim.driver/spec/driver/$(CORNER)/command.log)"
 	@grep -E '^(zpu_code|zpd_code|swing_vppd|deemphasis_max_db|deemphasis_step_db|return_loss_db|cpu_s) =' \
 	  build/signoff/tura.sim.driver/spec/driver/$(CORNER)/command.log
 
 # Block benches at one corner (BENCH=blk_mux, for example)
-blocks: check-corner venv
+blocks: check-corner-blocks venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Channel netlist and loss plot, generated
@@ -163,7 +165,7 @@ wires2x: venv cosim $(MODEL_BIN)
 
 # Calibration on transistors at one corner: eight mismatch seeds, then Zout of the driver cells
 # (the table is printed even when a row is missed, and make then fails)
-zcal: check-corner venv cosim
+zcal: check-corner-zcal venv cosim
 	@status=0; signoff sim $(CONFIG) zcal --corner $(CORNER) > build/zcal-$(CORNER).out || status=$$?; \
 	  echo "Calibrated output impedance at $(CORNER), transistors (log: build/signoff/tura.sim.zcal/spec/zcal/$(CORNER)/command.log)"; \
 	  grep -E '^( *[0-9]+ |seed |zout_worst_ohm|seeds|cpu_s)' build/signoff/tura.sim.zcal/spec/zcal/$(CORNER)/command.log; \
