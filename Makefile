@@ -15,7 +15,7 @@ RTL := rtl/tura_pkg.sv rtl/tura_prbs_gen.sv rtl/tura_prbs_check.sv rtl/tura_ser3
 export TMPDIR := /tmp
 
 .PHONY: all lane params test unit rtl-test reset-test logic cosim venv channel signoff blocks \
-        model bist wake zcal wires2x record datasheet crossed flow constraints driver clean
+        model bist wake zcal wires2x record datasheet crossed flow constraints driver presets clean
 
 all: test
 
@@ -133,6 +133,28 @@ driver: check-corner-driver venv cosim $(MODEL_BIN)
 	@echo "Driver at $(CORNER), transistors (log: build/signoff/tura.sim.driver/spec/driver/$(CORNER)/command.log)"
 	@grep -E '^(zpu_code|zpd_code|swing_vppd|deemphasis_max_db|deemphasis_step_db|return_loss_db|cpu_s) =' \
 	  build/signoff/tura.sim.driver/spec/driver/$(CORNER)/command.log
+
+# The transistor lane on the trained preset and on its neighbours at one corner, the model's eye beside
+# each, and the table doc/presets.md (about 15 CPU-minutes a run at ss). The runs go one after another,
+# because signoff sim keeps one folder for each bench and corner. A run that misses a row still goes
+# into the table; one that fails stops the target.
+PRESETS ?= 0,3 1,3 trained
+PRESET_RUNS = build/presets/$(CORNER)
+
+presets: check-corner-presets venv cosim $(MODEL_BIN)
+	rm -rf $(PRESET_RUNS)
+	mkdir -p $(PRESET_RUNS)
+	git describe --always --dirty --abbrev=12 > $(PRESET_RUNS)/commit
+	@for preset in $(PRESETS); do \
+	  if [ $$preset = trained ]; then given=; else given=$$preset; fi; \
+	  echo "Lane at $(CORNER) on preset $$preset (pre,post), transistors"; \
+	  status=0; TURA_LANE_PRESET=$$given signoff sim $(CONFIG) lane --corner $(CORNER) \
+	    > $(PRESET_RUNS)/$$preset.out || status=$$?; \
+	  [ $$status -le 1 ] || exit $$status; \
+	  cp build/signoff/tura.sim.lane/spec/lane/$(CORNER)/command.log $(PRESET_RUNS)/lane-$$preset.log || exit 1; \
+	done
+	PYTHONPATH=tools $(PYTHON) -m tura.presets $(PRESETS:%=$(PRESET_RUNS)/lane-%.log) \
+	  --corner $(CORNER) --commit $$(cat $(PRESET_RUNS)/commit) --out doc/presets
 
 # Block benches at one corner (BENCH=blk_mux, for example)
 blocks: check-corner-blocks venv

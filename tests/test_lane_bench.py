@@ -82,27 +82,56 @@ def fake_model(tmp_path, monkeypatch, output):
     return folder
 
 
+MODEL_EYE = "eye_height_mv = {height}\neye_width_ui = {width}\neye_bits = 1016\neye_errors = 2"
+
+
 def test_model_comparison_gives_both_errors(tmp_path, monkeypatch):
-    folder = fake_model(tmp_path, monkeypatch, "eye_height_mv = 180.0\neye_width_ui = 0.6")
+    folder = fake_model(tmp_path, monkeypatch, MODEL_EYE.format(height=180.0, width=0.6))
     lines = lane.model_comparison(folder, SETTING, {"eye_height_mv": 150.0, "eye_width_ui": 0.75})
     figures = dict(line.split(" = ") for line in lines)
     assert float(figures["model_height_error_pct"]) == pytest.approx(20.0)
     assert float(figures["model_width_error_pct"]) == pytest.approx(20.0)
     assert float(figures["model_eye_height_mv"]) == pytest.approx(180.0)
+    assert figures["model_eye_bits"] == "1016"
+    assert figures["model_eye_errors"] == "2"
 
 
 def test_closed_transistor_eye_gives_no_width_error(tmp_path, monkeypatch):
-    folder = fake_model(tmp_path, monkeypatch, "eye_height_mv = 20.0\neye_width_ui = 0.2")
+    folder = fake_model(tmp_path, monkeypatch, MODEL_EYE.format(height=20.0, width=0.2))
     lines = lane.model_comparison(folder, SETTING, {"eye_height_mv": -22.0, "eye_width_ui": 0.0})
     names = [line.split(" = ")[0] for line in lines]
     assert "model_width_error_pct" not in names
     assert "model_height_error_pct" in names
 
 
-def test_model_eye_without_figures_fails(tmp_path, monkeypatch):
-    folder = fake_model(tmp_path, monkeypatch, "eye_height_mv = 20.0")
+@pytest.mark.parametrize("output", ["eye_height_mv = 20.0",
+                                    "eye_height_mv = 20.0\neye_width_ui = 0.2\neye_bits = 1016"])
+def test_model_eye_without_figures_fails(tmp_path, monkeypatch, output):
+    folder = fake_model(tmp_path, monkeypatch, output)
     with pytest.raises(SystemExit):
         lane.model_comparison(folder, SETTING, {"eye_height_mv": 150.0, "eye_width_ui": 0.75})
+
+
+# preset other than the trained one
+
+def test_no_given_preset_keeps_the_trained_setting():
+    assert lane.given_preset({}) is None
+    assert lane.given_preset({lane.PRESET_VARIABLE: " "}) is None
+    assert lane.with_preset(SETTING, None) is SETTING
+
+
+def test_given_preset_keeps_the_trained_codes():
+    preset = lane.given_preset({lane.PRESET_VARIABLE: "0, 3"})
+    assert preset == (0, 3)
+    setting = lane.with_preset(SETTING, preset)
+    assert (setting.zpu, setting.zpd, setting.pre, setting.post) == (47, 54, 0, 3)
+    assert lane.PRESET_VARIABLE in setting.source
+
+
+@pytest.mark.parametrize("text", ["3", "1;3", "a,3", "1,3,0", "4,0", "0,5", "3,4"])
+def test_preset_that_is_garbled_or_refused_fails(text):
+    with pytest.raises(ValueError):
+        lane.given_preset({lane.PRESET_VARIABLE: text})
 
 
 # compared window

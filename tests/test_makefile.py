@@ -33,7 +33,7 @@ def make(*args):
 
 def test_every_corner_target_checks_its_corner_first():
     targets = corner_targets()
-    assert {"lane", "params", "driver", "zcal", "blocks"} <= set(targets)
+    assert {"lane", "params", "driver", "zcal", "blocks", "presets"} <= set(targets)
     for target, prerequisites in targets.items():
         assert prerequisites[:1] == [f"check-corner-{target}"], target
 

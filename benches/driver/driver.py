@@ -22,7 +22,7 @@ HERE = Path(__file__).resolve().parent
 UI = bench_streams.UI
 
 # Presets as the register block takes them
-MAX_PRE, MAX_POST, MAX_TAPS = 3, 4, 6
+MAX_PRE, MAX_POST, MAX_TAPS = lane.MAX_PRE, lane.MAX_POST, lane.MAX_TAPS
 PRESETS = [(pre, post) for pre in range(MAX_PRE + 1) for post in range(MAX_POST + 1)
            if pre + post <= MAX_TAPS]
 

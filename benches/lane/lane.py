@@ -42,6 +42,12 @@ MODEL_EYE_BITS = 1016
 
 MODE_HIGH_Z, MODE_PRE, MODE_MAIN, MODE_POST = 0, 1, 2, 3
 
+# Presets as the register block takes them
+MAX_PRE, MAX_POST, MAX_TAPS = 3, 4, 6
+
+# A preset other than the trained one, as "pre,post" (make presets). The sign-off leaves it unset.
+PRESET_VARIABLE = "TURA_LANE_PRESET"
+
 PARENTS = ["spice/clock_divider.sp", "spice/latch_tree.sp", "spice/tx_lane.sp",
            "spice/channel.sp", "benches/lane/logic_cosim.inc"]
 DRIVER_ARRAY = "spice/driver_array.sp"
@@ -62,6 +68,22 @@ class Setting:
     pre: int
     post: int
     source: str
+
+
+def given_preset(environment=None):
+    """(pre, post) from TURA_LANE_PRESET, or None when it is unset. A preset that the register
+    block would refuse fails."""
+    text = (os.environ if environment is None else environment).get(PRESET_VARIABLE, "").strip()
+    if not text:
+        return None
+    match = re.fullmatch(r"(\d+)\s*,\s*(\d+)", text)
+    if not match:
+        raise ValueError(f"{PRESET_VARIABLE}={text!r} is not 'pre,post'")
+    pre, post = int(match[1]), int(match[2])
+    if pre > MAX_PRE or post > MAX_POST or pre + post > MAX_TAPS:
+        raise ValueError(f"{PRESET_VARIABLE}={text!r} is no preset: pre 0 to {MAX_PRE}, post 0 to "
+                         f"{MAX_POST}, at most {MAX_TAPS} tap cells")
+    return pre, post
 
 
 def cell_modes(setting):
@@ -253,10 +275,18 @@ def model_setting():
         fail(f"model step: {error}")
     if training["cal_failed"]:
         fail(f"calibration failed on the model, so the lane has no codes; see {folder}")
-    setting = Setting(int(training["zpu_code"]), int(training["zpd_code"]),
+    trained = Setting(int(training["zpu_code"]), int(training["zpd_code"]),
                       int(training["preset_pre"]), int(training["preset_post"]),
                       f"found by the logic on the model with the parameters in {folder}")
-    return result, folder, setting
+    return result, folder, trained
+
+
+def with_preset(trained, preset):
+    """The trained setting, or its codes with a given (pre, post)."""
+    if preset is None:
+        return trained
+    return Setting(trained.zpu, trained.zpd, *preset,
+                   f"{trained.source}, except the preset, which {PRESET_VARIABLE} gives")
 
 
 def model_comparison(folder, setting, eye):
@@ -266,8 +296,13 @@ def model_comparison(folder, setting, eye):
                             MODEL_EYE_BITS)
     except (charz.BenchError, charz.MeasurementError) as error:
         fail(f"model eye: {error}")
+    for name in ("eye_bits", "eye_errors"):
+        if name not in figures:
+            fail(f"the model's eye run printed no {name}")
     lines = [f"model_eye_height_mv = {figures['eye_height_mv']:.2f}",
-             f"model_eye_width_ui = {figures['eye_width_ui']:.3f}"]
+             f"model_eye_width_ui = {figures['eye_width_ui']:.3f}",
+             f"model_eye_bits = {int(figures['eye_bits'])}",
+             f"model_eye_errors = {int(figures['eye_errors'])}"]
     for name, model_name, transistor_name in (("height", "eye_height_mv", "eye_height_mv"),
                                               ("width", "eye_width_ui", "eye_width_ui")):
         try:
@@ -288,9 +323,14 @@ def main():
     if not COSIM_LIBRARY.is_file():
         fail(f"no cosimulation library at {COSIM_LIBRARY}; run make cosim")
     vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        preset = given_preset()
+    except ValueError as error:
+        fail(str(error))
 
     run.mkdir(parents=True, exist_ok=True)
-    model_result, folder, setting = model_setting()
+    model_result, folder, trained = model_setting()
+    setting = with_preset(trained, preset)
     model_cpu = cpu_seconds()
     (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
                                     "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
@@ -328,11 +368,16 @@ def main():
     tap_errors = int(taps["pre_mismatches"] + taps["post_mismatches"])
     for text in model_result.standins:
         print(f"stand-in: {text}")
+    if setting is not trained:
+        print(f"stand-in: the preset is pre {setting.pre}, post {setting.post} from {PRESET_VARIABLE}, "
+              f"not the trained pre {trained.pre}, post {trained.post}")
     print(f"Trim codes and preset {setting.source}.")
     print(f"zpu_code = {setting.zpu}")
     print(f"zpd_code = {setting.zpd}")
     print(f"pre_cells = {setting.pre}")
     print(f"post_cells = {setting.post}")
+    print(f"trained_pre_cells = {trained.pre}")
+    print(f"trained_post_cells = {trained.post}")
     print(lock.rule())
     print(f"bits_simulated = {int(stop / UI)}")
     print(f"lock_ns = {found['lock_ns']:.4f}")

@@ -161,6 +161,7 @@ do not depend on it). Other targets:
 | `make blocks BENCH=blk_mux CORNER=ss` | one block bench at one corner |
 | `make driver CORNER=ss` | the driver bench (swing, de-emphasis, Zout and return loss of every preset) |
 | `make zcal CORNER=ss` | the calibration on transistors over eight mismatch seeds, and the calibrated output impedance |
+| `make presets CORNER=ss` | the transistor lane on the trained preset and on its neighbours, the model's eye beside each, and the table `doc/presets.md`; run by hand |
 | `make constraints` | synthesis and OpenSTA on the logic with its SDC |
 | `make flow` | the kit's stock OpenROAD flow on the logic, timed at slow and fast; about 11 minutes on 3 threads |
 | `make crossed` | every block bench at the crossed corners, outside CI (`doc/crossed_corners.md`) |
@@ -212,7 +213,7 @@ rebuild, so they are committed together.
 | `benches/blocks/` | Block benches |
 | `benches/crossed/` | Configuration of the crossed corners |
 | `flow/` | OpenROAD flow script, SDC and constraints bench of the logic |
-| `tools/tura/` | Channel generator, eye, lock, tap and energy measurements, PRBS reference, CPU report, doubled-wire configuration and table |
+| `tools/tura/` | Channel generator, eye, lock, tap and energy measurements, PRBS reference, CPU report, doubled-wire configuration and table, preset table |
 | `tests/` | Unit tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review table, failure log, logic, comparator, flow and crossed-corner notes, plots |
