@@ -148,10 +148,13 @@ read_slang, OpenSTA, a C++ compiler, Python 3.11, and the ASAP7 kit under
 find the trim codes and the FFE preset on the model, then runs the lane with
 them and prints the bits compared, the errors, the far-end eye and the
 model's eye beside it. `make lane CORNER=nokit` stops at once and names the
-corners that exist. The zcal, driver, model and start-up benches and the
-lane's model step run their independent ngspice decks four at a time, each in
-its own folder on one thread (`TURA_WORKERS` sets another count; the figures
-do not depend on it). Other targets:
+corners that exist, and so does every other target that takes a corner. The
+zcal, driver, model and start-up benches and the lane's model step run their
+independent ngspice decks four at a time, each in its own folder on one thread
+(`TURA_WORKERS` sets another count; the figures do not depend on it). A bench
+reads only what it simulated in its own folder, so the lane, driver and model
+benches each characterise the blocks at their corner, even within one
+sign-off run. Other targets:
 
 | Target | What it runs |
 |---|---|
