@@ -88,7 +88,11 @@ specification does not set. They are judged in the same run.
 Every figure comes from one whole `signoff run` of commit 86d9505, made by
 `.ci/run` on a clean clone with an empty HOME (30 minutes on 8 cores, bench
 CPU 10009 s, faults 241 s). The lane took 827, 829 and 1218 CPU-s at tt, ss
-and ff, its model step included. With every wire load doubled (`make
+and ff. In that run the lane and driver benches still copied characterisation
+decks that another bench of the same run had simulated, so their CPU times
+leave those decks out. Each bench now simulates every deck it reads, which
+adds a model step of about 110 to 170 CPU-s at tt to each lane and driver
+run (`doc/failures.md`, model bench). With every wire load doubled (`make
 wires2x`, `doc/wires2x.md`, run on the same commit) every row still holds.
 The closest are mux_edge at ss (11.6 ps against 12), mux_delay at ss (48.3 ps
 against 50) and timing_margin at ss (11.8 ps against 10, 18.0 ps at the

@@ -514,6 +514,32 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   finger off and on) took the tt leg sweep from 24 to 50 CPU-s. Fix: two
   replicas, with the half finger switched on for the last 100 ps of every
   code, for 41 CPU-s and the same half-finger weight within 0.001 of a code.
+- **Deck runs shared between benches.** The lane and driver benches copied
+  the outputs of characterisation decks that another bench had simulated in
+  the same sign-off run, from a store in the run's output folder keyed on the
+  deck text and the files it includes. In the run of 86d9505 the lane's edge
+  deck at tt came from the driver bench's folder, so a lane figure rested on a
+  simulation made outside the lane's own folder. Fix: the store is gone, and
+  every bench simulates each deck it reads in its own folder. Each lane and
+  driver run in a sign-off run now pays for its whole model step (108 to
+  166 CPU-s at tt in the runs below). To win part of it back, the model step
+  ends the comparator deck after its trim figures, because nothing it reads
+  comes later (34 against 53 CPU-s at tt, each deck run alone, the same trim
+  figures). A bench run on its own never found anything to copy, so the runs
+  below show only the shorter comparator deck. Every figure of the lane and
+  driver benches at tt stayed the same to the last digit (lane bench and
+  driver bench, schematic).
+
+  | Bench at tt | Runs | Before, cpu_s (model step) | After, cpu_s (model step) |
+  |---|---|---|---|
+  | lane | one after another, 2 workers | 752.3 (166.0) | 716.7 (123.7) |
+  | lane | side by side, 1 worker each | 682.2 (121.4) | 655.5 (108.4) |
+  | driver | one after another, 2 workers | 216.5 | 288.7 |
+  | driver | side by side, 1 worker each | 261.0 | 257.6 |
+
+  The machine was shared with other work throughout, and its load rose from
+  about 5 to 7 between the sequential driver runs, which is why the driver's
+  CPU time went up there. The side-by-side pairs saw the same load.
 
 ## Logic flow
 
@@ -891,9 +917,8 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   have to drive ngspice through a pipe or its shared library.
 - **Not done: a model step shared with the model bench.** The lane
   characterises the blocks at its corner again (210 CPU-s at tt) while the
-  model bench does the same in the same CI run. Reading the model bench's
-  parameters would save that time but makes the lane wait for the model
-  bench.
+  model bench does the same in the same CI run. Benches share no results, so
+  the lane keeps its own model step.
 
 ## Dividers
 
