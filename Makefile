@@ -137,7 +137,7 @@ driver: check-corner-driver venv cosim $(MODEL_BIN)
 # The transistor lane on the trained preset and on its neighbours at one corner, the model's eye beside
 # each, and the table doc/presets.md (about 15 CPU-minutes a run at ss). The runs go one after another,
 # because signoff sim keeps one folder for each bench and corner. A run that misses a row still goes
-# into the table; one that fails stops the target.
+# into the table, and the table writer stops on a run that failed.
 PRESETS ?= 0,3 1,3 trained
 PRESET_RUNS = build/presets/$(CORNER)
 

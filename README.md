@@ -105,6 +105,13 @@ from the same whole run (copied by `make record`; the tt and ff eyes are
 beside it in `doc/img/signoff/`). `doc/datasheet.md` holds every row at every
 corner, the ports and registers, the area and each bench's CPU time.
 
+The trained preset (0 pre, 4 post) sits at the end of the post range, so
+`make presets CORNER=ss` also runs the transistor lane on its neighbours 0/3
+and 1/3. `doc/presets.md` sets each eye beside the model's. At ss the
+trained preset has the largest eye on transistors (225.0 mV, 0.906 UI
+against 204.0 mV, 0.841 UI for 0/3 and 187.5 mV, 0.838 UI for 1/3), and the
+model ranks the three presets in the same order by height and by width.
+
 ## Blocks
 
 Every block between the cosimulated logic and the bench receiver is
