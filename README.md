@@ -88,7 +88,11 @@ specification does not set. They are judged in the same run.
 Every figure comes from one whole `signoff run` of commit 86d9505, made by
 `.ci/run` on a clean clone with an empty HOME (30 minutes on 8 cores, bench
 CPU 10009 s, faults 241 s). The lane took 827, 829 and 1218 CPU-s at tt, ss
-and ff, its model step included. With every wire load doubled (`make
+and ff. In that run the lane and driver benches still copied characterisation
+decks that another bench of the same run had simulated, so their CPU times
+leave those decks out. Each bench now simulates every deck it reads, which
+adds a model step of about 110 to 170 CPU-s at tt to each lane and driver
+run (`doc/failures.md`, model bench). With every wire load doubled (`make
 wires2x`, `doc/wires2x.md`, run on the same commit) every row still holds.
 The closest are mux_edge at ss (11.6 ps against 12), mux_delay at ss (48.3 ps
 against 50) and timing_margin at ss (11.8 ps against 10, 18.0 ps at the
@@ -100,6 +104,13 @@ The eye above is the lane at ss on the codes and preset that the logic found,
 from the same whole run (copied by `make record`; the tt and ff eyes are
 beside it in `doc/img/signoff/`). `doc/datasheet.md` holds every row at every
 corner, the ports and registers, the area and each bench's CPU time.
+
+The trained preset (0 pre, 4 post) sits at the end of the post range, so
+`make presets CORNER=ss` also runs the transistor lane on its neighbours 0/3
+and 1/3. `doc/presets.md` sets each eye beside the model's. At ss the
+trained preset has the largest eye on transistors (225.0 mV, 0.906 UI
+against 204.0 mV, 0.841 UI for 0/3 and 187.5 mV, 0.838 UI for 1/3), and the
+model ranks the three presets in the same order by height and by width.
 
 ## Blocks
 
@@ -148,10 +159,13 @@ read_slang, OpenSTA, a C++ compiler, Python 3.11, and the ASAP7 kit under
 find the trim codes and the FFE preset on the model, then runs the lane with
 them and prints the bits compared, the errors, the far-end eye and the
 model's eye beside it. `make lane CORNER=nokit` stops at once and names the
-corners that exist. The zcal, driver, model and start-up benches and the
-lane's model step run their independent ngspice decks four at a time, each in
-its own folder on one thread (`TURA_WORKERS` sets another count; the figures
-do not depend on it). Other targets:
+corners that exist, and so does every other target that takes a corner. The
+zcal, driver, model and start-up benches and the lane's model step run their
+independent ngspice decks four at a time, each in its own folder on one thread
+(`TURA_WORKERS` sets another count; the figures do not depend on it). A bench
+reads only what it simulated in its own folder, so the lane, driver and model
+benches each characterise the blocks at their corner, even within one
+sign-off run. Other targets:
 
 | Target | What it runs |
 |---|---|
@@ -161,6 +175,7 @@ do not depend on it). Other targets:
 | `make blocks BENCH=blk_mux CORNER=ss` | one block bench at one corner |
 | `make driver CORNER=ss` | the driver bench (swing, de-emphasis, Zout and return loss of every preset) |
 | `make zcal CORNER=ss` | the calibration on transistors over eight mismatch seeds, and the calibrated output impedance |
+| `make presets CORNER=ss` | the transistor lane on the trained preset and on its neighbours, the model's eye beside each, and the table `doc/presets.md`; run by hand |
 | `make constraints` | synthesis and OpenSTA on the logic with its SDC |
 | `make flow` | the kit's stock OpenROAD flow on the logic, timed at slow and fast; about 11 minutes on 3 threads |
 | `make crossed` | every block bench at the crossed corners, outside CI (`doc/crossed_corners.md`) |
@@ -212,7 +227,7 @@ rebuild, so they are committed together.
 | `benches/blocks/` | Block benches |
 | `benches/crossed/` | Configuration of the crossed corners |
 | `flow/` | OpenROAD flow script, SDC and constraints bench of the logic |
-| `tools/tura/` | Channel generator, eye, lock, tap and energy measurements, PRBS reference, CPU report, doubled-wire configuration and table |
+| `tools/tura/` | Channel generator, eye, lock, tap and energy measurements, PRBS reference, CPU report, doubled-wire configuration and table, preset table |
 | `tests/` | Unit tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review table, failure log, logic, comparator, flow and crossed-corner notes, plots |
