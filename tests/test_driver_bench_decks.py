@@ -147,6 +147,38 @@ def test_level_deck_runs_the_four_states(tmp_path, monkeypatch):
 def test_pattern_deck_carries_the_pattern_and_step(tmp_path, monkeypatch):
     name, text = written_deck(tmp_path, monkeypatch, lambda where: driver.run_pattern(where, 48, 54, 2))
     assert name == "pattern_post2"
-    assert re.search(r"^\.tran 1p 1060p 0 3p uic$", text, re.M)
+    assert re.search(r"^\.tran 1p \{1060p\+trim_delay\} 0 3p uic$", text, re.M)
+    assert len(re.findall(r"^\+ \) td=\{trim_delay\}$", text, re.M)) == 4
     assert groups_of(text) == {2: 14, 3: 2}
     assert len(re.findall(r"^vs\d s\d_source 0 pwl\($", text, re.M)) == 4
+
+
+def pattern_deck_run(tmp_path, monkeypatch, printed, delay):
+    """run_pattern on a fake deck whose pad carries the pattern 60 ps (clock buffer, mux and driver)
+    after the slot starts at the clock buffers' inputs, those `delay` after the bench's."""
+    time = np.arange(0, 1.6e-9, 0.25e-12)
+    level = np.zeros_like(time)
+    for index, bit in enumerate(driver.PATTERN):
+        start = driver.bench_streams.ORIGIN + delay + 60e-12 + index * driver.UI
+        level = np.where(time >= start, 0.3 if bit else -0.3, level)
+
+    def fake_run(corner, name, text, done_mark=None, may_fail=()):
+        folder = tmp_path / name
+        folder.mkdir()
+        np.savetxt(folder / "pattern.txt", np.column_stack([time, level, time, np.zeros_like(time)]))
+        return folder, printed, ""
+
+    monkeypatch.setattr(driver.charz, "run_deck", fake_run)
+    return driver.run_pattern(corner(tmp_path), 48, 54, 2)
+
+
+@pytest.mark.parametrize("delay", [35e-12, 62e-12])
+def test_pattern_reading_follows_the_trim_delay(tmp_path, monkeypatch, delay):
+    levels = pattern_deck_run(tmp_path, monkeypatch, {"trim_delay_ps": delay * 1e12}, delay)
+    assert levels == pytest.approx({"first_one": 0.3, "run_one": 0.3, "first_zero": -0.3, "run_zero": -0.3})
+
+
+@pytest.mark.parametrize("printed", [{}, {"trim_delay_ps": -1.0}, {"trim_delay_ps": 400.0}])
+def test_pattern_deck_without_a_trim_delay_fails(tmp_path, monkeypatch, printed):
+    with pytest.raises(driver.charz.BenchError):
+        pattern_deck_run(tmp_path, monkeypatch, printed, 50e-12)

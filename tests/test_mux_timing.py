@@ -405,3 +405,56 @@ def test_decks_hold_the_generated_sources(bench, deck, capsys):
     lines = (ROOT / "benches" / "blocks" / deck).read_text().splitlines()
     first = lines.index(generated[0])
     assert lines[first:first + len(generated)] == generated
+
+
+# delay of the trim stages and the slot origin that follows it
+
+def phase_waves(time, delay, first_late=0.0):
+    """k0's bench phase from 15 ps, 10 ps edges, and the same wave `delay` later at the clock buffer's
+    input, its first period `first_late` later still, as a line that starts from rest."""
+    frame = 4 * UI
+    bench = ramp_wave(time, [(15e-12 + frame * n + 80e-12 * half, 1.0 - half) for n in range(30)
+                             for half in (0, 1)], 10e-12)
+    shifted = [(15e-12 + delay + frame * n + 80e-12 * half + (first_late if n == 0 else 0.0), 1.0 - half)
+               for n in range(30) for half in (0, 1)]
+    return {mux_timing.BENCH_PHASE: bench, mux_timing.BUFFER_INPUT: ramp_wave(time, shifted, 10e-12)}
+
+
+@pytest.mark.parametrize("delay", [35e-12, 62e-12, 120e-12])
+def test_trim_delay_known(delay):
+    time = np.arange(0, 30 * 4 * UI, STEP)
+    assert mux_timing.trim_delay(time, phase_waves(time, delay, first_late=9e-12), VDD) == \
+        pytest.approx(delay, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("name", [mux_timing.BENCH_PHASE, mux_timing.BUFFER_INPUT])
+def test_trim_delay_without_its_waveform_fails(name):
+    time = np.arange(0, 10 * 4 * UI, STEP)
+    waves = phase_waves(time, 50e-12)
+    del waves[name]
+    with pytest.raises(MeasurementError, match=name.replace("(", r"\(")):
+        mux_timing.trim_delay(time, waves, VDD)
+
+
+def test_trim_delay_of_a_dead_line_fails():
+    time = np.arange(0, 10 * 4 * UI, STEP)
+    waves = phase_waves(time, 50e-12)
+    waves[mux_timing.BUFFER_INPUT] = np.zeros_like(time)
+    with pytest.raises(MeasurementError):
+        mux_timing.trim_delay(time, waves, VDD)
+
+
+def test_bench_figures_count_from_the_given_origin():
+    bits = mux_bits()
+    origin = bench_streams.ORIGIN + 57e-12
+    time = np.arange(0, mux_timing.slot_start(len(bits), origin) + 2 * UI, STEP)
+    waves = {}
+    for tap in mux_timing.TAPS:
+        sent = bench_streams.tap_bits(bits, tap)
+        waves[tap] = nrz(sent, 57e-12 + 30e-12, 10e-12, time=time)
+        waves[tap + "b"] = VDD - nrz(sent, 57e-12 + 30e-12, 10e-12, time=time)
+    figures = mux_timing.bench_figures(time, waves, VDD, origin=origin)
+    assert figures["mux_bit_errors"] == 0 and figures["mux_glitches"] == 0
+    assert figures["mux_delay_ps"] == pytest.approx(30.0, abs=0.02)
+    # from the bench's own origin the same outputs are a slot and a half late
+    assert mux_timing.bench_figures(time, waves, VDD)["mux_delay_ps"] == pytest.approx(87.0, abs=0.02)

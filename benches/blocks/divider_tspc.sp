@@ -1,10 +1,13 @@
 divider_tspc bench: start-up from eight stored states at 6.25 GHz, hold at 1.5625 GHz
+.include spice/phase_buffer.sp
 
-* ck0 bench phase behind 50 ohm and its clock_buffer, as in the lane
+* ck0 bench phase behind 50 ohm and its phase buffer at mid code, as in the lane, every stage at the
+* level of a low phase from the start
 vck src 0 pulse(0 {vdd} 20p 10p 10p 70p 160p)
 rck src ckin 50
 vbuf vbuf 0 {vdd}
-xck ckin ck vbuf 0 clock_buffer
+xck ckin ck 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf vbuf 0 phase_buffer
+.ic v(xck.rise_out)={vdd} v(xck.fall_out)=0 v(xck.skew_rise_out)={vdd} v(xck.skew_fall_out)=0 v(xck.xbuffer.mid)={vdd} v(ck)=0
 * mux and retiming share of the ck0 load; the eight dividers add about 3.6 fF
 cck ck 0 6f
 
@@ -80,12 +83,14 @@ run
 let mid = v(vdiv)[0]/2
 let failures = 0
 
-* q after each of ten ck0 edges; from the second edge on, each edge must toggle q and keep qb its complement
+* q after each of ten ck0 edges, read 105 ps after the buffered edge; from the second edge on, each
+* edge must toggle q and keep qb its complement
+meas tran first_edge when v(ck)=$&mid rise=1
 foreach copy 0 1 2 3 4 5 6 7
   let previous = -1
   let edge = 1
   while edge <= 10
-    let at = 25e-12 + (edge - 1)*160e-12 + 120e-12
+    let at = first_edge + (edge - 1)*160e-12 + 105e-12
     meas tran vq find v(q$copy) at=$&at
     meas tran vqb find v(qb$copy) at=$&at
     let bit = vq > mid

@@ -1,6 +1,7 @@
 latch_tree bench: clock_divider and latch_tree between the cosimulated logic and the three muxes
 .include spice/clock_divider.sp
 .include spice/latch_tree.sp
+.include spice/phase_buffer.sp
 .include benches/lane/logic_cosim.inc
 
 .control
@@ -18,25 +19,58 @@ set serializer_fixture
 set fixture_stop = 500e-12
 .endc
 
+* Bench phase errors and phase codes. The block bench runs ideal phases at mid code. The model bench
+* runs this deck on E1 (phase_d_i=4p phase_d_q=-4p phase_q=4p) twice, at mid code and at the codes
+* that the logic finds on the model, and sets this line for each run.
+.param phase_d_i=0 phase_d_q=0 phase_q=0 duty_i=64 duty_q=64 skew_q=64
+
 * The fixture runs and the tree run are separate circuits, so that neither pays for the other's devices
 .param tree=0
 .if (tree == 1)
 
 * bench phases at 6.25 GHz, 10 ps edges behind 50 ohm
-vph0 src0 0 pulse(0 {vdd} 95p 10p 10p 70p 160p)
+vph0 src0 0 pulse(0 {vdd} 95p 10p 10p {70p+phase_d_i} 160p)
 rph0 src0 in0 50
-vph90 src90 0 pulse(0 {vdd} 135p 10p 10p 70p 160p)
+vph90 src90 0 pulse(0 {vdd} {135p+phase_q} 10p 10p {70p+phase_d_q} 160p)
 rph90 src90 in90 50
-vph180 src180 0 pulse(0 {vdd} 175p 10p 10p 70p 160p)
+vph180 src180 0 pulse(0 {vdd} {175p+phase_d_i} 10p 10p {70p-phase_d_i} 160p)
 rph180 src180 in180 50
-vph270 src270 0 pulse(0 {vdd} 215p 10p 10p 70p 160p)
+vph270 src270 0 pulse(0 {vdd} {215p+phase_q+phase_d_q} 10p 10p {70p-phase_d_q} 160p)
 rph270 src270 in270 50
+
+* phase codes, one source a bit
+vduty_i0 duty_i0 0 {vdd*(floor(duty_i/1) - 2*floor(duty_i/2))}
+vduty_i1 duty_i1 0 {vdd*(floor(duty_i/2) - 2*floor(duty_i/4))}
+vduty_i2 duty_i2 0 {vdd*(floor(duty_i/4) - 2*floor(duty_i/8))}
+vduty_i3 duty_i3 0 {vdd*(floor(duty_i/8) - 2*floor(duty_i/16))}
+vduty_i4 duty_i4 0 {vdd*(floor(duty_i/16) - 2*floor(duty_i/32))}
+vduty_i5 duty_i5 0 {vdd*(floor(duty_i/32) - 2*floor(duty_i/64))}
+vduty_i6 duty_i6 0 {vdd*(floor(duty_i/64) - 2*floor(duty_i/128))}
+vduty_q0 duty_q0 0 {vdd*(floor(duty_q/1) - 2*floor(duty_q/2))}
+vduty_q1 duty_q1 0 {vdd*(floor(duty_q/2) - 2*floor(duty_q/4))}
+vduty_q2 duty_q2 0 {vdd*(floor(duty_q/4) - 2*floor(duty_q/8))}
+vduty_q3 duty_q3 0 {vdd*(floor(duty_q/8) - 2*floor(duty_q/16))}
+vduty_q4 duty_q4 0 {vdd*(floor(duty_q/16) - 2*floor(duty_q/32))}
+vduty_q5 duty_q5 0 {vdd*(floor(duty_q/32) - 2*floor(duty_q/64))}
+vduty_q6 duty_q6 0 {vdd*(floor(duty_q/64) - 2*floor(duty_q/128))}
+vskew_q0 skew_q0 0 {vdd*(floor(skew_q/1) - 2*floor(skew_q/2))}
+vskew_q1 skew_q1 0 {vdd*(floor(skew_q/2) - 2*floor(skew_q/4))}
+vskew_q2 skew_q2 0 {vdd*(floor(skew_q/4) - 2*floor(skew_q/8))}
+vskew_q3 skew_q3 0 {vdd*(floor(skew_q/8) - 2*floor(skew_q/16))}
+vskew_q4 skew_q4 0 {vdd*(floor(skew_q/16) - 2*floor(skew_q/32))}
+vskew_q5 skew_q5 0 {vdd*(floor(skew_q/32) - 2*floor(skew_q/64))}
+vskew_q6 skew_q6 0 {vdd*(floor(skew_q/64) - 2*floor(skew_q/128))}
+
+* phase buffers wired as in tx_lane, each starting at the level of a low bench phase
 vclk vclk 0 {vdd}
-xbuf0 in0 ck0 vclk 0 clock_buffer
-xbuf90 in90 ck90 vclk 0 clock_buffer
-xbuf180 in180 ck180 vclk 0 clock_buffer
-xbuf270 in270 ck270 vclk 0 clock_buffer
-.ic v(xbuf0.mid)={vdd} v(xbuf90.mid)={vdd} v(xbuf180.mid)={vdd} v(xbuf270.mid)={vdd}
+xbuf0 in0 ck0 0 0 0 0 0 0 vclk duty_i0 duty_i1 duty_i2 duty_i3 duty_i4 duty_i5 duty_i6 0 0 0 0 0 0 vclk vclk 0 phase_buffer
+xbuf180 in180 ck180 duty_i0 duty_i1 duty_i2 duty_i3 duty_i4 duty_i5 duty_i6 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk vclk 0 phase_buffer
+xbuf90 in90 ck90 0 0 0 0 0 0 vclk duty_q0 duty_q1 duty_q2 duty_q3 duty_q4 duty_q5 duty_q6 skew_q0 skew_q1 skew_q2 skew_q3 skew_q4 skew_q5 skew_q6 vclk 0 phase_buffer
+xbuf270 in270 ck270 duty_q0 duty_q1 duty_q2 duty_q3 duty_q4 duty_q5 duty_q6 0 0 0 0 0 0 vclk skew_q0 skew_q1 skew_q2 skew_q3 skew_q4 skew_q5 skew_q6 vclk 0 phase_buffer
+.ic v(xbuf0.rise_out)={vdd} v(xbuf0.fall_out)=0 v(xbuf0.skew_rise_out)={vdd} v(xbuf0.skew_fall_out)=0 v(xbuf0.xbuffer.mid)={vdd}
+.ic v(xbuf90.rise_out)={vdd} v(xbuf90.fall_out)=0 v(xbuf90.skew_rise_out)={vdd} v(xbuf90.skew_fall_out)=0 v(xbuf90.xbuffer.mid)={vdd}
+.ic v(xbuf180.rise_out)={vdd} v(xbuf180.fall_out)=0 v(xbuf180.skew_rise_out)={vdd} v(xbuf180.skew_fall_out)=0 v(xbuf180.xbuffer.mid)={vdd}
+.ic v(xbuf270.rise_out)={vdd} v(xbuf270.fall_out)=0 v(xbuf270.skew_rise_out)={vdd} v(xbuf270.skew_fall_out)=0 v(xbuf270.xbuffer.mid)={vdd}
 
 * dividers start with c3, c1 and cw low, every node at its level, so the first ck0 edge raises all three
 vdiv vdiv 0 {vdd}
@@ -127,12 +161,15 @@ cshf qshf 0 0.5f
 .control
 alterparam tree = 1
 reset
-tran 1p 4300p uic
+
+* The checks below read up to 1728 ps after buffered ck0 edge 16, which the phase buffers delay to
+* about 2.58 ns at ss, and the stop leaves room for the codes' shifts beyond that.
+tran 1p 4460p uic
 rusage time
 let vsupply = v(vtree)[0]
 let mid = vsupply/2
 let ui = 40e-12
-let tstop = 4300e-12
+let tstop = 4460e-12
 
 * window: ten periods (40 bits) from buffered ck0 edge 16, the first after the seed word's low half
 * reaches the streams; every figure below is taken there unless it says otherwise

@@ -1,24 +1,32 @@
 latch_tree start-up bench: every start state of the dividers and of the 32:16 stage's phase
 .include spice/clock_divider.sp
 .include spice/latch_tree.sp
+.include spice/phase_buffer.sp
 
 * forced start state: c3, c1 and cw levels, and the 32:16 stage's phase
 .param s3=0 s1=0 sw=0 phase=0
 
-* bench phases at 6.25 GHz, 10 ps edges behind 50 ohm; buffered ck0 first rises at about 35 ps
-vph0 src0 0 pulse(0 {vdd} 15p 10p 10p 70p 160p)
+* The rows take ideal phases. For a hand run on phase errors, set the I and Q duty errors and the
+* quadrature skew here, for example phase_d_i=4p phase_d_q=-4p phase_q=4p for E1.
+.param phase_d_i=0 phase_d_q=0 phase_q=0
+
+* bench phases at 6.25 GHz, 10 ps edges behind 50 ohm; buffered ck0 first rises a phase buffer delay
+* after 20 ps
+vph0 src0 0 pulse(0 {vdd} 15p 10p 10p {70p+phase_d_i} 160p)
 rph0 src0 in0 50
-vph90 src90 0 pulse(0 {vdd} 55p 10p 10p 70p 160p)
+vph90 src90 0 pulse(0 {vdd} {55p+phase_q} 10p 10p {70p+phase_d_q} 160p)
 rph90 src90 in90 50
-vph180 src180 0 pulse(0 {vdd} 95p 10p 10p 70p 160p)
+vph180 src180 0 pulse(0 {vdd} {95p+phase_d_i} 10p 10p {70p-phase_d_i} 160p)
 rph180 src180 in180 50
-vph270 src270 0 pulse(0 {vdd} 135p 10p 10p 70p 160p)
+vph270 src270 0 pulse(0 {vdd} {135p+phase_q+phase_d_q} 10p 10p {70p-phase_d_q} 160p)
 rph270 src270 in270 50
+
+* phase buffers at mid code, as in tx_lane
 vclk vclk 0 {vdd}
-xbuf0 in0 ck0 vclk 0 clock_buffer
-xbuf90 in90 ck90 vclk 0 clock_buffer
-xbuf180 in180 ck180 vclk 0 clock_buffer
-xbuf270 in270 ck270 vclk 0 clock_buffer
+xbuf0 in0 ck0 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk vclk 0 phase_buffer
+xbuf90 in90 ck90 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk vclk 0 phase_buffer
+xbuf180 in180 ck180 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk vclk 0 phase_buffer
+xbuf270 in270 ck270 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk vclk 0 phase_buffer
 
 * dividers in the forced state, every node at its level: a TSPC stage with its clock low has x = not z
 * and y precharged; with its clock high x is low and y = not z
@@ -275,9 +283,13 @@ cpreb preb 0 7f
 cpost post 0 7f
 cpostb postb 0 7f
 
-* supplies and phase buffers at their levels from the start
+* supplies and phase buffers at their levels from the start, so no stage glitches the dividers before
+* the first ck0 edge
 .ic v(vclk)={vdd} v(vdiv)={vdd} v(vtree)={vdd} v(vmux)={vdd}
-.ic v(xbuf0.mid)={vdd} v(xbuf90.mid)={vdd} v(xbuf180.mid)={vdd} v(xbuf270.mid)={vdd}
+.ic v(xbuf0.rise_out)={vdd} v(xbuf0.fall_out)=0 v(xbuf0.skew_rise_out)={vdd} v(xbuf0.skew_fall_out)=0 v(xbuf0.xbuffer.mid)={vdd}
+.ic v(xbuf90.rise_out)={vdd} v(xbuf90.fall_out)=0 v(xbuf90.skew_rise_out)={vdd} v(xbuf90.skew_fall_out)=0 v(xbuf90.xbuffer.mid)={vdd}
+.ic v(xbuf180.rise_out)={vdd} v(xbuf180.fall_out)=0 v(xbuf180.skew_rise_out)={vdd} v(xbuf180.skew_fall_out)=0 v(xbuf180.xbuffer.mid)={vdd}
+.ic v(xbuf270.rise_out)={vdd} v(xbuf270.fall_out)=0 v(xbuf270.skew_rise_out)={vdd} v(xbuf270.skew_fall_out)=0 v(xbuf270.xbuffer.mid)={vdd}
 
 * only what the control loop reads
 .save v(vtree) v(ck0) v(c3) v(c1) v(cw) v(s0) v(s1) v(s2) v(s3)
@@ -335,8 +347,10 @@ while state le last_state
   let checked = 0
   let ordered = 0
   let passes = 0
-  let stop_at = 35e-12 + 44*ui
-  let end_at = 35e-12 + (limit + 2)*ui
+* the run may last a phase period past the limit's bits, since the first ck0 edge comes a phase buffer
+* delay after 20 ps
+  let stop_at = 48*ui
+  let end_at = (limit + 6)*ui
   stop when time > $&stop_at
 
 * a 1 ps step limit gave the same first ordered bits and order errors as 10 ps for states 0 to 3 at

@@ -1,12 +1,13 @@
 monitor held bench: phase monitor stages 2 and 5, one holding device at three sigma towards leakage
 .include spice/phase_monitor.sp
+.include spice/phase_buffer.sp
 
 * stage 2, the last TSPC stage, holds its nodes for 160 ps. Six copies, each clocked by its own first
-* stage on the buffered 6.25 GHz phase and loaded by its own third stage.
+* stage on the 6.25 GHz phase net behind a phase buffer at mid code and loaded by its own third stage.
 vbuf vbuf 0 {vdd}
 vck sck 0 pulse(0 {vdd} 20p 10p 10p 70p 160p)
 rck sck ick 50
-xck ick ck vbuf 0 clock_buffer
+xck ick ck 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf vbuf 0 phase_buffer
 * with the five other first stages, the muxes' and retiming flops' 6 fF share of the phase
 cck ck 0 3f
 vdiv vdiv 0 {vdd}

@@ -2,13 +2,13 @@
 """blk_mux figures from the waveforms that benches/blocks/mux_4to1.sp writes."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
 
-from tura import mux_timing  # noqa: E402
+from tura import bench_streams, mux_timing  # noqa: E402
+from tura.cpu_report import ReportError, analysis_seconds  # noqa: E402
 from tura.wave import MeasurementError  # noqa: E402
 
 TAPS = ("pre", "main", "post")
@@ -25,24 +25,19 @@ def internal_nodes():
     return names
 
 
-def analysis_seconds(log):
-    """ngspice's own CPU time from the `rusage all` lines of the deck's log."""
-    found = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log, re.M)
-    if not found:
-        raise MeasurementError("the deck's log gives no analysis time")
-    return float(found[-1])
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         time, waves = mux_timing.read_named(folder / WAVES)
-        figures = mux_timing.bench_figures(time, waves, vdd, internal_nodes(), setup=True, supply="imux")
+        delay = mux_timing.trim_delay(time, waves, vdd)
+        figures = mux_timing.bench_figures(time, waves, vdd, internal_nodes(), setup=True, supply="imux",
+                                           origin=bench_streams.ORIGIN + delay)
+        figures["trim_delay_ps"] = delay * 1e12
         log = folder / "run.log"
         if log.is_file():
             figures["cpu_s"] = analysis_seconds(log.read_text(errors="replace"))
-    except (KeyError, ValueError, MeasurementError) as error:
+    except (KeyError, ValueError, MeasurementError, ReportError) as error:
         print(f"blk_mux: {error}", file=sys.stderr)
         return 1
     mux_timing.print_figures(figures)

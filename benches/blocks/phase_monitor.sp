@@ -1,17 +1,19 @@
 phase_monitor bench: divide by 32 of a 6.25 GHz phase from four forced start states
 .include spice/phase_monitor.sp
+.include spice/phase_buffer.sp
 
-* one bench phase, and a clock_buffer behind 50 ohm for each monitor as in the lane
+* one bench phase, and a phase buffer at mid code behind 50 ohm for each monitor, as the monitors sit
+* on the phase nets in the lane
 vck src 0 pulse(0 {vdd} 20p 10p 10p 70p 160p)
 vbuf vbuf 0 {vdd}
 rck0 src ckin0 50
-xck0 ckin0 ck0 vbuf 0 clock_buffer
+xck0 ckin0 ck0 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf vbuf 0 phase_buffer
 rck1 src ckin1 50
-xck1 ckin1 ck1 vbuf 0 clock_buffer
+xck1 ckin1 ck1 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf vbuf 0 phase_buffer
 rck2 src ckin2 50
-xck2 ckin2 ck2 vbuf 0 clock_buffer
+xck2 ckin2 ck2 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf vbuf 0 phase_buffer
 rck3 src ckin3 50
-xck3 ckin3 ck3 vbuf 0 clock_buffer
+xck3 ckin3 ck3 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf vbuf 0 phase_buffer
 * the muxes' and retiming flops' share of each phase
 cck0 ck0 0 6f
 cck1 ck1 0 6f

@@ -1,13 +1,15 @@
 * retime bench: setup, hold and clock-to-q of retime_flop, setup, hold and d-to-q of retime_latch
+.include spice/phase_buffer.sp
 
-* edge times of the data sources, set by the searches below
+* edge times of the data sources, set from the clock edges and by the searches below
 .param tsf=200p thf=340p tsl=300p thl=420p t2=280p tf2=360p
 
-* 6.25 GHz bench phase through its clock_buffer; the eight elements and 7 fF of mux inputs load it
+* 6.25 GHz bench phase through its phase buffer at mid code; the eight elements and 7 fF of mux inputs
+* load it
 vck src 0 pulse(0 {vdd} 100p 10p 10p 70p 160p)
 rck src ckin 50
 vbuf vbuf 0 {vdd}
-xck ckin ck vbuf 0 clock_buffer
+xck ckin ck 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf vbuf 0 phase_buffer
 cck ck 0 7f
 
 * elements under test and their loads on their own supply
@@ -71,8 +73,12 @@ if $?fixture_stop eq 0
   set fixture_stop = 440e-12
 end
 
-* start from zero state: at ff the operating point of the bistable keepers does not converge
-tran 1p $fixture_stop uic
+* start from zero state: at ff the operating point of the bistable keepers does not converge.
+* The phase buffer's delay moves the clock edges, so a first run finds them, and the data edges of
+* the nominal run and the stop follow them.
+let x = 160e-12
+let edges_stop = $fixture_stop + x
+tran 1p $&edges_stop uic
 rusage time
 let vsupply = v(vbuf)[0]
 let x = vsupply/2
@@ -81,9 +87,6 @@ let x = 0.1*vsupply
 set lowband = "$&x"
 let x = 0.9*vsupply
 set highband = "$&x"
-
-* clock edges at the pins; the first data edges leave every margin wide, so this run also gives the
-* nominal delays
 meas tran t2 when v(ck)=$mid rise=2
 meas tran tf2 when v(ck)=$mid fall=2
 set t2 = "$&t2"
@@ -94,6 +97,26 @@ let x = tf2 - 50e-12
 set lh_from = "$&x"
 let x = t2 + 150e-12
 set tend = "$&x"
+let x = t2 + 160e-12
+if x gt $fixture_stop
+  set fixture_stop = "$&x"
+end
+destroy
+let x = $t2 - 80e-12
+alterparam tsf = $&x
+let x = $t2 + 60e-12
+alterparam thf = $&x
+let x = $tf2 - 60e-12
+alterparam tsl = $&x
+let x = $tf2 + 60e-12
+alterparam thl = $&x
+alterparam t2 = $t2
+alterparam tf2 = $tf2
+reset
+
+* the first data edges leave every margin wide, so this run gives the nominal delays
+tran 1p $fixture_stop uic
+rusage time
 
 meas tran tq when v(qfsr)=$mid td=$t2 cross=1
 let x = tq - $t2

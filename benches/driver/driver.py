@@ -27,8 +27,8 @@ PRESETS = [(pre, post) for pre in range(MAX_PRE + 1) for post in range(MAX_POST 
            if pre + post <= MAX_TAPS]
 
 # Start-up zeros, a run of ones, a run of zeros and a one, by main-mux slot. The falling edge into
-# the zeros is searched from the start of their first slot to three slots later, which holds the
-# mux and driver delay.
+# the zeros is searched from the start of their first slot at the clock buffers' inputs to three
+# slots later, which holds the clock buffer, mux and driver delay.
 RUN = 7
 PATTERN = [0] * RUN + [1] * RUN + [0] * RUN + [1] * 5
 FALL_SEARCH = (bench_streams.ORIGIN + 2 * RUN * UI, bench_streams.ORIGIN + (2 * RUN + 3) * UI)
@@ -139,10 +139,15 @@ def run_pattern(corner, zpu, zpd, post):
     text = charz.prepare(HERE / "pattern.sp", corner)
     text = charz.insert(text, ARRAY_MARK, f"{ARRAY_MARK}\n{driver_lines(setting)}")
     text = charz.insert(text, PATTERN_MARK, "\n".join(
-        streams + [f".tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:.0f}p uic"]))
-    folder, _, _ = charz.run_deck(corner, f"pattern_post{post}", text, "driver_pattern_complete")
+        streams + [f".tran 1p {{{stop * 1e12:.0f}p+{bench_streams.DELAY_PARAMETER}}} 0 "
+                   f"{MAX_STEP * 1e12:.0f}p uic"]))
+    folder, printed, _ = charz.run_deck(corner, f"pattern_post{post}", text, "driver_pattern_complete")
+    if not 0 < printed.get("trim_delay_ps", -1) < 4 * UI * 1e12:
+        raise charz.BenchError(f"the pattern deck found no trim delay; see {folder / 'deck.log'}")
+    delay = printed["trim_delay_ps"] * 1e-12
     time, (vdiff, vcommon) = read_wrdata(folder / "pattern.txt", 2)
-    return figures.pattern_levels(time, vdiff, vcommon, UI, RUN, *FALL_SEARCH, corner.vdd)
+    return figures.pattern_levels(time, vdiff, vcommon, UI, RUN, *(edge + delay for edge in FALL_SEARCH),
+                                  corner.vdd)
 
 
 def held_streams(vdd, states):

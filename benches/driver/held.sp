@@ -1,8 +1,8 @@
 driver bench: 16 driver cells behind the three muxes with the phases stopped, levels and pad impedance
+.include spice/phase_buffer.sp
 
 * The bench phases are held where ck0 and ck90 are high, inside slot 1, so each mux holds one
 * stream on its output: main s1, pre s2 and post s0, and every tap state settles to a DC level.
-vclk vclk 0 {vdd}
 vck0 sck0 0 {vdd}
 vck90 sck90 0 {vdd}
 vck180 sck180 0 0
@@ -11,10 +11,13 @@ rck0 sck0 ick0 50
 rck90 sck90 ick90 50
 rck180 sck180 ick180 50
 rck270 sck270 ick270 50
-xbuf0 ick0 k0 vclk 0 clock_buffer
-xbuf90 ick90 k90 vclk 0 clock_buffer
-xbuf180 ick180 k180 vclk 0 clock_buffer
-xbuf270 ick270 k270 vclk 0 clock_buffer
+
+* phase buffers at mid code, as in tx_lane
+vclk vclk 0 {vdd}
+xbuf0 ick0 k0 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk vclk 0 phase_buffer
+xbuf90 ick90 k90 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk vclk 0 phase_buffer
+xbuf180 ick180 k180 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk vclk 0 phase_buffer
+xbuf270 ick270 k270 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk vclk 0 phase_buffer
 
 * streams behind about the retiming flop's output resistance
 * streams, added here by the driver bench

@@ -1,20 +1,30 @@
 driver bench: 16 driver cells behind the three muxes, runs of ones and zeros into the pads and 100 ohm
+.include spice/phase_buffer.sp
 
-* bench phases at 6.25 GHz with 10 ps edges behind 50 ohm, through the clock buffers; ck0 crosses
-* mid-rail at 20 ps, so slot n starts at 20 ps + n*40 ps
-vclk vclk 0 {vdd}
-vck0 sck0 0 pulse(0 {vdd} 15p 10p 10p 70p 160p)
-vck90 sck90 0 pulse(0 {vdd} 55p 10p 10p 70p 160p)
-vck180 sck180 0 pulse(0 {vdd} 95p 10p 10p 70p 160p)
-vck270 sck270 0 pulse(0 {vdd} 135p 10p 10p 70p 160p)
+* The rows take ideal phases. For a hand run on phase errors, set the I and Q duty errors and the
+* quadrature skew here, for example phase_d_i=4p phase_d_q=-4p phase_q=4p for E1.
+.param phase_d_i=0 phase_d_q=0 phase_q=0
+
+* delay of the trim stages ahead of the clock buffers, measured by the first run below
+.param trim_delay=0
+
+* bench phases at 6.25 GHz with 10 ps edges behind 50 ohm, through the phase buffers; ck0 crosses
+* mid-rail at 20 ps, so slot n starts at 20 ps + trim_delay + n*40 ps at the clock buffers' inputs
+vck0 sck0 0 pulse(0 {vdd} 15p 10p 10p {70p+phase_d_i} 160p)
+vck90 sck90 0 pulse(0 {vdd} {55p+phase_q} 10p 10p {70p+phase_d_q} 160p)
+vck180 sck180 0 pulse(0 {vdd} {95p+phase_d_i} 10p 10p {70p-phase_d_i} 160p)
+vck270 sck270 0 pulse(0 {vdd} {135p+phase_q+phase_d_q} 10p 10p {70p-phase_d_q} 160p)
 rck0 sck0 ick0 50
 rck90 sck90 ick90 50
 rck180 sck180 ick180 50
 rck270 sck270 ick270 50
-xbuf0 ick0 k0 vclk 0 clock_buffer
-xbuf90 ick90 k90 vclk 0 clock_buffer
-xbuf180 ick180 k180 vclk 0 clock_buffer
-xbuf270 ick270 k270 vclk 0 clock_buffer
+
+* phase buffers at mid code, as in tx_lane
+vclk vclk 0 {vdd}
+xbuf0 ick0 k0 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk vclk 0 phase_buffer
+xbuf90 ick90 k90 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk vclk 0 phase_buffer
+xbuf180 ick180 k180 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk vclk 0 phase_buffer
+xbuf270 ick270 k270 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk vclk 0 phase_buffer
 
 * streams as the retiming flops send them, each bit held for four slots
 * streams and run length, added here by the driver bench
@@ -34,9 +44,22 @@ cpadp padp 0 {200f*cspread}
 cpadn padn 0 {200f*cspread}
 rterm padp padn 100
 
-.save v(padp) v(padn) v(vdrv)
+.save v(padp) v(padn) v(vdrv) v(vclk) v(sck0) v(xbuf0.skew_fall_out)
 
 .control
+* The streams are timed from the bench phases, so they must follow the trim stages' delay. A short
+* first run finds it on the second rising edge of k0's line.
+tran 1p 360p 0 2p uic
+let mid = v(vclk)[0]/2
+meas tran bench_edge when v(sck0)=$&mid rise=2
+meas tran trim_edge when v(xbuf0.skew_fall_out)=$&mid rise=2
+let delay = trim_edge - bench_edge
+let trim_delay_ps = delay*1e12
+print trim_delay_ps
+rusage all
+alterparam trim_delay = $&delay
+reset
+
 run
 let vdiff = v(padp) - v(padn)
 let vcommon = v(padp) + v(padn) - v(vdrv)

@@ -14,14 +14,36 @@ BRIDGES = """.model sa_in adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1e-13 f
 
 
 def clock_buffer(delay_ps=20.0):
-    """Non-inverting buffer: an ideal line of the given delay, edges kept."""
+    """Non-inverting buffer: an ideal line of the given delay, edges kept, with the inner node that
+    the decks set at the start."""
     return f""".subckt clock_buffer in out vdd vss
 ein a vss in vss 1
 rin a b 50
 tline b vss c vss z0=50 td={delay_ps}p
 rterm c vss 50
 eout out vss c vss 2
+rmid mid vss 1meg
 .ends clock_buffer
+"""
+
+
+def phase_buffer(trim_ps=40.0):
+    """The phase buffer's trim stages as an ideal line of the given delay (none at 0), ahead of the
+    deck's own clock_buffer, with the stage nodes that the decks set at the start. The codes do
+    nothing."""
+    codes = " ".join(f"{name}{bit}" for name in ("rise", "fall", "skew") for bit in range(7))
+    line = (f"""ein a vss in vss 1
+rin a b 50
+tline b vss c vss z0=50 td={trim_ps}p
+rterm c vss 50
+eout skew_fall_out vss c vss 2""" if trim_ps else "eout skew_fall_out vss in vss 1")
+    return f""".subckt phase_buffer in out {codes} vdd vss
+{line}
+rrise rise_out vss 1meg
+rfall fall_out vss 1meg
+rskew skew_rise_out vss 1meg
+xbuffer skew_fall_out out vdd vss clock_buffer
+.ends phase_buffer
 """
 
 

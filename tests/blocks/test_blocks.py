@@ -19,22 +19,26 @@ aout [b] [{out}] sa_out
 
 
 def test_buffer_delays_and_edges_known():
-    figures, _ = run("clock_buffer.sp", buffer_standin(20, 30, 8, 14))
+    figures, _ = run("clock_buffer.sp", buffer_standin(20, 30, 8, 14) + s.phase_buffer(40))
     # 50% of a dac ramp is half its edge after the event; the adc_bridge adds up to one step
     assert figures["buffer_delay_rise_ps"] == pytest.approx(24.0, abs=1.5)
     assert figures["buffer_delay_fall_ps"] == pytest.approx(37.0, abs=1.5)
     assert figures["buffer_edge_rise_ps"] == pytest.approx(0.6 * 8, abs=0.3)
     assert figures["buffer_edge_fall_ps"] == pytest.approx(0.6 * 14, abs=0.3)
+    # the trims' 40 ps ahead of the buffer
+    assert figures["phase_buffer_delay_rise_ps"] == pytest.approx(64.0, abs=1.5)
+    assert figures["phase_buffer_delay_fall_ps"] == pytest.approx(77.0, abs=1.5)
 
 
 def test_buffer_unconnected_output_fails():
-    figures, _ = run("clock_buffer.sp", buffer_standin(20, 30, 8, 14, connected=False))
+    figures, _ = run("clock_buffer.sp", buffer_standin(20, 30, 8, 14, connected=False) + s.phase_buffer(40))
     assert "buffer_delay_rise_ps" not in figures
     assert "buffer_edge_rise_ps" not in figures
 
 
-def test_divider_toggles_with_known_delay():
-    figures, _ = run("divider_tspc.sp", s.clock_buffer(20) + s.divider_tspc(20))
+@pytest.mark.parametrize("trim_ps", [30, 80])
+def test_divider_toggles_with_known_delay(trim_ps):
+    figures, _ = run("divider_tspc.sp", s.clock_buffer(20) + s.phase_buffer(trim_ps) + s.divider_tspc(20))
     assert figures["divider_start_failures"] == 0
     # 20 ps and half the dac edge, plus up to 4 ps from the bridges; the buffer adds 20 ps
     assert figures["divider_delay_q_ps"] == pytest.approx(24.0, abs=2.5)
@@ -42,7 +46,7 @@ def test_divider_toggles_with_known_delay():
 
 
 def test_divider_by_three_is_caught():
-    figures, _ = run("divider_tspc.sp", s.clock_buffer(20) + s.divider_tspc(20, modulus=3))
+    figures, _ = run("divider_tspc.sp", s.clock_buffer(20) + s.phase_buffer(40) + s.divider_tspc(20, modulus=3))
     assert figures.get("divider_start_failures", 1) > 0
 
 
@@ -63,9 +67,9 @@ def test_serializer_swapped_inputs_are_caught():
     assert figures["serializer_bit_errors"] > 0
 
 
-@pytest.mark.parametrize("rise, fall", [(12, 7), (7, 12)])
-def test_retime_setup_hold_worst_of_both_polarities(rise, fall):
-    deck = s.clock_buffer(20) + s.retime_flop(rise, fall) + s.retime_latch(rise, fall)
+@pytest.mark.parametrize("rise, fall, trim", [(12, 7, 40), (7, 12, 40), (12, 7, 90)])
+def test_retime_setup_hold_worst_of_both_polarities(rise, fall, trim):
+    deck = s.clock_buffer(20) + s.phase_buffer(trim) + s.retime_flop(rise, fall) + s.retime_latch(rise, fall)
     figures, _ = run("retime.sp", deck)
     # the ideal elements sample d after their input delay: setup is the longer delay, hold minus the shorter
     assert figures["flop_setup_ps"] == pytest.approx(12.0, abs=1.5)
@@ -78,6 +82,6 @@ def test_retime_setup_hold_worst_of_both_polarities(rise, fall):
 
 def test_retime_dead_flop_fails():
     dead = s.retime_flop(12, 7).replace("aout [qd] [q] sa_out", "aout [qd] [nowhere] sa_out")
-    figures, _ = run("retime.sp", s.clock_buffer(20) + dead + s.retime_latch(12, 7))
+    figures, _ = run("retime.sp", s.clock_buffer(20) + s.phase_buffer(40) + dead + s.retime_latch(12, 7))
     assert figures.get("flop_setup_ps", 1e12) > 1e6
     assert figures.get("flop_hold_ps", 1e12) > 1e6

@@ -43,7 +43,8 @@ def test_leg_open_pad_gives_no_code():
 
 def cell_deck(**options):
     """The cell bench drives the cells from three muxes on four phase buffers."""
-    return s.clock_buffer(20) + s.mux_4to1_analog() + s.driver_cell(r_pu="800", r_pd="800", **options)
+    return (s.clock_buffer(20) + s.phase_buffer(40) + s.mux_4to1_analog()
+            + s.driver_cell(r_pu="800", r_pd="800", **options))
 
 
 def cell_figures(**options):

@@ -112,7 +112,8 @@ STAGE5_PHASE_PS = 1280
 
 
 def monitor(tspc=None, static=None):
-    return s.clock_buffer(20) + s.divider_tspc_held(**(tspc or {})) + s.divider_static_held(**(static or {}))
+    return (s.clock_buffer(20) + s.phase_buffer(40) + s.divider_tspc_held(**(tspc or {}))
+            + s.divider_static_held(**(static or {})))
 
 
 def test_monitor_known_droop_in_both_stages():

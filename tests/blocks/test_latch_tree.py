@@ -9,8 +9,9 @@ from harness import ROOT, bench_body, run
 sys.path.insert(0, str(ROOT / "tools"))
 from tura import prbs  # noqa: E402
 
-T0 = 120.0  # ck0 50% crossing through the ideal 20 ps buffer, ps
-C1_RISE = 145.0  # first c1 rising crossing of the divider stand-in, ps
+TRIM = 30.0  # the trim stages' ideal line ahead of the buffer, ps
+T0 = 120.0 + TRIM  # ck0 50% crossing through the trims and the ideal 20 ps buffer, ps
+C1_RISE = T0 + 25.0  # first c1 rising crossing of the divider stand-in, ps
 C1_PERIOD = 640.0
 PERIODS = 28
 LAUNCHES = 7
@@ -73,7 +74,7 @@ def tree_standin(tc=(30, 37, 33, 35), held=95, latency=LATENCY, swap=False, drop
 
 # Ideal clocks, with every node that the bench sets at start-up: ngspice stops on an initial
 # condition given by a parameter on a node that does not exist.
-DIVIDER = """.subckt divider_nodes
+DIVIDER = f""".subckt divider_nodes
 rx x 0 1meg
 ry y 0 1meg
 rz z 0 1meg
@@ -100,11 +101,11 @@ rq1 q_c1 vss 1meg
 rqb1 qb_c1 vss 1meg
 rqw q_cw vss 1meg
 rqbw qb_cw vss 1meg
-v3 c3 vss pulse(0 0.7 140p 10p 10p 150p 320p)
-v3b c3b vss pulse(0.7 0 140p 10p 10p 150p 320p)
-v1 c1 vss pulse(0 0.7 140p 10p 10p 310p 640p)
-v1b c1b vss pulse(0.7 0 140p 10p 10p 310p 640p)
-vw cw vss pulse(0 0.7 140p 10p 10p 630p 1280p)
+v3 c3 vss pulse(0 0.7 {C1_RISE - 5:g}p 10p 10p 150p 320p)
+v3b c3b vss pulse(0.7 0 {C1_RISE - 5:g}p 10p 10p 150p 320p)
+v1 c1 vss pulse(0 0.7 {C1_RISE - 5:g}p 10p 10p 310p 640p)
+v1b c1b vss pulse(0.7 0 {C1_RISE - 5:g}p 10p 10p 310p 640p)
+vw cw vss pulse(0 0.7 {C1_RISE - 5:g}p 10p 10p 630p 1280p)
 .ends clock_divider
 """
 
@@ -122,13 +123,21 @@ def fixtures(body):
 
 def clock_buffer():
     """The ideal 20 ps buffer with the mid node that the bench sets at start-up."""
-    return s.clock_buffer(20).replace(".ends clock_buffer", "rmid mid vss 1meg\n.ends clock_buffer")
+    return s.clock_buffer(20)
 
 
-def run_tree(logic=None, tree=None, flop=FLOP, serializer=SERIALIZER):
-    standins = (clock_buffer() + DIVIDER + s.mux_4to1() + s.retime_flop(*flop) + s.retime_latch(*LATCH)
-                + s.serializer_2to1_timed(*serializer) + (logic or logic_standin()) + (tree or tree_standin()))
-    return run("latch_tree.sp", standins, edit=fixtures)
+def run_tree(logic=None, tree=None, flop=FLOP, serializer=SERIALIZER, phases=None):
+    standins = (clock_buffer() + s.phase_buffer(TRIM) + DIVIDER + s.mux_4to1() + s.retime_flop(*flop)
+                + s.retime_latch(*LATCH) + s.serializer_2to1_timed(*serializer) + (logic or logic_standin())
+                + (tree or tree_standin()))
+
+    def edit(body):
+        body = fixtures(body)
+        return body.replace(PHASE_LINE, phases) if phases else body
+    return run("latch_tree.sp", standins, edit=edit)
+
+
+PHASE_LINE = ".param phase_d_i=0 phase_d_q=0 phase_q=0 duty_i=64 duty_q=64 skew_q=64"
 
 
 @pytest.fixture(scope="module")
@@ -158,6 +167,20 @@ def test_known_tc_and_retiming_margins(known):
     assert known["margin_latch_hold_ps"] == pytest.approx(30 - known["latch_hold_ps"], abs=0.5)
     assert known["margin_s3_setup_ps"] == pytest.approx(200 - 95 - setup, abs=0.5)
     assert known["margin_s3_hold_ps"] == pytest.approx(95 - 40 - hold, abs=0.5)
+
+
+def test_phase_errors_move_the_retiming_edges(known):
+    # E1 moves ck180 and ck90 rising 4 ps later and ck270 rising not at all, and the stand-in tree
+    # keeps its streams on ck0
+    figures, _ = run_tree(phases=PHASE_LINE.replace("phase_d_i=0 phase_d_q=0 phase_q=0",
+                                                    "phase_d_i=4p phase_d_q=-4p phase_q=4p"))
+    for name, moved in (("margin_s0_setup_ps", 4), ("margin_s0_hold_ps", -4), ("margin_s1_setup_ps", 0),
+                        ("margin_s3_setup_ps", 4), ("margin_s3_hold_ps", -4), ("margin_s2_hold_ps", 0)):
+        assert figures[name] - known[name] == pytest.approx(moved, abs=0.5), name
+
+
+def test_deck_has_one_phase_line():
+    assert bench_body("latch_tree.sp").splitlines().count(PHASE_LINE) == 1
 
 
 def test_known_handoff_margins(known):

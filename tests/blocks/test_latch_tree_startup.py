@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 from tura import prbs  # noqa: E402
 
 REFERENCE = [int(bit) for bit in prbs.reference("prbs7")[:64]]
-T_REF = 20.0  # first ck0 crossing through the buffer stand-in, which has no delay, ps
+T_REF = 20.0  # first ck0 crossing through the buffer stand-ins, which have no delay, ps
 BITS = 140
 SHIFT = 12  # alignment of the stand-in streams against the two words; bit 0 of a half word on s0
 FIRST = 30  # first ordered bit in state 0
@@ -94,7 +94,7 @@ def fault_limit(body):
 
 def run_startup(tree_text=None, forced=True, edit=None):
     parent = (ROOT / "spice" / "clock_divider.sp").read_text()
-    standins = BUFFER + divider(forced) + parent + s.mux_4to1() + (tree_text or tree())
+    standins = BUFFER + s.phase_buffer(0) + divider(forced) + parent + s.mux_4to1() + (tree_text or tree())
     return run("latch_tree_startup.sp", standins, edit)
 
 

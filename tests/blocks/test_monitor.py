@@ -27,7 +27,7 @@ def monitor(edit=None):
     text = parent().replace(".ends phase_monitor", "rsupply vdd vss 70k\n.ends phase_monitor")
     if edit:
         text = edit(text)
-    return s.clock_buffer(20) + s.divider_tspc(20) + s.divider_static(20) + text
+    return s.clock_buffer(20) + s.phase_buffer(40) + s.divider_tspc(20) + s.divider_static(20) + text
 
 
 def without_logic_input(body):
@@ -80,13 +80,15 @@ def test_divide_by_64_gives_no_figures():
 
 
 def test_stage_dividing_by_three_is_caught():
-    broken = s.clock_buffer(20) + s.divider_tspc(20, modulus=3) + s.divider_static(20) + parent()
+    broken = (s.clock_buffer(20) + s.phase_buffer(40) + s.divider_tspc(20, modulus=3) + s.divider_static(20)
+              + parent())
     figures = figures_of(broken)
     assert figures.get("monitor_start_failures", 4) > 0
 
 
 def test_static_stage_dividing_by_three_is_caught():
-    broken = s.clock_buffer(20) + s.divider_tspc(20) + s.divider_static(20, modulus=3) + parent()
+    broken = (s.clock_buffer(20) + s.phase_buffer(40) + s.divider_tspc(20) + s.divider_static(20, modulus=3)
+              + parent())
     figures = figures_of(broken)
     assert figures.get("monitor_start_failures", 4) > 0
 

@@ -27,9 +27,10 @@ def fine_steps(body):
     return "\n".join(lines)
 
 
-def run_bench(folder, mux=None, edit=None, buffer_ps=20, s0_clock_ps=S0_CLOCK_PS):
+def run_bench(folder, mux=None, edit=None, buffer_ps=20, s0_clock_ps=S0_CLOCK_PS, trim_ps=40):
     """The mux deck around stand-ins in folder, then its post script; returns figures and exit code."""
-    standins = (s.clock_buffer(buffer_ps) + s.divider_tspc(20) + s.retime_flop(5, 5) + s.retime_latch(5, 5) +
+    standins = (s.clock_buffer(buffer_ps) + s.phase_buffer(trim_ps) + s.divider_tspc(20) + s.retime_flop(5, 5) +
+                s.retime_latch(5, 5) +
                 s.held_pass_gate(s0_clock_ps) + (mux or s.mux_4to1()) +
                 s.driver_cell(r_pu="800", r_pd="800", pin_cap_ff=(0.4, 0.4), other_pin_cap_ff=0.4))
     body = fine_steps(bench_body("mux_4to1.sp"))
@@ -121,11 +122,21 @@ def test_skew_sign_ignored_and_delay_is_the_later_output(ideal, tmp_path):
     assert figures["mux_delay_ps"] - reference["mux_delay_ps"] == pytest.approx(2.5, abs=0.3)
 
 
-def test_delay_counts_from_the_bench_phase(ideal, tmp_path):
+def test_delay_counts_from_the_clock_buffer_input(ideal, tmp_path):
     _, reference = ideal
     figures, _ = run_bench(tmp_path, buffer_ps=30)
     assert figures["mux_delay_ps"] - reference["mux_delay_ps"] == pytest.approx(10.0, abs=0.3)
     assert figures["mux_slot_min_ps"] == pytest.approx(40.0, abs=0.5)
+
+
+def test_streams_and_figures_follow_the_trim_delay(ideal, tmp_path):
+    _, reference = ideal
+    assert reference["trim_delay_ps"] == pytest.approx(40.0, abs=0.3)
+    figures, _ = run_bench(tmp_path, trim_ps=90)
+    assert figures["trim_delay_ps"] == pytest.approx(90.0, abs=0.3)
+    assert figures["mux_bit_errors"] == 0
+    for name in ("mux_delay_ps", "mux_slot_min_ps", "mux_slot_max_ps", "mux_setup_ps", "mux_hold_ps"):
+        assert figures[name] == pytest.approx(reference[name], abs=0.3)
 
 
 # The output ramps are read on q and qb, and the data margins on the slot and stream nets, which the

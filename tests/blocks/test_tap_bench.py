@@ -16,11 +16,12 @@ def fine_steps(body):
     return re.sub(r"^\.tran 1p (\S+) 0 2p uic$", r".tran 0.2p \1 0 0.2p uic", body, flags=re.M)
 
 
-def taps_run(mux=None, buffer_ps=20, extra="", edit=None):
+def taps_run(mux=None, buffer_ps=20, extra="", edit=None, trim_ps=40):
     """The bench's streams change 25 ps into a slot and the post mux's slot before it closes a buffer
     delay after the slot starts, so the stand-ins take their data 12 ps later, as the transistor mux's
     inverters do."""
-    standins = (s.clock_buffer(buffer_ps) + s.divider_tspc(20) + s.retime_flop(5, 5) + s.retime_latch(5, 5) +
+    standins = (s.clock_buffer(buffer_ps) + s.phase_buffer(trim_ps) + s.divider_tspc(20) + s.retime_flop(5, 5) +
+                s.retime_latch(5, 5) +
                 (mux or s.mux_4to1(data_delay_ps=12)) + s.driver_cell(r_pu="800", r_pd="800", pin_cap_ff=(0.4, 0.4),
                                                       other_pin_cap_ff=0.4) + extra)
 
@@ -49,14 +50,17 @@ def test_ideal_taps_line_up(ideal):
         assert ideal[f"slot_edge_{slot}_ps"] == pytest.approx(0.0, abs=0.3)
     assert ideal["delay_pre_ps"] == pytest.approx(ideal["delay_main_ps"], abs=0.3)
     assert ideal["delay_post_ps"] == pytest.approx(ideal["delay_main_ps"], abs=0.3)
-    # a 20 ps line, the stand-in mux (about 10 ps) and the pad's 25 ohm and 200 fF
-    assert 25 < ideal["delay_main_ps"] < 45
+    # a 40 ps trim line, a 20 ps buffer line, the stand-in mux (about 10 ps) and the pad's 25 ohm and
+    # 200 fF
+    assert 65 < ideal["delay_main_ps"] < 85
 
 
-def test_delay_counts_from_the_bench_phase(ideal):
-    figures = taps_run(buffer_ps=30)
+@pytest.mark.parametrize("change", [{"buffer_ps": 30}, {"trim_ps": 50}])
+def test_delay_counts_from_the_bench_phase(ideal, change):
+    figures = taps_run(**change)
     for tap in ("pre", "main", "post"):
         assert figures[f"delay_{tap}_ps"] - ideal[f"delay_{tap}_ps"] == pytest.approx(10.0, abs=0.3)
+    assert figures["tap_spacing_error_ps"] == pytest.approx(0.0, abs=0.3)
 
 
 @pytest.mark.parametrize("late_pre, late_post", [(3.0, 2.0), (2.0, 3.0)])
@@ -78,11 +82,11 @@ def test_spacing_error_is_the_worse_neighbour(ideal, late_pre, late_post):
 
 
 def test_late_phase_moves_one_slot_boundary(ideal):
-    # ck90 through a buffer 4 ps slower: boundary 1 is 4 ps late, 3 ps against the mean of the four
-    extra = renamed(s.clock_buffer(24), "clock_buffer", "clock_buffer_late")
+    # ck90 through a phase buffer 4 ps slower: boundary 1 is 4 ps late, 3 ps against the mean of the four
+    extra = renamed(s.phase_buffer(44), "phase_buffer", "phase_buffer_late")
 
     def edit(body):
-        return re.sub(r"^(xbuf90 .*) clock_buffer$", r"\1 clock_buffer_late", body, flags=re.M)
+        return re.sub(r"^(xbuf90 .*) phase_buffer$", r"\1 phase_buffer_late", body, flags=re.M)
     figures = taps_run(extra=extra, edit=edit)
     assert figures["slot_edge_1_ps"] == pytest.approx(3.0, abs=0.3)
     for slot in (0, 2, 3):

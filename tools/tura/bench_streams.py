@@ -11,9 +11,14 @@ from tura import prbs
 
 UI = 40e-12
 FRAME = 4 * UI
-# ck0 crosses mid-rail at the bench source at ORIGIN, so slot n starts at ORIGIN + n*UI
+# ck0 crosses mid-rail at the bench source at ORIGIN, so slot n starts at ORIGIN + n*UI at the clock
+# buffers' inputs, less the delay of the trim stages ahead of them
 ORIGIN = 20e-12
-# r[0..3] change together this long after each bench ck0 crossing (Tc plus the clock buffer)
+# Every source starts this deck parameter later. The decks set it to the trim stages' delay, measured
+# in a short first run, so the streams keep their timing to the phase nets.
+DELAY_PARAMETER = "trim_delay"
+# r[0..3] change together this long after each ck0 crossing at the clock buffer input (Tc plus the
+# clock buffer)
 R_CHANGE = 50e-12
 R_EDGE = 10e-12
 # the flops and the latch start from zero, so frames 0 and 1 carry start-up state
@@ -108,7 +113,7 @@ def pwl_source(node, levels, resistor):
     lines = [f"v{node} {node}_source 0 pwl("]
     for first in range(0, len(pairs), 8):
         lines.append("+ " + " ".join(pairs[first:first + 8]))
-    lines.append("+ )")
+    lines.append(f"+ ) td={{{DELAY_PARAMETER}}}")
     lines.append(f"r{node} {node}_source {node} {resistor}")
     return lines
 
@@ -153,7 +158,7 @@ def main(argv=None):
                 print(line)
         print("* a 1 ps step limit moved the delays by 0.35 ps and the spacing, skew and slot figures by")
         print("* under 0.05 ps at tt")
-        print(f".tran 1p {stop_time([0] * TAP_SLOTS) * 1e12:.0f}p 0 2p uic")
+        print(f".tran 1p {{{stop_time([0] * TAP_SLOTS) * 1e12:.0f}p+{DELAY_PARAMETER}}} 0 2p uic")
         return 0
     bits, _ = PATTERNS[args.bench]()
     if args.bench == "driver":
@@ -163,7 +168,7 @@ def main(argv=None):
     for line in source_lines(bits):
         print(line)
     print("* a 1 ps step limit gave the same figures as this 2 ps one at ss, within 0.15 ps")
-    print(f".tran 1p {stop_time(bits) * 1e12:.0f}p 0 2p uic")
+    print(f".tran 1p {{{stop_time(bits) * 1e12:.0f}p+{DELAY_PARAMETER}}} 0 2p uic")
     return 0
 
 

@@ -100,8 +100,34 @@ def edges(time, values, vdd, start=0.0, stop=None):
     return found
 
 
-def slot_start(slot):
-    return bench_streams.ORIGIN + slot * bench_streams.UI
+def slot_start(slot, origin=bench_streams.ORIGIN):
+    return origin + slot * bench_streams.UI
+
+
+# vectors of k0's line at the bench source and at its clock buffer's input
+BENCH_PHASE, BUFFER_INPUT = "sck0", "xbuf0.skew_fall_out"
+
+
+def trim_delay(time, waves, vdd, bench=BENCH_PHASE, buffered=BUFFER_INPUT):
+    """Delay of the trim stages on k0's line: the median over the run of each rising crossing at the
+    clock buffer's input less the bench phase's rising crossing before it. The first period is left
+    out, because the stages start from rest."""
+    for name in (bench, buffered):
+        if name not in waves:
+            raise MeasurementError(f"no waveform of {name}")
+    period = 4 * bench_streams.UI
+    at, rising = crossings(time, waves[bench], 0.5 * vdd)
+    sources = at[rising & (at > period / 2)]
+    at, rising = crossings(time, waves[buffered], 0.5 * vdd)
+    arrivals = at[rising]
+    delays = []
+    for source in sources:
+        later = arrivals[(arrivals > source) & (arrivals < source + period)]
+        if later.size:
+            delays.append(later[0] - source)
+    if len(delays) < 2:
+        raise MeasurementError(f"{buffered} does not follow {bench} over the run")
+    return float(np.median(delays))
 
 
 @dataclass
@@ -113,7 +139,7 @@ class MuxResult:
     transitions: list = field(default_factory=list)
 
 
-def analyse_mux(time, q, qb, bits, vdd, first, last, tap="main"):
+def analyse_mux(time, q, qb, bits, vdd, first, last, tap="main", origin=bench_streams.ORIGIN):
     """Check one mux against the bits it must send in slots first to last.
 
     The delay comes from the first change after three equal bits, so any delay under three slots is
@@ -128,14 +154,15 @@ def analyse_mux(time, q, qb, bits, vdd, first, last, tap="main"):
     if anchor is None:
         raise MeasurementError("the pattern has no change after three equal bits")
     q_times, q_rising = crossings(time, q, mid)
-    after = (q_times > slot_start(anchor)) & (q_times < slot_start(anchor + 3)) & (q_rising == bool(bits[anchor]))
+    after = ((q_times > slot_start(anchor, origin)) & (q_times < slot_start(anchor + 3, origin))
+             & (q_rising == bool(bits[anchor])))
     if not after.any():
         result.errors = 2 * (last - first + 1)
         return result
-    delay = q_times[after][0] - slot_start(anchor)
+    delay = q_times[after][0] - slot_start(anchor, origin)
 
     # bits at the slot centres
-    centres = np.array([slot_start(n) + delay + ui / 2 for n in range(first, last + 1)])
+    centres = np.array([slot_start(n, origin) + delay + ui / 2 for n in range(first, last + 1)])
     sent = np.array(bits[first:last + 1], dtype=bool)
     result.errors = int(np.sum((np.interp(centres, time, q) > mid) != sent) +
                         np.sum((np.interp(centres, time, qb) > mid) == sent))
@@ -144,11 +171,11 @@ def analyse_mux(time, q, qb, bits, vdd, first, last, tap="main"):
 
     # one crossing of each output at every change and none elsewhere
     qb_times, _ = crossings(time, qb, mid)
-    opens, closes = slot_start(first) + delay + ui / 2, slot_start(last) + delay + ui / 2
+    opens, closes = slot_start(first, origin) + delay + ui / 2, slot_start(last, origin) + delay + ui / 2
     counted = int(np.sum((q_times > opens) & (q_times < closes)) + np.sum((qb_times > opens) & (qb_times < closes)))
     unmatched = 0
     for n in changes:
-        expected = slot_start(n) + delay
+        expected = slot_start(n, origin) + delay
         near_q = np.abs(q_times - expected) < ui / 2
         near_qb = np.abs(qb_times - expected) < ui / 2
         if near_q.sum() != 1 or near_qb.sum() != 1 or q_rising[near_q][0] != bool(bits[n]):
@@ -227,14 +254,15 @@ def stream_setup(time, waves, vdd, start, stop, taps=TAPS):
     return margins
 
 
-def bench_figures(time, waves, vdd, internal=(), setup=False, supply=None):
+def bench_figures(time, waves, vdd, internal=(), setup=False, supply=None, origin=bench_streams.ORIGIN):
     """Figures of the mux bench: the three muxes against the pattern of tura.bench_streams, edges of
     their outputs and of the internal nodes named in internal, the data setup of every stream at every
-    mux if setup is set, and the mean of the supply vector over whole frames."""
+    mux if setup is set, and the mean of the supply vector over whole frames. Slot n starts at
+    `origin` + n UI at the clock buffers' inputs, and the mux delay counts from there."""
     bits, sections = bench_streams.mux_pattern()
     first = bench_streams.START_SLOTS
     last = len(bits) - 2
-    check_from, check_to = slot_start(first), slot_start(last + 1)
+    check_from, check_to = slot_start(first, origin), slot_start(last + 1, origin)
     figures = {}
 
     # bits and crossings of every mux
@@ -244,7 +272,8 @@ def bench_figures(time, waves, vdd, internal=(), setup=False, supply=None):
             if name not in waves:
                 raise MeasurementError(f"no waveform of {name}")
         sent = bench_streams.tap_bits(bits, tap)
-        results.append((analyse_mux(time, waves[tap], waves[tap + "b"], sent, vdd, first, last, tap), sent))
+        results.append((analyse_mux(time, waves[tap], waves[tap + "b"], sent, vdd, first, last, tap, origin),
+                        sent))
     figures["mux_bit_errors"] = sum(result.errors for result, _ in results)
     if figures["mux_bit_errors"]:
         return figures
@@ -259,7 +288,7 @@ def bench_figures(time, waves, vdd, internal=(), setup=False, supply=None):
             spread[section] += {"prbs": widths, "ones": ones, "zeros": zeros}[section]
         for n, _, t_q, t_qb in result.transitions:
             skews.append(abs(t_q - t_qb))
-            delays += [t_q - slot_start(n), t_qb - slot_start(n)]
+            delays += [t_q - slot_start(n, origin), t_qb - slot_start(n, origin)]
     if not all(spread.values()):
         raise MeasurementError("a pattern section gave no slot width")
     every = sum(spread.values(), [])
@@ -307,7 +336,7 @@ def bench_figures(time, waves, vdd, internal=(), setup=False, supply=None):
         if supply not in waves:
             raise MeasurementError(f"no waveform of {supply}")
         frames = (last + 1 - first) // 4
-        window = (time >= check_from) & (time <= slot_start(first + 4 * frames))
+        window = (time >= check_from) & (time <= slot_start(first + 4 * frames, origin))
         figures["mux_supply_ua"] = float(np.mean(waves[supply][window])) * 1e6
     return figures
 
@@ -333,7 +362,9 @@ def main(argv=None):
     internal = [plain(name) for name in args.internal.split(",") if name.strip()]
     try:
         time, waves = read_named(args.waves)
-        figures = bench_figures(time, waves, args.vdd, internal, args.setup, args.supply and plain(args.supply))
+        delay = trim_delay(time, waves, args.vdd)
+        figures = bench_figures(time, waves, args.vdd, internal, args.setup, args.supply and plain(args.supply),
+                                bench_streams.ORIGIN + delay)
     except MeasurementError as error:
         print(f"mux_timing: {error}", file=sys.stderr)
         return 1
