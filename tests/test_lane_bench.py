@@ -87,7 +87,7 @@ MODEL_EYE = "eye_height_mv = {height}\neye_width_ui = {width}\neye_bits = 1016\n
 
 def test_model_comparison_gives_both_errors(tmp_path, monkeypatch):
     folder = fake_model(tmp_path, monkeypatch, MODEL_EYE.format(height=180.0, width=0.6))
-    lines = lane.model_comparison(folder, SETTING, {"eye_height_mv": 150.0, "eye_width_ui": 0.75})
+    lines = lane.model_comparison(folder, SETTING, PHASES, {"eye_height_mv": 150.0, "eye_width_ui": 0.75})
     figures = dict(line.split(" = ") for line in lines)
     assert float(figures["model_height_error_pct"]) == pytest.approx(20.0)
     assert float(figures["model_width_error_pct"]) == pytest.approx(20.0)
@@ -98,7 +98,7 @@ def test_model_comparison_gives_both_errors(tmp_path, monkeypatch):
 
 def test_closed_transistor_eye_gives_no_width_error(tmp_path, monkeypatch):
     folder = fake_model(tmp_path, monkeypatch, MODEL_EYE.format(height=20.0, width=0.2))
-    lines = lane.model_comparison(folder, SETTING, {"eye_height_mv": -22.0, "eye_width_ui": 0.0})
+    lines = lane.model_comparison(folder, SETTING, PHASES, {"eye_height_mv": -22.0, "eye_width_ui": 0.0})
     names = [line.split(" = ")[0] for line in lines]
     assert "model_width_error_pct" not in names
     assert "model_height_error_pct" in names
@@ -109,7 +109,7 @@ def test_closed_transistor_eye_gives_no_width_error(tmp_path, monkeypatch):
 def test_model_eye_without_figures_fails(tmp_path, monkeypatch, output):
     folder = fake_model(tmp_path, monkeypatch, output)
     with pytest.raises(SystemExit):
-        lane.model_comparison(folder, SETTING, {"eye_height_mv": 150.0, "eye_width_ui": 0.75})
+        lane.model_comparison(folder, SETTING, PHASES, {"eye_height_mv": 150.0, "eye_width_ui": 0.75})
 
 
 # preset other than the trained one
@@ -166,3 +166,111 @@ def test_no_lock_stops_the_bench(tmp_path, monkeypatch, capsys):
     with pytest.raises(SystemExit):
         lane.find_window(path, 640 * lane.UI)
     assert "no lock" in capsys.readouterr().err
+
+
+# bench phases and phase codes
+
+PHASE_LINE = re.compile(r"^vck(\d+) ck\1_source 0 pulse\(0 \{vdd\} (\S+) (\S+) (\S+) (\S+) (\S+)\)$")
+
+
+def crossings(errors):
+    """Mid-rail rising and falling times of each bench phase, in ps within the first period."""
+    times = {}
+    for line in lane.phase_sources(errors):
+        match = PHASE_LINE.match(line)
+        if match:
+            delay, rise, fall, width, period = (float(value) for value in match.groups()[1:])
+            assert period == pytest.approx(160e-12) and rise == fall == pytest.approx(10e-12)
+            times[int(match[1])] = ((delay + rise / 2) * 1e12, (delay + rise + width + fall / 2) * 1e12)
+    assert sorted(times) == [0, 90, 180, 270]
+    return times
+
+
+def slot_widths(times):
+    rises = [times[phase][0] for phase in (0, 90, 180, 270)]
+    return [b - a for a, b in zip(rises, rises[1:] + [rises[0] + 160])]
+
+
+@pytest.mark.parametrize("d_i, d_q, q", [(4, -4, 4), (-3, 5, -2)])
+def test_phase_errors_give_the_slot_formulas(d_i, d_q, q):
+    times = crossings((d_i * 1e-12, d_q * 1e-12, q * 1e-12))
+    widths = slot_widths(times)
+    assert widths == pytest.approx([40 + q, 40 + d_i - q, 40 + q + d_q - d_i, 40 - q - d_q], abs=1e-6)
+    # each pair crosses: ck180 is ck0's complement and ck270 ck90's
+    assert times[0][1] - times[0][0] == pytest.approx(80 + d_i, abs=1e-6)
+    assert times[90][1] - times[90][0] == pytest.approx(80 + d_q, abs=1e-6)
+    assert times[180][0] == pytest.approx(times[0][1], abs=1e-6)
+    assert times[180][1] == pytest.approx(times[0][0] + 160, abs=1e-6)
+    assert times[270][0] == pytest.approx(times[90][1], abs=1e-6)
+    assert times[270][1] == pytest.approx(times[90][0] + 160, abs=1e-6)
+
+
+def test_e1_is_the_default_set():
+    assert lane.phase_set({}) == "e1"
+    assert lane.phase_set({lane.PHASES_VARIABLE: " "}) == "e1"
+    assert lane.PHASE_ERRORS["e1"] == pytest.approx((4e-12, -4e-12, 4e-12))
+    assert slot_widths(crossings(lane.PHASE_ERRORS["e1"])) == pytest.approx([44, 40, 36, 40], abs=1e-6)
+
+
+def test_ideal_phases_give_40_ps_slots():
+    assert lane.phase_set({lane.PHASES_VARIABLE: "ideal"}) == "ideal"
+    times = crossings(lane.PHASE_ERRORS["ideal"])
+    assert slot_widths(times) == pytest.approx([40] * 4, abs=1e-6)
+    assert [times[phase][1] - times[phase][0] for phase in times] == pytest.approx([80] * 4, abs=1e-6)
+
+
+@pytest.mark.parametrize("text", ["E1", "e2", "ideal phases", "4,-4,4"])
+def test_garbled_phase_setting_fails(text):
+    with pytest.raises(ValueError):
+        lane.phase_set({lane.PHASES_VARIABLE: text})
+
+
+PHASES = lane.Phases("e1", (31, 97, 30), "typed in for the test")
+
+
+def test_phase_codes_reach_their_pins():
+    levels, lines = lane.static_controls(SETTING, PHASES)
+    for name, code in zip(("duty_i", "duty_q", "skew_q"), PHASES.codes):
+        assert sum(levels[f"{name}{bit}"] << bit for bit in range(7)) == code
+    assert "rctl_duty_q0 duty_q0 ctl_high 1k" in lines and "rctl_skew_q0 skew_q0 0 1k" in lines
+
+
+def test_phase_code_out_of_range_fails():
+    with pytest.raises(ValueError):
+        lane.static_controls(SETTING, lane.Phases("e1", (31, 128, 30), "typed in for the test"))
+
+
+def test_lane_pins_carry_their_nets(tmp_path):
+    """Every port of tx_lane meets the net of the same name in the deck, and each code pin is tied."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt driver_cell pre preb padp padn vdd vss\n.param cells=1\n.ends\n")
+    lane.write_deck(tmp_path, tmp_path / "header.sp", netlist, 1e-9, SETTING, PHASES)
+    deck = (tmp_path / "lane.sp").read_text().splitlines()
+    instance = next(line for line in deck if line.startswith("xlane ")).split()[1:-1]
+    text = (ROOT / "spice/tx_lane.sp").read_text()
+    ports = re.search(r"^\.subckt tx_lane (.*)$", text, re.M)[1].split()
+    assert len(instance) == len(ports)
+    renamed = {"vdd": "vdd_tx", "vss": "0"}
+    assert instance == [renamed.get(port, port) for port in ports]
+    for name in ("duty_i", "duty_q", "skew_q"):
+        for bit in range(7):
+            assert sum(line.startswith(f"rctl_{name}{bit} {name}{bit} ") for line in deck) == 1
+    assert deck[0].endswith("bench phases e1")
+    assert sum(bool(PHASE_LINE.match(line)) for line in deck) == 4
+
+
+def test_model_eye_runs_on_the_same_phases(tmp_path, monkeypatch):
+    binary = tmp_path / "fake_model"
+    binary.write_text('#!/bin/sh\necho "$@" > "$(dirname "$0")/arguments"\n'
+                      + "".join(f"echo {line}\n" for line in MODEL_EYE.format(height=150.0, width=0.75)
+                                .splitlines()))
+    binary.chmod(0o755)
+    monkeypatch.setattr(lane.model, "MODEL_BINARY", binary)
+    (tmp_path / "params").mkdir()
+    for phases, ideal in ((PHASES, False), (lane.Phases("ideal", (63, 65, 64), "typed in"), True)):
+        lane.model_comparison(tmp_path / "params", SETTING, phases,
+                              {"eye_height_mv": 150.0, "eye_width_ui": 0.75})
+        arguments = (tmp_path / "arguments").read_text().split()
+        assert ("+phases=ideal" in arguments) == ideal
+        codes = [int(word.split("=")[1]) for word in arguments if word.startswith(("+duty", "+skew"))]
+        assert tuple(codes) == phases.codes

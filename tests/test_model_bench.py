@@ -208,7 +208,8 @@ def test_uniform_grid_from_zero():
 
 def stream_levels(line):
     """(times, levels) of one PWL stream source, levels as 0 or 1."""
-    points = line[line.index("(") + 1:-1].split()
+    assert line.endswith(f" td={{{charz.EDGE_DELAY_PARAMETER}}}")
+    points = line[line.index("(") + 1:line.rindex(")")].split()
     times = [float(value) for value in points[0::2]]
     levels = [0 if value == "0" else 1 for value in points[1::2]]
     return np.array(times), np.array(levels)
@@ -219,7 +220,7 @@ def test_streams_change_only_in_their_change_slot():
         stream = int(line[2])
         times, _ = stream_levels(line)
         for before, after in zip(times[1::2], times[2::2]):
-            middle = (before + after) / 2 - charz.EDGE_PHASE_ORIGIN - charz.EDGE_BUFFER_DELAY
+            middle = (before + after) / 2 - charz.EDGE_PHASE_ORIGIN
             assert math.floor(middle / charz.UI) % 4 == (stream + 2) % 4
             assert middle / charz.UI % 1 == pytest.approx(0.5)
 
@@ -283,3 +284,49 @@ def test_tap_figures_become_model_parameters():
 
 def test_word_latency_adds_two_ui_and_the_main_tap():
     assert charz.word_latency(950.0, 84e-12) == pytest.approx(950e-12 + 80e-12 + 84e-12)
+
+
+def edge_deck_run(tmp_path, monkeypatch, printed, delay, pad_delay=70e-12):
+    """driver_edge on a fake deck: k0 crosses mid-rail `delay` after each bench crossing, and the pad
+    moves to each frame's bit `pad_delay` after the k0 edge that opens its main slot 0."""
+    time = np.arange(0, 1.8e-9, 0.25e-12)
+    frame = 4 * charz.UI
+    phase = np.zeros_like(time)
+    for n in range(12):
+        start = charz.EDGE_PHASE_ORIGIN + delay + n * frame
+        phase = np.where((time >= start) & (time < start + 80e-12), 0.7, phase)
+    near = np.full_like(time, -0.3)
+    level = -0.3
+    for index, bit in enumerate(charz.EDGE_FRAMES):
+        new = 0.3 if bit else -0.3
+        if new != level:
+            centre = charz.EDGE_PHASE_ORIGIN + delay + index * frame + pad_delay
+            ramp = np.clip((time - centre + 5e-12) / 10e-12, 0, 1)
+            near = np.where(time >= centre - 5e-12, level + (new - level) * ramp, near)
+            level = new
+
+    def fake_run(corner, name, text, done_mark=None, may_fail=()):
+        folder = tmp_path / name
+        folder.mkdir()
+        np.savetxt(folder / "edge.txt", np.column_stack([time, near, time, phase]))
+        return folder, printed, ""
+
+    monkeypatch.setattr(charz, "run_deck", fake_run)
+    corner = charz.Corner("tt", 0.7, 1.0, 1.0, tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path)
+    return charz.driver_edge(corner, 47, 54)
+
+
+@pytest.mark.parametrize("delay", [47e-12, 77e-12])
+def test_edges_count_from_the_k0_edge_after_the_phase_buffers(tmp_path, monkeypatch, delay):
+    edges = edge_deck_run(tmp_path, monkeypatch, {"phase_delay_ps": delay * 1e12}, delay)
+    transitions = charz.edge_transitions()
+    assert [rising for rising, _, _ in edges] == [rising for _, rising in transitions]
+    for _, rise, at in edges:
+        assert at == pytest.approx(70e-12, abs=0.3e-12)
+        assert rise == pytest.approx(6e-12, abs=0.3e-12)
+
+
+@pytest.mark.parametrize("printed", [{}, {"phase_delay_ps": 0.0}, {"phase_delay_ps": 200.0}])
+def test_edge_deck_without_a_phase_delay_fails(tmp_path, monkeypatch, printed):
+    with pytest.raises(charz.BenchError):
+        edge_deck_run(tmp_path, monkeypatch, printed, 60e-12)

@@ -358,19 +358,41 @@ pd_trim_code = 60
 phase_cal_failed = 0"""
 
 
-def test_eye_runs_ideal_phases_unless_given_codes(tmp_path, monkeypatch):
+def arguments_model(tmp_path, monkeypatch, output):
+    """A model binary that writes its arguments beside itself and prints `output`."""
     binary = tmp_path / "fake_model"
-    binary.write_text('#!/bin/sh\necho "$@" > "$(dirname "$0")/arguments"\n'
-                      'echo eye_height_mv = 200\necho eye_width_ui = 0.9\n')
+    binary.write_text('#!/bin/sh\necho "$@" > "$(dirname "$0")/arguments"\ncat <<\'END\'\n' + output + "\nEND\n")
     binary.chmod(binary.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setattr(model, "MODEL_BINARY", binary)
-    (tmp_path / "params").mkdir()
-    model.eye(tmp_path / "params", 47, 54, 0, 4, 508)
-    assert "+phases=ideal" in (tmp_path / "arguments").read_text().split()
-    model.eye(tmp_path / "params", 47, 54, 0, 4, 508, phases=(31, 97, 30))
-    arguments = (tmp_path / "arguments").read_text().split()
-    assert "+phases=ideal" not in arguments
-    assert ["+duty_i=31", "+duty_q=97", "+skew_q=30"] == [word for word in arguments if "duty" in word or "skew" in word]
+    (tmp_path / "params").mkdir(exist_ok=True)
+    return tmp_path / "params", lambda: (tmp_path / "arguments").read_text().split()
+
+
+def test_eye_runs_the_given_phases_and_codes(tmp_path, monkeypatch):
+    folder, arguments = arguments_model(tmp_path, monkeypatch, "eye_height_mv = 200\neye_width_ui = 0.9")
+    model.eye(folder, 47, 54, 0, 4, 508, (31, 97, 30))
+    assert "+phases=ideal" not in arguments()
+    assert ["+duty_i=31", "+duty_q=97", "+skew_q=30"] == [word for word in arguments() if "duty" in word or "skew" in word]
+    model.eye(folder, 47, 54, 0, 4, 508, (63, 65, 64), "ideal")
+    assert "+phases=ideal" in arguments()
+    assert ["+duty_i=63", "+duty_q=65", "+skew_q=64"] == [word for word in arguments() if "duty" in word or "skew" in word]
+
+
+@pytest.mark.parametrize("codes, phases", [((31, 97), "e1"), ((31, 97, 30), "E1"), ((31, 97, 30), "e2")])
+def test_eye_with_garbled_phases_or_codes_fails(tmp_path, monkeypatch, codes, phases):
+    folder, _ = arguments_model(tmp_path, monkeypatch, "eye_height_mv = 200\neye_width_ui = 0.9")
+    with pytest.raises(charz.BenchError):
+        model.eye(folder, 47, 54, 0, 4, 508, codes, phases)
+
+
+def test_training_takes_the_phase_set(tmp_path, monkeypatch):
+    folder, arguments = arguments_model(tmp_path, monkeypatch, TRAINING)
+    model.train(folder)
+    assert "+mode=wake" in arguments() and "+phases=ideal" not in arguments()
+    model.train(folder, "ideal")
+    assert "+phases=ideal" in arguments()
+    with pytest.raises(charz.BenchError):
+        model.train(folder, "e2")
 
 
 def test_training_figures_are_read(tmp_path, monkeypatch):
@@ -481,3 +503,58 @@ def test_failed_measure_that_other_lines_use_fails(tmp_path):
 
 def test_may_fail_is_read_from_the_configuration():
     assert charz.bench_may_fail("benches/blocks/no_such_deck.sp") == []
+
+
+# latch-tree deck on E1 at two code sets
+
+def test_latch_tree_deck_holds_the_phase_line_once():
+    text = (charz.ROOT / charz.LATCH_TREE_DECK).read_text()
+    assert text.splitlines().count(charz.LATCH_TREE_PHASE_LINE) == 1
+
+
+def test_latch_tree_phase_edit_sets_errors_and_codes():
+    edit = charz.latch_tree_phases((4e-12, -4e-12, 4e-12), (31, 97, 30))
+    text = edit(f"title\n{charz.LATCH_TREE_PHASE_LINE}\n.end\n")
+    assert ".param phase_d_i=4e-12 phase_d_q=-4e-12 phase_q=4e-12 duty_i=31 duty_q=97 skew_q=30" in text
+    assert charz.LATCH_TREE_PHASE_LINE not in text
+
+
+@pytest.mark.parametrize("errors, codes", [((4e-12, -4e-12), (31, 97, 30)), ((4e-12, -4e-12, 4e-12), (31, 128, 30)),
+                                           ((4e-12, -4e-12, 4e-12), (31, 97.5, 30))])
+def test_latch_tree_phase_edit_refuses_garbled_settings(errors, codes):
+    with pytest.raises(charz.BenchError):
+        charz.latch_tree_phases(errors, codes)
+
+
+def test_latch_tree_deck_without_its_phase_line_fails():
+    with pytest.raises(charz.BenchError):
+        charz.latch_tree_phases((4e-12, -4e-12, 4e-12), (64, 64, 64))("title\n.end\n")
+
+
+def tree_runs(monkeypatch, margin):
+    runs = []
+
+    def fake_tree(corner, codes, name):
+        runs.append((codes, name))
+        return {"timing_margin_ps": margin, "tree_latency_ps": 700.0, "margin_s0_setup_ps": margin}
+    monkeypatch.setattr(charz, "run_latch_tree", fake_tree)
+    return runs
+
+
+TRAINED_CODES = {"duty_i_code": 31.0, "duty_q_code": 97.0, "skew_q_code": 30.0}
+
+
+@pytest.mark.parametrize("found, mid", [(12.0, 18.0), (18.0, 12.0)])
+def test_timing_margin_is_the_worse_of_both_code_sets(monkeypatch, found, mid):
+    runs = tree_runs(monkeypatch, found)
+    codes, at_codes, margins, worse = model.found_code_margin("corner", TRAINED_CODES, mid)
+    assert runs == [((31, 97, 30), "latch_tree_codes")]
+    assert codes == (31, 97, 30) and at_codes == found and worse == min(found, mid)
+    assert margins == {"codes_margin_s0_setup_ps": found}
+
+
+def test_mid_codes_are_not_run_twice(monkeypatch):
+    runs = tree_runs(monkeypatch, 1.0)
+    codes, at_codes, margins, worse = model.found_code_margin(
+        "corner", {name: 64.0 for name in TRAINED_CODES}, 15.0)
+    assert runs == [] and codes == (64, 64, 64) and at_codes == worse == 15.0 and margins == {}

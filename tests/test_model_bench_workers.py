@@ -23,7 +23,7 @@ def table(ohm_at_zero, rspread):
 def fake_decks(monkeypatch, seed, broken=()):
     """Deck functions that answer after a random wait and record the order in which they ran."""
     draw = random.Random(seed)
-    waits = {name: draw.uniform(0, 0.03) for name in ("legs", "cap", "channel", "edge", "taps", "latch_tree",
+    waits = {name: draw.uniform(0, 0.03) for name in ("legs", "cap", "channel", "edge", "taps", "latch_tree_mid",
                                                       "comparator")}
     ran = []
 
@@ -40,10 +40,10 @@ def fake_decks(monkeypatch, seed, broken=()):
         found = {leg: (cal * 1.001, cal * 0.995) for leg, (cal, _) in legs.items()}
         return legs, found if replicas else None
 
-    def run_block_deck(corner, deck, wanted, name):
+    def run_block_deck(corner, deck, wanted, name, edit=None):
         finish(name)
         return {figure: 1.0 + index for index, figure in enumerate(wanted)} | (
-            {"tree_latency_ps": 997.0, "margin_s0_ps": 12.5} if name == "latch_tree" else {})
+            {"tree_latency_ps": 997.0, "margin_s0_ps": 12.5} if name == "latch_tree_mid" else {})
 
     def pad_capacitance(corner, zpu, zpd):
         finish("cap")
@@ -90,7 +90,8 @@ def test_result_does_not_depend_on_the_workers(monkeypatch, rows):
     for workers, seed in ((4, 1), (4, 2), (2, 3), (8, 4)):
         assert characterised(monkeypatch, workers, seed, rows) == serial
     assert ("trim_spare_codes" in dict(serial[0])) == rows
-    assert ("timing_margin_ps" in dict(serial[0])) == rows
+    assert ("timing_margin_mid_code_ps" in dict(serial[0])) == rows
+    assert "timing_margin_ps" not in dict(serial[0])
 
 
 def test_lane_step_leaves_out_the_rows_decks(monkeypatch):

@@ -48,7 +48,12 @@ MAX_PRE, MAX_POST, MAX_TAPS = 3, 4, 6
 # A preset other than the trained one, as "pre,post" (make presets). The sign-off leaves it unset.
 PRESET_VARIABLE = "TURA_LANE_PRESET"
 
-PARENTS = ["spice/clock_divider.sp", "spice/latch_tree.sp", "spice/tx_lane.sp",
+# Bench phase error set, e1 or ideal (make lane PHASES=ideal). The sign-off leaves it unset, which
+# runs E1. Each set is (d_I, d_Q, q) in s.
+PHASES_VARIABLE = "TURA_LANE_PHASES"
+PHASE_ERRORS = {"e1": (4e-12, -4e-12, 4e-12), "ideal": (0.0, 0.0, 0.0)}
+
+PARENTS = ["spice/clock_divider.sp", "spice/latch_tree.sp", "spice/phase_buffer.sp", "spice/tx_lane.sp",
            "spice/channel.sp", "benches/lane/logic_cosim.inc"]
 DRIVER_ARRAY = "spice/driver_array.sp"
 COSIM_LIBRARY = ROOT / "build/cosim/tura_lane_cosim.so"
@@ -68,6 +73,32 @@ class Setting:
     pre: int
     post: int
     source: str
+
+
+@dataclass
+class Phases:
+    """Bench phase error set and the phase codes (duty_i, duty_q, skew_q) of the run, and where the
+    codes came from."""
+    name: str
+    codes: tuple
+    source: str
+    failed: bool = False
+
+    @property
+    def errors(self):
+        return PHASE_ERRORS[self.name]
+
+
+def phase_set(environment=None):
+    """The bench phase error set that TURA_LANE_PHASES names, E1 when it is unset. Any other name
+    fails."""
+    text = (os.environ if environment is None else environment).get(PHASES_VARIABLE, "").strip()
+    if not text:
+        return "e1"
+    if text not in PHASE_ERRORS:
+        raise ValueError(f"{PHASES_VARIABLE}={text!r} is no bench phase error set; the sets are "
+                         f"{', '.join(PHASE_ERRORS)}")
+    return text
 
 
 def given_preset(environment=None):
@@ -131,39 +162,51 @@ def check_grouping(netlist):
              "set TURA_LANE_CELLS=explicit or give the cell a cells parameter")
 
 
-def static_controls(setting):
-    """Mode and trim pins, each tied high or low through 1 kohm."""
+def static_controls(setting, phases=None):
+    """Mode, trim and phase code pins, each tied high or low through 1 kohm."""
     levels = {}
     for cell, mode in enumerate(cell_modes(setting)):
         levels[f"mode{2 * cell}"] = mode & 1
         levels[f"mode{2 * cell + 1}"] = mode >> 1
-    for bit in range(7):
-        levels[f"zpu{bit}"] = (setting.zpu >> bit) & 1
-        levels[f"zpd{bit}"] = (setting.zpd >> bit) & 1
+    codes = {"zpu": setting.zpu, "zpd": setting.zpd}
+    if phases is not None:
+        codes.update(zip(model.PHASE_CODES, phases.codes))
+    for name, code in codes.items():
+        if not 0 <= code <= 127:
+            raise ValueError(f"{name} code {code} is not 0 to 127")
+        for bit in range(7):
+            levels[f"{name}{bit}"] = (code >> bit) & 1
     lines = ["vctl_high ctl_high 0 {vdd}"]
     for name, level in levels.items():
         lines.append(f"rctl_{name} {name} {'ctl_high' if level else '0'} 1k")
     return levels, lines
 
 
-def phase_sources():
+def phase_sources(errors):
+    """Bench phase pulses behind 50 ohm with the errors (d_I, d_Q, q) in s. ck0 is high for 80 + d_I
+    ps, ck180 is its complement, and the Q pair does the same with d_Q, q later."""
+    d_i, d_q, q = errors
+    width = PHASE_PERIOD / 2 - PHASE_EDGE
+    timing = {0: (0.0, d_i), 90: (q, d_q), 180: (d_i, -d_i), 270: (q + d_q, -d_q)}
     lines = []
     for index, phase in enumerate((0, 90, 180, 270)):
-        delay = 20e-12 + index * UI
-        width = PHASE_PERIOD / 2 - PHASE_EDGE
-        lines.append(f"vck{phase} ck{phase}_source 0 pulse(0 {{vdd}} {delay:.4g} "
-                     f"{PHASE_EDGE:.4g} {PHASE_EDGE:.4g} {width:.4g} {PHASE_PERIOD:.4g})")
+        shift, longer = timing[phase]
+        delay = 20e-12 + index * UI + shift
+        lines.append(f"vck{phase} ck{phase}_source 0 pulse(0 {{vdd}} {delay:.6g} "
+                     f"{PHASE_EDGE:.4g} {PHASE_EDGE:.4g} {width + longer:.6g} {PHASE_PERIOD:.4g})")
         lines.append(f"rck{phase} ck{phase}_source ck{phase} 50")
     return lines
 
 
-def write_deck(run, header, netlist, stop, setting):
+def write_deck(run, header, netlist, stop, setting, phases):
     data = " ".join(f"d{i}" for i in range(16))
     mode = " ".join(f"mode{i}" for i in range(32))
     zpu = " ".join(f"zpu{i}" for i in range(7))
     zpd = " ".join(f"zpd{i}" for i in range(7))
-    _, control_lines = static_controls(setting)
-    deck = [f"* TURA lane, PRBS7 through pads and channel, {os.environ.get('SIGNOFF_CORNER', '?')}",
+    codes = " ".join(f"{name}{i}" for name in model.PHASE_CODES for i in range(7))
+    _, control_lines = static_controls(setting, phases)
+    deck = [f"* TURA lane, PRBS7 through pads and channel, {os.environ.get('SIGNOFF_CORNER', '?')}, "
+            f"bench phases {phases.name}",
             f".include {header}",
             f".include {netlist}"]
     deck += [f".include {ROOT / part}" for part in PARENTS]
@@ -179,7 +222,7 @@ def write_deck(run, header, netlist, stop, setting):
              "vbench vdd_bench 0 {vdd}",
              "",
              "* bench phases, 6.25 GHz, 50 ohm source"]
-    deck += phase_sources()
+    deck += phase_sources(phases.errors)
     deck += ["",
              "* reset, then the logic",
              f"vreset reset_source 0 pwl(0 {{vdd}} {RESET_RELEASE:.4g} {{vdd}} "
@@ -188,9 +231,10 @@ def write_deck(run, header, netlist, stop, setting):
              f"xlogic reset c1 cw {data} vdd_bench 0 logic_cosim",
              "",
              "* lane",
-             f"xlane {data} ck0 ck90 ck180 ck270 {mode} {zpu} {zpd} c1 cw padp padn vdd_tx 0 tx_lane",
+             f"xlane {data} ck0 ck90 ck180 ck270 {mode} {zpu} {zpd} {codes} c1 cw padp padn vdd_tx 0 "
+             "tx_lane",
              "",
-             "* trim codes and preset"]
+             "* trim codes, phase codes and preset"]
     deck += control_lines
     deck += ["",
              "* channel and bench receiver",
@@ -264,21 +308,24 @@ def find_window(far, stop):
     return figures
 
 
-def model_setting():
-    """Characterise the blocks at this corner, then take the codes and preset that the logic finds
-    on the model. The runs that only the model bench's rows read are left out."""
+def model_setting(phase_name):
+    """Characterise the blocks at this corner, then take the codes, phase codes and preset that the
+    logic finds on the model with the bench phases at `phase_name`. The runs that only the model
+    bench's rows read are left out."""
     try:
         corner = charz.Corner.from_environment()
         corner.folder.mkdir(parents=True, exist_ok=True)
-        result, folder, training = model.model_step(corner, rows=False)
+        result, folder, training = model.model_step(corner, rows=False, phases=phase_name)
     except (charz.BenchError, charz.MeasurementError) as error:
         fail(f"model step: {error}")
     if training["cal_failed"]:
         fail(f"calibration failed on the model, so the lane has no codes; see {folder}")
+    source = f"found by the logic on the model with the parameters in {folder}"
     trained = Setting(int(training["zpu_code"]), int(training["zpd_code"]),
-                      int(training["preset_pre"]), int(training["preset_post"]),
-                      f"found by the logic on the model with the parameters in {folder}")
-    return result, folder, trained
+                      int(training["preset_pre"]), int(training["preset_post"]), source)
+    phases = Phases(phase_name, tuple(int(training[f"{name}_code"]) for name in model.PHASE_CODES),
+                    f"{source}, with the bench phases at {phase_name}", bool(training["phase_cal_failed"]))
+    return result, folder, trained, phases
 
 
 def with_preset(trained, preset):
@@ -289,11 +336,12 @@ def with_preset(trained, preset):
                    f"{trained.source}, except the preset, which {PRESET_VARIABLE} gives")
 
 
-def model_comparison(folder, setting, eye):
-    """The model's PRBS7 eye on the same codes and preset, against the transistor eye."""
+def model_comparison(folder, setting, phases, eye):
+    """The model's PRBS7 eye on the same codes, preset, bench phases and phase codes, against the
+    transistor eye."""
     try:
         figures = model.eye(folder, setting.zpu, setting.zpd, setting.pre, setting.post,
-                            MODEL_EYE_BITS)
+                            MODEL_EYE_BITS, phases.codes, phases.name)
     except (charz.BenchError, charz.MeasurementError) as error:
         fail(f"model eye: {error}")
     for name in ("eye_bits", "eye_errors"):
@@ -325,11 +373,12 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         preset = given_preset()
+        phase_name = phase_set()
     except ValueError as error:
         fail(str(error))
 
     run.mkdir(parents=True, exist_ok=True)
-    model_result, folder, trained = model_setting()
+    model_result, folder, trained, phases = model_setting(phase_name)
     setting = with_preset(trained, preset)
     model_cpu = cpu_seconds()
     (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
@@ -340,7 +389,7 @@ def main():
     link.symlink_to(COSIM_LIBRARY)
 
     stop = stop_time()
-    write_deck(run, header, netlist, stop, setting)
+    write_deck(run, header, netlist, stop, setting, phases)
     with open(run / "lane.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run, stdout=log,
                                 stderr=subprocess.STDOUT)
@@ -361,7 +410,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     plot_eye(run / "far.txt", UI, start, stop - UI,
              f"TURA far-end eye, lane on transistors at {corner}", run / "eye.png")
-    comparison = model_comparison(folder, setting, eye)
+    comparison = model_comparison(folder, setting, phases, eye)
 
     cpu_s = cpu_seconds()
 
@@ -371,6 +420,15 @@ def main():
     if setting is not trained:
         print(f"stand-in: the preset is pre {setting.pre}, post {setting.post} from {PRESET_VARIABLE}, "
               f"not the trained pre {trained.pre}, post {trained.post}")
+    d_i, d_q, q = (error * 1e12 for error in phases.errors)
+    print(f"Bench phases {phases.name}: d_I {d_i:+g} ps, d_Q {d_q:+g} ps, q {q:+g} ps.")
+    print(f"phase_d_i_ps = {d_i:g}")
+    print(f"phase_d_q_ps = {d_q:g}")
+    print(f"phase_q_ps = {q:g}")
+    print(f"Phase codes {phases.source}.")
+    for name, code in zip(model.PHASE_CODES, phases.codes):
+        print(f"{name}_code = {code}")
+    print(f"phase_cal_failed = {int(phases.failed)}")
     print(f"Trim codes and preset {setting.source}.")
     print(f"zpu_code = {setting.zpu}")
     print(f"zpd_code = {setting.zpd}")
@@ -391,8 +449,8 @@ def main():
     print(f"eye_height_mv = {eye['eye_height_mv']:.2f}")
     print(f"eye_width_ui = {eye['eye_width_ui']:.3f}")
     print(f"eye_centre_ps = {eye['centre_ps']:.2f}")
-    print(f"Model eye on the same codes and preset, {MODEL_EYE_BITS} PRBS7 bits (model estimate, "
-          "no noise or jitter):")
+    print(f"Model eye on the same codes, preset and bench phases, {MODEL_EYE_BITS} PRBS7 bits (model "
+          "estimate, no noise or jitter):")
     print("\n".join(comparison))
     print(f"energy_pj = {energy_pj:.4f}")
     print(f"cpu_model_s = {model_cpu:.1f}")

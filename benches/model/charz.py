@@ -44,12 +44,13 @@ CHANNEL_STOP = 4e-9
 CHANNEL_SETTLE_PCT = 0.2
 
 # Edge deck: every stream carries one bit a frame, so the pad holds each level for 8 UI. Bench phase
-# ck0 crosses mid-rail at 20 ps, and slot k of frame f opens a clock buffer delay after
-# 20 ps + (4f + k) UI. Each stream changes 15 ps after the middle of its change slot to follow that delay.
+# ck0 crosses mid-rail at 20 ps, and slot k of frame f opens a phase buffer delay after
+# 20 ps + (4f + k) UI. Each stream changes in the middle of its change slot, and the deck starts every
+# stream source by the phase buffer delay that its first run measures.
 EDGE_FRAMES = (0, 0, 1, 1, 0, 0, 1, 1, 0)
 EDGE_FIRST_FRAME = 2
 EDGE_PHASE_ORIGIN = 20e-12
-EDGE_BUFFER_DELAY = 15e-12
+EDGE_DELAY_PARAMETER = "phase_delay"
 EDGE_WINDOW_BEFORE = 60e-12
 EDGE_WINDOW_AFTER = 100e-12
 
@@ -251,16 +252,19 @@ def bench_may_fail(deck):
     return []
 
 
-def run_block_deck(corner, deck, wanted, name):
+def run_block_deck(corner, deck, wanted, name, edit=None):
     """Run a block bench deck at this corner and return the wanted figures.
 
-    A deck listed in BLOCK_DECK_ENDS quits at its end line, which must be there. A missing deck, or
-    one that does not print every wanted figure as a number, fails.
+    A deck listed in BLOCK_DECK_ENDS quits at its end line, which must be there. `edit` may change
+    the prepared text. A missing deck, or one that does not print every wanted figure as a number,
+    fails.
     """
     path = ROOT / deck
     if not path.is_file():
         raise BenchError(f"{deck} is missing")
     text = prepare(path, corner)
+    if edit:
+        text = edit(text)
     end = BLOCK_DECK_ENDS.get(deck)
     if end:
         text = insert(text, end, f"{end}\nrusage all\nquit")
@@ -372,11 +376,11 @@ def edge_deck_stimulus():
         for frame, bit in enumerate(EDGE_FRAMES):
             if bit == level:
                 continue
-            at = EDGE_PHASE_ORIGIN + (4 * frame + stream - 2 + 0.5) * UI + EDGE_BUFFER_DELAY
+            at = EDGE_PHASE_ORIGIN + (4 * frame + stream - 2 + 0.5) * UI
             before, after = ("{vdd}", "0") if level else ("0", "{vdd}")
             points += [f"{at - 5e-12:.4g} {before}", f"{at + 5e-12:.4g} {after}"]
             level = bit
-        lines.append(f"vs{stream} src{stream} 0 pwl({' '.join(points)})")
+        lines.append(f"vs{stream} src{stream} 0 pwl({' '.join(points)}) td={{{EDGE_DELAY_PARAMETER}}}")
     return lines
 
 
@@ -387,15 +391,19 @@ def edge_transitions():
 
 
 def driver_edge(corner, zpu, zpd):
-    """Near-end differential edges of 16 cells behind the main mux: list of (rising, 20-80, delay)."""
+    """Near-end differential edges of 16 cells behind the main mux: list of (rising, 20-80, delay from
+    the k0 edge that opens the slot)."""
     text = prepare(HERE / "edge.sp", corner, code_params(zpu, zpd))
     text = insert(text, STREAMS_MARK, "* streams\n" + "\n".join(edge_deck_stimulus()))
-    folder, _, _ = run_deck(corner, "edge", text, "edge_run_complete")
+    folder, printed, _ = run_deck(corner, "edge", text, "edge_run_complete")
+    if not 0 < printed.get("phase_delay_ps", -1) < 4 * UI * 1e12:
+        raise BenchError(f"the edge deck found no phase buffer delay; see {folder / 'deck.log'}")
+    delay = printed["phase_delay_ps"] * 1e-12
     time, (near, phase) = read_wrdata(folder / "edge.txt", 2)
     middle = corner.vdd / 2
     edges = []
     for frame, rising in edge_transitions():
-        boundary_guess = EDGE_PHASE_ORIGIN + 4 * frame * UI
+        boundary_guess = EDGE_PHASE_ORIGIN + 4 * frame * UI + delay
         boundary = measure.crossing(time, phase, middle, boundary_guess - UI, boundary_guess + UI, True)
         centre = measure.crossing(time, near, 0.0, boundary, boundary + 3 * UI, rising)
         found_rising, rise, cross = measure.edge(time, near, centre - EDGE_WINDOW_BEFORE,
@@ -427,6 +435,12 @@ TAPS_FIGURES = ["delay_pre_ps", "delay_main_ps", "delay_post_ps", "slot_edge_0_p
                 "slot_edge_2_ps", "slot_edge_3_ps", "rise_skew_ps"]
 LATCH_TREE_DECK = "benches/blocks/latch_tree.sp"
 LATCH_TREE_FIGURES = ["timing_margin_ps", "tree_latency_ps"]
+# The latch-tree deck's line of bench phase errors and phase codes, which the model bench sets for
+# each run. It runs the bench phases at E1 (d_I, d_Q, q in s), once at mid code, the lane's codes when
+# its phase calibration fails, and once at the codes that the logic finds on the model.
+LATCH_TREE_PHASE_LINE = ".param phase_d_i=0 phase_d_q=0 phase_q=0 duty_i=64 duty_q=64 skew_q=64"
+LATCH_TREE_ERRORS = (4e-12, -4e-12, 4e-12)
+MID_CODES = (64, 64, 64)
 # A half word leaves the 16:8 stage a c1 period after its launch and reaches s0 within the next one, so a
 # tree latency beyond two c1 periods means that the deck matched the wrong launch.
 MAX_TREE_LATENCY_PS = 1280.0
@@ -437,6 +451,27 @@ COMPARATOR_FIGURES = ["cmp_trim_step_mv", "cmp_trim_range_mv", "cmp_trim_bits"]
 # decision time take a quarter of its deck.
 BLOCK_DECK_ENDS = {COMPARATOR_DECK: "* The model bench reads only the trim figures, so it ends its copy "
                                     "of this deck here."}
+
+
+def latch_tree_phases(errors, codes):
+    """An edit of the latch-tree deck that sets its bench phase errors (d_I, d_Q, q in s) and its phase
+    codes (duty_i, duty_q, skew_q)."""
+    if len(errors) != 3 or len(codes) != 3:
+        raise BenchError(f"the latch-tree deck takes three phase errors and three codes, not {errors!r} "
+                         f"and {codes!r}")
+    if not all(isinstance(code, int) and 0 <= code <= 127 for code in codes):
+        raise BenchError(f"phase codes {codes!r} are not whole numbers from 0 to 127")
+    d_i, d_q, q = errors
+    duty_i, duty_q, skew_q = codes
+    line = (f".param phase_d_i={d_i:.6g} phase_d_q={d_q:.6g} phase_q={q:.6g} duty_i={duty_i} "
+            f"duty_q={duty_q} skew_q={skew_q}")
+    return lambda text: insert(text, LATCH_TREE_PHASE_LINE, line)
+
+
+def run_latch_tree(corner, codes, name):
+    """The latch-tree deck with the bench phases at E1 and the phase buffers at `codes`: its figures."""
+    return run_block_deck(corner, LATCH_TREE_DECK, LATCH_TREE_FIGURES, name,
+                          latch_tree_phases(LATCH_TREE_ERRORS, codes))
 
 
 def comparator_params(figures):
@@ -567,8 +602,7 @@ def _characterise(corner, rows, pool):
 
     # Decks that need no other deck's answer start at once, the longest first. The figures are
     # gathered below in a fixed order, so the printout does not depend on the worker count.
-    tree_run = (pool.submit(run_block_deck, corner, LATCH_TREE_DECK, LATCH_TREE_FIGURES, "latch_tree")
-                if rows else None)
+    tree_run = pool.submit(run_latch_tree, corner, MID_CODES, "latch_tree_mid") if rows else None
     trim_table = phase_module(TRIM_TABLE_MODULE)
     detector_gain = phase_module(DETECTOR_GAIN_MODULE)
     trim_run = pool.submit(trim_table.characterise, corner) if trim_table else None
@@ -649,12 +683,14 @@ def _characterise(corner, rows, pool):
     params.update(tap_params(taps, pad_offset))
     figures.update({name: taps[name] for name in TAPS_FIGURES})
 
-    # retiming margins and latch-tree latency
+    # Retiming margins and latch-tree latency, on E1 at mid code. The margin at the found codes
+    # needs the training, so the model bench runs it afterwards. The latency on E1 differs from the
+    # ideal phases' by a few ps, which the model's word timing does not notice.
     if rows:
         tree = tree_run.result()
         figures.update({name: value for name, value in tree.items()
                         if name.startswith(("margin_", "tc_")) and math.isfinite(value)})
-        figures["timing_margin_ps"] = tree["timing_margin_ps"]
+        figures["timing_margin_mid_code_ps"] = tree["timing_margin_ps"]
         if not 0 < tree["tree_latency_ps"] < MAX_TREE_LATENCY_PS:
             raise BenchError(f"{LATCH_TREE_DECK} found no tree latency "
                              f"({tree['tree_latency_ps']:g} ps)")

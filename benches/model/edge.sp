@@ -1,22 +1,33 @@
 model bench: pad edges of 16 driver cells behind the three muxes, into the channel
 
 .include spice/channel.sp
+.include spice/phase_buffer.sp
 .include codes.inc
 
-* bench phases at 6.25 GHz with 10 ps edges behind 50 ohm; ck0 crosses mid-rail at 20 ps
-vclk vclk 0 {vdd}
-vck0 sck0 0 pulse(0 {vdd} 15p 10p 10p 70p 160p)
-vck90 sck90 0 pulse(0 {vdd} 55p 10p 10p 70p 160p)
-vck180 sck180 0 pulse(0 {vdd} 95p 10p 10p 70p 160p)
-vck270 sck270 0 pulse(0 {vdd} 135p 10p 10p 70p 160p)
+* The model takes its edge on ideal phases. For a hand run on phase errors, set the I and Q duty
+* errors and the quadrature skew here, for example phase_d_i=4p phase_d_q=-4p phase_q=4p for E1.
+.param phase_d_i=0 phase_d_q=0 phase_q=0
+
+* delay of the phase buffers from the bench phases to the phase nets, measured by the first run below
+.param phase_delay=0
+
+* bench phases at 6.25 GHz with 10 ps edges behind 50 ohm; ck0 crosses mid-rail at 20 ps at the bench
+* source and phase_delay later on k0
+vck0 sck0 0 pulse(0 {vdd} 15p 10p 10p {70p+phase_d_i} 160p)
+vck90 sck90 0 pulse(0 {vdd} {55p+phase_q} 10p 10p {70p+phase_d_q} 160p)
+vck180 sck180 0 pulse(0 {vdd} {95p+phase_d_i} 10p 10p {70p-phase_d_i} 160p)
+vck270 sck270 0 pulse(0 {vdd} {135p+phase_q+phase_d_q} 10p 10p {70p-phase_d_q} 160p)
 rck0 sck0 ick0 50
 rck90 sck90 ick90 50
 rck180 sck180 ick180 50
 rck270 sck270 ick270 50
-xbuf0 ick0 k0 vclk 0 clock_buffer
-xbuf90 ick90 k90 vclk 0 clock_buffer
-xbuf180 ick180 k180 vclk 0 clock_buffer
-xbuf270 ick270 k270 vclk 0 clock_buffer
+
+* phase buffers at mid code, as in tx_lane
+vclk vclk 0 {vdd}
+xbuf0 ick0 k0 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk vclk 0 phase_buffer
+xbuf90 ick90 k90 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk vclk 0 phase_buffer
+xbuf180 ick180 k180 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk vclk 0 phase_buffer
+xbuf270 ick270 k270 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk 0 0 0 0 0 0 vclk vclk 0 phase_buffer
 
 * streams, added here by the model bench
 rs0 src0 s0 50
@@ -43,12 +54,24 @@ rterm farp farn 100
 
 * A 2 ps step limit gave the same pad edges as 1 ps (14.21 against 14.23 ps at tt) and moved the
 * delays by 0.24 ps, for 40% less time.
-.tran 0.5p 1600p 0 2p uic
+.tran 0.5p {1600p+phase_delay} 0 2p uic
 
 .control
+* The streams are timed from the bench phases, so they must follow the phase buffers. A short first
+* run finds their delay on the second rising edge of k0.
+tran 0.5p 360p 0 2p uic
+let mid = v(vclk)[0]/2
+meas tran bench_edge when v(sck0)=$&mid rise=2
+meas tran phase_edge when v(k0)=$&mid rise=2
+let delay = phase_edge - bench_edge
+let phase_delay_ps = delay*1e12
+print phase_delay_ps
+alterparam phase_delay = $&delay
+reset
+
 run
 let near = v(padp) - v(padn)
-let phase = v(ick0)
+let phase = v(k0)
 wrdata edge.txt near phase
 echo edge_run_complete
 quit

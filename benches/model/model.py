@@ -20,6 +20,10 @@ MODEL_BINARY = charz.ROOT / "build/model/tb_tura_model"
 SWEEP_CORNERS = ("ss", "ff")
 SWEEP_POINTS = 33
 
+# Bench phase error sets of the model (+phases=), and the phase codes in the logic's order
+PHASE_SETS = ("e1", "ideal")
+PHASE_CODES = ("duty_i", "duty_q", "skew_q")
+
 PHASE_CASE_LINE = re.compile(r"^phase case (\w+): duty_i (\d+), duty_q (\d+), skew_q (\d+), trim (\d+), "
                              r"failed ([01]), slot residuals( -?\d+\.\d+){4} ps$")
 
@@ -50,25 +54,33 @@ def need(figures, names, where):
     return [figures[name] for name in names]
 
 
-def train(folder):
-    """Cold bring-up, training and wake on the model: codes, preset, impedances and times."""
-    figures = charz.figures_of(run_model(folder, ["+mode=wake"], "model_train"))
+def phase_arguments(phases):
+    """Model arguments for a bench phase error set: E1, which the model takes unless told, or ideal."""
+    if phases not in PHASE_SETS:
+        raise charz.BenchError(f"no bench phase error set {phases!r}; the sets are {', '.join(PHASE_SETS)}")
+    return [] if phases == "e1" else [f"+phases={phases}"]
+
+
+def train(folder, phases="e1"):
+    """Cold bring-up, training and wake on the model with the bench phases at `phases`: codes, phase
+    codes, preset, impedances and times."""
+    arguments = ["+mode=wake", *phase_arguments(phases)]
+    name = "model_train" if phases == "e1" else f"model_train_{phases}"
+    figures = charz.figures_of(run_model(folder, arguments, name))
     need(figures, ["cal_failed", "zpu_code", "zpd_code", "trim_code", "zout_pu_ohm", "zout_pd_ohm",
                    "preset_pre", "preset_post", "wake_ns", "bringup_ns", "duty_i_code", "duty_q_code",
                    "skew_q_code", "pd_trim_code", "phase_cal_failed"], "the model's training")
     return figures
 
 
-def eye(folder, zpu, zpd, pre, post, bits, phases=None):
-    """The model's far-end PRBS7 eye on given codes and preset. `phases` is (duty_i, duty_q, skew_q)
-    for bench phases at E1 on those codes; without it the bench phases are ideal, as the transistor
-    lane's are until it runs E1."""
+def eye(folder, zpu, zpd, pre, post, bits, codes, phases="e1"):
+    """The model's far-end PRBS7 eye on given trim codes, preset and phase codes (duty_i, duty_q,
+    skew_q), with the bench phases at the error set `phases`."""
+    if len(codes) != len(PHASE_CODES):
+        raise charz.BenchError(f"phase codes {codes!r} are not {', '.join(PHASE_CODES)}")
     arguments = ["+mode=lane", f"+zpu={zpu}", f"+zpd={zpd}", f"+pre={pre}", f"+post={post}",
-                 f"+lane_bits={bits}"]
-    if phases is None:
-        arguments.append("+phases=ideal")
-    else:
-        arguments += [f"+{name}={code}" for name, code in zip(("duty_i", "duty_q", "skew_q"), phases)]
+                 f"+lane_bits={bits}", *phase_arguments(phases)]
+    arguments += [f"+{name}={int(code)}" for name, code in zip(PHASE_CODES, codes)]
     figures = charz.figures_of(run_model(folder, arguments, "model_eye"))
     need(figures, ["eye_height_mv", "eye_width_ui"], "the model's eye run")
     return figures
@@ -100,11 +112,26 @@ def phase_cases(folder):
     return lines, worst, int(count)
 
 
-def model_step(corner, rows=True):
-    """Characterise, write the folder and train on the model. Returns (result, folder, training)."""
+def model_step(corner, rows=True, phases="e1"):
+    """Characterise, write the folder and train on the model with the bench phases at `phases`.
+    Returns (result, folder, training)."""
+    phase_arguments(phases)
     result = charz.characterise(corner, rows)
     folder = charz.write_folder(corner.folder / "params", result, corner.name)
-    return result, folder, train(folder)
+    return result, folder, train(folder, phases)
+
+
+def found_code_margin(corner, training, mid_code_margin):
+    """timing_margin at the phase codes that the logic found on E1, and the worse of it and the margin
+    at mid code: (found codes, margin there, margin figures there, worse margin). At mid code the run
+    would repeat the one that gave `mid_code_margin`, so it is not made again."""
+    codes = tuple(int(training[f"{name}_code"]) for name in PHASE_CODES)
+    if codes == charz.MID_CODES:
+        return codes, mid_code_margin, {}, mid_code_margin
+    tree = charz.run_latch_tree(corner, codes, "latch_tree_codes")
+    margins = {f"codes_{name}": value for name, value in tree.items()
+               if name.startswith("margin_") and math.isfinite(value)}
+    return codes, tree["timing_margin_ps"], margins, min(tree["timing_margin_ps"], mid_code_margin)
 
 
 def cpu_seconds():
@@ -154,6 +181,14 @@ def main():
         training = train(folder)
         print("Bench phases at E1 (d_I +4 ps, d_Q -4 ps, q +4 ps).")
         print_training(training)
+        mid_code_margin = result.figures["timing_margin_mid_code_ps"]
+        codes, found_margin, margins, worse = found_code_margin(corner, training, mid_code_margin)
+        print(f"Latch-tree deck on E1 at the phase codes {', '.join(map(str, codes))} (schematic), "
+              "against timing_margin_mid_code_ps above:")
+        for name, value in margins.items():
+            print(f"{name} = {value:.6g}")
+        print(f"timing_margin_found_codes_ps = {found_margin:.6g}")
+        print(f"timing_margin_ps = {worse:.6g}")
         lines, worst, count = phase_cases(folder)
         print("Phase calibration of the logic on the model, one case a line (model):")
         for line in lines:
