@@ -113,11 +113,13 @@ check-corner-%:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "make $*: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
-# The lane on transistors at one corner
+# The lane on transistors at one corner, with the bench phases at E1 (PHASES=ideal for ideal phases)
+PHASES ?= e1
+
 lane: check-corner-lane venv cosim $(MODEL_BIN)
-	signoff sim $(CONFIG) lane --corner $(CORNER) > build/lane-$(CORNER).out
+	TURA_LANE_PHASES=$(PHASES) signoff sim $(CONFIG) lane --corner $(CORNER) > build/lane-$(CORNER).out
 	@echo "Lane at $(CORNER), transistors (log: build/signoff/tura.sim.lane/spec/lane/$(CORNER)/command.log)"
-	@grep -E '^(bits_simulated|bits|errors|eye_height_mv|eye_width_ui|energy_pj|cpu_s) =' \
+	@grep -E '^(phase_d_i_ps|phase_d_q_ps|phase_q_ps|duty_i_code|duty_q_code|skew_q_code|bits_simulated|bits|errors|eye_height_mv|eye_width_ui|energy_pj|cpu_s) =' \
 	  build/signoff/tura.sim.lane/spec/lane/$(CORNER)/command.log
 
 # Model bench at one corner; its parameter folder is kept in build/params/CORNER
@@ -126,7 +128,7 @@ params: check-corner-params venv cosim $(MODEL_BIN)
 	rm -rf build/params/$(CORNER)
 	mkdir -p build/params
 	cp -r build/signoff/tura.sim.model/spec/model/$(CORNER)/params build/params/$(CORNER)
-	@grep -E '^(stand-in: .*|zpu_code|zpd_code|preset_pre_cells|preset_post_cells|zout_ohm|trim_spare_codes|trim_step_pct|timing_margin_ps|duty_i_code|duty_q_code|skew_q_code|phase_cal_failed|phase_slot_error_ps|phase_cases|wake_ns|bringup_ns|cpu_s)( =|$$)' \
+	@grep -E '^(stand-in: .*|zpu_code|zpd_code|preset_pre_cells|preset_post_cells|zout_ohm|trim_spare_codes|trim_step_pct|timing_margin_mid_code_ps|timing_margin_found_codes_ps|timing_margin_ps|duty_i_code|duty_q_code|skew_q_code|phase_cal_failed|phase_slot_error_ps|phase_cases|wake_ns|bringup_ns|cpu_s)( =|$$)' \
 	  build/signoff/tura.sim.model/spec/model/$(CORNER)/command.log
 
 # Driver on transistors at one corner, with the codes that the logic finds on the model

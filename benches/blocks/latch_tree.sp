@@ -1,8 +1,9 @@
 latch_tree bench: clock_divider and latch_tree between the cosimulated logic and the three muxes
 .include spice/clock_divider.sp
 .include spice/latch_tree.sp
-.include spice/phase_buffer.sp
 .include benches/lane/logic_cosim.inc
+* phase_buffer comes in with retime.sp in the fixture branch below. ngspice takes the subcircuits of
+* every branch of an .if, and a second .include of the same file would redefine it.
 
 .control
 * the logic's library sits beside the run; d_cosim only warns when it is missing

@@ -122,11 +122,12 @@ foreach copy 0 1 2 3
   let period_high = max(period_high, period)
   if $copy eq 0
     let edges = crossings*input_period
-    let edge_window = window
+    let edge_window = edges[0] - 2*input_period
   end
 end
 
-* edges and supply current of the first monitor, over one whole output period
+* edges and supply current of the first monitor, over one whole output period. The edges are looked
+* for from two input periods before its first crossing, because the window itself can start on an edge.
 let edge_rise = -1
 let edge_fall = -1
 let supply = 0

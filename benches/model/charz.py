@@ -190,7 +190,10 @@ def run_deck(corner, name, text, done_mark=None, may_fail=()):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
+    # A deck that a deck includes may include a project file by its path from the root, so ngspice
+    # looks there too.
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset sourcepath = ( {ROOT} )\n"
+                                       f"osdi {osdi}\n")
     returncode = _simulate(folder)
     log_text = (folder / "deck.log").read_text(errors="replace")
     lines = [line for line in log_text.splitlines() if not FAILED_MEASURE.match(line)]

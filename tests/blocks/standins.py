@@ -28,17 +28,21 @@ rmid mid vss 1meg
 
 
 def phase_buffer(trim_ps=40.0):
-    """The phase buffer's trim stages as an ideal line of the given delay (none at 0), ahead of the
-    deck's own clock_buffer, with the stage nodes that the decks set at the start. The codes do
-    nothing."""
+    """The phase buffer's trim stages as an ideal delay of `trim_ps` from the input's mid-rail crossing
+    to the middle of a 10 ps ramp at skew_fall_out (the bridge's 1 ps, the gate and half the ramp), or
+    a plain copy at 0, ahead of the deck's own clock_buffer, with the stage nodes that the decks set at
+    the start. The codes do nothing. A transmission line in place of the bridges made ngspice's steps
+    collapse in the mux deck."""
     codes = " ".join(f"{name}{bit}" for name in ("rise", "fall", "skew") for bit in range(7))
-    line = (f"""ein a vss in vss 1
-rin a b 50
-tline b vss c vss z0=50 td={trim_ps}p
-rterm c vss 50
-eout skew_fall_out vss c vss 2""" if trim_ps else "eout skew_fall_out vss in vss 1")
+    trims = ("eout skew_fall_out vss in vss 1" if not trim_ps else f"""\
+.model sa_trim d_buffer(rise_delay={trim_ps - 6}p fall_delay={trim_ps - 6}p)
+.model sa_ramp dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 t_rise=10p t_fall=10p)
+.model sa_sense adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p)
+asense [in] [a] sa_sense
+atrim a b sa_trim
+aramp [b] [skew_fall_out] sa_ramp""")
     return f""".subckt phase_buffer in out {codes} vdd vss
-{line}
+{trims}
 rrise rise_out vss 1meg
 rfall fall_out vss 1meg
 rskew skew_rise_out vss 1meg

@@ -49,3 +49,20 @@ def test_held_divider_rows_read_both_phase_lengths():
         for figure in ("div_x_low_shifted_mv", "div_x_low_shifted_drift_mv"):
             assert rows[f"{bench}.{figure}"]["max"] == 60
         assert rows[f"{bench}.div_held_failures"]["max"] == 0
+
+
+@pytest.mark.parametrize("path", CONFIGS)
+def test_benches_on_phase_buffers_have_the_trim_cell(path):
+    settings = config(path)
+    decks = 0
+    for bench in settings["bench"]:
+        if "deck" in bench and re.search(r" phase_buffer$", (ROOT / bench["deck"]).read_text(), re.M):
+            decks += 1
+            assert "phase_trim" in bench_cells(bench), bench["name"]
+    assert decks >= 8
+
+
+def test_command_benches_on_phase_buffers_have_the_trim_cell():
+    benches = {bench["name"]: bench for bench in config("signoff/tura.toml")["bench"]}
+    for name in ("lane", "model", "driver", "blk_latch_tree_startup"):
+        assert "phase_trim" in bench_cells(benches[name]), name

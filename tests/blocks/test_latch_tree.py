@@ -112,13 +112,16 @@ vw cw vss pulse(0 0.7 {C1_RISE - 5:g}p 10p 10p 630p 1280p)
 
 def fixtures(body):
     """The bench with the retime bench in place of its .include and without the cosimulation library check,
-    which the harness leaves out of every deck."""
+    which the harness leaves out of every deck. The tree run takes steps of at most 0.2 ps, because the
+    phase buffer stand-in's bridges add up to one step of jitter."""
     mark = "* setup and hold of the retiming elements and the 16:8 capture, at this corner\n"
     assert mark in body
     body = body.replace(mark, mark + bench_body("retime.sp") + "\n")
     start = body.index("shell ln -sf")
     end = body.index("unset silent_fileio\n") + len("unset silent_fileio\n")
-    return body[:start] + body[end:]
+    body = body[:start] + body[end:]
+    assert body.count("\ntran 1p 4460p uic\n") == 1
+    return body.replace("\ntran 1p 4460p uic\n", "\ntran 1p 4460p 0 0.2p uic\n")
 
 
 def clock_buffer():

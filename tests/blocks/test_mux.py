@@ -18,12 +18,16 @@ S0_CLOCK_PS = 3.0
 
 
 def fine_steps(body):
-    """The stand-ins' adc bridges add up to one time step of jitter, so they run at 0.2 ps."""
+    """The stand-ins' adc bridges add up to one time step of jitter, so they run at 0.2 ps, the first
+    run that finds the trim delay as well."""
     lines = body.splitlines()
     steps = [index for index, line in enumerate(lines) if line.startswith(".tran ")]
     assert len(steps) == 1
     fields = lines[steps[0]].split()
     lines[steps[0]] = f".tran 0.2p {fields[2]} 0 0.2p uic"
+    first = [index for index, line in enumerate(lines) if line == "tran 1p 360p 0 2p uic"]
+    assert len(first) == 1
+    lines[first[0]] = "tran 0.2p 360p 0 0.2p uic"
     return "\n".join(lines)
 
 

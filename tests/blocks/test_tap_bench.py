@@ -12,7 +12,9 @@ FIGURES = ("delay_pre_ps", "delay_main_ps", "delay_post_ps", "tap_spacing_error_
 
 
 def fine_steps(body):
-    """The stand-ins' adc bridges add up to one time step of jitter, so they run at 0.2 ps."""
+    """The stand-ins' adc bridges add up to one time step of jitter, so they run at 0.2 ps, the first
+    run that finds the trim delay as well."""
+    body = re.sub(r"^tran 1p 360p 0 2p uic$", "tran 0.2p 360p 0 0.2p uic", body, flags=re.M)
     return re.sub(r"^\.tran 1p (\S+) 0 2p uic$", r".tran 0.2p \1 0 0.2p uic", body, flags=re.M)
 
 

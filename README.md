@@ -9,8 +9,9 @@ so the FFE is set by how many cells are in each mode while the output stays
 at 50 ohm. A SAR calibration trims both driver legs against an external
 reference through replica legs and a StrongARM comparator, and the logic
 trains the FFE preset on a real-number model of the lane. Clocks come from
-four 6.25 GHz bench phases, and a TSPC divider makes the latch-tree and word
-clocks. The design is pre-layout, on the kit's predictive FinFET models.
+four 6.25 GHz bench phases through phase buffers, whose duty and skew trims
+the logic sets, and a TSPC divider makes the latch-tree and word clocks. The
+design is pre-layout, on the kit's predictive FinFET models.
 
 ```
  word[31:0] 781.25 MHz
@@ -22,7 +23,7 @@ clocks. The design is pre-layout, on the kit's predictive FinFET models.
  +--^---^------^----+                    | c1, c3         +----^----+              |                          | mode, zpu, zpd
     |   |      | c1, cw                  |                     |                   |
     |   |  +---+------------------+      |                     |                   |
-    |   |  | TSPC divider /2/2/2  |<-----+---- ck0, ck90, ck180, ck270 (bench, through clock buffers)
+    |   |  | TSPC divider /2/2/2  |<-----+---- ck0, ck90, ck180, ck270 (bench, through phase buffers)
     |   |  +----------------------+                            |
     |   +-- 3 phase monitors (/32) <---------------------------+
     +------ comparator_strongarm <-- replica_leg (pull-down, pull-up) and Rref
@@ -121,7 +122,8 @@ runs at tt, ss and ff.
 
 | Block | Transistors | In the lane | Block bench |
 |---|---|---|---|
-| `clock_buffer` | 4 | 4 phases, 5 divided clocks | `blk_clock_buffer` |
+| `clock_buffer` | 4 | 4 (the last stage of each phase buffer), 5 divided clocks | `blk_clock_buffer` |
+| `phase_trim` | 23 | 16, four in each phase buffer | `blk_phase_trim` |
 | `divider_tspc` | 16 | 3 (c3, c1, cw), 2 in each phase monitor | `blk_divider` |
 | `divider_static` | 22 | 3 in each phase monitor | `blk_monitor` |
 | `serializer_2to1` | 32 | 8 for 16:8, 4 for 8:4 | `blk_serializer`, `blk_latch_tree`, `blk_latch_tree_startup` |
@@ -130,6 +132,17 @@ runs at tt, ss and ff.
 | `driver_cell` | 113 | 16 | `blk_driver_leg`, `blk_driver_cell` |
 | `replica_leg` | 38 | 2 (pull-down, pull-up), in calibration | `blk_replica` |
 | `comparator_strongarm` | 61 | 1, in calibration | `blk_comparator`, `blk_comparator_mismatch` |
+
+Each of the four phase lines of `tx_lane` runs through a `phase_buffer`
+(four `phase_trim` stages and a `clock_buffer`), which takes the duty and
+skew codes on pins of the lane (`spice/README.md`). Every block bench drives
+its block from its real previous stage, so the benches that clock a block
+from the phase nets drive those nets through phase buffers at mid code, on
+ideal bench phases unless a hand run sets the error parameters in the deck.
+Stream sources and windows that those decks used to time from the bench
+phases are timed from the clock buffers' inputs instead. A short first run of
+each such deck measures how far the trim stages delay k0 (`trim_delay`), and
+every stream source starts that much later.
 
 The phase monitors (`phase_monitor`, two `divider_tspc` stages and three
 static `divider_static` stages dividing a phase by 32) have their own bench,
@@ -156,9 +169,15 @@ read_slang, OpenSTA, a C++ compiler, Python 3.11, and the ASAP7 kit under
 `$PDK_ROOT` (`/opt/pdk/asap7`).
 
 `make lane` first characterises the blocks at the corner and lets the logic
-find the trim codes and the FFE preset on the model, then runs the lane with
-them and prints the bits compared, the errors, the far-end eye and the
-model's eye beside it. `make lane CORNER=nokit` stops at once and names the
+find the trim codes, the phase codes and the FFE preset on the model, then
+runs the lane with them and prints the bits compared, the errors, the far-end
+eye and the model's eye beside it. The bench phases carry the error set E1
+(d_I = +4 ps, d_Q = -4 ps, q = +4 ps) on every run, the sign-off's included,
+so the eye rows judge a lane that corrects real phase errors itself.
+`make lane PHASES=ideal` runs ideal bench phases instead, on the codes that
+the logic finds on the model with ideal phases, for comparison. The model's
+eye always runs on the same bench phases and codes as the transistor lane.
+`make lane CORNER=nokit` stops at once and names the
 corners that exist, and so does every other target that takes a corner. The
 zcal, driver, model and start-up benches and the lane's model step run their
 independent ngspice decks four at a time, each in its own folder on one thread
@@ -169,6 +188,7 @@ sign-off run. Other targets:
 
 | Target | What it runs |
 |---|---|
+| `make lane PHASES=ideal` | the lane on ideal bench phases, on the codes found with ideal phases |
 | `make params CORNER=ss` | the model bench at one corner; keeps its parameter folder in `build/params/ss` |
 | `make logic` | the logic bench and the Icarus reset test |
 | `make bist`, `make wake` | the sequencer and checker around the model at tt, a calibration that cannot converge included; the time from idle to the first error-free word |

@@ -255,9 +255,9 @@ Nothing analog is drawn, so we estimate the analog area from fin counts. One sit
 | `replica_leg` | 241 and 257 | 2 | 498 | 1.21 |
 | `comparator_strongarm` | 726 | 1 | 726 | 1.764 |
 | `divider_static` | 34 | 9 | 306 | 0.744 |
-| `phase_trim` | 276 | 0 | 0 | 0 |
+| `phase_trim` | 276 | 16 | 4416 | 10.73 |
 
-The parents (`latch_tree` and the others) add 10 fins of their own. The lane holds 22550 fins in all, about 54.8 um2 by this estimate, with two replica legs, the comparator and three phase monitors counted beside `tx_lane`.
+The parents (`latch_tree` and the others) add 94 fins of their own. The lane holds 27050 fins in all, about 65.7 um2 by this estimate, with two replica legs, the comparator and three phase monitors counted beside `tx_lane`.
 
 ## Plots
 

@@ -59,6 +59,33 @@ select driver, so the logic can reach it through about 1 kohm. The bank also
 loads the other edge a little, because a switch conducts whenever the output
 is above its threshold, and `blk_phase_trim` prints how much.
 
+## Phase buffers in the lane
+
+`tx_lane` puts a `phase_buffer` on each of its four phase lines, so every
+block clocked by k0 to k270 sees the trimmed phases, and the four buffers sit
+on the lane's own supply. The lane takes three codes on pins of its own
+(`duty_i0` to `duty_i6`, `duty_q0` to `duty_q6`, `skew_q0` to `skew_q6`,
+after `zpd6` in the port list), and the trims that no code moves are tied
+to mid code inside `tx_lane` (bit 6 to `vdd`, bits 0 to 5 to `vss`):
+
+| Line | Rise code | Fall code | Skew code |
+|---|---|---|---|
+| k0 | 64 | `duty_i` | 64 |
+| k180 | `duty_i` | 64 | 64 |
+| k90 | 64 | `duty_q` | `skew_q` |
+| k270 | `duty_q` | 64 | `skew_q` |
+
+A higher `duty_i` therefore moves k0 falling and k180 rising later together,
+`duty_q` does the same for k90 and k270, and a higher `skew_q` delays both
+edges of k90 and k270. The phase detector is not built yet. It will sense k0
+to k270 where the muxes take them and load all four nets equally, and its
+place is marked in `tx_lane`.
+
+Every block bench that clocks a block from the phase nets drives them the
+same way, through a `phase_buffer` at mid code, and includes this file.
+
+## Phase trim bench
+
 `blk_phase_trim` drives the four phase buffers from the bench phases and loads
 k0 to k270 as the lane does. It sweeps every code of each trim with the other
 two codes at mid code and prints the range about mid code, the largest step,

@@ -22,9 +22,9 @@ latch-tree deck), so its `latency_word` is a stand-in.
 | Replica legs | `replicas.inc`, added to `legs.sp` | Both replicas on the same codes at the corner's own rspread, node held at half the supply, half finger off for 400 ps and then on. | `r_cal`, `r_cal_half` |
 | Pad capacitance | `pad_cap.sp` | 16 cells at the 800 ohm codes, pads held at their link levels, AC at 6.25 GHz. | `cell_cap` |
 | Channel | `channel_step.sp` | A 1 V differential step behind `channel_rsource` and 16 cells' capacitance on each pad, through `spice/channel.sp` into 100 ohm, 4 ns at 0.5 ps. A 60 ns coarse run checks that it settles to the DC divider. | `channel_step.txt` |
-| Pad edge | `edge.sp` | The three muxes from buffered bench phases into 16 cells on main data, pads into the channel. Each stream carries one bit a frame, so the pad holds every level for 8 UI. | `edge_time` |
-| Taps | `benches/blocks/taps.sp` | The tap bench's own deck. | `delay_pre`, `delay_main`, `delay_post`, `slot_edge_k`, `rise_skew` |
-| Retiming | `benches/blocks/latch_tree.sp` | The latch-tree bench's own deck. | `timing_margin_ps`, `latency_word` |
+| Pad edge | `edge.sp` | The three muxes from the bench phases through phase buffers at mid code into 16 cells on main data, pads into the channel. Each stream carries one bit a frame, so the pad holds every level for 8 UI. | `edge_time` |
+| Taps | `benches/blocks/taps.sp` | The tap bench's own deck, ideal phases at mid code. | `delay_pre`, `delay_main`, `delay_post`, `slot_edge_k`, `rise_skew` |
+| Retiming | `benches/blocks/latch_tree.sp` | The latch-tree bench's own deck on E1, at mid code and then at the phase codes that the logic finds. | `timing_margin_ps`, `latency_word` |
 | Comparator | `benches/blocks/comparator_strongarm.sp` | The comparator bench's own deck, no mismatch, up to its trim figures. | `cmp_trim_step`, `cmp_trim_bits`, `cmp_offset` |
 | Phase trims | `trim_table.characterise(corner)` in `trim_table.py` | The rows of `phase_trim.txt`, from its own decks. | `phase_trim.txt` |
 | Phase detector | `detector_gain.characterise(corner)` in `detector_gain.py` | The detector's gains and offsets, from its own decks. | `pd_gain_i`, `pd_gain_q`, `pd_gain_s`, `pd_offset`, `pd_cmp_offset` |
@@ -70,6 +70,28 @@ figures (`BLOCK_DECK_ENDS` in `charz.py`), which saves about 20 of the deck's
 are the same as in the whole deck, and a deck without that line stops the
 bench.
 
+## Phase buffers in the decks
+
+Every deck here drives the phase nets through four `phase_buffer`s, as
+`tx_lane` does. The taps and edge decks keep ideal phases at mid code. Their
+slot edges and delays are the model's base, and the model adds the shifts of
+its own phase path on top. The edge deck's streams are timed from the bench
+phases, so a short first run measures the phase buffers' delay on k0 and
+every stream source starts that much later. Each edge is then timed from the
+k0 edge that opens its slot (`edge_deck_delay_main_ps`).
+
+The latch-tree deck runs twice in the model bench, each time with the bench
+phases at E1. The first run has every code at mid code, which is where the
+lane stays when its phase calibration fails, and it starts with the other
+decks. The second waits for the training and uses the phase codes that the
+logic found on the model. The bench prints the smallest margin of each run
+(`timing_margin_mid_code_ps`, `timing_margin_found_codes_ps`) and the worse
+of the two as `timing_margin_ps`, which row `timing_margin` judges. When the
+found codes are all 64 the second run would repeat the first, so it is left
+out. `latency_word` comes from the run at mid code, whose E1 phases move the
+stream timing by a few ps against ideal phases, which the model's word
+timing does not notice.
+
 ## Rules
 
 The 800 ohm code of a leg is the code whose `r_link` is nearest 800 ohm.
@@ -98,7 +120,7 @@ at which `outp` goes high. The model decides on `inp - inn + cmp_offset`, so
 `cmp_offset` is the trip point with its sign turned.
 
 The lane bench compares the model's PRBS7 eye with the transistor eye on the
-same codes and preset, as `|model - transistors| / |transistors| x 100`
+same codes, preset, bench phase errors and phase codes, as `|model - transistors| / |transistors| x 100`
 (`model_height_error_pct`, `model_width_error_pct`). The model's eye carries no
 noise or jitter. A closed transistor eye (width 0) gives no width error, and
 that row then fails as unmeasured.
@@ -107,10 +129,10 @@ that row then fails as unmeasured.
 
 | Mode | Used by | Prints |
 |---|---|---|
-| `+mode=wake` | both benches | cold bring-up on E1, preset training and wake: codes, trim, phase codes and flag, preset, `zout_pu_ohm`, `zout_pd_ohm`, `bringup_ns`, `wake_ns` |
+| `+mode=wake` | both benches | cold bring-up on E1 (on ideal phases for `make lane PHASES=ideal`), preset training and wake: codes, trim, phase codes and flag, preset, `zout_pu_ohm`, `zout_pd_ohm`, `bringup_ns`, `wake_ns` |
 | `+mode=phase_cases` | model bench | the phase calibration over ten cases, each case's line, `phase_slot_error_ps` and `phase_cases` |
 | `+mode=rref_sweep` | model bench at ss and ff | a cold calibration at each of 33 Rref values over one pull-down code step either side |
-| `+mode=lane` | lane bench | the far-end eye on given codes and preset, over 1016 bits |
+| `+mode=lane` | lane bench | the far-end eye on given codes, preset and phase codes, with the bench phases at E1 or ideal (`+phases=ideal`), over 1016 bits |
 
 The model bench prints both impedances of the trained calibration and of
 every sweep point under `zout_ohm`, so row `zout_model` judges each of them.
