@@ -48,11 +48,12 @@ rterm padp padn 100
 
 .control
 * The streams are timed from the bench phases, so they must follow the trim stages' delay. A short
-* first run finds it on the second rising edge of k0's line.
+* first run finds it on the second rising edge of k0's line, as the first crossing of the clock
+* buffer's input after that bench edge, since the lines start from rest.
 tran 1p 360p 0 2p uic
 let mid = v(vclk)[0]/2
 meas tran bench_edge when v(sck0)=$&mid rise=2
-meas tran trim_edge when v(xbuf0.skew_fall_out)=$&mid rise=2
+meas tran trim_edge when v(xbuf0.skew_fall_out)=$&mid rise=1 td=$&bench_edge
 let delay = trim_edge - bench_edge
 let trim_delay_ps = delay*1e12
 print trim_delay_ps

@@ -58,11 +58,12 @@ rterm farp farn 100
 
 .control
 * The streams are timed from the bench phases, so they must follow the phase buffers. A short first
-* run finds their delay on the second rising edge of k0.
+* run finds their delay on the second rising edge of k0, as the first crossing of k0 after that bench
+* edge. A line that starts from rest can glitch before its first edge.
 tran 0.5p 360p 0 2p uic
 let mid = v(vclk)[0]/2
 meas tran bench_edge when v(sck0)=$&mid rise=2
-meas tran phase_edge when v(k0)=$&mid rise=2
+meas tran phase_edge when v(k0)=$&mid rise=1 td=$&bench_edge
 let delay = phase_edge - bench_edge
 let phase_delay_ps = delay*1e12
 print phase_delay_ps
