@@ -4,13 +4,15 @@
 * edge times of the data sources, set from the clock edges and by the searches below
 .param tsf=200p thf=340p tsl=300p thl=420p t2=280p tf2=360p
 
-* 6.25 GHz bench phase through its phase buffer at mid code; the eight elements and 7 fF of mux inputs
+* 6.25 GHz bench phase through its phase buffer at mid code, every stage at the level of a low phase
+* from the start, so that no glitch counts as a clock edge; the eight elements and 7 fF of mux inputs
 * load it
 vck src 0 pulse(0 {vdd} 100p 10p 10p 70p 160p)
 rck src ckin 50
 vbuf vbuf 0 {vdd}
 xck ckin ck 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf vbuf 0 phase_buffer
 cck ck 0 7f
+.ic v(xck.rise_out)={vdd} v(xck.fall_out)=0 v(xck.skew_rise_out)={vdd} v(xck.skew_fall_out)=0 v(xck.xbuffer.mid)={vdd} v(ck)=0
 
 * elements under test and their loads on their own supply
 vret vret 0 {vdd}

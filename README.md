@@ -106,6 +106,30 @@ from the same whole run (copied by `make record`; the tt and ff eyes are
 beside it in `doc/img/signoff/`). `doc/datasheet.md` holds every row at every
 corner, the ports and registers, the area and each bench's CPU time.
 
+### The lane on real clock phases
+
+That whole run had ideal bench phases and plain clock buffers on the phase
+lines. The lane now runs its phases through the phase buffers, with the bench
+phases at the error set E1 and the phase codes that the logic finds on the
+model. Single runs of the lane bench since then (schematic, with the
+detector's gains still stand-ins in the model that finds the phase codes)
+gave the following. The ideal-phase run uses the codes that the logic finds
+with ideal phases.
+
+| Corner, bench phases | Phase codes (duty_i, duty_q, skew_q) | Bits, errors | Eye height | Eye width | Model height, width error | Energy | CPU-s |
+|---|---|---|---|---|---|---|---|
+| ss, E1 | 36, 91, 32 | 327, 0 | 219.85 mV | 0.902 UI | 0.47%, 1.06% | 0.2865 pJ/bit | 1413 |
+| ss, ideal | 64, 64, 64 | 327, 0 | 222.99 mV | 0.903 UI | 0.76%, 0.63% | 0.2888 pJ/bit | 1460 |
+| tt, E1 | 32, 97, 27 | 328, 0 | 240.14 mV | 0.892 UI | 2.07%, 1.00% | 0.3125 pJ/bit | 1688 |
+
+E1 left uncorrected cost the lane 0.13 UI at ss (0.777 UI, 183.5 mV), and
+with the logic's codes the eye stays within 3.2 mV and 0.001 UI of ideal
+phases, over the 0.85 UI of row eye_width_phase_ss. The energy now includes
+the four phase buffers, about 0.05 pJ/bit. The model bench at ss gives a
+timing margin of 19.73 ps at the found codes and 23.33 ps at mid code on E1.
+ff was not run. `doc/failures.md` (phase buffers) has the block benches
+before and after.
+
 The trained preset (0 pre, 4 post) sits at the end of the post range, so
 `make presets CORNER=ss` also runs the transistor lane on its neighbours 0/3
 and 1/3. `doc/presets.md` sets each eye beside the model's. At ss the

@@ -1133,3 +1133,94 @@ deck. All are schematic.
 
   Figures are from the blk_phase_trim deck at a 1 ps step on the schematic
   (insertion on k270). No mismatch draw was run on the phase buffers.
+
+## Phase buffers in the lane and the block benches
+
+`tx_lane` and every block bench that clocks a block from the phase nets now
+drive those nets through `phase_buffer`. The figures below are schematic, on
+the detector gains' stand-ins where the logic's phase codes enter.
+
+- **Streams timed from the bench phases would have landed a slot early
+  (found by analysis).** The mux, tap and driver decks timed their stream
+  sources from the bench phase crossings, with the clock buffer's delay built
+  into their constants (the r streams of blk_mux changed 50 ps after the bench
+  crossing, Tc plus the clock buffer). The trim stages delay k0's rising edge
+  by another 60.9 ps at ss, so the r streams would have changed about 30 ps
+  before the k0 edge meant to take them. Fix: each of these decks measures
+  the trim stages' delay (`trim_delay`, from the bench phase to the clock
+  buffer's input) in a short first run, and every stream source and the stop
+  start that much later. The constants then keep their meaning, measured from
+  the clock buffers' inputs, and so does row mux_delay. The edge deck of the
+  model bench times its streams to the middle of the change slot on k0 itself,
+  so it measures the whole phase buffer (76.7 ps at ss) and `EDGE_BUFFER_DELAY`
+  is gone.
+- **Windows and sampling times fixed in ps (found by analysis).** The
+  latch-tree deck read up to 4.32 ns at ss with the trims, past its 4.30 ns
+  stop, so the stop is 4.46 ns. The divider bench read q 145 ps after each
+  bench edge, only 15 ps after q toggles at ss with the trims, so it now reads
+  105 ps after each buffered edge, where it read before. The retime bench
+  placed its nominal data edges from parameters that assumed the clock edge at
+  280 ps, so a first run now finds the clock edges and the nominal run and the
+  stop follow them. The start-up bench's run length, the tap bench's bound on
+  its first delay estimate (4 UI, against nearly a period at ss now) and the
+  driver bench's search for the pad's fall moved in the same way.
+- **The trim delay read on a start-up glitch.** The lane at tt stopped in its
+  model step: the edge deck read a phase buffer delay of -100.5 ps. Every node
+  starts at zero, so k0 crossed mid-rail once before its first edge, and the
+  second crossing that the deck read was the first real one. Fix: each deck
+  takes the first crossing after the bench edge.
+- **Nested include not found.** The model bench at ss stopped on the
+  latch-tree deck. retime.sp, which it includes, names
+  `spice/phase_buffer.sp` from the repository root, and ngspice looked beside
+  retime.sp. Fix: the model bench's decks also search the root
+  (`sourcepath`), and the latch-tree deck takes `phase_buffer` only through
+  retime.sp, since a second include of the same file redefines it.
+- **First blk_mux run read no supply.** The first run measured the trim delay
+  from v(vclk), which the deck's `.save` left out, and went on with a delay of
+  zero. Fix: the deck saves v(vclk), and signoff reported the error.
+- **Stand-in that stalled ngspice.** In the mux deck's unit tests, a phase
+  buffer stand-in built as an ideal transmission line made ngspice's steps
+  collapse near 700 ps (more than 17,000 points in 15 ps) in three of the runs.
+  The same timing made by delaying the bench sources ran in 5 s. Fix: the
+  stand-in delays through XSPICE bridges.
+- **Monitor bench read an edge at the window's start.** In its divide-by-16
+  unit test, the window 40 input periods before the last crossing began on
+  an edge, and the fall time came out negative. The real monitor divides by
+  32, where that point lies mid-phase. Fix: the edges are looked for from two
+  input periods before the first crossing.
+- **Timing margin on E1.** The model bench runs the latch-tree deck on
+  E1 at mid code and at the phase codes that the logic found, and takes the
+  worse. At ss the logic found duty_i 36, duty_q 91 and skew_q 32. E1 moves
+  k180's rising edge 4 ps later, which helps s0's setup at mid code, and the
+  found codes take that back.
+
+  | Run at ss | Bench phases | Codes | timing_margin | Limiting margin |
+  |---|---|---|---|---|
+  | blk_latch_tree, 87f6c55 (no trims) | ideal | | 19.26 ps | s0 setup |
+  | blk_latch_tree, 6e8b6fe | ideal | 64, 64, 64 | 19.19 ps | s0 setup |
+  | model bench, a6e5c87 | E1 | 64, 64, 64 | 23.33 ps | s0 setup |
+  | model bench, a6e5c87 | E1 | 36, 91, 32 | 19.73 ps | s0 setup |
+
+  The model bench gives 19.73 ps to row timing_margin at ss. Its CPU time
+  rose to 1419 s at ss (284 s in the last whole run), which the phase trim
+  table's deck (497 s) and the second latch-tree run account for most of.
+- **Lane on E1.** With the phase codes from the model, the lane keeps its
+  eye on E1 within 3.2 mV and 0.001 UI of ideal phases, where E1 uncorrected
+  gave 183.5 mV and 0.777 UI at ss. The energy now counts the four phase
+  buffers, 1.92 mA at ss in the latch-tree deck, about 0.05 pJ/bit.
+
+  | Run | Commit | Codes (duty_i, duty_q, skew_q) | Bits | Errors | Eye height | Eye width | Model height, width error | Energy | cpu_s |
+  |---|---|---|---|---|---|---|---|---|---|
+  | ss, E1 | a6e5c87 | 36, 91, 32 | 327 | 0 | 219.85 mV | 0.902 UI | 0.47%, 1.06% | 0.2865 pJ/bit | 1413 |
+  | ss, ideal phases | 6e8b6fe | 64, 64, 64 | 327 | 0 | 222.99 mV | 0.903 UI | 0.76%, 0.63% | 0.2888 pJ/bit | 1460 |
+  | tt, E1 | 6e8b6fe | 32, 97, 27 | 328 | 0 | 240.14 mV | 0.892 UI | 2.07%, 1.00% | 0.3125 pJ/bit | 1688 |
+  | ss, no trims (86d9505) | | | 329 | 0 | 225.0 mV | 0.906 UI | 1.4%, 0.9% | 0.243 pJ/bit | 829 |
+  | tt, no trims (86d9505) | | | 329 | 0 | 240.8 mV | 0.893 UI | 2.3%, 1.1% | 0.266 pJ/bit | 827 |
+
+  Every clock of the lane now comes about 59 ps later at tt, and so does the
+  far end's idle end. The lock came at 3.44 ns at tt against 3.39 ns before,
+  which leaves about 257 bits compared at the latest start-up phase instead of
+  259, still over 254, so the stop was kept. The model step takes 770 to
+  816 CPU-s of each lane run, most of it the phase trim table's deck, and the
+  transient 640 to 870 CPU-s. The runs before the trims shared deck results
+  with other benches, so their cpu_s leaves the model step out.
