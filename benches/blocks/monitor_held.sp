@@ -8,6 +8,7 @@ vbuf vbuf 0 {vdd}
 vck sck 0 pulse(0 {vdd} 20p 10p 10p 70p 160p)
 rck sck ick 50
 xck ick ck 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf vbuf 0 phase_buffer
+.ic v(xck.rise_out)={vdd} v(xck.fall_out)=0 v(xck.skew_rise_out)={vdd} v(xck.skew_fall_out)=0 v(xck.xbuffer.mid)={vdd}
 * with the five other first stages, the muxes' and retiming flops' 6 fF share of the phase
 cck ck 0 3f
 vdiv vdiv 0 {vdd}

@@ -3,7 +3,7 @@ phase_monitor bench: divide by 32 of a 6.25 GHz phase from four forced start sta
 .include spice/phase_buffer.sp
 
 * one bench phase, and a phase buffer at mid code behind 50 ohm for each monitor, as the monitors sit
-* on the phase nets in the lane
+* on the phase nets in the lane, every stage at the level of a low phase from the start
 vck src 0 pulse(0 {vdd} 20p 10p 10p 70p 160p)
 vbuf vbuf 0 {vdd}
 rck0 src ckin0 50
@@ -14,6 +14,10 @@ rck2 src ckin2 50
 xck2 ckin2 ck2 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf vbuf 0 phase_buffer
 rck3 src ckin3 50
 xck3 ckin3 ck3 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf vbuf 0 phase_buffer
+.ic v(xck0.rise_out)={vdd} v(xck0.fall_out)=0 v(xck0.skew_rise_out)={vdd} v(xck0.skew_fall_out)=0 v(xck0.xbuffer.mid)={vdd}
+.ic v(xck1.rise_out)={vdd} v(xck1.fall_out)=0 v(xck1.skew_rise_out)={vdd} v(xck1.skew_fall_out)=0 v(xck1.xbuffer.mid)={vdd}
+.ic v(xck2.rise_out)={vdd} v(xck2.fall_out)=0 v(xck2.skew_rise_out)={vdd} v(xck2.skew_fall_out)=0 v(xck2.xbuffer.mid)={vdd}
+.ic v(xck3.rise_out)={vdd} v(xck3.fall_out)=0 v(xck3.skew_rise_out)={vdd} v(xck3.skew_fall_out)=0 v(xck3.xbuffer.mid)={vdd}
 * the muxes' and retiming flops' share of each phase
 cck0 ck0 0 6f
 cck1 ck1 0 6f
