@@ -361,7 +361,8 @@ phase_cal_failed = 0"""
 def arguments_model(tmp_path, monkeypatch, output):
     """A model binary that writes its arguments beside itself and prints `output`."""
     binary = tmp_path / "fake_model"
-    binary.write_text('#!/bin/sh\necho "$@" > "$(dirname "$0")/arguments"\ncat <<\'END\'\n' + output + "\nEND\n")
+    binary.write_text('#!/bin/sh\necho "$@" > "$(dirname "$0")/arguments"\n'
+                      "cat <<'END'\n" + output + "\nEND\n")
     binary.chmod(binary.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setattr(model, "MODEL_BINARY", binary)
     (tmp_path / "params").mkdir(exist_ok=True)
@@ -372,10 +373,12 @@ def test_eye_runs_the_given_phases_and_codes(tmp_path, monkeypatch):
     folder, arguments = arguments_model(tmp_path, monkeypatch, "eye_height_mv = 200\neye_width_ui = 0.9")
     model.eye(folder, 47, 54, 0, 4, 508, (31, 97, 30))
     assert "+phases=ideal" not in arguments()
-    assert ["+duty_i=31", "+duty_q=97", "+skew_q=30"] == [word for word in arguments() if "duty" in word or "skew" in word]
+    assert [word for word in arguments() if word.startswith(("+duty", "+skew"))] == ["+duty_i=31", "+duty_q=97",
+                                                                                     "+skew_q=30"]
     model.eye(folder, 47, 54, 0, 4, 508, (63, 65, 64), "ideal")
     assert "+phases=ideal" in arguments()
-    assert ["+duty_i=63", "+duty_q=65", "+skew_q=64"] == [word for word in arguments() if "duty" in word or "skew" in word]
+    assert [word for word in arguments() if word.startswith(("+duty", "+skew"))] == ["+duty_i=63", "+duty_q=65",
+                                                                                     "+skew_q=64"]
 
 
 @pytest.mark.parametrize("codes, phases", [((31, 97), "e1"), ((31, 97, 30), "E1"), ((31, 97, 30), "e2")])
@@ -519,7 +522,8 @@ def test_latch_tree_phase_edit_sets_errors_and_codes():
     assert charz.LATCH_TREE_PHASE_LINE not in text
 
 
-@pytest.mark.parametrize("errors, codes", [((4e-12, -4e-12), (31, 97, 30)), ((4e-12, -4e-12, 4e-12), (31, 128, 30)),
+@pytest.mark.parametrize("errors, codes", [((4e-12, -4e-12), (31, 97, 30)),
+                                           ((4e-12, -4e-12, 4e-12), (31, 128, 30)),
                                            ((4e-12, -4e-12, 4e-12), (31, 97.5, 30))])
 def test_latch_tree_phase_edit_refuses_garbled_settings(errors, codes):
     with pytest.raises(charz.BenchError):

@@ -192,8 +192,8 @@ def run_deck(corner, name, text, done_mark=None, may_fail=()):
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
     # A deck that a deck includes may include a project file by its path from the root, so ngspice
     # looks there too.
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset sourcepath = ( {ROOT} )\n"
-                                       f"osdi {osdi}\n")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\n"
+                                       f"set sourcepath = ( {ROOT} )\nosdi {osdi}\n")
     returncode = _simulate(folder)
     log_text = (folder / "deck.log").read_text(errors="replace")
     lines = [line for line in log_text.splitlines() if not FAILED_MEASURE.match(line)]

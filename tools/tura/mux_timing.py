@@ -363,8 +363,9 @@ def main(argv=None):
     try:
         time, waves = read_named(args.waves)
         delay = trim_delay(time, waves, args.vdd)
-        figures = bench_figures(time, waves, args.vdd, internal, args.setup, args.supply and plain(args.supply),
-                                bench_streams.ORIGIN + delay)
+        supply = args.supply and plain(args.supply)
+        origin = bench_streams.ORIGIN + delay
+        figures = bench_figures(time, waves, args.vdd, internal, args.setup, supply, origin)
     except MeasurementError as error:
         print(f"mux_timing: {error}", file=sys.stderr)
         return 1

@@ -1175,6 +1175,23 @@ the detector gains' stand-ins where the logic's phase codes enter.
   retime.sp. Fix: the model bench's decks also search the root
   (`sourcepath`), and the latch-tree deck takes `phase_buffer` only through
   retime.sp, since a second include of the same file redefines it.
+- **Driver cell bench found no operating point.** blk_driver_cell at ss
+  stopped before its first transient. Newton, gmin stepping, source stepping
+  and ngspice's default transient op all failed, with a singular matrix at
+  the internal drains of two bank switches that were off in a phase buffer on
+  a low phase. The other decks start from rest (`uic`) and never needed an
+  operating point. Fix: the deck takes every operating point from a 1 ns
+  transient from rest at 5 ps steps (`optran`), as the driver bench's held
+  deck already does, since the standard methods took about 50 s each to give
+  up at ss. The bench's figures came out as before (table below), and its CPU
+  time rose from 132 to 486 s at ss.
+- **Clock edges read on a start-up glitch.** The retime bench at ss placed
+  its data edges from the second rising clock edge and read it at 187 ps,
+  where the first real edge is, because its phase buffer started from rest
+  and its output crossed mid-rail once before. The flop figures held, but the
+  latch's setup moved by 0.9 ps. Fix: the retime, divider and monitor benches
+  start their phase buffers at the levels of a low phase (`.ic`), as the
+  latch-tree and start-up decks do.
 - **First blk_mux run read no supply.** The first run measured the trim delay
   from v(vclk), which the deck's `.save` left out, and went on with a delay of
   zero. Fix: the deck saves v(vclk), and signoff reported the error.
