@@ -47,3 +47,11 @@ def test_unknown_corner_names_the_target(target):
 
 def test_known_corner_passes_the_check():
     assert make("check-corner-zcal", "CORNER=ss").returncode == 0
+
+
+@pytest.mark.parametrize("given, phases", [((), "e1"), (("PHASES=ideal",), "ideal")])
+def test_lane_hands_its_phase_set_to_the_bench(given, phases):
+    result = make("-n", "lane", "CORNER=ss", *given)
+    assert result.returncode == 0
+    runs = [line for line in result.stdout.splitlines() if "signoff sim" in line]
+    assert len(runs) == 1 and runs[0].startswith(f"TURA_LANE_PHASES={phases} signoff sim ")

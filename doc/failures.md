@@ -1214,13 +1214,46 @@ the detector gains' stand-ins where the logic's phase codes enter.
   | Run at ss | Bench phases | Codes | timing_margin | Limiting margin |
   |---|---|---|---|---|
   | blk_latch_tree, 87f6c55 (no trims) | ideal | | 19.26 ps | s0 setup |
-  | blk_latch_tree, 6e8b6fe | ideal | 64, 64, 64 | 19.19 ps | s0 setup |
-  | model bench, a6e5c87 | E1 | 64, 64, 64 | 23.33 ps | s0 setup |
-  | model bench, a6e5c87 | E1 | 36, 91, 32 | 19.73 ps | s0 setup |
+  | blk_latch_tree, 5e99847 | ideal | 64, 64, 64 | 19.19 ps | s0 setup |
+  | model bench, 5e99847 | E1 | 64, 64, 64 | 23.33 ps | s0 setup |
+  | model bench, 5e99847 | E1 | 36, 91, 32 | 19.73 ps | s0 setup |
 
   The model bench gives 19.73 ps to row timing_margin at ss. Its CPU time
-  rose to 1419 s at ss (284 s in the last whole run), which the phase trim
-  table's deck (497 s) and the second latch-tree run account for most of.
+  rose to 1456 s at ss (284 s in the last whole run), which the phase trim
+  table's deck (about 500 s) and the second latch-tree run account for most
+  of. ff and tt were not run.
+- **Block benches before and after.** Each changed block bench was run at
+  ss, on the deck of 87f6c55 (before) and of 5e99847 or later (after), and
+  blk_monitor_held at ff_hot, its leakage corner. blk_mux before is the ss
+  row of the s0 flop entry above, from the same design. Every row that these
+  benches feed still holds. mux_delay and mux_edge come closer to their
+  limits, because the last trim stage drives the clock buffer with a slower
+  edge than the bench phase behind 50 ohm did.
+
+  | Bench at ss | Figure | Before | After |
+  |---|---|---|---|
+  | blk_clock_buffer | delay rise, fall; 20-80% edge rise, fall | 16.27, 17.00 ps; 10.93, 10.14 ps | 18.76, 21.03 ps; 11.20, 10.59 ps |
+  | blk_clock_buffer | bench phase to phase net, rise and fall | | 79.4, 79.0 ps |
+  | blk_divider | start failures; delay to the buffered clock | 0; 41.09 ps | 0; 41.14 ps |
+  | blk_retime | flop setup, hold, clock-to-q | 5.44, 6.15, 17.82 ps | 5.44, 6.15, 17.83 ps |
+  | blk_retime | latch setup, hold, d-to-q | 26.77, -9.13, 33.75 ps | 26.95, -8.94, 33.68 ps |
+  | blk_latch_tree | timing margin (s0 setup), tree latency | 19.26 ps, 977.1 ps | 19.19 ps, 977.1 ps |
+  | blk_latch_tree | phase line supply | 214 uA | 1920 uA |
+  | blk_latch_tree_startup | order errors, spread | 0, 27 UI | 0, 27 UI |
+  | blk_mux | slots | 38.44 to 41.35 ps | 38.13 to 41.64 ps |
+  | blk_mux | mux_edge, mux_skew, mux_delay | 10.99, 0.99, 45.10 ps | 11.10, 1.29, 47.20 ps |
+  | blk_mux | mux_setup (pre mux, s0), hold | 8.89 ps | 7.76 ps, 18.23 ps |
+  | blk_taps | tap spacing error; main delay from the bench phase | 1.242 ps; 95.6 ps | 1.208 ps; 158.4 ps |
+  | blk_driver_cell | swing; post and pre steps; gate edge | 0.594 Vppd; 1.783, 1.461 dB; 8.43 ps | 0.594 Vppd; 1.784, 1.466 dB; 8.43 ps |
+  | blk_driver_cell | pad capacitance; idle leakage | 66.49 fF; 35.96 uA | 66.49 fF; 35.97 uA |
+  | blk_monitor | start failures; period; halves | 0; 32; 15.975 to 16.025 | 0; 32; 15.975 to 16.025 |
+  | blk_monitor_held (ff_hot) | failures; worst distance from the rail | 0; 37.79 mV | 0; 37.87 mV |
+
+  The phase buffers' devices and the first runs cost CPU time. At ss
+  blk_taps went from 74 to 111 s, blk_latch_tree from 183 to 263 s,
+  blk_monitor from 145 to 280 s, blk_retime from 24 to 63 s (its extra run)
+  and blk_latch_tree_startup from 573 to 727 s, and blk_driver_cell from 132
+  to 486 s (its operating points). blk_mux took 142 s.
 - **Lane on E1.** With the phase codes from the model, the lane keeps its
   eye on E1 within 3.2 mV and 0.001 UI of ideal phases, where E1 uncorrected
   gave 183.5 mV and 0.777 UI at ss. The energy now counts the four phase
