@@ -8,14 +8,15 @@ CONFIG := signoff/tura.toml
 CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1;next} /^\[/{c=0} c && /^name/{gsub(/"/,"",$$3); print $$3}' signoff/tura.limits.toml)
 COSIM := build/cosim/tura_lane_cosim.so
 ZCAL_COSIM := build/cosim/tura_zcal_cosim.so
+PHASECAL_COSIM := build/cosim/tura_phasecal_cosim.so
 RTL := rtl/tura_pkg.sv rtl/tura_prbs_gen.sv rtl/tura_prbs_check.sv rtl/tura_ser32to16.sv \
-       rtl/tura_clock_check.sv rtl/tura_zcal.sv rtl/tura_regs.sv rtl/tura_sequencer.sv \
-       rtl/tura_digital.sv
+       rtl/tura_clock_check.sv rtl/tura_zcal.sv rtl/tura_phasecal.sv rtl/tura_regs.sv \
+       rtl/tura_sequencer.sv rtl/tura_digital.sv
 
 export TMPDIR := /tmp
 
 .PHONY: all lane params test unit rtl-test reset-test logic cosim venv channel signoff blocks \
-        check-corner model bist wake zcal wires2x record datasheet crossed flow constraints driver clean
+        model bist wake zcal wires2x record datasheet crossed flow constraints driver presets clean
 
 all: test
 
@@ -27,21 +28,22 @@ $(VENV)/.stamp: requirements.txt
 
 venv: $(VENV)/.stamp
 
-# Verilator models of the logic for ngspice: the lane's data path and the calibration
-$(COSIM) $(ZCAL_COSIM) &: rtl/*.sv rtl/*.svh tools/build_cosim.sh
+# Verilator models of the logic for ngspice: the lane's data path and the two calibrations
+$(COSIM) $(ZCAL_COSIM) $(PHASECAL_COSIM) &: rtl/*.sv rtl/*.svh tools/build_cosim.sh
 	bash tools/build_cosim.sh build/cosim
 
-cosim: $(COSIM) $(ZCAL_COSIM)
+cosim: $(COSIM) $(ZCAL_COSIM) $(PHASECAL_COSIM)
 
 # Real-number model of the lane around the logic, one binary for every corner
 # (LOGIC_ROOT=DIR takes rtl/ and the calibration models from another tree)
 LOGIC_ROOT ?= .
 MODEL_BIN := build/model/tb_tura_model
 MODEL_SOURCES := $(LOGIC_ROOT)/rtl/tura_pkg.sv \
-                 $(filter-out %/tura_pkg.sv %/tura_lane_cosim.sv %/tura_zcal_cosim.sv,$(wildcard $(LOGIC_ROOT)/rtl/*.sv)) \
+                 $(filter-out %/tura_pkg.sv %_cosim.sv,$(wildcard $(LOGIC_ROOT)/rtl/*.sv)) \
                  $(LOGIC_ROOT)/model/tura_model_params_pkg.sv \
                  $(LOGIC_ROOT)/model/tura_model_replica.sv $(LOGIC_ROOT)/model/tura_model_comparator.sv \
-                 $(LOGIC_ROOT)/model/tura_model_monitor.sv \
+                 $(LOGIC_ROOT)/model/tura_model_monitor.sv $(LOGIC_ROOT)/model/tura_model_phases.sv \
+                 $(LOGIC_ROOT)/model/tura_model_phase_detector.sv \
                  model/tura_model_pkg.sv model/tura_model_latch_tree.sv model/tura_model_mux.sv \
                  model/tura_model_driver.sv model/tura_model_channel.sv model/tura_model_receiver.sv \
                  model/tura_model_lane.sv model/tura_model_host.sv model/tb_tura_model.sv
@@ -105,35 +107,61 @@ flow:
 constraints:
 	signoff sim $(CONFIG) constraints
 
-# The lane on transistors at one corner
-check-corner:
+# CORNER must name a corner of the limits. Each target checks it through check-corner-TARGET, so that
+# the error names the target that was asked for.
+check-corner-%:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
-	  *) echo "make lane: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
+	  *) echo "make $*: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
-lane: check-corner venv cosim $(MODEL_BIN)
-	signoff sim $(CONFIG) lane --corner $(CORNER) > build/lane-$(CORNER).out
+# The lane on transistors at one corner, with the bench phases at E1 (PHASES=ideal for ideal phases)
+PHASES ?= e1
+
+lane: check-corner-lane venv cosim $(MODEL_BIN)
+	TURA_LANE_PHASES=$(PHASES) signoff sim $(CONFIG) lane --corner $(CORNER) > build/lane-$(CORNER).out
 	@echo "Lane at $(CORNER), transistors (log: build/signoff/tura.sim.lane/spec/lane/$(CORNER)/command.log)"
-	@grep -E '^(bits_simulated|bits|errors|eye_height_mv|eye_width_ui|energy_pj|cpu_s) =' \
+	@grep -E '^(phase_d_i_ps|phase_d_q_ps|phase_q_ps|duty_i_code|duty_q_code|skew_q_code|bits_simulated|bits|errors|eye_height_mv|eye_width_ui|energy_pj|cpu_s) =' \
 	  build/signoff/tura.sim.lane/spec/lane/$(CORNER)/command.log
 
 # Model bench at one corner; its parameter folder is kept in build/params/CORNER
-params: check-corner venv cosim $(MODEL_BIN)
+params: check-corner-params venv cosim $(MODEL_BIN)
 	signoff sim $(CONFIG) model --corner $(CORNER) > build/model-$(CORNER).out
 	rm -rf build/params/$(CORNER)
 	mkdir -p build/params
 	cp -r build/signoff/tura.sim.model/spec/model/$(CORNER)/params build/params/$(CORNER)
-	@grep -E '^(zpu_code|zpd_code|preset_pre_cells|preset_post_cells|zout_ohm|trim_spare_codes|trim_step_pct|timing_margin_ps|wake_ns|bringup_ns|cpu_s) =' \
+	@grep -E '^(stand-in: .*|zpu_code|zpd_code|preset_pre_cells|preset_post_cells|zout_ohm|trim_spare_codes|trim_step_pct|timing_margin_mid_code_ps|timing_margin_found_codes_ps|timing_margin_ps|duty_i_code|duty_q_code|skew_q_code|phase_cal_failed|phase_slot_error_ps|phase_cases|wake_ns|bringup_ns|cpu_s)( =|$$)' \
 	  build/signoff/tura.sim.model/spec/model/$(CORNER)/command.log
 
 # Driver on transistors at one corner, with the codes that the logic finds on the model
-driver: check-corner venv cosim $(MODEL_BIN)
+driver: check-corner-driver venv cosim $(MODEL_BIN)
 	signoff sim $(CONFIG) driver --corner $(CORNER) > build/driver-$(CORNER).out
 	@echo "Driver at $(CORNER), transistors (log: build/signoff/tura.sim.driver/spec/driver/$(CORNER)/command.log)"
 	@grep -E '^(zpu_code|zpd_code|swing_vppd|deemphasis_max_db|deemphasis_step_db|return_loss_db|cpu_s) =' \
 	  build/signoff/tura.sim.driver/spec/driver/$(CORNER)/command.log
 
+# The transistor lane on the trained preset and on its neighbours at one corner, the model's eye beside
+# each, and the table doc/presets.md (about 15 CPU-minutes a run at ss). The runs go one after another,
+# because signoff sim keeps one folder for each bench and corner. A run that misses a row still goes
+# into the table, and the table writer stops on a run that failed.
+PRESETS ?= 0,3 1,3 trained
+PRESET_RUNS = build/presets/$(CORNER)
+
+presets: check-corner-presets venv cosim $(MODEL_BIN)
+	rm -rf $(PRESET_RUNS)
+	mkdir -p $(PRESET_RUNS)
+	git describe --always --dirty --abbrev=12 > $(PRESET_RUNS)/commit
+	@for preset in $(PRESETS); do \
+	  if [ $$preset = trained ]; then given=; else given=$$preset; fi; \
+	  echo "Lane at $(CORNER) on preset $$preset (pre,post), transistors"; \
+	  status=0; TURA_LANE_PRESET=$$given signoff sim $(CONFIG) lane --corner $(CORNER) \
+	    > $(PRESET_RUNS)/$$preset.out || status=$$?; \
+	  [ $$status -le 1 ] || exit $$status; \
+	  cp build/signoff/tura.sim.lane/spec/lane/$(CORNER)/command.log $(PRESET_RUNS)/lane-$$preset.log || exit 1; \
+	done
+	PYTHONPATH=tools $(PYTHON) -m tura.presets $(PRESETS:%=$(PRESET_RUNS)/lane-%.log) \
+	  --corner $(CORNER) --commit $$(cat $(PRESET_RUNS)/commit) --out doc/presets
+
 # Block benches at one corner (BENCH=blk_mux, for example)
-blocks: check-corner venv
+blocks: check-corner-blocks venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Channel netlist and loss plot, generated
@@ -163,7 +191,7 @@ wires2x: venv cosim $(MODEL_BIN)
 
 # Calibration on transistors at one corner: eight mismatch seeds, then Zout of the driver cells
 # (the table is printed even when a row is missed, and make then fails)
-zcal: check-corner venv cosim
+zcal: check-corner-zcal venv cosim
 	@status=0; signoff sim $(CONFIG) zcal --corner $(CORNER) > build/zcal-$(CORNER).out || status=$$?; \
 	  echo "Calibrated output impedance at $(CORNER), transistors (log: build/signoff/tura.sim.zcal/spec/zcal/$(CORNER)/command.log)"; \
 	  grep -E '^( *[0-9]+ |seed |zout_worst_ohm|seeds|cpu_s)' build/signoff/tura.sim.zcal/spec/zcal/$(CORNER)/command.log; \

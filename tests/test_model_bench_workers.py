@@ -23,7 +23,7 @@ def table(ohm_at_zero, rspread):
 def fake_decks(monkeypatch, seed, broken=()):
     """Deck functions that answer after a random wait and record the order in which they ran."""
     draw = random.Random(seed)
-    waits = {name: draw.uniform(0, 0.03) for name in ("legs", "cap", "channel", "edge", "taps", "latch_tree",
+    waits = {name: draw.uniform(0, 0.03) for name in ("legs", "cap", "channel", "edge", "taps", "latch_tree_mid",
                                                       "comparator")}
     ran = []
 
@@ -40,10 +40,10 @@ def fake_decks(monkeypatch, seed, broken=()):
         found = {leg: (cal * 1.001, cal * 0.995) for leg, (cal, _) in legs.items()}
         return legs, found if replicas else None
 
-    def run_block_deck(corner, deck, wanted, name):
+    def run_block_deck(corner, deck, wanted, name, edit=None):
         finish(name)
         return {figure: 1.0 + index for index, figure in enumerate(wanted)} | (
-            {"tree_latency_ps": 997.0, "margin_s0_ps": 12.5} if name == "latch_tree" else {})
+            {"tree_latency_ps": 997.0, "margin_s0_ps": 12.5} if name == "latch_tree_mid" else {})
 
     def pad_capacitance(corner, zpu, zpd):
         finish("cap")
@@ -63,6 +63,7 @@ def fake_decks(monkeypatch, seed, broken=()):
                            ("driver_edge", driver_edge)):
         monkeypatch.setattr(charz, name, function)
     monkeypatch.setattr(charz, "thevenin_edge", lambda edges, time, near: (15e-12, 2e-12, 12.5e-12))
+    monkeypatch.setattr(charz, "phase_module", lambda name: None)
     return ran
 
 
@@ -89,7 +90,8 @@ def test_result_does_not_depend_on_the_workers(monkeypatch, rows):
     for workers, seed in ((4, 1), (4, 2), (2, 3), (8, 4)):
         assert characterised(monkeypatch, workers, seed, rows) == serial
     assert ("trim_spare_codes" in dict(serial[0])) == rows
-    assert ("timing_margin_ps" in dict(serial[0])) == rows
+    assert ("timing_margin_mid_code_ps" in dict(serial[0])) == rows
+    assert "timing_margin_ps" not in dict(serial[0])
 
 
 def test_lane_step_leaves_out_the_rows_decks(monkeypatch):
@@ -104,6 +106,54 @@ def test_first_error_in_the_serial_order_is_raised(monkeypatch, seed):
     monkeypatch.setenv("TURA_WORKERS", "4")
     fake_decks(monkeypatch, seed, broken=("comparator", "taps"))
     with pytest.raises(charz.BenchError, match="taps failed"):
+        charz.characterise(Corner())
+
+
+class PhaseBench:
+    """A stand-in for trim_table or detector_gain that records the corner it was given."""
+
+    def __init__(self, answer):
+        self.answer = answer
+        self.corners = []
+
+    def characterise(self, corner):
+        self.corners.append(corner.name)
+        return self.answer
+
+
+def test_phase_path_stand_ins_while_its_benches_are_missing(monkeypatch):
+    monkeypatch.setenv("TURA_WORKERS", "2")
+    fake_decks(monkeypatch, 6)
+    monkeypatch.setattr(charz, "phase_module", lambda name: None)
+    result = charz.characterise(Corner())
+    assert result.phase_trim == charz.standin_trim_table()
+    assert result.params["pd_gain_s"] == charz.STANDIN_PD_GAIN
+    assert result.params["pd_cmp_offset"] == result.params["cmp_offset"]
+    assert sum("trim_table.py is not built" in text for text in result.standins) == 1
+    assert sum("detector_gain.py is not built" in text for text in result.standins) == 1
+
+
+def test_phase_path_from_its_benches(monkeypatch):
+    monkeypatch.setenv("TURA_WORKERS", "2")
+    fake_decks(monkeypatch, 7)
+    table = [(code, (code - 64) * 0.2e-12, 0.0, 0.0, (code - 64) * 0.2e-12, (code - 64) * 0.1e-12,
+              (code - 64) * 0.1e-12) for code in range(128)]
+    gains = {"pd_gain_i": 3e8, "pd_gain_q": 3.1e8, "pd_gain_s": 2.9e8, "pd_offset": 2e-4, "pd_cmp_offset": -3e-3}
+    benches = {charz.TRIM_TABLE_MODULE: PhaseBench(table), charz.DETECTOR_GAIN_MODULE: PhaseBench(gains)}
+    monkeypatch.setattr(charz, "phase_module", benches.get)
+    result = charz.characterise(Corner())
+    assert result.phase_trim == table
+    assert {name: result.params[name] for name in gains} == gains
+    assert not any("phase" in text or "pd_gain" in text for text in result.standins)
+    assert [bench.corners for bench in benches.values()] == [["ss"], ["ss"]]
+
+
+def test_phase_path_bench_with_a_bad_answer_fails(monkeypatch):
+    monkeypatch.setenv("TURA_WORKERS", "2")
+    fake_decks(monkeypatch, 8)
+    benches = {charz.TRIM_TABLE_MODULE: PhaseBench([(0, 0, 0, 0, 0, 0, 0)]), charz.DETECTOR_GAIN_MODULE: None}
+    monkeypatch.setattr(charz, "phase_module", benches.get)
+    with pytest.raises(charz.BenchError, match="1 rows"):
         charz.characterise(Corner())
 
 

@@ -1,17 +1,23 @@
 phase_monitor bench: divide by 32 of a 6.25 GHz phase from four forced start states
 .include spice/phase_monitor.sp
+.include spice/phase_buffer.sp
 
-* one bench phase, and a clock_buffer behind 50 ohm for each monitor as in the lane
+* one bench phase, and a phase buffer at mid code behind 50 ohm for each monitor, as the monitors sit
+* on the phase nets in the lane, every stage at the level of a low phase from the start
 vck src 0 pulse(0 {vdd} 20p 10p 10p 70p 160p)
 vbuf vbuf 0 {vdd}
 rck0 src ckin0 50
-xck0 ckin0 ck0 vbuf 0 clock_buffer
+xck0 ckin0 ck0 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf vbuf 0 phase_buffer
 rck1 src ckin1 50
-xck1 ckin1 ck1 vbuf 0 clock_buffer
+xck1 ckin1 ck1 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf vbuf 0 phase_buffer
 rck2 src ckin2 50
-xck2 ckin2 ck2 vbuf 0 clock_buffer
+xck2 ckin2 ck2 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf vbuf 0 phase_buffer
 rck3 src ckin3 50
-xck3 ckin3 ck3 vbuf 0 clock_buffer
+xck3 ckin3 ck3 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf 0 0 0 0 0 0 vbuf vbuf 0 phase_buffer
+.ic v(xck0.rise_out)={vdd} v(xck0.fall_out)=0 v(xck0.skew_rise_out)={vdd} v(xck0.skew_fall_out)=0 v(xck0.xbuffer.mid)={vdd}
+.ic v(xck1.rise_out)={vdd} v(xck1.fall_out)=0 v(xck1.skew_rise_out)={vdd} v(xck1.skew_fall_out)=0 v(xck1.xbuffer.mid)={vdd}
+.ic v(xck2.rise_out)={vdd} v(xck2.fall_out)=0 v(xck2.skew_rise_out)={vdd} v(xck2.skew_fall_out)=0 v(xck2.xbuffer.mid)={vdd}
+.ic v(xck3.rise_out)={vdd} v(xck3.fall_out)=0 v(xck3.skew_rise_out)={vdd} v(xck3.skew_fall_out)=0 v(xck3.xbuffer.mid)={vdd}
 * the muxes' and retiming flops' share of each phase
 cck0 ck0 0 6f
 cck1 ck1 0 6f
@@ -120,11 +126,12 @@ foreach copy 0 1 2 3
   let period_high = max(period_high, period)
   if $copy eq 0
     let edges = crossings*input_period
-    let edge_window = window
+    let edge_window = edges[0] - 2*input_period
   end
 end
 
-* edges and supply current of the first monitor, over one whole output period
+* edges and supply current of the first monitor, over one whole output period. The edges are looked
+* for from two input periods before its first crossing, because the window itself can start on an edge.
 let edge_rise = -1
 let edge_fall = -1
 let supply = 0

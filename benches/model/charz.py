@@ -1,5 +1,7 @@
 """Transistor characterisation at one corner, written out as the model's parameter folder."""
 
+import importlib
+import importlib.util
 import math
 import os
 import re
@@ -19,7 +21,7 @@ if str(HERE) not in sys.path:
     sys.path.insert(0, str(HERE))
 
 import measure  # noqa: E402
-from tura import deck_cache, workers  # noqa: E402
+from tura import workers  # noqa: E402
 from tura.wave import MeasurementError, read_wrdata  # noqa: E402
 
 UI = 40e-12
@@ -42,17 +44,34 @@ CHANNEL_STOP = 4e-9
 CHANNEL_SETTLE_PCT = 0.2
 
 # Edge deck: every stream carries one bit a frame, so the pad holds each level for 8 UI. Bench phase
-# ck0 crosses mid-rail at 20 ps, and slot k of frame f opens a clock buffer delay after
-# 20 ps + (4f + k) UI. Each stream changes 15 ps after the middle of its change slot to follow that delay.
+# ck0 crosses mid-rail at 20 ps, and slot k of frame f opens a phase buffer delay after
+# 20 ps + (4f + k) UI. Each stream changes in the middle of its change slot, and the deck starts every
+# stream source by the phase buffer delay that its first run measures.
 EDGE_FRAMES = (0, 0, 1, 1, 0, 0, 1, 1, 0)
 EDGE_FIRST_FRAME = 2
 EDGE_PHASE_ORIGIN = 20e-12
-EDGE_BUFFER_DELAY = 15e-12
+EDGE_DELAY_PARAMETER = "phase_delay"
 EDGE_WINDOW_BEFORE = 60e-12
 EDGE_WINDOW_AFTER = 100e-12
 
 # Stand-ins, each printed as such, for blocks and benches that are not built yet
 STANDIN_LATENCY_WORD = 1.0e-9
+
+# Phase path. trim_table.characterise(corner) returns the rows of phase_trim.txt and
+# detector_gain.characterise(corner)
+# the detector's gains and offsets, each from its own decks at the corner. While either module is
+# missing, the bench writes the stand-in below in its place and reports it.
+TRIM_TABLE_MODULE = "trim_table"
+DETECTOR_GAIN_MODULE = "detector_gain"
+PHASE_CODES = 128
+PHASE_COLUMNS = ("rise_r", "rise_f", "fall_r", "fall_f", "skew_r", "skew_f")
+DETECTOR_PARAMS = ("pd_gain_i", "pd_gain_q", "pd_gain_s", "pd_offset", "pd_cmp_offset")
+# Stand-in trims move their own edge by 0.125 ps a code (plus and minus 8 ps) and nothing else, at
+# every corner. The stand-in detector has the I/C of 4e8 V/s that its design aims at, no offset of its
+# own, and the calibration comparator's trip point at this corner, since both comparators are the
+# same design.
+STANDIN_TRIM_STEP = 0.125e-12
+STANDIN_PD_GAIN = 4e8
 
 CORNER_PARAMETERS = ("vdd", "rspread", "cspread", "wire_c", "vt_sigma")
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
@@ -118,6 +137,7 @@ class Result:
     notes: list = field(default_factory=list)
     standins: list = field(default_factory=list)
     channel: tuple = None
+    phase_trim: list = None
 
 
 # decks
@@ -160,35 +180,21 @@ def insert(text, mark, lines):
     return text.replace(mark, lines)
 
 
-def run_deck(corner, name, text, done_mark=None, may_fail=(), shared=False):
-    """Run one deck in its own folder and return (folder, figures, log text).
+def run_deck(corner, name, text, done_mark=None, may_fail=()):
+    """Run one deck in the bench's own folder and return (folder, figures, log text).
 
     As in signoff, a measure that finds nothing voids the run when other lines of the deck use
-    its name, unless the deck's bench lists it in may_fail. A `shared` deck that another bench of
-    the same sign-off run has simulated already is copied from that run, and checked as if run here.
+    its name, unless the deck's bench lists it in may_fail.
     """
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
-    init = f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n"
-    (folder / ".spiceinit").write_text(init)
-    store = deck_cache.store_folder(corner.folder) if shared else None
-    if store is None:
-        returncode = _simulate(folder)
-    else:
-        try:
-            digest = deck_cache.key(text, init, folder)
-        except deck_cache.CacheError as error:
-            raise BenchError(f"{name}: {error}") from None
-        with deck_cache.entry(store, digest) as place:
-            if (place / deck_cache.READY).is_file():
-                deck_cache.copy(place, folder)
-                returncode = 0
-            else:
-                returncode = _simulate(folder)
-                if returncode == 0:
-                    deck_cache.keep(folder, place)
+    # A deck that a deck includes may include a project file by its path from the root, so ngspice
+    # looks there too.
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\n"
+                                       f"set sourcepath = ( {ROOT} )\nosdi {osdi}\n")
+    returncode = _simulate(folder)
     log_text = (folder / "deck.log").read_text(errors="replace")
     lines = [line for line in log_text.splitlines() if not FAILED_MEASURE.match(line)]
     errors = [match.group(0).strip() for match in ERROR_LINE.finditer("\n".join(lines))]
@@ -249,15 +255,23 @@ def bench_may_fail(deck):
     return []
 
 
-def run_block_deck(corner, deck, wanted, name):
+def run_block_deck(corner, deck, wanted, name, edit=None):
     """Run a block bench deck at this corner and return the wanted figures.
 
-    A missing deck, or one that does not print every wanted figure as a number, fails.
+    A deck listed in BLOCK_DECK_ENDS quits at its end line, which must be there. `edit` may change
+    the prepared text. A missing deck, or one that does not print every wanted figure as a number,
+    fails.
     """
     path = ROOT / deck
     if not path.is_file():
         raise BenchError(f"{deck} is missing")
-    _, figures, _ = run_deck(corner, name, prepare(path, corner), may_fail=bench_may_fail(deck), shared=True)
+    text = prepare(path, corner)
+    if edit:
+        text = edit(text)
+    end = BLOCK_DECK_ENDS.get(deck)
+    if end:
+        text = insert(text, end, f"{end}\nrusage all\nquit")
+    _, figures, _ = run_deck(corner, name, text, may_fail=bench_may_fail(deck))
     missing = [figure for figure in wanted if figure not in figures]
     if missing:
         raise BenchError(f"{deck} ran but printed no {', '.join(missing)}")
@@ -282,7 +296,7 @@ def sweep_legs(corner, rspread, replicas=False):
     if replicas:
         text = insert(text, REPLICA_MARK, (HERE / "replicas.inc").read_text())
         text = insert(text, REPLICA_CURRENTS_MARK, f"wrdata replicas.txt v(vsup) {REPLICA_CURRENTS}")
-    folder, _, _ = run_deck(corner, f"legs_{rspread:g}", text, "legs_run_complete", shared=True)
+    folder, _, _ = run_deck(corner, f"legs_{rspread:g}", text, "legs_run_complete")
     legs = read_legs(folder / "legs.txt")
     return (legs, read_replicas(folder / "replicas.txt")) if replicas else (legs, None)
 
@@ -321,7 +335,7 @@ def code_params(zpu, zpd):
 def pad_capacitance(corner, zpu, zpd):
     """Capacitance of one cell on each pad at 6.25 GHz, the larger pad, in F."""
     _, figures, _ = run_deck(corner, "pad_cap", prepare(HERE / "pad_cap.sp", corner, code_params(zpu, zpd)),
-                             "pad_cap_run_complete", shared=True)
+                             "pad_cap_run_complete")
     for name in ("pad_cap_p", "pad_cap_n", "pad_conductance"):
         if name not in figures:
             raise BenchError(f"pad_cap printed no {name}")
@@ -338,7 +352,7 @@ def channel_step(corner, rsource, cdriver):
     """
     text = prepare(HERE / "channel_step.sp", corner,
                    {"rsource": rsource, "cdriver": cdriver, "step_stop": CHANNEL_STOP})
-    folder, figures, _ = run_deck(corner, "channel_step", text, "channel_run_complete", shared=True)
+    folder, figures, _ = run_deck(corner, "channel_step", text, "channel_run_complete")
     for name in ("far_dc", "near_dc", "far_settled"):
         if name not in figures or not math.isfinite(figures[name]):
             raise BenchError(f"channel_step printed no {name}")
@@ -365,11 +379,11 @@ def edge_deck_stimulus():
         for frame, bit in enumerate(EDGE_FRAMES):
             if bit == level:
                 continue
-            at = EDGE_PHASE_ORIGIN + (4 * frame + stream - 2 + 0.5) * UI + EDGE_BUFFER_DELAY
+            at = EDGE_PHASE_ORIGIN + (4 * frame + stream - 2 + 0.5) * UI
             before, after = ("{vdd}", "0") if level else ("0", "{vdd}")
             points += [f"{at - 5e-12:.4g} {before}", f"{at + 5e-12:.4g} {after}"]
             level = bit
-        lines.append(f"vs{stream} src{stream} 0 pwl({' '.join(points)})")
+        lines.append(f"vs{stream} src{stream} 0 pwl({' '.join(points)}) td={{{EDGE_DELAY_PARAMETER}}}")
     return lines
 
 
@@ -380,15 +394,19 @@ def edge_transitions():
 
 
 def driver_edge(corner, zpu, zpd):
-    """Near-end differential edges of 16 cells behind the main mux: list of (rising, 20-80, delay)."""
+    """Near-end differential edges of 16 cells behind the main mux: list of (rising, 20-80, delay from
+    the k0 edge that opens the slot)."""
     text = prepare(HERE / "edge.sp", corner, code_params(zpu, zpd))
     text = insert(text, STREAMS_MARK, "* streams\n" + "\n".join(edge_deck_stimulus()))
-    folder, _, _ = run_deck(corner, "edge", text, "edge_run_complete", shared=True)
+    folder, printed, _ = run_deck(corner, "edge", text, "edge_run_complete")
+    if not 0 < printed.get("phase_delay_ps", -1) < 4 * UI * 1e12:
+        raise BenchError(f"the edge deck found no phase buffer delay; see {folder / 'deck.log'}")
+    delay = printed["phase_delay_ps"] * 1e-12
     time, (near, phase) = read_wrdata(folder / "edge.txt", 2)
     middle = corner.vdd / 2
     edges = []
     for frame, rising in edge_transitions():
-        boundary_guess = EDGE_PHASE_ORIGIN + 4 * frame * UI
+        boundary_guess = EDGE_PHASE_ORIGIN + 4 * frame * UI + delay
         boundary = measure.crossing(time, phase, middle, boundary_guess - UI, boundary_guess + UI, True)
         centre = measure.crossing(time, near, 0.0, boundary, boundary + 3 * UI, rising)
         found_rising, rise, cross = measure.edge(time, near, centre - EDGE_WINDOW_BEFORE,
@@ -420,11 +438,43 @@ TAPS_FIGURES = ["delay_pre_ps", "delay_main_ps", "delay_post_ps", "slot_edge_0_p
                 "slot_edge_2_ps", "slot_edge_3_ps", "rise_skew_ps"]
 LATCH_TREE_DECK = "benches/blocks/latch_tree.sp"
 LATCH_TREE_FIGURES = ["timing_margin_ps", "tree_latency_ps"]
+# The latch-tree deck's line of bench phase errors and phase codes, which the model bench sets for
+# each run. It runs the bench phases at E1 (d_I, d_Q, q in s), once at mid code, the lane's codes when
+# its phase calibration fails, and once at the codes that the logic finds on the model.
+LATCH_TREE_PHASE_LINE = ".param phase_d_i=0 phase_d_q=0 phase_q=0 duty_i=64 duty_q=64 skew_q=64"
+LATCH_TREE_ERRORS = (4e-12, -4e-12, 4e-12)
+MID_CODES = (64, 64, 64)
 # A half word leaves the 16:8 stage a c1 period after its launch and reaches s0 within the next one, so a
 # tree latency beyond two c1 periods means that the deck matched the wrong launch.
 MAX_TREE_LATENCY_PS = 1280.0
 COMPARATOR_DECK = "benches/blocks/comparator_strongarm.sp"
 COMPARATOR_FIGURES = ["cmp_trim_step_mv", "cmp_trim_range_mv", "cmp_trim_bits"]
+
+# Block decks whose later runs no bench here reads. The comparator's offset search, resolution and
+# decision time take a quarter of its deck.
+BLOCK_DECK_ENDS = {COMPARATOR_DECK: "* The model bench reads only the trim figures, so it ends its copy "
+                                    "of this deck here."}
+
+
+def latch_tree_phases(errors, codes):
+    """An edit of the latch-tree deck that sets its bench phase errors (d_I, d_Q, q in s) and its phase
+    codes (duty_i, duty_q, skew_q)."""
+    if len(errors) != 3 or len(codes) != 3:
+        raise BenchError(f"the latch-tree deck takes three phase errors and three codes, not {errors!r} "
+                         f"and {codes!r}")
+    if not all(isinstance(code, int) and 0 <= code <= 127 for code in codes):
+        raise BenchError(f"phase codes {codes!r} are not whole numbers from 0 to 127")
+    d_i, d_q, q = errors
+    duty_i, duty_q, skew_q = codes
+    line = (f".param phase_d_i={d_i:.6g} phase_d_q={d_q:.6g} phase_q={q:.6g} duty_i={duty_i} "
+            f"duty_q={duty_q} skew_q={skew_q}")
+    return lambda text: insert(text, LATCH_TREE_PHASE_LINE, line)
+
+
+def run_latch_tree(corner, codes, name):
+    """The latch-tree deck with the bench phases at E1 and the phase buffers at `codes`: its figures."""
+    return run_block_deck(corner, LATCH_TREE_DECK, LATCH_TREE_FIGURES, name,
+                          latch_tree_phases(LATCH_TREE_ERRORS, codes))
 
 
 def comparator_params(figures):
@@ -471,6 +521,61 @@ def word_latency(tree_latency_ps, delay_main):
     return tree_latency_ps * 1e-12 + 2 * UI + delay_main
 
 
+def phase_module(name):
+    """A bench module of the phase path from benches/model, or None while it is not there."""
+    if importlib.util.find_spec(name) is None:
+        return None
+    return importlib.import_module(name)
+
+
+def check_trim_table(rows):
+    """The phase_trim.txt rows (code and six shifts in s), checked as the model will read them."""
+    try:
+        rows = [tuple(float(value) for value in row) for row in rows]
+    except (TypeError, ValueError):
+        raise BenchError("the trim table holds a value that is not a number") from None
+    if len(rows) != PHASE_CODES:
+        raise BenchError(f"the trim table has {len(rows)} rows, not {PHASE_CODES}")
+    for code, row in enumerate(rows):
+        if len(row) != 1 + len(PHASE_COLUMNS) or row[0] != code:
+            raise BenchError(f"trim table row {code} is not 'code {' '.join(PHASE_COLUMNS)}'")
+        if not all(math.isfinite(value) and abs(value) < 40e-12 for value in row[1:]):
+            raise BenchError(f"trim table row {code} has a shift that is not a number of ps")
+    if any(abs(value) > 1e-14 for value in rows[PHASE_CODES // 2][1:]):
+        raise BenchError("the trim table does not give its shifts against mid code")
+    for column in ("rise_r", "fall_f", "skew_r", "skew_f"):
+        index = 1 + PHASE_COLUMNS.index(column)
+        if any(later[index] <= earlier[index] for earlier, later in zip(rows, rows[1:])):
+            raise BenchError(f"the trim table's {column} does not rise with the code")
+    return rows
+
+
+def standin_trim_table():
+    rows = []
+    for code in range(PHASE_CODES):
+        own = (code - PHASE_CODES // 2) * STANDIN_TRIM_STEP
+        rows.append((code, own, 0.0, 0.0, own, own, own))
+    return rows
+
+
+def check_detector(values):
+    """pd_gain_i, pd_gain_q, pd_gain_s (V/s), pd_offset and pd_cmp_offset (V)."""
+    missing = [name for name in DETECTOR_PARAMS if name not in values]
+    if missing:
+        raise BenchError(f"the detector gives no {', '.join(missing)}")
+    found = {name: float(values[name]) for name in DETECTOR_PARAMS}
+    if not all(math.isfinite(value) for value in found.values()):
+        raise BenchError("a detector figure is not a number")
+    if not all(found[name] > 0 for name in DETECTOR_PARAMS[:3]):
+        raise BenchError("a detector gain is not positive, so its decisions would turn over")
+    return found
+
+
+def standin_detector(cmp_offset):
+    return {"pd_gain_i": STANDIN_PD_GAIN, "pd_gain_q": STANDIN_PD_GAIN, "pd_gain_s": STANDIN_PD_GAIN,
+            "pd_offset": 0.0, "pd_cmp_offset": cmp_offset}
+
+
 def rspread_points(corner):
     """The corner's own rspread first, then each end of the range that differs from it."""
     points = [corner.rspread]
@@ -500,8 +605,11 @@ def _characterise(corner, rows, pool):
 
     # Decks that need no other deck's answer start at once, the longest first. The figures are
     # gathered below in a fixed order, so the printout does not depend on the worker count.
-    tree_run = (pool.submit(run_block_deck, corner, LATCH_TREE_DECK, LATCH_TREE_FIGURES, "latch_tree")
-                if rows else None)
+    tree_run = pool.submit(run_latch_tree, corner, MID_CODES, "latch_tree_mid") if rows else None
+    trim_table = phase_module(TRIM_TABLE_MODULE)
+    detector_gain = phase_module(DETECTOR_GAIN_MODULE)
+    trim_run = pool.submit(trim_table.characterise, corner) if trim_table else None
+    detector_run = pool.submit(detector_gain.characterise, corner) if detector_gain else None
     comparator_run = pool.submit(run_block_deck, corner, COMPARATOR_DECK, COMPARATOR_FIGURES, "comparator")
     taps_run = pool.submit(run_block_deck, corner, TAPS_DECK, TAPS_FIGURES, "taps")
     leg_runs = {rspread: pool.submit(sweep_legs, corner, rspread, rspread == corner.rspread)
@@ -578,12 +686,14 @@ def _characterise(corner, rows, pool):
     params.update(tap_params(taps, pad_offset))
     figures.update({name: taps[name] for name in TAPS_FIGURES})
 
-    # retiming margins and latch-tree latency
+    # Retiming margins and latch-tree latency, on E1 at mid code. The margin at the found codes
+    # needs the training, so the model bench runs it afterwards. The latency on E1 differs from the
+    # ideal phases' by a few ps, which the model's word timing does not notice.
     if rows:
         tree = tree_run.result()
         figures.update({name: value for name, value in tree.items()
                         if name.startswith(("margin_", "tc_")) and math.isfinite(value)})
-        figures["timing_margin_ps"] = tree["timing_margin_ps"]
+        figures["timing_margin_mid_code_ps"] = tree["timing_margin_ps"]
         if not 0 < tree["tree_latency_ps"] < MAX_TREE_LATENCY_PS:
             raise BenchError(f"{LATCH_TREE_DECK} found no tree latency "
                              f"({tree['tree_latency_ps']:g} ps)")
@@ -600,6 +710,22 @@ def _characterise(corner, rows, pool):
     figures["cmp_trim_range_mv"] = comparator["cmp_trim_range_mv"]
     figures["cmp_trim_step_mv"] = params["cmp_trim_step"] * 1e3
     figures["model_cmp_offset_mv"] = params["cmp_offset"] * 1e3
+
+    # phase trims and detector
+    if trim_run:
+        result.phase_trim = check_trim_table(trim_run.result())
+    else:
+        result.phase_trim = standin_trim_table()
+        result.standins.append(f"phase_trim.txt is a linear table of {STANDIN_TRIM_STEP * 1e12:g} ps a "
+                               "code on the edge each trim is named for, because benches/model/"
+                               f"{TRIM_TABLE_MODULE}.py is not built")
+    if detector_run:
+        params.update(check_detector(detector_run.result()))
+    else:
+        params.update(standin_detector(params["cmp_offset"]))
+        result.standins.append(f"pd_gain_i, pd_gain_q and pd_gain_s are {STANDIN_PD_GAIN:g} V/s, pd_offset "
+                               "is 0 and pd_cmp_offset is the calibration comparator's cmp_offset, "
+                               f"because benches/model/{DETECTOR_GAIN_MODULE}.py is not built")
     params.update(vdd=corner.vdd, ui=UI)
     return result
 
@@ -607,7 +733,7 @@ def _characterise(corner, rows, pool):
 PARAM_ORDER = ["vdd", "ui", "rref", "cmp_offset", "cmp_trim_step", "cmp_trim_bits", "cell_cap",
                "edge_time", "delay_pre", "delay_main", "delay_post", "slot_edge_0", "slot_edge_1",
                "slot_edge_2", "slot_edge_3", "rise_skew", "latency_word", "channel_rsource",
-               "channel_dt"]
+               "channel_dt", "pd_gain_i", "pd_gain_q", "pd_gain_s", "pd_offset", "pd_cmp_offset"]
 
 
 def write_folder(folder, result, corner_name):
@@ -631,6 +757,10 @@ def write_folder(folder, result, corner_name):
     time, far = result.channel
     (folder / "channel_step.txt").write_text(
         "\n".join(f"{t:.6e} {v:.8e}" for t, v in zip(time, far)) + "\n")
+    trims = check_trim_table(result.phase_trim if result.phase_trim is not None else [])
+    rows = [lines[0]] + [f"# stand-in: {text}" for text in result.standins]
+    rows += [f"{int(row[0])} " + " ".join(f"{value:.6e}" for value in row[1:]) for row in trims]
+    (folder / "phase_trim.txt").write_text("\n".join(rows) + "\n")
     return folder
 
 

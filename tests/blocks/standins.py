@@ -14,14 +14,40 @@ BRIDGES = """.model sa_in adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1e-13 f
 
 
 def clock_buffer(delay_ps=20.0):
-    """Non-inverting buffer: an ideal line of the given delay, edges kept."""
+    """Non-inverting buffer: an ideal line of the given delay, edges kept, with the inner node that
+    the decks set at the start."""
     return f""".subckt clock_buffer in out vdd vss
 ein a vss in vss 1
 rin a b 50
 tline b vss c vss z0=50 td={delay_ps}p
 rterm c vss 50
 eout out vss c vss 2
+rmid mid vss 1meg
 .ends clock_buffer
+"""
+
+
+def phase_buffer(trim_ps=40.0):
+    """The phase buffer's trim stages as an ideal delay of `trim_ps` from the input's mid-rail crossing
+    to the middle of a 10 ps ramp at skew_fall_out (the bridge's 1 ps, the gate and half the ramp), or
+    a plain copy at 0, ahead of the deck's own clock_buffer, with the stage nodes that the decks set at
+    the start. The codes do nothing. A transmission line in place of the bridges made ngspice's steps
+    collapse in the mux deck."""
+    codes = " ".join(f"{name}{bit}" for name in ("rise", "fall", "skew") for bit in range(7))
+    trims = ("eout skew_fall_out vss in vss 1" if not trim_ps else f"""\
+.model sa_trim d_buffer(rise_delay={trim_ps - 6}p fall_delay={trim_ps - 6}p)
+.model sa_ramp dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 t_rise=10p t_fall=10p)
+.model sa_sense adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p)
+asense [in] [a] sa_sense
+atrim a b sa_trim
+aramp [b] [skew_fall_out] sa_ramp""")
+    return f""".subckt phase_buffer in out {codes} vdd vss
+{trims}
+rrise rise_out vss 1meg
+rfall fall_out vss 1meg
+rskew skew_rise_out vss 1meg
+xbuffer skew_fall_out out vdd vss clock_buffer
+.ends phase_buffer
 """
 
 
@@ -36,6 +62,15 @@ adelay dd dl sa_delay
 aflop dl ck NULL NULL qd NULL sa_flop
 aout [qd] [q] sa_out
 .ends retime_flop
+"""
+
+
+def held_pass_gate(delay_ps=3.0):
+    """The s0 flop's clock delay: an ideal matched line."""
+    return f""".subckt held_pass_gate in out vdd vss
+tline in vss out vss z0=50 td={delay_ps}p
+rterm out vss 50
+.ends held_pass_gate
 """
 
 

@@ -9,8 +9,9 @@ so the FFE is set by how many cells are in each mode while the output stays
 at 50 ohm. A SAR calibration trims both driver legs against an external
 reference through replica legs and a StrongARM comparator, and the logic
 trains the FFE preset on a real-number model of the lane. Clocks come from
-four 6.25 GHz bench phases, and a TSPC divider makes the latch-tree and word
-clocks. The design is pre-layout, on the kit's predictive FinFET models.
+four 6.25 GHz bench phases through phase buffers, whose duty and skew trims
+the logic sets, and a TSPC divider makes the latch-tree and word clocks. The
+design is pre-layout, on the kit's predictive FinFET models.
 
 ```
  word[31:0] 781.25 MHz
@@ -22,7 +23,7 @@ clocks. The design is pre-layout, on the kit's predictive FinFET models.
  +--^---^------^----+                    | c1, c3         +----^----+              |                          | mode, zpu, zpd
     |   |      | c1, cw                  |                     |                   |
     |   |  +---+------------------+      |                     |                   |
-    |   |  | TSPC divider /2/2/2  |<-----+---- ck0, ck90, ck180, ck270 (bench, through clock buffers)
+    |   |  | TSPC divider /2/2/2  |<-----+---- ck0, ck90, ck180, ck270 (bench, through phase buffers)
     |   |  +----------------------+                            |
     |   +-- 3 phase monitors (/32) <---------------------------+
     +------ comparator_strongarm <-- replica_leg (pull-down, pull-up) and Rref
@@ -88,7 +89,11 @@ specification does not set. They are judged in the same run.
 Every figure comes from one whole `signoff run` of commit 86d9505, made by
 `.ci/run` on a clean clone with an empty HOME (30 minutes on 8 cores, bench
 CPU 10009 s, faults 241 s). The lane took 827, 829 and 1218 CPU-s at tt, ss
-and ff, its model step included. With every wire load doubled (`make
+and ff. In that run the lane and driver benches still copied characterisation
+decks that another bench of the same run had simulated, so their CPU times
+leave those decks out. Each bench now simulates every deck it reads, which
+adds a model step of about 110 to 170 CPU-s at tt to each lane and driver
+run (`doc/failures.md`, model bench). With every wire load doubled (`make
 wires2x`, `doc/wires2x.md`, run on the same commit) every row still holds.
 The closest are mux_edge at ss (11.6 ps against 12), mux_delay at ss (48.3 ps
 against 50) and timing_margin at ss (11.8 ps against 10, 18.0 ps at the
@@ -101,6 +106,37 @@ from the same whole run (copied by `make record`; the tt and ff eyes are
 beside it in `doc/img/signoff/`). `doc/datasheet.md` holds every row at every
 corner, the ports and registers, the area and each bench's CPU time.
 
+### The lane on real clock phases
+
+That whole run had ideal bench phases and plain clock buffers on the phase
+lines. The lane now runs its phases through the phase buffers, with the bench
+phases at the error set E1 and the phase codes that the logic finds on the
+model. Single runs of the lane bench since then (schematic, with the
+detector's gains still stand-ins in the model that finds the phase codes)
+gave the following. The ideal-phase run uses the codes that the logic finds
+with ideal phases.
+
+| Corner, bench phases | Phase codes (duty_i, duty_q, skew_q) | Bits, errors | Eye height | Eye width | Model height, width error | Energy | CPU-s |
+|---|---|---|---|---|---|---|---|
+| ss, E1 | 36, 91, 32 | 327, 0 | 219.85 mV | 0.902 UI | 0.47%, 1.06% | 0.2865 pJ/bit | 1413 |
+| ss, ideal | 64, 64, 64 | 327, 0 | 222.99 mV | 0.903 UI | 0.76%, 0.63% | 0.2888 pJ/bit | 1460 |
+| tt, E1 | 32, 97, 27 | 328, 0 | 240.14 mV | 0.892 UI | 2.07%, 1.00% | 0.3125 pJ/bit | 1688 |
+
+E1 left uncorrected cost the lane 0.13 UI at ss (0.777 UI, 183.5 mV), and
+with the logic's codes the eye stays within 3.2 mV and 0.001 UI of ideal
+phases, over the 0.85 UI of row eye_width_phase_ss. The energy now includes
+the four phase buffers, about 0.05 pJ/bit. The model bench at ss gives a
+timing margin of 19.73 ps at the found codes and 23.33 ps at mid code on E1.
+ff was not run. `doc/failures.md` (phase buffers) has the block benches
+before and after.
+
+The trained preset (0 pre, 4 post) sits at the end of the post range, so
+`make presets CORNER=ss` also runs the transistor lane on its neighbours 0/3
+and 1/3. `doc/presets.md` sets each eye beside the model's. At ss the
+trained preset has the largest eye on transistors (225.0 mV, 0.906 UI
+against 204.0 mV, 0.841 UI for 0/3 and 187.5 mV, 0.838 UI for 1/3), and the
+model ranks the three presets in the same order by height and by width.
+
 ## Blocks
 
 Every block between the cosimulated logic and the bench receiver is
@@ -110,7 +146,8 @@ runs at tt, ss and ff.
 
 | Block | Transistors | In the lane | Block bench |
 |---|---|---|---|
-| `clock_buffer` | 4 | 4 phases, 5 divided clocks | `blk_clock_buffer` |
+| `clock_buffer` | 4 | 4 (the last stage of each phase buffer), 5 divided clocks | `blk_clock_buffer` |
+| `phase_trim` | 23 | 16, four in each phase buffer | `blk_phase_trim` |
 | `divider_tspc` | 16 | 3 (c3, c1, cw), 2 in each phase monitor | `blk_divider` |
 | `divider_static` | 22 | 3 in each phase monitor | `blk_monitor` |
 | `serializer_2to1` | 32 | 8 for 16:8, 4 for 8:4 | `blk_serializer`, `blk_latch_tree`, `blk_latch_tree_startup` |
@@ -119,6 +156,17 @@ runs at tt, ss and ff.
 | `driver_cell` | 113 | 16 | `blk_driver_leg`, `blk_driver_cell` |
 | `replica_leg` | 38 | 2 (pull-down, pull-up), in calibration | `blk_replica` |
 | `comparator_strongarm` | 61 | 1, in calibration | `blk_comparator`, `blk_comparator_mismatch` |
+
+Each of the four phase lines of `tx_lane` runs through a `phase_buffer`
+(four `phase_trim` stages and a `clock_buffer`), which takes the duty and
+skew codes on pins of the lane (`spice/README.md`). Every block bench drives
+its block from its real previous stage, so the benches that clock a block
+from the phase nets drive those nets through phase buffers at mid code, on
+ideal bench phases unless a hand run sets the error parameters in the deck.
+Stream sources and windows that those decks used to time from the bench
+phases are timed from the clock buffers' inputs instead. A short first run of
+each such deck measures how far the trim stages delay k0 (`trim_delay`), and
+every stream source starts that much later.
 
 The phase monitors (`phase_monitor`, two `divider_tspc` stages and three
 static `divider_static` stages dividing a phase by 32) have their own bench,
@@ -145,22 +193,33 @@ read_slang, OpenSTA, a C++ compiler, Python 3.11, and the ASAP7 kit under
 `$PDK_ROOT` (`/opt/pdk/asap7`).
 
 `make lane` first characterises the blocks at the corner and lets the logic
-find the trim codes and the FFE preset on the model, then runs the lane with
-them and prints the bits compared, the errors, the far-end eye and the
-model's eye beside it. `make lane CORNER=nokit` stops at once and names the
-corners that exist. The zcal, driver, model and start-up benches and the
-lane's model step run their independent ngspice decks four at a time, each in
-its own folder on one thread (`TURA_WORKERS` sets another count; the figures
-do not depend on it). Other targets:
+find the trim codes, the phase codes and the FFE preset on the model, then
+runs the lane with them and prints the bits compared, the errors, the far-end
+eye and the model's eye beside it. The bench phases carry the error set E1
+(d_I = +4 ps, d_Q = -4 ps, q = +4 ps) on every run, the sign-off's included,
+so the eye rows judge a lane that corrects real phase errors itself.
+`make lane PHASES=ideal` runs ideal bench phases instead, on the codes that
+the logic finds on the model with ideal phases, for comparison. The model's
+eye always runs on the same bench phases and codes as the transistor lane.
+`make lane CORNER=nokit` stops at once and names the
+corners that exist, and so does every other target that takes a corner. The
+zcal, driver, model and start-up benches and the lane's model step run their
+independent ngspice decks four at a time, each in its own folder on one thread
+(`TURA_WORKERS` sets another count; the figures do not depend on it). A bench
+reads only what it simulated in its own folder, so the lane, driver and model
+benches each characterise the blocks at their corner, even within one
+sign-off run. Other targets:
 
 | Target | What it runs |
 |---|---|
+| `make lane PHASES=ideal` | the lane on ideal bench phases, on the codes found with ideal phases |
 | `make params CORNER=ss` | the model bench at one corner; keeps its parameter folder in `build/params/ss` |
 | `make logic` | the logic bench and the Icarus reset test |
 | `make bist`, `make wake` | the sequencer and checker around the model at tt, a calibration that cannot converge included; the time from idle to the first error-free word |
 | `make blocks BENCH=blk_mux CORNER=ss` | one block bench at one corner |
 | `make driver CORNER=ss` | the driver bench (swing, de-emphasis, Zout and return loss of every preset) |
 | `make zcal CORNER=ss` | the calibration on transistors over eight mismatch seeds, and the calibrated output impedance |
+| `make presets CORNER=ss` | the transistor lane on the trained preset and on its neighbours, the model's eye beside each, and the table `doc/presets.md`; run by hand |
 | `make constraints` | synthesis and OpenSTA on the logic with its SDC |
 | `make flow` | the kit's stock OpenROAD flow on the logic, timed at slow and fast; about 11 minutes on 3 threads |
 | `make crossed` | every block bench at the crossed corners, outside CI (`doc/crossed_corners.md`) |
@@ -212,7 +271,7 @@ rebuild, so they are committed together.
 | `benches/blocks/` | Block benches |
 | `benches/crossed/` | Configuration of the crossed corners |
 | `flow/` | OpenROAD flow script, SDC and constraints bench of the logic |
-| `tools/tura/` | Channel generator, eye, lock, tap and energy measurements, PRBS reference, CPU report, doubled-wire configuration and table |
+| `tools/tura/` | Channel generator, eye, lock, tap and energy measurements, PRBS reference, CPU report, doubled-wire configuration and table, preset table |
 | `tests/` | Unit tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review table, failure log, logic, comparator, flow and crossed-corner notes, plots |
