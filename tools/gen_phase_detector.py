@@ -75,8 +75,8 @@ label("phase taps")
 note("Every line carries the same taps, used or not, so the four lines see the same load.")
 for l in lines:
     inv(f"tap1_{l}", f"tb_{l}", l, 1, 1, why="one fin, the only gate on the line besides the rotation")
-    inv(f"tap2_{l}", f"ck_{l}", f"tb_{l}", 3, 3, why="clock of up to two flops")
-    inv(f"tap3_{l}", f"ckb_{l}", f"ck_{l}", 2, 2, why="clock complement of up to two flops")
+    inv(f"tap2_{l}", f"ck_{l}", f"tb_{l}", 3, 3, why="clock of up to three flops")
+    inv(f"tap3_{l}", f"ckb_{l}", f"ck_{l}", 2, 2, why="clock complement of up to three flops")
     inv(f"ctap_{l}", f"ct_{l}", f"tb_{l}", 3, 3, why="into the routing flop's clock mux")
 
 label("rotation")
@@ -208,7 +208,9 @@ nor2("sel2", "sel2", "sel1b", "sel0"); inv("nsel2", "nsel2", "sel2", why="minimu
 
 label("window retiming")
 note("window is taken on k90, at least 55 ps after it arrives, and then on k0, which leaves 120 ps\n"
-     "from the k90 flop to the first half.")
+     "from the k90 flop to the first half. The first half so opens on the second k0 edge after window\n"
+     "rises, a whole period after the edge that meets the new phase codes. A later start would push the\n"
+     "end of the second half past the comparator clock.")
 dff("fw90", "ck_k90", "ckb_k90", "window", "w90"); inv("w90i", "w90b", "w90", why="minimum")
 dff("fw0", "ck_k0", "ckb_k0", "w90", "w0"); inv("w0i", "w0b", "w0", why="minimum")
 dff("fc1", "ck_k0", "ckb_k0", "c1", "c1r")

@@ -47,8 +47,8 @@ RANGE = 20e-12
 # altered pulse moves later edges without a step in the one under way.
 READ_BEFORE_END = 125e-12
 
-# measures are taken from the k0 periods that start in the first 13 periods of cycle A, which hold
-# both halves of the integration
+# Measures are taken from the k0 periods that start in the 13 periods after window rises, which hold
+# both halves of the integration.
 MEASURE_PERIODS = 13
 
 EDGE = 10e-12
@@ -320,9 +320,9 @@ def main():
     text = "\n".join(path.read_text(errors="replace") for path in corner._netlist_files())
     vdd = corner.vdd
     print(f"phase detector at {corner.name}: vt_sigma {sigma * 1e3:.1f} mV per device as vt_sigma/sqrt(fins), "
-          "clock_buffer standing in for phase_buffer (schematic)")
+          "phase buffers at mid code, lane loads (schematic)")
 
-    lines, offsets, wrong, extra_wrong = [], [], 0, 0
+    lines, offsets, spreads, wrong, extra_wrong = [], [], [], 0, 0
     gains = {select: [] for select in SELECT_MEASURE}
     for seed in SEEDS:
         slots = [WARM] + TRIM_SLOTS + STEP_SLOTS + EXTRA_SLOTS[seed]
@@ -360,12 +360,14 @@ def main():
         for line, charge in charges.items():
             lines.append(f"pd_seed{seed}_load_{line}_ff = {charge / vdd * 1e15:.4f}")
         loads = list(charges.values())
-        lines.append(f"pd_seed{seed}_load_spread_pct = {(max(loads) - min(loads)) / (sum(loads) / 4) * 100:.4f}")
+        spreads.append((max(loads) - min(loads)) / (sum(loads) / 4) * 100)
+        lines.append(f"pd_seed{seed}_load_spread_pct = {spreads[-1]:.4f}")
 
     worst_label, worst_offset = measure.worst(offsets)
     for select, values in gains.items():
         lines.append(f"pd_gain_sel{select}_mv_per_ps = {min(values):.4f}")
     lines.append(f"pd_offset_max_ps = {abs(worst_offset):.4f}")
+    lines.append(f"pd_load_spread_pct = {max(spreads):.4f}")
     lines.append(f"pd_wrong_decisions = {wrong}")
     lines.append(f"pd_extra_wrong_decisions = {extra_wrong}")
     print(f"largest offset: {worst_label}")

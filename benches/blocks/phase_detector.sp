@@ -1,9 +1,10 @@
 phase_detector bench: phases, divider and word-clock logic around the detector and its comparator
 .include spice/clock_divider.sp
+.include spice/phase_buffer.sp
 
 .param fin_area=0.918e-15 fin_perim=54e-9 end_perim=68e-9
 
-* supplies; each phase buffer has its own, so that the charge it delivers can be read
+* supplies, one for each phase buffer
 vbench vbench 0 {vdd}
 vdiv vdiv 0 {vdd}
 vdet vdet 0 {vdd}
@@ -24,20 +25,43 @@ rck90 sck90 ick90 50
 rck180 sck180 ick180 50
 rck270 sck270 ick270 50
 
-* phase_buffer is not in the library yet, so its last stage, the clock_buffer, stands in for it
-xbuf0 ick0 k0 vsup0 0 clock_buffer
-xbuf90 ick90 k90 vsup90 0 clock_buffer
-xbuf180 ick180 k180 vsup180 0 clock_buffer
-xbuf270 ick270 k270 vsup270 0 clock_buffer
-.ic v(xbuf0.mid)={vdd} v(xbuf90.mid)={vdd} v(xbuf180.mid)={vdd} v(xbuf270.mid)={vdd}
+* phase buffers at mid code, as in tx_lane, every stage at the level of a low phase from the start
+vmid mid 0 {vdd}
+xbuf0 ick0 k0 0 0 0 0 0 0 mid 0 0 0 0 0 0 mid 0 0 0 0 0 0 mid vsup0 0 phase_buffer
+xbuf90 ick90 k90 0 0 0 0 0 0 mid 0 0 0 0 0 0 mid 0 0 0 0 0 0 mid vsup90 0 phase_buffer
+xbuf180 ick180 k180 0 0 0 0 0 0 mid 0 0 0 0 0 0 mid 0 0 0 0 0 0 mid vsup180 0 phase_buffer
+xbuf270 ick270 k270 0 0 0 0 0 0 mid 0 0 0 0 0 0 mid 0 0 0 0 0 0 mid vsup270 0 phase_buffer
+.ic v(xbuf0.rise_out)={vdd} v(xbuf0.fall_out)=0 v(xbuf0.skew_rise_out)={vdd} v(xbuf0.skew_fall_out)=0 v(xbuf0.xbuffer.mid)={vdd}
+.ic v(xbuf90.rise_out)={vdd} v(xbuf90.fall_out)=0 v(xbuf90.skew_rise_out)={vdd} v(xbuf90.skew_fall_out)=0 v(xbuf90.xbuffer.mid)={vdd}
+.ic v(xbuf180.rise_out)={vdd} v(xbuf180.fall_out)=0 v(xbuf180.skew_rise_out)={vdd} v(xbuf180.skew_fall_out)=0 v(xbuf180.xbuffer.mid)={vdd}
+.ic v(xbuf270.rise_out)={vdd} v(xbuf270.fall_out)=0 v(xbuf270.skew_rise_out)={vdd} v(xbuf270.skew_fall_out)=0 v(xbuf270.xbuffer.mid)={vdd}
 
-* Lane loads on the phases. The clock divider on k0 is the real one. The three muxes and the
-* retiming flops are capacitors that draw the same charge a period from each buffer at tt (6.2 fF,
-* and 0.2 fF more on k180 for its hold latch), because their 330 transistors would double the run.
-cload0 k0 0 {6.2f*cspread}
-cload90 k90 0 {6.2f*cspread}
-cload180 k180 0 {6.4f*cspread}
-cload270 k270 0 {6.2f*cspread}
+* lane loads on the phases: retiming clock pins as in latch_tree, with the s0 flop behind its
+* held-on pass gate and data held low, and the three muxes as in tx_lane on held streams, each
+* output on 16 driver-cell pins
+vret vret 0 {vdd}
+Nnlate k180_late vret k180 0 nmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ copy of the pass gate in latch_tree
+Nplate k180_late 0 k180 vret pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ copy of the pass gate in latch_tree
+ck180_late k180_late 0 {wire_c}
+xret0 0 k180_late s0 vret 0 retime_flop
+xret1 0 k270 s1 vret 0 retime_flop
+xret2 0 k0 s2 vret 0 retime_flop
+xhold3 0 k180 held3 vret 0 retime_latch
+xret3 held3 k90 s3 vret 0 retime_flop
+vmux vmux 0 {vdd}
+vs0 ds0 0 0
+vs1 ds1 0 {vdd}
+vs2 ds2 0 0
+vs3 ds3 0 {vdd}
+xmain ds0 ds1 ds2 ds3 k0 k90 k180 k270 main mainb vmux 0 mux_4to1
+xpre ds0 ds1 ds2 ds3 k270 k0 k90 k180 pre preb vmux 0 mux_4to1
+xpost ds0 ds1 ds2 ds3 k90 k180 k270 k0 post postb vmux 0 mux_4to1
+cmain main 0 7f
+cmainb mainb 0 7f
+cpre pre 0 7f
+cpreb preb 0 7f
+cpost post 0 7f
+cpostb postb 0 7f
 
 * dividers start with c3, c1 and cw low, so the first k0 edge raises all three
 xdiv k0 c3 c3b c1 c1b cw vdiv 0 clock_divider

@@ -59,6 +59,11 @@ DRIVER_ARRAY = "spice/driver_array.sp"
 COSIM_LIBRARY = ROOT / "build/cosim/tura_lane_cosim.so"
 DONE_MARK = "lane_run_complete"
 
+# The phase detector rests at select 3 with its window and comparator clock low and its comparator
+# trim at mid code. The phasecal bench runs the calibration, this bench does not.
+DETECTOR_REST = {"pd_sel0": 1, "pd_sel1": 1, "pd_window": 0, "pd_cmp_clk": 0,
+                 **{f"pd_trim{bit}": int(bit == 6) for bit in range(7)}}
+
 
 def fail(message):
     print(f"lane: {message}", file=sys.stderr)
@@ -163,7 +168,7 @@ def check_grouping(netlist):
 
 
 def static_controls(setting, phases=None):
-    """Mode, trim and phase code pins, each tied high or low through 1 kohm."""
+    """Mode, trim, phase code and phase detector pins, each tied high or low through 1 kohm."""
     levels = {}
     for cell, mode in enumerate(cell_modes(setting)):
         levels[f"mode{2 * cell}"] = mode & 1
@@ -176,6 +181,7 @@ def static_controls(setting, phases=None):
             raise ValueError(f"{name} code {code} is not 0 to 127")
         for bit in range(7):
             levels[f"{name}{bit}"] = (code >> bit) & 1
+    levels.update(DETECTOR_REST)
     lines = ["vctl_high ctl_high 0 {vdd}"]
     for name, level in levels.items():
         lines.append(f"rctl_{name} {name} {'ctl_high' if level else '0'} 1k")
@@ -204,6 +210,7 @@ def write_deck(run, header, netlist, stop, setting, phases):
     zpu = " ".join(f"zpu{i}" for i in range(7))
     zpd = " ".join(f"zpd{i}" for i in range(7))
     codes = " ".join(f"{name}{i}" for name in model.PHASE_CODES for i in range(7))
+    detector = " ".join(["pd_sel0 pd_sel1 pd_window pd_cmp_clk"] + [f"pd_trim{i}" for i in range(7)] + ["pd_cmp"])
     _, control_lines = static_controls(setting, phases)
     deck = [f"* TURA lane, PRBS7 through pads and channel, {os.environ.get('SIGNOFF_CORNER', '?')}, "
             f"bench phases {phases.name}",
@@ -231,10 +238,10 @@ def write_deck(run, header, netlist, stop, setting, phases):
              f"xlogic reset c1 cw {data} vdd_bench 0 logic_cosim",
              "",
              "* lane",
-             f"xlane {data} ck0 ck90 ck180 ck270 {mode} {zpu} {zpd} {codes} c1 cw padp padn vdd_tx 0 "
+             f"xlane {data} ck0 ck90 ck180 ck270 {mode} {zpu} {zpd} {codes} {detector} c1 cw padp padn vdd_tx 0 "
              "tx_lane",
              "",
-             "* trim codes, phase codes and preset"]
+             "* trim codes, phase codes, phase detector at rest, and preset"]
     deck += control_lines
     deck += ["",
              "* channel and bench receiver",
