@@ -155,7 +155,8 @@ runs at tt, ss and ff.
 | `mux_4to1` | 80 | 3 (pre, main, post) | `blk_mux`, `blk_taps` |
 | `driver_cell` | 113 | 16 | `blk_driver_leg`, `blk_driver_cell` |
 | `replica_leg` | 38 | 2 (pull-down, pull-up), in calibration | `blk_replica` |
-| `comparator_strongarm` | 61 | 1, in calibration | `blk_comparator`, `blk_comparator_mismatch` |
+| `comparator_strongarm` | 61 | 1 in calibration, 1 behind the phase detector | `blk_comparator`, `blk_comparator_mismatch`, `blk_phase_detector` |
+| `phase_detector` | 445 | 1, on k0 to k270 | `blk_phase_detector` |
 
 Each of the four phase lines of `tx_lane` runs through a `phase_buffer`
 (four `phase_trim` stages and a `clock_buffer`), which takes the duty and
@@ -264,7 +265,7 @@ rebuild, so they are committed together.
 
 | Path | Contents |
 |---|---|
-| `spice/` | Transistor blocks, one subcircuit a file, the parents `clock_divider`, `latch_tree`, `driver_array`, `tx_lane`, `phase_monitor`, and the generated channel |
+| `spice/` | Transistor blocks, one subcircuit a file, the parents `clock_divider`, `latch_tree`, `driver_array`, `tx_lane`, `phase_monitor`, the generated channel, and the phase detector written by `tools/gen_phase_detector.py` |
 | `rtl/` | `tura_digital` and its modules (sequencer, registers, SAR, clock check, PRBS generator and checker, 32:16 stage), the cosimulation top |
 | `model/` | Real-number SystemVerilog model of the lane and its testbench |
 | `benches/lane/`, `benches/model/`, `benches/logic/`, `benches/driver/` | Command benches |

@@ -245,7 +245,7 @@ Nothing analog is drawn, so we estimate the analog area from fin counts. One sit
 
 | Cell | Fins each | In the lane | Fins | Estimate (um2) |
 |---|---|---|---|---|
-| `clock_buffer` | 57 | 9 | 513 | 1.247 |
+| `clock_buffer` | 57 | 10 | 570 | 1.385 |
 | `divider_tspc` | 49 | 9 | 441 | 1.072 |
 | `serializer_2to1` | 86 | 12 | 1032 | 2.508 |
 | `retime_flop` | 68 | 4 | 272 | 0.661 |
@@ -253,11 +253,12 @@ Nothing analog is drawn, so we estimate the analog area from fin counts. One sit
 | `mux_4to1` | 692 | 3 | 2076 | 5.045 |
 | `driver_cell` | 1041 | 16 | 16656 | 40.47 |
 | `replica_leg` | 241 and 257 | 2 | 498 | 1.21 |
-| `comparator_strongarm` | 726 | 1 | 726 | 1.764 |
+| `comparator_strongarm` | 726 | 2 | 1452 | 3.528 |
 | `divider_static` | 34 | 9 | 306 | 0.744 |
 | `phase_trim` | 276 | 16 | 4416 | 10.73 |
+| `phase_detector` | 1384 | 1 | 1384 | 3.363 |
 
-The parents (`latch_tree` and the others) add 94 fins of their own. The lane holds 27050 fins in all, about 65.7 um2 by this estimate, with two replica legs, the comparator and three phase monitors counted beside `tx_lane`.
+The parents (`latch_tree` and the others) add 94 fins of their own. The lane holds 29217 fins in all, about 71.0 um2 by this estimate, with two replica legs, the comparator and three phase monitors counted beside `tx_lane`.
 
 ## Plots
 

@@ -77,9 +77,10 @@ to mid code inside `tx_lane` (bit 6 to `vdd`, bits 0 to 5 to `vss`):
 
 A higher `duty_i` therefore moves k0 falling and k180 rising later together,
 `duty_q` does the same for k90 and k270, and a higher `skew_q` delays both
-edges of k90 and k270. The phase detector is not built yet. It will sense k0
-to k270 where the muxes take them and load all four nets equally, and its
-place is marked in `tx_lane`.
+edges of k90 and k270. `tx_lane` also holds the `phase_detector` on k0 to
+k270 where the muxes take them, with its own `comparator_strongarm` behind a
+`clock_buffer`. Its netlist is written by `tools/gen_phase_detector.py`, and
+`doc/phase_detector.md` describes it.
 
 Every block bench that clocks a block from the phase nets drives them the
 same way, through a `phase_buffer` at mid code, and includes this file.
