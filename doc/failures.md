@@ -1274,3 +1274,59 @@ the detector gains' stand-ins where the logic's phase codes enter.
   816 CPU-s of each lane run, most of it the phase trim table's deck, and the
   transient 640 to 870 CPU-s. The runs before the trims shared deck results
   with other benches, so their cpu_s leaves the model step out.
+
+## Phase detector
+
+Figures come from schematic runs. Those marked "scratch" were made on the
+earlier bench, with a `clock_buffer` standing in for each phase buffer and
+capacitors for the muxes and retiming flops, and are read from their saved
+outputs.
+
+- **Residual offset over the limit with every device drawn.** With mismatch on
+  every detector and comparator device of one seed at tt, an earlier version
+  read a residual offset of 3.80 ps of window measure at select 0, which is
+  0.238 ps of d_I against 0.15 ps (scratch). Drawing one group of devices at a
+  time gave at most 0.06 ps for each (input stages 0.046 ps, port 0.048 ps,
+  bridge -0.061 ps, window timing 0.005 ps, nominal devices -0.063 ps), so no
+  single group explained it. An older scratch version still had static
+  stacked xors, 2-fin rotation gates and input stages of 3 and 6 fins. The
+  committed version takes transmission-gate xors straight from the stages,
+  4-fin rotation gates and 4-fin stages. Which of these changes followed that
+  run is not recorded, so the bench runs below are the check.
+- **A later start missed the comparator clock.** The integration is meant to
+  start a few k0 periods after window rises, so that the trial phase codes
+  have passed the phase buffers. One more k0 flop in the window path moved
+  both halves a period later, and the second half then closed 17 ps after the
+  comparator clock rose at tt (nominal devices, phase buffers at mid code,
+  lane loads), because the halves, with the 1.5 periods between them, span
+  9.5 of the 12 periods that the logic leaves before the comparator clock.
+  Fix: the flop was taken out again. The first half opens on the second k0
+  edge after window, a whole period after the first edge that meets the new
+  codes.
+- **The committed version misses its rows at ss.** blk_phase_detector at ss
+  (commit e6228db, phase buffers at mid code and the lane's loads) read a worst
+  residual offset of 0.396 ps (seed 1, select 0) against 0.15 ps, 4 wrong
+  decisions against 0, and a load spread of 4.29% against 1%. These stay in as
+  misses, and `doc/phase_detector.md` lists every figure.
+  - The offset is largely systematic. The model's characterisation deck, the
+    same deck with nominal devices, read +0.20, -0.06 and +0.20 ps at selects
+    0, 1 and 2 at ss. A scratch run of a slightly earlier version at ss, on the
+    earlier bench with clock buffers standing in for the phase buffers and
+    capacitors for the muxes and retiming flops, had read -0.061, -0.026 and
+    +0.094 ps. With the real loads the
+    edges differ between lines. At ss k0 rises in 12.2 ps and falls in
+    11.6 ps (20 to 80%), and k180 takes 12.5 and 12.3 ps. The input stages
+    sense high time at their own threshold rather than at mid-rail, so
+    unequal edges read as a duty error. This is the likely cause and is not
+    yet confirmed. The fix is open: equal loads on the four nets, or stages
+    that sense each pair at its crossing.
+  - Two wrong decisions come from that offset (select 0 at +0.3 ps, both
+    seeds). The other two are select 2 at +0.3 ps, where the nets carry
+    q = -0.30 ps of their own at mid code at ss, so the step at the bench
+    sources reached the detector as +0.06 and +0.26 ps of window measure only.
+    The bench should set its steps about the nets' own error.
+  - The load spread (k90 and k270 draw 3.36 and 3.37 fF, k0 and k180 3.27 and
+    3.23 fF at ss) is not explained yet, since every line carries the same taps.
+  - The bench took 2568 CPU-s at ss for two seeds of 16 windows each, against
+    a budget of about 300 s. The phase buffers and the lane's loads run
+    about 2 ns of transient a CPU-minute.
