@@ -114,10 +114,13 @@ check-corner-%:
 	  *) echo "make $*: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
 # The lane on transistors at one corner, with the bench phases at E1 (PHASES=ideal for ideal phases)
+# on the phase codes that the logic found (PHASE_CODES=mid for mid code, the fallback of a failed
+# phase calibration)
 PHASES ?= e1
+PHASE_CODES ?= found
 
 lane: check-corner-lane venv cosim $(MODEL_BIN)
-	TURA_LANE_PHASES=$(PHASES) signoff sim $(CONFIG) lane --corner $(CORNER) > build/lane-$(CORNER).out
+	TURA_LANE_PHASES=$(PHASES) TURA_LANE_PHASE_CODES=$(PHASE_CODES) signoff sim $(CONFIG) lane --corner $(CORNER) > build/lane-$(CORNER).out
 	@echo "Lane at $(CORNER), transistors (log: build/signoff/tura.sim.lane/spec/lane/$(CORNER)/command.log)"
 	@grep -E '^(phase_d_i_ps|phase_d_q_ps|phase_q_ps|duty_i_code|duty_q_code|skew_q_code|bits_simulated|bits|errors|eye_height_mv|eye_width_ui|energy_pj|cpu_s) =' \
 	  build/signoff/tura.sim.lane/spec/lane/$(CORNER)/command.log

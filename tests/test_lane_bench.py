@@ -235,6 +235,27 @@ def test_phase_codes_reach_their_pins():
     assert "rctl_duty_q0 duty_q0 ctl_high 1k" in lines and "rctl_skew_q0 skew_q0 0 1k" in lines
 
 
+def test_found_phase_codes_are_the_default():
+    assert lane.given_phase_codes({}) == "found"
+    assert lane.given_phase_codes({lane.PHASE_CODES_VARIABLE: "found"}) == "found"
+    assert lane.with_phase_codes(PHASES, "found") is PHASES
+
+
+def test_mid_phase_codes_keep_the_bench_phases():
+    assert lane.given_phase_codes({lane.PHASE_CODES_VARIABLE: " mid "}) == "mid"
+    phases = lane.with_phase_codes(PHASES, "mid")
+    assert phases.codes == (64, 64, 64) and phases.name == "e1"
+    assert "31, 97, 30" in phases.source and lane.PHASE_CODES_VARIABLE in phases.source
+    levels, _ = lane.static_controls(SETTING, phases)
+    assert all(levels[f"{name}6"] == 1 and levels[f"{name}0"] == 0 for name in ("duty_i", "duty_q", "skew_q"))
+
+
+@pytest.mark.parametrize("text", ["MID", "64", "mid code"])
+def test_garbled_phase_codes_setting_fails(text):
+    with pytest.raises(ValueError):
+        lane.given_phase_codes({lane.PHASE_CODES_VARIABLE: text})
+
+
 def test_phase_code_out_of_range_fails():
     with pytest.raises(ValueError):
         lane.static_controls(SETTING, lane.Phases("e1", (31, 128, 30), "typed in for the test"))

@@ -54,4 +54,10 @@ def test_lane_hands_its_phase_set_to_the_bench(given, phases):
     result = make("-n", "lane", "CORNER=ss", *given)
     assert result.returncode == 0
     runs = [line for line in result.stdout.splitlines() if "signoff sim" in line]
-    assert len(runs) == 1 and runs[0].startswith(f"TURA_LANE_PHASES={phases} signoff sim ")
+    assert len(runs) == 1 and runs[0].startswith(f"TURA_LANE_PHASES={phases} TURA_LANE_PHASE_CODES=found signoff sim ")
+
+
+def test_lane_hands_mid_phase_codes_to_the_bench():
+    result = make("-n", "lane", "CORNER=ss", "PHASE_CODES=mid")
+    assert result.returncode == 0
+    assert "TURA_LANE_PHASES=e1 TURA_LANE_PHASE_CODES=mid signoff sim " in result.stdout

@@ -52,6 +52,8 @@ PRESET_VARIABLE = "TURA_LANE_PRESET"
 # runs E1. Each set is (d_I, d_Q, q) in s.
 PHASES_VARIABLE = "TURA_LANE_PHASES"
 PHASE_ERRORS = {"e1": (4e-12, -4e-12, 4e-12), "ideal": (0.0, 0.0, 0.0)}
+PHASE_CODES_VARIABLE = "TURA_LANE_PHASE_CODES"
+MID_CODE = 64
 
 PARENTS = ["spice/clock_divider.sp", "spice/latch_tree.sp", "spice/phase_buffer.sp", "spice/tx_lane.sp",
            "spice/channel.sp", "benches/lane/logic_cosim.inc"]
@@ -115,6 +117,26 @@ def given_preset(environment=None):
         raise ValueError(f"{PRESET_VARIABLE}={text!r} is no preset: pre 0 to {MAX_PRE}, post 0 to "
                          f"{MAX_POST}, at most {MAX_TAPS} tap cells")
     return pre, post
+
+
+def given_phase_codes(environment=None):
+    """"found" when TURA_LANE_PHASE_CODES is unset, or "mid" for the phase codes that the lane keeps
+    when its phase calibration fails. Anything else fails."""
+    text = (os.environ if environment is None else environment).get(PHASE_CODES_VARIABLE, "").strip()
+    if text in ("", "found"):
+        return "found"
+    if text != "mid":
+        raise ValueError(f"{PHASE_CODES_VARIABLE}={text!r} is neither 'found' nor 'mid'")
+    return text
+
+
+def with_phase_codes(found, given):
+    """The phase codes that the logic found, or every phase code at mid code."""
+    if given == "found":
+        return found
+    return Phases(found.name, (MID_CODE,) * len(found.codes),
+                  f"at mid code, which {PHASE_CODES_VARIABLE} gives (the logic found "
+                  f"{', '.join(str(code) for code in found.codes)})", found.failed)
 
 
 def cell_modes(setting):
@@ -374,12 +396,14 @@ def main():
     try:
         preset = given_preset()
         phase_name = phase_set()
+        phase_codes = given_phase_codes()
     except ValueError as error:
         fail(str(error))
 
     run.mkdir(parents=True, exist_ok=True)
-    model_result, folder, trained, phases = model_setting(phase_name)
+    model_result, folder, trained, found_phases = model_setting(phase_name)
     setting = with_preset(trained, preset)
+    phases = with_phase_codes(found_phases, phase_codes)
     model_cpu = cpu_seconds()
     (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
                                     "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
@@ -420,6 +444,9 @@ def main():
     if setting is not trained:
         print(f"stand-in: the preset is pre {setting.pre}, post {setting.post} from {PRESET_VARIABLE}, "
               f"not the trained pre {trained.pre}, post {trained.post}")
+    if phases is not found_phases:
+        print(f"stand-in: the phase codes are at mid code from {PHASE_CODES_VARIABLE}, not the "
+              f"found {', '.join(str(code) for code in found_phases.codes)}")
     d_i, d_q, q = (error * 1e12 for error in phases.errors)
     print(f"Bench phases {phases.name}: d_I {d_i:+g} ps, d_Q {d_q:+g} ps, q {q:+g} ps.")
     print(f"phase_d_i_ps = {d_i:g}")
