@@ -16,7 +16,7 @@ RTL := rtl/tura_pkg.sv rtl/tura_prbs_gen.sv rtl/tura_prbs_check.sv rtl/tura_ser3
 export TMPDIR := /tmp
 
 .PHONY: all lane params test unit rtl-test reset-test logic cosim venv channel signoff blocks \
-        model bist wake zcal wires2x record datasheet crossed flow constraints driver presets clean
+        model bist wake zcal wires2x record datasheet crossed flow constraints driver presets phase-eye clean
 
 all: test
 
@@ -212,6 +212,17 @@ record: venv $(MODEL_BIN)
 	PYTHONPATH=tools $(PYTHON) -m tura.plot_training $(RECORD_RUN)/spec --images doc/img/signoff \
 	  --output doc/runs/training.json
 	$(MAKE) datasheet
+
+# Eye width against bench phase error at ss: the model on mid and calibrated phase codes, from the
+# parameters of a whole run, with transistor lane runs as points (PHASE_LANES="LABEL=LOG ...", an
+# underscore in a label shows as a space)
+PHASE_EYE_CORNER ?= ss
+PHASE_LANES ?= E1_calibrated=$(RECORD_RUN)/spec/lane/$(PHASE_EYE_CORNER)/command.log
+
+phase-eye: venv $(MODEL_BIN)
+	PYTHONPATH=tools $(PYTHON) -m tura.phase_eye $(RECORD_RUN)/spec/model/$(PHASE_EYE_CORNER)/params \
+	  --corner $(PHASE_EYE_CORNER) $(addprefix --lane ,$(PHASE_LANES)) \
+	  --image doc/img/phase_eye_$(PHASE_EYE_CORNER).png --output doc/runs/phase_eye.json
 
 # doc/datasheet.md from committed files only
 datasheet: venv

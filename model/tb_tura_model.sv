@@ -240,6 +240,10 @@ module tb_tura_model;
     if (tracing) begin
       $display("trace = %.2f %0d %0d %0d %0d %0d", $realtime / 1000.0, u_digital.state, cmp_trim_o,
                rep_pd_code_o, rep_pu_code_o, cmp_i);
+      if (u_digital.state == StatePhaseCal) begin
+        $display("phase_trace = %.2f %0d %0d %0d %0d %0d %0d %0d %0d", $realtime / 1000.0, pd_select_o,
+                 pd_window_o, pd_cmp_clk_o, pd_trim_o, duty_i_o, duty_q_o, skew_q_o, pd_cmp_i);
+      end
     end
   end
 

@@ -126,7 +126,11 @@ def test_committed_datasheet_rebuilds_exactly():
 # The model's scan mode and its reader
 
 SCAN = "\n".join(["trace = 6.51 0 64 64 64 0", "trace = 60.00 3 63 54 64 1", "trace = 70.00 6 63 54 48 0",
+                  "phase_trace = 53.87 3 1 0 64 64 64 64 0", "phase_trace = 55.15 3 0 1 64 64 64 64 1",
+                  "phase_trace = 56.43 0 1 0 32 64 64 64 0", "phase_trace = 57.71 0 0 1 32 80 64 64 0",
+                  "phase_trace = 58.99 1 0 1 32 96 71 64 1", "phase_trace = 60.27 2 0 1 32 96 71 40 0",
                   "bringup_ns = 160.640", "zpu_code = 48", "zpd_code = 54", "trim_code = 63",
+                  "duty_i_code = 96", "duty_q_code = 71", "skew_q_code = 40", "pd_trim_code = 32",
                   "eye_height_mv_pre0_post0 = 179.444", "eye_height_mv_pre0_post4 = 235.606",
                   "preset_pre = 0", "preset_post = 4", "eye_height_mv = 235.606", "eye_width_ui = 0.9020",
                   "eye_bits = 1016", "eye_errors = 0"]
@@ -142,6 +146,27 @@ def test_scan_reader_known_answers():
     assert plot_training.opening(scan, 0.0) == pytest.approx(1.0)
     assert plot_training.opening(scan, 50.0) == pytest.approx(0.5)
     assert plot_training.opening(scan, 150.0) == 0.0
+
+
+def test_phase_trace_reader_known_answers():
+    rows = plot_training.parse_phase(SCAN)
+    assert len(rows) == 6 and rows[0] == (53.87, 3, 1, 0, 64, 64, 64, 64, 0)
+    # each decision carries the trial code of its own search, not another's
+    assert plot_training.phase_decisions(rows) == [(55.15, 3, 64, 1), (57.71, 0, 80, 0),
+                                                   (58.99, 1, 71, 1), (60.27, 2, 40, 0)]
+
+
+@pytest.mark.parametrize("change", ["phase_trace = 1 2 3", "phase_trace = 61.0 5 0 1 64 64 64 64 0",
+                                    "phase_trace = 61.0 0 0 1 64 128 64 64 0",
+                                    "phase_trace = 61.0 0 0 1 64 x 64 64 0", "no phase trace"])
+def test_phase_trace_reader_refuses_broken_output(change):
+    lines = SCAN.splitlines()
+    if change == "no phase trace":
+        lines = [line for line in lines if not line.startswith("phase_trace")]
+    else:
+        lines.append(change)
+    with pytest.raises(plot_training.TrainingError):
+        plot_training.parse_phase("\n".join(lines))
 
 
 @pytest.mark.parametrize("change", ["trace = 1 2", "failures = 1", "no scan", "never active", "no codes"])

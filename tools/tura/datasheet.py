@@ -99,6 +99,8 @@ PLOTS = (
     ("img/signoff/eye_ff.png", "Far-end eye at ff, lane on the schematic"),
     ("img/signoff/margin_scan.png", "Margin scan from the model"),
     ("img/signoff/training.png", "Calibration and preset search on the model at tt"),
+    ("img/signoff/phase_searches.png", "Phase calibration searches on the model at ss, bench phases at E1"),
+    ("img/phase_eye_ss.png", "Eye width against phase error at ss, model and transistor lane runs"),
     ("img/channel_loss.png", "Channel loss"),
     ("img/tura_digital_layout.png", "Routed logic"),
 )
@@ -525,6 +527,13 @@ def area_section(record, spice, library):
     return lines
 
 
+def phase_codes(entry):
+    names = ("duty_i_code", "duty_q_code", "skew_q_code", "pd_trim_code")
+    if not all(name in entry for name in names):
+        return "not in this record"
+    return f"{entry['duty_i_code']}, {entry['duty_q_code']}, {entry['skew_q_code']}; {entry['pd_trim_code']}"
+
+
 def training_section(training):
     lines = ["## Calibration and preset on the model", ""]
     if training is None:
@@ -537,10 +546,12 @@ def training_section(training):
     body = [(entry["corner"], f"{entry['trim_code']}, {entry['zpd_code']}, {entry['zpu_code']}",
              f"{entry['preset_pre']} pre, {entry['preset_post']} post", number(entry["bringup_ns"]),
              number(entry["eye_height_mv"]), number(entry["eye_width_ui"]), number(entry["width_at_50mv_ui"]),
-             f"{number(entry['noise_mv_rms'])} mV, {number(entry['jitter_ps_rms'])} ps")
+             f"{number(entry['noise_mv_rms'])} mV, {number(entry['jitter_ps_rms'])} ps",
+             phase_codes(entry))
             for entry in training["corners"]]
     lines += table(("Corner", "Trim, zpd, zpu", "Preset", "Bring-up (ns)", "Eye height (mV)",
-                    "Eye width (UI)", "Width above 50 mV (UI)", "Noise, jitter (rms)"), body)
+                    "Eye width (UI)", "Width above 50 mV (UI)", "Noise, jitter (rms)",
+                    "Phase codes on E1 (duty_i, duty_q, skew_q; detector trim)"), body)
     return lines
 
 

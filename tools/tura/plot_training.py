@@ -1,4 +1,4 @@
-"""Calibration trace, preset search and margin scan of the lane model at each corner of a run."""
+"""Calibration trace, phase searches, preset search and margin scan of the lane model at each corner of a run."""
 
 import argparse
 import json
@@ -18,6 +18,10 @@ SEARCHES = {2: ("offset trim", 0), 3: ("pull-down", 1), 4: ("pull-up", 2)}
 COLOURS = {2: "tab:blue", 3: "tab:red", 4: "tab:green"}
 STATE_ACTIVE = 6
 
+# Phase calibration: the detector select of each search, in the order the searches run
+PHASE_SEARCHES = {3: ("detector trim", 0), 0: ("duty_i", 1), 1: ("duty_q", 2), 2: ("skew_q", 3)}
+PHASE_COLOURS = {3: "tab:blue", 0: "tab:red", 1: "tab:orange", 2: "tab:green"}
+
 
 class TrainingError(Exception):
     pass
@@ -31,6 +35,8 @@ def parse(text):
         if not sep:
             continue
         try:
+            if name == "phase_trace":
+                continue
             if name == "trace":
                 time_ns, state, trim, pull_down, pull_up, compare = value.split()
                 trace.append((float(time_ns), int(state), int(trim), int(pull_down), int(pull_up),
@@ -42,7 +48,8 @@ def parse(text):
                 figures[name] = float(value)
         except ValueError as error:
             raise TrainingError(f"unparsed line {line!r}") from error
-    for name in ("bringup_ns", "zpu_code", "zpd_code", "trim_code", "preset_pre", "preset_post",
+    for name in ("bringup_ns", "zpu_code", "zpd_code", "trim_code", "duty_i_code", "duty_q_code",
+                 "skew_q_code", "pd_trim_code", "preset_pre", "preset_post",
                  "eye_height_mv", "eye_width_ui", "eye_bits", "failures", "noise_mv_rms",
                  "jitter_ps_rms"):
         if name not in figures:
@@ -61,6 +68,35 @@ def parse(text):
     if not presets:
         raise TrainingError("the model printed no preset search")
     return figures, trace, scan, presets
+
+
+def parse_phase(text):
+    """Rows (time_ns, select, window, comparator clock, trim, duty_i, duty_q, skew_q, decision) of the
+    phase calibration, one a word clock."""
+    rows = []
+    for line in text.splitlines():
+        name, sep, value = line.partition(" = ")
+        if name != "phase_trace":
+            continue
+        fields = value.split()
+        try:
+            if len(fields) != 9:
+                raise ValueError
+            row = (float(fields[0]), *(int(field) for field in fields[1:]))
+        except ValueError as error:
+            raise TrainingError(f"unparsed line {line!r}") from error
+        if row[1] not in PHASE_SEARCHES or any(not 0 <= code <= 127 for code in row[4:8]):
+            raise TrainingError(f"phase trace row out of range: {line!r}")
+        rows.append(row)
+    if not rows:
+        raise TrainingError("the model printed no phase calibration trace")
+    return rows
+
+
+def phase_decisions(rows):
+    """(time_ns, select, trial code, decision) of every decision: the word clocks whose comparator
+    clock is high, with the trial code of that select's search."""
+    return [(row[0], row[1], row[4 + PHASE_SEARCHES[row[1]][1]], row[8]) for row in rows if row[3]]
 
 
 def opening(scan, level):
@@ -99,7 +135,7 @@ def run_model(binary, params):
     return result.stdout, seconds
 
 
-def summary(corner, figures, trace, scan, presets, seconds):
+def summary(corner, figures, trace, scan, presets, seconds, phase_rows=()):
     return {
         "corner": corner,
         "bringup_ns": figures["bringup_ns"],
@@ -116,6 +152,12 @@ def summary(corner, figures, trace, scan, presets, seconds):
         "noise_mv_rms": figures["noise_mv_rms"],
         "jitter_ps_rms": figures["jitter_ps_rms"],
         "word_clocks_traced": len(trace),
+        "duty_i_code": int(figures["duty_i_code"]),
+        "duty_q_code": int(figures["duty_q_code"]),
+        "skew_q_code": int(figures["skew_q_code"]),
+        "pd_trim_code": int(figures["pd_trim_code"]),
+        "phase_word_clocks": len(phase_rows),
+        "phase_decisions": len(phase_decisions(phase_rows)),
         "cpu_s": round(seconds, 2),
     }
 
@@ -175,6 +217,41 @@ def plot_training(corner, figures, trace, presets, path):
     save(figure, path)
 
 
+def plot_phase_searches(corner, figures, rows, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(7.2, 3.6), dpi=90)
+    # one line for each unbroken run of word clocks on a select; the rest select also follows the
+    # last search
+    runs = []
+    for row in rows:
+        if runs and runs[-1][0] == row[1]:
+            runs[-1][1].append(row)
+        else:
+            runs.append((row[1], [row]))
+    labelled = set()
+    for select, run in runs:
+        label, column = PHASE_SEARCHES[select]
+        axes.step([row[0] for row in run], [row[4 + column] for row in run], where="post",
+                  color=PHASE_COLOURS[select], label=None if select in labelled else label)
+        labelled.add(select)
+    for time_ns, select, code, decision in phase_decisions(rows):
+        axes.plot(time_ns, code, "v" if decision else "^", color=PHASE_COLOURS[select], markersize=4)
+    axes.set_xlabel("model time (ns)")
+    axes.set_ylabel("trial code")
+    axes.set_title(f"Phase calibration at {corner}, bench phases at E1: duty_i {figures['duty_i_code']:.0f}, "
+                   f"duty_q {figures['duty_q_code']:.0f}, skew_q {figures['skew_q_code']:.0f} "
+                   "(down: decision 1, code too high)", fontsize=8)
+    axes.legend(fontsize=7, loc="center right")
+    axes.grid(True, linewidth=0.3)
+    figure.text(0.99, 0.01, f"real-number model, generated by {GENERATOR}", ha="right", fontsize=6,
+                color="gray")
+    figure.tight_layout()
+    save(figure, path)
+
+
 def plot_scan(scans, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -204,6 +281,7 @@ def main(argv=None):
     parser.add_argument("spec", help="spec folder of a whole run, e.g. build/signoff/tura/spec")
     parser.add_argument("--corners", default="tt,ss,ff")
     parser.add_argument("--trace-corner", default="tt")
+    parser.add_argument("--phase-corner", default="ss")
     parser.add_argument("--model", default=str(MODEL))
     parser.add_argument("--images", required=True, help="folder for training.png and margin_scan.png")
     parser.add_argument("--output", required=True, help="summary JSON")
@@ -214,13 +292,19 @@ def main(argv=None):
         for corner in args.corners.split(","):
             text, seconds = run_model(args.model, Path(args.spec) / "model" / corner / "params")
             figures, trace, scan, presets = parse(text)
-            results.append(summary(corner, figures, trace, scan, presets, seconds))
+            phase_rows = parse_phase(text)
+            results.append(summary(corner, figures, trace, scan, presets, seconds, phase_rows))
             scans[corner] = scan
             if corner == args.trace_corner:
                 Path(args.images).mkdir(parents=True, exist_ok=True)
                 plot_training(corner, figures, trace, presets, Path(args.images) / "training.png")
+            if corner == args.phase_corner:
+                Path(args.images).mkdir(parents=True, exist_ok=True)
+                plot_phase_searches(corner, figures, phase_rows, Path(args.images) / "phase_searches.png")
         if args.trace_corner not in scans:
             raise TrainingError(f"no run at {args.trace_corner} to trace")
+        if args.phase_corner not in scans:
+            raise TrainingError(f"no run at {args.phase_corner} for the phase searches")
     except TrainingError as error:
         print(f"tura.plot_training: {error}", file=sys.stderr)
         return 1

@@ -231,11 +231,11 @@ These rows were not rerun, because no wire load bears on them:
 
 The logic calibrates and trains on the real-number model with the parameters that the run characterised at each corner. The margin scan folds 1016 PRBS7 bits on the trained preset and gives the inner eye height at each sampling phase. It assumes no noise and no jitter, so every figure here is an estimate.
 
-| Corner | Trim, zpd, zpu | Preset | Bring-up (ns) | Eye height (mV) | Eye width (UI) | Width above 50 mV (UI) | Noise, jitter (rms) |
-|---|---|---|---|---|---|---|---|
-| tt | 63, 54, 48 | 0 pre, 4 post | 160.6 | 235.4 | 0.9026 | 0.7789 | 0 mV, 0 ps |
-| ss | 64, 95, 103 | 0 pre, 4 post | 160.6 | 221.8 | 0.8978 | 0.7616 | 0 mV, 0 ps |
-| ff | 63, 33, 25 | 0 pre, 4 post | 160.6 | 247.4 | 0.9053 | 0.789 | 0 mV, 0 ps |
+| Corner | Trim, zpd, zpu | Preset | Bring-up (ns) | Eye height (mV) | Eye width (UI) | Width above 50 mV (UI) | Noise, jitter (rms) | Phase codes on E1 (duty_i, duty_q, skew_q; detector trim) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 63, 54, 48 | 0 pre, 4 post | 160.6 | 235.4 | 0.9026 | 0.7789 | 0 mV, 0 ps | not in this record |
+| ss | 64, 95, 103 | 0 pre, 4 post | 160.6 | 221.8 | 0.8978 | 0.7616 | 0 mV, 0 ps | not in this record |
+| ff | 63, 33, 25 | 0 pre, 4 post | 160.6 | 247.4 | 0.9053 | 0.789 | 0 mV, 0 ps | not in this record |
 
 ## Area
 
@@ -272,6 +272,10 @@ The eyes are the lane bench's own plots of the run, copied by `make record`. The
 ![Margin scan from the model](img/signoff/margin_scan.png)
 
 ![Calibration and preset search on the model at tt](img/signoff/training.png)
+
+Phase calibration searches on the model at ss, bench phases at E1: not run.
+
+Eye width against phase error at ss, model and transistor lane runs: not run.
 
 ![Channel loss](img/channel_loss.png)
 
