@@ -43,7 +43,9 @@ def test_leg_open_pad_gives_no_code():
 
 def cell_deck(**options):
     """The cell bench drives the cells from three muxes on four phase buffers."""
-    return (s.clock_buffer(20) + s.phase_buffer(40) + s.mux_4to1_analog()
+    # The phase buffers are plain copies here. With the bridge stand-in, ngspice 45 stops with a heap
+    # error ("malloc(): invalid next size") in the run after the deck's alterparam and reset.
+    return (s.clock_buffer(20) + s.phase_buffer(0) + s.mux_4to1_analog()
             + s.driver_cell(r_pu="800", r_pd="800", **options))
 
 
