@@ -190,12 +190,55 @@ def figures(output):
 def test_crashed_seed_fails_the_bench(bench, capsys):
     def run_deck(corner, name, text, mark):
         if name == "seed2":
-            raise zcal.charz.BenchError("ngspice failed on seed2: Timestep too small")
+            raise zcal.charz.BenchError("ngspice failed on seed2: exit 139")
         return None, {}, codes_log() if name.startswith("seed") else zout_log(3.5e-3, 3.5e-3)
     bench.setattr(zcal.charz, "run_deck", run_deck)
     assert zcal.main() == 1
     assert figures(capsys.readouterr().out) == ["zout_ohm = 50.000", "zout_ohm = 50.000", "zout_ohm = 0",
                                                 "seeds = 1"]
+
+
+def collapsing_runs(fine_collapses):
+    """run_deck whose seed 2 collapses under the coarse step limit, and under the fine one too when
+    fine_collapses; the deck writer records the step limit of each seed run."""
+    steps, names = [], []
+
+    def seed_deck(corner, seed, text, sigma, max_step, word):
+        steps.append((seed, max_step))
+        return "deck", zcal.STOP
+
+    def run_deck(corner, name, text, mark):
+        names.append(name)
+        if name == "seed2" or (name == "seed2_fine" and fine_collapses):
+            raise zcal.charz.BenchError(f"ngspice failed on {name}: doAnalyses: TRAN:  Timestep too small")
+        return None, {}, codes_log() if name.startswith("seed") else zout_log(3.5e-3, 3.5e-3)
+
+    return seed_deck, run_deck, steps, names
+
+
+def test_collapsed_seed_runs_again_at_the_fine_step(bench, capsys):
+    bench.setenv("TURA_WORKERS", "1")
+    seed_deck, run_deck, steps, names = collapsing_runs(False)
+    bench.setattr(zcal, "seed_deck", seed_deck)
+    bench.setattr(zcal.charz, "run_deck", run_deck)
+    assert zcal.main() == 0
+    assert steps == [(1, zcal.MAX_STEP), (2, zcal.MAX_STEP), (2, zcal.FINE_STEP)]
+    assert zcal.FINE_STEP < zcal.MAX_STEP
+    assert "seed2_fine" in names
+    output = capsys.readouterr().out
+    assert figures(output) == ["zout_ohm = 50.000"] * 4 + ["seeds = 2"]
+    rows = [line.split() for line in output.splitlines() if re.match(r"\s+[12]\s", line)]
+    assert [row[-1] for row in rows] == ["5", "2"]
+
+
+def test_seed_that_collapses_at_the_fine_step_fails_the_bench(bench, capsys):
+    bench.setenv("TURA_WORKERS", "1")
+    seed_deck, run_deck, steps, names = collapsing_runs(True)
+    bench.setattr(zcal, "seed_deck", seed_deck)
+    bench.setattr(zcal.charz, "run_deck", run_deck)
+    assert zcal.main() == 1
+    assert names.count("seed2_fine") == 1
+    assert figures(capsys.readouterr().out)[-1] == "seeds = 1"
 
 
 def test_failed_calibration_fails_the_figures(bench, capsys):

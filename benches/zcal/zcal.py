@@ -46,6 +46,11 @@ STOP = RESET_RELEASE + WORDS * WORD
 # A 1 ps step limit gave the same codes on seed 1 at tt.
 MAX_STEP = 5e-12
 
+# A seed whose time step collapses under MAX_STEP is run again from the start at this limit. Seed 5
+# at ff with the replica's code bits crossed stopped at 11.06 ns under 5 ps and finished at 2 ps.
+FINE_STEP = 2e-12
+COLLAPSED = "Timestep too small"
+
 # Driver run: the pad currents must have moved less than SETTLED_FRACTION over the last SETTLE_CHECK
 ZOUT_OPERATING_POINT = "optran 0 0 0 5p 1n 0"
 ZOUT_STOP = 2e-9
@@ -80,6 +85,7 @@ class SeedResult:
     zpu: int
     zout_pu: float
     zout_pd: float
+    step: float = MAX_STEP
 
 
 def devices(netlist_text, subckt, pullup=None):
@@ -255,10 +261,10 @@ def farthest(values, target=ZOUT_TARGET):
 def summary(results, failures):
     """Figure lines over the seeds. Both legs of every seed are printed under zout_ohm, and a seed
     whose calibration failed prints a zout_ohm of 0, so that the row fails."""
-    lines = ["seed  trim  zpd  zpu  zout_pu_ohm  zout_pd_ohm"]
+    lines = ["seed  trim  zpd  zpu  zout_pu_ohm  zout_pd_ohm  step_limit_ps"]
     for result in results:
         lines.append(f"{result.seed:4d}  {result.trim:4d}  {result.zpd:3d}  {result.zpu:3d}  "
-                     f"{result.zout_pu:11.3f}  {result.zout_pd:11.3f}")
+                     f"{result.zout_pu:11.3f}  {result.zout_pd:11.3f}  {result.step * 1e12:13g}")
     for seed, reason in failures:
         lines.append(f"{seed:4d}  failed: {reason}")
     for result in results:
@@ -296,15 +302,27 @@ class ZoutRuns:
 
 def run_seed(corner, seed, text, sigma, max_step, word, zout_runs):
     """Calibrate one seed in its own folder, then read Zout on the codes it found."""
+    name = f"seed{seed}"
+    try:
+        log_text, stop = calibrate(corner, name, seed, text, sigma, max_step, word)
+    except charz.BenchError as error:
+        if COLLAPSED not in str(error) or max_step <= FINE_STEP:
+            raise
+        name, max_step = f"seed{seed}_fine", FINE_STEP
+        log_text, stop = calibrate(corner, name, seed, text, sigma, max_step, word)
+    trim, zpd, zpu = read_codes(log_text, stop)
+    return SeedResult(seed, trim, zpd, zpu, *zout_runs.get(zpu, zpd), max_step)
+
+
+def calibrate(corner, name, seed, text, sigma, max_step, word):
     deck, stop = seed_deck(corner, seed, text, sigma, max_step, word)
-    run = corner.folder / f"seed{seed}"
+    run = corner.folder / name
     run.mkdir(parents=True, exist_ok=True)
     link = run / LIBRARY.name
     link.unlink(missing_ok=True)
     link.symlink_to(LIBRARY)
-    _, _, log_text = charz.run_deck(corner, f"seed{seed}", deck, DONE_MARK)
-    trim, zpd, zpu = read_codes(log_text, stop)
-    return SeedResult(seed, trim, zpd, zpu, *zout_runs.get(zpu, zpd))
+    _, _, log_text = charz.run_deck(corner, name, deck, DONE_MARK)
+    return log_text, stop
 
 
 def main():
