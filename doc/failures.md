@@ -871,6 +871,15 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   value and the fault was not caught there (497 CPU-s). Fix: the fault is
   aimed at row `zout` on the zcal bench, where the same patch gives 41.98 to
   42.40 ohm at tt on every seed (279 CPU-s).
+- **A seed's time step collapsed under the replica fault.** In a whole
+  run at 87f6c55 the replica fault's zcal run at ff stopped on seed 5
+  ("Timestep too small" at 11.06 ns of 59.3 ns, under the 5 ps step limit),
+  so the bench exited 1 and `zout` got no value, although the other seven
+  seeds read 38.56 ohm on the pull-down. The fault was counted as not
+  caught. The same deck with a 2 ps limit finished (63 CPU-s against 29 for
+  a seed at 5 ps). Fix: a seed whose step collapses runs again from the
+  start at a 2 ps limit in its own folder, and the bench prints each seed's
+  limit. A seed that collapses at 2 ps too still fails the bench.
 
 
 ## Start-up bench
@@ -1274,3 +1283,17 @@ the detector gains' stand-ins where the logic's phase codes enter.
   816 CPU-s of each lane run, most of it the phase trim table's deck, and the
   transient 640 to 870 CPU-s. The runs before the trims shared deck results
   with other benches, so their cpu_s leaves the model step out.
+- **A model change on main before the lane had its phase trims.** The model
+  bench's characterisation was made to call the trim table (which reads
+  `phase_trim`) while the lane, model and driver benches did not yet list
+  `phase_trim` among their cells. A whole run at 87f6c55 then stopped those
+  benches at once ("phase_trim is not among this bench's cells"), every row
+  they feed had no value, and the post-cell fault could catch nothing. Fix:
+  the benches list `phase_trim` with the lane on phase buffers, and the
+  driver bench at tt gives its rows again (run below).
+- **The bridge stand-in of the phase buffer crashed ngspice.** The driver
+  cell's unit tests drive the cell bench through the phase buffer stand-in.
+  With the stand-in's XSPICE bridges, ngspice 45 stopped with a heap error
+  ("malloc(): invalid next size") in the run after the bench's `alterparam`
+  and `reset`, in three tests. Fix: those tests drive the phase nets through
+  plain copies, which the stand-in gives at a trim delay of 0.
