@@ -1289,8 +1289,10 @@ the detector gains' stand-ins where the logic's phase codes enter.
   `phase_trim` among their cells. A whole run at 87f6c55 then stopped those
   benches at once ("phase_trim is not among this bench's cells"), every row
   they feed had no value, and the post-cell fault could catch nothing. Fix:
-  the benches list `phase_trim` with the lane on phase buffers, and the
-  driver bench at tt gives its rows again (run below).
+  the benches list `phase_trim` with the lane on phase buffers. The driver
+  bench at tt on 6d7c60d gives its rows again (deemphasis_max 5.881 dB,
+  swing 0.699 Vppd, return loss 11.60 dB), at 1076 CPU-s, of which the trim
+  table's deck is about half.
 - **The bridge stand-in of the phase buffer crashed ngspice.** The driver
   cell's unit tests drive the cell bench through the phase buffer stand-in.
   With the stand-in's XSPICE bridges, ngspice 45 stopped with a heap error
