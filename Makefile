@@ -16,7 +16,7 @@ RTL := rtl/tura_pkg.sv rtl/tura_prbs_gen.sv rtl/tura_prbs_check.sv rtl/tura_ser3
 export TMPDIR := /tmp
 
 .PHONY: all lane params test unit rtl-test reset-test logic cosim venv channel signoff blocks \
-        model bist wake zcal wires2x record datasheet crossed flow constraints driver presets clean
+        model bist wake zcal wires2x record datasheet crossed flow constraints driver presets phase-eye clean
 
 all: test
 
@@ -114,10 +114,13 @@ check-corner-%:
 	  *) echo "make $*: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
 # The lane on transistors at one corner, with the bench phases at E1 (PHASES=ideal for ideal phases)
+# on the phase codes that the logic found (PHASE_CODES=mid for mid code, the fallback of a failed
+# phase calibration)
 PHASES ?= e1
+PHASE_CODES ?= found
 
 lane: check-corner-lane venv cosim $(MODEL_BIN)
-	TURA_LANE_PHASES=$(PHASES) signoff sim $(CONFIG) lane --corner $(CORNER) > build/lane-$(CORNER).out
+	TURA_LANE_PHASES=$(PHASES) TURA_LANE_PHASE_CODES=$(PHASE_CODES) signoff sim $(CONFIG) lane --corner $(CORNER) > build/lane-$(CORNER).out
 	@echo "Lane at $(CORNER), transistors (log: build/signoff/tura.sim.lane/spec/lane/$(CORNER)/command.log)"
 	@grep -E '^(phase_d_i_ps|phase_d_q_ps|phase_q_ps|duty_i_code|duty_q_code|skew_q_code|bits_simulated|bits|errors|eye_height_mv|eye_width_ui|energy_pj|cpu_s) =' \
 	  build/signoff/tura.sim.lane/spec/lane/$(CORNER)/command.log
@@ -209,6 +212,17 @@ record: venv $(MODEL_BIN)
 	PYTHONPATH=tools $(PYTHON) -m tura.plot_training $(RECORD_RUN)/spec --images doc/img/signoff \
 	  --output doc/runs/training.json
 	$(MAKE) datasheet
+
+# Eye width against bench phase error at ss: the model on mid and calibrated phase codes, from the
+# parameters of a whole run, with transistor lane runs as points (PHASE_LANES="LABEL=LOG ...", an
+# underscore in a label shows as a space)
+PHASE_EYE_CORNER ?= ss
+PHASE_LANES ?= E1_calibrated=$(RECORD_RUN)/spec/lane/$(PHASE_EYE_CORNER)/command.log
+
+phase-eye: venv $(MODEL_BIN)
+	PYTHONPATH=tools $(PYTHON) -m tura.phase_eye $(RECORD_RUN)/spec/model/$(PHASE_EYE_CORNER)/params \
+	  --corner $(PHASE_EYE_CORNER) $(addprefix --lane ,$(PHASE_LANES)) \
+	  --image doc/img/phase_eye_$(PHASE_EYE_CORNER).png --output doc/runs/phase_eye.json
 
 # doc/datasheet.md from committed files only
 datasheet: venv
