@@ -93,3 +93,21 @@ def test_netlist_without_the_trim_fails(tmp_path):
     corner = charz.Corner("tt", 0.7, 1.0, 1.0, tmp_path / "header.sp", netlist, tmp_path)
     with pytest.raises(charz.BenchError, match="phase_trim"):
         trim_table.characterise(corner)
+
+
+def test_model_table_runs_the_block_deck_at_its_own_step():
+    text = trim_table.DECK.read_text()
+    deck = trim_table.coarser(text)
+    assert ".tran 1p 22380p 0 1p uic" in text and ".tran 1p 22380p 0 1p uic" not in deck
+    assert ".tran 1p 22380p 0 2p uic" in deck
+    assert deck.replace(".tran 1p 22380p 0 2p uic", "") == text.replace(".tran 1p 22380p 0 1p uic", "")
+    assert trim_table.MODEL_STEP > trim_sweep.STEP
+
+
+@pytest.mark.parametrize("edit", ["none", "two"])
+def test_deck_without_one_transient_fails(edit):
+    text = trim_table.DECK.read_text()
+    line = ".tran 1p 22380p 0 1p uic"
+    text = text.replace(line, "") if edit == "none" else text.replace(line, line + "\n" + line)
+    with pytest.raises(charz.BenchError, match="transient"):
+        trim_table.coarser(text)

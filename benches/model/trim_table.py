@@ -1,6 +1,7 @@
 """Edge shifts of the phase buffer at every trim code, characterised on transistors for the model."""
 
 import math
+import re
 from pathlib import Path
 
 import charz
@@ -12,6 +13,12 @@ COLUMNS = ("rise_r", "rise_f", "fall_r", "fall_f", "skew_r", "skew_f")
 # a shift beyond a period means the deck matched the wrong edge
 LARGEST_SHIFT = trim_sweep.PERIOD
 
+# The model's table takes a 2 ps step limit, against 1 ps in blk_phase_trim, whose rows judge the step.
+# On the same deck at ss the table moved by at most 0.076 ps (0.034 ps rms) in every column and the
+# run took 312 instead of 583 CPU-s.
+MODEL_STEP = 2e-12
+TRAN = re.compile(r"(?m)^\.tran (\S+) (\S+) 0 (\S+) uic$")
+
 
 def characterise(corner):
     """Rows `(code, rise_r, rise_f, fall_r, fall_f, skew_r, skew_f)` in s at one corner.
@@ -21,13 +28,21 @@ def characterise(corner):
     """
     if not corner.has_cell("phase_trim"):
         raise charz.BenchError("phase_trim is not among this bench's cells")
-    folder, _, _ = charz.run_deck(corner, "phase_trim", charz.prepare(DECK, corner))
+    folder, _, _ = charz.run_deck(corner, "phase_trim", coarser(charz.prepare(DECK, corner)))
     try:
         time, sources, phases, _ = trim_sweep.read_waves(folder / trim_sweep.WAVES)
         shifts = trim_sweep.trim_shifts(time, sources, phases, corner.vdd)
     except MeasurementError as error:
         raise charz.BenchError(f"phase_trim: {error}") from None
     return trim_sweep.trim_table(shifts)
+
+
+def coarser(text, step=MODEL_STEP):
+    """The deck with its one transient at the given step limit; a deck without exactly one fails."""
+    found = TRAN.findall(text)
+    if len(found) != 1:
+        raise charz.BenchError(f"the phase trim deck holds {len(found)} transient lines, not one")
+    return TRAN.sub(lambda match: f".tran {match[1]} {match[2]} 0 {step * 1e12:g}p uic", text)
 
 
 def check(table):
