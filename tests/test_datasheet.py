@@ -211,3 +211,33 @@ def test_scan_mode_of_the_model(model_binary):
     assert centre == pytest.approx(figures["eye_height_mv"], abs=0.001)
     assert plot_training.opening(scan, 0.0) == pytest.approx(figures["eye_width_ui"], abs=2 / 64)
     assert figures["noise_mv_rms"] == 0 and figures["jitter_ps_rms"] == 0
+
+
+# Lane on real clock phases
+
+PHASE = {"corner": "ss", "eye_bits": 1016,
+         "model": {"q alone": [
+             {"slot_error_ps": 0.0, "width_mid_ui": 0.90, "width_found_ui": 0.90, "phase_cal_failed": 0},
+             {"slot_error_ps": 6.0, "width_mid_ui": 0.72, "width_found_ui": 0.89, "phase_cal_failed": 0},
+             {"slot_error_ps": 9.0, "width_mid_ui": 0.61, "width_found_ui": 0.61, "phase_cal_failed": 1}]},
+         "lanes": [{"label": "E1 mid codes, run of abc", "d_i_ps": 4.0, "d_q_ps": -4.0, "q_ps": 4.0,
+                    "codes": [64, 64, 64], "bits": 327, "errors": 0, "eye_height_mv": 173.18,
+                    "eye_width_ui": 0.76}]}
+
+
+def test_phase_section_known_answer():
+    lines = datasheet.phase_section(PHASE)
+    assert "| E1 mid codes, run of abc | +4, -4, +4 | 64, 64, 64 | 327, 0 | 173.2 | 0.76 |" in lines
+    # the narrowest calibrated eye leaves out the failed calibration, which is listed on its own
+    assert "| q alone | 0 to 9 | 0.61 | 0.89 | 9 ps |" in lines
+
+
+def test_phase_section_without_a_record():
+    assert datasheet.NOT_RUN in datasheet.phase_section(None)[-1]
+
+
+def test_garbled_phase_record_fails(tmp_path):
+    path = tmp_path / "phase_eye.json"
+    path.write_text('{"corner": "ss"}')
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.load_json(path, ("corner", "eye_bits", "model", "lanes"))

@@ -596,11 +596,45 @@ def cpu_section(record, corners, training, commands=()):
     return lines
 
 
-def build(record_path, doc, wires_path=None, training_path=None, root=REPOSITORY):
+def phase_section(phase):
+    lines = ["## Lane on real clock phases", ""]
+    if phase is None:
+        return lines + [f"Eye width against bench phase error: {NOT_RUN}."]
+    corner = phase["corner"]
+    lines += [f"The lane and model benches run with the bench phases at E1 (d_I = +4 ps, d_Q = -4 ps, "
+              f"q = +4 ps), and the lane corrects them with the phase codes that the logic finds on the "
+              f"model. These transistor lane runs at {corner} (schematic) show the lane on E1 with and "
+              "without its phase codes beside ideal bench phases. Each names its run.", ""]
+    body = [(lane["label"], f"{lane['d_i_ps']:+g}, {lane['d_q_ps']:+g}, {lane['q_ps']:+g}",
+             ", ".join(str(code) for code in lane["codes"]), f"{lane['bits']}, {lane['errors']}",
+             number(lane["eye_height_mv"]), number(lane["eye_width_ui"]))
+            for lane in phase["lanes"]]
+    lines += table(("Run", "d_I, d_Q, q (ps)", "Phase codes", "Bits, errors", "Eye height (mV)",
+                    "Eye width (UI)"), body)
+    lines += ["", f"The model at {corner} ({phase['eye_bits']} PRBS7 bits, no noise or jitter, an estimate) "
+              "on each error family, with every phase code at mid code and with the codes that the logic "
+              "finds. A calibration that fails leaves the codes at mid code.", ""]
+    body = []
+    for family, points in phase["model"].items():
+        failed = [point for point in points if point["phase_cal_failed"]]
+        body.append((family, f"{min(point['slot_error_ps'] for point in points):g} to "
+                              f"{max(point['slot_error_ps'] for point in points):g}",
+                     number(min(point["width_mid_ui"] for point in points)),
+                     number(min(point["width_found_ui"] for point in points if not point["phase_cal_failed"])),
+                     ", ".join(f"{point['slot_error_ps']:g} ps" for point in failed) or "none"))
+    lines += table(("Errors", "Worst slot error (ps)", "Narrowest eye, mid codes (UI)",
+                    "Narrowest eye, calibrated (UI)", "Calibration failed at"), body)
+    return lines
+
+
+def build(record_path, doc, wires_path=None, training_path=None, root=REPOSITORY, phase_path=None):
     record = load_record(record_path)
     training = None
     if training_path and Path(training_path).is_file():
         training = load_json(training_path, ("scan_bits", "corners"))
+    phase = None
+    if phase_path and Path(phase_path).is_file():
+        phase = load_json(phase_path, ("corner", "eye_bits", "model", "lanes"))
     wires = load_wires2x(wires_path, {row["name"] for row in record["rows"]}) if wires_path else None
     config = tomllib.loads((root / "signoff" / "tura.toml").read_text())
     library = config["library"]["cells"]
@@ -650,6 +684,7 @@ def build(record_path, doc, wires_path=None, training_path=None, root=REPOSITORY
     lines += [""] + results_section(record) + [""]
     lines += wires_section(record, wires) + [""]
     lines += training_section(training) + [""]
+    lines += phase_section(phase) + [""]
     lines += area_section(record, root / "spice", library) + [""]
     lines += plots_section(Path(doc)) + [""]
     lines += cpu_section(record, record["corners"], training, commands)
@@ -661,11 +696,13 @@ def main(argv=None):
     parser.add_argument("--record", default=str(REPOSITORY / "doc" / "runs" / "signoff.json"))
     parser.add_argument("--training", default=str(REPOSITORY / "doc" / "runs" / "training.json"))
     parser.add_argument("--wires2x", default=str(REPOSITORY / "doc" / "wires2x.csv"))
+    parser.add_argument("--phase", default=str(REPOSITORY / "doc" / "runs" / "phase_eye.json"))
     parser.add_argument("--output", default=str(REPOSITORY / "doc" / "datasheet.md"))
     parser.add_argument("--check", action="store_true", help="fail if the output differs from a rebuild")
     args = parser.parse_args(argv)
     try:
-        text = build(args.record, Path(args.output).parent, args.wires2x, args.training)
+        text = build(args.record, Path(args.output).parent, args.wires2x, args.training,
+                     phase_path=args.phase)
     except (DatasheetError, OSError) as error:
         print(f"tura.datasheet: {error}", file=sys.stderr)
         return 1

@@ -237,6 +237,10 @@ The logic calibrates and trains on the real-number model with the parameters tha
 | ss | 64, 95, 103 | 0 pre, 4 post | 160.6 | 221.8 | 0.8978 | 0.7616 | 0 mV, 0 ps | not in this record |
 | ff | 63, 33, 25 | 0 pre, 4 post | 160.6 | 247.4 | 0.9053 | 0.789 | 0 mV, 0 ps | not in this record |
 
+## Lane on real clock phases
+
+Eye width against bench phase error: not run.
+
 ## Area
 
 The routed logic takes 1039 um2 of core area in the kit's stock OpenROAD flow.
