@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """phase_detector bench: fixed mismatch seeds, each with the comparator trimmed at select 3 and then
-decided at plus and minus one trim step on every select, and the extra phase-error cases."""
+decided at plus and minus one trim step about the phase nets' own error on every select."""
 
 import math
 import os
@@ -21,6 +21,7 @@ import charz  # noqa: E402
 from comparator_mismatch import threshold_shifts  # noqa: E402
 from tura import phase_detector as measure  # noqa: E402
 from tura.mux_timing import read_named  # noqa: E402
+from tura import workers  # noqa: E402
 from tura.wave import MeasurementError  # noqa: E402
 
 DECK = HERE / "phase_detector.sp"
@@ -30,9 +31,13 @@ DONE_MARK = "phase_detector_run_finished"
 WAVES = "waves.txt"
 SEEDS = (1, 2)
 
+# The phase-error cases after the steps are for a hand run: PD_EXTRA_CASES=1.
+EXTRA_VARIABLE = "PD_EXTRA_CASES"
+
 # The detector's draws use their own stream, so each seed's comparator offsets are those of the
 # comparator mismatch bench for the same seed.
 DETECTOR_SEED_OFFSET = 200
+INPUTS_INSTANCE = "xinputs"
 
 PERIOD = 160e-12
 WORD = 8 * PERIOD
@@ -83,12 +88,17 @@ class Slot:
 
 E1 = Errors(d_i=4e-12, d_q=-4e-12, q=4e-12)
 TRIM_SLOTS = [Slot(f"trim{bit}", 3, trim=True) for bit in range(len(TRIM_WEIGHTS))]
-STEP_SLOTS = [Slot("sel0_plus", 0, Errors(d_i=STEP)), Slot("sel0_minus", 0, Errors(d_i=-STEP)),
-              Slot("sel1_plus", 1, Errors(d_q=STEP)), Slot("sel1_minus", 1, Errors(d_q=-STEP)),
-              Slot("sel2_plus", 2, Errors(q=STEP)), Slot("sel2_minus", 2, Errors(q=-STEP))]
+STEP_LABELS = ("sel0_plus", "sel0_minus", "sel1_plus", "sel1_minus", "sel2_plus", "sel2_minus")
 # The first window leaves the initial conditions and is not read. The extra cases follow the step
 # cases, two on each seed. E1 reads zero on select 2 (w0 + w2 = w1 + w3), so it runs on select 0.
 WARM = Slot("warm", 3)
+
+# The nets' own error at mid code is read from a short run of the same deck and seed, over the k0
+# periods that start between OWN_FROM and OWN_TO. By then the phase buffers have left their initial
+# conditions.
+OWN_FROM = 3 * PERIOD
+OWN_TO = 9 * PERIOD
+OWN_STOP = OWN_TO + PERIOD
 EXTRA_SLOTS = {1: [Slot("e1_sel0", 0, E1), Slot("rise2_sel0", 0, Errors(rise=2e-12))],
                2: [Slot("range_sel1", 1, Errors(d_q=-RANGE)), Slot("k180_late3_sel2", 2, Errors(k180=3e-12))]}
 
@@ -141,6 +151,28 @@ def pulse_changes(vdd, old, new, at):
     return lines
 
 
+def step_slots(own):
+    """The plus and minus case of each select, about the nets' own error at mid code."""
+    steps = measure.centred_steps(own, STEP)
+    kinds = {0: "d_i", 1: "d_q", 2: "q"}
+    slots = []
+    for select in (0, 1, 2):
+        for label, error in zip(("plus", "minus"), steps[select]):
+            slots.append(Slot(f"sel{select}_{label}", select, Errors(**{kinds[select]: error})))
+    return slots
+
+
+# Fixed steps at the bench sources, for the model's characterisation deck
+STEP_SLOTS = step_slots({"i": 0.0, "q": 0.0, "s": 0.0})
+
+
+def extra_cases():
+    text = os.environ.get(EXTRA_VARIABLE, "").strip()
+    if text not in ("", "0", "1"):
+        raise BenchError(f"{EXTRA_VARIABLE}={text!r} is neither 0 nor 1")
+    return text == "1"
+
+
 # mismatch
 
 def devices(netlist_text, subckt):
@@ -170,7 +202,10 @@ def devices(netlist_text, subckt):
 def mismatch_lines(seed, text, sigma):
     """alter lines that set delvtrand on every device of the detector and of its comparator."""
     draw = random.Random(seed + DETECTOR_SEED_OFFSET)
-    detector = [(name, draw.gauss(0.0, sigma / math.sqrt(fins))) for name, fins in devices(text, "phase_detector")]
+    # The detector's own devices, then those of its input stages, as a flat walk of the netlist lists them
+    found = devices(text, "phase_detector") + [(f"{INPUTS_INSTANCE}.{name}", fins)
+                                               for name, fins in devices(text, "phase_detector_inputs")]
+    detector = [(name, draw.gauss(0.0, sigma / math.sqrt(fins))) for name, fins in found]
     comparator = threshold_shifts(seed, devices(text, "comparator_strongarm"), sigma)
     return ([f"alter @n.xdut.{name}[delvtrand] = {shift:.6e}" for name, shift in detector]
             + [f"alter @n.xcmp.{name}[delvtrand] = {shift:.6e}" for name, shift in comparator])
@@ -234,10 +269,23 @@ def analysis(slots, vdd):
     return lines
 
 
-def deck_text(corner, slots, mismatch=()):
+def own_analysis(vdd):
+    """A short run at mid code, select 3 and no bench error, for the nets' own error."""
+    return ["alter vcode dc = 64",
+            "alter vselect dc = 3",
+            f"tran 1p {OWN_STOP:.6e} 0 {MAX_STEP:.6e} uic",
+            "set wr_vecnames",
+            "set wr_singlescale",
+            f"wrdata {WAVES} {' '.join(f'v({name})' for name in measure.LINES)}",
+            f"echo {DONE_MARK}",
+            "quit"]
+
+
+def deck_text(corner, slots, mismatch=(), analysis_lines=None):
     deck = charz.prepare(DECK, corner)
     deck = charz.insert(deck, MISMATCH_MARK, "\n".join(mismatch) or "* no mismatch")
-    return charz.insert(deck, ANALYSIS_MARK, "\n".join(analysis(slots, corner.vdd)))
+    lines = analysis(slots, corner.vdd) if analysis_lines is None else analysis_lines
+    return charz.insert(deck, ANALYSIS_MARK, "\n".join(lines))
 
 
 # reading
@@ -272,7 +320,7 @@ def read_run(folder, slots, vdd):
 
 
 def probe_charges(time, waves, vdd, start, stop):
-    """Charge into each phase input during its high phase, averaged over [start, stop]."""
+    """Charge into each phase input on its rising edges in [start, stop], by line."""
     charges = {}
     for line, probe in PROBES.items():
         current = waves.get(f"{probe}#branch", waves.get(f"i({probe})"))
@@ -300,68 +348,117 @@ def select_figures(results, rest):
     return figures
 
 
-def run_seed(corner, seed, slots, text, sigma):
+def own_measures(corner, name, mismatch):
+    """Window measures at the phase nets at mid code with no bench error."""
+    deck = deck_text(corner, [], mismatch, own_analysis(corner.vdd))
+    folder, _, _ = charz.run_deck(corner, name, deck, DONE_MARK)
+    time, waves = read_named(folder / WAVES)
+    missing = [line for line in measure.LINES if line not in waves]
+    if missing:
+        raise BenchError(f"{folder / WAVES} lacks {', '.join(missing)}")
+    return measure.window_measures(time, waves, corner.vdd, OWN_FROM, OWN_TO)
+
+
+def run_seed(corner, seed, text, sigma, extra):
+    """The seed's own-error run, then its trim search and steps."""
+    mismatch = mismatch_lines(seed, text, sigma)
+    own = own_measures(corner, f"seed{seed}_own", mismatch)
+    steps = step_slots(own)
+    slots = [WARM] + TRIM_SLOTS + steps + (EXTRA_SLOTS[seed] if extra else [])
     name = f"seed{seed}"
-    deck = deck_text(corner, slots, mismatch_lines(seed, text, sigma))
-    folder, _, log_text = charz.run_deck(corner, name, deck, DONE_MARK)
+    folder, _, log_text = charz.run_deck(corner, name, deck_text(corner, slots, mismatch), DONE_MARK)
     match = re.search(r"^pd_trim_code = (\S+)\s*$", log_text, re.M)
     if not match:
         raise BenchError(f"{name}: no trim code in the log")
     time, waves, starts, results = read_run(folder, slots, corner.vdd)
-    return int(float(match[1])), time, waves, starts, results
+    return own, steps, int(float(match[1])), time, waves, starts, results
+
+
+def seed_lines(seed, own, steps, code, time, waves, starts, results, vdd):
+    """Figure lines of one seed, with its offsets, gains, wrong decisions and load spread."""
+    trims = [result for result in results if result.slot.trim]
+    rest = sum(result.port for result in trims) / len(trims)
+    fits = select_figures(results, rest)
+    first_trim = next(index for index, result in enumerate(results) if result.slot.trim)
+    first_step = next(index for index, result in enumerate(results) if result.slot.label == STEP_LABELS[0])
+    rest_charges = probe_charges(time, waves, vdd, starts[first_trim],
+                                 starts[first_trim] + len(TRIM_SLOTS) * SLOT)
+    step_charges = probe_charges(time, waves, vdd, starts[first_step],
+                                 starts[first_step] + len(STEP_LABELS) * SLOT)
+
+    lines = [f"pd_seed{seed}_own_m{name}_ps = {value * 1e12:.4f}" for name, value in own.items()]
+    for select, slot in zip((0, 0, 1, 1, 2, 2), steps):
+        error = {0: slot.errors.d_i, 1: slot.errors.d_q, 2: slot.errors.q}[select]
+        lines.append(f"pd_seed{seed}_{slot.label}_bench_error_ps = {error * 1e12:.4f}")
+    lines += [f"pd_seed{seed}_trim_code = {code}", f"pd_seed{seed}_rest_mv = {rest * 1e3:.4f}"]
+    wrong = extra_wrong = 0
+    for result in results:
+        if result.slot.trim or result.slot == WARM:
+            continue
+        label = f"pd_seed{seed}_{result.slot.label}"
+        lines.append(f"{label}_port_mv = {result.port * 1e3:.4f}")
+        for name in ("i", "q", "s"):
+            lines.append(f"{label}_m{name}_ps = {result.measures[name] * 1e12:.4f}")
+        lines.append(f"{label}_decision = {-1 if result.decision is None else result.decision}")
+        right = result.decision == expected(result)
+        if result.slot.label in STEP_LABELS:
+            wrong += not right
+        elif result.slot.label != "rise2_sel0":
+            extra_wrong += not right
+        if result.slot.label == "rise2_sel0":
+            lines.append(f"{label}_input_ps = {(result.port - rest) / fits[0][0] * 1e3:.4f}")
+    offsets, gains = [], {}
+    for select, (gain_mv, offset_ps, _) in fits.items():
+        lines.append(f"pd_seed{seed}_sel{select}_gain_mv_per_ps = {gain_mv:.4f}")
+        lines.append(f"pd_seed{seed}_sel{select}_offset_ps = {offset_ps:.4f}")
+        gains[select] = gain_mv
+        offsets.append((f"seed {seed} select {select}", offset_ps))
+    spreads = {}
+    for phase, charges in (("rest", rest_charges), ("integrating", step_charges)):
+        for line, charge in charges.items():
+            lines.append(f"pd_seed{seed}_load_{phase}_{line}_ff = {charge / vdd * 1e15:.4f}")
+        spreads[phase] = measure.spread_percent(charges.values())
+        lines.append(f"pd_seed{seed}_load_{phase}_spread_pct = {spreads[phase]:.4f}")
+    return lines, offsets, gains, max(spreads.values()), wrong, extra_wrong
 
 
 def main():
     try:
         corner = charz.Corner.from_environment()
         sigma = float(os.environ["SIGNOFF_VT_SIGMA"])
-    except (charz.BenchError, KeyError, ValueError) as error:
-        fail(f"corner setting missing or unreadable: {error}")
+        extra = extra_cases()
+        pool = workers.Pool(min(workers.count(), len(SEEDS)))
+    except (charz.BenchError, BenchError, KeyError, ValueError, workers.WorkerError) as error:
+        fail(f"setting missing or unreadable: {error}")
     text = "\n".join(path.read_text(errors="replace") for path in corner._netlist_files())
     vdd = corner.vdd
     print(f"phase detector at {corner.name}: vt_sigma {sigma * 1e3:.1f} mV per device as vt_sigma/sqrt(fins), "
           "phase buffers at mid code, lane loads (schematic)")
 
+    with pool:
+        futures = {seed: pool.submit(run_seed, corner, seed, text, sigma, extra) for seed in SEEDS}
+        runs = {}
+        for seed, future in futures.items():
+            try:
+                runs[seed] = future.result()
+            except (charz.BenchError, BenchError, MeasurementError) as error:
+                fail(f"seed {seed}: {error}")
+
     lines, offsets, spreads, wrong, extra_wrong = [], [], [], 0, 0
     gains = {select: [] for select in SELECT_MEASURE}
     for seed in SEEDS:
-        slots = [WARM] + TRIM_SLOTS + STEP_SLOTS + EXTRA_SLOTS[seed]
         try:
-            code, time, waves, starts, results = run_seed(corner, seed, slots, text, sigma)
-            trims = [result for result in results if result.slot.trim]
-            rest = sum(result.port for result in trims) / len(trims)
-            fits = select_figures(results, rest)
-            first = slots.index(STEP_SLOTS[0])
-            charges = probe_charges(time, waves, vdd, starts[first], starts[first] + len(STEP_SLOTS) * SLOT)
-        except (charz.BenchError, BenchError, MeasurementError) as error:
+            seed_figures = seed_lines(seed, *runs[seed], vdd)
+        except (BenchError, MeasurementError) as error:
             fail(f"seed {seed}: {error}")
-        lines.append(f"pd_seed{seed}_trim_code = {code}")
-        lines.append(f"pd_seed{seed}_rest_mv = {rest * 1e3:.4f}")
-        for result in results:
-            if result.slot.trim or result.slot == WARM:
-                continue
-            label = f"pd_seed{seed}_{result.slot.label}"
-            lines.append(f"{label}_port_mv = {result.port * 1e3:.4f}")
-            for name in ("i", "q", "s"):
-                lines.append(f"{label}_m{name}_ps = {result.measures[name] * 1e12:.4f}")
-            lines.append(f"{label}_decision = {-1 if result.decision is None else result.decision}")
-            right = result.decision == expected(result)
-            if result.slot in STEP_SLOTS:
-                wrong += not right
-            elif result.slot.label != "rise2_sel0":
-                extra_wrong += not right
-            if result.slot.label == "rise2_sel0":
-                lines.append(f"{label}_input_ps = {(result.port - rest) / fits[0][0] * 1e3:.4f}")
-        for select, (gain_mv, offset_ps, _) in fits.items():
-            lines.append(f"pd_seed{seed}_sel{select}_gain_mv_per_ps = {gain_mv:.4f}")
-            lines.append(f"pd_seed{seed}_sel{select}_offset_ps = {offset_ps:.4f}")
-            gains[select].append(gain_mv)
-            offsets.append((f"seed {seed} select {select}", offset_ps))
-        for line, charge in charges.items():
-            lines.append(f"pd_seed{seed}_load_{line}_ff = {charge / vdd * 1e15:.4f}")
-        loads = list(charges.values())
-        spreads.append((max(loads) - min(loads)) / (sum(loads) / 4) * 100)
-        lines.append(f"pd_seed{seed}_load_spread_pct = {spreads[-1]:.4f}")
+        more, seed_offsets, seed_gains, spread, seed_wrong, seed_extra = seed_figures
+        lines += more
+        offsets += seed_offsets
+        for select, value in seed_gains.items():
+            gains[select].append(value)
+        spreads.append(spread)
+        wrong += seed_wrong
+        extra_wrong += seed_extra
 
     worst_label, worst_offset = measure.worst(offsets)
     for select, values in gains.items():
@@ -369,7 +466,8 @@ def main():
     lines.append(f"pd_offset_max_ps = {abs(worst_offset):.4f}")
     lines.append(f"pd_load_spread_pct = {max(spreads):.4f}")
     lines.append(f"pd_wrong_decisions = {wrong}")
-    lines.append(f"pd_extra_wrong_decisions = {extra_wrong}")
+    if extra:
+        lines.append(f"pd_extra_wrong_decisions = {extra_wrong}")
     print(f"largest offset: {worst_label}")
     for line in lines:
         print(line)

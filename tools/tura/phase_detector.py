@@ -7,6 +7,7 @@ from tura.wave import MeasurementError
 
 LINES = ("k0", "k90", "k180", "k270")
 WINDOW_PERIODS = 8
+PERIOD = 160e-12
 # ps of window measure for each ps of the error that a select trims (d_I, d_Q and q)
 MEASURE_PER_ERROR = {0: 2.0 * WINDOW_PERIODS, 1: 2.0 * WINDOW_PERIODS, 2: 8.0 * WINDOW_PERIODS}
 SETTLE_BEFORE_CLOCK = 5e-12
@@ -100,10 +101,30 @@ def worst(offsets):
     return max(offsets, key=lambda item: abs(item[1]))
 
 
-def rising_charge(time, current, wave, vdd, start, stop, half_width=20e-12):
-    """Mean charge into a phase input within half_width of each of its rising crossings in [start, stop].
-    Every line rises as its complement falls, and no other line crosses within 40 ps, so the coupling
-    through the detector is the same on every line."""
+def centred_steps(own, step):
+    """Bench errors for the plus and minus case of each select, set about the nets' own error.
+
+    own holds the window measures at the phase nets with no bench error. The nets' own error in a
+    select's units is own / MEASURE_PER_ERROR, so the cases sit at minus that plus and minus step.
+    Returns {select: (plus, minus)} in seconds of d_I, d_Q and q.
+    """
+    steps = {}
+    for select, name in ((0, "i"), (1, "q"), (2, "s")):
+        value = own.get(name) if hasattr(own, "get") else None
+        if value is None or not np.isfinite(value):
+            raise MeasurementError(f"no own measure {name!r} of the phase nets")
+        centre = -float(value) / MEASURE_PER_ERROR[select]
+        steps[select] = (centre + step, centre - step)
+    return steps
+
+
+def rising_charge(time, current, wave, vdd, start, stop, half_width=PERIOD / 4):
+    """Median charge into a phase input within half_width of each of its rising crossings in [start, stop].
+
+    The span covers the whole edge, slow tail of the input stages included, and ends where the quadrature
+    lines cross, so every line sees the same coupling from the others. The median leaves out the few
+    edges where the chop moves a stage input from one line to another.
+    """
     at, rising = crossings(time, wave, vdd / 2)
     charges = []
     for edge in at[rising & (at >= start) & (at <= stop)]:
@@ -116,4 +137,15 @@ def rising_charge(time, current, wave, vdd, start, stop, half_width=20e-12):
         charges.append(float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points))))
     if not charges:
         raise MeasurementError(f"no rising edge between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
-    return float(np.mean(charges))
+    return float(np.median(charges))
+
+
+def spread_percent(loads):
+    """(largest - smallest) / mean of the loads, in percent."""
+    values = [float(value) for value in loads]
+    if len(values) < 2 or not all(np.isfinite(values)):
+        raise MeasurementError("a load spread needs two or more finite loads")
+    mean = sum(values) / len(values)
+    if not mean > 0:
+        raise MeasurementError(f"mean load {mean:.4g} is not positive")
+    return (max(values) - min(values)) / mean * 100
