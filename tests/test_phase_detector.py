@@ -139,3 +139,45 @@ def test_garbled_waveform_file_fails(tmp_path):
     path.write_text("time v(k0)\n0 0\n1e-12 zero\n")
     with pytest.raises(MeasurementError):
         read_named(path)
+
+
+def test_steps_centre_on_the_nets_own_error():
+    # 3.2 ps of m_I is 0.2 ps of d_I, 6.4 ps of m_S is 0.1 ps of q
+    steps = pd.centred_steps({"i": 3.2e-12, "q": -1.6e-12, "s": 6.4e-12}, 0.3e-12)
+    assert steps[0] == pytest.approx((0.1e-12, -0.5e-12), abs=1e-18)
+    assert steps[1] == pytest.approx((0.4e-12, -0.2e-12), abs=1e-18)
+    assert steps[2] == pytest.approx((0.2e-12, -0.4e-12), abs=1e-18)
+    plus, minus = pd.centred_steps({"i": 0.0, "q": 0.0, "s": 0.0}, 0.3e-12)[0]
+    assert plus == pytest.approx(0.3e-12) and minus == pytest.approx(-0.3e-12)
+
+
+def test_steps_fail_without_an_own_measure():
+    with pytest.raises(MeasurementError):
+        pd.centred_steps({"i": 0.0, "q": 0.0}, 0.3e-12)
+    with pytest.raises(MeasurementError):
+        pd.centred_steps({"i": 0.0, "q": float("nan"), "s": 0.0}, 0.3e-12)
+    with pytest.raises(MeasurementError):
+        pd.centred_steps(None, 0.3e-12)
+
+
+def test_rising_charge_takes_the_whole_edge_and_leaves_out_a_chop():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    wave = line(time, 100e-12, 80e-12)
+    phase = np.mod(time - 100e-12, PERIOD)
+    # 2 uA for 5 ps at the crossing and 1 uA for 5 ps in a tail 30 ps later: 15 aC an edge
+    current = np.where((phase < 2.5e-12) | (phase > PERIOD - 2.5e-12), 2e-6, 0.0)
+    current += np.where(np.abs(phase - 30e-12) < 2.5e-12, 1e-6, 0.0)
+    # one edge also takes a large chop charge
+    current += np.where(np.abs(time - (100e-12 + 5 * PERIOD + 10e-12)) < 5e-12, 20e-6, 0.0)
+    charge = pd.rising_charge(time, current, wave, VDD, 50e-12, 1.9e-9)
+    assert charge == pytest.approx(1.5e-17, rel=0.05)
+    assert pd.rising_charge(time, 2 * current, wave, VDD, 50e-12, 1.9e-9) == pytest.approx(3e-17, rel=0.05)
+
+
+def test_spread_in_either_order():
+    assert pd.spread_percent([3.0, 3.03, 3.0, 2.97]) == pytest.approx(2.0, rel=1e-9)
+    assert pd.spread_percent([2.97, 3.0, 3.03, 3.0]) == pytest.approx(2.0, rel=1e-9)
+    assert pd.spread_percent([3.0, 3.0, 3.0, 3.0]) == 0.0
+    for bad in ([3.0], [3.0, float("nan")], [0.0, 0.0]):
+        with pytest.raises(MeasurementError):
+            pd.spread_percent(bad)

@@ -105,8 +105,14 @@ cpreb preb 0 7f
 cpost post 0 7f
 cpostb postb 0 7f
 
+* The phase detector's input stages at rest (select 3 holds rotation 1), as tx_lane carries them on
+* the phase nets. The rest of the detector (365 of its 445 devices) sits behind these stages, so it is
+* left out to save CPU time.
+vpd vpd 0 {vdd}
+xpd_inputs ck0 ck90 ck180 ck270 0 vpd 0 0 vpd 0 vpd vpd pd_ck0 pd_ck90 pd_ck180 pd_ck270 pd_ckb0 pd_ckb90 pd_ckb180 pd_ckb270 pd_ct0 pd_ct90 pd_ct180 pd_ct270 pd_s0 pd_s1 pd_s2 pd_s3 pd_sb0 pd_sb1 pd_sb2 pd_sb3 vpd 0 phase_detector_inputs
+
 * supplies at their level from the start, so no rail step upsets the dividers' dynamic nodes
-.ic v(vclk)={vdd} v(vdiv)={vdd} v(vbench)={vdd} v(vtree)={vdd} v(vmux)={vdd}
+.ic v(vclk)={vdd} v(vdiv)={vdd} v(vbench)={vdd} v(vtree)={vdd} v(vmux)={vdd} v(vpd)={vdd}
 
 .else
 

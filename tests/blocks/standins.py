@@ -74,6 +74,21 @@ rterm out vss 50
 """
 
 
+def phase_detector_inputs(cap_ff=3.6):
+    """The detector's input stages as an equal capacitor on each phase net; every output held low."""
+    outputs = " ".join(f"{kind}{line}" for kind in ("ck", "ckb", "ct") for line in (0, 90, 180, 270))
+    outputs += " " + " ".join(f"{kind}{stage}" for kind in ("s", "sb") for stage in range(4))
+    held = "\n".join(f"r{name} {name} vss 1k" for name in outputs.split())
+    return f""".subckt phase_detector_inputs k0 k90 k180 k270 rot0 rot1 rot2 rot3 rotb0 rotb1 rotb2 rotb3 {outputs} vdd vss
+ck0 k0 vss {cap_ff}f
+ck90 k90 vss {cap_ff}f
+ck180 k180 vss {cap_ff}f
+ck270 k270 vss {cap_ff}f
+{held}
+.ends phase_detector_inputs
+"""
+
+
 def retime_latch(setup_rise_ps, setup_fall_ps, d_to_q_ps=15.0):
     """Latch open while clk is high, with the same input delays as the flop stand-in."""
     return f""".subckt retime_latch d clk q vdd vss

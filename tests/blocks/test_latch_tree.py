@@ -132,7 +132,7 @@ def clock_buffer():
 def run_tree(logic=None, tree=None, flop=FLOP, serializer=SERIALIZER, phases=None):
     standins = (clock_buffer() + s.phase_buffer(TRIM) + DIVIDER + s.mux_4to1() + s.retime_flop(*flop)
                 + s.retime_latch(*LATCH) + s.serializer_2to1_timed(*serializer) + (logic or logic_standin())
-                + (tree or tree_standin()))
+                + (tree or tree_standin()) + s.phase_detector_inputs())
 
     def edit(body):
         body = fixtures(body)

@@ -35,7 +35,7 @@ def run_bench(folder, mux=None, edit=None, buffer_ps=20, s0_clock_ps=S0_CLOCK_PS
     """The mux deck around stand-ins in folder, then its post script; returns figures and exit code."""
     standins = (s.clock_buffer(buffer_ps) + s.phase_buffer(trim_ps) + s.divider_tspc(20) + s.retime_flop(5, 5) +
                 s.retime_latch(5, 5) +
-                s.held_pass_gate(s0_clock_ps) + (mux or s.mux_4to1()) +
+                s.held_pass_gate(s0_clock_ps) + (mux or s.mux_4to1()) + s.phase_detector_inputs() +
                 s.driver_cell(r_pu="800", r_pd="800", pin_cap_ff=(0.4, 0.4), other_pin_cap_ff=0.4))
     body = fine_steps(bench_body("mux_4to1.sp"))
     if edit:

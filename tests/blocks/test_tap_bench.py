@@ -25,7 +25,7 @@ def taps_run(mux=None, buffer_ps=20, extra="", edit=None, trim_ps=40):
     standins = (s.clock_buffer(buffer_ps) + s.phase_buffer(trim_ps) + s.divider_tspc(20) + s.retime_flop(5, 5) +
                 s.retime_latch(5, 5) +
                 (mux or s.mux_4to1(data_delay_ps=12)) + s.driver_cell(r_pu="800", r_pd="800", pin_cap_ff=(0.4, 0.4),
-                                                      other_pin_cap_ff=0.4) + extra)
+                                                      other_pin_cap_ff=0.4) + s.phase_detector_inputs() + extra)
 
     def change(body):
         body = fine_steps(body)
