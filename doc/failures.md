@@ -1355,3 +1355,54 @@ outputs.
   - The bench took 2568 CPU-s at ss for two seeds of 16 windows each, against
     a budget of about 300 s. The phase buffers and the lane's loads run
     about 2 ns of transient a CPU-minute.
+- **Second pass at ss: the bench, the load figure and a first offset fix.**
+  blk_phase_detector at ss (schematic, commit 7c27ca4) read a worst residual
+  offset of 0.448 ps (seed 1, select 0), 3 wrong decisions and a load spread
+  of 0.33%, in 1704 CPU-s. At ff it read 0.210 ps (seed 1, select 0), one
+  wrong decision (select 0 plus, seed 1) and 0.72%, in 1639 CPU-s.
+  - The bench's CPU time came down from 2568 to 1704 CPU-s at ss. The two
+    seeds run side by side in the worker pool, and the extra phase-error
+    cases run only by hand (`PD_EXTRA_CASES=1`). That is still about twice
+    the 900 CPU-s we aim for. Each seed needs 14 windows of 2.56 ns (warm-up,
+    seven trim decisions as the logic makes them, six steps), and the phase
+    buffers with the lane's loads cost about 60 CPU-s a window. A 5 ps step
+    limit in place of 2 ps saved a third on a two-window scratch run at ss,
+    but it moved the select 0 window measure by 0.94 ps (0.06 ps of d_I) and
+    the port by 0.19 mV, which is too much against 0.15 ps. The limit stays at
+    2 ps.
+  - The steps are now set about the nets' own error. A 1.6 ns first run of the
+    same deck and seed reads the nets at mid code (m_I +0.72 and +0.67 ps,
+    m_S -21.1 and -22.3 ps of window measure for seeds 1 and 2), and each
+    case is placed at minus that error plus or minus 0.3 ps. During the
+    integrating windows the nets drift from that reading by up to -1.0 ps at
+    select 0 and +2.4 ps at select 2, so the cases reached the detector as
+    +4.4 and -6.4 ps (select 0), +4.1 and -5.8 ps (select 1) and +21.0 and
+    -16.2 ps (select 2). Every case is at least 4.08 ps of window measure
+    (0.26 ps of its error) from zero, so the three wrong decisions left
+    (select 0 plus on both seeds, select 1 plus on seed 2) are the
+    detector's own, and they follow from its offset.
+  - The load spread was a measurement error. The charge within 20 ps of each
+    rising edge cut off the tail of the edge (3.34 fF within 20 ps against
+    3.63 fF within 40 ps on k0, from the earlier run's waveforms at select 3),
+    so it read the differences in edge shape between the nets, which come
+    from tx_lane's other loads. In the integrating windows it also took in the
+    chop, which hands a stage input from one line to another twice a window
+    and puts that charge on whichever line is crossing at the time. The
+    detector alone at select 3, with four equal drives, drew within 0.13% on
+    all four lines (scratch, charge within 20 ps). The figure now takes the charge within 40 ps
+    of each rising edge, where the quadrature lines cross, and the median
+    over the edges of the select 3 windows and of the step windows. Read
+    that way, the earlier run's waveforms give 0.35%, and the new run 0.33%.
+  - Offset, attempt 2. Attempt 1 was the change to transmission-gate xors,
+    4-fin rotation gates and 4-fin stages described above, which left
+    0.396 ps at ss. The input stage had its threshold at 318 mV at ss, 15 mV
+    under mid-rail (a DC sweep of the 4-fin inverter), so unequal edges read
+    at that threshold could give a duty error. With 5 PMOS fins to 4 NMOS
+    fins the threshold sits at 332 mV (vdd/2 is 332.5 mV). The select 0
+    offsets then read +0.448 and +0.404 ps for seeds 1 and 2, against +0.396
+    and +0.318 ps before. The other selects read +0.018 and +0.241 ps
+    (seed 1, selects 1 and 2) and +0.325 and +0.092 ps (seed 2). The seeds' draws differ from the earlier run, because the
+    input stages now sit in their own subcircuit. The stage threshold is
+    therefore not the cause of the select 0 offset. The 5-fin PMOS is kept
+    because it puts the threshold closer to mid-rail at every corner. One
+    more attempt is needed before this miss can stand.

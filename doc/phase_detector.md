@@ -7,7 +7,10 @@ inside `tx_lane`, where the muxes take them, and measures each error as a
 difference between two lines through identical input stages. A charge bridge
 integrates that difference over exactly eight phase periods, and the result
 is held on `outp` and `outn` for a second `comparator_strongarm`, which has its
-own 7-bit offset trim. The block has 445 transistors.
+own 7-bit offset trim. The block has 445 transistors. The 80 of them that the
+phase nets see (taps, rotation and input stages) form their own subcircuit,
+`phase_detector_inputs`, which the detector instances and which the decks that
+copy the lane's phase nets use as the detector's load.
 
 ## Ports
 
@@ -44,7 +47,8 @@ is 8 x 2 x 0.3 = 4.8 ps.
 
 ## Principle
 
-Four input stages (two inverters each, 4 fins) take the four lines through a
+Four input stages (two inverters each, 4 fins, with 5 PMOS fins in the first
+so that its threshold sits at mid-rail at ss) take the four lines through a
 rotation of transmission gates, so stage j sees line j + r. At selects 0 and 1
 stages 0 and 2 drive the bridge directly. At select 2 four transmission-gate
 xors, each between neighbouring stages, drive it instead. Each bridge input
@@ -109,8 +113,13 @@ seed and select to that.
 Every line carries the same taps, used or not: a one-fin inverter that feeds
 the window flops and the routing flop's clock mux, and four 4-fin
 transmission gates of the rotation. The bench reads the charge that each phase
-net delivers into the detector within 20 ps of its rising edges, and the row
-`pd_load` holds the spread of the four to 1%.
+net delivers into the detector within 40 ps of each of its rising edges, which
+takes in the whole edge and stops where the quadrature lines cross. It takes
+the median over the edges of the select 3 windows and, separately, of the step
+windows, and the row `pd_load` holds the larger spread of the four to 1%. The
+median leaves out the few edges where the chop hands a stage input from one
+line to another. A window of 20 ps cut off the tail of each edge and read the
+differences in edge shape between the nets as load (see `doc/failures.md`).
 
 ## Bench
 
@@ -118,13 +127,20 @@ net delivers into the detector within 20 ps of its rising edges, and the row
 lines from the bench phases through the real `phase_buffer` at mid code, loads
 the phase nets with the lane's retiming clock pins and three muxes, takes c1
 and cw from the real `clock_divider`, and produces window and the comparator
-clock from cw with the logic's cycle A and cycle B timing through 1 kohm. Each
-of two fixed mismatch seeds (vt_sigma/sqrt(fins) on every device of the
-detector and of its comparator) runs one deck: a warm-up window, the 7-bit
-trim search at select 3 as the logic makes it, then each select at +0.3 ps and
--0.3 ps of its error, and two extra cases (E1 at select 0 and a 2 ps late
-rising edge on every line for seed 1, a -20 ps Q duty error and a 3 ps late
-k180 for seed 2).
+clock from cw with the logic's cycle A and cycle B timing through 1 kohm. It
+runs two fixed mismatch seeds (vt_sigma/sqrt(fins) on every device of the
+detector and of its comparator) side by side in the worker pool.
+
+Each seed first runs 1.6 ns of the same deck at select 3 with no bench error,
+and reads the nets' own window measures at mid code from k0 periods 3 to 9.
+Its main deck then runs a warm-up window, the 7-bit trim search at select 3 as
+the logic makes it, and each select at plus and minus 0.3 ps of its error,
+placed about the nets' own error. For example, nets that read m_I = +0.72 ps
+(0.045 ps of d_I) get d_I cases of +0.255 and -0.345 ps at the bench sources.
+A decision counts as right when it matches the sign of the select's measure at
+the phase nets in the same window. The extra cases (E1 at select 0 and a 2 ps
+late rising edge on every line for seed 1, a -20 ps Q duty error and a 3 ps
+late k180 for seed 2) run only when `PD_EXTRA_CASES=1` is set.
 
 | Figure | Row | Limit |
 |---|---|---|
@@ -132,34 +148,39 @@ k180 for seed 2).
 | `pd_wrong_decisions`, wrong decisions at +-0.3 ps | `pd_wrong_decisions` | 0 |
 | `pd_load_spread_pct`, spread of the charge drawn from the four nets | `pd_load` | at most 1% |
 
-### Results at ss
+### Results
 
-One run at ss (schematic, commit e6228db, 2568 CPU-s for both seeds). tt and
-ff have not been run on this bench. The detector misses all three of its own
-rows at ss, and `doc/failures.md` gives the causes.
+Schematic runs at commit 7c27ca4. tt has not been run on this bench.
 
-| Seed | Trim code | Rest level | Gain, selects 0, 1, 2 | Residual offset, selects 0, 1, 2 | Wrong decisions |
-|---|---|---|---|---|---|
-| 1 | 86 | -0.68 mV | 8.61, 8.85, 34.4 mV/ps | +0.396, -0.126, +0.237 ps | select 0 plus, select 2 plus |
-| 2 | 79 | +3.51 mV | 11.95, 12.53, 47.1 mV/ps | +0.318, +0.093, +0.106 ps | select 0 plus, select 2 plus |
+| Figure | ss | ff | Limit |
+|---|---|---|---|
+| `pd_offset_max_ps` | 0.448 (seed 1, select 0) | 0.210 (seed 1, select 0) | 0.15 |
+| `pd_wrong_decisions` | 3 | 1 | 0 |
+| `pd_load_spread_pct` | 0.33 (seed 2, step windows) | 0.72 (seed 2, select 3 windows) | 1 |
+| `cpu_s` | 1704 | 1639 | |
 
-The gains are per ps of the select's own error, so 8.6 mV/ps at select 0 is
-0.54 mV per ps of window measure. The extra cases all decided right: E1 at
-select 0 read +31.8 mV (seed 1), a -20 ps Q duty error read -271 mV and a
-3 ps late k180 read -86.8 mV at select 2 (seed 2). A 2 ps late rising edge on
-every line read as -0.32 ps of d_I (seed 1).
+| Corner | Seed | Trim code | Rest level | Gain, selects 0, 1, 2 | Residual offset, selects 0, 1, 2 | Wrong decisions |
+|---|---|---|---|---|---|---|
+| ss | 1 | 84 | +1.39 mV | 9.12, 9.36, 37.2 mV/ps | +0.448, +0.018, +0.241 ps | select 0 plus |
+| ss | 2 | 84 | +1.41 mV | 7.10, 7.34, 23.6 mV/ps | +0.404, +0.325, +0.092 ps | select 0 plus, select 1 plus |
+| ff | 1 | 81 | +1.64 mV | 11.5, 11.1, 29.8 mV/ps | +0.210, +0.027, +0.132 ps | select 0 plus |
+| ff | 2 | 85 | +0.21 mV | 6.61, 6.57, 18.0 mV/ps | +0.027, +0.108, +0.013 ps | none |
 
-| Figure | ss | Limit |
-|---|---|---|
-| `pd_offset_max_ps` | 0.396 (seed 1, select 0) | 0.15 |
-| `pd_wrong_decisions` | 4 | 0 |
-| `pd_load_spread_pct` | 4.29 (k0 3.27, k90 3.36, k180 3.23, k270 3.37 fF, seed 2) | 1 |
+The gains are per ps of the select's own error, so 9.1 mV/ps at select 0 is
+0.57 mV per ps of window measure. The detector misses `pd_offset` and
+`pd_wrong_decisions`, and every wrong decision is a plus case at a select
+whose offset is larger than the case. `doc/failures.md` has the analysis so
+far and the two attempts made.
 
-The phase nets carry errors of their own at mid code, from the unequal lane
-loads. At ss the nets read m_S = -19 ps of window measure (q = -0.30 ps)
-with no bench error, so the select 2 plus case (+0.3 ps at the bench sources)
-reached the detector as +0.06 and +0.26 ps of window measure only, and its
-decision is counted wrong on a measure that small.
+At ss the nets read m_I = +0.72 and +0.67 ps and m_S = -21.1 and -22.3 ps of
+window measure at mid code (+0.37, +0.34 and -12.9, -13.5 ps at ff). While the
+detector integrates they drift by up to -1.0 ps (select 0) and +2.4 ps
+(select 2) from that, so the cases reached the detector at least 4.08 ps of
+window measure from zero at ss and 3.63 ps at ff, which is 0.26 and 0.23 ps of
+d_I.
+
+The bench takes 1704 CPU-s at ss and 1639 CPU-s at ff. Most of it is the
+14 windows a seed that the logic's protocol fixes at 2.56 ns each.
 
 ## Model parameters
 
@@ -195,4 +216,7 @@ compared 327 PRBS7 bits with no error. The far-end eye was 221.33 mV and
 0.2865 pJ/bit before the detector was added. The run took 2373 CPU-s (model
 step 1387 s, transient 984 s). The model bench at the same commit kept
 timing_margin at 23.33 ps on mid codes and 19.99 ps on the codes found, and
-closed all 10 phase cases with a worst slot residual of 0.379 ps.
+closed all 10 phase cases with a worst slot residual of 0.379 ps. The latch
+tree, taps, mux and driver decks, which copy the lane's phase nets, now carry
+`phase_detector_inputs` at rest (select 3 holds rotation 1) as the detector's
+load. MODEL_AFTER
