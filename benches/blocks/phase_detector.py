@@ -31,7 +31,7 @@ DONE_MARK = "phase_detector_run_finished"
 WAVES = "waves.txt"
 SEEDS = (1, 2)
 
-# The phase-error cases after the steps are for a hand run: PD_EXTRA_CASES=1.
+# The phase-error cases after the steps run only by hand, with PD_EXTRA_CASES=1.
 EXTRA_VARIABLE = "PD_EXTRA_CASES"
 
 # The detector's draws use their own stream, so each seed's comparator offsets are those of the
@@ -92,6 +92,8 @@ STEP_LABELS = ("sel0_plus", "sel0_minus", "sel1_plus", "sel1_minus", "sel2_plus"
 # The first window leaves the initial conditions and is not read. The extra cases follow the step
 # cases, two on each seed. E1 reads zero on select 2 (w0 + w2 = w1 + w3), so it runs on select 0.
 WARM = Slot("warm", 3)
+EXTRA_SLOTS = {1: [Slot("e1_sel0", 0, E1), Slot("rise2_sel0", 0, Errors(rise=2e-12))],
+               2: [Slot("range_sel1", 1, Errors(d_q=-RANGE)), Slot("k180_late3_sel2", 2, Errors(k180=3e-12))]}
 
 # The nets' own error at mid code is read from a short run of the same deck and seed, over the k0
 # periods that start between OWN_FROM and OWN_TO. By then the phase buffers have left their initial
@@ -99,8 +101,6 @@ WARM = Slot("warm", 3)
 OWN_FROM = 3 * PERIOD
 OWN_TO = 9 * PERIOD
 OWN_STOP = OWN_TO + PERIOD
-EXTRA_SLOTS = {1: [Slot("e1_sel0", 0, E1), Slot("rise2_sel0", 0, Errors(rise=2e-12))],
-               2: [Slot("range_sel1", 1, Errors(d_q=-RANGE)), Slot("k180_late3_sel2", 2, Errors(k180=3e-12))]}
 
 
 def fail(message):

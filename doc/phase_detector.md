@@ -168,9 +168,12 @@ Schematic runs at commit 7c27ca4. tt has not been run on this bench.
 
 The gains are per ps of the select's own error, so 9.1 mV/ps at select 0 is
 0.57 mV per ps of window measure. The detector misses `pd_offset` and
-`pd_wrong_decisions`, and every wrong decision is a plus case at a select
-whose offset is larger than the case. `doc/failures.md` has the analysis so
-far and the two attempts made.
+`pd_wrong_decisions`. Every wrong decision is a plus case that decided 0,
+because a positive offset keeps the port under its rest level until the
+measure passes it. At ff the select 0 case of seed 1 sat 0.232 ps of d_I from
+zero against an offset of 0.210 ps, close enough for the comparator's trim
+residue to decide it. `doc/failures.md` has the analysis so far and the two
+attempts made.
 
 At ss the nets read m_I = +0.72 and +0.67 ps and m_S = -21.1 and -22.3 ps of
 window measure at mid code (+0.37, +0.34 and -12.9, -13.5 ps at ff). While the
@@ -219,4 +222,7 @@ timing_margin at 23.33 ps on mid codes and 19.99 ps on the codes found, and
 closed all 10 phase cases with a worst slot residual of 0.379 ps. The latch
 tree, taps, mux and driver decks, which copy the lane's phase nets, now carry
 `phase_detector_inputs` at rest (select 3 holds rotation 1) as the detector's
-load. MODEL_AFTER
+load. With that load the model bench at ss (schematic, commit 7f0c922) read
+timing_margin 22.26 ps on mid codes and 18.93 ps on the codes found (38, 92
+and 33), 1.07 and 1.06 ps less than without it, and still closed all 10 phase
+cases with a worst slot residual of 0.379 ps.
