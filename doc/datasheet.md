@@ -256,9 +256,9 @@ Nothing analog is drawn, so we estimate the analog area from fin counts. One sit
 | `comparator_strongarm` | 726 | 2 | 1452 | 3.528 |
 | `divider_static` | 34 | 9 | 306 | 0.744 |
 | `phase_trim` | 276 | 16 | 4416 | 10.73 |
-| `phase_detector` | 1384 | 1 | 1384 | 3.363 |
+| `phase_detector` | 1388 | 1 | 1388 | 3.373 |
 
-The parents (`latch_tree` and the others) add 94 fins of their own. The lane holds 29217 fins in all, about 71.0 um2 by this estimate, with two replica legs, the comparator and three phase monitors counted beside `tx_lane`.
+The parents (`latch_tree` and the others) add 94 fins of their own. The lane holds 29221 fins in all, about 71.0 um2 by this estimate, with two replica legs, the comparator and three phase monitors counted beside `tx_lane`.
 
 ## Plots
 
