@@ -372,7 +372,11 @@ def area_table(spice, library):
             each = f"{per[0]:.0f} and {per[1]:.0f}"
             total = sum(per)
         else:
-            per_cell = fins(subcircuits, name)
+            # a library cell inside another counts in its own row only
+            inside = {}
+            per_cell = fins(subcircuits, name, None, inside)
+            per_cell -= sum(fins(subcircuits, child) * number_of for child, number_of in inside.items()
+                            if child in library)
             each = f"{per_cell:.0f}"
             total = per_cell * counts.get(name, 0)
         cell_fins += total
@@ -521,6 +525,8 @@ def area_section(record, spice, library):
               "for six fins).", ""]
     lines += table(("Cell", "Fins each", "In the lane", "Fins", "Estimate (um2)"), cells)
     lines += ["",
+              "A cell's fins leave out the library cells inside it, which have rows of their own "
+              "(`phase_detector_inputs` inside `phase_detector`). "
               f"The parents (`latch_tree` and the others) add {parents:.0f} fins of their own. The lane "
               f"holds {total:.0f} fins in all, about {total * FIN_AREA_UM2:.1f} um2 by this estimate, with "
               "two replica legs, the comparator and three phase monitors counted beside `tx_lane`."]
