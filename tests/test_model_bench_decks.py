@@ -172,6 +172,42 @@ def test_block_deck_without_the_figures_fails(tmp_path):
         charz.run_block_deck(corner(tmp_path, ""), str(deck), ["timing_margin_ps"], "other")
 
 
+
+ENDED_DECK = ("ended deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nlet first_ps = 3\nprint first_ps\n"
+              "* end of the model bench's copy\nlet second_ps = 4\nprint second_ps\nquit\n.endc\n.end\n")
+
+
+def test_block_deck_ends_at_its_end_line(tmp_path, monkeypatch):
+    deck = tmp_path / "ended.sp"
+    deck.write_text(ENDED_DECK)
+    monkeypatch.setattr(charz, "BLOCK_DECK_ENDS", {str(deck): "* end of the model bench's copy"})
+    figures = charz.run_block_deck(corner(tmp_path, ""), str(deck), ["first_ps"], "ended")
+    assert figures["first_ps"] == 3
+    assert "second_ps" not in figures
+
+
+def test_block_deck_without_its_end_line_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "ended.sp"
+    deck.write_text(ENDED_DECK.replace("* end of the model bench's copy\n", ""))
+    monkeypatch.setattr(charz, "BLOCK_DECK_ENDS", {str(deck): "* end of the model bench's copy"})
+    with pytest.raises(charz.BenchError, match="end of the model bench"):
+        charz.run_block_deck(corner(tmp_path, ""), str(deck), ["first_ps"], "ended")
+
+
+def test_each_bench_simulates_a_deck_in_its_own_folder(tmp_path):
+    deck = "own deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nlet level = v(a)\nprint level\nquit\n.endc\n.end\n"
+    benches = []
+    for name in ("lane", "driver"):
+        (tmp_path / name).mkdir()
+        benches.append(corner(tmp_path / name, ""))
+    found = [charz.run_deck(bench, "legs_1", deck) for bench in benches]
+    for bench, (folder, figures, log_text) in zip(benches, found):
+        assert folder == bench.folder / "legs_1"
+        assert figures == {"level": 1.0}
+        assert (folder / "deck.log").read_text(errors="replace") == log_text
+        assert sorted(path.name for path in folder.iterdir()) == [".spiceinit", "deck.log", "deck.sp"]
+
+
 # parameter folder
 
 def result_of(rref=816.4):
@@ -185,6 +221,7 @@ def result_of(rref=816.4):
     time = np.arange(100) * 0.5e-12
     result.channel = (time, 1 - np.exp(-time / 10e-12))
     result.standins = ["a stand-in for the test"]
+    result.phase_trim = charz.standin_trim_table()
     return result
 
 
@@ -199,6 +236,81 @@ def test_folder_is_written_and_read_back(tmp_path):
     assert "# stand-in: a stand-in for the test" in (folder / "params.txt").read_text()
     step = np.loadtxt(folder / "channel_step.txt")
     assert step.shape == (100, 2) and step[1, 0] == pytest.approx(0.5e-12)
+
+
+def test_trim_table_is_written_with_its_stand_in_note(tmp_path):
+    folder = charz.write_folder(tmp_path / "params", result_of(), "tt")
+    lines = (folder / "phase_trim.txt").read_text().splitlines()
+    assert lines[1] == "# stand-in: a stand-in for the test"
+    rows = [line.split() for line in lines if not line.startswith("#")]
+    assert len(rows) == 128 and rows[0][0] == "0" and rows[127][0] == "127"
+    assert float(rows[0][1]) == pytest.approx(-64 * charz.STANDIN_TRIM_STEP)
+    assert float(rows[127][4]) == pytest.approx(63 * charz.STANDIN_TRIM_STEP)
+    assert float(rows[127][2]) == 0
+
+
+def test_folder_without_a_trim_table_is_not_written(tmp_path):
+    result = result_of()
+    result.phase_trim = None
+    with pytest.raises(charz.BenchError, match="0 rows"):
+        charz.write_folder(tmp_path / "params", result, "tt")
+
+
+def table_with(change):
+    rows = [list(row) for row in charz.standin_trim_table()]
+    change(rows)
+    return rows
+
+
+def test_trim_table_known_good():
+    rows = charz.check_trim_table(charz.standin_trim_table())
+    assert rows[64] == (64, 0, 0, 0, 0, 0, 0)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda rows: rows.pop(), "127 rows"),
+    (lambda rows: rows[5].__setitem__(3, "x"), "not a number"),
+    (lambda rows: rows[5].__setitem__(0, 6), "row 5"),
+    (lambda rows: rows[9].pop(), "row 9"),
+    (lambda rows: rows[9].__setitem__(2, float("nan")), "row 9"),
+    (lambda rows: rows[64].__setitem__(1, 0.2e-12), "mid code"),
+    # each trim's own edge turned the other way, one at a time
+    (lambda rows: [row.__setitem__(1, -row[1]) for row in rows], "rise_r"),
+    (lambda rows: [row.__setitem__(4, -row[4]) for row in rows], "fall_f"),
+    (lambda rows: [row.__setitem__(6, -row[6]) for row in rows], "skew_f"),
+])
+def test_trim_table_refuses(change, message):
+    with pytest.raises(charz.BenchError, match=message):
+        charz.check_trim_table(table_with(change))
+
+
+def test_detector_figures():
+    values = {"pd_gain_i": 4e8, "pd_gain_q": 3e8, "pd_gain_s": 5e8, "pd_offset": -1e-3, "pd_cmp_offset": 2e-3}
+    assert charz.check_detector(values) == values
+    assert charz.standin_detector(4e-3) == {"pd_gain_i": 4e8, "pd_gain_q": 4e8, "pd_gain_s": 4e8,
+                                            "pd_offset": 0.0, "pd_cmp_offset": 4e-3}
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("pd_gain_q", None, "no pd_gain_q"),
+    ("pd_gain_s", -4e8, "not positive"),
+    ("pd_offset", float("nan"), "not a number"),
+])
+def test_detector_figures_refused(name, value, message):
+    values = {"pd_gain_i": 4e8, "pd_gain_q": 4e8, "pd_gain_s": 4e8, "pd_offset": 0.0, "pd_cmp_offset": 0.0}
+    if value is None:
+        del values[name]
+    else:
+        values[name] = value
+    with pytest.raises(charz.BenchError, match=message):
+        charz.check_detector(values)
+
+
+def test_phase_module_is_found_only_when_its_file_exists(tmp_path, monkeypatch):
+    assert charz.phase_module("no_such_phase_bench") is None
+    (tmp_path / "phase_bench_for_the_test.py").write_text("def run(corner):\n    return corner\n")
+    monkeypatch.syspath_prepend(str(tmp_path))
+    assert charz.phase_module("phase_bench_for_the_test").run(5) == 5
 
 
 def test_missing_parameter_file_fails(tmp_path):
@@ -238,7 +350,52 @@ zout_pd_ohm = 50.2
 preset_pre = 1
 preset_post = 2
 wake_ns = 26.0
-bringup_ns = 260.0"""
+bringup_ns = 260.0
+duty_i_code = 31
+duty_q_code = 97
+skew_q_code = 32
+pd_trim_code = 60
+phase_cal_failed = 0"""
+
+
+def arguments_model(tmp_path, monkeypatch, output):
+    """A model binary that writes its arguments beside itself and prints `output`."""
+    binary = tmp_path / "fake_model"
+    binary.write_text('#!/bin/sh\necho "$@" > "$(dirname "$0")/arguments"\n'
+                      "cat <<'END'\n" + output + "\nEND\n")
+    binary.chmod(binary.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setattr(model, "MODEL_BINARY", binary)
+    (tmp_path / "params").mkdir(exist_ok=True)
+    return tmp_path / "params", lambda: (tmp_path / "arguments").read_text().split()
+
+
+def test_eye_runs_the_given_phases_and_codes(tmp_path, monkeypatch):
+    folder, arguments = arguments_model(tmp_path, monkeypatch, "eye_height_mv = 200\neye_width_ui = 0.9")
+    model.eye(folder, 47, 54, 0, 4, 508, (31, 97, 30))
+    assert "+phases=ideal" not in arguments()
+    assert [word for word in arguments() if word.startswith(("+duty", "+skew"))] == ["+duty_i=31", "+duty_q=97",
+                                                                                     "+skew_q=30"]
+    model.eye(folder, 47, 54, 0, 4, 508, (63, 65, 64), "ideal")
+    assert "+phases=ideal" in arguments()
+    assert [word for word in arguments() if word.startswith(("+duty", "+skew"))] == ["+duty_i=63", "+duty_q=65",
+                                                                                     "+skew_q=64"]
+
+
+@pytest.mark.parametrize("codes, phases", [((31, 97), "e1"), ((31, 97, 30), "E1"), ((31, 97, 30), "e2")])
+def test_eye_with_garbled_phases_or_codes_fails(tmp_path, monkeypatch, codes, phases):
+    folder, _ = arguments_model(tmp_path, monkeypatch, "eye_height_mv = 200\neye_width_ui = 0.9")
+    with pytest.raises(charz.BenchError):
+        model.eye(folder, 47, 54, 0, 4, 508, codes, phases)
+
+
+def test_training_takes_the_phase_set(tmp_path, monkeypatch):
+    folder, arguments = arguments_model(tmp_path, monkeypatch, TRAINING)
+    model.train(folder)
+    assert "+mode=wake" in arguments() and "+phases=ideal" not in arguments()
+    model.train(folder, "ideal")
+    assert "+phases=ideal" in arguments()
+    with pytest.raises(charz.BenchError):
+        model.train(folder, "e2")
 
 
 def test_training_figures_are_read(tmp_path, monkeypatch):
@@ -246,10 +403,35 @@ def test_training_figures_are_read(tmp_path, monkeypatch):
     assert figures["zpd_code"] == 54 and figures["zout_pu_ohm"] == pytest.approx(49.9)
 
 
-def test_training_without_a_figure_fails(tmp_path, monkeypatch):
-    folder = fake_model(tmp_path, monkeypatch, TRAINING.replace("wake_ns = 26.0", "wake_ns = x"))
+@pytest.mark.parametrize("line", ["wake_ns = 26.0", "skew_q_code = 32", "phase_cal_failed = 0"])
+def test_training_without_a_figure_fails(tmp_path, monkeypatch, line):
+    folder = fake_model(tmp_path, monkeypatch, TRAINING.replace(line, line.split(" = ")[0] + " = x"))
     with pytest.raises(charz.BenchError):
         model.train(folder)
+
+
+PHASE_CASES = """phase case e1: duty_i 25, duty_q 101, skew_q 24, trim 59, failed 0, slot residuals 0.006 -0.098 -0.054 0.145 ps
+phase case q_plus_6: duty_i 63, duty_q 63, skew_q 126, trim 59, failed 1, slot residuals 6.000 -6.000 6.000 -6.000 ps
+phase_slot_error_ps = 6.000
+phase_cases = 2"""
+
+
+def test_phase_cases_are_read(tmp_path, monkeypatch):
+    lines, worst, count = model.phase_cases(fake_model(tmp_path, monkeypatch, PHASE_CASES))
+    assert count == 2 and worst == pytest.approx(6.0)
+    assert lines[1].startswith("phase case q_plus_6") and "failed 1" in lines[1]
+
+
+@pytest.mark.parametrize("replace", [
+    ("phase_cases = 2", "phase_cases = 3"),
+    ("phase_slot_error_ps = 6.000", "phase_slot_error_ps = high"),
+    ("phase_slot_error_ps = 6.000\n", ""),
+    ("0.145 ps", "0.145"),
+    ("failed 1", "failed yes"),
+])
+def test_garbled_phase_cases_fail(tmp_path, monkeypatch, replace):
+    with pytest.raises(charz.BenchError):
+        model.phase_cases(fake_model(tmp_path, monkeypatch, PHASE_CASES.replace(*replace)))
 
 
 def test_model_that_exits_with_an_error_fails(tmp_path, monkeypatch):
@@ -324,3 +506,59 @@ def test_failed_measure_that_other_lines_use_fails(tmp_path):
 
 def test_may_fail_is_read_from_the_configuration():
     assert charz.bench_may_fail("benches/blocks/no_such_deck.sp") == []
+
+
+# latch-tree deck on E1 at two code sets
+
+def test_latch_tree_deck_holds_the_phase_line_once():
+    text = (charz.ROOT / charz.LATCH_TREE_DECK).read_text()
+    assert text.splitlines().count(charz.LATCH_TREE_PHASE_LINE) == 1
+
+
+def test_latch_tree_phase_edit_sets_errors_and_codes():
+    edit = charz.latch_tree_phases((4e-12, -4e-12, 4e-12), (31, 97, 30))
+    text = edit(f"title\n{charz.LATCH_TREE_PHASE_LINE}\n.end\n")
+    assert ".param phase_d_i=4e-12 phase_d_q=-4e-12 phase_q=4e-12 duty_i=31 duty_q=97 skew_q=30" in text
+    assert charz.LATCH_TREE_PHASE_LINE not in text
+
+
+@pytest.mark.parametrize("errors, codes", [((4e-12, -4e-12), (31, 97, 30)),
+                                           ((4e-12, -4e-12, 4e-12), (31, 128, 30)),
+                                           ((4e-12, -4e-12, 4e-12), (31, 97.5, 30))])
+def test_latch_tree_phase_edit_refuses_garbled_settings(errors, codes):
+    with pytest.raises(charz.BenchError):
+        charz.latch_tree_phases(errors, codes)
+
+
+def test_latch_tree_deck_without_its_phase_line_fails():
+    with pytest.raises(charz.BenchError):
+        charz.latch_tree_phases((4e-12, -4e-12, 4e-12), (64, 64, 64))("title\n.end\n")
+
+
+def tree_runs(monkeypatch, margin):
+    runs = []
+
+    def fake_tree(corner, codes, name):
+        runs.append((codes, name))
+        return {"timing_margin_ps": margin, "tree_latency_ps": 700.0, "margin_s0_setup_ps": margin}
+    monkeypatch.setattr(charz, "run_latch_tree", fake_tree)
+    return runs
+
+
+TRAINED_CODES = {"duty_i_code": 31.0, "duty_q_code": 97.0, "skew_q_code": 30.0}
+
+
+@pytest.mark.parametrize("found, mid", [(12.0, 18.0), (18.0, 12.0)])
+def test_timing_margin_is_the_worse_of_both_code_sets(monkeypatch, found, mid):
+    runs = tree_runs(monkeypatch, found)
+    codes, at_codes, margins, worse = model.found_code_margin("corner", TRAINED_CODES, mid)
+    assert runs == [((31, 97, 30), "latch_tree_codes")]
+    assert codes == (31, 97, 30) and at_codes == found and worse == min(found, mid)
+    assert margins == {"codes_margin_s0_setup_ps": found}
+
+
+def test_mid_codes_are_not_run_twice(monkeypatch):
+    runs = tree_runs(monkeypatch, 1.0)
+    codes, at_codes, margins, worse = model.found_code_margin(
+        "corner", {name: 64.0 for name in TRAINED_CODES}, 15.0)
+    assert runs == [] and codes == (64, 64, 64) and at_codes == worse == 15.0 and margins == {}

@@ -13,22 +13,29 @@ from harness import DONE, FIGURE, ROOT, bench_body
 POST = ROOT / "benches" / "blocks" / "mux_4to1.py"
 DECK = ROOT / "benches" / "blocks" / "mux_4to1.sp"
 NETLIST = ROOT / "spice" / "mux_4to1.sp"
+TREE = ROOT / "spice" / "latch_tree.sp"
+S0_CLOCK_PS = 3.0
 
 
 def fine_steps(body):
-    """The stand-ins' adc bridges add up to one time step of jitter, so they run at 0.2 ps."""
+    """The stand-ins' adc bridges add up to one time step of jitter, so they run at 0.2 ps, the first
+    run that finds the trim delay as well."""
     lines = body.splitlines()
     steps = [index for index, line in enumerate(lines) if line.startswith(".tran ")]
     assert len(steps) == 1
     fields = lines[steps[0]].split()
     lines[steps[0]] = f".tran 0.2p {fields[2]} 0 0.2p uic"
+    first = [index for index, line in enumerate(lines) if line == "tran 1p 360p 0 2p uic"]
+    assert len(first) == 1
+    lines[first[0]] = "tran 0.2p 360p 0 0.2p uic"
     return "\n".join(lines)
 
 
-def run_bench(folder, mux=None, edit=None, buffer_ps=20):
+def run_bench(folder, mux=None, edit=None, buffer_ps=20, s0_clock_ps=S0_CLOCK_PS, trim_ps=40):
     """The mux deck around stand-ins in folder, then its post script; returns figures and exit code."""
-    standins = (s.clock_buffer(buffer_ps) + s.divider_tspc(20) + s.retime_flop(5, 5) + s.retime_latch(5, 5) +
-                (mux or s.mux_4to1()) +
+    standins = (s.clock_buffer(buffer_ps) + s.phase_buffer(trim_ps) + s.divider_tspc(20) + s.retime_flop(5, 5) +
+                s.retime_latch(5, 5) +
+                s.held_pass_gate(s0_clock_ps) + (mux or s.mux_4to1()) +
                 s.driver_cell(r_pu="800", r_pd="800", pin_cap_ff=(0.4, 0.4), other_pin_cap_ff=0.4))
     body = fine_steps(bench_body("mux_4to1.sp"))
     if edit:
@@ -119,11 +126,21 @@ def test_skew_sign_ignored_and_delay_is_the_later_output(ideal, tmp_path):
     assert figures["mux_delay_ps"] - reference["mux_delay_ps"] == pytest.approx(2.5, abs=0.3)
 
 
-def test_delay_counts_from_the_bench_phase(ideal, tmp_path):
+def test_delay_counts_from_the_clock_buffer_input(ideal, tmp_path):
     _, reference = ideal
     figures, _ = run_bench(tmp_path, buffer_ps=30)
     assert figures["mux_delay_ps"] - reference["mux_delay_ps"] == pytest.approx(10.0, abs=0.3)
     assert figures["mux_slot_min_ps"] == pytest.approx(40.0, abs=0.5)
+
+
+def test_streams_and_figures_follow_the_trim_delay(ideal, tmp_path):
+    _, reference = ideal
+    assert reference["trim_delay_ps"] == pytest.approx(40.0, abs=0.3)
+    figures, _ = run_bench(tmp_path, trim_ps=90)
+    assert figures["trim_delay_ps"] == pytest.approx(90.0, abs=0.3)
+    assert figures["mux_bit_errors"] == 0
+    for name in ("mux_delay_ps", "mux_slot_min_ps", "mux_slot_max_ps", "mux_setup_ps", "mux_hold_ps"):
+        assert figures[name] == pytest.approx(reference[name], abs=0.3)
 
 
 # The output ramps are read on q and qb, and the data margins on the slot and stream nets, which the
@@ -151,10 +168,56 @@ def test_internal_edge_worst_of_nodes(skew_and_edges):
 def test_data_margins_follow_the_data_delay(edges_and_data):
     early, late = edges_and_data["early_data"], edges_and_data["late_data"]
     # later data leaves less setup before the next opening and more hold after the last closing
-    assert early["mux_data_setup_ps"] - late["mux_data_setup_ps"] == pytest.approx(6.0, abs=0.3)
-    assert late["mux_data_hold_ps"] - early["mux_data_hold_ps"] == pytest.approx(6.0, abs=0.3)
-    assert 0 < late["mux_data_setup_ps"] < 40
-    assert 0 < early["mux_data_hold_ps"] < 160
+    assert early["mux_setup_ps"] - late["mux_setup_ps"] == pytest.approx(6.0, abs=0.3)
+    assert late["mux_hold_ps"] - early["mux_hold_ps"] == pytest.approx(6.0, abs=0.3)
+    assert 0 < late["mux_setup_ps"] < 40
+    assert 0 < early["mux_hold_ps"] < 160
+
+
+def stream_setups(figures):
+    return {(tap, k): figures[f"mux_setup_{tap}_s{k}_ps"] for tap in ("pre", "main", "post") for k in range(4)}
+
+
+def test_stream_setup_known(ideal):
+    _, figures = ideal
+    setups = stream_setups(figures)
+    # The flops move q 15 + 2 ps after the phase crosses mid-rail, the stand-in mux's copies end their
+    # 6 ps ramp 5 + 4.8 ps after that, and the pre mux's pass gate opens on the next phase, 1.2 + 3 ps
+    # after its crossing: 40 - 26.8 + 4.2 = 17.4 ps, less the XSPICE gates' own delays of about 1 ps.
+    for k in range(1, 4):
+        assert 14.5 <= setups[("pre", k)] <= 17.9
+        assert setups[("pre", k)] == pytest.approx(setups[("pre", 1)], abs=0.3)
+    # s0 is clocked through the held-on pass gate
+    assert setups[("pre", 0)] == pytest.approx(setups[("pre", 1)] - S0_CLOCK_PS, abs=0.3)
+    for k in range(4):
+        assert setups[("main", k)] - setups[("pre", k)] == pytest.approx(40.0, abs=0.3)
+        assert setups[("post", k)] - setups[("pre", k)] == pytest.approx(80.0, abs=0.3)
+    assert figures["mux_setup_ps"] == pytest.approx(setups[("pre", 0)], abs=0.01)
+
+
+def test_s0_clock_delay_moves_only_s0(ideal, tmp_path):
+    _, reference = ideal
+    figures, _ = run_bench(tmp_path, s0_clock_ps=S0_CLOCK_PS + 4)
+    before, after = stream_setups(reference), stream_setups(figures)
+    for key in before:
+        moved = 4.0 if key[1] == 0 else 0.0
+        assert before[key] - after[key] == pytest.approx(moved, abs=0.3)
+
+
+def test_s0_clock_as_in_the_latch_tree():
+    """The bench's retiming is the latch tree's, with the phases renamed and the gates on its own supply."""
+    tree = TREE.read_text().lower().splitlines()
+    body = tree[next(n for n, line in enumerate(tree) if line.startswith(".subckt latch_tree")):]
+    body = body[:next(n for n, line in enumerate(body) if line.startswith(".ends"))]
+    names = {"ck0": "k0", "ck90": "k90", "ck180": "k180", "ck270": "k270", "ck180_late": "k180_late",
+             "vdd": "vret", "vss": "0"}
+    retiming = sorted(" ".join(names.get(net, net) for net in line.split())
+                      for line in body if line.split()[-1:] in (["retime_flop"], ["retime_latch"], ["held_pass_gate"]))
+    deck = sorted(line.lower() for line in DECK.read_text().splitlines()
+                  if line.split()[-1:] in (["retime_flop"], ["retime_latch"], ["held_pass_gate"]))
+    assert len(retiming) == 6
+    assert deck == retiming
+    assert ".include spice/latch_tree.sp" in DECK.read_text().splitlines()
 
 
 def test_swapped_slots_are_caught(tmp_path):

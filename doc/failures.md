@@ -69,6 +69,32 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   comparator's input noise is a few tenths of a step (7 and 8 of 8 runs at
   0.4 mV rms in the logic bench). With no noise the count ties and the lower
   code is kept, a residual of up to one step (1 mV) below the threshold.
+- **The phase decision missed its half word clock.** The first phase search
+  formed its next codes from `pd_cmp_i` through the vote counts, the compare
+  and the code decoder, 458 ps in the constraints bench's RVT synthesis
+  against the 240 ps left after the decision's input delay (-228 ps, no
+  placement or repair). Fix: the search forms its next state for both
+  decisions ahead and the decision only selects between them, and the
+  comparator clock's budget after the falling edge went from 256 to 192 ps,
+  which leaves the logic 320 ps. An SLVT synthesis of the same kind then gave
+  +70 ps.
+- **Phase code pins behind the state decode.** The pins chose between the
+  trial and the stored codes on a compare of the state, whose one inverter
+  drove 28 muxes: 307 ps against the 256 ps budget (RVT, -51 ps). Fix: a flop
+  of its own, high exactly in the phase calibration state.
+- **A half word clock for reset.** The negedge flop of the comparator clock
+  took the synchronous reset, which leaves `rst_i` half a word clock from its
+  256 ps input delay (-602 ps unbuffered at SLVT). Fix: the flop has no
+  reset; it follows the decide flag, which reset clears, from the first
+  falling edge on.
+- **The detector stayed on the skew measure.** After the last search the
+  select stayed at 2, found by the ngspice test of the phasecal top. Fix: the
+  select returns to 3 (rest) when the phase calibration ends, and the unit
+  test checks it.
+- **Icarus refused a variable index into a struct member** ("Array/part index
+  expressions must be constant here"), in the phase searches' state. Fix: the
+  codes are copied into a local array, and a case writes the one being
+  searched.
 
 ## Clock path, latch tree and retiming
 
@@ -355,6 +381,15 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   before the first sample not yet handed on, and the causality check counted
   the zero first point of the response as a contribution. Fix: the check and
   the sum start at the first non-zero point.
+- **The first phase case ran on E1.** The phase model reads its plusargs at
+  time 0, after the model testbench had already set the first case's errors,
+  so the +6 ps I duty case gave E1's codes. Fix: each case sets its errors
+  after the logic's reset.
+- **Every row of the trim table read as garbled.** Verilator's `$sscanf`
+  returns -1, not the count so far, when a trailing `%s` meets the end of the
+  line, so the check for an eighth field refused good rows. Fix: the seven
+  numbers are read alone, and a second read with `%s` counts only when it
+  returns 8.
 
 ## Replica leg
 
@@ -514,6 +549,32 @@ come from transistor (schematic) runs at tt unless a line says otherwise.
   finger off and on) took the tt leg sweep from 24 to 50 CPU-s. Fix: two
   replicas, with the half finger switched on for the last 100 ps of every
   code, for 41 CPU-s and the same half-finger weight within 0.001 of a code.
+- **Deck runs shared between benches.** The lane and driver benches copied
+  the outputs of characterisation decks that another bench had simulated in
+  the same sign-off run, from a store in the run's output folder keyed on the
+  deck text and the files it includes. In the run of 86d9505 the lane's edge
+  deck at tt came from the driver bench's folder, so a lane figure rested on a
+  simulation made outside the lane's own folder. Fix: the store is gone, and
+  every bench simulates each deck it reads in its own folder. Each lane and
+  driver run in a sign-off run now pays for its whole model step (108 to
+  166 CPU-s at tt in the runs below). To win part of it back, the model step
+  ends the comparator deck after its trim figures, because nothing it reads
+  comes later (34 against 53 CPU-s at tt, each deck run alone, the same trim
+  figures). A bench run on its own never found anything to copy, so the runs
+  below show only the shorter comparator deck. Every figure of the lane and
+  driver benches at tt stayed the same to the last digit (lane bench and
+  driver bench, schematic).
+
+  | Bench at tt | Runs | Before, cpu_s (model step) | After, cpu_s (model step) |
+  |---|---|---|---|
+  | lane | one after another, 2 workers | 752.3 (166.0) | 716.7 (123.7) |
+  | lane | side by side, 1 worker each | 682.2 (121.4) | 655.5 (108.4) |
+  | driver | one after another, 2 workers | 216.5 | 288.7 |
+  | driver | side by side, 1 worker each | 261.0 | 257.6 |
+
+  The machine was shared with other work throughout, and its load rose from
+  about 5 to 7 between the sequential driver runs, which is why the driver's
+  CPU time went up there. The side-by-side pairs saw the same load.
 
 ## Logic flow
 
@@ -729,6 +790,64 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   wires and 5.34 ps at ss (4.67 ps before), against 7 to 10 ps for the other
   streams. No row judges it.
 
+- **Data setup of s0 in the pre mux under 5 ps with doubled wires (fixed).**
+  With its s0 flop clocked through the latch tree's held-on pass gate, as in
+  the lane, blk_mux gives the pre mux 5.10 ps of data setup on s0 at ss and
+  2.40 ps at ss with doubled wires (9.29 ps at ss with the flop on k180
+  directly, as the bench had it), so row mux_setup misses its 5 ps there. The
+  pre mux uses s0 one slot after the s0 flop is clocked, and behind the pass
+  gate that clock comes 3.1 ps later with a slower edge. At ss with doubled
+  wires s0 crossed mid-rail 22.0 ps (rising) and 24.3 ps (falling) after k180,
+  against 17.9 ps for s1 after k270. The falling edge is the slower one
+  because s then rises through the slave's PMOS, which waits for clkb. A
+  faster s0 clock alone would not do, since the latch tree's s0 setup margin
+  keeps only 1.8 ps over its 10 ps there (timing_margin 11.81 ps in the
+  doubled-wire run of 86d9505).
+
+  We tried these versions in copies of the blk_mux deck at ss with doubled
+  wires, with the flop's setup and clock-to-q from copies of blk_retime at the
+  same corner (schematic). The s0 clock delay is from k180 to the flop's clock
+  pin at mid-rail.
+
+  | Version | Flop setup (ps) | Flop clock-to-q (ps) | s0 clock delay (ps) | Pre mux, s0 (ps) | Pre mux, s1 to s3 (ps) |
+  |---|---|---|---|---|---|
+  | Before | 8.43 | 22.63 | 3.1 | 2.40 | 6.78 to 7.70 |
+  | q inverter 9 fins instead of 6 | 8.07 | 22.25 | | 2.73 | 7.16 to 8.13 |
+  | clkb inverter 5 fins instead of 3 | 8.07 | 21.95 | | 2.70 | 7.69 to 8.64 |
+  | q 9, clkb 5, mf inverter 6 | 7.19 | 20.54 | 3.63 | 4.14 | 9.34 to 10.22 |
+  | the same, master pass gate 6 | 6.11 | 20.76 | 3.62 | 3.91 | 9.20 to 10.06 |
+  | q 9, clkb 5, mf 6, pass gate 5 | 7.19 | 20.54 | 2.52 | 5.32 | 9.34 to 10.46 |
+  | q 9, clkb 5, mf 6, pass gate 7 | 7.19 | 20.54 | 2.03 | 5.64 | 9.35 to 10.46 |
+  | q 9, clkb 5, mf 7, slave PMOS 5 | 6.31 | 19.09 | 3.63 | 5.66 | 10.83 to 11.62 |
+  | q 9, clkb 5, mf 7, slave PMOS 5, pass gate 5 | 6.31 | 19.09 | 2.51 | 6.94 | 10.83 to 11.74 |
+
+  A larger q inverter alone gains little, because it loads s and the mf
+  inverter behind it. The 7-fin pass gate put more junction on k180, which
+  took the shortest slot to 37.90 ps and mux_delay to 49.05 ps at ss with
+  doubled wires. Fix: the last version. retime_flop has a 9-fin q inverter,
+  a 7-fin mf inverter, a 5-fin clkb inverter and a 5-fin slave PMOS (the
+  slave NMOS stays at 3 fins), and the held-on pass gate has 5 fins instead
+  of 3. blk_mux before and after, with the pass gate in the bench both times
+  (schematic), in ps:
+
+  | Corner | Pre mux, s0 | Pre mux, s1 to s3 | Main mux | Post mux | Hold | Slots | mux_edge | mux_skew | mux_delay |
+  |---|---|---|---|---|---|---|---|---|---|
+  | ss, doubled wires | 2.40, 6.94 | 6.78 to 7.70, 10.83 to 11.74 | 42.99, 47.50 | 82.47, 86.95 | 20.59, 18.01 | 38.31 to 41.53, 38.12 to 41.62 | 11.62, 11.68 | 1.03, 1.11 | 48.53, 48.83 |
+  | ss | 5.10, 8.89 | 8.92 to 9.95, 12.40 to 13.45 | 45.64, 49.47 | 85.16, 88.90 | 19.32, 17.05 | 38.61 to 41.28, 38.44 to 41.35 | 10.97, 10.99 | 0.94, 0.99 | 44.81, 45.10 |
+  | tt | 13.53, 15.90 | 16.14 to 16.89, 18.58 to 19.59 | 53.88, 56.43 | 93.45, 95.82 | 15.47, 13.33 | 39.24 to 40.76, 39.12 to 40.87 | 8.33, 8.34 | 0.50, 0.53 | 34.59, 34.82 |
+  | ff | 18.81, 20.23 | 20.97 to 21.42, 22.25 to 22.84 | 59.10, 60.58 | 98.80, 100.22 | 12.75, 10.76 | 39.42 to 40.59, 39.35 to 40.68 | 7.03, 7.02 | 0.37, 0.41 | 28.03, 28.21 |
+
+  The main and post columns give the smallest setup of the four streams, and
+  the hold column the smallest hold at any mux (at the post mux, which uses a
+  stream in the slot just before it changes). No row judges the hold, and the
+  faster flop takes 2 ps of it at ff. In blk_latch_tree the timing margin is
+  31.51, 19.26 and 25.13 ps at tt, ss and ff and 13.23 ps at ss with doubled
+  wires, against 30.33, 18.03, 23.96 and 11.81 ps for timing_margin in the
+  sign-off and doubled-wire runs of 86d9505. The smallest margin is s0 setup at ss and s2 hold at tt and ff.
+  The flop's setup and clock-to-q from the same runs are 3.67 and 13.24 ps at
+  tt, 5.44 and 17.82 ps at ss and 3.12 and 10.16 ps at ff, and the pass gate
+  delays the s0 clock by 1.76, 2.28 and 1.43 ps there.
+
 ## Impedance calibration
 
 - **Cosimulation outputs out of order above 32 bits.** The first zcal top
@@ -891,9 +1010,8 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   have to drive ngspice through a pipe or its shared library.
 - **Not done: a model step shared with the model bench.** The lane
   characterises the blocks at its corner again (210 CPU-s at tt) while the
-  model bench does the same in the same CI run. Reading the model bench's
-  parameters would save that time but makes the lane wait for the model
-  bench.
+  model bench does the same in the same CI run. Benches share no results, so
+  the lane keeps its own model step.
 
 ## Dividers
 
@@ -921,3 +1039,238 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   from 53.2 to 55.1 mV at ff_hot, within the budget, and the latch tree's
   smallest margin went from 12.32 to 11.94 ps at ss and from 30.11 to
   29.80 ps at tt (blk_latch_tree, schematic).
+
+## Phase trims
+
+Figures marked "single line" come from scratch decks of one phase line (four
+trim stages and the clock buffer on 12 fF, driven by a bench phase behind
+50 ohm), one short transient a code. The others come from the blk_phase_trim
+deck. All are schematic.
+
+- **Slow nodes did not settle at ss.** The first cut was four inverting stages,
+  each a 6-fin NMOS against a 24-fin PMOS with a bank of 0.1 fF units behind
+  one-fin PMOS switches. At ff the rise code gave -9.9 ps at code 0 and
+  +13.1 ps at code 127 with 60 ps of insertion. With 4-fin NMOS and 0.02 fF
+  units the line dropped edges at ss, because the slow nodes had not reached
+  the rail when the next phase edge came. The 127 switch fins on each node
+  (about 5 fF of junction) made every slow node as slow as its range again.
+  Fix: wider inverters and a bank with a larger share of switched charge.
+- **Bit 6 worth about 37 units.** With one-fin select drivers, the select line
+  of the 64-fin switch followed out through the switch's gate (a time constant
+  of about 35 ps), and bit 6 added 5.0 ps against 8.6 ps for bits 0 to 5 at ff
+  (single line). With ideal select lines the same cell gave -8.5 and +9.2 ps.
+  Fix: one driver fin for every four switch fins, which gave -8.4 and +9.1 ps.
+- **Capacitors switched at their ground end.** NMOS switches between each
+  capacitor and ground, gated straight from the code pins, put the whole bank
+  on both edges. At ff a rise trim of -3.5 to +3.1 ps moved the falling edge
+  by -1.5 to +1.4 ps, and at ss the line stopped at code 127 (single line).
+  Dropped.
+- **Trim stages sharing a node.** The rise and skew stages in parallel on one
+  node, and the fall and skew stages on the next, cut the insertion to 43 ps at
+  ff and 72 ps at ss. At ss the skew code then squeezed the falling edge above
+  mid code (+4.5 ps from 64 to 127 against -10.8 ps from 64 to 0), because the
+  second node followed the slow first node and never reached the rail before
+  the next edge (single line). Fix: four stages in series, each with one bank.
+- **Edge select through a NAND.** A stage that delays a copy of its input and
+  takes the NAND of both moved the other edge by 0.02 ps only, but the extra
+  inverter and NAND brought the insertion to 74 ps at ff and 136 ps at ss, and
+  the line failed at high codes at ss (single line). Dropped.
+- **Cross-edge shift with three PMOS fins to each NMOS fin.** With 8 and 24
+  fins the rise trim of -10.4 to +11.3 ps moved the falling edge by -4.5 to
+  +4.5 ps at ss (single line). Fix: 10 and 64 fins gave -9.2 to +9.7 ps and
+  -1.9 to +1.8 ps.
+- **Steps back at every carry.** The first bench run at tt (5 ps time step)
+  counted 105 backward steps and a largest step of 0.88 ps. The code went
+  back at every carry above bit 1, by 0.42 ps from 63 to 64 on the rise code.
+  Each bank node carried one wire load (0.15 fF), which is more than a unit,
+  so bit 0 was worth 1.8 units (0.22 ps against a mean step of 0.13 ps with
+  ideal select lines, single line at tt). Fix: the bank node of bit k carries
+  2^k wire loads, since its wire runs along 2^k units. All carries then
+  stepped forward, the smallest being 63 to 64 (0.055 ps against a mean of
+  0.13 ps, single line at tt).
+- **Bit 0 depended on the code before it at ss.** The bench at ss then gave no
+  backward step and a largest step of 0.27 ps, but the steps alternated with
+  bit 0 (0.06 ps when bit 0 set, 0.17 ps when it cleared on the rise code),
+  while codes held in separate runs stepped evenly by 0.14 to 0.17 ps (single
+  line). At 125 C an slvt switch that had just turned off still leaked its
+  bank's charge into out on the next falling edge, so a switch's state in the
+  period before changed the step. Fix: rvt switches, with the inverters taken
+  to 12 and 78 fins (15 and 98 in the last stage) to keep the range at ff.
+- **Steps alternated on k0 and jumped after the fall code changed.** With the
+  rise code swept on k0 one code a period, its steps at ss alternated between
+  about 0.11 and 0.23 ps, because the divider on k0 loads it differently in
+  alternate periods. With the fall code changed 20 ps before its phase fell,
+  the banks that turned on at the carries to 16, 32 and 64 had lost charge in
+  the periods they were off and pulled stage two down just before its edge,
+  so those codes read 0.15 to 0.45 ps early at ss. Fix: the skew code, held
+  two periods a code, goes on k0, and the fall code changes just after its
+  phase rises, while stage two is low. The bench at ss then gave no backward
+  step and a largest step of 0.27 ps.
+- **Single codes read off by up to 0.45 ps at ff with a 5 ps step.** At a
+  5 ps step the bench took 190 to 230 CPU-s a corner, but at ff it counted
+  four backward steps and a largest step of 0.55 ps. Each came from one code
+  that read 0.2 to 0.45 ps off its neighbours, where the phase net's 8 ps edge
+  was drawn from points about 4 ps apart. A cubic through the points did not
+  mend them, so the points themselves were off. A 2 ps step gave no backward
+  step at ff, but its largest step read 0.21 ps against 0.14 ps at 1 ps, and
+  its ranges differed by up to 0.06 ps (391 against 683 CPU-s). Fix: a 1 ps
+  step. The bench is then well over its aim of about 3 CPU-minutes a corner
+  (open).
+- **Insertion delay three times the plan's estimate (open).** At mid code a
+  phase buffer delays its bench phase by 47 ps at ff, 59 ps at tt and 77 ps
+  at ss, against about 25 ps in the plan, the clock buffer included. Each edge
+  crosses two trimmed stages, and each holds half its range at mid code
+  (about 11.5 ps at ss) on top of a base of about 10 ps from the 127 switch
+  fins, the next stage's gates and its slow input. The fall code also moves
+  the rising edge by up to 4.1 ps at ss (35% of its own range), because the
+  stage after the rise stage sees a slow input. Both were left as they are.
+
+  | Corner | Range (ps) | Largest step (ps) | Backward steps | Rise code on the falling edge (ps) | Fall code on the rising edge (ps) | Insertion, rise and fall (ps) | cpu_s |
+  |---|---|---|---|---|---|---|---|
+  | tt | 8.81 | 0.180 | 0 | 1.10 | 2.11 | 59.4, 57.8 | 486 |
+  | ss | 11.39 | 0.259 | 0 | 1.69 | 4.06 | 76.9, 76.5 | 448 |
+  | ff | 6.93 | 0.143 | 0 | 0.78 | 1.28 | 47.1, 45.3 | 683 |
+
+  Figures are from the blk_phase_trim deck at a 1 ps step on the schematic
+  (insertion on k270). No mismatch draw was run on the phase buffers.
+
+## Phase buffers in the lane and the block benches
+
+`tx_lane` and every block bench that clocks a block from the phase nets now
+drive those nets through `phase_buffer`. The figures below are schematic, on
+the detector gains' stand-ins where the logic's phase codes enter.
+
+- **Streams timed from the bench phases would have landed a slot early
+  (found by analysis).** The mux, tap and driver decks timed their stream
+  sources from the bench phase crossings, with the clock buffer's delay built
+  into their constants (the r streams of blk_mux changed 50 ps after the bench
+  crossing, Tc plus the clock buffer). The trim stages delay k0's rising edge
+  by another 60.9 ps at ss, so the r streams would have changed about 30 ps
+  before the k0 edge meant to take them. Fix: each of these decks measures
+  the trim stages' delay (`trim_delay`, from the bench phase to the clock
+  buffer's input) in a short first run, and every stream source and the stop
+  start that much later. The constants then keep their meaning, measured from
+  the clock buffers' inputs, and so does row mux_delay. The edge deck of the
+  model bench times its streams to the middle of the change slot on k0 itself,
+  so it measures the whole phase buffer (76.7 ps at ss) and `EDGE_BUFFER_DELAY`
+  is gone.
+- **Windows and sampling times fixed in ps (found by analysis).** The
+  latch-tree deck read up to 4.32 ns at ss with the trims, past its 4.30 ns
+  stop, so the stop is 4.46 ns. The divider bench read q 145 ps after each
+  bench edge, only 15 ps after q toggles at ss with the trims, so it now reads
+  105 ps after each buffered edge, where it read before. The retime bench
+  placed its nominal data edges from parameters that assumed the clock edge at
+  280 ps, so a first run now finds the clock edges and the nominal run and the
+  stop follow them. The start-up bench's run length, the tap bench's bound on
+  its first delay estimate (4 UI, against nearly a period at ss now) and the
+  driver bench's search for the pad's fall moved in the same way.
+- **The trim delay read on a start-up glitch.** The lane at tt stopped in its
+  model step: the edge deck read a phase buffer delay of -100.5 ps. Every node
+  starts at zero, so k0 crossed mid-rail once before its first edge, and the
+  second crossing that the deck read was the first real one. Fix: each deck
+  takes the first crossing after the bench edge.
+- **Nested include not found.** The model bench at ss stopped on the
+  latch-tree deck. retime.sp, which it includes, names
+  `spice/phase_buffer.sp` from the repository root, and ngspice looked beside
+  retime.sp. Fix: the model bench's decks also search the root
+  (`sourcepath`), and the latch-tree deck takes `phase_buffer` only through
+  retime.sp, since a second include of the same file redefines it.
+- **Driver cell bench found no operating point.** blk_driver_cell at ss
+  stopped before its first transient. Newton, gmin stepping, source stepping
+  and ngspice's default transient op all failed, with a singular matrix at
+  the internal drains of two bank switches that were off in a phase buffer on
+  a low phase. The other decks start from rest (`uic`) and never needed an
+  operating point. Fix: the deck takes every operating point from a 1 ns
+  transient from rest at 5 ps steps (`optran`), as the driver bench's held
+  deck already does, since the standard methods took about 50 s each to give
+  up at ss. The bench's figures came out as before (table below), and its CPU
+  time rose from 132 to 486 s at ss.
+- **Clock edges read on a start-up glitch.** The retime bench at ss placed
+  its data edges from the second rising clock edge and read it at 187 ps,
+  where the first real edge is, because its phase buffer started from rest
+  and its output crossed mid-rail once before. The flop figures held, but the
+  latch's setup moved by 0.9 ps. Fix: the retime, divider and monitor benches
+  start their phase buffers at the levels of a low phase (`.ic`), as the
+  latch-tree and start-up decks do.
+- **First blk_mux run read no supply.** The first run measured the trim delay
+  from v(vclk), which the deck's `.save` left out, and went on with a delay of
+  zero. Fix: the deck saves v(vclk), and signoff reported the error.
+- **Stand-in that stalled ngspice.** In the mux deck's unit tests, a phase
+  buffer stand-in built as an ideal transmission line made ngspice's steps
+  collapse near 700 ps (more than 17,000 points in 15 ps) in three of the runs.
+  The same timing made by delaying the bench sources ran in 5 s. Fix: the
+  stand-in delays through XSPICE bridges.
+- **Monitor bench read an edge at the window's start.** In its divide-by-16
+  unit test, the window 40 input periods before the last crossing began on
+  an edge, and the fall time came out negative. The real monitor divides by
+  32, where that point lies mid-phase. Fix: the edges are looked for from two
+  input periods before the first crossing.
+- **Timing margin on E1.** The model bench runs the latch-tree deck on
+  E1 at mid code and at the phase codes that the logic found, and takes the
+  worse. At ss the logic found duty_i 36, duty_q 91 and skew_q 32. E1 moves
+  k180's rising edge 4 ps later, which helps s0's setup at mid code, and the
+  found codes take that back.
+
+  | Run at ss | Bench phases | Codes | timing_margin | Limiting margin |
+  |---|---|---|---|---|
+  | blk_latch_tree, 87f6c55 (no trims) | ideal | | 19.26 ps | s0 setup |
+  | blk_latch_tree, 5e99847 | ideal | 64, 64, 64 | 19.19 ps | s0 setup |
+  | model bench, 5e99847 | E1 | 64, 64, 64 | 23.33 ps | s0 setup |
+  | model bench, 5e99847 | E1 | 36, 91, 32 | 19.73 ps | s0 setup |
+
+  The model bench gives 19.73 ps to row timing_margin at ss. Its CPU time
+  rose to 1456 s at ss (284 s in the last whole run), which the phase trim
+  table's deck (about 500 s) and the second latch-tree run account for most
+  of. ff and tt were not run.
+- **Block benches before and after.** Each changed block bench was run at
+  ss, on the deck of 87f6c55 (before) and of 5e99847 or later (after), and
+  blk_monitor_held at ff_hot, its leakage corner. blk_mux before is the ss
+  row of the s0 flop entry above, from the same design. Every row that these
+  benches feed still holds. mux_delay and mux_edge come closer to their
+  limits, because the last trim stage drives the clock buffer with a slower
+  edge than the bench phase behind 50 ohm did.
+
+  | Bench at ss | Figure | Before | After |
+  |---|---|---|---|
+  | blk_clock_buffer | delay rise, fall; 20-80% edge rise, fall | 16.27, 17.00 ps; 10.93, 10.14 ps | 18.76, 21.03 ps; 11.20, 10.59 ps |
+  | blk_clock_buffer | bench phase to phase net, rise and fall | | 79.4, 79.0 ps |
+  | blk_divider | start failures; delay to the buffered clock | 0; 41.09 ps | 0; 41.14 ps |
+  | blk_retime | flop setup, hold, clock-to-q | 5.44, 6.15, 17.82 ps | 5.44, 6.15, 17.83 ps |
+  | blk_retime | latch setup, hold, d-to-q | 26.77, -9.13, 33.75 ps | 26.95, -8.94, 33.68 ps |
+  | blk_latch_tree | timing margin (s0 setup), tree latency | 19.26 ps, 977.1 ps | 19.19 ps, 977.1 ps |
+  | blk_latch_tree | phase line supply | 214 uA | 1920 uA |
+  | blk_latch_tree_startup | order errors, spread | 0, 27 UI | 0, 27 UI |
+  | blk_mux | slots | 38.44 to 41.35 ps | 38.13 to 41.64 ps |
+  | blk_mux | mux_edge, mux_skew, mux_delay | 10.99, 0.99, 45.10 ps | 11.10, 1.29, 47.20 ps |
+  | blk_mux | mux_setup (pre mux, s0), hold | 8.89 ps | 7.76 ps, 18.23 ps |
+  | blk_taps | tap spacing error; main delay from the bench phase | 1.242 ps; 95.6 ps | 1.208 ps; 158.4 ps |
+  | blk_driver_cell | swing; post and pre steps; gate edge | 0.594 Vppd; 1.783, 1.461 dB; 8.43 ps | 0.594 Vppd; 1.784, 1.466 dB; 8.43 ps |
+  | blk_driver_cell | pad capacitance; idle leakage | 66.49 fF; 35.96 uA | 66.49 fF; 35.97 uA |
+  | blk_monitor | start failures; period; halves | 0; 32; 15.975 to 16.025 | 0; 32; 15.975 to 16.025 |
+  | blk_monitor_held (ff_hot) | failures; worst distance from the rail | 0; 37.79 mV | 0; 37.87 mV |
+
+  The phase buffers' devices and the first runs cost CPU time. At ss
+  blk_taps went from 74 to 111 s, blk_latch_tree from 183 to 263 s,
+  blk_monitor from 145 to 280 s, blk_retime from 24 to 63 s (its extra run)
+  and blk_latch_tree_startup from 573 to 727 s, and blk_driver_cell from 132
+  to 486 s (its operating points). blk_mux took 142 s.
+- **Lane on E1.** With the phase codes from the model, the lane keeps its
+  eye on E1 within 3.2 mV and 0.001 UI of ideal phases, where E1 uncorrected
+  gave 183.5 mV and 0.777 UI at ss. The energy now counts the four phase
+  buffers, 1.92 mA at ss in the latch-tree deck, about 0.05 pJ/bit.
+
+  | Run | Commit | Codes (duty_i, duty_q, skew_q) | Bits | Errors | Eye height | Eye width | Model height, width error | Energy | cpu_s |
+  |---|---|---|---|---|---|---|---|---|---|
+  | ss, E1 | a6e5c87 | 36, 91, 32 | 327 | 0 | 219.85 mV | 0.902 UI | 0.47%, 1.06% | 0.2865 pJ/bit | 1413 |
+  | ss, ideal phases | 6e8b6fe | 64, 64, 64 | 327 | 0 | 222.99 mV | 0.903 UI | 0.76%, 0.63% | 0.2888 pJ/bit | 1460 |
+  | tt, E1 | 6e8b6fe | 32, 97, 27 | 328 | 0 | 240.14 mV | 0.892 UI | 2.07%, 1.00% | 0.3125 pJ/bit | 1688 |
+  | ss, no trims (86d9505) | | | 329 | 0 | 225.0 mV | 0.906 UI | 1.4%, 0.9% | 0.243 pJ/bit | 829 |
+  | tt, no trims (86d9505) | | | 329 | 0 | 240.8 mV | 0.893 UI | 2.3%, 1.1% | 0.266 pJ/bit | 827 |
+
+  Every clock of the lane now comes about 59 ps later at tt, and so does the
+  far end's idle end. The lock came at 3.44 ns at tt against 3.39 ns before,
+  which leaves about 257 bits compared at the latest start-up phase instead of
+  259, still over 254, so the stop was kept. The model step takes 770 to
+  816 CPU-s of each lane run, most of it the phase trim table's deck, and the
+  transient 640 to 870 CPU-s. The runs before the trims shared deck results
+  with other benches, so their cpu_s leaves the model step out.
