@@ -16,7 +16,8 @@ RTL := rtl/tura_pkg.sv rtl/tura_prbs_gen.sv rtl/tura_prbs_check.sv rtl/tura_ser3
 export TMPDIR := /tmp
 
 .PHONY: all lane params test unit rtl-test reset-test logic cosim venv channel signoff blocks \
-        model bist wake zcal wires2x record datasheet crossed flow constraints driver presets clean
+        model bist wake zcal phasecal phasecal-sweep wires2x record datasheet crossed flow constraints \
+        driver presets clean
 
 all: test
 
@@ -197,6 +198,32 @@ zcal: check-corner-zcal venv cosim
 	  grep -E '^( *[0-9]+ |seed |zout_worst_ohm|seeds|cpu_s)' build/signoff/tura.sim.zcal/spec/zcal/$(CORNER)/command.log; \
 	  grep -E '^row ' build/zcal-$(CORNER).out; \
 	  exit $$status
+
+# Phase calibration on transistors at one corner: E1 with a mismatch seed, then the slot widths
+phasecal: check-corner-phasecal venv cosim
+	@status=0; signoff sim $(CONFIG) phasecal --corner $(CORNER) > build/phasecal-$(CORNER).out || status=$$?; \
+	  echo "Phase calibration at $(CORNER), transistors (log: build/signoff/tura.sim.phasecal/spec/phasecal/$(CORNER)/command.log)"; \
+	  grep -E '^(vt_sigma_mv|mismatch_seed|duty_i_code|duty_q_code|skew_q_code|pd_trim_code|phase_cal_failed|phase_cal_timeout|phase_words|slot_[0-3]_ps|slot_error_ps|loop_cpu_s|slot_cpu_s|cpu_s) =' \
+	    build/signoff/tura.sim.phasecal/spec/phasecal/$(CORNER)/command.log; \
+	  grep -E '^row ' build/phasecal-$(CORNER).out; \
+	  exit $$status
+
+# The model bench's phase cases on transistors at one corner, each its own run, and the table
+# doc/phasecal_sweep.md; run by hand, about 20 CPU-minutes a case at ss. The sweep prints no
+# slot_error_ps of its own, so signoff reports the row as missing and exits 1, and only a worse exit
+# stops the step. A case whose run failed goes into the table as such.
+PHASECAL_RUNS = build/phasecal-sweep/$(CORNER)
+
+phasecal-sweep: check-corner-phasecal-sweep venv cosim
+	rm -rf $(PHASECAL_RUNS)
+	mkdir -p $(PHASECAL_RUNS)
+	git describe --always --dirty --abbrev=12 > $(PHASECAL_RUNS)/commit
+	status=0; TURA_PHASECAL_CASES=sweep signoff sim $(CONFIG) phasecal --corner $(CORNER) \
+	  > $(PHASECAL_RUNS)/sweep.out || status=$$?; [ $$status -le 1 ] || exit $$status
+	cp build/signoff/tura.sim.phasecal/spec/phasecal/$(CORNER)/command.log $(PHASECAL_RUNS)/sweep.log
+	PYTHONPATH=tools $(PYTHON) -m tura.phasecal_sweep $(PHASECAL_RUNS)/sweep.log --corner $(CORNER) \
+	  --commit $$(cat $(PHASECAL_RUNS)/commit) --out doc/phasecal_sweep
+	@sed -n '/^| Case/,$$p' doc/phasecal_sweep.md
 
 # Summary of a whole sign-off run for the datasheet, with its eyes, margin scan and training plot
 # (RECORD_RUN=DIR and RECORD_TREE=DIR take a run made in another tree)

@@ -219,6 +219,8 @@ sign-off run. Other targets:
 | `make blocks BENCH=blk_mux CORNER=ss` | one block bench at one corner |
 | `make driver CORNER=ss` | the driver bench (swing, de-emphasis, Zout and return loss of every preset) |
 | `make zcal CORNER=ss` | the calibration on transistors over eight mismatch seeds, and the calibrated output impedance |
+| `make phasecal CORNER=ss` | the phase calibration on transistors on E1 with a mismatch seed, and the four slot widths on the codes it found |
+| `make phasecal-sweep CORNER=ss` | the model bench's phase cases on transistors, each its own run, and the table `doc/phasecal_sweep.md`; run by hand |
 | `make presets CORNER=ss` | the transistor lane on the trained preset and on its neighbours, the model's eye beside each, and the table `doc/presets.md`; run by hand |
 | `make constraints` | synthesis and OpenSTA on the logic with its SDC |
 | `make flow` | the kit's stock OpenROAD flow on the logic, timed at slow and fast; about 11 minutes on 3 threads |
@@ -267,7 +269,7 @@ rebuild, so they are committed together.
 | `spice/` | Transistor blocks, one subcircuit a file, the parents `clock_divider`, `latch_tree`, `driver_array`, `tx_lane`, `phase_monitor`, and the generated channel |
 | `rtl/` | `tura_digital` and its modules (sequencer, registers, SAR, clock check, PRBS generator and checker, 32:16 stage), the cosimulation top |
 | `model/` | Real-number SystemVerilog model of the lane and its testbench |
-| `benches/lane/`, `benches/model/`, `benches/logic/`, `benches/driver/` | Command benches |
+| `benches/lane/`, `benches/model/`, `benches/logic/`, `benches/driver/`, `benches/zcal/`, `benches/phasecal/` | Command benches |
 | `benches/blocks/` | Block benches |
 | `benches/crossed/` | Configuration of the crossed corners |
 | `flow/` | OpenROAD flow script, SDC and constraints bench of the logic |
