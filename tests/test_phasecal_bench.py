@@ -393,3 +393,49 @@ def test_slots_that_still_move_fail(tmp_path):
 def test_missing_slot_waveform_fails(tmp_path):
     with pytest.raises(phasecal.MeasurementError):
         phasecal.read_slots(tmp_path / "none.txt")
+
+
+# step limit
+
+def fake_runs(monkeypatch, outcomes):
+    """charz.run_deck stand-in: each call takes the next outcome, an error text or a log."""
+    calls = []
+
+    def run_deck(corner, name, text, done_mark=None):
+        calls.append((name, re.search(r"^tran 1p \S+ 0 (\S+) uic$", text, re.M)[1]))
+        outcome = outcomes[len(calls) - 1]
+        if outcome.startswith("ngspice failed"):
+            raise charz.BenchError(outcome)
+        return corner.folder / name, {}, outcome
+
+    monkeypatch.setattr(charz, "run_deck", run_deck)
+    monkeypatch.setattr(phasecal, "LIBRARY", pathlib.Path("/nonexistent/tura_phasecal_cosim.so"))
+    return calls
+
+
+COLLAPSE = "ngspice failed on e1/loop: doAnalyses: TRAN:  Timestep too small; time = 5.2e-09"
+
+
+def test_a_collapsed_loop_run_runs_again_at_a_finer_limit(corner, monkeypatch):
+    calls = fake_runs(monkeypatch, [COLLAPSE, loop_log()])
+    folder, log_text, step = phasecal.run_loop(corner, phasecal.E1, [])
+    assert calls == [("e1_mismatch_seed/loop", "1e-11"), ("e1_mismatch_seed/loop_5ps", "5e-12")]
+    assert step == 5 * PS and folder == corner.folder / "e1_mismatch_seed/loop_5ps"
+    assert phasecal.read_loop(log_text).codes["duty_i"] == 37
+
+
+def test_a_run_that_collapses_at_every_limit_or_fails_otherwise_fails(corner, monkeypatch):
+    fake_runs(monkeypatch, [COLLAPSE, COLLAPSE, COLLAPSE])
+    with pytest.raises(charz.BenchError, match="Timestep too small"):
+        phasecal.run_loop(corner, phasecal.E1, [])
+    calls = fake_runs(monkeypatch, ["ngspice failed on e1/loop: Error: no such device"])
+    with pytest.raises(charz.BenchError, match="no such device"):
+        phasecal.run_loop(corner, phasecal.E1, [])
+    assert len(calls) == 1
+
+
+def test_the_reference_run_is_never_coarsened(corner, monkeypatch):
+    calls = fake_runs(monkeypatch, [COLLAPSE])
+    with pytest.raises(charz.BenchError):
+        phasecal.run_loop(corner, phasecal.E1, [], reference=True)
+    assert calls == [("e1_mismatch_seed/loop", "1e-12")]

@@ -63,6 +63,11 @@ HARD_STOP = RESET_RELEASE + 136 * WORD
 # (doc/phasecal.md).
 LOOP_STEP = 10e-12
 LOOP_OPTIONS = ["option klu", "option xtrtol=7"]
+
+# A loop run whose time step collapses is run again from the start at the next limit, in its own
+# folder. At tt the 10 ps run stopped at 5.2 ns ("Timestep too small") and the 5 ps run went on.
+FINER_STEPS = (5e-12, 2e-12)
+COLLAPSED = "Timestep too small"
 REFERENCE_STEP = 1e-12
 REFERENCE_OPTIONS = ["option klu"]
 
@@ -161,6 +166,7 @@ class LoopResult:
     words: int
     decisions: list
     cpu: float = float("nan")
+    step: float = LOOP_STEP
 
 
 @dataclass
@@ -414,8 +420,9 @@ def deck(corner, case, mismatch, logic, analysis, whole_tree=False):
     return charz.insert(text, ANALYSIS_MARK, "\n".join(analysis))
 
 
-def loop_deck(corner, case, mismatch, reference=False):
-    step, options = (REFERENCE_STEP, REFERENCE_OPTIONS) if reference else (LOOP_STEP, LOOP_OPTIONS)
+def loop_deck(corner, case, mismatch, reference=False, step=None):
+    options = REFERENCE_OPTIONS if reference else LOOP_OPTIONS
+    step = step or (REFERENCE_STEP if reference else LOOP_STEP)
     return deck(corner, case, mismatch, logic_lines(), loop_analysis(step, options, corner.vdd), reference)
 
 
@@ -565,15 +572,32 @@ def link_library(folder):
     link.symlink_to(LIBRARY)
 
 
+def run_loop(corner, case, mismatch, reference=False):
+    """The loop run in its own folder: (folder, log, step limit). A run whose time step collapses
+    runs again at the next finer limit."""
+    steps = [REFERENCE_STEP] if reference else [LOOP_STEP, *FINER_STEPS]
+    for step in steps:
+        name = f"{case.name}/loop" if step == steps[0] else f"{case.name}/loop_{step * 1e12:g}ps"
+        link_library(corner.folder / name)
+        try:
+            folder, _, log_text = charz.run_deck(corner, name, loop_deck(corner, case, mismatch, reference, step),
+                                                 LOOP_DONE)
+        except charz.BenchError as error:
+            if COLLAPSED not in str(error) or step == steps[-1]:
+                raise
+            print(f"{case.name}: the loop run's time step collapsed at a {step * 1e12:g} ps limit; "
+                  "running it again at a finer one")
+            continue
+        return folder, log_text, step
+
+
 def run_case(corner, case, text, sigma, reference=False):
     """The loop run and then the slot run of one case, each in its own folder."""
     mismatch = mismatch_lines(text, sigma) if case.mismatch else []
-    loop_name = f"{case.name}/loop"
-    link_library(corner.folder / loop_name)
-    folder, _, log_text = charz.run_deck(corner, loop_name, loop_deck(corner, case, mismatch, reference),
-                                         LOOP_DONE)
+    folder, log_text, step = run_loop(corner, case, mismatch, reference)
     loop = read_loop(log_text)
     loop.cpu = analysis_seconds(log_text)
+    loop.step = step
     try:
         time, waves = read_named(folder / LOOP_WAVES)
         loop.decisions = decisions(time, waves, corner.vdd)
@@ -611,7 +635,8 @@ def case_lines(case, loop, slots, prefix=""):
              f"{prefix}phase_cal_failed = {int(loop.failed)}",
              f"{prefix}phase_cal_timeout = {int(loop.timeout)}",
              f"{prefix}phase_words = {loop.words}",
-             f"{prefix}decisions = {len(loop.decisions)}"]
+             f"{prefix}decisions = {len(loop.decisions)}",
+             f"{prefix}loop_step_ps = {loop.step * 1e12:g}"]
     lines += [f"{prefix}{line}" for line in slots.result.lines()]
     lines.append(f"{prefix}slot_drift_ps = {slots.drift / PS:.3f}")
     lines += [f"{prefix}loop_cpu_s = {loop.cpu:.1f}", f"{prefix}slot_cpu_s = {slots.cpu:.1f}"]
