@@ -162,7 +162,7 @@ def test_loop_deck_has_e1_mismatch_logic_and_its_step(corner):
     assert "rise_delay=2p fall_delay=2p" in text and "t_rise=5p t_fall=5p" in text and "delay=5p" in text
     assert "in_low={vdd/2} in_high={vdd/2}" in text
     assert "option xtrtol=7" in text
-    assert re.search(r"^tran 1p \S+ 0 1e-11 uic$", text, re.M)
+    assert re.search(r"^tran 1p \S+ 0 2e-12 uic$", text, re.M)
     assert "xret0 0 k180_late s0 vtree 0 retime_flop" in text and "latch_tree\n" not in text
     assert "added here by the phasecal bench" not in text
 
@@ -419,13 +419,13 @@ COLLAPSE = "ngspice failed on e1/loop: doAnalyses: TRAN:  Timestep too small; ti
 def test_a_collapsed_loop_run_runs_again_at_a_finer_limit(corner, monkeypatch):
     calls = fake_runs(monkeypatch, [COLLAPSE, loop_log()])
     folder, log_text, step = phasecal.run_loop(corner, phasecal.E1, [])
-    assert calls == [("e1_mismatch_seed/loop", "1e-11"), ("e1_mismatch_seed/loop_5ps", "5e-12")]
-    assert step == 5 * PS and folder == corner.folder / "e1_mismatch_seed/loop_5ps"
+    assert calls == [("e1_mismatch_seed/loop", "2e-12"), ("e1_mismatch_seed/loop_1ps", "1e-12")]
+    assert step == 1 * PS and folder == corner.folder / "e1_mismatch_seed/loop_1ps"
     assert phasecal.read_loop(log_text).codes["duty_i"] == 37
 
 
 def test_a_run_that_collapses_at_every_limit_or_fails_otherwise_fails(corner, monkeypatch):
-    fake_runs(monkeypatch, [COLLAPSE, COLLAPSE, COLLAPSE])
+    fake_runs(monkeypatch, [COLLAPSE, COLLAPSE])
     with pytest.raises(charz.BenchError, match="Timestep too small"):
         phasecal.run_loop(corner, phasecal.E1, [])
     calls = fake_runs(monkeypatch, ["ngspice failed on e1/loop: Error: no such device"])

@@ -56,17 +56,16 @@ IDLE_WORDS = 4
 HARD_STOP = RESET_RELEASE + 136 * WORD
 
 # Loop run. ngspice cuts trtol to 1 wherever XSPICE devices are present, and the loop run puts it
-# back to the default of 7 that every analog deck runs at, with a 10 ps step limit and KLU. That
-# costs 11.5 CPU-s a simulated ns at ss against 28 at trtol 1, a 5 ps limit and Sparse. The
-# reference mode (TURA_PHASECAL_REFERENCE=1) runs the loop at trtol 1 and a 1 ps step, with the
-# whole latch tree on c1 and c3, and the loop run's decisions are checked against it
-# (doc/phasecal.md).
-LOOP_STEP = 10e-12
+# back to the default of 7 that every analog deck runs at, with a 2 ps step limit and KLU. The
+# reference mode (TURA_PHASECAL_REFERENCE=1) runs the loop at trtol 1 and a 1 ps step with the whole
+# latch tree on c1 and c3. At ss it made the same decisions as the loop run, and a 10 ps limit moved
+# the I duty code by four (doc/phasecal.md).
+LOOP_STEP = 2e-12
 LOOP_OPTIONS = ["option klu", "option xtrtol=7"]
 
 # A loop run whose time step collapses is run again from the start at the next limit, in its own
-# folder. At tt the 10 ps run stopped at 5.2 ns ("Timestep too small") and the 5 ps run went on.
-FINER_STEPS = (5e-12, 2e-12)
+# folder. At tt a 10 ps run stopped at 5.2 ns ("Timestep too small") and a 5 ps run went on.
+FINER_STEPS = (1e-12,)
 COLLAPSED = "Timestep too small"
 REFERENCE_STEP = 1e-12
 REFERENCE_OPTIONS = ["option klu"]
