@@ -291,3 +291,164 @@ test runs today; a finding whose test does not exist yet stays open in
        each state its own ngspice run, four at a time (project rows ``startup_order_errors`` and ``startup_spread``, at most
        32 UI of the 64 UI the lane allows).
      - yes
+
+Lane review after the whole specification was met
+-------------------------------------------------
+
+The landed lane was read block by block and rerun at ss in copies with one
+thing changed at a time: static errors on the bench phases, a sine on the
+supply, a threshold mismatch draw on the muxes and phase buffers, and a
+lossier channel. That gave R12 to R17.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R12
+     - The lane and driver benches copied deck outputs that another bench
+       had simulated in the same sign-off run, so the lane's edge
+       characterisation at tt came from the driver bench's folder.
+     - serious
+     - The deck store is gone. Each bench simulates every deck it reads in
+       its own folder, and the longest benches start first with worker
+       pools inside them.
+     - Every bench's command; the CI log prints each bench's CPU time
+       (``tools/tura/cpu_report.py``).
+     - yes
+   * - R13
+     - Every bench drove four ideal phases. At ss the set E1 (d_I = +4,
+       d_Q = -4, q = +4 ps) cost 0.13 UI of far-end eye width, and the
+       model, which knew no phase error, missed the transistor eye height
+       by 12 to 87%.
+     - serious
+     - Phase trims on all four lines, a detector of pair differences and a
+       second calibration loop in the logic. The lane and model benches run
+       on E1 with the codes that the logic finds.
+     - Rows ``eye_width_phase_ss`` and the model agreement rows (lane bench
+       on E1), ``phase_residual_model`` and ``phase_cases`` (model bench),
+       ``phase_residual`` (phasecal bench).
+     - partly: ``eye_width_phase_ss``, the model agreement rows,
+       ``phase_residual_model`` and ``phase_cases`` run in CI; ``phase_residual``
+       misses (1.48 ps at ss) and stays in ``signoff/pending``
+   * - R14
+     - The lane supply is an ideal source. A 15 mV sine at 211 MHz cost
+       0.06 UI at ss and 40 mV cost 0.18 UI.
+     - serious
+     - None yet. Supply-induced and random jitter belong in the model and a
+       statistical eye, which are not built.
+     - None.
+     - no: open, because no supply network or jitter model exists to judge
+       it against
+   * - R15
+     - The s0 retime flop had the least data setup in the pre mux (5.3 ps
+       at ss, 2.5 ps with doubled wires), no row judged it, and
+       ``blk_mux`` overstated it because its s0 flop lacked the held-on pass
+       gate of the latch tree.
+     - serious
+     - ``blk_mux`` clocks s0 through ``held_pass_gate`` as the latch tree
+       does, the retime flop is larger, and every stream's setup at every
+       mux is printed.
+     - Project row ``mux_setup`` (at least 5 ps, every corner);
+       ``make wires2x`` shows it with doubled wires.
+     - yes: 7.76 ps at ss through the phase buffers, 6.94 ps at ss with
+       doubled wires (before the phase buffers)
+   * - R16
+     - The trained preset is 0 pre, 4 post at every corner, the end of the
+       range, and the model's ranking of presets was compared with
+       transistors only at the trained preset.
+     - minor
+     - ``make presets CORNER=ss`` runs the transistor lane on the trained
+       preset's neighbours and records both eyes side by side.
+     - ``doc/presets.md``, written by ``tools/tura/presets.py``.
+     - yes: ``doc/presets.md``, lane runs at ss of 9afebcb on
+       phase buffers with the bench phases at E1
+   * - R17
+     - No mismatch in the timing path. A draw on every device of the muxes
+       and phase buffers cost 8 mV and 0.005 UI at ss.
+     - minor
+     - The phase calibration corrects buffer mismatch, and its detector and
+       trims carry a fixed mismatch seed in the phasecal bench.
+     - ``phasecal`` (E1 with a fixed seed at every corner); the model's
+       ``mismatch_seed`` phase case.
+     - yes: phasecal draws seed 1 at every corner in CI, but its
+       row misses (see R13)
+
+Review of the plan for phase calibration and driver modes
+---------------------------------------------------------
+
+The plan's sections on phase calibration and driver modes were read against
+the specification and the landed netlists, working cases by hand, which gave
+P1 to P5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - P1
+     - Reduced swing with inverted data on the anode's other cells drives
+       the junction forward by about 0.65 V at ff on the first one after a
+       zero.
+     - serious
+     - The anode's other cells are grounded, so the anode swings from VSS
+       to VDD x N/16.
+     - ``mod_forward`` at every corner, ``mod_eye_height_ss`` and the
+       anode-follows-cathode fault.
+     - no: the modulator modes are not built (``signoff/pending``)
+   * - P2
+     - A detector that reads one line's duty would "correct" a rise and fall
+       difference common to all four lines into slots of 40, 40 - d, 40 and
+       40 + d ps, and could not see k180 delayed alone.
+     - serious
+     - ``phase_detector`` measures differences between the two lines of a
+       pair through identical input stages, and chops inputs and currents.
+     - The model's phase cases ``rise_fall_2`` and ``k180_late_3``
+       (``phase_residual_model``, ``phase_cases``); ``blk_phase_detector``
+       with a common rise and fall difference and one line delayed alone.
+     - yes: both model cases close within 0.04 ps at ss; the
+       detector's own offset row misses (``signoff/pending``)
+   * - P3
+     - A post or edge select in front of the post pins would move the post
+       tap in every FFE preset.
+     - serious
+     - The choice is made inside each cell's pin select with an edge pin of
+       its own.
+     - ``tap_spacing`` at every corner in line mode and with edge
+       pre-emphasis.
+     - no: edge pre-emphasis is not built (``signoff/pending``)
+   * - P4
+     - A trim's range shrinks about twofold from ss to ff, so trial codes
+       move the phases by up to 12 ps at ss, past the timing margin.
+     - serious
+     - The trims' insertion delay follows from their range, and
+       ``timing_margin`` is judged at the found codes and at mid code.
+     - The model bench prints ``timing_margin_found_codes_ps`` and
+       ``timing_margin_mid_code_ps`` and judges the worse, every corner;
+       ``make phasecal-sweep CORNER=ss``.
+     - partly: timing_margin at both code sets runs in CI (18.93
+       and 22.26 ps at ss on 7f0c922); ``make phasecal-sweep`` exists, but
+       no sweep table is recorded yet
+   * - P5
+     - Eight transistor cases a corner would cost 9,000 to 15,000 CPU-s, and
+       a long case tripped the calibration time-out's reset value.
+     - serious
+     - CI closes the loop on transistors for E1 with a mismatch seed at each
+       corner and runs the eight cases on the model. A search takes at most
+       four votes, and the phase calibration has its own time-out.
+     - ``phasecal`` and the model's phase cases in CI; the logic bench's
+       phase cases; the bring-up row; the CI CPU report.
+     - yes: phasecal closes the loop at every corner in CI (about
+       32 CPU-minutes a corner at ss, three times the plan's budget), the
+       model runs ten cases, and the logic bench covers the four votes and
+       the phase time-out
