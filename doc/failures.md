@@ -1406,3 +1406,53 @@ outputs.
     therefore not the cause of the select 0 offset. The 5-fin PMOS is kept
     because it puts the threshold closer to mid-rail at every corner. One
     more attempt is needed before this miss can stand.
+
+## Phase calibration bench
+
+The phasecal bench closes the logic's phase searches around the transistor
+phase buffers, detector and comparator, on E1 with mismatch seed 1. Figures
+are schematic.
+
+- **The first loop run cost 28 CPU-s a simulated ns at ss.** With the whole
+  latch tree on held data, a 5 ps step limit, Sparse and trtol 1 (which
+  ngspice forces wherever XSPICE devices are present), a calibration of about
+  100 ns would have taken about 50 CPU-minutes, nine tenths of it device
+  evaluation. Fix: the loop run leaves out the twelve serializers (they load
+  only c1 and c3), takes KLU and trtol 7, and stops once the detector window
+  has gone idle rather than at a fixed time.
+- **A 10 ps loop run stopped at tt.** "Timestep too small" at 5.2 ns (KLU)
+  or 2.0 ns (Sparse), while ss ran through. Fix: a loop run whose step
+  collapses runs again from the start at a finer limit in its own folder, and
+  the bench prints the limit it ran at.
+- **The 10 ps loop run decided differently from a 1 ps run.** Against a
+  reference at ss (1 ps, trtol 1, whole latch tree, 5306 CPU-s), the 10 ps
+  run read the detector about 5 mV low, decided the fifth trial of the I duty
+  search the other way and stored duty_i 46 instead of 42 (slot error 1.890
+  against 1.480 ps). Fix: the loop runs at a 2 ps limit, which made every
+  decision of the reference and read the detector within 0.15 mV of it, at
+  1846 CPU-s. A whole bench run costs about 32 CPU-minutes at ss, three times
+  the plan's budget.
+- **The loop leaves an I duty error (open, row phase_residual).** On E1 with
+  seed 1 the bench stores duty_i 42 at ss, and there k0 is still high 3.2 ps
+  longer than k180 each period, so slot 3 is 1.48 ps short against the
+  limit of 1.0 ps. The detector's select-0 decision turns about 1.6 ps of d_I
+  (nine codes) away from equal high time of the pair, far outside the
+  0.15 ps that its own bench allows, while the Q duty and skew searches end
+  within 0.5 ps. An earlier run at tt, on the detector before its input
+  stages were resized and with a 5 ps loop step, read 1.001 ps. The cause is
+  not found. The two detector attempts above (input stage sizing and
+  threshold) did not move the select-0 offset, so the row stays in
+  `signoff/pending` with this figure. It has no third recorded attempt.
+- **The phase trim fault has no entry yet.** `tests/faults/phase_trim_code_bits.patch`
+  puts each trim's bank switches of bits 4 and 5 on each other's select
+  line. Since phase_residual already misses without it, a fault run could
+  catch nothing, so the patch is kept and its `[[fault]]` entry waits until
+  the row is met.
+- **Two cell lists brought the detector's input stages in twice.** Once the
+  input stages were a cell of their own, benches that listed both
+  `phase_detector` and `phase_detector_inputs` got the subcircuit twice in
+  their netlist, since the netlist brings in a listed cell's subcircuits. The
+  model decks ran with a redefinition warning, and the phasecal loop deck
+  stopped at once (a whole run of 8b15d01). Fix: those benches list
+  `phase_detector` alone, and only the decks that load the nets with the
+  input stages alone list `phase_detector_inputs`.
