@@ -1448,8 +1448,10 @@ are schematic.
   line. Since phase_residual already misses without it, a fault run could
   catch nothing, so the patch is kept and its `[[fault]]` entry waits until
   the row is met.
-- **Two cell lists brought the detector's input stages in twice.** Once the
-  input stages were a cell of their own, benches that listed both
+- **Two cell lists brought the detector's input stages in twice.** The input
+  stages became a cell of their own because the sign-off refuses a deck bench
+  that lists a cell its deck does not instantiate, and blk_mux, blk_taps and
+  blk_latch_tree load the nets with the input stages alone. After that, benches that listed both
   `phase_detector` and `phase_detector_inputs` got the subcircuit twice in
   their netlist, since the netlist brings in a listed cell's subcircuits. The
   model decks ran with a redefinition warning, and the phasecal loop deck
