@@ -119,7 +119,8 @@ def test_fin_count_refuses_what_it_cannot_read(tmp_path):
 
 def test_committed_datasheet_rebuilds_exactly():
     text = datasheet.build(ROOT / "doc" / "runs" / "signoff.json", ROOT / "doc", ROOT / "doc" / "wires2x.csv",
-                           ROOT / "doc" / "runs" / "training.json")
+                           ROOT / "doc" / "runs" / "training.json",
+                           phase_path=ROOT / "doc" / "runs" / "phase_eye.json")
     assert text == (ROOT / "doc" / "datasheet.md").read_text()
 
 

@@ -99,7 +99,7 @@ PLOTS = (
     ("img/signoff/eye_ff.png", "Far-end eye at ff, lane on the schematic"),
     ("img/signoff/margin_scan.png", "Margin scan from the model"),
     ("img/signoff/training.png", "Calibration and preset search on the model at tt"),
-    ("img/signoff/phase_searches.png", "Phase calibration searches on the model at ss, bench phases at E1"),
+    ("img/phase_searches_ss.png", "Phase calibration searches on the model at ss, bench phases at E1 (parameters of the model bench at ss, 7f0c922)"),
     ("img/phase_eye_ss.png", "Eye width against phase error at ss, model and transistor lane runs"),
     ("img/channel_loss.png", "Channel loss"),
     ("img/tura_digital_layout.png", "Routed logic"),

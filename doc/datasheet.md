@@ -239,7 +239,21 @@ The logic calibrates and trains on the real-number model with the parameters tha
 
 ## Lane on real clock phases
 
-Eye width against bench phase error: not run.
+The lane and model benches run with the bench phases at E1 (d_I = +4 ps, d_Q = -4 ps, q = +4 ps), and the lane corrects them with the phase codes that the logic finds on the model. These transistor lane runs at ss (schematic) show the lane on E1 with and without its phase codes beside ideal bench phases. Each names its run.
+
+| Run | d_I, d_Q, q (ps) | Phase codes | Bits, errors | Eye height (mV) | Eye width (UI) |
+|---|---|---|---|---|---|
+| E1 calibrated, lane run of e6228db | +4, -4, +4 | 38, 93, 33 | 327, 0 | 221.3 | 0.903 |
+| E1 on mid codes, lane run of 9afebcb | +4, -4, +4 | 64, 64, 64 | 327, 0 | 173.2 | 0.76 |
+| ideal phases, lane run of 6e8b6fe | +0, +0, +0 | 64, 64, 64 | 327, 0 | 223 | 0.903 |
+
+The model at ss (1016 PRBS7 bits, no noise or jitter, an estimate) on each error family, with every phase code at mid code and with the codes that the logic finds. A calibration that fails leaves the codes at mid code.
+
+| Errors | Worst slot error (ps) | Narrowest eye, mid codes (UI) | Narrowest eye, calibrated (UI) | Calibration failed at |
+|---|---|---|---|---|
+| E1 scaled | 0 to 8 | 0.6628 | 0.888 | none |
+| q alone | 0 to 8 | 0.6435 | 0.8872 | none |
+| d_I alone | 0 to 8 | 0.6464 | 0.8884 | none |
 
 ## Area
 
@@ -279,9 +293,9 @@ The eyes are the lane bench's own plots of the run, copied by `make record`. The
 
 ![Calibration and preset search on the model at tt](img/signoff/training.png)
 
-Phase calibration searches on the model at ss, bench phases at E1: not run.
+![Phase calibration searches on the model at ss, bench phases at E1 (parameters of the model bench at ss, 7f0c922)](img/phase_searches_ss.png)
 
-Eye width against phase error at ss, model and transistor lane runs: not run.
+![Eye width against phase error at ss, model and transistor lane runs](img/phase_eye_ss.png)
 
 ![Channel loss](img/channel_loss.png)
 
