@@ -86,18 +86,20 @@ specification does not set. They are judged in the same run.
 | Start-up: order errors, spread over 16 forced states | 0, at most 32 UI | 0, 27 UI | 0, 27 UI | 0, 27 UI | start-up bench, schematic |
 | Routed 16:8 handoff margin, setup and hold, worse of slow and fast | at least 10 ps | 126.3 ps, 399.4 ps | | | flow bench, extracted layout (kit's Liberty) against the schematic latch tree |
 
-Every figure comes from one whole `signoff run` of commit 86d9505, made by
-`.ci/run` on a clean clone with an empty HOME (30 minutes on 8 cores, bench
-CPU 10009 s, faults 241 s). The lane took 827, 829 and 1218 CPU-s at tt, ss
-and ff. In that run the lane and driver benches still copied characterisation
-decks that another bench of the same run had simulated, so their CPU times
-leave those decks out. Each bench now simulates every deck it reads, which
-adds a model step of about 110 to 170 CPU-s at tt to each lane and driver
-run (`doc/failures.md`, model bench). With every wire load doubled (`make
-wires2x`, `doc/wires2x.md`, run on the same commit) every row still holds.
-The closest are mux_edge at ss (11.6 ps against 12), mux_delay at ss (48.3 ps
-against 50) and timing_margin at ss (11.8 ps against 10, 18.0 ps at the
-estimated loads). `signoff/pending` is empty.
+Every figure in the tables above comes from one whole `signoff run` of
+commit 86d9505, made by `.ci/run` on a clean clone with an empty HOME (30
+minutes on 8 cores, bench CPU 10009 s, faults 241 s), on ideal bench phases
+and before the phase trims, the phase detector and the phasecal bench. No
+whole run of the lane on real clock phases is on record yet: the last one
+(8b15d01) lost the lane and model benches at tt and ss and the driver bench
+to an ngspice heap error that a doubled subcircuit in their netlists caused
+(`doc/failures.md`, phase calibration bench), so its figures are not used
+here. The section below gives the single runs made since, each with its
+commit. With every wire load doubled (`make wires2x`, `doc/wires2x.md`, run on
+86d9505) every row still held. The closest were mux_edge at ss (11.6 ps
+against 12), mux_delay at ss (48.3 ps against 50) and timing_margin at ss
+(11.8 ps against 10). `signoff/pending` lists every row not met and every
+part not built.
 
 ![Far-end eye at ss](doc/img/signoff/eye_ss.png)
 
@@ -108,34 +110,56 @@ corner, the ports and registers, the area and each bench's CPU time.
 
 ### The lane on real clock phases
 
-That whole run had ideal bench phases and plain clock buffers on the phase
-lines. The lane now runs its phases through the phase buffers, with the bench
-phases at the error set E1 and the phase codes that the logic finds on the
-model. Single runs of the lane bench since then (schematic, with the
-detector's gains still stand-ins in the model that finds the phase codes)
-gave the following. The ideal-phase run uses the codes that the logic finds
-with ideal phases.
+The lane runs its phases through the phase buffers, and its bench phases
+carry the error set E1 (d_I = +4 ps, d_Q = -4 ps, q = +4 ps) on every lane
+and model run. The logic finds the phase codes on the model, with the trim
+table and the detector's gains that the same bench characterised at the
+corner, and the lane runs on them. These single lane runs at ss are
+schematic, 327 bits each.
 
-| Corner, bench phases | Phase codes (duty_i, duty_q, skew_q) | Bits, errors | Eye height | Eye width | Model height, width error | Energy | CPU-s |
-|---|---|---|---|---|---|---|---|
-| ss, E1 | 36, 91, 32 | 327, 0 | 219.85 mV | 0.902 UI | 0.47%, 1.06% | 0.2865 pJ/bit | 1413 |
-| ss, ideal | 64, 64, 64 | 327, 0 | 222.99 mV | 0.903 UI | 0.76%, 0.63% | 0.2888 pJ/bit | 1460 |
-| tt, E1 | 32, 97, 27 | 328, 0 | 240.14 mV | 0.892 UI | 2.07%, 1.00% | 0.3125 pJ/bit | 1688 |
+| Run (commit) | Bench phases | Phase codes (duty_i, duty_q, skew_q) | Errors | Eye height | Eye width | Model height, width error |
+|---|---|---|---|---|---|---|
+| lane on E1 with the found codes (e6228db, detector in the lane) | E1 | 38, 93, 33 | 0 | 221.33 mV | 0.903 UI | 0.23%, 1.46% |
+| lane on E1 at mid code (9afebcb, `make lane PHASE_CODES=mid`) | E1 | 64, 64, 64 | 0 | 173.18 mV | 0.760 UI | 15.37%, 3.14% |
+| lane on ideal phases (6e8b6fe, `make lane PHASES=ideal`) | ideal | 64, 64, 64 | 0 | 222.99 mV | 0.903 UI | 0.76%, 0.63% |
 
-E1 left uncorrected cost the lane 0.13 UI at ss (0.777 UI, 183.5 mV), and
-with the logic's codes the eye stays within 3.2 mV and 0.001 UI of ideal
-phases, over the 0.85 UI of row eye_width_phase_ss. The energy now includes
-the four phase buffers, about 0.05 pJ/bit. The model bench at ss gives a
-timing margin of 19.73 ps at the found codes and 23.33 ps at mid code on E1.
-ff was not run. `doc/failures.md` (phase buffers) has the block benches
-before and after.
+The lane at ff on E1 (8b15d01) compared 329 bits with no error, with a
+250.52 mV and 0.890 UI eye and the model within 1.4%. So the phase codes give
+back the 0.14 UI that E1 costs at ss, and row eye_width_phase_ss (at least
+0.85 UI) is met on them. Left at mid code, E1 also pulls the model 15% off
+the transistor eye height. The model bench at ss (7f0c922) closes the ten
+phase cases with a worst slot error of 0.379 ps (row phase_residual_model)
+and gives a timing margin of 18.93 ps at the found codes and 22.26 ps at mid
+code.
+
+![Eye width against phase error at ss](doc/img/phase_eye_ss.png)
+
+The plot sets the model's eye width on mid codes (dashed) and on the codes
+that the logic finds (solid) against the worst slot error of the bench
+phases, for E1 scaled and for single errors, with the three transistor runs
+above as points (`make phase-eye`, `doc/runs/phase_eye.json`). At twice E1
+the skew search runs out of range, the calibration fails and the lane keeps
+mid codes.
+
+![Phase searches on the model at ss](doc/img/phase_searches_ss.png)
+
+On transistors the loop does not yet meet its row. The phasecal bench closes
+the logic's searches through d_cosim around the phase buffers, the detector
+and its comparator with a mismatch seed, and at ss it leaves a slot error of
+1.48 ps against the limit of 1.0 ps (row phase_residual; `doc/failures.md`,
+phase calibration bench, has the runs). The detector's select-0
+decision turns about 1.6 ps of d_I away from equal high time, far from the
+0.15 ps that its own bench (blk_phase_detector) allows, and that bench also
+misses its own offset row (0.448 ps at ss). Both stay in `signoff/pending`.
+The phasecal bench costs about 32 CPU-minutes a corner at ss.
 
 The trained preset (0 pre, 4 post) sits at the end of the post range, so
 `make presets CORNER=ss` also runs the transistor lane on its neighbours 0/3
-and 1/3. `doc/presets.md` sets each eye beside the model's. At ss the
-trained preset has the largest eye on transistors (225.0 mV, 0.906 UI
-against 204.0 mV, 0.841 UI for 0/3 and 187.5 mV, 0.838 UI for 1/3), and the
-model ranks the three presets in the same order by height and by width.
+and 1/3. `doc/presets.md` (lane runs of 9afebcb, on E1 with the found phase
+codes) sets each eye beside the model's. The trained preset has the largest
+eye on transistors (219.85 mV, 0.902 UI against 199.83 mV, 0.832 UI for 0/3
+and 184.91 mV, 0.830 UI for 1/3), and the model ranks the three presets in
+the same order by height and by width.
 
 ## Blocks
 
