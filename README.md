@@ -153,6 +153,12 @@ decision turns about 1.6 ps of d_I away from equal high time, far from the
 misses its own offset row (0.448 ps at ss). Both stay in `signoff/pending`.
 The phasecal bench costs about 32 CPU-minutes a corner at ss.
 
+The phase path has made the whole run much longer than the 30 minutes on 8
+cores that CI aims at. Single runs at ss took about 2400 CPU-s for the lane,
+1300 to 2000 for the model bench, 1900 for phasecal and 1700 for
+blk_phase_detector, against 829 for the lane before, and no whole run of
+this design has finished yet to give the total.
+
 The trained preset (0 pre, 4 post) sits at the end of the post range, so
 `make presets CORNER=ss` also runs the transistor lane on its neighbours 0/3
 and 1/3. `doc/presets.md` (lane runs of 9afebcb, on E1 with the found phase
