@@ -356,7 +356,8 @@ lossier channel. That gave R12 to R17.
        mux is printed.
      - Project row ``mux_setup`` (at least 5 ps, every corner);
        ``make wires2x`` shows it with doubled wires.
-     - yes: 7.76 ps at ss through the phase buffers, 6.94 ps at ss with
+     - yes: 7.24 ps at ss through the phase buffers with the detector load
+       (6a0bc51), 6.94 ps at ss with
        doubled wires (before the phase buffers)
    * - R16
      - The trained preset is 0 pre, 4 post at every corner, the end of the
