@@ -119,12 +119,13 @@ schematic, 327 bits each.
 
 | Run (commit) | Bench phases | Phase codes (duty_i, duty_q, skew_q) | Errors | Eye height | Eye width | Model height, width error |
 |---|---|---|---|---|---|---|
-| lane on E1 with the found codes (e6228db, detector in the lane) | E1 | 38, 93, 33 | 0 | 221.33 mV | 0.903 UI | 0.23%, 1.46% |
+| lane on E1 with the found codes (9649cae, detector in the lane) | E1 | 37, 92, 33 | 0 | 221.64 mV | 0.906 UI | 0.19%, 1.20% |
 | lane on E1 at mid code (9afebcb, `make lane PHASE_CODES=mid`) | E1 | 64, 64, 64 | 0 | 173.18 mV | 0.760 UI | 15.37%, 3.14% |
 | lane on ideal phases (6e8b6fe, `make lane PHASES=ideal`) | ideal | 64, 64, 64 | 0 | 222.99 mV | 0.903 UI | 0.76%, 0.63% |
 
-The lane at ff on E1 (8b15d01) compared 329 bits with no error, with a
-250.52 mV and 0.890 UI eye and the model within 1.4%. So the phase codes give
+The lane on E1 compared 328 bits with no error at tt (9649cae, 240.45 mV,
+0.892 UI, 0.3256 pJ/bit) and 329 at ff (8b15d01, 250.52 mV, 0.890 UI), with
+the model within 2.2%. So the phase codes give
 back the 0.14 UI that E1 costs at ss, and row eye_width_phase_ss (at least
 0.85 UI) is met on them. Left at mid code, E1 also pulls the model 15% off
 the transistor eye height. The model bench at ss (7f0c922) closes the ten
