@@ -1299,3 +1299,110 @@ the detector gains' stand-ins where the logic's phase codes enter.
   ("malloc(): invalid next size") in the run after the bench's `alterparam`
   and `reset`, in three tests. Fix: those tests drive the phase nets through
   plain copies, which the stand-in gives at a trim delay of 0.
+
+## Phase detector
+
+Figures come from schematic runs. Those marked "scratch" were made on the
+earlier bench, with a `clock_buffer` standing in for each phase buffer and
+capacitors for the muxes and retiming flops, and are read from their saved
+outputs.
+
+- **Residual offset over the limit with every device drawn.** With mismatch on
+  every detector and comparator device of one seed at tt, an earlier version
+  read a residual offset of 3.80 ps of window measure at select 0, which is
+  0.238 ps of d_I against 0.15 ps (scratch). Drawing one group of devices at a
+  time gave at most 0.06 ps for each (input stages 0.046 ps, port 0.048 ps,
+  bridge -0.061 ps, window timing 0.005 ps, nominal devices -0.063 ps), so no
+  single group explained it. An older scratch version still had static
+  stacked xors, 2-fin rotation gates and input stages of 3 and 6 fins. The
+  committed version takes transmission-gate xors straight from the stages,
+  4-fin rotation gates and 4-fin stages. Which of these changes followed that
+  run is not recorded, so the bench runs below are the check.
+- **A later start missed the comparator clock.** The integration is meant to
+  start a few k0 periods after window rises, so that the trial phase codes
+  have passed the phase buffers. One more k0 flop in the window path moved
+  both halves a period later, and the second half then closed 17 ps after the
+  comparator clock rose at tt (nominal devices, phase buffers at mid code,
+  lane loads), because the halves, with the 1.5 periods between them, span
+  9.5 of the 12 periods that the logic leaves before the comparator clock.
+  Fix: the flop was taken out again. The first half opens on the second k0
+  edge after window, a whole period after the first edge that meets the new
+  codes.
+- **The committed version misses its rows at ss.** blk_phase_detector at ss
+  (commit e6228db, phase buffers at mid code and the lane's loads) read a worst
+  residual offset of 0.396 ps (seed 1, select 0) against 0.15 ps, 4 wrong
+  decisions against 0, and a load spread of 4.29% against 1%. These stay in as
+  misses, and `doc/phase_detector.md` lists every figure.
+  - The offset is largely systematic. The model's characterisation deck, the
+    same deck with nominal devices, read +0.20, -0.06 and +0.20 ps at selects
+    0, 1 and 2 at ss. A scratch run of a slightly earlier version at ss, on the
+    earlier bench with clock buffers standing in for the phase buffers and
+    capacitors for the muxes and retiming flops, had read -0.061, -0.026 and
+    +0.094 ps. With the real loads the
+    edges differ between lines. At ss k0 rises in 12.2 ps and falls in
+    11.6 ps (20 to 80%), and k180 takes 12.5 and 12.3 ps. The input stages
+    sense high time at their own threshold rather than at mid-rail, so
+    unequal edges read as a duty error. This is the likely cause and is not
+    yet confirmed. The fix is open: equal loads on the four nets, or stages
+    that sense each pair at its crossing.
+  - Two wrong decisions come from that offset (select 0 at +0.3 ps, both
+    seeds). The other two are select 2 at +0.3 ps, where the nets carry
+    q = -0.30 ps of their own at mid code at ss, so the step at the bench
+    sources reached the detector as +0.06 and +0.26 ps of window measure only.
+    The bench should set its steps about the nets' own error.
+  - The load spread (k90 and k270 draw 3.36 and 3.37 fF, k0 and k180 3.27 and
+    3.23 fF at ss) is not explained yet, since every line carries the same taps.
+  - The bench took 2568 CPU-s at ss for two seeds of 16 windows each, against
+    a budget of about 300 s. The phase buffers and the lane's loads run
+    about 2 ns of transient a CPU-minute.
+- **Second pass at ss: the bench, the load figure and a first offset fix.**
+  blk_phase_detector at ss (schematic, commit 7c27ca4) read a worst residual
+  offset of 0.448 ps (seed 1, select 0), 3 wrong decisions and a load spread
+  of 0.33%, in 1704 CPU-s. At ff it read 0.210 ps (seed 1, select 0), one
+  wrong decision (select 0 plus, seed 1) and 0.72%, in 1639 CPU-s.
+  - The bench's CPU time came down from 2568 to 1704 CPU-s at ss. The two
+    seeds run side by side in the worker pool, and the extra phase-error
+    cases run only by hand (`PD_EXTRA_CASES=1`). That is still about twice
+    the 900 CPU-s we aim for. Each seed needs 14 windows of 2.56 ns (warm-up,
+    seven trim decisions as the logic makes them, six steps), and the phase
+    buffers with the lane's loads cost about 60 CPU-s a window. A 5 ps step
+    limit in place of 2 ps saved a third on a two-window scratch run at ss,
+    but it moved the select 0 window measure by 0.94 ps (0.06 ps of d_I) and
+    the port by 0.19 mV, which is too much against 0.15 ps. The limit stays at
+    2 ps.
+  - The steps are now set about the nets' own error. A 1.6 ns first run of the
+    same deck and seed reads the nets at mid code (m_I +0.72 and +0.67 ps,
+    m_S -21.1 and -22.3 ps of window measure for seeds 1 and 2), and each
+    case is placed at minus that error plus or minus 0.3 ps. During the
+    integrating windows the nets drift from that reading by up to -1.0 ps at
+    select 0 and +2.4 ps at select 2, so the cases reached the detector as
+    +4.4 and -6.4 ps (select 0), +4.1 and -5.8 ps (select 1) and +21.0 and
+    -16.2 ps (select 2). Every case is at least 4.08 ps of window measure
+    (0.26 ps of its error) from zero, so the three wrong decisions left
+    (select 0 plus on both seeds, select 1 plus on seed 2) are the
+    detector's own, and they follow from its offset.
+  - The load spread was a measurement error. The charge within 20 ps of each
+    rising edge cut off the tail of the edge (3.34 fF within 20 ps against
+    3.63 fF within 40 ps on k0, from the earlier run's waveforms at select 3),
+    so it read the differences in edge shape between the nets, which come
+    from tx_lane's other loads. In the integrating windows it also took in the
+    chop, which hands a stage input from one line to another twice a window
+    and puts that charge on whichever line is crossing at the time. The
+    detector alone at select 3, with four equal drives, drew within 0.13% on
+    all four lines (scratch, charge within 20 ps). The figure now takes the charge within 40 ps
+    of each rising edge, where the quadrature lines cross, and the median
+    over the edges of the select 3 windows and of the step windows. Read
+    that way, the earlier run's waveforms give 0.35%, and the new run 0.33%.
+  - Offset, attempt 2. Attempt 1 was the change to transmission-gate xors,
+    4-fin rotation gates and 4-fin stages described above, which left
+    0.396 ps at ss. The input stage had its threshold at 318 mV at ss, 15 mV
+    under mid-rail (a DC sweep of the 4-fin inverter), so unequal edges read
+    at that threshold could give a duty error. With 5 PMOS fins to 4 NMOS
+    fins the threshold sits at 332 mV (vdd/2 is 332.5 mV). The select 0
+    offsets then read +0.448 and +0.404 ps for seeds 1 and 2, against +0.396
+    and +0.318 ps before. The other selects read +0.018 and +0.241 ps
+    (seed 1, selects 1 and 2) and +0.325 and +0.092 ps (seed 2). The seeds' draws differ from the earlier run, because the
+    input stages now sit in their own subcircuit. The stage threshold is
+    therefore not the cause of the select 0 offset. The 5-fin PMOS is kept
+    because it puts the threshold closer to mid-rail at every corner. One
+    more attempt is needed before this miss can stand.
