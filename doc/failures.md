@@ -1433,21 +1433,29 @@ are schematic.
   1846 CPU-s. A whole bench run costs about 32 CPU-minutes at ss, three times
   the plan's budget.
 - **The loop leaves an I duty error (open, row phase_residual).** On E1 with
-  seed 1 the bench stores duty_i 42 at ss, and there k0 is still high 3.2 ps
-  longer than k180 each period, so slot 3 is 1.48 ps short against the
-  limit of 1.0 ps. The detector's select-0 decision turns about 1.6 ps of d_I
-  (nine codes) away from equal high time of the pair, far outside the
-  0.15 ps that its own bench allows, while the Q duty and skew searches end
-  within 0.5 ps. An earlier run at tt, on the detector before its input
-  stages were resized and with a 5 ps loop step, read 1.001 ps. The cause is
-  not found. The two detector attempts above (input stage sizing and
-  threshold) did not move the select-0 offset, so the row stays in
-  `signoff/pending` with this figure. It has no third recorded attempt.
-- **The phase trim fault has no entry yet.** `tests/faults/phase_trim_code_bits.patch`
-  puts each trim's bank switches of bits 4 and 5 on each other's select
-  line. Since phase_residual already misses without it, a fault run could
-  catch nothing, so the patch is kept and its `[[fault]]` entry waits until
-  the row is met.
+  seed 1 the bench stored duty_i 42 at ss on the detector netlist of
+  e6228db, and there k0 was still high 3.2 ps longer than k180 each period,
+  so slot 3 was 1.48 ps short against the limit of 1.0 ps. The detector's
+  select-0 decision turns about 1.6 ps of d_I (nine codes) away from equal
+  high time of the pair, far outside the 0.15 ps that its own bench allows,
+  while the Q duty and skew searches end within 0.5 ps. With the detector's
+  input stages as a cell of their own (bench at cc3a960, detector as on main
+  at 573c90d) the loop again stored duty_i 42 at ss and 37 at tt, and k0 was
+  still high 3.2 ps (ss) and 2.2 ps (tt) longer than k180. The slot error is
+  1.238 ps at ss (missed) and 0.951 ps at tt (met by 0.049 ps). That is about
+  four times the select-0 offset that blk_phase_detector reads at mid code
+  (0.448 ps of d_I at ss). The two detector attempts above (input stage
+  sizing and threshold) did not move the select-0 offset, and the cause is
+  not found, so the row stays in `signoff/pending` with this figure.
+- **The first phase fault was caught by 0.055 ps.** A trim whose bank
+  switches of bits 4 and 5 took each other's select line stored duty_i 44,
+  duty_q 111 and skew_q 47 at ff on the e6228db detector and gave a slot
+  error of 1.055 ps, against 0.474 ps without it. Fix: the fault is now the
+  phase buffer's fall stage on the rise code
+  (`tests/faults/phase_buffer_fall_code.patch`), which runs the I duty search
+  to code 0 and fails the calibration (4.736 ps at ff on e6228db, 5.098 ps at
+  tt on cc3a960 against 0.951 ps without it). It has no `[[fault]]` entry
+  while phase_residual is missed at ss without it.
 - **Two cell lists brought the detector's input stages in twice.** The input
   stages became a cell of their own because the sign-off refuses a deck bench
   that lists a cell its deck does not instantiate, and blk_mux, blk_taps and
