@@ -675,6 +675,15 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   was reworked. Fix: the level run is back at a 5 ps step, which settles at
   ss (swing 0.669 Vppd, return loss 11.54 dB, 329 CPU-s on a loaded machine).
 
+- **The bench timed out in the whole sign-off run.** Once the detector gain
+  and the phase trims joined its model step, the bench cost 1417 CPU-s at tt
+  (schematic, `signoff sim` on 0f3387b, every row met: 5.881 dB of
+  de-emphasis). Its decks run in a niced pool, so in a whole sign-off run
+  they wait behind the single runs of other benches, and the bench had not
+  finished at tt or ss after its 60-minute time-out (20 minutes tripled by
+  patience). The post-cell fault then had no run without it to compare
+  with, and CI failed. Fix: a 40-minute setting (120 with patience).
+
 ## Doubled wire loads
 
 - **Mux output edge over 12 ps at ss (open).** Each mux output drives the pin
