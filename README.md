@@ -144,19 +144,20 @@ mid codes.
 
 ![Phase searches on the model at ss](doc/img/phase_searches_ss.png)
 
-On transistors the loop does not yet meet its row. The phasecal bench closes
-the logic's searches through d_cosim around the phase buffers, the detector
-and its comparator with a mismatch seed, and at ss it leaves a slot error of
-1.48 ps against the limit of 1.0 ps (row phase_residual; `doc/failures.md`,
-phase calibration bench, has the runs). The detector's select-0
-decision turns about 1.6 ps of d_I away from equal high time, far from the
-0.15 ps that its own bench (blk_phase_detector) allows, and that bench also
-misses its own offset row (0.448 ps at ss). Both stay in `signoff/pending`.
-The phasecal bench costs about 32 CPU-minutes a corner at ss.
+On transistors the loop does not yet meet its row. The phasecal bench
+(`doc/phasecal.md`) closes the logic's searches through d_cosim around the
+phase buffers, the detector and its comparator with a mismatch seed. On the
+merged detector (cc3a960) it leaves a slot error of 1.238 ps at ss against
+the limit of 1.0 ps, and 0.951 ps at tt (row phase_residual; schematic, single
+runs). The detector's select-0 decision turns about 1.6 ps of d_I away from
+equal high time, far from the 0.15 ps that its own bench (blk_phase_detector)
+allows, and that bench also misses its own offset row (0.448 ps at ss). Both
+stay in `signoff/pending`. The phasecal bench costs about 44 CPU-minutes a
+corner.
 
 The phase path has made the whole run much longer than the 30 minutes on 8
 cores that CI aims at. Single runs at ss took about 2400 CPU-s for the lane,
-1300 to 2000 for the model bench, 1900 for phasecal and 1700 for
+1300 to 2000 for the model bench, 2600 for phasecal and 1700 for
 blk_phase_detector, against 829 for the lane before, and no whole run of
 this design has finished yet to give the total.
 
