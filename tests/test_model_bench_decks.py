@@ -210,6 +210,18 @@ def test_each_bench_simulates_a_deck_in_its_own_folder(tmp_path):
 
 # parameter folder
 
+TRIM_STEP = 0.125e-12
+
+
+def linear_trim_table():
+    """Each trim moves its own edge by TRIM_STEP a code and leaves the other edge alone."""
+    rows = []
+    for code in range(128):
+        own = (code - 64) * TRIM_STEP
+        rows.append((code, own, 0.0, 0.0, own, own, own))
+    return rows
+
+
 def result_of(rref=816.4):
     result = charz.Result()
     leg = 1.0 / np.linspace(1 / 2000, 1 / 600, measure.CODES)
@@ -221,7 +233,7 @@ def result_of(rref=816.4):
     time = np.arange(100) * 0.5e-12
     result.channel = (time, 1 - np.exp(-time / 10e-12))
     result.standins = ["a stand-in for the test"]
-    result.phase_trim = charz.standin_trim_table()
+    result.phase_trim = linear_trim_table()
     return result
 
 
@@ -244,8 +256,8 @@ def test_trim_table_is_written_with_its_stand_in_note(tmp_path):
     assert lines[1] == "# stand-in: a stand-in for the test"
     rows = [line.split() for line in lines if not line.startswith("#")]
     assert len(rows) == 128 and rows[0][0] == "0" and rows[127][0] == "127"
-    assert float(rows[0][1]) == pytest.approx(-64 * charz.STANDIN_TRIM_STEP)
-    assert float(rows[127][4]) == pytest.approx(63 * charz.STANDIN_TRIM_STEP)
+    assert float(rows[0][1]) == pytest.approx(-64 * TRIM_STEP)
+    assert float(rows[127][4]) == pytest.approx(63 * TRIM_STEP)
     assert float(rows[127][2]) == 0
 
 
@@ -257,13 +269,13 @@ def test_folder_without_a_trim_table_is_not_written(tmp_path):
 
 
 def table_with(change):
-    rows = [list(row) for row in charz.standin_trim_table()]
+    rows = [list(row) for row in linear_trim_table()]
     change(rows)
     return rows
 
 
 def test_trim_table_known_good():
-    rows = charz.check_trim_table(charz.standin_trim_table())
+    rows = charz.check_trim_table(linear_trim_table())
     assert rows[64] == (64, 0, 0, 0, 0, 0, 0)
 
 
@@ -287,8 +299,6 @@ def test_trim_table_refuses(change, message):
 def test_detector_figures():
     values = {"pd_gain_i": 4e8, "pd_gain_q": 3e8, "pd_gain_s": 5e8, "pd_offset": -1e-3, "pd_cmp_offset": 2e-3}
     assert charz.check_detector(values) == values
-    assert charz.standin_detector(4e-3) == {"pd_gain_i": 4e8, "pd_gain_q": 4e8, "pd_gain_s": 4e8,
-                                            "pd_offset": 0.0, "pd_cmp_offset": 4e-3}
 
 
 @pytest.mark.parametrize("name, value, message", [
@@ -304,13 +314,6 @@ def test_detector_figures_refused(name, value, message):
         values[name] = value
     with pytest.raises(charz.BenchError, match=message):
         charz.check_detector(values)
-
-
-def test_phase_module_is_found_only_when_its_file_exists(tmp_path, monkeypatch):
-    assert charz.phase_module("no_such_phase_bench") is None
-    (tmp_path / "phase_bench_for_the_test.py").write_text("def run(corner):\n    return corner\n")
-    monkeypatch.syspath_prepend(str(tmp_path))
-    assert charz.phase_module("phase_bench_for_the_test").run(5) == 5
 
 
 def test_missing_parameter_file_fails(tmp_path):

@@ -12,7 +12,35 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches/model"))
 
 import charz  # noqa: E402
+import detector_gain  # noqa: E402
 import measure  # noqa: E402
+import trim_table  # noqa: E402
+
+
+# phase trims of 0.125 ps a code on their own edges, and a detector of 4e8 V/s
+TABLE = [(code, (code - 64) * 0.125e-12, 0.0, 0.0, (code - 64) * 0.125e-12, (code - 64) * 0.125e-12,
+          (code - 64) * 0.125e-12) for code in range(128)]
+GAINS = {"pd_gain_i": 4e8, "pd_gain_q": 4e8, "pd_gain_s": 4e8, "pd_offset": 0.0, "pd_cmp_offset": 1e-3}
+
+
+class PhaseBench:
+    """trim_table or detector_gain answering at once, recording the corner it was given."""
+
+    def __init__(self, answer):
+        self.answer = answer
+        self.corners = []
+
+    def characterise(self, corner):
+        self.corners.append(corner.name)
+        if isinstance(self.answer, Exception):
+            raise self.answer
+        return self.answer
+
+
+def phase_benches(monkeypatch, trims, detector):
+    monkeypatch.setattr(trim_table, "characterise", trims.characterise)
+    monkeypatch.setattr(detector_gain, "characterise", detector.characterise)
+    return trims, detector
 
 
 def table(ohm_at_zero, rspread):
@@ -63,7 +91,7 @@ def fake_decks(monkeypatch, seed, broken=()):
                            ("driver_edge", driver_edge)):
         monkeypatch.setattr(charz, name, function)
     monkeypatch.setattr(charz, "thevenin_edge", lambda edges, time, near: (15e-12, 2e-12, 12.5e-12))
-    monkeypatch.setattr(charz, "phase_module", lambda name: None)
+    phase_benches(monkeypatch, PhaseBench(TABLE), PhaseBench(GAINS))
     return ran
 
 
@@ -109,51 +137,33 @@ def test_first_error_in_the_serial_order_is_raised(monkeypatch, seed):
         charz.characterise(Corner())
 
 
-class PhaseBench:
-    """A stand-in for trim_table or detector_gain that records the corner it was given."""
-
-    def __init__(self, answer):
-        self.answer = answer
-        self.corners = []
-
-    def characterise(self, corner):
-        self.corners.append(corner.name)
-        return self.answer
-
-
-def test_phase_path_stand_ins_while_its_benches_are_missing(monkeypatch):
-    monkeypatch.setenv("TURA_WORKERS", "2")
-    fake_decks(monkeypatch, 6)
-    monkeypatch.setattr(charz, "phase_module", lambda name: None)
-    result = charz.characterise(Corner())
-    assert result.phase_trim == charz.standin_trim_table()
-    assert result.params["pd_gain_s"] == charz.STANDIN_PD_GAIN
-    assert result.params["pd_cmp_offset"] == result.params["cmp_offset"]
-    assert sum("trim_table.py is not built" in text for text in result.standins) == 1
-    assert sum("detector_gain.py is not built" in text for text in result.standins) == 1
-
-
 def test_phase_path_from_its_benches(monkeypatch):
     monkeypatch.setenv("TURA_WORKERS", "2")
     fake_decks(monkeypatch, 7)
     table = [(code, (code - 64) * 0.2e-12, 0.0, 0.0, (code - 64) * 0.2e-12, (code - 64) * 0.1e-12,
               (code - 64) * 0.1e-12) for code in range(128)]
     gains = {"pd_gain_i": 3e8, "pd_gain_q": 3.1e8, "pd_gain_s": 2.9e8, "pd_offset": 2e-4, "pd_cmp_offset": -3e-3}
-    benches = {charz.TRIM_TABLE_MODULE: PhaseBench(table), charz.DETECTOR_GAIN_MODULE: PhaseBench(gains)}
-    monkeypatch.setattr(charz, "phase_module", benches.get)
+    benches = phase_benches(monkeypatch, PhaseBench(table), PhaseBench(gains))
     result = charz.characterise(Corner())
     assert result.phase_trim == table
     assert {name: result.params[name] for name in gains} == gains
     assert not any("phase" in text or "pd_gain" in text for text in result.standins)
-    assert [bench.corners for bench in benches.values()] == [["ss"], ["ss"]]
+    assert [bench.corners for bench in benches] == [["ss"], ["ss"]]
 
 
 def test_phase_path_bench_with_a_bad_answer_fails(monkeypatch):
     monkeypatch.setenv("TURA_WORKERS", "2")
     fake_decks(monkeypatch, 8)
-    benches = {charz.TRIM_TABLE_MODULE: PhaseBench([(0, 0, 0, 0, 0, 0, 0)]), charz.DETECTOR_GAIN_MODULE: None}
-    monkeypatch.setattr(charz, "phase_module", benches.get)
+    phase_benches(monkeypatch, PhaseBench([(0, 0, 0, 0, 0, 0, 0)]), PhaseBench(GAINS))
     with pytest.raises(charz.BenchError, match="1 rows"):
+        charz.characterise(Corner())
+
+
+def test_phase_path_bench_that_fails_stops_the_step(monkeypatch):
+    monkeypatch.setenv("TURA_WORKERS", "2")
+    fake_decks(monkeypatch, 9)
+    phase_benches(monkeypatch, PhaseBench(TABLE), PhaseBench(charz.BenchError("detector_gain failed")))
+    with pytest.raises(charz.BenchError, match="detector_gain failed"):
         charz.characterise(Corner())
 
 

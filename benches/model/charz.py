@@ -1,7 +1,5 @@
 """Transistor characterisation at one corner, written out as the model's parameter folder."""
 
-import importlib
-import importlib.util
 import math
 import os
 import re
@@ -54,24 +52,13 @@ EDGE_DELAY_PARAMETER = "phase_delay"
 EDGE_WINDOW_BEFORE = 60e-12
 EDGE_WINDOW_AFTER = 100e-12
 
-# Stand-ins, each printed as such, for blocks and benches that are not built yet
+# Printed as a stand-in where a bench leaves out the latch-tree deck
 STANDIN_LATENCY_WORD = 1.0e-9
 
-# Phase path. trim_table.characterise(corner) returns the rows of phase_trim.txt and
-# detector_gain.characterise(corner)
-# the detector's gains and offsets, each from its own decks at the corner. While either module is
-# missing, the bench writes the stand-in below in its place and reports it.
-TRIM_TABLE_MODULE = "trim_table"
-DETECTOR_GAIN_MODULE = "detector_gain"
+# phase trim table and detector figures
 PHASE_CODES = 128
 PHASE_COLUMNS = ("rise_r", "rise_f", "fall_r", "fall_f", "skew_r", "skew_f")
 DETECTOR_PARAMS = ("pd_gain_i", "pd_gain_q", "pd_gain_s", "pd_offset", "pd_cmp_offset")
-# Stand-in trims move their own edge by 0.125 ps a code (plus and minus 8 ps) and nothing else, at
-# every corner. The stand-in detector has the I/C of 4e8 V/s that its design aims at, no offset of its
-# own, and the calibration comparator's trip point at this corner, since both comparators are the
-# same design.
-STANDIN_TRIM_STEP = 0.125e-12
-STANDIN_PD_GAIN = 4e8
 
 CORNER_PARAMETERS = ("vdd", "rspread", "cspread", "wire_c", "vt_sigma")
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
@@ -521,13 +508,6 @@ def word_latency(tree_latency_ps, delay_main):
     return tree_latency_ps * 1e-12 + 2 * UI + delay_main
 
 
-def phase_module(name):
-    """A bench module of the phase path from benches/model, or None while it is not there."""
-    if importlib.util.find_spec(name) is None:
-        return None
-    return importlib.import_module(name)
-
-
 def check_trim_table(rows):
     """The phase_trim.txt rows (code and six shifts in s), checked as the model will read them."""
     try:
@@ -550,14 +530,6 @@ def check_trim_table(rows):
     return rows
 
 
-def standin_trim_table():
-    rows = []
-    for code in range(PHASE_CODES):
-        own = (code - PHASE_CODES // 2) * STANDIN_TRIM_STEP
-        rows.append((code, own, 0.0, 0.0, own, own, own))
-    return rows
-
-
 def check_detector(values):
     """pd_gain_i, pd_gain_q, pd_gain_s (V/s), pd_offset and pd_cmp_offset (V)."""
     missing = [name for name in DETECTOR_PARAMS if name not in values]
@@ -569,11 +541,6 @@ def check_detector(values):
     if not all(found[name] > 0 for name in DETECTOR_PARAMS[:3]):
         raise BenchError("a detector gain is not positive, so its decisions would turn over")
     return found
-
-
-def standin_detector(cmp_offset):
-    return {"pd_gain_i": STANDIN_PD_GAIN, "pd_gain_q": STANDIN_PD_GAIN, "pd_gain_s": STANDIN_PD_GAIN,
-            "pd_offset": 0.0, "pd_cmp_offset": cmp_offset}
 
 
 def rspread_points(corner):
@@ -600,16 +567,18 @@ def characterise(corner, rows=True):
 
 
 def _characterise(corner, rows, pool):
+    # Both modules import this one, so they are imported here rather than at the top.
+    import detector_gain
+    import trim_table
+
     result = Result()
     figures, params = result.figures, result.params
 
     # Decks that need no other deck's answer start at once, the longest first. The figures are
     # gathered below in a fixed order, so the printout does not depend on the worker count.
     tree_run = pool.submit(run_latch_tree, corner, MID_CODES, "latch_tree_mid") if rows else None
-    trim_table = phase_module(TRIM_TABLE_MODULE)
-    detector_gain = phase_module(DETECTOR_GAIN_MODULE)
-    trim_run = pool.submit(trim_table.characterise, corner) if trim_table else None
-    detector_run = pool.submit(detector_gain.characterise, corner) if detector_gain else None
+    trim_run = pool.submit(trim_table.characterise, corner)
+    detector_run = pool.submit(detector_gain.characterise, corner)
     comparator_run = pool.submit(run_block_deck, corner, COMPARATOR_DECK, COMPARATOR_FIGURES, "comparator")
     taps_run = pool.submit(run_block_deck, corner, TAPS_DECK, TAPS_FIGURES, "taps")
     leg_runs = {rspread: pool.submit(sweep_legs, corner, rspread, rspread == corner.rspread)
@@ -712,20 +681,8 @@ def _characterise(corner, rows, pool):
     figures["model_cmp_offset_mv"] = params["cmp_offset"] * 1e3
 
     # phase trims and detector
-    if trim_run:
-        result.phase_trim = check_trim_table(trim_run.result())
-    else:
-        result.phase_trim = standin_trim_table()
-        result.standins.append(f"phase_trim.txt is a linear table of {STANDIN_TRIM_STEP * 1e12:g} ps a "
-                               "code on the edge each trim is named for, because benches/model/"
-                               f"{TRIM_TABLE_MODULE}.py is not built")
-    if detector_run:
-        params.update(check_detector(detector_run.result()))
-    else:
-        params.update(standin_detector(params["cmp_offset"]))
-        result.standins.append(f"pd_gain_i, pd_gain_q and pd_gain_s are {STANDIN_PD_GAIN:g} V/s, pd_offset "
-                               "is 0 and pd_cmp_offset is the calibration comparator's cmp_offset, "
-                               f"because benches/model/{DETECTOR_GAIN_MODULE}.py is not built")
+    result.phase_trim = check_trim_table(trim_run.result())
+    params.update(check_detector(detector_run.result()))
     params.update(vdd=corner.vdd, ui=UI)
     return result
 

@@ -35,15 +35,9 @@ are checked before they are written (128 rows in code order, shifts against mid
 code that rise with the code on each trim's own edge, positive gains), and a
 table or figure that fails stops the bench too.
 
-Three stand-ins are left, each printed as a `stand-in:` line and written as a
-comment at the top of `params.txt` and `phase_trim.txt`. While `trim_table.py`
-is not in `benches/model`, `phase_trim.txt` is linear at 0.125 ps a code on
-the edge each trim is named for and zero on the other edge, at every corner.
-While `detector_gain.py` is not there, the gains are 4e8 V/s, the I/C that the
-detector is designed to, `pd_offset` is 0, and `pd_cmp_offset` is the
-calibration comparator's `cmp_offset` at the corner, since both comparators are
-the same design. The lane's `latency_word` is a stand-in because the lane
-leaves out the latch-tree deck.
+One stand-in is left. The lane and driver benches leave out the latch-tree
+deck, so their `latency_word` is a fixed 1 ns, printed as a `stand-in:` line
+and written as a comment at the top of `params.txt` and `phase_trim.txt`.
 
 The decks run side by side, each in its own folder and ngspice process,
 `TURA_WORKERS` at a time (4 unless it is set). The decks that need no other
