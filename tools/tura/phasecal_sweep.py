@@ -2,15 +2,15 @@
 
 import argparse
 import csv
-import math
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from tura.log_figures import FIGURE, FigureError, number
+
 SCRIPT = "tools/tura/phasecal_sweep.py"
 RESIDUAL_LIMIT_PS = 1.0
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 CASE_LINE = re.compile(r"^case (\w+): decisions by select (.*)$")
 FAILED_LINE = re.compile(r"^case (\w+) failed: (.*)$")
 
@@ -71,12 +71,9 @@ def read_log(path):
             if key not in printed:
                 raise SweepError(f"{path}: no {key}")
             try:
-                value = float(printed[key])
-            except ValueError:
-                raise SweepError(f"{path}: {key} = {printed[key]!r} is no number") from None
-            if not math.isfinite(value) or (name in COUNTS and value != int(value)):
-                raise SweepError(f"{path}: {key} = {printed[key]} is not a "
-                                 f"{'whole number' if name in COUNTS else 'finite number'}")
+                value = number(printed, key, whole=name in COUNTS)
+            except FigureError as error:
+                raise SweepError(f"{path}: {error}") from None
             case.figures[name] = int(value) if name in COUNTS else value
     if not cases:
         raise SweepError(f"{path}: no cases")

@@ -2,14 +2,13 @@
 
 import argparse
 import csv
-import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from tura.log_figures import FIGURE, FigureError, number
+
 SCRIPT = "tools/tura/presets.py"
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 
 # Figures of the lane bench's log that the table reads; the counts must be whole numbers
 COUNTS = ("zpu_code", "zpd_code", "pre_cells", "post_cells", "trained_pre_cells", "trained_post_cells",
@@ -56,13 +55,9 @@ def read_run(path):
         if name not in printed:
             raise PresetsError(f"{path}: no {name}; did the lane run finish?")
         try:
-            value = float(printed[name])
-        except ValueError:
-            raise PresetsError(f"{path}: {name} = {printed[name]!r} is no number") from None
-        if not math.isfinite(value) or (name in COUNTS and value != int(value)):
-            raise PresetsError(f"{path}: {name} = {printed[name]} is not a "
-                               f"{'whole number' if name in COUNTS else 'finite number'}")
-        figures[name] = value
+            figures[name] = number(printed, name, whole=name in COUNTS)
+        except FigureError as error:
+            raise PresetsError(f"{path}: {error}") from None
     return Run(path, figures)
 
 
