@@ -8,13 +8,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import cosim_library
 from tura import prbs
 from tura.wave import MeasurementError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/blocks/cosim.sp"
 LIBRARY = ROOT / "build/cosim/tura_lane_cosim.so"
-LIBRARY_SOURCES = [*sorted((ROOT / "rtl").glob("*.sv")), ROOT / "tools/build_cosim.sh"]
 LIBRARY_IN_DECK = "$ROOT/build/cosim/tura_lane_cosim.so"
 RUN = ROOT / "build/cosim/blk_cosim_tt"
 LIMITS = ROOT / "signoff/tura.limits.toml"
@@ -47,18 +47,6 @@ class CosimError(RuntimeError):
 
 
 # Build and run
-
-def build_library():
-    """Build the Verilator library unless it is newer than every source."""
-    if LIBRARY.is_file():
-        built = LIBRARY.stat().st_mtime
-        if all(source.stat().st_mtime <= built for source in LIBRARY_SOURCES):
-            return
-    result = subprocess.run(["bash", str(ROOT / "tools/build_cosim.sh"), str(LIBRARY.parent)],
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not LIBRARY.is_file():
-        raise CosimError(f"building {LIBRARY} failed:\n{result.stderr.strip()[-2000:]}")
-
 
 def corner_header(name="tt"):
     limits = tomllib.loads(LIMITS.read_text())
@@ -342,9 +330,9 @@ def test_missing_library_stops_the_deck(tmp_path):
 @pytest.fixture(scope="module")
 def bench():
     try:
-        build_library()
+        cosim_library.build(LIBRARY)
         return run_bench(RUN)
-    except (CosimError, MeasurementError) as error:
+    except (CosimError, cosim_library.BuildError, MeasurementError) as error:
         pytest.fail(str(error))
 
 

@@ -9,12 +9,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import cosim_library
 from tura.wave import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "build/cosim/tura_phasecal_cosim.so"
-LIBRARY_SOURCES = [*sorted((ROOT / "rtl").glob("*.sv")), *sorted((ROOT / "rtl").glob("*.svh")),
-                   ROOT / "tools/build_cosim.sh"]
 
 WORD = 1280e-12
 CW_RISE = 115e-12
@@ -65,20 +64,10 @@ echo phasecal_cosim_complete
 """
 
 
-def build_library():
-    if LIBRARY.is_file():
-        built = LIBRARY.stat().st_mtime
-        if all(source.stat().st_mtime <= built for source in LIBRARY_SOURCES):
-            return
-    result = subprocess.run(["bash", str(ROOT / "tools/build_cosim.sh"), str(LIBRARY.parent)],
-                            capture_output=True, text=True)
-    assert result.returncode == 0 and LIBRARY.is_file(), result.stderr[-2000:]
-
-
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    build_library()
+    cosim_library.build(LIBRARY)
     folder = tmp_path_factory.mktemp("phasecal_cosim")
     deck = DECK.format(vdd=VDD, half=VDD / 2, cw_rise=f"{CW_RISE:g}", release=f"{RESET_RELEASE:g}",
                        release_end=f"{RESET_RELEASE + 20e-12:g}", library=LIBRARY,
