@@ -88,20 +88,27 @@ same way, through a `phase_buffer` at mid code, and includes this file.
 ## Phase trim bench
 
 `blk_phase_trim` drives the four phase buffers from the bench phases and loads
-k0 to k270 as the lane does. It sweeps every code of each trim with the other
-two codes at mid code and prints the range about mid code, the largest step,
-the number of backward steps, the cross-edge shift, the insertion delay of
-every line at mid code and the charge each bench phase delivers.
-`benches/model/trim_table.py` runs the same deck to write the model's
-`phase_trim.txt`.
+k0 to k270 as the lane does: the first divider stage, the retime flops and
+latch (s0 behind `latch_tree`'s own held pass gate), the three muxes and the
+phase detector's input stages (`phase_detector_inputs`, at rest on select 3).
+It sweeps every code of each trim with the other two codes at mid code and
+prints the range about mid code, the largest step, the number of backward
+steps, the cross-edge shift, the insertion delay of every line at mid code and
+the charge each bench phase delivers. `benches/model/trim_table.py` runs the
+same deck to write the model's `phase_trim.txt`.
 
-| Corner | Smallest range about mid code | Largest step | Backward steps | Insertion at mid code |
-|---|---|---|---|---|
-| tt | 8.81 ps | 0.180 ps | 0 | 59 ps |
-| ss | 11.39 ps | 0.259 ps | 0 | 77 ps |
-| ff | 6.93 ps | 0.143 ps | 0 | 47 ps |
+| Corner | Smallest range about mid code | Largest step | Backward steps | Insertion at mid code | Deck |
+|---|---|---|---|---|---|
+| tt | 8.81 ps | 0.180 ps | 0 | 59 ps | without the detector load |
+| ss | 11.38 ps | 0.283 ps | 0 | 79 ps | c4b8807 |
+| ff | 6.93 ps | 0.143 ps | 0 | 47 ps | without the detector load |
 
-These are schematic figures of the deck at a 1 ps step. Note that the
+These are schematic figures of the deck at a 1 ps step. The tt and ff rows
+come from the deck before the detector's input stages were added and before
+the faster retime flop and five-fin pass gate, and they have not been rerun
+since. At ss the largest step (the skew code on the falling edge) rose from
+0.259 to 0.283 ps over those changes, against the limit of 0.3 ps, and the
+charge that the four bench phases deliver differs by 0.0002%. Note that the
 insertion is about three times the 25 ps first estimated, because each edge
 crosses two trimmed stages, and that the fall code moves the rising edge by up
 to 4.1 ps at ss.
