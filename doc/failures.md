@@ -680,9 +680,9 @@ Figures here come from the stock OpenROAD flow on the asap7 Liberty (SS 0.63 V
   (schematic, `signoff sim` on 0f3387b, every row met: 5.881 dB of
   de-emphasis). Its decks run in a niced pool, so in a whole sign-off run
   they wait behind the single runs of other benches, and the bench had not
-  finished at tt or ss after its 60-minute time-out (20 minutes tripled by
-  patience). The post-cell fault then had no run without it to compare
-  with, and CI failed. Fix: a 40-minute setting (120 with patience).
+  finished at tt or ss after its 20-minute time-out. The post-cell fault
+  then had no run without it to compare with, and CI failed. Fix: a
+  60-minute time-out.
 
 ## Doubled wire loads
 
