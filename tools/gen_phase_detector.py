@@ -91,9 +91,9 @@ for j in range(4):
 
 label("input stages")
 for j in range(4):
-    inv(f"st{j}", f"sb{j}", f"si{j}", 4, 5, why="drives two xor gates" if j == 0 else "as Nnst0",
+    inv(f"st{j}", f"sb{j}", f"si{j}", 4, 5, why="drives the second inverter and the xor copy" if j == 0 else "as Nnst0",
         whyp="5 fins to the NMOS 4 put the threshold at mid-rail at ss (318 mV of 332 with 4)" if j == 0 else "as Npst0")
-    inv(f"sti{j}", f"s{j}", f"sb{j}", 4, 4, why="drives two xor gates and two mux gates" if j == 0 else "as Nnsti0")
+    inv(f"sti{j}", f"s{j}", f"sb{j}", 6, 6, why="6 fins: sharp edges into the two mux gates and the bridge drivers behind them" if j == 0 else "as Nnsti0")
 
 # The taps, rotation and input stages are all that the phase nets see, so they form their own
 # subcircuit, which the decks that copy the lane's phase nets instance as the detector's load.
@@ -106,7 +106,8 @@ WIRES.clear()
 
 
 def xor(name, a, b):
-    ab, bb = "sb" + a[1:], "sb" + b[1:]
+    a, b = "x" + a, "x" + b
+    ab, bb = "xsb" + a[2:], "xsb" + b[2:]
     first = name == "x1"
     tg(f"{name}t", bb, name, a, ab, 4, 4, why="4 fins: full swing inside a 40 ps slot into the mux and drivers" if first else "as Nnx1t",
        whyp="as Nnx1t")
@@ -114,8 +115,16 @@ def xor(name, a, b):
     wire(name)
 
 
+label("xor drive")
+note("The xors take copies of the stage outputs. Each xor swaps its output node between b and its\n"
+     "complement whenever a switches, and on the stage outputs themselves that kick landed in the middle\n"
+     "of the I edges at select 0, so the I pair read differently with the Q pair's errors.")
+for j in range(4):
+    inv(f"xd{j}", f"xs{j}", f"sb{j}", 4, 4, why="copy of s for the xors, as strong as the stage was" if j == 0 else "as Nnxd0")
+    inv(f"xdb{j}", f"xsb{j}", f"s{j}", 4, 4, why="copy of sb for the xors" if j == 0 else "as Nnxdb0")
+
 label("xor gates for select 2")
-note("Each xor passes b or its complement, as a picks, straight from the stages.")
+note("Each xor passes b or its complement, as a picks.")
 for n, a, b in (("x1", "s0", "s1"), ("y2", "s1", "s2"), ("x2", "s2", "s3"), ("y1", "s3", "s0")):
     xor(n, a, b)
 
