@@ -274,10 +274,10 @@ Nothing analog is drawn, so we estimate the analog area from fin counts. One sit
 | `comparator_strongarm` | 726 | 2 | 1452 | 3.528 |
 | `divider_static` | 34 | 9 | 306 | 0.744 |
 | `phase_trim` | 276 | 16 | 4416 | 10.73 |
-| `phase_detector` | 1120 | 1 | 1120 | 2.722 |
-| `phase_detector_inputs` | 268 | 1 | 268 | 0.651 |
+| `phase_detector` | 1184 | 1 | 1184 | 2.877 |
+| `phase_detector_inputs` | 284 | 1 | 284 | 0.69 |
 
-A cell's fins leave out the library cells inside it, which have rows of their own (`phase_detector_inputs` inside `phase_detector`). The parents (`latch_tree` and the others) add 94 fins of their own. The lane holds 29221 fins in all, about 71.0 um2 by this estimate, with two replica legs, the comparator and three phase monitors counted beside `tx_lane`.
+A cell's fins leave out the library cells inside it, which have rows of their own (`phase_detector_inputs` inside `phase_detector`). The parents (`latch_tree` and the others) add 94 fins of their own. The lane holds 29301 fins in all, about 71.2 um2 by this estimate, with two replica legs, the comparator and three phase monitors counted beside `tx_lane`.
 
 ## Plots
 
