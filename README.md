@@ -187,7 +187,7 @@ runs at tt, ss and ff.
 | `driver_cell` | 113 | 16 | `blk_driver_leg`, `blk_driver_cell` |
 | `replica_leg` | 38 | 2 (pull-down, pull-up), in calibration | `blk_replica` |
 | `comparator_strongarm` | 61 | 1 in calibration, 1 behind the phase detector | `blk_comparator`, `blk_comparator_mismatch`, `blk_phase_detector` |
-| `phase_detector` | 445 | 1, on k0 to k270 | `blk_phase_detector` |
+| `phase_detector` | 461 | 1, on k0 to k270 | `blk_phase_detector` |
 
 Each of the four phase lines of `tx_lane` runs through a `phase_buffer`
 (four `phase_trim` stages and a `clock_buffer`), which takes the duty and

@@ -7,7 +7,7 @@ inside `tx_lane`, where the muxes take them, and measures each error as a
 difference between two lines through identical input stages. A charge bridge
 integrates that difference over exactly eight phase periods, and the result
 is held on `outp` and `outn` for a second `comparator_strongarm`, which has its
-own 7-bit offset trim. The block has 445 transistors. The 80 of them that the
+own 7-bit offset trim. The block has 461 transistors. The 80 of them that the
 phase nets see (taps, rotation and input stages) form their own subcircuit,
 `phase_detector_inputs`, which the detector instances and which the decks that
 copy the lane's phase nets use as the detector's load.
@@ -47,11 +47,17 @@ is 8 x 2 x 0.3 = 4.8 ps.
 
 ## Principle
 
-Four input stages (two inverters each, 4 fins, with 5 PMOS fins in the first
-so that its threshold sits at mid-rail at ss) take the four lines through a
-rotation of transmission gates, so stage j sees line j + r. At selects 0 and 1
-stages 0 and 2 drive the bridge directly. At select 2 four transmission-gate
-xors, each between neighbouring stages, drive it instead. Each bridge input
+Four input stages take the four lines through a rotation of transmission
+gates, so stage j sees line j + r. Each stage is two inverters. The first has 4
+NMOS and 5 PMOS fins, so that its threshold sits at mid-rail at ss, and the
+second has 6 fins of each. At selects 0 and 1 stages 0 and 2 drive the bridge
+directly. At select 2 four transmission-gate xors, each between neighbouring
+stages, drive it instead. The xors work on copies of the stage outputs (one
+4-fin inverter from each of `s` and `sb`), because an xor moves its output node
+between its b input and the complement whenever its a input switches. On the
+stage outputs themselves, that kick came from the Q stages in the middle of the
+I edges and made the select 0 reading depend on the Q pair's errors
+(`doc/failures.md`). Each bridge input
 opens a source switch into one side (`ba` or `bb`) and a sink switch out of the
 other, so one 40 uA source and one 40 uA sink are always steered and
 `ba - bb` integrates the pair difference. The switch gates swing only between
