@@ -1441,8 +1441,57 @@ are schematic.
   within 0.5 ps. An earlier run at tt, on the detector before its input
   stages were resized and with a 5 ps loop step, read 1.001 ps. The cause is
   not found. The two detector attempts above (input stage sizing and
-  threshold) did not move the select-0 offset, so the row stays in
-  `signoff/pending` with this figure. It has no third recorded attempt.
+  threshold) did not move the select-0 offset. The third attempt below found
+  one cause.
+- **Third attempt: the I duty reading followed the Q pair.** We took the
+  phasecal deck with the codes held (seed 1, E1, ss, 2 ps step) and ran two
+  windows at select 3 and then two to four at select 0, reading the duty at
+  each step of the select-0 path and the port against the select-3 rest
+  level. Each run took about 300 CPU-s. Schematic figures, window measure
+  over 8 periods at mid-rail:
+
+  | Detector | Codes (duty_i, duty_q, skew_q) | m_I at the nets | Port at select 0 | Rest at select 3 |
+  |---|---|---|---|---|
+  | 0f3387b | 42, 104, 34 (as stored) | +26.4 ps | 7.58 mV | 1.93 mV |
+  | 0f3387b | 42, 104, 34, phase buffers without mismatch | +18.7 ps | 6.46 mV | 1.80 mV |
+  | 0f3387b | 42, 64, 64 (as in the I duty search) | +27.1 ps | 2.45 mV | 1.41 mV |
+  | 0f3387b | 64, 64, 64 | +78.8 ps | 38.21 mV | 1.31 mV |
+  | ae09229 | 42, 104, 34 | +26.5 ps | 6.85 mV | 0.76 mV |
+  | ae09229 | 42, 64, 64 | +27.0 ps | 6.92 mV | 0.62 mV |
+  | ae09229 | 64, 64, 64 | +79.0 ps | 31.85 mV | 0.69 mV |
+  | ae09229 | 32, 64, 64 | +3.3 ps | -4.24 mV | 0.57 mV |
+
+  - The unequal loads on the phase nets are not the cause. The rotation
+    gates pass k0 and k180 to the stage inputs with their high times within
+    0.03 ps a period of each other, and the stage thresholds sit at
+    mid-rail. The phase buffers' mismatch changes how much I error the nets
+    carry at code 42, but not how the detector reads it.
+  - The Q codes alone moved the select 0 port by 5.1 mV (about 10 ps of
+    window measure) with the I nets unchanged. During the I duty search the
+    Q codes sit at mid code, and there code 42 read only 1.0 mV above the
+    rest, which is where the loop stopped. Stages 0 and 2 took 29 to 30 ps
+    for a rising and 22 to 23 ps for a falling output at ss, with edges of
+    about 60 ps, because each stage output drove two mux gates, the bridge
+    drivers behind them and two xors. Each xor moves its output node between
+    its b input and the complement whenever its a input switches, so the Q
+    stages kicked the I stage outputs in the middle of their edges, and the
+    duty that stages 0 and 2 added changed with the Q pair by up to 0.9 ps a
+    period. The chop cancels only what stays the same in both halves.
+  - Fix (ae09229): the xors take their own copies of the stage outputs
+    (a 4-fin inverter from each of `s` and `sb`), and the stages' second
+    inverters have 6 fins instead of 4. The load on the phase nets is
+    unchanged. Stages 0 and 2 now take 20.6 and 18.2 ps, both Q code sets
+    give the same stage duty within 0.03 ps a period, and the port reads
+    6.85 and 6.92 mV.
+  - What is left. Over codes 32 and 64 the port rises 0.479 mV per ps of
+    window measure, so it meets the rest level at +13.7 ps of window measure,
+    0.86 ps of d_I. Before the fix, with the Q codes at mid code as in the
+    search, it met the rest at +25.6 ps (1.6 ps of d_I). About 9 ps of the
+    13.7 ps builds up period by period in the middle of both halves, where
+    the integrators take in less of k0 than the mid-rail times at the bridge
+    inputs give. Since it has the same sign in both halves, it follows the
+    lines rather than the stages or the bridge, and its mechanism is not
+    found yet. The rest comes from the stages and the window ends.
 - **The phase trim fault has no entry yet.** `tests/faults/phase_trim_code_bits.patch`
   puts each trim's bank switches of bits 4 and 5 on each other's select
   line. Since phase_residual already misses without it, a fault run could
