@@ -156,39 +156,48 @@ late k180 for seed 2) run only when `PD_EXTRA_CASES=1` is set.
 
 ### Results
 
-Schematic runs at commit 7c27ca4. tt has not been run on this bench.
+Schematic runs, ss at commit ae09229 (xor copies and 6-fin second inverters)
+and ff at commit 7c27ca4 (before them). tt has not been run on this bench. The
+ss run was made with the bench script and the header and netlist that
+`signoff sim` wrote for it, one seed after the other, because `signoff sim`
+stops the bench at its 20-minute time-out on a loaded machine.
 
 | Figure | ss | ff | Limit |
 |---|---|---|---|
-| `pd_offset_max_ps` | 0.448 (seed 1, select 0) | 0.210 (seed 1, select 0) | 0.15 |
+| `pd_offset_max_ps` | 0.388 (seed 2, select 2) | 0.210 (seed 1, select 0) | 0.15 |
 | `pd_wrong_decisions` | 3 | 1 | 0 |
-| `pd_load_spread_pct` | 0.33 (seed 2, step windows) | 0.72 (seed 2, select 3 windows) | 1 |
-| `cpu_s` | 1704 | 1639 | |
+| `pd_load_spread_pct` | 0.35 (seed 2, select 3 windows) | 0.72 (seed 2, select 3 windows) | 1 |
+| `cpu_s` | 2020 | 1639 | |
 
 | Corner | Seed | Trim code | Rest level | Gain, selects 0, 1, 2 | Residual offset, selects 0, 1, 2 | Wrong decisions |
 |---|---|---|---|---|---|---|
-| ss | 1 | 84 | +1.39 mV | 9.12, 9.36, 37.2 mV/ps | +0.448, +0.018, +0.241 ps | select 0 plus |
-| ss | 2 | 84 | +1.41 mV | 7.10, 7.34, 23.6 mV/ps | +0.404, +0.325, +0.092 ps | select 0 plus, select 1 plus |
+| ss | 1 | 83 | +0.73 mV | 6.98, 7.52, 26.4 mV/ps | +0.196, -0.108, +0.285 ps | select 0 plus |
+| ss | 2 | 80 | -0.93 mV | 8.53, 9.23, 28.3 mV/ps | +0.145, -0.123, +0.388 ps | select 0 plus, select 2 plus |
 | ff | 1 | 81 | +1.64 mV | 11.5, 11.1, 29.8 mV/ps | +0.210, +0.027, +0.132 ps | select 0 plus |
 | ff | 2 | 85 | +0.21 mV | 6.61, 6.57, 18.0 mV/ps | +0.027, +0.108, +0.013 ps | none |
 
-The gains are per ps of the select's own error, so 9.1 mV/ps at select 0 is
-0.57 mV per ps of window measure. The detector misses `pd_offset` and
+The gains are per ps of the select's own error, so 7.0 mV/ps at select 0 is
+0.44 mV per ps of window measure. The detector misses `pd_offset` and
 `pd_wrong_decisions`. Every wrong decision is a plus case that decided 0,
 because a positive offset keeps the port under its rest level until the
-measure passes it. At ff the select 0 case of seed 1 sat 0.232 ps of d_I from
-zero against an offset of 0.210 ps, close enough for the comparator's trim
-residue to decide it. `doc/failures.md` has the analysis so far and the two
-attempts made.
+measure passes it. At ss the xor copies took the select 0 offsets from +0.448
+and +0.404 ps (7c27ca4) to +0.196 and +0.145 ps, while select 2 went from
++0.241 and +0.092 ps to +0.285 and +0.388 ps. The seeds' draws differ between
+the two versions, because the detector has 16 devices more. At ff the select 0
+case of seed 1 sat 0.232 ps of d_I from zero against an offset of 0.210 ps,
+close enough for the comparator's trim residue to decide it.
+`doc/failures.md` has the analysis so far and the attempts made.
 
-At ss the nets read m_I = +0.72 and +0.67 ps and m_S = -21.1 and -22.3 ps of
-window measure at mid code (+0.37, +0.34 and -12.9, -13.5 ps at ff). While the
+At ss the nets read m_I = +0.67 and +0.68 ps and m_S = -21.0 and -22.3 ps of
+window measure at mid code (+0.37, +0.34 and -12.9, -13.5 ps at ff). On
+7c27ca4, while the
 detector integrates they drift by up to -1.0 ps (select 0) and +2.4 ps
 (select 2) from that, so the cases reached the detector at least 4.08 ps of
 window measure from zero at ss and 3.63 ps at ff, which is 0.26 and 0.23 ps of
 d_I.
 
-The bench takes 1704 CPU-s at ss and 1639 CPU-s at ff. Most of it is the
+The bench took 2020 CPU-s at ss (ae09229, on a machine with more runs than
+cores) and 1639 CPU-s at ff (7c27ca4). Most of it is the
 14 windows a seed that the logic's protocol fixes at 2.56 ns each.
 
 ## Model parameters
