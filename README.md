@@ -144,19 +144,23 @@ mid codes.
 
 ![Phase searches on the model at ss](doc/img/phase_searches_ss.png)
 
-On transistors the loop does not yet meet its row. The phasecal bench closes
-the logic's searches through d_cosim around the phase buffers, the detector
-and its comparator with a mismatch seed, and at ss it leaves a slot error of
-1.48 ps against the limit of 1.0 ps (row phase_residual; `doc/failures.md`,
-phase calibration bench, has the runs). The detector's select-0
-decision turns about 1.6 ps of d_I away from equal high time, far from the
-0.15 ps that its own bench (blk_phase_detector) allows, and that bench also
-misses its own offset row (0.448 ps at ss). Both stay in `signoff/pending`.
-The phasecal bench costs about 32 CPU-minutes a corner at ss.
+On transistors the loop meets its row at ss, and tt and ff have not been run
+on the current detector. The phasecal bench closes the logic's searches
+through d_cosim around the phase buffers, the detector and its comparator with
+a mismatch seed, and at ss (schematic, ae09229) it stores the codes 37, 103
+and 30 and leaves a slot error of 0.689 ps against the limit of 1.0 ps (row
+phase_residual). Before the detector's xors took their own copies of the
+stage outputs, the Q pair's errors leaked into the I duty reading and the
+same bench left 1.238 ps (`doc/failures.md`, phase calibration bench, has the
+runs). The I pair still ends 0.83 ps long, and the detector's own bench
+(blk_phase_detector) misses its offset row at ss with 0.388 ps (select 2) and
+0.196 ps (select 0). Both rows stay in `signoff/pending`. The phasecal bench
+costs about 43 CPU-minutes a corner at ss, more than its 20-minute time-out
+in `signoff/tura.toml` on a loaded machine.
 
 The phase path has made the whole run much longer than the 30 minutes on 8
 cores that CI aims at. Single runs at ss took about 2400 CPU-s for the lane,
-1300 to 2000 for the model bench, 1900 for phasecal and 1700 for
+1300 to 2000 for the model bench, 2600 for phasecal and 2000 for
 blk_phase_detector, against 829 for the lane before, and no whole run of
 this design has finished yet to give the total.
 

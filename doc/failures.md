@@ -1492,6 +1492,17 @@ are schematic.
     inputs give. Since it has the same sign in both halves, it follows the
     lines rather than the stages or the bridge, and its mechanism is not
     found yet. The rest comes from the stages and the window ends.
+  - The phasecal bench at ss on ae09229 (schematic, seed 1, loop at 2 ps)
+    stored duty_i 37, duty_q 103, skew_q 30 and trim 83 in 72 word clocks,
+    with decisions 3:01011000 0:10110100 1:00110000 2:110000111. The slots
+    read 40.142, 40.689, 39.637 and 39.531 ps, a slot error of 0.689 ps
+    against 1.238 ps before, so phase_residual is met at ss. The I pair is
+    still 0.83 ps long (w0 + w1), which is the 13.7 ps above. The run took
+    2589 CPU-s (loop 2491, slots 102). It was made with the bench script and
+    the header and netlist that `signoff sim` wrote for it, because
+    `signoff sim` stopped the bench at its 20-minute time-out at 47 ns of the
+    loop run on a loaded machine. tt and ff have not been run on this
+    detector, so the row stays in `signoff/pending` until they are.
 - **The phase trim fault has no entry yet.** `tests/faults/phase_trim_code_bits.patch`
   puts each trim's bank switches of bits 4 and 5 on each other's select
   line. Since phase_residual already misses without it, a fault run could
