@@ -1491,7 +1491,15 @@ are schematic.
     the integrators take in less of k0 than the mid-rail times at the bridge
     inputs give. Since it has the same sign in both halves, it follows the
     lines rather than the stages or the bridge, and its mechanism is not
-    found yet. The rest comes from the stages and the window ends.
+    found yet. The rest comes from the stages and the window ends. Two more
+    runs of the same kind place part of it. Without the phase buffers'
+    mismatch (code 42, E1) the nets carry +19.3 ps and the port meets the
+    rest at +8.5 ps. At mid code with no bench error but with the buffers'
+    mismatch, the nets carry +9.4 ps and the port meets the rest at
+    +13.4 ps. So about 5 ps comes with the buffers' mismatch, which
+    blk_phase_detector does not draw, and that is much of why the loop sees
+    more than the block bench (0.196 ps of d_I, 3.1 ps of window measure, for
+    seed 1 at select 0).
   - The phasecal bench at ss on ae09229 (schematic, seed 1, loop at 2 ps)
     stored duty_i 37, duty_q 103, skew_q 30 and trim 83 in 72 word clocks,
     with decisions 3:01011000 0:10110100 1:00110000 2:110000111. The slots
