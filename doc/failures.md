@@ -1406,6 +1406,10 @@ outputs.
     therefore not the cause of the select 0 offset. The 5-fin PMOS is kept
     because it puts the threshold closer to mid-rail at every corner. One
     more attempt is needed before this miss can stand.
+  - Offset, attempt 3, is described under the phase calibration bench below
+    (the xors on their own copies of the stage outputs, ae09229). At ss it
+    took select 0 to +0.196 and +0.145 ps for seeds 1 and 2, while select 2
+    went to +0.285 and +0.388 ps, so `pd_offset` still misses with 0.388 ps.
 
 ## Phase calibration bench
 
