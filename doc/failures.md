@@ -1469,7 +1469,8 @@ are schematic.
     gates pass k0 and k180 to the stage inputs with their high times within
     0.03 ps a period of each other, and the stage thresholds sit at
     mid-rail. The phase buffers' mismatch changes how much I error the nets
-    carry at code 42, but not how the detector reads it.
+    carry at code 42, and its smaller share in the detector's reading is
+    placed further down.
   - The Q codes alone moved the select 0 port by 5.1 mV (about 10 ps of
     window measure) with the I nets unchanged. During the I duty search the
     Q codes sit at mid code, and there code 42 read only 1.0 mV above the
