@@ -144,20 +144,22 @@ mid codes.
 
 ![Phase searches on the model at ss](doc/img/phase_searches_ss.png)
 
-On transistors the loop does not yet meet its row. The phasecal bench
-(`doc/phasecal.md`) closes the logic's searches through d_cosim around the
-phase buffers, the detector and its comparator with a mismatch seed. On the
-merged detector (cc3a960) it leaves a slot error of 1.238 ps at ss against
-the limit of 1.0 ps, and 0.951 ps at tt (row phase_residual; schematic, single
-runs). The detector's select-0 decision turns about 1.6 ps of d_I away from
-equal high time, far from the 0.15 ps that its own bench (blk_phase_detector)
-allows, and that bench also misses its own offset row (0.448 ps at ss). Both
-stay in `signoff/pending`. The phasecal bench costs about 44 CPU-minutes a
-corner.
+On transistors the loop meets its row at ss, and tt and ff have not been run
+on the current detector. The phasecal bench (`doc/phasecal.md`) closes the logic's searches
+through d_cosim around the phase buffers, the detector and its comparator with
+a mismatch seed, and at ss (schematic, ae09229) it stores the codes 37, 103
+and 30 and leaves a slot error of 0.689 ps against the limit of 1.0 ps (row
+phase_residual). Before the detector's xors took their own copies of the
+stage outputs, the Q pair's errors leaked into the I duty reading and the
+same bench left 1.238 ps (`doc/failures.md`, phase calibration bench, has the
+runs). The I pair still ends 0.83 ps long, and the detector's own bench
+(blk_phase_detector) misses its offset row at ss with 0.388 ps (select 2) and
+0.196 ps (select 0). Both rows stay in `signoff/pending`. The phasecal bench
+costs about 43 CPU-minutes a corner at ss.
 
 The phase path has made the whole run much longer than the 30 minutes on 8
 cores that CI aims at. Single runs at ss took about 2400 CPU-s for the lane,
-1300 to 2000 for the model bench, 2600 for phasecal and 1700 for
+1300 to 2000 for the model bench, 2600 for phasecal and 2000 for
 blk_phase_detector, against 829 for the lane before, and no whole run of
 this design has finished yet to give the total.
 
@@ -188,7 +190,7 @@ runs at tt, ss and ff.
 | `driver_cell` | 113 | 16 | `blk_driver_leg`, `blk_driver_cell` |
 | `replica_leg` | 38 | 2 (pull-down, pull-up), in calibration | `blk_replica` |
 | `comparator_strongarm` | 61 | 1 in calibration, 1 behind the phase detector | `blk_comparator`, `blk_comparator_mismatch`, `blk_phase_detector` |
-| `phase_detector` | 445 | 1, on k0 to k270 | `blk_phase_detector` |
+| `phase_detector` | 461 | 1, on k0 to k270 | `blk_phase_detector` |
 
 Each of the four phase lines of `tx_lane` runs through a `phase_buffer`
 (four `phase_trim` stages and a `clock_buffer`), which takes the duty and

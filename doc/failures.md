@@ -1415,6 +1415,10 @@ outputs.
     therefore not the cause of the select 0 offset. The 5-fin PMOS is kept
     because it puts the threshold closer to mid-rail at every corner. One
     more attempt is needed before this miss can stand.
+  - Offset, attempt 3, is described under the phase calibration bench below
+    (the xors on their own copies of the stage outputs, ae09229). At ss it
+    took select 0 to +0.196 and +0.145 ps for seeds 1 and 2, while select 2
+    went to +0.285 and +0.388 ps, so `pd_offset` still misses with 0.388 ps.
 
 ## Phase calibration bench
 
@@ -1441,7 +1445,7 @@ are schematic.
   decision of the reference and read the detector within 0.15 mV of it, at
   1846 CPU-s. A whole bench run costs about 32 CPU-minutes at ss, three times
   the plan's budget.
-- **The loop leaves an I duty error (open, row phase_residual).** On E1 with
+- **The loop left an I duty error (row phase_residual).** On E1 with
   seed 1 the bench stored duty_i 42 at ss on the detector netlist of
   e6228db, and there k0 was still high 3.2 ps longer than k180 each period,
   so slot 3 was 1.48 ps short against the limit of 1.0 ps. The detector's
@@ -1454,8 +1458,77 @@ are schematic.
   1.238 ps at ss (missed) and 0.951 ps at tt (met by 0.049 ps). That is about
   four times the select-0 offset that blk_phase_detector reads at mid code
   (0.448 ps of d_I at ss). The two detector attempts above (input stage
-  sizing and threshold) did not move the select-0 offset, and the cause is
-  not found, so the row stays in `signoff/pending` with this figure.
+  sizing and threshold) did not move the select-0 offset. The third attempt
+  below found one cause.
+- **Third attempt: the I duty reading followed the Q pair.** We took the
+  phasecal deck with the codes held (seed 1, E1, ss, 2 ps step) and ran two
+  windows at select 3 and then two to four at select 0, reading the duty at
+  each step of the select-0 path and the port against the select-3 rest
+  level. Each run took about 300 CPU-s. Schematic figures, window measure
+  over 8 periods at mid-rail:
+
+  | Detector | Codes (duty_i, duty_q, skew_q) | m_I at the nets | Port at select 0 | Rest at select 3 |
+  |---|---|---|---|---|
+  | 0f3387b | 42, 104, 34 (as stored) | +26.4 ps | 7.58 mV | 1.93 mV |
+  | 0f3387b | 42, 104, 34, phase buffers without mismatch | +18.7 ps | 6.46 mV | 1.80 mV |
+  | 0f3387b | 42, 64, 64 (as in the I duty search) | +27.1 ps | 2.45 mV | 1.41 mV |
+  | 0f3387b | 64, 64, 64 | +78.8 ps | 38.21 mV | 1.31 mV |
+  | ae09229 | 42, 104, 34 | +26.5 ps | 6.85 mV | 0.76 mV |
+  | ae09229 | 42, 64, 64 | +27.0 ps | 6.92 mV | 0.62 mV |
+  | ae09229 | 64, 64, 64 | +79.0 ps | 31.85 mV | 0.69 mV |
+  | ae09229 | 32, 64, 64 | +3.3 ps | -4.24 mV | 0.57 mV |
+
+  - The unequal loads on the phase nets are not the cause. The rotation
+    gates pass k0 and k180 to the stage inputs with their high times within
+    0.03 ps a period of each other, and the stage thresholds sit at
+    mid-rail. The phase buffers' mismatch changes how much I error the nets
+    carry at code 42, and its smaller share in the detector's reading is
+    placed further down.
+  - The Q codes alone moved the select 0 port by 5.1 mV (about 10 ps of
+    window measure) with the I nets unchanged. During the I duty search the
+    Q codes sit at mid code, and there code 42 read only 1.0 mV above the
+    rest, which is where the loop stopped. Stages 0 and 2 took 29 to 30 ps
+    for a rising and 22 to 23 ps for a falling output at ss, with edges of
+    about 60 ps, because each stage output drove two mux gates, the bridge
+    drivers behind them and two xors. Each xor moves its output node between
+    its b input and the complement whenever its a input switches, so the Q
+    stages kicked the I stage outputs in the middle of their edges, and the
+    duty that stages 0 and 2 added changed with the Q pair by up to 0.9 ps a
+    period. The chop cancels only what stays the same in both halves.
+  - Fix (ae09229): the xors take their own copies of the stage outputs
+    (a 4-fin inverter from each of `s` and `sb`), and the stages' second
+    inverters have 6 fins instead of 4. The load on the phase nets is
+    unchanged. Stages 0 and 2 now take 20.6 and 18.2 ps, both Q code sets
+    give the same stage duty within 0.03 ps a period, and the port reads
+    6.85 and 6.92 mV.
+  - What is left. Over codes 32 and 64 the port rises 0.479 mV per ps of
+    window measure, so it meets the rest level at +13.7 ps of window measure,
+    0.86 ps of d_I. Before the fix, with the Q codes at mid code as in the
+    search, it met the rest at +25.6 ps (1.6 ps of d_I). About 9 ps of the
+    13.7 ps builds up period by period in the middle of both halves, where
+    the integrators take in less of k0 than the mid-rail times at the bridge
+    inputs give. Since it has the same sign in both halves, it follows the
+    lines rather than the stages or the bridge, and its mechanism is not
+    found yet. The rest comes from the stages and the window ends. Two more
+    runs of the same kind place part of it. Without the phase buffers'
+    mismatch (code 42, E1) the nets carry +19.3 ps and the port meets the
+    rest at +8.5 ps. At mid code with no bench error but with the buffers'
+    mismatch, the nets carry +9.4 ps and the port meets the rest at
+    +13.4 ps. So about 5 ps comes with the buffers' mismatch, which
+    blk_phase_detector does not draw, and that is much of why the loop sees
+    more than the block bench (0.196 ps of d_I, 3.1 ps of window measure, for
+    seed 1 at select 0).
+  - The phasecal bench at ss on ae09229 (schematic, seed 1, loop at 2 ps)
+    stored duty_i 37, duty_q 103, skew_q 30 and trim 83 in 72 word clocks,
+    with decisions 3:01011000 0:10110100 1:00110000 2:110000111. The slots
+    read 40.142, 40.689, 39.637 and 39.531 ps, a slot error of 0.689 ps
+    against 1.238 ps before, so phase_residual is met at ss. The I pair is
+    still 0.83 ps long (w0 + w1), which is the 13.7 ps above. The run took
+    2589 CPU-s (loop 2491, slots 102). It was made with the bench script and
+    the header and netlist that `signoff sim` wrote for it, because
+    `signoff sim` stopped the bench at its 20-minute time-out at 47 ns of the
+    loop run on a loaded machine. tt and ff have not been run on this
+    detector, so the row stays in `signoff/pending` until they are.
 - **The first phase fault was caught by 0.055 ps.** A trim whose bank
   switches of bits 4 and 5 took each other's select line stored duty_i 44,
   duty_q 111 and skew_q 47 at ff on the e6228db detector and gave a slot
@@ -1463,8 +1536,8 @@ are schematic.
   phase buffer's fall stage on the rise code
   (`tests/faults/phase_buffer_fall_code.patch`), which runs the I duty search
   to code 0 and fails the calibration (4.736 ps at ff on e6228db, 5.098 ps at
-  tt on cc3a960 against 0.951 ps without it). It has no `[[fault]]` entry
-  while phase_residual is missed at ss without it.
+  tt on cc3a960 against 0.951 ps without it). Its `[[fault]]` entry came
+  once phase_residual was met at ss (ae09229).
 - **Two cell lists brought the detector's input stages in twice.** The input
   stages became a cell of their own because the sign-off refuses a deck bench
   that lists a cell its deck does not instantiate, and blk_mux, blk_taps and

@@ -105,24 +105,28 @@ options and the retiming loads set as shown.
 ## Results
 
 Every figure is from the schematic, with the logic in Verilator, on E1 and
-mismatch seed 1 (vt_sigma 30 mV), at commit cc3a960 with the detector as
-merged on main at 573c90d. tt and ss ran through `signoff sim`, tt in a copy
-of the tree at the same commit.
+mismatch seed 1 (vt_sigma 30 mV). The ae09229 row is the detector as it is
+now, with its xors on their own copies of the stage outputs. The cc3a960 rows
+are the detector before that change (as merged on main at 573c90d), and the
+ss run of ae09229 was made with the bench script on the header and netlist
+that `signoff sim` wrote.
 
-| Corner | duty_i, duty_q, skew_q, trim | Word clocks | Slot 0 | Slot 1 | Slot 2 | Slot 3 | Slot error | phase_residual | CPU-s, loop and slots | CPU-s, bench |
+| Detector | Corner | duty_i, duty_q, skew_q, trim | Word clocks | Slot 0 | Slot 1 | Slot 2 | Slot 3 | Slot error | phase_residual | CPU-s, loop and slots |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 37, 106, 30, 81 | 74 | 40.466 ps | 40.650 ps | 39.835 ps | 39.049 ps | 0.951 ps | met | 2563, 111 | 2669 |
-| ss | 42, 104, 34, 83 | 76 | 40.784 ps | 40.792 ps | 39.662 ps | 38.762 ps | 1.238 ps | missed | 2542, 103 | 2639 |
+| ae09229 | ss | 37, 103, 30, 83 | 72 | 40.142 ps | 40.689 ps | 39.637 ps | 39.531 ps | 0.689 ps | met | 2491, 102 |
+| cc3a960 | tt | 37, 106, 30, 81 | 74 | 40.466 ps | 40.650 ps | 39.835 ps | 39.049 ps | 0.951 ps | met | 2563, 111 |
+| cc3a960 | ss | 42, 104, 34, 83 | 76 | 40.784 ps | 40.792 ps | 39.662 ps | 38.762 ps | 1.238 ps | missed | 2542, 103 |
 
-ff has not been run on this detector netlist. On the earlier one (e6228db) it read 0.474 ps.
+tt and ff have not been run on ae09229 outside CI.
 
-The loop's weak search is the I duty. At the duty_i code where the
-detector's select-0 decision turns, k0 is still high 3.2 ps longer than k180
-each period at ss, read at mid-rail on the phase nets (2.2 ps at tt), so
-w0 + w1 comes out 1.58 ps long (1.12 ps at tt) and slot 3 short. The Q duty
-and skew searches end within 0.5 ps. The same 3.2 ps was left at ss on the
-earlier detector netlist (e6228db), so the row stays in `signoff/pending`
-until the detector's select-0 offset is found (`doc/failures.md`).
+The loop's weak search is the I duty. On cc3a960, at the duty_i code where
+the detector's select-0 decision turned, k0 was still high 3.2 ps longer than
+k180 each period at ss, read at mid-rail on the phase nets, because the Q
+stages kicked the I stage outputs through the xors in the middle of their
+edges, so the I reading followed the Q codes. With the xors on their own
+copies the I pair ends 0.83 ps long (w0 + w1) at ss. Part of what is left
+comes with the phase buffers' mismatch, and the rest is not explained yet
+(`doc/failures.md`, phase calibration bench).
 
 A bench run costs about 44 CPU-minutes a corner on this machine, four times
 the 10 minutes that the architecture budgets, and almost all of it is the loop
@@ -153,10 +157,8 @@ calibration. The codes go to mid code and the slots carry E1 as it comes.
 | design | 37, 106, 30, 81 | no | 74 | 40.466, 40.650, 39.835, 39.049 ps | 0.951 ps | met |
 | with the fault | 64, 64, 64, 64 | yes | 38 | 43.864, 40.533, 34.902, 40.701 ps | 5.098 ps | missed |
 
-The patch has no `[[fault]]` entry in `signoff/tura.toml` yet. signoff runs a fault at every corner of its row and fails
-it where the row is missed without the fault too. phase_residual is still
-missed at ss, so the entry waits until the row is met at every corner
-(`signoff/pending`, fault-phase). On the earlier detector netlist (e6228db) the same fault gave 4.736 ps at ff against 0.474 ps
+signoff runs the patch on a copy at every corner of phase_residual
+(`[[fault]]` in `signoff/tura.toml`) and needs the row to fail with it. On the earlier detector netlist (e6228db) the same fault gave 4.736 ps at ff against 0.474 ps
 without it. The first candidate, a trim whose bank switches of bits 4 and 5
 took each other's select line, gave 1.055 ps there, which misses the row by
 only 0.055 ps, so it was replaced by the slip above, whose failure does not
