@@ -1,6 +1,7 @@
 phase_detector bench: phases, divider and word-clock logic around the detector and its comparator
 .include spice/clock_divider.sp
 .include spice/phase_buffer.sp
+.include spice/latch_tree.sp
 
 .param fin_area=0.918e-15 fin_perim=54e-9 end_perim=68e-9
 
@@ -40,9 +41,7 @@ xbuf270 ick270 k270 0 0 0 0 0 0 mid 0 0 0 0 0 0 mid 0 0 0 0 0 0 mid vsup270 0 ph
 * held-on pass gate and data held low, and the three muxes as in tx_lane on held streams, each
 * output on 16 driver-cell pins
 vret vret 0 {vdd}
-Nnlate k180_late vret k180 0 nmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ copy of the pass gate in latch_tree
-Nplate k180_late 0 k180 vret pmos_slvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perim+end_perim} pdej={3*fin_perim+end_perim} $ copy of the pass gate in latch_tree
-ck180_late k180_late 0 {wire_c}
+xlate k180 k180_late vret 0 held_pass_gate
 xret0 0 k180_late s0 vret 0 retime_flop
 xret1 0 k270 s1 vret 0 retime_flop
 xret2 0 k0 s2 vret 0 retime_flop
