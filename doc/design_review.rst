@@ -333,9 +333,11 @@ lossier channel. That gave R12 to R17.
      - Rows ``eye_width_phase_ss`` and the model agreement rows (lane bench
        on E1), ``phase_residual_model`` and ``phase_cases`` (model bench),
        ``phase_residual`` (phasecal bench).
-     - partly: ``eye_width_phase_ss``, the model agreement rows,
-       ``phase_residual_model`` and ``phase_cases`` run in CI; ``phase_residual``
-       misses (1.48 ps at ss) and stays in ``signoff/pending``
+     - yes: ``eye_width_phase_ss``, the model agreement rows,
+       ``phase_residual_model``, ``phase_cases`` and ``phase_residual`` run
+       in CI, and the phase buffer fault runs against ``phase_residual``.
+       ``phase_residual`` read 0.689 ps at ss (single run, ae09229) once the
+       detector's xors took their own copies of the stage outputs
    * - R14
      - The lane supply is an ideal source. A 15 mV sine at 211 MHz cost
        0.06 UI at ss and 40 mV cost 0.18 UI.
@@ -377,8 +379,8 @@ lossier channel. That gave R12 to R17.
        trims carry a fixed mismatch seed in the phasecal bench.
      - ``phasecal`` (E1 with a fixed seed at every corner); the model's
        ``mismatch_seed`` phase case.
-     - yes: phasecal draws seed 1 at every corner in CI, but its
-       row misses (see R13)
+     - yes: phasecal draws seed 1 at every corner in CI (0.689 ps at ss,
+       ae09229)
 
 Review of the plan for phase calibration and driver modes
 ---------------------------------------------------------
@@ -437,9 +439,9 @@ P1 to P5.
      - The model bench prints ``timing_margin_found_codes_ps`` and
        ``timing_margin_mid_code_ps`` and judges the worse, every corner;
        ``make phasecal-sweep CORNER=ss``.
-     - partly: timing_margin at both code sets runs in CI (18.93
-       and 22.26 ps at ss on 7f0c922); ``make phasecal-sweep`` exists, but
-       no sweep table is recorded yet
+     - yes: timing_margin at both code sets runs in CI (18.93
+       and 22.26 ps at ss on 7f0c922), and ``doc/phasecal_sweep.md`` records
+       a sweep at ss
    * - P5
      - Eight transistor cases a corner would cost 9,000 to 15,000 CPU-s, and
        a long case tripped the calibration time-out's reset value.
@@ -450,6 +452,6 @@ P1 to P5.
      - ``phasecal`` and the model's phase cases in CI; the logic bench's
        phase cases; the bring-up row; the CI CPU report.
      - yes: phasecal closes the loop at every corner in CI (about
-       32 CPU-minutes a corner at ss, three times the plan's budget), the
+       44 CPU-minutes a corner at ss, four times the plan's budget), the
        model runs ten cases, and the logic bench covers the four votes and
        the phase time-out

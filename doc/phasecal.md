@@ -144,6 +144,14 @@ others run without mismatch, as on the model. `tools/tura/phasecal_sweep.py`
 writes `doc/phasecal_sweep.md` and `doc/phasecal_sweep.csv` from the sweep's
 log, failures included. The sweep is not part of CI.
 
+The recorded sweep (`doc/phasecal_sweep.md`) ran at ss on 2af5f7b, before the
+detector's xors took their own copies of the stage outputs, with the ten cases
+side by side (about 4000 CPU-s each on a full machine). Nine cases end within
+the limit, the worst of them k180 delayed alone by 3 ps (0.859 ps). The case
+with mismatch is this bench's own run and misses with 1.238 ps, as in the
+results above, while the same case without mismatch (e1) ends at 0.605 ps.
+The sweep has not been rerun on ae09229.
+
 ## Fault
 
 `tests/faults/phase_buffer_fall_code.patch` puts the fall stage of every phase
