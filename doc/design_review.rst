@@ -333,11 +333,13 @@ lossier channel. That gave R12 to R17.
      - Rows ``eye_width_phase_ss`` and the model agreement rows (lane bench
        on E1), ``phase_residual_model`` and ``phase_cases`` (model bench),
        ``phase_residual`` (phasecal bench).
-     - yes: ``eye_width_phase_ss``, the model agreement rows,
+     - partly: ``eye_width_phase_ss``, the model agreement rows,
        ``phase_residual_model``, ``phase_cases`` and ``phase_residual`` run
-       in CI, and the phase buffer fault runs against ``phase_residual``.
-       ``phase_residual`` read 0.689 ps at ss (single run, ae09229) once the
-       detector's xors took their own copies of the stage outputs
+       in CI. In the whole run of 47ef343 ``phase_residual`` read 0.848,
+       0.689 and 0.581 ps at tt, ss and ff, but ``phase_residual_model``
+       missed at ff (6.000 ps, two cases past the trims' range) and stays in
+       ``signoff/pending``. The phase buffer fault is written but has no
+       ``[[fault]]`` entry, since its run would take CI past its limit
    * - R14
      - The lane supply is an ideal source. A 15 mV sine at 211 MHz cost
        0.06 UI at ss and 40 mV cost 0.18 UI.
@@ -379,8 +381,8 @@ lossier channel. That gave R12 to R17.
        trims carry a fixed mismatch seed in the phasecal bench.
      - ``phasecal`` (E1 with a fixed seed at every corner); the model's
        ``mismatch_seed`` phase case.
-     - yes: phasecal draws seed 1 at every corner in CI (0.689 ps at ss,
-       ae09229)
+     - yes: phasecal draws seed 1 at every corner in CI (0.848, 0.689 and
+       0.581 ps at tt, ss and ff in the whole run of 47ef343)
 
 Review of the plan for phase calibration and driver modes
 ---------------------------------------------------------

@@ -43,12 +43,15 @@ jitter.
 | Row | Specification | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors (far end and tap check) | 0 at every corner | 0 | 0 | 0 | lane bench, schematic |
-| PRBS7 bits compared | at least 254 | 329 | 329 | 330 | lane bench, schematic |
-| Far-end eye height (trained preset) | at least 50 mV at ss | 240.8 mV | 225.0 mV | 250.9 mV | lane bench, schematic |
-| Far-end eye width | at least 0.6 UI (stretch) | 0.893 UI | 0.906 UI | 0.897 UI | lane bench, schematic |
-| Energy, latch-tree input to pad | at most 1.1 pJ/bit at tt | 0.266 pJ/bit | 0.243 pJ/bit | 0.305 pJ/bit | lane bench, schematic |
-| Model against transistors, eye height | within 20% | 2.3% | 1.4% | 1.4% | lane bench, model and schematic |
-| Model against transistors, eye width | within 20% | 1.1% | 0.9% | 0.9% | lane bench, model and schematic |
+| PRBS7 bits compared | at least 254 | 328 | 327 | 329 | lane bench, schematic |
+| Far-end eye height (trained preset) | at least 50 mV at ss | 240.5 mV | 221.3 mV | 251.0 mV | lane bench, schematic |
+| Far-end eye width | at least 0.6 UI (stretch) | 0.892 UI | 0.903 UI | 0.890 UI | lane bench, schematic |
+| Far-end eye width, bench phases at E1 on the found phase codes | at least 0.85 UI at ss | | 0.903 UI | | lane bench, schematic |
+| Slot error after the phase calibration, E1 with mismatch seed 1 | at most 1 ps | 0.848 ps | 0.689 ps | 0.581 ps | phasecal bench, schematic (logic in Verilator) |
+| Slot error after the phase searches on the model, worst of ten cases | at most 1 ps | 0.317 ps | 0.392 ps | 6.000 ps (missed) | model bench, model |
+| Energy, latch-tree input to pad | at most 1.1 pJ/bit at tt | 0.327 pJ/bit | 0.300 pJ/bit | 0.375 pJ/bit | lane bench, schematic |
+| Model against transistors, eye height | within 20% | 2.2% | 0.3% | 1.5% | lane bench, model and schematic |
+| Model against transistors, eye width | within 20% | 0.7% | 1.4% | 1.4% | lane bench, model and schematic |
 | Swing into 100 ohm, FFE off | at least 0.36 Vppd at ss | 0.699 Vppd | 0.669 Vppd | | driver bench, schematic |
 | Largest de-emphasis (settled tap-state levels) | at least 5.5 dB at tt | 5.88 dB | 5.86 dB | | driver bench, schematic |
 | Largest de-emphasis step | at most 2.3 dB at tt | 1.91 dB | 1.91 dB | | driver bench, schematic |
@@ -56,19 +59,20 @@ jitter.
 | Calibrated Zout, both legs, eight mismatch seeds | 45 to 55 ohm | 49.3 to 50.4 ohm | 48.8 to 49.5 ohm | 49.7 to 50.4 ohm | zcal bench, schematic (logic in Verilator) |
 | Seeds calibrated and measured | at least 8 | 8 | 8 | 8 | zcal bench, schematic |
 | Trim codes zpu, zpd and preset found by the logic | | 48, 54; 0 pre, 4 post | 103, 95; 0 pre, 4 post | 25, 33; 0 pre, 4 post | model bench, logic on the model |
+| Phase codes duty_i, duty_q, skew_q found by the logic on E1 | | 32, 98, 27 | 38, 93, 33 | 25, 108, 18 | lane bench, logic on the model |
 | Zout of the calibrated legs, Rref swept at ss and ff | 45 to 55 ohm | 49.6 to 50.0 ohm | 49.1 to 50.0 ohm | 49.1 to 51.0 ohm | model bench, model on transistor leg tables |
 | Trim codes spare at either end | at least 8 | 32 | 29 | 25 | model bench, schematic |
 | Largest trim step | at most 2.5% | 1.06% | 0.75% | 1.32% | model bench, schematic |
-| Timing margin, retiming and 16:8 handoff | at least 10 ps | 30.3 ps | 18.0 ps | 24.0 ps | latch-tree deck in the model bench, schematic |
+| Timing margin, retiming and 16:8 handoff, worse of found and mid phase codes | at least 10 ps | 31.6 ps | 18.9 ps | 25.2 ps | latch-tree deck in the model bench, schematic |
 | Wake, idle to first error-free word | at most 100 ns | 8.96 ns | 8.96 ns | 8.96 ns | model bench, model |
-| Bring-up | at most 2000 ns (stretch) | 160.6 ns | 160.6 ns | 160.6 ns | model bench, model |
-| Logic bench failures, cases | 0, at least 5 | 0, 17 | | | logic bench (Verilator, model) |
+| Bring-up | at most 2000 ns (stretch) | 255.4 ns | 255.4 ns | 255.4 ns | model bench, model |
+| Logic bench failures, cases | 0, at least 5 | 0, 24 | | | logic bench (Verilator, model) |
 | Unknown outputs after reset | 0 | 0 | | | Icarus reset test |
 | Unconstrained endpoints of the logic | 0 | 0 | | | constraints bench (Yosys, OpenSTA) |
-| Setup slack of the routed logic, slow and fast | at least 0 | 59.5 ps, 168.5 ps | | | flow bench, extracted layout (kit's Liberty) |
-| Hold slack of the routed logic, slow and fast | at least 0 | 18.9 ps, 7.6 ps | | | flow bench, extracted layout (kit's Liberty) |
+| Setup slack of the routed logic, slow and fast | at least 0 | 21.1 ps, 130.1 ps | | | flow bench, extracted layout (kit's Liberty) |
+| Hold slack of the routed logic, slow and fast | at least 0 | 24.5 ps, 11.5 ps | | | flow bench, extracted layout (kit's Liberty) |
 | Derate, routing violations | at least 5%; 0 | 5%; 0 | | | flow bench |
-| Placed area of the logic | stretch, no limit | 1039 um2 | | | flow bench |
+| Placed area of the logic | stretch, no limit | 1354 um2 | | | flow bench |
 
 The driver rows are specified at tt or ss only, so the driver bench runs at
 those two corners. The flow times the kit's own slow and fast Liberty, so its
@@ -79,27 +83,30 @@ specification does not set. They are judged in the same run.
 
 | Budget | Limit (project) | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Mux slots, shortest and longest | 36 to 44 ps | 39.3 to 40.6 ps | 38.8 to 41.1 ps | 39.5 to 40.5 ps | mux bench, schematic |
-| Slowest mux edge (20-80%) | at most 12 ps | 8.3 ps | 11.0 ps | 7.0 ps | mux bench, schematic |
-| Mux q to qb skew, mux delay | at most 3 ps, at most 50 ps | 0.5 ps, 34.5 ps | 0.9 ps, 44.6 ps | 0.4 ps, 27.9 ps | mux bench, schematic |
-| Tap spacing error at the pad | at most 3 ps | 1.13 ps | 1.24 ps | 0.95 ps | tap bench, schematic |
+| Mux slots, shortest and longest | 36 to 44 ps | 38.7 to 41.2 ps | 38.1 to 41.6 ps | 39.0 to 41.1 ps | mux bench, schematic |
+| Slowest mux edge (20-80%) | at most 12 ps | 8.3 ps | 11.2 ps | 7.0 ps | mux bench, schematic |
+| Mux q to qb skew, mux delay | at most 3 ps, at most 50 ps | 1.0 ps, 36.7 ps | 1.3 ps, 49.3 ps | 0.8 ps, 28.9 ps | mux bench, schematic |
+| Tap spacing error at the pad | at most 3 ps | 1.11 ps | 1.23 ps | 0.95 ps | tap bench, schematic |
+| Mux data setup, worst stream | at least 5 ps | 13.8 ps | 7.2 ps | 18.3 ps | mux bench, schematic |
+| Phase trim range about mid code, largest step | at least 6 ps, at most 0.3 ps | 8.80 ps, 0.181 ps | 11.38 ps, 0.283 ps | 6.93 ps, 0.144 ps | phase trim bench, schematic |
+| Phase detector residual offset, wrong decisions, load spread | at most 0.15 ps, 0, at most 1% | 0.247 ps (missed), 2 (missed), 0.62% | 0.403 ps (missed), 4 (missed), 0.41% | 0.299 ps (missed), 4 (missed), 0.78% | phase detector bench, schematic |
 | Start-up: order errors, spread over 16 forced states | 0, at most 32 UI | 0, 27 UI | 0, 27 UI | 0, 27 UI | start-up bench, schematic |
-| Routed 16:8 handoff margin, setup and hold, worse of slow and fast | at least 10 ps | 126.3 ps, 399.4 ps | | | flow bench, extracted layout (kit's Liberty) against the schematic latch tree |
+| Routed 16:8 handoff margin, setup and hold, worse of slow and fast | at least 10 ps | 125.8 ps, 399.5 ps | | | flow bench, extracted layout (kit's Liberty) against the schematic latch tree |
 
 Every figure in the tables above comes from one whole `signoff run` of
-commit 86d9505, made by `.ci/run` on a clean clone with an empty HOME (30
-minutes on 8 cores, bench CPU 10009 s, faults 241 s), on ideal bench phases
-and before the phase trims, the phase detector and the phasecal bench. No
-whole run of the lane on real clock phases is on record yet: the last one
-(8b15d01) lost the lane and model benches at tt and ss and the driver bench
-to an ngspice heap error that a doubled subcircuit in their netlists caused
-(`doc/failures.md`, phase calibration bench), so its figures are not used
-here. The section below gives the single runs made since, each with its
-commit. With every wire load doubled (`make wires2x`, `doc/wires2x.md`, run on
-86d9505) every row still held. The closest were mux_edge at ss (11.6 ps
-against 12), mux_delay at ss (48.3 ps against 50) and timing_margin at ss
-(11.8 ps against 10). `signoff/pending` lists every row not met and every
-part not built.
+commit 47ef343, made by `.ci/run` on a clean clone with an empty HOME
+(CI_MINUTES minutes on 8 cores, bench CPU BENCH_CPU s), with the bench
+phases at E1 on the lane and model benches and the phase codes that the
+logic found on the model. That run still carried the phase buffer fault,
+whose entry was taken out afterwards to keep CI inside its limit
+(`signoff/pending`, fault-phase). It is far from the 30 minutes that CI aims
+at, because the phase benches (phasecal about 2650 to 2950 CPU-s a corner,
+the detector bench about 2000) come on top of the lane and model benches.
+With every wire load doubled (`make wires2x`, `doc/wires2x.md`, run on
+86d9505, before the phase path) every row still held. The closest were
+mux_edge at ss (11.6 ps against 12), mux_delay at ss (48.3 ps against 50) and
+timing_margin at ss (11.8 ps against 10). `signoff/pending` lists every row
+not met and every part not built.
 
 ![Far-end eye at ss](doc/img/signoff/eye_ss.png)
 
@@ -114,24 +121,27 @@ The lane runs its phases through the phase buffers, and its bench phases
 carry the error set E1 (d_I = +4 ps, d_Q = -4 ps, q = +4 ps) on every lane
 and model run. The logic finds the phase codes on the model, with the trim
 table and the detector's gains that the same bench characterised at the
-corner, and the lane runs on them. These single lane runs at ss are
-schematic, 327 bits each.
+corner, and the lane runs on them. These lane runs at ss are schematic,
+327 bits each. The first row is from the whole run above, the others are
+single runs.
 
 | Run (commit) | Bench phases | Phase codes (duty_i, duty_q, skew_q) | Errors | Eye height | Eye width | Model height, width error |
 |---|---|---|---|---|---|---|
+| lane on E1 with the found codes (whole run of 47ef343) | E1 | 38, 93, 33 | 0 | 221.32 mV | 0.903 UI | 0.27%, 1.41% |
 | lane on E1 with the found codes (9649cae, detector in the lane) | E1 | 37, 92, 33 | 0 | 221.64 mV | 0.906 UI | 0.19%, 1.20% |
 | lane on E1 at mid code (9afebcb, `make lane PHASE_CODES=mid`) | E1 | 64, 64, 64 | 0 | 173.18 mV | 0.760 UI | 15.37%, 3.14% |
 | lane on ideal phases (6e8b6fe, `make lane PHASES=ideal`) | ideal | 64, 64, 64 | 0 | 222.99 mV | 0.903 UI | 0.76%, 0.63% |
 
-The lane on E1 compared 328 bits with no error at tt (9649cae, 240.45 mV,
-0.892 UI, 0.3256 pJ/bit) and 329 at ff (8b15d01, 250.52 mV, 0.890 UI), with
-the model within 2.2%. So the phase codes give
-back the 0.14 UI that E1 costs at ss, and row eye_width_phase_ss (at least
-0.85 UI) is met on them. Left at mid code, E1 also pulls the model 15% off
-the transistor eye height. The model bench at ss (7f0c922) closes the ten
-phase cases with a worst slot error of 0.379 ps (row phase_residual_model)
-and gives a timing margin of 18.93 ps at the found codes and 22.26 ps at mid
-code.
+In the whole run the lane on E1 also compared 328 bits with no error at tt
+(240.46 mV, 0.892 UI, 0.327 pJ/bit) and 329 at ff (250.97 mV, 0.890 UI), with
+the model within 2.2%. So the phase codes give back the 0.14 UI that E1
+costs at ss, and row eye_width_phase_ss (at least 0.85 UI) is met on them.
+Left at mid code, E1 also pulls the model 15% off the transistor eye height.
+In the same run the model bench closes its ten phase cases within 0.317 ps at
+tt and 0.392 ps at ss, but at ff two of them (d_I and d_Q of -6 ps) run off
+the end of the trims' range (6.93 ps at ff) and fail the calibration, so row
+phase_residual_model is missed there with 6.000 ps (`doc/failures.md`). The
+timing margin at ss is 18.93 ps at the found codes and 22.26 ps at mid code.
 
 ![Eye width against phase error at ss](doc/img/phase_eye_ss.png)
 
@@ -144,24 +154,19 @@ mid codes.
 
 ![Phase searches on the model at ss](doc/img/phase_searches_ss.png)
 
-On transistors the loop meets its row at ss, and tt and ff have not been run
-on the current detector. The phasecal bench (`doc/phasecal.md`) closes the logic's searches
-through d_cosim around the phase buffers, the detector and its comparator with
-a mismatch seed, and at ss (schematic, ae09229) it stores the codes 37, 103
-and 30 and leaves a slot error of 0.689 ps against the limit of 1.0 ps (row
-phase_residual). Before the detector's xors took their own copies of the
-stage outputs, the Q pair's errors leaked into the I duty reading and the
-same bench left 1.238 ps (`doc/failures.md`, phase calibration bench, has the
-runs). The I pair still ends 0.83 ps long, and the detector's own bench
-(blk_phase_detector) misses its offset row at ss with 0.388 ps (select 2) and
-0.196 ps (select 0). Both rows stay in `signoff/pending`. The phasecal bench
-costs about 43 CPU-minutes a corner at ss.
-
-The phase path has made the whole run much longer than the 30 minutes on 8
-cores that CI aims at. Single runs at ss took about 2400 CPU-s for the lane,
-1300 to 2000 for the model bench, 2600 for phasecal and 2000 for
-blk_phase_detector, against 829 for the lane before, and no whole run of
-this design has finished yet to give the total.
+On transistors the loop meets its row at every corner. The phasecal bench
+(`doc/phasecal.md`) closes the logic's searches through d_cosim around the
+phase buffers, the detector and its comparator with a mismatch seed, and in
+the whole run of 47ef343 it left slot errors of 0.848 ps at tt, 0.689 ps at
+ss and 0.581 ps at ff against the limit of 1.0 ps (row phase_residual,
+schematic). Before the detector's xors took their own copies of the stage
+outputs, the Q pair's errors leaked into the I duty reading and the same
+bench left 1.238 ps at ss (`doc/failures.md`, phase calibration bench, has
+the runs). `make phasecal-sweep CORNER=ss` ran the model's ten cases on
+transistors before that fix (`doc/phasecal_sweep.md`, 2af5f7b), and nine
+ended within the limit. The detector's own bench (blk_phase_detector) still
+misses its offset row (0.403 ps at ss) and its wrong-decision row, and both
+stay in `signoff/pending`.
 
 The trained preset (0 pre, 4 post) sits at the end of the post range, so
 `make presets CORNER=ss` also runs the transistor lane on its neighbours 0/3

@@ -1537,7 +1537,8 @@ are schematic.
   (`tests/faults/phase_buffer_fall_code.patch`), which runs the I duty search
   to code 0 and fails the calibration (4.736 ps at ff on e6228db, 5.098 ps at
   tt on cc3a960 against 0.951 ps without it). Its `[[fault]]` entry came
-  once phase_residual was met at ss (ae09229).
+  once phase_residual was met at ss (ae09229), and went again after the
+  whole run below: its three phasecal runs would take CI past its limit.
 - **Two cell lists brought the detector's input stages in twice.** The input
   stages became a cell of their own because the sign-off refuses a deck bench
   that lists a cell its deck does not instantiate, and blk_mux, blk_taps and
@@ -1548,3 +1549,24 @@ are schematic.
   stopped at once (a whole run of 8b15d01). Fix: those benches list
   `phase_detector` alone, and only the decks that load the nets with the
   input stages alone list `phase_detector_inputs`.
+- **The model's phase searches miss at ff (open, row phase_residual_model).**
+  The whole run of 47ef343 met phase_residual at every corner on transistors
+  (0.848 ps at tt, 0.689 ps at ss, 0.581 ps at ff, E1 with seed 1), but on the
+  model two of the ten phase cases failed the calibration at ff: d_i_minus_6
+  and d_q_minus_6 ended with the failed flag and mid codes, so their slots
+  kept the whole 6 ps. d_i_plus_6 stored duty_i 4, near its own end. The
+  trims' smallest range about mid code is 6.93 ps at ff (blk_phase_trim in the
+  same run), and a duty error of 6 ps needs a shift of 6 ps on each edge of
+  the pair before the path's own offsets are added, so at ff the search runs
+  off the end of the range. tt and ss met the row. No attempt has been made
+  yet. A wider range at ff means more insertion delay at ss, where
+  timing_margin was 18.9 ps at the found codes (7f0c922), so the two have to
+  be traded together.
+- **The whole run took 105 minutes.** The first whole run in which every
+  phase bench finished (47ef343) took about 86 minutes for its spec stage
+  on 8 cores, with the phasecal runs alone about 2650 to 2950 CPU-s a corner,
+  and its faults stage brought it near the 120-minute limit of CI. The
+  phasecal runs start only after the lane, driver, zcal and model runs have
+  freed their places, since the locked rows name those benches first. The
+  phase buffer fault's `[[fault]]` entry is left out for that reason
+  (`signoff/pending`, fault-phase), which saves its three phasecal runs.

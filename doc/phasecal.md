@@ -105,19 +105,22 @@ options and the retiming loads set as shown.
 ## Results
 
 Every figure is from the schematic, with the logic in Verilator, on E1 and
-mismatch seed 1 (vt_sigma 30 mV). The ae09229 row is the detector as it is
-now, with its xors on their own copies of the stage outputs. The cc3a960 rows
+mismatch seed 1 (vt_sigma 30 mV). The 47ef343 rows come from one whole
+sign-off run, and the ae09229 row from a single run of the same detector,
+with its xors on their own copies of the stage outputs. The cc3a960 rows
 are the detector before that change (as merged on main at 573c90d), and the
 ss run of ae09229 was made with the bench script on the header and netlist
 that `signoff sim` wrote.
 
 | Detector | Corner | duty_i, duty_q, skew_q, trim | Word clocks | Slot 0 | Slot 1 | Slot 2 | Slot 3 | Slot error | phase_residual | CPU-s, loop and slots |
 |---|---|---|---|---|---|---|---|---|---|---|
+| 47ef343 (whole run) | tt | 34, 106, 29, 80 | 78 | 40.368 ps | 40.363 ps | 40.117 ps | 39.152 ps | 0.848 ps | met | 2948 in all |
+| 47ef343 (whole run) | ss | 37, 103, 30, 83 | 72 | 40.142 ps | 40.689 ps | 39.637 ps | 39.531 ps | 0.689 ps | met | 2651 in all |
+| 47ef343 (whole run) | ff | 26, 111, 22, 78 | 76 | 40.256 ps | 40.232 ps | 40.093 ps | 39.419 ps | 0.581 ps | met | 2892 in all |
 | ae09229 | ss | 37, 103, 30, 83 | 72 | 40.142 ps | 40.689 ps | 39.637 ps | 39.531 ps | 0.689 ps | met | 2491, 102 |
 | cc3a960 | tt | 37, 106, 30, 81 | 74 | 40.466 ps | 40.650 ps | 39.835 ps | 39.049 ps | 0.951 ps | met | 2563, 111 |
 | cc3a960 | ss | 42, 104, 34, 83 | 76 | 40.784 ps | 40.792 ps | 39.662 ps | 38.762 ps | 1.238 ps | missed | 2542, 103 |
 
-tt and ff have not been run on ae09229 outside CI.
 
 The loop's weak search is the I duty. On cc3a960, at the duty_i code where
 the detector's select-0 decision turned, k0 was still high 3.2 ps longer than
@@ -165,8 +168,11 @@ calibration. The codes go to mid code and the slots carry E1 as it comes.
 | design | 37, 106, 30, 81 | no | 74 | 40.466, 40.650, 39.835, 39.049 ps | 0.951 ps | met |
 | with the fault | 64, 64, 64, 64 | yes | 38 | 43.864, 40.533, 34.902, 40.701 ps | 5.098 ps | missed |
 
-signoff runs the patch on a copy at every corner of phase_residual
-(`[[fault]]` in `signoff/tura.toml`) and needs the row to fail with it. On the earlier detector netlist (e6228db) the same fault gave 4.736 ps at ff against 0.474 ps
+The patch has no `[[fault]]` entry in `signoff/tura.toml`. signoff runs a
+fault's bench once more on a patched copy after the spec stage, and for this
+bench that is one more loop run of about 20 minutes at the end of a whole run
+that already takes about 90, so the entry is left out while CI is this close
+to its limit (`signoff/pending`, fault-phase). On the earlier detector netlist (e6228db) the same fault gave 4.736 ps at ff against 0.474 ps
 without it. The first candidate, a trim whose bank switches of bits 4 and 5
 took each other's select line, gave 1.055 ps there, which misses the row by
 only 0.055 ps, so it was replaced by the slip above, whose failure does not
