@@ -94,12 +94,17 @@ specification does not set. They are judged in the same run.
 | Routed 16:8 handoff margin, setup and hold, worse of slow and fast | at least 10 ps | 125.8 ps, 399.5 ps | | | flow bench, extracted layout (kit's Liberty) against the schematic latch tree |
 
 Every figure in the tables above comes from one whole `signoff run` of
-commit 47ef343, made by `.ci/run` on a clean clone with an empty HOME
-(CI_MINUTES minutes on 8 cores, bench CPU BENCH_CPU s), with the bench
-phases at E1 on the lane and model benches and the phase codes that the
-logic found on the model. That run still carried the phase buffer fault,
-whose entry was taken out afterwards to keep CI inside its limit
-(`signoff/pending`, fault-phase). It is far from the 30 minutes that CI aims
+commit 47ef343, made by `.ci/run` on a clean clone with an empty HOME on 8
+cores, with the bench phases at E1 on the lane and model benches and the
+phase codes that the logic found on the model. Its spec stage took 86
+minutes (bench CPU 38683 s), and the faults of the driver, replica, SAR and
+SDC were caught 98 minutes after the start, with `make test` passed beside
+it. That run also carried the phase buffer fault, which signoff runs one
+corner at a time. It caught the fault at ss (5.857 ps against 0.689 ps) and
+was stopped during the next corner, so its verdict was not printed. The
+fault's entry was then taken out to keep CI inside its limit
+(`signoff/pending`, fault-phase), and three pending rows that the run showed
+met were removed. It is far from the 30 minutes that CI aims
 at, because the phase benches (phasecal about 2650 to 2950 CPU-s a corner,
 the detector bench about 2000) come on top of the lane and model benches.
 With every wire load doubled (`make wires2x`, `doc/wires2x.md`, run on
@@ -111,9 +116,13 @@ not met and every part not built.
 ![Far-end eye at ss](doc/img/signoff/eye_ss.png)
 
 The eye above is the lane at ss on the codes and preset that the logic found,
-from the same whole run (copied by `make record`; the tt and ff eyes are
-beside it in `doc/img/signoff/`). `doc/datasheet.md` holds every row at every
-corner, the ports and registers, the area and each bench's CPU time.
+from the record of the last whole run that printed its report (86d9505, on
+ideal bench phases, copied by `make record`; the tt and ff eyes are beside it
+in `doc/img/signoff/`). The run of 47ef343 printed no report, so `make
+record` could not take it, and `doc/datasheet.md` (every row at every corner,
+the ports and registers, the area and each bench's CPU time) still holds the
+record of 86d9505. The tables above and the section below give the figures
+of 47ef343.
 
 ### The lane on real clock phases
 

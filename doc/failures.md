@@ -1562,11 +1562,15 @@ are schematic.
   yet. A wider range at ff means more insertion delay at ss, where
   timing_margin was 18.9 ps at the found codes (7f0c922), so the two have to
   be traded together.
-- **The whole run took 105 minutes.** The first whole run in which every
-  phase bench finished (47ef343) took about 86 minutes for its spec stage
-  on 8 cores, with the phasecal runs alone about 2650 to 2950 CPU-s a corner,
-  and its faults stage brought it near the 120-minute limit of CI. The
-  phasecal runs start only after the lane, driver, zcal and model runs have
-  freed their places, since the locked rows name those benches first. The
-  phase buffer fault's `[[fault]]` entry is left out for that reason
-  (`signoff/pending`, fault-phase), which saves its three phasecal runs.
+- **The phase buffer fault took the whole run towards its limit.** In the
+  first whole run in which every phase bench finished (47ef343) the spec
+  stage took 86 minutes on 8 cores, with the phasecal runs alone 2650 to
+  2950 CPU-s a corner (38683 CPU-s of benches in all). The phasecal runs
+  start only after the lane, driver, zcal and model runs have freed their
+  places, since the locked rows name those benches first. The faults of the
+  driver, replica, SAR and SDC were caught 98 minutes after the start. signoff
+  runs a fault's bench one corner at a time, and the phase buffer fault's
+  phasecal run caught it at ss (5.857 ps against 0.689 ps without it) after
+  about 20 minutes, so its three corners would have ended near 140 minutes.
+  The run was stopped at tt. Fix: the fault's `[[fault]]` entry is left out
+  (`signoff/pending`, fault-phase) until the bench or the run gets cheaper.

@@ -168,11 +168,12 @@ calibration. The codes go to mid code and the slots carry E1 as it comes.
 | design | 37, 106, 30, 81 | no | 74 | 40.466, 40.650, 39.835, 39.049 ps | 0.951 ps | met |
 | with the fault | 64, 64, 64, 64 | yes | 38 | 43.864, 40.533, 34.902, 40.701 ps | 5.098 ps | missed |
 
-The patch has no `[[fault]]` entry in `signoff/tura.toml`. signoff runs a
-fault's bench once more on a patched copy after the spec stage, and for this
-bench that is one more loop run of about 20 minutes at the end of a whole run
-that already takes about 90, so the entry is left out while CI is this close
-to its limit (`signoff/pending`, fault-phase). On the earlier detector netlist (e6228db) the same fault gave 4.736 ps at ff against 0.474 ps
+In the whole run of 47ef343 signoff ran the patch on a copy after the spec
+stage and caught it at ss with a slot error of 5.857 ps (0.689 ps without
+it). It runs a fault's corners one after another, about 20 minutes each for
+this bench, and the run had already reached 98 minutes, so it was stopped at
+tt and the `[[fault]]` entry was taken out of `signoff/tura.toml` to keep CI
+inside its limit (`signoff/pending`, fault-phase). On the earlier detector netlist (e6228db) the same fault gave 4.736 ps at ff against 0.474 ps
 without it. The first candidate, a trim whose bank switches of bits 4 and 5
 took each other's select line, gave 1.055 ps there, which misses the row by
 only 0.055 ps, so it was replaced by the slip above, whose failure does not
