@@ -298,7 +298,8 @@ Lane review after the whole specification was met
 The landed lane was read block by block and rerun at ss in copies with one
 thing changed at a time: static errors on the bench phases, a sine on the
 supply, a threshold mismatch draw on the muxes and phase buffers, and a
-lossier channel. That gave R12 to R17.
+lossier channel. That gave R12 to R17, and a rerun of the phasecal bench with
+a later logic gave R18.
 
 .. list-table::
    :header-rows: 1
@@ -383,6 +384,13 @@ lossier channel. That gave R12 to R17.
        ``mismatch_seed`` phase case.
      - yes: phasecal draws seed 1 at every corner in CI (0.848, 0.689 and
        0.581 ps at tt, ss and ff in the whole run of 47ef343)
+   * - R18
+     - A phase window later than the first k90 edge after cw splits the
+       detector's halves 3:5; phasecal at 125 ps logic delay missed at tt, ss.
+     - serious
+     - None yet.
+     - None; the bench's logic answers in 10 ps.
+     - no
 
 Review of the plan for phase calibration and driver modes
 ---------------------------------------------------------

@@ -61,12 +61,15 @@ set_input_delay {*}$word_clock -min 0 [get_ports cmp_i]
 
 # Phase calibration
 # The trial codes, the select and the window change together on the word clock edge that opens a
-# window, and the detector takes the window on a k0 rising edge after that, so they must reach the
-# pins early in the window: within 256 ps of the edge. The detector comparator's clock comes from a
-# negedge flop. It must rise within 192 ps of the falling edge of the word clock, and it falls at
-# the next rising edge, where the decision is read. The decision therefore counts from the falling
-# edge: 192 ps for the clock, 60 ps for the comparator and 68 ps for the pins and wires. It must
-# hold past the rising edge that reads it, as cmp_i does.
+# window. The output delay below lets them reach the pins within 256 ps of that edge, which is more
+# than the detector accepts: it takes the window on the first k90 rising edge after the word clock
+# edge, less than one k0 period (160 ps) later, and a window that misses that edge is taken one k0
+# period later, which splits the detector's halves into three and five periods. The routed logic's
+# phase-port arrival has not been checked against that k90 edge. The detector comparator's clock
+# comes from a negedge flop. It must rise within 192 ps of the falling edge of the word clock, and
+# it falls at the next rising edge, where the decision is read. The decision therefore counts from
+# the falling edge: 192 ps for the clock, 60 ps for the comparator and 68 ps for the pins and wires.
+# It must hold past the rising edge that reads it, as cmp_i does.
 set phase_ports [get_ports {duty_i_o[*] duty_q_o[*] skew_q_o[*] pd_trim_o[*] pd_select_o[*] pd_window_o}]
 set_output_delay {*}$word_clock -max 1024 $phase_ports
 set_output_delay {*}$word_clock -min 0 $phase_ports

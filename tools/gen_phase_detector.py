@@ -227,10 +227,12 @@ nand2("nsel3", "nsel3", "sel0", "sel1"); inv("sel3i", "sel3", "nsel3", why="mini
 nor2("sel2", "sel2", "sel1b", "sel0"); inv("nsel2", "nsel2", "sel2", why="minimum")
 
 label("window retiming")
-note("window is taken on k90, at least 55 ps after it arrives, and then on k0, which leaves 120 ps\n"
-     "from the k90 flop to the first half. The first half so opens on the second k0 edge after window\n"
-     "rises, a whole period after the edge that meets the new phase codes. A later start would push the\n"
-     "end of the second half past the comparator clock.")
+note("window is taken on k90 and then on k0, which leaves 120 ps from the k90 flop to the first\n"
+     "half. The first half so opens on the second k0 edge after window rises, a whole period after the\n"
+     "edge that meets the new phase codes. A later start would push the end of the second half past\n"
+     "the comparator clock. window must arrive before the first k90 rising edge after the cw edge that\n"
+     "raises it (82 to 136 ps after cw over the corners in the phasecal bench); a later window is taken\n"
+     "a k0 period later, and the halves become three and five periods.")
 dff("fw90", "ck_k90", "ckb_k90", "window", "w90"); inv("w90i", "w90b", "w90", why="minimum")
 dff("fw0", "ck_k0", "ckb_k0", "w90", "w0"); inv("w0i", "w0b", "w0", why="minimum")
 dff("fc1", "ck_k0", "ckb_k0", "c1", "c1r")

@@ -687,6 +687,13 @@ def build(record_path, doc, wires_path=None, training_path=None, root=REPOSITORY
               "The host port writes a register on the word clock edge that sees `reg_write_i` asserted, "
               "and reads are combinational.", ""]
     lines += table(("Address", "Register", "Fields (bits)", "Reset"), register_lines)
+    lines += ["", "A write of 1 to calibrate (`control`, bit 5) runs the clock check, the phase calibration "
+              "and the three impedance searches again. The impedance and phase codes are found at the supply and "
+              "temperature of the calibration and do not follow later changes, and idle keeps them. A host "
+              "must issue a calibrate command after a large change of die temperature, since codes held "
+              "from one end of the temperature range to the other can leave 45 to 55 ohm. The benches "
+              "behind this datasheet calibrate and measure at the same corner; none runs codes held from "
+              "another temperature."]
     lines += [""] + results_section(record) + [""]
     lines += wires_section(record, wires) + [""]
     lines += training_section(training) + [""]

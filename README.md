@@ -47,7 +47,7 @@ jitter.
 | Far-end eye height (trained preset) | at least 50 mV at ss | 240.5 mV | 221.3 mV | 251.0 mV | lane bench, schematic |
 | Far-end eye width | at least 0.6 UI (stretch) | 0.892 UI | 0.903 UI | 0.890 UI | lane bench, schematic |
 | Far-end eye width, bench phases at E1 on the found phase codes | at least 0.85 UI at ss | | 0.903 UI | | lane bench, schematic |
-| Slot error after the phase calibration, E1 with mismatch seed 1 | at most 1 ps | 0.848 ps | 0.689 ps | 0.581 ps | phasecal bench, schematic (logic in Verilator) |
+| Slot error after the phase calibration, E1 with mismatch seed 1 | at most 1 ps | 0.848 ps | 0.689 ps | 0.581 ps | phasecal bench, schematic (logic in Verilator, answering about 10 ps after the word clock edge) |
 | Slot error after the phase searches on the model, worst of ten cases | at most 1 ps | 0.317 ps | 0.392 ps | 6.000 ps (missed) | model bench, model |
 | Energy, latch-tree input to pad | at most 1.1 pJ/bit at tt | 0.327 pJ/bit | 0.300 pJ/bit | 0.375 pJ/bit | lane bench, schematic |
 | Model against transistors, eye height | within 20% | 2.2% | 0.3% | 1.5% | lane bench, model and schematic |
@@ -163,19 +163,44 @@ mid codes.
 
 ![Phase searches on the model at ss](doc/img/phase_searches_ss.png)
 
-On transistors the loop meets its row at every corner. The phasecal bench
-(`doc/phasecal.md`) closes the logic's searches through d_cosim around the
-phase buffers, the detector and its comparator with a mismatch seed, and in
-the whole run of 47ef343 it left slot errors of 0.848 ps at tt, 0.689 ps at
-ss and 0.581 ps at ff against the limit of 1.0 ps (row phase_residual,
-schematic). Before the detector's xors took their own copies of the stage
-outputs, the Q pair's errors leaked into the I duty reading and the same
-bench left 1.238 ps at ss (`doc/failures.md`, phase calibration bench, has
-the runs). `make phasecal-sweep CORNER=ss` ran the model's ten cases on
-transistors before that fix (`doc/phasecal_sweep.md`, 2af5f7b), and nine
-ended within the limit. The detector's own bench (blk_phase_detector) still
-misses its offset row (0.403 ps at ss) and its wrong-decision row, and both
-stay in `signoff/pending`.
+The phasecal bench (`doc/phasecal.md`) closes the logic's searches through
+d_cosim around the phase buffers, the detector and its comparator with a
+mismatch seed, and in the whole run of 47ef343 it left slot errors of 0.848 ps
+at tt, 0.689 ps at ss and 0.581 ps at ff against the limit of 1.0 ps (row
+phase_residual, schematic). That holds on a bench whose logic answers about 10
+ps after the word clock edge (2 ps input bridges, 5 ps of cosimulation delay
+and 5 ps output edges, so the window reaches the detector about 11 ps after
+cw). The routed logic answers much later: at the slow corner `data_o` leaves
+133.4 ps after its clock edge (`doc/flow.md`), and the SDC lets the phase
+ports reach their pins up to 256 ps after the edge that opens a window. The
+detector takes the window on the first k90 rising edge after that edge, which
+on the phase net came 110 to 118 ps after cw at tt, 82 to 92 ps at ss and 130
+to 136 ps at ff over the windows of the runs below. A window that misses it is
+taken one k0 period later, so by the detector's counting its halves become
+three and five k0 periods instead of four and four, and they no longer cancel.
+With the window 131 ps after cw, about as late as the routed logic's outputs
+at the slow corner, the loop missed its row at tt and ss; with 256 ps, as late
+as the SDC allows, it missed at ff as well. At ss 256 ps is past the second
+k90 edge too; tt and ss were not run at 256 ps. Single runs of the same bench
+on c9db2e8 with only the cosimulation delay changed (schematic, E1, seed 1):
+
+| Corner | Cosimulation delay | Window after cw | Codes (duty_i, duty_q, skew_q, detector trim) | Slot error | phase_residual (at most 1.0 ps) |
+|---|---|---|---|---|---|
+| tt | 5 ps (whole run of 47ef343) | about 11 ps | 34, 106, 29, 80 | 0.848 ps | met |
+| tt | 125 ps | 131 ps | 19, 94, 25, 87 | 1.130 ps | missed |
+| ss | 5 ps (whole run of 47ef343) | about 11 ps | 37, 103, 30, 83 | 0.689 ps | met |
+| ss | 125 ps | 131 ps | 22, 90, 29, 91 | 1.556 ps | missed |
+| ff | 125 ps | 131 ps | 25, 110, 22, 78 | 0.468 ps | met |
+| ff | 250 ps | 256 ps | 11, 99, 16, 83 | 1.259 ps | missed |
+
+At ff a window 131 ps after cw came within a few ps of that edge and the loop
+still met its row. So the loop is shown to work only with a logic that answers
+before that k90 edge, and the routed logic's phase-port arrival has not been
+checked against it. `make phasecal-sweep CORNER=ss` ran the model's ten cases
+on transistors on 2af5f7b, before the detector's last fix
+(`doc/phasecal_sweep.md`), and nine ended within the limit. The detector's own
+bench (blk_phase_detector) still misses its offset row (0.403 ps at ss) and
+its wrong-decision row, and both stay in `signoff/pending`.
 
 The trained preset (0 pre, 4 post) sits at the end of the post range, so
 `make presets CORNER=ss` also runs the transistor lane on its neighbours 0/3

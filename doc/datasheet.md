@@ -82,6 +82,8 @@ The host port writes a register on the word clock edge that sees `reg_write_i` a
 | 13 | `timeouts` | clock check (7:0), calibration (15:8, in 4 word clocks), wake (23:16), phase calibration (31:24, in 4 word clocks), in word clocks | hex 20402020 |
 | 14 | `phase_code` | duty_i (6:0), duty_q (14:8), skew_q (22:16), detector comparator trim (30:24); a write with bit 31 set loads the codes | all four 64 |
 
+A write of 1 to calibrate (`control`, bit 5) runs the clock check, the phase calibration and the three impedance searches again. The impedance and phase codes are found at the supply and temperature of the calibration and do not follow later changes, and idle keeps them. A host must issue a calibrate command after a large change of die temperature, since codes held from one end of the temperature range to the other can leave 45 to 55 ohm. The benches behind this datasheet calibrate and measure at the same corner; none runs codes held from another temperature.
+
 ## Results
 
 Each row gives its figure at every corner. A figure in parentheses comes from a corner at which the row is not held to its limit, printed by the same bench run. Where a bench gives several figures at one corner (Zout of each leg at each Rref, for example) the cell gives their range.

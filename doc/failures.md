@@ -1562,6 +1562,21 @@ are schematic.
   yet. A wider range at ff means more insertion delay at ss, where
   timing_margin was 18.9 ps at the found codes (7f0c922), so the two have to
   be traded together.
+- **The loop holds only with a logic that answers within about 10 ps (open).**
+  The phasecal bench's logic answers about 10 ps after the cw edge (2 ps input
+  bridges, 5 ps of cosimulation delay, 5 ps output edges), so the window
+  reaches the detector about 11 ps after cw. The routed logic's `data_o` leaves
+  133.4 ps after its clock edge at the slow corner, and the SDC allows the
+  phase ports 256 ps. The detector takes the window on the first k90 rising
+  edge after cw, which came 110 to 118 ps after cw at tt, 82 to 92 ps at ss
+  and 130 to 136 ps at ff on the k90 net. A later window is taken one k0 period
+  later, and by the detector's counting its halves become three and five
+  periods. Single runs of the bench on c9db2e8 with only the cosimulation
+  delay changed (schematic, E1, seed 1): 125 ps gave 1.130 ps at tt, 1.556 ps
+  at ss and 0.468 ps at ff, and 250 ps gave 1.259 ps at ff, against 1.0 ps.
+  No fix yet: the README, the detector's and the phasecal bench's notes, the
+  flow's constraint table and the SDC now say it, and the routed logic's
+  phase-port arrival has not been checked against that k90 edge.
 - **The phase buffer fault took the whole run towards its limit.** In the
   first whole run in which every phase bench finished (47ef343) the spec
   stage took 86 minutes on 8 cores, with the phasecal runs alone 2650 to

@@ -185,7 +185,7 @@ latency of its own.
 | `rep_pd_code_o`, `rep_pd_half_o`, `rep_pdc_code_o`, `rep_pu_code_o`, `rep_pu_half_o`, `cal_short_o`, `cal_pullup_o`, `cmp_trim_o` | output delay on `cw`, 90 ps (the replica's settling) and 0 |
 | `cmp_clk_o` | output delay on `cw`, 256 ps and 0 |
 | `cmp_i` | input delay on `cw`, 640 ps (half a word clock for the comparator) and 0 |
-| `duty_i_o`, `duty_q_o`, `skew_q_o`, `pd_trim_o`, `pd_select_o`, `pd_window_o` | output delay on `cw`, 1024 ps and 0, so they reach the pins within 256 ps of the edge that opens a window |
+| `duty_i_o`, `duty_q_o`, `skew_q_o`, `pd_trim_o`, `pd_select_o`, `pd_window_o` | output delay on `cw`, 1024 ps and 0, so they reach the pins within 256 ps of the edge that opens a window. That is more than the detector accepts: it needs the window before the first k90 rising edge after that word clock edge, less than one k0 period (160 ps) later (see the phase detector's window timing). The routed logic's phase-port arrival has not been checked against that edge |
 | `pd_cmp_clk_o` | output delay on `cw`, 448 ps and 0, so the rise from the negedge flop reaches the pin within 192 ps of the falling edge |
 | `pd_cmp_i` | input delay on the falling edge of `cw`, 320 ps (192 ps for the clock, 60 ps for the comparator and 68 ps for the pins), and 0 on the rising edge for the hold |
 | `mode_o`, `zpu_o`, `zpd_o` | false path: levels that change only with every cell off, two word clocks before the cells drive |

@@ -98,6 +98,13 @@ idle bit wakes the lane with them. A calibrate command in active first takes
 the cells to high impedance in idle, then runs the clock check, the phase
 calibration and the three impedance searches again.
 
+The impedance and phase codes are found at the supply and temperature of the
+calibration and do not follow later changes: idle and wake keep them as they
+are. A host must therefore issue a calibrate command after a large change of
+die temperature, since codes held from one end of the temperature range to the
+other can leave 45 to 55 ohm. The project's benches calibrate and measure at
+the same corner; none of them runs codes held from another temperature.
+
 The driver codes and the phase codes follow the stored codes only while every
 cell is off, one word clock after the modes go to high impedance, and the cells
 drive again no sooner than two word clocks after the last code change. We need that gap

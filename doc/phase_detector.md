@@ -100,6 +100,21 @@ after window rises, some 140 ps ahead of the comparator clock (tt). The integrat
 the start of each window, the port is held at vref while the halves run, and a
 c1 flop clears the integrators again after the decision.
 
+The halves last four k0 periods each only when the window reaches the detector
+before the first k90 rising edge after the cw edge that raises it. Over the
+windows of the phasecal runs (schematic, E1, seed 1, c9db2e8 with the
+cosimulation delay at 125 ps) that edge came, on the k90 net, 110 to 118 ps
+after cw at tt, 82 to 92 ps at ss and 130 to 136 ps at ff; the trial codes move
+it. The k90 flop's own clock buffer and setup shift the deadline at the window
+pin by a few ps, which was not measured. A window that misses the edge is taken
+one k0 period later. By the counting above, the first half, which still ends on
+c1, then lasts three periods and the second, which ends on the retimed window,
+five (the halves themselves were not measured in these runs), and the two no
+longer cancel. In the phasecal bench the window arrives about 11 ps after cw,
+which meets the edge at every corner; with 131 ps the loop missed its row at tt
+and ss, and with 256 ps at ff (README, The lane on real clock phases). The
+routed logic's phase-port arrival has not been checked against this edge.
+
 A later start does not fit. With one more k0 flop in the window path, the
 second half closed 17 ps after the comparator clock rose at tt (schematic,
 nominal devices), see `doc/failures.md`.

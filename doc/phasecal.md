@@ -26,7 +26,15 @@ is transistors, wired as in `tx_lane`:
 
 Every logic output reaches its pins through a `dac_bridge` and 1 kohm, and the
 comparator's outp and cw reach the logic through an `adc_bridge` at vdd/2.
-Every bridge and the cosimulation have their delays set (2 ps in, 5 ps out).
+Every bridge and the cosimulation have their delays set: 2 ps in the input
+bridges, 5 ps in the cosimulation and 5 ps edges out. So the logic answers
+about 10 ps after the word clock edge, and the window reaches the detector
+about 11 ps after cw. That is much earlier than the routed logic, whose
+`data_o` leaves 133.4 ps after its clock edge at the slow corner
+(`doc/flow.md`), and the SDC lets the phase ports arrive up to 256 ps after the
+edge. The detector needs the window before the first k90 rising edge after cw
+(`doc/phase_detector.md`, Window timing), and runs of this bench with a later
+logic miss row phase_residual (README, The lane on real clock phases).
 The streams are held at 0, 1, 0, 1, so the mux outputs toggle every UI.
 
 The retiming elements are the latch tree's own four flops, latch and pass
